@@ -1,0 +1,49 @@
+# ==============================================================================
+# Makefile    Build, test and sign-off targets for satloop
+# ==============================================================================
+PYTHON  ?= python3
+CONFIG  := signoff/satloop.toml
+CORNER  ?= tt
+SIMDIR   = build/signoff/satloop.sim
+
+.PHONY: deps test lock signoff sizing blocks tran10 timing-run loop-full crossing clean
+
+deps:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+# ------------------------------------------------------------------------------
+# tests and sign-off
+# ------------------------------------------------------------------------------
+test: deps
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# runs
+# ------------------------------------------------------------------------------
+lock: deps
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) benches/plot_lock.py $(SIMDIR).loop/spec/loop/$(CORNER)/settle_n20.dat doc/img/lock_transient.png
+
+blocks:
+	signoff sim $(CONFIG) blocks --corner $(CORNER)
+
+tran10:
+	signoff sim $(CONFIG) tran10 --corner $(CORNER)
+
+sizing: deps
+	$(PYTHON) -m model.sizing
+
+timing-run:
+	signoff sim $(CONFIG) timing --corner tt
+
+loop-full:
+	signoff sim $(CONFIG) loop_full --corner tt
+
+crossing:
+	signoff sim signoff/crossing.toml blocks --corner ss_cold
+
+clean:
+	rm -rf build

@@ -1,0 +1,105 @@
+# ==============================================================================
+# tran10.py    Ten reference cycles on transistors alone
+# ==============================================================================
+"""The whole loop as transistors, started in lock with a phase offset, for
+ten reference cycles. The logic's codes are held by DC sources, because no
+code may move in ten cycles at the tracking step."""
+
+import numpy as np
+
+import spicerun
+from meas import waveform
+
+TITLE = "satloop ten-cycle transistor run"
+T_REF = 40e-9
+RELEASE = 2e-9
+RREF = 200
+
+
+def code_sources(codes, n, vdd):
+    p, s = n // 2, n % 2
+    isel = min(4, max(0, (n - 12) // 2))
+    bits = {}
+    for k in range(8):
+        bits["f%d" % k] = (codes["fine"] >> k) & 1
+    for k in range(6):
+        bits["c%d" % k] = (codes["coarse"] >> k) & 1
+    for k in range(3):
+        bits["band%d" % k] = (codes["band"] >> k) & 1
+        bits["isel%d" % k] = (isel >> k) & 1
+    for k in range(4):
+        bits["p%d" % k] = (p >> k) & 1
+    bits["s"] = s
+    bits["gate_en"] = 1
+    return ["v%s %s 0 %g" % (name, name, vdd * value) for name, value in bits.items()]
+
+
+def deck(env, codes, n, ref_first, stop, name):
+    vdd = env["vdd"]
+    ports = ("ref clk_out early fb f0 f1 f2 f3 f4 f5 f6 f7 c0 c1 c2 c3 c4 c5 band0 band1 band2 "
+             "isel0 isel1 isel2 p0 p1 p2 p3 s gate_en div_rstb vdd 0")
+    if ref_first is None:
+        ref = "vref refsrc 0 0"
+    else:
+        ref = ("vref refsrc 0 pulse(0 %g %.6gn 100p 100p %.6gn %.6gn)"
+               % (vdd, ref_first * 1e9, (T_REF / 2 - 100e-12) * 1e9, T_REF * 1e9))
+    lines = ["vsup vdd 0 {vdd}",
+             ref,
+             "rref refsrc ref %d" % RREF,
+             "vrst div_rstb 0 pwl(0 0 %.6gn 0 %.6gn %g)" % (RELEASE * 1e9, RELEASE * 1e9 + 0.1, vdd),
+             "xdut %s satloop" % ports,
+             "cspine clk_out 0 1p",
+             ".ic v(xdut.ring_out)=0 v(xdut.up)=0 v(xdut.dn)=0",
+             ".include %s" % env["TOP"],
+             ".option method=trap"]
+    lines += code_sources(codes, n, vdd)
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "tran 10p %.6gn 0 10p" % (stop * 1e9),
+              "wrdata %s.dat v(ref) v(fb) v(clk_out) v(early) v(xdut.vp) v(xdut.vbp) i(vsup)" % name,
+              "quit",
+              ".endc"]
+    return spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
+
+
+def run_case(env, codes, n, offset):
+    """offset > 0: fb starts late against ref."""
+    folder = env["SIGNOFF_DIR"]
+    pre = "t10_pre_n%d" % n
+    spicerun.run(deck(env, codes, n, None, RELEASE + 100e-9, pre), folder, pre)
+    t, v = waveform.read_wrdata("%s/%s.dat" % (folder, pre), ["v(fb)"])
+    fb_edges = waveform.edges(t, v["v(fb)"], env["vdd"] / 2, "rise")
+    if len(fb_edges) < 1:
+        raise spicerun.SimulationError("%s: the divider gave no fb edge" % pre)
+    ref_first = fb_edges[0] - offset
+    name = "t10_n%d_%s" % (n, "late" if offset > 0 else "early")
+    stop = ref_first + 10.25 * T_REF
+    spicerun.run(deck(env, codes, n, ref_first, stop, name), folder, name)
+    names = ["v(ref)", "v(fb)", "v(clk_out)", "v(early)", "v(xdut.vp)", "v(xdut.vbp)", "i(vsup)"]
+    t, v = waveform.read_wrdata("%s/%s.dat" % (folder, name), names)
+    return analyse(t, v, env["vdd"], n, offset, ref_first, stop)
+
+
+def analyse(t, v, vdd, n, offset, ref_first, stop):
+    half = vdd / 2
+    ref_rise = waveform.edges(t, v["v(ref)"], half, "rise")
+    ref_fall = waveform.edges(t, v["v(ref)"], half, "fall")
+    fb_rise = waveform.edges(t, v["v(fb)"], half, "rise")
+    clk_rise = waveform.edges(t, v["v(clk_out)"], half, "rise")
+    counts = waveform.cycle_counts(fb_rise, clk_rise)
+    count_errors = int(sum(1 for c in counts if c != n))
+    if len(counts) < 8:
+        count_errors += 8 - len(counts)
+
+    # first reference cycle: pump charge and decision
+    first = (t >= ref_rise[0]) & (t < ref_rise[0] + T_REF)
+    charge = float(np.mean(v["v(xdut.vp)"][first] - v["v(xdut.vbp)"][first]))
+    decision = float(np.interp(ref_fall[0], t, v["v(early)"])) > half
+    charge_right = (charge > 0) == (offset > 0)
+    decision_right = decision == (offset < 0)
+    start = ref_rise[0]
+    power_mw = waveform.average_power(t, v["i(vsup)"], vdd, start, stop) * 1e3
+    return dict(count_errors=count_errors, counts=counts, charge_v=charge, early=decision,
+                sign_error=int(not (charge_right and decision_right)), power_mw=power_mw)

@@ -1,0 +1,248 @@
+# ==============================================================================
+# sizing.py    First-cut loop sizing search over Rp, Cp2, step, Kp
+# ==============================================================================
+
+import json
+import math
+import sys
+
+import numpy as np
+
+from model import loop
+
+# ------------------------------------------------------------------------------
+# Block figures
+# ------------------------------------------------------------------------------
+
+# sigma_t is the smallest rms timing error at the flop over corners, because
+# that gives the largest bang-bang gain and so the least phase margin.
+DEFAULT_FIGURES = {
+    "fref":     25e6,
+    "Kp":       1.0e9,
+    "K_lsb":    0.56e6,
+    "RL":       1.8e3,
+    "CL":       300e-12,
+    "sigma_t":  3e-12,
+    "Icp_unit": 6e-6,
+}
+
+N_ENDS = (12, 20)
+
+# targets, then the specification's limits
+PM_TARGET_DEG  = 60.0
+RUR_TARGET     = 25.0
+PM_LIMIT_DEG   = 45.0
+RUR_LIMIT      = 20.0
+CP2_POLE_RATIO = 5.0
+ZERO_RATIO     = 8.0
+F_INT_RATIO    = 2.5
+
+# search grid
+RP_GRID   = np.arange(500.0, 6000.0 + 1, 10.0)
+CP2_GRID  = np.logspace(math.log10(0.5e-12), math.log10(40e-12), 49)
+STEP_GRID = np.logspace(-5, -2, 73)
+KP_POINTS = 9
+
+
+def load_params(figures=None):
+    """Loop parameters from block figures, defaults filling what is missing.
+
+    Rp, Cp2 and step are left to the search unless the figures give them.
+    """
+    params = dict(DEFAULT_FIGURES)
+    params.update(figures or {})
+    if "f_int" not in params:
+        params["f_int"] = 1 / (2 * math.pi * params["RL"] * params["CL"])
+    params.setdefault("Td", 0.5 / params["fref"])
+    return params
+
+
+def kp_choices(params):
+    low = params.get("Kp_min", params["Kp"])
+    high = params.get("Kp_max", params["Kp"])
+    if low == high:
+        return np.array([float(low)])
+    return np.logspace(math.log10(low), math.log10(high), KP_POINTS)
+
+
+# ------------------------------------------------------------------------------
+# Hold range and static error
+# ------------------------------------------------------------------------------
+
+def hold_range(params, N):
+    """Largest output offset (Hz) the proportional path holds at full duty."""
+    at = loop.at_n(params, N)
+    return at["Kp"] * at["Icp"] * at["Rp"]
+
+
+def static_phase_error(params, N, offset_hz):
+    """Timing error (s) the proportional path needs to hold offset_hz at the output.
+
+    A positive offset means the ring runs slow, so fb is late. Raises when the
+    offset lies outside the hold range.
+    """
+    hold = hold_range(params, N)
+    if abs(offset_hz) >= hold:
+        raise ValueError(f"offset {offset_hz:.4g} Hz exceeds the hold range {hold:.4g} Hz")
+    return offset_hz / hold / params["fref"]
+
+
+# ------------------------------------------------------------------------------
+# Vectorised crossover for the grid
+# ------------------------------------------------------------------------------
+
+def grid_figures(params, N, Kp, Rp, Cp2, step, iterations=36):
+    """Crossover and margin for arrays of candidates, by bisection on log f.
+
+    |L| falls monotonically for this loop, so one bracket holds one crossing.
+    Candidates whose crossing lies outside 10 kHz to 1 GHz come back as nan.
+    """
+    at = loop.at_n(params, N)
+    at.update(Kp=Kp, Rp=Rp, Cp2=Cp2, step=step)
+
+    def gain(log_f):
+        return np.abs(loop.open_loop(2j * math.pi * 10 ** log_f, at))
+
+    shape = np.broadcast(Kp, Rp, Cp2, step).shape
+    low = np.full(shape, 4.0)
+    high = np.full(shape, 9.0)
+    bracketed = (gain(low) > 1) & (gain(high) < 1)
+    for _ in range(iterations):
+        middle = 0.5 * (low + high)
+        above = gain(middle) > 1
+        low = np.where(above, middle, low)
+        high = np.where(above, high, middle)
+
+    f_unity = np.where(bracketed, 10 ** (0.5 * (low + high)), np.nan)
+    margin = 180 + loop.loop_phase_deg(f_unity, at)
+    return f_unity, margin
+
+
+# ------------------------------------------------------------------------------
+# Search
+# ------------------------------------------------------------------------------
+
+def candidates(params, pm_min, rur_min):
+    """Feasible grid points at both ends of N, as a dict of flat arrays."""
+    Kp, Rp, Cp2, step = np.meshgrid(kp_choices(params), RP_GRID, CP2_GRID, STEP_GRID,
+                                    indexing="ij")
+    Kp, Rp, Cp2, step = Kp.ravel(), Rp.ravel(), Cp2.ravel(), step.ravel()
+
+    # Drop points far from a 1 MHz crossover before the exact figures.
+    keep = np.ones(Kp.shape, dtype=bool)
+    for N in N_ENDS:
+        at = loop.at_n(params, N)
+        at.update(Kp=Kp, Rp=Rp, step=step)
+        estimate = Kp * at["Icp"] * Rp / (2 * math.pi * N)
+        keep &= (estimate > 0.6e6) & (estimate < 1.1 * params["fref"] / rur_min)
+        keep &= 1 / (2 * math.pi * Rp * Cp2) > 0.8 * CP2_POLE_RATIO * estimate
+        keep &= loop.integral_zero(at) < 1.25 * estimate / ZERO_RATIO
+    Kp, Rp, Cp2, step = Kp[keep], Rp[keep], Cp2[keep], step[keep]
+
+    feasible = np.ones(Kp.shape, dtype=bool)
+    worst_fc = np.full(Kp.shape, np.inf)
+    for N in N_ENDS:
+        f_unity, margin = grid_figures(params, N, Kp, Rp, Cp2, step)
+        at = loop.at_n(params, N)
+        at.update(Kp=Kp, Rp=Rp, step=step)
+        f_zero = loop.integral_zero(at)
+        f_cp2 = 1 / (2 * math.pi * Rp * Cp2)
+
+        with np.errstate(invalid="ignore"):
+            feasible &= margin >= pm_min
+            feasible &= params["fref"] / f_unity >= rur_min
+            feasible &= f_cp2 >= CP2_POLE_RATIO * f_unity
+            feasible &= f_zero <= f_unity / ZERO_RATIO
+            feasible &= params["f_int"] >= F_INT_RATIO * f_zero
+        worst_fc = np.fmin(worst_fc, f_unity)
+
+    return {"Kp": Kp[feasible], "Rp": Rp[feasible], "Cp2": Cp2[feasible],
+            "step": step[feasible], "fc": worst_fc[feasible]}
+
+
+def choose(found):
+    """Pick the quietest fast point among the feasible ones.
+
+    Points within 2 % of the fastest crossover count as equal. Among them the
+    smallest Kp is kept, because Rp's noise and any ripple on vp reach the
+    output through Kp. Then the largest step is kept whose Cp2 is within 20 %
+    of the largest Cp2 left, to avoid trading most of the integral gain for a
+    slightly larger Cp2, and the largest Cp2 at that step.
+    """
+    chosen = found["fc"] >= 0.98 * np.max(found["fc"])
+    chosen &= found["Kp"] == np.min(found["Kp"][chosen])
+    chosen &= found["Cp2"] >= 0.8 * np.max(found["Cp2"][chosen])
+    chosen &= found["step"] == np.max(found["step"][chosen])
+    chosen &= found["Cp2"] == np.max(found["Cp2"][chosen])
+    best = np.nonzero(chosen)[0][np.argmax(found["fc"][chosen])]
+    return {name: float(values[best]) for name, values in found.items() if name != "fc"}
+
+
+def figures_at(params, N):
+    at = loop.at_n(params, N)
+    f_unity, margin = loop.phase_margin(at)
+    return {
+        "icp": at["Icp"],
+        "pm": margin,
+        "rur": params["fref"] / f_unity,
+        "fc": f_unity,
+        "fz": loop.integral_zero(at),
+        "hold": hold_range(params, N),
+    }
+
+
+def size_loop(figures=None):
+    """Sized loop and its figures at both ends of N, from block figures."""
+    params = load_params(figures)
+
+    meets_target = True
+    found = candidates(params, PM_TARGET_DEG, RUR_TARGET)
+    if found["Kp"].size == 0:
+        meets_target = False
+        found = candidates(params, PM_LIMIT_DEG, RUR_LIMIT)
+    if found["Kp"].size == 0:
+        raise RuntimeError("no grid point keeps the phase margin and ratio limits")
+
+    params.update(choose(found))
+    result = {"params": params, "meets_target": meets_target}
+    for N in N_ENDS:
+        result[N] = figures_at(params, N)
+    return result
+
+
+def report(result):
+    params = result["params"]
+    lines = [
+        ("icp_n12_ua",    result[12]["icp"] * 1e6),
+        ("icp_n20_ua",    result[20]["icp"] * 1e6),
+        ("rp_ohm",        params["Rp"]),
+        ("cp2_pf",        params["Cp2"] * 1e12),
+        ("step_lsb",      params["step"]),
+        ("kp_mhz_per_v",  params["Kp"] * 1e-6),
+        ("pm_n12_deg",    result[12]["pm"]),
+        ("pm_n20_deg",    result[20]["pm"]),
+        ("rur_n12",       result[12]["rur"]),
+        ("rur_n20",       result[20]["rur"]),
+        ("fc_n12_mhz",    result[12]["fc"] * 1e-6),
+        ("fc_n20_mhz",    result[20]["fc"] * 1e-6),
+        ("fz_n12_khz",    result[12]["fz"] * 1e-3),
+        ("fz_n20_khz",    result[20]["fz"] * 1e-3),
+        ("fcp2_mhz",      1e-6 / (2 * math.pi * params["Rp"] * params["Cp2"])),
+        ("fint_khz",      params["f_int"] * 1e-3),
+        ("hold_n12_mhz",  result[12]["hold"] * 1e-6),
+        ("hold_n20_mhz",  result[20]["hold"] * 1e-6),
+        ("meets_target",  int(result["meets_target"])),
+    ]
+    return "\n".join(f"{name:<14s}= {value:.6g}" for name, value in lines)
+
+
+def main(argv):
+    figures = None
+    if len(argv) > 1:
+        with open(argv[1]) as handle:
+            figures = json.load(handle)
+    print(report(size_loop(figures)))
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -1,0 +1,125 @@
+// ==============================================================================
+// satloop_logic.sv    Integral path logic, reference clock domain
+// ==============================================================================
+
+module satloop_logic (
+    input  logic       ref_clk,
+    input  logic       rst_n,
+    input  logic       early,
+    input  logic [4:0] n,
+    input  logic [2:0] preset_band,
+    input  logic [5:0] preset_coarse,
+    input  logic [7:0] preset_fine,
+    input  logic       preset_en,
+    input  logic [2:0] stage_start,
+    input  logic [2:0] stage_last,
+    output logic [7:0] fine,
+    output logic [5:0] coarse,
+    output logic [2:0] band,
+    output logic [2:0] isel,
+    output logic [3:0] p,
+    output logic       s,
+    output logic       gate_en,
+    output logic       tracking
+);
+
+    logic [1:0] reset_sync;
+    logic       reset_n;
+    logic [1:0] preset_sync;
+    logic       preset_en_synced;
+
+    logic       decision_valid;
+    logic       decision_early;
+    logic       integral_load;
+    logic [7:0] integral_load_code;
+    logic [2:0] integral_stage_first;
+    logic       loop_closed;
+    logic [7:0] code_integer;
+    logic [9:0] code_fraction;
+    logic [2:0] stage;
+
+    // ---------------------------------------------------------------------------
+    // Reset and input synchronisers
+    // ---------------------------------------------------------------------------
+    // Only preset_en is synchronised. The presets, N and the stage limits are
+    // static settings and must be stable before preset_en rises.
+    always_ff @(posedge ref_clk or negedge rst_n) begin
+        if (!rst_n)
+            reset_sync <= 2'b00;
+        else
+            reset_sync <= {reset_sync[0], 1'b1};
+    end
+
+    assign reset_n = reset_sync[1];
+
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n)
+            preset_sync <= 2'b00;
+        else
+            preset_sync <= {preset_sync[0], preset_en};
+    end
+
+    assign preset_en_synced = preset_sync[1];
+
+    // ---------------------------------------------------------------------------
+    // Integral path
+    // ---------------------------------------------------------------------------
+    decision decision_capture (
+        .clk          (ref_clk),
+        .reset_n      (reset_n),
+        .early        (early),
+        .valid        (decision_valid),
+        .early_synced (decision_early)
+    );
+
+    integral integrator (
+        .clk            (ref_clk),
+        .reset_n        (reset_n),
+        .load           (integral_load),
+        .load_code      (integral_load_code),
+        .stage_first    (integral_stage_first),
+        .stage_last     (stage_last),
+        .enable         (loop_closed),
+        .decision_valid (decision_valid),
+        .decision_early (decision_early),
+        .code_integer   (code_integer),
+        .code_fraction  (code_fraction),
+        .stage          (stage),
+        .tracking       (tracking)
+    );
+
+    sigma_delta modulator (
+        .clk           (ref_clk),
+        .reset_n       (reset_n),
+        .enable        (loop_closed),
+        .code_integer  (code_integer),
+        .code_fraction (code_fraction),
+        .code_out      (fine)
+    );
+
+    // ---------------------------------------------------------------------------
+    // Sequencer
+    // ---------------------------------------------------------------------------
+    sequencer control (
+        .clk                  (ref_clk),
+        .reset_n              (reset_n),
+        .n                    (n),
+        .preset_en            (preset_en_synced),
+        .preset_band          (preset_band),
+        .preset_coarse        (preset_coarse),
+        .preset_fine          (preset_fine),
+        .stage_start          (stage_start),
+        .tracking             (tracking),
+        .integral_load        (integral_load),
+        .integral_load_code   (integral_load_code),
+        .integral_stage_first (integral_stage_first),
+        .loop_closed          (loop_closed),
+        .coarse               (coarse),
+        .band                 (band),
+        .isel                 (isel),
+        .p                    (p),
+        .s                    (s),
+        .gate_en              (gate_en)
+    );
+
+endmodule

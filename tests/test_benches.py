@@ -1,0 +1,117 @@
+# ==============================================================================
+# test_benches.py    Checks the command bench makes on its inputs
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import netcheck  # noqa: E402
+import oscillator  # noqa: E402
+import spicerun  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+# ------------------------------------------------------------------------------
+# corner header
+# ------------------------------------------------------------------------------
+
+def test_header_of_the_corner_passes():
+    netcheck.check_header((CASES / "header_tt.spice").read_text(), "tt", "25", "1.2")
+
+
+@pytest.mark.parametrize("process, temp, vdd", [("ss", "25", "1.2"), ("tt", "125", "1.2"), ("tt", "25", "1.14")])
+def test_header_of_another_corner_fails(process, temp, vdd):
+    with pytest.raises(netcheck.NetlistError):
+        netcheck.check_header((CASES / "header_tt.spice").read_text(), process, temp, vdd)
+
+
+def test_empty_header_fails():
+    with pytest.raises(netcheck.NetlistError):
+        netcheck.check_header("", "tt", "25", "1.2")
+
+
+# ------------------------------------------------------------------------------
+# transistor level
+# ------------------------------------------------------------------------------
+
+def test_kit_devices_and_own_cells_pass():
+    netcheck.check_transistor_level((CASES / "cells_transistor.spice").read_text(), ["inva", "chain"])
+
+
+def test_behavioural_source_fails():
+    with pytest.raises(netcheck.NetlistError, match="B1"):
+        netcheck.check_transistor_level((CASES / "cells_behavioural.spice").read_text(), ["inva"])
+
+
+def test_missing_cell_fails():
+    with pytest.raises(netcheck.NetlistError, match="ring"):
+        netcheck.check_transistor_level((CASES / "cells_transistor.spice").read_text(), ["inva", "ring"])
+
+
+def test_plain_capacitor_that_is_no_wire_load_fails():
+    text = ".subckt a x vss\nC1 x vss 1p\n.ends\n"
+    with pytest.raises(netcheck.NetlistError):
+        netcheck.check_transistor_level(text, ["a"])
+
+
+def test_unknown_subcircuit_fails():
+    text = ".subckt a x vss\nX1 x vss ideal_switch\n.ends\n"
+    with pytest.raises(netcheck.NetlistError, match="ideal_switch"):
+        netcheck.check_transistor_level(text, ["a"])
+
+
+# ------------------------------------------------------------------------------
+# figures and runs
+# ------------------------------------------------------------------------------
+
+def test_figures_parse():
+    text = "noise\nf_mhz = 512.5\n  vint_v = 1.1e+00\nWarning: x = 3\n"
+    assert spicerun.parse_figures(text) == {"f_mhz": 512.5, "vint_v": 1.1}
+
+
+def test_garbled_figure_fails():
+    with pytest.raises(spicerun.SimulationError, match="broken"):
+        spicerun.parse_figures("f_mhz = 512.5\nbroken = 1.2.3\n")
+
+
+def test_missing_figure_fails():
+    with pytest.raises(spicerun.SimulationError, match="vring"):
+        spicerun.require({"vint": 1.0}, ["vint", "vring"], "deck")
+
+
+def test_unset_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"):
+        monkeypatch.delenv(name, raising=False)
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.signoff_env()
+
+
+def test_failing_deck_raises(tmp_path):
+    deck = "failing deck\nr1 a 0 1k\nx1 a b no_such_cell\n.tran 1n 10n\n.end\n"
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.run(deck, tmp_path, "failing")
+
+
+def test_clean_deck_gives_its_figures(tmp_path):
+    deck = ("divider deck\nv1 a 0 1.2\nr1 a b 1k\nr2 b 0 3k\n.control\nop\n"
+            "let vb = v(b)\necho \"vb_v = $&vb\"\nquit\n.endc\n.end\n")
+    figures = spicerun.run(deck, tmp_path, "divider")
+    assert figures["vb_v"] == pytest.approx(0.9, abs=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# code interpolation
+# ------------------------------------------------------------------------------
+
+def test_code_interpolation_finds_the_crossing_in_either_direction():
+    codes = [0, 128, 255]
+    rising = [400.0, 450.0, 520.0]
+    assert 128 < oscillator.interpolate_code(codes, rising, 480.0) < 255
+    falling = list(reversed(rising))
+    assert 0 < oscillator.interpolate_code(codes, falling, 480.0) < 128
+    assert oscillator.interpolate_code(codes, rising, 600.0) is None
