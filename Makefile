@@ -37,13 +37,13 @@ sizing: deps
 	$(PYTHON) -m model.sizing
 
 timing-run:
-	signoff sim $(CONFIG) timing --corner tt
+	signoff sim benches/extra.toml timing --corner tt
 
 loop-full:
-	signoff sim $(CONFIG) loop_full --corner tt
+	signoff sim benches/extra.toml loop_full --corner tt
 
 crossing:
-	signoff sim signoff/crossing.toml blocks --corner ss_cold
+	signoff sim benches/extra.toml blocks --corner ss_cold
 
 clean:
 	rm -rf build

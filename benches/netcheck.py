@@ -41,7 +41,7 @@ def logical_lines(text):
     """SPICE lines with continuations joined and comments dropped."""
     lines = []
     for raw in text.splitlines():
-        line = raw.split(";")[0].rstrip()
+        line = re.split(r";|\s\$\s|\s\$$", raw)[0].rstrip()
         stripped = line.strip()
         if not stripped or stripped.startswith("*"):
             continue

@@ -1,49 +1,23 @@
 # ==============================================================================
 # oscillator.py    Oscillator bench, code search and gain fit
 # ==============================================================================
-"""The ring with its regulator, DAC, bias, level shifter, buffer and divider
-load, measured at the spine. Codes are set by DC sources that feed each
-block's own input drivers; vp rests at vbp through the idle pump."""
+"""The DAC and bias set vint and vbp, found at their operating points. The
+ring with its follower, level shifter, buffer, 1 pF spine and prescaler load
+then runs with vint and vp held at those levels. vint is a 300 pF node with a
+pole near 300 kHz and vp rests at vbp, so both are quasi-static for the few
+tens of nanoseconds a frequency takes."""
 
 import math
+import os
 
 import spicerun
+from meas import waveform
 
-TITLE = "satloop oscillator bench"
-
-NETS = ["iref_pump", "iref_dac", "vbp", "vp", "vint", "ring_out", "vring",
-        "clk_int", "mc", "pre_out", "fb", "fbb"]
-
-# ------------------------------------------------------------------------------
-# bench circuit
-# ------------------------------------------------------------------------------
-
-def circuit(forced_vint=False, forced_vp=False):
-    lines = ["vsup vdd 0 {vdd}",
-             "vlow low 0 0",
-             "xbias iref_pump iref_dac vbp vdd 0 bias"]
-    pump_out = "vp_pump" if forced_vp else "vp"
-    dac_out = "vint_dac" if forced_vint else "vint"
-    lines.append("xpump low vdd low vdd i0 i1 i2 iref_pump vbp %s vdd 0 pump" % pump_out)
-    lines.append("xdac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 iref_dac %s vdd 0 dac" % dac_out)
-    if forced_vp:
-        lines.append("vvp vp 0 0.7")
-    if forced_vint:
-        lines.append("vvint vint 0 1.0")
-    lines += ["xring vint vp b0 b1 b2 ring_out vring vdd 0 ring",
-              "xlvl ring_out vring clk_int vdd 0 lvlshift",
-              "xbuf clk_int vdd clk_out vdd 0 buffer",
-              "xpre clk_int mc pre_out vdd 0 prescaler",
-              "xcnt pre_out p0 p1 p2 p3 s vdd mc fb fbb vdd 0 counter",
-              "cspine clk_out 0 1p"]
-    for net in NETS:
-        lines.append("cw_%s %s 0 5f" % (net, net))
-    bits = ["c%d" % k for k in range(6)] + ["f%d" % k for k in range(8)] + \
-           ["b0", "b1", "b2", "i0", "i1", "i2", "p0", "p1", "p2", "p3", "s"]
-    for bit in bits:
-        lines.append("v%s %s 0 0" % (bit, bit))
-    lines.append(".ic v(ring_out)=0")
-    return "\n".join(lines)
+TITLE_DAC = "satloop regulator levels"
+TITLE_RING = "satloop oscillator bench"
+RING_NETS = ["ring_out", "vring", "clk_int", "pre_out"]
+WINDOW = 40e-9
+SETTLE = 6e-9
 
 
 def bit_lines(prefix, value, width, vdd):
@@ -52,52 +26,98 @@ def bit_lines(prefix, value, width, vdd):
 
 
 # ------------------------------------------------------------------------------
-# one deck, many operating points
+# regulator levels: vint for a code, vbp
 # ------------------------------------------------------------------------------
 
-def measure(env, points, name, forced_vint=False, forced_vp=False, cycles=12):
-    """Frequency at the spine, vint and vring for each operating point.
-
-    A point is a dict with any of coarse, fine, band, vint, vp; the counter is
-    loaded with N = 20 so the prescaler sees its real load.
-    """
+def dac_levels(env, codes, name):
+    """vint for each (coarse, fine) pair and vbp, from operating points."""
     vdd = env["vdd"]
-    control = [".control",
-               "set num_threads=1"]
-    control += bit_lines("p", 10, 4, vdd)
-    for index, point in enumerate(points):
-        control += bit_lines("c", point.get("coarse", 0), 6, vdd)
-        control += bit_lines("f", point.get("fine", 0), 8, vdd)
-        control += bit_lines("b", point.get("band", 0), 3, vdd)
-        if "vint" in point:
-            control.append("alter vvint dc = %.6f" % point["vint"])
-        if "vp" in point:
-            control.append("alter vvp dc = %.6f" % point["vp"])
-        stop = 8e-9 + (cycles + 6) / 250e6
-        control += ["tran 20p %.3gn 0 20p" % (stop * 1e9),
-                    "meas tran p%d_span trig v(clk_out) val=%g rise=4 targ v(clk_out) val=%g rise=%d"
-                    % (index, vdd / 2, vdd / 2, 4 + cycles),
-                    "meas tran p%d_vint avg v(vint) from=5n to=%.3gn" % (index, stop * 1e9),
-                    "meas tran p%d_vring avg v(vring) from=5n to=%.3gn" % (index, stop * 1e9),
-                    "meas tran p%d_vp avg v(vp) from=5n to=%.3gn" % (index, stop * 1e9),
-                    "meas tran p%d_isup avg i(vsup) from=5n to=%.3gn" % (index, stop * 1e9),
-                    "print p%d_span p%d_vint p%d_vring p%d_vp p%d_isup"
-                    % (index, index, index, index, index)]
-    control += ["quit", ".endc"]
-    body = "\n".join([circuit(forced_vint, forced_vp),
-                      ".option method=trap",
-                      "\n".join(control)])
-    deck = spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], body)
+    lines = ["vsup vdd 0 {vdd}",
+             "vlow low 0 0",
+             "xbias iref_pump iref_dac vbp vdd 0 bias",
+             "xpump low vdd low vdd low low low iref_pump vbp vp vdd 0 pump",
+             "xdac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 iref_dac vint vdd 0 dac"]
+    lines += ["v%s %s 0 0" % (bit, bit) for bit in ["c%d" % k for k in range(6)] + ["f%d" % k for k in range(8)]]
+    lines += [".option noopiter", ".control", "set num_threads=1"]
+    for index, (coarse, fine) in enumerate(codes):
+        lines += bit_lines("c", coarse, 6, vdd) + bit_lines("f", fine, 8, vdd)
+        lines += ["op",
+                  "let q%d_vint = v(vint)" % index,
+                  "let q%d_vbp = v(vbp)" % index,
+                  "print q%d_vint q%d_vbp" % (index, index)]
+    lines += ["quit", ".endc"]
+    deck = spicerun.compose(TITLE_DAC, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
     figures = spicerun.run(deck, env["SIGNOFF_DIR"], name)
+    levels = []
+    for index in range(len(codes)):
+        vint, vbp = spicerun.require(figures, ["q%d_vint" % index, "q%d_vbp" % index], name)
+        levels.append(dict(vint=vint, vbp=vbp))
+    return levels
+
+
+# ------------------------------------------------------------------------------
+# ring path at held vint and vp
+# ------------------------------------------------------------------------------
+
+def ring_deck(env, band, vint, vp, name, window=WINDOW, step=20e-12):
+    vdd = env["vdd"]
+    lines = ["vsup vdd 0 {vdd}",
+             "vvint vint 0 %.6f" % vint,
+             "vvp vp 0 %.6f" % vp,
+             "vlow low 0 0",
+             "xring vint vp b0 b1 b2 ring_out vring vdd 0 ring",
+             "xlvl ring_out vring clk_int vdd 0 lvlshift",
+             "xbuf clk_int vdd clk_out vdd 0 buffer",
+             "xpre clk_int low pre_out vdd 0 prescaler",
+             "cspine clk_out 0 1p",
+             "cpre_load pre_out 0 5f"]
+    lines += ["cw_%s %s 0 5f" % (net, net) for net in RING_NETS]
+    lines += ["vb%d b%d 0 %g" % (k, k, vdd if (band >> k) & 1 else 0.0) for k in range(3)]
+    lines += [".ic v(ring_out)=0",
+              ".option method=trap",
+              ".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "tran %.4gp %.4gn 0 %.4gp" % (step * 1e12, (SETTLE + window) * 1e9, step * 1e12),
+              "wrdata %s.dat v(clk_out) v(vring) i(vsup)" % name,
+              "quit",
+              ".endc"]
+    return spicerun.compose(TITLE_RING, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
+
+
+def ring_point(env, band, vint, vp, name):
+    """Spine frequency, vring and supply power at one held vint and vp."""
+    folder = env["SIGNOFF_DIR"]
+
+    # a slow point is run again over a window ten times longer
+    for window, step in ((WINDOW, 20e-12), (10 * WINDOW, 100e-12)):
+        spicerun.run(ring_deck(env, band, vint, vp, name, window, step), folder, name)
+        t, v = waveform.read_wrdata(os.path.join(folder, name + ".dat"), ["v(clk_out)", "v(vring)", "i(vsup)"])
+        rises = waveform.edges(t, v["v(clk_out)"], env["vdd"] / 2, "rise")
+        rises = rises[rises > SETTLE]
+        if len(rises) >= 4:
+            break
+    if len(rises) < 4:
+        raise spicerun.SimulationError("%s: the ring gave fewer than 4 spine cycles in %.0f ns (band %d, vint %.3f V)"
+                                       % (name, window * 1e9, band, vint))
+    t0, t1 = rises[0], rises[-1]
+    window = (t >= t0) & (t <= t1)
+    return dict(band=band, vint_v=vint, vp_v=vp,
+                f_mhz=waveform.frequency(rises) / 1e6,
+                vring_v=float(v["v(vring)"][window].mean()),
+                power_mw=waveform.average_power(t, v["i(vsup)"], env["vdd"], t0, t1) * 1e3)
+
+
+def measure(env, points, name):
+    """Each point: coarse, fine, band, and optionally vp (else vbp)."""
+    levels = dac_levels(env, [(p["coarse"], p["fine"]) for p in points], name + "_dac")
     results = []
-    for index, point in enumerate(points):
-        span, vint, vring, vp, isup = spicerun.require(
-            figures, ["p%d_%s" % (index, key) for key in ("span", "vint", "vring", "vp", "isup")], name)
-        if span <= 0:
-            raise spicerun.SimulationError("%s: point %d gave no period" % (name, index))
-        result = dict(point)
-        result.update(f_mhz=cycles / span / 1e6, vint_v=vint, vring_v=vring, vp_v=vp,
-                      power_mw=-isup * vdd * 1e3)
+    for index, (point, level) in enumerate(zip(points, levels)):
+        result = ring_point(env, point["band"], level["vint"], point.get("vp", level["vbp"]),
+                            "%s_%d" % (name, index))
+        result.update(point)
+        result["vbp_v"] = level["vbp"]
         results.append(result)
     return results
 
@@ -116,44 +136,48 @@ def interpolate_code(codes, freqs, target):
     return None
 
 
-def find_codes(env, target_mhz, centre_mhz=387.0):
-    """Coarse level, band and fine code for target_mhz at this corner.
-
-    The coarse level is set so the middle band at mid fine code runs near the
-    centre of the range, the band closest at mid fine code is kept, and the
-    fine code is interpolated then checked by one more run.
-    """
-    coarse_grid = [0, 16, 32, 48, 63]
-    sweep = measure(env, [dict(coarse=c, fine=128, band=4) for c in coarse_grid], "coarse_sweep")
+def find_coarse(env, centre_mhz=387.0):
+    """Coarse level that puts the middle band at mid fine code near the centre
+    of the range, and the band ladder there."""
+    coarse_grid = [0, 16, 32, 48]
+    sweep = measure(env, [dict(coarse=c, fine=128, band=4) for c in coarse_grid], "coarse")
     coarse = interpolate_code(coarse_grid, [p["f_mhz"] for p in sweep], centre_mhz)
-    coarse = 0 if coarse is None and sweep[0]["f_mhz"] < centre_mhz else coarse
-    coarse = 63 if coarse is None else int(round(coarse))
+    if coarse is None:
+        coarse = 0 if sweep[0]["f_mhz"] < centre_mhz else coarse_grid[-1]
+    coarse = int(round(coarse))
+    ladder = measure(env, [dict(coarse=coarse, fine=128, band=b) for b in range(8)], "ladder")
+    return dict(coarse=coarse, sweep=sweep, ladder=ladder)
 
-    ladder = measure(env, [dict(coarse=coarse, fine=128, band=b) for b in range(8)], "band_ladder")
+
+def find_codes(env, target_mhz, level):
+    """Band and fine code for target_mhz at the coarse level found.
+
+    The band closest at mid fine code is kept, and the fine code is
+    interpolated, then corrected once from a check run.
+    """
+    coarse, ladder = level["coarse"], level["ladder"]
     band = min(range(8), key=lambda b: abs(math.log(ladder[b]["f_mhz"] / target_mhz)))
-
-    ends = measure(env, [dict(coarse=coarse, fine=f, band=band) for f in (0, 255)], "fine_ends")
+    tag = int(round(target_mhz))
+    ends = measure(env, [dict(coarse=coarse, fine=f, band=band) for f in (0, 255)], "ends_%d" % tag)
     codes = [0, 128, 255]
     freqs = [ends[0]["f_mhz"], ladder[band]["f_mhz"], ends[1]["f_mhz"]]
     fine = interpolate_code(codes, freqs, target_mhz)
     if fine is None:
         raise spicerun.SimulationError("target %.1f MHz outside band %d's fine range %.1f..%.1f MHz"
                                        % (target_mhz, band, min(freqs), max(freqs)))
-    fine = int(round(fine))
-    check = measure(env, [dict(coarse=coarse, fine=fine, band=band)], "fine_check")[0]
     lsb_mhz = abs(freqs[0] - freqs[2]) / 255.0
-    fine = int(round(min(255, max(0, fine + (check["f_mhz"] - target_mhz) / lsb_mhz))))
-    return dict(coarse=coarse, band=band, fine=fine, ladder=ladder, sweep=sweep, ends=ends,
-                check=check, lsb_mhz=lsb_mhz)
+    check = measure(env, [dict(coarse=coarse, fine=int(round(fine)), band=band)], "check_%d" % tag)[0]
+    fine = int(round(min(255, max(0, round(fine) + (check["f_mhz"] - target_mhz) / lsb_mhz))))
+    return dict(coarse=coarse, band=band, fine=fine, ladder=ladder, ends=ends,
+                check=check, lsb_mhz=lsb_mhz, fine_ratio=max(freqs) / min(freqs))
 
 
-def fit_gains(env, codes, vbp, dv_int=0.004, dv_p=0.03):
-    """Ring gains at the chosen band: f = f0 + Kint (vint - vint0) + Kp (vp - vbp)."""
-    vint0 = codes["check"]["vint_v"]
-    points = [dict(coarse=codes["coarse"], band=codes["band"], vint=vint0 + d, vp=vbp + e)
-              for d, e in ((0, 0), (dv_int, 0), (-dv_int, 0), (0, dv_p), (0, -dv_p))]
-    runs = measure(env, points, "gain_fit", forced_vint=True, forced_vp=True)
+def fit_gains(env, codes, dv_int=0.004, dv_p=0.03):
+    """Ring gains at the chosen codes: f = f0 + Kint (vint - vint0) + Kp (vp - vbp)."""
+    level = dac_levels(env, [(codes["coarse"], codes["fine"])], "fit_dac")[0]
+    vint0, vbp = level["vint"], level["vbp"]
+    runs = [ring_point(env, codes["band"], vint0 + d, vbp + e, "fit_%d" % index)
+            for index, (d, e) in enumerate(((0, 0), (dv_int, 0), (-dv_int, 0), (0, dv_p), (0, -dv_p)))]
     f = [run["f_mhz"] * 1e6 for run in runs]
     return dict(f0=f[0], vint0=vint0, vp0=vbp,
-                kint=(f[1] - f[2]) / (2 * dv_int), kp=(f[3] - f[4]) / (2 * dv_p),
-                runs=runs)
+                kint=(f[1] - f[2]) / (2 * dv_int), kp=(f[3] - f[4]) / (2 * dv_p), runs=runs)

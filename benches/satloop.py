@@ -18,11 +18,13 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import fullloop      # noqa: E402
 import netcheck      # noqa: E402
 import oscillator    # noqa: E402
 import settle        # noqa: E402
 import spicerun      # noqa: E402
 import tran10        # noqa: E402
+from meas import waveform  # noqa: E402
 
 LEAF_CELLS = ["bias", "pfd", "pump", "ring", "lvlshift", "buffer", "prescaler", "counter", "retime", "dac"]
 F_REF_MHZ = 25.0
@@ -59,21 +61,28 @@ def range_figures(env):
     say("f_min_mhz", ends[3]["f_mhz"])
 
 
-def codes_for(env, n):
-    codes = oscillator.find_codes(env, n * F_REF_MHZ)
-    for band, point in enumerate(codes["ladder"]):
-        say("n%d_band%d_mhz" % (n, band), point["f_mhz"])
-    say("n%d_coarse" % n, codes["coarse"])
+def coarse_level(env):
+    level = oscillator.find_coarse(env)
+    say("coarse", level["coarse"])
+    for band, point in enumerate(level["ladder"]):
+        say("band%d_mhz" % band, point["f_mhz"])
+    return level
+
+
+def codes_for(env, n, level):
+    codes = oscillator.find_codes(env, n * F_REF_MHZ, level)
     say("n%d_band" % n, codes["band"])
     say("n%d_fine" % n, codes["fine"])
     say("n%d_fine_lsb_mhz" % n, codes["lsb_mhz"])
+    say("n%d_fine_ratio" % n, codes["fine_ratio"])
     return codes
 
 
 def blocks(env):
     range_figures(env)
+    level = coarse_level(env)
     for n in (12, 20):
-        codes_for(env, n)
+        codes_for(env, n, level)
 
 
 # ------------------------------------------------------------------------------
@@ -81,15 +90,15 @@ def blocks(env):
 # ------------------------------------------------------------------------------
 
 def loop(env):
-    codes = codes_for(env, 20)
-    vbp = codes["check"]["vp_v"]
-    fit = oscillator.fit_gains(env, codes, vbp)
+    codes = codes_for(env, 20, coarse_level(env))
+    fit = oscillator.fit_gains(env, codes)
     say("kp_mhz_per_v", fit["kp"] / 1e6)
     say("kint_mhz_per_v", fit["kint"] / 1e6)
-    start = time.process_time()
     wall = time.time()
     result = settle.run(env, codes, fit, n=20)
     say("settle_wall_s", time.time() - wall)
+    say("settle_cpu_s", result["stats"]["seconds"])
+    say("settle_points", result["stats"]["accepted"])
     errors = result["errors"]
     say("settle_cycles", len(errors))
     say("first_error_ps", errors[0] * 1e12)
@@ -104,8 +113,9 @@ def loop(env):
 def ten_cycles(env):
     count_errors = 0
     sign_errors = 0
+    level = coarse_level(env)
     for n in (12, 20):
-        codes = codes_for(env, n)
+        codes = codes_for(env, n, level)
         for offset in (15e-9, -15e-9):
             wall = time.time()
             result = tran10.run_case(env, codes, n, offset)
@@ -122,12 +132,45 @@ def ten_cycles(env):
     say("sign_errors", sign_errors)
 
 
+# ------------------------------------------------------------------------------
+# whole transistor loop: timing run and settling run
+# ------------------------------------------------------------------------------
+
+def timing(env):
+    codes = codes_for(env, 20, coarse_level(env))
+    result = fullloop.run(env, codes, 20, 2e-9, 5, 3, "timing_n20")
+    stats = result["stats"]
+    per_us = stats["seconds"] / (5 * tran10.T_REF * 1e6)
+    say("timing_span_ns", 5 * tran10.T_REF * 1e9)
+    say("timing_points", stats["accepted"])
+    say("timing_cpu_s", stats["seconds"])
+    say("timing_cpu_s_per_us", per_us)
+    say("full_run_estimate_min", per_us * 150 * tran10.T_REF * 1e6 / 60)
+
+
+def loop_full(env):
+    codes = codes_for(env, 20, coarse_level(env))
+    wall = time.time()
+    result = fullloop.run(env, codes, 20, 2e-9, 150, 3, "full_n20")
+    say("full_wall_s", time.time() - wall)
+    say("full_cpu_s", result["stats"]["seconds"])
+    half = env["vdd"] / 2
+    errors = waveform.phase_errors(waveform.edges(result["t"], result["v"]["v(ref)"], half, "rise"),
+                                   waveform.edges(result["t"], result["v"]["v(fb)"], half, "rise"))
+    say("full_cycles", len(errors))
+    say("full_final_error_ps", errors[-1] * 1e12)
+    say("full_lock_cycles", waveform.lock_cycles(errors, 100e-12))
+
+
+MODES = {"blocks": blocks, "loop": loop, "tran10": ten_cycles, "timing": timing, "loop_full": loop_full}
+
+
 def main(argv):
-    if len(argv) != 2 or argv[1] not in ("blocks", "loop", "tran10"):
-        print("usage: satloop.py blocks|loop|tran10", file=sys.stderr)
+    if len(argv) != 2 or argv[1] not in MODES:
+        print("usage: satloop.py %s" % "|".join(MODES), file=sys.stderr)
         return 2
     env = environment()
-    {"blocks": blocks, "loop": loop, "tran10": ten_cycles}[argv[1]](env)
+    MODES[argv[1]](env)
     return 0
 
 

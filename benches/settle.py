@@ -28,6 +28,7 @@ OUT_BITS = (["f%d" % k for k in range(8)] + ["c%d" % k for k in range(6)] +
             ["p%d" % k for k in range(4)] + ["s", "gate_en", "tracking"])
 DRIVEN = set(["f%d" % k for k in range(8)] + ["c%d" % k for k in range(6)] +
              ["isel%d" % k for k in range(3)])
+ALL_DRIVEN = set(OUT_BITS) - {"tracking"}
 
 
 # ------------------------------------------------------------------------------
@@ -105,13 +106,14 @@ def deck(env, vvp, codes, fit, n, phase_error, cycles, stage_start, stage_last, 
               "set wr_singlescale",
               "set wr_vecnames",
               "tran 20p %.6gn 0 50p" % (stop * 1e9),
+              "rusage all",
               "wrdata %s.dat v(ref) v(fb) v(vp) v(vint) v(pdev)" % name,
               "quit",
               ".endc"]
     return spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
 
 
-def logic_lines(vdd, vvp, constants):
+def logic_lines(vdd, vvp, constants, driven=DRIVEN):
     lines = [".model tobit adc_bridge(in_low=%g in_high=%g rise_delay=10p fall_delay=10p)" % (vdd / 2, vdd / 2),
              ".model tovolt dac_bridge(out_low=0 out_high=%g out_undef=0 input_load=1f t_rise=50p t_fall=50p)" % vdd,
              ".model one d_pullup(load=1f)",
@@ -123,7 +125,7 @@ def logic_lines(vdd, vvp, constants):
     # d_cosim takes the first node of a vector as its most significant bit
     lines.append("alogic [%s] [%s] logic" % (" ".join("d_" + b for b in reversed(IN_BITS)),
                                              " ".join("d_" + b for b in reversed(OUT_BITS))))
-    driven = [b for b in OUT_BITS if b in DRIVEN]
+    driven = [b for b in OUT_BITS if b in driven]
     lines.append("abits [%s] [%s] tovolt" % (" ".join("d_" + b for b in driven),
                                               " ".join(driven)))
     return lines
@@ -139,8 +141,10 @@ def run(env, codes, fit, n=20, phase_error=2e-9, cycles=150, stage_start=3, stag
     name = "settle_n%d" % n
     text = deck(env, vvp.name, codes, fit, n, phase_error, cycles, stage_start, stage_last, name)
     spicerun.run(text, folder, name)
+    import fullloop
+    stats = fullloop.statistics(open(os.path.join(folder, name + ".log")).read())
     t, v = waveform.read_wrdata(os.path.join(folder, name + ".dat"), ["v(ref)", "v(fb)", "v(vp)", "v(vint)"])
     half = env["vdd"] / 2
     errors = waveform.phase_errors(waveform.edges(t, v["v(ref)"], half, "rise"),
                                    waveform.edges(t, v["v(fb)"], half, "rise"))
-    return dict(errors=errors, lock_cycles=waveform.lock_cycles(errors, 100e-12), t=t, v=v)
+    return dict(errors=errors, lock_cycles=waveform.lock_cycles(errors, 100e-12), t=t, v=v, stats=stats)

@@ -37,6 +37,9 @@ module satloop_logic (
     logic [7:0] code_integer;
     logic [9:0] code_fraction;
     logic [2:0] stage;
+    logic [7:0] fine_modulated;
+    logic [5:0] coarse_held;
+    logic [2:0] band_held;
 
     // ---------------------------------------------------------------------------
     // Reset and input synchronisers
@@ -94,7 +97,7 @@ module satloop_logic (
         .enable        (loop_closed),
         .code_integer  (code_integer),
         .code_fraction (code_fraction),
-        .code_out      (fine)
+        .code_out      (fine_modulated)
     );
 
     // ---------------------------------------------------------------------------
@@ -114,12 +117,30 @@ module satloop_logic (
         .integral_load_code   (integral_load_code),
         .integral_stage_first (integral_stage_first),
         .loop_closed          (loop_closed),
-        .coarse               (coarse),
-        .band                 (band),
+        .coarse               (coarse_held),
+        .band                 (band_held),
         .isel                 (isel),
         .p                    (p),
         .s                    (s),
         .gate_en              (gate_en)
     );
+
+    // ---------------------------------------------------------------------------
+    // Preset codes
+    // ---------------------------------------------------------------------------
+    // While the loop is open, a preset reaches the DAC and the ring at once,
+    // through reset too, so vint is never pulled towards the reset codes
+    // during the cycles the synchronisers take. The presets are static.
+    always_comb begin
+        if (preset_en && !loop_closed) begin
+            fine   = preset_fine;
+            coarse = preset_coarse;
+            band   = preset_band;
+        end else begin
+            fine   = fine_modulated;
+            coarse = coarse_held;
+            band   = band_held;
+        end
+    end
 
 endmodule

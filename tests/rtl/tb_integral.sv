@@ -389,7 +389,12 @@ module tb_integral;
         rst_n = 1'b0;
         #1;
         check_outputs("reset asserted in operation");
-        if (fine !== 8'd128 || coarse !== 6'd32 || band !== 3'd4 || gate_en !== 1'b0 || tracking !== 1'b0)
+        // with a preset enabled, reset shows the preset codes, not the reset values
+        if (fine !== 8'd129 || coarse !== preset_coarse || band !== preset_band || gate_en !== 1'b0 || tracking !== 1'b0)
+            fail("preset values in reset during operation");
+        preset_en = 1'b0;
+        #1;
+        if (fine !== 8'd128 || coarse !== 6'd32 || band !== 3'd4)
             fail("reset values in operation");
         repeat (3) @(posedge ref_clk);
         #11;

@@ -1,0 +1,79 @@
+# ==============================================================================
+# fullloop.py    Whole transistor loop with the logic in co-simulation
+# ==============================================================================
+"""Every analog block as transistors and the logic in d_cosim. Used for the
+timing run that decides the form of the settling run, and for the whole
+transistor settling run that is kept as a make target."""
+
+import os
+import re
+
+import settle
+import spicerun
+import tran10
+from meas import waveform
+
+TITLE = "satloop whole transistor loop"
+T_REF = tran10.T_REF
+
+
+def deck(env, vvp, codes, n, ref_first, stop, stage, name, record):
+    vdd = env["vdd"]
+    ports = ("ref clk_out early fb f0 f1 f2 f3 f4 f5 f6 f7 c0 c1 c2 c3 c4 c5 band0 band1 band2 "
+             "isel0 isel1 isel2 p0 p1 p2 p3 s gate_en div_rstb vdd 0")
+    lines = ["vsup vdd 0 {vdd}",
+             "vref refsrc 0 pulse(0 %g %.6gn 100p 100p %.6gn %.6gn)"
+             % (vdd, ref_first * 1e9, (T_REF / 2 - 100e-12) * 1e9, T_REF * 1e9),
+             "rref refsrc ref %d" % tran10.RREF,
+             "vrstn rstn_a 0 pwl(0 0 1n 0 1.1n %g)" % vdd,
+             "vrst div_rstb 0 pwl(0 0 %.6gn 0 %.6gn %g)"
+             % (tran10.RELEASE * 1e9, tran10.RELEASE * 1e9 + 0.1, vdd),
+             "xdut %s satloop" % ports,
+             "cspine clk_out 0 1p",
+             ".ic v(xdut.ring_out)=0 v(xdut.up)=0 v(xdut.dn)=0",
+             ".include %s" % env["TOP"],
+             ".option method=trap"]
+    constants = settle.constant_bits(n, codes, stage, stage)
+    lines += settle.logic_lines(vdd, vvp, constants, driven=settle.ALL_DRIVEN)
+    lines += [".control",
+              "set num_threads=1",
+              "set wr_singlescale",
+              "set wr_vecnames",
+              "tran 10p %.6gn 0 10p" % (stop * 1e9),
+              "rusage all",
+              "wrdata %s.dat %s" % (name, " ".join(record)),
+              "quit",
+              ".endc"]
+    return spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
+
+
+def run(env, codes, n, phase_error, stop_cycles, stage, name):
+    """fb starts phase_error late against ref; returns the waveforms and run statistics."""
+    folder = env["SIGNOFF_DIR"]
+    vvp = settle.build_logic(folder, env["ROOT"])
+    pre = "%s_pre" % name
+    spicerun.run(tran10.deck(env, codes, n, None, tran10.RELEASE + 100e-9, pre), folder, pre)
+    t, v = waveform.read_wrdata(os.path.join(folder, pre + ".dat"), ["v(fb)"])
+    fb_edges = waveform.edges(t, v["v(fb)"], env["vdd"] / 2, "rise")
+    if len(fb_edges) < 1:
+        raise spicerun.SimulationError("%s: the divider gave no fb edge" % pre)
+    ref_first = fb_edges[0] - phase_error
+    stop = ref_first + stop_cycles * T_REF
+    record = ["v(ref)", "v(fb)", "v(xdut.vp)", "v(xdut.vint)"]
+    spicerun.run(deck(env, vvp.name, codes, n, ref_first, stop, stage, name, record), folder, name)
+    log = open(os.path.join(folder, name + ".log")).read()
+    t, v = waveform.read_wrdata(os.path.join(folder, name + ".dat"), record)
+    return dict(t=t, v=v, stats=statistics(log), stop=stop)
+
+
+def statistics(log):
+    """Accepted time points and CPU seconds of the transient, from ngspice's rusage."""
+    found = {}
+    for key, pattern in (("accepted", r"Accepted timepoints\s*=\s*([0-9.eE+-]+)"),
+                         ("points", r"Transient timepoints\s*=\s*([0-9.eE+-]+)"),
+                         ("seconds", r"Transient analysis time\s*=\s*([0-9.eE+-]+)")):
+        match = re.search(pattern, log)
+        if not match:
+            raise spicerun.SimulationError("run statistics missing: %s" % key)
+        found[key] = float(match.group(1))
+    return found

@@ -1,0 +1,156 @@
+* ==============================================================================
+* ring.sp    Regulated current-starved ring with band bank
+* ==============================================================================
+* Junctions: ng=1 as=ad=w*0.34u ps=pd=2*(w+0.34u); ng>1 is the per-finger rule
+* times ng, so as=ad=w*0.34u ps=pd=2*(w+ng*0.34u).
+* Wire load: Cw_<net> <net> vss 1f on every net inside a subcircuit.
+
+* ==============================================================================
+* Logic gates for the band decoder
+* ==============================================================================
+.subckt ring_inv a y vdd vss
+XMp     y      a      vdd    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  $ static logic, minimum load
+XMn     y      a      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic, minimum load
+.ends ring_inv
+
+.subckt ring_nand2 a b y vdd vss
+XMpa    y      a      vdd    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  $ static logic
+XMpb    y      b      vdd    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  $ static logic
+XMna    y      a      mid    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
+XMnb    mid    b      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
+Cw_mid  mid    vss    1f
+.ends ring_nand2
+
+.subckt ring_nand3 a b c y vdd vss
+XMpa    y      a      vdd    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  $ static logic
+XMpb    y      b      vdd    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  $ static logic
+XMpc    y      c      vdd    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  $ static logic
+XMna    y      a      mid1   vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
+XMnb    mid1   b      mid2   vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
+XMnc    mid2   c      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
+Cw_mid1 mid1   vss    1f
+Cw_mid2 mid2   vss    1f
+.ends ring_nand3
+
+.subckt ring_nor2 a b y vdd vss
+XMpa    mid    a      vdd    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  $ static logic
+XMpb    y      b      mid    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  $ static logic
+XMna    y      a      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
+XMnb    y      b      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
+Cw_mid  mid    vss    1f
+.ends ring_nor2
+
+.subckt ring_nor3 a b c y vdd vss
+XMpa    mid1   a      vdd    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  $ static logic
+XMpb    mid2   b      mid1   vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  $ static logic
+XMpc    y      c      mid2   vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  $ static logic
+XMna    y      a      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
+XMnb    y      b      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
+XMnc    y      c      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
+Cw_mid1 mid1   vss    1f
+Cw_mid2 mid2   vss    1f
+.ends ring_nor3
+
+* ==============================================================================
+* Thermometer decoder, band 0 fastest
+* ==============================================================================
+* Segment k is switched in for every band code of k or more.
+.subckt ring_decode band0 band1 band2 t1 t2 t3 t4 t5 t6 t7 vdd vss
+* input buffers
+Xin0    band0 bn0 vdd vss ring_inv
+Xin1    band1 bn1 vdd vss ring_inv
+Xin2    band2 bn2 vdd vss ring_inv
+Xbt0    bn0   b0  vdd vss ring_inv
+Xbt1    bn1   b1  vdd vss ring_inv
+
+* code >= k
+Xt1     bn0 bn1 bn2 t1 vdd vss ring_nand3
+Xt2     bn1 bn2 t2     vdd vss ring_nand2
+Xnand01 b0  b1  nand01 vdd vss ring_nand2
+Xt3     nand01 bn2 t3  vdd vss ring_nand2
+Xt4     bn2 t4         vdd vss ring_inv
+Xnor01  b0  b1  nor01  vdd vss ring_nor2
+Xt5     bn2 nor01 t5   vdd vss ring_nor2
+Xt6     bn2 bn1 t6     vdd vss ring_nor2
+Xt7     bn2 bn1 bn0 t7 vdd vss ring_nor3
+
+* wire load
+Cw_bn0    bn0    vss    1f
+Cw_bn1    bn1    vss    1f
+Cw_bn2    bn2    vss    1f
+Cw_b0     b0     vss    1f
+Cw_b1     b1     vss    1f
+Cw_nand01 nand01 vss    1f
+Cw_nor01  nor01  vss    1f
+.ends ring_decode
+
+* ==============================================================================
+* Starved inverter stage
+* ==============================================================================
+* The PMOS runs from the regulated rail unstarved, because the follower already
+* sets the drive and a second starving device would cost headroom at ss.
+.subckt ring_stage in out vp vring vss
+XMp     out    in     vring  vring sg13_lv_pmos w=75u l=0.13u ng=15 as={75u*0.34u} ad={75u*0.34u} ps={2*(75u+15*0.34u)} pd={2*(75u+15*0.34u)}  $ unstarved, sized against the starved fall
+XMn     out    in     foot   vss  sg13_lv_nmos w=54u l=0.13u ng=11 as={54u*0.34u} ad={54u*0.34u} ps={2*(54u+11*0.34u)} pd={2*(54u+11*0.34u)}  $ pull-down, 5 um fingers
+XMs     foot   vp     vss    vss  sg13_lv_nmos w=22u l=0.26u ng=4 as={22u*0.34u} ad={22u*0.34u} ps={2*(22u+4*0.34u)} pd={2*(22u+4*0.34u)}  $ 2x min L: flicker, width sets Kp
+Cw_foot foot   vss    1f
+.ends ring_stage
+
+* ==============================================================================
+* Band bank, one stage
+* ==============================================================================
+* The MIM bottom plate sits on the switch side, away from the ring node.
+.subckt ring_bank node t1 t2 t3 t4 t5 t6 t7 vss
+XC1     node   plate1 cap_cmim w=6.43u l=6.43u              $ segment 1, about 62 fF
+XC2     node   plate2 cap_cmim w=6.89u l=6.89u              $ segment 2, about 71 fF
+XC3     node   plate3 cap_cmim w=7.42u l=7.42u              $ segment 3, about 83 fF
+XC4     node   plate4 cap_cmim w=7.97u l=7.97u              $ segment 4, about 95 fF
+XC5     node   plate5 cap_cmim w=8.57u l=8.57u              $ segment 5, about 110 fF
+XC6     node   plate6 cap_cmim w=9.23u l=9.23u              $ segment 6, about 128 fF
+XC7     node   plate7 cap_cmim w=9.93u l=9.93u              $ segment 7, about 148 fF
+XMsw1   plate1 t1     vss    vss  sg13_lv_nmos w=4.5u l=0.13u as={4.5u*0.34u} ad={4.5u*0.34u} ps={2*(4.5u+0.34u)} pd={2*(4.5u+0.34u)}  $ Ron C under 40 ps
+XMsw2   plate2 t2     vss    vss  sg13_lv_nmos w=5.5u l=0.13u as={5.5u*0.34u} ad={5.5u*0.34u} ps={2*(5.5u+0.34u)} pd={2*(5.5u+0.34u)}  $ Ron C under 40 ps
+XMsw3   plate3 t3     vss    vss  sg13_lv_nmos w=6u l=0.13u as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)}  $ Ron C under 40 ps
+XMsw4   plate4 t4     vss    vss  sg13_lv_nmos w=7u l=0.13u as={7u*0.34u} ad={7u*0.34u} ps={2*(7u+0.34u)} pd={2*(7u+0.34u)}  $ Ron C under 40 ps
+XMsw5   plate5 t5     vss    vss  sg13_lv_nmos w=8.5u l=0.13u as={8.5u*0.34u} ad={8.5u*0.34u} ps={2*(8.5u+0.34u)} pd={2*(8.5u+0.34u)}  $ Ron C under 40 ps
+XMsw6   plate6 t6     vss    vss  sg13_lv_nmos w=9.5u l=0.13u as={9.5u*0.34u} ad={9.5u*0.34u} ps={2*(9.5u+0.34u)} pd={2*(9.5u+0.34u)}  $ Ron C under 40 ps
+XMsw7   plate7 t7     vss    vss  sg13_lv_nmos w=11u l=0.13u as={11u*0.34u} ad={11u*0.34u} ps={2*(11u+0.34u)} pd={2*(11u+0.34u)}  $ Ron C under 40 ps
+Cw_plate1 plate1 vss 1f
+Cw_plate2 plate2 vss 1f
+Cw_plate3 plate3 vss 1f
+Cw_plate4 plate4 vss 1f
+Cw_plate5 plate5 vss 1f
+Cw_plate6 plate6 vss 1f
+Cw_plate7 plate7 vss 1f
+.ends ring_bank
+
+* ==============================================================================
+* Ring
+* ==============================================================================
+.subckt ring vint vp band0 band1 band2 out vring vdd vss
+* follower and rail decap
+XMfol   vdd    vint   vring  vss  sg13_lv_nmos w=14400u l=0.13u ng=1440 as={14400u*0.34u} ad={14400u*0.34u} ps={2*(14400u+1440*0.34u)} pd={2*(14400u+1440*0.34u)}  $ wide: Vgs under 0.4 V at ss
+XMdec   vss    vring  vss    vss  sg13_lv_nmos w=600u l=5u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ rail decap, NMOS capacitor
+
+* stages
+Xs1     out  n1   vp vring vss ring_stage
+Xs2     n1   n2   vp vring vss ring_stage
+Xs3     n2   out  vp vring vss ring_stage
+
+* band banks and decoder
+Xdec    band0 band1 band2 t1 t2 t3 t4 t5 t6 t7 vdd vss ring_decode
+Xb1     n1   t1 t2 t3 t4 t5 t6 t7 vss ring_bank
+Xb2     n2   t1 t2 t3 t4 t5 t6 t7 vss ring_bank
+Xb3     out  t1 t2 t3 t4 t5 t6 t7 vss ring_bank
+
+* wire load
+Cw_n1     n1     vss    1f
+Cw_n2     n2     vss    1f
+Cw_t1     t1     vss    1f
+Cw_t2     t2     vss    1f
+Cw_t3     t3     vss    1f
+Cw_t4     t4     vss    1f
+Cw_t5     t5     vss    1f
+Cw_t6     t6     vss    1f
+Cw_t7     t7     vss    1f
+.ends ring
