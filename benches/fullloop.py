@@ -25,7 +25,7 @@ def deck(env, vvp, codes, n, ref_first, stop, stage, name, record):
              "vref refsrc 0 pulse(0 %g %.6gn 100p 100p %.6gn %.6gn)"
              % (vdd, ref_first * 1e9, (T_REF / 2 - 100e-12) * 1e9, T_REF * 1e9),
              "rref refsrc ref %d" % tran10.RREF,
-             "vrstn rstn_a 0 pwl(0 0 1n 0 1.1n %g)" % vdd,
+             "vrstn rstn_a 0 pwl(0 %g 0.5n %g 0.6n 0 1n 0 1.1n %g)" % (vdd, vdd, vdd),
              "vrst div_rstb 0 pwl(0 0 %.6gn 0 %.6gn %g)"
              % (tran10.RELEASE * 1e9, tran10.RELEASE * 1e9 + 0.1, vdd),
              "xdut %s satloop" % ports,
@@ -39,7 +39,7 @@ def deck(env, vvp, codes, n, ref_first, stop, stage, name, record):
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
-              "tran 10p %.6gn 0 10p" % (stop * 1e9),
+              "tran %.4gp %.6gn 0 %.4gp" % (tran10.STEP * 1e12, stop * 1e9, tran10.STEP * 1e12),
               "rusage all",
               "wrdata %s.dat %s" % (name, " ".join(record)),
               "quit",
@@ -51,13 +51,7 @@ def run(env, codes, n, phase_error, stop_cycles, stage, name):
     """fb starts phase_error late against ref; returns the waveforms and run statistics."""
     folder = env["SIGNOFF_DIR"]
     vvp = settle.build_logic(folder, env["ROOT"])
-    pre = "%s_pre" % name
-    spicerun.run(tran10.deck(env, codes, n, None, tran10.RELEASE + 100e-9, pre), folder, pre)
-    t, v = waveform.read_wrdata(os.path.join(folder, pre + ".dat"), ["v(fb)"])
-    fb_edges = waveform.edges(t, v["v(fb)"], env["vdd"] / 2, "rise")
-    if len(fb_edges) < 1:
-        raise spicerun.SimulationError("%s: the divider gave no fb edge" % pre)
-    ref_first = fb_edges[0] - phase_error
+    ref_first = tran10.first_fb_edge(env, codes, n) - phase_error
     stop = ref_first + stop_cycles * T_REF
     record = ["v(ref)", "v(fb)", "v(xdut.vp)", "v(xdut.vint)"]
     spicerun.run(deck(env, vvp.name, codes, n, ref_first, stop, stage, name, record), folder, name)

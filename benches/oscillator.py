@@ -172,6 +172,27 @@ def find_codes(env, target_mhz, level):
                 check=check, lsb_mhz=lsb_mhz, fine_ratio=max(freqs) / min(freqs))
 
 
+def overlap_pct(spans):
+    """Smallest overlap of adjacent bands, as a share of the narrower band (%).
+
+    spans lists each band's two end frequencies in band order; band k + 1
+    must lie below band k. Overlap is negative where two bands leave a gap.
+    """
+    if len(spans) < 2:
+        raise ValueError("need at least two bands")
+    ordered = [tuple(sorted(span)) for span in spans]
+    worst = None
+    for (low, high), (next_low, next_high) in zip(ordered, ordered[1:]):
+        if not (next_high < high and next_low < low):
+            raise ValueError("bands are not in descending order of frequency")
+        narrower = min(high - low, next_high - next_low)
+        if narrower <= 0:
+            raise ValueError("a band has no width")
+        share = 100.0 * (next_high - low) / narrower
+        worst = share if worst is None else min(worst, share)
+    return worst
+
+
 def fit_gains(env, codes, dv_int=0.004, dv_p=0.03):
     """Ring gains at the chosen codes: f = f0 + Kint (vint - vint0) + Kp (vp - vbp)."""
     level = dac_levels(env, [(codes["coarse"], codes["fine"])], "fit_dac")[0]

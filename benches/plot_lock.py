@@ -14,7 +14,7 @@ from meas import waveform  # noqa: E402
 
 
 def main(source, target, vdd=1.2):
-    t, v = waveform.read_wrdata(source, ["v(ref)", "v(fb)", "v(vp)", "v(vint)"])
+    t, v = waveform.read_wrdata(source, ["v(ref)", "v(fb)", "v(vp)", "v(vint)", "v(pdev)"])
     ref = waveform.edges(t, v["v(ref)"], vdd / 2, "rise")
     fb = waveform.edges(t, v["v(fb)"], vdd / 2, "rise")
     errors = waveform.phase_errors(ref, fb)

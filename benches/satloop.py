@@ -9,9 +9,9 @@
 and prints figures as `name = number`. It exits non-zero on any failed
 simulation, so a figure is never a left-over or a default."""
 
-import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -49,16 +49,30 @@ def environment():
 def range_figures(env):
     ends = oscillator.measure(env, [dict(coarse=0, fine=0, band=0),
                                     dict(coarse=63, fine=0, band=0),
-                                    dict(coarse=0, fine=255, band=0),
-                                    dict(coarse=63, fine=255, band=7)], "range_ends")
+                                    dict(coarse=0, fine=255, band=0)], "range_ends")
     for point in ends:
         tag = "c%d_f%d" % (point["coarse"], point["fine"])
         say("vint_%s_v" % tag, point["vint_v"])
         say("vring_%s_v" % tag, point["vring_v"])
+
+    # the ring may stop at the slowest codes, so the coarse level steps back
+    # until it runs; the lowest frequency is then the one at that level
+    for coarse in (63, 56, 48, 40, 32):
+        try:
+            slow = oscillator.measure(env, [dict(coarse=coarse, fine=255, band=7)], "range_slow_c%d" % coarse)[0]
+            break
+        except spicerun.SimulationError as error:
+            if "fewer than 4 spine cycles" not in str(error):
+                raise
+    else:
+        raise spicerun.SimulationError("band 7 does not run at any coarse level from 63 to 32")
+    say("vint_c%d_f255_v" % slow["coarse"], slow["vint_v"])
+    say("vring_c%d_f255_v" % slow["coarse"], slow["vring_v"])
+    say("slow_coarse", slow["coarse"])
     say("f_b0_fast_mhz", ends[0]["f_mhz"])
-    say("f_b7_slow_mhz", ends[3]["f_mhz"])
+    say("f_b7_slow_mhz", slow["f_mhz"])
     say("f_max_mhz", ends[0]["f_mhz"])
-    say("f_min_mhz", ends[3]["f_mhz"])
+    say("f_min_mhz", slow["f_mhz"])
 
 
 def coarse_level(env):
@@ -78,9 +92,29 @@ def codes_for(env, n, level):
     return codes
 
 
+def bias_figures(env):
+    deck = spicerun.deck_file(ROOT / "benches" / "bias.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    figures = spicerun.run(deck, env["SIGNOFF_DIR"], "bias")
+    for name in ("bias_startup_pct", "iref_pump_ua", "iref_dac_ua", "vbp_v"):
+        say(name, spicerun.require(figures, [name], "bias")[0])
+
+
+def band_overlap(env, level):
+    """Smallest overlap of adjacent bands over the fine range, as a share of the narrower band."""
+    points = [dict(coarse=level["coarse"], fine=f, band=b) for b in range(8) for f in (0, 255)]
+    runs = oscillator.measure(env, points, "bands")
+    spans = [(runs[2 * b]["f_mhz"], runs[2 * b + 1]["f_mhz"]) for b in range(8)]
+    for band, span in enumerate(spans):
+        say("band%d_low_mhz" % band, min(span))
+        say("band%d_high_mhz" % band, max(span))
+    say("band_overlap_pct", oscillator.overlap_pct(spans))
+
+
 def blocks(env):
+    bias_figures(env)
     range_figures(env)
     level = coarse_level(env)
+    band_overlap(env, level)
     for n in (12, 20):
         codes_for(env, n, level)
 
@@ -111,23 +145,28 @@ def loop(env):
 # ------------------------------------------------------------------------------
 
 def ten_cycles(env):
+    level = coarse_level(env)
+    codes = {n: codes_for(env, n, level) for n in (12, 20)}
+
+    # two runs at a time: each is one single-threaded ngspice
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        fb_first = dict(zip((12, 20), pool.map(lambda n: tran10.first_fb_edge(env, codes[n], n), (12, 20))))
+        cases = [(n, codes[n], offset) for n in (12, 20) for offset in (15e-9, -15e-9)]
+        results = list(pool.map(lambda case: tran10.run_case(env, case[1], case[0], case[2], fb_first[case[0]]),
+                                cases))
+
     count_errors = 0
     sign_errors = 0
-    level = coarse_level(env)
-    for n in (12, 20):
-        codes = codes_for(env, n, level)
-        for offset in (15e-9, -15e-9):
-            wall = time.time()
-            result = tran10.run_case(env, codes, n, offset)
-            tag = "n%d_%s" % (n, "late" if offset > 0 else "early")
-            say("%s_wall_s" % tag, time.time() - wall)
-            say("%s_count_errors" % tag, result["count_errors"])
-            say("%s_charge_mv" % tag, result["charge_v"] * 1e3)
-            say("%s_early" % tag, int(result["early"]))
-            count_errors += result["count_errors"]
-            sign_errors += result["sign_error"]
-            if n == 20 and offset > 0:
-                say("power_mw", result["power_mw"])
+    for (n, codes, offset), result in zip(cases, results):
+        tag = "n%d_%s" % (n, "late" if offset > 0 else "early")
+        say("%s_offset_ns" % tag, result["offset"] * 1e9)
+        say("%s_count_errors" % tag, result["count_errors"])
+        say("%s_charge_mv" % tag, result["charge_v"] * 1e3)
+        say("%s_early" % tag, int(result["early"]))
+        count_errors += result["count_errors"]
+        sign_errors += result["sign_error"]
+        if n == 20 and offset > 0:
+            say("power_mw", result["power_mw"])
     say("count_errors", count_errors)
     say("sign_errors", sign_errors)
 
@@ -145,13 +184,13 @@ def timing(env):
     say("timing_points", stats["accepted"])
     say("timing_cpu_s", stats["seconds"])
     say("timing_cpu_s_per_us", per_us)
-    say("full_run_estimate_min", per_us * 150 * tran10.T_REF * 1e6 / 60)
+    say("full_run_estimate_min", per_us * settle.CYCLES * tran10.T_REF * 1e6 / 60)
 
 
 def loop_full(env):
     codes = codes_for(env, 20, coarse_level(env))
     wall = time.time()
-    result = fullloop.run(env, codes, 20, 2e-9, 150, 3, "full_n20")
+    result = fullloop.run(env, codes, 20, 2e-9, settle.CYCLES, 3, "full_n20")
     say("full_wall_s", time.time() - wall)
     say("full_cpu_s", result["stats"]["seconds"])
     half = env["vdd"] / 2

@@ -18,6 +18,7 @@ TITLE = "satloop settling run"
 T_REF = 40e-9
 RREF = 200
 EDGE_SHARPNESS = 80
+CYCLES = 100
 
 IN_BITS = (["ref", "rst_n", "early"] + ["n%d" % k for k in range(5)] +
            ["pband%d" % k for k in range(3)] + ["pcoarse%d" % k for k in range(6)] +
@@ -76,7 +77,7 @@ def deck(env, vvp, codes, fit, n, phase_error, cycles, stage_start, stage_last, 
              "vref refsrc 0 pulse(0 %g %.6gn 100p 100p %.6gn %.6gn)"
              % (vdd, ref_first * 1e9, (T_REF / 2 - 100e-12) * 1e9, T_REF * 1e9),
              "rref refsrc ref %d" % RREF,
-             "vrstn rstn_a 0 pwl(0 0 5n 0 5.1n %g)" % vdd,
+             "vrstn rstn_a 0 pwl(0 %g 1n %g 1.1n 0 5n 0 5.1n %g)" % (vdd, vdd, vdd),
              "",
              "* transistor blocks",
              "xbias iref_pump iref_dac vbp vdd 0 bias",
@@ -105,7 +106,7 @@ def deck(env, vvp, codes, fit, n, phase_error, cycles, stage_start, stage_last, 
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
-              "tran 20p %.6gn 0 50p" % (stop * 1e9),
+              "tran 20p %.6gn 0 200p" % (stop * 1e9),
               "rusage all",
               "wrdata %s.dat v(ref) v(fb) v(vp) v(vint) v(pdev)" % name,
               "quit",
@@ -135,7 +136,7 @@ def logic_lines(vdd, vvp, constants, driven=DRIVEN):
 # run and measure
 # ------------------------------------------------------------------------------
 
-def run(env, codes, fit, n=20, phase_error=2e-9, cycles=150, stage_start=3, stage_last=3):
+def run(env, codes, fit, n=20, phase_error=2e-9, cycles=CYCLES, stage_start=3, stage_last=3):
     folder = env["SIGNOFF_DIR"]
     vvp = build_logic(folder, env["ROOT"])
     name = "settle_n%d" % n
@@ -143,7 +144,7 @@ def run(env, codes, fit, n=20, phase_error=2e-9, cycles=150, stage_start=3, stag
     spicerun.run(text, folder, name)
     import fullloop
     stats = fullloop.statistics(open(os.path.join(folder, name + ".log")).read())
-    t, v = waveform.read_wrdata(os.path.join(folder, name + ".dat"), ["v(ref)", "v(fb)", "v(vp)", "v(vint)"])
+    t, v = waveform.read_wrdata(os.path.join(folder, name + ".dat"), ["v(ref)", "v(fb)", "v(vp)", "v(vint)", "v(pdev)"])
     half = env["vdd"] / 2
     errors = waveform.phase_errors(waveform.edges(t, v["v(ref)"], half, "rise"),
                                    waveform.edges(t, v["v(fb)"], half, "rise"))

@@ -67,7 +67,14 @@ def compose(title, header, netlist, body):
                       ".end", ""])
 
 
-def run(deck_text, folder, name, timeout_steps=None):
+def deck_file(path, header, netlist):
+    """A bench deck of the project, with the corner's header and cells put in."""
+    lines = Path(path).read_text().splitlines()
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return compose(lines[0], header, netlist, "\n".join(body))
+
+
+def run(deck_text, folder, name):
     """Run one deck in batch mode and return its printed figures.
 
     Raises SimulationError on a non-zero exit, an ngspice error line, or a

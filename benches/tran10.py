@@ -12,8 +12,10 @@ from meas import waveform
 
 TITLE = "satloop ten-cycle transistor run"
 T_REF = 40e-9
-RELEASE = 2e-9
+RELEASE = 30e-9
 RREF = 200
+STEP = 40e-12
+RECORD = ["v(ref)", "v(fb)", "v(clk_out)", "v(early)", "v(xdut.vp)", "v(xdut.vbp)", "i(vsup)"]
 
 
 def code_sources(codes, n, vdd):
@@ -57,49 +59,67 @@ def deck(env, codes, n, ref_first, stop, name):
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
-              "tran 10p %.6gn 0 10p" % (stop * 1e9),
-              "wrdata %s.dat v(ref) v(fb) v(clk_out) v(early) v(xdut.vp) v(xdut.vbp) i(vsup)" % name,
+              "tran %.4gp %.6gn 0 %.4gp" % (STEP * 1e12, stop * 1e9, STEP * 1e12),
+              "wrdata %s.dat %s" % (name, " ".join(RECORD)),
               "quit",
               ".endc"]
     return spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
 
 
-def run_case(env, codes, n, offset):
+def first_fb_edge(env, codes, n):
+    """Time of fb's first rising edge after the divider's reset, with ref held low.
+
+    Until ref's first edge the run with ref is the same as this one, so ref
+    can be placed against this edge with the offset wanted.
+    """
+    folder = env["SIGNOFF_DIR"]
+    name = "t10_pre_n%d" % n
+    spicerun.run(deck(env, codes, n, None, RELEASE + 100e-9, name), folder, name)
+    t, v = waveform.read_wrdata("%s/%s.dat" % (folder, name), RECORD)
+    edges = waveform.edges(t, v["v(fb)"], env["vdd"] / 2, "rise")
+    if len(edges) < 1:
+        raise spicerun.SimulationError("%s: the divider gave no fb edge" % name)
+    return edges[0]
+
+
+def run_case(env, codes, n, offset, fb_first):
     """offset > 0: fb starts late against ref."""
     folder = env["SIGNOFF_DIR"]
-    pre = "t10_pre_n%d" % n
-    spicerun.run(deck(env, codes, n, None, RELEASE + 100e-9, pre), folder, pre)
-    t, v = waveform.read_wrdata("%s/%s.dat" % (folder, pre), ["v(fb)"])
-    fb_edges = waveform.edges(t, v["v(fb)"], env["vdd"] / 2, "rise")
-    if len(fb_edges) < 1:
-        raise spicerun.SimulationError("%s: the divider gave no fb edge" % pre)
-    ref_first = fb_edges[0] - offset
+    ref_first = fb_first - offset
+    if ref_first <= 1e-9:
+        raise spicerun.SimulationError("fb's first edge at %.1f ns leaves no room for the offset" % (fb_first * 1e9))
     name = "t10_n%d_%s" % (n, "late" if offset > 0 else "early")
     stop = ref_first + 10.25 * T_REF
     spicerun.run(deck(env, codes, n, ref_first, stop, name), folder, name)
-    names = ["v(ref)", "v(fb)", "v(clk_out)", "v(early)", "v(xdut.vp)", "v(xdut.vbp)", "i(vsup)"]
-    t, v = waveform.read_wrdata("%s/%s.dat" % (folder, name), names)
-    return analyse(t, v, env["vdd"], n, offset, ref_first, stop)
+    t, v = waveform.read_wrdata("%s/%s.dat" % (folder, name), RECORD)
+    return analyse(t, v, env["vdd"], n, stop)
 
 
-def analyse(t, v, vdd, n, offset, ref_first, stop):
+def analyse(t, v, vdd, n, stop):
     half = vdd / 2
     ref_rise = waveform.edges(t, v["v(ref)"], half, "rise")
     ref_fall = waveform.edges(t, v["v(ref)"], half, "fall")
     fb_rise = waveform.edges(t, v["v(fb)"], half, "rise")
     clk_rise = waveform.edges(t, v["v(clk_out)"], half, "rise")
+    if len(ref_rise) < 10 or len(fb_rise) < 2:
+        raise spicerun.SimulationError("ten-cycle run: %d ref and %d fb edges" % (len(ref_rise), len(fb_rise)))
+
+    # ring cycles in each feedback cycle
     counts = waveform.cycle_counts(fb_rise, clk_rise)
     count_errors = int(sum(1 for c in counts if c != n))
     if len(counts) < 8:
         count_errors += 8 - len(counts)
 
-    # first reference cycle: pump charge and decision
-    first = (t >= ref_rise[0]) & (t < ref_rise[0] + T_REF)
+    # the offset reached, then pump charge and decision in the first cycle
+    nearest = fb_rise[np.argmin(np.abs(fb_rise - ref_rise[0]))]
+    offset = nearest - ref_rise[0]
+    start = min(ref_rise[0], fb_rise[0])
+    first = (t >= start) & (t < start + T_REF)
     charge = float(np.mean(v["v(xdut.vp)"][first] - v["v(xdut.vbp)"][first]))
     decision = float(np.interp(ref_fall[0], t, v["v(early)"])) > half
     charge_right = (charge > 0) == (offset > 0)
     decision_right = decision == (offset < 0)
-    start = ref_rise[0]
-    power_mw = waveform.average_power(t, v["i(vsup)"], vdd, start, stop) * 1e3
-    return dict(count_errors=count_errors, counts=counts, charge_v=charge, early=decision,
-                sign_error=int(not (charge_right and decision_right)), power_mw=power_mw)
+    clear = abs(offset) > 5e-9
+    power_mw = waveform.average_power(t, v["i(vsup)"], vdd, ref_rise[0], stop) * 1e3
+    return dict(count_errors=count_errors, counts=counts, offset=offset, charge_v=charge, early=decision,
+                sign_error=int(not (charge_right and decision_right and clear)), power_mw=power_mw)

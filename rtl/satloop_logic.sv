@@ -40,6 +40,7 @@ module satloop_logic (
     logic [7:0] fine_modulated;
     logic [5:0] coarse_held;
     logic [2:0] band_held;
+    logic       modulator_live;
 
     // ---------------------------------------------------------------------------
     // Reset and input synchronisers
@@ -130,9 +131,18 @@ module satloop_logic (
     // ---------------------------------------------------------------------------
     // While the loop is open, a preset reaches the DAC and the ring at once,
     // through reset too, so vint is never pulled towards the reset codes
-    // during the cycles the synchronisers take. The presets are static.
+    // during the cycles the synchronisers take. The presets are static. The
+    // modulator's register takes the loaded code one cycle after the loop
+    // closes, so the preset is held for that cycle as well.
+    always_ff @(posedge ref_clk or negedge reset_n) begin
+        if (!reset_n)
+            modulator_live <= 1'b0;
+        else
+            modulator_live <= loop_closed;
+    end
+
     always_comb begin
-        if (preset_en && !loop_closed) begin
+        if (preset_en && !modulator_live) begin
             fine   = preset_fine;
             coarse = preset_coarse;
             band   = preset_band;

@@ -101,8 +101,8 @@ XCD      dummy   vss     cap_cmim w=18u l=18u                                   
 * ------------------------------------------------------------------------------
 * Loop filter
 * ------------------------------------------------------------------------------
-XRP      vp      vbp     vss     rppd          w=1u l=7.5u                                                                                               $ Rp 2.0 kohm
-XCP      vp      vss     cap_cmim      w=103.3u l=103.3u                                                                                                 $ Cp2 16 pF, pole near 5 MHz with Rp
+XRP      vp      vbp     vss     rppd          w=1u l=16.7u                                                                                              $ Rp 4.36 kohm, 1 MHz crossover with Kp 0.5 GHz/V
+XCP      vp      vss     cap_cmim      w=68.6u l=68.6u                                                                                                   $ Cp2 7.1 pF, pole near 5 MHz with Rp
 
 * ------------------------------------------------------------------------------
 * Wire load

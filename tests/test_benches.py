@@ -115,3 +115,29 @@ def test_code_interpolation_finds_the_crossing_in_either_direction():
     falling = list(reversed(rising))
     assert 0 < oscillator.interpolate_code(codes, falling, 480.0) < 128
     assert oscillator.interpolate_code(codes, rising, 600.0) is None
+
+
+# ------------------------------------------------------------------------------
+# band overlap
+# ------------------------------------------------------------------------------
+
+def test_overlap_of_two_bands_has_its_known_value():
+    # band 0 spans 400..500, band 1 spans 350..450: 50 shared of a 100 wide band
+    assert oscillator.overlap_pct([(500.0, 400.0), (350.0, 450.0)]) == pytest.approx(50.0)
+
+
+def test_overlap_picks_the_worst_pair_in_either_position():
+    worst_first = [(500.0, 400.0), (430.0, 330.0), (420.0, 300.0)]
+    worst_last = [(500.0, 400.0), (490.0, 350.0), (400.0, 300.0)]
+    assert oscillator.overlap_pct(worst_first) == pytest.approx(30.0)
+    assert oscillator.overlap_pct(worst_last) == pytest.approx(50.0)
+
+
+def test_gap_between_bands_is_negative():
+    assert oscillator.overlap_pct([(500.0, 400.0), (390.0, 290.0)]) == pytest.approx(-10.0)
+
+
+@pytest.mark.parametrize("spans", [[], [(500.0, 400.0)], [(350.0, 450.0), (500.0, 400.0)], [(500.0, 500.0), (450.0, 350.0)]])
+def test_garbled_bands_fail(spans):
+    with pytest.raises(ValueError):
+        oscillator.overlap_pct(spans)

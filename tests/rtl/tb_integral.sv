@@ -378,6 +378,30 @@ module tb_integral;
             fail($sformatf("modulator left 255 on %0d cycles at full scale", wrong));
     endtask
 
+    // The fine output must go from the preset to the modulated code with no
+    // excursion to the accumulator's earlier value as the loop closes.
+    task automatic test_preset_handover();
+        int low;
+        int high;
+        follow_model = 1'b0;
+        early        = 1'b1;
+        low          = 255;
+        high         = 0;
+        fork
+            start_preset(8'd200, 3'd3, 3'd3);
+            repeat (12) begin
+                @(posedge ref_clk);
+                #2;
+                if (preset_en === 1'b1) begin
+                    if (fine < low)  low  = fine;
+                    if (fine > high) high = fine;
+                end
+            end
+        join
+        if (low < 199 || high > 202)
+            fail($sformatf("preset handover: fine left 200 for %0d..%0d", low, high));
+    endtask
+
     task automatic test_reset_in_operation();
         start_preset(8'd129, 3'd1, 3'd3);
         target        = 130.3;
@@ -421,6 +445,7 @@ module tb_integral;
         test_modulator_mean(512);
         test_modulator_mean(1007);
         test_modulator_full_scale();
+        test_preset_handover();
         test_reset_in_operation();
 
         $display("failures = %0d", failures);

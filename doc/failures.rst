@@ -1,0 +1,117 @@
+.. ==============================================================================
+.. failures.rst    Design failures met, with cause and fix
+.. ==============================================================================
+
+===============
+Design failures
+===============
+
+1. Blocks
+=========
+
+Each failure below was met in a block's own testbench at the typical corner
+unless a corner is named. The fix is in the netlist as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Block
+     - Cause
+     - Fix
+   * - ring
+     - A wide device drawn as one finger (w = 45 to 135 um, ng = 1) simulated a
+       ring at 211 MHz instead of 988 MHz.
+     - Every wide device is split into fingers of about 5 um.
+   * - ring
+     - A PMOS sized at 30 um against a 12 um pull-down slowed the ring by 1.6
+       times, and speed was not monotonic in its width.
+     - The unstarved PMOS is sized against the starved pull-down.
+   * - ring
+     - A 135 um starving device gave Kp of only 0.1 GHz/V, because the
+       unstarved rise then set the period.
+     - The starving device is 22 um (Kp 0.55 GHz/V at tt).
+   * - ring
+     - A 400 um follower left vring at 0.61 V at tt and band 0 reached only
+       483 MHz at ss.
+     - The follower is 14400 um wide in 1440 fingers, so vring is 0.81 V at
+       ss and 125 C with vint = vdd.
+   * - pfd
+     - The reset pulse was 550 to 1100 ps, from long-L delay inverters and high
+       fan-out on the clear line.
+     - The gates of the reset loop are upsized and the clear is driven through
+       one square of rppd. An inverter chain could not hold 150 to 300 ps at
+       every corner, so the resistor replaces it.
+   * - pump
+     - 3.7 % systematic up/down mismatch: the cascode bias put the reference
+       cascode in triode.
+     - A weak cascode bias diode and stronger sink fingers. Mismatch is 2.0 %
+       at tt and at most 2.6 % over corners.
+   * - pump
+     - The down cascode neared triode at ss behind a 2 um NMOS switch.
+     - Switches widened to NMOS 4 um and PMOS 6 um.
+   * - pump
+     - Random mismatch sigma of 0.9 % from a 12 um2 NMOS reference.
+     - Sink fingers of 2u/8u, so sigma is 0.36 to 0.42 %.
+   * - bias
+     - The supply ratio of the reference current was 1.038, from DIBL between
+       the forcing device and the output sinks.
+     - A diode-connected PMOS replica on the forcing drain. The ratio is 0.995
+       to 1.004.
+   * - bias
+     - A 100 kohm gate-filter resistor set the reference current noise.
+     - 10 kohm with 26 pF, and a divider of 1/4.
+   * - bias
+     - A filter capacitor returned to vdd held the core PMOS gate up during
+       the supply ramp, and start-up reached 33 %.
+     - The capacitor returns to vss. Start-up reaches 99.6 % or more at every
+       corner.
+   * - dac
+     - The fine binary bits went through three inverters, so their switches
+       were inverted (DNL of +34 and -2 LSB).
+     - Input inverter, switch driver and dump driver in that order.
+   * - dac
+     - The operating point did not converge by plain Newton iteration on the
+       PSP netlist and took 180 iterations a code.
+     - Benches of the DAC set ``.option noopiter``, which goes straight to
+       gmin stepping.
+   * - retime
+     - The decision threshold was +43 ps, because the StrongARM decides about
+       40 ps after its clock edge.
+     - A two-inverter buffer on inp and inn, the first one widened as a trim.
+       The threshold is -8.6 ps at tt and within 10.2 ps over corners.
+   * - lvlshift
+     - A resistor fed back from the inverter output to its gate moved the bias
+       90 mV off the trip point, for a duty cycle of 47 to 55 %.
+     - A trip-point replica sets the bias through a long transmission gate.
+   * - buffer
+     - A clock gate with a weak keeper left the latch midway at ff when en rose
+       30 ps before the clock, for a pulse 38 % of a period wide.
+     - A full-strength keeper clocked by the input.
+   * - counter
+     - Keepers clocked on the wrong phase floated while they should have held,
+       so the first fb period after reset measured 19.1 clock cycles.
+     - Clock phases of every keeper swapped.
+
+2. Loop
+=======
+
+The failures below were met when the blocks were first put together.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Run
+     - Cause
+     - Fix
+   * - oscillator bench
+     - With the DAC, bias, pump and counter in every frequency run, a point
+       took 2.4 minutes at tt.
+     - vint and vbp are found at their operating points, and the ring path
+       runs with them held (5 minutes for the whole blocks bench at tt).
+   * - whole loop
+     - The whole transistor loop runs at about 1.1 to 2.8 CPU seconds a
+       simulated nanosecond, so a 6 us settling run would take hours a corner.
+     - The settling run uses a behavioural oscillator and dividers fitted at
+       the corner, and the whole run stays a make target.
