@@ -30,7 +30,8 @@ def deck(env, vvp, codes, n, ref_first, stop, stage, name, record):
              % (tran10.RELEASE * 1e9, tran10.RELEASE * 1e9 + 0.1, vdd),
              "xdut %s satloop" % ports,
              "cspine clk_out 0 1p",
-             ".ic v(xdut.ring_out)=0 v(xdut.up)=0 v(xdut.dn)=0",
+             ".ic v(xdut.ring_out)=0",
+             tran10.pfd_idle("xdut.", vdd),
              ".include %s" % env["TOP"],
              ".option method=trap"]
     constants = settle.constant_bits(n, codes, stage, stage)

@@ -86,8 +86,12 @@ def ring_deck(env, band, vint, vp, name, window=WINDOW, step=20e-12):
     return spicerun.compose(TITLE_RING, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
 
 
-def ring_point(env, band, vint, vp, name):
-    """Spine frequency, vring and supply power at one held vint and vp."""
+def ring_point(env, band, vint, vp, name, need_frequency=True):
+    """Spine frequency, vring and supply power at one held vint and vp.
+
+    Where only vring is wanted, a ring that stops still gives its rail, and
+    the frequency is None.
+    """
     folder = env["SIGNOFF_DIR"]
 
     # a slow point is run again over a window ten times longer
@@ -99,6 +103,9 @@ def ring_point(env, band, vint, vp, name):
         if len(rises) >= 4:
             break
     if len(rises) < 4:
+        if not need_frequency:
+            return dict(band=band, vint_v=vint, vp_v=vp, f_mhz=None,
+                        vring_v=float(v["v(vring)"][t > SETTLE].mean()), power_mw=None)
         raise spicerun.SimulationError("%s: the ring gave fewer than 4 spine cycles in %.0f ns (band %d, vint %.3f V)"
                                        % (name, window * 1e9, band, vint))
     t0, t1 = rises[0], rises[-1]
@@ -109,13 +116,13 @@ def ring_point(env, band, vint, vp, name):
                 power_mw=waveform.average_power(t, v["i(vsup)"], env["vdd"], t0, t1) * 1e3)
 
 
-def measure(env, points, name):
+def measure(env, points, name, need_frequency=True):
     """Each point: coarse, fine, band, and optionally vp (else vbp)."""
     levels = dac_levels(env, [(p["coarse"], p["fine"]) for p in points], name + "_dac")
     results = []
     for index, (point, level) in enumerate(zip(points, levels)):
         result = ring_point(env, point["band"], level["vint"], point.get("vp", level["vbp"]),
-                            "%s_%d" % (name, index))
+                            "%s_%d" % (name, index), need_frequency)
         result.update(point)
         result["vbp_v"] = level["vbp"]
         results.append(result)
@@ -140,10 +147,15 @@ def find_coarse(env, centre_mhz=387.0):
     """Coarse level that puts the middle band at mid fine code near the centre
     of the range, and the band ladder there."""
     coarse_grid = [0, 16, 32, 48]
-    sweep = measure(env, [dict(coarse=c, fine=128, band=4) for c in coarse_grid], "coarse")
-    coarse = interpolate_code(coarse_grid, [p["f_mhz"] for p in sweep], centre_mhz)
+    sweep = measure(env, [dict(coarse=c, fine=128, band=4) for c in coarse_grid], "coarse", need_frequency=False)
+
+    # a level where the ring stops counts as too slow
+    running = [(p["coarse"], p["f_mhz"]) for p in sweep if p["f_mhz"]]
+    if not running:
+        raise spicerun.SimulationError("the ring stops at every coarse level of the sweep")
+    coarse = interpolate_code([c for c, _ in running], [f for _, f in running], centre_mhz)
     if coarse is None:
-        coarse = 0 if sweep[0]["f_mhz"] < centre_mhz else coarse_grid[-1]
+        coarse = 0 if running[0][1] < centre_mhz else running[-1][0]
     coarse = int(round(coarse))
     ladder = measure(env, [dict(coarse=coarse, fine=128, band=b) for b in range(8)], "ladder")
     return dict(coarse=coarse, sweep=sweep, ladder=ladder)

@@ -47,9 +47,9 @@ def environment():
 # ------------------------------------------------------------------------------
 
 def range_figures(env):
-    ends = oscillator.measure(env, [dict(coarse=0, fine=0, band=0),
-                                    dict(coarse=63, fine=0, band=0),
-                                    dict(coarse=0, fine=255, band=0)], "range_ends")
+    fast = oscillator.measure(env, [dict(coarse=0, fine=0, band=0)], "range_fast")[0]
+    ends = [fast] + oscillator.measure(env, [dict(coarse=63, fine=0, band=0), dict(coarse=0, fine=255, band=0)],
+                                       "range_ends", need_frequency=False)
     for point in ends:
         tag = "c%d_f%d" % (point["coarse"], point["fine"])
         say("vint_%s_v" % tag, point["vint_v"])
@@ -57,7 +57,7 @@ def range_figures(env):
 
     # the ring may stop at the slowest codes, so the coarse level steps back
     # until it runs; the lowest frequency is then the one at that level
-    for coarse in (63, 56, 48, 40, 32):
+    for coarse in (63, 56, 48, 40, 32, 24, 16, 8, 0):
         try:
             slow = oscillator.measure(env, [dict(coarse=coarse, fine=255, band=7)], "range_slow_c%d" % coarse)[0]
             break
@@ -65,13 +65,13 @@ def range_figures(env):
             if "fewer than 4 spine cycles" not in str(error):
                 raise
     else:
-        raise spicerun.SimulationError("band 7 does not run at any coarse level from 63 to 32")
+        raise spicerun.SimulationError("band 7 does not run at fine code 255 at any coarse level")
     say("vint_c%d_f255_v" % slow["coarse"], slow["vint_v"])
     say("vring_c%d_f255_v" % slow["coarse"], slow["vring_v"])
     say("slow_coarse", slow["coarse"])
-    say("f_b0_fast_mhz", ends[0]["f_mhz"])
+    say("f_b0_fast_mhz", fast["f_mhz"])
     say("f_b7_slow_mhz", slow["f_mhz"])
-    say("f_max_mhz", ends[0]["f_mhz"])
+    say("f_max_mhz", fast["f_mhz"])
     say("f_min_mhz", slow["f_mhz"])
 
 

@@ -12,6 +12,7 @@ import subprocess
 from pathlib import Path
 
 import spicerun
+import tran10
 from meas import waveform
 
 TITLE = "satloop settling run"
@@ -98,6 +99,7 @@ def deck(env, vvp, codes, fit, n, phase_error, cycles, stage_start, stage_last, 
              "cfb_load fb 0 5f",
              "cfbb_load fbb 0 5f",
              ".ic v(pdev)=0 v(vint)=%.6f v(vp)=%.6f" % (fit["vint0"], fit["vp0"]),
+             tran10.pfd_idle("", vdd),
              "",
              "* logic"]
     lines += logic_lines(vdd, vvp, constant_bits(n, codes, stage_start, stage_last))

@@ -18,6 +18,17 @@ STEP = 40e-12
 RECORD = ["v(ref)", "v(fb)", "v(clk_out)", "v(early)", "v(xdut.vp)", "v(xdut.vbp)", "i(vsup)"]
 
 
+def pfd_idle(prefix, vdd):
+    """Initial conditions that start the PFD with both flip-flops cleared.
+
+    Without them the operating point can leave a flip-flop set, so the pump
+    runs before the first edge.
+    """
+    nodes = {"up": 0, "dn": 0, "upb": vdd, "dnb": vdd,
+             "xpfd.qu": 0, "xpfd.qd": 0, "xpfd.xfu.qb": vdd, "xpfd.xfd.qb": vdd}
+    return ".ic " + " ".join("v(%s%s)=%g" % (prefix, node, value) for node, value in nodes.items())
+
+
 def code_sources(codes, n, vdd):
     p, s = n // 2, n % 2
     isel = min(4, max(0, (n - 12) // 2))
@@ -51,7 +62,8 @@ def deck(env, codes, n, ref_first, stop, name):
              "vrst div_rstb 0 pwl(0 0 %.6gn 0 %.6gn %g)" % (RELEASE * 1e9, RELEASE * 1e9 + 0.1, vdd),
              "xdut %s satloop" % ports,
              "cspine clk_out 0 1p",
-             ".ic v(xdut.ring_out)=0 v(xdut.up)=0 v(xdut.dn)=0",
+             ".ic v(xdut.ring_out)=0",
+             pfd_idle("xdut.", vdd),
              ".include %s" % env["TOP"],
              ".option method=trap"]
     lines += code_sources(codes, n, vdd)
@@ -115,11 +127,13 @@ def analyse(t, v, vdd, n, stop):
     offset = nearest - ref_rise[0]
     start = min(ref_rise[0], fb_rise[0])
     first = (t >= start) & (t < start + T_REF)
-    charge = float(np.mean(v["v(xdut.vp)"][first] - v["v(xdut.vbp)"][first]))
+    before = float(np.interp(start - 0.2e-9, t, v["v(xdut.vp)"] - v["v(xdut.vbp)"]))
+    charge = float(np.mean(v["v(xdut.vp)"][first] - v["v(xdut.vbp)"][first])) - before
     decision = float(np.interp(ref_fall[0], t, v["v(early)"])) > half
     charge_right = (charge > 0) == (offset > 0)
     decision_right = decision == (offset < 0)
     clear = abs(offset) > 5e-9
-    power_mw = waveform.average_power(t, v["i(vsup)"], vdd, ref_rise[0], stop) * 1e3
+    # the run ends where ngspice stopped, which may round the requested stop
+    power_mw = waveform.average_power(t, v["i(vsup)"], vdd, ref_rise[0], min(stop, t[-1])) * 1e3
     return dict(count_errors=count_errors, counts=counts, offset=offset, charge_v=charge, early=decision,
                 sign_error=int(not (charge_right and decision_right and clear)), power_mw=power_mw)

@@ -115,3 +115,28 @@ The failures below were met when the blocks were first put together.
        simulated nanosecond, so a 6 us settling run would take hours a corner.
      - The settling run uses a behavioural oscillator and dividers fitted at
        the corner, and the whole run stays a make target.
+   * - settling run
+     - When the loop closed, the modulator's output register still held the
+       reset code for one reference cycle, a step of 37 fine LSB that moved
+       vint by 1.3 mV and gave a 650 ps overshoot.
+     - The logic holds the preset on its outputs until the modulator carries
+       the loaded code. The logic testbench checks the handover from a preset
+       of 200.
+   * - tran10
+     - fb's first edge was placed by an estimate of N ring cycles after the
+       divider's reset, but the counter's first edge comes about 34 ns sooner,
+       so ref met fb with the wrong offset and two runs reported a wrong sign.
+     - A short run with ref held low finds fb's first edge for each N, and ref
+       is placed against it. The reached offset is measured and must exceed
+       5 ns.
+   * - crossing ss, 1.14 V, -40 C
+     - The follower needs 0.44 V of Vgs at -40 C on the slow corner, so vring
+       is 0.698 V with vint = vdd and band 0 at its fastest codes reaches
+       470 MHz at the spine, short of 500 MHz and of the 550 MHz budget. This
+       is the failing case of design review R7, still open at the cold
+       crossing (blocks bench through ``make crossing``).
+     - Not fixed yet. The fix named is a regulator whose pass device is a
+       PMOS in a feedback loop, so vring can come within about 0.15 V of vdd
+       at every temperature. Less ring capacitance in band 0 (the switch
+       parasitics of seven segments) helps but does not close the gap alone.
+
