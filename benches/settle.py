@@ -103,7 +103,9 @@ def deck(env, vvp, codes, fit, n, phase_error, cycles, stage_start, stage_last, 
              "",
              "* logic"]
     lines += logic_lines(vdd, vvp, constant_bits(n, codes, stage_start, stage_last))
-    lines += [".option method=trap",
+    # Damped trapezoidal integration: plain trapezoidal stopped with a time
+    # step too small at 71 ns in the fast corner's run.
+    lines += [".option method=trap xmu=0.45",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",

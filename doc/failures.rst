@@ -139,4 +139,9 @@ The failures below were met when the blocks were first put together.
        PMOS in a feedback loop, so vring can come within about 0.15 V of vdd
        at every temperature. Less ring capacitance in band 0 (the switch
        parasitics of seven segments) helps but does not close the gap alone.
+   * - settling run, ff
+     - With plain trapezoidal integration the fast corner's settling run
+       stopped at 71 ns with a time step too small.
+     - The settling run uses damped trapezoidal integration (xmu = 0.45),
+       which passes the same point.
 

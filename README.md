@@ -51,7 +51,37 @@ The configuration `signoff/satloop.toml` defines these benches.
 
 The command bench `benches/satloop.py` checks before it simulates that the header loads the corner's models, temperature and supply, and that every leaf cell holds only kit devices and wire-load estimates. It exits non-zero on any failed simulation, so a figure is never a left-over value.
 
-RUNS_SECTION
+## 4. Runs kept outside CI
+
+The runs below are make targets. Their figures are from the schematic (transistor netlists with junction areas and estimated wire loads), each named by its target and corner.
+
+### 4.1 Timing run and the form of the settling run
+
+`make timing-run` runs the whole loop on transistors, with the logic in co-simulation, for 200 ns at typical and N = 20. It accepted 7014 time points in 305 CPU seconds, or 1526 CPU seconds a simulated microsecond at a 40 ps step limit. The settling run lasts 100 reference cycles (4 us), so on transistors alone it would take about 102 CPU minutes a corner, well over 30 minutes. The settling run in the `loop` bench therefore uses a behavioural oscillator and dividers fitted at the corner to the oscillator bench (f = f0 + Kint (vint - vint0) + Kp (vp - vbp), fb with a 50 % duty cycle), while the PFD, pump, bias, retiming flop and DAC stay transistors and the logic runs in d_cosim. The `loop` bench prints this in its figures (`kp_mhz_per_v`, `kint_mhz_per_v`). The same settling run took 329 CPU seconds at typical. Each of the four `tran10` runs takes about 8 CPU minutes at typical.
+
+### 4.2 Whole transistor settling run
+
+`make loop-full` runs the settling run with every block as transistors at typical: N = 20, the codes found by the oscillator bench, fb 2 ns late, 100 reference cycles. LOOP_FULL_RESULT
+
+### 4.3 Cold crossing
+
+`make crossing` runs the `blocks` bench at the slow corner, 1.14 V and -40 C. The following figures were printed.
+
+| Figure | Value |
+|---|---|
+| vint, coarse 0 and fine 0 | 1.138 V |
+| vring, coarse 0 and fine 0 | 0.698 V |
+| vint and vring, coarse 63 and fine 0 | 0.711 V, 0.436 V |
+| vint and vring, coarse 0 and fine 255 | 1.024 V, 0.616 V |
+| band 0 at its fastest codes, at the spine | 470 MHz |
+| band 7 at fine 255, slowest coarse level where the ring runs (24) | 11.7 MHz |
+| smallest band overlap at coarse level 0 | 83 % |
+
+Band 0 cannot pass 500 MHz (or the plan's 550 MHz) at this crossing, because the follower needs 0.44 V of Vgs when cold. The bench stops at the N = 20 code search for that reason. The fix named in `doc/failures.rst` is a regulator with a PMOS pass device, and the case stays open in `signoff/pending`.
+
+### 4.4 Ring range at the sign-off corners
+
+RANGE_TABLE
 
 ## 5. Tools and packages
 
