@@ -66,8 +66,8 @@ names the part of the design that will carry the test, and the item stands in
      - fb has a 50 % duty cycle, and the pump current is set by N so the hold
        range is twice the worst residual.
      - ``tran10`` starts the transistor loop with fb 15 ns early and 15 ns
-       late at N = 12 and N = 20 and counts wrong signs. The model sweep of
-       the residual is not built yet.
+       late at N = 12 and N = 20 and counts wrong signs (none at tt, ss and
+       ff). The model sweep of the residual is not built yet.
    * - R6
      - A beta-multiplier current through rppd into RL moves vint at a fixed
        code by 1.5 to 2.2 times over corners.
@@ -83,7 +83,9 @@ names the part of the design that will carry the test, and the item stands in
      - blocker
      - Code 0 gives vint = vdd and the follower is wide.
      - ``blocks`` prints band 0 at its fastest codes (f_max_mhz, row
-       range_high) at every corner and at the crossing.
+       range_high) at every corner and at the crossing. It reaches 1105 MHz
+       at ss and 125 C, but only 470 MHz at the ss, 1.14 V, -40 C crossing,
+       so the case stays open there (``doc/failures.rst``).
    * - R8
      - Icp Rp and the DAC span carry the 1/(mobility x R) spread, so the
        crossover reaches 1.29 MHz at ss and the fine range fails.
@@ -109,8 +111,10 @@ names the part of the design that will carry the test, and the item stands in
      - blocker for the lock rows
      - Presets within 2 LSB, a run step near 1/50 LSB, a timing run first,
        and a 10-cycle transistor run at every corner.
-     - Timing run (``make timing-run``), ``loop`` settling run and
-       ``tran10``.
+     - Timing run (``make timing-run``, 305 CPU seconds for 200 ns), which
+       put the whole transistor run at about 102 CPU minutes, so the
+       ``loop`` settling run uses a behavioural oscillator and dividers;
+       ``tran10`` runs the transistors alone at every corner.
    * - R12
      - The core sees up to 630 MHz during the band search.
      - minor
