@@ -74,7 +74,7 @@ The runs below are make targets. Their figures are from the schematic (transisto
 
 ### 4.1 Timing run and the form of the settling run
 
-`make timing-run` runs the whole loop on transistors, with the logic in co-simulation, for 200 ns at typical and N = 20. It accepted 7014 time points in 305 CPU seconds, or 1526 CPU seconds a simulated microsecond at a 40 ps step limit. The settling run lasts 100 reference cycles (4 us), so on transistors alone it would take about 102 CPU minutes a corner, well over 30 minutes. The settling run in the `loop` bench therefore uses a behavioural oscillator and dividers fitted at the corner to the oscillator bench (f = f0 + Kint (vint - vint0) + Kp (vp - vbp), fb with a 50 % duty cycle), while the PFD, pump, bias, retiming flop and DAC stay transistors and the logic runs in d_cosim. The `loop` bench prints this in its figures (`kp_mhz_per_v`, `kint_mhz_per_v`). The same settling run took 329 CPU seconds at typical. Each of the four `tran10` runs takes about 8 CPU minutes at typical.
+`make timing-run` runs the whole loop on transistors, with the logic in co-simulation, for 200 ns at typical and N = 20. It accepted 7014 time points in 305 CPU seconds, or 1526 CPU seconds a simulated microsecond at a 40 ps step limit. The settling run lasts 100 reference cycles (4 us), so on transistors alone it would take about 102 CPU minutes a corner, well over 30 minutes. The settling run in the `loop` bench therefore uses a behavioural oscillator and dividers fitted at the corner to the oscillator bench (f = f0 + Kint (vint - vint0) + Kp (vp - vbp), fb with a 50 % duty cycle), while the PFD, pump, bias, retiming flop and DAC stay transistors and the logic runs in d_cosim. The `loop` bench prints this in its figures (`kp_mhz_per_v`, `kint_mhz_per_v`). The settling run took 329 CPU seconds in `signoff sim signoff/satloop.toml loop --corner tt` run alone, and 652, 664 and 693 CPU seconds at tt, ss and ff in the CI run, which shared the machine. Each of the four `tran10` runs took about 8 CPU minutes in `signoff sim signoff/satloop.toml tran10 --corner tt`.
 
 ### 4.2 Whole transistor settling run
 
