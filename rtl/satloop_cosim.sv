@@ -7,21 +7,25 @@
 // One input and one output vector keep the bit order fixed, because the
 // vlnggen build for Verilator reorders separate ports.
 module satloop_cosim (
-    input  logic [31:0] in_vector,
-    output logic [26:0] out_vector
+    input  logic [33:0] in_vector,
+    output logic [29:0] out_vector
 );
 
+    // reg_rdata has no bit in the vector and is left open
+    /* verilator lint_off PINCONNECTEMPTY */
     satloop_logic core (
         .ref_clk       (in_vector[0]),
         .rst_n         (in_vector[1]),
         .early         (in_vector[2]),
-        .n             (in_vector[7:3]),
-        .preset_band   (in_vector[10:8]),
-        .preset_coarse (in_vector[16:11]),
-        .preset_fine   (in_vector[24:17]),
-        .preset_en     (in_vector[25]),
-        .stage_start   (in_vector[28:26]),
-        .stage_last    (in_vector[31:29]),
+        .fb            (in_vector[3]),
+        .reg_we        (in_vector[4]),
+        .reg_addr      (in_vector[7:5]),
+        .reg_wdata     (in_vector[15:8]),
+        .reg_rdata     (),
+        .preset_en     (in_vector[16]),
+        .preset_band   (in_vector[19:17]),
+        .preset_coarse (in_vector[25:20]),
+        .preset_fine   (in_vector[33:26]),
         .fine          (out_vector[7:0]),
         .coarse        (out_vector[13:8]),
         .band          (out_vector[16:14]),
@@ -29,7 +33,9 @@ module satloop_cosim (
         .p             (out_vector[23:20]),
         .s             (out_vector[24]),
         .gate_en       (out_vector[25]),
-        .tracking      (out_vector[26])
+        .locked        (out_vector[26]),
+        .stage         (out_vector[29:27])
     );
+    /* verilator lint_on PINCONNECTEMPTY */
 
 endmodule

@@ -6,13 +6,15 @@ module satloop_logic (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       early,
-    input  logic [4:0] n,
+    input  logic       fb,
+    input  logic       reg_we,
+    input  logic [2:0] reg_addr,
+    input  logic [7:0] reg_wdata,
+    output logic [7:0] reg_rdata,
+    input  logic       preset_en,
     input  logic [2:0] preset_band,
     input  logic [5:0] preset_coarse,
     input  logic [7:0] preset_fine,
-    input  logic       preset_en,
-    input  logic [2:0] stage_start,
-    input  logic [2:0] stage_last,
     output logic [7:0] fine,
     output logic [5:0] coarse,
     output logic [2:0] band,
@@ -20,8 +22,18 @@ module satloop_logic (
     output logic [3:0] p,
     output logic       s,
     output logic       gate_en,
-    output logic       tracking
+    output logic       locked,
+    output logic [2:0] stage
 );
+
+    logic [4:0] n;
+    logic [2:0] stage_start;
+    logic [2:0] stage_last;
+    logic       tracking;
+    logic       ctrl_enable, ctrl_recalibrate, ctrl_hold, ctrl_override, ctrl_ungated;
+    logic       n_written;
+    logic [2:0] band_value;
+    logic [5:0] coarse_value;
 
     logic [1:0] reset_sync;
     logic       reset_n;
@@ -36,7 +48,6 @@ module satloop_logic (
     logic       loop_closed;
     logic [7:0] code_integer;
     logic [9:0] code_fraction;
-    logic [2:0] stage;
     logic [7:0] fine_modulated;
     logic [5:0] coarse_held;
     logic [2:0] band_held;
@@ -64,6 +75,35 @@ module satloop_logic (
     end
 
     assign preset_en_synced = preset_sync[1];
+
+    registers register_block (
+        .clk            (ref_clk),
+        .reset_n        (reset_n),
+        .write_enable   (reg_we),
+        .address        (reg_addr),
+        .write_data     (reg_wdata),
+        .read_data      (reg_rdata),
+        .enable         (ctrl_enable),
+        .recalibrate    (ctrl_recalibrate),
+        .hold_integral  (ctrl_hold),
+        .band_override  (ctrl_override),
+        .ungated        (ctrl_ungated),
+        .n              (n),
+        .n_written      (n_written),
+        .stage_first    (stage_start),
+        .stage_last     (stage_last),
+        .band_value     (band_value),
+        .coarse_value   (coarse_value),
+        .locked         (locked),
+        .busy           (!locked),
+        .lost_event     (1'b0),
+        .cal_fail_event (1'b0),
+        .fine_now       (code_integer),
+        .coarse_now     (coarse),
+        .band_now       (band)
+    );
+
+    assign locked = tracking;
 
     // ---------------------------------------------------------------------------
     // Integral path

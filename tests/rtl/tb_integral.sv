@@ -23,6 +23,11 @@ module tb_integral;
     logic       rst_n         = 1'b1;
     logic       early         = 1'b0;
     logic [4:0] n             = 5'd20;
+    logic       fb            = 1'b0;
+    logic       reg_we        = 1'b0;
+    logic [2:0] reg_addr      = 3'd0;
+    logic [7:0] reg_wdata     = 8'd0;
+    logic [7:0] reg_rdata;
     logic [2:0] preset_band   = 3'd2;
     logic [5:0] preset_coarse = 6'd17;
     logic [7:0] preset_fine   = 8'd128;
@@ -38,6 +43,8 @@ module tb_integral;
     logic       s;
     logic       gate_en;
     logic       tracking;
+    logic       locked;
+    logic [2:0] stage;
 
     int  failures        = 0;
     int  unknown_outputs = 0;
@@ -51,13 +58,15 @@ module tb_integral;
         .ref_clk       (ref_clk),
         .rst_n         (rst_n),
         .early         (early),
-        .n             (n),
+        .fb            (fb),
+        .reg_we        (reg_we),
+        .reg_addr      (reg_addr),
+        .reg_wdata     (reg_wdata),
+        .reg_rdata     (reg_rdata),
         .preset_band   (preset_band),
         .preset_coarse (preset_coarse),
         .preset_fine   (preset_fine),
         .preset_en     (preset_en),
-        .stage_start   (stage_start),
-        .stage_last    (stage_last),
         .fine          (fine),
         .coarse        (coarse),
         .band          (band),
@@ -65,8 +74,24 @@ module tb_integral;
         .p             (p),
         .s             (s),
         .gate_en       (gate_en),
-        .tracking      (tracking)
+        .locked        (locked),
+        .stage         (stage)
     );
+
+    assign tracking = dut.tracking;
+
+    // Register writes follow the settings
+    always @(n or stage_start or stage_last) begin
+        @(negedge ref_clk);
+        reg_we    = 1'b1;
+        reg_addr  = 3'd1;
+        reg_wdata = {3'd0, n};
+        @(negedge ref_clk);
+        reg_addr  = 3'd2;
+        reg_wdata = {2'd0, stage_last, stage_start};
+        @(negedge ref_clk);
+        reg_we    = 1'b0;
+    end
 
     // Stand-alone modulator for the mean checks
     logic       modulator_reset_n = 1'b0;
@@ -176,18 +201,17 @@ module tb_integral;
     endtask
 
     task automatic test_divider_settings();
-        int expected_isel;
+        int expected;
         for (int value = 10; value <= 22; value++) begin
             n = 5'(value);
-            repeat (2) @(posedge ref_clk);
+            repeat (6) @(posedge ref_clk);
             #2;
-            expected_isel = (value < 12) ? 0 : (value > 20) ? 4 : (value - 12) / 2;
-            if (value >= 12 && value <= 20 && (p !== 4'(value / 2) || s !== 1'(value % 2)))
-                fail($sformatf("N = %0d gives p %0d s %0d", value, p, s));
-            if (isel !== 3'(expected_isel))
-                fail($sformatf("N = %0d gives isel %0d", value, isel));
+            expected = (value < 12 || value > 20) ? 20 : value;
+            if (p !== 4'(expected / 2) || s !== 1'(expected % 2) || isel !== 3'((expected - 12) / 2))
+                fail($sformatf("N write %0d gives p %0d s %0d isel %0d", value, p, s, isel));
         end
         n = 5'd20;
+        repeat (6) @(posedge ref_clk);
     endtask
 
     task automatic test_sign();
