@@ -2,63 +2,86 @@
 // integral.sv    Integral accumulator with staged step
 // ==============================================================================
 
-module integral (
+module integral #(
+    parameter int CARRY_LSB = 15
+) (
     input  logic       clk,
     input  logic       reset_n,
     input  logic       load,
     input  logic [7:0] load_code,
     input  logic [2:0] stage_first,
     input  logic [2:0] stage_last,
+    input  logic [2:0] stage_floor,
     input  logic       enable,
+    input  logic       hold,
+    input  logic       raise,
+    input  logic       carry_up,
+    input  logic       carry_down,
     input  logic       decision_valid,
     input  logic       decision_early,
     output logic [7:0] code_integer,
     output logic [9:0] code_fraction,
     output logic [2:0] stage,
+    output logic       reversal,
     output logic       tracking
 );
 
     // ---------------------------------------------------------------------------
-    // Fixed point
+    // Fixed point and limits
     // ---------------------------------------------------------------------------
+    // The accumulator stays within codes 1 to 253, so the modulator's carry of
+    // -1 to +2 never clips at the DAC's ends and its mean stays exact.
     localparam int          FRACTION_BITS = 10;
     localparam int          WIDTH         = 8 + FRACTION_BITS;
     localparam logic [2:0]  STAGE_MAX     = 3'd5;
-    localparam logic [17:0] CODE_MAX      = {WIDTH{1'b1}};
+    localparam logic [2:0]  FIRST_MAX     = 3'd3;
+    localparam logic [17:0] CODE_MIN      = 18'd1   << FRACTION_BITS;
+    localparam logic [17:0] CODE_MAX      = 18'd253 << FRACTION_BITS;
     localparam logic [17:0] CODE_RESET    = 18'd128 << FRACTION_BITS;
+    localparam logic [17:0] CARRY_STEP    = 18'(CARRY_LSB) << FRACTION_BITS;
 
     logic [17:0] accumulator;
     logic [2:0]  stage_begin;
     logic [2:0]  stage_end;
     logic [10:0] step;
     logic [18:0] raised;
+    logic [17:0] lowered;
     logic [17:0] accumulator_next;
+    logic [17:0] carried;
     logic        early_previous;
     logic        have_previous;
     logic        reversal_pending;
-    logic        reversal;
     logic        reduce;
+    logic        increase;
     logic [2:0]  stage_next;
 
     // ---------------------------------------------------------------------------
     // Step and clamp
     // ---------------------------------------------------------------------------
-    assign stage_begin = (stage_first > STAGE_MAX) ? STAGE_MAX : stage_first;
-    assign stage_end   = (stage_last  > STAGE_MAX) ? STAGE_MAX : stage_last;
+    assign stage_begin = (stage_first > FIRST_MAX) ? FIRST_MAX : stage_first;
+    assign stage_end   = (stage_last > STAGE_MAX)  ? STAGE_MAX
+                       : (stage_last < stage_begin) ? stage_begin : stage_last;
     assign step        = 11'd1024 >> (2 * stage);
     assign raised      = {1'b0, accumulator} + {8'd0, step};
+    assign lowered     = accumulator - {7'd0, step};
 
     assign accumulator_next = decision_early
-                            ? (raised[18] ? CODE_MAX : raised[17:0])
-                            : ((accumulator < {7'd0, step}) ? '0 : accumulator - {7'd0, step});
+                            ? ((raised > {1'b0, CODE_MAX}) ? CODE_MAX : raised[17:0])
+                            : ((accumulator < CODE_MIN + {7'd0, step}) ? CODE_MIN : lowered[17:0]);
+
+    // A carry moves the code by one coarse step's worth the other way.
+    assign carried = carry_up ? accumulator - CARRY_STEP : accumulator + CARRY_STEP;
 
     // ---------------------------------------------------------------------------
     // Reversal count
     // ---------------------------------------------------------------------------
-    // The step drops by four after every second reversal and stops at the last stage.
-    assign reversal   = decision_valid && have_previous && (decision_early != early_previous);
+    // The step drops by four after every second reversal and stops at the last
+    // stage. A raise goes one stage back, never past the floor.
+    assign reversal   = enable && !hold && decision_valid && have_previous
+                     && (decision_early != early_previous);
     assign reduce     = reversal && reversal_pending && (stage < stage_end);
-    assign stage_next = reduce ? stage + 3'd1 : stage;
+    assign increase   = raise && (stage > stage_floor);
+    assign stage_next = increase ? stage - 3'd1 : reduce ? stage + 3'd1 : stage;
 
     // ---------------------------------------------------------------------------
     // Registers
@@ -72,7 +95,9 @@ module integral (
             have_previous    <= 1'b0;
             reversal_pending <= 1'b0;
         end else if (load) begin
-            accumulator      <= {load_code, {FRACTION_BITS{1'b0}}};
+            accumulator      <= (load_code < 8'd1)   ? CODE_MIN
+                              : (load_code > 8'd253) ? CODE_MAX
+                              : {load_code, {FRACTION_BITS{1'b0}}};
             stage            <= stage_begin;
             tracking         <= 1'b0;
             have_previous    <= 1'b0;
@@ -81,7 +106,9 @@ module integral (
             tracking         <= 1'b0;
             have_previous    <= 1'b0;
             reversal_pending <= 1'b0;
-        end else begin
+        end else if (carry_up || carry_down) begin
+            accumulator <= carried;
+        end else if (!hold) begin
             stage    <= stage_next;
             tracking <= (stage_next >= stage_end);
             if (decision_valid) begin
@@ -89,7 +116,9 @@ module integral (
                 early_previous <= decision_early;
                 have_previous  <= 1'b1;
             end
-            if (reversal)
+            if (increase)
+                reversal_pending <= 1'b0;
+            else if (reversal)
                 reversal_pending <= !reversal_pending;
         end
     end

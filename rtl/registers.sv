@@ -41,12 +41,11 @@ module registers (
     localparam logic [2:0] ADDRESS_COARSE  = 3'd4;
     localparam logic [2:0] ADDRESS_STATUS  = 3'd5;
     localparam logic [2:0] ADDRESS_CODE    = 3'd6;
-    localparam logic [2:0] ADDRESS_BANDNOW = 3'd7;
 
     localparam logic [4:0] N_RESET      = 5'd20;
     localparam logic [4:0] N_MIN        = 5'd12;
     localparam logic [4:0] N_MAX        = 5'd20;
-    localparam logic [2:0] FIRST_RESET  = 3'd1;
+    localparam logic [2:0] FIRST_RESET  = 3'd0;
     localparam logic [2:0] LAST_RESET   = 3'd3;
     localparam logic [2:0] BAND_RESET   = 3'd4;
     localparam logic [5:0] COARSE_RESET = 6'd32;
@@ -137,7 +136,7 @@ module registers (
             ADDRESS_COARSE:  read_data = {2'd0, coarse_now};
             ADDRESS_STATUS:  read_data = {3'd0, n_error, busy, cal_fail, lost, locked};
             ADDRESS_CODE:    read_data = fine_now;
-            default:         read_data = {5'd0, band_now};
+            default:         read_data = {5'd0, band_now};   // BANDNOW
         endcase
     end
 

@@ -1,8 +1,10 @@
 // ==============================================================================
-// satloop_logic.sv    Integral path logic, reference clock domain
+// satloop_logic.sv    Loop logic top level, reference clock domain
 // ==============================================================================
 
-module satloop_logic (
+module satloop_logic #(
+    parameter int GATE_STAGE = 2
+) (
     input  logic       ref_clk,
     input  logic       rst_n,
     input  logic       early,
@@ -26,26 +28,39 @@ module satloop_logic (
     output logic [2:0] stage
 );
 
-    logic [4:0] n;
-    logic [2:0] stage_start;
-    logic [2:0] stage_last;
-    logic       tracking;
-    logic       ctrl_enable, ctrl_recalibrate, ctrl_hold, ctrl_override, ctrl_ungated;
-    logic       n_written;
-    logic [2:0] band_value;
-    logic [5:0] coarse_value;
-
     logic [1:0] reset_sync;
     logic       reset_n;
     logic [1:0] preset_sync;
     logic       preset_en_synced;
 
+    logic       ctrl_enable;
+    logic       ctrl_recalibrate;
+    logic       ctrl_hold;
+    logic       ctrl_override;
+    logic       ctrl_ungated;
+    logic [4:0] n;
+    logic       n_written;
+    logic [2:0] stage_first;
+    logic [2:0] stage_last;
+    logic [2:0] band_value;
+    logic [5:0] coarse_value;
+    logic       busy;
+    logic       lost_event;
+    logic       cal_fail_event;
+
+    logic [2:0] rise_count;
+    logic [2:0] fall_count;
     logic       decision_valid;
     logic       decision_early;
     logic       integral_load;
     logic [7:0] integral_load_code;
-    logic [2:0] integral_stage_first;
     logic       loop_closed;
+    logic       raise;
+    logic [2:0] stage_floor;
+    logic       carry_up;
+    logic       carry_down;
+    logic       reversal;
+    logic       tracking;
     logic [7:0] code_integer;
     logic [9:0] code_fraction;
     logic [7:0] fine_modulated;
@@ -54,28 +69,26 @@ module satloop_logic (
     logic       modulator_live;
 
     // ---------------------------------------------------------------------------
-    // Reset and input synchronisers
+    // Reset and preset synchronisers
     // ---------------------------------------------------------------------------
-    // Only preset_en is synchronised. The presets, N and the stage limits are
-    // static settings and must be stable before preset_en rises.
+    // The preset chain is cleared by rst_n itself, so it is valid on the first
+    // cycle after the internal reset is released.
     always_ff @(posedge ref_clk or negedge rst_n) begin
-        if (!rst_n)
-            reset_sync <= 2'b00;
-        else
-            reset_sync <= {reset_sync[0], 1'b1};
-    end
-
-    assign reset_n = reset_sync[1];
-
-    always_ff @(posedge ref_clk or negedge reset_n) begin
-        if (!reset_n)
+        if (!rst_n) begin
+            reset_sync  <= 2'b00;
             preset_sync <= 2'b00;
-        else
+        end else begin
+            reset_sync  <= {reset_sync[0], 1'b1};
             preset_sync <= {preset_sync[0], preset_en};
+        end
     end
 
+    assign reset_n          = reset_sync[1];
     assign preset_en_synced = preset_sync[1];
 
+    // ---------------------------------------------------------------------------
+    // Registers
+    // ---------------------------------------------------------------------------
     registers register_block (
         .clk            (ref_clk),
         .reset_n        (reset_n),
@@ -90,24 +103,30 @@ module satloop_logic (
         .ungated        (ctrl_ungated),
         .n              (n),
         .n_written      (n_written),
-        .stage_first    (stage_start),
+        .stage_first    (stage_first),
         .stage_last     (stage_last),
         .band_value     (band_value),
         .coarse_value   (coarse_value),
         .locked         (locked),
-        .busy           (!locked),
-        .lost_event     (1'b0),
-        .cal_fail_event (1'b0),
+        .busy           (busy),
+        .lost_event     (lost_event),
+        .cal_fail_event (cal_fail_event),
         .fine_now       (code_integer),
-        .coarse_now     (coarse),
-        .band_now       (band)
+        .coarse_now     (coarse_held),
+        .band_now       (band_held)
     );
 
-    assign locked = tracking;
+    // ---------------------------------------------------------------------------
+    // Feedback count and decision
+    // ---------------------------------------------------------------------------
+    fb_counter feedback_counter (
+        .clk        (ref_clk),
+        .reset_n    (reset_n),
+        .fb         (fb),
+        .rise_count (rise_count),
+        .fall_count (fall_count)
+    );
 
-    // ---------------------------------------------------------------------------
-    // Integral path
-    // ---------------------------------------------------------------------------
     decision decision_capture (
         .clk          (ref_clk),
         .reset_n      (reset_n),
@@ -116,19 +135,28 @@ module satloop_logic (
         .early_synced (decision_early)
     );
 
+    // ---------------------------------------------------------------------------
+    // Integral path
+    // ---------------------------------------------------------------------------
     integral integrator (
         .clk            (ref_clk),
         .reset_n        (reset_n),
         .load           (integral_load),
         .load_code      (integral_load_code),
-        .stage_first    (integral_stage_first),
+        .stage_first    (stage_first),
         .stage_last     (stage_last),
+        .stage_floor    (stage_floor),
         .enable         (loop_closed),
+        .hold           (ctrl_hold),
+        .raise          (raise),
+        .carry_up       (carry_up),
+        .carry_down     (carry_down),
         .decision_valid (decision_valid),
         .decision_early (decision_early),
         .code_integer   (code_integer),
         .code_fraction  (code_fraction),
         .stage          (stage),
+        .reversal       (reversal),
         .tracking       (tracking)
     );
 
@@ -144,36 +172,57 @@ module satloop_logic (
     // ---------------------------------------------------------------------------
     // Sequencer
     // ---------------------------------------------------------------------------
-    sequencer control (
-        .clk                  (ref_clk),
-        .reset_n              (reset_n),
-        .n                    (n),
-        .preset_en            (preset_en_synced),
-        .preset_band          (preset_band),
-        .preset_coarse        (preset_coarse),
-        .preset_fine          (preset_fine),
-        .stage_start          (stage_start),
-        .tracking             (tracking),
-        .integral_load        (integral_load),
-        .integral_load_code   (integral_load_code),
-        .integral_stage_first (integral_stage_first),
-        .loop_closed          (loop_closed),
-        .coarse               (coarse_held),
-        .band                 (band_held),
-        .isel                 (isel),
-        .p                    (p),
-        .s                    (s),
-        .gate_en              (gate_en)
+    sequencer #(
+        .GATE_STAGE (GATE_STAGE)
+    ) control (
+        .clk                (ref_clk),
+        .reset_n            (reset_n),
+        .enable             (ctrl_enable),
+        .recalibrate        (ctrl_recalibrate),
+        .n_written          (n_written),
+        .n                  (n),
+        .hold               (ctrl_hold),
+        .band_override      (ctrl_override),
+        .band_value         (band_value),
+        .coarse_value       (coarse_value),
+        .ungated            (ctrl_ungated),
+        .preset_en          (preset_en_synced),
+        .preset_band        (preset_band),
+        .preset_coarse      (preset_coarse),
+        .preset_fine        (preset_fine),
+        .rise_count         (rise_count),
+        .fall_count         (fall_count),
+        .decision_valid     (decision_valid),
+        .decision_early     (decision_early),
+        .code_integer       (code_integer),
+        .stage              (stage),
+        .reversal           (reversal),
+        .tracking           (tracking),
+        .integral_load      (integral_load),
+        .integral_load_code (integral_load_code),
+        .loop_closed        (loop_closed),
+        .raise              (raise),
+        .stage_floor        (stage_floor),
+        .carry_up           (carry_up),
+        .carry_down         (carry_down),
+        .coarse             (coarse_held),
+        .band               (band_held),
+        .isel               (isel),
+        .p                  (p),
+        .s                  (s),
+        .gate_en            (gate_en),
+        .locked             (locked),
+        .busy               (busy),
+        .lost_event         (lost_event),
+        .cal_fail_event     (cal_fail_event)
     );
 
     // ---------------------------------------------------------------------------
     // Preset codes
     // ---------------------------------------------------------------------------
-    // While the loop is open, a preset reaches the DAC and the ring at once,
-    // through reset too, so vint is never pulled towards the reset codes
-    // during the cycles the synchronisers take. The presets are static. The
-    // modulator's register takes the loaded code one cycle after the loop
-    // closes, so the preset is held for that cycle as well.
+    // Until the modulator carries the loaded code, the preset goes straight to
+    // the DAC and the band bank, through reset too, so vint never moves towards
+    // the reset codes in the first cycles of a run that starts from presets.
     always_ff @(posedge ref_clk or negedge reset_n) begin
         if (!reset_n)
             modulator_live <= 1'b0;

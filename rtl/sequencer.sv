@@ -1,98 +1,571 @@
 // ==============================================================================
-// sequencer.sv    Loop sequencer, pump current and divider setting
+// sequencer.sv    Start-up, band search, gate and lock control
 // ==============================================================================
 
-module sequencer (
+module sequencer #(
+    parameter int GATE_STAGE    = 2,
+    parameter int SETTLE_CYCLES = 60,
+    parameter int TIMEOUT       = 8192,
+    parameter int RUN_LIMIT     = 128,
+    parameter int FINE_PER_EDGE = 12,
+    parameter int REACH_EDGES   = 8,
+    parameter int HELD_OFFSET   = 24
+) (
     input  logic       clk,
     input  logic       reset_n,
+
+    input  logic       enable,
+    input  logic       recalibrate,
+    input  logic       n_written,
     input  logic [4:0] n,
+    input  logic       hold,
+    input  logic       band_override,
+    input  logic [2:0] band_value,
+    input  logic [5:0] coarse_value,
+    input  logic       ungated,
     input  logic       preset_en,
     input  logic [2:0] preset_band,
     input  logic [5:0] preset_coarse,
     input  logic [7:0] preset_fine,
-    input  logic [2:0] stage_start,
+
+    input  logic [2:0] rise_count,
+    input  logic [2:0] fall_count,
+    input  logic       decision_valid,
+    input  logic       decision_early,
+    input  logic [7:0] code_integer,
+    input  logic [2:0] stage,
+    input  logic       reversal,
     input  logic       tracking,
+
     output logic       integral_load,
     output logic [7:0] integral_load_code,
-    output logic [2:0] integral_stage_first,
     output logic       loop_closed,
+    output logic       raise,
+    output logic [2:0] stage_floor,
+    output logic       carry_up,
+    output logic       carry_down,
     output logic [5:0] coarse,
     output logic [2:0] band,
     output logic [2:0] isel,
     output logic [3:0] p,
     output logic       s,
-    output logic       gate_en
+    output logic       gate_en,
+    output logic       locked,
+    output logic       busy,
+    output logic       lost_event,
+    output logic       cal_fail_event
 );
 
     // ---------------------------------------------------------------------------
-    // States
+    // States and constants
     // ---------------------------------------------------------------------------
-    // The search, settle, acquire and track states are reserved for the full
-    // start-up sequence and are never entered yet.
-    typedef enum logic [2:0] {
-        IDLE          = 3'd0,
-        PRESET_TRACK  = 3'd1,
-        COARSE_SEARCH = 3'd2,
-        BAND_SEARCH   = 3'd3,
-        SETTLE        = 3'd4,
-        ACQUIRE       = 3'd5,
-        TRACK         = 3'd6
+    typedef enum logic [3:0] {
+        IDLE,
+        COLD,
+        RELOCK,
+        SETTLE,
+        COUNT,
+        DECIDE,
+        CLOSE,
+        ACQUIRE,
+        TRACK,
+        FAIL
     } state_t;
 
+    typedef enum logic [1:0] {
+        MODE_COARSE,
+        MODE_BAND,
+        MODE_FINAL,
+        MODE_OVERRIDE
+    } mode_t;
+
+    localparam logic [4:0] N_MIN         = 5'd12;
+    localparam logic [4:0] N_MAX         = 5'd20;
+    localparam logic [4:0] N_CENTRE      = 5'd15;
     localparam logic [2:0] BAND_MIDDLE   = 3'd4;
     localparam logic [5:0] COARSE_MIDDLE = 6'd32;
     localparam logic [7:0] FINE_MIDDLE   = 8'd128;
-    localparam logic [4:0] N_MIN         = 5'd12;
-    localparam logic [4:0] N_MAX         = 5'd20;
+    localparam logic [7:0] CARRY_LOW     = 8'd32;
+    localparam logic [7:0] CARRY_HIGH    = 8'd223;
+    localparam int         SHORT_WINDOW  = 16;
+    localparam int         WINDOW        = 32;
+    localparam int         GAP_CYCLES    = 10;
+    localparam int         PROBE_CYCLES  = 6;
+    localparam int         CARRY_HOLDOFF = 63;
+    localparam int         BALANCE       = 8;
 
-    state_t     state;
-    state_t     state_next;
-    logic [4:0] n_limited;
-    logic [4:0] isel_wide;
+    localparam logic signed [8:0]  REACH    = 9'(REACH_EDGES);
+    localparam logic signed [12:0] PER_EDGE = 13'(FINE_PER_EDGE);
+
+    state_t            state;
+    mode_t             mode;
+    logic [1:0]        bit_index;
+    logic [2:0]        coarse_bit;
+    logic [12:0]       timer;
+    logic [5:0]        window_length;
+    logic [5:0]        window_count;
+    logic [7:0]        edge_sum;
+    logic [5:0]        early_votes;
+    logic [2:0]        trial_band;
+    logic [2:0]        band_set;
+    logic              probe;
+    logic [2:0]        best_band;
+    logic signed [8:0] best_error;
+    logic              have_best;
+    logic              retried;
+    logic [7:0]        fine_start;
+
+    logic [5:0]        monitor_count;
+    logic [6:0]        rise_sum;
+    logic [5:0]        early_sum;
+    logic              monitor_reversal;
+    logic              pulled_in;
+    logic [5:0]        confirm_count;
+    logic [6:0]        confirm_sum;
+    logic              track_held;
+    logic [1:0]        reversals_seen;
+    logic [6:0]        run_length;
+    logic              run_early;
+    logic [5:0]        carry_wait;
+    logic              gate_open;
+    logic              carry_up_delayed;
+    logic              carry_down_delayed;
 
     // ---------------------------------------------------------------------------
-    // State machine
+    // Count evaluation
     // ---------------------------------------------------------------------------
-    always_comb begin
-        state_next = state;
-        case (state)
-            IDLE:         if (preset_en)  state_next = PRESET_TRACK;
-            PRESET_TRACK: if (!preset_en) state_next = IDLE;
-            default:      state_next = IDLE;
-        endcase
-    end
+    logic signed [8:0] count_error;
+    logic signed [8:0] count_error_scaled;
+    logic signed [8:0] measure;
+    logic [8:0]        error_size;
+    logic              best_fast;
+    logic              final_fast;
+    logic [8:0]        best_size;
+    logic              early_majority;
+    logic              count_held;
+    logic              count_fast;
+    logic [2:0]        result_band;
+    logic              closer;
+    logic [2:0]        final_band;
+    logic signed [8:0] final_error;
+    logic              out_of_reach;
+    logic              next_done;
+    logic signed [12:0] fine_estimate;
+    logic [7:0]        fine_preset;
 
-    // The accumulator is held at its load value in IDLE, so the preset and the
-    // first stage are applied on the edge that closes the loop.
-    always_comb begin
-        integral_load        = (state == IDLE);
-        integral_load_code   = preset_en ? preset_fine : FINE_MIDDLE;
-        integral_stage_first = stage_start;
-        loop_closed          = (state == PRESET_TRACK);
-    end
+    // The proportional path holds a band near the target in phase, so the
+    // count alone cannot tell a held band's sign, and the decisions read the
+    // wrong sign once the held phase passes half a period. Every count
+    // therefore starts from band 0, which runs fast and leaves the phase
+    // between 0 and 1 period. The count over the pull-in is then -1 for a held
+    // phase near zero, where the decisions of the window's second half are
+    // right, at least 0 for a fast band and at most -2 for a slow one. The
+    // error below is offset by one to centre it.
+    assign early_majority     = (early_votes > {2'b00, window_length[5:2]});
+    assign count_error        = $signed({1'b0, edge_sum}) - $signed({2'b00, window_length, 1'b0}) + 9'sd1;
+    assign count_error_scaled = (window_length == 6'(SHORT_WINDOW)) ? count_error <<< 1 : count_error;
+    assign measure            = count_held ? 9'sd0 : count_error_scaled;
+    assign error_size         = measure[8] ? 9'(-measure) : 9'(measure);
+    assign best_size          = best_error[8] ? 9'(-best_error) : 9'(best_error);
+    assign count_held         = (count_error == 9'sd0);
+    assign count_fast         = count_held ? early_majority : !count_error[8];
 
+    // The band register holds the trial; the bit under test is kept when fast.
+    assign result_band = count_fast ? trial_band : (trial_band & ~(3'b001 << bit_index));
+
+    assign next_done   = (mode == MODE_FINAL)
+                      || (mode == MODE_BAND && bit_index == 2'd0 && count_fast);
+
+    // Closest band so far, this count included
+    assign closer      = !have_best || (error_size < best_size);
+    assign final_band  = closer ? trial_band : best_band;
+    assign final_error = closer ? measure : best_error;
+    assign final_fast  = closer ? count_fast : best_fast;
+
+    assign out_of_reach = ((final_band == 3'd0) && (final_error < -REACH))
+                       || ((final_band == 3'd7) && (final_error >  REACH));
+
+    // A fast count wants a slower ring, which is a higher fine code. A held
+    // band is known only by its sign, and starts a few percent to that side.
+    assign fine_estimate = (final_error != 9'sd0) ? 13'sd128 + 13'(final_error) * PER_EDGE
+                         : final_fast ? 13'sd128 + 13'(HELD_OFFSET) : 13'sd128 - 13'(HELD_OFFSET);
+    assign fine_preset   = (fine_estimate < 13'sd1)   ? 8'd1
+                         : (fine_estimate > 13'sd253) ? 8'd253 : fine_estimate[7:0];
+
+    // ---------------------------------------------------------------------------
+    // Coarse drift correction
+    // ---------------------------------------------------------------------------
+    // One coarse step equals about 15 fine LSB, and 17/256 stands for 1/15.
+    logic signed [8:0]  drift;
+    logic signed [13:0] drift_scaled;
+    logic signed [5:0]  coarse_step;
+    logic signed [7:0]  coarse_corrected;
+
+    assign drift            = $signed({1'b0, code_integer}) - 9'sd128;
+    assign drift_scaled     = 14'(drift) * 14'sd17 + 14'sd128;
+    assign coarse_step      = 6'(drift_scaled >>> 8);
+    assign coarse_corrected = $signed({2'b00, coarse}) + 8'(coarse_step);
+
+    // ---------------------------------------------------------------------------
+    // Monitor of the closed loop
+    // ---------------------------------------------------------------------------
+    logic monitor_end;
+    logic count_exact;
+    logic balanced;
+    logic gate_ready;
+    logic run_full;
+    logic timed_out;
+    logic lost;
+
+    assign monitor_end = (monitor_count == 6'(WINDOW - 1));
+    assign count_exact = (rise_sum + 7'(rise_count) == 7'(WINDOW));
+    assign balanced    = (early_sum >= 6'(WINDOW / 2 - BALANCE)) && (early_sum <= 6'(WINDOW / 2 + BALANCE))
+                      && monitor_reversal;
+    assign gate_ready  = ((stage >= 3'(GATE_STAGE)) || tracking) && (reversals_seen == 2'd2);
+
+    // The confirming count starts when the gate stage is reached, not at the
+    // next monitor window, which saves up to a window of relock time.
+    logic confirm_end;
+    logic confirm_exact;
+
+    assign confirm_end   = gate_ready && (confirm_count == 6'(WINDOW - 1));
+    assign confirm_exact = (confirm_sum + 7'(rise_count) == 7'(WINDOW));
+    assign run_full    = decision_valid && (decision_early == run_early)
+                      && (run_length == 7'(RUN_LIMIT - 1));
+    assign stage_floor = 3'(GATE_STAGE);
+    assign timed_out   = (state == ACQUIRE) && (timer == 13'(TIMEOUT - 1));
+    assign lost        = (state == TRACK)
+                      && ((monitor_end && !count_exact) || (locked && run_full && stage <= 3'(GATE_STAGE)));
+
+    // ---------------------------------------------------------------------------
+    // Next state
+    // ---------------------------------------------------------------------------
+    logic   slip;
+    logic   slip_fast;
+    logic   band_step;
+
+    assign slip      = (state == ACQUIRE) && monitor_end && pulled_in && !count_exact && !hold;
+    assign slip_fast = (rise_sum + 7'(rise_count) > 7'(WINDOW));
+    assign band_step = slip && !preset_en && !band_override
+                    && (slip_fast ? (band_set != 3'd7) : (band_set != 3'd0));
+
+    logic   start_cold;
+    logic   start_relock;
+    logic   failure;
+
+    assign start_cold   = recalibrate || (state == IDLE && enable);
+    assign start_relock = n_written;
+    assign failure      = timed_out || (state == DECIDE && mode != MODE_COARSE && next_done && out_of_reach)
+                       || (slip && !band_step && !preset_en && !band_override);
+
+    // ---------------------------------------------------------------------------
+    // Sequence
+    // ---------------------------------------------------------------------------
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            state  <= IDLE;
-            band   <= BAND_MIDDLE;
-            coarse <= COARSE_MIDDLE;
+            state              <= IDLE;
+            mode               <= MODE_COARSE;
+            bit_index          <= 2'd0;
+            coarse_bit         <= 3'd0;
+            timer              <= 13'd0;
+            window_length      <= 6'(WINDOW);
+            window_count       <= 6'd0;
+            edge_sum           <= 8'd0;
+            early_votes        <= 6'd0;
+            trial_band         <= BAND_MIDDLE;
+            best_band          <= BAND_MIDDLE;
+            best_error         <= 9'sd0;
+            best_fast          <= 1'b0;
+            have_best          <= 1'b0;
+            retried            <= 1'b0;
+            fine_start         <= FINE_MIDDLE;
+            band_set               <= BAND_MIDDLE;
+            coarse             <= COARSE_MIDDLE;
+            gate_open          <= 1'b0;
+            locked             <= 1'b0;
+            lost_event         <= 1'b0;
+            cal_fail_event     <= 1'b0;
+            carry_up_delayed   <= 1'b0;
+            carry_down_delayed <= 1'b0;
         end else begin
-            state <= state_next;
-            if (state == IDLE) begin
-                band   <= preset_en ? preset_band   : BAND_MIDDLE;
-                coarse <= preset_en ? preset_coarse : COARSE_MIDDLE;
+            lost_event         <= 1'b0;
+            cal_fail_event     <= 1'b0;
+            carry_up_delayed   <= carry_up;
+            carry_down_delayed <= carry_down;
+
+            // The coarse step follows the fine recentring by one cycle, because
+            // the fine code reaches the DAC through the modulator's register.
+            if (carry_up_delayed && coarse != 6'd63)
+                coarse <= coarse + 6'd1;
+            else if (carry_down_delayed && coarse != 6'd0)
+                coarse <= coarse - 6'd1;
+
+            if (!enable) begin
+                state     <= IDLE;
+                gate_open <= 1'b0;
+                locked    <= 1'b0;
+                retried   <= 1'b0;
+            end else if (start_cold || start_relock || failure || lost) begin
+                gate_open <= 1'b0;
+                locked    <= 1'b0;
+                if (lost)
+                    lost_event <= 1'b1;
+                if (start_cold || start_relock)
+                    retried <= 1'b0;
+
+                if (failure && retried) begin
+                    state          <= FAIL;
+                    cal_fail_event <= 1'b1;
+                    if (state == DECIDE)
+                        band_set <= final_band;
+                end else begin
+                    if (failure)
+                        retried <= 1'b1;
+                    if (preset_en) begin
+                        band_set       <= preset_band;
+                        coarse     <= preset_coarse;
+                        fine_start <= preset_fine;
+                        timer      <= 13'd0;
+                        state      <= CLOSE;
+                    end else if (band_override) begin
+                        band_set       <= band_value;
+                        coarse     <= coarse_value;
+                        fine_start <= FINE_MIDDLE;
+                        mode       <= MODE_OVERRIDE;
+                        timer      <= 13'(SETTLE_CYCLES);
+                        state      <= SETTLE;
+                    end else if (start_cold || failure) begin
+                        state <= COLD;
+                    end else begin
+                        state <= RELOCK;
+                    end
+                end
+            end else begin
+                case (state)
+                    // Coarse search for the range centre
+                    COLD: begin
+                        band_set       <= BAND_MIDDLE;
+                        coarse     <= COARSE_MIDDLE;
+                        coarse_bit <= 3'd5;
+                        mode       <= MODE_COARSE;
+                        timer      <= 13'(SETTLE_CYCLES);
+                        state      <= SETTLE;
+                    end
+
+                    // Drift correction, fine to mid scale, band search
+                    RELOCK: begin
+                        coarse <= (coarse_corrected < 8'sd0)  ? 6'd0
+                                : (coarse_corrected > 8'sd63) ? 6'd63 : coarse_corrected[5:0];
+                        band_set       <= 3'b100;
+                        trial_band <= 3'b100;
+                        bit_index  <= 2'd2;
+                        have_best  <= 1'b0;
+                        mode       <= MODE_BAND;
+                        timer      <= 13'(SETTLE_CYCLES - SHORT_WINDOW);
+                        state      <= SETTLE;
+                    end
+
+                    SETTLE: begin
+                        if (timer <= 13'd1) begin
+                            window_length <= (mode == MODE_BAND && bit_index != 2'd0)
+                                           ? 6'(SHORT_WINDOW) : 6'(WINDOW);
+                            window_count  <= 6'd0;
+                            edge_sum      <= 8'd0;
+                            early_votes   <= 6'd0;
+                            if (mode == MODE_OVERRIDE)
+                                state <= CLOSE;
+                            else
+                                state <= COUNT;
+                        end else begin
+                            timer <= timer - 13'd1;
+                        end
+                    end
+
+                    COUNT: begin
+                        edge_sum     <= (edge_sum > 8'd240) ? edge_sum
+                                      : edge_sum + 8'(rise_count) + 8'(fall_count);
+                        window_count <= window_count + 6'd1;
+                        if (window_count >= {1'b0, window_length[5:1]})
+                            early_votes <= early_votes + 6'(decision_valid && decision_early);
+                        if (window_count == window_length - 6'd1)
+                            state <= DECIDE;
+                    end
+
+                    DECIDE: begin
+                        timer <= 13'(GAP_CYCLES);
+                        state <= SETTLE;
+                        case (mode)
+                            MODE_COARSE: begin
+                                if (!count_fast)
+                                    coarse[coarse_bit] <= 1'b0;
+                                if (coarse_bit == 3'd0) begin
+                                    state <= RELOCK;
+                                end else begin
+                                    coarse[coarse_bit - 3'd1] <= 1'b1;
+                                    coarse_bit <= coarse_bit - 3'd1;
+                                    timer      <= 13'(SETTLE_CYCLES);
+                                end
+                            end
+
+                            default: begin
+                                best_band  <= final_band;
+                                best_error <= final_error;
+                                best_fast  <= final_fast;
+                                have_best  <= 1'b1;
+                                if (next_done) begin
+                                    band_set       <= final_band;
+                                    fine_start <= fine_preset;
+                                    timer      <= 13'd0;
+                                    state      <= CLOSE;
+                                end else if (mode == MODE_BAND && bit_index == 2'd0) begin
+                                    band_set       <= result_band;
+                                    trial_band <= result_band;
+                                    mode       <= MODE_FINAL;
+                                end else begin
+                                    band_set       <= result_band | (3'b001 << (bit_index - 2'd1));
+                                    trial_band <= result_band | (3'b001 << (bit_index - 2'd1));
+                                    bit_index  <= bit_index - 2'd1;
+                                end
+                            end
+                        endcase
+                    end
+
+                    CLOSE: state <= ACQUIRE;
+
+                    // A band held beyond half the hold range gives decisions of
+                    // the wrong sign, and the integral path then walks until
+                    // cycles slip. The slips have the right sign, so the band
+                    // is stepped once towards them and the loop closed again.
+                    ACQUIRE: begin
+                        if (!hold)
+                            timer <= timer + 13'd1;
+                        if (confirm_end && confirm_exact) begin
+                            gate_open <= 1'b1;
+                            retried   <= 1'b0;
+                            state     <= TRACK;
+                        end else if (band_step) begin
+                            band_set       <= slip_fast ? band_set + 3'd1 : band_set - 3'd1;
+                            fine_start <= FINE_MIDDLE;
+                            state      <= CLOSE;
+                        end
+                    end
+
+                    TRACK: begin
+                        if (monitor_end && track_held && tracking && count_exact && balanced)
+                            locked <= 1'b1;
+                    end
+
+                    FAIL: ;
+
+                    default: state <= IDLE;
+                endcase
             end
         end
     end
 
     // ---------------------------------------------------------------------------
-    // Pump current and divider
+    // Integral control
     // ---------------------------------------------------------------------------
-    // N is limited to 12..20 here as well, so the counter never sees a P outside 6..10.
     always_comb begin
-        n_limited = (n < N_MIN) ? N_MIN : (n > N_MAX) ? N_MAX : n;
-        isel_wide = (n_limited - N_MIN) >> 1;
+        loop_closed        = (state == ACQUIRE) || (state == TRACK);
+        integral_load      = !loop_closed && (state != FAIL) && (state != IDLE);
+        integral_load_code = FINE_MIDDLE;
+        if (state == CLOSE)
+            integral_load_code = (mode == MODE_BAND || mode == MODE_FINAL) ? fine_preset : fine_start;
+        raise      = loop_closed && run_full && (stage > stage_floor);
+        carry_up   = loop_closed && (carry_wait == 6'd0) && (code_integer >= CARRY_HIGH) && (coarse != 6'd63);
+        carry_down = loop_closed && (carry_wait == 6'd0) && (code_integer <= CARRY_LOW)  && (coarse != 6'd0);
     end
+
+    // ---------------------------------------------------------------------------
+    // Closed-loop monitor
+    // ---------------------------------------------------------------------------
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            monitor_count    <= 6'd0;
+            rise_sum         <= 7'd0;
+            early_sum        <= 6'd0;
+            monitor_reversal <= 1'b0;
+            pulled_in        <= 1'b0;
+            confirm_count    <= 6'd0;
+            confirm_sum      <= 7'd0;
+            track_held       <= 1'b0;
+            reversals_seen   <= 2'd0;
+            run_length       <= 7'd0;
+            run_early        <= 1'b0;
+            carry_wait       <= 6'd0;
+        end else if (!loop_closed) begin
+            monitor_count    <= 6'd0;
+            rise_sum         <= 7'd0;
+            early_sum        <= 6'd0;
+            monitor_reversal <= 1'b0;
+            pulled_in        <= 1'b0;
+            confirm_count    <= 6'd0;
+            confirm_sum      <= 7'd0;
+            track_held       <= 1'b1;
+            reversals_seen   <= 2'd0;
+            run_length       <= 7'd0;
+            carry_wait       <= 6'd0;
+        end else begin
+            if (monitor_end) begin
+                monitor_count    <= 6'd0;
+                rise_sum         <= 7'd0;
+                early_sum        <= 6'd0;
+                monitor_reversal <= 1'b0;
+                pulled_in        <= 1'b1;
+                track_held       <= tracking;
+            end else begin
+                monitor_count    <= monitor_count + 6'd1;
+                rise_sum         <= rise_sum + 7'(rise_count);
+                early_sum        <= early_sum + 6'(decision_valid && decision_early);
+                monitor_reversal <= monitor_reversal || reversal;
+                track_held       <= track_held && tracking;
+            end
+
+            if (!gate_ready || confirm_end) begin
+                confirm_count <= 6'd0;
+                confirm_sum   <= 7'd0;
+            end else begin
+                confirm_count <= confirm_count + 6'd1;
+                confirm_sum   <= confirm_sum + 7'(rise_count);
+            end
+
+            if (reversal && reversals_seen != 2'd2)
+                reversals_seen <= reversals_seen + 2'd1;
+
+            if (decision_valid) begin
+                if (run_full || decision_early != run_early) begin
+                    run_length <= 7'd1;
+                    run_early  <= decision_early;
+                end else begin
+                    run_length <= run_length + 7'd1;
+                end
+            end
+
+            if (carry_up || carry_down)
+                carry_wait <= 6'(CARRY_HOLDOFF);
+            else if (carry_wait != 6'd0)
+                carry_wait <= carry_wait - 6'd1;
+        end
+    end
+
+    // ---------------------------------------------------------------------------
+    // Outputs
+    // ---------------------------------------------------------------------------
+    logic [4:0] n_search;
+    logic [4:0] n_used;
+
+    assign n_search = (state == COLD) || ((state == SETTLE || state == COUNT || state == DECIDE)
+                                          && mode == MODE_COARSE) ? N_CENTRE : n;
+    assign n_used   = (n_search < N_MIN) ? N_MIN : (n_search > N_MAX) ? N_MAX : n_search;
+
+    // Band 0 for the last cycles before each count. It is left two cycles
+    // before the window opens, which is the counter's latency.
+    assign probe = (state == SETTLE) && (mode != MODE_OVERRIDE)
+                && (timer > 13'd2) && (timer <= 13'(PROBE_CYCLES + 2));
+    assign band  = probe ? 3'd0 : band_set;
+
+    assign busy = (state != IDLE) && (state != TRACK) && (state != FAIL);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
@@ -101,10 +574,10 @@ module sequencer (
             s       <= 1'b0;
             gate_en <= 1'b0;
         end else begin
-            isel    <= isel_wide[2:0];
-            p       <= n_limited[4:1];
-            s       <= n_limited[0];
-            gate_en <= loop_closed && tracking;
+            isel    <= 3'((n_used - N_MIN) >> 1);
+            p       <= n_used[4:1];
+            s       <= n_used[0];
+            gate_en <= ungated || (gate_open && !lost && !start_cold && !start_relock && enable);
         end
     end
 

@@ -17,34 +17,31 @@ module tb_integral;
     localparam real PROPORTIONAL  = 0.25;
     localparam real RLCL_CYCLES   = 13.0;
     localparam int  ONE_LSB       = 1024;
-    localparam int  CODE_MAX      = 256 * ONE_LSB - 1;
 
-    logic       ref_clk       = 1'b0;
-    logic       rst_n         = 1'b1;
-    logic       early         = 1'b0;
-    logic [4:0] n             = 5'd20;
-    logic       fb            = 1'b0;
-    logic       reg_we        = 1'b0;
-    logic [2:0] reg_addr      = 3'd0;
-    logic [7:0] reg_wdata     = 8'd0;
-    logic [7:0] reg_rdata;
-    logic [2:0] preset_band   = 3'd2;
-    logic [5:0] preset_coarse = 6'd17;
-    logic [7:0] preset_fine   = 8'd128;
-    logic       preset_en     = 1'b0;
-    logic [2:0] stage_start   = 3'd0;
-    logic [2:0] stage_last    = 3'd0;
+    localparam int  CODE_MIN      = 1 * ONE_LSB;
+    localparam int  CODE_MAX      = 253 * ONE_LSB;
 
-    logic [7:0] fine;
-    logic [5:0] coarse;
-    logic [2:0] band;
-    logic [2:0] isel;
-    logic [3:0] p;
-    logic       s;
-    logic       gate_en;
-    logic       tracking;
-    logic       locked;
+    logic       ref_clk      = 1'b0;
+    logic       reset_n      = 1'b1;
+    logic       early        = 1'b0;
+    logic       load         = 1'b0;
+    logic [7:0] load_code    = 8'd128;
+    logic [2:0] stage_first  = 3'd0;
+    logic [2:0] stage_last   = 3'd0;
+    logic       enable       = 1'b0;
+    logic       hold         = 1'b0;
+    logic       raise        = 1'b0;
+    logic       carry_up     = 1'b0;
+    logic       carry_down   = 1'b0;
+
+    logic       decision_valid;
+    logic       decision_early;
+    logic [7:0] code_integer;
+    logic [9:0] code_fraction;
     logic [2:0] stage;
+    logic       reversal;
+    logic       tracking;
+    logic [7:0] fine;
 
     int  failures        = 0;
     int  unknown_outputs = 0;
@@ -54,44 +51,44 @@ module tb_integral;
     real code_filtered   = 128.0;
     real phase_lead      = 0.0;
 
-    satloop_logic dut (
-        .ref_clk       (ref_clk),
-        .rst_n         (rst_n),
-        .early         (early),
-        .fb            (fb),
-        .reg_we        (reg_we),
-        .reg_addr      (reg_addr),
-        .reg_wdata     (reg_wdata),
-        .reg_rdata     (reg_rdata),
-        .preset_band   (preset_band),
-        .preset_coarse (preset_coarse),
-        .preset_fine   (preset_fine),
-        .preset_en     (preset_en),
-        .fine          (fine),
-        .coarse        (coarse),
-        .band          (band),
-        .isel          (isel),
-        .p             (p),
-        .s             (s),
-        .gate_en       (gate_en),
-        .locked        (locked),
-        .stage         (stage)
+    decision decision_capture (
+        .clk          (ref_clk),
+        .reset_n      (reset_n),
+        .early        (early),
+        .valid        (decision_valid),
+        .early_synced (decision_early)
     );
 
-    assign tracking = dut.tracking;
+    integral integrator (
+        .clk            (ref_clk),
+        .reset_n        (reset_n),
+        .load           (load),
+        .load_code      (load_code),
+        .stage_first    (stage_first),
+        .stage_last     (stage_last),
+        .stage_floor    (3'd2),
+        .enable         (enable),
+        .hold           (hold),
+        .raise          (raise),
+        .carry_up       (carry_up),
+        .carry_down     (carry_down),
+        .decision_valid (decision_valid),
+        .decision_early (decision_early),
+        .code_integer   (code_integer),
+        .code_fraction  (code_fraction),
+        .stage          (stage),
+        .reversal       (reversal),
+        .tracking       (tracking)
+    );
 
-    // Register writes follow the settings
-    always @(n or stage_start or stage_last) begin
-        @(negedge ref_clk);
-        reg_we    = 1'b1;
-        reg_addr  = 3'd1;
-        reg_wdata = {3'd0, n};
-        @(negedge ref_clk);
-        reg_addr  = 3'd2;
-        reg_wdata = {2'd0, stage_last, stage_start};
-        @(negedge ref_clk);
-        reg_we    = 1'b0;
-    end
+    sigma_delta modulator (
+        .clk           (ref_clk),
+        .reset_n       (reset_n),
+        .enable        (enable),
+        .code_integer  (code_integer),
+        .code_fraction (code_fraction),
+        .code_out      (fine)
+    );
 
     // Stand-alone modulator for the mean checks
     logic       modulator_reset_n = 1'b0;
@@ -111,7 +108,7 @@ module tb_integral;
     always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
 
     function automatic int accumulator();
-        return int'(dut.integrator.accumulator);
+        return int'(integrator.accumulator);
     endfunction
 
     task automatic fail(input string message);
@@ -125,11 +122,11 @@ module tb_integral;
     task automatic check_outputs(input string where);
         // Reduction XOR turns any x or z bit into x. Icarus gets $isunknown of a
         // concatenation wrong, so it is not used here.
-        if ((^{fine, coarse, band, isel, p, s, gate_en, tracking}) === 1'bx) begin
+        if ((^{fine, code_integer, code_fraction, stage, reversal, tracking}) === 1'bx) begin
             unknown_outputs++;
             if (unknown_outputs <= 10)
-                $display("UNKNOWN %.1f ns (%s): fine=%b coarse=%b band=%b isel=%b p=%b s=%b gate_en=%b tracking=%b",
-                         $realtime, where, fine, coarse, band, isel, p, s, gate_en, tracking);
+                $display("UNKNOWN %.1f ns (%s): fine=%b code=%b.%b stage=%b tracking=%b",
+                         $realtime, where, fine, code_integer, code_fraction, stage, tracking);
         end
     endtask
 
@@ -158,19 +155,18 @@ module tb_integral;
     // ---------------------------------------------------------------------------
     task automatic start_preset(input logic [7:0] code, input logic [2:0] first,
                                 input logic [2:0] last);
-        preset_en = 1'b0;
-        repeat (4) @(posedge ref_clk);
-        #3;
-        preset_fine = code;
-        stage_start = first;
+        @(negedge ref_clk);
+        enable      = 1'b0;
+        load        = 1'b1;
+        load_code   = code;
+        stage_first = first;
         stage_last  = last;
-        preset_en   = 1'b1;
-        wait (dut.loop_closed === 1'b1);
+        @(negedge ref_clk);
+        load   = 1'b0;
+        enable = 1'b1;
         #1;
         if (accumulator() != int'(code) * ONE_LSB)
             fail($sformatf("preset load: accumulator %0d, expected %0d", accumulator(), int'(code) * ONE_LSB));
-        if (band !== preset_band || coarse !== preset_coarse)
-            fail($sformatf("preset band %0d coarse %0d", band, coarse));
     endtask
 
     task automatic drive_fixed(input logic value, input int cycles);
@@ -185,33 +181,16 @@ module tb_integral;
     // ---------------------------------------------------------------------------
     task automatic test_reset_at_power_up();
         #5;
-        rst_n       = 1'b0;
+        reset_n     = 1'b0;
         check_known = 1'b1;
         #1;
         check_outputs("reset asserted before any clock");
-        if (fine !== 8'd128 || coarse !== 6'd32 || band !== 3'd4 || gate_en !== 1'b0 || tracking !== 1'b0)
+        if (fine !== 8'd128 || code_integer !== 8'd128 || stage !== 3'd0 || tracking !== 1'b0)
             fail("reset values");
         repeat (3) @(posedge ref_clk);
         #7;
-        rst_n = 1'b1;
+        reset_n = 1'b1;
         repeat (4) @(posedge ref_clk);
-        #2;
-        if (isel !== 3'd4 || p !== 4'd10 || s !== 1'b0)
-            fail($sformatf("N = 20 gives isel %0d p %0d s %0d", isel, p, s));
-    endtask
-
-    task automatic test_divider_settings();
-        int expected;
-        for (int value = 10; value <= 22; value++) begin
-            n = 5'(value);
-            repeat (6) @(posedge ref_clk);
-            #2;
-            expected = (value < 12 || value > 20) ? 20 : value;
-            if (p !== 4'(expected / 2) || s !== 1'(expected % 2) || isel !== 3'((expected - 12) / 2))
-                fail($sformatf("N write %0d gives p %0d s %0d isel %0d", value, p, s, isel));
-        end
-        n = 5'd20;
-        repeat (6) @(posedge ref_clk);
     endtask
 
     task automatic test_sign();
@@ -232,20 +211,20 @@ module tb_integral;
     endtask
 
     task automatic test_step_reduction();
-        int expected[13] = '{1024, -1024, 1024, -256, 256, -64, 64, -16, 16, -4, 4, -1, 1};
+        int expected[15] = '{1024, 1024, 1024, -1024, 1024, -256, 256, -64, 64, -16, 16, -4, 4, -1, 1};
         int previous;
         int change;
         int changes;
 
-        // The two decisions already in the retiming pipeline are early, so the
-        // first applied decision is early and every later one reverses.
+        // Three early decisions are already in the retiming pipeline when the
+        // loop closes, and every later one reverses.
         follow_model = 1'b0;
         early        = 1'b1;
         start_preset(8'd128, 3'd0, 3'd5);
         previous = accumulator();
         changes  = 0;
         early    = 1'b0;
-        for (int cycle = 0; cycle < 40 && changes < 13; cycle++) begin
+        for (int cycle = 0; cycle < 40 && changes < 15; cycle++) begin
             @(posedge ref_clk);
             #1;
             change   = accumulator() - previous;
@@ -254,12 +233,12 @@ module tb_integral;
                 if (change != expected[changes])
                     fail($sformatf("reversal step %0d is %0d, expected %0d", changes, change, expected[changes]));
                 changes++;
-                if (tracking !== (changes >= 11))
+                if (tracking !== (changes >= 13))
                     fail($sformatf("tracking %b after %0d decisions", tracking, changes));
             end
             early = ~early;
         end
-        if (changes != 13)
+        if (changes != 15)
             fail($sformatf("only %0d accumulator changes", changes));
 
         // Handover then one-sign decisions
@@ -274,12 +253,12 @@ module tb_integral;
                 fail($sformatf("tracking step %0d", accumulator() - previous));
             previous = accumulator();
         end
-        if (tracking !== 1'b1 || dut.integrator.stage !== 3'd5)
+        if (tracking !== 1'b1 || stage !== 3'd5)
             fail("tracking lost during one-sign decisions");
     endtask
 
-    // The fine code lags the accumulator by one cycle and can carry up to two
-    // codes, which sets the bounds of the wrap checks.
+    // The accumulator stops at codes 1 and 253, so the modulator output never
+    // clips and its mean stays on the code.
     task automatic test_clamp();
         int previous;
         int wrong;
@@ -289,31 +268,69 @@ module tb_integral;
         start_preset(8'd250, 3'd0, 3'd0);
         previous     = accumulator();
         wrong        = 0;
-        repeat (2000) begin
+        repeat (600) begin
             @(posedge ref_clk);
             #2;
-            if (accumulator() < previous || int'(fine) + 2 < accumulator() / ONE_LSB)
-                wrong++;
-            if (accumulator() == CODE_MAX && fine !== 8'd255)
+            if (accumulator() < previous || accumulator() > CODE_MAX)
                 wrong++;
             previous = accumulator();
         end
-        if (wrong != 0 || accumulator() != CODE_MAX || fine !== 8'd255)
+        if (wrong != 0 || accumulator() != CODE_MAX || fine !== 8'd253)
             fail($sformatf("top clamp: %0d bad cycles, accumulator %0d, fine %0d", wrong, accumulator(), fine));
 
         early = 1'b0;
         wrong = 0;
-        repeat (2000) begin
+        repeat (600) begin
             @(posedge ref_clk);
             #2;
-            if (accumulator() > previous || int'(fine) > accumulator() / ONE_LSB + 3)
-                wrong++;
-            if (accumulator() == 0 && fine > 8'd1)
+            if (accumulator() > previous || accumulator() < CODE_MIN)
                 wrong++;
             previous = accumulator();
         end
-        if (wrong != 0 || accumulator() != 0 || fine > 8'd1)
+        if (wrong != 0 || accumulator() != CODE_MIN || fine !== 8'd1)
             fail($sformatf("bottom clamp: %0d bad cycles, accumulator %0d, fine %0d", wrong, accumulator(), fine));
+    endtask
+
+    // A raise goes back one stage, never past the floor (stage 2 here), and a
+    // carry moves the code by 15 LSB against the coarse step.
+    task automatic test_raise_and_carry();
+        int previous_code;
+
+        follow_model = 1'b0;
+        early        = 1'b1;
+        start_preset(8'd128, 3'd3, 3'd5);
+        @(negedge ref_clk);
+        raise = 1'b1;
+        @(negedge ref_clk);
+        raise = 1'b0;
+        if (stage !== 3'd2)
+            fail($sformatf("raise from stage 3 gave stage %0d", stage));
+        @(negedge ref_clk);
+        raise = 1'b1;
+        @(negedge ref_clk);
+        raise = 1'b0;
+        if (stage !== 3'd2)
+            fail($sformatf("raise at the floor gave stage %0d", stage));
+
+        previous_code   = accumulator();
+        carry_up = 1'b1;
+        @(negedge ref_clk);
+        carry_up = 1'b0;
+        if (accumulator() != previous_code - 15 * ONE_LSB)
+            fail($sformatf("carry up moved the code by %0d", accumulator() - previous_code));
+        previous_code     = accumulator();
+        carry_down = 1'b1;
+        @(negedge ref_clk);
+        carry_down = 1'b0;
+        if (accumulator() != previous_code + 15 * ONE_LSB)
+            fail($sformatf("carry down moved the code by %0d", accumulator() - previous_code));
+
+        previous_code = accumulator();
+        hold   = 1'b1;
+        repeat (20) @(negedge ref_clk);
+        hold   = 1'b0;
+        if (accumulator() != previous_code)
+            fail("hold let the code move");
     endtask
 
     task automatic test_convergence(input logic [7:0] preset, input real goal);
@@ -348,8 +365,8 @@ module tb_integral;
         mean_accumulator = sum_accumulator / 1024.0;
         mean_fine        = sum_fine / 1024.0;
         $display("convergence from %0d to %.3f: mean code %.4f, mean fine %.4f, stage %0d, tracking %b",
-                 preset, goal, mean_accumulator, mean_fine, dut.integrator.stage, tracking);
-        if (tracking !== 1'b1 || gate_en !== 1'b1)
+                 preset, goal, mean_accumulator, mean_fine, stage, tracking);
+        if (tracking !== 1'b1)
             fail("not tracking after convergence");
         if (mean_accumulator - goal > 1.0 / 8 || goal - mean_accumulator > 1.0 / 8)
             fail($sformatf("mean code %.4f off target %.4f", mean_accumulator, goal));
@@ -402,30 +419,6 @@ module tb_integral;
             fail($sformatf("modulator left 255 on %0d cycles at full scale", wrong));
     endtask
 
-    // The fine output must go from the preset to the modulated code with no
-    // excursion to the accumulator's earlier value as the loop closes.
-    task automatic test_preset_handover();
-        int low;
-        int high;
-        follow_model = 1'b0;
-        early        = 1'b1;
-        low          = 255;
-        high         = 0;
-        fork
-            start_preset(8'd200, 3'd3, 3'd3);
-            repeat (12) begin
-                @(posedge ref_clk);
-                #2;
-                if (preset_en === 1'b1) begin
-                    if (fine < low)  low  = fine;
-                    if (fine > high) high = fine;
-                end
-            end
-        join
-        if (low < 199 || high > 202)
-            fail($sformatf("preset handover: fine left 200 for %0d..%0d", low, high));
-    endtask
-
     task automatic test_reset_in_operation();
         start_preset(8'd129, 3'd1, 3'd3);
         target        = 130.3;
@@ -434,24 +427,17 @@ module tb_integral;
         follow_model  = 1'b1;
         repeat (300) @(posedge ref_clk);
         #13;
-        rst_n = 1'b0;
+        reset_n = 1'b0;
         #1;
         check_outputs("reset asserted in operation");
-        // with a preset enabled, reset shows the preset codes, not the reset values
-        if (fine !== 8'd129 || coarse !== preset_coarse || band !== preset_band || gate_en !== 1'b0 || tracking !== 1'b0)
-            fail("preset values in reset during operation");
-        preset_en = 1'b0;
-        #1;
-        if (fine !== 8'd128 || coarse !== 6'd32 || band !== 3'd4)
+        if (fine !== 8'd128 || code_integer !== 8'd128 || stage !== 3'd0 || tracking !== 1'b0)
             fail("reset values in operation");
         repeat (3) @(posedge ref_clk);
         #11;
-        rst_n = 1'b1;
-        repeat (200) @(posedge ref_clk);
+        reset_n = 1'b1;
+        repeat (20) @(posedge ref_clk);
         #2;
         check_outputs("after reset release");
-        if (tracking !== 1'b0 && dut.loop_closed !== 1'b1)
-            fail("tracking without a closed loop");
     endtask
 
     // ---------------------------------------------------------------------------
@@ -459,17 +445,16 @@ module tb_integral;
     // ---------------------------------------------------------------------------
     initial begin
         test_reset_at_power_up();
-        test_divider_settings();
         test_sign();
         test_step_reduction();
         test_clamp();
+        test_raise_and_carry();
         test_convergence(8'd128, 130.3);
         test_convergence(8'd132, 130.3);
         test_modulator_mean(16);
         test_modulator_mean(512);
         test_modulator_mean(1007);
         test_modulator_full_scale();
-        test_preset_handover();
         test_reset_in_operation();
 
         $display("failures = %0d", failures);
