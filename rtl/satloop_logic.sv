@@ -3,7 +3,7 @@
 // ==============================================================================
 
 module satloop_logic #(
-    parameter int GATE_STAGE = 2
+    parameter int GATE_STAGE = 3
 ) (
     input  logic       ref_clk,
     input  logic       rst_n,

@@ -3,10 +3,11 @@
 // ==============================================================================
 
 module sequencer #(
-    parameter int GATE_STAGE    = 2,
+    parameter int GATE_STAGE    = 3,
     parameter int SETTLE_CYCLES = 60,
     parameter int TIMEOUT       = 8192,
     parameter int RUN_LIMIT     = 128,
+    parameter int LOSS_RUN      = 512,
     parameter int FINE_PER_EDGE = 12,
     parameter int REACH_EDGES   = 8,
     parameter int HELD_OFFSET   = 24
@@ -124,7 +125,7 @@ module sequencer #(
     logic [6:0]        confirm_sum;
     logic              track_held;
     logic [1:0]        reversals_seen;
-    logic [6:0]        run_length;
+    logic [8:0]        run_length;
     logic              run_early;
     logic [5:0]        carry_wait;
     logic              gate_open;
@@ -230,12 +231,18 @@ module sequencer #(
 
     assign confirm_end   = gate_ready && (confirm_count == 6'(WINDOW - 1));
     assign confirm_exact = (confirm_sum + 7'(rise_count) == 7'(WINDOW));
+    // A run of one sign raises the step, one stage at a time down to the gate
+    // stage. A run that persists there for LOSS_RUN decisions is a loss of lock.
+    logic run_long;
+
     assign run_full    = decision_valid && (decision_early == run_early)
-                      && (run_length == 7'(RUN_LIMIT - 1));
+                      && (run_length[6:0] == 7'(RUN_LIMIT - 1)) && (stage > stage_floor);
+    assign run_long    = decision_valid && (decision_early == run_early)
+                      && (run_length == 9'(LOSS_RUN - 1));
     assign stage_floor = 3'(GATE_STAGE);
     assign timed_out   = (state == ACQUIRE) && (timer == 13'(TIMEOUT - 1));
     assign lost        = (state == TRACK)
-                      && ((monitor_end && !count_exact) || (locked && run_full && stage <= 3'(GATE_STAGE)));
+                      && ((monitor_end && !count_exact) || (locked && run_long));
 
     // ---------------------------------------------------------------------------
     // Next state
@@ -472,7 +479,7 @@ module sequencer #(
         integral_load_code = FINE_MIDDLE;
         if (state == CLOSE)
             integral_load_code = (mode == MODE_BAND || mode == MODE_FINAL) ? fine_preset : fine_start;
-        raise      = loop_closed && run_full && (stage > stage_floor);
+        raise      = loop_closed && run_full;
         carry_up   = loop_closed && (carry_wait == 6'd0) && (code_integer >= CARRY_HIGH) && (coarse != 6'd63);
         carry_down = loop_closed && (carry_wait == 6'd0) && (code_integer <= CARRY_LOW)  && (coarse != 6'd0);
     end
@@ -491,7 +498,7 @@ module sequencer #(
             confirm_sum      <= 7'd0;
             track_held       <= 1'b0;
             reversals_seen   <= 2'd0;
-            run_length       <= 7'd0;
+            run_length       <= 9'd0;
             run_early        <= 1'b0;
             carry_wait       <= 6'd0;
         end else if (!loop_closed) begin
@@ -504,7 +511,7 @@ module sequencer #(
             confirm_sum      <= 7'd0;
             track_held       <= 1'b1;
             reversals_seen   <= 2'd0;
-            run_length       <= 7'd0;
+            run_length       <= 9'd0;
             carry_wait       <= 6'd0;
         end else begin
             if (monitor_end) begin
@@ -534,11 +541,11 @@ module sequencer #(
                 reversals_seen <= reversals_seen + 2'd1;
 
             if (decision_valid) begin
-                if (run_full || decision_early != run_early) begin
-                    run_length <= 7'd1;
+                if (run_full || run_long || decision_early != run_early) begin
+                    run_length <= 9'd1;
                     run_early  <= decision_early;
                 end else begin
-                    run_length <= run_length + 7'd1;
+                    run_length <= run_length + 9'd1;
                 end
             end
 

@@ -246,9 +246,9 @@ module tb_loop;
         logic [7:0] value;
         coarse_before = coarse;
         lost_count    = 0;
-        repeat (9000) begin
+        repeat (16000) begin
             @(posedge ref_clk);
-            ladder_scale = ladder_scale * (1.0 + 2.0e-5);
+            ladder_scale = ladder_scale * (1.0 + 5.0e-6);
             if (gate_en !== 1'b1)
                 lost_count++;
         end
