@@ -1,0 +1,128 @@
+# ==============================================================================
+# relock.py    Lock time and relock breakdown at clk_out
+# ==============================================================================
+
+import math
+
+import numpy as np
+
+# ------------------------------------------------------------------------------
+# Edges
+# ------------------------------------------------------------------------------
+
+def _edges(edges):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise ValueError("at least two clk_out edges are needed")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError("clk_out edges hold a value that is not finite")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("clk_out edges are not strictly increasing")
+    return edges
+
+
+def cycle_frequency(edges):
+    """Frequency of every whole cycle between consecutive rising edges."""
+    return 1.0 / np.diff(_edges(edges))
+
+
+def settle_time(edges, target, tolerance, start, min_cycles=100):
+    """Time from start to the first clk_out edge after which every cycle's
+    frequency stays within tolerance (a fraction) of target.
+
+    A gap where the gate held clk_out low counts as one long cycle, so it is
+    never inside the tolerance. The run must show at least min_cycles settled
+    cycles after that edge, otherwise the settling is not proven and this
+    raises.
+    """
+    if not (target > 0 and tolerance > 0):
+        raise ValueError("target and tolerance must be positive")
+    edges = _edges(edges)
+    frequency = 1.0 / np.diff(edges)
+    inside = np.abs(frequency / target - 1) <= tolerance
+
+    # first index from which every later cycle is inside
+    outside = np.flatnonzero(~inside)
+    first = 0 if outside.size == 0 else outside[-1] + 1
+    while first < edges.size - 1 and edges[first] < start:
+        first += 1
+    settled = edges.size - 1 - first
+    if settled < min_cycles:
+        raise ValueError(f"clk_out does not stay within {tolerance:.2%} of {target / 1e6:.1f} MHz "
+                         f"for {min_cycles} cycles by the end of the run")
+    return edges[first] - start
+
+
+def peak_frequency(edges, gated, after):
+    """Highest whole-cycle frequency at clk_out from time after on. Only cycles
+    whose start and end edges both passed the gate count."""
+    edges = _edges(edges)
+    gated = np.asarray(gated, dtype=bool)
+    if gated.shape != edges.shape:
+        raise ValueError("one gate flag is needed for every edge")
+    whole = gated[:-1] & gated[1:] & (edges[:-1] >= after)
+    if not np.any(whole):
+        raise ValueError("no whole clk_out cycle after the gate opened")
+    return float(np.max(1.0 / np.diff(edges)[whole]))
+
+
+# ------------------------------------------------------------------------------
+# Relock breakdown
+# ------------------------------------------------------------------------------
+
+def breakdown(times, band, fine, stage, gate_en, t_write, gate_stage, relock, t_count=None):
+    """Splits a relock into vint wait, search, acquisition and confirming count.
+
+    Per reference cycle: time, band, fine code, integral stage and gate_en,
+    from the logic's ports. The search ends when the fine code first moves
+    after the last band change (the loop is closed), acquisition when the stage
+    first reaches the gate stage, and the confirming count when gate_en rises.
+    The rest, to the settled edge, is the output's own settling. t_count is
+    the start of the search's first count, where the vint wait ends. Without
+    it the wait is left inside the search and returned as zero.
+    """
+    arrays = [np.asarray(x) for x in (times, band, fine, stage, gate_en)]
+    lengths = {len(x) for x in arrays}
+    if len(lengths) != 1 or lengths == {0}:
+        raise ValueError("the per-cycle records must be of one non-zero length")
+    times, band, fine, stage, gate_en = arrays
+    index = np.arange(times.size)
+    after = times >= t_write
+    if not np.any(after):
+        raise ValueError("no record after the N write")
+
+    def first(mask, what):
+        found = np.flatnonzero(mask & after)
+        if found.size == 0:
+            raise ValueError(f"the relock never shows {what}")
+        return int(found[0])
+
+    changes = np.flatnonzero((band[1:] != band[:-1]) & after[1:]) + 1
+    last_change = int(changes[-1]) if changes.size else first(after, "a record")
+    moved = np.zeros(times.size, dtype=bool)
+    moved[1:] = fine[1:] != fine[:-1]
+    closed = first(moved & (index > last_change), "the loop closing")
+    at_gate_stage = first((stage >= gate_stage) & (index >= closed), "the gate stage")
+    opened = first((gate_en == 1) & (index >= at_gate_stage), "the gate opening")
+
+    wait_end = t_write if t_count is None else t_count
+    if not t_write <= wait_end <= times[closed]:
+        raise ValueError("the first count does not start between the N write and the loop closing")
+    marks = [t_write, wait_end, times[closed], times[at_gate_stage], times[opened]]
+    parts = dict(zip(("vint_wait", "search", "acquisition", "confirming_count"), np.diff(marks)))
+    parts["output_settling"] = t_write + relock - times[opened]
+    for name, value in parts.items():
+        if not math.isfinite(value) or value < -1e-12:
+            raise ValueError(f"relock part {name} is negative or not finite")
+    return {name: float(value) for name, value in parts.items()}
+
+
+def worst(results, key="relock_us"):
+    """The result with the largest key, for a sweep of relocks."""
+    results = list(results)
+    if not results:
+        raise ValueError("no relock results")
+    for result in results:
+        if key not in result or not math.isfinite(result[key]):
+            raise ValueError(f"a relock result lacks a finite {key}")
+    return max(results, key=lambda result: result[key])

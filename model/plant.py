@@ -1,0 +1,291 @@
+# ==============================================================================
+# plant.py    Phase-domain plant around the logic, reference rate
+# ==============================================================================
+"""Everything outside the logic, advanced one reference cycle at a time.
+
+Symbols follow the fitted-parameters JSON (SI units). With the codes held
+over one reference period, the plant integrates
+
+    u' = (g - u) / tau_int,       g = coarse_slope (coarse - coarse0)
+                                      + fine_slope (fine - 128) + supply_gain dv(t)
+    f  = ladder_hz[band] exp(u) m(t) + Kp(f) vp
+    Cp2  vp' = i_pump - (vp - vb) / Rp
+    Cvbp vb' = (vp - vb) / Rp - vb / Rvbp
+    theta' = f
+
+where vp and vb are the deviations of vp and vbp from their rest level,
+tau_int = 1 / (2 pi f_int) is the RL CL pole, m(t) carries warming and any
+frequency bias, and theta counts ring cycles. The pump gives
+i_pump = Icp_unit (6 + isel) (up - down) from a tri-state PFD on ref's and fb's
+rising edges. The divider puts fb's rising edge at every N-th ring cycle and
+its falling edge N/2 cycles later, taking a new N = 2P + S only at a rising
+edge. The retiming flop is a level sample of fb at ref's rising edge, so early
+is 1 when fb is high there.
+"""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+# ------------------------------------------------------------------------------
+# Parameters
+# ------------------------------------------------------------------------------
+
+REQUIRED = ("fref", "coarse0", "ladder_hz", "coarse_slope", "fine_slope", "kp_points",
+            "Icp_unit", "Rp", "Cp2", "Rvbp", "Cvbp", "f_int")
+
+SUBSTEPS = 64
+
+
+def check_params(params):
+    missing = [key for key in REQUIRED if key not in params]
+    if missing:
+        raise ValueError(f"plant parameters lack {', '.join(missing)}")
+    if len(params["ladder_hz"]) != 8:
+        raise ValueError("ladder_hz must hold 8 bands")
+    for key in ("fref", "Rp", "Cp2", "Rvbp", "Cvbp", "f_int", "Icp_unit"):
+        if not params[key] > 0:
+            raise ValueError(f"{key} must be positive")
+
+
+@dataclass
+class Codes:
+    band: int
+    coarse: int
+    fine: int
+    isel: int
+    p: int
+    s: int
+    gate_en: int
+
+    @property
+    def n(self):
+        return 2 * self.p + self.s
+
+
+# ------------------------------------------------------------------------------
+# Proportional network
+# ------------------------------------------------------------------------------
+
+class Network:
+    """Exact step of the vp, vbp pair under a constant pump current."""
+
+    def __init__(self, Rp, Cp2, Rvbp, Cvbp):
+        self.A = np.array([[-1 / (Rp * Cp2), 1 / (Rp * Cp2)],
+                           [1 / (Rp * Cvbp), -1 / (Rp * Cvbp) - 1 / (Rvbp * Cvbp)]])
+        self.B = np.array([1 / Cp2, 0.0])
+        self.eigen, self.vectors = np.linalg.eig(self.A)
+        self.inverse = np.linalg.inv(self.vectors)
+        self.gain = -np.linalg.solve(self.A, self.B)
+        self.cache = {}
+
+    def propagator(self, h):
+        key = round(h * 1e15)
+        if key not in self.cache:
+            E = ((self.vectors * np.exp(self.eigen * h)) @ self.inverse).real
+            drive = ((np.eye(2) - E) @ self.gain).real
+            if len(self.cache) > 4096:
+                self.cache.clear()
+            self.cache[key] = tuple(float(x) for x in (*E.ravel(), *drive))
+        return self.cache[key]
+
+    def step(self, v, current, h):
+        e00, e01, e10, e11, d0, d1 = self.propagator(h)
+        return (e00 * v[0] + e01 * v[1] + d0 * current,
+                e10 * v[0] + e11 * v[1] + d1 * current)
+
+
+# ------------------------------------------------------------------------------
+# Plant
+# ------------------------------------------------------------------------------
+
+class Plant:
+
+    def __init__(self, params, n=20, fb_phase=0.5):
+        check_params(params)
+        self.params = params
+        self.Tref = 1 / params["fref"]
+        self.tau_int = 1 / (2 * math.pi * params["f_int"])
+        self.network = Network(params["Rp"], params["Cp2"], params["Rvbp"], params["Cvbp"])
+        points = sorted(params["kp_points"])
+        self.kp_lnf = [math.log(f) for f, _ in points]
+        self.kp_value = [kp for _, kp in points]
+
+        # state
+        self.cycle_index = 0
+        self.time = 0.0
+        self.theta = 0.0
+        self.v = (0.0, 0.0)
+        self.u = None
+        self.up = 0
+        self.down = 0
+        self.n_active = n
+        self.next_rise = fb_phase * n
+        self.next_fall = None
+        self.fb = 0
+
+        # perturbations
+        self.supply_steps = []
+        self.warming = None
+        self.bias = 0.0
+        self.fb_forced = None
+
+        # records
+        self.trace_time = [0.0]
+        self.trace_theta = [0.0]
+        self.trace_gate = [0]
+        self.fb_edges = []
+
+    # --------------------------------------------------------------------------
+    # Perturbations
+    # --------------------------------------------------------------------------
+
+    def supply_step(self, when, volts):
+        self.supply_steps.append((when, volts))
+
+    def warm(self, start, stop, fraction):
+        """Ring slows by fraction, linearly from start to stop."""
+        self.warming = (start, stop, fraction)
+
+    def force_fb(self, offsets):
+        """fb's rising edge at ref's edge plus offsets[k], whatever the ring does."""
+        self.fb_forced = list(offsets)
+
+    def supply(self, t):
+        return sum(volts for when, volts in self.supply_steps if t >= when)
+
+    def multiplier(self, t):
+        scale = math.exp(self.bias)
+        if self.warming:
+            start, stop, fraction = self.warming
+            progress = min(max((t - start) / (stop - start), 0.0), 1.0)
+            scale *= 1 - fraction * progress
+        return scale
+
+    # --------------------------------------------------------------------------
+    # Oscillator
+    # --------------------------------------------------------------------------
+
+    def code_target(self, codes):
+        p = self.params
+        return (p["coarse_slope"] * (codes.coarse - p["coarse0"])
+                + p["fine_slope"] * (codes.fine - 128)
+                + p.get("supply_gain", 0.0) * self.supply(self.time))
+
+    def kp(self, f):
+        return float(np.interp(math.log(f), self.kp_lnf, self.kp_value))
+
+    def frequency(self, band, u, vp, t):
+        f0 = self.params["ladder_hz"][band] * math.exp(u) * self.multiplier(t)
+        return max(f0 + self.kp(f0) * vp, 1e6)
+
+    # --------------------------------------------------------------------------
+    # One reference period
+    # --------------------------------------------------------------------------
+
+    def cycle(self, codes):
+        """Advances over [t_k, t_k+1) with codes held. Returns fb's transitions
+        (time, level) in that period and early for ref's next rising edge."""
+        if self.u is None:
+            self.u = self.code_target(codes)
+        icp = self.params["Icp_unit"] * (6 + codes.isel)
+        self.pending_n = codes.n
+        self.transitions = []
+
+        # ref's rising edge opens the period
+        if self.down:
+            self.down = 0
+        else:
+            self.up = 1
+
+        target = self.code_target(codes)
+        h = self.Tref / SUBSTEPS
+        end = self.time + self.Tref
+        while self.time < end - 1e-15:
+            self.advance(codes, icp, target, min(h, end - self.time))
+            self.trace_time.append(self.time)
+            self.trace_theta.append(self.theta)
+            self.trace_gate.append(codes.gate_en)
+        self.time = end
+        self.cycle_index += 1
+
+        if self.fb_forced is not None:
+            return self.forced_cycle()
+        self.fb_edges.extend(t for t, level in self.transitions if level)
+        return self.transitions, self.fb
+
+    def advance(self, codes, icp, target, h):
+        decay = math.exp(-h / self.tau_int)
+        f_start = self.frequency(codes.band, self.u, self.v[0], self.time)
+        u_end = target + (self.u - target) * decay
+        v_end = self.network.step(self.v, icp * (self.up - self.down), h)
+        f_end = self.frequency(codes.band, u_end, v_end[0], self.time + h)
+        theta_end = self.theta + 0.5 * h * (f_start + f_end)
+
+        # split the step at the first divider edge inside it
+        edge = self.next_rise if self.next_fall is None else min(self.next_rise, self.next_fall)
+        if theta_end >= edge and h > 1e-13:
+            fraction = (edge - self.theta) / (theta_end - self.theta)
+            first = max(h * fraction, 1e-13)
+            if first < h - 1e-13:
+                self.advance(codes, icp, target, first)
+                self.advance(codes, icp, target, h - first)
+                return
+
+        self.u, self.v, self.theta = u_end, v_end, theta_end
+        self.time += h
+        if self.theta >= self.next_rise - 1e-6:
+            self.fb_rise()
+        elif self.next_fall is not None and self.theta >= self.next_fall - 1e-6:
+            self.fb = 0
+            self.transitions.append((self.time, 0))
+            self.next_fall = None
+
+    def fb_rise(self):
+        # the counter loads a new P and S at terminal count only
+        self.n_active = self.pending_n
+        self.fb = 1
+        self.transitions.append((self.time, 1))
+        self.next_fall = self.next_rise + 0.5 * self.n_active
+        self.next_rise += self.n_active
+        if self.up:
+            self.up = 0
+        else:
+            self.down = 1
+
+    def forced_cycle(self):
+        """fb edges placed at ref's edges by the case, rising near t_k and t_k+1."""
+        k = self.cycle_index - 1
+        start = k * self.Tref
+        transitions = []
+        for index in (k, k + 1):
+            if index >= len(self.fb_forced):
+                continue
+            offset = self.fb_forced[index]
+            rise = index * self.Tref + offset
+            if start <= rise < start + self.Tref:
+                transitions.append((rise, 1))
+            fall = rise + 0.5 * self.Tref
+            if start <= fall < start + self.Tref:
+                transitions.append((fall, 0))
+        transitions.sort()
+        following = self.fb_forced[k + 1] if k + 1 < len(self.fb_forced) else 0.0
+        early = 1 if following < 0 else 0
+        return transitions, early
+
+    # --------------------------------------------------------------------------
+    # Spine
+    # --------------------------------------------------------------------------
+
+    def spine_edges(self):
+        """Rising edges of the ring at the spine and whether the gate passed each.
+        The gate is glitch-free, so a ring cycle is passed whole or not at all,
+        decided by gate_en at its start."""
+        theta = np.asarray(self.trace_theta)
+        times = np.asarray(self.trace_time)
+        gate = np.asarray(self.trace_gate)
+        cycles = np.arange(math.ceil(theta[0]), math.floor(theta[-1]) + 1)
+        edges = np.interp(cycles, theta, times)
+        index = np.clip(np.searchsorted(times, edges, side="right"), 0, len(gate) - 1)
+        return edges, gate[index] == 1

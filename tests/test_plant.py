@@ -1,0 +1,107 @@
+# ==============================================================================
+# test_plant.py    Known-answer tests of the phase-domain plant
+# ==============================================================================
+
+import json
+import math
+import pathlib
+
+import numpy as np
+import pytest
+
+from model.plant import Codes, Plant, check_params
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+
+
+def params(corner="tt"):
+    return json.loads((CASES / f"ladder_{corner}.json").read_text())
+
+
+def free_frequency(p, codes):
+    return p["ladder_hz"][codes.band] * math.exp(p["coarse_slope"] * (codes.coarse - p["coarse0"])
+                                                 + p["fine_slope"] * (codes.fine - 128))
+
+
+def fb_rises(plant, codes, cycles):
+    rises = []
+    for _ in range(cycles):
+        transitions, _ = plant.cycle(codes)
+        rises += [t for t, level in transitions if level]
+    return np.array(rises)
+
+
+# ------------------------------------------------------------------------------
+# Oscillator and divider
+# ------------------------------------------------------------------------------
+
+def test_fb_period_is_n_ring_cycles():
+    # with Icp at zero the pump does nothing, so fb runs at the free frequency
+    p = dict(params(), Icp_unit=1e-30)
+    codes = Codes(band=3, coarse=20, fine=90, isel=0, p=8, s=1, gate_en=0)
+    rises = fb_rises(Plant(p, n=17), codes, 200)
+    period = np.mean(np.diff(rises[50:]))
+    assert period == pytest.approx(17 / free_frequency(p, codes), rel=1e-6)
+
+
+def test_fine_code_reaches_frequency_through_vint_pole():
+    p = dict(params(), Icp_unit=1e-30)
+    plant = Plant(p, n=20)
+    start = Codes(band=2, coarse=23, fine=100, isel=4, p=10, s=0, gate_en=1)
+    plant.cycle(start)
+    moved = Codes(band=2, coarse=23, fine=200, isel=4, p=10, s=0, gate_en=1)
+    tau = 1 / (2 * math.pi * p["f_int"])
+    cycles = round(tau * p["fref"])
+    for _ in range(cycles):
+        plant.cycle(moved)
+    expected = p["fine_slope"] * 100 * (1 - math.exp(-cycles / p["fref"] / tau))
+    assert plant.u - p["fine_slope"] * (100 - 128) == pytest.approx(expected, rel=0.02)
+
+
+# ------------------------------------------------------------------------------
+# Proportional path
+# ------------------------------------------------------------------------------
+
+def test_static_phase_error_of_proportional_path():
+    # The mean pump current Icp te / Tref flows through Rp and Rvbp, so a
+    # frequency offset df holds fb late by df Tref / (Kp Icp (Rp + Rvbp)).
+    p = params()
+    codes = Codes(band=2, coarse=23, fine=170, isel=4, p=10, s=0, gate_en=1)
+    rises = fb_rises(Plant(p, n=20), codes, 600)
+    Tref = 1 / p["fref"]
+    late = rises[-1] - round(rises[-1] / Tref) * Tref
+    offset = 500e6 - free_frequency(p, codes)
+    kp = p["kp_points"][1][1]
+    icp = p["Icp_unit"] * 10
+    expected = offset * Tref / (kp * icp * (p["Rp"] + p["Rvbp"]))
+    assert late > 0
+    assert late == pytest.approx(expected, rel=0.1)
+
+
+def test_early_is_fb_level_at_ref_edge():
+    p = params()
+    slow = Codes(band=2, coarse=23, fine=190, isel=4, p=10, s=0, gate_en=1)
+    fast = Codes(band=2, coarse=23, fine=140, isel=4, p=10, s=0, gate_en=1)
+    for codes, sense in ((slow, 0), (fast, 1)):
+        plant = Plant(p, n=20)
+        earlies = [plant.cycle(codes)[1] for _ in range(400)]
+        assert all(e == sense for e in earlies[-100:])
+
+
+def test_gate_passes_whole_cycles_only():
+    p = params()
+    plant = Plant(p, n=20)
+    for k in range(40):
+        plant.cycle(Codes(band=2, coarse=23, fine=165, isel=4, p=10, s=0, gate_en=int(k >= 20)))
+    edges, gated = plant.spine_edges()
+    assert not np.any(gated[edges < 20 / p["fref"] - 1e-9])
+    assert np.all(gated[edges > 20 / p["fref"] + 2.1e-9])
+
+
+def test_missing_parameter_fails():
+    p = params()
+    del p["Rvbp"]
+    with pytest.raises(ValueError):
+        check_params(p)
+    with pytest.raises(ValueError):
+        check_params(dict(params(), ladder_hz=[1e8] * 7))
