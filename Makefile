@@ -6,7 +6,7 @@ CONFIG  := signoff/satloop.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/satloop.sim
 
-.PHONY: deps test lock signoff sizing blocks tran10 timing-run loop-full crossing clean
+.PHONY: deps test lock signoff sizing blocks tran10 timing-run loop-full crossing logic relock relock-all clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -44,6 +44,20 @@ loop-full:
 
 crossing:
 	signoff sim benches/extra.toml blocks --corner ss_cold
+
+# ------------------------------------------------------------------------------
+# logic around the plant
+# ------------------------------------------------------------------------------
+LADDER ?= tests/cases/ladder_$(CORNER).json
+
+logic: deps
+	$(PYTHON) benches/logic.py
+
+relock: deps
+	$(PYTHON) benches/relock.py $(LADDER) --workdir build/relock_$(CORNER)
+
+relock-all: deps
+	$(PYTHON) benches/relock.py $(LADDER) --all --workdir build/relock_all_$(CORNER)
 
 clean:
 	rm -rf build

@@ -1,0 +1,477 @@
+# ==============================================================================
+# cases.py    Self-checking cases of the logic around the plant
+# ==============================================================================
+
+import math
+
+import cocotb
+import numpy as np
+
+from benches.logicbench.harness import (BUSY, CAL_FAIL, COARSE, CTRL, GATE_STAGE, LOST, N_ERROR,
+                                        NDIV, PEAK_LIMIT, SETTLE_TOLERANCE, STATUS, STEP, Checks,
+                                        Loop, corner, frequency_error, gate_open_during_search,
+                                        gate_runts, locked_now, target_hz)
+
+# cycle limits, all by count
+LOCK_LIMIT = 2500
+HOLD_CYCLES = 500
+RELOCK_LIMIT_US = 10.0
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+def preset_codes(params, n, residual=0.0, band=None):
+    """Band, coarse and fine that put the ring residual (a fraction) off N fref
+    at the ladder's coarse level."""
+    target = target_hz(params, n) * (1 + residual)
+    best = None
+    for b in range(8) if band is None else [band]:
+        fine = 128 + math.log(target / params["ladder_hz"][b]) / params["fine_slope"]
+        if 0 <= fine <= 255 and (best is None or abs(fine - 128) < abs(best[2] - 128)):
+            best = (b, params["coarse0"], round(fine))
+    if best is None:
+        raise ValueError(f"no band reaches {target / 1e6:.1f} MHz at the ladder's coarse level")
+    return best
+
+
+async def lock(loop, limit=LOCK_LIMIT):
+    return await loop.run(limit, stop=locked_now)
+
+
+def no_flag(loop, bit, since=0):
+    return not np.any(loop.flag(bit, since))
+
+
+async def cold_start(dut, name, n=20, step=None, limit=LOCK_LIMIT, checks=None):
+    params = corner(name)
+    loop = Loop(dut, params, n=20)
+    await loop.start()
+    if n != 20:
+        loop.write(NDIV, n)
+    if step is not None:
+        loop.write(STEP, step)
+    cycles = await lock(loop, limit)
+    if checks is not None:
+        checks(locked_now(loop), f"{name} cold start at N = {n} locks within {limit} cycles "
+                                 f"(took {cycles})")
+    return loop
+
+
+def opened_at(loop, since=0):
+    gate = loop.array("gate")
+    rises = np.flatnonzero(gate[since:] == 1)
+    return None if rises.size == 0 else since + int(rises[0])
+
+
+def check_lock_quality(checks, loop, n, since=0, label=""):
+    """Gate low in every search, no runt, output within 0.1 %, peak at the spine."""
+    checks(gate_open_during_search(loop, since) == 0,
+           f"{label}gate_en low whenever the band or coarse level moves")
+    checks(gate_runts(loop.array("gate")[since:], entries=[]) == 0, f"{label}no runt on gate_en")
+    opened = opened_at(loop, since)
+    if not checks(opened is not None, f"{label}gate opens"):
+        return
+    error = frequency_error(loop, n)
+    checks(error <= SETTLE_TOLERANCE, f"{label}clk_out within 0.1 % at the end ({error:.3%})")
+    if n == 20:
+        peak = loop.peak_frequency(after=loop.records["time"][opened])
+        checks(peak <= PEAK_LIMIT, f"{label}peak per-cycle frequency at the spine after the gate "
+                                   f"opens at most 500.5 MHz ({peak / 1e6:.2f} MHz)")
+
+
+# ------------------------------------------------------------------------------
+# Cold start (R1, R12, V1)
+# ------------------------------------------------------------------------------
+
+async def cold_start_case(dut, name, ladder, n):
+    checks = Checks(dut._log, name)
+    loop = await cold_start(dut, ladder, n=n, checks=checks)
+    await loop.run(HOLD_CYCLES)
+    check_lock_quality(checks, loop, n)
+    checks(no_flag(loop, LOST) and no_flag(loop, CAL_FAIL), "neither lost nor cal_fail is set")
+    checks(loop.unknown == 0, f"outputs known on every cycle ({loop.unknown} unknown)")
+    checks.done()
+
+
+@cocotb.test()
+async def cold_start_tt_n20(dut):
+    await cold_start_case(dut, "cold_start_tt_n20", "tt", 20)
+
+
+@cocotb.test()
+async def cold_start_ss_n20(dut):
+    await cold_start_case(dut, "cold_start_ss_n20", "ss", 20)
+
+
+@cocotb.test()
+async def cold_start_ff_n12(dut):
+    await cold_start_case(dut, "cold_start_ff_n12", "ff", 12)
+
+
+@cocotb.test()
+async def cold_start_band0_ss_n20(dut):
+    await cold_start_case(dut, "cold_start_band0_ss_n20", "ss_band0", 20)
+
+
+@cocotb.test()
+async def cold_start_band7_ff_n12(dut):
+    await cold_start_case(dut, "cold_start_band7_ff_n12", "ff_band7", 12)
+
+
+# ------------------------------------------------------------------------------
+# Sampling away from locked fb edges (R2)
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def fb_at_ref_edge(dut):
+    checks = Checks(dut._log, "fb_at_ref_edge")
+    params = corner("tt")
+    loop = Loop(dut, params, n=20)
+    random = np.random.default_rng(20)
+    jitter = 3e-12 * random.choice([-1.0, 1.0], size=2000)
+    sweep = np.repeat([-500e-12, -100e-12, 100e-12, 500e-12], 300)
+    offsets = np.concatenate([np.zeros(400), jitter, sweep])
+    loop.plant.force_fb(offsets)
+    await loop.start(preset=preset_codes(params, 20))
+    await loop.run(400)
+    since = len(loop.records["time"])
+    await loop.run(2000)
+    checks(no_flag(loop, LOST, since), "lost stays 0 with fb at ref plus or minus 3 ps, 2000 cycles")
+    checks(np.all(loop.array("locked")[since:] == 1), "locked holds through the 2000 cycles")
+    since = len(loop.records["time"])
+    await loop.run(1200)
+    checks(no_flag(loop, LOST, since), "lost stays 0 with fb offsets of -500 to 500 ps")
+    checks.done()
+
+
+# ------------------------------------------------------------------------------
+# Midpoint target with count errors (R3, R9)
+# ------------------------------------------------------------------------------
+
+async def midpoint_case(dut, name, sign):
+    checks = Checks(dut._log, name)
+    params = corner("tt_mid")
+    loop = Loop(dut, params, n=20)
+
+    # One count of 32 against the search while the fine code sits at mid scale
+    bias = sign * math.log(1 + 1 / 32)
+    loop.bias_rule = lambda loop, codes: bias if codes.fine == 128 and codes.gate_en == 0 else 0.0
+    await loop.start()
+    cycles = await lock(loop)
+    checks(locked_now(loop), f"locks with the target between bands 2 and 3 (took {cycles})")
+    await loop.run(HOLD_CYCLES)
+    checks(no_flag(loop, LOST) and no_flag(loop, CAL_FAIL), "no restart: lost and cal_fail stay 0")
+    check_lock_quality(checks, loop, 20)
+    checks.done()
+
+
+@cocotb.test()
+async def midpoint_count_high(dut):
+    await midpoint_case(dut, "midpoint_count_high", 1)
+
+
+@cocotb.test()
+async def midpoint_count_low(dut):
+    await midpoint_case(dut, "midpoint_count_low", -1)
+
+
+# ------------------------------------------------------------------------------
+# Residuals after the search (R4, R5)
+# ------------------------------------------------------------------------------
+
+async def residual_run(dut, checks, residual, name="tt"):
+    params = corner(name)
+    loop = Loop(dut, params, n=20)
+    await loop.start(preset=preset_codes(params, 20, residual))
+    cycles = await lock(loop)
+    label = f"residual {residual * 500:+.0f} MHz: "
+    checks(locked_now(loop), f"{label}locks (took {cycles})")
+    since = len(loop.records["time"])
+    await loop.run(HOLD_CYCLES)
+    checks(np.all(loop.array("locked")[since:] == 1), f"{label}locked held for {HOLD_CYCLES} cycles")
+    checks(no_flag(loop, LOST), f"{label}lost stays 0")
+    error = frequency_error(loop, 20)
+    checks(error <= SETTLE_TOLERANCE, f"{label}clk_out within 0.1 % ({error:.3%})")
+
+
+@cocotb.test()
+async def residual_plus_30mhz(dut):
+    checks = Checks(dut._log, "residual_plus_30mhz")
+    await residual_run(dut, checks, 30e6 / 500e6)
+    checks.done()
+
+
+@cocotb.test()
+async def residual_sweep(dut):
+    checks = Checks(dut._log, "residual_sweep")
+    for residual in (-0.11, -0.055, 0.055, 0.11):
+        await residual_run(dut, checks, residual)
+    checks.done()
+
+
+# ------------------------------------------------------------------------------
+# Gate stage (V1)
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def gate_stage_holds(dut):
+    """With the loop closed from a 1 % residual, the output must stay within
+    0.1 % from the first period at the gate stage on, at every corner."""
+    checks = Checks(dut._log, "gate_stage_holds")
+    for name in ("tt", "ss", "ff"):
+        for residual in (-0.01, 0.01):
+            params = corner(name)
+            loop = Loop(dut, params, n=20)
+            await loop.start(preset=preset_codes(params, 20, residual))
+            await loop.run(800)
+            stage = loop.array("stage")
+            reached = np.flatnonzero(stage >= GATE_STAGE)
+            label = f"{name}, residual {residual:+.0%}: "
+            if not checks(reached.size > 0, f"{label}stage {GATE_STAGE} reached"):
+                continue
+            edges, _ = loop.spine()
+            after = edges >= loop.records["time"][reached[0]]
+            frequency = 1 / np.diff(edges[after])
+            worst = np.max(np.abs(frequency / 500e6 - 1))
+            checks(worst <= SETTLE_TOLERANCE,
+                   f"{label}every cycle within 0.1 % from stage {GATE_STAGE} on ({worst:.3%})")
+    checks.done()
+
+
+# ------------------------------------------------------------------------------
+# Supply step and carry after lock (S1)
+# ------------------------------------------------------------------------------
+
+# The logic recentres the fine code by this many LSB when it carries into the
+# coarse level (CARRY_LSB of the integral path).
+CARRY_LSB = 15
+
+
+@cocotb.test()
+async def supply_step_and_carry(dut):
+    checks = Checks(dut._log, "supply_step_and_carry")
+    loop = await cold_start(dut, "tt", checks=checks)
+    await loop.run(HOLD_CYCLES)
+    since = len(loop.records["time"])
+    loop.plant.supply_step(loop.cycle_time(), 0.010)
+    await loop.run(1500)
+    checks(no_flag(loop, LOST, since), "10 mV supply step: lost stays 0")
+    checks(np.all(loop.array("gate")[since:] == 1), "10 mV supply step: gate stays open")
+    checks(locked_now(loop), "10 mV supply step: locked at the end")
+    checks(frequency_error(loop, 20) <= SETTLE_TOLERANCE, "10 mV supply step: clk_out within 0.1 %")
+
+    # one coarse step is worth CARRY_LSB + 2 fine LSB in this plant, and the
+    # ring speeds up until the fine code reaches the carry
+    params = corner("tt")
+    params["coarse_slope"] = params["fine_slope"] * (CARRY_LSB + 2)
+    loop = Loop(dut, params, n=20)
+    coarse = params["coarse0"] - 4
+    fine = round(128 + (math.log(500e6 / params["ladder_hz"][2])
+                        - params["coarse_slope"] * (coarse - params["coarse0"])) / params["fine_slope"])
+    await loop.start(preset=(2, coarse, fine))
+    await lock(loop)
+    await loop.run(HOLD_CYCLES)
+    since = len(loop.records["time"])
+    start = loop.cycle_time()
+    loop.plant.warm(start, start + 3000 / params["fref"], -0.10)
+    await loop.run(3500)
+    moved = np.any(loop.array("coarse")[since:] != loop.array("coarse")[since])
+    checks(moved, f"the fine code carries into the coarse level (fine from {fine})")
+    checks(no_flag(loop, LOST, since), "carry 2 LSB off: lost stays 0")
+    checks(np.all(loop.array("gate")[since:] == 1), "carry 2 LSB off: gate stays open")
+    checks(locked_now(loop), "carry 2 LSB off: locked at the end")
+    checks.done()
+
+
+# ------------------------------------------------------------------------------
+# Warming at N = 20, then N = 12 (S2)
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def warming_then_n12(dut):
+    checks = Checks(dut._log, "warming_then_n12")
+    loop = await cold_start(dut, "tt", checks=checks)
+    await loop.run(HOLD_CYCLES)
+    since = len(loop.records["time"])
+    start = loop.cycle_time()
+    loop.plant.warm(start, start + 4000 / loop.params["fref"], 0.12)
+    await loop.run(4200)
+    checks(no_flag(loop, LOST, since), "12 % of warming at N = 20: lost stays 0")
+    checks(frequency_error(loop, 20) <= SETTLE_TOLERANCE, "12 % of warming: clk_out within 0.1 %")
+    loop.write(NDIV, 12)
+    since = len(loop.records["time"])
+    await loop.run(20)
+    cycles = await lock(loop)
+    checks(locked_now(loop), f"N = 12 after warming locks (took {cycles})")
+    await loop.run(200)
+    error = frequency_error(loop, 12)
+    checks(error <= SETTLE_TOLERANCE, f"N = 12 after warming reaches 300 MHz ({error:.3%})")
+    checks(no_flag(loop, CAL_FAIL, since), "N = 12 after warming: cal_fail stays 0")
+    checks.done()
+
+
+# ------------------------------------------------------------------------------
+# Relock at clk_out (S3, V1, V2, R12)
+# ------------------------------------------------------------------------------
+
+async def relock_step(loop, n_from, n_to):
+    """N write after lock at n_from. Returns relock in seconds from the write
+    and the index of the write's period."""
+    loop.write(NDIV, n_to)
+    await loop.run(1)
+    written = len(loop.records["time"])
+    t_write = loop.records["time"][-1] + loop.Tref * 1e-12
+    await loop.run(20)
+    await lock(loop)
+    await loop.run(300)
+    target = target_hz(loop.params, n_to)
+    return loop.settle(target, t_write), written, t_write
+
+
+@cocotb.test()
+async def relock_n12_to_n20(dut):
+    checks = Checks(dut._log, "relock_n12_to_n20")
+    loop = await cold_start(dut, "tt", n=12, checks=checks)
+    await loop.run(200)
+    relock_time, written, t_write = await relock_step(loop, 12, 20)
+    checks(relock_time * 1e6 <= RELOCK_LIMIT_US,
+           f"relock from N = 12 to 20 at clk_out within 10 us ({relock_time * 1e6:.2f} us)")
+    gate = loop.array("gate")
+    checks(gate[written + 1] == 0, "gate closes on the N write")
+    check_lock_quality(checks, loop, 20, since=written, label="after the N write: ")
+    checks.done()
+
+
+# ------------------------------------------------------------------------------
+# Every legal STEP setting (V3)
+# ------------------------------------------------------------------------------
+
+FIRST_MAX = 3
+STAGE_MAX = 5
+
+
+@cocotb.test()
+async def step_settings_ss(dut):
+    checks = Checks(dut._log, "step_settings_ss")
+    for first in range(FIRST_MAX + 1):
+        for last in range(max(first, GATE_STAGE), STAGE_MAX + 1):
+            loop = await cold_start(dut, "ss", step=first | (last << 3), limit=5000)
+            label = f"STEP first {first}, last {last}: "
+            checks(locked_now(loop), f"{label}locks")
+            checks(no_flag(loop, LOST) and no_flag(loop, CAL_FAIL), f"{label}no time-out restart")
+            opened = opened_at(loop)
+            checks(opened is not None, f"{label}gate opens")
+    checks.done()
+
+
+# ------------------------------------------------------------------------------
+# Loss of lock, restart and recalibration (V4)
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def loss_restart_recalibrate(dut):
+    checks = Checks(dut._log, "loss_restart_recalibrate")
+    loop = await cold_start(dut, "tt", checks=checks)
+    await loop.run(HOLD_CYCLES)
+
+    # recalibrate
+    loop.write(CTRL, 0x03)
+    await loop.run(2)
+    since = len(loop.records["time"])
+    await loop.run(3)
+    checks(np.all(loop.array("gate")[since:] == 0), "recalibrate closes the gate")
+    await loop.run(20)
+    await lock(loop)
+    await loop.run(HOLD_CYCLES)
+    check_lock_quality(checks, loop, 20, since=since, label="recalibrate: ")
+
+    # a jump of 40 % is beyond the proportional hold range
+    since = len(loop.records["time"])
+    loop.plant.bias = 0.0
+    loop.bias_rule = lambda loop, codes: math.log(1.4)
+    await loop.run(200, stop=lambda loop: loop.status & LOST)
+    checks(loop.status & LOST, "a 40 % jump sets lost")
+    lost_at = len(loop.records["time"])
+    await loop.run(3)
+    checks(np.all(loop.array("gate")[lost_at:] == 0), "loss of lock closes the gate")
+    await loop.run(20)
+    await lock(loop)
+    await loop.run(HOLD_CYCLES)
+    checks(locked_now(loop), "relocks after loss of lock")
+    check_lock_quality(checks, loop, 20, since=lost_at, label="after loss of lock: ")
+    checks.done()
+
+
+# ------------------------------------------------------------------------------
+# Calibration that cannot succeed
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def cal_fail_cold_crossing(dut):
+    checks = Checks(dut._log, "cal_fail_cold_crossing")
+    params = corner("ss_cold")
+    loop = Loop(dut, params, n=20)
+    await loop.start()
+    await loop.run(12000, stop=lambda loop: loop.status & CAL_FAIL)
+    checks(loop.status & CAL_FAIL, "cal_fail set when band 0 tops out at 470 MHz")
+    since = len(loop.records["time"])
+    await loop.run(200)
+    checks(np.all(loop.array("gate") == 0), "gate_en low from reset to the end")
+    edges, gated = loop.spine()
+    checks(not np.any(gated), "no clk_out edge")
+    band = loop.array("band")[since:]
+    coarse = loop.array("coarse")[since:]
+    checks(np.all(band == 0) and np.all(coarse == 0),
+           "best settings kept: band 0 and coarse 0, the fastest")
+    checks(np.all(loop.array("fine")[since:] <= 8), "best settings kept: fine code at its fast end")
+    checks(loop.status & CAL_FAIL and not loop.status & 0x01, "locked stays 0")
+    checks.done()
+
+
+# ------------------------------------------------------------------------------
+# Refused N writes
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def refused_n_writes(dut):
+    checks = Checks(dut._log, "refused_n_writes")
+    loop = await cold_start(dut, "tt", checks=checks)
+    await loop.run(100)
+    since = len(loop.records["time"])
+    for value in (11, 21, 0, 31):
+        loop.write(NDIV, value)
+        await loop.run(3)
+        n = await loop.read(NDIV)
+        checks(n == 20, f"N = {value} refused, NDIV reads {n}")
+        checks(loop.status & N_ERROR, f"N = {value} sets the N error bit")
+        loop.write(STATUS, N_ERROR)
+        await loop.run(3)
+        checks(not loop.status & N_ERROR, "writing 1 clears the N error bit")
+    checks(np.all(loop.array("gate")[since:] == 1), "gate stays open through refused writes")
+    checks(np.all(loop.array("n")[since:] == 20), "divider stays at N = 20")
+    checks.done()
+
+
+# ------------------------------------------------------------------------------
+# Reset in the middle of a search
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def reset_mid_search(dut):
+    checks = Checks(dut._log, "reset_mid_search")
+    params = corner("tt")
+    loop = Loop(dut, params, n=20)
+    await loop.start()
+    await loop.run(80)
+    checks(loop.status & BUSY, "search under way at cycle 80")
+    since = len(loop.records["time"])
+    await loop.reset(3)
+    await loop.run(2)
+    cycles = await lock(loop)
+    checks(locked_now(loop), f"locks after a reset in mid search (took {cycles})")
+    await loop.run(HOLD_CYCLES)
+    check_lock_quality(checks, loop, 20, since=since)
+    checks(loop.unknown == 0, f"outputs known on every cycle ({loop.unknown} unknown)")
+    checks.done()
