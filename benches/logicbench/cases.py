@@ -7,7 +7,7 @@ import math
 import cocotb
 import numpy as np
 
-from benches.logicbench.harness import (BUSY, CAL_FAIL, COARSE, CTRL, GATE_STAGE, LOST, N_ERROR,
+from benches.logicbench.harness import (BUSY, CAL_FAIL, CONFIRM_CYCLES, CTRL, GATE_STAGE, LOST, N_ERROR,
                                         NDIV, PEAK_LIMIT, SETTLE_TOLERANCE, STATUS, STEP, Checks,
                                         Loop, corner, frequency_error, gate_open_during_search,
                                         gate_runts, locked_now, target_hz)
@@ -217,19 +217,21 @@ async def residual_sweep(dut):
 
 @cocotb.test()
 async def gate_stage_holds(dut):
-    """With the loop closed from a 1 % residual, the output must stay within
-    0.1 % from the first period at the gate stage on, at every corner."""
+    """With the loop closed from a residual of 1 or 2 %, every clk_out cycle
+    must stay within 0.1 % from a confirming count after the gate stage is
+    reached, at every corner."""
     checks = Checks(dut._log, "gate_stage_holds")
     for name in ("tt", "ss", "ff"):
-        for residual in (-0.01, 0.01):
+        for residual in (-0.02, -0.01, 0.01, 0.02):
             params = corner(name)
             loop = Loop(dut, params, n=20)
             await loop.start(preset=preset_codes(params, 20, residual))
             await loop.run(800)
             stage = loop.array("stage")
-            reached = np.flatnonzero(stage >= GATE_STAGE)
+            reached = np.flatnonzero(stage >= GATE_STAGE) + CONFIRM_CYCLES
             label = f"{name}, residual {residual:+.0%}: "
-            if not checks(reached.size > 0, f"{label}stage {GATE_STAGE} reached"):
+            if not checks(reached.size > 0 and reached[0] < stage.size - 100,
+                          f"{label}stage {GATE_STAGE} reached"):
                 continue
             edges, _ = loop.spine()
             after = edges >= loop.records["time"][reached[0]]

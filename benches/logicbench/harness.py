@@ -25,10 +25,13 @@ CTRL, NDIV, STEP, BAND, COARSE, STATUS, CODE, BANDNOW = range(8)
 
 LOCKED, LOST, CAL_FAIL, BUSY, N_ERROR = (1 << bit for bit in range(5))
 
-# The output gate opens at this integral stage (step 1/16 LSB a decision). The
-# model holds the output within 0.1 % while the code ramps at that step at tt,
-# ss and ff, and the gate stage case checks it.
-GATE_STAGE = 2
+# The output gate must open at integral stage 3 (1/64 LSB a decision), not 2.
+# From 32 cycles after stage 2 is reached, pump pulses of a few hundred ps still
+# move single clk_out cycles by 0.18 to 0.41 % at tt, ss and ff (residuals of 1
+# and 2 %), while from stage 3 every cycle stays within 0.065 %. The gate stage
+# case checks this at every corner.
+GATE_STAGE = 3
+CONFIRM_CYCLES = 32
 
 SETTLE_TOLERANCE = 1e-3
 PEAK_LIMIT = 500.5e6
