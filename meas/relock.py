@@ -117,6 +117,24 @@ def breakdown(times, band, fine, stage, gate_en, t_write, gate_stage, relock, t_
     return {name: float(value) for name, value in parts.items()}
 
 
+def ordered_steps(values):
+    """Every ordered pair of distinct values exactly once, as one walk, so a
+    sweep of N steps needs a single cold start (Hierholzer)."""
+    values = list(values)
+    if len(values) < 2 or len(set(values)) != len(values):
+        raise ValueError("at least two distinct values are needed")
+    remaining = {a: [b for b in values if b != a] for a in values}
+    stack, walk = [values[0]], []
+    while stack:
+        node = stack[-1]
+        if remaining[node]:
+            stack.append(remaining[node].pop())
+        else:
+            walk.append(stack.pop())
+    walk.reverse()
+    return list(zip(walk[:-1], walk[1:]))
+
+
 def worst(results, key="relock_us"):
     """The result with the largest key, for a sweep of relocks."""
     results = list(results)

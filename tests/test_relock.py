@@ -154,3 +154,14 @@ def test_worst_rejects_missing():
         relock.worst([{"relock_us": 1.0}, {"step": "12-20"}])
     with pytest.raises(ValueError):
         relock.worst([{"relock_us": float("nan")}])
+
+
+def test_ordered_steps_cover_every_pair_once():
+    steps = relock.ordered_steps(range(12, 21))
+    assert len(steps) == 72
+    assert len(set(steps)) == 72
+    assert all(a != b for a, b in steps)
+    assert all(steps[k][1] == steps[k + 1][0] for k in range(71))
+    assert (12, 20) in steps and (20, 12) in steps
+    with pytest.raises(ValueError):
+        relock.ordered_steps([12])

@@ -7,10 +7,10 @@ import math
 import cocotb
 import numpy as np
 
-from benches.logicbench.harness import (BUSY, CAL_FAIL, CONFIRM_CYCLES, CTRL, GATE_STAGE, LOST, N_ERROR,
-                                        NDIV, PEAK_LIMIT, SETTLE_TOLERANCE, STATUS, STEP, Checks,
-                                        Loop, corner, frequency_error, gate_open_during_search,
-                                        gate_runts, locked_now, target_hz)
+from benches.logicbench.harness import (BUSY, CAL_FAIL, CONFIRM_CYCLES, CTRL, GATE_STAGE, LOST,
+                                        N_ERROR, NDIV, PEAK_LIMIT, SETTLE_TOLERANCE, STATUS, STEP,
+                                        Checks, Loop, corner, frequency_error,
+                                        gate_open_during_search, gate_runts, locked_now, target_hz)
 
 # cycle limits, all by count
 LOCK_LIMIT = 2500

@@ -6,7 +6,6 @@ import json
 import os
 
 import cocotb
-import numpy as np
 
 from benches.logicbench.cases import lock
 from benches.logicbench.harness import (GATE_STAGE, NDIV, SETTLE_TOLERANCE, Loop, corner,
@@ -20,20 +19,6 @@ HOLD_CYCLES = 300
 # first enters its counting state, read through the hierarchy. Without that
 # handle the wait stays inside the search figure.
 COUNT_INDEX = 4
-
-
-def euler_steps(values):
-    """Every ordered pair of values once, as one walk (Hierholzer)."""
-    remaining = {a: [b for b in values if b != a] for a in values}
-    stack, walk = [values[0]], []
-    while stack:
-        node = stack[-1]
-        if remaining[node]:
-            stack.append(remaining[node].pop())
-        else:
-            walk.append(stack.pop())
-    walk.reverse()
-    return list(zip(walk[:-1], walk[1:]))
 
 
 def count_started(dut):
@@ -117,4 +102,4 @@ async def relock_12_to_20(dut):
 
 @cocotb.test(skip=os.environ.get("RELOCK_ALL") != "1")
 async def relock_all_steps(dut):
-    await relock_walk(dut, euler_steps(list(range(12, 21))))
+    await relock_walk(dut, relock.ordered_steps(list(range(12, 21))))
