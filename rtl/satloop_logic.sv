@@ -89,9 +89,12 @@ module satloop_logic #(
     // ---------------------------------------------------------------------------
     // Registers
     // ---------------------------------------------------------------------------
+    // The register block leaves reset with rst_n itself, so a write in the
+    // first cycles after release is kept. Its flops hold their value unless
+    // written, so the release needs no synchroniser.
     registers register_block (
         .clk            (ref_clk),
-        .reset_n        (reset_n),
+        .reset_n        (rst_n),
         .write_enable   (reg_we),
         .address        (reg_addr),
         .write_data     (reg_wdata),

@@ -7,7 +7,7 @@ module sequencer #(
     parameter int SETTLE_CYCLES = 60,
     parameter int TIMEOUT       = 8192,
     parameter int RUN_LIMIT     = 128,
-    parameter int LOSS_RUN      = 512,
+    parameter int LOSS_RUN      = 4096,
     parameter int FINE_PER_EDGE = 12,
     parameter int REACH_EDGES   = 8,
     parameter int HELD_OFFSET   = 24
@@ -93,7 +93,7 @@ module sequencer #(
     localparam int         GAP_CYCLES    = 10;
     localparam int         PROBE_CYCLES  = 6;
     localparam int         CARRY_HOLDOFF = 63;
-    localparam int         BALANCE       = 8;
+    localparam int         BALANCE       = 16;
 
     localparam logic signed [8:0]  REACH    = 9'(REACH_EDGES);
     localparam logic signed [12:0] PER_EDGE = 13'(FINE_PER_EDGE);
@@ -119,13 +119,15 @@ module sequencer #(
     logic [5:0]        monitor_count;
     logic [6:0]        rise_sum;
     logic [5:0]        early_sum;
+    logic [5:0]        early_previous;
     logic              monitor_reversal;
+    logic              reversal_previous;
     logic              pulled_in;
     logic [5:0]        confirm_count;
     logic [6:0]        confirm_sum;
     logic              track_held;
     logic [1:0]        reversals_seen;
-    logic [8:0]        run_length;
+    logic [11:0]       run_length;
     logic              run_early;
     logic [5:0]        carry_wait;
     logic              gate_open;
@@ -220,8 +222,13 @@ module sequencer #(
 
     assign monitor_end = (monitor_count == 6'(WINDOW - 1));
     assign count_exact = (rise_sum + 7'(rise_count) == 7'(WINDOW));
-    assign balanced    = (early_sum >= 6'(WINDOW / 2 - BALANCE)) && (early_sum <= 6'(WINDOW / 2 + BALANCE))
-                      && monitor_reversal;
+    // Balance is judged over two windows, because the limit cycle of a
+    // noiseless loop at the tracking step can last a whole window.
+    logic [6:0] early_pair;
+
+    assign early_pair  = 7'(early_sum) + 7'(early_previous);
+    assign balanced    = (early_pair >= 7'(WINDOW - BALANCE)) && (early_pair <= 7'(WINDOW + BALANCE))
+                      && (monitor_reversal || reversal_previous);
     assign gate_ready  = ((stage >= 3'(GATE_STAGE)) || tracking) && (reversals_seen == 2'd2);
 
     // The confirming count starts when the gate stage is reached, not at the
@@ -232,13 +239,16 @@ module sequencer #(
     assign confirm_end   = gate_ready && (confirm_count == 6'(WINDOW - 1));
     assign confirm_exact = (confirm_sum + 7'(rise_count) == 7'(WINDOW));
     // A run of one sign raises the step, one stage at a time down to the gate
-    // stage. A run that persists there for LOSS_RUN decisions is a loss of lock.
+    // stage. A run that persists there for LOSS_RUN decisions (64 LSB, about
+    // 8 %) is a loss of lock. The limit is long because the proportional path
+    // still holds the phase through such a walk, and a slip shows sooner as a
+    // count error.
     logic run_long;
 
     assign run_full    = decision_valid && (decision_early == run_early)
                       && (run_length[6:0] == 7'(RUN_LIMIT - 1)) && (stage > stage_floor);
     assign run_long    = decision_valid && (decision_early == run_early)
-                      && (run_length == 9'(LOSS_RUN - 1));
+                      && (run_length == 12'(LOSS_RUN - 1));
     assign stage_floor = 3'(GATE_STAGE);
     assign timed_out   = (state == ACQUIRE) && (timer == 13'(TIMEOUT - 1));
     assign lost        = (state == TRACK)
@@ -250,20 +260,30 @@ module sequencer #(
     logic   slip;
     logic   slip_fast;
     logic   band_step;
+    logic   fine_jump;
+    logic [7:0] jump_code;
 
     assign slip      = (state == ACQUIRE) && monitor_end && pulled_in && !count_exact && !hold;
     assign slip_fast = (rise_sum + 7'(rise_count) > 7'(WINDOW));
     assign band_step = slip && !preset_en && !band_override
                     && (slip_fast ? (band_set != 3'd7) : (band_set != 3'd0));
+    assign fine_jump = slip && !band_step && (slip_fast ? (code_integer < 8'd252) : (code_integer > 8'd2));
+    assign jump_code = slip_fast ? ((code_integer < 8'd192) ? 8'd192 : 8'd253)
+                                 : ((code_integer > 8'd64)  ? 8'd64  : 8'd1);
 
     logic   start_cold;
+    logic   coarse_searching;
     logic   start_relock;
     logic   failure;
 
     assign start_cold   = recalibrate || (state == IDLE && enable);
-    assign start_relock = n_written;
+    // An N write during the cold coarse search lets it finish, and the band
+    // search that follows uses the new N.
+    assign start_relock = n_written && !coarse_searching;
+    assign coarse_searching = (state == COLD)
+                           || ((state == SETTLE || state == COUNT || state == DECIDE) && mode == MODE_COARSE);
     assign failure      = timed_out || (state == DECIDE && mode != MODE_COARSE && next_done && out_of_reach)
-                       || (slip && !band_step && !preset_en && !band_override);
+                       || (slip && !band_step && !fine_jump);
 
     // ---------------------------------------------------------------------------
     // Sequence
@@ -323,8 +343,14 @@ module sequencer #(
                 if (failure && retried) begin
                     state          <= FAIL;
                     cal_fail_event <= 1'b1;
-                    if (state == DECIDE)
-                        band_set <= final_band;
+                    if (state == DECIDE) begin
+                        band_set   <= final_band;
+                        fine_start <= final_error[8] ? 8'd1 : 8'd253;
+                    end else if (slip) begin
+                        fine_start <= slip_fast ? 8'd253 : 8'd1;
+                    end else begin
+                        fine_start <= code_integer;
+                    end
                 end else begin
                     if (failure)
                         retried <= 1'b1;
@@ -443,6 +469,8 @@ module sequencer #(
                     // the wrong sign, and the integral path then walks until
                     // cycles slip. The slips have the right sign, so the band
                     // is stepped once towards them and the loop closed again.
+                    // At an end band the fine code jumps instead, to 64 or 192
+                    // and then to its end.
                     ACQUIRE: begin
                         if (!hold)
                             timer <= timer + 13'd1;
@@ -451,8 +479,11 @@ module sequencer #(
                             retried   <= 1'b0;
                             state     <= TRACK;
                         end else if (band_step) begin
-                            band_set       <= slip_fast ? band_set + 3'd1 : band_set - 3'd1;
+                            band_set   <= slip_fast ? band_set + 3'd1 : band_set - 3'd1;
                             fine_start <= FINE_MIDDLE;
+                            state      <= CLOSE;
+                        end else if (fine_jump) begin
+                            fine_start <= jump_code;
                             state      <= CLOSE;
                         end
                     end
@@ -475,10 +506,10 @@ module sequencer #(
     // ---------------------------------------------------------------------------
     always_comb begin
         loop_closed        = (state == ACQUIRE) || (state == TRACK);
-        integral_load      = !loop_closed && (state != FAIL) && (state != IDLE);
+        integral_load      = !loop_closed && (state != IDLE);
         integral_load_code = FINE_MIDDLE;
-        if (state == CLOSE)
-            integral_load_code = (mode == MODE_BAND || mode == MODE_FINAL) ? fine_preset : fine_start;
+        if (state == CLOSE || state == FAIL)
+            integral_load_code = fine_start;
         raise      = loop_closed && run_full;
         carry_up   = loop_closed && (carry_wait == 6'd0) && (code_integer >= CARRY_HIGH) && (coarse != 6'd63);
         carry_down = loop_closed && (carry_wait == 6'd0) && (code_integer <= CARRY_LOW)  && (coarse != 6'd0);
@@ -492,33 +523,39 @@ module sequencer #(
             monitor_count    <= 6'd0;
             rise_sum         <= 7'd0;
             early_sum        <= 6'd0;
+            early_previous   <= 6'd0;
             monitor_reversal <= 1'b0;
+            reversal_previous <= 1'b0;
             pulled_in        <= 1'b0;
             confirm_count    <= 6'd0;
             confirm_sum      <= 7'd0;
             track_held       <= 1'b0;
             reversals_seen   <= 2'd0;
-            run_length       <= 9'd0;
+            run_length       <= 12'd0;
             run_early        <= 1'b0;
             carry_wait       <= 6'd0;
         end else if (!loop_closed) begin
             monitor_count    <= 6'd0;
             rise_sum         <= 7'd0;
             early_sum        <= 6'd0;
+            early_previous   <= 6'd0;
             monitor_reversal <= 1'b0;
+            reversal_previous <= 1'b0;
             pulled_in        <= 1'b0;
             confirm_count    <= 6'd0;
             confirm_sum      <= 7'd0;
             track_held       <= 1'b1;
             reversals_seen   <= 2'd0;
-            run_length       <= 9'd0;
+            run_length       <= 12'd0;
             carry_wait       <= 6'd0;
         end else begin
             if (monitor_end) begin
                 monitor_count    <= 6'd0;
                 rise_sum         <= 7'd0;
                 early_sum        <= 6'd0;
+                early_previous   <= early_sum;
                 monitor_reversal <= 1'b0;
+                reversal_previous <= monitor_reversal;
                 pulled_in        <= 1'b1;
                 track_held       <= tracking;
             end else begin
@@ -542,10 +579,10 @@ module sequencer #(
 
             if (decision_valid) begin
                 if (run_full || run_long || decision_early != run_early) begin
-                    run_length <= 9'd1;
+                    run_length <= 12'd1;
                     run_early  <= decision_early;
                 end else begin
-                    run_length <= run_length + 9'd1;
+                    run_length <= run_length + 12'd1;
                 end
             end
 
@@ -562,8 +599,7 @@ module sequencer #(
     logic [4:0] n_search;
     logic [4:0] n_used;
 
-    assign n_search = (state == COLD) || ((state == SETTLE || state == COUNT || state == DECIDE)
-                                          && mode == MODE_COARSE) ? N_CENTRE : n;
+    assign n_search = coarse_searching ? N_CENTRE : n;
     assign n_used   = (n_search < N_MIN) ? N_MIN : (n_search > N_MAX) ? N_MAX : n_search;
 
     // Band 0 for the last cycles before each count. It is left two cycles

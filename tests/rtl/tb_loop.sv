@@ -29,6 +29,9 @@ module tb_loop;
     logic [2:0] reg_addr  = 3'd0;
     logic [7:0] reg_wdata = 8'd0;
     logic       preset_en = 1'b0;
+    logic [2:0] preset_band   = 3'd2;
+    logic [5:0] preset_coarse = 6'd30;
+    logic [7:0] preset_fine   = 8'd200;
     logic [7:0] reg_rdata;
     logic [7:0] fine;
     logic [5:0] coarse;
@@ -60,9 +63,9 @@ module tb_loop;
         .reg_wdata     (reg_wdata),
         .reg_rdata     (reg_rdata),
         .preset_en     (preset_en),
-        .preset_band   (3'd2),
-        .preset_coarse (6'd30),
-        .preset_fine   (8'd120),
+        .preset_band   (preset_band),
+        .preset_coarse (preset_coarse),
+        .preset_fine   (preset_fine),
         .fine          (fine),
         .coarse        (coarse),
         .band          (band),
@@ -347,6 +350,46 @@ module tb_loop;
             fail("no lock after recalibrate");
     endtask
 
+    // The presets reach the outputs while reset is asserted, and the fine code
+    // goes from the preset to the modulated code with no excursion as the loop
+    // closes at the first stage. At 1 LSB a cycle the code can walk 4 LSB in
+    // the 8 cycles checked.
+    task automatic case_preset();
+        int low;
+        int high;
+        int cycles;
+        check_gated = 1'b0;
+        @(negedge ref_clk);
+        rst_n         = 1'b0;
+        preset_en     = 1'b1;
+        preset_band   = band;
+        preset_coarse = coarse;
+        preset_fine   = 8'd200;
+        #1;
+        if (fine !== 8'd200 || coarse !== preset_coarse || band !== preset_band || gate_en !== 1'b0)
+            fail($sformatf("preset in reset: fine %0d coarse %0d band %0d gate %b", fine, coarse, band, gate_en));
+        repeat (3) @(posedge ref_clk);
+        #3 rst_n = 1'b1;
+        low  = 255;
+        high = 0;
+        repeat (8) begin
+            @(posedge ref_clk);
+            #2;
+            if (fine < low)  low  = fine;
+            if (fine > high) high = fine;
+        end
+        if (low < 196 || high > 202)
+            fail($sformatf("preset handover: fine left 200 for %0d..%0d", low, high));
+        if (dut.control.state != dut.control.ACQUIRE || stage !== 3'd0)
+            fail("loop not closed at the first stage after a preset");
+        wait_gate(4000, cycles);
+        wait_lock(4000, cycles);
+        $display("preset start: locked %b, band %0d coarse %0d fine %0d", locked, band, coarse, fine);
+        if (locked !== 1'b1)
+            fail("no lock from the preset codes");
+        preset_en = 1'b0;
+    endtask
+
     // ---------------------------------------------------------------------------
     // Sequence
     // ---------------------------------------------------------------------------
@@ -362,6 +405,7 @@ module tb_loop;
         case_loss_of_lock();
         case_cal_fail();
         case_recalibrate();
+        case_preset();
 
         $display("gated worst error = %.5f %%", worst_gated * 100.0);
         if (gated_misses != 0)
