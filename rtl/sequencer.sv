@@ -5,7 +5,7 @@
 module sequencer #(
     parameter int GATE_STAGE    = 3,
     parameter int SETTLE_CYCLES = 60,
-    parameter int TIMEOUT       = 8192,
+    parameter int TIMEOUT       = 4096,
     parameter int RUN_LIMIT     = 128,
     parameter int LOSS_RUN      = 4096,
     parameter int FINE_PER_EDGE = 12,
@@ -103,6 +103,7 @@ module sequencer #(
     logic [1:0]        bit_index;
     logic [2:0]        coarse_bit;
     logic [12:0]       timer;
+    logic              jumped;
     logic [5:0]        window_length;
     logic [5:0]        window_count;
     logic [7:0]        edge_sum;
@@ -238,9 +239,11 @@ module sequencer #(
 
     assign confirm_end   = gate_ready && (confirm_count == 6'(WINDOW - 1));
     assign confirm_exact = (confirm_sum + 7'(rise_count) == 7'(WINDOW));
-    // A run of one sign raises the step, one stage at a time down to the gate
-    // stage. A run that persists there for LOSS_RUN decisions (64 LSB, about
-    // 8 %) is a loss of lock. The limit is long because the proportional path
+    // A run of one sign raises the step by one stage. Once the gate is open it
+    // stops at the gate stage, and a run that persists there for LOSS_RUN
+    // decisions (64 LSB, about 8 %) is a loss of lock. Before the gate opens
+    // it may go back to stage 0, which shortens a long walk from a held band
+    // or a slow first stage. The limit is long because the proportional path
     // still holds the phase through such a walk, and a slip shows sooner as a
     // count error.
     logic run_long;
@@ -249,7 +252,7 @@ module sequencer #(
                       && (run_length[6:0] == 7'(RUN_LIMIT - 1)) && (stage > stage_floor);
     assign run_long    = decision_valid && (decision_early == run_early)
                       && (run_length == 12'(LOSS_RUN - 1));
-    assign stage_floor = 3'(GATE_STAGE);
+    assign stage_floor = (state == ACQUIRE) ? 3'd0 : 3'(GATE_STAGE);
     assign timed_out   = (state == ACQUIRE) && (timer == 13'(TIMEOUT - 1));
     assign lost        = (state == TRACK)
                       && ((monitor_end && !count_exact) || (locked && run_long));
@@ -267,9 +270,8 @@ module sequencer #(
     assign slip_fast = (rise_sum + 7'(rise_count) > 7'(WINDOW));
     assign band_step = slip && !preset_en && !band_override
                     && (slip_fast ? (band_set != 3'd7) : (band_set != 3'd0));
-    assign fine_jump = slip && !band_step && (slip_fast ? (code_integer < 8'd252) : (code_integer > 8'd2));
-    assign jump_code = slip_fast ? ((code_integer < 8'd192) ? 8'd192 : 8'd253)
-                                 : ((code_integer > 8'd64)  ? 8'd64  : 8'd1);
+    assign fine_jump = slip && !band_step && !(jumped && fine_start == (slip_fast ? 8'd253 : 8'd1));
+    assign jump_code = slip_fast ? (jumped ? 8'd253 : 8'd192) : (jumped ? 8'd1 : 8'd64);
 
     logic   start_cold;
     logic   coarse_searching;
@@ -306,6 +308,7 @@ module sequencer #(
             have_best          <= 1'b0;
             retried            <= 1'b0;
             fine_start         <= FINE_MIDDLE;
+            jumped             <= 1'b0;
             band_set               <= BAND_MIDDLE;
             coarse             <= COARSE_MIDDLE;
             gate_open          <= 1'b0;
@@ -335,6 +338,7 @@ module sequencer #(
             end else if (start_cold || start_relock || failure || lost) begin
                 gate_open <= 1'b0;
                 locked    <= 1'b0;
+                jumped    <= 1'b0;
                 if (lost)
                     lost_event <= 1'b1;
                 if (start_cold || start_relock)
@@ -484,6 +488,7 @@ module sequencer #(
                             state      <= CLOSE;
                         end else if (fine_jump) begin
                             fine_start <= jump_code;
+                            jumped     <= 1'b1;
                             state      <= CLOSE;
                         end
                     end
