@@ -122,7 +122,7 @@ module sequencer #(
     logic [5:0]        early_sum;
     logic [5:0]        early_previous;
     logic              monitor_reversal;
-    logic              reversal_previous;
+    logic              reversal_earlier;
     logic              pulled_in;
     logic [5:0]        confirm_count;
     logic [6:0]        confirm_sum;
@@ -155,7 +155,7 @@ module sequencer #(
     logic              out_of_reach;
     logic              next_done;
     logic signed [12:0] fine_estimate;
-    logic [7:0]        fine_preset;
+    logic [7:0]         fine_preset;
 
     // The proportional path holds a band near the target in phase, so the
     // count alone cannot tell a held band's sign, and the decisions read the
@@ -174,7 +174,7 @@ module sequencer #(
     assign count_held         = (count_error == 9'sd0);
     assign count_fast         = count_held ? early_majority : !count_error[8];
 
-    // The band register holds the trial; the bit under test is kept when fast.
+    // Band bit under test, kept when the trial band is fast
     assign result_band = count_fast ? trial_band : (trial_band & ~(3'b001 << bit_index));
 
     assign next_done   = (mode == MODE_FINAL)
@@ -223,13 +223,14 @@ module sequencer #(
 
     assign monitor_end = (monitor_count == 6'(WINDOW - 1));
     assign count_exact = (rise_sum + 7'(rise_count) == 7'(WINDOW));
+
     // Balance is judged over two windows, because the limit cycle of a
     // noiseless loop at the tracking step can last a whole window.
     logic [6:0] early_pair;
 
     assign early_pair  = 7'(early_sum) + 7'(early_previous);
     assign balanced    = (early_pair >= 7'(WINDOW - BALANCE)) && (early_pair <= 7'(WINDOW + BALANCE))
-                      && (monitor_reversal || reversal_previous);
+                      && (monitor_reversal || reversal_earlier);
     assign gate_ready  = ((stage >= 3'(GATE_STAGE)) || tracking) && (reversals_seen == 2'd2);
 
     // The confirming count starts when the gate stage is reached, not at the
@@ -239,6 +240,7 @@ module sequencer #(
 
     assign confirm_end   = gate_ready && (confirm_count == 6'(WINDOW - 1));
     assign confirm_exact = (confirm_sum + 7'(rise_count) == 7'(WINDOW));
+
     // A run of one sign raises the step by one stage. Once the gate is open it
     // stops at the gate stage, and a run that persists there for LOSS_RUN
     // decisions (64 LSB, about 8 %) is a loss of lock. Before the gate opens
@@ -260,10 +262,10 @@ module sequencer #(
     // ---------------------------------------------------------------------------
     // Next state
     // ---------------------------------------------------------------------------
-    logic   slip;
-    logic   slip_fast;
-    logic   band_step;
-    logic   fine_jump;
+    logic       slip;
+    logic       slip_fast;
+    logic       band_step;
+    logic       fine_jump;
     logic [7:0] jump_code;
 
     assign slip      = (state == ACQUIRE) && monitor_end && pulled_in && !count_exact && !hold;
@@ -273,19 +275,19 @@ module sequencer #(
     assign fine_jump = slip && !band_step && !(jumped && fine_start == (slip_fast ? 8'd253 : 8'd1));
     assign jump_code = slip_fast ? (jumped ? 8'd253 : 8'd192) : (jumped ? 8'd1 : 8'd64);
 
-    logic   start_cold;
-    logic   coarse_searching;
-    logic   start_relock;
-    logic   failure;
+    logic       start_cold;
+    logic       coarse_searching;
+    logic       start_relock;
+    logic       failure;
 
-    assign start_cold   = recalibrate || (state == IDLE && enable);
     // An N write during the cold coarse search lets it finish, and the band
     // search that follows uses the new N.
-    assign start_relock = n_written && !coarse_searching;
     assign coarse_searching = (state == COLD)
                            || ((state == SETTLE || state == COUNT || state == DECIDE) && mode == MODE_COARSE);
-    assign failure      = timed_out || (state == DECIDE && mode != MODE_COARSE && next_done && out_of_reach)
-                       || (slip && !band_step && !fine_jump);
+    assign start_cold       = recalibrate || (state == IDLE && enable);
+    assign start_relock     = n_written && !coarse_searching;
+    assign failure          = timed_out || (state == DECIDE && mode != MODE_COARSE && next_done && out_of_reach)
+                           || (slip && !band_step && !fine_jump);
 
     // ---------------------------------------------------------------------------
     // Sequence
@@ -309,7 +311,7 @@ module sequencer #(
             retried            <= 1'b0;
             fine_start         <= FINE_MIDDLE;
             jumped             <= 1'b0;
-            band_set               <= BAND_MIDDLE;
+            band_set           <= BAND_MIDDLE;
             coarse             <= COARSE_MIDDLE;
             gate_open          <= 1'b0;
             locked             <= 1'b0;
@@ -359,13 +361,13 @@ module sequencer #(
                     if (failure)
                         retried <= 1'b1;
                     if (preset_en) begin
-                        band_set       <= preset_band;
+                        band_set   <= preset_band;
                         coarse     <= preset_coarse;
                         fine_start <= preset_fine;
                         timer      <= 13'd0;
                         state      <= CLOSE;
                     end else if (band_override) begin
-                        band_set       <= band_value;
+                        band_set   <= band_value;
                         coarse     <= coarse_value;
                         fine_start <= FINE_MIDDLE;
                         mode       <= MODE_OVERRIDE;
@@ -381,7 +383,7 @@ module sequencer #(
                 case (state)
                     // Coarse search for the range centre
                     COLD: begin
-                        band_set       <= BAND_MIDDLE;
+                        band_set   <= BAND_MIDDLE;
                         coarse     <= COARSE_MIDDLE;
                         coarse_bit <= 3'd5;
                         mode       <= MODE_COARSE;
@@ -393,7 +395,7 @@ module sequencer #(
                     RELOCK: begin
                         coarse <= (coarse_corrected < 8'sd0)  ? 6'd0
                                 : (coarse_corrected > 8'sd63) ? 6'd63 : coarse_corrected[5:0];
-                        band_set       <= 3'b100;
+                        band_set   <= 3'b100;
                         trial_band <= 3'b100;
                         bit_index  <= 2'd2;
                         have_best  <= 1'b0;
@@ -450,16 +452,16 @@ module sequencer #(
                                 best_fast  <= final_fast;
                                 have_best  <= 1'b1;
                                 if (next_done) begin
-                                    band_set       <= final_band;
+                                    band_set   <= final_band;
                                     fine_start <= fine_preset;
                                     timer      <= 13'd0;
                                     state      <= CLOSE;
                                 end else if (mode == MODE_BAND && bit_index == 2'd0) begin
-                                    band_set       <= result_band;
+                                    band_set   <= result_band;
                                     trial_band <= result_band;
                                     mode       <= MODE_FINAL;
                                 end else begin
-                                    band_set       <= result_band | (3'b001 << (bit_index - 2'd1));
+                                    band_set   <= result_band | (3'b001 << (bit_index - 2'd1));
                                     trial_band <= result_band | (3'b001 << (bit_index - 2'd1));
                                     bit_index  <= bit_index - 2'd1;
                                 end
@@ -530,7 +532,7 @@ module sequencer #(
             early_sum        <= 6'd0;
             early_previous   <= 6'd0;
             monitor_reversal <= 1'b0;
-            reversal_previous <= 1'b0;
+            reversal_earlier <= 1'b0;
             pulled_in        <= 1'b0;
             confirm_count    <= 6'd0;
             confirm_sum      <= 7'd0;
@@ -545,7 +547,7 @@ module sequencer #(
             early_sum        <= 6'd0;
             early_previous   <= 6'd0;
             monitor_reversal <= 1'b0;
-            reversal_previous <= 1'b0;
+            reversal_earlier <= 1'b0;
             pulled_in        <= 1'b0;
             confirm_count    <= 6'd0;
             confirm_sum      <= 7'd0;
@@ -560,7 +562,7 @@ module sequencer #(
                 early_sum        <= 6'd0;
                 early_previous   <= early_sum;
                 monitor_reversal <= 1'b0;
-                reversal_previous <= monitor_reversal;
+                reversal_earlier <= monitor_reversal;
                 pulled_in        <= 1'b1;
                 track_held       <= tracking;
             end else begin
