@@ -145,3 +145,57 @@ The failures below were met when the blocks were first put together.
      - The settling run uses damped trapezoidal integration (xmu = 0.45),
        which passes the same point.
 
+
+3. Logic
+========
+
+The failures below were met while the sequencer was built, in its own loop
+testbench (``tests/rtl/tb_loop.sv``) or in the logic bench around the plant
+with the typical, slow and fast ladders.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Run
+     - Cause
+     - Fix
+   * - tb_loop, cold start
+     - The proportional path held every band within its hold range in phase,
+       so their counts were exact and the coarse search, treating exact as
+       slow, ended at coarse 17 instead of about 30.
+     - An exact count is decided by the decisions' sign, and every count
+       starts from band 0 so that its pull-in is counted (section 4.2 of the
+       logic datasheet).
+   * - tb_loop, relock to N = 17
+     - A band 18 % fast was held at more than half a period, where the
+       decisions read late. The code walked the wrong way until cycles slipped,
+       and the loop cycled there until the time-out.
+     - A slip during acquisition steps the band towards the slip's sign, or
+       jumps the fine code at an end band.
+   * - logic bench, cold start at N = 12
+     - The N write came in the second cycle after rst_n rose, while the
+       register block was still held by the reset synchroniser, so the loop
+       locked at 500 MHz.
+     - The register block is reset by rst_n itself.
+   * - logic bench, residual -5.5 %
+     - At the tracking stage the noiseless loop's limit cycle lasted 64 cycles
+       in step with the 32-cycle window, which saw 3 and 28 early decisions in
+       turn, so lock was never declared.
+     - Balance is judged over two windows.
+   * - tb_loop, acquisition
+     - A run of 24 or 64 decisions raised the step, but walking back a stage's
+       overshoot at a quarter of its rate takes about four lags (60 to 80
+       cycles), so the step rose and fell again for several hundred cycles.
+     - The run limit is 128 decisions.
+   * - logic bench, warming and supply step
+     - Loss of lock on a 512-decision run at the gate stage fired while the
+       proportional path still held the phase.
+     - The run limit for loss of lock is 4096 decisions (64 LSB), and a slip
+       is caught by the count.
+   * - logic bench, cold crossing
+     - At band 0, where the target is out of reach, the wrong-sign walk and a
+       fine jump back to 64 alternated until the 8192-cycle time-out, so
+       cal_fail came after more than 12000 cycles.
+     - Fine jumps go to 64 or 192 and then to the end, a further slip fails,
+       and the time-out is 4096 cycles.

@@ -1,0 +1,422 @@
+.. ==============================================================================
+.. logic.rst    Loop logic datasheet
+.. ==============================================================================
+
+==========
+Loop logic
+==========
+
+1. Design
+=========
+
+The logic is synthesisable SystemVerilog in ``rtl/``, clocked by the 25 MHz
+reference. It searches the coarse level and the band, closes the integral path,
+opens the output gate, declares and watches lock, and holds the register block.
+The top module is ``satloop_logic``. ``satloop_cosim`` wraps it in one input
+and one output vector for d_cosim.
+
+The modules are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Module
+     - Contents
+   * - ``satloop_logic``
+     - reset and preset synchronisers, preset multiplexer, instances
+   * - ``registers``
+     - register block and sticky status bits
+   * - ``fb_counter``
+     - 4-bit Gray counters on fb's rising and falling edges, sampled on ref's
+       falling edge, with the edge counts of each reference cycle
+   * - ``decision``
+     - early/late capture on ref's falling edge and retiming
+   * - ``integral``
+     - accumulator (8 integer and 10 fraction bits) with staged step, raise,
+       carry and clamp
+   * - ``sigma_delta``
+     - dithered first-order modulator for the fine code
+   * - ``sequencer``
+     - state machine, counts, gate, lock and loss of lock, pump and divider
+       settings
+
+Everything runs on ref's rising edge except the fb counters, which run in the
+fb domain, and the flops that sample them and the decision on ref's falling
+edge. In lock fb's rising edge sits on ref's rising edge, so the falling edge
+samples the rising-edge count and the SR latch half a period from any locked
+fb edge.
+
+2. Ports
+========
+
+The ports of ``satloop_logic`` are listed in the following table. All are in
+the ref domain except ``fb``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 62
+
+   * - Port
+     - Dir
+     - Description
+   * - ``ref_clk``
+     - in
+     - 25 MHz reference
+   * - ``rst_n``
+     - in
+     - asynchronous reset, released to the sequencer through two flops
+   * - ``early``
+     - in
+     - retiming flop's decision, 1 when fb leads, captured on ref's falling edge
+   * - ``fb``
+     - in
+     - feedback clock from the divider
+   * - ``reg_we``, ``reg_addr[2:0]``, ``reg_wdata[7:0]``
+     - in
+     - register write port
+   * - ``reg_rdata[7:0]``
+     - out
+     - register read data, combinational from ``reg_addr``
+   * - ``preset_en``, ``preset_band[2:0]``, ``preset_coarse[5:0]``, ``preset_fine[7:0]``
+     - in
+     - start from these codes instead of searching, static while used
+   * - ``fine[7:0]``, ``coarse[5:0]``, ``band[2:0]``
+     - out
+     - fine code (modulator output), coarse level and band
+   * - ``isel[2:0]``, ``p[3:0]``, ``s``
+     - out
+     - pump current (N - 12) / 2, divider P = N / 2 and S = N mod 2
+   * - ``gate_en``
+     - out
+     - output gate enable, a single flop
+   * - ``locked``
+     - out
+     - lock indicator
+   * - ``stage[2:0]``
+     - out
+     - present integral step stage
+
+The d_cosim wrapper maps the inputs to ``in_vector[33:0]`` (ref, rst_n, early,
+fb, reg_we, reg_addr, reg_wdata, preset_en, preset_band, preset_coarse,
+preset_fine from bit 0 up) and the outputs to ``out_vector[29:0]`` (fine,
+coarse, band, isel, p, s, gate_en, locked, stage from bit 0 up). The read data
+has no place in the vector.
+
+3. Registers
+============
+
+The registers and their reset values are listed in the following table. A
+write of N outside 12 to 20 is refused, N keeps its value and the N error bit
+is set. Sticky bits are cleared by writing 1 to them. The register block leaves
+reset with ``rst_n`` itself, so a write in the first cycles after release is
+kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 50 30
+
+   * - Address
+     - Name
+     - Fields
+     - Reset
+   * - 0
+     - CTRL
+     - bit 0 enable, bit 1 recalibrate (self-clearing, reads 0), bit 2 hold
+       integral, bit 3 band override, bit 4 ungated output
+     - 0x01
+   * - 1
+     - NDIV
+     - bits 4:0 N
+     - 20
+   * - 2
+     - STEP
+     - bits 2:0 first stage, bits 5:3 last (tracking) stage
+     - 0x20 (first 0, last 4)
+   * - 3
+     - BAND
+     - bits 2:0 band used with override
+     - 4
+   * - 4
+     - COARSE
+     - write: coarse level used with override, read: present coarse level
+     - 32
+   * - 5
+     - STATUS
+     - bit 0 locked, bit 1 lost (sticky), bit 2 cal_fail (sticky), bit 3 busy,
+       bit 4 N error (sticky)
+     - 0
+   * - 6
+     - CODE
+     - present fine code (accumulator integer part)
+     - 128
+   * - 7
+     - BANDNOW
+     - present band
+     - 4
+
+Stage s steps the accumulator by 4^-s LSB a decision. First stages above 3 are
+taken as 3, last stages above 5 as 5, and a last stage below the first as the
+first.
+
+4. Operation
+============
+
+4.1 Sequence
+------------
+
+At reset release with enable set, the sequencer searches the coarse level for
+the centre of the range: band 4, fine 128 and N = 15 on the divider, six binary
+decisions from coarse 32 down, each after a 60-cycle wait. It then runs the
+relock sequence, which also follows every accepted N write and every loss of
+lock. The coarse level is corrected by the fine code's drift from 128 (15 fine
+LSB to a coarse step), the fine code is reset to 128, and the band bits are
+searched from band 4 down. The first band count ends 60 cycles after the
+correction, which is three RL CL time constants at a 200 kHz pole. The result
+is counted once more when the search never counted it, and the band whose count
+came closest is kept. The loop is then closed at the first stage of STEP with
+the fine code preset from that count.
+
+The states are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 48 40
+
+   * - State
+     - Action
+     - Next
+   * - IDLE
+     - enable low, codes held, gate closed
+     - COLD when enabled, CLOSE with presets, SETTLE with band override
+   * - COLD
+     - band 4, coarse 32, N = 15 on the divider
+     - SETTLE
+   * - SETTLE
+     - wait (60 cycles in the coarse search, 44 before the first band count,
+       10 between counts), band 0 on the output for the last 6 cycles
+     - COUNT, or CLOSE with band override
+   * - COUNT
+     - count both fb edges over 16 or 32 cycles, decisions in the second half
+     - DECIDE
+   * - DECIDE
+     - keep or clear the bit under test, set the next trial, keep the closest
+       band
+     - SETTLE, RELOCK after the coarse search, CLOSE when the band is found
+   * - RELOCK
+     - coarse drift correction, fine 128, trial band 4
+     - SETTLE
+   * - CLOSE
+     - load the fine start code at the first stage
+     - ACQUIRE
+   * - ACQUIRE
+     - loop closed, gate closed, time-out running
+     - TRACK when the gate opens, CLOSE after a slip
+   * - TRACK
+     - gate open, lock declared, loss of lock armed
+     - RELOCK on loss of lock
+   * - FAIL
+     - cal_fail, gate closed, best settings held
+     - left by recalibrate, N write, enable low or reset
+
+Recalibrate starts at COLD and an N write at RELOCK from any state, except that
+an N write during the cold coarse search lets that search finish. Every one of
+these entries, and a loss of lock, closes the gate in the same cycle.
+
+4.2 Counts
+----------
+
+The counts and their resolution are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 44
+
+   * - Count
+     - Window
+     - Resolution
+   * - first two band decisions
+     - 16 cycles, both edges
+     - 1 edge in 32, 3.1 %
+   * - coarse decisions, third band decision, final count
+     - 32 cycles, both edges
+     - 1 edge in 64, 1.6 %
+   * - gate confirmation, lock, loss of lock
+     - 32 cycles, rising edges
+     - exact count of 32 required
+
+The proportional path holds a band within its hold range (about 25 % of the
+output frequency) in phase, so the count of a held band is exact and carries
+no frequency. The decisions then give the sign, but only while the held phase
+is under half a period, which is under half the hold range. To make a held
+count readable, band 0 is driven for the 6 cycles before each count. It runs
+faster than any target, so the phase starts between 0 and 1 period, and the
+count then includes the pull-in to the trial band's held phase. With the count
+error c (edges less twice the window), c of 0 or more is fast, -2 or less is
+slow, and -1 is decided by the majority of the decisions in the window's second
+half, which are right there.
+
+The fine code is preset from the closest band's count. A band that slipped
+during its count gets 128 plus 12 LSB per edge of error (32-cycle scale),
+accurate to one edge, 1.6 %. A held band is known only by its sign and starts
+at 128 plus or minus 24 LSB, about 3 %, towards it.
+
+4.3 Acquisition and gate
+------------------------
+
+The integral step is reduced by 4 after each pair of decision reversals. While
+the gate is closed, a run of 128 decisions of one sign raises the step by one
+stage, down to stage 0, which shortens a long walk from a held band or a slow
+first stage. The gate opens once the stage has reached the gate stage (3, the
+``GATE_STAGE`` parameter, 1/64 LSB a decision) after two reversals and a
+32-cycle count of rising edges that starts there is exact. ``gate_en`` is one
+flop, so it changes once and synchronously. The ungated bit holds it high.
+
+A band held beyond half the hold range gives decisions of the wrong sign, and
+the code walks away until cycles slip. A monitor window with a count error in
+ACQUIRE (after the first window) therefore steps the band one place towards the
+slip's sign and closes the loop again at fine 128. At an end band, with presets
+or with band override, the fine code jumps instead, first to 64 or 192 and then
+to 1 or 253. A further slip is a failure.
+
+4.4 Lock and loss of lock
+-------------------------
+
+Lock is declared at the tracking stage once a 32-cycle rising count is exact and
+the decisions balance over the last two windows (32 plus or minus 16 early
+decisions of 64, with a reversal). Balance is judged over two windows because
+the limit cycle of a noiseless loop at the tracking step can last a whole
+window.
+
+Once the gate is open, a run of 128 decisions of one sign raises the step by one
+stage, never above the gate stage. Loss of lock is declared on a count error
+with the gate open, or, once locked, on a run of 4096 decisions of one sign at
+the gate stage (64 LSB, about 8 %). The run limit is long because the
+proportional path still holds the phase through such a walk, and a slip shows
+sooner as a count error. Loss of lock sets the lost bit, closes the gate and
+starts the relock sequence.
+
+4.5 Carries
+-----------
+
+With the loop closed, a fine code of 223 or more adds one coarse step and
+removes 15 LSB from the accumulator, and a code of 32 or less does the reverse,
+at most once every 64 cycles. The coarse step follows the accumulator by one
+cycle, because the fine code reaches the DAC through the modulator's register.
+The accumulator is clamped to codes 1 to 253, so the modulator's carry of -1 to
++2 never clips and its mean stays on the code.
+
+4.6 Time-out and calibration failure
+------------------------------------
+
+An acquisition that has not opened the gate within 4096 cycles fails. The limit
+is derived for the slowest legal STEP setting (first stage 3) at the slowest
+corner. A held band can leave up to one band step, about 15 %, which is 140 LSB
+at the lowest-gain LSB of 0.108 %. Raised every 128 decisions, the step walks
+42 LSB at stages 3 to 1 and the rest at stage 0 in about 480 cycles. Three
+reversal pairs of about four lags each (100 cycles at a 200 kHz RL CL pole) and
+the 32-cycle confirming count bring this to about 820 cycles, so 4096 leaves a
+margin of 5. A search that ends at band 0 more than 8 edges slow, or at band 7
+more than 8 edges fast, fails as well, and so does a slip that neither a band
+step nor a fine jump can answer.
+
+The first failure restarts from a fresh coarse search (or reloads the presets,
+or the override codes). The second sets cal_fail and enters FAIL with the gate
+closed. The best settings are held there: the closest band, and the fine code at
+the end that the last count pointed to (1 when slow, 253 when fast), or where it
+stood at a time-out. A gate opening clears the failure count.
+
+4.7 Presets
+-----------
+
+While ``preset_en`` is high, ``band``, ``coarse`` and ``fine`` show the preset
+codes from reset on, so the DAC sees them from the first instant of a run. The
+sequencer skips both searches, loads the preset fine code and closes the loop at
+the first stage of STEP. The preset stays on the outputs until the modulator
+carries the loaded code, so the handover leaves no step. Every later entry to a
+search reloads the presets.
+
+5. Parameters
+=============
+
+The parameters of the sequencer are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - ``GATE_STAGE``
+     - 3
+     - stage at which the gate may open and above which a run never raises the
+       step once the gate is open
+   * - ``SETTLE_CYCLES``
+     - 60
+     - wait of each coarse decision, and end of the first band count
+   * - ``TIMEOUT``
+     - 4096
+     - cycles of acquisition before a failure
+   * - ``RUN_LIMIT``
+     - 128
+     - decisions of one sign that raise the step
+   * - ``LOSS_RUN``
+     - 4096
+     - decisions of one sign at the gate stage that declare loss of lock
+   * - ``FINE_PER_EDGE``
+     - 12
+     - fine LSB per count edge for the preset
+   * - ``REACH_EDGES``
+     - 8
+     - count error at an end band beyond which the fine range cannot reach
+   * - ``HELD_OFFSET``
+     - 24
+     - preset offset of a held band, in fine LSB
+
+6. Verification
+===============
+
+The testbenches and checks are listed in the following table, with the figures
+of their last run. ``tests/test_rtl.py`` runs the first five.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 44 30
+
+   * - Test
+     - Contents
+     - Result
+   * - ``tests/rtl/tb_integral.sv``
+     - integral path and modulator alone: sign, step reduction, clamp, raise,
+       carry, hold, convergence, modulator mean
+     - 0 failures
+   * - ``tests/rtl/tb_loop.sv``
+     - whole logic around a behavioural loop of its own (hold range 25 %, RL
+       CL lag 13 cycles): cold start, relock to N = 12, 17 and 20, refused N,
+       drift with carries, supply step, loss of lock, cal_fail, recalibrate,
+       presets
+     - 0 failures, gated output within 0.017 %
+   * - ``tests/rtl/tb_reset.sv``
+     - 8 rounds from fixed seeds, the first from power-up and the rest after
+       random register writes and fb rates, every output bit checked 1 ns after
+       every ref edge from reset on
+     - 0 unknown output bits in 24060 cycles
+   * - Verilator lint
+     - ``satloop_cosim`` with ``-Wall``, wrapper first
+     - no warning
+   * - Yosys synthesis
+     - ``read_slang``, ``synth``, no latch
+     - 2436 cells, 291 flops
+   * - logic bench
+     - the project's cocotb cases around the phase-domain plant
+     - 19 cases, 2 misses (below)
+
+The logic bench's run on the plant with the typical, slow and fast ladders of
+``tests/cases`` (``python3 benches/logic.py``, model) gave 2 misses. The relock
+from N = 12 to 20 at clk_out took 17.4 us against the specification's 10 us.
+The held band leaves a residual of several percent that the preset cannot see,
+and the walk from stage 0 down to the gate stage 3 takes three reversal pairs.
+The case with fb forced onto ref's edge does not lock in its first 400 cycles,
+because a zero offset gives decisions of one sign there and lock needs them to
+balance.
