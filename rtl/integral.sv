@@ -3,7 +3,8 @@
 // ==============================================================================
 
 module integral #(
-    parameter int CARRY_LSB = 15
+    parameter int CARRY_LSB  = 15,
+    parameter int GATE_STAGE = 3
 ) (
     input  logic       clk,
     input  logic       reset_n,
@@ -51,6 +52,9 @@ module integral #(
     logic        early_previous;
     logic        have_previous;
     logic        reversal_pending;
+    logic [17:0] reversal_code;
+    logic [18:0] midpoint;
+    logic        recentre;
     logic        reduce;
     logic        increase;
     logic [2:0]  stage_next;
@@ -83,6 +87,15 @@ module integral #(
     assign increase   = raise && (stage > stage_floor);
     assign stage_next = increase ? stage - 3'd1 : reduce ? stage + 3'd1 : stage;
 
+    // The two reversals of a pair lie on either side of the code the loop
+    // needs, by about the step times the loop's lag. Below the gate stage the
+    // code restarts from their midpoint at each reduction, so the smaller step
+    // does not have to walk back the larger step's overshoot. The reduction
+    // into the gate stage keeps the code, because the jump would still be
+    // settling when the gate opens.
+    assign midpoint   = ({1'b0, accumulator} + {1'b0, reversal_code}) >> 1;
+    assign recentre   = reduce && (stage < 3'(GATE_STAGE - 1));
+
     // ---------------------------------------------------------------------------
     // Registers
     // ---------------------------------------------------------------------------
@@ -94,6 +107,7 @@ module integral #(
             early_previous   <= 1'b0;
             have_previous    <= 1'b0;
             reversal_pending <= 1'b0;
+            reversal_code    <= CODE_RESET;
         end else if (load) begin
             accumulator      <= (load_code < 8'd1)   ? CODE_MIN
                               : (load_code > 8'd253) ? CODE_MAX
@@ -107,15 +121,18 @@ module integral #(
             have_previous    <= 1'b0;
             reversal_pending <= 1'b0;
         end else if (carry_up || carry_down) begin
-            accumulator <= carried;
+            accumulator   <= carried;
+            reversal_code <= carry_up ? reversal_code - CARRY_STEP : reversal_code + CARRY_STEP;
         end else if (!hold) begin
             stage    <= stage_next;
             tracking <= (stage_next >= stage_end);
             if (decision_valid) begin
-                accumulator    <= accumulator_next;
+                accumulator    <= recentre ? midpoint[17:0] : accumulator_next;
                 early_previous <= decision_early;
                 have_previous  <= 1'b1;
             end
+            if (reversal && !reversal_pending)
+                reversal_code <= accumulator;
             if (increase)
                 reversal_pending <= 1'b0;
             else if (reversal)

@@ -141,7 +141,9 @@ module satloop_logic #(
     // ---------------------------------------------------------------------------
     // Integral path
     // ---------------------------------------------------------------------------
-    integral integrator (
+    integral #(
+        .GATE_STAGE (GATE_STAGE)
+    ) integrator (
         .clk            (ref_clk),
         .reset_n        (reset_n),
         .load           (integral_load),

@@ -91,6 +91,7 @@ module sequencer #(
     localparam int         SHORT_WINDOW  = 16;
     localparam int         WINDOW        = 32;
     localparam int         GAP_CYCLES    = 10;
+    localparam int         SHORT_GAP     = 3;
     localparam int         PROBE_CYCLES  = 6;
     localparam int         CARRY_HOLDOFF = 63;
     localparam int         BALANCE       = 16;
@@ -111,6 +112,7 @@ module sequencer #(
     logic [2:0]        trial_band;
     logic [2:0]        band_set;
     logic              probe;
+    logic              probe_needed;
     logic [2:0]        best_band;
     logic signed [8:0] best_error;
     logic              have_best;
@@ -311,6 +313,7 @@ module sequencer #(
             retried            <= 1'b0;
             fine_start         <= FINE_MIDDLE;
             jumped             <= 1'b0;
+            probe_needed       <= 1'b1;
             band_set           <= BAND_MIDDLE;
             coarse             <= COARSE_MIDDLE;
             gate_open          <= 1'b0;
@@ -393,6 +396,7 @@ module sequencer #(
 
                     // Drift correction, fine to mid scale, band search
                     RELOCK: begin
+                        probe_needed <= 1'b1;
                         coarse <= (coarse_corrected < 8'sd0)  ? 6'd0
                                 : (coarse_corrected > 8'sd63) ? 6'd63 : coarse_corrected[5:0];
                         band_set   <= 3'b100;
@@ -430,9 +434,12 @@ module sequencer #(
                             state <= DECIDE;
                     end
 
+                    // After a fast trial the phase already lies between 0 and
+                    // 1 period, so the next count needs no band-0 start.
                     DECIDE: begin
-                        timer <= 13'(GAP_CYCLES);
-                        state <= SETTLE;
+                        timer        <= (mode != MODE_COARSE && count_fast) ? 13'(SHORT_GAP) : 13'(GAP_CYCLES);
+                        probe_needed <= (mode == MODE_COARSE) || !count_fast;
+                        state        <= SETTLE;
                         case (mode)
                             MODE_COARSE: begin
                                 if (!count_fast)
@@ -611,7 +618,7 @@ module sequencer #(
 
     // Band 0 for the last cycles before each count. It is left two cycles
     // before the window opens, which is the counter's latency.
-    assign probe = (state == SETTLE) && (mode != MODE_OVERRIDE)
+    assign probe = (state == SETTLE) && (mode != MODE_OVERRIDE) && probe_needed
                 && (timer > 13'd2) && (timer <= 13'(PROBE_CYCLES + 2));
     assign band  = probe ? 3'd0 : band_set;
 

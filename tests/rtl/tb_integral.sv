@@ -211,13 +211,15 @@ module tb_integral;
     endtask
 
     task automatic test_step_reduction();
-        int expected[15] = '{1024, 1024, 1024, -1024, 1024, -256, 256, -64, 64, -16, 16, -4, 4, -1, 1};
+        int expected[15] = '{1024, 1024, 1024, -1024, 512, -256, 128, -64, 64, -16, 16, -4, 4, -1, 1};
         int previous;
         int change;
         int changes;
 
         // Three early decisions are already in the retiming pipeline when the
-        // loop closes, and every later one reverses.
+        // loop closes, and every later one reverses. The reductions into
+        // stages 1 and 2 restart from the midpoint of the pair's reversals,
+        // which is half a step away here.
         follow_model = 1'b0;
         early        = 1'b1;
         start_preset(8'd128, 3'd0, 3'd5);
