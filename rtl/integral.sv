@@ -53,7 +53,7 @@ module integral #(
     logic        have_previous;
     logic        reversal_pending;
     logic [17:0] reversal_code;
-    logic [18:0] midpoint;
+    logic [17:0] midpoint;
     logic        recentre;
     logic        reduce;
     logic        increase;
@@ -93,7 +93,8 @@ module integral #(
     // does not have to walk back the larger step's overshoot. The reduction
     // into the gate stage keeps the code, because the jump would still be
     // settling when the gate opens.
-    assign midpoint   = ({1'b0, accumulator} + {1'b0, reversal_code}) >> 1;
+    assign midpoint   = {1'b0, accumulator[17:1]} + {1'b0, reversal_code[17:1]}
+                      + {17'd0, accumulator[0] & reversal_code[0]};
     assign recentre   = reduce && (stage < 3'(GATE_STAGE - 1));
 
     // ---------------------------------------------------------------------------
@@ -127,7 +128,7 @@ module integral #(
             stage    <= stage_next;
             tracking <= (stage_next >= stage_end);
             if (decision_valid) begin
-                accumulator    <= recentre ? midpoint[17:0] : accumulator_next;
+                accumulator    <= recentre ? midpoint : accumulator_next;
                 early_previous <= decision_early;
                 have_previous  <= 1'b1;
             end
