@@ -194,7 +194,8 @@ The states are listed in the following table.
      - SETTLE
    * - SETTLE
      - wait (60 cycles in the coarse search, 44 before the first band count,
-       10 between counts), band 0 on the output for the last 6 cycles
+       10 between counts or 3 after a fast trial), band 0 on the output for
+       the last 6 cycles unless the previous trial was fast
      - COUNT, or CLOSE with band override
    * - COUNT
      - count both fb edges over 16 or 32 cycles, decisions in the second half
@@ -251,7 +252,8 @@ no frequency. The decisions then give the sign, but only while the held phase
 is under half a period, which is under half the hold range. To make a held
 count readable, band 0 is driven for the 6 cycles before each count. It runs
 faster than any target, so the phase starts between 0 and 1 period, and the
-count then includes the pull-in to the trial band's held phase. With the count
+count then includes the pull-in to the trial band's held phase. A fast trial
+leaves the phase there already, so the count after it starts without band 0. With the count
 error c (edges less twice the window), c of 0 or more is fast, -2 or less is
 slow, and -1 is decided by the majority of the decisions in the window's second
 half, which are right there.
@@ -264,7 +266,12 @@ at 128 plus or minus 24 LSB, about 3 %, towards it.
 4.3 Acquisition and gate
 ------------------------
 
-The integral step is reduced by 4 after each pair of decision reversals. While
+The integral step is reduced by 4 after each pair of decision reversals. The
+two reversals of a pair lie on either side of the code the loop needs, by about
+the step times the loop's lag, so the reductions into stages 1 and 2 restart
+the code from their midpoint. The reduction into the gate stage keeps the code,
+because the jump would still be settling when the gate opens (it moved single
+clk_out cycles by 0.14 % at ss in the logic bench). While
 the gate is closed, a run of 128 decisions of one sign raises the step by one
 stage, down to stage 0, which shortens a long walk from a held band or a slow
 first stage. The gate opens once the stage has reached the gate stage (3, the
@@ -396,7 +403,7 @@ of their last run. ``tests/test_rtl.py`` runs the first five.
        CL lag 13 cycles): cold start, relock to N = 12, 17 and 20, refused N,
        drift with carries, supply step, loss of lock, cal_fail, recalibrate,
        presets
-     - 0 failures, gated output within 0.017 %
+     - 0 failures, gated output within 0.017 %, relock 13.5 to 16.9 us
    * - ``tests/rtl/tb_reset.sv``
      - 8 rounds from fixed seeds, the first from power-up and the rest after
        random register writes and fb rates, every output bit checked 1 ns after
@@ -407,16 +414,18 @@ of their last run. ``tests/test_rtl.py`` runs the first five.
      - no warning
    * - Yosys synthesis
      - ``read_slang``, ``synth``, no latch
-     - 2436 cells, 291 flops
+     - 2646 cells, 310 flops (generic gates)
    * - logic bench
      - the project's cocotb cases around the phase-domain plant
      - 19 cases, 2 misses (below)
 
 The logic bench's run on the plant with the typical, slow and fast ladders of
 ``tests/cases`` (``python3 benches/logic.py``, model) gave 2 misses. The relock
-from N = 12 to 20 at clk_out took 17.4 us against the specification's 10 us.
-The held band leaves a residual of several percent that the preset cannot see,
-and the walk from stage 0 down to the gate stage 3 takes three reversal pairs.
+from N = 12 to 20 at clk_out took 14.0 us against the specification's 10 us.
+About 170 cycles go to the band search (four counts here) and 180 to
+acquisition. The held band leaves a residual of several percent that the preset
+cannot see, and the walk from stage 0 down to the gate stage 3 takes three
+reversal pairs of about two lags each, before the 32-cycle confirming count.
 The case with fb forced onto ref's edge does not lock in its first 400 cycles,
 because a zero offset gives decisions of one sign there and lock needs them to
 balance.
