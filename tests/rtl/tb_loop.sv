@@ -350,6 +350,40 @@ module tb_loop;
             fail("no lock after recalibrate");
     endtask
 
+    // Band override takes BAND and COARSE without a search. The ungated bit
+    // holds gate_en high, and enable low closes the gate and idles.
+    task automatic case_override_ungated_enable();
+        int cycles;
+        logic [7:0] value;
+        write_register(3'd3, 8'd2);
+        write_register(3'd4, 8'd30);
+        write_register(3'd0, 8'h0b);
+        repeat (4) @(posedge ref_clk);
+        if (band !== 3'd2 || coarse !== 6'd30 || gate_en !== 1'b0)
+            fail($sformatf("override: band %0d coarse %0d gate %b", band, coarse, gate_en));
+        wait_gate(4000, cycles);
+        wait_lock(4000, cycles);
+        if (locked !== 1'b1 || band !== 3'd2)
+            fail("no lock with band override");
+
+        write_register(3'd0, 8'h00);
+        @(posedge ref_clk);
+        #1;
+        read_register(3'd5, value);
+        if (gate_en !== 1'b0 || locked !== 1'b0 || value[3] !== 1'b0)
+            fail($sformatf("enable low: gate %b locked %b STATUS %b", gate_en, locked, value));
+        write_register(3'd0, 8'h10);
+        @(posedge ref_clk);
+        #1;
+        if (gate_en !== 1'b1)
+            fail("ungated bit left gate_en low");
+        write_register(3'd0, 8'h01);
+        wait_gate(40000, cycles);
+        wait_lock(4000, cycles);
+        if (locked !== 1'b1)
+            fail("no lock after enable");
+    endtask
+
     // The presets reach the outputs while reset is asserted, and the fine code
     // goes from the preset to the modulated code with no excursion as the loop
     // closes at the first stage. At 1 LSB a cycle the code can walk 4 LSB in
@@ -378,7 +412,7 @@ module tb_loop;
             if (fine < low)  low  = fine;
             if (fine > high) high = fine;
         end
-        if (low < 196 || high > 202)
+        if (low < 196 || high > 204)
             fail($sformatf("preset handover: fine left 200 for %0d..%0d", low, high));
         if (dut.control.state != dut.control.ACQUIRE || stage !== 3'd0)
             fail("loop not closed at the first stage after a preset");
@@ -405,6 +439,7 @@ module tb_loop;
         case_loss_of_lock();
         case_cal_fail();
         case_recalibrate();
+        case_override_ungated_enable();
         case_preset();
 
         $display("gated worst error = %.5f %%", worst_gated * 100.0);
