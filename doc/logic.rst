@@ -402,7 +402,7 @@ of their last run. ``tests/test_rtl.py`` runs the first five.
      - whole logic around a behavioural loop of its own (hold range 25 %, RL
        CL lag 13 cycles): cold start, relock to N = 12, 17 and 20, refused N,
        drift with carries, supply step, loss of lock, cal_fail, recalibrate,
-       presets
+       band override, ungated output, enable, presets
      - 0 failures, gated output within 0.017 %, relock 13.5 to 16.9 us
    * - ``tests/rtl/tb_reset.sv``
      - 8 rounds from fixed seeds, the first from power-up and the rest after

@@ -86,8 +86,7 @@ module fb_counter (
     assign rise_binary = gray_to_binary(rise_synced);
     assign fall_binary = gray_to_binary(fall_synced);
 
-    // At most seven edges of each kind a cycle, which fb never exceeds
-    // (52 MHz at the fastest band with N = 12).
+    // Seven edges of each kind a cycle (fb at 175 MHz) is far above any band
     always_comb begin
         rise_count = 3'(rise_binary - rise_previous);
         fall_count = 3'(fall_binary - fall_previous);
