@@ -132,7 +132,7 @@ kept.
    * - 2
      - STEP
      - bits 2:0 first stage, bits 5:3 last (tracking) stage
-     - 0x20 (first 0, last 4)
+     - 0x21 (first 1, last 4)
    * - 3
      - BAND
      - bits 2:0 band used with override
@@ -403,7 +403,7 @@ of their last run. ``tests/test_rtl.py`` runs the first five.
        CL lag 13 cycles): cold start, relock to N = 12, 17 and 20, refused N,
        drift with carries, supply step, loss of lock, cal_fail, recalibrate,
        band override, ungated output, enable, presets
-     - 0 failures, gated output within 0.017 %, relock 13.5 to 16.9 us
+     - 0 failures, gated output within 0.017 %, relock 11.9 to 20.8 us
    * - ``tests/rtl/tb_reset.sv``
      - 8 rounds from fixed seeds, the first from power-up and the rest after
        random register writes and fb rates, every output bit checked 1 ns after
@@ -421,8 +421,8 @@ of their last run. ``tests/test_rtl.py`` runs the first five.
 
 The logic bench's run on the plant with the typical, slow and fast ladders of
 ``tests/cases`` (``python3 benches/logic.py``, model) gave 2 misses. The relock
-from N = 12 to 20 at clk_out took 14.0 us against the specification's 10 us.
-About 170 cycles go to the band search (four counts here) and 180 to
+from N = 12 to 20 at clk_out took 12.5 us against the specification's 10 us.
+About 170 cycles go to the band search (four counts here) and the rest to
 acquisition. The held band leaves a residual of several percent that the preset
 cannot see, and the walk from stage 0 down to the gate stage 3 takes three
 reversal pairs of about two lags each, before the 32-cycle confirming count.

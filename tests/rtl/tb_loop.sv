@@ -386,8 +386,8 @@ module tb_loop;
 
     // The presets reach the outputs while reset is asserted, and the fine code
     // goes from the preset to the modulated code with no excursion as the loop
-    // closes at the first stage. At 1 LSB a cycle the code can walk 4 LSB in
-    // the 8 cycles checked.
+    // closes at STEP's first stage. At up to 1 LSB a cycle the code can walk
+    // 4 LSB in the 8 cycles checked.
     task automatic case_preset();
         int low;
         int high;
@@ -414,7 +414,7 @@ module tb_loop;
         end
         if (low < 196 || high > 204)
             fail($sformatf("preset handover: fine left 200 for %0d..%0d", low, high));
-        if (dut.control.state != dut.control.ACQUIRE || stage !== 3'd0)
+        if (dut.control.state != dut.control.ACQUIRE || stage !== dut.stage_first)
             fail("loop not closed at the first stage after a preset");
         wait_gate(4000, cycles);
         wait_lock(4000, cycles);
