@@ -173,8 +173,8 @@ lock. The coarse level is corrected by the fine code's drift from 128 (15 fine
 LSB to a coarse step), the fine code is reset to 128, and the band bits are
 searched from band 4 down. The first band count ends 60 cycles after the
 correction, which is three RL CL time constants at a 200 kHz pole. The result
-is counted once more when the search never counted it, and the band whose count
-came closest is kept. The loop is then closed at the first stage of STEP with
+is counted once more when the search never counted it (band 0 after three slow
+decisions, for example), and the band whose count came closest is kept. The loop is then closed at the first stage of STEP with
 the fine code preset from that count.
 
 The states are listed in the following table.
@@ -403,7 +403,7 @@ of their last run. ``tests/test_rtl.py`` runs the first five.
        CL lag 13 cycles): cold start, relock to N = 12, 17 and 20, refused N,
        drift with carries, supply step, loss of lock, cal_fail, recalibrate,
        band override, ungated output, enable, presets
-     - 0 failures, gated output within 0.017 %, relock 11.9 to 20.8 us
+     - 0 failures, gated output within 0.018 %, relock 11.9 to 20.8 us
    * - ``tests/rtl/tb_reset.sv``
      - 8 rounds from fixed seeds, the first from power-up and the rest after
        random register writes and fb rates, every output bit checked 1 ns after
@@ -421,8 +421,8 @@ of their last run. ``tests/test_rtl.py`` runs the first five.
 
 The logic bench's run on the plant with the typical, slow and fast ladders of
 ``tests/cases`` (``python3 benches/logic.py``, model) gave 2 misses. The relock
-from N = 12 to 20 at clk_out took 12.5 us against the specification's 10 us.
-About 170 cycles go to the band search (four counts here) and the rest to
+from N = 12 to 20 at clk_out took 11.9 us against the specification's 10 us.
+About 130 cycles go to the band search (three counts here) and 140 to
 acquisition. The held band leaves a residual of several percent that the preset
 cannot see, and the walk from stage 0 down to the gate stage 3 takes three
 reversal pairs of about two lags each, before the 32-cycle confirming count.

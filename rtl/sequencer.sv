@@ -110,6 +110,7 @@ module sequencer #(
     logic [7:0]        edge_sum;
     logic [5:0]        early_votes;
     logic [2:0]        trial_band;
+    logic [7:0]        counted;
     logic [2:0]        band_set;
     logic              probe;
     logic              probe_needed;
@@ -179,8 +180,9 @@ module sequencer #(
     // Band bit under test, kept when the trial band is fast
     assign result_band = count_fast ? trial_band : (trial_band & ~(3'b001 << bit_index));
 
+    // The final count is skipped when the search has counted its result.
     assign next_done   = (mode == MODE_FINAL)
-                      || (mode == MODE_BAND && bit_index == 2'd0 && count_fast);
+                      || (mode == MODE_BAND && bit_index == 2'd0 && (count_fast || counted[result_band]));
 
     // Closest band so far, this count included
     assign closer      = !have_best || (error_size < best_size);
@@ -306,6 +308,7 @@ module sequencer #(
             edge_sum           <= 8'd0;
             early_votes        <= 6'd0;
             trial_band         <= BAND_MIDDLE;
+            counted            <= 8'd0;
             best_band          <= BAND_MIDDLE;
             best_error         <= 9'sd0;
             best_fast          <= 1'b0;
@@ -401,6 +404,7 @@ module sequencer #(
                                 : (coarse_corrected > 8'sd63) ? 6'd63 : coarse_corrected[5:0];
                         band_set   <= 3'b100;
                         trial_band <= 3'b100;
+                        counted    <= 8'd0;
                         bit_index  <= 2'd2;
                         have_best  <= 1'b0;
                         mode       <= MODE_BAND;
@@ -458,6 +462,7 @@ module sequencer #(
                                 best_error <= final_error;
                                 best_fast  <= final_fast;
                                 have_best  <= 1'b1;
+                                counted[trial_band] <= 1'b1;
                                 if (next_done) begin
                                     band_set   <= final_band;
                                     fine_start <= fine_preset;
