@@ -422,7 +422,7 @@ of their last run. ``tests/test_rtl.py`` runs the first five.
 The logic bench's run on the plant with the typical, slow and fast ladders of
 ``tests/cases`` (``python3 benches/logic.py``, model) gave 2 misses. The relock
 from N = 12 to 20 at clk_out took 11.9 us against the specification's 10 us.
-About 130 cycles go to the band search (three counts here) and 140 to
+About 130 cycles go to the band search (three counts here) and 170 to
 acquisition. The held band leaves a residual of several percent that the preset
 cannot see, and the walk from stage 0 down to the gate stage 3 takes three
 reversal pairs of about two lags each, before the 32-cycle confirming count.
