@@ -199,3 +199,8 @@ with the typical, slow and fast ladders.
        cal_fail came after more than 12000 cycles.
      - Fine jumps go to 64 or 192 and then to the end, a further slip fails,
        and the time-out is 4096 cycles.
+   * - logic bench, ss cold start and midpoint case
+     - Restarting the code from the reversal midpoint at the reduction into
+       the gate stage moved it by 3 LSB just before the confirming count, and
+       single clk_out cycles after the gate opened ran at 500.71 and 501.13 MHz.
+     - Only the reductions into stages 1 and 2 restart from the midpoint.
