@@ -174,8 +174,9 @@ LSB to a coarse step), the fine code is reset to 128, and the band bits are
 searched from band 4 down. The first band count ends 60 cycles after the
 correction, which is three RL CL time constants at a 200 kHz pole. The result
 is counted once more when the search never counted it (band 0 after three slow
-decisions, for example), and the band whose count came closest is kept. The loop is then closed at the first stage of STEP with
-the fine code preset from that count.
+decisions, for example), and the band whose count came closest is kept. The
+loop is then closed at the first stage of STEP with the fine code preset from
+that count.
 
 The states are listed in the following table.
 
@@ -253,10 +254,10 @@ is under half a period, which is under half the hold range. To make a held
 count readable, band 0 is driven for the 6 cycles before each count. It runs
 faster than any target, so the phase starts between 0 and 1 period, and the
 count then includes the pull-in to the trial band's held phase. A fast trial
-leaves the phase there already, so the count after it starts without band 0. With the count
-error c (edges less twice the window), c of 0 or more is fast, -2 or less is
-slow, and -1 is decided by the majority of the decisions in the window's second
-half, which are right there.
+leaves the phase there already, so the count after it starts without band 0.
+With the count error c (edges less twice the window), c of 0 or more is fast,
+-2 or less is slow, and -1 is decided by the majority of the decisions in the
+window's second half, which are right there.
 
 The fine code is preset from the closest band's count. A band that slipped
 during its count gets 128 plus 12 LSB per edge of error (32-cycle scale),
@@ -271,10 +272,9 @@ two reversals of a pair lie on either side of the code the loop needs, by about
 the step times the loop's lag, so the reductions into stages 1 and 2 restart
 the code from their midpoint. The reduction into the gate stage keeps the code,
 because the jump would still be settling when the gate opens (it moved single
-clk_out cycles by 0.14 % at ss in the logic bench). While
-the gate is closed, a run of 128 decisions of one sign raises the step by one
-stage, down to stage 0, which shortens a long walk from a held band or a slow
-first stage. The gate opens once the stage has reached the gate stage (3, the
+clk_out cycles by 0.14 % at ss in the logic bench). While the gate is closed, a
+run of 128 decisions of one sign raises the step by one stage, down to stage 0,
+which shortens a long walk from a held band or a slow first stage. The gate opens once the stage has reached the gate stage (3, the
 ``GATE_STAGE`` parameter, 1/64 LSB a decision) after two reversals and a
 32-cycle count of rising edges that starts there is exact. ``gate_en`` is one
 flop, so it changes once and synchronously. The ungated bit holds it high.
@@ -321,9 +321,9 @@ is derived for the slowest legal STEP setting (first stage 3) at the slowest
 corner. A held band can leave up to one band step, about 15 %, which is 140 LSB
 at the lowest-gain LSB of 0.108 %. Raised every 128 decisions, the step walks
 42 LSB at stages 3 to 1 and the rest at stage 0 in about 480 cycles. Three
-reversal pairs of about four lags each (100 cycles at a 200 kHz RL CL pole) and
-the 32-cycle confirming count bring this to about 820 cycles, so 4096 leaves a
-margin of 5. A search that ends at band 0 more than 8 edges slow, or at band 7
+reversal pairs of about two lags each (60 cycles at a 200 kHz RL CL pole) and
+the 32-cycle confirming count bring this to about 700 cycles, so 4096 leaves a
+margin of almost 6. A search that ends at band 0 more than 8 edges slow, or at band 7
 more than 8 edges fast, fails as well, and so does a slip that neither a band
 step nor a fine jump can answer.
 
