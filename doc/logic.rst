@@ -414,7 +414,7 @@ of their last run. ``tests/test_rtl.py`` runs the first five.
      - no warning
    * - Yosys synthesis
      - ``read_slang``, ``synth``, no latch
-     - 2646 cells, 310 flops (generic gates)
+     - 2709 cells, 318 flops (generic gates)
    * - logic bench
      - the project's cocotb cases around the phase-domain plant
      - 19 cases, 2 misses (below)
