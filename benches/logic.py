@@ -96,7 +96,6 @@ def main():
 
     try:
         checks, total = simulate(workdir, arguments.cases or None)
-        unknown = reset_test(workdir)
     except Exception as error:
         print(f"logic bench cannot run: {error}", file=sys.stderr)
         return 2
@@ -107,6 +106,12 @@ def main():
             print(f"miss: {case}: {text}")
     print(f"cases = {total}")
     print(f"failures = {failures}")
+
+    try:
+        unknown = reset_test(workdir)
+    except Exception as error:
+        print(f"reset test cannot run: {error}", file=sys.stderr)
+        return 2
     print(f"unknown_outputs = {unknown}")
     print(f"cpu_s = {cpu_seconds():.1f}")
     print(f"wall_s = {time.time() - start:.1f}", file=sys.stderr)

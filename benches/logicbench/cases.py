@@ -130,19 +130,30 @@ async def fb_at_ref_edge(dut):
     params = corner("tt")
     loop = Loop(dut, params, n=20)
     random = np.random.default_rng(20)
-    jitter = 3e-12 * random.choice([-1.0, 1.0], size=2000)
-    sweep = np.repeat([-500e-12, -100e-12, 100e-12, 500e-12], 300)
-    offsets = np.concatenate([np.zeros(400), jitter, sweep])
-    loop.plant.force_fb(offsets)
+    loop.plant.force_fb(3e-12 * random.choice([-1.0, 1.0], size=LOCK_LIMIT + 2100))
     await loop.start(preset=preset_codes(params, 20))
-    await loop.run(400)
+    cycles = await lock(loop)
+    checks(locked_now(loop), f"locks with fb at ref plus or minus 3 ps (took {cycles})")
     since = len(loop.records["time"])
     await loop.run(2000)
     checks(no_flag(loop, LOST, since), "lost stays 0 with fb at ref plus or minus 3 ps, 2000 cycles")
     checks(np.all(loop.array("locked")[since:] == 1), "locked holds through the 2000 cycles")
+    checks.done()
+
+
+@cocotb.test()
+async def fb_offset_sweep(dut):
+    """Closed loop in lock, with fb at the logic's port skewed from the flop's
+    own fb, so the count sees edges from -500 to 500 ps about ref's edge."""
+    checks = Checks(dut._log, "fb_offset_sweep")
+    loop = await cold_start(dut, "tt", checks=checks)
+    await loop.run(200)
     since = len(loop.records["time"])
-    await loop.run(1200)
+    for skew in (-500e-12, -100e-12, 100e-12, 500e-12):
+        loop.fb_skew = skew
+        await loop.run(300)
     checks(no_flag(loop, LOST, since), "lost stays 0 with fb offsets of -500 to 500 ps")
+    checks(np.all(loop.array("locked")[since:] == 1), "locked holds through the sweep")
     checks.done()
 
 

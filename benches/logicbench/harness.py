@@ -74,6 +74,7 @@ class Loop:
                         ("time", "band", "coarse", "fine", "stage", "gate", "locked", "status", "n")}
         self.unknown = 0
         self.bias_rule = None
+        self.fb_skew = 0.0
 
     # --------------------------------------------------------------------------
     # Start and reset
@@ -100,11 +101,15 @@ class Loop:
             await self.step()
         self.dut.rst_n.value = 1
 
+        # registers leave reset two edges later, through the synchroniser
+        await self.run(3)
+
     async def reset(self, cycles):
         """rst_n low for cycles periods, asserted just after a ref edge."""
         self.dut.rst_n.value = 0
         await self.run(cycles)
         self.dut.rst_n.value = 1
+        await self.run(3)
 
     # --------------------------------------------------------------------------
     # Registers
@@ -178,7 +183,7 @@ class Loop:
         record["n"].append(codes.n)
 
         # fb edges and ref's falling edge, in time order
-        events = [(max(round(t * 1e12) + self.origin, edge + 1001), "fb", level)
+        events = [(max(round((t + self.fb_skew) * 1e12) + self.origin, edge + 1001), "fb", level)
                   for t, level in transitions]
         events.append((edge + self.Tref // 2, "ref", 0))
         events.sort(key=lambda event: event[0])
