@@ -10,6 +10,7 @@ import pathlib
 import numpy as np
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import Timer
+from cocotb.types import Logic
 
 from meas import relock
 from model.plant import Codes, Plant
@@ -35,6 +36,13 @@ CONFIRM_CYCLES = 32
 
 SETTLE_TOLERANCE = 1e-3
 PEAK_LIMIT = 500.5e6
+
+# The retiming flop's ref edge leads the logic's clock by the logic's clock-tree
+# delay, so a new decision makes early unknown from 200 ps before the logic's
+# edge until the SR latch has settled 500 ps after it. A logic flop that
+# samples early on ref's rising edge then captures x.
+LATCH_CHANGE_PS = -200
+LATCH_SETTLED_PS = 500
 
 
 def corner(name):
@@ -67,6 +75,7 @@ class Loop:
         self.Tref = round(1e12 / params["fref"])
         self.origin = None
         self.early = 0
+        self.early_driven = 0
         self.writes = []
         self.write_active = False
         self.status = 0
@@ -155,12 +164,16 @@ class Loop:
         dut = self.dut
         k = self.plant.cycle_index
         edge = self.origin + k * self.Tref
+        changing = self.early != self.early_driven
+        if changing:
+            await self.until(edge + LATCH_CHANGE_PS)
+            dut.early.value = Logic("X")
         await self.until(edge)
         dut.ref_clk.value = 1
 
-        # SR latch output follows ref's edge
-        await self.until(edge + 500)
+        await self.until(edge + LATCH_SETTLED_PS)
         dut.early.value = self.early
+        self.early_driven = self.early
         await self.until(edge + 1000)
         codes, locked, stage = self.codes()
         if not self.write_active:
