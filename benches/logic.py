@@ -11,6 +11,7 @@ import resource
 import shutil
 import sys
 import time
+from xml.etree import ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -58,7 +59,7 @@ def simulate(workdir, cases=None, extra_env=None, module=MODULE):
                 timescale=("1ps", "1ps"), log_file=workdir / "sim.log", seed=1)
     if not xml.is_file():
         raise RuntimeError(f"the simulation wrote no results, see {workdir / 'sim.log'}")
-    total, failed = get_results(xml)
+    total, _ = get_results(xml)
     if total == 0:
         raise RuntimeError("the simulation ran no case")
 
@@ -67,9 +68,13 @@ def simulate(workdir, cases=None, extra_env=None, module=MODULE):
         for line in results.read_text().splitlines():
             entry = json.loads(line)
             checks[entry["case"]] = entry["failed"]
-    if failed > sum(1 for failures in checks.values() if failures):
-        checks["cases that ended early"] = ["a case raised before its checks were written"] * (
-            failed - sum(1 for failures in checks.values() if failures))
+
+    # a case that raised before writing its checks counts as one failure
+    for case in ElementTree.parse(xml).getroot().iter("testcase"):
+        name = case.get("name")
+        if case.find("failure") is not None and not checks.get(name):
+            message = case.find("failure").get("message", "raised")
+            checks[name] = [f"ended early: {message.strip()[:200]}"]
     return checks, total
 
 

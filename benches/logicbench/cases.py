@@ -340,7 +340,10 @@ async def relock_step(loop, n_from, n_to):
     await lock(loop)
     await loop.run(300)
     target = target_hz(loop.params, n_to)
-    return loop.settle(target, t_write), written, t_write
+    try:
+        return loop.settle(target, t_write), written, t_write
+    except ValueError:
+        return math.inf, written, t_write
 
 
 @cocotb.test()
