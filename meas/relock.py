@@ -70,13 +70,14 @@ def peak_frequency(edges, gated, after):
 # Relock breakdown
 # ------------------------------------------------------------------------------
 
-def breakdown(times, band, fine, stage, gate_en, t_write, gate_stage, relock, t_count=None):
+def breakdown(times, band, fine, stage, gate_en, t_write, relock, t_count=None):
     """Splits a relock into vint wait, search, acquisition and confirming count.
 
     Per reference cycle: time, band, fine code, integral stage and gate_en,
     from the logic's ports. The search ends when the fine code first moves
     after the last band change (the loop is closed), acquisition when the stage
-    first reaches the gate stage, and the confirming count when gate_en rises.
+    first reaches the one at which gate_en later rises, and the confirming
+    count when gate_en rises.
     The rest, to the settled edge, is the output's own settling. t_count is
     the start of the search's first count, where the vint wait ends. Without
     it the wait is left inside the search and returned as zero.
@@ -102,8 +103,8 @@ def breakdown(times, band, fine, stage, gate_en, t_write, gate_stage, relock, t_
     moved = np.zeros(times.size, dtype=bool)
     moved[1:] = fine[1:] != fine[:-1]
     closed = first(moved & (index > last_change), "the loop closing")
-    at_gate_stage = first((stage >= gate_stage) & (index >= closed), "the gate stage")
-    opened = first((gate_en == 1) & (index >= at_gate_stage), "the gate opening")
+    opened = first((gate_en == 1) & (index >= closed), "the gate opening")
+    at_gate_stage = first((stage >= stage[opened]) & (index >= closed), "the gate stage")
 
     wait_end = t_write if t_count is None else t_count
     if not t_write <= wait_end <= times[closed]:

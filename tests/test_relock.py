@@ -122,7 +122,7 @@ def record():
 
 def test_breakdown_known():
     times, band, fine, stage, gate = record()
-    parts = relock.breakdown(times, band, fine, stage, gate, t_write=10 * 40e-9, gate_stage=2,
+    parts = relock.breakdown(times, band, fine, stage, gate, t_write=10 * 40e-9,
                              relock=250 * 40e-9, t_count=40 * 40e-9)
     assert parts["vint_wait"] == pytest.approx(30 * 40e-9)
     assert parts["search"] == pytest.approx(61 * 40e-9)
@@ -135,9 +135,11 @@ def test_breakdown_known():
 def test_breakdown_fails_without_gate():
     times, band, fine, stage, gate = record()
     with pytest.raises(ValueError):
-        relock.breakdown(times, band, fine, stage, np.zeros_like(gate), 0.0, 2, 1e-5)
+        relock.breakdown(times, band, fine, stage, np.zeros_like(gate), 0.0, 1e-5)
     with pytest.raises(ValueError):
-        relock.breakdown(times[:-1], band, fine, stage, gate, 0.0, 2, 1e-5)
+        relock.breakdown(times[:-1], band, fine, stage, gate, 0.0, 1e-5)
+    with pytest.raises(ValueError):
+        relock.breakdown(times, band, fine, stage, gate, 0.0, 1e-6)
 
 
 def test_worst_in_both_orders():

@@ -8,7 +8,7 @@ import os
 import cocotb
 
 from benches.logicbench.cases import lock
-from benches.logicbench.harness import (GATE_STAGE, NDIV, SETTLE_TOLERANCE, Loop, corner,
+from benches.logicbench.harness import (NDIV, SETTLE_TOLERANCE, Loop, corner,
                                         locked_now, target_hz)
 from meas import relock
 
@@ -50,7 +50,7 @@ async def measure(loop, n_from, n_to, starts):
     t_count = next((loop.records["time"][k] for k in starts if k >= written), None)
     parts = relock.breakdown(loop.array("time")[index], loop.array("band")[index],
                              loop.array("fine")[index], loop.array("stage")[index],
-                             loop.array("gate")[index], t_write, GATE_STAGE, settle, t_count)
+                             loop.array("gate")[index], t_write, settle, t_count)
     result = {"step": f"{n_from}-{n_to}", "relock_us": settle * 1e6}
     result.update({f"{name}_us": value * 1e6 for name, value in parts.items()})
     return result
