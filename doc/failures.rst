@@ -145,3 +145,49 @@ The failures below were met when the blocks were first put together.
      - The settling run uses damped trapezoidal integration (xmu = 0.45),
        which passes the same point.
 
+
+3. Logic
+========
+
+Each failure below was met in the logic testbench around the phase-domain
+plant (``python3 benches/logic.py``, model) with the case ladders of
+``tests/cases``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Case
+     - Cause
+     - Fix
+   * - gate stage
+     - With the gate opened at stage 2 (1/16 LSB a decision), pump pulses of
+       a few hundred ps left single clk_out cycles 0.18 to 0.41 % off at tt,
+       ss and ff, and 500.55 MHz was seen at ss.
+     - The gate opens at stage 3, where every cycle stays within 0.065 %.
+   * - cold start, only band 0 or only band 7 in reach
+     - With the coarse level at its end, the search kept band 0 (ss) or
+       band 7 (ff) but preset the fine code on the wrong side, the ring fell
+       outside the proportional hold range and the logic set cal_fail.
+     - The sequencer jumps the fine code on slips at an end band. Both cases
+       now lock.
+   * - supply step
+     - A 10 mV step moves the ring by about 4 % through vint (22 fine LSB at
+       tt). At 1/16 LSB a decision that needs about 350 one-sign decisions,
+       and a run limit of 128 declared loss of lock.
+     - Loss of lock is declared only when a one-sign run persists at the gate
+       stage, which is now stage 3. The case stays locked.
+   * - STEP first 1, last 3, ss
+     - The code settled at 64 and the gate opened, but locked never rose in
+       5000 cycles.
+     - Lock is balanced over two windows. The case now locks.
+   * - relock, N = 12 to 20
+     - Acquisition from loop closure to stage 3 takes 7.8 to 10.7 us, so
+       relock at clk_out is 14.6 to 18.2 us against 10 us.
+     - Not fixed yet.
+   * - calibration that cannot succeed
+     - With band 0 topping out at 470 MHz, the logic slips, jumps the fine
+       code and acquires again without end. cal_fail is not set within 12000
+       cycles, and the fine code wanders near mid scale instead of being kept
+       at its fast end. The gate stays closed.
+     - Not fixed yet.
