@@ -149,45 +149,70 @@ The failures below were met when the blocks were first put together.
 3. Logic
 ========
 
-Each failure below was met in the logic testbench around the phase-domain
-plant (``python3 benches/logic.py``, model) with the case ladders of
-``tests/cases``.
+The failures below were met while the sequencer was built, in its own loop
+testbench (``tests/rtl/tb_loop.sv``) or in the logic bench around the plant
+with the typical, slow and fast ladders.
 
 .. list-table::
    :header-rows: 1
    :widths: 12 44 44
 
-   * - Case
+   * - Run
      - Cause
      - Fix
-   * - gate stage
+   * - tb_loop, cold start
+     - The proportional path held every band within its hold range in phase,
+       so their counts were exact and the coarse search, treating exact as
+       slow, ended at coarse 17 instead of about 30.
+     - An exact count is decided by the decisions' sign, and every count
+       starts from band 0 so that its pull-in is counted (section 4.2 of the
+       logic datasheet).
+   * - tb_loop, relock to N = 17
+     - A band 18 % fast was held at more than half a period, where the
+       decisions read late. The code walked the wrong way until cycles slipped,
+       and the loop cycled there until the time-out.
+     - A slip during acquisition steps the band towards the slip's sign, or
+       jumps the fine code at an end band.
+   * - logic bench, cold start at N = 12
+     - The N write came in the second cycle after rst_n rose, while the
+       register block was still held by the reset synchroniser, so the loop
+       locked at 500 MHz.
+     - The register block is reset by rst_n itself.
+   * - logic bench, residual -5.5 %
+     - At the tracking stage the noiseless loop's limit cycle lasted 64 cycles
+       in step with the 32-cycle window, which saw 3 and 28 early decisions in
+       turn, so lock was never declared.
+     - Balance is judged over two windows.
+   * - tb_loop, acquisition
+     - A run of 24 or 64 decisions raised the step, but walking back a stage's
+       overshoot at a quarter of its rate takes about four lags (60 to 80
+       cycles), so the step rose and fell again for several hundred cycles.
+     - The run limit is 128 decisions.
+   * - logic bench, warming and supply step
+     - Loss of lock on a 512-decision run at the gate stage fired while the
+       proportional path still held the phase.
+     - The run limit for loss of lock is 4096 decisions (64 LSB), and a slip
+       is caught by the count.
+   * - logic bench, cold crossing
+     - At band 0, where the target is out of reach, the wrong-sign walk and a
+       fine jump back to 64 alternated until the 8192-cycle time-out, so
+       cal_fail came after more than 12000 cycles.
+     - Fine jumps go to 64 or 192 and then to the end, a further slip fails,
+       and the time-out is 4096 cycles.
+   * - logic bench, gate stage
      - With the gate opened at stage 2 (1/16 LSB a decision), pump pulses of
        a few hundred ps left single clk_out cycles 0.18 to 0.41 % off at tt,
        ss and ff, and 500.55 MHz was seen at ss.
      - The gate opens at stage 3, where every cycle stays within 0.065 %.
-   * - cold start, only band 0 or only band 7 in reach
+   * - logic bench, only band 0 or band 7 in reach
      - With the coarse level at its end, the search kept band 0 (ss) or
        band 7 (ff) but preset the fine code on the wrong side, the ring fell
        outside the proportional hold range and the logic set cal_fail.
      - The sequencer jumps the fine code on slips at an end band. Both cases
        now lock.
-   * - supply step
-     - A 10 mV step moves the ring by about 4 % through vint (22 fine LSB at
-       tt). At 1/16 LSB a decision that needs about 350 one-sign decisions,
-       and a run limit of 128 declared loss of lock.
-     - Loss of lock is declared only when a one-sign run persists at the gate
-       stage, which is now stage 3. The case stays locked.
-   * - STEP first 1, last 3, ss
-     - The code settled at 64 and the gate opened, but locked never rose in
-       5000 cycles.
-     - Lock is balanced over two windows. The case now locks.
-   * - relock, N = 12 to 20
-     - Acquisition from loop closure to stage 3 takes 7.8 to 10.7 us, so
-       relock at clk_out is 14.6 to 18.2 us against 10 us.
-     - Not fixed yet.
-   * - calibration that cannot succeed
-     - With band 0 topping out at 470 MHz, the logic slips, jumps the fine
-       code and acquires again without end. cal_fail is not set within 12000
-       cycles, and the fine code wanders near mid scale instead of being kept
-       at its fast end. The gate stays closed.
+   * - logic bench, relock N = 12 to 20
+     - Each step stage lasts about 100 reference cycles, a pair of reversals
+       of about 50 cycles each, so acquisition from loop closure to stage 3
+       takes 7.8 to 10.7 us and relock at clk_out is 14.6 to 18.2 us at the
+       tt, ss and ff ladders, against 10 us.
      - Not fixed yet.
