@@ -10,7 +10,6 @@ import pathlib
 import resource
 import shutil
 import sys
-import time
 from xml.etree import ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -97,7 +96,6 @@ def main():
 
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    start = time.time()
 
     try:
         checks, total = simulate(workdir, arguments.cases or None)
@@ -119,7 +117,6 @@ def main():
         return 2
     print(f"unknown_outputs = {unknown}")
     print(f"cpu_s = {cpu_seconds():.1f}")
-    print(f"wall_s = {time.time() - start:.1f}", file=sys.stderr)
     return 0
 
 
