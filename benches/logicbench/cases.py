@@ -111,6 +111,21 @@ async def cold_start_ff_n12(dut):
 
 
 @cocotb.test()
+async def cold_start_tt_n12(dut):
+    await cold_start_case(dut, "cold_start_tt_n12", "tt", 12)
+
+
+@cocotb.test()
+async def cold_start_ss_n12(dut):
+    await cold_start_case(dut, "cold_start_ss_n12", "ss", 12)
+
+
+@cocotb.test()
+async def cold_start_ff_n20(dut):
+    await cold_start_case(dut, "cold_start_ff_n20", "ff", 20)
+
+
+@cocotb.test()
 async def cold_start_band0_ss_n20(dut):
     await cold_start_case(dut, "cold_start_band0_ss_n20", "ss_band0", 20)
 
