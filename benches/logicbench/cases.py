@@ -178,18 +178,21 @@ async def fb_offset_sweep(dut):
 
 async def midpoint_case(dut, name, sign):
     checks = Checks(dut._log, name)
-    params = corner("tt_mid")
-    loop = Loop(dut, params, n=20)
+    for ladder in ("tt_mid", "ss_mid", "ff_mid"):
+        params = corner(ladder)
+        loop = Loop(dut, params, n=20)
 
-    # One count of 32 against the search while the fine code sits at mid scale
-    bias = sign * math.log(1 + 1 / 32)
-    loop.bias_rule = lambda loop, codes: bias if codes.fine == 128 and codes.gate_en == 0 else 0.0
-    await loop.start()
-    cycles = await lock(loop)
-    checks(locked_now(loop), f"locks with the target between bands 2 and 3 (took {cycles})")
-    await loop.run(HOLD_CYCLES)
-    checks(no_flag(loop, LOST) and no_flag(loop, CAL_FAIL), "no restart: lost and cal_fail stay 0")
-    check_lock_quality(checks, loop, 20)
+        # One count of 32 against the search while the fine code sits at mid scale
+        bias = sign * math.log(1 + 1 / 32)
+        loop.bias_rule = lambda loop, codes: bias if codes.fine == 128 and codes.gate_en == 0 else 0.0
+        await loop.start()
+        cycles = await lock(loop)
+        label = f"{ladder}: "
+        checks(locked_now(loop), f"{label}locks with the target between bands 2 and 3 (took {cycles})")
+        await loop.run(HOLD_CYCLES)
+        checks(no_flag(loop, LOST) and no_flag(loop, CAL_FAIL),
+               f"{label}no restart: lost and cal_fail stay 0")
+        check_lock_quality(checks, loop, 20, label=label)
     checks.done()
 
 

@@ -110,7 +110,8 @@ def main():
     # cold crossing, band 0 at its fastest codes reaches 470 MHz
     cases["ss_cold"] = at_coarse_zero(ladder("ss", name="ss_cold"), 470e6)
     # 500 MHz halfway between bands 2 and 3
-    cases["tt_mid"] = midpoint(ladder("tt", name="tt_mid"), 500e6, 2)
+    for corner in CORNERS:
+        cases[f"{corner}_mid"] = midpoint(ladder(corner, name=f"{corner}_mid"), 500e6, 2)
 
     for name, params in cases.items():
         path = HERE / f"ladder_{name}.json"
