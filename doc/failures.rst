@@ -211,8 +211,9 @@ with the typical, slow and fast ladders.
      - The sequencer jumps the fine code on slips at an end band. Both cases
        now lock.
    * - logic bench, relock N = 12 to 20
-     - Each step stage lasts about 100 reference cycles, a pair of reversals
-       of about 50 cycles each, so acquisition from loop closure to stage 3
-       takes 7.8 to 10.7 us and relock at clk_out is 14.6 to 18.2 us at the
-       tt, ss and ff ladders, against 10 us.
+     - Acquisition from loop closure to stage 3 takes 4.3 to 11.5 us, so
+       relock at clk_out is 12.5 to 17.9 us at the tt, ss and ff ladders
+       against 10 us, with the STEP register at first stage 1 and last
+       stage 4. Each stage lasts a pair of decision reversals, and the
+       RL CL lag of 13.5 reference cycles sets their spacing.
      - Not fixed yet.
