@@ -214,6 +214,5 @@ with the typical, slow and fast ladders.
      - Acquisition from loop closure to stage 3 takes 4.3 to 11.5 us, so
        relock at clk_out is 12.5 to 17.9 us at the tt, ss and ff ladders
        against 10 us, with the STEP register at first stage 1 and last
-       stage 4. Each stage lasts a pair of decision reversals, and the
-       RL CL lag of 13.5 reference cycles sets their spacing.
+       stage 4.
      - Not fixed yet.
