@@ -151,7 +151,8 @@ async def fb_at_ref_edge(dut):
     checks(locked_now(loop), f"locks with fb at ref plus or minus 3 ps (took {cycles})")
     since = len(loop.records["time"])
     await loop.run(2000)
-    checks(no_flag(loop, LOST, since), "lost stays 0 with fb at ref plus or minus 3 ps, 2000 cycles")
+    checks(no_flag(loop, LOST, since),
+           "lost stays 0 with fb at ref plus or minus 3 ps, 2000 cycles")
     checks(np.all(loop.array("locked")[since:] == 1), "locked holds through the 2000 cycles")
     checks.done()
 
@@ -184,11 +185,13 @@ async def midpoint_case(dut, name, sign):
 
         # One count of 32 against the search while the fine code sits at mid scale
         bias = sign * math.log(1 + 1 / 32)
-        loop.bias_rule = lambda loop, codes: bias if codes.fine == 128 and codes.gate_en == 0 else 0.0
+        loop.bias_rule = (lambda loop, codes:
+                          bias if codes.fine == 128 and codes.gate_en == 0 else 0.0)
         await loop.start()
         cycles = await lock(loop)
         label = f"{ladder}: "
-        checks(locked_now(loop), f"{label}locks with the target between bands 2 and 3 (took {cycles})")
+        checks(locked_now(loop),
+               f"{label}locks with the target between bands 2 and 3 (took {cycles})")
         await loop.run(HOLD_CYCLES)
         checks(no_flag(loop, LOST) and no_flag(loop, CAL_FAIL),
                f"{label}no restart: lost and cal_fail stay 0")
@@ -219,7 +222,8 @@ async def residual_run(dut, checks, residual, name="tt"):
     checks(locked_now(loop), f"{label}locks (took {cycles})")
     since = len(loop.records["time"])
     await loop.run(HOLD_CYCLES)
-    checks(np.all(loop.array("locked")[since:] == 1), f"{label}locked held for {HOLD_CYCLES} cycles")
+    checks(np.all(loop.array("locked")[since:] == 1),
+           f"{label}locked held for {HOLD_CYCLES} cycles")
     checks(no_flag(loop, LOST), f"{label}lost stays 0")
     error = frequency_error(loop, 20)
     checks(error <= SETTLE_TOLERANCE, f"{label}clk_out within 0.1 % ({error:.3%})")
@@ -299,8 +303,8 @@ async def supply_step_and_carry(dut):
     params["coarse_slope"] = params["fine_slope"] * (CARRY_LSB + 2)
     loop = Loop(dut, params, n=20)
     coarse = params["coarse0"] - 4
-    fine = round(128 + (math.log(500e6 / params["ladder_hz"][2])
-                        - params["coarse_slope"] * (coarse - params["coarse0"])) / params["fine_slope"])
+    shift = params["coarse_slope"] * (coarse - params["coarse0"])
+    fine = round(128 + (math.log(500e6 / params["ladder_hz"][2]) - shift) / params["fine_slope"])
     await loop.start(preset=(2, coarse, fine))
     await lock(loop)
     await loop.run(HOLD_CYCLES)

@@ -79,8 +79,8 @@ class Loop:
         self.writes = []
         self.write_active = False
         self.status = 0
-        self.records = {key: [] for key in
-                        ("time", "band", "coarse", "fine", "stage", "gate", "locked", "status", "n")}
+        keys = ("time", "band", "coarse", "fine", "stage", "gate", "locked", "status", "n")
+        self.records = {key: [] for key in keys}
         self.unknown = 0
         self.bias_rule = None
         self.fb_skew = 0.0
