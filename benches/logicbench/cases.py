@@ -8,7 +8,7 @@ import cocotb
 import numpy as np
 
 from benches.logicbench.harness import (BUSY, CAL_FAIL, CONFIRM_CYCLES, CTRL, GATE_STAGE, LOST,
-                                        N_ERROR, NDIV, PEAK_LIMIT, SETTLE_TOLERANCE, STATUS, STEP,
+                                        N_ERROR, NDIV, SETTLE_TOLERANCE, STATUS, STEP,
                                         Checks, Loop, corner, frequency_error,
                                         gate_open_during_search, gate_runts, locked_now, target_hz)
 
@@ -75,10 +75,10 @@ def check_lock_quality(checks, loop, n, since=0, label=""):
         return
     error = frequency_error(loop, n)
     checks(error <= SETTLE_TOLERANCE, f"{label}clk_out within 0.1 % at the end ({error:.3%})")
-    if n == 20:
-        peak = loop.peak_frequency(after=loop.records["time"][opened])
-        checks(peak <= PEAK_LIMIT, f"{label}peak per-cycle frequency at the spine after the gate "
-                                   f"opens at most 500.5 MHz ({peak / 1e6:.2f} MHz)")
+    limit = target_hz(loop.params, n) * (1 + SETTLE_TOLERANCE)
+    peak = loop.peak_frequency(after=loop.records["time"][opened])
+    checks(peak <= limit, f"{label}peak per-cycle frequency at the spine after the gate opens "
+                          f"at most {limit / 1e6:.1f} MHz ({peak / 1e6:.2f} MHz)")
 
 
 # ------------------------------------------------------------------------------

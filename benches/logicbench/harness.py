@@ -35,7 +35,6 @@ GATE_STAGE = 3
 CONFIRM_CYCLES = 32
 
 SETTLE_TOLERANCE = 1e-3
-PEAK_LIMIT = 500.5e6
 
 # The retiming flop's ref edge leads the logic's clock by the logic's clock-tree
 # delay, so a new decision makes early unknown from 200 ps before the logic's
