@@ -173,9 +173,10 @@ lock. The coarse level is corrected by the fine code's drift from 128 (15 fine
 LSB to a coarse step), the fine code is reset to 128, and the band bits are
 searched from band 4 down. The first band count ends 60 cycles after the
 correction, which is three RL CL time constants at a 200 kHz pole. The result
-is counted once more when the search never counted it, and the band whose count
-came closest is kept. The loop is then closed at the first stage of STEP with
-the fine code preset from that count.
+is counted once more when the search never counted it (band 0 after three slow
+decisions, for example), and the band whose count came closest is kept. The
+loop is then closed at the first stage of STEP with the fine code preset from
+that count.
 
 The states are listed in the following table.
 
@@ -253,10 +254,10 @@ is under half a period, which is under half the hold range. To make a held
 count readable, band 0 is driven for the 6 cycles before each count. It runs
 faster than any target, so the phase starts between 0 and 1 period, and the
 count then includes the pull-in to the trial band's held phase. A fast trial
-leaves the phase there already, so the count after it starts without band 0. With the count
-error c (edges less twice the window), c of 0 or more is fast, -2 or less is
-slow, and -1 is decided by the majority of the decisions in the window's second
-half, which are right there.
+leaves the phase there already, so the count after it starts without band 0.
+With the count error c (edges less twice the window), c of 0 or more is fast,
+-2 or less is slow, and -1 is decided by the majority of the decisions in the
+window's second half, which are right there.
 
 The fine code is preset from the closest band's count. A band that slipped
 during its count gets 128 plus 12 LSB per edge of error (32-cycle scale),
@@ -271,10 +272,9 @@ two reversals of a pair lie on either side of the code the loop needs, by about
 the step times the loop's lag, so the reductions into stages 1 and 2 restart
 the code from their midpoint. The reduction into the gate stage keeps the code,
 because the jump would still be settling when the gate opens (it moved single
-clk_out cycles by 0.14 % at ss in the logic bench). While
-the gate is closed, a run of 128 decisions of one sign raises the step by one
-stage, down to stage 0, which shortens a long walk from a held band or a slow
-first stage. The gate opens once the stage has reached the gate stage (3, the
+clk_out cycles by 0.14 % at ss in the logic bench). While the gate is closed, a
+run of 128 decisions of one sign raises the step by one stage, down to stage 0,
+which shortens a long walk from a held band or a slow first stage. The gate opens once the stage has reached the gate stage (3, the
 ``GATE_STAGE`` parameter, 1/64 LSB a decision) after two reversals and a
 32-cycle count of rising edges that starts there is exact. ``gate_en`` is one
 flop, so it changes once and synchronously. The ungated bit holds it high.
@@ -321,9 +321,9 @@ is derived for the slowest legal STEP setting (first stage 3) at the slowest
 corner. A held band can leave up to one band step, about 15 %, which is 140 LSB
 at the lowest-gain LSB of 0.108 %. Raised every 128 decisions, the step walks
 42 LSB at stages 3 to 1 and the rest at stage 0 in about 480 cycles. Three
-reversal pairs of about four lags each (100 cycles at a 200 kHz RL CL pole) and
-the 32-cycle confirming count bring this to about 820 cycles, so 4096 leaves a
-margin of 5. A search that ends at band 0 more than 8 edges slow, or at band 7
+reversal pairs of about two lags each (60 cycles at a 200 kHz RL CL pole) and
+the 32-cycle confirming count bring this to about 700 cycles, so 4096 leaves a
+margin of almost 6. A search that ends at band 0 more than 8 edges slow, or at band 7
 more than 8 edges fast, fails as well, and so does a slip that neither a band
 step nor a fine jump can answer.
 
@@ -403,7 +403,7 @@ of their last run. ``tests/test_rtl.py`` runs the first five.
        CL lag 13 cycles): cold start, relock to N = 12, 17 and 20, refused N,
        drift with carries, supply step, loss of lock, cal_fail, recalibrate,
        band override, ungated output, enable, presets
-     - 0 failures, gated output within 0.017 %, relock 11.9 to 20.8 us
+     - 0 failures, gated output within 0.018 %, relock 11.9 to 20.8 us
    * - ``tests/rtl/tb_reset.sv``
      - 8 rounds from fixed seeds, the first from power-up and the rest after
        random register writes and fb rates, every output bit checked 1 ns after
@@ -414,15 +414,15 @@ of their last run. ``tests/test_rtl.py`` runs the first five.
      - no warning
    * - Yosys synthesis
      - ``read_slang``, ``synth``, no latch
-     - 2646 cells, 310 flops (generic gates)
+     - 2709 cells, 318 flops (generic gates)
    * - logic bench
      - the project's cocotb cases around the phase-domain plant
      - 19 cases, 2 misses (below)
 
 The logic bench's run on the plant with the typical, slow and fast ladders of
 ``tests/cases`` (``python3 benches/logic.py``, model) gave 2 misses. The relock
-from N = 12 to 20 at clk_out took 12.5 us against the specification's 10 us.
-About 170 cycles go to the band search (four counts here) and the rest to
+from N = 12 to 20 at clk_out took 11.9 us against the specification's 10 us.
+About 130 cycles go to the band search (three counts here) and 170 to
 acquisition. The held band leaves a residual of several percent that the preset
 cannot see, and the walk from stage 0 down to the gate stage 3 takes three
 reversal pairs of about two lags each, before the 32-cycle confirming count.
