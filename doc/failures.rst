@@ -216,8 +216,8 @@ with the typical, slow and fast ladders.
      - The sequencer jumps the fine code on slips at an end band. Both cases
        now lock.
    * - logic bench, relock N = 12 to 20
-     - Acquisition from loop closure to stage 3 takes 4.3 to 11.5 us, so
-       relock at clk_out is 12.5 to 17.9 us at the tt, ss and ff ladders
+     - Acquisition from loop closure to stage 3 takes 5.4 to 11.5 us, so
+       relock at clk_out is 11.9 to 17.9 us at the tt, ss and ff ladders
        against 10 us, with the STEP register at first stage 1 and last
        stage 4.
      - Not fixed yet.
