@@ -296,27 +296,33 @@ async def supply_step_and_carry(dut):
     checks(np.all(loop.array("gate")[since:] == 1), "10 mV supply step: gate stays open")
     checks(locked_now(loop), "10 mV supply step: locked at the end")
     checks(frequency_error(loop, 20) <= SETTLE_TOLERANCE, "10 mV supply step: clk_out within 0.1 %")
+    edges, gated = loop.spine()
+    after = gated & (edges >= loop.records["time"][since])
+    worst = np.max(np.abs(1 / np.diff(edges[after]) / 500e6 - 1))
+    dut._log.info("10 mV supply step: worst clk_out cycle %.3f %% off 500 MHz", 100 * worst)
 
-    # one coarse step is worth CARRY_LSB + 2 fine LSB in this plant, and the
-    # ring speeds up until the fine code reaches the carry
-    params = corner("tt")
-    params["coarse_slope"] = params["fine_slope"] * (CARRY_LSB + 2)
-    loop = Loop(dut, params, n=20)
-    coarse = params["coarse0"] - 4
-    shift = params["coarse_slope"] * (coarse - params["coarse0"])
-    fine = round(128 + (math.log(500e6 / params["ladder_hz"][2]) - shift) / params["fine_slope"])
-    await loop.start(preset=(2, coarse, fine))
-    await lock(loop)
-    await loop.run(HOLD_CYCLES)
-    since = len(loop.records["time"])
-    start = loop.cycle_time()
-    loop.plant.warm(start, start + 3000 / params["fref"], -0.10)
-    await loop.run(3500)
-    moved = np.any(loop.array("coarse")[since:] != loop.array("coarse")[since])
-    checks(moved, f"the fine code carries into the coarse level (fine from {fine})")
-    checks(no_flag(loop, LOST, since), "carry 2 LSB off: lost stays 0")
-    checks(np.all(loop.array("gate")[since:] == 1), "carry 2 LSB off: gate stays open")
-    checks(locked_now(loop), "carry 2 LSB off: locked at the end")
+    # one coarse step is worth 2 fine LSB more or less than the logic assumes,
+    # and the ring speeds up until the fine code reaches the carry
+    for offset in (2, -2):
+        params = corner("tt")
+        params["coarse_slope"] = params["fine_slope"] * (CARRY_LSB + offset)
+        loop = Loop(dut, params, n=20)
+        coarse = params["coarse0"] - 4
+        shift = params["coarse_slope"] * (coarse - params["coarse0"])
+        fine = round(128 + (math.log(500e6 / params["ladder_hz"][2]) - shift) / params["fine_slope"])
+        await loop.start(preset=(2, coarse, fine))
+        await lock(loop)
+        await loop.run(HOLD_CYCLES)
+        since = len(loop.records["time"])
+        start = loop.cycle_time()
+        loop.plant.warm(start, start + 3000 / params["fref"], -0.10)
+        await loop.run(3500)
+        label = f"carry {offset:+d} LSB off: "
+        moved = np.any(loop.array("coarse")[since:] != loop.array("coarse")[since])
+        checks(moved, f"{label}the fine code carries into the coarse level (fine from {fine})")
+        checks(no_flag(loop, LOST, since), f"{label}lost stays 0")
+        checks(np.all(loop.array("gate")[since:] == 1), f"{label}gate stays open")
+        checks(locked_now(loop), f"{label}locked at the end")
     checks.done()
 
 
