@@ -10,7 +10,7 @@ import pathlib
 import resource
 import shutil
 import sys
-import time
+from xml.etree import ElementTree
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -58,7 +58,7 @@ def simulate(workdir, cases=None, extra_env=None, module=MODULE):
                 timescale=("1ps", "1ps"), log_file=workdir / "sim.log", seed=1)
     if not xml.is_file():
         raise RuntimeError(f"the simulation wrote no results, see {workdir / 'sim.log'}")
-    total, failed = get_results(xml)
+    total, _ = get_results(xml)
     if total == 0:
         raise RuntimeError("the simulation ran no case")
 
@@ -67,9 +67,13 @@ def simulate(workdir, cases=None, extra_env=None, module=MODULE):
         for line in results.read_text().splitlines():
             entry = json.loads(line)
             checks[entry["case"]] = entry["failed"]
-    if failed > sum(1 for failures in checks.values() if failures):
-        checks["cases that ended early"] = ["a case raised before its checks were written"] * (
-            failed - sum(1 for failures in checks.values() if failures))
+
+    # a case that raised before writing its checks counts as one failure
+    for case in ElementTree.parse(xml).getroot().iter("testcase"):
+        name = case.get("name")
+        if case.find("failure") is not None and not checks.get(name):
+            message = case.find("failure").get("message", "raised")
+            checks[name] = [f"ended early: {message.strip()[:200]}"]
     return checks, total
 
 
@@ -92,11 +96,9 @@ def main():
 
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    start = time.time()
 
     try:
         checks, total = simulate(workdir, arguments.cases or None)
-        unknown = reset_test(workdir)
     except Exception as error:
         print(f"logic bench cannot run: {error}", file=sys.stderr)
         return 2
@@ -107,9 +109,14 @@ def main():
             print(f"miss: {case}: {text}")
     print(f"cases = {total}")
     print(f"failures = {failures}")
+
+    try:
+        unknown = reset_test(workdir)
+    except Exception as error:
+        print(f"reset test cannot run: {error}", file=sys.stderr)
+        return 2
     print(f"unknown_outputs = {unknown}")
     print(f"cpu_s = {cpu_seconds():.1f}")
-    print(f"wall_s = {time.time() - start:.1f}", file=sys.stderr)
     return 0
 
 

@@ -204,3 +204,20 @@ with the typical, slow and fast ladders.
        the gate stage moved it by 3 LSB just before the confirming count, and
        single clk_out cycles after the gate opened ran at 500.71 and 501.13 MHz.
      - Only the reductions into stages 1 and 2 restart from the midpoint.
+   * - logic bench, gate stage
+     - With the gate opened at stage 2 (1/16 LSB a decision), pump pulses of
+       a few hundred ps left single clk_out cycles 0.18 to 0.41 % off at tt,
+       ss and ff, and 500.55 MHz was seen at ss.
+     - The gate opens at stage 3, where every cycle stays within 0.065 %.
+   * - logic bench, only band 0 or band 7 in reach
+     - With the coarse level at its end, the search kept band 0 (ss) or
+       band 7 (ff) but preset the fine code on the wrong side, the ring fell
+       outside the proportional hold range and the logic set cal_fail.
+     - The sequencer jumps the fine code on slips at an end band. Both cases
+       now lock.
+   * - logic bench, relock N = 12 to 20
+     - Acquisition from loop closure to stage 3 takes 5.4 to 11.5 us, so
+       relock at clk_out is 11.9 to 17.9 us at the tt, ss and ff ladders
+       against 10 us, with the STEP register at first stage 1 and last
+       stage 4.
+     - Not fixed yet.

@@ -8,7 +8,7 @@ import cocotb
 import numpy as np
 
 from benches.logicbench.harness import (BUSY, CAL_FAIL, CONFIRM_CYCLES, CTRL, GATE_STAGE, LOST,
-                                        N_ERROR, NDIV, PEAK_LIMIT, SETTLE_TOLERANCE, STATUS, STEP,
+                                        N_ERROR, NDIV, SETTLE_TOLERANCE, STATUS, STEP,
                                         Checks, Loop, corner, frequency_error,
                                         gate_open_during_search, gate_runts, locked_now, target_hz)
 
@@ -75,10 +75,10 @@ def check_lock_quality(checks, loop, n, since=0, label=""):
         return
     error = frequency_error(loop, n)
     checks(error <= SETTLE_TOLERANCE, f"{label}clk_out within 0.1 % at the end ({error:.3%})")
-    if n == 20:
-        peak = loop.peak_frequency(after=loop.records["time"][opened])
-        checks(peak <= PEAK_LIMIT, f"{label}peak per-cycle frequency at the spine after the gate "
-                                   f"opens at most 500.5 MHz ({peak / 1e6:.2f} MHz)")
+    limit = target_hz(loop.params, n) * (1 + SETTLE_TOLERANCE)
+    peak = loop.peak_frequency(after=loop.records["time"][opened])
+    checks(peak <= limit, f"{label}peak per-cycle frequency at the spine after the gate opens "
+                          f"at most {limit / 1e6:.1f} MHz ({peak / 1e6:.2f} MHz)")
 
 
 # ------------------------------------------------------------------------------
@@ -111,6 +111,21 @@ async def cold_start_ff_n12(dut):
 
 
 @cocotb.test()
+async def cold_start_tt_n12(dut):
+    await cold_start_case(dut, "cold_start_tt_n12", "tt", 12)
+
+
+@cocotb.test()
+async def cold_start_ss_n12(dut):
+    await cold_start_case(dut, "cold_start_ss_n12", "ss", 12)
+
+
+@cocotb.test()
+async def cold_start_ff_n20(dut):
+    await cold_start_case(dut, "cold_start_ff_n20", "ff", 20)
+
+
+@cocotb.test()
 async def cold_start_band0_ss_n20(dut):
     await cold_start_case(dut, "cold_start_band0_ss_n20", "ss_band0", 20)
 
@@ -130,19 +145,31 @@ async def fb_at_ref_edge(dut):
     params = corner("tt")
     loop = Loop(dut, params, n=20)
     random = np.random.default_rng(20)
-    jitter = 3e-12 * random.choice([-1.0, 1.0], size=2000)
-    sweep = np.repeat([-500e-12, -100e-12, 100e-12, 500e-12], 300)
-    offsets = np.concatenate([np.zeros(400), jitter, sweep])
-    loop.plant.force_fb(offsets)
+    loop.plant.force_fb(3e-12 * random.choice([-1.0, 1.0], size=LOCK_LIMIT + 2100))
     await loop.start(preset=preset_codes(params, 20))
-    await loop.run(400)
+    cycles = await lock(loop)
+    checks(locked_now(loop), f"locks with fb at ref plus or minus 3 ps (took {cycles})")
     since = len(loop.records["time"])
     await loop.run(2000)
-    checks(no_flag(loop, LOST, since), "lost stays 0 with fb at ref plus or minus 3 ps, 2000 cycles")
+    checks(no_flag(loop, LOST, since),
+           "lost stays 0 with fb at ref plus or minus 3 ps, 2000 cycles")
     checks(np.all(loop.array("locked")[since:] == 1), "locked holds through the 2000 cycles")
+    checks.done()
+
+
+@cocotb.test()
+async def fb_offset_sweep(dut):
+    """Closed loop in lock, with fb at the logic's port skewed from the flop's
+    own fb, so the count sees edges from -500 to 500 ps about ref's edge."""
+    checks = Checks(dut._log, "fb_offset_sweep")
+    loop = await cold_start(dut, "tt", checks=checks)
+    await loop.run(200)
     since = len(loop.records["time"])
-    await loop.run(1200)
+    for skew in (-500e-12, -100e-12, 100e-12, 500e-12):
+        loop.fb_skew = skew
+        await loop.run(300)
     checks(no_flag(loop, LOST, since), "lost stays 0 with fb offsets of -500 to 500 ps")
+    checks(np.all(loop.array("locked")[since:] == 1), "locked holds through the sweep")
     checks.done()
 
 
@@ -152,18 +179,23 @@ async def fb_at_ref_edge(dut):
 
 async def midpoint_case(dut, name, sign):
     checks = Checks(dut._log, name)
-    params = corner("tt_mid")
-    loop = Loop(dut, params, n=20)
+    for ladder in ("tt_mid", "ss_mid", "ff_mid"):
+        params = corner(ladder)
+        loop = Loop(dut, params, n=20)
 
-    # One count of 32 against the search while the fine code sits at mid scale
-    bias = sign * math.log(1 + 1 / 32)
-    loop.bias_rule = lambda loop, codes: bias if codes.fine == 128 and codes.gate_en == 0 else 0.0
-    await loop.start()
-    cycles = await lock(loop)
-    checks(locked_now(loop), f"locks with the target between bands 2 and 3 (took {cycles})")
-    await loop.run(HOLD_CYCLES)
-    checks(no_flag(loop, LOST) and no_flag(loop, CAL_FAIL), "no restart: lost and cal_fail stay 0")
-    check_lock_quality(checks, loop, 20)
+        # One count of 32 against the search while the fine code sits at mid scale
+        bias = sign * math.log(1 + 1 / 32)
+        loop.bias_rule = (lambda loop, codes:
+                          bias if codes.fine == 128 and codes.gate_en == 0 else 0.0)
+        await loop.start()
+        cycles = await lock(loop)
+        label = f"{ladder}: "
+        checks(locked_now(loop),
+               f"{label}locks with the target between bands 2 and 3 (took {cycles})")
+        await loop.run(HOLD_CYCLES)
+        checks(no_flag(loop, LOST) and no_flag(loop, CAL_FAIL),
+               f"{label}no restart: lost and cal_fail stay 0")
+        check_lock_quality(checks, loop, 20, label=label)
     checks.done()
 
 
@@ -190,7 +222,8 @@ async def residual_run(dut, checks, residual, name="tt"):
     checks(locked_now(loop), f"{label}locks (took {cycles})")
     since = len(loop.records["time"])
     await loop.run(HOLD_CYCLES)
-    checks(np.all(loop.array("locked")[since:] == 1), f"{label}locked held for {HOLD_CYCLES} cycles")
+    checks(np.all(loop.array("locked")[since:] == 1),
+           f"{label}locked held for {HOLD_CYCLES} cycles")
     checks(no_flag(loop, LOST), f"{label}lost stays 0")
     error = frequency_error(loop, 20)
     checks(error <= SETTLE_TOLERANCE, f"{label}clk_out within 0.1 % ({error:.3%})")
@@ -263,27 +296,33 @@ async def supply_step_and_carry(dut):
     checks(np.all(loop.array("gate")[since:] == 1), "10 mV supply step: gate stays open")
     checks(locked_now(loop), "10 mV supply step: locked at the end")
     checks(frequency_error(loop, 20) <= SETTLE_TOLERANCE, "10 mV supply step: clk_out within 0.1 %")
+    edges, gated = loop.spine()
+    after = gated & (edges >= loop.records["time"][since])
+    worst = np.max(np.abs(1 / np.diff(edges[after]) / 500e6 - 1))
+    dut._log.info("10 mV supply step: worst clk_out cycle %.3f %% off 500 MHz", 100 * worst)
 
-    # one coarse step is worth CARRY_LSB + 2 fine LSB in this plant, and the
-    # ring speeds up until the fine code reaches the carry
-    params = corner("tt")
-    params["coarse_slope"] = params["fine_slope"] * (CARRY_LSB + 2)
-    loop = Loop(dut, params, n=20)
-    coarse = params["coarse0"] - 4
-    fine = round(128 + (math.log(500e6 / params["ladder_hz"][2])
-                        - params["coarse_slope"] * (coarse - params["coarse0"])) / params["fine_slope"])
-    await loop.start(preset=(2, coarse, fine))
-    await lock(loop)
-    await loop.run(HOLD_CYCLES)
-    since = len(loop.records["time"])
-    start = loop.cycle_time()
-    loop.plant.warm(start, start + 3000 / params["fref"], -0.10)
-    await loop.run(3500)
-    moved = np.any(loop.array("coarse")[since:] != loop.array("coarse")[since])
-    checks(moved, f"the fine code carries into the coarse level (fine from {fine})")
-    checks(no_flag(loop, LOST, since), "carry 2 LSB off: lost stays 0")
-    checks(np.all(loop.array("gate")[since:] == 1), "carry 2 LSB off: gate stays open")
-    checks(locked_now(loop), "carry 2 LSB off: locked at the end")
+    # one coarse step is worth 2 fine LSB more or less than the logic assumes,
+    # and the ring speeds up until the fine code reaches the carry
+    for offset in (2, -2):
+        params = corner("tt")
+        params["coarse_slope"] = params["fine_slope"] * (CARRY_LSB + offset)
+        loop = Loop(dut, params, n=20)
+        coarse = params["coarse0"] - 4
+        shift = params["coarse_slope"] * (coarse - params["coarse0"])
+        fine = round(128 + (math.log(500e6 / params["ladder_hz"][2]) - shift) / params["fine_slope"])
+        await loop.start(preset=(2, coarse, fine))
+        await lock(loop)
+        await loop.run(HOLD_CYCLES)
+        since = len(loop.records["time"])
+        start = loop.cycle_time()
+        loop.plant.warm(start, start + 3000 / params["fref"], -0.10)
+        await loop.run(3500)
+        label = f"carry {offset:+d} LSB off: "
+        moved = np.any(loop.array("coarse")[since:] != loop.array("coarse")[since])
+        checks(moved, f"{label}the fine code carries into the coarse level (fine from {fine})")
+        checks(no_flag(loop, LOST, since), f"{label}lost stays 0")
+        checks(np.all(loop.array("gate")[since:] == 1), f"{label}gate stays open")
+        checks(locked_now(loop), f"{label}locked at the end")
     checks.done()
 
 
@@ -329,7 +368,10 @@ async def relock_step(loop, n_from, n_to):
     await lock(loop)
     await loop.run(300)
     target = target_hz(loop.params, n_to)
-    return loop.settle(target, t_write), written, t_write
+    try:
+        return loop.settle(target, t_write), written, t_write
+    except ValueError:
+        return math.inf, written, t_write
 
 
 @cocotb.test()
