@@ -1,0 +1,74 @@
+# ==============================================================================
+# tie.py    Time interval error against a reference run
+# ==============================================================================
+"""Edges of a disturbed run are paired by index with the edges of an
+undisturbed run of the same deck, which started from the same operating
+point. The TIE of edge k is t[k] - t_ref[k]. A straight line in t_ref is
+fitted to the TIE by least squares and subtracted, which removes the constant
+offset and the mean frequency shift, because the loop's integral path removes
+the mean frequency in use. What is left is judged peak to peak."""
+
+import numpy as np
+
+
+def _edge_array(edges, name):
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1:
+        raise ValueError(f"{name}: edge times must be a flat list")
+    if edges.size < 3:
+        raise ValueError(f"{name}: {edges.size} edges, TIE needs at least 3")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError(f"{name}: non-finite edge time")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError(f"{name}: edge times do not increase")
+    return edges
+
+
+# ------------------------------------------------------------------------------
+# TIE
+# ------------------------------------------------------------------------------
+
+def tie(edges, reference):
+    """TIE of each edge against the reference edge of the same index (s).
+
+    Both runs must hold the same number of edges, give or take one at the end
+    of the window, and no edge may move by half a period or more, since that
+    would pair an edge with its neighbour.
+    """
+    edges = _edge_array(edges, "edges")
+    reference = _edge_array(reference, "reference")
+    if abs(edges.size - reference.size) > 1:
+        raise ValueError(f"{edges.size} edges against {reference.size} reference edges")
+    count = min(edges.size, reference.size)
+    edges, reference = edges[:count], reference[:count]
+
+    error = edges - reference
+    half_period = 0.5 * np.median(np.diff(reference))
+    if np.any(np.abs(error) >= half_period):
+        raise ValueError("an edge moved by half a period or more, so the runs cannot be paired")
+    return reference, error
+
+
+def detrend(times, error):
+    """error less its least-squares line in times."""
+    times = np.asarray(times, dtype=float)
+    error = np.asarray(error, dtype=float)
+    if times.shape != error.shape or times.size < 3:
+        raise ValueError("detrend needs matching arrays of at least 3 values")
+    slope, offset = np.polyfit(times - times[0], error, 1)
+    return error - (offset + slope * (times - times[0]))
+
+
+def tie_pp(edges, reference):
+    """Peak-to-peak TIE with offset and mean frequency removed (s)."""
+    times, error = tie(edges, reference)
+    residual = detrend(times, error)
+    return float(residual.max() - residual.min())
+
+
+def worst_tie_pp(pairs):
+    """Largest peak-to-peak TIE over (edges, reference) pairs, e.g. rising and falling."""
+    pairs = list(pairs)
+    if not pairs:
+        raise ValueError("no edge sets to judge")
+    return max(tie_pp(edges, reference) for edges, reference in pairs)
