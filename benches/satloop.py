@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import fullloop      # noqa: E402
 import netcheck      # noqa: E402
 import oscillator    # noqa: E402
+import ripple        # noqa: E402
 import settle        # noqa: E402
 import spicerun      # noqa: E402
 import tran10        # noqa: E402
@@ -115,8 +116,8 @@ def blocks(env):
     range_figures(env)
     level = coarse_level(env)
     band_overlap(env, level)
-    for n in (12, 20):
-        codes_for(env, n, level)
+    codes = {n: codes_for(env, n, level) for n in (12, 20)}
+    ripple.report(env, codes[20], say)
 
 
 # ------------------------------------------------------------------------------
