@@ -6,7 +6,7 @@ CONFIG  := signoff/satloop.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/satloop.sim
 
-.PHONY: deps test lock signoff sizing blocks tran10 timing-run loop-full crossing clean
+.PHONY: deps test lock signoff sizing blocks tran10 timing-run loop-full crossing crossings clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -44,6 +44,14 @@ loop-full:
 
 crossing:
 	signoff sim benches/extra.toml blocks --corner ss_cold
+
+# one crossing at a time, each in its own folder; a failing one does not stop the rest
+CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs
+
+crossings:
+	status=0; for corner in $(CROSSINGS); do \
+	  signoff sim benches/extra.toml blocks --corner $$corner --out build/signoff/crossing_$$corner || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build

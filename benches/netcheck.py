@@ -8,7 +8,7 @@ calls these before it simulates, and stops on any finding."""
 import re
 from pathlib import Path
 
-KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim"}
+KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "isolbox"}
 WIRE_LOAD = re.compile(r"^cw", re.IGNORECASE)
 
 

@@ -133,15 +133,65 @@ The failures below were met when the blocks were first put together.
      - The follower needs 0.44 V of Vgs at -40 C on the slow corner, so vring
        is 0.698 V with vint = vdd and band 0 at its fastest codes reaches
        470 MHz at the spine, short of 500 MHz and of the 550 MHz budget. This
-       is the failing case of design review R7, still open at the cold
-       crossing (blocks bench through ``make crossing``).
-     - Not fixed yet. The fix named is a regulator whose pass device is a
-       PMOS in a feedback loop, so vring can come within about 0.15 V of vdd
-       at every temperature. Less ring capacitance in band 0 (the switch
-       parasitics of seven segments) helps but does not close the gap alone.
+       is the failing case of design review R7 at the cold crossing (blocks
+       bench through ``make crossing``).
+     - The follower sits in an isolated p-well tied to vring, and the starving
+       devices are 44 um wide (section 3 below).
    * - settling run, ff
      - With plain trapezoidal integration the fast corner's settling run
        stopped at 71 ns with a time step too small.
      - The settling run uses damped trapezoidal integration (xmu = 0.45),
        which passes the same point.
 
+
+3. Ring repair
+==============
+
+The failures below were met while the ring was repaired for the cold
+crossing and the supply ripple. Cold figures are band 0 at its fastest codes
+at ss, 1.14 V, -40 C, with vint held at the code-0 level (1.138 V) and vp at
+vbp (0.697 V), in the oscillator bench's ring deck. Ripple figures are from
+the ripple run of the blocks bench at tt, at the N = 20 codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Run
+     - Cause
+     - Fix
+   * - cold, floorplan loads
+     - The floorplan's wire loads replaced the flat 1 fF, and band 0 fell from
+       470 to 443 MHz (619 to 583 MHz with the follower's body effect
+       removed).
+     - The starving devices were found to limit the fall at -40 C, where vp
+       sits at 0.70 V. They were widened from 22 to 44 um, which gives
+       724 MHz with the isolated follower.
+   * - cold, PMOS width
+     - The unstarved PMOS widened from 75 to 100 um loaded the ring more than
+       it sped the rise, and band 0 fell from 583 to 552 MHz.
+     - Not kept.
+   * - cold, follower width
+     - A follower twice as wide (28800 um) raised vring by 15 mV and band 0
+       only from 583 to 623 MHz.
+     - Not kept. The starving width is the stronger lever.
+   * - cold, no isolation
+     - With the follower's bulk on vss, starving devices of 44 and 66 um gave
+       only 524 and 557 MHz.
+     - The follower's well is isolated and tied to vring.
+   * - ripple, isolated well
+     - With the nBuLay tied to vdd, the p-well to nBuLay junction (about 10 pF)
+       and the follower's drain junction both coupled the supply into vring.
+       The rail moved 5.0 mV peak to peak and the TIE was 77 ps.
+     - The nBuLay is tied to vint, a quiet node above vring. This left 36 ps
+       and 1.85 mV, from the drain junction.
+   * - ripple, bleed on vring
+     - A 750 ohm bleed from vring to vss, meant to raise the follower's gm,
+       gave 40 ps, and it cost 6 % of band 0 at the cold crossing.
+     - Not kept.
+   * - ripple, drain junction
+     - The follower's drain junction (about 5 pF) faced vring once the well
+       was isolated.
+     - The follower's drain is fed through 52 ohm of rppd with a 200 pF NMOS
+       capacitor. The TIE is 14.4 ps and vring moves 0.29 mV, and band 0
+       at the cold crossing is 717 MHz.

@@ -3,7 +3,13 @@
 * ==============================================================================
 * Junctions: ng=1 as=ad=w*0.34u ps=pd=2*(w+0.34u); ng>1 is the per-finger rule
 * times ng, so as=ad=w*0.34u ps=pd=2*(w+ng*0.34u).
-* Wire load: Cw_<net> <net> vss 1f on every net inside a subcircuit.
+* Wire load: every net inside a subcircuit carries Cw_<net> <net> vss
+* {L*0.21f}, with the route length L in um taken from the ring floorplan (Ring
+* floorplan, section 2). 0.21 fF/um is a 0.4 um Metal2 route over Metal1 with a
+* neighbour 1 um away on each side, from the nominal capacitances of the kit's
+* Magic extraction rules (IHP SG13G2 Magic technology file, extract section):
+* Metal2 to Metal1 area 67.2 aF/um2, fringe 49.5 aF/um an edge, sidewall
+* 40.98 aF/um / (spacing - 0.033 um) a side.
 
 * ==============================================================================
 * Logic gates for the band decoder
@@ -18,7 +24,7 @@ XMpa    y      a      vdd    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u
 XMpb    y      b      vdd    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  $ static logic
 XMna    y      a      mid    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
 XMnb    mid    b      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
-Cw_mid  mid    vss    1f
+Cw_mid  mid    vss    {5*0.21f}
 .ends ring_nand2
 
 .subckt ring_nand3 a b c y vdd vss
@@ -28,8 +34,8 @@ XMpc    y      c      vdd    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u
 XMna    y      a      mid1   vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
 XMnb    mid1   b      mid2   vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
 XMnc    mid2   c      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
-Cw_mid1 mid1   vss    1f
-Cw_mid2 mid2   vss    1f
+Cw_mid1 mid1   vss    {5*0.21f}
+Cw_mid2 mid2   vss    {5*0.21f}
 .ends ring_nand3
 
 .subckt ring_nor2 a b y vdd vss
@@ -37,7 +43,7 @@ XMpa    mid    a      vdd    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u
 XMpb    y      b      mid    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  $ static logic
 XMna    y      a      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
 XMnb    y      b      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
-Cw_mid  mid    vss    1f
+Cw_mid  mid    vss    {5*0.21f}
 .ends ring_nor2
 
 .subckt ring_nor3 a b c y vdd vss
@@ -47,8 +53,8 @@ XMpc    y      c      mid2   vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u
 XMna    y      a      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
 XMnb    y      b      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
 XMnc    y      c      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
-Cw_mid1 mid1   vss    1f
-Cw_mid2 mid2   vss    1f
+Cw_mid1 mid1   vss    {5*0.21f}
+Cw_mid2 mid2   vss    {5*0.21f}
 .ends ring_nor3
 
 * ==============================================================================
@@ -75,13 +81,13 @@ Xt6     bn2 bn1 t6     vdd vss ring_nor2
 Xt7     bn2 bn1 bn0 t7 vdd vss ring_nor3
 
 * wire load
-Cw_bn0    bn0    vss    1f
-Cw_bn1    bn1    vss    1f
-Cw_bn2    bn2    vss    1f
-Cw_b0     b0     vss    1f
-Cw_b1     b1     vss    1f
-Cw_nand01 nand01 vss    1f
-Cw_nor01  nor01  vss    1f
+Cw_bn0    bn0    vss    {5*0.21f}
+Cw_bn1    bn1    vss    {5*0.21f}
+Cw_bn2    bn2    vss    {5*0.21f}
+Cw_b0     b0     vss    {5*0.21f}
+Cw_b1     b1     vss    {5*0.21f}
+Cw_nand01 nand01 vss    {5*0.21f}
+Cw_nor01  nor01  vss    {5*0.21f}
 .ends ring_decode
 
 * ==============================================================================
@@ -92,8 +98,8 @@ Cw_nor01  nor01  vss    1f
 .subckt ring_stage in out vp vring vss
 XMp     out    in     vring  vring sg13_lv_pmos w=75u l=0.13u ng=15 as={75u*0.34u} ad={75u*0.34u} ps={2*(75u+15*0.34u)} pd={2*(75u+15*0.34u)}  $ unstarved, sized against the starved fall
 XMn     out    in     foot   vss  sg13_lv_nmos w=54u l=0.13u ng=11 as={54u*0.34u} ad={54u*0.34u} ps={2*(54u+11*0.34u)} pd={2*(54u+11*0.34u)}  $ pull-down, 5 um fingers
-XMs     foot   vp     vss    vss  sg13_lv_nmos w=22u l=0.26u ng=4 as={22u*0.34u} ad={22u*0.34u} ps={2*(22u+4*0.34u)} pd={2*(22u+4*0.34u)}  $ 2x min L: flicker, width sets Kp
-Cw_foot foot   vss    1f
+XMs     foot   vp     vss    vss  sg13_lv_nmos w=44u l=0.26u ng=8 as={44u*0.34u} ad={44u*0.34u} ps={2*(44u+8*0.34u)} pd={2*(44u+8*0.34u)}  $ 2x min L: flicker; width sets band 0 at ss, -40 C
+Cw_foot foot   vss    {5*0.21f}
 .ends ring_stage
 
 * ==============================================================================
@@ -115,21 +121,30 @@ XMsw4   plate4 t4     vss    vss  sg13_lv_nmos w=7u l=0.13u as={7u*0.34u} ad={7u
 XMsw5   plate5 t5     vss    vss  sg13_lv_nmos w=8.5u l=0.13u as={8.5u*0.34u} ad={8.5u*0.34u} ps={2*(8.5u+0.34u)} pd={2*(8.5u+0.34u)}  $ Ron C under 40 ps
 XMsw6   plate6 t6     vss    vss  sg13_lv_nmos w=9.5u l=0.13u as={9.5u*0.34u} ad={9.5u*0.34u} ps={2*(9.5u+0.34u)} pd={2*(9.5u+0.34u)}  $ Ron C under 40 ps
 XMsw7   plate7 t7     vss    vss  sg13_lv_nmos w=11u l=0.13u as={11u*0.34u} ad={11u*0.34u} ps={2*(11u+0.34u)} pd={2*(11u+0.34u)}  $ Ron C under 40 ps
-Cw_plate1 plate1 vss 1f
-Cw_plate2 plate2 vss 1f
-Cw_plate3 plate3 vss 1f
-Cw_plate4 plate4 vss 1f
-Cw_plate5 plate5 vss 1f
-Cw_plate6 plate6 vss 1f
-Cw_plate7 plate7 vss 1f
+Cw_plate1 plate1 vss {5*0.21f}
+Cw_plate2 plate2 vss {5*0.21f}
+Cw_plate3 plate3 vss {5*0.21f}
+Cw_plate4 plate4 vss {5*0.21f}
+Cw_plate5 plate5 vss {5*0.21f}
+Cw_plate6 plate6 vss {5*0.21f}
+Cw_plate7 plate7 vss {5*0.21f}
 .ends ring_bank
 
 * ==============================================================================
 * Ring
 * ==============================================================================
 .subckt ring vint vp band0 band1 band2 out vring vdd vss
-* follower and rail decap
-XMfol   vdd    vint   vring  vss  sg13_lv_nmos w=14400u l=0.13u ng=1440 as={14400u*0.34u} ad={14400u*0.34u} ps={2*(14400u+1440*0.34u)} pd={2*(14400u+1440*0.34u)}  $ wide: Vgs under 0.4 V at ss
+* follower, its supply filter and rail decap
+* The follower sits in its own p-well on nBuLay with the well tied to vring,
+* which removes its body effect. The isolbox carries the p-well to nBuLay
+* junction and the nBuLay to substrate junction. The nBuLay is tied to vint,
+* not vdd, so that junction does not couple supply ripple into vring.
+* The follower's drain junction now faces vring, so the drain is fed through an
+* RC filter (about 10 ns) to keep supply ripple off the rail.
+XMfol   vfol   vint   vring  vring sg13_lv_nmos w=14400u l=0.13u ng=1440 as={14400u*0.34u} ad={14400u*0.34u} ps={2*(14400u+1440*0.34u)} pd={2*(14400u+1440*0.34u)}  $ wide: Vgs under 0.4 V at ss
+Xiso    vring  vint   vss    isolbox w=80u l=140u                                    $ follower well, 12 rows of 120 fingers
+XRfil   vdd    vfol   vss    rppd w=40u l=7.7u                                       $ about 50 ohm, 25 mV at 0.5 mA
+XMfil   vss    vfol   vss    vss  sg13_lv_nmos w=1700u l=10u ng=170 as={1700u*0.34u} ad={1700u*0.34u} ps={2*(1700u+170*0.34u)} pd={2*(1700u+170*0.34u)}  $ about 200 pF, NMOS capacitor
 XMdec   vss    vring  vss    vss  sg13_lv_nmos w=600u l=5u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ rail decap, NMOS capacitor
 
 * stages
@@ -144,13 +159,15 @@ Xb2     n2   t1 t2 t3 t4 t5 t6 t7 vss ring_bank
 Xb3     out  t1 t2 t3 t4 t5 t6 t7 vss ring_bank
 
 * wire load
-Cw_n1     n1     vss    1f
-Cw_n2     n2     vss    1f
-Cw_t1     t1     vss    1f
-Cw_t2     t2     vss    1f
-Cw_t3     t3     vss    1f
-Cw_t4     t4     vss    1f
-Cw_t5     t5     vss    1f
-Cw_t6     t6     vss    1f
-Cw_t7     t7     vss    1f
+Cw_vfol   vfol   vss    {40*0.21f}
+Cw_out    out    vss    {120*0.21f}
+Cw_n1     n1     vss    {100*0.21f}
+Cw_n2     n2     vss    {100*0.21f}
+Cw_t1     t1     vss    {130*0.21f}
+Cw_t2     t2     vss    {122*0.21f}
+Cw_t3     t3     vss    {113*0.21f}
+Cw_t4     t4     vss    {103*0.21f}
+Cw_t5     t5     vss    {94*0.21f}
+Cw_t6     t6     vss    {83*0.21f}
+Cw_t7     t7     vss    {72*0.21f}
 .ends ring
