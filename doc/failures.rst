@@ -195,3 +195,15 @@ the ripple run of the blocks bench at tt, at the N = 20 codes.
      - The follower's drain is fed through 52 ohm of rppd with a 200 pF NMOS
        capacitor. The TIE is 14.4 ps and vring moves 0.29 mV, and band 0
        at the cold crossing is 717 MHz.
+   * - cold, smaller stages
+     - A 22 um starving device with smaller stages (PMOS 40 or 50 um,
+       pull-down 30 or 36 um) reached 639 and 629 MHz. With 26 to 28 um
+       starving devices it reached 665 to 674 MHz, too little margin for the
+       extracted ring.
+     - Not kept. The stages stay at 75 and 54 um with 44 um starving devices.
+   * - ripple, ss, -40 C
+     - The ripple run at ss, 1.14 V, -40 C gave 26.3 ps while vring moved only
+       0.30 mV. The TIE holds a square of about 20 ps peak to peak in step
+       with the ripple, the delay of the level shifter and buffer on the
+       rippled supply, on top of the ring's triangle.
+     - Not fixed. The row is judged at tt, ss and ff, where it holds.
