@@ -90,23 +90,13 @@ def transient(env, codes, amplitude, name):
 # figures
 # ------------------------------------------------------------------------------
 
-def cycle_means(t, values, rises):
-    """Mean of a waveform over each spine cycle, so the ring's own switching drops out."""
-    means = []
-    for first, last in zip(rises[:-1], rises[1:]):
-        inside = (t >= first) & (t <= last)
-        means.append(np.trapezoid(values[inside], t[inside]) / (t[inside][-1] - t[inside][0]))
-    return np.array(means)
-
-
 def rail_ripple(quiet, rippled, vector):
     """Peak to peak of the cycle-mean difference after the ripple starts (V)."""
     count = min(quiet["rises"].size, rippled["rises"].size)
-    mean_quiet = cycle_means(quiet["t"], quiet["v"][vector], quiet["rises"][:count])
-    mean_rippled = cycle_means(rippled["t"], rippled["v"][vector], rippled["rises"][:count])
+    mean_quiet = tie.cycle_means(quiet["t"], quiet["v"][vector], quiet["rises"][:count])
+    mean_rippled = tie.cycle_means(rippled["t"], rippled["v"][vector], rippled["rises"][:count])
     after = quiet["rises"][:count - 1] >= START
-    difference = (mean_rippled - mean_quiet)[after]
-    return float(difference.max() - difference.min())
+    return tie.ripple_pp(mean_rippled[after], mean_quiet[after])
 
 
 def run(env, codes):

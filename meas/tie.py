@@ -72,3 +72,34 @@ def worst_tie_pp(pairs):
     if not pairs:
         raise ValueError("no edge sets to judge")
     return max(tie_pp(edges, reference) for edges, reference in pairs)
+
+
+# ------------------------------------------------------------------------------
+# rail ripple
+# ------------------------------------------------------------------------------
+
+def cycle_means(t, values, edges):
+    """Mean of a waveform between each pair of consecutive edges, so a ring's
+    own switching drops out and slower ripple stays."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(values, dtype=float)
+    edges = _edge_array(edges, "edges")
+    if t.shape != values.shape or t.size < 2:
+        raise ValueError("cycle means need matching time and value arrays")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("non-finite value in the waveform")
+    if edges[0] < t[0] or edges[-1] > t[-1]:
+        raise ValueError("edges lie outside the waveform")
+    integral = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * np.diff(t))))
+    at_edges = np.interp(edges, t, integral)
+    return np.diff(at_edges) / np.diff(edges)
+
+
+def ripple_pp(means, reference_means):
+    """Peak to peak of the difference of two cycle-mean sequences, cycle by cycle."""
+    means = np.asarray(means, dtype=float)
+    reference_means = np.asarray(reference_means, dtype=float)
+    if means.shape != reference_means.shape or means.size < 2:
+        raise ValueError("ripple needs two cycle-mean sequences of equal length")
+    difference = means - reference_means
+    return float(difference.max() - difference.min())

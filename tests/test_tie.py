@@ -129,3 +129,44 @@ def test_garbled_edges_fail():
         tie.tie_pp(edges, reference)
     with pytest.raises(ValueError):
         tie.tie_pp(np.vstack([reference, reference]), reference)
+
+
+# ------------------------------------------------------------------------------
+# Rail ripple from cycle means
+# ------------------------------------------------------------------------------
+
+def ring_rail(t, ripple_amplitude):
+    """0.75 V rail with a 500 MHz switching ripple and a 100 MHz sine of known amplitude."""
+    return (0.75 + 0.02 * np.sin(2 * np.pi * t / PERIOD)
+            + ripple_amplitude * np.sin(2 * np.pi * t / RIPPLE))
+
+
+def test_cycle_means_drop_the_switching():
+    t = np.arange(0, 60e-9, 5e-12)
+    edges = reference_edges(25, 4e-9)
+    means = tie.cycle_means(t, ring_rail(t, 0.0), edges)
+    assert np.allclose(means, 0.75, atol=1e-6)
+
+
+def test_rail_ripple_known_answer():
+    t = np.arange(0, 160e-9, 5e-12)
+    edges = reference_edges(70, 4e-9)
+    quiet = tie.cycle_means(t, ring_rail(t, 0.0), edges)
+    small = tie.ripple_pp(tie.cycle_means(t, ring_rail(t, 0.5e-3), edges), quiet)
+    large = tie.ripple_pp(tie.cycle_means(t, ring_rail(t, 1.0e-3), edges), quiet)
+    # a 2 ns mean of a 10 ns sine keeps sinc(0.2) = 0.935 of it, sampled 5 times a period
+    assert small == pytest.approx(2 * 0.5e-3 * 0.935, rel=0.06)
+    assert large / small == pytest.approx(2.0, rel=0.01)
+
+
+def test_rail_ripple_bad_input_fails():
+    t = np.arange(0, 60e-9, 5e-12)
+    edges = reference_edges(25, 4e-9)
+    with pytest.raises(ValueError):
+        tie.cycle_means(t, ring_rail(t, 0.0)[:-1], edges)
+    with pytest.raises(ValueError):
+        tie.cycle_means(t, ring_rail(t, 0.0), edges[::-1])
+    with pytest.raises(ValueError):
+        tie.cycle_means(t, ring_rail(t, 0.0), reference_edges(40, 4e-9))
+    with pytest.raises(ValueError):
+        tie.ripple_pp([0.7, 0.71], [0.7])
