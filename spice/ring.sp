@@ -140,10 +140,12 @@ Cw_plate7 plate7 vss {5*0.21f}
 * junction and the nBuLay to substrate junction. The nBuLay is tied to vint,
 * not vdd, so that junction does not couple supply ripple into vring.
 * The follower's drain junction now faces vring, so the drain is fed through an
-* RC filter (about 10 ns) to keep supply ripple off the rail.
+* RC filter (about 40 ns) to keep supply ripple off the rail. The resistor also
+* limits the ring at its fastest codes on fast, hot corners, where the output
+* path fails above about 2.2 GHz. At 500 MHz it drops about 0.1 V.
 XMfol   vfol   vint   vring  vring sg13_lv_nmos w=14400u l=0.13u ng=1440 as={14400u*0.34u} ad={14400u*0.34u} ps={2*(14400u+1440*0.34u)} pd={2*(14400u+1440*0.34u)}  $ wide: Vgs under 0.4 V at ss
 Xiso    vring  vint   vss    isolbox w=80u l=140u                                    $ follower well, 12 rows of 120 fingers
-XRfil   vdd    vfol   vss    rppd w=40u l=7.7u                                       $ about 50 ohm, 25 mV at 0.5 mA
+XRfil   vdd    vfol   vss    rppd w=40u l=31u                                        $ about 200 ohm, caps the top frequency at ff, 125 C
 XMfil   vss    vfol   vss    vss  sg13_lv_nmos w=1700u l=10u ng=170 as={1700u*0.34u} ad={1700u*0.34u} ps={2*(1700u+170*0.34u)} pd={2*(1700u+170*0.34u)}  $ about 200 pF, NMOS capacitor
 XMdec   vss    vring  vss    vss  sg13_lv_nmos w=600u l=5u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ rail decap, NMOS capacitor
 
