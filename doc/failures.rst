@@ -207,3 +207,12 @@ the ripple run of the blocks bench at tt, at the N = 20 codes.
        with the ripple, the delay of the level shifter and buffer on the
        rippled supply, on top of the ring's triangle.
      - Not fixed. The row is judged at tt, ss and ff, where it holds.
+   * - crossing ff, 1.14 V, 125 C
+     - With 52 ohm in the follower's drain filter, band 0 at its fastest codes
+       ran the ring at 2.83 GHz. The level shifter still toggled, but the
+       buffer no longer drove the spine, so the blocks bench stopped at its
+       first point. At ss with bcs passives the spine gave a few erratic
+       edges, which read as 108 MHz.
+     - The filter resistor is about 200 ohm. Its drop at the fastest codes
+       holds band 0 at 1942 MHz there, while band 0 at ss, -40 C falls only
+       from 717 to 681 MHz.

@@ -19,7 +19,7 @@ its segment's column. The follower is 12 rows of 120 fingers (75 by 132 um)
 inside its own isolated p-well of 80 by 140 um, and the rail decap (60
 fingers of 10 by 5 um, about 56 by 66 um) lies between the follower and the
 stage rows. The follower's drain filter (170 NMOS capacitor fingers of 10 by
-10 um in a 17 by 10 array, about 190 by 115 um, and a 40 by 7.7 um rppd
+10 um in a 17 by 10 array, about 190 by 115 um, and a 40 by 31 um rppd
 resistor) is placed on the far side of the follower. vring is a wide rail across the follower, the decap and the
 stage rows, and its wire capacitance is negligible beside the decap.
 
@@ -129,6 +129,8 @@ reverse biased. The nBuLay must not go to vdd, because the p-well junction
 (about 10 pF) would then couple supply ripple into the rail.
 
 The follower's drain junction faces vring once the well is isolated. The
-drain is therefore fed from vdd through about 52 ohm of rppd with a 200 pF
-NMOS capacitor, a pole near 15 MHz. The drop across the resistor is about
-25 mV at 500 MHz and does not reduce vring, which is set by the gate.
+drain is therefore fed from vdd through about 200 ohm of rppd with a 200 pF
+NMOS capacitor, a pole near 4 MHz. The drop across the resistor is about
+0.1 V at 500 MHz and does not reduce vring, which is set by the gate. At the
+fastest codes on fast, hot corners the drop pushes the follower toward
+triode, which keeps the ring below the frequency the output path can pass.
