@@ -13,7 +13,7 @@ each edge against the edge of the same index in the quiet run. A
 least-squares line in time is fitted to that TIE and subtracted, which takes
 out the offset and the mean frequency change, since the loop's integral path
 removes the mean frequency in use. The figure is the peak to peak of what is
-left. The square starts a quarter period into its high half, so its running
+left. The square starts in the middle of a high half, so its running
 integral has zero mean and the RL CL node gets no DC step from the start."""
 
 import os
