@@ -216,3 +216,12 @@ the ripple run of the blocks bench at tt, at the N = 20 codes.
      - The filter resistor is about 200 ohm. Its drop at the fastest codes
        holds band 0 at 1942 MHz there, while band 0 at ss, -40 C falls only
        from 717 to 681 MHz.
+   * - crossing ff, 1.14 V, 125 C
+     - With the follower's body effect removed, vring follows vint to within
+       about 80 mV on the fast, hot corner, so at the slowest codes (coarse
+       63, fine 255, band 7, vint 0.589 V) the ring still runs at 351 MHz,
+       above the 300 MHz needed for N = 12, and the blocks bench stops at the
+       N = 12 code search. The previous ring gave 264 MHz there, and the
+       isolated follower with 22 um starving devices gives 309 MHz.
+     - Not fixed. The coarse DAC must reach about 50 mV lower vint at this
+       crossing, or band 7 must carry more capacitance.
