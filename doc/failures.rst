@@ -203,7 +203,7 @@ the ripple run of the blocks bench at tt, at the N = 20 codes.
      - Not kept. The stages stay at 75 and 54 um with 44 um starving devices.
    * - ripple, ss, -40 C
      - The ripple run at ss, 1.14 V, -40 C gave 26.3 ps while vring moved only
-       0.30 mV. The TIE holds a square of about 20 ps peak to peak in step
+       0.30 mV (27.6 ps and 0.10 mV with the 200 ohm drain filter). The TIE holds a square of about 20 ps peak to peak in step
        with the ripple, the delay of the level shifter and buffer on the
        rippled supply, on top of the ring's triangle.
      - Not fixed. The row is judged at tt, ss and ff, where it holds.
