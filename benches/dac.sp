@@ -1,4 +1,4 @@
-dac static transfer, fine DNL and vint pole
+DAC static transfer, fine DNL and vint pole
 * ==============================================================================
 * dac.sp    Static transfer and vint pole of the DAC
 * ==============================================================================
@@ -13,11 +13,14 @@ dac static transfer, fine DNL and vint pole
 Vsup      vdd  0    {vdd}
 Vgnd      vss  0    0
 
-* Ratiometric reference. The bias current is copied from vdd across an rppd,
-* so the bench reference follows the resistor corner the way the bias block does.
-XRbias    vdd  nbias vss rppd w=0.5u l=233u
-Vbias     nbias vss  0
-Fref      iref vss  Vbias 1
+* bias block, its pump output loaded by the pump's input diode
+Xbias     iref_pump iref vbp vdd vss bias
+XMpump    iref_pump iref_pump vdd vdd sg13_lv_pmos w=30u l=4u ng=5 as={30u*0.34u} ad={30u*0.34u} ps={2*(30u+5*0.34u)} pd={2*(30u+5*0.34u)}
+
+* wire load
+Cw_iref   iref vss 5f
+Cw_vint   vint vss 5f
+Cw_vbp    vbp  vss 5f
 
 * ------------------------------------------------------------------------------
 * Code inputs

@@ -1,41 +1,43 @@
-Charge pump testbench
+Charge pump testbench at the lock point
 * ==============================================================================
 * pump.sp    Pump currents, up/down mismatch and lock charge
 * ==============================================================================
+* Wire load: every net between blocks carries 5 fF to vss, as at the top level.
+
 .option method=trap
 
 * ------------------------------------------------------------------------------
-* Supplies and bias
+* Supply
 * ------------------------------------------------------------------------------
 Vdd      vdd     0       {vdd}
-Vbp      vbp     0       0.70
-* The bias block is replaced by an ideal 10 uA sink on iref, as a bench stand-in.
-Iref     iref    0       10u
 
 * ------------------------------------------------------------------------------
-* Static currents with vp forced
+* Static currents with vp forced, own bias block
 * ------------------------------------------------------------------------------
+Xbias    iref     iref_dac  vbp  vdd 0 bias
+XMdac    iref_dac iref_dac  vdd  vdd sg13_lv_pmos w=8u l=2u as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)}
 Vup      up      0       0
 Vupb     upb     0       {vdd}
 Vdn      dn      0       0
 Vdnb     dnb     0       {vdd}
-Vsel0    isel0   0       0
-Vsel1    isel1   0       0
 Vsel2    isel2   0       0
-Vvp      vp      0       0.70
-Xdut     up upb dn dnb isel0 isel1 isel2 iref vbp vp vdd 0 pump
+Vvp      vp      0       0.7
+Xdut     up upb dn dnb 0 0 isel2 iref vbp vp vdd 0 pump
+Cw_iref  iref    0       5f
+Cw_vbp   vbp     0       5f
 
 * ------------------------------------------------------------------------------
-* Lock charge, detector driving the pump
+* Lock charge, detector driving the pump at isel 4, own bias block
 * ------------------------------------------------------------------------------
 .subckt tb_inv a y vdd vss
 XMN      y  a  vss vss sg13_lv_nmos w=1u l=0.13u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}
 XMP      y  a  vdd vdd sg13_lv_pmos w=2u l=0.13u as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)}
 .ends tb_inv
 
-* 25 MHz clocks, 100 ps edges, 1 kohm source, inverter pair
-Vref     refs    0       pulse(0 {vdd} 2n 100p 100p 19.9n 40n)
-Vfb      fbs     0       pulse(0 {vdd} 2n 100p 100p 19.9n 40n)
+* Equal edges at 2 ns and 12 ns. The first pair clears the detector, the
+* second is measured.
+Vref     refs    0       pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
+Vfb      fbs     0       pulse(0 {vdd} 2n 100p 100p 4.9n 10n)
 Rref     refs    refr    1k
 Rfb      fbs     fbr     1k
 Xref1    refr    refm    vdd 0 tb_inv
@@ -43,86 +45,182 @@ Xref2    refm    ref     vdd 0 tb_inv
 Xfb1     fbr     fbm     vdd 0 tb_inv
 Xfb2     fbm     fb      vdd 0 tb_inv
 
-* vpl sees only the block's own Rp and Cp2, at isel 4
-Vbpl     vbpl    0       0.70
-Irefl    irefl   0       10u
-Vlsel0   lsel0   0       0
-Vlsel1   lsel1   0       0
 Vlsel2   lsel2   0       {vdd}
+Xbiasl   irefl   irefl_dac vbpl vdd 0 bias
+XMdacl   irefl_dac irefl_dac vdd vdd sg13_lv_pmos w=8u l=2u as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)}
 Xpfd     ref fb lup lupb ldn ldnb vdd 0 pfd
-Xlock    lup lupb ldn ldnb lsel0 lsel1 lsel2 irefl vbpl vpl vdd 0 pump
+Xlock    lup lupb ldn ldnb 0 0 lsel2 irefl vbpl vpl vdd 0 pump
+
+* retiming flop and logic clock on ref and fb
+Cref     ref     0       15f
+Cfb      fb      0       12f
+
+* wire load
+Cw_ref   ref     0       5f
+Cw_fb    fb      0       5f
+Cw_lup   lup     0       5f
+Cw_lupb  lupb    0       5f
+Cw_ldn   ldn     0       5f
+Cw_ldnb  ldnb    0       5f
+Cw_vpl   vpl     0       5f
+Cw_vbpl  vbpl    0       5f
+Cw_irefl irefl   0       5f
+
+* The operating point can leave a detector flop set, so both start cleared.
+.nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.xfu.qb)={vdd} v(xpfd.xfd.qb)={vdd}
+.ic v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.xfu.qb)={vdd} v(xpfd.xfd.qb)={vdd}
+
+* AC probe for Rp and the capacitance on vpl
+Iprobe   0       vpl     dc 0 ac 1
 
 .control
 set num_threads=1
+
+* ==============================================================================
+* Operating point of vbp
+* ==============================================================================
+* vp is moved onto vbp three times so that Rp carries no current.
 op
 let vhigh = v(vdd)
 set vh = "$&vhigh"
+let vnow = v(vbp)
+set vnow = "$&vnow"
+alter vvp dc = $vnow
+op
+let vnow = v(vbp)
+set vnow = "$&vnow"
+alter vvp dc = $vnow
+op
+let vnow = v(vbp)
+set vbp0 = "$&vnow"
+alter vvp dc = $vbp0
 
-* isel 0
-alter vsel2 dc = 0
-alter vup dc = 0
-alter vupb dc = $vh
-alter vdn dc = 0
-alter vdnb dc = $vh
-dc vvp 0.55 0.85 0.075
-set off0 = $curplot
-alter vup dc = $vh
-alter vupb dc = 0
-dc vvp 0.55 0.85 0.075
-set up0 = $curplot
-alter vup dc = 0
-alter vupb dc = $vh
-alter vdn dc = $vh
-alter vdnb dc = 0
-dc vvp 0.55 0.85 0.075
-set dn0 = $curplot
+* ==============================================================================
+* Rp, from both switches off
+* ==============================================================================
+let dv = 0.02
+let vlo = $vbp0 - dv
+let vhi = $vbp0 + dv
+dc vvp $&vlo $&vhi 0.04
+let rp = ((v(vp)[1] - v(vbp)[1]) - (v(vp)[0] - v(vbp)[0])) / abs(vvp#branch[1] - vvp#branch[0])
+set rp_value = "$&rp"
 
-* isel 4
-alter vsel2 dc = $vh
-alter vup dc = 0
-alter vupb dc = $vh
-alter vdn dc = 0
-alter vdnb dc = $vh
-dc vvp 0.55 0.85 0.075
-set off4 = $curplot
-alter vup dc = $vh
-alter vupb dc = 0
-dc vvp 0.55 0.85 0.075
-set up4 = $curplot
-alter vup dc = 0
-alter vupb dc = $vh
-alter vdn dc = $vh
-alter vdnb dc = 0
-dc vvp 0.55 0.85 0.075
-set dn4 = $curplot
+* ==============================================================================
+* Currents over vbp plus and minus Icp Rp, isel 0 and 4
+* ==============================================================================
+* Icp is first taken at vp = vbp, then the window is swept in eight steps with
+* up on, down on and both off. Currents are taken against the both-off state.
+setplot const
+let worst = 0
+let icp_at = vector(4)
+foreach sel 0 4
+  if $sel = 4
+    alter vsel2 dc = $vh
+  else
+    alter vsel2 dc = 0
+  end
 
-* currents against the both-off state
-let iup0 = {$up0}.vvp#branch - {$off0}.vvp#branch
-let idn0 = {$off0}.vvp#branch - {$dn0}.vvp#branch
-let iup4 = {$up4}.vvp#branch - {$off4}.vvp#branch
-let idn4 = {$off4}.vvp#branch - {$dn4}.vvp#branch
-let err0 = abs(iup0 - idn0) / ((iup0 + idn0) / 2) * 100
-let err4 = abs(iup4 - idn4) / ((iup4 + idn4) / 2) * 100
-print v(v-sweep) iup0 idn0 err0 iup4 idn4 err4
-* figures at vp = vbp, the third point
-let icp_up_ua_isel0 = iup0[2] * 1e6
-let icp_dn_ua_isel0 = idn0[2] * 1e6
-let icp_up_ua_isel4 = iup4[2] * 1e6
-let icp_dn_ua_isel4 = idn4[2] * 1e6
-let mismatch_pct = max(vecmax(err0), vecmax(err4))
-print icp_up_ua_isel0
-print icp_dn_ua_isel0
-print icp_up_ua_isel4
-print icp_dn_ua_isel4
-print mismatch_pct
+  alter vup dc = $vh
+  alter vupb dc = 0
+  alter vdn dc = 0
+  alter vdnb dc = $vh
+  op
+  let iup_mid = i(vvp)
+  set iup_mid = "$&iup_mid"
+  alter vup dc = 0
+  alter vupb dc = $vh
+  op
+  let ioff_mid = i(vvp)
+  set ioff_mid = "$&ioff_mid"
+  setplot const
+  let icp = $iup_mid - $ioff_mid
+  let span = icp * $rp_value
+  let vlo = $vbp0 - span
+  let vhi = $vbp0 + span
+  let vstep = 2 * span / 8
+  set vlo = "$&vlo"
+  set vhi = "$&vhi"
+  set vstep = "$&vstep"
+  set icp_$sel = "$&icp"
+  set span_$sel = "$&span"
 
-* net charge into vp over the 5th reference cycle
-* Charge through Rp is read from Vbpl. The Cp2 term takes the nominal 16 pF and is
-* small because vpl has settled by then.
-tran 50p 203n
-meas tran qrp integ i(vbpl) from=162n to=202n
-meas tran vstart find v(vpl) at=162n
-meas tran vend find v(vpl) at=202n
-let charge_per_cycle_fc = (qrp + 16p * (vend - vstart)) * 1e15
-print charge_per_cycle_fc
+  dc vvp $vlo $vhi $vstep
+  set off_plot = $curplot
+  alter vup dc = $vh
+  alter vupb dc = 0
+  dc vvp $vlo $vhi $vstep
+  set up_plot = $curplot
+  alter vup dc = 0
+  alter vupb dc = $vh
+  alter vdn dc = $vh
+  alter vdnb dc = 0
+  dc vvp $vlo $vhi $vstep
+  set dn_plot = $curplot
+  alter vdn dc = 0
+  alter vdnb dc = $vh
+
+  setplot const
+  let iup = {$up_plot}.vvp#branch - {$off_plot}.vvp#branch
+  let idn = {$off_plot}.vvp#branch - {$dn_plot}.vvp#branch
+  let err = abs(iup - idn) / ((iup + idn) / 2) * 100
+  let errmax = vecmax(err)
+  set err_$sel = "$&errmax"
+  let iupc = iup[4] * 1e6
+  let idnc = idn[4] * 1e6
+  set iup_$sel = "$&iupc"
+  set idn_$sel = "$&idnc"
+  if errmax gt worst
+    let worst = errmax
+  end
+end
+let mismatch_pct = worst
+set mismatch_value = "$&worst"
+
+* ==============================================================================
+* Lock charge
+* ==============================================================================
+* The charge is what the capacitance on vpl holds 3 ns after the edge, plus
+* what has left through Rp by then, both taken from the netlist by AC.
+op
+let vhalf = v(vdd) / 2
+set vm = "$&vhalf"
+ac dec 1 10 100meg
+let rpl = mag(v(vpl)[0] - v(vbpl)[0])
+let yvp = 1 / v(vpl)[length(v(vpl)) - 1]
+let cvp = imag(yvp) / (2 * pi * 1e8)
+set rpl_value = "$&rpl"
+set cvp_value = "$&cvp"
+tran 2p 16n 0 10p
+meas tran te when v(ref)=$vm rise=2
+let t1 = te - 0.5e-9
+let t2 = te + 3e-9
+meas tran va find v(vpl) at=$&t1
+meas tran vb find v(vpl) at=$&t2
+let irp = (v(vpl) - v(vbpl)) / $rpl_value
+meas tran qr integ irp from=$&t1 to=$&t2
+let charge = ($cvp_value * (vb - va) + qr) * 1e15
+set charge_value = "$&charge"
+
+* ==============================================================================
+* Figures
+* ==============================================================================
+setplot const
+let vbp_v             = $vbp0
+let rp_kohm           = $rp_value / 1000
+let cp_pf             = $cvp_value * 1e12
+let icp_up_ua_isel0   = $iup_0
+let icp_dn_ua_isel0   = $idn_0
+let icp_up_ua_isel4   = $iup_4
+let icp_dn_ua_isel4   = $idn_4
+let window_mv_isel0   = $span_0 * 1000
+let window_mv_isel4   = $span_4 * 1000
+let mismatch_isel0    = $err_0
+let mismatch_isel4    = $err_4
+let mismatch_pct      = $mismatch_value
+let lock_charge_fc    = $charge_value
+print vbp_v rp_kohm cp_pf
+print icp_up_ua_isel0 icp_dn_ua_isel0 icp_up_ua_isel4 icp_dn_ua_isel4
+print window_mv_isel0 window_mv_isel4 mismatch_isel0 mismatch_isel4
+print mismatch_pct lock_charge_fc
 .endc
+.end

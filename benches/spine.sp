@@ -1,0 +1,102 @@
+Output duty cycle at the clock spine
+* ==============================================================================
+* spine.sp    Level shifter, buffer and spine duty cycle
+* ==============================================================================
+* Wire load: every net between blocks carries 5 fF to vss, as at the top level.
+
+.option method=trap
+.param fclk = 500e6
+.param vr   = 0.8
+.param tclk = {1/fclk}
+.param tedge = 300p
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+Vdd      vdd     0       {vdd}
+Vring    vring   0       {vr}
+
+* ------------------------------------------------------------------------------
+* Ring-like drive
+* ------------------------------------------------------------------------------
+* 300 ps edges at the ring's swing through the ring's output resistance
+Vsrc     src     0       pulse(0 {vr} 1n {tedge} {tedge} {tclk/2-tedge} {tclk})
+Rsrc     src     ring_out 2k
+
+* ------------------------------------------------------------------------------
+* Level shifter, buffer with the spine, divider on clk_int
+* ------------------------------------------------------------------------------
+Xlvl     ring_out vring clk_int vdd 0 lvlshift
+Xbuf     clk_int vdd clk_out vdd 0 buffer
+Xpre     clk_int mc pre_out vdd 0 prescaler
+Xcnt     pre_out p0 p1 p2 p3 s vdd mc fb fbb vdd 0 counter
+
+* N = 20
+Vp0      p0      0       0
+Vp1      p1      0       {vdd}
+Vp2      p2      0       0
+Vp3      p3      0       {vdd}
+Vs       s       0       0
+
+* detector and flop inputs on fb and fbb
+Cfb      fb      0       12f
+Cfbb     fbb     0       3f
+
+* spine
+Cspine   clk_out 0       1p
+
+* wire load
+Cw_ring_out ring_out 0   5f
+Cw_vring    vring    0   5f
+Cw_clk_int  clk_int  0   5f
+Cw_mc       mc       0   5f
+Cw_pre_out  pre_out  0   5f
+Cw_fb       fb       0   5f
+Cw_fbb      fbb      0   5f
+
+.control
+set num_threads=1
+
+* ==============================================================================
+* Duty at 300 and 500 MHz, ring swing 0.55 and 0.8 V
+* ==============================================================================
+* The coupling node of the level shifter settles in about 20 ns, so edges are
+* taken after 30 ns.
+set duty_min = 100
+set duty_max = 0
+set runs = 0
+foreach freq 300e6 500e6
+  foreach rail 0.55 0.8
+    alterparam fclk = $freq
+    alterparam vr = $rail
+    reset
+    tran 5p 40n 0 5p
+    let vhalf = v(vdd)[0] / 2
+    set vh = "$&vhalf"
+    let count = $runs + 1
+    set runs = "$&count"
+    meas tran r1_$runs when v(clk_out)=$vh rise=1 td=30n
+    let first = r1_$runs
+    meas tran f1_$runs when v(clk_out)=$vh fall=1 td=$&first
+    meas tran r2_$runs when v(clk_out)=$vh rise=2 td=30n
+    let duty = 100 * (f1_$runs - r1_$runs) / (r2_$runs - r1_$runs)
+    let period_ns = (r2_$runs - r1_$runs) * 1e9
+    echo "duty at $freq Hz, vring $rail V: $&duty %, period $&period_ns ns"
+    if duty lt $duty_min
+      set duty_min = "$&duty"
+    end
+    if duty gt $duty_max
+      set duty_max = "$&duty"
+    end
+  end
+end
+
+* ==============================================================================
+* Figures
+* ==============================================================================
+let duty_runs    = $runs
+let duty_min_pct = $duty_min
+let duty_max_pct = $duty_max
+print duty_runs duty_min_pct duty_max_pct
+.endc
+.end
