@@ -6,7 +6,7 @@ CONFIG  := signoff/satloop.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/satloop.sim
 
-.PHONY: deps test lock signoff sizing blocks tran10 timing-run loop-full crossing clean
+.PHONY: deps test lock signoff sizing blocks tran10 timing-run loop-full crossing block-crossings clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -44,6 +44,21 @@ loop-full:
 
 crossing:
 	signoff sim benches/extra.toml blocks --corner ss_cold
+
+# ------------------------------------------------------------------------------
+# block benches at the crossings, one run at a time
+# ------------------------------------------------------------------------------
+CROSSINGS     := ss_cold ff_hot_low ss_bcs ff_wcs
+BLOCK_BENCHES := pfd pump dac spine bias divider
+
+block-crossings:
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(BLOCK_BENCHES); do \
+	    signoff sim benches/extra.toml $$bench --corner $$corner --samples 0 || status=1; \
+	  done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

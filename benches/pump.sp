@@ -70,8 +70,6 @@ Cw_irefl irefl   0       5f
 .nodeset v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.xfu.qb)={vdd} v(xpfd.xfd.qb)={vdd}
 .ic v(xpfd.qu)=0 v(xpfd.qd)=0 v(xpfd.xfu.qb)={vdd} v(xpfd.xfd.qb)={vdd}
 
-* AC probe for Rp and the capacitance on vpl
-Iprobe   0       vpl     dc 0 ac 1
 
 .control
 set num_threads=1
@@ -179,15 +177,14 @@ set mismatch_value = "$&worst"
 * ==============================================================================
 * Lock charge
 * ==============================================================================
-* The charge is what the capacitance on vpl holds 3 ns after the edge, plus
-* what has left through Rp by then, both taken from the netlist by AC.
+* The charge is what Cp2 holds 3 ns after the edge, plus what has left through
+* Rp by then. Both values come from the run's own netlist, and the junctions and
+* wire on vpl, under 1 % of Cp2, are left out.
 op
 let vhalf = v(vdd) / 2
 set vm = "$&vhalf"
-ac dec 1 10 100meg
-let rpl = mag(v(vpl)[0] - v(vbpl)[0])
-let yvp = 1 / v(vpl)[length(v(vpl)) - 1]
-let cvp = imag(yvp) / (2 * pi * 1e8)
+let rpl = @n.xlock.xrp.nr1[r_dc]
+let cvp = @c.xlock.xcp.c1[capacitance]
 set rpl_value = "$&rpl"
 set cvp_value = "$&cvp"
 tran 2p 16n 0 10p

@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import divider       # noqa: E402
 import fullloop      # noqa: E402
 import netcheck      # noqa: E402
 import oscillator    # noqa: E402
@@ -73,6 +74,7 @@ def range_figures(env):
     say("f_b7_slow_mhz", slow["f_mhz"])
     say("f_max_mhz", fast["f_mhz"])
     say("f_min_mhz", slow["f_mhz"])
+    return fast
 
 
 def coarse_level(env):
@@ -99,6 +101,14 @@ def bias_figures(env):
         say(name, spicerun.require(figures, [name], "bias")[0])
 
 
+def divider_figures(env, fast):
+    result = divider.headroom(env, fast["f_mhz"], fast["vring_v"])
+    say("divider_top_mhz", result["top_mhz"])
+    say("divider_headroom_pct", result["headroom_pct"])
+    say("divider_runs", result["runs"])
+    say("divider_cpu_s", result["cpu_s"])
+
+
 def band_overlap(env, level):
     """Smallest overlap of adjacent bands over the fine range, as a share of the narrower band."""
     points = [dict(coarse=level["coarse"], fine=f, band=b) for b in range(8) for f in (0, 255)]
@@ -112,7 +122,8 @@ def band_overlap(env, level):
 
 def blocks(env):
     bias_figures(env)
-    range_figures(env)
+    fast = range_figures(env)
+    divider_figures(env, fast)
     level = coarse_level(env)
     band_overlap(env, level)
     for n in (12, 20):

@@ -92,11 +92,42 @@ foreach freq 300e6 500e6
 end
 
 * ==============================================================================
+* Lowest ring rail, 100 MHz
+* ==============================================================================
+* vring falls to about 0.42 V at the slowest codes on the fast corner. Every
+* input cycle must still give exactly one spine cycle.
+alterparam fclk = 100e6
+alterparam vr = 0.42
+reset
+tran 5p 115n 0 5p
+let vhalf = v(vdd)[0] / 2
+set vh = "$&vhalf"
+meas tran low_in_first when v(ring_out)=0.21 rise=1 td=30n
+meas tran low_in_last  when v(ring_out)=0.21 rise=9 td=30n
+let window_start = low_in_first - 1e-9
+let window_stop  = low_in_last - 1e-9
+set window_start = "$&window_start"
+set window_stop  = "$&window_stop"
+linearize v(clk_out)
+let points = length(time)
+let last = points - 1
+let before = points - 2
+let above = v(clk_out) gt $vh
+let rising = above[1,$&last] - above[0,$&before]
+let times = time[1,$&last]
+let inside = (times gt $window_start) * (times lt $window_stop)
+let hits = inside * (rising gt 0.5)
+let low_rail_edges = mean(hits) * length(hits)
+let low_rail_edge_errors = abs(low_rail_edges - 8)
+set low_errors = "$&low_rail_edge_errors"
+
+* ==============================================================================
 * Figures
 * ==============================================================================
 let duty_runs    = $runs
 let duty_min_pct = $duty_min
 let duty_max_pct = $duty_max
-print duty_runs duty_min_pct duty_max_pct
+let low_rail_edge_errors = $low_errors
+print duty_runs duty_min_pct duty_max_pct low_rail_edge_errors
 .endc
 .end

@@ -80,6 +80,17 @@ unless a corner is named. The fix is in the netlist as it now stands.
        40 ps after its clock edge.
      - A two-inverter buffer on inp and inn, the first one widened as a trim.
        The threshold is -8.6 ps at tt and within 10.2 ps over corners.
+   * - pfd
+     - With the detector driving the pump on its own bias, equal edges left a
+       net charge of -3.4 fC at tt and -4.6 fC at ss, because the up side
+       delivers less charge than the down side during the reset overlap. The
+       offset of zero net charge was 38 ps at tt and 66 ps at ss, while the
+       retiming flop's threshold on the same nets was 27 and 42 ps, 23 ps
+       apart at ss (pfd bench).
+     - The up side's upb inverter is skewed (NMOS 3 um, PMOS 1.1 um), so the
+       up switch opens early and closes late by an amount that grows at the
+       slow corner. A flop with a matched clock buffer and a trimmed data
+       delay was tried first and left 20.3 ps at ss, so the flop is unchanged.
    * - lvlshift
      - A resistor fed back from the inverter output to its gate moved the bias
        90 mV off the trip point, for a duty cycle of 47 to 55 %.

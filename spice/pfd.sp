@@ -55,12 +55,12 @@ Cw_qb        qb     vss 1f
 * ------------------------------------------------------------------------------
 * The inverted side passes an always-on transmission gate in place of the first
 * inverter, so both outputs see two stages of similar delay.
-.subckt pfd_split q out outb vdd vss
+.subckt pfd_split q out outb vdd vss wnb=1.5u wpb=3u
 X1     q  qi   vdd vss pfd_inv wn=0.5u wp=1u
 X2     qi out  vdd vss pfd_inv wn=1.5u wp=3u
 XMTN   qt  vdd q   vss sg13_lv_nmos w={0.5u} l=0.13u  as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ always-on pass gate
 XMTP   qt  vss q   vdd sg13_lv_pmos w={0.5u} l=0.13u  as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ always-on pass gate
-X3     qt outb vdd vss pfd_inv wn=1.5u wp=3u
+X3     qt outb vdd vss pfd_inv wn={wnb} wp={wpb}
 
 * weak keeper aligns the crossings
 XMKN1  outb out vss vss sg13_lv_nmos w={0.3u} l=0.13u  as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)}  $ weak keeper
@@ -87,7 +87,12 @@ XR     qu qd rb    vdd vss pfd_nand2 wn=4u wp=4u
 XRD    rb  clrb  vss  rppd w=0.5u l=0.5u  $ one square into the clear load
 
 * outputs
-XSU    qu up upb   vdd vss pfd_split
+* The pump's up side delivers less charge than its down side while both are on
+* in the reset overlap, which left the net charge at equal edges near -3 fC at
+* tt and -4.6 fC at ss. The up side's upb inverter is skewed (strong NMOS, weak
+* PMOS) so the up switch opens early and closes late, by an amount that grows
+* at the slow corner like the shortfall does.
+XSU    qu up upb   vdd vss pfd_split wnb=3u wpb=1.1u
 XSD    qd dn dnb   vdd vss pfd_split
 
 Cw_qu        qu     vss 1f

@@ -9,29 +9,15 @@
 * ------------------------------------------------------------------------------
 * Input buffers
 * ------------------------------------------------------------------------------
-* clk and data each enter through the same first inverter, so ref and fb
-* carry equal loads. The clock pair drives 6 um of latch gates and lags by about
-* 120 ps, and the data path carries four inverters, the last two small, to
-* place the decision threshold at the detector's balance point.
-XM32 ca    clk   vdd   vdd  sg13_lv_pmos w=1.5u l=0.13u as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)}  $ same input load as data
-XM33 ca    clk   vss   vss  sg13_lv_nmos w=0.75u l=0.13u as={0.75u*0.34u} ad={0.75u*0.34u} ps={2*(0.75u+0.34u)} pd={2*(0.75u+0.34u)}  $ same input load as data
-XM34 ck    ca    vdd   vdd  sg13_lv_pmos w=6u   l=0.13u as={6u*0.34u}   ad={6u*0.34u}   ps={2*(6u+0.34u)}   pd={2*(6u+0.34u)}    $ drives tail and precharge, 6 um
-XM35 ck    ca    vss   vss  sg13_lv_nmos w=3u   l=0.13u as={3u*0.34u}   ad={3u*0.34u}   ps={2*(3u+0.34u)}   pd={2*(3u+0.34u)}    $ drives tail and precharge, 6 um
+* The data path carries two inverters and clk none. The latch decides some 40 ps
+* after its clock edge, and the buffers move that point back to the pin balance.
 
-XM24 ia1   inp   vdd   vdd  sg13_lv_pmos w=1.5u l=0.13u as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)}  $ same input load as clk
-XM25 ia1   inp   vss   vss  sg13_lv_nmos w=0.75u l=0.13u as={0.75u*0.34u} ad={0.75u*0.34u} ps={2*(0.75u+0.34u)} pd={2*(0.75u+0.34u)}  $ same input load as clk
-XM36 ia2   ia1   vdd   vdd  sg13_lv_pmos w=0.6u l=0.13u as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)}  $ delay, threshold trim
-XM37 ia2   ia1   vss   vss  sg13_lv_nmos w=0.3u l=0.13u as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)}  $ delay, threshold trim
-XM38 ia    ia2   vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)}  $ delay, threshold trim
-XM39 ia    ia2   vss   vss  sg13_lv_nmos w=0.15u l=0.13u as={0.15u*0.34u} ad={0.15u*0.34u} ps={2*(0.15u+0.34u)} pd={2*(0.15u+0.34u)}  $ delay, threshold trim
-XM40 ib2   ib1   vdd   vdd  sg13_lv_pmos w=0.6u l=0.13u as={0.6u*0.34u} ad={0.6u*0.34u} ps={2*(0.6u+0.34u)} pd={2*(0.6u+0.34u)}  $ delay, threshold trim
-XM41 ib2   ib1   vss   vss  sg13_lv_nmos w=0.3u l=0.13u as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)}  $ delay, threshold trim
-XM42 ib    ib2   vdd   vdd  sg13_lv_pmos w=0.3u l=0.13u as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)}  $ delay, threshold trim
-XM43 ib    ib2   vss   vss  sg13_lv_nmos w=0.15u l=0.13u as={0.15u*0.34u} ad={0.15u*0.34u} ps={2*(0.15u+0.34u)} pd={2*(0.15u+0.34u)}  $ delay, threshold trim
+XM24 ia    inp   vdd   vdd  sg13_lv_pmos w=1.5u l=0.13u as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)}  $ sets data delay, threshold trim
+XM25 ia    inp   vss   vss  sg13_lv_nmos w=0.75u l=0.13u as={0.75u*0.34u} ad={0.75u*0.34u} ps={2*(0.75u+0.34u)} pd={2*(0.75u+0.34u)}  $ sets data delay, threshold trim
 XM26 da    ia    vdd   vdd  sg13_lv_pmos w=2u   l=0.13u as={2u*0.34u}   ad={2u*0.34u}   ps={2*(2u+0.34u)}   pd={2*(2u+0.34u)}    $ drives 2u pair gate
 XM27 da    ia    vss   vss  sg13_lv_nmos w=1u   l=0.13u as={1u*0.34u}   ad={1u*0.34u}   ps={2*(1u+0.34u)}   pd={2*(1u+0.34u)}    $ drives 2u pair gate
-XM28 ib1   inn   vdd   vdd  sg13_lv_pmos w=1.5u l=0.13u as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)}  $ same input load as clk
-XM29 ib1   inn   vss   vss  sg13_lv_nmos w=0.75u l=0.13u as={0.75u*0.34u} ad={0.75u*0.34u} ps={2*(0.75u+0.34u)} pd={2*(0.75u+0.34u)}  $ same input load as clk
+XM28 ib    inn   vdd   vdd  sg13_lv_pmos w=1.5u l=0.13u as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)}  $ sets data delay, threshold trim
+XM29 ib    inn   vss   vss  sg13_lv_nmos w=0.75u l=0.13u as={0.75u*0.34u} ad={0.75u*0.34u} ps={2*(0.75u+0.34u)} pd={2*(0.75u+0.34u)}  $ sets data delay, threshold trim
 XM30 db    ib    vdd   vdd  sg13_lv_pmos w=2u   l=0.13u as={2u*0.34u}   ad={2u*0.34u}   ps={2*(2u+0.34u)}   pd={2*(2u+0.34u)}    $ drives 2u pair gate
 XM31 db    ib    vss   vss  sg13_lv_nmos w=1u   l=0.13u as={1u*0.34u}   ad={1u*0.34u}   ps={2*(1u+0.34u)}   pd={2*(1u+0.34u)}    $ drives 2u pair gate
 
@@ -41,7 +27,7 @@ XM31 db    ib    vss   vss  sg13_lv_nmos w=1u   l=0.13u as={1u*0.34u}   ad={1u*0
 * outa falls when da is above db during evaluation (clk high)
 
 * tail and input pair
-XM1  tail  ck    vss   vss  sg13_lv_nmos w=4u   l=0.13u as={4u*0.34u}   ad={4u*0.34u}   ps={2*(4u+0.34u)}   pd={2*(4u+0.34u)}    $ fast integration
+XM1  tail  clk   vss   vss  sg13_lv_nmos w=4u   l=0.13u as={4u*0.34u}   ad={4u*0.34u}   ps={2*(4u+0.34u)}   pd={2*(4u+0.34u)}    $ fast integration
 XM2  xa    da    tail  vss  sg13_lv_nmos w=2u   l=0.13u as={2u*0.34u}   ad={2u*0.34u}   ps={2*(2u+0.34u)}   pd={2*(2u+0.34u)}    $ pair, offset small vs full swing
 XM3  xb    db    tail  vss  sg13_lv_nmos w=2u   l=0.13u as={2u*0.34u}   ad={2u*0.34u}   ps={2*(2u+0.34u)}   pd={2*(2u+0.34u)}    $ pair, offset small vs full swing
 
@@ -52,10 +38,10 @@ XM6  outa  outb  vdd   vdd  sg13_lv_pmos w=1u   l=0.13u as={1u*0.34u}   ad={1u*0
 XM7  outb  outa  vdd   vdd  sg13_lv_pmos w=1u   l=0.13u as={1u*0.34u}   ad={1u*0.34u}   ps={2*(1u+0.34u)}   pd={2*(1u+0.34u)}    $ regeneration
 
 * reset, clk low
-XM8  outa  ck    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ precharge, 20 ns phase
-XM9  outb  ck    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ precharge, 20 ns phase
-XM10 xa    ck    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ clears memory of xa
-XM11 xb    ck    vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ clears memory of xb
+XM8  outa  clk   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ precharge, 20 ns phase
+XM9  outb  clk   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ precharge, 20 ns phase
+XM10 xa    clk   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ clears memory of xa
+XM11 xb    clk   vdd   vdd  sg13_lv_pmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ clears memory of xb
 
 * ------------------------------------------------------------------------------
 * NAND SR latch
@@ -82,13 +68,7 @@ XM22 qb    sa    vdd   vdd  sg13_lv_pmos w=1u   l=0.13u as={1u*0.34u}   ad={1u*0
 XM23 qb    sa    vss   vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ drives logic flop input
 
 * wire load
-Cw_ca    ca    vss 1f
-Cw_ck    ck    vss 1f
-Cw_ia1   ia1   vss 1f
-Cw_ia2   ia2   vss 1f
 Cw_ia    ia    vss 1f
-Cw_ib1   ib1   vss 1f
-Cw_ib2   ib2   vss 1f
 Cw_ib    ib    vss 1f
 Cw_da    da    vss 1f
 Cw_db    db    vss 1f
