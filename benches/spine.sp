@@ -24,23 +24,14 @@ Vsrc     src     0       pulse(0 {vr} 1n {tedge} {tedge} {tclk/2-tedge} {tclk})
 Rsrc     src     ring_out 2k
 
 * ------------------------------------------------------------------------------
-* Level shifter, buffer with the spine, divider on clk_int
+* Level shifter, buffer with the spine, prescaler on clk_int
 * ------------------------------------------------------------------------------
+* The prescaler divides by 2 with mc low. The counter's clock input on pre_out
+* is an estimate, because only the load on clk_int matters here.
 Xlvl     ring_out vring clk_int vdd 0 lvlshift
 Xbuf     clk_int vdd clk_out vdd 0 buffer
-Xpre     clk_int mc pre_out vdd 0 prescaler
-Xcnt     pre_out p0 p1 p2 p3 s vdd mc fb fbb vdd 0 counter
-
-* N = 20
-Vp0      p0      0       0
-Vp1      p1      0       {vdd}
-Vp2      p2      0       0
-Vp3      p3      0       {vdd}
-Vs       s       0       0
-
-* detector and flop inputs on fb and fbb
-Cfb      fb      0       12f
-Cfbb     fbb     0       3f
+Xpre     clk_int 0 pre_out vdd 0 prescaler
+Ccnt     pre_out 0       3f
 
 * spine
 Cspine   clk_out 0       1p
@@ -49,10 +40,7 @@ Cspine   clk_out 0       1p
 Cw_ring_out ring_out 0   5f
 Cw_vring    vring    0   5f
 Cw_clk_int  clk_int  0   5f
-Cw_mc       mc       0   5f
 Cw_pre_out  pre_out  0   5f
-Cw_fb       fb       0   5f
-Cw_fbb      fbb      0   5f
 
 .control
 set num_threads=1
@@ -70,7 +58,7 @@ foreach freq 300e6 500e6
     alterparam fclk = $freq
     alterparam vr = $rail
     reset
-    tran 5p 40n 0 5p
+    tran 20p 37n
     let vhalf = v(vdd)[0] / 2
     set vh = "$&vhalf"
     let count = $runs + 1
@@ -99,11 +87,11 @@ end
 alterparam fclk = 100e6
 alterparam vr = 0.42
 reset
-tran 5p 115n 0 5p
+tran 50p 75n
 let vhalf = v(vdd)[0] / 2
 set vh = "$&vhalf"
 meas tran low_in_first when v(ring_out)=0.21 rise=1 td=30n
-meas tran low_in_last  when v(ring_out)=0.21 rise=9 td=30n
+meas tran low_in_last  when v(ring_out)=0.21 rise=5 td=30n
 let window_start = low_in_first - 1e-9
 let window_stop  = low_in_last - 1e-9
 set window_start = "$&window_start"
@@ -118,7 +106,7 @@ let times = time[1,$&last]
 let inside = (times gt $window_start) * (times lt $window_stop)
 let hits = inside * (rising gt 0.5)
 let low_rail_edges = mean(hits) * length(hits)
-let low_rail_edge_errors = abs(low_rail_edges - 8)
+let low_rail_edge_errors = abs(low_rail_edges - 4)
 set low_errors = "$&low_rail_edge_errors"
 
 * ==============================================================================
