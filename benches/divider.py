@@ -18,8 +18,8 @@ from meas import waveform  # noqa: E402
 
 TITLE = "satloop divider headroom"
 RATIOS = (20, 12)
-SETTLE = 12e-9
-PERIODS = 3
+SETTLE = 10e-9
+PERIODS = 2
 TOLERANCE = 0.25
 STEPS = 3
 SPAN = 1.6
@@ -52,7 +52,7 @@ def deck_body(f_hz, vring, n, vdd, name):
               "set num_threads=1",
               "set wr_singlescale",
               "set wr_vecnames",
-              "tran 5p %.6g 0 5p" % stop,
+              "tran 20p %.6g" % stop,
               "wrdata %s.dat v(fb)" % name,
               "quit",
               ".endc"]
