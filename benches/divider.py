@@ -22,7 +22,7 @@ SETTLE = 10e-9
 PERIODS = 2
 TOLERANCE = 0.25
 STEPS = 3
-SPAN = 1.6
+SPAN = 1.25
 
 
 def deck_body(f_hz, vring, n, vdd, name):

@@ -68,15 +68,18 @@ def threshold_check(limit, calls):
 
 def test_top_frequency_above_the_ring_is_found_to_the_step():
     calls = []
-    top = divider.top_frequency(threshold_check(1.3e9, calls), 1.0e9)
-    assert 1.0e9 < top <= 1.3e9
-    assert top > 1.3e9 - 0.6e9 / 2 ** divider.STEPS
+    limit = 1.0e9 * (1 + 0.7 * (divider.SPAN - 1))
+    top = divider.top_frequency(threshold_check(limit, calls), 1.0e9)
+    assert 1.0e9 < top <= limit
+    assert top > limit - 1.0e9 * (divider.SPAN - 1) / 2 ** divider.STEPS
     assert len(calls) == 2 + divider.STEPS
 
 
 def test_top_frequency_below_the_ring_gives_negative_headroom():
-    top = divider.top_frequency(threshold_check(0.8e9, []), 1.0e9)
-    assert 1.0e9 / divider.SPAN <= top <= 0.8e9
+    limit = 0.9e9
+    top = divider.top_frequency(threshold_check(limit, []), 1.0e9)
+    assert 1.0e9 / divider.SPAN <= top <= limit
+    assert top > limit - 1.0e9 * (1 - 1 / divider.SPAN) / 2 ** divider.STEPS
 
 
 def test_top_frequency_beyond_the_span_is_the_span():
