@@ -114,8 +114,6 @@ foreach tag $tags
   let charge = ($cvp_value * (vb_$tag - va_$tag) + qr_$tag) * 1e15
   set q_$tag = "$&charge"
   echo "charge_fc_$tag = $&charge"
-  let decision = v(early)[length(v(early)) - 1] gt $vm
-  set d_$tag = "$&decision"
   if $offset = 0
     meas tran ur when v(up)=$vm rise=1 td=$&t1
     meas tran uf when v(up)=$vm fall=1 td=$&t1
@@ -188,15 +186,15 @@ let threshold = (lo + hi) / 2
 * ==============================================================================
 * Figures
 * ==============================================================================
-let reset_pulse_ps          = $reset_value
-let rp_kohm                 = $rp_value / 1000
-let cp_pf                   = $cvp_value * 1e12
-let charge_zero_fc          = $q_z
+let reset_pulse_ps            = $reset_value
+let rp_kohm                   = $rp_value / 1000
+let cp_pf                     = $cvp_value * 1e12
+let charge_zero_fc            = $q_z
 let charge_gain_min_fc_per_ps = vecmin(gain)
-let dead_zone_errors        = errors
-let balance_ps              = balance
-let retime_threshold_ps     = threshold
-let retime_offset_ps        = abs(threshold - balance)
+let dead_zone_errors          = errors
+let balance_ps                = balance
+let retime_threshold_ps       = threshold
+let retime_offset_ps          = abs(threshold - balance)
 print reset_pulse_ps rp_kohm cp_pf charge_zero_fc
 print charge_gain_min_fc_per_ps dead_zone_errors
 print balance_ps retime_threshold_ps retime_offset_ps

@@ -108,9 +108,10 @@ set rp_value = "$&rp"
 * ==============================================================================
 * Icp is first taken at vp = vbp, then the window is swept in eight steps with
 * up on, down on and both off. Currents are taken against the both-off state.
+* The sweep's end is padded by a tenth of a step, so rounding never drops the
+* last point.
 setplot const
 let worst = 0
-let icp_at = vector(4)
 foreach sel 0 4
   if $sel = 4
     alter vsel2 dc = $vh
@@ -133,9 +134,9 @@ foreach sel 0 4
   setplot const
   let icp = $iup_mid - $ioff_mid
   let span = icp * $rp_value
-  let vlo = $vbp0 - span
-  let vhi = $vbp0 + span
   let vstep = 2 * span / 8
+  let vlo = $vbp0 - span
+  let vhi = $vbp0 + span + vstep / 10
   set vlo = "$&vlo"
   set vhi = "$&vhi"
   set vstep = "$&vstep"

@@ -91,6 +91,15 @@ unless a corner is named. The fix is in the netlist as it now stands.
        up switch opens early and closes late by an amount that grows at the
        slow corner. A flop with a matched clock buffer and a trimmed data
        delay was tried first and left 20.3 ps at ss, so the flop is unchanged.
+   * - pump
+     - Swept over its own window at the slow corner (vbp 0.809 V, plus and
+       minus Icp Rp of 248 mV at isel 4, real bias), the up source loses its
+       headroom above about vbp + 0.17 V. The up/down mismatch reaches
+       6.5 % at vbp + 0.19 V and 54 % at 1.057 V, 83 mV below vdd (pump
+       bench). The earlier fixed window of 0.55 to 0.85 V hid it.
+     - Not fixed yet. The window is set by vbp, Icp and Rp, which the bias
+       block and the loop sizing own. A lower vbp at ss and 125 C, a smaller
+       Icp Rp, or more headroom in the up source would each close it.
    * - lvlshift
      - A resistor fed back from the inverter output to its gate moved the bias
        90 mV off the trip point, for a duty cycle of 47 to 55 %.
