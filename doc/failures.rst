@@ -100,6 +100,23 @@ unless a corner is named. The fix is in the netlist as it now stands.
      - Not fixed yet. The window is set by vbp, Icp and Rp, which the bias
        block and the loop sizing own. A lower vbp at ss and 125 C, a smaller
        Icp Rp, or more headroom in the up source would each close it.
+   * - pump, crossing ss with bcs passives
+     - At ss, 1.14 V and 125 C with bcs passives vbp rises to 0.870 V, so
+       vp at the lock point leaves the up source 0.27 V. The net charge at
+       equal edges falls to -7.5 fC, the detector's balance point moves to
+       100 ps and the retiming threshold (42 ps) is 58 ps away. The pump's
+       mismatch over its window reaches 137 % (pfd and pump benches through
+       ``make block-crossings``).
+     - Not fixed yet. It is the pump headroom failure above, made worse by
+       the low-resistance passives, and needs a lower vbp or more headroom
+       in the up source.
+   * - lvlshift and buffer, crossing ss, 1.14 V, -40 C
+     - The duty cycle at the 1 pF spine is 55.7 % at 500 MHz with a ring
+       swing of 0.55 V, over the 55 % budget (spine bench through
+       ``make block-crossings``). It is 51.1 to 52.1 % at tt.
+     - Not fixed yet. The level shifter's output stage (2 um and 1 um) was
+       sized for about 11 fF, while clk_int carries the buffer and prescaler
+       inputs, so its edges are slow and unequal when cold.
    * - lvlshift
      - A resistor fed back from the inverter output to its gate moved the bias
        90 mV off the trip point, for a duty cycle of 47 to 55 %.
