@@ -6,7 +6,7 @@ CONFIG  := signoff/satloop.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/satloop.sim
 
-.PHONY: deps test lock signoff sizing blocks tran10 timing-run loop-full crossing logic relock relock-all crossings clean
+.PHONY: deps test lock signoff sizing blocks tran10 timing-run loop-full crossing logic relock relock-all crossings block-crossings clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -66,6 +66,20 @@ crossings:
 	status=0; for corner in $(CROSSINGS); do \
 	  signoff sim benches/extra.toml blocks --corner $$corner --out build/signoff/crossing_$$corner || status=1; \
 	done; exit $$status
+
+# ------------------------------------------------------------------------------
+# block benches at the crossings, one run at a time
+# ------------------------------------------------------------------------------
+BLOCK_BENCHES := pfd pump dac spine bias divider
+
+block-crossings:
+	@status=0; \
+	for corner in $(CROSSINGS); do \
+	  for bench in $(BLOCK_BENCHES); do \
+	    signoff sim benches/extra.toml $$bench --corner $$corner --samples 0 || status=1; \
+	  done; \
+	done; \
+	exit $$status
 
 clean:
 	rm -rf build

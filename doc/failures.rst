@@ -80,6 +80,43 @@ unless a corner is named. The fix is in the netlist as it now stands.
        40 ps after its clock edge.
      - A two-inverter buffer on inp and inn, the first one widened as a trim.
        The threshold is -8.6 ps at tt and within 10.2 ps over corners.
+   * - pfd
+     - With the detector driving the pump on its own bias, equal edges left a
+       net charge of -3.4 fC at tt and -4.6 fC at ss, because the up side
+       delivers less charge than the down side during the reset overlap. The
+       offset of zero net charge was 38 ps at tt and 66 ps at ss, while the
+       retiming flop's threshold on the same nets was 27 and 42 ps, 23 ps
+       apart at ss (pfd bench).
+     - The up side's upb inverter is skewed (NMOS 3 um, PMOS 1.1 um), so the
+       up switch opens early and closes late by an amount that grows at the
+       slow corner. A flop with a matched clock buffer and a trimmed data
+       delay was tried first and left 20.3 ps at ss, so the flop is unchanged.
+   * - pump
+     - Swept over its own window at the slow corner (vbp 0.809 V, plus and
+       minus Icp Rp of 248 mV at isel 4, real bias), the up source loses its
+       headroom above about vbp + 0.17 V. The up/down mismatch reaches
+       6.5 % at vbp + 0.19 V and 54 % at 1.057 V, 83 mV below vdd (pump
+       bench). The earlier fixed window of 0.55 to 0.85 V hid it.
+     - Not fixed yet. The window is set by vbp, Icp and Rp, which the bias
+       block and the loop sizing own. A lower vbp at ss and 125 C, a smaller
+       Icp Rp, or more headroom in the up source would each close it.
+   * - pump, crossing ss with bcs passives
+     - At ss, 1.14 V and 125 C with bcs passives vbp rises to 0.870 V, so
+       vp at the lock point leaves the up source 0.27 V. The net charge at
+       equal edges falls to -7.5 fC, the detector's balance point moves to
+       100 ps and the retiming threshold (42 ps) is 58 ps away. The pump's
+       mismatch over its window reaches 137 % (pfd and pump benches through
+       ``make block-crossings``).
+     - Not fixed yet. It is the pump headroom failure above, made worse by
+       the low-resistance passives, and needs a lower vbp or more headroom
+       in the up source.
+   * - lvlshift and buffer, crossing ss, 1.14 V, -40 C
+     - The duty cycle at the 1 pF spine is 55.7 % at 500 MHz with a ring
+       swing of 0.55 V, over the 55 % budget (spine bench through
+       ``make block-crossings``). It is 51.1 to 52.1 % at tt.
+     - Not fixed yet. The level shifter's output stage (2 um and 1 um) was
+       sized for about 11 fF, while clk_int carries the buffer and prescaler
+       inputs, so its edges are slow and unequal when cold.
    * - lvlshift
      - A resistor fed back from the inverter output to its gate moved the bias
        90 mV off the trip point, for a duty cycle of 47 to 55 %.
