@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import fit           # noqa: E402
 import fullloop      # noqa: E402
 import netcheck      # noqa: E402
 import oscillator    # noqa: E402
@@ -115,8 +116,8 @@ def blocks(env):
     range_figures(env)
     level = coarse_level(env)
     band_overlap(env, level)
-    for n in (12, 20):
-        codes_for(env, n, level)
+    codes = {n: codes_for(env, n, level) for n in (12, 20)}
+    fit.run(env, level, codes, say)
 
 
 # ------------------------------------------------------------------------------

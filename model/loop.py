@@ -9,11 +9,18 @@
     Kp       ring gain at vp, at the output (Hz/V)
     Rp       proportional resistor to vbp (ohm)
     Cp2      shunt capacitor from vp to vss (F)
+    Rvbp     output resistance of vbp (ohm), 0 for a stiff vbp
+    Cvbp     capacitance on vbp (F)
     K_lsb    ring gain of one fine DAC LSB, at the output (Hz/LSB)
     step     integral step (LSB a decision)
     sigma_t  rms timing error at the retiming flop (s)
     f_int    RL CL pole of the vint node (Hz)
     Td       reference sampling delay (s), normally Tref/2
+
+A fitted parameter set carries kp_points ([f, Kp] pairs) in place of Kp,
+and fine_slope (d ln f / d fine code, optionally fine_slope_points as [f,
+slope] pairs) beside K_lsb. at_n then evaluates Kp and K_lsb at the output
+frequency N fref.
 
 The phase error phi_e is in radians of the reference. Timing errors are fb
 minus ref (positive means fb is late), as the waveform measurements give them.
@@ -22,7 +29,7 @@ minus ref (positive means fb is late), as the waveform measurements give them.
 import math
 
 import numpy as np
-from scipy import interpolate, optimize, signal
+from scipy import interpolate, linalg, optimize, signal
 
 # ------------------------------------------------------------------------------
 # Pump current law
@@ -39,10 +46,24 @@ def icp_for_n(N, Icp_unit=ICP_UNIT):
     return Icp_unit * (6 + icp_select(N))
 
 
+def interpolate_points(points, f):
+    """Value at f from [f, value] pairs, linear in ln f, held outside."""
+    points = sorted(points)
+    log_f = [math.log(point[0]) for point in points]
+    return float(np.interp(math.log(f), log_f, [point[1] for point in points]))
+
+
 def at_n(params, N):
     loop = dict(params)
     loop["N"] = N
     loop["Icp"] = icp_for_n(N, params.get("Icp_unit", ICP_UNIT))
+    f_out = N * params["fref"]
+    if "kp_points" in params and "Kp" not in params:
+        loop["Kp"] = interpolate_points(params["kp_points"], f_out)
+    if "fine_slope_points" in params:
+        loop["K_lsb"] = -interpolate_points(params["fine_slope_points"], f_out) * f_out
+    elif "fine_slope" in params:
+        loop["K_lsb"] = -params["fine_slope"] * f_out
     return loop
 
 
@@ -61,10 +82,26 @@ def integral_gain(params):
     return params["K_lsb"] * params["step"] * bang_bang / (2 * math.pi)
 
 
+def vp_impedance(s, params):
+    """vp over pump current: Cp2 across Rp in series with vbp's own impedance."""
+    Rvbp = params.get("Rvbp", 0.0)
+    Z_vbp = Rvbp / (1 + s * Rvbp * params.get("Cvbp", 0.0))
+    return 1 / (s * params["Cp2"] + 1 / (params["Rp"] + Z_vbp))
+
+
+def vp_polynomials(params, time_unit=1.0):
+    """Numerator and denominator of vp_impedance in p = s time_unit."""
+    Rp, Rvbp = params["Rp"], params.get("Rvbp", 0.0)
+    tau_vbp = Rvbp * params.get("Cvbp", 0.0) / time_unit
+    c_p2 = params["Cp2"] / time_unit
+    numerator = np.array([Rp * tau_vbp, Rp + Rvbp])
+    denominator = np.array([c_p2 * Rp * tau_vbp, tau_vbp + c_p2 * (Rp + Rvbp), 1.0])
+    return numerator, denominator
+
+
 def proportional(s, params):
-    """Frequency deviation per rad of phi_e from the pump into Rp and Cp2."""
-    Z = params["Rp"] / (1 + s * params["Rp"] * params["Cp2"])
-    return params["Kp"] * params["Icp"] * Z / (2 * math.pi)
+    """Frequency deviation per rad of phi_e from the pump into vp."""
+    return params["Kp"] * params["Icp"] * vp_impedance(s, params) / (2 * math.pi)
 
 
 def integral(s, params):
@@ -90,7 +127,8 @@ def loop_phase_deg(f, params):
 
 def integral_zero(params):
     """Frequency where the two paths have equal gain, poles left out."""
-    ratio = integral_gain(params) * 2 * math.pi / (params["Kp"] * params["Icp"] * params["Rp"])
+    resistance = params["Rp"] + params.get("Rvbp", 0.0)
+    ratio = integral_gain(params) * 2 * math.pi / (params["Kp"] * params["Icp"] * resistance)
     return ratio / (2 * math.pi)
 
 
@@ -157,13 +195,13 @@ def error_transfer(params, order=4):
     near unity, so a time axis in seconds must be divided by Tref.
     """
     Tref = 1 / params["fref"]
-    tau_p = params["Rp"] * params["Cp2"] / Tref
     tau_int = float(time_constant(params["f_int"])) / Tref
+    z_num, z_den = vp_polynomials(params, Tref)
 
-    A = params["Kp"] * params["Icp"] * params["Rp"] / (2 * math.pi)
+    A = params["Kp"] * params["Icp"] / (2 * math.pi)
     Ki = integral_gain(params) * Tref
-    forward_num = np.polyadd(A * np.array([tau_int, 1.0, 0.0]), Ki * np.array([tau_p, 1.0]))
-    forward_den = np.polymul([tau_p, 1.0], [tau_int, 1.0, 0.0])
+    forward_num = np.polyadd(A * np.polymul(z_num, [tau_int, 1.0, 0.0]), Ki * z_den)
+    forward_den = np.polymul(z_den, [tau_int, 1.0, 0.0])
 
     delay_num, delay_den = pade_delay(params["Td"] / Tref, order)
     loop_num = np.polymul(forward_num, delay_num) * 2 * math.pi * Tref / params["N"]
@@ -238,3 +276,139 @@ def simulate_lock(params, N, phase_error0, code_offset_lsb, cycles, step=None):
         error -= extra_cycles / (N * fref)
 
     return errors
+
+
+# ------------------------------------------------------------------------------
+# Settling run with the staged integral step
+# ------------------------------------------------------------------------------
+
+LATENCY_CYCLES = 3
+
+
+def vp_state_space(params):
+    """(A, B, C, D) of the vp network driven by the pump current.
+
+    States are the voltages on the capacitors that exist (Cp2 at vp, Cvbp
+    at vbp), so a network without Cp2 or Cvbp keeps its direct path in D.
+    """
+    Rp, Cp2 = params["Rp"], params["Cp2"]
+    Rvbp, Cvbp = params.get("Rvbp", 0.0), params.get("Cvbp", 0.0)
+    vbp_node = Rvbp > 0 and Cvbp > 0
+
+    if Cp2 > 0 and vbp_node:
+        A = np.array([[-1 / (Rp * Cp2), 1 / (Rp * Cp2)],
+                      [1 / (Rp * Cvbp), -1 / (Rp * Cvbp) - 1 / (Rvbp * Cvbp)]])
+        return A, np.array([1 / Cp2, 0.0]), np.array([1.0, 0.0]), 0.0
+    if Cp2 > 0:
+        return (np.array([[-1 / ((Rp + Rvbp) * Cp2)]]), np.array([1 / Cp2]),
+                np.array([1.0]), 0.0)
+    if vbp_node:
+        return (np.array([[-1 / (Rvbp * Cvbp)]]), np.array([1 / Cvbp]),
+                np.array([1.0]), Rp)
+    return np.zeros((0, 0)), np.zeros(0), np.zeros(0), Rp + Rvbp
+
+
+def hold_step(network, state, current, duration):
+    """Network state after duration at a constant pump current, and the
+    integral of vp over that time."""
+    A, B, C, D = network
+    n = len(state)
+    if duration <= 0:
+        return state, 0.0
+    if n == 0:
+        return state, D * current * duration
+
+    # states, input, integral of vp
+    M = np.zeros((n + 2, n + 2))
+    M[:n, :n] = A
+    M[:n, n] = B
+    M[n + 1, :n] = C
+    M[n + 1, n] = D
+    z = linalg.expm(M * duration) @ np.concatenate([state, [current, 0.0]])
+    return z[:n], float(z[n + 1])
+
+
+def settle(params, N, phase_error0, code_offset_lsb, stage_first, stage_last, cycles,
+           vint0_offset=0.0):
+    """Cycle-by-cycle settling run, returning (timing errors, fine codes).
+
+    Both arrays hold one value a reference cycle k. The timing error e_k is
+    fb minus ref at ref's rising edge (positive means fb late). The code is
+    the fine code less the code that locks (positive means the ring slow),
+    as the accumulator holds it with its fraction.
+
+    Proportional path. The PFD drives the pump for |e_k| from ref's edge, at
+    +Icp for a late fb, into the network of vp_state_space:
+
+        Cp2 dvp/dt   = i - (vp - vbp)/Rp
+        Cvbp dvbp/dt = (vp - vbp)/Rp - vbp/Rvbp
+
+    solved exactly over the pulse and the rest of the cycle. Its share of the
+    output cycles gained in cycle k is Kp times the integral of vp.
+
+    Integral path. The decision at edge k is early when e_k < 0 and raises
+    the code by the present step, 4**-stage LSB, otherwise lowers it. It
+    reaches the DAC LATENCY_CYCLES edges later (falling-edge capture,
+    retiming flop, accumulator, modulator). The step falls by 4 after each
+    second reversal of the decisions, from stage_first down to stage_last,
+    as in the accumulator's own logic. The integral frequency deviation
+    f_i relaxes to -K_lsb c through the vint pole tau = RL CL:
+
+        f_i(t) = target + (f_i(0) - target) exp(-t/tau)
+
+    vint0_offset starts vint that many LSB from the level of the preset code.
+
+    Phase. With G_k the output cycles gained over cycle k,
+
+        e_(k+1) = e_k - G_k / (N fref)
+    """
+    loop = at_n(params, N)
+    fref, Icp, Kp, K_lsb = loop["fref"], loop["Icp"], loop["Kp"], loop["K_lsb"]
+    Tref = 1 / fref
+    tau_int = float(time_constant(loop["f_int"]))
+    decay = math.exp(-Tref / tau_int) if tau_int > 0 else 0.0
+    latency = int(loop.get("latency_cycles", LATENCY_CYCLES))
+    network = vp_state_space(loop)
+
+    state = np.zeros(network[0].shape[0])
+    error = float(phase_error0)
+    code = float(code_offset_lsb)
+    f_integral = -K_lsb * (code + vint0_offset)
+    applied = [code] * latency
+    stage = stage_first
+    previous = None
+    reversal_pending = False
+
+    errors = np.empty(cycles)
+    codes = np.empty(cycles)
+    for cycle in range(cycles):
+        errors[cycle] = error
+        codes[cycle] = code
+
+        # pump pulse, then the rest of the cycle
+        width = min(abs(error), Tref)
+        current = Icp if error > 0 else -Icp
+        state, area_pulse = hold_step(network, state, current, width)
+        state, area_rest = hold_step(network, state, 0.0, Tref - width)
+        gained = Kp * (area_pulse + area_rest)
+
+        # vint pole towards the code at the DAC
+        target = -K_lsb * applied.pop(0) if latency else -K_lsb * code
+        gained += target * Tref + (f_integral - target) * tau_int * (1 - decay)
+        f_integral = target + (f_integral - target) * decay
+
+        # decision, step stage and accumulator
+        early = error < 0
+        if previous is not None and early != previous:
+            if reversal_pending and stage < stage_last:
+                stage += 1
+            reversal_pending = not reversal_pending
+        previous = early
+        step = 4.0 ** -stage
+        code += step if early else -step
+        if latency:
+            applied.append(code)
+
+        error -= gained / (N * fref)
+
+    return errors, codes

@@ -1,0 +1,345 @@
+# ==============================================================================
+# fit.py    Loop model fitted to the blocks at the corner
+# ==============================================================================
+"""The blocks bench hands over its band ladder and the codes it found for
+N = 12 and N = 20, so no search is repeated here. Kp comes from ring runs
+with vp moved either side of vbp at the codes that lock each N, the fine and
+coarse slopes from runs the search already made, and the pump, vbp, Rp, Cp2
+and vint node from one operating-point and AC deck of the blocks."""
+
+import json
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import oscillator
+import spicerun
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from model import loop  # noqa: E402
+
+TITLE = "satloop small-signal fit"
+F_REF = 25e6
+VP_STEP = 0.02
+ISEL_VALUES = range(5)
+AC_POINTS = (10.0, 1e5, 1e6, 3e6, 1e7)
+FINE_PROBE = 8
+
+# tracking step of the accumulator's last stage, and the timing error at
+# the flop that linearises the decisions
+TRACKING_STAGE = 5
+SIGMA_T = 3e-12
+
+
+# ------------------------------------------------------------------------------
+# Operating point and AC deck
+# ------------------------------------------------------------------------------
+
+def bit_sources(prefix, value, width, vdd):
+    return ["v%s%d %s%d 0 %g" % (prefix, k, prefix, k, vdd if (value >> k) & 1 else 0.0)
+            for k in range(width)]
+
+
+def ac_lines(node, tag):
+    lines = []
+    for index, f in enumerate(AC_POINTS):
+        lines += ["ac lin 1 %g %g" % (f, f),
+                  "let %s_re_%d = real(v(%s))" % (tag, index, node),
+                  "let %s_im_%d = imag(v(%s))" % (tag, index, node),
+                  "print %s_re_%d %s_im_%d" % (tag, index, tag, index)]
+    return lines
+
+
+def small_signal_deck(env, codes):
+    """One deck, three independent circuits: pump 1 with vp held at vbp for
+    the pump currents and vbp's impedance, pump 2 with vp free for Rp and
+    Cp2, and the DAC at the N = 20 code for the vint node."""
+    vdd = env["vdd"]
+    lines = ["vsup vdd 0 {vdd}",
+             "vlow low 0 0",
+             "",
+             "* pump 1, vp held at vbp through a current probe",
+             "xbias1 iref_pump1 iref_dac1 vbp1 vdd 0 bias",
+             "xpump1 up upb dn dnb s0 s1 s2 iref_pump1 vbp1 vp1 vdd 0 pump",
+             "vhold vp1 vp1_held 0",
+             "ehold vp1_held 0 vbp1 0 1",
+             "iprobe_vbp 0 vbp1 dc 0 ac 1",
+             "vup up 0 0",
+             "vupb upb 0 %g" % vdd,
+             "vdn dn 0 0",
+             "vdnb dnb 0 %g" % vdd,
+             "",
+             "* pump 2, off, vp free",
+             "xbias2 iref_pump2 iref_dac2 vbp2 vdd 0 bias",
+             "xpump2 low vdd low vdd s0 s1 s2 iref_pump2 vbp2 vp2 vdd 0 pump",
+             "xmload2 iref_dac2 iref_dac2 vdd vdd sg13_lv_pmos w=8u l=2u as=2.72p ad=2.72p ps=16.68u pd=16.68u",
+             "iprobe_vp 0 vp2 dc 0 ac 1",
+             "",
+             "* DAC at the N = 20 code",
+             "xdac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 iref_dac1 vint vdd 0 dac",
+             "iprobe_vint 0 vint dc 0 ac 1"]
+    lines += bit_sources("s", 0, 3, vdd)
+    lines += bit_sources("c", codes["coarse"], 6, vdd)
+    lines += bit_sources("f", codes["fine"], 8, vdd)
+    lines += [".option noopiter", ".control", "set num_threads=1"]
+
+    # pump currents per setting
+    for isel in ISEL_VALUES:
+        lines += oscillator.bit_lines("s", isel, 3, vdd)
+        for side, up in (("up", True), ("dn", False)):
+            lines += ["alter vup dc = %g" % (vdd if up else 0.0),
+                      "alter vupb dc = %g" % (0.0 if up else vdd),
+                      "alter vdn dc = %g" % (0.0 if up else vdd),
+                      "alter vdnb dc = %g" % (vdd if up else 0.0),
+                      "op",
+                      "let icp_%s_%d = %si(vhold)" % (side, isel, "" if up else "-"),
+                      "print icp_%s_%d" % (side, isel)]
+    lines += ["alter vup dc = 0", "alter vupb dc = %g" % vdd, "alter vdn dc = 0", "alter vdnb dc = %g" % vdd]
+    lines += oscillator.bit_lines("s", 0, 3, vdd)
+
+    # vint a few codes either side, for the DAC's step on vint
+    for tag, fine in (("minus", codes["fine"] - FINE_PROBE), ("plus", codes["fine"] + FINE_PROBE),
+                      ("at", codes["fine"])):
+        lines += oscillator.bit_lines("f", fine, 8, vdd)
+        lines += ["op", "let vint_%s = v(vint)" % tag, "let vbp_at_%s = v(vbp1)" % tag,
+                  "print vint_%s vbp_at_%s" % (tag, tag)]
+
+    lines += ac_lines("vbp1", "zvbp") + ac_lines("vp2", "zvp") + ac_lines("vint", "zint")
+    lines += ["quit", ".endc"]
+    return spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
+
+
+def impedances(figures, tag):
+    names = ["%s_%s_%d" % (tag, part, index) for index in range(len(AC_POINTS)) for part in ("re", "im")]
+    values = spicerun.require(figures, names, "fit_small")
+    return [complex(values[2 * k], values[2 * k + 1]) for k in range(len(AC_POINTS))]
+
+
+def shunt_capacitance(Z, f):
+    return (1 / Z).imag / (2 * math.pi * f)
+
+
+def small_signal(env, codes):
+    if not 0 <= codes["fine"] - FINE_PROBE and codes["fine"] + FINE_PROBE <= 255:
+        raise spicerun.SimulationError("N = 20 fine code %d too near an end for the DAC step" % codes["fine"])
+    figures = spicerun.run(small_signal_deck(env, codes), env["SIGNOFF_DIR"], "fit_small")
+
+    # pump unit current, least squares over the settings and both sides
+    icp = {}
+    for isel in ISEL_VALUES:
+        up, down = spicerun.require(figures, ["icp_up_%d" % isel, "icp_dn_%d" % isel], "fit_small")
+        icp[isel] = (up, down)
+    units = [6 + isel for isel in ISEL_VALUES]
+    Icp_unit = sum(u * (icp[i][0] + icp[i][1]) / 2 for u, i in zip(units, ISEL_VALUES)) / sum(u * u for u in units)
+    if Icp_unit <= 0:
+        raise spicerun.SimulationError("pump current has the wrong sign: %.3g A" % Icp_unit)
+
+    # vbp alone, then vp through Rp with vbp behind it
+    z_vbp = impedances(figures, "zvbp")
+    z_vp = impedances(figures, "zvp")
+    z_int = impedances(figures, "zint")
+    high = AC_POINTS.index(3e6)
+    Rvbp = z_vbp[0].real
+    Cvbp = shunt_capacitance(z_vbp[high], AC_POINTS[high])
+    Rp = z_vp[0].real - Rvbp
+    Cp2 = (1 / z_vp[high] - 1 / (Rp + z_vbp[high])).imag / (2 * math.pi * AC_POINTS[high])
+    RL = z_int[0].real
+    CL = shunt_capacitance(z_int[high], AC_POINTS[high])
+
+    vint_minus, vint_plus, vint_at, vbp = spicerun.require(
+        figures, ["vint_minus", "vint_plus", "vint_at", "vbp_at_at"], "fit_small")
+    for name, value in (("Rvbp", Rvbp), ("Cvbp", Cvbp), ("Rp", Rp), ("Cp2", Cp2), ("RL", RL), ("CL", CL)):
+        if not value > 0:
+            raise spicerun.SimulationError("small-signal fit gives %s = %.4g" % (name, value))
+    return dict(icp=icp, Icp_unit=Icp_unit, Rvbp=Rvbp, Cvbp=Cvbp, Rp=Rp, Cp2=Cp2, RL=RL, CL=CL,
+                vint=vint_at, vbp=vbp, vint_per_lsb=(vint_plus - vint_minus) / (2 * FINE_PROBE),
+                z_vbp=z_vbp, z_vp=z_vp)
+
+
+# ------------------------------------------------------------------------------
+# Slopes from runs the search made
+# ------------------------------------------------------------------------------
+
+def fine_slope(codes):
+    """d ln f / d fine at the code, from a parabola in ln f through the
+    band's runs at fine 0, 128, 255 and the search's check code."""
+    points = {0: codes["ends"][0]["f_mhz"], 128: codes["ladder"][codes["band"]]["f_mhz"],
+              255: codes["ends"][1]["f_mhz"]}
+    points[codes["check"]["fine"]] = codes["check"]["f_mhz"]
+    x = sorted(points)
+    y = [math.log(points[code]) for code in x]
+
+    a, b, _ = np.polyfit(x, y, 2)
+    slope = 2 * a * codes["fine"] + b
+    if slope >= 0:
+        raise spicerun.SimulationError("fine slope is not negative at code %d" % codes["fine"])
+    return float(slope)
+
+
+def coarse_slope(level):
+    """d ln f / d coarse at the chosen level, from the coarse sweep."""
+    running = [(p["coarse"], p["f_mhz"]) for p in level["sweep"] if p["f_mhz"]]
+    if len(running) < 2:
+        raise spicerun.SimulationError("coarse sweep has fewer than two running levels")
+    below = [p for p in running if p[0] <= level["coarse"]]
+    above = [p for p in running if p[0] > level["coarse"]]
+    first = below[-1] if below else running[0]
+    second = above[0] if above else running[-1]
+    if first[0] == second[0]:
+        first, second = running[-2], running[-1]
+    return math.log(second[1] / first[1]) / (second[0] - first[0])
+
+
+# ------------------------------------------------------------------------------
+# Kp at the codes that lock each N
+# ------------------------------------------------------------------------------
+
+def lock_points(level, codes, n, slope):
+    """The found band and code, and the other band bracketing the target if
+    its fine range reaches it: the band search may keep either."""
+    target = n * F_REF / 1e6
+    found = codes[n]
+    points = [dict(band=found["band"], fine=found["fine"], source="found")]
+    ladder = level["ladder"]
+    other = found["band"] + (1 if ladder[found["band"]]["f_mhz"] > target else -1)
+    if 0 <= other <= 7:
+        fine = int(round(128 + math.log(target / ladder[other]["f_mhz"]) / slope))
+        if 0 <= fine <= 255:
+            points.append(dict(band=other, fine=fine, source="other"))
+    return points
+
+
+def kp_runs(env, level, codes, slope):
+    """Kp = df/dvp at each lock point, vp moved by VP_STEP either side of vbp."""
+    plan = [(n, point) for n in (12, 20) for point in lock_points(level, codes, n, slope)]
+    levels = oscillator.dac_levels(env, [(level["coarse"], point["fine"]) for _, point in plan], "fit_kp_dac")
+    results = []
+    for index, ((n, point), held) in enumerate(zip(plan, levels)):
+        runs = [oscillator.ring_point(env, point["band"], held["vint"], held["vbp"] + sign * VP_STEP,
+                                      "fit_kp_%d_%s" % (index, tag))
+                for sign, tag in ((1, "up"), (-1, "down"))]
+        f_up, f_down = (run["f_mhz"] * 1e6 for run in runs)
+        kp = (f_up - f_down) / (2 * VP_STEP)
+        if kp <= 0:
+            raise spicerun.SimulationError("Kp is not positive at band %d fine %d" % (point["band"], point["fine"]))
+        results.append(dict(n=n, band=point["band"], fine=point["fine"], source=point["source"],
+                            f=(f_up + f_down) / 2, kp=kp))
+    return results
+
+
+# ------------------------------------------------------------------------------
+# Parameters and loop figures
+# ------------------------------------------------------------------------------
+
+def parameters(env, level, codes, small, kp, fine, coarse):
+    found = {n: [r for r in kp if r["n"] == n and r["source"] == "found"][0] for n in (12, 20)}
+    return {
+        "corner":       env["SIGNOFF_CORNER"],
+        "fref":         F_REF,
+        "vdd":          env["vdd"],
+        "coarse0":      level["coarse"],
+        "ladder_hz":    [point["f_mhz"] * 1e6 for point in level["ladder"]],
+        "coarse_slope": coarse,
+        "fine_slope":   fine[20],
+        "fine_slope_points": [[n * F_REF, fine[n]] for n in (12, 20)],
+        "kp_points":    [[found[n]["f"], found[n]["kp"]] for n in (12, 20)],
+        "kp_lock_points": [[r["n"], r["band"], r["fine"], r["f"], r["kp"]] for r in kp],
+        "Icp_unit":     small["Icp_unit"],
+        "Rp":           small["Rp"],
+        "Cp2":          small["Cp2"],
+        "Rvbp":         small["Rvbp"],
+        "Cvbp":         small["Cvbp"],
+        "RL":           small["RL"],
+        "CL":           small["CL"],
+        "f_int":        1 / (2 * math.pi * small["RL"] * small["CL"]),
+        "K_lsb":        -fine[20] * 20 * F_REF,
+        "vint_per_lsb": small["vint_per_lsb"],
+        "Td":           0.5 / F_REF,
+        "sigma_t":      SIGMA_T,
+        "step":         4.0 ** -TRACKING_STAGE,
+        "codes":        {str(n): {key: codes[n][key] for key in ("coarse", "band", "fine")} for n in (12, 20)},
+    }
+
+
+def model_at(params, n, kp, slope):
+    """Model loop at N with a given Kp and fine slope."""
+    at = {key: value for key, value in params.items()
+          if key not in ("kp_points", "fine_slope", "fine_slope_points")}
+    at["Kp"] = kp
+    at["K_lsb"] = -slope * n * F_REF
+    return loop.at_n(at, n)
+
+
+def loop_figures(params, kp, fine):
+    """Worst margin and ratio at each N over the Kp that its lock points give.
+
+    Kp is taken over a log grid spanning the lock points' values, so a
+    margin that peaks inside the span is still found at its worst."""
+    result = {}
+    for n in (12, 20):
+        values = [r["kp"] for r in kp if r["n"] == n]
+        grid = np.geomspace(min(values), max(values), 5) if len(values) > 1 else values
+        worst = None
+        for value in grid:
+            at = model_at(params, n, float(value), fine[n])
+            f_unity, margin = loop.phase_margin(at)
+            figures = dict(kp=float(value), fc=f_unity, pm=margin, rur=F_REF / f_unity)
+            if worst is None:
+                worst = dict(figures, pm_kp=value, rur_kp=value)
+            else:
+                if margin < worst["pm"]:
+                    worst.update(pm=margin, pm_kp=value)
+                if F_REF / f_unity < worst["rur"]:
+                    worst.update(rur=F_REF / f_unity, fc=f_unity, rur_kp=value)
+        result[n] = worst
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Entry from the blocks bench
+# ------------------------------------------------------------------------------
+
+def run(env, level, codes, say):
+    cpu = os.times()
+    small = small_signal(env, codes[20])
+    fine = {n: fine_slope(codes[n]) for n in (12, 20)}
+    coarse = coarse_slope(level)
+    kp = kp_runs(env, level, codes, fine[20])
+    params = parameters(env, level, codes, small, kp, fine, coarse)
+
+    path = Path(env["SIGNOFF_DIR"]) / "fit.json"
+    path.write_text(json.dumps(params, indent=1) + "\n")
+
+    for r in kp:
+        say("kp_n%d_b%d_f%d_mhz_per_v" % (r["n"], r["band"], r["fine"]), r["kp"] / 1e6)
+    for n in (12, 20):
+        say("fine_lsb_n%d_pct" % n, -100 * fine[n])
+        say("fine_range_n%d" % n, codes[n]["fine_ratio"])
+    say("coarse_step_pct", 100 * coarse)
+    for isel in ISEL_VALUES:
+        say("icp_isel%d_ua" % isel, 1e6 * sum(small["icp"][isel]) / 2)
+        say("icp_mismatch_isel%d_pct" % isel, 100 * (small["icp"][isel][0] / small["icp"][isel][1] - 1))
+    say("icp_unit_ua", small["Icp_unit"] * 1e6)
+    say("rp_kohm", small["Rp"] / 1e3)
+    say("cp2_pf", small["Cp2"] * 1e12)
+    say("rvbp_kohm", small["Rvbp"] / 1e3)
+    say("cvbp_pf", small["Cvbp"] * 1e12)
+    say("rl_kohm", small["RL"] / 1e3)
+    say("cl_pf", small["CL"] * 1e12)
+    say("fint_khz", params["f_int"] / 1e3)
+    say("vint_lsb_mv", -1e3 * small["vint_per_lsb"])
+
+    figures = loop_figures(params, kp, fine)
+    for n in (12, 20):
+        say("fc_n%d_mhz" % n, figures[n]["fc"] / 1e6)
+        say("pm_n%d_deg" % n, figures[n]["pm"])
+        say("rur_n%d" % n, figures[n]["rur"])
+
+    end = os.times()
+    say("fit_cpu_s", (end.children_user - cpu.children_user) + (end.children_system - cpu.children_system)
+        + (end.user - cpu.user) + (end.system - cpu.system))
+    return params
