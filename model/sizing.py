@@ -1,5 +1,5 @@
 # ==============================================================================
-# sizing.py    First-cut loop sizing search over Rp, Cp2, step, Kp
+# sizing.py    Loop sizing searches, typical and over fitted corners
 # ==============================================================================
 
 import json
@@ -72,7 +72,7 @@ def kp_choices(params):
 def hold_range(params, N):
     """Largest output offset (Hz) the proportional path holds at full duty."""
     at = loop.at_n(params, N)
-    return at["Kp"] * at["Icp"] * at["Rp"]
+    return at["Kp"] * at["Icp"] * (at["Rp"] + at.get("Rvbp", 0.0))
 
 
 def static_phase_error(params, N, offset_hz):
@@ -236,7 +236,140 @@ def report(result):
     return "\n".join(f"{name:<14s}= {value:.6g}" for name, value in lines)
 
 
+# ------------------------------------------------------------------------------
+# Search over the fitted corners
+# ------------------------------------------------------------------------------
+
+# Rp, Cp2 and the pump unit are scaled from the values each corner was
+# fitted with, so the corner's own spread of rppd, cap_cmim and the pump
+# reference rides along. The pump unit moves in steps of the reference
+# diode's finger count d (unit = 30 uA / d at a 10 uA reference).
+RP_SCALES   = np.geomspace(0.3, 1.6, 90)
+CP2_SCALES  = np.geomspace(0.25, 4.0, 60)
+DIODE_FINGERS = (4, 5, 6, 7)
+DIODE_NOW   = 5
+CORNER_RUR_MIN = 21.0
+CORNER_PM_MIN  = 50.0
+
+
+def corner_cases(fit, N):
+    """Loop parameters at N for each Kp a lock point of N gives at this corner."""
+    values = [point[4] for point in fit["kp_lock_points"] if point[0] == N]
+    cases = []
+    for kp in np.geomspace(min(values), max(values), 3) if len(values) > 1 else values:
+        at = {key: value for key, value in fit.items() if key not in ("kp_points", "kp_lock_points", "codes")}
+        at["Kp"] = float(kp)
+        cases.append(loop.at_n(at, N))
+    return cases
+
+
+def corner_search(fits):
+    """Worst margin and ratio over corners, N and lock points, on the grid."""
+    rp, cp2, diode = np.meshgrid(RP_SCALES, CP2_SCALES, DIODE_FINGERS, indexing="ij")
+    rp, cp2, diode = rp.ravel(), cp2.ravel(), diode.ravel()
+    icp = DIODE_NOW / diode
+    shape = rp.shape
+    worst = {"pm": np.full(shape, np.inf), "rur": np.full(shape, np.inf),
+             "pm_tt": np.full(shape, np.inf), "rur_tt": np.full(shape, np.inf),
+             "cp2_ratio": np.full(shape, np.inf)}
+
+    for fit in fits:
+        for N in N_ENDS:
+            for at in corner_cases(fit, N):
+                trial = dict(at)
+                trial.update(Rp=at["Rp"] * rp, Cp2=at["Cp2"] * cp2, Icp=at["Icp"] * icp)
+                f_unity, margin = grid_figures_at(trial)
+                ratio = at["fref"] / f_unity
+                pole = 1 / (2 * math.pi * trial["Rp"] * trial["Cp2"])
+                with np.errstate(invalid="ignore"):
+                    worst["pm"] = np.fmin(worst["pm"], np.where(np.isnan(margin), -np.inf, margin))
+                    worst["rur"] = np.fmin(worst["rur"], np.where(np.isnan(ratio), -np.inf, ratio))
+                    worst["cp2_ratio"] = np.fmin(worst["cp2_ratio"], pole / f_unity)
+                    if fit["corner"] == "tt":
+                        worst["pm_tt"] = np.fmin(worst["pm_tt"], margin)
+                        worst["rur_tt"] = np.fmin(worst["rur_tt"], ratio)
+    return dict(worst, rp=rp, cp2=cp2, diode=diode)
+
+
+def grid_figures_at(at, iterations=40):
+    """Crossover and margin of a loop whose Rp, Cp2 and Icp are arrays."""
+    def gain(log_f):
+        return np.abs(loop.open_loop(2j * math.pi * 10 ** log_f, at))
+
+    shape = np.broadcast(at["Rp"], at["Cp2"], at["Icp"]).shape
+    low = np.full(shape, 4.0)
+    high = np.full(shape, 8.0)
+    bracketed = (gain(low) > 1) & (gain(high) < 1)
+    for _ in range(iterations):
+        middle = 0.5 * (low + high)
+        above = gain(middle) > 1
+        low = np.where(above, middle, low)
+        high = np.where(above, high, middle)
+    f_unity = np.where(bracketed, 10 ** (0.5 * (low + high)), np.nan)
+    return f_unity, 180 + loop.loop_phase_deg(f_unity, at)
+
+
+def choose_corners(found):
+    """Largest normalised margin against the limits over every corner.
+
+    The margin of a point is the smaller of (pm - 45) / 15 and (ratio - 20) / 5,
+    each at its worst corner, N and lock point, so a degree of margin counts
+    as much as a third of a unit of ratio. Points must keep the Cp2 pole at
+    CP2_POLE_RATIO times the crossover and the corner minimums; the largest
+    Cp2 within 2 % of the best margin is kept, for the least ripple on vp.
+    """
+    ok = (found["cp2_ratio"] >= CP2_POLE_RATIO) & (found["rur"] >= CORNER_RUR_MIN) & (found["pm"] >= CORNER_PM_MIN)
+    if not np.any(ok):
+        ok = (found["cp2_ratio"] >= CP2_POLE_RATIO) & (found["rur"] >= RUR_LIMIT) & (found["pm"] >= PM_LIMIT_DEG)
+    if not np.any(ok):
+        raise RuntimeError("no grid point keeps the phase margin and ratio limits at every corner")
+    score = np.minimum((found["pm"] - PM_LIMIT_DEG) / (PM_TARGET_DEG - PM_LIMIT_DEG),
+                       (found["rur"] - RUR_LIMIT) / (RUR_TARGET - RUR_LIMIT))
+    score = np.where(ok, score, -np.inf)
+    near = score >= np.max(score) - 0.02 * abs(np.max(score))
+    best = np.nonzero(near)[0][np.argmax(found["cp2"][near])]
+    return {name: float(values[best]) for name, values in found.items()}
+
+
+def size_corners(fits):
+    """Rp, Cp2 and pump unit scales against every fitted corner, with the
+    figures of the chosen point at each corner and N."""
+    chosen = choose_corners(corner_search(fits))
+    table = []
+    for fit in fits:
+        for N in N_ENDS:
+            for at in corner_cases(fit, N):
+                at.update(Rp=at["Rp"] * chosen["rp"], Cp2=at["Cp2"] * chosen["cp2"],
+                          Icp=at["Icp"] * DIODE_NOW / chosen["diode"])
+                f_unity, margin = loop.phase_margin(at)
+                table.append(dict(corner=fit["corner"], N=N, Kp=at["Kp"], fc=f_unity, pm=margin,
+                                  rur=at["fref"] / f_unity, Rp=at["Rp"], Cp2=at["Cp2"], Icp=at["Icp"],
+                                  hold=at["Kp"] * at["Icp"] * (at["Rp"] + at.get("Rvbp", 0.0))))
+    return chosen, table
+
+
+def corner_report(chosen, table):
+    lines = ["rp_scale       = %.4g" % chosen["rp"],
+             "cp2_scale      = %.4g" % chosen["cp2"],
+             "diode_fingers  = %d" % chosen["diode"],
+             "",
+             "%-6s %3s %9s %8s %7s %7s %8s %8s %8s %9s" % ("corner", "N", "Kp MHz/V", "fc MHz", "pm deg",
+                                                          "ratio", "Rp kohm", "Cp2 pF", "Icp uA", "hold MHz")]
+    for row in table:
+        lines.append("%-6s %3d %9.1f %8.3f %7.2f %7.2f %8.3f %8.2f %8.2f %9.1f" % (
+            row["corner"], row["N"], row["Kp"] / 1e6, row["fc"] / 1e6, row["pm"], row["rur"],
+            row["Rp"] / 1e3, row["Cp2"] * 1e12, row["Icp"] * 1e6, row["hold"] / 1e6))
+    return "\n".join(lines)
+
+
 def main(argv):
+    if len(argv) > 2:
+        fits = []
+        for path in argv[1:]:
+            with open(path) as handle:
+                fits.append(json.load(handle))
+        print(corner_report(*size_corners(fits)))
+        return
     figures = None
     if len(argv) > 1:
         with open(argv[1]) as handle:

@@ -138,3 +138,113 @@ def test_cycle_model_locks_from_preset(sized):
     errors = loop.simulate_lock(sized["params"], 20, 2e-9, 2.0, 300, step=1 / 50)
     assert np.min(errors) < -100e-12
     assert np.all(np.abs(errors[-50:]) < 20e-12)
+
+
+# ------------------------------------------------------------------------------
+# vbp impedance
+# ------------------------------------------------------------------------------
+
+def with_vbp(**changes):
+    params = proportional_only(Cp2=7e-12, Rp=4.4e3, Rvbp=1.34e3, Cvbp=72e-12, N=20, Icp=60e-6)
+    params.update(changes)
+    return params
+
+
+def test_vbp_adds_its_resistance_at_low_frequency():
+    params = with_vbp()
+    low = loop.vp_impedance(2j * math.pi * 1.0, params)
+    assert low.real == pytest.approx(4.4e3 + 1.34e3, rel=1e-6)
+    high = loop.vp_impedance(2j * math.pi * 1e9, params)
+    assert abs(high) == pytest.approx(1 / (2 * math.pi * 1e9 * 7e-12), rel=1e-3)
+
+
+def test_stiff_vbp_reduces_to_rp_and_cp2():
+    params = with_vbp(Rvbp=0.0)
+    s = 2j * math.pi * 1e6
+    assert loop.vp_impedance(s, params) == pytest.approx(4.4e3 / (1 + s * 4.4e3 * 7e-12), rel=1e-12)
+
+
+def test_vbp_impedance_lowers_ratio():
+    stiff = loop.reference_ratio(with_vbp(Rvbp=0.0, Kp=0.5e9))
+    soft = loop.reference_ratio(with_vbp(Kp=0.5e9))
+    assert soft < 0.95 * stiff
+
+
+@pytest.mark.parametrize("f", [3e4, 3e5, 1e6, 3e6])
+def test_error_transfer_matches_open_loop(f):
+    params = with_vbp(step=1e-3, f_int=280e3, Td=TREF / 2)
+    numerator, denominator = loop.error_transfer(params, order=6)
+    p = 2j * math.pi * f * TREF
+    direct = 1 / (1 + loop.open_loop(2j * math.pi * f, params))
+    assert np.polyval(numerator, p) / np.polyval(denominator, p) == pytest.approx(direct, rel=2e-3)
+
+
+def test_fitted_points_set_kp_and_lsb_at_n():
+    params = sizing.load_params({"kp_points": [[500e6, 0.5e9], [300e6, 0.3e9]], "fine_slope": -0.0018})
+    params.pop("Kp")
+    assert loop.at_n(params, 20)["Kp"] == pytest.approx(0.5e9)
+    assert loop.at_n(params, 12)["Kp"] == pytest.approx(0.3e9)
+    assert loop.at_n(params, 16)["Kp"] == pytest.approx(0.3e9 + 0.2e9 * math.log(400 / 300) / math.log(500 / 300))
+    assert loop.at_n(params, 20)["K_lsb"] == pytest.approx(0.9e6)
+    assert loop.at_n(params, 12)["K_lsb"] == pytest.approx(0.54e6)
+
+
+# ------------------------------------------------------------------------------
+# Settling run
+# ------------------------------------------------------------------------------
+
+def test_settle_proportional_closed_form():
+    params = proportional_only(K_lsb=0.0)
+    errors, codes = loop.settle(params, 12, 2e-9, 0.0, 5, 5, 8)
+    gain = 1.0e9 * 36e-6 * 2.0e3 / (12 * FREF)
+    assert errors == pytest.approx(2e-9 * (1 - gain) ** np.arange(8), rel=1e-9)
+    assert len(codes) == 8
+
+
+def test_settle_proportional_with_cp2_matches_its_charge():
+    # a long cycle against tau = Rp Cp2 makes the charge's integral Rp Icp e
+    params = proportional_only(K_lsb=0.0, Cp2=1e-15)
+    errors, _ = loop.settle(params, 12, 2e-9, 0.0, 5, 5, 6)
+    gain = 1.0e9 * 36e-6 * 2.0e3 / (12 * FREF)
+    assert errors == pytest.approx(2e-9 * (1 - gain) ** np.arange(6), rel=1e-4)
+
+
+def test_settle_doubled_kp_moves_the_response():
+    base, _ = loop.settle(with_vbp(K_lsb=0.0), 20, 2e-9, 0.0, 5, 5, 10)
+    double, _ = loop.settle(with_vbp(K_lsb=0.0, Kp=2.0e9), 20, 2e-9, 0.0, 5, 5, 10)
+    assert abs(double[3] - base[3]) > 0.1 * base[3]
+
+
+def test_settle_vbp_impedance_moves_the_response():
+    stiff, _ = loop.settle(with_vbp(K_lsb=0.0, Rvbp=0.0), 20, 2e-9, 0.0, 5, 5, 10)
+    soft, _ = loop.settle(with_vbp(K_lsb=0.0), 20, 2e-9, 0.0, 5, 5, 10)
+    assert abs(soft[5] - stiff[5]) > 0.05 * abs(stiff[5])
+
+
+def test_settle_code_walks_back_and_step_shrinks():
+    params = with_vbp(K_lsb=0.9e6, f_int=280e3, Td=TREF / 2)
+    errors, codes = loop.settle(params, 20, 0.0, 4.0, 0, 3, 400)
+
+    # a slow start makes fb late, so the code first falls by whole LSB
+    assert errors[5] > 0
+    assert codes[1] - codes[0] == pytest.approx(-1.0)
+    steps = np.abs(np.diff(codes))
+    assert steps[-1] == pytest.approx(4.0 ** -3)
+    assert abs(codes[-1]) < 0.5
+    assert np.all(np.abs(errors[-50:]) < 100e-12)
+
+
+def test_settle_halved_lsb_moves_the_code_run():
+    params = with_vbp(K_lsb=0.9e6, f_int=280e3, Td=TREF / 2)
+    full, _ = loop.settle(params, 20, 0.0, 4.0, 1, 3, 200)
+    half, _ = loop.settle(dict(params, K_lsb=0.45e6), 20, 0.0, 4.0, 1, 3, 200)
+    assert np.max(np.abs(half[:60])) < 0.7 * np.max(np.abs(full[:60]))
+
+
+def test_settle_decision_sense():
+    # fb early (ring fast) must raise the code, which slows the ring
+    params = with_vbp(K_lsb=0.9e6, f_int=280e3)
+    _, codes = loop.settle(params, 20, -1e-9, 0.0, 2, 2, 3)
+    assert codes[1] > codes[0]
+    _, codes = loop.settle(params, 20, 1e-9, 0.0, 2, 2, 3)
+    assert codes[1] < codes[0]

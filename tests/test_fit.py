@@ -1,0 +1,110 @@
+# ==============================================================================
+# test_fit.py    Known-answer tests of the corner fit's arithmetic
+# ==============================================================================
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import fit  # noqa: E402
+import spicerun  # noqa: E402
+
+LADDER = [716.4, 618.2, 533.7, 460.3, 397.3, 342.7, 295.6, 255.0]
+
+
+def band_codes(band, fine, slope=-0.0018, ladder=LADDER):
+    def f(code):
+        return ladder[band] * math.exp(slope * (code - 128))
+    return {"band": band, "fine": fine, "ladder": [{"f_mhz": value} for value in ladder],
+            "ends": [{"f_mhz": f(0)}, {"f_mhz": f(255)}],
+            "check": {"fine": fine - 2, "f_mhz": f(fine - 2)}}
+
+
+# ------------------------------------------------------------------------------
+# slopes
+# ------------------------------------------------------------------------------
+
+def test_fine_slope_of_an_exponential_band():
+    assert fit.fine_slope(band_codes(2, 165)) == pytest.approx(-0.0018, rel=1e-9)
+    assert fit.fine_slope(band_codes(2, 165, slope=-0.0036)) == pytest.approx(-0.0036, rel=1e-9)
+
+
+def test_fine_slope_follows_curvature_to_the_code():
+    codes = band_codes(2, 200)
+    for point, code in ((codes["ends"][0], 0), (codes["ends"][1], 255), (codes["check"], 198)):
+        point["f_mhz"] = 500 * math.exp(-0.001 * code - 2e-6 * code ** 2)
+    codes["ladder"][2]["f_mhz"] = 500 * math.exp(-0.001 * 128 - 2e-6 * 128 ** 2)
+    assert fit.fine_slope(codes) == pytest.approx(-0.001 - 4e-6 * 200, rel=1e-6)
+
+
+def test_fine_slope_of_the_wrong_sense_fails():
+    with pytest.raises(spicerun.SimulationError):
+        fit.fine_slope(band_codes(2, 165, slope=0.0018))
+
+
+def sweep(slope, stopped=()):
+    return {"coarse": 23, "sweep": [{"coarse": c, "f_mhz": None if c in stopped else 400 * math.exp(slope * c)}
+                                    for c in (0, 16, 32, 48)]}
+
+
+def test_coarse_slope_known_answer():
+    assert fit.coarse_slope(sweep(-0.027)) == pytest.approx(-0.027, rel=1e-9)
+    assert fit.coarse_slope(sweep(-0.054, stopped=(48,))) == pytest.approx(-0.054, rel=1e-9)
+
+
+def test_coarse_slope_needs_two_running_levels():
+    with pytest.raises(spicerun.SimulationError):
+        fit.coarse_slope(sweep(-0.027, stopped=(16, 32, 48)))
+
+
+# ------------------------------------------------------------------------------
+# lock points
+# ------------------------------------------------------------------------------
+
+def test_other_band_lies_on_the_far_side_of_the_target():
+    level = {"ladder": [{"f_mhz": value} for value in LADDER]}
+
+    # 500 MHz sits below band 2's middle, so band 3 reaches it at a lower code
+    points = fit.lock_points(level, {20: {"band": 2, "fine": 165}}, 20, -0.0018)
+    assert [p["band"] for p in points] == [2, 3]
+    assert points[1]["fine"] == round(128 + math.log(500 / 460.3) / -0.0018)
+
+    # 300 MHz sits above band 6's middle, so band 5 reaches it at a higher code
+    points = fit.lock_points(level, {12: {"band": 6, "fine": 119}}, 12, -0.0018)
+    assert [p["band"] for p in points] == [6, 5]
+    assert points[1]["fine"] > 128
+
+
+def test_other_band_out_of_reach_is_left_out():
+    level = {"ladder": [{"f_mhz": value} for value in LADDER]}
+    points = fit.lock_points(level, {20: {"band": 2, "fine": 165}}, 20, -0.0002)
+    assert [p["band"] for p in points] == [2]
+
+
+# ------------------------------------------------------------------------------
+# worst loop figures
+# ------------------------------------------------------------------------------
+
+PARAMS = {"corner": "tt", "fref": 25e6, "Icp_unit": 6e-6, "Rp": 4.4e3, "Cp2": 7e-12, "Rvbp": 1.34e3,
+          "Cvbp": 72e-12, "f_int": 284e3, "Td": 20e-9, "sigma_t": 3e-12, "step": 1 / 1024,
+          "kp_points": [[300e6, 0.33e9], [500e6, 0.5e9]], "fine_slope": -0.0018, "K_lsb": 0.9e6}
+FINE = {12: -0.0017, 20: -0.0018}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_ratio_comes_from_the_highest_kp_in_either_order(order):
+    kp = [dict(n=20, kp=0.5e9), dict(n=20, kp=0.6e9), dict(n=12, kp=0.33e9)][::order]
+    figures = fit.loop_figures(PARAMS, kp, FINE)
+    high = fit.loop_figures(PARAMS, [dict(n=20, kp=0.6e9), dict(n=12, kp=0.33e9)], FINE)
+    assert figures[20]["rur"] == pytest.approx(high[20]["rur"], rel=1e-9)
+    assert figures[20]["rur_kp"] == pytest.approx(0.6e9)
+
+
+def test_doubled_kp_halves_the_ratio_roughly():
+    single = fit.loop_figures(PARAMS, [dict(n=20, kp=0.25e9), dict(n=12, kp=0.33e9)], FINE)
+    double = fit.loop_figures(PARAMS, [dict(n=20, kp=0.5e9), dict(n=12, kp=0.33e9)], FINE)
+    assert double[20]["rur"] < 0.65 * single[20]["rur"]
