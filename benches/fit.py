@@ -10,6 +10,7 @@ and vint node from one operating-point and AC deck of the blocks."""
 import json
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -29,10 +30,9 @@ ISEL_VALUES = range(5)
 AC_POINTS = (10.0, 1e5, 1e6, 3e6, 1e7)
 FINE_PROBE = 8
 
-# tracking step of the accumulator's last stage, and the timing error at
-# the flop that linearises the decisions
-TRACKING_STAGE = 5
+# timing error at the flop that linearises the decisions
 SIGMA_T = 3e-12
+ACCUMULATOR = Path(__file__).resolve().parent.parent / "rtl" / "integral.sv"
 
 
 # ------------------------------------------------------------------------------
@@ -235,6 +235,21 @@ def kp_runs(env, level, codes, slope):
 # Parameters and loop figures
 # ------------------------------------------------------------------------------
 
+def tracking_step(path=ACCUMULATOR):
+    """Finest step the accumulator takes (LSB a decision), from its stage
+    limit and fraction width, so the rows follow the logic as built."""
+    text = Path(path).read_text()
+    values = {}
+    for name in ("FRACTION_BITS", "STAGE_MAX"):
+        match = re.search(r"localparam\s+[^;]*?\b%s\s*=\s*(?:\d+'d)?(\d+)\s*;" % name, text)
+        if not match:
+            raise spicerun.SimulationError("no %s in %s" % (name, path))
+        values[name] = int(match.group(1))
+    if 2 * values["STAGE_MAX"] > values["FRACTION_BITS"]:
+        raise spicerun.SimulationError("the last stage's step is below the accumulator's fraction")
+    return 4.0 ** -values["STAGE_MAX"]
+
+
 def parameters(env, level, codes, small, kp, fine, coarse):
     found = {n: [r for r in kp if r["n"] == n and r["source"] == "found"][0] for n in (12, 20)}
     return {
@@ -260,7 +275,7 @@ def parameters(env, level, codes, small, kp, fine, coarse):
         "vint_per_lsb": small["vint_per_lsb"],
         "Td":           0.5 / F_REF,
         "sigma_t":      SIGMA_T,
-        "step":         4.0 ** -TRACKING_STAGE,
+        "step":         tracking_step(),
         "codes":        {str(n): {key: codes[n][key] for key in ("coarse", "band", "fine")} for n in (12, 20)},
     }
 

@@ -271,7 +271,7 @@ def corner_search(fits):
     shape = rp.shape
     worst = {"pm": np.full(shape, np.inf), "rur": np.full(shape, np.inf),
              "pm_tt": np.full(shape, np.inf), "rur_tt": np.full(shape, np.inf),
-             "cp2_ratio": np.full(shape, np.inf)}
+             "cp2_ratio": np.full(shape, np.inf), "hold": np.full(shape, np.inf)}
 
     for fit in fits:
         for N in N_ENDS:
@@ -281,6 +281,8 @@ def corner_search(fits):
                 f_unity, margin = grid_figures_at(trial)
                 ratio = at["fref"] / f_unity
                 pole = 1 / (2 * math.pi * trial["Rp"] * trial["Cp2"])
+                hold = trial["Kp"] * trial["Icp"] * (trial["Rp"] + trial.get("Rvbp", 0.0)) / (N * at["fref"])
+                worst["hold"] = np.fmin(worst["hold"], hold)
                 with np.errstate(invalid="ignore"):
                     worst["pm"] = np.fmin(worst["pm"], np.where(np.isnan(margin), -np.inf, margin))
                     worst["rur"] = np.fmin(worst["rur"], np.where(np.isnan(ratio), -np.inf, ratio))
@@ -310,25 +312,35 @@ def grid_figures_at(at, iterations=40):
 
 
 def choose_corners(found):
-    """Largest normalised margin against the limits over every corner.
+    """The point with the widest hold range that keeps every target.
 
-    The margin of a point is the smaller of (pm - 45) / 15 and (ratio - 20) / 5,
-    each at its worst corner, N and lock point, so a degree of margin counts
-    as much as a third of a unit of ratio. Points must keep the Cp2 pole at
-    CP2_POLE_RATIO times the crossover and the corner minimums; the largest
-    Cp2 within 2 % of the best margin is kept, for the least ripple on vp.
+    Targets: the Cp2 pole at CP2_POLE_RATIO times the crossover everywhere,
+    PM_TARGET_DEG and RUR_TARGET at typical, CORNER_PM_MIN and CORNER_RUR_MIN
+    at the worst corner, N and lock point. The hold range (as a share of the
+    output frequency) decides, because the proportional path alone must pull
+    in the search's residual error, and among points within 2 % of the
+    widest the largest Cp2 is kept, for the least ripple on vp.
+
+    Where no point keeps the targets, the point with the widest worst-case
+    margin that still keeps the ratio is returned, marked infeasible.
     """
-    ok = (found["cp2_ratio"] >= CP2_POLE_RATIO) & (found["rur"] >= CORNER_RUR_MIN) & (found["pm"] >= CORNER_PM_MIN)
-    if not np.any(ok):
-        ok = (found["cp2_ratio"] >= CP2_POLE_RATIO) & (found["rur"] >= RUR_LIMIT) & (found["pm"] >= PM_LIMIT_DEG)
-    if not np.any(ok):
-        raise RuntimeError("no grid point keeps the phase margin and ratio limits at every corner")
-    score = np.minimum((found["pm"] - PM_LIMIT_DEG) / (PM_TARGET_DEG - PM_LIMIT_DEG),
-                       (found["rur"] - RUR_LIMIT) / (RUR_TARGET - RUR_LIMIT))
-    score = np.where(ok, score, -np.inf)
-    near = score >= np.max(score) - 0.02 * abs(np.max(score))
-    best = np.nonzero(near)[0][np.argmax(found["cp2"][near])]
-    return {name: float(values[best]) for name, values in found.items()}
+    pole_ok = found["cp2_ratio"] >= CP2_POLE_RATIO
+    ok = (pole_ok & (found["rur"] >= CORNER_RUR_MIN) & (found["pm"] >= CORNER_PM_MIN)
+          & (found["pm_tt"] >= PM_TARGET_DEG) & (found["rur_tt"] >= RUR_TARGET))
+    if np.any(ok):
+        hold = np.where(ok, found["hold"], -np.inf)
+        near = hold >= 0.98 * np.max(hold)
+        best = np.nonzero(near)[0][np.argmax(found["cp2"][near])]
+    else:
+        ok = pole_ok & (found["rur"] >= CORNER_RUR_MIN)
+        if not np.any(ok):
+            ok = pole_ok & (found["rur"] >= RUR_LIMIT)
+        if not np.any(ok):
+            raise RuntimeError("no grid point keeps the ratio limit with the Cp2 pole above the crossover")
+        best = int(np.argmax(np.where(ok, found["pm"], -np.inf)))
+    chosen = {name: float(values[best]) for name, values in found.items()}
+    chosen["feasible"] = bool(ok[best] and chosen["pm"] >= CORNER_PM_MIN)
+    return chosen
 
 
 def size_corners(fits):
@@ -349,7 +361,8 @@ def size_corners(fits):
 
 
 def corner_report(chosen, table):
-    lines = ["rp_scale       = %.4g" % chosen["rp"],
+    lines = ["feasible       = %d" % chosen["feasible"],
+             "rp_scale       = %.4g" % chosen["rp"],
              "cp2_scale      = %.4g" % chosen["cp2"],
              "diode_fingers  = %d" % chosen["diode"],
              "",

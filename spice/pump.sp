@@ -26,23 +26,23 @@ XMJP2    sel2    selb2   vdd     vdd  sg13_lv_pmos  w=1u l=0.13u           as={1
 * ------------------------------------------------------------------------------
 * Reference mirrors
 * ------------------------------------------------------------------------------
-* Mirror fingers carry 2 uA each: PMOS 6u/4u, NMOS sink 2u/8u, NMOS cascode 4u/2u.
-XMPD     iref    iref    vdd     vdd  sg13_lv_pmos  w=30u l=4u ng=5        as={30u*0.34u} ad={30u*0.34u} ps={2*(30u+5*0.34u)} pd={2*(30u+5*0.34u)}       $ 5 fingers: 10 uA diode
-XMPN     nref    iref    vdd     vdd  sg13_lv_pmos  w=18u l=4u ng=3        as={18u*0.34u} ad={18u*0.34u} ps={2*(18u+3*0.34u)} pd={2*(18u+3*0.34u)}       $ 3 fingers: 6 uA to NMOS diode
+* Mirror fingers carry 2.5 uA each: PMOS 6u/4u, NMOS sink 2u/8u, NMOS cascode 4u/2u.
+XMPD     iref    iref    vdd     vdd  sg13_lv_pmos  w=24u l=4u ng=4        as={24u*0.34u} ad={24u*0.34u} ps={2*(24u+4*0.34u)} pd={2*(24u+4*0.34u)}       $ 4 fingers: 10 uA diode, unit of 3 fingers 7.5 uA
+XMPN     nref    iref    vdd     vdd  sg13_lv_pmos  w=18u l=4u ng=3        as={18u*0.34u} ad={18u*0.34u} ps={2*(18u+3*0.34u)} pd={2*(18u+3*0.34u)}       $ 3 fingers: 7.5 uA to NMOS diode
 XMNRC    nref    vcn     nrs     vss  sg13_lv_nmos  w=12u l=2u ng=3        as={12u*0.34u} ad={12u*0.34u} ps={2*(12u+3*0.34u)} pd={2*(12u+3*0.34u)}       $ cascode replica
-XMNR     nrs     nref    vss     vss  sg13_lv_nmos  w=6u l=8u ng=3         as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+3*0.34u)} pd={2*(6u+3*0.34u)}           $ 3 fingers: 6 uA diode
+XMNR     nrs     nref    vss     vss  sg13_lv_nmos  w=6u l=8u ng=3         as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+3*0.34u)} pd={2*(6u+3*0.34u)}           $ 3 fingers: 7.5 uA diode
 
 * cascode bias
-XMPC     vcn     iref    vdd     vdd  sg13_lv_pmos  w=6u l=4u              as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)}               $ 1 finger: 2 uA
+XMPC     vcn     iref    vdd     vdd  sg13_lv_pmos  w=6u l=4u              as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)}               $ 1 finger: 2.5 uA
 XMNC     vcn     vcn     vss     vss  sg13_lv_nmos  w=0.3u l=2u            as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)}       $ weak diode: sink Vds near 0.2 V
 
 * ------------------------------------------------------------------------------
 * Up source
 * ------------------------------------------------------------------------------
-XMU0     su      iref    vdd     vdd  sg13_lv_pmos  w=108u l=4u ng=18      as={108u*0.34u} ad={108u*0.34u} ps={2*(108u+18*0.34u)} pd={2*(108u+18*0.34u)} $ 18 fingers: 36 uA base
-XMU1     su      pg0     vdd     vdd  sg13_lv_pmos  w=18u l=4u ng=3        as={18u*0.34u} ad={18u*0.34u} ps={2*(18u+3*0.34u)} pd={2*(18u+3*0.34u)}       $ 3 fingers: 6 uA
-XMU2     su      pg1     vdd     vdd  sg13_lv_pmos  w=36u l=4u ng=6        as={36u*0.34u} ad={36u*0.34u} ps={2*(36u+6*0.34u)} pd={2*(36u+6*0.34u)}       $ 6 fingers: 12 uA
-XMU3     su      pg2     vdd     vdd  sg13_lv_pmos  w=72u l=4u ng=12       as={72u*0.34u} ad={72u*0.34u} ps={2*(72u+12*0.34u)} pd={2*(72u+12*0.34u)}     $ 12 fingers: 24 uA
+XMU0     su      iref    vdd     vdd  sg13_lv_pmos  w=108u l=4u ng=18      as={108u*0.34u} ad={108u*0.34u} ps={2*(108u+18*0.34u)} pd={2*(108u+18*0.34u)} $ 18 fingers: 45 uA base
+XMU1     su      pg0     vdd     vdd  sg13_lv_pmos  w=18u l=4u ng=3        as={18u*0.34u} ad={18u*0.34u} ps={2*(18u+3*0.34u)} pd={2*(18u+3*0.34u)}       $ 3 fingers: 7.5 uA
+XMU2     su      pg1     vdd     vdd  sg13_lv_pmos  w=36u l=4u ng=6        as={36u*0.34u} ad={36u*0.34u} ps={2*(36u+6*0.34u)} pd={2*(36u+6*0.34u)}       $ 6 fingers: 15 uA
+XMU3     su      pg2     vdd     vdd  sg13_lv_pmos  w=72u l=4u ng=12       as={72u*0.34u} ad={72u*0.34u} ps={2*(72u+12*0.34u)} pd={2*(72u+12*0.34u)}     $ 12 fingers: 30 uA
 
 * segment gates
 XMGPN0   iref    sel0    pg0     vss  sg13_lv_nmos  w=0.5u l=0.13u         as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}       $ gate switch
@@ -58,13 +58,13 @@ XMGPO2   pg2     sel2    vdd     vdd  sg13_lv_pmos  w=0.5u l=0.13u         as={0
 * ------------------------------------------------------------------------------
 * Down sink
 * ------------------------------------------------------------------------------
-XMD0     sd0     nref    vss     vss  sg13_lv_nmos  w=36u l=8u ng=18       as={36u*0.34u} ad={36u*0.34u} ps={2*(36u+18*0.34u)} pd={2*(36u+18*0.34u)}     $ 18 fingers: 36 uA base
+XMD0     sd0     nref    vss     vss  sg13_lv_nmos  w=36u l=8u ng=18       as={36u*0.34u} ad={36u*0.34u} ps={2*(36u+18*0.34u)} pd={2*(36u+18*0.34u)}     $ 18 fingers: 45 uA base
 XMDC0    sd      vcn     sd0     vss  sg13_lv_nmos  w=72u l=2u ng=18       as={72u*0.34u} ad={72u*0.34u} ps={2*(72u+18*0.34u)} pd={2*(72u+18*0.34u)}     $ cascode at finger density
-XMD1     sd1     ng0     vss     vss  sg13_lv_nmos  w=6u l=8u ng=3         as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+3*0.34u)} pd={2*(6u+3*0.34u)}           $ 3 fingers: 6 uA
+XMD1     sd1     ng0     vss     vss  sg13_lv_nmos  w=6u l=8u ng=3         as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+3*0.34u)} pd={2*(6u+3*0.34u)}           $ 3 fingers: 7.5 uA
 XMDC1    sd      vcn     sd1     vss  sg13_lv_nmos  w=12u l=2u ng=3        as={12u*0.34u} ad={12u*0.34u} ps={2*(12u+3*0.34u)} pd={2*(12u+3*0.34u)}       $ cascode at finger density
-XMD2     sd2     ng1     vss     vss  sg13_lv_nmos  w=12u l=8u ng=6        as={12u*0.34u} ad={12u*0.34u} ps={2*(12u+6*0.34u)} pd={2*(12u+6*0.34u)}       $ 6 fingers: 12 uA
+XMD2     sd2     ng1     vss     vss  sg13_lv_nmos  w=12u l=8u ng=6        as={12u*0.34u} ad={12u*0.34u} ps={2*(12u+6*0.34u)} pd={2*(12u+6*0.34u)}       $ 6 fingers: 15 uA
 XMDC2    sd      vcn     sd2     vss  sg13_lv_nmos  w=24u l=2u ng=6        as={24u*0.34u} ad={24u*0.34u} ps={2*(24u+6*0.34u)} pd={2*(24u+6*0.34u)}       $ cascode at finger density
-XMD3     sd3     ng2     vss     vss  sg13_lv_nmos  w=24u l=8u ng=12       as={24u*0.34u} ad={24u*0.34u} ps={2*(24u+12*0.34u)} pd={2*(24u+12*0.34u)}     $ 12 fingers: 24 uA
+XMD3     sd3     ng2     vss     vss  sg13_lv_nmos  w=24u l=8u ng=12       as={24u*0.34u} ad={24u*0.34u} ps={2*(24u+12*0.34u)} pd={2*(24u+12*0.34u)}     $ 12 fingers: 30 uA
 XMDC3    sd      vcn     sd3     vss  sg13_lv_nmos  w=48u l=2u ng=12       as={48u*0.34u} ad={48u*0.34u} ps={2*(48u+12*0.34u)} pd={2*(48u+12*0.34u)}     $ cascode at finger density
 
 * segment gates
@@ -81,28 +81,28 @@ XMGNO2   ng2     selb2   vss     vss  sg13_lv_nmos  w=0.5u l=0.13u         as={0
 * ------------------------------------------------------------------------------
 * Steering switches
 * ------------------------------------------------------------------------------
-XMSU     vp      upb     su      vdd  sg13_lv_pmos  w=6u l=0.13u           as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)}               $ low drop at 78 uA
+XMSU     vp      upb     su      vdd  sg13_lv_pmos  w=6u l=0.13u           as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)}               $ low drop at 75 uA
 XMSUD    dummy   up      su      vdd  sg13_lv_pmos  w=6u l=0.13u           as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)}               $ matches XMSU
-XMSD     vp      dn      sd      vss  sg13_lv_nmos  w=4u l=0.13u           as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)}               $ low drop at 78 uA
+XMSD     vp      dn      sd      vss  sg13_lv_nmos  w=4u l=0.13u           as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)}               $ low drop at 75 uA
 XMSDD    dummy   dnb     sd      vss  sg13_lv_nmos  w=4u l=0.13u           as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)}               $ matches XMSD
 
 * ------------------------------------------------------------------------------
 * Dummy node buffer
 * ------------------------------------------------------------------------------
-* The buffer drives only 16 uA, so dummy leans on XCD during single-sided pulses.
+* The buffer drives only 20 uA, so dummy leans on XCD during single-sided pulses.
 * With one side held on at DC, dummy runs to a rail; vp is not affected.
 XMB1     bx      vp      bt      vss  sg13_lv_nmos  w=8u l=1u              as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)}               $ low offset pair
 XMB2     dummy   dummy   bt      vss  sg13_lv_nmos  w=8u l=1u              as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)}               $ low offset pair
 XMB3     bx      bx      vdd     vdd  sg13_lv_pmos  w=8u l=1u              as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)}               $ mirror load
 XMB4     dummy   bx      vdd     vdd  sg13_lv_pmos  w=8u l=1u              as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)}               $ mirror load
-XMBT     bt      nref    vss     vss  sg13_lv_nmos  w=16u l=8u ng=8        as={16u*0.34u} ad={16u*0.34u} ps={2*(16u+8*0.34u)} pd={2*(16u+8*0.34u)}       $ 8 fingers: 16 uA tail
+XMBT     bt      nref    vss     vss  sg13_lv_nmos  w=16u l=8u ng=8        as={16u*0.34u} ad={16u*0.34u} ps={2*(16u+8*0.34u)} pd={2*(16u+8*0.34u)}       $ 8 fingers: 20 uA tail
 XCD      dummy   vss     cap_cmim w=18u l=18u                                                                                                            $ 0.5 pF holds dummy through pulses
 
 * ------------------------------------------------------------------------------
 * Loop filter
 * ------------------------------------------------------------------------------
-XRP      vp      vbp     vss     rppd          w=1u l=16.7u                                                                                              $ Rp 4.36 kohm, 1 MHz crossover with Kp 0.5 GHz/V
-XCP      vp      vss     cap_cmim      w=68.6u l=68.6u                                                                                                   $ Cp2 7.1 pF, pole near 5 MHz with Rp
+XRP      vp      vbp     vss     rppd          w=1u l=7.28u                                                                                              $ Rp 1.94 kohm, ratio 21 at ff with vbp's 1.2 kohm behind it
+XCP      vp      vss     cap_cmim      w=85.8u l=85.8u                                                                                                   $ Cp2 11.1 pF, pole at 5 times the crossover at ff
 
 * ------------------------------------------------------------------------------
 * Wire load

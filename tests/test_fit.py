@@ -108,3 +108,29 @@ def test_doubled_kp_halves_the_ratio_roughly():
     single = fit.loop_figures(PARAMS, [dict(n=20, kp=0.25e9), dict(n=12, kp=0.33e9)], FINE)
     double = fit.loop_figures(PARAMS, [dict(n=20, kp=0.5e9), dict(n=12, kp=0.33e9)], FINE)
     assert double[20]["rur"] < 0.65 * single[20]["rur"]
+
+
+# ------------------------------------------------------------------------------
+# tracking step from the accumulator
+# ------------------------------------------------------------------------------
+
+def test_tracking_step_of_the_present_accumulator():
+    text = (ROOT / "rtl" / "integral.sv").read_text()
+    stage = int(__import__("re").search(r"STAGE_MAX\s*=\s*3'd(\d+)", text).group(1))
+    assert fit.tracking_step() == 4.0 ** -stage
+
+
+@pytest.mark.parametrize("stage, bits, step", [(5, 10, 1 / 1024), (6, 12, 1 / 4096), (3, 10, 1 / 64)])
+def test_tracking_step_known_answers(tmp_path, stage, bits, step):
+    path = tmp_path / "integral.sv"
+    path.write_text("localparam int FRACTION_BITS = %d;\nlocalparam logic [2:0] STAGE_MAX = 3'd%d;\n" % (bits, stage))
+    assert fit.tracking_step(path) == step
+
+
+@pytest.mark.parametrize("text", ["localparam int FRACTION_BITS = 10;\n",
+                                  "localparam int FRACTION_BITS = 10;\nlocalparam logic [2:0] STAGE_MAX = 3'd6;\n"])
+def test_tracking_step_missing_or_impossible_fails(tmp_path, text):
+    path = tmp_path / "integral.sv"
+    path.write_text(text)
+    with pytest.raises(spicerun.SimulationError):
+        fit.tracking_step(path)
