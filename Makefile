@@ -6,7 +6,7 @@ CONFIG  := signoff/satloop.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/satloop.sim
 
-.PHONY: deps test lock signoff sizing blocks tran10 timing-run loop-full crossing clean
+.PHONY: deps test lock signoff sizing sizing-corners blocks tran10 timing-run loop-full crossing clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -35,6 +35,10 @@ tran10:
 
 sizing: deps
 	$(PYTHON) -m model.sizing
+
+# after `make blocks` at tt, ss and ff
+sizing-corners: deps
+	$(PYTHON) -m model.sizing $(foreach c,tt ss ff,$(SIMDIR).blocks/spec/blocks/$(c)/fit.json)
 
 timing-run:
 	signoff sim benches/extra.toml timing --corner tt

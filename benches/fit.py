@@ -33,6 +33,7 @@ FINE_PROBE = 8
 # timing error at the flop that linearises the decisions
 SIGMA_T = 3e-12
 ACCUMULATOR = Path(__file__).resolve().parent.parent / "rtl" / "integral.sv"
+REGISTERS = Path(__file__).resolve().parent.parent / "rtl" / "registers.sv"
 
 
 # ------------------------------------------------------------------------------
@@ -235,19 +236,26 @@ def kp_runs(env, level, codes, slope):
 # Parameters and loop figures
 # ------------------------------------------------------------------------------
 
-def tracking_step(path=ACCUMULATOR):
-    """Finest step the accumulator takes (LSB a decision), from its stage
-    limit and fraction width, so the rows follow the logic as built."""
+def rtl_constant(text, name, path):
+    match = re.search(r"localparam\s+[^;]*?\b%s\s*=\s*(?:\d+'d)?(\d+)\s*;" % name, text)
+    if not match:
+        raise spicerun.SimulationError("no %s in %s" % (name, path))
+    return int(match.group(1))
+
+
+def tracking_step(path=ACCUMULATOR, registers=REGISTERS):
+    """Step the accumulator tracks with (LSB a decision), so the rows follow
+    the logic as built: the STEP register's reset last stage where the
+    register block exists, otherwise the accumulator's last stage, limited
+    by the accumulator's stage limit and fraction width."""
     text = Path(path).read_text()
-    values = {}
-    for name in ("FRACTION_BITS", "STAGE_MAX"):
-        match = re.search(r"localparam\s+[^;]*?\b%s\s*=\s*(?:\d+'d)?(\d+)\s*;" % name, text)
-        if not match:
-            raise spicerun.SimulationError("no %s in %s" % (name, path))
-        values[name] = int(match.group(1))
-    if 2 * values["STAGE_MAX"] > values["FRACTION_BITS"]:
-        raise spicerun.SimulationError("the last stage's step is below the accumulator's fraction")
-    return 4.0 ** -values["STAGE_MAX"]
+    fraction = rtl_constant(text, "FRACTION_BITS", path)
+    stage = rtl_constant(text, "STAGE_MAX", path)
+    if Path(registers).is_file():
+        stage = min(stage, rtl_constant(Path(registers).read_text(), "LAST_RESET", registers))
+    if 2 * stage > fraction:
+        raise spicerun.SimulationError("the tracking stage's step is below the accumulator's fraction")
+    return 4.0 ** -stage
 
 
 def parameters(env, level, codes, small, kp, fine, coarse):

@@ -243,11 +243,11 @@ def report(result):
 # Rp, Cp2 and the pump unit are scaled from the values each corner was
 # fitted with, so the corner's own spread of rppd, cap_cmim and the pump
 # reference rides along. The pump unit moves in steps of the reference
-# diode's finger count d (unit = 30 uA / d at a 10 uA reference).
-RP_SCALES   = np.geomspace(0.3, 1.6, 90)
-CP2_SCALES  = np.geomspace(0.25, 4.0, 60)
-DIODE_FINGERS = (4, 5, 6, 7)
-DIODE_NOW   = 5
+# diode's finger count (unit = 3 fingers of 10 uA / fingers).
+RP_SCALES      = np.geomspace(0.3, 1.6, 90)
+CP2_SCALES     = np.geomspace(0.25, 4.0, 60)
+DIODE_FINGERS  = (3, 4, 5, 6)
+DIODE_NOW      = 4
 CORNER_RUR_MIN = 21.0
 CORNER_PM_MIN  = 50.0
 
@@ -364,7 +364,7 @@ def corner_report(chosen, table):
     lines = ["feasible       = %d" % chosen["feasible"],
              "rp_scale       = %.4g" % chosen["rp"],
              "cp2_scale      = %.4g" % chosen["cp2"],
-             "diode_fingers  = %d" % chosen["diode"],
+             "diode_fingers  = %d (now %d)" % (chosen["diode"], DIODE_NOW),
              "",
              "%-6s %3s %9s %8s %7s %7s %8s %8s %8s %9s" % ("corner", "N", "Kp MHz/V", "fc MHz", "pm deg",
                                                           "ratio", "Rp kohm", "Cp2 pF", "Icp uA", "hold MHz")]

@@ -114,17 +114,22 @@ def test_doubled_kp_halves_the_ratio_roughly():
 # tracking step from the accumulator
 # ------------------------------------------------------------------------------
 
-def test_tracking_step_of_the_present_accumulator():
-    text = (ROOT / "rtl" / "integral.sv").read_text()
-    stage = int(__import__("re").search(r"STAGE_MAX\s*=\s*3'd(\d+)", text).group(1))
-    assert fit.tracking_step() == 4.0 ** -stage
+def accumulator(tmp_path, stage, bits):
+    path = tmp_path / "integral.sv"
+    path.write_text("localparam int FRACTION_BITS = %d;\nlocalparam logic [2:0] STAGE_MAX = 3'd%d;\n" % (bits, stage))
+    return path
 
 
 @pytest.mark.parametrize("stage, bits, step", [(5, 10, 1 / 1024), (6, 12, 1 / 4096), (3, 10, 1 / 64)])
 def test_tracking_step_known_answers(tmp_path, stage, bits, step):
-    path = tmp_path / "integral.sv"
-    path.write_text("localparam int FRACTION_BITS = %d;\nlocalparam logic [2:0] STAGE_MAX = 3'd%d;\n" % (bits, stage))
-    assert fit.tracking_step(path) == step
+    assert fit.tracking_step(accumulator(tmp_path, stage, bits), tmp_path / "none.sv") == step
+
+
+@pytest.mark.parametrize("last, step", [(4, 1 / 256), (6, 1 / 1024)])
+def test_tracking_step_follows_the_register_reset(tmp_path, last, step):
+    registers = tmp_path / "registers.sv"
+    registers.write_text("localparam logic [2:0] FIRST_RESET  = 3'd0;\nlocalparam logic [2:0] LAST_RESET   = 3'd%d;\n" % last)
+    assert fit.tracking_step(accumulator(tmp_path, 5, 10), registers) == step
 
 
 @pytest.mark.parametrize("text", ["localparam int FRACTION_BITS = 10;\n",
@@ -133,4 +138,11 @@ def test_tracking_step_missing_or_impossible_fails(tmp_path, text):
     path = tmp_path / "integral.sv"
     path.write_text(text)
     with pytest.raises(spicerun.SimulationError):
-        fit.tracking_step(path)
+        fit.tracking_step(path, tmp_path / "none.sv")
+
+
+def test_register_block_without_its_reset_fails(tmp_path):
+    registers = tmp_path / "registers.sv"
+    registers.write_text("localparam logic [2:0] FIRST_RESET = 3'd0;\n")
+    with pytest.raises(spicerun.SimulationError):
+        fit.tracking_step(accumulator(tmp_path, 5, 10), registers)

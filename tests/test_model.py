@@ -248,3 +248,41 @@ def test_settle_decision_sense():
     assert codes[1] > codes[0]
     _, codes = loop.settle(params, 20, 1e-9, 0.0, 2, 2, 3)
     assert codes[1] < codes[0]
+
+
+# ------------------------------------------------------------------------------
+# Sizing over fitted corners
+# ------------------------------------------------------------------------------
+
+def corner_fit(corner, gain, spread):
+    return {"corner": corner, "fref": FREF, "Icp_unit": 7.5e-6 * spread, "Rp": 1.94e3 / spread,
+            "Cp2": 11e-12, "Rvbp": 1.34e3, "Cvbp": 72e-12, "f_int": 284e3, "Td": TREF / 2,
+            "sigma_t": 3e-12, "step": 1 / 4096, "fine_slope": -0.0015 * gain, "K_lsb": 0.75e6 * gain,
+            "kp_lock_points": [[12, 6, 110, 300e6, 0.30e9 * gain], [20, 2, 166, 500e6, 0.53e9 * gain]]}
+
+
+@pytest.fixture(scope="module")
+def corners_sized():
+    original = sizing.RP_SCALES, sizing.CP2_SCALES
+    sizing.RP_SCALES, sizing.CP2_SCALES = np.geomspace(0.3, 1.6, 30), np.geomspace(0.25, 4.0, 20)
+    try:
+        fits = [corner_fit("tt", 1.0, 1.0), corner_fit("ss", 0.7, 0.85), corner_fit("ff", 1.2, 1.15)]
+        yield sizing.size_corners(fits)
+    finally:
+        sizing.RP_SCALES, sizing.CP2_SCALES = original
+
+
+def test_corner_sizing_keeps_every_target(corners_sized):
+    chosen, table = corners_sized
+    assert chosen["feasible"]
+    assert min(row["rur"] for row in table) >= sizing.CORNER_RUR_MIN
+    assert min(row["pm"] for row in table) >= sizing.CORNER_PM_MIN
+    typical = [row for row in table if row["corner"] == "tt"]
+    assert min(row["pm"] for row in typical) >= sizing.PM_TARGET_DEG
+    assert min(row["rur"] for row in typical) >= sizing.RUR_TARGET
+
+
+def test_corner_sizing_limits_on_the_fastest_corner(corners_sized):
+    _, table = corners_sized
+    worst = min(table, key=lambda row: row["rur"])
+    assert (worst["corner"], worst["N"]) == ("ff", 20)
