@@ -145,3 +145,31 @@ The failures below were met when the blocks were first put together.
      - The settling run uses damped trapezoidal integration (xmu = 0.45),
        which passes the same point.
 
+   * - model fit, rur_n20
+     - The first-cut pump (Rp 4.36 kohm, Cp2 7.1 pF, 6 uA unit) was sized at
+       typical with Kp from the N = 20 code alone and a stiff vbp. Fitted at
+       the corner with vbp's own 1.34 kohm and 72 pF behind Rp and Kp taken
+       at both bands that can lock N = 20, the ratio was 19.2 at tt and 15.8
+       at ff (blocks bench).
+     - Rp, Cp2 and the pump unit are sized against the three fitted corners
+       by ``make sizing-corners``: Rp 1.94 kohm, Cp2 11.1 pF and a 7.5 uA
+       unit (four fingers in the reference diode). The ratio at N = 20 is
+       27.0 at tt, 44.1 at ss and 22.0 at ff.
+   * - model fit, pm_n12
+     - At the accumulator's tracking step (1/1024 LSB) and a 3 ps timing
+       error at the flop, the integral path's zero lies near the crossover at
+       N = 12, where Kp and Icp are lowest. The margin is 38 degrees at tt
+       and 11.7 degrees at ss for the lower-gain band (blocks bench). No
+       choice of Rp, Cp2 and pump unit that keeps the ratio at ff reaches
+       45 degrees there (best 18 degrees, model).
+     - Not fixed in the pump. With tracking at 1/4096 LSB (stage 6, which
+       needs 12 fraction bits in the accumulator) the same pump gives at
+       least 58 degrees at every corner and N (model, same fits).
+   * - dac, fine range and LSB
+     - The fine LSB at 500 MHz was 0.184 % at tt and 0.229 % at ff, above
+       0.17 %, while the fine range at ss was 1.42. One full scale cannot meet
+       both budgets, because the fine gain spreads by 1.62 between ss and ff
+       and the budgets allow 1.52.
+     - Fine sources and their resistors are scaled to 0.82, which keeps the
+       range at ss at 1.325 and gives 0.149 % at tt and 0.186 % at ff. The LSB
+       at ff stays above 0.17 %.
