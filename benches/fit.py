@@ -30,7 +30,8 @@ ISEL_VALUES = range(5)
 AC_POINTS = (10.0, 1e5, 1e6, 3e6, 1e7)
 FINE_PROBE = 8
 
-# timing error at the flop that linearises the decisions
+# The decisions are linearised at the plan's smallest rms timing error over
+# corners, which gives the largest integral gain and so the least margin.
 SIGMA_T = 3e-12
 ACCUMULATOR = Path(__file__).resolve().parent.parent / "rtl" / "integral.sv"
 REGISTERS = Path(__file__).resolve().parent.parent / "rtl" / "registers.sv"
@@ -103,8 +104,8 @@ def small_signal_deck(env, codes):
     lines += oscillator.bit_lines("s", 0, 3, vdd)
 
     # vint a few codes either side, for the DAC's step on vint
-    for tag, fine in (("minus", codes["fine"] - FINE_PROBE), ("plus", codes["fine"] + FINE_PROBE),
-                      ("at", codes["fine"])):
+    low, high = probe_codes(codes)
+    for tag, fine in (("minus", low), ("plus", high), ("at", codes["fine"])):
         lines += oscillator.bit_lines("f", fine, 8, vdd)
         lines += ["op", "let vint_%s = v(vint)" % tag, "let vbp_at_%s = v(vbp1)" % tag,
                   "print vint_%s vbp_at_%s" % (tag, tag)]
@@ -112,6 +113,10 @@ def small_signal_deck(env, codes):
     lines += ac_lines("vbp1", "zvbp") + ac_lines("vp2", "zvp") + ac_lines("vint", "zint")
     lines += ["quit", ".endc"]
     return spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
+
+
+def probe_codes(codes):
+    return max(0, codes["fine"] - FINE_PROBE), min(255, codes["fine"] + FINE_PROBE)
 
 
 def impedances(figures, tag):
@@ -125,8 +130,6 @@ def shunt_capacitance(Z, f):
 
 
 def small_signal(env, codes):
-    if not 0 <= codes["fine"] - FINE_PROBE and codes["fine"] + FINE_PROBE <= 255:
-        raise spicerun.SimulationError("N = 20 fine code %d too near an end for the DAC step" % codes["fine"])
     figures = spicerun.run(small_signal_deck(env, codes), env["SIGNOFF_DIR"], "fit_small")
 
     # pump unit current, least squares over the settings and both sides
@@ -143,21 +146,22 @@ def small_signal(env, codes):
     z_vbp = impedances(figures, "zvbp")
     z_vp = impedances(figures, "zvp")
     z_int = impedances(figures, "zint")
-    high = AC_POINTS.index(3e6)
+    index = AC_POINTS.index(3e6)
     Rvbp = z_vbp[0].real
-    Cvbp = shunt_capacitance(z_vbp[high], AC_POINTS[high])
+    Cvbp = shunt_capacitance(z_vbp[index], AC_POINTS[index])
     Rp = z_vp[0].real - Rvbp
-    Cp2 = (1 / z_vp[high] - 1 / (Rp + z_vbp[high])).imag / (2 * math.pi * AC_POINTS[high])
+    Cp2 = (1 / z_vp[index] - 1 / (Rp + z_vbp[index])).imag / (2 * math.pi * AC_POINTS[index])
     RL = z_int[0].real
-    CL = shunt_capacitance(z_int[high], AC_POINTS[high])
+    CL = shunt_capacitance(z_int[index], AC_POINTS[index])
 
+    low, high = probe_codes(codes)
     vint_minus, vint_plus, vint_at, vbp = spicerun.require(
         figures, ["vint_minus", "vint_plus", "vint_at", "vbp_at_at"], "fit_small")
     for name, value in (("Rvbp", Rvbp), ("Cvbp", Cvbp), ("Rp", Rp), ("Cp2", Cp2), ("RL", RL), ("CL", CL)):
         if not value > 0:
             raise spicerun.SimulationError("small-signal fit gives %s = %.4g" % (name, value))
     return dict(icp=icp, Icp_unit=Icp_unit, Rvbp=Rvbp, Cvbp=Cvbp, Rp=Rp, Cp2=Cp2, RL=RL, CL=CL,
-                vint=vint_at, vbp=vbp, vint_per_lsb=(vint_plus - vint_minus) / (2 * FINE_PROBE),
+                vint=vint_at, vbp=vbp, vint_per_lsb=(vint_plus - vint_minus) / (high - low),
                 z_vbp=z_vbp, z_vp=z_vp)
 
 

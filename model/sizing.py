@@ -244,7 +244,7 @@ def report(result):
 # fitted with, so the corner's own spread of rppd, cap_cmim and the pump
 # reference rides along. The pump unit moves in steps of the reference
 # diode's finger count (unit = 3 fingers of 10 uA / fingers).
-RP_SCALES      = np.geomspace(0.3, 1.6, 90)
+RP_SCALES      = np.geomspace(0.3, 4.0, 110)
 CP2_SCALES     = np.geomspace(0.25, 4.0, 60)
 DIODE_FINGERS  = (3, 4, 5, 6)
 DIODE_NOW      = 4
