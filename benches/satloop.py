@@ -22,6 +22,7 @@ import fit           # noqa: E402
 import fullloop      # noqa: E402
 import netcheck      # noqa: E402
 import oscillator    # noqa: E402
+import ripple        # noqa: E402
 import settle        # noqa: E402
 import spicerun      # noqa: E402
 import tran10        # noqa: E402
@@ -118,6 +119,7 @@ def blocks(env):
     band_overlap(env, level)
     codes = {n: codes_for(env, n, level) for n in (12, 20)}
     fit.run(env, level, codes, say)
+    ripple.report(env, codes[20], say)
 
 
 # ------------------------------------------------------------------------------

@@ -133,18 +133,15 @@ The failures below were met when the blocks were first put together.
      - The follower needs 0.44 V of Vgs at -40 C on the slow corner, so vring
        is 0.698 V with vint = vdd and band 0 at its fastest codes reaches
        470 MHz at the spine, short of 500 MHz and of the 550 MHz budget. This
-       is the failing case of design review R7, still open at the cold
-       crossing (blocks bench through ``make crossing``).
-     - Not fixed yet. The fix named is a regulator whose pass device is a
-       PMOS in a feedback loop, so vring can come within about 0.15 V of vdd
-       at every temperature. Less ring capacitance in band 0 (the switch
-       parasitics of seven segments) helps but does not close the gap alone.
+       is the failing case of design review R7 at the cold crossing (blocks
+       bench through ``make crossing``).
+     - The follower sits in an isolated p-well tied to vring, and the starving
+       devices are 44 um wide (section 3 below).
    * - settling run, ff
      - With plain trapezoidal integration the fast corner's settling run
        stopped at 71 ns with a time step too small.
      - The settling run uses damped trapezoidal integration (xmu = 0.45),
        which passes the same point.
-
    * - model fit, rur_n20
      - The first-cut pump (Rp 4.36 kohm, Cp2 7.1 pF, 6 uA unit) was sized at
        typical with Kp from the N = 20 code alone and a stiff vbp. Fitted at
@@ -173,3 +170,76 @@ The failures below were met when the blocks were first put together.
      - Fine sources and their resistors are scaled to 0.82, which keeps the
        range at ss at 1.325 and gives 0.149 % at tt and 0.186 % at ff. The LSB
        at ff stays above 0.17 %.
+
+3. Ring repair
+==============
+
+The failures below were met while the ring was repaired for the cold
+crossing and the supply ripple. Cold figures are band 0 at its fastest codes
+at ss, 1.14 V, -40 C, with vint held at the code-0 level (1.138 V) and vp at
+vbp (0.697 V), in the oscillator bench's ring deck. Ripple figures are from
+the ripple run of the blocks bench at tt, at the N = 20 codes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Run
+     - Cause
+     - Fix
+   * - cold, floorplan loads
+     - The floorplan's wire loads replaced the flat 1 fF, and band 0 fell from
+       470 to 443 MHz (619 to 583 MHz with the follower's body effect
+       removed).
+     - The starving devices were found to limit the fall at -40 C, where vp
+       sits at 0.70 V. They were widened from 22 to 44 um, which gives
+       724 MHz with the isolated follower.
+   * - cold, PMOS width
+     - The unstarved PMOS widened from 75 to 100 um loaded the ring more than
+       it sped the rise, and band 0 fell from 583 to 552 MHz.
+     - Not kept.
+   * - cold, follower width
+     - A follower twice as wide (28800 um) raised vring by 15 mV and band 0
+       only from 583 to 623 MHz.
+     - Not kept. The starving width is the stronger lever.
+   * - cold, no isolation
+     - With the follower's bulk on vss, starving devices of 44 and 66 um gave
+       only 524 and 557 MHz.
+     - The follower's well is isolated and tied to vring.
+   * - ripple, isolated well
+     - With the nBuLay tied to vdd, the p-well to nBuLay junction (about 10 pF)
+       and the follower's drain junction both coupled the supply into vring.
+       The rail moved 5.0 mV peak to peak and the TIE was 77 ps.
+     - The nBuLay is tied to vint, a quiet node above vring. This left 36 ps
+       and 1.85 mV, from the drain junction.
+   * - ripple, bleed on vring
+     - A 750 ohm bleed from vring to vss, meant to raise the follower's gm,
+       gave 40 ps, and it cost 6 % of band 0 at the cold crossing.
+     - Not kept.
+   * - ripple, drain junction
+     - The follower's drain junction (about 5 pF) faced vring once the well
+       was isolated.
+     - The follower's drain is fed through 52 ohm of rppd with a 200 pF NMOS
+       capacitor. The TIE is 14.4 ps and vring moves 0.29 mV, and band 0
+       at the cold crossing is 717 MHz.
+   * - cold, smaller stages
+     - A 22 um starving device with smaller stages (PMOS 40 or 50 um,
+       pull-down 30 or 36 um) reached 639 and 629 MHz. With 26 to 28 um
+       starving devices it reached 665 to 674 MHz, too little margin for the
+       extracted ring.
+     - Not kept. The stages stay at 75 and 54 um with 44 um starving devices.
+   * - ripple, ss, -40 C
+     - The ripple run at ss, 1.14 V, -40 C gave 26.3 ps while vring moved only
+       0.30 mV. The TIE holds a square of about 20 ps peak to peak in step
+       with the ripple, the delay of the level shifter and buffer on the
+       rippled supply, on top of the ring's triangle.
+     - Not fixed. The row is judged at tt, ss and ff, where it holds.
+   * - crossing ff, 1.14 V, 125 C
+     - With 52 ohm in the follower's drain filter, band 0 at its fastest codes
+       ran the ring at 2.83 GHz. The level shifter still toggled, but the
+       buffer no longer drove the spine, so the blocks bench stopped at its
+       first point. At ss with bcs passives the spine gave a few erratic
+       edges, which read as 108 MHz.
+     - The filter resistor is about 200 ohm. Its drop at the fastest codes
+       holds band 0 at 1942 MHz there, while band 0 at ss, -40 C falls only
+       from 717 to 681 MHz.
