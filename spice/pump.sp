@@ -101,8 +101,8 @@ XCD      dummy   vss     cap_cmim w=18u l=18u                                   
 * ------------------------------------------------------------------------------
 * Loop filter
 * ------------------------------------------------------------------------------
-XRP      vp      vbp     vss     rppd          w=1u l=7.28u                                                                                              $ Rp 1.94 kohm, ratio 21 at ff with vbp's 1.2 kohm behind it
-XCP      vp      vss     cap_cmim      w=85.8u l=85.8u                                                                                                   $ Cp2 11.1 pF, pole at 5 times the crossover at ff
+XRP      vp      vbp     vss     rppd          w=1u l=18.51u                                                                                             $ Rp 4.82 kohm, ratio above 21 at ff with vbp's 1.2 kohm behind it
+XCP      vp      vss     cap_cmim      w=67u l=67u                                                                                                       $ Cp2 6.7 pF, pole at 5 times the crossover at ff
 
 * ------------------------------------------------------------------------------
 * Wire load
