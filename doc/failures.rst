@@ -147,29 +147,32 @@ The failures below were met when the blocks were first put together.
        typical with Kp from the N = 20 code alone and a stiff vbp. Fitted at
        the corner with vbp's own 1.34 kohm and 72 pF behind Rp and Kp taken
        at both bands that can lock N = 20, the ratio was 19.2 at tt and 15.8
-       at ff (blocks bench).
+       at ff (blocks bench, first-cut ring).
      - Rp, Cp2 and the pump unit are sized against the three fitted corners
-       by ``make sizing-corners``: Rp 1.94 kohm, Cp2 11.1 pF and a 7.5 uA
-       unit (four fingers in the reference diode). The ratio at N = 20 is
-       27.0 at tt, 44.1 at ss and 22.0 at ff.
+       by ``make sizing-corners``. With the floorplanned ring, whose Kp is
+       about half the first cut's, Rp is 4.82 kohm, Cp2 6.8 pF and the unit
+       7.5 uA (four fingers in the reference diode). The ratio at N = 20 is
+       28.3 at tt, 46.4 at ss and 22.8 at ff (blocks bench).
    * - model fit, pm_n12
      - At the accumulator's tracking step (1/1024 LSB) and a 3 ps timing
        error at the flop, the integral path's zero lies near the crossover at
-       N = 12, where Kp and Icp are lowest. The margin is 38 degrees at tt
-       and 11.7 degrees at ss for the lower-gain band (blocks bench). No
-       choice of Rp, Cp2 and pump unit that keeps the ratio at ff reaches
-       45 degrees there (best 18 degrees, model).
+       N = 12, where Kp and Icp are lowest. The margin is 30.0 degrees at tt
+       and 8.8 degrees at ss for the slower band (blocks bench). No choice of
+       Rp, Cp2 and pump unit that keeps the ratio at ff reaches 45 degrees
+       there (model).
      - Not fixed in the pump. With tracking at 1/4096 LSB (stage 6, which
-       needs 12 fraction bits in the accumulator) the same pump gives at
-       least 58 degrees at every corner and N (model, same fits).
+       needs 12 fraction bits in the accumulator) the same fits give at least
+       62 degrees at every corner and N (model). See the attempts record.
    * - dac, fine range and LSB
      - The fine LSB at 500 MHz was 0.184 % at tt and 0.229 % at ff, above
        0.17 %, while the fine range at ss was 1.42. One full scale cannot meet
-       both budgets, because the fine gain spreads by 1.62 between ss and ff
-       and the budgets allow 1.52.
-     - Fine sources and their resistors are scaled to 0.82, which keeps the
-       range at ss at 1.325 and gives 0.149 % at tt and 0.186 % at ff. The LSB
-       at ff stays above 0.17 %.
+       both budgets, because the fine gain spreads by about 1.6 between ss
+       and ff and the budgets allow 1.52. The floorplanned ring raised the
+       fine gain by about a quarter at every corner.
+     - Fine sources and the inverse of their resistor lengths are scaled to
+       0.68 of the first cut. The range at ss is kept at 1.32 (at 0.65 it
+       was 1.308), and the LSB is about 0.15 % at tt and 0.19 % at ff, so the
+       LSB at ff stays above 0.17 %.
 
 3. Ring repair
 ==============

@@ -40,6 +40,11 @@ The attempts are listed in the following table.
      - 45.4 deg
      - 18.2 deg
      - 50.4 deg
+   * - Floorplanned ring, pump resized (Rp 4.82 kohm, Cp2 6.8 pF, 7.5 uA
+       unit), fine DAC at 0.65, step 1/1024
+     - 30.0 deg
+     - 8.8 deg
+     - 53.1 deg
 
 2. Analysis
 ===========
@@ -48,8 +53,10 @@ The integral zero sits at Ki / (Kp Icp R) and the crossover near
 Kp Icp R / (2 pi N), so their ratio grows with the square of the proportional
 gain. The crossover at N = 20 on the fast corner, which the ratio row caps at
 1.19 MHz, is about 3.8 times the one at N = 12 on the slow corner's slower
-band (Kp 0.20 GHz/V, Icp 38 uA). The integral gain must therefore fall by
-about four before any pump meets 45 degrees at both ends. A tracking step of
-1/4096 LSB does this and gives at least 58 degrees at every corner and N with
-the pump as built. The row is reachable once the logic tracks at that step,
-so it is not out of reach.
+band (Kp 0.20 GHz/V, Icp 38 uA, first-cut ring). The integral gain must
+therefore fall by about four before any pump meets 45 degrees at both ends. A tracking step of
+1/4096 LSB does this and gives at least 62 degrees at every corner and N with
+the floorplanned ring and the pump as built (71.2 degrees at tt, N = 12).
+At a tracking stage of 4 (1/256 LSB) the margin at N = 20 falls to
+14.9 degrees at tt as well. The row is reachable once the logic tracks at
+1/4096 LSB, so it is not out of reach.
