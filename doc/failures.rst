@@ -152,12 +152,14 @@ The failures below were met when the blocks were first put together.
        by ``make sizing-corners``. With the floorplanned ring, whose Kp is
        about half the first cut's, Rp is 4.82 kohm, Cp2 6.8 pF and the unit
        7.5 uA (four fingers in the reference diode). The ratio at N = 20 is
-       28.3 at tt, 46.4 at ss and 22.8 at ff (blocks bench).
+       28.4 at tt, 46.9 at ss and 22.9 at ff (fit run of the blocks bench on
+       the final netlist).
    * - model fit, pm_n12
      - At the accumulator's tracking step (1/1024 LSB) and a 3 ps timing
        error at the flop, the integral path's zero lies near the crossover at
-       N = 12, where Kp and Icp are lowest. The margin is 30.0 degrees at tt
-       and 8.8 degrees at ss for the slower band (blocks bench). No choice of
+       N = 12, where Kp and Icp are lowest. The margin is 43.1 degrees at tt
+       and 6.7 degrees at ss for the slower band (fit run of the blocks bench
+       on the final netlist). No choice of
        Rp, Cp2 and pump unit that keeps the ratio at ff reaches 45 degrees
        there (model).
      - Not fixed in the pump. With tracking at 1/4096 LSB (stage 6, which
@@ -171,7 +173,7 @@ The failures below were met when the blocks were first put together.
        fine gain by about a quarter at every corner.
      - Fine sources and the inverse of their resistor lengths are scaled to
        0.68 of the first cut. The range at ss is kept at 1.32 (at 0.65 it
-       was 1.308), and the LSB is about 0.15 % at tt and 0.19 % at ff, so the
+       was 1.308), and the LSB is 0.151 % at tt and 0.190 % at ff, so the
        LSB at ff stays above 0.17 %.
 
 3. Ring repair

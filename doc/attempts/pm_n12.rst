@@ -45,6 +45,10 @@ The attempts are listed in the following table.
      - 30.0 deg
      - 8.8 deg
      - 53.1 deg
+   * - The same with the fine DAC at 0.68, as built
+     - 43.1 deg
+     - 6.7 deg
+     - 50.5 deg
 
 2. Analysis
 ===========
