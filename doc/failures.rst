@@ -159,9 +159,8 @@ The failures below were met when the blocks were first put together.
        error at the flop, the integral path's zero lies near the crossover at
        N = 12, where Kp and Icp are lowest. The margin is 43.1 degrees at tt
        and 6.7 degrees at ss for the slower band (fit run of the blocks bench
-       on the final netlist). No choice of
-       Rp, Cp2 and pump unit that keeps the ratio at ff reaches 45 degrees
-       there (model).
+       on the final netlist). No choice of Rp, Cp2 and pump unit that keeps
+       the ratio at ff reaches 45 degrees there (model).
      - Not fixed in the pump. With tracking at 1/4096 LSB (stage 6, which
        needs 12 fraction bits in the accumulator) the same fits give at least
        62 degrees at every corner and N (model). See the attempts record.
