@@ -19,6 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import divider       # noqa: E402
+import fit           # noqa: E402
 import fullloop      # noqa: E402
 import netcheck      # noqa: E402
 import oscillator    # noqa: E402
@@ -128,6 +129,7 @@ def blocks(env):
     level = coarse_level(env)
     band_overlap(env, level)
     codes = {n: codes_for(env, n, level) for n in (12, 20)}
+    fit.run(env, level, codes, say)
     ripple.report(env, codes[20], say)
 
 

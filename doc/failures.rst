@@ -179,7 +179,38 @@ The failures below were met when the blocks were first put together.
        stopped at 71 ns with a time step too small.
      - The settling run uses damped trapezoidal integration (xmu = 0.45),
        which passes the same point.
-
+   * - model fit, rur_n20
+     - The first-cut pump (Rp 4.36 kohm, Cp2 7.1 pF, 6 uA unit) was sized at
+       typical with Kp from the N = 20 code alone and a stiff vbp. Fitted at
+       the corner with vbp's own 1.34 kohm and 72 pF behind Rp and Kp taken
+       at both bands that can lock N = 20, the ratio was 19.2 at tt and 15.8
+       at ff (blocks bench, first-cut ring).
+     - Rp, Cp2 and the pump unit are sized against the three fitted corners
+       by ``make sizing-corners``. With the floorplanned ring, whose Kp is
+       about half the first cut's, Rp is 4.82 kohm, Cp2 6.8 pF and the unit
+       7.5 uA (four fingers in the reference diode). The ratio at N = 20 is
+       28.4 at tt, 46.9 at ss and 22.9 at ff (fit run of the blocks bench on
+       the final netlist).
+   * - model fit, pm_n12
+     - At the accumulator's tracking step (1/1024 LSB) and a 3 ps timing
+       error at the flop, the integral path's zero lies near the crossover at
+       N = 12, where Kp and Icp are lowest. The margin is 43.1 degrees at tt
+       and 6.7 degrees at ss for the slower band (fit run of the blocks bench
+       on the final netlist). No choice of Rp, Cp2 and pump unit that keeps
+       the ratio at ff reaches 45 degrees there (model).
+     - Not fixed in the pump. With tracking at 1/4096 LSB (stage 6, which
+       needs 12 fraction bits in the accumulator) the same fits give at least
+       62 degrees at every corner and N (model). See the attempts record.
+   * - dac, fine range and LSB
+     - The fine LSB at 500 MHz was 0.184 % at tt and 0.229 % at ff, above
+       0.17 %, while the fine range at ss was 1.42. One full scale cannot meet
+       both budgets, because the fine gain spreads by about 1.6 between ss
+       and ff and the budgets allow 1.52. The floorplanned ring raised the
+       fine gain by about a quarter at every corner.
+     - Fine sources and the inverse of their resistor lengths are scaled to
+       0.68 of the first cut. The range at ss is kept at 1.32 (at 0.65 it
+       was 1.308), and the LSB is 0.151 % at tt and 0.190 % at ff, so the
+       LSB at ff stays above 0.17 %.
 
 
 3. Logic
