@@ -6,15 +6,14 @@
 Design review
 =============
 
-1. Findings
-===========
+1. Review of the plan
+=====================
 
 The plan was reviewed before design work by reviewers who had no part in it and
 were given only the requirements and the plan. They worked concrete cases by hand
 from the kit's model files and ran no simulation. The table below lists each fault
-they could show, with its fix and the test or run that covers it. "Not built yet"
-names the part of the design that will carry the test, and the item stands in
-``signoff/pending``.
+they could show, with its fix and the test or run that covers it. A row that is
+still missed stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -31,103 +30,101 @@ names the part of the design that will carry the test, and the item stands in
      - blocker
      - A final count of the search result keeps the closer of the two
        bracketing bands. The first count waits three RL CL time constants.
-     - Not built yet (band search in the sequencer, logic bench with the ss
-       ladder at N = 20 and the ff ladder at N = 12).
+     - Logic bench cases cold_start_band0_ss_n20 and cold_start_band7_ff_n12,
+       and cold starts with the tt, ss and ff ladders at N = 12 and 20 (pass).
    * - R2
      - In lock fb's edge sits on ref's rising edge, so a count or decision
        sampled there reads 31 to 33 and the lock flag flaps.
      - blocker
-     - The decision is captured on ref's falling edge (built in
-       ``rtl/decision.sv``). The fb count will use the same edge.
-     - Logic bench ``tests/rtl/tb_integral.sv`` captures on the falling edge
-       and fails when capture moves to the rising edge. The count and the
-       plus or minus 3 ps jitter case are not built yet.
+     - The decision is captured and the Gray-coded fb count is sampled on ref's
+       falling edge (rtl/decision.sv, rtl/fb_counter.sv).
+     - Logic bench fb_at_ref_edge (plus or minus 3 ps of random sign, 2000
+       cycles) and fb_offset_sweep (plus or minus 500 ps). The fault
+       decision_rising_edge moves the capture to the rising edge.
    * - R3
-     - After the worst search result no acquisition step satisfies both
-       loss-of-lock tests, so the loop restarts forever.
+     - After the worst search result no acquisition step satisfies both loss-
+       of-lock tests, so the loop restarts forever.
      - blocker
-     - Loss of lock is armed only after lock, acquisition has a 512-cycle
-       time-out, the accumulator is clamped (built) and tracking carries into
-       the coarse level.
-     - Clamping is in the logic bench (2000 one-sign decisions each way).
-       Loss of lock, time-out and carries are not built yet.
+     - Loss of lock is armed only after the gate opens, acquisition has a time-
+       out with one restart, the accumulator is clamped and tracking carries
+       into the coarse level.
+     - Logic bench midpoint_count_high and midpoint_count_low at every corner's
+       slopes (pass, no restart).
    * - R4
-     - N = 20, +30 MHz residual: a 1 MHz step overshoots 13 MHz through the
-       RL CL lag, lock is declared, and the tracking step cannot clear it.
+     - N = 20, +30 MHz residual: a 1 MHz step overshoots 13 MHz through the RL
+       CL lag, lock is declared, and the tracking step cannot clear it.
      - blocker
-     - The step is reduced by 4 after each pair of decision reversals (built
-       in ``rtl/integral.sv``). Lock is declared only at the tracking step.
-     - Logic bench checks the step sequence. Model relock with a +30 MHz
-       residual is not built yet.
+     - The step is reduced by 4 after each pair of decision reversals, and lock
+       is declared only at the tracking step.
+     - Logic bench residual_plus_30mhz and tests/rtl/tb_integral.sv.
    * - R5
      - N = 20, 54 MHz residual: a short fb pulse sampled at ref's edge gives
        the wrong early/late sign during pull-in.
      - blocker
-     - fb has a 50 % duty cycle, and the pump current is set by N so the hold
-       range is twice the worst residual.
-     - ``tran10`` starts the transistor loop with fb 15 ns early and 15 ns
-       late at N = 12 and N = 20 and counts wrong signs (none at tt, ss and
-       ff). The model sweep of the residual is not built yet.
+     - fb has a 50 % duty cycle, and the pump current is set by N.
+     - Logic bench residual_sweep (plus and minus 5.5 and 11 %). tran10 at plus
+       and minus 15 ns, 100 ps and 20 ps.
    * - R6
      - A beta-multiplier current through rppd into RL moves vint at a fixed
        code by 1.5 to 2.2 times over corners.
      - blocker
-     - The DAC sinks from vint, tied to vdd by RL, with a reference current
-       set by a filtered fraction of vdd across rppd. The coarse level
-       absorbs the ring's spread.
-     - ``blocks`` prints vint and vring at the coarse and fine end codes at
-       every corner. The ss -40 C crossing is run by ``make crossing``.
+     - The DAC sinks from vint, tied to vdd by RL, with a reference current set
+       by a filtered fraction of vdd across rppd. The coarse level absorbs the
+       ring's spread.
+     - blocks prints vint and vring at the coarse and fine end codes at every
+       corner and at ss, -40 C (range_high_cold). Crossings by make crossings.
    * - R7
-     - At ss and 125 C a 3-stage ring at vring 0.44 V runs near 200 to
-       320 MHz.
+     - At ss and 125 C a 3-stage ring at vring 0.44 V runs near 200 to 320 MHz.
      - blocker
-     - Code 0 gives vint = vdd and the follower is wide.
-     - ``blocks`` prints band 0 at its fastest codes (f_max_mhz, row
-       range_high) at every corner and at the crossing. It reaches 1105 MHz
-       at ss and 125 C, but only 470 MHz at the ss, 1.14 V, -40 C crossing,
-       so the case stays open there (``doc/failures.rst``).
+     - Code 0 gives vint = vdd, the follower is wide and sits in an isolated
+       p-well tied to vring, and the starving devices are 44 um wide.
+     - blocks prints band 0 at its fastest codes at every corner and at ss, -40
+       C (rows range_high and range_high_cold).
    * - R8
      - Icp Rp and the DAC span carry the 1/(mobility x R) spread, so the
        crossover reaches 1.29 MHz at ss and the fine range fails.
      - major
-     - Ratiometric references for pump and DAC (built in ``spice/bias.sp``).
-     - Bias bench prints the supply ratio of the reference. The fitted model
-       rows rur_n12 and rur_n20 are not built yet.
+     - Ratiometric references for pump and DAC. Icp, Rp and Cp2 are sized
+       against every fitted corner.
+     - blocks fits the loop at each corner and prints pm_n12, pm_n20, rur_n12
+       and rur_n20, the fine range and LSB. The pump bench prints Icp Rp at
+       each corner.
    * - R9
-     - The worst residual needs code 247.5 while the loss-of-lock guard
-       fires at 248.
+     - The worst residual needs code 247.5 while the loss-of-lock guard fires
+       at 248.
      - major
-     - Fine range at least 1.32 and carries in tracking.
-     - Not built yet (model relock sweep over midpoint targets).
+     - Fine range at least 1.32, and carries in tracking.
+     - Logic bench midpoint_count_high, midpoint_count_low and
+       supply_step_and_carry (carries landing 2 LSB off).
    * - R10
      - The vint node's noise is 12 to 29 ps against 15 ps with CL = 100 pF.
      - major
      - CL near 300 pF, RL near 1.8 kohm, degenerated sinks and a dithered
-       modulator (built).
-     - Logic bench holds the modulator mean for fractions 1/64, 1/2 and
-       1007/1024. The jitter breakdown is not built yet.
+       modulator.
+     - blocks prints the jitter estimate with the vint line and the modulator
+       at its worst held fraction on their own (tests/test_noise.py holds the
+       1/64 case).
    * - R11
      - A transistor lock run cannot show lock in 5 us nor fit 30 minutes.
      - blocker for the lock rows
-     - Presets within 2 LSB, a run step near 1/50 LSB, a timing run first,
-       and a 10-cycle transistor run at every corner.
-     - Timing run (``make timing-run``, 305 CPU seconds for 200 ns), which
-       put the whole transistor run at about 102 CPU minutes, so the
-       ``loop`` settling run uses a behavioural oscillator and dividers;
-       ``tran10`` runs the transistors alone at every corner.
+     - A timing run first, a settling run with a behavioural oscillator and
+       dividers fitted at the corner, and ten-cycle transistor runs at every
+       corner.
+     - make timing-run, the loop bench (lock_typical, lock_corners) and tran10
+       (count_right, correction_sign, power).
    * - R12
      - The core sees up to 630 MHz during the band search.
      - minor
-     - A glitch-free gate in the buffer holds clk_out low until lock (built in
-       ``spice/buffer.sp``).
-     - Buffer bench counts runt pulses with the enable moved across the
-       clock. The relock measurement at the spine is not built yet.
+     - A glitch-free gate in the buffer holds clk_out low until the gate stage,
+       with a register bit to leave it ungated.
+     - Logic bench checks the gate low with no runt through every search, and
+       the spine's per-cycle frequency after the gate opens (gate_stage_holds).
 
 2. Second review
 ================
 
 A second reading of the plan gave three more cases, listed below with the rule
-that the design takes from each. All three hold for the plan as written.
+that the design takes from each.
 
 .. list-table::
    :header-rows: 1
@@ -139,30 +136,181 @@ that the design takes from each. All three hold for the plan as written.
      - Fix
      - Test or run
    * - S1
-     - Locked at N = 20, a 10 mV supply step makes the ring about 1 % fast.
-       The integral path needs about 300 decisions of one sign at the
-       tracking step, and the 64-decision rule restarts a good loop. A carry
-       that lands 2 LSB off does the same.
+     - Locked at N = 20, a 10 mV supply step makes the ring about 1 % fast, and
+       a 64-decision rule restarts a good loop. A carry that lands 2 LSB off
+       does the same.
      - major
-     - A long run of one sign raises the integral step instead of restarting.
-       Loss of lock is declared on count errors, or when the run persists at
-       the largest step.
-     - Not built yet (loss-of-lock logic, logic bench with a supply step and
-       a carry case).
+     - A long run of one sign raises the integral step, never above the gate
+       stage. Loss of lock is declared on count errors, or when the run
+       persists at the gate stage.
+     - Logic bench supply_step_and_carry (pass).
    * - S2
      - The coarse level held across N writes lets die warming put 300 MHz out
        of reach after a cold start at N = 20, ending in cal_fail.
      - major
-     - The coarse level is searched for the centre of the range (near
-       N = 15), corrected at each N write by the drift that the band and fine
-       code show, and searched again before cal_fail is set.
-     - The command bench already sets the coarse level for the range centre.
-       The sequencer rule is not built yet.
+     - The coarse level is searched for the range centre at cold start,
+       corrected at each N write and searched again before cal_fail.
+     - Logic bench warming_then_n12 and cal_fail_cold_crossing (pass).
    * - S3
      - Relock measured at the ring passes at 7.1 us while clk_out stays gated
        until about 12.6 us.
      - major
-     - Relock is measured at clk_out from the N write. The fine code is preset
-       from the final count, and the gate opens at the first step stage that
-       keeps the frequency within 0.1 %.
-     - Not built yet (model relock, row relock).
+     - Relock is measured at clk_out from the N write.
+     - Logic bench relock_n12_to_n20 and the blocks bench's relock_us from the
+       fitted model, both at clk_out. Relock is 11.9 us at the typical ladder,
+       over 10 us (doc/attempts/logic_bench.rst), and stands in
+       signoff/pending.
+
+3. Review of the first loop
+===========================
+
+The first loop as landed was read as a design review, with hand calculation
+from its measured figures. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - F1
+     - The loop is sized at typical only. The fast corner's reference ratio
+       falls to 19.4, or 17.5 with vbp's impedance.
+     - blocker for the rur rows
+     - Kp is fitted at the N = 12 and N = 20 codes at every corner with vbp's
+       impedance in the model, and Icp, Rp and Cp2 are sized against every
+       fitted corner (model/sizing.py).
+     - Rows pm_n12, pm_n20, rur_n12 and rur_n20 at tt, ss and ff (blocks
+       bench).
+   * - F2
+     - If fb stops at cycle 60 of 100, lock_cycles reports 50 and the lock rows
+       pass.
+     - major
+     - One phase error for every reference edge, with an unmatched edge counted
+       as a miss.
+     - tests/test_measure.py, fb stopping midway.
+   * - F3
+     - The settling run starts within half an LSB at the tracking step, so only
+       the proportional path acts.
+     - major
+     - The run starts a few LSB off at the STEP register's first stage and
+       stops when the code stops moving, printing the code trajectory.
+     - Loop bench at every corner (lock_typical, lock_corners,
+       model_agreement).
+   * - F4
+     - Reset pulse, dead zone, retime threshold, divider top frequency, duty
+       cycle and DAC steps are judged outside CI, with under-loaded benches.
+     - major
+     - Each block bench is a row of the sign-off configuration with the block
+       loaded by its next stage, and the dead zone is judged from net pump
+       charge.
+     - Rows pfd_reset_pulse, pfd_dead_zone, retime_threshold, spine_duty_low,
+       spine_duty_high, lvlshift_low_rail, divider_headroom and dac_monotonic.
+   * - F5
+     - A PMOS pass device would put about 150 ps of TIE on the spine under the
+       supply ripple.
+     - blocker for that fix
+     - The NMOS follower is kept, in an isolated p-well tied to vring with its
+       n-isolation on vint and a filtered drain.
+     - Rows ripple_tie (and its stretch row) and range_high_cold.
+   * - F6
+     - The pump bench uses vbp = 0.70 V, an ideal 10 uA reference and Cp2 of 16
+       pF.
+     - major
+     - The pump bench sweeps the corner's own vbp plus and minus Icp Rp with
+       the real bias block and reads Rp and Cp2 from the netlist.
+     - Rows pump_mismatch and pump_mismatch_corners, which prints the net lock
+       charge.
+   * - F7
+     - Offsets of plus and minus 15 ns cannot show a sign error near lock, and
+       power is taken off frequency.
+     - minor
+     - Offsets of 100 ps and 20 ps of each sign are added, and power comes from
+       a zero-offset run in lock.
+     - tran10 (count_right, correction_sign, power).
+   * - F8
+     - Each bench repeats the coarse sweep, band ladder and code search, and
+       tran10 adds two 130 ns pre-runs.
+     - minor
+     - A shorter search with fewer ring runs and shorter windows, and pre-runs
+       that end at fb's first edge.
+     - CI wall time printed by .ci/run, and each bench's CPU seconds.
+   * - F9
+     - The benches never import the model, and fullloop.py and settle.py import
+       each other.
+     - major
+     - The blocks bench fits the model at the corner and runs it, and the run
+       statistics live in benches/spicerun.py.
+     - The model rows at every corner, and the statistics test in tests/.
+   * - F10
+     - Ring-internal nets carry 1 fF while an extracted ring runs at 0.45 to
+       0.8 of its schematic.
+     - major
+     - Wire loads from a floorplan of the ring (doc/ring_floorplan.rst), and
+       the ring sized for band 0 with them.
+     - range_high and range_high_cold on the schematic.
+   * - F11
+     - The settling run's vint jumps 0.5 to 1 mV in its first 5 ns because the
+       DAC sees code 0 until the logic drives the preset.
+     - major
+     - The preset codes reach the DAC from t = 0, and vint and vbp start from
+       the preset's operating point.
+     - Loop bench (vint flat at the start), model_agreement.
+
+4. Review of the revised operation
+==================================
+
+The revised plan was worked by hand from a single-lag model of the integral
+path. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - V1
+     - A 32-cycle fb count resolves 3.1 %, so a count-opened gate opens near
+       503 MHz.
+     - blocker
+     - The gate opens at the step stage that the model shows within 0.1 % at
+       every corner (stage 3), after a count confirms that no edge slipped.
+     - Logic bench gate_stage_holds and the per-cycle peak at the spine in
+       every relock case.
+   * - V2
+     - Relock at clk_out is 10.1 to 11.2 us with acquisition starting at 1 LSB
+       a cycle.
+     - blocker for the relock row
+     - The step schedule is made in the model at each corner. The finer preset
+       is limited because a band held by the proportional path gives a count
+       with no frequency in it.
+     - Row relock and logic bench relock_n12_to_n20. Still 11.9 us at the
+       typical ladder after five recorded attempts
+       (doc/attempts/logic_bench.rst).
+   * - V3
+     - A legal first stage of 3 with a 1.5 % residual needs 544 cycles, so the
+       512-cycle time-out fires on a healthy part.
+     - major
+     - The time-out is 4096 cycles, derived from the slowest legal STEP setting
+       at the slowest corner with margin.
+     - Logic bench step_settings_ss.
+   * - V4
+     - A loss of lock restarts the search with the spine live, and a one-sign
+       run raises the step to stage 0.
+     - major
+     - The gate closes on every entry to a search, and a one-sign run raises
+       the step only to the gate stage.
+     - Logic bench loss_restart_recalibrate and supply_step_and_carry.
+   * - V5
+     - The follower's body effect alone is worth 1.25 to 1.38 times in
+       frequency, 588 to 650 MHz cold, before floorplan loads.
+     - major
+     - The ring is sized for band 0 with the floorplan loads first (44 um
+       starving devices), and the isolated follower supplies the rest.
+     - range_high_cold and the ring's band-0 figure with floorplan loads.
