@@ -6,7 +6,6 @@ timing run that decides the form of the settling run, and for the whole
 transistor settling run that is kept as a make target."""
 
 import os
-import re
 
 import settle
 import spicerun
@@ -58,17 +57,4 @@ def run(env, codes, n, phase_error, stop_cycles, stage, name):
     spicerun.run(deck(env, vvp.name, codes, n, ref_first, stop, stage, name, record), folder, name)
     log = open(os.path.join(folder, name + ".log")).read()
     t, v = waveform.read_wrdata(os.path.join(folder, name + ".dat"), record)
-    return dict(t=t, v=v, stats=statistics(log), stop=stop)
-
-
-def statistics(log):
-    """Accepted time points and CPU seconds of the transient, from ngspice's rusage."""
-    found = {}
-    for key, pattern in (("accepted", r"Accepted timepoints\s*=\s*([0-9.eE+-]+)"),
-                         ("points", r"Transient timepoints\s*=\s*([0-9.eE+-]+)"),
-                         ("seconds", r"Transient analysis time\s*=\s*([0-9.eE+-]+)")):
-        match = re.search(pattern, log)
-        if not match:
-            raise spicerun.SimulationError("run statistics missing: %s" % key)
-        found[key] = float(match.group(1))
-    return found
+    return dict(t=t, v=v, stats=spicerun.statistics(log), stop=stop)

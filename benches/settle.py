@@ -146,8 +146,7 @@ def run(env, codes, fit, n=20, phase_error=2e-9, cycles=CYCLES, stage_start=3, s
     name = "settle_n%d" % n
     text = deck(env, vvp.name, codes, fit, n, phase_error, cycles, stage_start, stage_last, name)
     spicerun.run(text, folder, name)
-    import fullloop
-    stats = fullloop.statistics(open(os.path.join(folder, name + ".log")).read())
+    stats = spicerun.statistics(open(os.path.join(folder, name + ".log")).read())
     t, v = waveform.read_wrdata(os.path.join(folder, name + ".dat"), ["v(ref)", "v(fb)", "v(vp)", "v(vint)", "v(pdev)"])
     half = env["vdd"] / 2
     errors = waveform.phase_errors(waveform.edges(t, v["v(ref)"], half, "rise"),

@@ -9,7 +9,9 @@ cleanly; anything else raises, so a broken run is never read as a result.
 
 import os
 import re
+import resource
 import subprocess
+import sys
 from pathlib import Path
 
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
@@ -18,6 +20,8 @@ FIGURE = re.compile(r"^\s*([a-z][a-z0-9_]*)\s*=\s*(\S+)\s*$")
 FATAL = re.compile(r"(?i)(^error|fatal|aborted|timestep too small|singular matrix|"
                    r"could not find|unknown (subckt|model|parameter)|no such vector|"
                    r"simulation\(s\) aborted|measure .* failed)")
+
+CPU = {}
 
 
 class SimulationError(RuntimeError):
@@ -78,7 +82,8 @@ def run(deck_text, folder, name):
     """Run one deck in batch mode and return its printed figures.
 
     Raises SimulationError on a non-zero exit, an ngspice error line, or a
-    figure line that does not parse.
+    figure line that does not parse. The run's start and end, with its CPU
+    seconds, go to stderr.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -87,15 +92,49 @@ def run(deck_text, folder, name):
     deck = folder / ("%s.sp" % name)
     log = folder / ("%s.log" % name)
     deck.write_text(deck_text)
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder,
-                            stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-    log.write_text(result.stdout)
-    if result.returncode != 0:
-        raise SimulationError("%s: ngspice exit %d, see %s" % (name, result.returncode, log))
-    for line in result.stdout.splitlines():
+    progress("%s: started" % name)
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
+                                   stdout=handle, stderr=subprocess.STDOUT, text=True)
+        _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = usage.ru_utime + usage.ru_stime
+    CPU[name] = seconds
+    progress("%s: ended, exit %d, %.1f CPU s" % (name, process.returncode, seconds))
+    output = log.read_text()
+    if process.returncode != 0:
+        raise SimulationError("%s: ngspice exit %d, see %s" % (name, process.returncode, log))
+    for line in output.splitlines():
         if FATAL.search(line.strip()):
             raise SimulationError("%s: %s (see %s)" % (name, line.strip(), log))
-    return parse_figures(result.stdout, name)
+    return parse_figures(output, name)
+
+
+def progress(message):
+    print(message, file=sys.stderr, flush=True)
+
+
+def bench_cpu_seconds():
+    """CPU seconds of this process and every simulation it has waited for."""
+    own = resource.getrusage(resource.RUSAGE_SELF)
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
+
+
+def statistics(log):
+    """Accepted time points and CPU seconds of the transient, from ngspice's rusage."""
+    found = {}
+    for key, pattern in (("accepted", r"^Accepted timepoints\s*=\s*(\S+)"),
+                         ("points", r"^Transient timepoints\s*=\s*(\S+)"),
+                         ("seconds", r"^Transient analysis time\s*=\s*(\S+)")):
+        match = re.search(pattern, log, re.MULTILINE)
+        if not match:
+            raise SimulationError("run statistics missing: %s" % key)
+        try:
+            found[key] = float(match.group(1))
+        except ValueError:
+            raise SimulationError("run statistics garbled: %s" % match.group(0)) from None
+    return found
 
 
 def parse_figures(text, name="deck"):

@@ -129,29 +129,55 @@ def frequency(edge_times):
 # Loop figures
 # ------------------------------------------------------------------------------
 
-def phase_errors(ref_edges, fb_edges):
-    """fb edge minus ref edge for every ref edge with a fb edge within Tref/2.
+def phase_errors(ref_edges, fb_edges, end=None):
+    """fb edge minus ref edge, one value for every ref edge.
 
-    Positive means fb is late. Tref is the median of the ref periods, so at
-    least two ref edges are needed.
+    Positive means fb is late. A ref edge with no fb edge within Tref/2 gets
+    nan, which lock_cycles counts as a miss. Tref is the median of the ref
+    periods, so at least two ref edges are needed. With end given (the last
+    time simulated), ref edges closer than Tref/2 to it are left out, because
+    their fb edge may lie beyond the run.
     """
     ref_edges = np.asarray(ref_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
-    if ref_edges.size < 2 or fb_edges.size == 0:
-        raise ValueError("phase errors need at least two ref edges and one fb edge")
+    if ref_edges.size < 2:
+        raise ValueError("phase errors need at least two ref edges")
     half_period = 0.5 * np.median(periods(ref_edges))
+    if end is not None:
+        ref_edges = ref_edges[ref_edges + half_period <= end]
+    if fb_edges.size == 0:
+        return np.full(ref_edges.size, np.nan)
 
     following = np.searchsorted(fb_edges, ref_edges)
     before = fb_edges[np.clip(following - 1, 0, fb_edges.size - 1)] - ref_edges
     after = fb_edges[np.clip(following, 0, fb_edges.size - 1)] - ref_edges
     error = np.where(np.abs(before) < np.abs(after), before, after)
-    return error[np.abs(error) < half_period]
+    return np.where(np.abs(error) < half_period, error, np.nan)
+
+
+def missing_pairs(errors):
+    """Indices of ref edges that found no fb edge."""
+    return np.nonzero(np.isnan(np.asarray(errors, dtype=float)))[0]
+
+
+def require_pairs(errors, what):
+    """The errors, or ValueError naming the first unmatched ref edge."""
+    errors = np.asarray(errors, dtype=float)
+    missing = missing_pairs(errors)
+    if errors.size == 0:
+        raise ValueError(f"{what}: no phase errors")
+    if missing.size:
+        raise ValueError(f"{what}: {missing.size} ref edges without an fb edge, first at cycle {missing[0]}")
+    return errors
 
 
 def lock_cycles(errors, limit=100e-12):
-    """Cycles at the end of the run with |error| <= limit, counted back to the first miss."""
+    """Cycles at the end of the run with |error| <= limit, counted back to the first miss.
+
+    An unmatched edge (nan) is a miss.
+    """
     errors = np.asarray(errors, dtype=float)
-    outside = np.nonzero(np.abs(errors) > limit)[0]
+    outside = np.nonzero(~(np.abs(errors) <= limit))[0]
     if outside.size == 0:
         return int(errors.size)
     return int(errors.size - 1 - outside[-1])

@@ -104,6 +104,25 @@ def test_clean_deck_gives_its_figures(tmp_path):
     assert figures["vb_v"] == pytest.approx(0.9, abs=1e-6)
 
 
+def test_run_statistics_of_a_transient():
+    stats = spicerun.statistics((CASES / "rusage_tran.txt").read_text())
+    assert stats == {"accepted": 12150, "points": 12150, "seconds": pytest.approx(0.0730844)}
+
+
+@pytest.mark.parametrize("line", ["Accepted timepoints", "Transient timepoints", "Transient analysis time"])
+def test_run_statistics_with_a_line_missing_fail(line):
+    text = "\n".join(row for row in (CASES / "rusage_tran.txt").read_text().splitlines()
+                     if not row.startswith(line))
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.statistics(text)
+
+
+def test_garbled_run_statistics_fail():
+    text = (CASES / "rusage_tran.txt").read_text().replace("Accepted timepoints = 12150", "Accepted timepoints = 12x50")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.statistics(text)
+
+
 # ------------------------------------------------------------------------------
 # code interpolation
 # ------------------------------------------------------------------------------

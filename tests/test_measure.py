@@ -84,11 +84,39 @@ def test_phase_error_sign(shift):
 def test_phase_error_window_and_empty():
     ref = np.arange(10) * 40e-9
     fb = np.array([ref[0] - 30e-9, ref[3] + 2e-9, ref[9] + 25e-9])
-    assert waveform.phase_errors(ref, fb) == pytest.approx([2e-9], abs=1e-15)
+    errors = waveform.phase_errors(ref, fb)
+    assert errors.size == 10
+    assert errors[3] == pytest.approx(2e-9, abs=1e-15)
+    assert waveform.missing_pairs(errors).tolist() == [0, 1, 2, 4, 5, 6, 7, 8, 9]
+    assert np.all(np.isnan(waveform.phase_errors(ref, [])))
     with pytest.raises(ValueError):
         waveform.phase_errors([], fb)
-    with pytest.raises(ValueError):
-        waveform.phase_errors(ref, [])
+
+
+def fb_stopping_midway():
+    """100 ref edges; fb 1 ns late, within 100 ps from cycle 10, and gone after cycle 60."""
+    ref = 5e-9 + 40e-9 * np.arange(100)
+    error = np.where(np.arange(100) < 10, 1e-9, 30e-12 * (-1.0) ** np.arange(100))
+    return ref, (ref + error)[:61]
+
+
+def test_fb_stopping_midway_is_no_lock():
+    ref, fb = fb_stopping_midway()
+    errors = waveform.phase_errors(ref, fb)
+    assert errors.size == 100
+    assert waveform.missing_pairs(errors)[0] == 61
+    assert waveform.lock_cycles(errors) == 0
+    assert waveform.lock_cycles(errors[:61]) == 51
+    with pytest.raises(ValueError, match="cycle 61"):
+        waveform.require_pairs(errors, "run")
+
+
+def test_last_ref_edge_at_the_end_of_the_run_is_left_out():
+    ref = 40e-9 * np.arange(5)
+    fb = ref[:4] + 50e-12
+    errors = waveform.phase_errors(ref, fb, end=ref[-1] + 10e-9)
+    assert errors == pytest.approx([50e-12] * 4, abs=1e-15)
+    assert waveform.phase_errors(ref, fb, end=ref[-1] + 25e-9).size == 5
 
 
 def test_lock_cycles_tail():
@@ -97,6 +125,8 @@ def test_lock_cycles_tail():
     assert waveform.lock_cycles(errors[:5]) == 0
     assert waveform.lock_cycles(errors[5:]) == 4
     assert waveform.lock_cycles(errors, limit=200e-12) == 7
+    errors[6] = np.nan
+    assert waveform.lock_cycles(errors) == 2
 
 
 @pytest.mark.parametrize("N", [12, 20])
