@@ -23,9 +23,11 @@ signoff:
 # ------------------------------------------------------------------------------
 # runs
 # ------------------------------------------------------------------------------
+# The plot is drawn whatever the rows' verdict, and fails only where the run
+# left no trajectory.
 lock: deps
-	signoff sim $(CONFIG) loop --corner $(CORNER)
-	$(PYTHON) benches/plot_lock.py $(SIMDIR).loop/spec/loop/$(CORNER)/settle_n20.dat doc/img/lock_transient.png
+	-signoff sim $(CONFIG) loop --corner $(CORNER)
+	$(PYTHON) benches/plot_lock.py $(SIMDIR).loop/spec/loop/$(CORNER)/settle_n20.csv doc/img/lock_transient.png $(CORNER)
 
 blocks:
 	signoff sim $(CONFIG) blocks --corner $(CORNER)

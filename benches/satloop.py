@@ -9,10 +9,13 @@
 and prints figures as `name = number`. It exits non-zero on any failed
 simulation, so a figure is never a left-over or a default."""
 
+import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -24,10 +27,13 @@ import oscillator    # noqa: E402
 import settle        # noqa: E402
 import spicerun      # noqa: E402
 import tran10        # noqa: E402
-from meas import waveform  # noqa: E402
+from meas import response, waveform  # noqa: E402
+from model import loop as model_loop  # noqa: E402
 
 LEAF_CELLS = ["bias", "pfd", "pump", "ring", "lvlshift", "buffer", "prescaler", "counter", "retime", "dac"]
 F_REF_MHZ = 25.0
+STAGE_FIRST = 1
+FULL_CYCLES = 100
 
 
 def say(name, value):
@@ -123,21 +129,62 @@ def blocks(env):
 # loop
 # ------------------------------------------------------------------------------
 
+def model_errors(fit, result, n=20):
+    """The model's timing errors from the settling run's own initial state.
+
+    The loop bench's own fit stands in for the fitted model: Kp and Kint from
+    the ring, K_lsb from vint at the preset, and the netlist's Rp, Cp2, RL and
+    CL. simulate_lock has no stage schedule, so it runs at the first stage's step.
+    """
+    vint_preset = float(result["v"]["v(vint)"][0])
+    offset = result["fine_preset"] - result["fine_found"]
+    k_lsb = fit["kint"] * (fit["vint0"] - vint_preset) / offset
+    fnom = n * F_REF_MHZ * 1e6
+    f_preset = fit["f0"] + fit["kint"] * (vint_preset - fit["vint0"])
+    params = dict(fref=F_REF_MHZ * 1e6, Icp_unit=6e-6, Kp=fit["kp"], Rp=4.36e3, Cp2=7.1e-12, K_lsb=k_lsb,
+                  step=1 / 4 ** STAGE_FIRST, sigma_t=3e-12, f_int=1 / (2 * math.pi * 1.8e3 * 300e-12),
+                  Td=0.5 / (F_REF_MHZ * 1e6))
+    spicerun.progress("model: loop.simulate_lock at a fixed step of 1/%d LSB, with the loop bench's own fit"
+                      % 4 ** STAGE_FIRST)
+    errors = model_loop.simulate_lock(params, n, result["errors"][0], (f_preset - fnom) / k_lsb,
+                                      result["errors"].size)
+    return errors, k_lsb
+
+
 def loop(env):
     codes = codes_for(env, 20, coarse_level(env))
     fit = oscillator.fit_gains(env, codes)
     say("kp_mhz_per_v", fit["kp"] / 1e6)
     say("kint_mhz_per_v", fit["kint"] / 1e6)
-    wall = time.time()
     result = settle.run(env, codes, fit, n=20)
-    say("settle_wall_s", time.time() - wall)
-    say("settle_cpu_s", result["stats"]["seconds"])
-    say("settle_points", result["stats"]["accepted"])
+    result["fine_found"] = codes["fine"]
+    rows = result["rows"]
     errors = result["errors"]
-    say("settle_cycles", len(errors))
+    model, k_lsb = model_errors(fit, result)
+    settle.write_trajectory(Path(env["SIGNOFF_DIR"]) / (result["name"] + ".csv"), rows, model)
+
+    say("settle_cpu_s", result["cpu_s"])
+    say("settle_points", result["stats"]["accepted"])
+    say("k_lsb_mhz", k_lsb / 1e6)
+    say("fine_found", codes["fine"])
+    say("fine_preset", result["fine_preset"])
+    say("run_cycles", result["run_cycles"])
+    say("code_settled", int(result["settled"]))
+    say("code_settled_cycle", result["settled_cycle"] if result["settled_cycle"] is not None else -1)
+    tail = rows["code"][-settle.WINDOW:]
+    say("code_final", float(np.mean(tail)))
+    say("code_min", int(rows["code"].min()))
+    say("code_max", int(rows["code"].max()))
+    say("stage_final", int(rows["stage"][-1]))
+    say("locked_final", int(rows["locked"][-1]))
+    say("vint_start_drift_uv", result["vint_drift"] * 1e6)
+    say("first_code_move_ns", result["first_move"] * 1e9)
     say("first_error_ps", errors[0] * 1e12)
     say("final_error_ps", errors[-1] * 1e12)
     say("lock_cycles", result["lock_cycles"])
+    say("agreement_pct", response.agreement_pct(errors, model))
+    if not result["settled"] or result["settled_cycle"] is None:
+        raise spicerun.SimulationError("the fine code was still moving after %d cycles" % result["run_cycles"])
 
 
 # ------------------------------------------------------------------------------
@@ -177,25 +224,27 @@ def ten_cycles(env):
 
 def timing(env):
     codes = codes_for(env, 20, coarse_level(env))
-    result = fullloop.run(env, codes, 20, 2e-9, 5, 3, "timing_n20")
+    result = fullloop.run(env, codes, 20, 2e-9, 5, "timing_n20")
     stats = result["stats"]
     per_us = stats["seconds"] / (5 * tran10.T_REF * 1e6)
     say("timing_span_ns", 5 * tran10.T_REF * 1e9)
     say("timing_points", stats["accepted"])
     say("timing_cpu_s", stats["seconds"])
     say("timing_cpu_s_per_us", per_us)
-    say("full_run_estimate_min", per_us * settle.CYCLES * tran10.T_REF * 1e6 / 60)
+    say("full_run_estimate_min", per_us * FULL_CYCLES * tran10.T_REF * 1e6 / 60)
 
 
 def loop_full(env):
     codes = codes_for(env, 20, coarse_level(env))
     wall = time.time()
-    result = fullloop.run(env, codes, 20, 2e-9, settle.CYCLES, 3, "full_n20")
+    result = fullloop.run(env, codes, 20, 2e-9, FULL_CYCLES, "full_n20")
     say("full_wall_s", time.time() - wall)
     say("full_cpu_s", result["stats"]["seconds"])
     half = env["vdd"] / 2
     errors = waveform.phase_errors(waveform.edges(result["t"], result["v"]["v(ref)"], half, "rise"),
-                                   waveform.edges(result["t"], result["v"]["v(fb)"], half, "rise"))
+                                   waveform.edges(result["t"], result["v"]["v(fb)"], half, "rise"),
+                                   end=result["t"][-1])
+    errors = waveform.require_pairs(errors, "full_n20")
     say("full_cycles", len(errors))
     say("full_final_error_ps", errors[-1] * 1e12)
     say("full_lock_cycles", waveform.lock_cycles(errors, 100e-12))
@@ -209,7 +258,10 @@ def main(argv):
         print("usage: satloop.py %s" % "|".join(MODES), file=sys.stderr)
         return 2
     env = environment()
-    MODES[argv[1]](env)
+    try:
+        MODES[argv[1]](env)
+    finally:
+        say("bench_cpu_s", spicerun.bench_cpu_seconds())
     return 0
 
 

@@ -1,15 +1,17 @@
 # ==============================================================================
 # settle.py    Settling run with the logic in co-simulation
 # ==============================================================================
-"""PFD, pump, bias, retiming flop and DAC are transistors; the logic runs in
-d_cosim. The oscillator and dividers are behavioural, fitted to the
-oscillator bench at this corner, because the whole transistor loop takes
-far longer than a corner's budget (see the timing run in the README)."""
+"""PFD, pump, bias, retiming flop and DAC are transistors, and the logic runs
+in d_cosim. The oscillator and dividers are behavioural, fitted to the
+oscillator bench at this corner, because the whole transistor loop takes far
+longer than a corner's budget (see the timing run in the README)."""
 
-import math
+import csv
 import os
 import subprocess
 from pathlib import Path
+
+import numpy as np
 
 import spicerun
 import tran10
@@ -19,18 +21,38 @@ TITLE = "satloop settling run"
 T_REF = 40e-9
 RREF = 200
 EDGE_SHARPNESS = 80
-CYCLES = 100
+REF_FIRST = 10e-9
+LIVE = 3e-9
 
-IN_BITS = (["ref", "rst_n", "early"] + ["n%d" % k for k in range(5)] +
-           ["pband%d" % k for k in range(3)] + ["pcoarse%d" % k for k in range(6)] +
-           ["pfine%d" % k for k in range(8)] + ["preset_en"] +
-           ["stage_start%d" % k for k in range(3)] + ["stage_last%d" % k for k in range(3)])
+# ------------------------------------------------------------------------------
+# Stop rule
+# ------------------------------------------------------------------------------
+# The run is cut into windows of WINDOW cycles. It stops once the fine code
+# has left its preset by at least one LSB and the mean codes of the last
+# WINDOWS_STILL windows lie within SPREAD_LSB, or at CAP_CYCLES.
+WINDOW        = 16
+WINDOWS_STILL = 4
+SPREAD_LSB    = 0.5
+CAP_CYCLES    = 320
+PRESET_OFFSET = 5
+
+# ------------------------------------------------------------------------------
+# d_cosim vectors, least significant bit first
+# ------------------------------------------------------------------------------
+IN_BITS = (["ref", "rst_n", "early", "fb", "reg_we"] +
+           ["reg_addr%d" % k for k in range(3)] + ["reg_wdata%d" % k for k in range(8)] +
+           ["preset_en"] + ["pband%d" % k for k in range(3)] +
+           ["pcoarse%d" % k for k in range(6)] + ["pfine%d" % k for k in range(8)])
 OUT_BITS = (["f%d" % k for k in range(8)] + ["c%d" % k for k in range(6)] +
             ["band%d" % k for k in range(3)] + ["isel%d" % k for k in range(3)] +
-            ["p%d" % k for k in range(4)] + ["s", "gate_en", "tracking"])
-DRIVEN = set(["f%d" % k for k in range(8)] + ["c%d" % k for k in range(6)] +
-             ["isel%d" % k for k in range(3)])
-ALL_DRIVEN = set(OUT_BITS) - {"tracking"}
+            ["p%d" % k for k in range(4)] + ["s", "gate_en", "locked"] +
+            ["stage%d" % k for k in range(3)])
+ANALOG_IN = ["ref", "rst_n", "early", "fb"]
+DRIVEN = ["f%d" % k for k in range(8)] + ["c%d" % k for k in range(6)] + ["isel%d" % k for k in range(3)]
+WATCHED = ["locked"] + ["stage%d" % k for k in range(3)]
+TOP_DRIVEN = [b for b in OUT_BITS if b not in WATCHED]
+RECORD = (["v(ref)", "v(fb)", "v(vp)", "v(vint)", "v(pdev)"] +
+          ["v(%s)" % b for b in ["f%d" % k for k in range(8)] + WATCHED])
 
 
 # ------------------------------------------------------------------------------
@@ -40,9 +62,9 @@ ALL_DRIVEN = set(OUT_BITS) - {"tracking"}
 def build_logic(folder, root):
     # the wrapper goes first, so its timescale covers the other files
     wrapper = Path(root) / "rtl" / "satloop_cosim.sv"
-    sources = [str(wrapper)] + sorted(str(p) for p in (Path(root) / "rtl").glob("*.sv") if p != wrapper)
     if not wrapper.is_file():
         raise spicerun.SimulationError("no RTL under rtl/")
+    sources = [str(wrapper)] + sorted(str(p) for p in (Path(root) / "rtl").glob("*.sv") if p != wrapper)
     target = Path(folder) / "satloop_cosim.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-s", "satloop_cosim", "-o", str(target)] + sources,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -51,34 +73,148 @@ def build_logic(folder, root):
     return target
 
 
-def constant_bits(n, codes, stage_start, stage_last):
-    value = {"n%d" % k: (n >> k) & 1 for k in range(5)}
+def constant_bits(codes, fine):
+    """Preset and register-port inputs. The register port stays idle, so N
+    and the STEP stages keep their reset values (N = 20, stages 1 to 3)."""
+    value = {"reg_we": 0}
+    value.update({"reg_addr%d" % k: 0 for k in range(3)})
+    value.update({"reg_wdata%d" % k: 0 for k in range(8)})
     value.update({"pband%d" % k: (codes["band"] >> k) & 1 for k in range(3)})
     value.update({"pcoarse%d" % k: (codes["coarse"] >> k) & 1 for k in range(6)})
-    value.update({"pfine%d" % k: (codes["fine"] >> k) & 1 for k in range(8)})
-    value.update({"stage_start%d" % k: (stage_start >> k) & 1 for k in range(3)})
-    value.update({"stage_last%d" % k: (stage_last >> k) & 1 for k in range(3)})
+    value.update({"pfine%d" % k: (fine >> k) & 1 for k in range(8)})
     value["preset_en"] = 1
     return value
+
+
+def preset_outputs(codes, fine, n):
+    isel = min(4, max(0, (n - 12) // 2))
+    bits = {"f%d" % k: (fine >> k) & 1 for k in range(8)}
+    bits.update({"c%d" % k: (codes["coarse"] >> k) & 1 for k in range(6)})
+    bits.update({"band%d" % k: (codes["band"] >> k) & 1 for k in range(3)})
+    bits.update({"isel%d" % k: (isel >> k) & 1 for k in range(3)})
+    bits.update({"p%d" % k: ((n // 2) >> k) & 1 for k in range(4)})
+    bits.update({"s": n % 2, "gate_en": 0, "locked": 0})
+    bits.update({"stage%d" % k: 0 for k in range(3)})
+    return bits
+
+
+def logic_lines(vdd, vvp, constants, preset, driven=DRIVEN, watched=WATCHED):
+    lines = [".model tobit adc_bridge(in_low=%g in_high=%g rise_delay=10p fall_delay=10p)" % (vdd / 2, vdd / 2),
+             ".model tovolt dac_bridge(out_low=0 out_high=%g out_undef=0 input_load=1f t_rise=50p t_fall=50p)" % vdd,
+             ".model one d_pullup(load=1f)",
+             ".model zero d_pulldown(load=1f)",
+             ".model hold_high d_or(rise_delay=1p fall_delay=1p input_load=1f)",
+             ".model hold_low d_and(rise_delay=1p fall_delay=1p input_load=1f)",
+             ".model flip d_inverter(rise_delay=1p fall_delay=1p input_load=1f)",
+             ".model logic d_cosim(simulation=\"ivlng\" sim_args=[\"%s\"] delay=100p)" % vvp,
+             "vrstn rst_n 0 pwl(0 %g 1n %g 1.1n 0 5n 0 5.1n %g)" % (vdd, vdd, vdd),
+             "vlive live 0 pwl(0 0 %.6gn 0 %.6gn %g)" % (LIVE * 1e9, LIVE * 1e9 + 0.05, vdd),
+             "abridge [%s live] [%s d_live] tobit" % (" ".join(ANALOG_IN), " ".join("d_" + b for b in ANALOG_IN)),
+             "ahold d_live d_hold flip"]
+    for bit, value in constants.items():
+        lines.append("a_%s d_%s %s" % (bit, bit, "one" if value else "zero"))
+    # d_cosim takes the first node of a vector as its most significant bit
+    lines.append("alogic [%s] [%s] logic" % (" ".join("d_" + b for b in reversed(IN_BITS)),
+                                             " ".join("d_" + b for b in reversed(OUT_BITS))))
+
+    # d_cosim gives no output at the operating point, so each driven code line
+    # holds its preset until LIVE, when the logic drives the same preset.
+    # Without it the DAC starts at code 0 and kicks vint before the first edge.
+    for bit in driven:
+        if preset[bit]:
+            lines.append("aset_%s [d_%s d_hold] d_%s_out hold_high" % (bit, bit, bit))
+        else:
+            lines.append("aset_%s [d_%s d_live] d_%s_out hold_low" % (bit, bit, bit))
+    lines.append("abits [%s] [%s] tovolt" % (" ".join("d_%s_out" % b for b in driven), " ".join(driven)))
+    if watched:
+        lines.append("awatch [%s] [%s] tovolt" % (" ".join("d_" + b for b in watched), " ".join(watched)))
+    return lines
 
 
 # ------------------------------------------------------------------------------
 # deck
 # ------------------------------------------------------------------------------
 
-def deck(env, vvp, codes, fit, n, phase_error, cycles, stage_start, stage_last, name):
+def stop_rule_lines(vdd, fine_preset, cap):
+    code = " + ".join("%d * v(f%d)" % (1 << k, k) for k in range(8))
+    return ["let window_time = %d * %g" % (WINDOW, T_REF),
+            "let window_end = %g + window_time" % REF_FIRST,
+            "let cycles = 0",
+            "let moved = 0",
+            "let settled = 0",
+            "let mean1 = -100",
+            "let mean2 = -100",
+            "let mean3 = -100",
+            "let mean4 = -100",
+            "stop when time > $&window_end",
+            "tran 20p %.6gn 0 200p" % ((REF_FIRST + cap * T_REF) * 1e9),
+            "while cycles < %d" % cap,
+            "  let cycles = cycles + %d" % WINDOW,
+            "  let window_start = window_end - window_time",
+            "  let code = (%s) / %g" % (code, vdd),
+            "  let window_mean = -1",
+            "  meas tran window_mean avg code from=$&window_start to=$&window_end",
+            "  if window_mean < 0",
+            "    echo \"error: window mean of the fine code not measured at cycle $&cycles\"",
+            "    quit 1",
+            "  end",
+            "  echo \"window $&cycles $&window_mean\"",
+            "  let mean1 = mean2",
+            "  let mean2 = mean3",
+            "  let mean3 = mean4",
+            "  let mean4 = window_mean",
+            "  if abs(window_mean - %d) >= 1" % fine_preset,
+            "    let moved = 1",
+            "  end",
+            "  let high = mean1",
+            "  let low = mean1",
+            "  if mean2 > high",
+            "    let high = mean2",
+            "  end",
+            "  if mean3 > high",
+            "    let high = mean3",
+            "  end",
+            "  if mean4 > high",
+            "    let high = mean4",
+            "  end",
+            "  if mean2 < low",
+            "    let low = mean2",
+            "  end",
+            "  if mean3 < low",
+            "    let low = mean3",
+            "  end",
+            "  if mean4 < low",
+            "    let low = mean4",
+            "  end",
+            "  if moved > 0",
+            "    if mean1 >= 0",
+            "      if high - low < %g" % SPREAD_LSB,
+            "        let settled = 1",
+            "        break",
+            "      end",
+            "    end",
+            "  end",
+            "  if cycles < %d" % cap,
+            "    let window_end = window_end + window_time",
+            "    delete all",
+            "    stop when time > $&window_end",
+            "    resume",
+            "  end",
+            "end",
+            "echo \"run_cycles = $&cycles\"",
+            "echo \"code_settled = $&settled\""]
+
+
+def deck(env, vvp, codes, fit, n, phase_error, fine_preset, cap, name):
     vdd = env["vdd"]
     fref = 1 / T_REF
     fnom = n * fref
-    ref_first = 10e-9
     # fb's first rising edge lands phase_error after ref's
-    theta0 = -((ref_first + phase_error) * fref) % 1.0
-    stop = ref_first + cycles * T_REF
+    theta0 = -((REF_FIRST + phase_error) * fref) % 1.0
     lines = ["vsup vdd 0 {vdd}",
              "vref refsrc 0 pulse(0 %g %.6gn 100p 100p %.6gn %.6gn)"
-             % (vdd, ref_first * 1e9, (T_REF / 2 - 100e-12) * 1e9, T_REF * 1e9),
+             % (vdd, REF_FIRST * 1e9, (T_REF / 2 - 100e-12) * 1e9, T_REF * 1e9),
              "rref refsrc ref %d" % RREF,
-             "vrstn rstn_a 0 pwl(0 %g 1n %g 1.1n 0 5n 0 5.1n %g)" % (vdd, vdd, vdd),
              "",
              "* transistor blocks",
              "xbias iref_pump iref_dac vbp vdd 0 bias",
@@ -98,57 +234,116 @@ def deck(env, vvp, codes, fit, n, phase_error, cycles, stage_start, stage_last, 
              "rfbb fbbsrc fbb %d" % RREF,
              "cfb_load fb 0 5f",
              "cfbb_load fbb 0 5f",
-             ".ic v(pdev)=0 v(vint)=%.6f v(vp)=%.6f" % (fit["vint0"], fit["vp0"]),
+             ".ic v(pdev)=0",
              tran10.pfd_idle("", vdd),
              "",
              "* logic"]
-    lines += logic_lines(vdd, vvp, constant_bits(n, codes, stage_start, stage_last))
+    lines += logic_lines(vdd, vvp, constant_bits(codes, fine_preset), preset_outputs(codes, fine_preset, n))
     # Damped trapezoidal integration: plain trapezoidal stopped with a time
     # step too small at 71 ns in the fast corner's run.
     lines += [".option method=trap xmu=0.45",
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
-              "set wr_vecnames",
-              "tran 20p %.6gn 0 200p" % (stop * 1e9),
-              "rusage all",
-              "wrdata %s.dat v(ref) v(fb) v(vp) v(vint) v(pdev)" % name,
+              "set wr_vecnames"]
+    lines += stop_rule_lines(vdd, fine_preset, cap)
+    lines += ["rusage all",
+              "wrdata %s.dat %s" % (name, " ".join(RECORD)),
               "quit",
               ".endc"]
     return spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
 
 
-def logic_lines(vdd, vvp, constants, driven=DRIVEN):
-    lines = [".model tobit adc_bridge(in_low=%g in_high=%g rise_delay=10p fall_delay=10p)" % (vdd / 2, vdd / 2),
-             ".model tovolt dac_bridge(out_low=0 out_high=%g out_undef=0 input_load=1f t_rise=50p t_fall=50p)" % vdd,
-             ".model one d_pullup(load=1f)",
-             ".model zero d_pulldown(load=1f)",
-             ".model logic d_cosim(simulation=\"ivlng\" sim_args=[\"%s\"] delay=100p)" % vvp,
-             "abref [ref rstn_a early] [d_ref d_rst_n d_early] tobit"]
-    for bit, value in constants.items():
-        lines.append("a_%s d_%s %s" % (bit, bit, "one" if value else "zero"))
-    # d_cosim takes the first node of a vector as its most significant bit
-    lines.append("alogic [%s] [%s] logic" % (" ".join("d_" + b for b in reversed(IN_BITS)),
-                                             " ".join("d_" + b for b in reversed(OUT_BITS))))
-    driven = [b for b in OUT_BITS if b in driven]
-    lines.append("abits [%s] [%s] tovolt" % (" ".join("d_" + b for b in driven),
-                                              " ".join(driven)))
-    return lines
+# ------------------------------------------------------------------------------
+# trajectory
+# ------------------------------------------------------------------------------
+
+def trajectory(t, v, vdd):
+    """One row for each reference cycle: phase error at its rising edge, and
+    fine code, stage and locked sampled at its falling edge."""
+    half = vdd / 2
+    ref_rise = waveform.edges(t, v["v(ref)"], half, "rise")
+    ref_fall = waveform.edges(t, v["v(ref)"], half, "fall")
+    fb_rise = waveform.edges(t, v["v(fb)"], half, "rise")
+    errors = waveform.phase_errors(ref_rise, fb_rise, end=t[-1])
+    cycles = min(errors.size, np.count_nonzero(ref_fall > ref_rise[0]))
+    falls = ref_fall[ref_fall > ref_rise[0]][:cycles]
+
+    def level(name, at):
+        return np.interp(at, t, v[name]) > half
+
+    code = sum((1 << k) * level("v(f%d)" % k, falls) for k in range(8))
+    stage = sum((1 << k) * level("v(stage%d)" % k, falls) for k in range(3))
+    return dict(time=ref_rise[:cycles], error=errors[:cycles], code=code.astype(int), stage=stage.astype(int),
+                locked=level("v(locked)", falls).astype(int), vint=np.interp(ref_rise[:cycles], t, v["v(vint)"]),
+                vp=np.interp(ref_rise[:cycles], t, v["v(vp)"]))
+
+
+def window_means(code):
+    code = np.asarray(code, dtype=float)
+    count = code.size // WINDOW
+    return code[:count * WINDOW].reshape(count, WINDOW).mean(axis=1)
+
+
+def settled_cycle(code, preset):
+    """First cycle at which the stop rule holds on the sampled code, or None."""
+    means = window_means(code)
+    moved = False
+    for k, mean in enumerate(means):
+        moved = moved or abs(mean - preset) >= 1
+        last = means[max(0, k - WINDOWS_STILL + 1):k + 1]
+        if moved and last.size == WINDOWS_STILL and last.max() - last.min() < SPREAD_LSB:
+            return (k + 1) * WINDOW
+    return None
+
+
+def start_drift(t, vint, until):
+    """Largest move of vint from its first value before time until."""
+    inside = t <= until
+    return float(np.max(np.abs(vint[inside] - vint[0])))
+
+
+def write_trajectory(path, rows, model_errors=None):
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(["cycle", "time_ns", "error_ps", "model_error_ps", "fine", "stage", "locked", "vint_v", "vp_v"])
+        for k in range(rows["error"].size):
+            model = "" if model_errors is None else "%.3f" % (model_errors[k] * 1e12)
+            out.writerow([k, "%.4f" % (rows["time"][k] * 1e9), "%.3f" % (rows["error"][k] * 1e12), model,
+                          rows["code"][k], rows["stage"][k], rows["locked"][k],
+                          "%.6f" % rows["vint"][k], "%.6f" % rows["vp"][k]])
 
 
 # ------------------------------------------------------------------------------
 # run and measure
 # ------------------------------------------------------------------------------
 
-def run(env, codes, fit, n=20, phase_error=2e-9, cycles=CYCLES, stage_start=3, stage_last=3):
+def run(env, codes, fit, n=20, phase_error=2e-9, offset=PRESET_OFFSET, cap=CAP_CYCLES):
+    """offset > 0 presets the fine code above the found one, so the ring starts slow."""
+    if n != 20:
+        raise spicerun.SimulationError("the settling run uses the NDIV reset value, N = 20")
     folder = env["SIGNOFF_DIR"]
     vvp = build_logic(folder, env["ROOT"])
     name = "settle_n%d" % n
-    text = deck(env, vvp.name, codes, fit, n, phase_error, cycles, stage_start, stage_last, name)
-    spicerun.run(text, folder, name)
-    stats = spicerun.statistics(open(os.path.join(folder, name + ".log")).read())
-    t, v = waveform.read_wrdata(os.path.join(folder, name + ".dat"), ["v(ref)", "v(fb)", "v(vp)", "v(vint)", "v(pdev)"])
-    half = env["vdd"] / 2
-    errors = waveform.phase_errors(waveform.edges(t, v["v(ref)"], half, "rise"),
-                                   waveform.edges(t, v["v(fb)"], half, "rise"))
-    return dict(errors=errors, lock_cycles=waveform.lock_cycles(errors, 100e-12), t=t, v=v, stats=stats)
+    fine_preset = codes["fine"] + offset
+    if not 0 <= fine_preset <= 255:
+        raise spicerun.SimulationError("preset fine code %d is outside the DAC" % fine_preset)
+    text = deck(env, vvp.name, codes, fit, n, phase_error, fine_preset, cap, name)
+    figures = spicerun.run(text, folder, name)
+    run_cycles, settled = spicerun.require(figures, ["run_cycles", "code_settled"], name)
+    log = Path(folder, name + ".log").read_text()
+    stats = spicerun.statistics(log)
+    t, v = waveform.read_wrdata(os.path.join(folder, name + ".dat"), RECORD)
+
+    rows = trajectory(t, v, env["vdd"])
+    errors = waveform.require_pairs(rows["error"], name)
+    moved = np.nonzero(rows["code"] != fine_preset)[0]
+    if moved.size == 0:
+        raise spicerun.SimulationError("%s: the fine code never left its preset" % name)
+    first_move = rows["time"][moved[0]]
+    return dict(t=t, v=v, rows=rows, errors=errors, stats=stats, fine_preset=fine_preset,
+                run_cycles=int(run_cycles), settled=bool(settled),
+                settled_cycle=settled_cycle(rows["code"], fine_preset),
+                lock_cycles=waveform.lock_cycles(errors, 100e-12),
+                vint_drift=start_drift(t, v["v(vint)"], first_move), first_move=first_move,
+                cpu_s=spicerun.CPU[name], name=name)
