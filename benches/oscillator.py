@@ -19,6 +19,11 @@ RING_NETS = ["ring_out", "vring", "clk_int", "pre_out"]
 WINDOW = 40e-9
 SETTLE = 6e-9
 
+# A search run lasts 20 ns, ten spine cycles at 500 MHz, which resolves
+# about 0.05 MHz against a fine LSB near 0.9 MHz.
+SEARCH_WINDOW = 20e-9
+COARSE_GRID = [8, 28, 48]
+
 
 def bit_lines(prefix, value, width, vdd):
     return ["alter v%s%d dc = %g" % (prefix, k, vdd if (value >> k) & 1 else 0.0)
@@ -86,7 +91,7 @@ def ring_deck(env, band, vint, vp, name, window=WINDOW, step=20e-12):
     return spicerun.compose(TITLE_RING, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
 
 
-def ring_point(env, band, vint, vp, name, need_frequency=True):
+def ring_point(env, band, vint, vp, name, need_frequency=True, span=WINDOW):
     """Spine frequency, vring and supply power at one held vint and vp.
 
     Where only vring is wanted, a ring that stops still gives its rail, and
@@ -95,7 +100,7 @@ def ring_point(env, band, vint, vp, name, need_frequency=True):
     folder = env["SIGNOFF_DIR"]
 
     # a slow point is run again over a window ten times longer
-    for window, step in ((WINDOW, 20e-12), (10 * WINDOW, 100e-12)):
+    for window, step in ((span, 20e-12), (10 * span, 100e-12)):
         spicerun.run(ring_deck(env, band, vint, vp, name, window, step), folder, name)
         t, v = waveform.read_wrdata(os.path.join(folder, name + ".dat"), ["v(clk_out)", "v(vring)", "i(vsup)"])
         rises = waveform.edges(t, v["v(clk_out)"], env["vdd"] / 2, "rise")
@@ -116,13 +121,13 @@ def ring_point(env, band, vint, vp, name, need_frequency=True):
                 power_mw=waveform.average_power(t, v["i(vsup)"], env["vdd"], t0, t1) * 1e3)
 
 
-def measure(env, points, name, need_frequency=True):
+def measure(env, points, name, need_frequency=True, window=WINDOW):
     """Each point: coarse, fine, band, and optionally vp (else vbp)."""
     levels = dac_levels(env, [(p["coarse"], p["fine"]) for p in points], name + "_dac")
     results = []
     for index, (point, level) in enumerate(zip(points, levels)):
         result = ring_point(env, point["band"], level["vint"], point.get("vp", level["vbp"]),
-                            "%s_%d" % (name, index), need_frequency)
+                            "%s_%d" % (name, index), need_frequency, window)
         result.update(point)
         result["vbp_v"] = level["vbp"]
         results.append(result)
@@ -143,11 +148,15 @@ def interpolate_code(codes, freqs, target):
     return None
 
 
-def find_coarse(env, centre_mhz=387.0):
+def find_coarse(env, centre_mhz=387.0, full_ladder=True):
     """Coarse level that puts the middle band at mid fine code near the centre
-    of the range, and the band ladder there."""
-    coarse_grid = [0, 16, 32, 48]
-    sweep = measure(env, [dict(coarse=c, fine=128, band=4) for c in coarse_grid], "coarse", need_frequency=False)
+    of the range, and the band ladder there.
+
+    Without full_ladder only the DAC levels are found, and find_codes then
+    runs just the bands it needs.
+    """
+    sweep = measure(env, [dict(coarse=c, fine=128, band=4) for c in COARSE_GRID], "coarse",
+                    need_frequency=False, window=SEARCH_WINDOW)
 
     # a level where the ring stops counts as too slow
     running = [(p["coarse"], p["f_mhz"]) for p in sweep if p["f_mhz"]]
@@ -157,31 +166,73 @@ def find_coarse(env, centre_mhz=387.0):
     if coarse is None:
         coarse = 0 if running[0][1] < centre_mhz else running[-1][0]
     coarse = int(round(coarse))
-    ladder = measure(env, [dict(coarse=coarse, fine=128, band=b) for b in range(8)], "ladder")
-    return dict(coarse=coarse, sweep=sweep, ladder=ladder)
+
+    # one operating point run gives vint at mid code and both ends
+    mid, low, high = dac_levels(env, [(coarse, 128), (coarse, 0), (coarse, 255)], "level_dac")
+    level = dict(coarse=coarse, sweep=sweep, mid=mid, ends=(low, high), ladder={})
+    if full_ladder:
+        for band in range(8):
+            band_point(env, level, band)
+    return level
 
 
-def find_codes(env, target_mhz, level):
+def band_point(env, level, band):
+    """Spine frequency of one band at mid fine code, run once a level."""
+    if band not in level["ladder"]:
+        point = ring_point(env, band, level["mid"]["vint"], level["mid"]["vbp"], "ladder_%d" % band,
+                           span=SEARCH_WINDOW)
+        point.update(coarse=level["coarse"], fine=128, vbp_v=level["mid"]["vbp"])
+        level["ladder"][band] = point
+    return level["ladder"][band]
+
+
+def closest_band(env, level, target_mhz):
+    """Band whose mid-code frequency lies closest to target_mhz in ratio.
+
+    The ladder falls with the band number, so a bisection brackets the target
+    between two neighbours and the closer one is kept.
+    """
+    low, high = 0, 7
+    if band_point(env, level, low)["f_mhz"] <= target_mhz:
+        return low
+    if band_point(env, level, high)["f_mhz"] >= target_mhz:
+        return high
+    while high - low > 1:
+        middle = (low + high) // 2
+        if band_point(env, level, middle)["f_mhz"] >= target_mhz:
+            low = middle
+        else:
+            high = middle
+    return min((low, high), key=lambda b: abs(math.log(band_point(env, level, b)["f_mhz"] / target_mhz)))
+
+
+def find_codes(env, target_mhz, level, check=True):
     """Band and fine code for target_mhz at the coarse level found.
 
     The band closest at mid fine code is kept, and the fine code is
-    interpolated, then corrected once from a check run.
+    interpolated, then corrected once from a check run if check is set.
     """
-    coarse, ladder = level["coarse"], level["ladder"]
-    band = min(range(8), key=lambda b: abs(math.log(ladder[b]["f_mhz"] / target_mhz)))
+    coarse = level["coarse"]
+    band = closest_band(env, level, target_mhz)
     tag = int(round(target_mhz))
-    ends = measure(env, [dict(coarse=coarse, fine=f, band=band) for f in (0, 255)], "ends_%d" % tag)
+    ends = [ring_point(env, band, end["vint"], end["vbp"], "ends_%d_%d" % (tag, k), span=SEARCH_WINDOW)
+            for k, end in enumerate(level["ends"])]
     codes = [0, 128, 255]
-    freqs = [ends[0]["f_mhz"], ladder[band]["f_mhz"], ends[1]["f_mhz"]]
+    freqs = [ends[0]["f_mhz"], level["ladder"][band]["f_mhz"], ends[1]["f_mhz"]]
     fine = interpolate_code(codes, freqs, target_mhz)
     if fine is None:
         raise spicerun.SimulationError("target %.1f MHz outside band %d's fine range %.1f..%.1f MHz"
                                        % (target_mhz, band, min(freqs), max(freqs)))
     lsb_mhz = abs(freqs[0] - freqs[2]) / 255.0
-    check = measure(env, [dict(coarse=coarse, fine=int(round(fine)), band=band)], "check_%d" % tag)[0]
-    fine = int(round(min(255, max(0, round(fine) + (check["f_mhz"] - target_mhz) / lsb_mhz))))
-    return dict(coarse=coarse, band=band, fine=fine, ladder=ladder, ends=ends,
-                check=check, lsb_mhz=lsb_mhz, fine_ratio=max(freqs) / min(freqs))
+    checked = None
+    if check:
+        checked = measure(env, [dict(coarse=coarse, fine=int(round(fine)), band=band)], "check_%d" % tag,
+                          window=SEARCH_WINDOW)[0]
+        slope = -1 if freqs[2] > freqs[0] else 1
+        fine = round(fine) + slope * (checked["f_mhz"] - target_mhz) / lsb_mhz
+    fine = int(round(min(255, max(0, fine))))
+    return dict(coarse=coarse, band=band, fine=fine, ladder=level["ladder"], ends=ends,
+                check=checked, lsb_mhz=lsb_mhz, fine_ratio=max(freqs) / min(freqs))
 
 
 def overlap_pct(spans):
@@ -209,7 +260,7 @@ def fit_gains(env, codes, dv_int=0.004, dv_p=0.03):
     """Ring gains at the chosen codes: f = f0 + Kint (vint - vint0) + Kp (vp - vbp)."""
     level = dac_levels(env, [(codes["coarse"], codes["fine"])], "fit_dac")[0]
     vint0, vbp = level["vint"], level["vbp"]
-    runs = [ring_point(env, codes["band"], vint0 + d, vbp + e, "fit_%d" % index)
+    runs = [ring_point(env, codes["band"], vint0 + d, vbp + e, "fit_%d" % index, span=SEARCH_WINDOW)
             for index, (d, e) in enumerate(((0, 0), (dv_int, 0), (-dv_int, 0), (0, dv_p), (0, -dv_p)))]
     f = [run["f_mhz"] * 1e6 for run in runs]
     return dict(f0=f[0], vint0=vint0, vp0=vbp,

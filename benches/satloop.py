@@ -81,16 +81,16 @@ def range_figures(env):
     say("f_min_mhz", slow["f_mhz"])
 
 
-def coarse_level(env):
-    level = oscillator.find_coarse(env)
+def coarse_level(env, full_ladder=True):
+    level = oscillator.find_coarse(env, full_ladder=full_ladder)
     say("coarse", level["coarse"])
-    for band, point in enumerate(level["ladder"]):
+    for band, point in sorted(level["ladder"].items()):
         say("band%d_mhz" % band, point["f_mhz"])
     return level
 
 
-def codes_for(env, n, level):
-    codes = oscillator.find_codes(env, n * F_REF_MHZ, level)
+def codes_for(env, n, level, check=True):
+    codes = oscillator.find_codes(env, n * F_REF_MHZ, level, check)
     say("n%d_band" % n, codes["band"])
     say("n%d_fine" % n, codes["fine"])
     say("n%d_fine_lsb_mhz" % n, codes["lsb_mhz"])
@@ -152,7 +152,8 @@ def model_errors(fit, result, n=20):
 
 
 def loop(env):
-    codes = codes_for(env, 20, coarse_level(env))
+    # the settling run finds the lock code itself, so the search needs no check run
+    codes = codes_for(env, 20, coarse_level(env, full_ladder=False), check=False)
     fit = oscillator.fit_gains(env, codes)
     say("kp_mhz_per_v", fit["kp"] / 1e6)
     say("kint_mhz_per_v", fit["kint"] / 1e6)
@@ -192,28 +193,37 @@ def loop(env):
 # ------------------------------------------------------------------------------
 
 def ten_cycles(env):
-    level = coarse_level(env)
+    level = coarse_level(env, full_ladder=False)
     codes = {n: codes_for(env, n, level) for n in (12, 20)}
+
+    # Ten counted cycles at 15 ns, a short run to ref's first falling edge
+    # for each offset near lock, and three cycles at zero offset for power.
+    cases = [(n, offset, 10.25) for n in (12, 20) for offset in (15e-9, -15e-9)]
+    cases += [(n, offset, 0.6) for n in (12, 20) for offset in (100e-12, -100e-12, 20e-12, -20e-12)]
+    cases += [(20, 0.0, 3.25)]
 
     # two runs at a time: each is one single-threaded ngspice
     with ThreadPoolExecutor(max_workers=2) as pool:
         fb_first = dict(zip((12, 20), pool.map(lambda n: tran10.first_fb_edge(env, codes[n], n), (12, 20))))
-        cases = [(n, codes[n], offset) for n in (12, 20) for offset in (15e-9, -15e-9)]
-        results = list(pool.map(lambda case: tran10.run_case(env, case[1], case[0], case[2], fb_first[case[0]]),
-                                cases))
+        results = list(pool.map(lambda case: tran10.run_case(env, codes[case[0]], case[0], case[1],
+                                                              fb_first[case[0]], case[2]), cases))
 
     count_errors = 0
     sign_errors = 0
-    for (n, codes, offset), result in zip(cases, results):
-        tag = "n%d_%s" % (n, "late" if offset > 0 else "early")
-        say("%s_offset_ns" % tag, result["offset"] * 1e9)
-        say("%s_count_errors" % tag, result["count_errors"])
+    for (n, offset, cycles), result in zip(cases, results):
+        tag = tran10.case_name(n, offset)
+        say("%s_cpu_s" % tag, spicerun.CPU["t10_" + tag])
+        if offset == 0:
+            say("power_mw", result["power_mw"])
+            continue
+        say("%s_offset_ps" % tag, result["offset"] * 1e12)
         say("%s_charge_mv" % tag, result["charge_v"] * 1e3)
         say("%s_early" % tag, int(result["early"]))
+        say("%s_sign_error" % tag, result["sign_error"])
+        if result["counts"] is not None:
+            say("%s_count_errors" % tag, result["count_errors"])
         count_errors += result["count_errors"]
         sign_errors += result["sign_error"]
-        if n == 20 and offset > 0:
-            say("power_mw", result["power_mw"])
     say("count_errors", count_errors)
     say("sign_errors", sign_errors)
 

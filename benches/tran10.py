@@ -15,6 +15,7 @@ T_REF = 40e-9
 RELEASE = 30e-9
 RREF = 200
 STEP = 40e-12
+PRE_CHUNK = 10e-9
 RECORD = ["v(ref)", "v(fb)", "v(clk_out)", "v(early)", "v(xdut.vp)", "v(xdut.vbp)", "i(vsup)"]
 
 
@@ -47,7 +48,7 @@ def code_sources(codes, n, vdd):
     return ["v%s %s 0 %g" % (name, name, vdd * value) for name, value in bits.items()]
 
 
-def deck(env, codes, n, ref_first, stop, name):
+def deck(env, codes, n, ref_first, stop, name, control=None):
     vdd = env["vdd"]
     ports = ("ref clk_out early fb f0 f1 f2 f3 f4 f5 f6 f7 c0 c1 c2 c3 c4 c5 band0 band1 band2 "
              "isel0 isel1 isel2 p0 p1 p2 p3 s gate_en div_rstb vdd 0")
@@ -67,73 +68,132 @@ def deck(env, codes, n, ref_first, stop, name):
              ".include %s" % env["TOP"],
              ".option method=trap"]
     lines += code_sources(codes, n, vdd)
+    if control is None:
+        control = ["tran %.4gp %.6gn 0 %.4gp" % (STEP * 1e12, stop * 1e9, STEP * 1e12)]
     lines += [".control",
               "set num_threads=1",
               "set wr_singlescale",
-              "set wr_vecnames",
-              "tran %.4gp %.6gn 0 %.4gp" % (STEP * 1e12, stop * 1e9, STEP * 1e12),
-              "wrdata %s.dat %s" % (name, " ".join(RECORD)),
+              "set wr_vecnames"]
+    lines += control
+    lines += ["wrdata %s.dat %s" % (name, " ".join(RECORD)),
               "quit",
               ".endc"]
     return spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
+
+
+def until_first_fb_edge(vdd, stop):
+    """Transient control that pauses every PRE_CHUNK and ends once fb has risen after the divider's reset."""
+    return ["let chunk_end = %g" % (RELEASE + PRE_CHUNK),
+            "let found = 0",
+            "stop when time > $&chunk_end",
+            "tran %.4gp %.6gn 0 %.4gp" % (STEP * 1e12, stop * 1e9, STEP * 1e12),
+            "while chunk_end < %g" % stop,
+            "  let fb_rise = -1",
+            "  meas tran fb_rise when v(fb)=%g rise=1 from=%g" % (vdd / 2, RELEASE),
+            "  if fb_rise > 0",
+            "    let found = 1",
+            "    break",
+            "  end",
+            "  let chunk_end = chunk_end + %g" % PRE_CHUNK,
+            "  delete all",
+            "  stop when time > $&chunk_end",
+            "  resume",
+            "end"]
 
 
 def first_fb_edge(env, codes, n):
     """Time of fb's first rising edge after the divider's reset, with ref held low.
 
     Until ref's first edge the run with ref is the same as this one, so ref
-    can be placed against this edge with the offset wanted.
+    can be placed against this edge with the offset wanted. The run ends
+    within PRE_CHUNK of that edge.
     """
     folder = env["SIGNOFF_DIR"]
     name = "t10_pre_n%d" % n
-    spicerun.run(deck(env, codes, n, None, RELEASE + 100e-9, name), folder, name)
+    stop = RELEASE + 100e-9
+    spicerun.run(deck(env, codes, n, None, stop, name, until_first_fb_edge(env["vdd"], stop)), folder, name)
     t, v = waveform.read_wrdata("%s/%s.dat" % (folder, name), RECORD)
     edges = waveform.edges(t, v["v(fb)"], env["vdd"] / 2, "rise")
+    edges = edges[edges > RELEASE]
     if len(edges) < 1:
         raise spicerun.SimulationError("%s: the divider gave no fb edge" % name)
     return edges[0]
 
 
-def run_case(env, codes, n, offset, fb_first):
-    """offset > 0: fb starts late against ref."""
+def case_name(n, offset):
+    if offset == 0:
+        return "n%d_lock" % n
+    size = "%dns" % round(abs(offset) * 1e9) if abs(offset) >= 1e-9 else "%dps" % round(abs(offset) * 1e12)
+    return "n%d_%s_%s" % (n, "late" if offset > 0 else "early", size)
+
+
+def run_case(env, codes, n, offset, fb_first, cycles=10.25):
+    """offset > 0: fb starts late against ref. A short run (cycles below 1)
+    still reaches ref's first falling edge, where the decision is taken."""
     folder = env["SIGNOFF_DIR"]
     ref_first = fb_first - offset
     if ref_first <= 1e-9:
         raise spicerun.SimulationError("fb's first edge at %.1f ns leaves no room for the offset" % (fb_first * 1e9))
-    name = "t10_n%d_%s" % (n, "late" if offset > 0 else "early")
-    stop = ref_first + 10.25 * T_REF
+    name = "t10_" + case_name(n, offset)
+    stop = ref_first + cycles * T_REF
     spicerun.run(deck(env, codes, n, ref_first, stop, name), folder, name)
     t, v = waveform.read_wrdata("%s/%s.dat" % (folder, name), RECORD)
-    return analyse(t, v, env["vdd"], n, stop)
+    return analyse(t, v, env["vdd"], n, stop, offset, counted=cycles >= 10)
 
 
-def analyse(t, v, vdd, n, stop):
+def analyse(t, v, vdd, n, stop, requested, counted=True):
+    """Counts, pump charge and decision of a run started with the requested offset.
+
+    A run that is not counted is a short one, judged on sign alone. A run whose
+    offset landed off by more than half the requested one, or on the other
+    side, counts as a sign error, because its sign cannot be judged.
+    """
     half = vdd / 2
     ref_rise = waveform.edges(t, v["v(ref)"], half, "rise")
     ref_fall = waveform.edges(t, v["v(ref)"], half, "fall")
     fb_rise = waveform.edges(t, v["v(fb)"], half, "rise")
     clk_rise = waveform.edges(t, v["v(clk_out)"], half, "rise")
-    if len(ref_rise) < 10 or len(fb_rise) < 2:
+    if len(ref_rise) < 1 or len(ref_fall) < 1 or len(fb_rise) < 1:
         raise spicerun.SimulationError("ten-cycle run: %d ref and %d fb edges" % (len(ref_rise), len(fb_rise)))
+    ref_fall = ref_fall[ref_fall > ref_rise[0]]
+    if len(ref_fall) < 1:
+        raise spicerun.SimulationError("ten-cycle run ends before ref's first falling edge")
+    if counted and len(ref_rise) < 10:
+        raise spicerun.SimulationError("ten-cycle run: %d ref edges" % len(ref_rise))
 
     # ring cycles in each feedback cycle
-    counts = waveform.cycle_counts(fb_rise, clk_rise)
-    count_errors = int(sum(1 for c in counts if c != n))
-    if len(counts) < 8:
-        count_errors += 8 - len(counts)
+    count_errors = 0
+    counts = None
+    if counted:
+        if len(fb_rise) < 2:
+            raise spicerun.SimulationError("ten-cycle run: %d fb edges" % len(fb_rise))
+        counts = waveform.cycle_counts(fb_rise, clk_rise)
+        count_errors = int(sum(1 for c in counts if c != n))
+        if len(counts) < 8:
+            count_errors += 8 - len(counts)
 
     # the offset reached, then pump charge and decision in the first cycle
     nearest = fb_rise[np.argmin(np.abs(fb_rise - ref_rise[0]))]
     offset = nearest - ref_rise[0]
     start = min(ref_rise[0], fb_rise[0])
-    first = (t >= start) & (t < start + T_REF)
+    window = (t >= start) & (t < min(start + T_REF, t[-1]))
     before = float(np.interp(start - 0.2e-9, t, v["v(xdut.vp)"] - v["v(xdut.vbp)"]))
-    charge = float(np.mean(v["v(xdut.vp)"][first] - v["v(xdut.vbp)"][first])) - before
+    charge = float(np.mean(v["v(xdut.vp)"][window] - v["v(xdut.vbp)"][window])) - before
     decision = float(np.interp(ref_fall[0], t, v["v(early)"])) > half
-    charge_right = (charge > 0) == (offset > 0)
-    decision_right = decision == (offset < 0)
-    clear = abs(offset) > 5e-9
-    # the run ends where ngspice stopped, which may round the requested stop
-    power_mw = waveform.average_power(t, v["i(vsup)"], vdd, ref_rise[0], min(stop, t[-1])) * 1e3
-    return dict(count_errors=count_errors, counts=counts, offset=offset, charge_v=charge, early=decision,
-                sign_error=int(not (charge_right and decision_right and clear)), power_mw=power_mw)
+    result = dict(count_errors=count_errors, counts=counts, offset=offset, charge_v=charge, early=decision,
+                  sign_error=0, power_mw=None)
+    if requested == 0:
+        if counted:
+            raise spicerun.SimulationError("a run at zero offset is a short power run")
+        # the run ends where ngspice stopped, which may round the requested stop
+        cycles = int((min(stop, t[-1]) - ref_rise[0]) // T_REF)
+        if cycles < 1:
+            raise spicerun.SimulationError("the power run holds no whole reference cycle")
+        result["power_mw"] = waveform.average_power(t, v["i(vsup)"], vdd, ref_rise[0],
+                                                    ref_rise[0] + cycles * T_REF) * 1e3
+        return result
+    landed = offset * requested > 0 and abs(offset - requested) <= 0.5 * abs(requested)
+    charge_right = (charge > 0) == (requested > 0)
+    decision_right = decision == (requested < 0)
+    result["sign_error"] = int(not (charge_right and decision_right and landed))
+    return result

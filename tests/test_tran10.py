@@ -16,7 +16,7 @@ import tran10  # noqa: E402
 
 VDD = 1.2
 T_REF = 40e-9
-STEP = 10e-12
+STEP = 1e-12
 
 
 def square(t, period, first_rise, duty=0.5):
@@ -24,10 +24,10 @@ def square(t, period, first_rise, duty=0.5):
     return np.where((t >= first_rise) & (phase < duty), VDD, 0.0)
 
 
-def waves(n=20, offset=2e-9, early=None, charge=None, drop_clk=None):
+def waves(n=20, offset=2e-9, early=None, charge=None, drop_clk=None, cycles=10.25):
     """Ideal waveforms of a run started with fb offset late (positive) or early."""
     ref_first = 50e-9
-    stop = ref_first + 10.25 * T_REF
+    stop = ref_first + cycles * T_REF
     t = np.linspace(0.0, stop, int(round(stop / STEP)) + 1)
     ref = square(t, T_REF, ref_first)
     fb_first = ref_first + offset
@@ -37,7 +37,7 @@ def waves(n=20, offset=2e-9, early=None, charge=None, drop_clk=None):
         clk[(t > drop_clk) & (t < drop_clk + T_REF / n)] = 0.0
     fb_is_early = offset < 0 if early is None else early
     decision = np.full_like(t, VDD if fb_is_early else 0.0)
-    pump = (0.01 if offset > 0 else -0.01) if charge is None else charge
+    pump = (0.01 if offset > 0 else -0.01 if offset < 0 else 0.0) if charge is None else charge
     start = min(ref_first, fb_first)
     v = {"v(ref)": ref, "v(fb)": fb, "v(clk_out)": clk, "v(early)": decision,
          "v(xdut.vp)": 0.7 + np.where(t >= start, pump, 0.0), "v(xdut.vbp)": 0.7 + 0 * t,
@@ -48,48 +48,96 @@ def waves(n=20, offset=2e-9, early=None, charge=None, drop_clk=None):
 @pytest.mark.parametrize("n, offset", [(12, 15e-9), (12, -15e-9), (20, 15e-9), (20, -15e-9)])
 def test_right_count_and_sign(n, offset):
     t, v, stop = waves(n, offset)
-    result = tran10.analyse(t, v, VDD, n, stop)
+    result = tran10.analyse(t, v, VDD, n, stop, offset)
     assert result["count_errors"] == 0
     assert result["sign_error"] == 0
     assert result["offset"] == pytest.approx(offset, abs=2 * STEP)
 
 
-def test_power_from_the_supply_current():
-    t, v, stop = waves()
-    assert tran10.analyse(t, v, VDD, 20, stop)["power_mw"] == pytest.approx(2.4, rel=1e-6)
+@pytest.mark.parametrize("offset", [100e-12, -100e-12, 20e-12, -20e-12])
+def test_short_run_near_lock_is_judged_on_sign(offset):
+    t, v, stop = waves(20, offset, cycles=0.6)
+    result = tran10.analyse(t, v, VDD, 20, stop, offset, counted=False)
+    assert result["counts"] is None
+    assert result["sign_error"] == 0
+    assert result["offset"] == pytest.approx(offset, abs=1e-12)
 
 
-def test_stop_rounded_past_the_last_sample_is_accepted():
+@pytest.mark.parametrize("offset", [100e-12, -100e-12, 20e-12, -20e-12])
+def test_short_run_with_a_swapped_decision_or_charge_fails(offset):
+    t, v, stop = waves(20, offset, early=offset > 0, cycles=0.6)
+    assert tran10.analyse(t, v, VDD, 20, stop, offset, counted=False)["sign_error"] == 1
+    t, v, stop = waves(20, offset, charge=-0.0001 if offset > 0 else 0.0001, cycles=0.6)
+    assert tran10.analyse(t, v, VDD, 20, stop, offset, counted=False)["sign_error"] == 1
+
+
+def test_short_run_that_missed_its_offset_fails():
+    t, v, stop = waves(20, 45e-12, cycles=0.6)
+    assert tran10.analyse(t, v, VDD, 20, stop, 20e-12, counted=False)["sign_error"] == 1
+    t, v, stop = waves(20, -20e-12, cycles=0.6)
+    assert tran10.analyse(t, v, VDD, 20, stop, 20e-12, counted=False)["sign_error"] == 1
+
+
+def test_power_from_the_zero_offset_run():
+    t, v, stop = waves(20, 0.0, cycles=3.25)
+    result = tran10.analyse(t, v, VDD, 20, stop, 0.0, counted=False)
+    assert result["power_mw"] == pytest.approx(2.4, rel=1e-6)
+    assert tran10.analyse(t, v, VDD, 20, stop + 1e-15, 0.0, counted=False)["power_mw"] == pytest.approx(2.4, rel=1e-6)
+
+
+def test_power_is_taken_over_whole_cycles_only():
+    t, v, stop = waves(20, 0.0, cycles=3.25)
+    ref_first = 50e-9
+    v["i(vsup)"] = np.where(t > ref_first + 3 * T_REF, -1.0, v["i(vsup)"])
+    assert tran10.analyse(t, v, VDD, 20, stop, 0.0, counted=False)["power_mw"] == pytest.approx(2.4, rel=1e-3)
+
+
+def test_offset_runs_give_no_power():
     t, v, stop = waves()
-    assert tran10.analyse(t, v, VDD, 20, stop + 1e-15)["power_mw"] == pytest.approx(2.4, rel=1e-6)
+    assert tran10.analyse(t, v, VDD, 20, stop, 2e-9)["power_mw"] is None
 
 
 def test_wrong_count_is_found():
     t, v, stop = waves(20, 15e-9, drop_clk=200e-9)
-    assert tran10.analyse(t, v, VDD, 20, stop)["count_errors"] == 1
+    assert tran10.analyse(t, v, VDD, 20, stop, 15e-9)["count_errors"] == 1
     t, v, stop = waves(20, 15e-9)
-    assert tran10.analyse(t, v, VDD, 10, stop)["count_errors"] > 0
+    assert tran10.analyse(t, v, VDD, 10, stop, 15e-9)["count_errors"] > 0
+
+
+def test_counted_run_that_stopped_short_fails():
+    t, v, stop = waves(20, 15e-9, cycles=3.25)
+    with pytest.raises(spicerun.SimulationError):
+        tran10.analyse(t, v, VDD, 20, stop, 15e-9)
 
 
 @pytest.mark.parametrize("offset", [15e-9, -15e-9])
 def test_swapped_decision_is_a_sign_error(offset):
     t, v, stop = waves(20, offset, early=offset > 0)
-    assert tran10.analyse(t, v, VDD, 20, stop)["sign_error"] == 1
+    assert tran10.analyse(t, v, VDD, 20, stop, offset)["sign_error"] == 1
 
 
 @pytest.mark.parametrize("offset", [15e-9, -15e-9])
 def test_swapped_pump_charge_is_a_sign_error(offset):
     t, v, stop = waves(20, offset, charge=-0.01 if offset > 0 else 0.01)
-    assert tran10.analyse(t, v, VDD, 20, stop)["sign_error"] == 1
+    assert tran10.analyse(t, v, VDD, 20, stop, offset)["sign_error"] == 1
 
 
-def test_offset_too_small_to_judge_is_a_sign_error():
+def test_offset_that_did_not_land_is_a_sign_error():
     t, v, stop = waves(20, 1e-9)
-    assert tran10.analyse(t, v, VDD, 20, stop)["sign_error"] == 1
+    assert tran10.analyse(t, v, VDD, 20, stop, 15e-9)["sign_error"] == 1
 
 
 def test_missing_edges_fail():
     t, v, stop = waves()
     v["v(fb)"] = 0.0 * t
     with pytest.raises(spicerun.SimulationError):
-        tran10.analyse(t, v, VDD, 20, stop)
+        tran10.analyse(t, v, VDD, 20, stop, 2e-9)
+    t, v, stop = waves(20, 20e-12, cycles=0.3)
+    with pytest.raises(spicerun.SimulationError):
+        tran10.analyse(t, v, VDD, 20, stop, 20e-12, counted=False)
+
+
+@pytest.mark.parametrize("offset, name", [(15e-9, "n20_late_15ns"), (-100e-12, "n20_early_100ps"),
+                                          (20e-12, "n20_late_20ps"), (0.0, "n20_lock")])
+def test_case_names(offset, name):
+    assert tran10.case_name(20, offset) == name
