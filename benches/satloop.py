@@ -129,16 +129,15 @@ def blocks(env):
 # loop
 # ------------------------------------------------------------------------------
 
-def model_errors(fit, result, n=20):
+def model_errors(fit, result, k_lsb, n=20):
     """The model's timing errors from the settling run's own initial state.
 
     The loop bench's own fit stands in for the fitted model: Kp and Kint from
-    the ring, K_lsb from vint at the preset, and the netlist's Rp, Cp2, RL and
-    CL. simulate_lock has no stage schedule, so it runs at the first stage's step.
+    the ring, K_lsb from the DAC's end levels, and the netlist's Rp, Cp2, RL
+    and CL. simulate_lock has no stage schedule, so it runs at the first
+    stage's step.
     """
     vint_preset = float(result["v"]["v(vint)"][0])
-    offset = result["fine_preset"] - result["fine_found"]
-    k_lsb = fit["kint"] * (fit["vint0"] - vint_preset) / offset
     fnom = n * F_REF_MHZ * 1e6
     f_preset = fit["f0"] + fit["kint"] * (vint_preset - fit["vint0"])
     params = dict(fref=F_REF_MHZ * 1e6, Icp_unit=6e-6, Kp=fit["kp"], Rp=4.36e3, Cp2=7.1e-12, K_lsb=k_lsb,
@@ -146,9 +145,8 @@ def model_errors(fit, result, n=20):
                   Td=0.5 / (F_REF_MHZ * 1e6))
     spicerun.progress("model: loop.simulate_lock at a fixed step of 1/%d LSB, with the loop bench's own fit"
                       % 4 ** STAGE_FIRST)
-    errors = model_loop.simulate_lock(params, n, result["errors"][0], (f_preset - fnom) / k_lsb,
-                                      result["errors"].size)
-    return errors, k_lsb
+    return model_loop.simulate_lock(params, n, result["errors"][0], (f_preset - fnom) / k_lsb,
+                                    result["errors"].size)
 
 
 def loop(env):
@@ -157,17 +155,24 @@ def loop(env):
     fit = oscillator.fit_gains(env, codes)
     say("kp_mhz_per_v", fit["kp"] / 1e6)
     say("kint_mhz_per_v", fit["kint"] / 1e6)
+
+    # lock code from the fit, so the preset lands its full offset away
+    volts_per_code = (codes["ends"][0]["vint_v"] - codes["ends"][1]["vint_v"]) / 255
+    k_lsb = fit["kint"] * volts_per_code
+    lock_code = codes["fine"] + (fit["f0"] - 20 * F_REF_MHZ * 1e6) / k_lsb
+    say("fine_interpolated", codes["fine"])
+    say("fine_lock_estimate", lock_code)
+    codes = dict(codes, fine=int(round(lock_code)))
     result = settle.run(env, codes, fit, n=20)
     result["fine_found"] = codes["fine"]
     rows = result["rows"]
     errors = result["errors"]
-    model, k_lsb = model_errors(fit, result)
+    model = model_errors(fit, result, k_lsb)
     settle.write_trajectory(Path(env["SIGNOFF_DIR"]) / (result["name"] + ".csv"), rows, model)
 
     say("settle_cpu_s", result["cpu_s"])
     say("settle_points", result["stats"]["accepted"])
     say("k_lsb_mhz", k_lsb / 1e6)
-    say("fine_found", codes["fine"])
     say("fine_preset", result["fine_preset"])
     say("run_cycles", result["run_cycles"])
     say("code_settled", int(result["settled"]))

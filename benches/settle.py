@@ -29,7 +29,9 @@ LIVE = 3e-9
 # ------------------------------------------------------------------------------
 # The run is cut into windows of WINDOW cycles. It stops once the fine code
 # has left its preset by at least one LSB and the mean codes of the last
-# WINDOWS_STILL windows lie within SPREAD_LSB, or at CAP_CYCLES.
+# WINDOWS_STILL windows lie within SPREAD_LSB, or at CAP_CYCLES. ngspice
+# reports the first pause as "Too many iterations without convergence", but
+# the resumed run matches an uninterrupted one.
 WINDOW        = 16
 WINDOWS_STILL = 4
 SPREAD_LSB    = 0.5

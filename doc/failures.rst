@@ -145,3 +145,15 @@ The failures below were met when the blocks were first put together.
      - The settling run uses damped trapezoidal integration (xmu = 0.45),
        which passes the same point.
 
+   * - settling run
+     - vint rose by 0.67 mV at tt in the first 1.5 ns, before the first
+       reference edge. d_cosim gives no output at the operating point and
+       first evaluates the logic at the reset edge, so the DAC's code lines
+       sat at 0 and RL charged CL with no sink current. A reset edge at 1 ps
+       alone still left 0.18 mV, from the sinks' drain nodes switching from
+       the dump path to vint.
+     - Each driven code line holds the preset from the operating point until
+       3 ns, when the logic drives the same preset (a gate on the d_cosim
+       output in the testbench). vint then starts at the preset's operating
+       point with no initial condition, and stays flat to within a microvolt
+       until the first code change.

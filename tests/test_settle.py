@@ -1,0 +1,49 @@
+# ==============================================================================
+# test_settle.py    Known answers for the settling run's stop rule
+# ==============================================================================
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import settle  # noqa: E402
+
+PRESET = 170
+
+
+def dithered(levels):
+    """A modulator output holding each level for its count of cycles, with a +1 every fourth cycle."""
+    code = np.concatenate([np.full(count, level) for level, count in levels])
+    return code + (np.arange(code.size) % 4 == 3)
+
+
+def test_code_that_walks_and_holds_stops_after_four_still_windows():
+    code = dithered([(PRESET, 10), (168, 10), (166, 12), (165, 200)])
+    # windows 0 and 1 still move; windows 2 to 5 hold 165.25
+    assert settle.settled_cycle(code, PRESET) == 6 * settle.WINDOW
+
+
+def test_code_that_never_leaves_its_preset_never_stops():
+    assert settle.settled_cycle(dithered([(PRESET, 320)]), PRESET) is None
+
+
+def test_slow_drift_is_still_moving():
+    code = PRESET - 2 - np.floor(np.arange(320) * 0.25 / settle.WINDOW * 2).astype(int)
+    assert settle.settled_cycle(code, PRESET) is None
+
+
+def test_code_that_moves_up_stops_as_well():
+    code = dithered([(PRESET, 16), (174, 100)])
+    assert settle.settled_cycle(code, PRESET) == 5 * settle.WINDOW
+
+
+def test_start_drift_takes_the_larger_side():
+    t = np.linspace(0, 10e-9, 11)
+    vint = 0.9 + np.array([0, 1, -3, 2, 0, 0, 0, 0, 9, 9, 9]) * 1e-6
+    assert settle.start_drift(t, vint, 5e-9) == pytest.approx(3e-6)
+    assert settle.start_drift(t, vint, 10e-9) == pytest.approx(9e-6)
