@@ -62,13 +62,14 @@ RECORD = (["v(ref)", "v(fb)", "v(vp)", "v(vint)", "v(pdev)"] +
 # ------------------------------------------------------------------------------
 
 def build_logic(folder, root):
-    # the wrapper goes first, so its timescale covers the other files
+    # the adapter goes first, so its timescale covers the other files
+    adapter = Path(root) / "benches" / "satloop_cosim_ivl.sv"
     wrapper = Path(root) / "rtl" / "satloop_cosim.sv"
     if not wrapper.is_file():
         raise spicerun.SimulationError("no RTL under rtl/")
-    sources = [str(wrapper)] + sorted(str(p) for p in (Path(root) / "rtl").glob("*.sv") if p != wrapper)
+    sources = [str(adapter)] + sorted(str(p) for p in (Path(root) / "rtl").glob("*.sv"))
     target = Path(folder) / "satloop_cosim.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-s", "satloop_cosim", "-o", str(target)] + sources,
+    result = subprocess.run(["iverilog", "-g2012", "-s", "satloop_cosim_ivl", "-o", str(target)] + sources,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if result.returncode != 0:
         raise spicerun.SimulationError("iverilog failed:\n" + result.stdout)
