@@ -157,3 +157,12 @@ The failures below were met when the blocks were first put together.
        output in the testbench). vint then starts at the preset's operating
        point with no initial condition, and stays flat to within a microvolt
        until the first code change.
+   * - settling run
+     - With the logic's 34-bit input vector the preset fine code 170 reached
+       the DAC as 42. d_cosim under Icarus reads at most 32 bits of an input
+       port and drops bits 32 and 33 (preset_fine[7:6]) as 0, without a
+       message. The loop then ran from code 42 and the code railed at 0.
+     - The testbench feeds the wrapper through an adapter with a 2-bit and a
+       32-bit input port (benches/satloop_cosim_ivl.sv), filled in the same
+       node order. A three-node case (bits 31, 32 and 33 set one at a time)
+       was read back through d_cosim before and after.
