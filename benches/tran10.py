@@ -15,7 +15,7 @@ T_REF = 40e-9
 RELEASE = 30e-9
 RREF = 200
 STEP = 40e-12
-PRE_CHUNK = 10e-9
+PRE_TAIL = 1e-9
 RECORD = ["v(ref)", "v(fb)", "v(clk_out)", "v(early)", "v(xdut.vp)", "v(xdut.vbp)", "i(vsup)"]
 
 
@@ -82,31 +82,25 @@ def deck(env, codes, n, ref_first, stop, name, control=None):
 
 
 def until_first_fb_edge(vdd, stop):
-    """Transient control that pauses every PRE_CHUNK and ends once fb has risen after the divider's reset."""
-    return ["let chunk_end = %g" % (RELEASE + PRE_CHUNK),
-            "let found = 0",
-            "stop when time > $&chunk_end",
+    """Transient control that ends PRE_TAIL after fb first rises past the
+    divider's reset. A run where fb is already high at the release ends
+    there, and the missing edge is caught when the waveform is read."""
+    return ["stop when time > %g" % RELEASE,
             "tran %.4gp %.6gn 0 %.4gp" % (STEP * 1e12, stop * 1e9, STEP * 1e12),
-            "while chunk_end < %g" % stop,
-            "  let fb_rise = -1",
-            "  meas tran fb_rise when v(fb)=%g rise=1 from=%g" % (vdd / 2, RELEASE),
-            "  if fb_rise > 0",
-            "    let found = 1",
-            "    break",
-            "  end",
-            "  let chunk_end = chunk_end + %g" % PRE_CHUNK,
-            "  delete all",
-            "  stop when time > $&chunk_end",
-            "  resume",
-            "end"]
+            "delete all",
+            "stop when v(fb) > %g" % (vdd / 2),
+            "resume",
+            "let tail_end = time[length(time) - 1] + %g" % PRE_TAIL,
+            "delete all",
+            "stop when time > $&tail_end",
+            "resume"]
 
 
 def first_fb_edge(env, codes, n):
     """Time of fb's first rising edge after the divider's reset, with ref held low.
 
     Until ref's first edge the run with ref is the same as this one, so ref
-    can be placed against this edge with the offset wanted. The run ends
-    within PRE_CHUNK of that edge.
+    can be placed against this edge with the offset wanted.
     """
     folder = env["SIGNOFF_DIR"]
     name = "t10_pre_n%d" % n
