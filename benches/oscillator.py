@@ -169,7 +169,7 @@ def find_coarse(env, centre_mhz=387.0, full_ladder=True):
 
     # one operating point run gives vint at mid code and both ends
     mid, low, high = dac_levels(env, [(coarse, 128), (coarse, 0), (coarse, 255)], "level_dac")
-    level = dict(coarse=coarse, sweep=sweep, mid=mid, ends=(low, high), ladder={})
+    level = dict(coarse=coarse, sweep=sweep, mid=mid, ends=(low, high), ladder=[None] * 8)
     if full_ladder:
         for band in range(8):
             band_point(env, level, band)
@@ -178,7 +178,7 @@ def find_coarse(env, centre_mhz=387.0, full_ladder=True):
 
 def band_point(env, level, band):
     """Spine frequency of one band at mid fine code, run once a level."""
-    if band not in level["ladder"]:
+    if level["ladder"][band] is None:
         point = ring_point(env, band, level["mid"]["vint"], level["mid"]["vbp"], "ladder_%d" % band,
                            span=SEARCH_WINDOW)
         point.update(coarse=level["coarse"], fine=128, vbp_v=level["mid"]["vbp"])

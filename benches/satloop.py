@@ -84,8 +84,9 @@ def range_figures(env):
 def coarse_level(env, full_ladder=True):
     level = oscillator.find_coarse(env, full_ladder=full_ladder)
     say("coarse", level["coarse"])
-    for band, point in sorted(level["ladder"].items()):
-        say("band%d_mhz" % band, point["f_mhz"])
+    for band, point in enumerate(level["ladder"]):
+        if point is not None:
+            say("band%d_mhz" % band, point["f_mhz"])
     return level
 
 
