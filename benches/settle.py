@@ -49,7 +49,6 @@ OUT_BITS = (["f%d" % k for k in range(8)] + ["c%d" % k for k in range(6)] +
             ["band%d" % k for k in range(3)] + ["isel%d" % k for k in range(3)] +
             ["p%d" % k for k in range(4)] + ["s", "gate_en", "locked"] +
             ["stage%d" % k for k in range(3)])
-ANALOG_IN = ["ref", "rst_n", "early", "fb"]
 DRIVEN = ["f%d" % k for k in range(8)] + ["c%d" % k for k in range(6)] + ["isel%d" % k for k in range(3)]
 WATCHED = ["locked"] + ["stage%d" % k for k in range(3)]
 TOP_DRIVEN = [b for b in OUT_BITS if b not in WATCHED]
@@ -101,7 +100,7 @@ def preset_outputs(codes, fine, n):
     return bits
 
 
-def logic_lines(vdd, vvp, constants, preset, driven=DRIVEN, watched=WATCHED):
+def logic_lines(vdd, vvp, constants, preset, driven=DRIVEN, watched=WATCHED, fb="fb"):
     lines = [".model tobit adc_bridge(in_low=%g in_high=%g rise_delay=10p fall_delay=10p)" % (vdd / 2, vdd / 2),
              ".model tovolt dac_bridge(out_low=0 out_high=%g out_undef=0 input_load=1f t_rise=50p t_fall=50p)" % vdd,
              ".model one d_pullup(load=1f)",
@@ -112,7 +111,7 @@ def logic_lines(vdd, vvp, constants, preset, driven=DRIVEN, watched=WATCHED):
              ".model logic d_cosim(simulation=\"ivlng\" sim_args=[\"%s\"] delay=100p)" % vvp,
              "vrstn rst_n 0 pwl(0 %g 1n %g 1.1n 0 5n 0 5.1n %g)" % (vdd, vdd, vdd),
              "vlive live 0 pwl(0 0 %.6gn 0 %.6gn %g)" % (LIVE * 1e9, LIVE * 1e9 + 0.05, vdd),
-             "abridge [%s live] [%s d_live] tobit" % (" ".join(ANALOG_IN), " ".join("d_" + b for b in ANALOG_IN)),
+             "abridge [ref rst_n early %s live] [d_ref d_rst_n d_early d_fb d_live] tobit" % fb,
              "ahold d_live d_hold flip"]
     for bit, value in constants.items():
         lines.append("a_%s d_%s %s" % (bit, bit, "one" if value else "zero"))
@@ -154,6 +153,10 @@ def stop_rule_lines(vdd, fine_preset, cap):
             "while cycles < %d" % cap,
             "  let cycles = cycles + %d" % WINDOW,
             "  let window_start = window_end - window_time",
+            "  if time[length(time) - 1] < window_end",
+            "    echo \"error: the run stopped short of $&window_end\"",
+            "    quit 1",
+            "  end",
             "  let code = (%s) / %g" % (code, vdd),
             "  let window_mean = -1",
             "  meas tran window_mean avg code from=$&window_start to=$&window_end",
@@ -238,10 +241,16 @@ def deck(env, vvp, codes, fit, n, phase_error, fine_preset, cap, name):
              "cfb_load fb 0 5f",
              "cfbb_load fbb 0 5f",
              ".ic v(pdev)=0",
+             "",
+             "* The logic takes fb through two inverters, as a cell input would. A",
+             "* bridge straight on the behavioural fb collapsed the time step at its edges.",
+             "xfb_in1 fb fb_n vdd 0 counter_inv",
+             "xfb_in2 fb_n fb_logic vdd 0 counter_inv",
              tran10.pfd_idle("", vdd),
              "",
              "* logic"]
-    lines += logic_lines(vdd, vvp, constant_bits(codes, fine_preset), preset_outputs(codes, fine_preset, n))
+    lines += logic_lines(vdd, vvp, constant_bits(codes, fine_preset), preset_outputs(codes, fine_preset, n),
+                         fb="fb_logic")
     # Damped trapezoidal integration: plain trapezoidal stopped with a time
     # step too small at 71 ns in the fast corner's run.
     lines += [".option method=trap xmu=0.45",
