@@ -35,7 +35,7 @@ LIVE = 3e-9
 WINDOW        = 16
 WINDOWS_STILL = 4
 SPREAD_LSB    = 0.5
-CAP_CYCLES    = 320
+CAP_CYCLES    = 400
 PRESET_OFFSET = 5
 
 # ------------------------------------------------------------------------------

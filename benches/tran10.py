@@ -16,6 +16,12 @@ RELEASE = 30e-9
 RREF = 200
 STEP = 40e-12
 PRE_TAIL = 1e-9
+
+# ref reaches its half level 57 ps after its pulse starts: half the 100 ps
+# ramp, and the 200 ohm source into the PFD and retime inputs (measured in
+# the 20 ps runs at ss). Near lock this is a third of the offset, so ref is
+# placed early by it.
+REF_DELAY = 57e-12
 RECORD = ["v(ref)", "v(fb)", "v(clk_out)", "v(early)", "v(xdut.vp)", "v(xdut.vbp)", "i(vsup)"]
 
 
@@ -125,7 +131,7 @@ def run_case(env, codes, n, offset, fb_first, cycles=10.25):
     """offset > 0: fb starts late against ref. A short run (cycles below 1)
     still reaches ref's first falling edge, where the decision is taken."""
     folder = env["SIGNOFF_DIR"]
-    ref_first = fb_first - offset
+    ref_first = fb_first - offset - REF_DELAY
     if ref_first <= 1e-9:
         raise spicerun.SimulationError("fb's first edge at %.1f ns leaves no room for the offset" % (fb_first * 1e9))
     name = "t10_" + case_name(n, offset)
@@ -133,6 +139,23 @@ def run_case(env, codes, n, offset, fb_first, cycles=10.25):
     spicerun.run(deck(env, codes, n, ref_first, stop, name), folder, name)
     t, v = waveform.read_wrdata("%s/%s.dat" % (folder, name), RECORD)
     return analyse(t, v, env["vdd"], n, stop, offset, counted=cycles >= 10)
+
+
+def charge_step(t, vp_vbp, first, last):
+    """Step of vp - vbp across the first pump pulse (V), proportional to its net charge.
+
+    vp - vbp is read 0.2 ns before the earlier edge and 1 ns after the later
+    one, when the PFD's reset is over, and the trend of the 2 ns before the
+    pulse is taken out. vp still settles from the operating point by about
+    0.2 mV at the first edge, as much as a 20 ps pulse gives.
+    """
+    before = first - 0.2e-9
+    after = last + 1e-9
+    if after > t[-1] or before - 2e-9 < t[0]:
+        raise spicerun.SimulationError("the run does not cover the first pump pulse")
+    level = float(np.interp(before, t, vp_vbp))
+    slope = (level - float(np.interp(before - 2e-9, t, vp_vbp))) / 2e-9
+    return float(np.interp(after, t, vp_vbp)) - level - slope * (after - before)
 
 
 def analyse(t, v, vdd, n, stop, requested, counted=True):
@@ -169,10 +192,8 @@ def analyse(t, v, vdd, n, stop, requested, counted=True):
     # the offset reached, then pump charge and decision in the first cycle
     nearest = fb_rise[np.argmin(np.abs(fb_rise - ref_rise[0]))]
     offset = nearest - ref_rise[0]
-    start = min(ref_rise[0], fb_rise[0])
-    window = (t >= start) & (t < min(start + T_REF, t[-1]))
-    before = float(np.interp(start - 0.2e-9, t, v["v(xdut.vp)"] - v["v(xdut.vbp)"]))
-    charge = float(np.mean(v["v(xdut.vp)"][window] - v["v(xdut.vbp)"][window])) - before
+    charge = charge_step(t, v["v(xdut.vp)"] - v["v(xdut.vbp)"], min(ref_rise[0], nearest),
+                         max(ref_rise[0], nearest))
     decision = float(np.interp(ref_fall[0], t, v["v(early)"])) > half
     result = dict(count_errors=count_errors, counts=counts, offset=offset, charge_v=charge, early=decision,
                   sign_error=0, power_mw=None)

@@ -141,3 +141,14 @@ def test_missing_edges_fail():
                                           (20e-12, "n20_late_20ps"), (0.0, "n20_lock")])
 def test_case_names(offset, name):
     assert tran10.case_name(20, offset) == name
+
+
+def test_charge_step_takes_out_the_trend_before_the_pulse():
+    t = np.linspace(0, 60e-9, 60001)
+    trend = 0.2e-3 - 4e-6 * t / 1e-9
+    step = np.where(t > 30.05e-9, -0.15e-3, 0.0)
+    charge = tran10.charge_step(t, trend + step, 30e-9, 30.02e-9)
+    assert charge == pytest.approx(-0.15e-3, abs=1e-6)
+    assert tran10.charge_step(t, trend - step, 30e-9, 30.02e-9) == pytest.approx(0.15e-3, abs=1e-6)
+    with pytest.raises(spicerun.SimulationError):
+        tran10.charge_step(t, trend + step, 30e-9, 59.5e-9)
