@@ -34,6 +34,7 @@ from model import loop as model_loop  # noqa: E402
 LEAF_CELLS = ["bias", "pfd", "pump", "ring", "lvlshift", "buffer", "prescaler", "counter", "retime", "dac"]
 F_REF_MHZ = 25.0
 STAGE_FIRST = 1
+STAGE_LAST = 3
 FULL_CYCLES = 100
 
 
@@ -131,50 +132,53 @@ def blocks(env):
 # loop
 # ------------------------------------------------------------------------------
 
-def model_errors(fit, result, k_lsb, n=20):
-    """The model's timing errors from the settling run's own initial state.
+def model_errors(env, codes, gains, result, n=20):
+    """The fitted model's settling run from the transistor run's own state.
 
-    The loop bench's own fit stands in for the fitted model: Kp and Kint from
-    the ring, K_lsb from the DAC's end levels, and the netlist's Rp, Cp2, RL
-    and CL. simulate_lock has no stage schedule, so it runs at the first
-    stage's step.
+    Pump, Rp, Cp2, vbp and the vint node come from the small-signal fit at
+    the lock code, Kp and Kint from the loop bench's ring runs. The model
+    starts with the run's phase error and preset offset and closes at the
+    STEP register's reset stages.
     """
-    vint_preset = float(result["v"]["v(vint)"][0])
+    small = fit.small_signal(env, codes)
+    k_lsb = -gains["kint"] * small["vint_per_lsb"]
     fnom = n * F_REF_MHZ * 1e6
-    f_preset = fit["f0"] + fit["kint"] * (vint_preset - fit["vint0"])
-    params = dict(fref=F_REF_MHZ * 1e6, Icp_unit=6e-6, Kp=fit["kp"], Rp=4.36e3, Cp2=7.1e-12, K_lsb=k_lsb,
-                  step=1 / 4 ** STAGE_FIRST, sigma_t=3e-12, f_int=1 / (2 * math.pi * 1.8e3 * 300e-12),
-                  Td=0.5 / (F_REF_MHZ * 1e6))
-    spicerun.progress("model: loop.simulate_lock at a fixed step of 1/%d LSB, with the loop bench's own fit"
-                      % 4 ** STAGE_FIRST)
-    return model_loop.simulate_lock(params, n, result["errors"][0], (f_preset - fnom) / k_lsb,
-                                    result["errors"].size)
+    vint_preset = float(result["v"]["v(vint)"][0])
+    f_preset = gains["f0"] + gains["kint"] * (vint_preset - gains["vint0"])
+    params = dict(fref=F_REF_MHZ * 1e6, Icp_unit=small["Icp_unit"], Kp=gains["kp"], Rp=small["Rp"],
+                  Cp2=small["Cp2"], Rvbp=small["Rvbp"], Cvbp=small["Cvbp"], K_lsb=k_lsb,
+                  f_int=1 / (2 * math.pi * small["RL"] * small["CL"]), Td=0.5 / (F_REF_MHZ * 1e6),
+                  sigma_t=3e-12, step=4.0 ** -STAGE_LAST)
+    errors, _ = model_loop.settle(params, n, result["errors"][0], (fnom - f_preset) / k_lsb,
+                                  STAGE_FIRST, STAGE_LAST, result["errors"].size)
+    return errors, k_lsb, small
 
 
 def loop(env):
     # the settling run finds the lock code itself, so the search needs no check run
     codes = codes_for(env, 20, coarse_level(env, full_ladder=False), check=False)
-    fit = oscillator.fit_gains(env, codes)
-    say("kp_mhz_per_v", fit["kp"] / 1e6)
-    say("kint_mhz_per_v", fit["kint"] / 1e6)
+    gains = oscillator.fit_gains(env, codes)
+    say("kp_mhz_per_v", gains["kp"] / 1e6)
+    say("kint_mhz_per_v", gains["kint"] / 1e6)
 
-    # lock code from the fit, so the preset lands its full offset away
+    # lock code from the ring runs, so the preset lands its full offset away
     volts_per_code = (codes["ends"][0]["vint_v"] - codes["ends"][1]["vint_v"]) / 255
-    k_lsb = fit["kint"] * volts_per_code
-    lock_code = codes["fine"] + (fit["f0"] - 20 * F_REF_MHZ * 1e6) / k_lsb
+    lock_code = codes["fine"] + (gains["f0"] - 20 * F_REF_MHZ * 1e6) / (gains["kint"] * volts_per_code)
     say("fine_interpolated", codes["fine"])
     say("fine_lock_estimate", lock_code)
     codes = dict(codes, fine=int(round(lock_code)))
-    result = settle.run(env, codes, fit, n=20)
-    result["fine_found"] = codes["fine"]
+    result = settle.run(env, codes, gains, n=20)
     rows = result["rows"]
     errors = result["errors"]
-    model = model_errors(fit, result, k_lsb)
+    model, k_lsb, small = model_errors(env, codes, gains, result)
     settle.write_trajectory(Path(env["SIGNOFF_DIR"]) / (result["name"] + ".csv"), rows, model)
 
     say("settle_cpu_s", result["cpu_s"])
     say("settle_points", result["stats"]["accepted"])
     say("k_lsb_mhz", k_lsb / 1e6)
+    say("icp_unit_ua", small["Icp_unit"] * 1e6)
+    say("rp_kohm", small["Rp"] / 1e3)
+    say("cp2_pf", small["Cp2"] * 1e12)
     say("fine_preset", result["fine_preset"])
     say("run_cycles", result["run_cycles"])
     say("code_settled", int(result["settled"]))
