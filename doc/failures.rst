@@ -166,14 +166,17 @@ The failures below were met when the blocks were first put together.
        32-bit input port (benches/satloop_cosim_ivl.sv), filled in the same
        node order. A three-node case (bits 31, 32 and 33 set one at a time)
        was read back through d_cosim before and after.
-   * - tran10, ss
-     - Started with fb 21 ps late, the first pump pulse left a net down step
-       of 0.13 mV on vp (fb 20 ps early gave 0.45 mV down), so the PFD and
-       pump balance near fb 38 ps late while the retiming flop decided late
-       correctly. Runs at the 15 ns offsets cannot show this.
-     - Not fixed. The 20 ps runs count it as a sign error. The PFD's reset
-       overlap and the pump's up and down switching are the suspects, to be
-       judged from net pump charge in the PFD bench.
+   * - tran10, tt and ss
+     - Started with fb 20 ps late, the first pump pulse left a net down step
+       on vp at both ends of N (0.19 mV at N = 12 and 0.18 mV at N = 20 at
+       tt, 0.13 mV at N = 20 at ss), while the retiming flop decided late
+       correctly. From the 20 ps and 100 ps runs the PFD and pump balance
+       with fb about 31 to 38 ps late. Runs at the 15 ns offsets cannot show
+       this.
+     - Not fixed. The 20 ps runs count it as a sign error, so correction_sign
+       is missed. The PFD's reset overlap and the pump's up and down
+       switching are the suspects, to be judged from net pump charge in the
+       PFD bench.
    * - model fit, rur_n20
      - The first-cut pump (Rp 4.36 kohm, Cp2 7.1 pF, 6 uA unit) was sized at
        typical with Kp from the N = 20 code alone and a stiff vbp. Fitted at
