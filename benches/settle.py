@@ -8,6 +8,7 @@ longer than a corner's budget (see the timing run in the README)."""
 
 import csv
 import os
+import re
 import subprocess
 from pathlib import Path
 
@@ -67,6 +68,10 @@ def build_logic(folder, root):
     if not wrapper.is_file():
         raise spicerun.SimulationError("no RTL under rtl/")
     sources = [str(adapter)] + sorted(str(p) for p in (Path(root) / "rtl").glob("*.sv"))
+    logic = (Path(root) / "rtl" / "satloop_logic.sv").read_text()
+    uses = [line for line in logic.splitlines() if re.search(r"\bfb\b", line.split("//")[0])]
+    if len(uses) > 1:
+        raise spicerun.SimulationError("the logic now uses fb, which the settling run ties low")
     target = Path(folder) / "satloop_cosim.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-s", "satloop_cosim_ivl", "-o", str(target)] + sources,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -111,8 +116,12 @@ def logic_lines(vdd, vvp, constants, preset, driven=DRIVEN, watched=WATCHED, fb=
              ".model logic d_cosim(simulation=\"ivlng\" sim_args=[\"%s\"] delay=100p)" % vvp,
              "vrstn rst_n 0 pwl(0 %g 1n %g 1.1n 0 5n 0 5.1n %g)" % (vdd, vdd, vdd),
              "vlive live 0 pwl(0 0 %.6gn 0 %.6gn %g)" % (LIVE * 1e9, LIVE * 1e9 + 0.05, vdd),
-             "abridge [ref rst_n early %s live] [d_ref d_rst_n d_early d_fb d_live] tobit" % fb,
-             "ahold d_live d_hold flip"]
+             "abridge [ref rst_n early live] [d_ref d_rst_n d_early d_live] tobit"]
+    if fb is None:
+        lines.append("a_fb d_fb zero")
+    else:
+        lines.append("abridge_fb [%s] [d_fb] tobit" % fb)
+    lines.append("ahold d_live d_hold flip")
     for bit, value in constants.items():
         lines.append("a_%s d_%s %s" % (bit, bit, "one" if value else "zero"))
     # d_cosim takes the first node of a vector as its most significant bit
@@ -241,16 +250,15 @@ def deck(env, vvp, codes, fit, n, phase_error, fine_preset, cap, name):
              "cfb_load fb 0 5f",
              "cfbb_load fbb 0 5f",
              ".ic v(pdev)=0",
-             "",
-             "* The logic takes fb through two inverters, as a cell input would. A",
-             "* bridge straight on the behavioural fb collapsed the time step at its edges.",
-             "xfb_in1 fb fb_n vdd 0 counter_inv",
-             "xfb_in2 fb_n fb_logic vdd 0 counter_inv",
+
              tran10.pfd_idle("", vdd),
              "",
              "* logic"]
+    # The logic's fb input is tied low. A bridge on the behavioural fb, direct
+    # or through two inverters, collapsed the time step at fb's edges, and
+    # the logic does not use fb yet (checked when it is built).
     lines += logic_lines(vdd, vvp, constant_bits(codes, fine_preset), preset_outputs(codes, fine_preset, n),
-                         fb="fb_logic")
+                         fb=None)
     # Damped trapezoidal integration: plain trapezoidal stopped with a time
     # step too small at 71 ns in the fast corner's run.
     lines += [".option method=trap xmu=0.45",
