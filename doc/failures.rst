@@ -166,6 +166,14 @@ The failures below were met when the blocks were first put together.
        32-bit input port (benches/satloop_cosim_ivl.sv), filled in the same
        node order. A three-node case (bits 31, 32 and 33 set one at a time)
        was read back through d_cosim before and after.
+   * - settling run
+     - With the logic's new fb input bridged from the behavioural fb, the
+       run stopped with a time step too small at fb's edges (570.8 ns at tt
+       before the model fit was merged, 691.0 ns after it). Two inverters
+       between fb and the bridge moved the failure but did not remove it.
+     - The logic's fb input is tied low in the settling run, which passed
+       both points. The logic does not use fb yet, and the bench refuses to
+       build a logic that does.
    * - tran10, tt and ss
      - Started with fb 20 ps late, the first pump pulse left a net down step
        on vp at both ends of N (0.19 mV at N = 12 and 0.18 mV at N = 20 at
