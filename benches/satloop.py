@@ -174,6 +174,7 @@ def loop(env):
     settle.write_trajectory(Path(env["SIGNOFF_DIR"]) / (result["name"] + ".csv"), rows, model)
 
     say("settle_cpu_s", result["cpu_s"])
+    say("settle_method", result["method"])
     say("settle_points", result["stats"]["accepted"])
     say("k_lsb_mhz", k_lsb / 1e6)
     say("icp_unit_ua", small["Icp_unit"] * 1e6)

@@ -25,6 +25,11 @@ EDGE_SHARPNESS = 80
 REF_FIRST = 10e-9
 LIVE = 3e-9
 
+# A run that stops with a time step too small is run again with the next
+# method. Each has stopped where the other passed: damped trapezoidal at
+# 52 ns at tt, plain trapezoidal at 71 ns at ff.
+METHODS = [".option method=trap xmu=0.45", ".option method=trap"]
+
 # ------------------------------------------------------------------------------
 # Stop rule
 # ------------------------------------------------------------------------------
@@ -220,7 +225,7 @@ def stop_rule_lines(vdd, fine_preset, cap):
             "echo \"code_settled = $&settled\""]
 
 
-def deck(env, vvp, codes, fit, n, phase_error, fine_preset, cap, name):
+def deck(env, vvp, codes, fit, n, phase_error, fine_preset, cap, name, method=0):
     vdd = env["vdd"]
     fref = 1 / T_REF
     fnom = n * fref
@@ -259,9 +264,7 @@ def deck(env, vvp, codes, fit, n, phase_error, fine_preset, cap, name):
     # the logic does not use fb yet (checked when it is built).
     lines += logic_lines(vdd, vvp, constant_bits(codes, fine_preset), preset_outputs(codes, fine_preset, n),
                          fb=None)
-    # Damped trapezoidal integration: plain trapezoidal stopped with a time
-    # step too small at 71 ns in the fast corner's run.
-    lines += [".option method=trap xmu=0.45",
+    lines += [METHODS[method],
               ".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -348,8 +351,19 @@ def run(env, codes, fit, n=20, phase_error=2e-9, offset=PRESET_OFFSET, cap=CAP_C
     fine_preset = codes["fine"] + offset
     if not 0 <= fine_preset <= 255:
         raise spicerun.SimulationError("preset fine code %d is outside the DAC" % fine_preset)
-    text = deck(env, vvp.name, codes, fit, n, phase_error, fine_preset, cap, name)
-    figures = spicerun.run(text, folder, name)
+    cpu_s = 0.0
+    for method in range(len(METHODS)):
+        text = deck(env, vvp.name, codes, fit, n, phase_error, fine_preset, cap, name, method)
+        try:
+            figures = spicerun.run(text, folder, name)
+            cpu_s += spicerun.CPU[name]
+            break
+        except spicerun.SimulationError as error:
+            cpu_s += spicerun.CPU.get(name, 0.0)
+            log = Path(folder, name + ".log")
+            if method + 1 == len(METHODS) or "timestep too small" not in log.read_text().lower():
+                raise
+            spicerun.progress("%s: %s, run again with %s" % (name, error, METHODS[method + 1]))
     run_cycles, settled = spicerun.require(figures, ["run_cycles", "code_settled"], name)
     log = Path(folder, name + ".log").read_text()
     stats = spicerun.statistics(log)
@@ -366,4 +380,4 @@ def run(env, codes, fit, n=20, phase_error=2e-9, offset=PRESET_OFFSET, cap=CAP_C
                 settled_cycle=settled_cycle(rows["code"], fine_preset),
                 lock_cycles=waveform.lock_cycles(errors, 100e-12),
                 vint_drift=start_drift(t, v["v(vint)"], first_move), first_move=first_move,
-                cpu_s=spicerun.CPU[name], name=name)
+                cpu_s=cpu_s, method=method, name=name)
