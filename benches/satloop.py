@@ -9,10 +9,13 @@
 and prints figures as `name = number`. It exits non-zero on any failed
 simulation, so a figure is never a left-over or a default."""
 
+import math
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
@@ -27,10 +30,14 @@ import ripple        # noqa: E402
 import settle        # noqa: E402
 import spicerun      # noqa: E402
 import tran10        # noqa: E402
-from meas import waveform  # noqa: E402
+from meas import response, waveform  # noqa: E402
+from model import loop as model_loop  # noqa: E402
 
 LEAF_CELLS = ["bias", "pfd", "pump", "ring", "lvlshift", "buffer", "prescaler", "counter", "retime", "dac"]
 F_REF_MHZ = 25.0
+STAGE_FIRST = 1
+STAGE_LAST = 3
+FULL_CYCLES = 100
 
 
 def say(name, value):
@@ -79,16 +86,17 @@ def range_figures(env):
     return fast
 
 
-def coarse_level(env):
-    level = oscillator.find_coarse(env)
+def coarse_level(env, full_ladder=True):
+    level = oscillator.find_coarse(env, full_ladder=full_ladder)
     say("coarse", level["coarse"])
     for band, point in enumerate(level["ladder"]):
-        say("band%d_mhz" % band, point["f_mhz"])
+        if point is not None:
+            say("band%d_mhz" % band, point["f_mhz"])
     return level
 
 
-def codes_for(env, n, level):
-    codes = oscillator.find_codes(env, n * F_REF_MHZ, level)
+def codes_for(env, n, level, check=True):
+    codes = oscillator.find_codes(env, n * F_REF_MHZ, level, check)
     say("n%d_band" % n, codes["band"])
     say("n%d_fine" % n, codes["fine"])
     say("n%d_fine_lsb_mhz" % n, codes["lsb_mhz"])
@@ -137,21 +145,72 @@ def blocks(env):
 # loop
 # ------------------------------------------------------------------------------
 
+def model_errors(env, codes, gains, result, n=20):
+    """The fitted model's settling run from the transistor run's own state.
+
+    Pump, Rp, Cp2, vbp and the vint node come from the small-signal fit at
+    the lock code, Kp and Kint from the loop bench's ring runs. The model
+    starts with the run's phase error and preset offset and closes at the
+    STEP register's reset stages.
+    """
+    small = fit.small_signal(env, codes)
+    k_lsb = -gains["kint"] * small["vint_per_lsb"]
+    fnom = n * F_REF_MHZ * 1e6
+    vint_preset = float(result["v"]["v(vint)"][0])
+    f_preset = gains["f0"] + gains["kint"] * (vint_preset - gains["vint0"])
+    params = dict(fref=F_REF_MHZ * 1e6, Icp_unit=small["Icp_unit"], Kp=gains["kp"], Rp=small["Rp"],
+                  Cp2=small["Cp2"], Rvbp=small["Rvbp"], Cvbp=small["Cvbp"], K_lsb=k_lsb,
+                  f_int=1 / (2 * math.pi * small["RL"] * small["CL"]), Td=0.5 / (F_REF_MHZ * 1e6),
+                  sigma_t=3e-12, step=4.0 ** -STAGE_LAST)
+    errors, _ = model_loop.settle(params, n, result["errors"][0], (fnom - f_preset) / k_lsb,
+                                  STAGE_FIRST, STAGE_LAST, result["errors"].size)
+    return errors, k_lsb, small
+
+
 def loop(env):
-    codes = codes_for(env, 20, coarse_level(env))
-    fit = oscillator.fit_gains(env, codes)
-    say("kp_mhz_per_v", fit["kp"] / 1e6)
-    say("kint_mhz_per_v", fit["kint"] / 1e6)
-    wall = time.time()
-    result = settle.run(env, codes, fit, n=20)
-    say("settle_wall_s", time.time() - wall)
-    say("settle_cpu_s", result["stats"]["seconds"])
-    say("settle_points", result["stats"]["accepted"])
+    # the settling run finds the lock code itself, so the search needs no check run
+    codes = codes_for(env, 20, coarse_level(env, full_ladder=False), check=False)
+    gains = oscillator.fit_gains(env, codes)
+    say("kp_mhz_per_v", gains["kp"] / 1e6)
+    say("kint_mhz_per_v", gains["kint"] / 1e6)
+
+    # lock code from the ring runs, so the preset lands its full offset away
+    volts_per_code = (codes["ends"][0]["vint_v"] - codes["ends"][1]["vint_v"]) / 255
+    lock_code = codes["fine"] + (gains["f0"] - 20 * F_REF_MHZ * 1e6) / (gains["kint"] * volts_per_code)
+    say("fine_interpolated", codes["fine"])
+    say("fine_lock_estimate", lock_code)
+    codes = dict(codes, fine=int(round(lock_code)))
+    result = settle.run(env, codes, gains, n=20)
+    rows = result["rows"]
     errors = result["errors"]
-    say("settle_cycles", len(errors))
+    model, k_lsb, small = model_errors(env, codes, gains, result)
+    settle.write_trajectory(Path(env["SIGNOFF_DIR"]) / (result["name"] + ".csv"), rows, model)
+
+    say("settle_cpu_s", result["cpu_s"])
+    say("settle_method", result["method"])
+    say("settle_points", result["stats"]["accepted"])
+    say("k_lsb_mhz", k_lsb / 1e6)
+    say("icp_unit_ua", small["Icp_unit"] * 1e6)
+    say("rp_kohm", small["Rp"] / 1e3)
+    say("cp2_pf", small["Cp2"] * 1e12)
+    say("fine_preset", result["fine_preset"])
+    say("run_cycles", result["run_cycles"])
+    say("code_settled", int(result["settled"]))
+    say("code_settled_cycle", result["settled_cycle"] if result["settled_cycle"] is not None else -1)
+    tail = rows["code"][-settle.WINDOW:]
+    say("code_final", float(np.mean(tail)))
+    say("code_min", int(rows["code"].min()))
+    say("code_max", int(rows["code"].max()))
+    say("stage_final", int(rows["stage"][-1]))
+    say("locked_final", int(rows["locked"][-1]))
+    say("vint_start_drift_uv", result["vint_drift"] * 1e6)
+    say("first_code_move_ns", result["first_move"] * 1e9)
     say("first_error_ps", errors[0] * 1e12)
     say("final_error_ps", errors[-1] * 1e12)
     say("lock_cycles", result["lock_cycles"])
+    say("agreement_pct", response.agreement_pct(errors, model))
+    if not result["settled"] or result["settled_cycle"] is None:
+        raise spicerun.SimulationError("the fine code was still moving after %d cycles" % result["run_cycles"])
 
 
 # ------------------------------------------------------------------------------
@@ -159,28 +218,37 @@ def loop(env):
 # ------------------------------------------------------------------------------
 
 def ten_cycles(env):
-    level = coarse_level(env)
+    level = coarse_level(env, full_ladder=False)
     codes = {n: codes_for(env, n, level) for n in (12, 20)}
+
+    # Ten counted cycles at 15 ns, a short run to ref's first falling edge
+    # for each offset near lock, and three cycles at zero offset for power.
+    cases = [(n, offset, 10.25) for n in (12, 20) for offset in (15e-9, -15e-9)]
+    cases += [(n, offset, 0.6) for n in (12, 20) for offset in (100e-12, -100e-12, 20e-12, -20e-12)]
+    cases += [(20, 0.0, 3.25)]
 
     # two runs at a time: each is one single-threaded ngspice
     with ThreadPoolExecutor(max_workers=2) as pool:
         fb_first = dict(zip((12, 20), pool.map(lambda n: tran10.first_fb_edge(env, codes[n], n), (12, 20))))
-        cases = [(n, codes[n], offset) for n in (12, 20) for offset in (15e-9, -15e-9)]
-        results = list(pool.map(lambda case: tran10.run_case(env, case[1], case[0], case[2], fb_first[case[0]]),
-                                cases))
+        results = list(pool.map(lambda case: tran10.run_case(env, codes[case[0]], case[0], case[1],
+                                                              fb_first[case[0]], case[2]), cases))
 
     count_errors = 0
     sign_errors = 0
-    for (n, codes, offset), result in zip(cases, results):
-        tag = "n%d_%s" % (n, "late" if offset > 0 else "early")
-        say("%s_offset_ns" % tag, result["offset"] * 1e9)
-        say("%s_count_errors" % tag, result["count_errors"])
+    for (n, offset, cycles), result in zip(cases, results):
+        tag = tran10.case_name(n, offset)
+        say("%s_cpu_s" % tag, spicerun.CPU["t10_" + tag])
+        if offset == 0:
+            say("power_mw", result["power_mw"])
+            continue
+        say("%s_offset_ps" % tag, result["offset"] * 1e12)
         say("%s_charge_mv" % tag, result["charge_v"] * 1e3)
         say("%s_early" % tag, int(result["early"]))
+        say("%s_sign_error" % tag, result["sign_error"])
+        if result["counts"] is not None:
+            say("%s_count_errors" % tag, result["count_errors"])
         count_errors += result["count_errors"]
         sign_errors += result["sign_error"]
-        if n == 20 and offset > 0:
-            say("power_mw", result["power_mw"])
     say("count_errors", count_errors)
     say("sign_errors", sign_errors)
 
@@ -191,25 +259,27 @@ def ten_cycles(env):
 
 def timing(env):
     codes = codes_for(env, 20, coarse_level(env))
-    result = fullloop.run(env, codes, 20, 2e-9, 5, 3, "timing_n20")
+    result = fullloop.run(env, codes, 20, 2e-9, 5, "timing_n20")
     stats = result["stats"]
     per_us = stats["seconds"] / (5 * tran10.T_REF * 1e6)
     say("timing_span_ns", 5 * tran10.T_REF * 1e9)
     say("timing_points", stats["accepted"])
     say("timing_cpu_s", stats["seconds"])
     say("timing_cpu_s_per_us", per_us)
-    say("full_run_estimate_min", per_us * settle.CYCLES * tran10.T_REF * 1e6 / 60)
+    say("full_run_estimate_min", per_us * FULL_CYCLES * tran10.T_REF * 1e6 / 60)
 
 
 def loop_full(env):
     codes = codes_for(env, 20, coarse_level(env))
     wall = time.time()
-    result = fullloop.run(env, codes, 20, 2e-9, settle.CYCLES, 3, "full_n20")
+    result = fullloop.run(env, codes, 20, 2e-9, FULL_CYCLES, "full_n20")
     say("full_wall_s", time.time() - wall)
     say("full_cpu_s", result["stats"]["seconds"])
     half = env["vdd"] / 2
     errors = waveform.phase_errors(waveform.edges(result["t"], result["v"]["v(ref)"], half, "rise"),
-                                   waveform.edges(result["t"], result["v"]["v(fb)"], half, "rise"))
+                                   waveform.edges(result["t"], result["v"]["v(fb)"], half, "rise"),
+                                   end=result["t"][-1])
+    errors = waveform.require_pairs(errors, "full_n20")
     say("full_cycles", len(errors))
     say("full_final_error_ps", errors[-1] * 1e12)
     say("full_lock_cycles", waveform.lock_cycles(errors, 100e-12))
@@ -223,7 +293,10 @@ def main(argv):
         print("usage: satloop.py %s" % "|".join(MODES), file=sys.stderr)
         return 2
     env = environment()
-    MODES[argv[1]](env)
+    try:
+        MODES[argv[1]](env)
+    finally:
+        say("bench_cpu_s", spicerun.bench_cpu_seconds())
     return 0
 
 

@@ -211,6 +211,46 @@ The failures below were met when the blocks were first put together.
        0.68 of the first cut. The range at ss is kept at 1.32 (at 0.65 it
        was 1.308), and the LSB is 0.151 % at tt and 0.190 % at ff, so the
        LSB at ff stays above 0.17 %.
+   * - settling run
+     - vint rose by 0.67 mV at tt in the first 1.5 ns, before the first
+       reference edge. d_cosim gives no output at the operating point and
+       first evaluates the logic at the reset edge, so the DAC's code lines
+       sat at 0 and RL charged CL with no sink current. A reset edge at 1 ps
+       alone still left 0.18 mV, from the sinks' drain nodes switching from
+       the dump path to vint.
+     - Each driven code line holds the preset from the operating point until
+       3 ns, when the logic drives the same preset (a gate on the d_cosim
+       output in the testbench). vint then starts at the preset's operating
+       point with no initial condition, and stays flat to within a microvolt
+       until the first code change.
+   * - settling run
+     - With the logic's 34-bit input vector the preset fine code 170 reached
+       the DAC as 42. d_cosim under Icarus reads at most 32 bits of an input
+       port and drops bits 32 and 33 (preset_fine[7:6]) as 0, without a
+       message. The loop then ran from code 42 and the code railed at 0.
+     - The testbench feeds the wrapper through an adapter with a 2-bit and a
+       32-bit input port (benches/satloop_cosim_ivl.sv), filled in the same
+       node order. A three-node case (bits 31, 32 and 33 set one at a time)
+       was read back through d_cosim before and after.
+   * - settling run
+     - With the logic's new fb input bridged from the behavioural fb, the
+       run stopped with a time step too small at fb's edges (570.8 ns at tt
+       before the model fit was merged, 691.0 ns after it). Two inverters
+       between fb and the bridge moved the failure but did not remove it.
+     - The logic's fb input is tied low in the settling run, which passed
+       both points. The logic does not use fb yet, and the bench refuses to
+       build a logic that does.
+   * - tran10, tt and ss
+     - Started with fb 20 ps late, the first pump pulse left a net down step
+       on vp at both ends of N (0.19 mV at N = 12 and 0.18 mV at N = 20 at
+       tt, 0.13 mV at N = 20 at ss), while the retiming flop decided late
+       correctly. From the 20 ps and 100 ps runs the PFD and pump balance
+       with fb about 31 to 38 ps late. Runs at the 15 ns offsets cannot show
+       this.
+     - Not fixed. The 20 ps runs count it as a sign error, so correction_sign
+       is missed. The PFD's reset overlap and the pump's up and down
+       switching are the suspects, to be judged from net pump charge in the
+       PFD bench.
 
 
 3. Logic
