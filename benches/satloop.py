@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import fullloop      # noqa: E402
 import netcheck      # noqa: E402
+import noise         # noqa: E402
 import oscillator    # noqa: E402
 import settle        # noqa: E402
 import spicerun      # noqa: E402
@@ -110,13 +111,27 @@ def band_overlap(env, level):
     say("band_overlap_pct", oscillator.overlap_pct(spans))
 
 
+def jitter_figures(env, params, codes):
+    """Jitter at 500 MHz, a model estimate from the ring's ISF and .noise."""
+    result = noise.jitter_figures(env, params, codes)
+    print("note: jitter_ps is a model estimate from simulated sensitivities and device noise", flush=True)
+    for name in ("jitter_ps", "jitter_ring_ps", "jitter_pump_ps", "jitter_vint_ps", "jitter_modulator_ps",
+                 "jitter_bangbang_ps", "jitter_divider_ps", "jitter_ref_ps"):
+        say(name, result[name])
+    say("ring_pn_1mhz_dbc", result["ring_pn_1mhz_dbc"])
+    say("isf_rms_rad_per_fc", result["isf_rms_per_fc"])
+    say("noise_kp_mhz_per_v", result["kp_hz_per_v"] / 1e6)
+    say("noise_kint_mhz_per_v", result["kint_hz_per_v"] / 1e6)
+    say("jitter_cpu_s", result["cpu_s"])
+
+
 def blocks(env):
     bias_figures(env)
     range_figures(env)
     level = coarse_level(env)
     band_overlap(env, level)
-    for n in (12, 20):
-        codes_for(env, n, level)
+    codes = {n: codes_for(env, n, level) for n in (12, 20)}
+    jitter_figures(env, noise.interim_params(codes[20]), codes[20])
 
 
 # ------------------------------------------------------------------------------

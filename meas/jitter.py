@@ -55,7 +55,8 @@ def integrate_psd(freq, psd, f_low=BAND_LOW, f_high=BAND_HIGH):
 
     log_f = np.log(freq)
     log_s = np.log(psd)
-    edges = np.concatenate(([f_low], freq[(freq > f_low) & (freq < f_high)], [f_high]))
+    inside = (freq > f_low * (1 + 1e-12)) & (freq < f_high * (1 - 1e-12))
+    edges = np.concatenate(([f_low], freq[inside], [f_high]))
     log_edges = np.log(edges)
     log_values = np.interp(log_edges, log_f, log_s)
 

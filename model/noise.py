@@ -1,0 +1,199 @@
+# ==============================================================================
+# noise.py    Phase-noise sources shaped by the closed loop
+# ==============================================================================
+"""Every spectrum is single-sided: phase in rad^2/Hz, voltage in V^2/Hz,
+current in A^2/Hz. The result is a model estimate from simulated
+sensitivities and device noise, never a measured jitter."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from meas import jitter
+from model import loop as loop_model
+
+BOLTZMANN = 1.380649e-23
+
+# ------------------------------------------------------------------------------
+# Fixed figures
+# ------------------------------------------------------------------------------
+
+REFERENCE_DBC = -150.0
+
+# The integral path tracks at the last step stage, 1/1024 LSB a decision.
+TRACKING_STEP = 1.0 / 1024
+
+# The first-order modulator leaves a uniform error of one LSB, variance 1/12,
+# and its dither is added and taken off again, so it adds almost nothing.
+MODULATOR_VARIANCE = 1.0 / 12
+
+# Divider, PFD and retiming flop as timing noise on every fb edge: kT/C of
+# each switching node over its slope at mid-swing. The fb edge passes about
+# 16 gates (prescaler, counter, output latch, PFD and pump switch); 10 fF and
+# a 50 ps slope time are taken as the slow corner's worst, not simulated.
+EDGE_GATES = 16
+EDGE_NODE_CAP = 10e-15
+EDGE_SLOPE_TIME = 50e-12
+
+# Three identical stages, each node with its own devices, so the node's
+# phase noise counts three times.
+RING_STAGES = 3
+
+BAND_GRID = 241
+SOURCES = ["ring", "pump", "vint", "bangbang", "divider", "ref"]
+
+
+# ------------------------------------------------------------------------------
+# Ring: impulse sensitivity and cyclostationary device noise
+# ------------------------------------------------------------------------------
+
+def periodic_interp(x, xp, fp):
+    xp = np.asarray(xp, dtype=float)
+    fp = np.asarray(fp, dtype=float)
+    return np.interp(np.mod(x, 2 * math.pi), np.concatenate((xp - 2 * math.pi, xp, xp + 2 * math.pi)),
+                     np.tile(fp, 3))
+
+
+def loglog_interp(x, xp, fp):
+    fp = np.maximum(np.asarray(fp, dtype=float), 1e-300)
+    return np.exp(np.interp(np.log(x), np.log(xp), np.log(fp)))
+
+
+def ring_phase_noise(isf_phase, isf_gain, freq, per_point, f0, stages=RING_STAGES):
+    """Free-running phase PSD of the ring (rad^2/Hz) over freq.
+
+    isf_gain is the phase shift per injected charge (rad/C) at isf_phase on
+    one node, and per_point holds, at equally spaced phases from the same
+    origin, each device's (total, flicker) current noise into that node.
+    White noise enters through the mean square of ISF times noise, and each
+    device's flicker through the square of the mean, because a slow source
+    modulated over the cycle folds down only through the ISF's average.
+    """
+    freq = np.asarray(freq, dtype=float)
+    count = len(per_point)
+    if count < 4:
+        raise ValueError("need at least 4 operating points over the cycle")
+    gain = periodic_interp(2 * math.pi * np.arange(count) / count, isf_phase, isf_gain)
+
+    devices = set(per_point[0])
+    if any(set(point) != devices for point in per_point):
+        raise ValueError("operating points list different devices")
+
+    white = 0.0
+    flicker = np.zeros_like(freq)
+    for device in devices:
+        totals = np.array([per_point[p][device][0] for p in range(count)])
+        flickers = np.array([per_point[p][device][1] for p in range(count)])
+        floor = np.array([float(loglog_interp(f0, freq, np.maximum(t - fl, 1e-300)))
+                          for t, fl in zip(totals, flickers)])
+        white += float(np.mean(gain ** 2 * floor))
+        flicker += np.mean(gain[:, None] * np.sqrt(flickers), axis=0) ** 2
+
+    omega = 2 * math.pi * freq
+    return dict(total=stages * (white + flicker) / omega ** 2,
+                white=stages * white / omega ** 2,
+                flicker=stages * flicker / omega ** 2)
+
+
+# ------------------------------------------------------------------------------
+# Loop
+# ------------------------------------------------------------------------------
+
+def kp_for(params, f_out):
+    """Kp at f_out: the given Kp, or kp_points interpolated in ln f and held outside."""
+    if "Kp" in params:
+        return float(params["Kp"])
+    points = sorted(params["kp_points"])
+    if not points:
+        raise ValueError("kp_points is empty")
+    f = np.log([p[0] for p in points])
+    return float(np.interp(math.log(f_out), f, [p[1] for p in points]))
+
+
+def loop_at(params, N, f_out):
+    required = ["fref", "Rp", "Cp2", "K_lsb", "sigma_t", "f_int"]
+    missing = [key for key in required if key not in params]
+    if missing:
+        raise ValueError("loop parameters lack %s" % ", ".join(missing))
+    loop = loop_model.at_n(params, N)
+    loop["Kp"] = kp_for(params, f_out)
+    loop["K_lsb"] = abs(loop["K_lsb"])
+    loop.setdefault("step", TRACKING_STEP)
+    loop.setdefault("Td", 0.5 / loop["fref"])
+    return loop
+
+
+@dataclass
+class Sources:
+    """Open-loop spectra over freq: ring phase, vp and vint voltages."""
+    freq: np.ndarray
+    ring: np.ndarray
+    vp: np.ndarray
+    pump_on: np.ndarray
+    vint: np.ndarray
+    kint: float
+    temperature: float
+    vdd: float
+
+
+def output_spectra(loop, sources, N, freq):
+    """Each source's phase PSD at the output (rad^2/Hz) over freq."""
+    s = 2j * math.pi * freq
+    gain = loop_model.open_loop(s, loop)
+    error = np.abs(1 / (1 + gain)) ** 2
+    tracking = np.abs(gain / (1 + gain)) ** 2
+    fref = loop["fref"]
+    h_int = np.abs(1 / (1 + s / (2 * math.pi * loop["f_int"]))) ** 2
+
+    def at(values):
+        return loglog_interp(freq, sources.freq, values)
+
+    # frequency noise integrates to phase: S_phi = S_f / f^2
+    ring = at(sources.ring) * error
+    pump = loop["Kp"] ** 2 * (at(sources.vp) + at(sources.pump_on)) / freq ** 2 * error
+    vint_devices = sources.kint ** 2 * at(sources.vint) / freq ** 2 * error
+    shaping = (2 * np.sin(math.pi * freq / fref)) ** 2
+    modulator = loop["K_lsb"] ** 2 * MODULATOR_VARIANCE * 2 / fref * shaping * h_int / freq ** 2 * error
+
+    # bang-bang decisions: a sign is its linear part plus a white residue of
+    # variance 1 - 2/pi, accumulated into the fine code
+    residue = (1 - 2 / math.pi) * 2 / fref
+    rate = loop["K_lsb"] * loop["step"] * fref
+    bangbang = rate ** 2 * residue * h_int / ((2 * math.pi * freq) ** 2 * freq ** 2) * error
+
+    # timing noise on fb and the reference, seen through N L / (1 + L)
+    kt = BOLTZMANN * sources.temperature
+    edge_variance = EDGE_GATES * kt / EDGE_NODE_CAP / (sources.vdd / EDGE_SLOPE_TIME) ** 2
+    divider = N ** 2 * (2 * math.pi * fref) ** 2 * edge_variance * 2 / fref * tracking * np.ones_like(freq)
+    ref = N ** 2 * 2 * 10 ** (REFERENCE_DBC / 10) * tracking
+
+    return dict(ring=ring, pump=pump, vint=vint_devices + modulator, modulator=modulator,
+                bangbang=bangbang, divider=divider, ref=ref)
+
+
+def jitter_breakdown(params, sources, N, f_out):
+    """rms jitter (s) by source and in total, 10 kHz to 12.5 MHz at f_out."""
+    loop = loop_at(params, N, f_out)
+    freq = np.logspace(math.log10(jitter.BAND_LOW), math.log10(jitter.BAND_HIGH), BAND_GRID)
+    spectra = output_spectra(loop, sources, N, freq)
+    result = {"freq": freq, "spectra": spectra}
+    parts = {}
+    for name in SOURCES:
+        parts[name] = jitter.jitter_from_psd(freq, spectra[name], f_out)
+        result["jitter_%s_ps" % name] = parts[name] * 1e12
+    result["jitter_modulator_ps"] = jitter.jitter_from_psd(freq, spectra["modulator"], f_out) * 1e12
+    result["jitter_ps"] = jitter.total(parts) * 1e12
+    result["largest"] = jitter.largest(parts)
+    result["ring_free"] = loglog_interp(freq, sources.freq, sources.ring)
+    return result
+
+
+def write_curves(path, result):
+    """Phase noise at the output by source, in dBc/Hz, one row a frequency."""
+    names = SOURCES + ["modulator"]
+    total = sum(result["spectra"][name] for name in SOURCES)
+    columns = [result["freq"]] + [jitter.dbc_from_psd(result["spectra"][name]) for name in names]
+    columns += [jitter.dbc_from_psd(total), jitter.dbc_from_psd(result["ring_free"])]
+    header = "offset_hz " + " ".join(names) + " total ring_free"
+    np.savetxt(path, np.column_stack(columns), fmt="%.6e", header=header)
