@@ -6,7 +6,7 @@ CONFIG  := signoff/satloop.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/satloop.sim
 
-.PHONY: deps test lock signoff sizing blocks tran10 timing-run loop-full crossing clean
+.PHONY: deps test lock signoff sizing blocks tran10 timing-run loop-full crossing noise-plot clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -44,6 +44,10 @@ loop-full:
 
 crossing:
 	signoff sim benches/extra.toml blocks --corner ss_cold
+
+noise-plot: deps
+	signoff sim $(CONFIG) blocks --corner ss
+	$(PYTHON) benches/plot_noise.py $(SIMDIR).blocks/spec/blocks/ss/phase_noise_n20.txt doc/img/phase_noise_ss.png ss
 
 clean:
 	rm -rf build

@@ -145,3 +145,38 @@ The failures below were met when the blocks were first put together.
      - The settling run uses damped trapezoidal integration (xmu = 0.45),
        which passes the same point.
 
+
+3. Noise
+========
+
+The failures below were met in the jitter estimate of the ``blocks`` bench at
+N = 20 and 500 MHz. Every figure is a model estimate from the ring's impulse
+sensitivity function and the devices' .noise, not a measured jitter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Run
+     - Cause
+     - Fix
+   * - blocks, ss
+     - The estimate is 21.1 ps rms against 15 ps. The pump line gives 16.0 ps
+       where 3 ps were budgeted, and nearly all of it is the bias block's
+       flicker noise on vbp (the core mirror and the vbp diode), which reaches
+       the starving gates through Rp. Without the bias devices the line is
+       2.6 ps and the total 14.0 ps.
+     - Not fixed yet. vbp needs a quieter source below about 1 MHz, for
+       example a low-pass filter of a few kHz between the vbp diode and Rp's
+       return, with Rvbp and Cvbp fitted again for the loop model.
+   * - blocks, ss
+     - The ring gives 10.2 ps against 7 ps. Flicker of the unstarved
+       minimum-length PMOS sets 7.8 ps of it, because each PMOS conducts only
+       on its own rising edge, where the ISF does not average out.
+     - Not fixed yet. A longer PMOS, sized again against the starved fall and
+       the range rows, would lower it.
+   * - blocks, ss
+     - The vint line gives 9.1 ps against 4 ps. The DAC's 8u/2u reference
+       mirror (XM1, XM2) adds flicker that every sink copies. Without it the
+       line is 6.8 ps, of which the first-order modulator gives 2.4 ps.
+     - Not fixed yet. A larger or filtered reference mirror in the DAC.
