@@ -24,7 +24,9 @@ TITLE_NOISE = "satloop noise bench"
 F_OUT = 500e6
 N_OUT = 20
 
-# kicks
+# Kicks of 2 fC are about 1 % of a ring node's charge swing, and halving them
+# moved the ISF's rms by 0.2 % at tt. Three cycles apart, each response has
+# died out before the next kick.
 KICKS = 24
 KICK_SPACING = 3
 KICK_CURRENT = 0.25e-3
@@ -236,6 +238,7 @@ def ring_noise_deck(env, band, vint, vbp, points, name):
              "cw_ring_out ring_out 0 5f",
              "cw_vring vring 0 5f",
              "cw_clk_int clk_int 0 5f",
+             # .noise wants an input with an AC value, and its gain is not used
              "vforce1 force1 0 dc %.6f ac 1" % first["v(xring.n1)"],
              "vsense1 xring.n1 force1 0",
              "hsense1 sense1 0 vsense1 1",

@@ -116,7 +116,8 @@ def jitter_figures(env, params, codes):
     result = noise.jitter_figures(env, params, codes)
     print("note: jitter_ps is a model estimate from simulated sensitivities and device noise", flush=True)
     for name in ("jitter_ps", "jitter_ring_ps", "jitter_pump_ps", "jitter_vint_ps", "jitter_modulator_ps",
-                 "jitter_bangbang_ps", "jitter_divider_ps", "jitter_ref_ps"):
+                 "jitter_modulator_white_ps", "modulator_worst_fraction", "jitter_bangbang_ps",
+                 "jitter_divider_ps", "jitter_ref_ps"):
         say(name, result[name])
     say("ring_pn_1mhz_dbc", result["ring_pn_1mhz_dbc"])
     say("isf_rms_rad_per_fc", result["isf_rms_per_fc"])

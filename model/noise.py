@@ -27,6 +27,9 @@ TRACKING_STEP = 1.0 / 1024
 # The first-order modulator leaves a uniform error of one LSB, variance 1/12,
 # and its dither is added and taken off again, so it adds almost nothing.
 MODULATOR_VARIANCE = 1.0 / 12
+FRACTION_BITS      = 10
+LFSR_SEED          = 0xACE1
+LFSR_TAPS          = 0xB400
 
 # Divider, PFD and retiming flop as timing noise on every fb edge: kT/C of
 # each switching node over its slope at mid-swing. The fb edge passes about
@@ -168,8 +171,8 @@ def output_spectra(loop, sources, N, freq):
     divider = N ** 2 * (2 * math.pi * fref) ** 2 * edge_variance * 2 / fref * tracking * np.ones_like(freq)
     ref = N ** 2 * 2 * 10 ** (REFERENCE_DBC / 10) * tracking
 
-    return dict(ring=ring, pump=pump, vint=vint_devices + modulator, modulator=modulator,
-                bangbang=bangbang, divider=divider, ref=ref)
+    return dict(ring=ring, pump=pump, vint=vint_devices + modulator, vint_devices=vint_devices,
+                modulator=modulator, bangbang=bangbang, divider=divider, ref=ref)
 
 
 def jitter_breakdown(params, sources, N, f_out):
@@ -181,12 +184,88 @@ def jitter_breakdown(params, sources, N, f_out):
     parts = {}
     for name in SOURCES:
         parts[name] = jitter.jitter_from_psd(freq, spectra[name], f_out)
+
+    # A fraction held in lock makes tones that white quantisation misses, so
+    # the modulator counts at its worst held fraction where that is larger.
+    white = jitter.jitter_from_psd(freq, spectra["modulator"], f_out)
+    fraction, held = worst_fraction(loop, N, f_out)
+    modulator = max(white, held)
+    parts["vint"] = math.hypot(jitter.jitter_from_psd(freq, spectra["vint_devices"], f_out), modulator)
+
+    for name in SOURCES:
         result["jitter_%s_ps" % name] = parts[name] * 1e12
-    result["jitter_modulator_ps"] = jitter.jitter_from_psd(freq, spectra["modulator"], f_out) * 1e12
+    result["jitter_modulator_ps"] = modulator * 1e12
+    result["jitter_modulator_white_ps"] = white * 1e12
+    result["modulator_worst_fraction"] = fraction
     result["jitter_ps"] = jitter.total(parts) * 1e12
     result["largest"] = jitter.largest(parts)
     result["ring_free"] = loglog_interp(freq, sources.freq, sources.ring)
     return result
+
+
+# ------------------------------------------------------------------------------
+# Modulator held at one fraction
+# ------------------------------------------------------------------------------
+
+def dither_sequence(cycles):
+    """Five LFSR bits a cycle, as the logic's Galois LFSR gives them."""
+    lfsr = LFSR_SEED
+    values = np.empty(cycles, dtype=np.int64)
+    for n in range(cycles):
+        values[n] = sum(((lfsr >> bit) & 1) << k for k, bit in enumerate((1, 4, 7, 10, 13)))
+        lfsr = (lfsr >> 1) ^ (LFSR_TAPS if lfsr & 1 else 0)
+    return values
+
+
+def modulator_error(fraction_codes, cycles, dither=None):
+    """Output minus input (LSB) of the dithered first-order modulator, cycle by cycle.
+
+    Each dither value is added once and taken off on the next cycle, so the
+    accumulator after n cycles holds (n + 1) times the fraction plus the
+    latest dither, and each output carry is the step of its integer part.
+    One row is returned for each 10-bit fraction code.
+    """
+    codes = np.atleast_1d(np.asarray(fraction_codes))
+    if codes.ndim != 1 or np.any(codes < 0) or np.any(codes >= 1 << FRACTION_BITS):
+        raise ValueError("fraction codes must lie in 0..1023")
+    if dither is None:
+        dither = dither_sequence(cycles)
+    steps = np.arange(1, cycles + 1, dtype=np.int64)
+    held = steps[None, :] * codes[:, None].astype(np.int64) + dither[None, :]
+    before = np.concatenate((np.zeros((len(codes), 1), dtype=np.int64), held[:, :-1]), axis=1)
+    carries = np.floor_divide(held, 1 << FRACTION_BITS) - np.floor_divide(before, 1 << FRACTION_BITS)
+    return carries - codes[:, None] / (1 << FRACTION_BITS)
+
+
+def modulator_jitter(params, fraction_codes, N, f_out, cycles=1 << 14):
+    """rms jitter (s) in the band from the modulator held at each fraction code.
+
+    The error's periodogram is summed bin by bin, so a tone counts in full.
+    """
+    loop = loop_at(params, N, f_out)
+    fref = loop["fref"]
+    error = modulator_error(fraction_codes, cycles)
+    window = np.hanning(cycles)
+    spectrum = np.fft.rfft((error - error.mean(axis=1, keepdims=True)) * window, axis=1)
+    freq = np.fft.rfftfreq(cycles, 1 / fref)
+    psd = 2 * np.abs(spectrum) ** 2 / (fref * np.sum(window ** 2))
+    band = (freq >= jitter.BAND_LOW) & (freq <= jitter.BAND_HIGH)
+    freq, psd = freq[band], psd[:, band]
+
+    s = 2j * math.pi * freq
+    error_gain = np.abs(1 / (1 + loop_model.open_loop(s, loop))) ** 2
+    h_int = np.abs(1 / (1 + s / (2 * math.pi * loop["f_int"]))) ** 2
+    s_phi = loop["K_lsb"] ** 2 * psd * h_int / freq ** 2 * error_gain
+    return np.sqrt(np.sum(s_phi, axis=1) * fref / cycles) / (2 * math.pi * f_out)
+
+
+def worst_fraction(params, N, f_out, chunk=128):
+    """The held fraction code with the most jitter, and that jitter (s)."""
+    codes = np.arange(1 << FRACTION_BITS)
+    values = np.concatenate([modulator_jitter(params, codes[k:k + chunk], N, f_out)
+                             for k in range(0, len(codes), chunk)])
+    worst = int(np.argmax(values))
+    return worst, float(values[worst])
 
 
 def write_curves(path, result):

@@ -178,8 +178,8 @@ def test_reference_is_multiplied_by_n_squared_in_band():
 
 
 def test_four_times_the_vp_noise_gives_twice_the_pump_jitter():
-    one = noise_model.jitter_breakdown(LOOP, sources(vp=1e-16), 20, 500e6)
-    four = noise_model.jitter_breakdown(LOOP, sources(vp=4e-16), 20, 500e6)
+    one = noise_model.jitter_breakdown(LOOP, sources(vp=1e-14), 20, 500e6)
+    four = noise_model.jitter_breakdown(LOOP, sources(vp=4e-14), 20, 500e6)
     assert four["jitter_pump_ps"] / one["jitter_pump_ps"] == pytest.approx(2.0, rel=1e-6)
     assert four["largest"] == "pump"
 
@@ -215,3 +215,54 @@ def test_missing_loop_parameter_fails():
     del params["Rp"]
     with pytest.raises(ValueError, match="Rp"):
         noise_model.loop_at(params, 20, 500e6)
+
+
+# ------------------------------------------------------------------------------
+# modulator held at one fraction
+# ------------------------------------------------------------------------------
+
+def modulator_by_hand(code, cycles):
+    """The logic's modulator written out cycle by cycle."""
+    lfsr, phase, previous, out = 0xACE1, 0, 0, []
+    for _ in range(cycles):
+        dither = sum(((lfsr >> bit) & 1) << k for k, bit in enumerate((1, 4, 7, 10, 13)))
+        total = phase + code + dither - previous
+        out.append((total >> 10) - code / 1024)
+        phase, previous = total & 1023, dither
+        lfsr = (lfsr >> 1) ^ (0xB400 if lfsr & 1 else 0)
+    return np.array(out)
+
+
+@pytest.mark.parametrize("code", [0, 1, 16, 333, 512, 1011, 1023])
+def test_modulator_matches_the_logic_by_hand(code):
+    assert noise_model.modulator_error(code, 3000)[0] == pytest.approx(modulator_by_hand(code, 3000), abs=1e-12)
+
+
+def test_modulator_at_zero_and_half():
+    assert np.all(noise_model.modulator_error(0, 4096)[0] == 0)
+    half = noise_model.modulator_error(512, 4096)[0]
+    assert np.var(half) == pytest.approx(0.25, rel=1e-3)
+    assert np.mean(half) == pytest.approx(0.0, abs=1e-3)
+
+
+def test_one_sixty_fourth_makes_a_tone_at_fref_over_64():
+    error = noise_model.modulator_error(16, 1 << 14)[0]
+    spectrum = np.abs(np.fft.rfft(error - error.mean()))
+    freq = np.fft.rfftfreq(1 << 14, 1 / 25e6)
+    assert freq[np.argmax(spectrum)] == pytest.approx(25e6 / 64, rel=1e-3)
+
+
+def test_held_fraction_near_the_loop_peak_beats_white_quantisation():
+    loop = noise_model.loop_at(LOOP, 20, 500e6)
+    held = noise_model.modulator_jitter(loop, [16, 512], 20, 500e6)
+    freq = np.logspace(4, math.log10(12.5e6), 241)
+    white = jitter.jitter_from_psd(freq, noise_model.output_spectra(loop, sources(), 20, freq)["modulator"], 500e6)
+    assert held[0] > 2 * white
+    assert held[1] < held[0]
+
+
+def test_modulator_code_outside_ten_bits_fails():
+    with pytest.raises(ValueError):
+        noise_model.modulator_error(1024, 100)
+    with pytest.raises(ValueError):
+        noise_model.modulator_error(-1, 100)
