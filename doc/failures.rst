@@ -161,14 +161,14 @@ sensitivity function and the devices' .noise, not a measured jitter.
      - Cause
      - Fix
    * - blocks, ss
-     - The estimate is 21.1 ps rms against 15 ps. The pump line gives 16.0 ps
+     - The estimate is 23.0 ps rms against 15 ps. The pump line gives 16.0 ps
        where 3 ps were budgeted, and nearly all of it is the bias block's
        flicker noise on vbp (the core mirror and the vbp diode), which reaches
        the starving gates through Rp. Without the bias devices the line is
-       2.6 ps and the total 14.0 ps.
-     - Not fixed yet. vbp needs a quieter source below about 1 MHz, for
-       example a low-pass filter of a few kHz between the vbp diode and Rp's
-       return, with Rvbp and Cvbp fitted again for the loop model.
+       2.6 ps.
+     - Not fixed yet. vbp needs a quieter source below about 1 MHz. In the
+       model a 10 kHz low-pass on the bias devices' noise at vp brings the
+       line to 2.7 ps. Rvbp and Cvbp must then be fitted again.
    * - blocks, ss
      - The ring gives 10.2 ps against 7 ps. Flicker of the unstarved
        minimum-length PMOS sets 7.8 ps of it, because each PMOS conducts only
@@ -176,7 +176,17 @@ sensitivity function and the devices' .noise, not a measured jitter.
      - Not fixed yet. A longer PMOS, sized again against the starved fall and
        the range rows, would lower it.
    * - blocks, ss
-     - The vint line gives 9.1 ps against 4 ps. The DAC's 8u/2u reference
-       mirror (XM1, XM2) adds flicker that every sink copies. Without it the
-       line is 6.8 ps, of which the first-order modulator gives 2.4 ps.
+     - The vint line gives 12.9 ps against 4 ps. The DAC's 8u/2u reference
+       mirror (XM1, XM2) adds flicker that every sink copies, and the devices
+       alone give 8.8 ps. Without the mirror they give 6.3 ps.
      - Not fixed yet. A larger or filtered reference mirror in the DAC.
+   * - blocks, ss
+     - The modulator held at fraction 1011/1024 gives 9.4 ps, against 2.4 ps
+       for white quantisation. A held fraction makes an idle tone at a
+       multiple of fref/1024, and near 300 kHz the loop passes it almost
+       unattenuated. The five-bit dither, added and taken off on the next
+       cycle, is too small to break the tone. This is the case of design
+       review R10.
+     - Not fixed yet. The modulator needs dither that reaches the output (for
+       example one LSB of shaped dither), checked by the held-fraction scan
+       of the model.
