@@ -119,6 +119,7 @@ def jitter_figures(env, params, codes):
                  "jitter_modulator_white_ps", "modulator_worst_fraction", "jitter_bangbang_ps",
                  "jitter_divider_ps", "jitter_ref_ps"):
         say(name, result[name])
+    say("flop_sigma_ps", result["flop_sigma_ps"])
     say("ring_pn_1mhz_dbc", result["ring_pn_1mhz_dbc"])
     say("isf_rms_rad_per_fc", result["isf_rms_per_fc"])
     say("noise_kp_mhz_per_v", result["kp_hz_per_v"] / 1e6)

@@ -44,6 +44,7 @@ EDGE_SLOPE_TIME = 50e-12
 RING_STAGES = 3
 
 BAND_GRID = 241
+FLOP_BAND_LOW_LOG10 = 3.0
 SOURCES = ["ring", "pump", "vint", "bangbang", "divider", "ref"]
 
 
@@ -171,13 +172,44 @@ def output_spectra(loop, sources, N, freq):
     divider = N ** 2 * (2 * math.pi * fref) ** 2 * edge_variance * 2 / fref * tracking * np.ones_like(freq)
     ref = N ** 2 * 2 * 10 ** (REFERENCE_DBC / 10) * tracking
 
+    # timing error at the flop: fb moves with the output, ref through 1 / (1 + L)
+    f_out = N * fref
+    reference_side = (2 * 10 ** (REFERENCE_DBC / 10) + (2 * math.pi * fref) ** 2 * edge_variance * 2 / fref) * error
+    flop = ((ring + pump + vint_devices + modulator + bangbang) / (2 * math.pi * f_out) ** 2
+            + reference_side / (2 * math.pi * fref) ** 2)
+
     return dict(ring=ring, pump=pump, vint=vint_devices + modulator, vint_devices=vint_devices,
-                modulator=modulator, bangbang=bangbang, divider=divider, ref=ref)
+                modulator=modulator, bangbang=bangbang, divider=divider, ref=ref, flop=flop)
 
 
-def jitter_breakdown(params, sources, N, f_out):
-    """rms jitter (s) by source and in total, 10 kHz to 12.5 MHz at f_out."""
+def flop_sigma(loop, sources, N, iterations=60):
+    """rms timing error at the flop (s) that the loop's own noise gives.
+
+    The bang-bang gain falls as the timing error grows, and the error grows
+    as the integral path weakens, so the two are solved together from the
+    given sigma_t, the largest gain, upwards.
+    """
+    freq = np.logspace(FLOP_BAND_LOW_LOG10, math.log10(loop["fref"] / 2), BAND_GRID)
+    sigma = loop["sigma_t"]
+    for _ in range(iterations):
+        at = dict(loop, sigma_t=sigma)
+        spectra = output_spectra(at, sources, N, freq)
+        found = math.sqrt(jitter.integrate_psd(freq, spectra["flop"], freq[0], freq[-1]))
+        if abs(found / sigma - 1) < 1e-4:
+            return found
+        sigma = math.sqrt(sigma * found)
+    raise ValueError("the timing error at the flop did not settle in %d steps" % iterations)
+
+
+def jitter_breakdown(params, sources, N, f_out, self_consistent=True):
+    """rms jitter (s) by source and in total, 10 kHz to 12.5 MHz at f_out.
+
+    With self_consistent, the bang-bang gain is taken at the timing error the
+    noise itself gives at the flop, never at less than the given sigma_t.
+    """
     loop = loop_at(params, N, f_out)
+    if self_consistent:
+        loop["sigma_t"] = max(loop["sigma_t"], flop_sigma(loop, sources, N))
     freq = np.logspace(math.log10(jitter.BAND_LOW), math.log10(jitter.BAND_HIGH), BAND_GRID)
     spectra = output_spectra(loop, sources, N, freq)
     result = {"freq": freq, "spectra": spectra}
@@ -199,6 +231,7 @@ def jitter_breakdown(params, sources, N, f_out):
     result["modulator_worst_fraction"] = fraction
     result["jitter_ps"] = jitter.total(parts) * 1e12
     result["largest"] = jitter.largest(parts)
+    result["flop_sigma_ps"] = loop["sigma_t"] * 1e12
     result["ring_free"] = loglog_interp(freq, sources.freq, sources.ring)
     return result
 

@@ -178,8 +178,8 @@ def test_reference_is_multiplied_by_n_squared_in_band():
 
 
 def test_four_times_the_vp_noise_gives_twice_the_pump_jitter():
-    one = noise_model.jitter_breakdown(LOOP, sources(vp=1e-14), 20, 500e6)
-    four = noise_model.jitter_breakdown(LOOP, sources(vp=4e-14), 20, 500e6)
+    one = noise_model.jitter_breakdown(LOOP, sources(vp=1e-14), 20, 500e6, self_consistent=False)
+    four = noise_model.jitter_breakdown(LOOP, sources(vp=4e-14), 20, 500e6, self_consistent=False)
     assert four["jitter_pump_ps"] / one["jitter_pump_ps"] == pytest.approx(2.0, rel=1e-6)
     assert four["largest"] == "pump"
 
@@ -197,6 +197,28 @@ def test_flat_ring_lies_between_its_open_loop_bounds():
     result = noise_model.jitter_breakdown(LOOP, sources(ring=flat), 20, 500e6)
     above = jitter.jitter_from_psd(FREQ, flat * np.ones_like(FREQ), 500e6, f_low=2e6) * 1e12
     assert above < result["jitter_ring_ps"] < math.sqrt(1.3) * 15.9
+
+
+def test_flop_sigma_is_its_own_answer():
+    loop = noise_model.loop_at(LOOP, 20, 500e6)
+    noisy = sources(ring=1e-12, vp=1e-14)
+    sigma = noise_model.flop_sigma(loop, noisy, 20)
+    freq = np.logspace(3, math.log10(12.5e6), 241)
+    spectra = noise_model.output_spectra(dict(loop, sigma_t=sigma), noisy, 20, freq)
+    assert math.sqrt(jitter.integrate_psd(freq, spectra["flop"], 1e3, 12.5e6)) == pytest.approx(sigma, rel=1e-3)
+    assert sigma > loop["sigma_t"]
+
+
+def test_more_noise_gives_a_larger_flop_error():
+    loop = noise_model.loop_at(LOOP, 20, 500e6)
+    low = noise_model.flop_sigma(loop, sources(ring=1e-12), 20)
+    high = noise_model.flop_sigma(loop, sources(ring=4e-12), 20)
+    assert high > 1.1 * low
+
+
+def test_quiet_loop_keeps_the_given_sigma():
+    result = noise_model.jitter_breakdown(LOOP, sources(), 20, 500e6)
+    assert result["flop_sigma_ps"] == pytest.approx(3.0)
 
 
 def test_kp_points_are_interpolated_in_ln_f_and_held():
