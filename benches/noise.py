@@ -21,30 +21,30 @@ from model import sizing
 
 TITLE_NOISE = "satloop noise bench"
 
-F_OUT = 500e6
-N_OUT = 20
+F_OUT       = 500e6
+N_OUT       = 20
 
 # Kicks of 2 fC are about 1 % of a ring node's charge swing, and halving them
 # moved the ISF's rms by 0.2 % at tt. Three cycles apart, each response has
 # died out before the next kick.
-KICKS = 24
+KICKS        = 24
 KICK_SPACING = 3
 KICK_CURRENT = 0.25e-3
-KICK_EDGE = 2e-12
-KICK_FLAT = 6e-12
-KICK_START = 10e-9
-ISF_STEP = 10e-12
-RING_NODES = ["v(xring.n1)", "v(xring.n2)", "v(ring_out)", "v(vring)"]
+KICK_EDGE    = 2e-12
+KICK_FLAT    = 6e-12
+KICK_START   = 10e-9
+ISF_STEP     = 10e-12
+RING_NODES   = ["v(xring.n1)", "v(xring.n2)", "v(ring_out)", "v(vring)"]
 
 # operating points over the cycle and the .noise grid
-PHASES = 24
+PHASES     = 24
 NOISE_GRID = "dec 10 1k 1g"
 
 # The PFD's reset pulse keeps both pump branches on for 150 to 300 ps a cycle
 # in lock, and the top of that range is taken.
 PUMP_ON_TIME = 300e-12
 
-KP_STEP_V = 0.03
+KP_STEP_V    = 0.03
 DAC_STEP_LSB = 8
 
 

@@ -19,13 +19,13 @@ BOLTZMANN = 1.380649e-23
 # Fixed figures
 # ------------------------------------------------------------------------------
 
-REFERENCE_DBC = -150.0
+REFERENCE_DBC      = -150.0
 
-# The integral path tracks at the last step stage, 1/1024 LSB a decision.
-TRACKING_STEP = 1.0 / 1024
+# Where the parameters give no step, the accumulator's last stage is taken.
+TRACKING_STEP      = 1.0 / 1024
 
-# The first-order modulator leaves a uniform error of one LSB, variance 1/12,
-# and its dither is added and taken off again, so it adds almost nothing.
+# White quantisation of one LSB is only the modulator's floor. The tones of a
+# held fraction are found from the logic's own sequence.
 MODULATOR_VARIANCE = 1.0 / 12
 FRACTION_BITS      = 10
 LFSR_SEED          = 0xACE1
@@ -35,17 +35,17 @@ LFSR_TAPS          = 0xB400
 # each switching node over its slope at mid-swing. The fb edge passes about
 # 16 gates (prescaler, counter, output latch, PFD and pump switch); 10 fF and
 # a 50 ps slope time are taken as the slow corner's worst, not simulated.
-EDGE_GATES = 16
-EDGE_NODE_CAP = 10e-15
-EDGE_SLOPE_TIME = 50e-12
+EDGE_GATES         = 16
+EDGE_NODE_CAP      = 10e-15
+EDGE_SLOPE_TIME    = 50e-12
 
 # Three identical stages, each node with its own devices, so the node's
 # phase noise counts three times.
-RING_STAGES = 3
+RING_STAGES        = 3
 
-BAND_GRID = 241
+BAND_GRID          = 241
 FLOP_BAND_LOW_LOG10 = 3.0
-SOURCES = ["ring", "pump", "vint", "bangbang", "divider", "ref"]
+SOURCES            = ["ring", "pump", "vint", "bangbang", "divider", "ref"]
 
 
 # ------------------------------------------------------------------------------
