@@ -150,8 +150,11 @@ The failures below were met when the blocks were first put together.
 ========
 
 The failures below were met in the jitter estimate of the ``blocks`` bench at
-N = 20 and 500 MHz. Every figure is a model estimate from the ring's impulse
-sensitivity function and the devices' .noise, not a measured jitter.
+the slow corner, N = 20 and 500 MHz. Every figure is a model estimate from the
+ring's impulse sensitivity function and the devices' .noise, not a measured
+jitter, with the bang-bang gain taken at the 24.6 ps timing error that the
+noise gives at the flop. The figures without a source come from the same
+run's noise data with that source's devices left out.
 
 .. list-table::
    :header-rows: 1
@@ -161,32 +164,32 @@ sensitivity function and the devices' .noise, not a measured jitter.
      - Cause
      - Fix
    * - blocks, ss
-     - The estimate is 23.0 ps rms against 15 ps. The pump line gives 16.0 ps
+     - The estimate is 24.9 ps rms against 15 ps. The pump line gives 16.2 ps
        where 3 ps were budgeted, and nearly all of it is the bias block's
        flicker noise on vbp (the core mirror and the vbp diode), which reaches
        the starving gates through Rp. Without the bias devices the line is
-       2.6 ps.
+       2.1 ps.
      - Not fixed yet. vbp needs a quieter source below about 1 MHz. In the
        model a 10 kHz low-pass on the bias devices' noise at vp brings the
-       line to 2.7 ps. Rvbp and Cvbp must then be fitted again.
+       line to 2.9 ps. Rvbp and Cvbp must then be fitted again.
    * - blocks, ss
-     - The ring gives 10.2 ps against 7 ps. Flicker of the unstarved
-       minimum-length PMOS sets 7.8 ps of it, because each PMOS conducts only
-       on its own rising edge, where the ISF does not average out.
-     - Not fixed yet. A longer PMOS, sized again against the starved fall and
-       the range rows, would lower it.
-   * - blocks, ss
-     - The vint line gives 12.9 ps against 4 ps. The DAC's 8u/2u reference
-       mirror (XM1, XM2) adds flicker that every sink copies, and the devices
-       alone give 8.8 ps. Without the mirror they give 6.3 ps.
+     - The vint line gives 16.2 ps against 4 ps. The DAC's 8u/2u reference
+       mirror (XM1, XM2) adds flicker that every sink copies. Without it the
+       line is 9.8 ps.
      - Not fixed yet. A larger or filtered reference mirror in the DAC.
    * - blocks, ss
-     - The modulator held at fraction 1011/1024 gives 9.4 ps, against 2.4 ps
+     - The modulator held at fraction 1008/1024 gives 5.0 ps, against 2.0 ps
        for white quantisation. A held fraction makes an idle tone at a
-       multiple of fref/1024, and near 300 kHz the loop passes it almost
-       unattenuated. The five-bit dither, added and taken off on the next
-       cycle, is too small to break the tone. This is the case of design
-       review R10.
+       multiple of fref/1024, and the five-bit dither, added and taken off on
+       the next cycle, is too small to break it. With the tracking step at
+       1/256 LSB the held fraction gives 9.0 ps once vbp and the DAC mirror
+       are quiet. This is the case of design review R10.
      - Not fixed yet. The modulator needs dither that reaches the output (for
        example one LSB of shaped dither), checked by the held-fraction scan
        of the model.
+   * - blocks, ss
+     - The ring gives 9.5 ps against 7 ps. Flicker of the unstarved
+       minimum-length PMOS sets 7.2 ps of it, because each PMOS conducts only
+       on its own rising edge, where the ISF does not average out.
+     - Not fixed yet. A longer PMOS, sized again against the starved fall and
+       the range rows, would lower it.
