@@ -6,7 +6,7 @@ CONFIG  := signoff/satloop.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/satloop.sim
 
-.PHONY: deps test lock signoff sizing blocks tran10 timing-run loop-full crossing logic relock relock-all clean
+.PHONY: deps test lock signoff sizing blocks tran10 timing-run loop-full crossing logic relock relock-all noise-plot clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -58,6 +58,10 @@ relock: deps
 
 relock-all: deps
 	$(PYTHON) benches/relock.py $(LADDER) --all --workdir build/relock_all_$(CORNER)
+
+noise-plot: deps
+	signoff sim $(CONFIG) blocks --corner ss
+	$(PYTHON) benches/plot_noise.py $(SIMDIR).blocks/spec/blocks/ss/phase_noise_n20.txt doc/img/phase_noise_ss.png ss
 
 clean:
 	rm -rf build
