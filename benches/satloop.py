@@ -18,6 +18,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import fit           # noqa: E402
 import fullloop      # noqa: E402
 import netcheck      # noqa: E402
 import noise         # noqa: E402
@@ -133,7 +134,8 @@ def blocks(env):
     level = coarse_level(env)
     band_overlap(env, level)
     codes = {n: codes_for(env, n, level) for n in (12, 20)}
-    jitter_figures(env, noise.interim_params(codes[20]), codes[20])
+    params = fit.run(env, level, codes, say)
+    jitter_figures(env, params, codes[20])
 
 
 # ------------------------------------------------------------------------------
