@@ -24,12 +24,14 @@ REFERENCE_DBC      = -150.0
 # Where the parameters give no step, the accumulator's last stage is taken.
 TRACKING_STEP      = 1.0 / 1024
 
-# White quantisation of one LSB is only the modulator's floor. The tones of a
-# held fraction are found from the logic's own sequence.
-MODULATOR_VARIANCE = 1.0 / 12
+# One LSB of uniform dither, shaped like the quantisation error, doubles the
+# white floor. The tones of a held fraction are found from the logic's own
+# sequence.
+MODULATOR_VARIANCE = 2.0 / 12
 FRACTION_BITS      = 10
 LFSR_SEED          = 0xACE1
 LFSR_TAPS          = 0xB400
+LFSR_STEPS         = 10
 
 # Divider, PFD and retiming flop as timing noise on every fb edge: kT/C of
 # each switching node over its slope at mid-swing. The fb edge passes about
@@ -241,12 +243,13 @@ def jitter_breakdown(params, sources, N, f_out, self_consistent=True):
 # ------------------------------------------------------------------------------
 
 def dither_sequence(cycles):
-    """Five LFSR bits a cycle, as the logic's Galois LFSR gives them."""
+    """Ten LFSR bits a cycle, the Galois LFSR stepped ten times between values as in the logic."""
     lfsr = LFSR_SEED
     values = np.empty(cycles, dtype=np.int64)
     for n in range(cycles):
-        values[n] = sum(((lfsr >> bit) & 1) << k for k, bit in enumerate((1, 4, 7, 10, 13)))
-        lfsr = (lfsr >> 1) ^ (LFSR_TAPS if lfsr & 1 else 0)
+        values[n] = lfsr & ((1 << FRACTION_BITS) - 1)
+        for _ in range(LFSR_STEPS):
+            lfsr = (lfsr >> 1) ^ (LFSR_TAPS if lfsr & 1 else 0)
     return values
 
 
@@ -270,14 +273,14 @@ def modulator_error(fraction_codes, cycles, dither=None):
     return carries - codes[:, None] / (1 << FRACTION_BITS)
 
 
-def modulator_jitter(params, fraction_codes, N, f_out, cycles=1 << 14):
+def modulator_jitter(params, fraction_codes, N, f_out, cycles=1 << 14, dither=None):
     """rms jitter (s) in the band from the modulator held at each fraction code.
 
     The error's periodogram is summed bin by bin, so a tone counts in full.
     """
     loop = loop_at(params, N, f_out)
     fref = loop["fref"]
-    error = modulator_error(fraction_codes, cycles)
+    error = modulator_error(fraction_codes, cycles, dither)
     window = np.hanning(cycles)
     spectrum = np.fft.rfft((error - error.mean(axis=1, keepdims=True)) * window, axis=1)
     freq = np.fft.rfftfreq(cycles, 1 / fref)

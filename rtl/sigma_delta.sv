@@ -13,10 +13,12 @@ module sigma_delta (
 
     localparam logic [15:0] LFSR_SEED = 16'hACE1;
     localparam logic [15:0] LFSR_TAPS = 16'hB400;
+    localparam int          LFSR_STEPS = 10;
 
     logic [15:0]        lfsr;
-    logic [4:0]         dither;
-    logic [4:0]         dither_previous;
+    logic [15:0]        lfsr_next;
+    logic [9:0]         dither;
+    logic [9:0]         dither_previous;
     logic [9:0]         phase;
     logic signed [12:0] sum;
     logic signed [2:0]  carry;
@@ -26,14 +28,23 @@ module sigma_delta (
     // ---------------------------------------------------------------------------
     // Dither source
     // ---------------------------------------------------------------------------
+    // The LFSR steps ten times a cycle so that each dither value holds ten new
+    // bits. One whole LSB of dither is needed to break the idle tones of a held
+    // fraction, and a few bits only shift them.
+    always_comb begin
+        lfsr_next = lfsr;
+        for (int step = 0; step < LFSR_STEPS; step++)
+            lfsr_next = {1'b0, lfsr_next[15:1]} ^ (lfsr_next[0] ? LFSR_TAPS : 16'd0);
+    end
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n)
             lfsr <= LFSR_SEED;
         else
-            lfsr <= {1'b0, lfsr[15:1]} ^ (lfsr[0] ? LFSR_TAPS : 16'd0);
+            lfsr <= lfsr_next;
     end
 
-    assign dither = {lfsr[13], lfsr[10], lfsr[7], lfsr[4], lfsr[1]};
+    assign dither = lfsr[9:0];
 
     // ---------------------------------------------------------------------------
     // Phase accumulator
@@ -42,7 +53,7 @@ module sigma_delta (
     // dither sums to at most one value over any run and leaves the mean unbiased.
     // The sum can fall below zero or pass 2047, which gives a carry of -1 or +2.
     assign sum = $signed({3'b000, phase}) + $signed({3'b000, code_fraction})
-               + $signed({8'd0, dither}) - $signed({8'd0, dither_previous});
+               + $signed({3'b000, dither}) - $signed({3'b000, dither_previous});
     assign carry         = sum[12:10];
     assign level         = $signed({2'b00, code_integer}) + $signed({{7{carry[2]}}, carry});
     assign level_clamped = (level < 0) ? 8'd0 : (level > 10'sd255) ? 8'd255 : level[7:0];
@@ -50,11 +61,11 @@ module sigma_delta (
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             phase           <= 10'd0;
-            dither_previous <= 5'd0;
+            dither_previous <= 10'd0;
             code_out        <= 8'd128;
         end else if (!enable) begin
             phase           <= 10'd0;
-            dither_previous <= 5'd0;
+            dither_previous <= 10'd0;
             code_out        <= code_integer;
         end else begin
             phase           <= sum[9:0];

@@ -217,8 +217,9 @@ def test_more_noise_gives_a_larger_flop_error():
 
 
 def test_quiet_loop_keeps_the_given_sigma():
-    result = noise_model.jitter_breakdown(LOOP, sources(), 20, 500e6)
-    assert result["flop_sigma_ps"] == pytest.approx(3.0)
+    # The dithered modulator alone gives about 3.6 ps at the flop in this loop.
+    result = noise_model.jitter_breakdown(dict(LOOP, sigma_t=5e-12), sources(), 20, 500e6)
+    assert result["flop_sigma_ps"] == pytest.approx(5.0)
 
 
 def test_kp_points_are_interpolated_in_ln_f_and_held():
@@ -247,12 +248,22 @@ def modulator_by_hand(code, cycles):
     """The logic's modulator written out cycle by cycle."""
     lfsr, phase, previous, out = 0xACE1, 0, 0, []
     for _ in range(cycles):
-        dither = sum(((lfsr >> bit) & 1) << k for k, bit in enumerate((1, 4, 7, 10, 13)))
+        dither = lfsr & 1023
         total = phase + code + dither - previous
         out.append((total >> 10) - code / 1024)
         phase, previous = total & 1023, dither
-        lfsr = (lfsr >> 1) ^ (0xB400 if lfsr & 1 else 0)
+        for _ in range(10):
+            lfsr = (lfsr >> 1) ^ (0xB400 if lfsr & 1 else 0)
     return np.array(out)
+
+
+def five_bit_dither(cycles):
+    """The earlier dither: five bits of an LFSR stepped once a cycle."""
+    lfsr, values = 0xACE1, []
+    for _ in range(cycles):
+        values.append(sum(((lfsr >> bit) & 1) << k for k, bit in enumerate((1, 4, 7, 10, 13))))
+        lfsr = (lfsr >> 1) ^ (0xB400 if lfsr & 1 else 0)
+    return np.array(values, dtype=np.int64)
 
 
 @pytest.mark.parametrize("code", [0, 1, 16, 333, 512, 1011, 1023])
@@ -260,27 +271,53 @@ def test_modulator_matches_the_logic_by_hand(code):
     assert noise_model.modulator_error(code, 3000)[0] == pytest.approx(modulator_by_hand(code, 3000), abs=1e-12)
 
 
-def test_modulator_at_zero_and_half():
-    assert np.all(noise_model.modulator_error(0, 4096)[0] == 0)
-    half = noise_model.modulator_error(512, 4096)[0]
+def test_modulator_at_zero_and_half_without_dither():
+    silent = np.zeros(4096, dtype=np.int64)
+    assert np.all(noise_model.modulator_error(0, 4096, silent)[0] == 0)
+    half = noise_model.modulator_error(512, 4096, silent)[0]
     assert np.var(half) == pytest.approx(0.25, rel=1e-3)
     assert np.mean(half) == pytest.approx(0.0, abs=1e-3)
 
 
-def test_one_sixty_fourth_makes_a_tone_at_fref_over_64():
-    error = noise_model.modulator_error(16, 1 << 14)[0]
+def test_dither_reaches_the_output_and_keeps_the_mean():
+    silent = np.zeros(1 << 14, dtype=np.int64)
+    for code in (16, 512, 1008):
+        error = noise_model.modulator_error(code, 1 << 14)[0]
+        plain = noise_model.modulator_error(code, 1 << 14, silent)[0]
+        assert np.mean(error) == pytest.approx(0.0, abs=2e-4)
+        assert np.var(error) >= np.var(plain) - 1e-9
+        assert np.count_nonzero(error != plain) > len(error) / 8
+    sparse = noise_model.modulator_error(16, 1 << 14)[0]
+    assert np.var(sparse) > 1.5 * np.var(noise_model.modulator_error(16, 1 << 14, silent)[0])
+    assert np.all(noise_model.dither_sequence(1000) < 1024)
+    assert len(set(noise_model.dither_sequence(1000))) > 600
+
+
+def test_one_sixty_fourth_makes_a_tone_at_fref_over_64_with_five_bit_dither():
+    cycles = 1 << 14
+    error = noise_model.modulator_error(16, cycles, five_bit_dither(cycles))[0]
     spectrum = np.abs(np.fft.rfft(error - error.mean()))
-    freq = np.fft.rfftfreq(1 << 14, 1 / 25e6)
+    freq = np.fft.rfftfreq(cycles, 1 / 25e6)
     assert freq[np.argmax(spectrum)] == pytest.approx(25e6 / 64, rel=1e-3)
 
 
-def test_held_fraction_near_the_loop_peak_beats_white_quantisation():
+def test_held_fraction_near_the_loop_peak_beats_white_quantisation_with_five_bit_dither():
     loop = noise_model.loop_at(LOOP, 20, 500e6)
-    held = noise_model.modulator_jitter(loop, [16, 512], 20, 500e6)
+    held = noise_model.modulator_jitter(loop, [16, 512], 20, 500e6, dither=five_bit_dither(1 << 14))
     freq = np.logspace(4, math.log10(12.5e6), 241)
     white = jitter.jitter_from_psd(freq, noise_model.output_spectra(loop, sources(), 20, freq)["modulator"], 500e6)
-    assert held[0] > 2 * white
+    assert held[0] > 1.4 * white
     assert held[1] < held[0]
+
+
+def test_one_lsb_of_dither_keeps_every_held_fraction_near_the_white_floor():
+    loop = noise_model.loop_at(LOOP, 20, 500e6)
+    freq = np.logspace(4, math.log10(12.5e6), 241)
+    white = jitter.jitter_from_psd(freq, noise_model.output_spectra(loop, sources(), 20, freq)["modulator"], 500e6)
+    _, worst = noise_model.worst_fraction(loop, 20, 500e6)
+    old = noise_model.modulator_jitter(loop, [16], 20, 500e6, dither=five_bit_dither(1 << 14))[0]
+    assert worst < 1.5 * white
+    assert worst < 0.6 * old
 
 
 def test_modulator_code_outside_ten_bits_fails():
