@@ -62,13 +62,15 @@ XRdac    src_dac    vss        vss  rppd w=1u l=115u  ; copy of Rref
 * ------------------------------------------------------------------------------
 * Filter the mirror gate to keep the core's flicker off vbp. The capacitors
 * return to vss, not vdd: tied to vdd they pull pgate up during the supply ramp
-* and stall the core for several microseconds. The slow pole leaves vbp 20 %
-* high 2 us after a 1 us ramp and 1 % high after 40 us (ss, 125 C), so the
+* and stall the core for several microseconds. The slow pole leaves vbp 21 %
+* high 2 us after a 1 us ramp and 1.2 % high after 60 us (ss, 125 C), so the
 * band search must not start before then.
-XRvbp    pgate      pgate_f    vss  rppd w=0.5u l=480u  ; 250 kohm, pole below 30 kHz
+XRvbp    pgate      pgate_f    vss  rppd w=0.5u l=480u  ; 250 kohm, pole near 15 kHz
 XCvbp    pgate_f    vss        cap_cmim w=58u l=58u  ; about 5 pF
 XMcvbp1  vss        pgate_f    vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; NMOS capacitor, gate near 0.48 V
 XMcvbp2  vss        pgate_f    vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; same
+XMcvbp3  vss        pgate_f    vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; same
+XMcvbp4  vss        pgate_f    vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; same
 XMvbp1   vbp        pgate_f    vdd        vdd  sg13_lv_pmos w=96u l=2u ng=24 as={96u*0.34u} ad={96u*0.34u} ps={2*(96u+24*0.34u)} pd={2*(96u+24*0.34u)}  ; 24 units, 120 uA
 XMvbp2   vbp        vbp        vss        vss  sg13_lv_nmos w=2u l=0.26u ng=2 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+2*0.34u)} pd={2*(2u+2*0.34u)}  ; 2x min L like the starving devices
 XMdecap1 vss        vbp        vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; NMOS capacitor, six give about 110 pF
