@@ -259,7 +259,9 @@ the slow corner, N = 20 and 500 MHz. Every figure is a model estimate from the
 ring's impulse sensitivity function and the devices' .noise, not a measured
 jitter, with the bang-bang gain taken at the 24.6 ps timing error that the
 noise gives at the flop. The figures without a source come from the same
-run's noise data with that source's devices left out.
+run's noise data with that source's devices left out. The figures in the
+Fix column are from the run of attempt 3 in the jitter attempts, with the
+timing error at the flop at 15.4 ps.
 
 .. list-table::
    :header-rows: 1
@@ -274,14 +276,19 @@ run's noise data with that source's devices left out.
        flicker noise on vbp (the core mirror and the vbp diode), which reaches
        the starving gates through Rp. Without the bias devices the line is
        2.1 ps.
-     - Not fixed yet. vbp needs a quieter source below about 1 MHz. In the
-       model a 10 kHz low-pass on the bias devices' noise at vp brings the
-       line to 2.9 ps. Rvbp and Cvbp must then be fitted again.
+     - Partly fixed. The vbp mirror gate is filtered by 250 kohm and four
+       NMOS capacitors (pole near 15 kHz), which leaves Rvbp and Cvbp as they
+       were and brings the line to 7.9 ps. Most of the rest is flicker of the
+       vbp diode XMvbp2 (0.52 um^2 of gate), which must be sized together
+       with the ring's starving devices. The filter leaves vbp 21 % high 2 us
+       after the supply ramp and 1.2 % high after 60 us.
    * - blocks, ss
      - The vint line gives 16.2 ps against 4 ps. The DAC's 8u/2u reference
        mirror (XM1, XM2) adds flicker that every sink copies. Without it the
        line is 9.8 ps.
-     - Not fixed yet. A larger or filtered reference mirror in the DAC.
+     - The reference mirror is 32u/8u (same W/L, four times the length) and
+       the sink gate filter has eight MOS capacitors (pole near 13 kHz). The
+       line is 5.9 ps with the modulator, 5.2 ps without it.
    * - blocks, ss
      - The modulator held at fraction 1008/1024 gives 5.0 ps, against 2.0 ps
        for white quantisation. A held fraction makes an idle tone at a
@@ -289,12 +296,14 @@ run's noise data with that source's devices left out.
        the next cycle, is too small to break it. With the tracking step at
        1/256 LSB the held fraction gives 9.0 ps once vbp and the DAC mirror
        are quiet. This is the case of design review R10.
-     - Not fixed yet. The modulator needs dither that reaches the output (for
-       example one LSB of shaped dither), checked by the held-fraction scan
-       of the model.
+     - The dither is one whole LSB (ten bits of the LFSR, stepped ten times
+       a cycle), added and taken off on the next cycle as before. The worst
+       held fraction (49/1024) gives 2.8 ps against a 2.6 ps white floor.
    * - blocks, ss
      - The ring gives 9.5 ps against 7 ps. Flicker of the unstarved
        minimum-length PMOS sets 7.2 ps of it, because each PMOS conducts only
        on its own rising edge, where the ISF does not average out.
      - Not fixed yet. A longer PMOS, sized again against the starved fall and
-       the range rows, would lower it.
+       the range rows, would lower it. With the other fixes the line is
+       11.6 ps and the total 15.4 ps, so the ring line must fall to about
+       11.0 ps for the row and to about 6.4 ps for the stretch row.

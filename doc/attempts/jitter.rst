@@ -1,0 +1,124 @@
+.. ==============================================================================
+.. jitter.rst    Attempts at the integrated jitter at the slow corner
+.. ==============================================================================
+
+==================
+Attempts: jitter
+==================
+
+1. Attempts
+===========
+
+The row holds the integrated jitter at 500 MHz, 10 kHz to 12.5 MHz, to the
+specification's 15 ps rms at ss (12 ps at every corner for the stretch row).
+Every figure below is a model estimate printed by
+``signoff sim signoff/satloop.toml blocks --corner ss``. It combines the ring's
+impulse sensitivity function and the .noise of the schematic blocks, shaped by
+the loop fitted in the same run. The bang-bang gain is taken at the timing
+error that the noise itself gives at the flop, so every line moves when any
+source changes. The line "vint" holds the DAC and RL CL devices and the
+modulator at its worst held fraction.
+
+The attempts are listed in the following table, in ps rms.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 10 10 10 10 10 10
+
+   * - Change
+     - Total
+     - Ring
+     - Pump, Rp, vbp
+     - vint
+     - Modulator
+     - Flop error
+   * - None (the merged fit and jitter estimate)
+     - 24.9
+     - 9.5
+     - 16.2
+     - 16.2
+     - 5.0
+     - 24.6
+   * - 1. vbp mirror gate filtered by 250 kohm and two NMOS capacitors
+       (pole below 30 kHz), DAC reference mirror 32u/8u instead of 8u/2u
+     - 18.5
+     - 11.3
+     - 8.0
+     - 12.0
+     - 6.3
+     - 17.5
+   * - 2. As 1, with the DAC's sink gate filter at four MOS capacitors (pole
+       near 25 kHz) and the modulator dithered by one whole LSB
+     - 15.6
+     - 11.5
+     - 8.1
+     - 6.4
+     - 2.8
+     - 15.6
+   * - 3. As 2, with four NMOS capacitors on the vbp mirror gate (pole near
+       15 kHz) and eight on the DAC's sink gate filter (pole near 13 kHz)
+     - 15.4
+     - 11.6
+     - 7.9
+     - 5.9
+     - 2.8
+     - 15.4
+
+The modulator's white floor is 2.6 ps in attempts 2 and 3, and its worst held
+fraction (49/1024) gives 2.8 ps. Before the dither was widened the worst held
+fraction (1013/1024) gave 6.3 ps against a 1.8 ps floor.
+
+2. Remaining sources
+====================
+
+The row is still missed by 0.4 ps after three attempts, and the best figure is
+15.4 ps at ss (attempt 3). The ring line is now the largest. It must fall from
+11.6 ps to about 11.0 ps for the row to be met with every other line as it is,
+and to about 6.4 ps for the stretch row's 12 ps. Flicker of the ring's
+unstarved minimum-length PMOS sets most of it, so a longer PMOS sized again
+against the starved fall and the range rows is the fix.
+
+Most of the pump line's 7.9 ps is flicker of the vbp diode XMvbp2
+(2u/0.26u at 120 uA), whose gate area is only 0.52 um^2. In the same .noise
+data without that device the line is about 40 % of its value. The diode keeps
+the starving devices' length so that vp tracks them, and a larger diode at
+the same current density draws more current and lowers Rvbp, which moves the
+pm and rur rows. It must therefore be sized together with the ring's starving
+devices.
+
+3. Side effects
+===============
+
+The vbp mirror gate filter slows vbp after power-up. The following figures
+were read from the bias testbench's start-up case (1 us supply ramp) at ss and
+125 C, run from a scratch deck on the netlist of attempt 3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Before
+     - Attempt 3
+   * - vbp at 3 us, share of its operating value
+     - 101.4 %
+     - 120.9 %
+   * - vbp at 40 us and 60 us
+     - not run
+     - 104.0 %, 101.2 %
+   * - Pump reference current at 3 us (bias_startup)
+     - 99.63 %
+     - 99.70 %
+   * - vbp output resistance at 10 Hz
+     - 1.493 kohm
+     - 1.479 kohm
+
+The start-up sequence must therefore not begin its band search until about
+60 us after the supply ramp. vbp's output resistance is almost unchanged, and
+the fitted Cvbp stays at 69.6 pF, so over the three attempts the pm rows moved
+by less than 0.6 degree and the rur rows by less than 0.3 (pm_n12
+-36.3 degrees, pm_n20 -13.1 degrees, rur_n12 51.6, rur_n20 50.0 in
+attempt 3). The pm rows were
+already missed before these changes, because the fitted loop tracks at 1/256
+LSB. The DAC filter's gate leakage drops 3.6 mV across its 100 kohm resistor
+at ss and 125 C, and the fine LSB at N = 20 moved from 0.1161 % to 0.1156 %.
