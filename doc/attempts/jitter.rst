@@ -68,6 +68,10 @@ The modulator's white floor is 2.6 ps in attempts 2 and 3, and its worst held
 fraction (49/1024) gives 2.8 ps. Before the dither was widened the worst held
 fraction (1013/1024) gave 6.3 ps against a 1.8 ps floor.
 
+The same netlist as attempt 3 gives 11.9 ps at tt (ring 8.2, pump 6.5,
+vint 5.3, modulator 3.3, flop error 11.9), against 22.0 ps before the changes
+(``signoff sim signoff/satloop.toml blocks --corner tt``).
+
 2. Remaining sources
 ====================
 
