@@ -69,8 +69,11 @@ fraction (49/1024) gives 2.8 ps. Before the dither was widened the worst held
 fraction (1013/1024) gave 6.3 ps against a 1.8 ps floor.
 
 The same netlist as attempt 3 gives 11.9 ps at tt (ring 8.2, pump 6.5,
-vint 5.3, modulator 3.3, flop error 11.9), against 22.0 ps before the changes
-(``signoff sim signoff/satloop.toml blocks --corner tt``).
+vint 5.3, modulator 3.3, flop error 11.9) and 13.8 ps at ff (ring 9.3,
+pump 5.5, vint 8.1, modulator 5.1, flop error 13.7), against 22.0 ps and
+23.6 ps before the changes (``signoff sim signoff/satloop.toml blocks`` at
+each corner). At ff the modulator's white floor is 4.7 ps, because the fine
+LSB is largest there.
 
 2. Remaining sources
 ====================
