@@ -22,7 +22,9 @@ import divider       # noqa: E402
 import fit           # noqa: E402
 import fullloop      # noqa: E402
 import netcheck      # noqa: E402
+import noise         # noqa: E402
 import oscillator    # noqa: E402
+import relock        # noqa: E402
 import ripple        # noqa: E402
 import settle        # noqa: E402
 import spicerun      # noqa: E402
@@ -122,6 +124,39 @@ def band_overlap(env, level):
     say("band_overlap_pct", oscillator.overlap_pct(spans))
 
 
+def jitter_figures(env, params, codes):
+    """Jitter at 500 MHz, a model estimate from the ring's ISF and .noise."""
+    result = noise.jitter_figures(env, params, codes)
+    print("note: jitter_ps is a model estimate from simulated sensitivities and device noise", flush=True)
+    for name in ("jitter_ps", "jitter_ring_ps", "jitter_pump_ps", "jitter_vint_ps", "jitter_modulator_ps",
+                 "jitter_modulator_white_ps", "modulator_worst_fraction", "jitter_bangbang_ps",
+                 "jitter_divider_ps", "jitter_ref_ps"):
+        say(name, result[name])
+    say("flop_sigma_ps", result["flop_sigma_ps"])
+    say("ring_pn_1mhz_dbc", result["ring_pn_1mhz_dbc"])
+    say("isf_rms_rad_per_fc", result["isf_rms_per_fc"])
+    say("noise_kp_mhz_per_v", result["kp_hz_per_v"] / 1e6)
+    say("noise_kint_mhz_per_v", result["kint_hz_per_v"] / 1e6)
+    say("jitter_cpu_s", result["cpu_s"])
+
+
+def relock_figures(env):
+    """Relock from N = 12 to 20 at clk_out, the RTL around the plant fitted here.
+
+    A loop that never relocks prints no relock_us, so the row fails as not
+    measured, while the bench's other figures stand.
+    """
+    folder = Path(env["SIGNOFF_DIR"])
+    try:
+        result, _ = relock.run_relock(folder / "fit.json", folder / "relock")
+    except RuntimeError as error:
+        print("relock: %s" % error, file=sys.stderr, flush=True)
+        return
+    for name, value in result.items():
+        if name != "step":
+            say(name, value)
+
+
 def blocks(env):
     bias_figures(env)
     fast = range_figures(env)
@@ -129,8 +164,10 @@ def blocks(env):
     level = coarse_level(env)
     band_overlap(env, level)
     codes = {n: codes_for(env, n, level) for n in (12, 20)}
-    fit.run(env, level, codes, say)
+    params = fit.run(env, level, codes, say)
+    relock_figures(env)
     ripple.report(env, codes[20], say)
+    jitter_figures(env, params, codes[20])
 
 
 # ------------------------------------------------------------------------------

@@ -211,6 +211,34 @@ The failures below were met when the blocks were first put together.
        0.68 of the first cut. The range at ss is kept at 1.32 (at 0.65 it
        was 1.308), and the LSB is 0.151 % at tt and 0.190 % at ff, so the
        LSB at ff stays above 0.17 %.
+   * - model fit, rur_n20
+     - The first-cut pump (Rp 4.36 kohm, Cp2 7.1 pF, 6 uA unit) was sized at
+       typical with Kp from the N = 20 code alone and a stiff vbp. Fitted at
+       the corner with vbp's own 1.34 kohm and 72 pF behind Rp and Kp taken
+       at both bands that can lock N = 20, the ratio was 19.2 at tt and 15.8
+       at ff (blocks bench).
+     - Rp, Cp2 and the pump unit are sized against the three fitted corners
+       by ``make sizing-corners``: Rp 1.94 kohm, Cp2 11.1 pF and a 7.5 uA
+       unit (four fingers in the reference diode). The ratio at N = 20 is
+       27.0 at tt, 44.1 at ss and 22.0 at ff.
+   * - model fit, pm_n12
+     - At the accumulator's tracking step (1/1024 LSB) and a 3 ps timing
+       error at the flop, the integral path's zero lies near the crossover at
+       N = 12, where Kp and Icp are lowest. The margin is 38 degrees at tt
+       and 11.7 degrees at ss for the lower-gain band (blocks bench). No
+       choice of Rp, Cp2 and pump unit that keeps the ratio at ff reaches
+       45 degrees there (best 18 degrees, model).
+     - Not fixed in the pump. With tracking at 1/4096 LSB (stage 6, which
+       needs 12 fraction bits in the accumulator) the same pump gives at
+       least 58 degrees at every corner and N (model, same fits).
+   * - dac, fine range and LSB
+     - The fine LSB at 500 MHz was 0.184 % at tt and 0.229 % at ff, above
+       0.17 %, while the fine range at ss was 1.42. One full scale cannot meet
+       both budgets, because the fine gain spreads by 1.62 between ss and ff
+       and the budgets allow 1.52.
+     - Fine sources and their resistors are scaled to 0.82, which keeps the
+       range at ss at 1.325 and gives 0.149 % at tt and 0.186 % at ff. The LSB
+       at ff stays above 0.17 %.
 
 
 3. Logic
@@ -371,3 +399,61 @@ the ripple run of the blocks bench at tt, at the N = 20 codes.
        isolated follower with 22 um starving devices gives 309 MHz.
      - Not fixed. The coarse DAC must reach about 50 mV lower vint at this
        crossing, or band 7 must carry more capacitance.
+
+
+5. Noise
+========
+
+The failures below were met in the jitter estimate of the ``blocks`` bench at
+the slow corner, N = 20 and 500 MHz. Every figure is a model estimate from the
+ring's impulse sensitivity function and the devices' .noise, not a measured
+jitter, with the bang-bang gain taken at the 24.6 ps timing error that the
+noise gives at the flop. The figures without a source come from the same
+run's noise data with that source's devices left out. The figures in the
+Fix column are from the run of attempt 3 in the jitter attempts, with the
+timing error at the flop at 15.4 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Run
+     - Cause
+     - Fix
+   * - blocks, ss
+     - The estimate is 24.9 ps rms against 15 ps. The pump line gives 16.2 ps
+       where 3 ps were budgeted, and nearly all of it is the bias block's
+       flicker noise on vbp (the core mirror and the vbp diode), which reaches
+       the starving gates through Rp. Without the bias devices the line is
+       2.1 ps.
+     - Partly fixed. The vbp mirror gate is filtered by 250 kohm and four
+       NMOS capacitors (pole near 15 kHz), which leaves Rvbp and Cvbp as they
+       were and brings the line to 7.9 ps. Most of the rest is flicker of the
+       vbp diode XMvbp2 (0.52 um^2 of gate), which must be sized together
+       with the ring's starving devices. The filter leaves vbp 21 % high 2 us
+       after the supply ramp and 1.2 % high after 60 us.
+   * - blocks, ss
+     - The vint line gives 16.2 ps against 4 ps. The DAC's 8u/2u reference
+       mirror (XM1, XM2) adds flicker that every sink copies. Without it the
+       line is 9.8 ps.
+     - The reference mirror is 32u/8u (same W/L, four times the length) and
+       the sink gate filter has eight MOS capacitors (pole near 13 kHz). The
+       line is 5.9 ps with the modulator, 5.2 ps without it.
+   * - blocks, ss
+     - The modulator held at fraction 1008/1024 gives 5.0 ps, against 2.0 ps
+       for white quantisation. A held fraction makes an idle tone at a
+       multiple of fref/1024, and the five-bit dither, added and taken off on
+       the next cycle, is too small to break it. With the tracking step at
+       1/256 LSB the held fraction gives 9.0 ps once vbp and the DAC mirror
+       are quiet. This is the case of design review R10.
+     - The dither is one whole LSB (ten bits of the LFSR, stepped ten times
+       a cycle), added and taken off on the next cycle as before. The worst
+       held fraction (49/1024) gives 2.8 ps against a 2.6 ps white floor.
+   * - blocks, ss
+     - The ring gives 9.5 ps against 7 ps. Flicker of the unstarved
+       minimum-length PMOS sets 7.2 ps of it, because each PMOS conducts only
+       on its own rising edge, where the ISF does not average out.
+     - Not fixed yet. A longer PMOS, sized again against the starved fall and
+       the range rows, would lower it. With the other fixes the line is
+       11.6 ps and the total 15.4 ps, so the ring line must fall to about
+       11.0 ps for the row and to about 6.4 ps for the stretch row.
