@@ -33,7 +33,7 @@ The modules are listed in the following table.
    * - ``decision``
      - early/late capture on ref's falling edge and retiming
    * - ``integral``
-     - accumulator (8 integer and 10 fraction bits) with staged step, raise,
+     - accumulator (8 integer and 12 fraction bits) with staged step, raise,
        carry and clamp
    * - ``sigma_delta``
      - dithered first-order modulator for the fine code
@@ -132,7 +132,7 @@ kept.
    * - 2
      - STEP
      - bits 2:0 first stage, bits 5:3 last (tracking) stage
-     - 0x21 (first 1, last 4)
+     - 0x31 (first 1, last 6)
    * - 3
      - BAND
      - bits 2:0 band used with override
@@ -156,7 +156,7 @@ kept.
      - 4
 
 Stage s steps the accumulator by 4^-s LSB a decision. First stages above 3 are
-taken as 3, last stages above 5 as 5, and a last stage below the first as the
+taken as 3, last stages above 6 as 6, and a last stage below the first as the
 first.
 
 4. Operation
@@ -403,7 +403,7 @@ of their last run. ``tests/test_rtl.py`` runs the first five.
        CL lag 13 cycles): cold start, relock to N = 12, 17 and 20, refused N,
        drift with carries, supply step, loss of lock, cal_fail, recalibrate,
        band override, ungated output, enable, presets
-     - 0 failures, gated output within 0.018 %, relock 11.9 to 20.8 us
+     - 0 failures, gated output within 0.019 %, relock 11.8 to 20.8 us
    * - ``tests/rtl/tb_reset.sv``
      - 8 rounds from fixed seeds, the first from power-up and the rest after
        random register writes and fb rates, every output bit checked 1 ns after
@@ -414,7 +414,7 @@ of their last run. ``tests/test_rtl.py`` runs the first five.
      - no warning
    * - Yosys synthesis
      - ``read_slang``, ``synth``, no latch
-     - 2709 cells, 318 flops (generic gates)
+     - 2854 cells, 331 flops (generic gates)
    * - logic bench
      - the project's cocotb cases around the phase-domain plant
      - 19 cases, 2 misses (below)

@@ -22,16 +22,16 @@ BOLTZMANN = 1.380649e-23
 REFERENCE_DBC      = -150.0
 
 # Where the parameters give no step, the accumulator's last stage is taken.
-TRACKING_STEP      = 1.0 / 1024
+TRACKING_STEP      = 1.0 / 4096
 
 # One LSB of uniform dither, shaped like the quantisation error, doubles the
 # white floor. The tones of a held fraction are found from the logic's own
 # sequence.
 MODULATOR_VARIANCE = 2.0 / 12
-FRACTION_BITS      = 10
+FRACTION_BITS      = 12
 LFSR_SEED          = 0xACE1
 LFSR_TAPS          = 0xB400
-LFSR_STEPS         = 10
+LFSR_STEPS         = 12
 
 # Divider, PFD and retiming flop as timing noise on every fb edge: kT/C of
 # each switching node over its slope at mid-swing. The fb edge passes about
@@ -243,7 +243,7 @@ def jitter_breakdown(params, sources, N, f_out, self_consistent=True):
 # ------------------------------------------------------------------------------
 
 def dither_sequence(cycles):
-    """Ten LFSR bits a cycle, the Galois LFSR stepped ten times between values as in the logic."""
+    """Twelve LFSR bits a cycle, the Galois LFSR stepped twelve times between values as in the logic."""
     lfsr = LFSR_SEED
     values = np.empty(cycles, dtype=np.int64)
     for n in range(cycles):
@@ -259,11 +259,11 @@ def modulator_error(fraction_codes, cycles, dither=None):
     Each dither value is added once and taken off on the next cycle, so the
     accumulator after n cycles holds (n + 1) times the fraction plus the
     latest dither, and each output carry is the step of its integer part.
-    One row is returned for each 10-bit fraction code.
+    One row is returned for each 12-bit fraction code.
     """
     codes = np.atleast_1d(np.asarray(fraction_codes))
     if codes.ndim != 1 or np.any(codes < 0) or np.any(codes >= 1 << FRACTION_BITS):
-        raise ValueError("fraction codes must lie in 0..1023")
+        raise ValueError("fraction codes must lie in 0..%d" % ((1 << FRACTION_BITS) - 1))
     if dither is None:
         dither = dither_sequence(cycles)
     steps = np.arange(1, cycles + 1, dtype=np.int64)

@@ -21,7 +21,7 @@ module integral #(
     input  logic       decision_valid,
     input  logic       decision_early,
     output logic [7:0] code_integer,
-    output logic [9:0] code_fraction,
+    output logic [11:0] code_fraction,
     output logic [2:0] stage,
     output logic       reversal,
     output logic       tracking
@@ -32,28 +32,28 @@ module integral #(
     // ---------------------------------------------------------------------------
     // The accumulator stays within codes 1 to 253, so the modulator's carry of
     // -1 to +2 never clips at the DAC's ends and its mean stays exact.
-    localparam int          FRACTION_BITS = 10;
+    localparam int          FRACTION_BITS = 12;
     localparam int          WIDTH         = 8 + FRACTION_BITS;
-    localparam logic [2:0]  STAGE_MAX     = 3'd5;
+    localparam logic [2:0]  STAGE_MAX     = 3'd6;
     localparam logic [2:0]  FIRST_MAX     = 3'd3;
-    localparam logic [17:0] CODE_MIN      = 18'd1   << FRACTION_BITS;
-    localparam logic [17:0] CODE_MAX      = 18'd253 << FRACTION_BITS;
-    localparam logic [17:0] CODE_RESET    = 18'd128 << FRACTION_BITS;
-    localparam logic [17:0] CARRY_STEP    = 18'(CARRY_LSB) << FRACTION_BITS;
+    localparam logic [19:0] CODE_MIN      = 20'd1   << FRACTION_BITS;
+    localparam logic [19:0] CODE_MAX      = 20'd253 << FRACTION_BITS;
+    localparam logic [19:0] CODE_RESET    = 20'd128 << FRACTION_BITS;
+    localparam logic [19:0] CARRY_STEP    = 20'(CARRY_LSB) << FRACTION_BITS;
 
-    logic [17:0] accumulator;
+    logic [19:0] accumulator;
     logic [2:0]  stage_begin;
     logic [2:0]  stage_end;
-    logic [10:0] step;
-    logic [18:0] raised;
-    logic [17:0] lowered;
-    logic [17:0] accumulator_next;
-    logic [17:0] carried;
+    logic [12:0] step;
+    logic [20:0] raised;
+    logic [19:0] lowered;
+    logic [19:0] accumulator_next;
+    logic [19:0] carried;
     logic        early_previous;
     logic        have_previous;
     logic        reversal_pending;
-    logic [17:0] reversal_code;
-    logic [17:0] midpoint;
+    logic [19:0] reversal_code;
+    logic [19:0] midpoint;
     logic        recentre;
     logic        reduce;
     logic        increase;
@@ -65,13 +65,13 @@ module integral #(
     assign stage_begin = (stage_first > FIRST_MAX) ? FIRST_MAX : stage_first;
     assign stage_end   = (stage_last > STAGE_MAX)  ? STAGE_MAX
                        : (stage_last < stage_begin) ? stage_begin : stage_last;
-    assign step        = 11'd1024 >> (2 * stage);
+    assign step        = 13'd4096 >> (2 * stage);
     assign raised      = {1'b0, accumulator} + {8'd0, step};
     assign lowered     = accumulator - {7'd0, step};
 
     assign accumulator_next = decision_early
-                            ? ((raised > {1'b0, CODE_MAX}) ? CODE_MAX : raised[17:0])
-                            : ((accumulator < CODE_MIN + {7'd0, step}) ? CODE_MIN : lowered[17:0]);
+                            ? ((raised > {1'b0, CODE_MAX}) ? CODE_MAX : raised[19:0])
+                            : ((accumulator < CODE_MIN + {7'd0, step}) ? CODE_MIN : lowered[19:0]);
 
     // A carry moves the code by one coarse step's worth the other way.
     assign carried = carry_up ? accumulator - CARRY_STEP : accumulator + CARRY_STEP;
@@ -93,8 +93,8 @@ module integral #(
     // does not have to walk back the larger step's overshoot. The reduction
     // into the gate stage keeps the code, because the jump would still be
     // settling when the gate opens.
-    assign midpoint   = {1'b0, accumulator[17:1]} + {1'b0, reversal_code[17:1]}
-                      + {17'd0, accumulator[0] & reversal_code[0]};
+    assign midpoint   = {1'b0, accumulator[19:1]} + {1'b0, reversal_code[19:1]}
+                      + {19'd0, accumulator[0] & reversal_code[0]};
     assign recentre   = reduce && (stage < 3'(GATE_STAGE - 1));
 
     // ---------------------------------------------------------------------------

@@ -46,7 +46,7 @@ module registers (
     localparam logic [4:0] N_MIN        = 5'd12;
     localparam logic [4:0] N_MAX        = 5'd20;
     localparam logic [2:0] FIRST_RESET  = 3'd1;
-    localparam logic [2:0] LAST_RESET   = 3'd4;
+    localparam logic [2:0] LAST_RESET   = 3'd6;
     localparam logic [2:0] BAND_RESET   = 3'd4;
     localparam logic [5:0] COARSE_RESET = 6'd32;
 

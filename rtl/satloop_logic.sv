@@ -62,7 +62,7 @@ module satloop_logic #(
     logic       reversal;
     logic       tracking;
     logic [7:0] code_integer;
-    logic [9:0] code_fraction;
+    logic [11:0] code_fraction;
     logic [7:0] fine_modulated;
     logic [5:0] coarse_held;
     logic [2:0] band_held;

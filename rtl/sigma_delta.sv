@@ -7,20 +7,20 @@ module sigma_delta (
     input  logic       reset_n,
     input  logic       enable,
     input  logic [7:0] code_integer,
-    input  logic [9:0] code_fraction,
+    input  logic [11:0] code_fraction,
     output logic [7:0] code_out
 );
 
     localparam logic [15:0] LFSR_SEED = 16'hACE1;
     localparam logic [15:0] LFSR_TAPS = 16'hB400;
-    localparam int          LFSR_STEPS = 10;
+    localparam int          LFSR_STEPS = 12;
 
     logic [15:0]        lfsr;
     logic [15:0]        lfsr_next;
-    logic [9:0]         dither;
-    logic [9:0]         dither_previous;
-    logic [9:0]         phase;
-    logic signed [12:0] sum;
+    logic [11:0]        dither;
+    logic [11:0]        dither_previous;
+    logic [11:0]        phase;
+    logic signed [14:0] sum;
     logic signed [2:0]  carry;
     logic signed [9:0]  level;
     logic [7:0]         level_clamped;
@@ -28,8 +28,8 @@ module sigma_delta (
     // ---------------------------------------------------------------------------
     // Dither source
     // ---------------------------------------------------------------------------
-    // The LFSR steps ten times a cycle so that each dither value holds ten new
-    // bits. One whole LSB of dither is needed to break the idle tones of a held
+    // The LFSR steps twelve times a cycle so that each dither value holds
+    // twelve new bits. One whole LSB of dither is needed to break the idle tones of a held
     // fraction, and a few bits only shift them.
     always_comb begin
         lfsr_next = lfsr;
@@ -44,31 +44,31 @@ module sigma_delta (
             lfsr <= lfsr_next;
     end
 
-    assign dither = lfsr[9:0];
+    assign dither = lfsr[11:0];
 
     // ---------------------------------------------------------------------------
     // Phase accumulator
     // ---------------------------------------------------------------------------
     // Each dither value is added once and subtracted on the next cycle, so the
     // dither sums to at most one value over any run and leaves the mean unbiased.
-    // The sum can fall below zero or pass 2047, which gives a carry of -1 or +2.
+    // The sum can fall below zero or pass 8191, which gives a carry of -1 or +2.
     assign sum = $signed({3'b000, phase}) + $signed({3'b000, code_fraction})
                + $signed({3'b000, dither}) - $signed({3'b000, dither_previous});
-    assign carry         = sum[12:10];
+    assign carry         = sum[14:12];
     assign level         = $signed({2'b00, code_integer}) + $signed({{7{carry[2]}}, carry});
     assign level_clamped = (level < 0) ? 8'd0 : (level > 10'sd255) ? 8'd255 : level[7:0];
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            phase           <= 10'd0;
-            dither_previous <= 10'd0;
+            phase           <= 12'd0;
+            dither_previous <= 12'd0;
             code_out        <= 8'd128;
         end else if (!enable) begin
-            phase           <= 10'd0;
-            dither_previous <= 10'd0;
+            phase           <= 12'd0;
+            dither_previous <= 12'd0;
             code_out        <= code_integer;
         end else begin
-            phase           <= sum[9:0];
+            phase           <= sum[11:0];
             dither_previous <= dither;
             code_out        <= level_clamped;
         end

@@ -248,25 +248,25 @@ def modulator_by_hand(code, cycles):
     """The logic's modulator written out cycle by cycle."""
     lfsr, phase, previous, out = 0xACE1, 0, 0, []
     for _ in range(cycles):
-        dither = lfsr & 1023
+        dither = lfsr & 4095
         total = phase + code + dither - previous
-        out.append((total >> 10) - code / 1024)
-        phase, previous = total & 1023, dither
-        for _ in range(10):
+        out.append((total >> 12) - code / 4096)
+        phase, previous = total & 4095, dither
+        for _ in range(12):
             lfsr = (lfsr >> 1) ^ (0xB400 if lfsr & 1 else 0)
     return np.array(out)
 
 
 def five_bit_dither(cycles):
-    """The earlier dither: five bits of an LFSR stepped once a cycle."""
+    """The earlier dither: five bits of an LFSR stepped once a cycle, up to 31/1024 LSB."""
     lfsr, values = 0xACE1, []
     for _ in range(cycles):
-        values.append(sum(((lfsr >> bit) & 1) << k for k, bit in enumerate((1, 4, 7, 10, 13))))
+        values.append(sum(((lfsr >> bit) & 1) << (k + 2) for k, bit in enumerate((1, 4, 7, 10, 13))))
         lfsr = (lfsr >> 1) ^ (0xB400 if lfsr & 1 else 0)
     return np.array(values, dtype=np.int64)
 
 
-@pytest.mark.parametrize("code", [0, 1, 16, 333, 512, 1011, 1023])
+@pytest.mark.parametrize("code", [0, 1, 3, 64, 1333, 2048, 4045, 4095])
 def test_modulator_matches_the_logic_by_hand(code):
     assert noise_model.modulator_error(code, 3000)[0] == pytest.approx(modulator_by_hand(code, 3000), abs=1e-12)
 
@@ -274,28 +274,28 @@ def test_modulator_matches_the_logic_by_hand(code):
 def test_modulator_at_zero_and_half_without_dither():
     silent = np.zeros(4096, dtype=np.int64)
     assert np.all(noise_model.modulator_error(0, 4096, silent)[0] == 0)
-    half = noise_model.modulator_error(512, 4096, silent)[0]
+    half = noise_model.modulator_error(2048, 4096, silent)[0]
     assert np.var(half) == pytest.approx(0.25, rel=1e-3)
     assert np.mean(half) == pytest.approx(0.0, abs=1e-3)
 
 
 def test_dither_reaches_the_output_and_keeps_the_mean():
     silent = np.zeros(1 << 14, dtype=np.int64)
-    for code in (16, 512, 1008):
+    for code in (64, 2048, 4032):
         error = noise_model.modulator_error(code, 1 << 14)[0]
         plain = noise_model.modulator_error(code, 1 << 14, silent)[0]
         assert np.mean(error) == pytest.approx(0.0, abs=2e-4)
         assert np.var(error) >= np.var(plain) - 1e-9
         assert np.count_nonzero(error != plain) > len(error) / 8
-    sparse = noise_model.modulator_error(16, 1 << 14)[0]
-    assert np.var(sparse) > 1.5 * np.var(noise_model.modulator_error(16, 1 << 14, silent)[0])
-    assert np.all(noise_model.dither_sequence(1000) < 1024)
+    sparse = noise_model.modulator_error(64, 1 << 14)[0]
+    assert np.var(sparse) > 1.5 * np.var(noise_model.modulator_error(64, 1 << 14, silent)[0])
+    assert np.all(noise_model.dither_sequence(1000) < 4096)
     assert len(set(noise_model.dither_sequence(1000))) > 600
 
 
 def test_one_sixty_fourth_makes_a_tone_at_fref_over_64_with_five_bit_dither():
     cycles = 1 << 14
-    error = noise_model.modulator_error(16, cycles, five_bit_dither(cycles))[0]
+    error = noise_model.modulator_error(64, cycles, five_bit_dither(cycles))[0]
     spectrum = np.abs(np.fft.rfft(error - error.mean()))
     freq = np.fft.rfftfreq(cycles, 1 / 25e6)
     assert freq[np.argmax(spectrum)] == pytest.approx(25e6 / 64, rel=1e-3)
@@ -303,7 +303,7 @@ def test_one_sixty_fourth_makes_a_tone_at_fref_over_64_with_five_bit_dither():
 
 def test_held_fraction_near_the_loop_peak_beats_white_quantisation_with_five_bit_dither():
     loop = noise_model.loop_at(LOOP, 20, 500e6)
-    held = noise_model.modulator_jitter(loop, [16, 512], 20, 500e6, dither=five_bit_dither(1 << 14))
+    held = noise_model.modulator_jitter(loop, [64, 2048], 20, 500e6, dither=five_bit_dither(1 << 14))
     freq = np.logspace(4, math.log10(12.5e6), 241)
     white = jitter.jitter_from_psd(freq, noise_model.output_spectra(loop, sources(), 20, freq)["modulator"], 500e6)
     assert held[0] > 1.4 * white
@@ -315,13 +315,17 @@ def test_one_lsb_of_dither_keeps_every_held_fraction_near_the_white_floor():
     freq = np.logspace(4, math.log10(12.5e6), 241)
     white = jitter.jitter_from_psd(freq, noise_model.output_spectra(loop, sources(), 20, freq)["modulator"], 500e6)
     _, worst = noise_model.worst_fraction(loop, 20, 500e6)
-    old = noise_model.modulator_jitter(loop, [16], 20, 500e6, dither=five_bit_dither(1 << 14))[0]
+    old = noise_model.modulator_jitter(loop, [64], 20, 500e6, dither=five_bit_dither(1 << 14))[0]
     assert worst < 1.5 * white
-    assert worst < 0.6 * old
+
+    # At the 1/4096 LSB tracking step the earlier dither's worst tone (near
+    # 1/64) is 1.5 times the white floor, not 1.9 as at 1/1024, so the margin
+    # against it is 0.69 and the bound sits at 0.75.
+    assert worst < 0.75 * old
 
 
-def test_modulator_code_outside_ten_bits_fails():
+def test_modulator_code_outside_twelve_bits_fails():
     with pytest.raises(ValueError):
-        noise_model.modulator_error(1024, 100)
+        noise_model.modulator_error(4096, 100)
     with pytest.raises(ValueError):
         noise_model.modulator_error(-1, 100)

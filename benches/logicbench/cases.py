@@ -393,7 +393,7 @@ async def relock_n12_to_n20(dut):
 # ------------------------------------------------------------------------------
 
 FIRST_MAX = 3
-STAGE_MAX = 5
+STAGE_MAX = 6
 
 
 @cocotb.test()

@@ -49,6 +49,11 @@ The attempts are listed in the following table.
      - 43.1 deg
      - 6.7 deg
      - 50.5 deg
+   * - Tracking at stage 6 (12 fraction bits, STEP last stage reset 6),
+       pump and fine DAC as built, step 1/4096
+     - 70.5 deg
+     - 63.7 deg
+     - 70.1 deg
 
 2. Analysis
 ===========
@@ -58,9 +63,35 @@ Kp Icp R / (2 pi N), so their ratio grows with the square of the proportional
 gain. The crossover at N = 20 on the fast corner, which the ratio row caps at
 1.19 MHz, is about 3.8 times the one at N = 12 on the slow corner's slower
 band (Kp 0.20 GHz/V, Icp 38 uA, first-cut ring). The integral gain must
-therefore fall by about four before any pump meets 45 degrees at both ends. A tracking step of
-1/4096 LSB does this and gives at least 62 degrees at every corner and N with
-the floorplanned ring and the pump as built (71.2 degrees at tt, N = 12).
-At a tracking stage of 4 (1/256 LSB) the margin at N = 20 falls to
-14.9 degrees at tt as well. The row is reachable once the logic tracks at
-1/4096 LSB, so it is not out of reach.
+therefore fall by about four before any pump meets 45 degrees at both ends.
+A tracking step of 1/4096 LSB does this. At a tracking stage of 4 (1/256 LSB)
+the margin at N = 20 falls to 11.9 degrees at tt as well.
+
+The logic now tracks at stage 6. The figures of the last attempt at both N are
+given in the following table (model, same fits). Every margin is above 45
+degrees and every ratio above 20.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Corner
+     - pm_n12
+     - pm_n20
+     - rur_n12
+     - rur_n20
+   * - tt
+     - 70.5 deg
+     - 64.3 deg
+     - 42.0
+     - 27.0
+   * - ss
+     - 63.7 deg
+     - 68.7 deg
+     - 74.4
+     - 40.8
+   * - ff
+     - 70.1 deg
+     - 63.0 deg
+     - 34.7
+     - 22.1

@@ -16,7 +16,7 @@ module tb_integral;
     localparam real PHASE_PER_LSB = 68.0;
     localparam real PROPORTIONAL  = 0.25;
     localparam real RLCL_CYCLES   = 13.0;
-    localparam int  ONE_LSB       = 1024;
+    localparam int  ONE_LSB       = 4096;
 
     localparam int  CODE_MIN      = 1 * ONE_LSB;
     localparam int  CODE_MAX      = 253 * ONE_LSB;
@@ -37,7 +37,7 @@ module tb_integral;
     logic       decision_valid;
     logic       decision_early;
     logic [7:0] code_integer;
-    logic [9:0] code_fraction;
+    logic [11:0] code_fraction;
     logic [2:0] stage;
     logic       reversal;
     logic       tracking;
@@ -93,7 +93,7 @@ module tb_integral;
     // Stand-alone modulator for the mean checks
     logic       modulator_reset_n = 1'b0;
     logic [7:0] modulator_integer = 8'd100;
-    logic [9:0] modulator_fraction = 10'd0;
+    logic [11:0] modulator_fraction = 12'd0;
     logic [7:0] modulator_out;
 
     sigma_delta modulator_check (
@@ -211,7 +211,7 @@ module tb_integral;
     endtask
 
     task automatic test_step_reduction();
-        int expected[15] = '{1024, 1024, 1024, -1024, 512, -256, 128, -64, 64, -16, 16, -4, 4, -1, 1};
+        int expected[17] = '{4096, 4096, 4096, -4096, 2048, -1024, 512, -256, 256, -64, 64, -16, 16, -4, 4, -1, 1};
         int previous;
         int change;
         int changes;
@@ -222,11 +222,11 @@ module tb_integral;
         // which is half a step away here.
         follow_model = 1'b0;
         early        = 1'b1;
-        start_preset(8'd128, 3'd0, 3'd5);
+        start_preset(8'd128, 3'd0, 3'd6);
         previous = accumulator();
         changes  = 0;
         early    = 1'b0;
-        for (int cycle = 0; cycle < 40 && changes < 15; cycle++) begin
+        for (int cycle = 0; cycle < 48 && changes < 17; cycle++) begin
             @(posedge ref_clk);
             #1;
             change   = accumulator() - previous;
@@ -235,12 +235,12 @@ module tb_integral;
                 if (change != expected[changes])
                     fail($sformatf("reversal step %0d is %0d, expected %0d", changes, change, expected[changes]));
                 changes++;
-                if (tracking !== (changes >= 13))
+                if (tracking !== (changes >= 15))
                     fail($sformatf("tracking %b after %0d decisions", tracking, changes));
             end
             early = ~early;
         end
-        if (changes != 15)
+        if (changes != 17)
             fail($sformatf("only %0d accumulator changes", changes));
 
         // Handover then one-sign decisions
@@ -255,7 +255,7 @@ module tb_integral;
                 fail($sformatf("tracking step %0d", accumulator() - previous));
             previous = accumulator();
         end
-        if (tracking !== 1'b1 || stage !== 3'd5)
+        if (tracking !== 1'b1 || stage !== 3'd6)
             fail("tracking lost during one-sign decisions");
     endtask
 
@@ -382,7 +382,7 @@ module tb_integral;
 
         modulator_reset_n  = 1'b0;
         modulator_integer  = 8'd100;
-        modulator_fraction = 10'(fraction);
+        modulator_fraction = 12'(fraction);
         repeat (2) @(posedge ref_clk);
         #3;
         modulator_reset_n = 1'b1;
@@ -394,22 +394,22 @@ module tb_integral;
             sum_out += real'(modulator_out);
         end
         mean = sum_out / 1024.0 - 100.0;
-        $display("modulator fraction %0d/1024: mean %.5f LSB, error %.5f LSB",
-                 fraction, mean, mean - real'(fraction) / 1024.0);
-        if (mean - real'(fraction) / 1024.0 > 1.0 / 64 || real'(fraction) / 1024.0 - mean > 1.0 / 64)
-            fail($sformatf("modulator mean %.5f for fraction %0d/1024", mean, fraction));
+        $display("modulator fraction %0d/4096: mean %.5f LSB, error %.5f LSB",
+                 fraction, mean, mean - real'(fraction) / 4096.0);
+        if (mean - real'(fraction) / 4096.0 > 1.0 / 64 || real'(fraction) / 4096.0 - mean > 1.0 / 64)
+            fail($sformatf("modulator mean %.5f for fraction %0d/4096", mean, fraction));
 
         // The phase and the telescoped dither leave the 1024-cycle sum within about
         // one code, so an error above 2/1024 LSB shows a biased dither that would
         // still pass the 1/64 limit.
-        if (mean - real'(fraction) / 1024.0 > 2.0 / 1024 || real'(fraction) / 1024.0 - mean > 2.0 / 1024)
-            fail($sformatf("modulator bias %.5f LSB for fraction %0d/1024", mean - real'(fraction) / 1024.0, fraction));
+        if (mean - real'(fraction) / 4096.0 > 2.0 / 1024 || real'(fraction) / 4096.0 - mean > 2.0 / 1024)
+            fail($sformatf("modulator bias %.5f LSB for fraction %0d/4096", mean - real'(fraction) / 4096.0, fraction));
     endtask
 
     task automatic test_modulator_full_scale();
         int wrong;
         modulator_integer  = 8'd255;
-        modulator_fraction = 10'd1023;
+        modulator_fraction = 12'd4095;
         wrong = 0;
         repeat (1024) begin
             @(posedge ref_clk);
@@ -453,9 +453,9 @@ module tb_integral;
         test_raise_and_carry();
         test_convergence(8'd128, 130.3);
         test_convergence(8'd132, 130.3);
-        test_modulator_mean(16);
-        test_modulator_mean(512);
-        test_modulator_mean(1007);
+        test_modulator_mean(65);
+        test_modulator_mean(2048);
+        test_modulator_mean(4029);
         test_modulator_full_scale();
         test_reset_in_operation();
 
