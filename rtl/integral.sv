@@ -6,25 +6,25 @@ module integral #(
     parameter int CARRY_LSB  = 15,
     parameter int GATE_STAGE = 3
 ) (
-    input  logic       clk,
-    input  logic       reset_n,
-    input  logic       load,
-    input  logic [7:0] load_code,
-    input  logic [2:0] stage_first,
-    input  logic [2:0] stage_last,
-    input  logic [2:0] stage_floor,
-    input  logic       enable,
-    input  logic       hold,
-    input  logic       raise,
-    input  logic       carry_up,
-    input  logic       carry_down,
-    input  logic       decision_valid,
-    input  logic       decision_early,
-    output logic [7:0] code_integer,
+    input  logic        clk,
+    input  logic        reset_n,
+    input  logic        load,
+    input  logic [7:0]  load_code,
+    input  logic [2:0]  stage_first,
+    input  logic [2:0]  stage_last,
+    input  logic [2:0]  stage_floor,
+    input  logic        enable,
+    input  logic        hold,
+    input  logic        raise,
+    input  logic        carry_up,
+    input  logic        carry_down,
+    input  logic        decision_valid,
+    input  logic        decision_early,
+    output logic [7:0]  code_integer,
     output logic [11:0] code_fraction,
-    output logic [2:0] stage,
-    output logic       reversal,
-    output logic       tracking
+    output logic [2:0]  stage,
+    output logic        reversal,
+    output logic        tracking
 );
 
     // ---------------------------------------------------------------------------

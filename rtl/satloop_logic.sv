@@ -28,45 +28,45 @@ module satloop_logic #(
     output logic [2:0] stage
 );
 
-    logic [1:0] reset_sync;
-    logic       reset_n;
-    logic [1:0] preset_sync;
-    logic       preset_en_synced;
+    logic [1:0]  reset_sync;
+    logic        reset_n;
+    logic [1:0]  preset_sync;
+    logic        preset_en_synced;
 
-    logic       ctrl_enable;
-    logic       ctrl_recalibrate;
-    logic       ctrl_hold;
-    logic       ctrl_override;
-    logic       ctrl_ungated;
-    logic [4:0] n;
-    logic       n_written;
-    logic [2:0] stage_first;
-    logic [2:0] stage_last;
-    logic [2:0] band_value;
-    logic [5:0] coarse_value;
-    logic       busy;
-    logic       lost_event;
-    logic       cal_fail_event;
+    logic        ctrl_enable;
+    logic        ctrl_recalibrate;
+    logic        ctrl_hold;
+    logic        ctrl_override;
+    logic        ctrl_ungated;
+    logic [4:0]  n;
+    logic        n_written;
+    logic [2:0]  stage_first;
+    logic [2:0]  stage_last;
+    logic [2:0]  band_value;
+    logic [5:0]  coarse_value;
+    logic        busy;
+    logic        lost_event;
+    logic        cal_fail_event;
 
-    logic [2:0] rise_count;
-    logic [2:0] fall_count;
-    logic       decision_valid;
-    logic       decision_early;
-    logic       integral_load;
-    logic [7:0] integral_load_code;
-    logic       loop_closed;
-    logic       raise;
-    logic [2:0] stage_floor;
-    logic       carry_up;
-    logic       carry_down;
-    logic       reversal;
-    logic       tracking;
-    logic [7:0] code_integer;
+    logic [2:0]  rise_count;
+    logic [2:0]  fall_count;
+    logic        decision_valid;
+    logic        decision_early;
+    logic        integral_load;
+    logic [7:0]  integral_load_code;
+    logic        loop_closed;
+    logic        raise;
+    logic [2:0]  stage_floor;
+    logic        carry_up;
+    logic        carry_down;
+    logic        reversal;
+    logic        tracking;
+    logic [7:0]  code_integer;
     logic [11:0] code_fraction;
-    logic [7:0] fine_modulated;
-    logic [5:0] coarse_held;
-    logic [2:0] band_held;
-    logic       modulator_live;
+    logic [7:0]  fine_modulated;
+    logic [5:0]  coarse_held;
+    logic [2:0]  band_held;
+    logic        modulator_live;
 
     // ---------------------------------------------------------------------------
     // Reset and preset synchronisers

@@ -3,12 +3,12 @@
 // ==============================================================================
 
 module sigma_delta (
-    input  logic       clk,
-    input  logic       reset_n,
-    input  logic       enable,
-    input  logic [7:0] code_integer,
+    input  logic        clk,
+    input  logic        reset_n,
+    input  logic        enable,
+    input  logic [7:0]  code_integer,
     input  logic [11:0] code_fraction,
-    output logic [7:0] code_out
+    output logic [7:0]  code_out
 );
 
     localparam logic [15:0] LFSR_SEED = 16'hACE1;
@@ -29,8 +29,8 @@ module sigma_delta (
     // Dither source
     // ---------------------------------------------------------------------------
     // The LFSR steps twelve times a cycle so that each dither value holds
-    // twelve new bits. One whole LSB of dither is needed to break the idle tones of a held
-    // fraction, and a few bits only shift them.
+    // twelve new bits. One whole LSB of dither is needed to break the idle
+    // tones of a held fraction, and a few bits only shift them.
     always_comb begin
         lfsr_next = lfsr;
         for (int step = 0; step < LFSR_STEPS; step++)
