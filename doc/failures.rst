@@ -319,18 +319,19 @@ with the typical, slow and fast ladders.
    * - model fit, pm_n12 and pm_n20
      - The STEP register's last stage reset to 4, so the loop tracked at
        1/256 LSB a decision. Linearised at a 3 ps timing error at the flop,
-       that integral gain put the zero above the crossover, and the model
-       gave pm_n20 of 11.9 degrees and pm_n12 of -23.7 degrees at tt, and
-       -14.4 and -38.8 degrees at ss (fit runs of the blocks bench on the
-       final netlist).
+       that integral gain put the zero above the crossover. The model gave
+       pm_n20 of 1.6 degrees and pm_n12 of -34.5 degrees at tt (blocks bench
+       at tt), and -14.4 and -38.8 degrees at ss (fit run of the blocks bench
+       on the final netlist).
      - The accumulator holds 12 fraction bits and the loop tracks at stage 6
        (1/4096 LSB a decision), the STEP register's last-stage reset. The
        modulator takes the 12-bit fraction with 12 bits of dither. The model
-       gives at least 63.0 degrees and a ratio of at least 22.1 at every
-       corner and N with the pump as built. Lock is declared 30 to 260
-       cycles later in the logic bench (1639 cycles at worst against 2500),
-       and relock at clk_out stays at 11.88 us because the gate still opens
-       at stage 3.
+       gives 70.0 and 66.3 degrees at tt, and at least 63.0 degrees with a
+       ratio of at least 22.1 at ss and ff. Lock is declared 30 to 260
+       cycles later in the logic bench (1639 cycles at worst against 2500).
+       Relock at clk_out stays at 11.88 us there, because the gate still
+       opens at stage 3, and moves from 14.08 to 14.20 us in the blocks
+       bench at tt.
 
 
 4. Ring repair

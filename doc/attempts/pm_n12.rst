@@ -51,7 +51,7 @@ The attempts are listed in the following table.
      - 50.5 deg
    * - Tracking at stage 6 (12 fraction bits, STEP last stage reset 6),
        pump and fine DAC as built, step 1/4096
-     - 70.5 deg
+     - 70.0 deg
      - 63.7 deg
      - 70.1 deg
 
@@ -65,11 +65,14 @@ gain. The crossover at N = 20 on the fast corner, which the ratio row caps at
 band (Kp 0.20 GHz/V, Icp 38 uA, first-cut ring). The integral gain must
 therefore fall by about four before any pump meets 45 degrees at both ends.
 A tracking step of 1/4096 LSB does this. At a tracking stage of 4 (1/256 LSB)
-the margin at N = 20 falls to 11.9 degrees at tt as well.
+the margin at N = 20 falls to 1.6 degrees at tt as well (blocks bench at
+tt).
 
 The logic now tracks at stage 6. The figures of the last attempt at both N are
-given in the following table (model, same fits). Every margin is above 45
-degrees and every ratio above 20.
+given in the following table (model). The typical corner is from
+``signoff sim signoff/satloop.toml blocks --corner tt`` with the new logic,
+and ss and ff are from the fit runs of the final netlist. Every margin is
+above 45 degrees and every ratio above 20.
 
 .. list-table::
    :header-rows: 1
@@ -81,10 +84,10 @@ degrees and every ratio above 20.
      - rur_n12
      - rur_n20
    * - tt
-     - 70.5 deg
-     - 64.3 deg
-     - 42.0
-     - 27.0
+     - 70.0 deg
+     - 66.3 deg
+     - 53.2
+     - 29.5
    * - ss
      - 63.7 deg
      - 68.7 deg
