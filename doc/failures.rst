@@ -96,10 +96,17 @@ unless a corner is named. The fix is in the netlist as it now stands.
        minus Icp Rp of 248 mV at isel 4, real bias), the up source loses its
        headroom above about vbp + 0.17 V. The up/down mismatch reaches
        6.5 % at vbp + 0.19 V and 54 % at 1.057 V, 83 mV below vdd (pump
-       bench). The earlier fixed window of 0.55 to 0.85 V hid it.
-     - Not fixed yet. The window is set by vbp, Icp and Rp, which the bias
-       block and the loop sizing own. A lower vbp at ss and 125 C, a smaller
-       Icp Rp, or more headroom in the up source would each close it.
+       bench). The earlier fixed window of 0.55 to 0.85 V hid it. With the
+       loop's Rp of 4.82 kohm and 7.5 uA unit, Icp Rp at isel 4 is 341 mV at
+       ss and 364 mV at tt. The window's top is then 1.151 V at ss, above
+       vdd, and 1.064 V at tt, so the mismatch is 236 % at ss, 21.6 % at tt
+       and 3.8 % at ff (pump bench, ``--samples 0``).
+     - Not fixed. Shorter mirror fingers with wider up switches bring tt to
+       7.8 % but cannot reach above vdd at ss, and the pump's usable span
+       there (0.53 to 0.62 V) is short of the 0.68 V that 2 Icp Rp needs, so
+       a lower vbp alone does not close it either. Icp Rp at isel 4 must come
+       down in the loop sizing. The attempts record for
+       pump_mismatch_corners has the figures.
    * - pump, crossing ss with bcs passives
      - At ss, 1.14 V and 125 C with bcs passives vbp rises to 0.870 V, so
        vp at the lock point leaves the up source 0.27 V. The net charge at

@@ -1,0 +1,58 @@
+.. ==============================================================================
+.. pump_mismatch_corners.rst    Attempts at pump mismatch over the window
+.. ==============================================================================
+
+=====================================
+Pump mismatch over the loop window
+=====================================
+
+1. Attempts
+===========
+
+The row takes the worst up/down mismatch at isel 0 and isel 4 while vp is
+swept over vbp plus and minus Icp Rp, with the pump on its own bias block. Icp
+per isel, Rp (4.82 kohm) and Cp2 (6.8 pF) are held at the values the loop
+sizing needs. Every figure is from the schematic. The first row comes from
+``signoff sim signoff/satloop.toml pump --corner C --samples 0``. The others
+come from the same pump deck, run by hand from that command's header with only
+the pump netlist changed, and read about 0.7 % above it at tt.
+
+The attempts are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Attempt
+     - tt
+     - ss (isel 0 in brackets)
+     - ff
+   * - Pump as sized for the loop (mirror PMOS fingers 6u/4u, up switch
+       6u/0.13u)
+     - 21.6 %
+     - 236 % (28.9 %)
+     - 3.8 %
+   * - Mirror PMOS fingers 12u/2u, up switch and its dummy 24u/0.13u
+     - 8.2 %
+     - 327 % (11.1 %)
+     - not run
+   * - Mirror PMOS fingers 24u/1u, up switch and its dummy 48u/0.13u
+     - 7.8 %
+     - 431 % (8.1 %)
+     - not run
+
+2. Limit at the slow corner
+===========================
+
+At ss (1.14 V, 125 C) vbp is 0.809 V, Icp at isel 4 is 63 to 64 uA and Rp is
+5.40 kohm, so the window runs from 0.468 V to 1.151 V. Its top lies above vdd,
+where no up source can deliver current, and the mismatch at ss grows with every
+gain in up current because the window is scaled by Icp itself.
+
+With vp swept from 0.2 V to 1.1 V at isel 4, the down sink holds within 5 % of
+the up source from about 0.35 V. The up source stays within 5 % up to 0.88 V
+as sized, and up to about 0.97 V with 24u/1u fingers.
+The usable span is therefore 0.53 V and 0.62 V, against the 0.68 V that
+2 Icp Rp needs. Moving vbp alone (to about 0.66 V at ss) would not close the
+row either, so Icp Rp at isel 4 must come down or the pump must gain about
+0.1 V of range at both ends.
