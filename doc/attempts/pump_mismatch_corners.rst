@@ -41,6 +41,10 @@ The attempts are listed in the following table.
      - 431 % (8.1 %)
      - not run
 
+Over the 20 fixed-seed mismatch samples at tt the pump as sized reads 16.9 to
+29.2 % (``signoff sim signoff/satloop.toml pump --corner tt``), so the
+pump_mismatch row misses for the same cause.
+
 2. Limit at the slow corner
 ===========================
 
