@@ -106,7 +106,11 @@ unless a corner is named. The fix is in the netlist as it now stands.
        there (0.53 to 0.62 V) is short of the 0.68 V that 2 Icp Rp needs, so
        a lower vbp alone does not close it either. Icp Rp at isel 4 must come
        down in the loop sizing. The attempts record for
-       pump_mismatch_corners has the figures.
+       pump_mismatch_corners has the figures. Once the loop tracked at
+       1/4096 LSB the margins allowed it, so Rp is now 3.13 kohm (Icp Rp
+       236 mV at isel 4 at tt, 3.4 % at tt, pump bench). The slow corner
+       still misses, because vbp + Icp Rp leaves the up source no headroom
+       there.
    * - pump, crossing ss with bcs passives
      - At ss, 1.14 V and 125 C with bcs passives vbp rises to 0.870 V, so
        vp at the lock point leaves the up source 0.27 V. The net charge at

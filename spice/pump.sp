@@ -101,7 +101,7 @@ XCD      dummy   vss     cap_cmim w=18u l=18u                                   
 * ------------------------------------------------------------------------------
 * Loop filter
 * ------------------------------------------------------------------------------
-XRP      vp      vbp     vss     rppd          w=1u l=18.51u                                                                                             $ Rp 4.82 kohm, ratio above 21 at ff with vbp's 1.2 kohm behind it
+XRP      vp      vbp     vss     rppd          w=1u l=11.9u                                                                                              $ Rp 3.13 kohm: Icp Rp at isel 4 near 0.24 V keeps the up source in saturation at tt
 XCP      vp      vss     cap_cmim      w=67u l=67u                                                                                                       $ Cp2 6.7 pF, pole at 5 times the crossover at ff
 
 * ------------------------------------------------------------------------------

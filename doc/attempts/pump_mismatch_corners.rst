@@ -40,6 +40,11 @@ The attempts are listed in the following table.
      - 7.8 %
      - 431 % (8.1 %)
      - not run
+   * - Rp 3.13 kohm (Icp Rp 236 mV at isel 4 at tt), pump as sized,
+       with the loop tracking at 1/4096 LSB
+     - 3.4 % (1.9 %)
+     - not run
+     - not run
 
 Over the 20 fixed-seed mismatch samples at tt the pump as sized reads 16.9 to
 29.2 % (``signoff sim signoff/satloop.toml pump --corner tt``), so the
