@@ -259,9 +259,11 @@ The failures below were met when the blocks were first put together.
        with fb about 31 to 38 ps late. Runs at the 15 ns offsets cannot show
        this.
      - Not fixed. The 20 ps runs count it as a sign error, so correction_sign
-       is missed. The PFD's reset overlap and the pump's up and down
-       switching are the suspects, to be judged from net pump charge in the
-       PFD bench.
+       is missed. Skewing the detector's up and down drivers brought the pfd
+       bench's balance within 7 ps of zero at every corner, but moved the
+       balance at the pins to about 27 ps early, because ref also carries the
+       retiming flop's clock and crosses mid-supply 16 to 23 ps after fb.
+       The attempts record for correction_sign has the figures.
    * - model fit, rur_n20
      - The first-cut pump (Rp 4.36 kohm, Cp2 7.1 pF, 6 uA unit) was sized at
        typical with Kp from the N = 20 code alone and a stiff vbp. Fitted at
