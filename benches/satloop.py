@@ -10,6 +10,7 @@ and prints figures as `name = number`. It exits non-zero on any failed
 simulation, so a figure is never a left-over or a default."""
 
 import math
+import re
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -35,8 +36,6 @@ from model import loop as model_loop  # noqa: E402
 
 LEAF_CELLS = ["bias", "pfd", "pump", "ring", "lvlshift", "buffer", "prescaler", "counter", "retime", "dac"]
 F_REF_MHZ = 25.0
-STAGE_FIRST = 1
-STAGE_LAST = 3
 FULL_CYCLES = 100
 
 
@@ -145,14 +144,39 @@ def blocks(env):
 # loop
 # ------------------------------------------------------------------------------
 
+def rtl_parameter(name, file_name):
+    path = ROOT / "rtl" / file_name
+    match = re.search(r"\bparameter\s+int\s+%s\s*=\s*(\d+)" % name, path.read_text())
+    if not match:
+        raise spicerun.SimulationError("no parameter %s in %s" % (name, file_name))
+    return int(match.group(1))
+
+
+def step_schedule():
+    """The integral step as the logic runs it from reset: the STEP register's
+    reset stages, clamped as the accumulator clamps them, the midpoint
+    restarts below the gate stage and the raise after a run of one sign."""
+    rtl = ROOT / "rtl"
+    registers = (rtl / "registers.sv").read_text()
+    accumulator = (rtl / "integral.sv").read_text()
+    first = min(fit.rtl_constant(registers, "FIRST_RESET", "registers.sv"),
+                fit.rtl_constant(accumulator, "FIRST_MAX", "integral.sv"))
+    last = min(fit.rtl_constant(registers, "LAST_RESET", "registers.sv"),
+               fit.rtl_constant(accumulator, "STAGE_MAX", "integral.sv"))
+    return dict(first=first, last=max(first, last),
+                midpoint_until=rtl_parameter("GATE_STAGE", "satloop_logic.sv") - 1,
+                run_limit=rtl_parameter("RUN_LIMIT", "sequencer.sv"))
+
+
 def model_errors(env, codes, gains, result, n=20):
     """The fitted model's settling run from the transistor run's own state.
 
     Pump, Rp, Cp2, vbp and the vint node come from the small-signal fit at
     the lock code, Kp and Kint from the loop bench's ring runs. The model
-    starts with the run's phase error and preset offset and closes at the
-    STEP register's reset stages.
+    starts with the run's phase error and preset offset and follows the
+    logic's own step schedule.
     """
+    schedule = step_schedule()
     small = fit.small_signal(env, codes)
     k_lsb = -gains["kint"] * small["vint_per_lsb"]
     fnom = n * F_REF_MHZ * 1e6
@@ -161,9 +185,10 @@ def model_errors(env, codes, gains, result, n=20):
     params = dict(fref=F_REF_MHZ * 1e6, Icp_unit=small["Icp_unit"], Kp=gains["kp"], Rp=small["Rp"],
                   Cp2=small["Cp2"], Rvbp=small["Rvbp"], Cvbp=small["Cvbp"], K_lsb=k_lsb,
                   f_int=1 / (2 * math.pi * small["RL"] * small["CL"]), Td=0.5 / (F_REF_MHZ * 1e6),
-                  sigma_t=3e-12, step=4.0 ** -STAGE_LAST)
+                  sigma_t=3e-12, step=4.0 ** -schedule["last"])
     errors, _ = model_loop.settle(params, n, result["errors"][0], (fnom - f_preset) / k_lsb,
-                                  STAGE_FIRST, STAGE_LAST, result["errors"].size)
+                                  schedule["first"], schedule["last"], result["errors"].size,
+                                  midpoint_until=schedule["midpoint_until"], run_limit=schedule["run_limit"])
     return errors, k_lsb, small
 
 

@@ -4,11 +4,16 @@
 """PFD, pump, bias, retiming flop and DAC are transistors, and the logic runs
 in d_cosim. The oscillator and dividers are behavioural, fitted to the
 oscillator bench at this corner, because the whole transistor loop takes far
-longer than a corner's budget (see the timing run in the README)."""
+longer than a corner's budget (see the timing run in the README).
+
+The logic counts fb from its own copy of the behavioural fb, a quarter of a
+cycle later than the fb that drives the PFD and the retiming flop. A bridge
+on fb itself put fb's events on top of ref's once the loop was near lock,
+and the time step collapsed there. The quarter cycle keeps every fb event
+clear of ref's edges while the counts per cycle are the same."""
 
 import csv
 import os
-import re
 import subprocess
 from pathlib import Path
 
@@ -24,6 +29,7 @@ RREF = 200
 EDGE_SHARPNESS = 80
 REF_FIRST = 10e-9
 LIVE = 3e-9
+COUNT_LAG = 0.25
 
 # A run that stops with a time step too small is run again with the next
 # method. Each has stopped where the other passed: damped trapezoidal at
@@ -73,10 +79,6 @@ def build_logic(folder, root):
     if not wrapper.is_file():
         raise spicerun.SimulationError("no RTL under rtl/")
     sources = [str(adapter)] + sorted(str(p) for p in (Path(root) / "rtl").glob("*.sv"))
-    logic = (Path(root) / "rtl" / "satloop_logic.sv").read_text()
-    uses = [line for line in logic.splitlines() if re.search(r"\bfb\b", line.split("//")[0])]
-    if len(uses) > 1:
-        raise spicerun.SimulationError("the logic now uses fb, which the settling run ties low")
     target = Path(folder) / "satloop_cosim.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-s", "satloop_cosim_ivl", "-o", str(target)] + sources,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -87,7 +89,8 @@ def build_logic(folder, root):
 
 def constant_bits(codes, fine):
     """Preset and register-port inputs. The register port stays idle, so N
-    and the STEP stages keep their reset values (N = 20, stages 1 to 3)."""
+    and the STEP stages keep their reset values (N = 20, stages as in the
+    register block)."""
     value = {"reg_we": 0}
     value.update({"reg_addr%d" % k: 0 for k in range(3)})
     value.update({"reg_wdata%d" % k: 0 for k in range(8)})
@@ -254,16 +257,17 @@ def deck(env, vvp, codes, fit, n, phase_error, fine_preset, cap, name, method=0)
              "rfbb fbbsrc fbb %d" % RREF,
              "cfb_load fb 0 5f",
              "cfbb_load fbb 0 5f",
+             "bfbcount fbcountsrc 0 v = %g * (1 + tanh(%d * sin(2 * pi * (%.9f + (%.9g * time + v(pdev)) / %d))))"
+             " / 2" % (vdd, EDGE_SHARPNESS, theta0 - COUNT_LAG, fnom, n),
+             "rfbcount fbcountsrc fbcount %d" % RREF,
+             "cfbcount_load fbcount 0 5f",
              ".ic v(pdev)=0",
 
              tran10.pfd_idle("", vdd),
              "",
              "* logic"]
-    # The logic's fb input is tied low. A bridge on the behavioural fb, direct
-    # or through two inverters, collapsed the time step at fb's edges, and
-    # the logic does not use fb yet (checked when it is built).
     lines += logic_lines(vdd, vvp, constant_bits(codes, fine_preset), preset_outputs(codes, fine_preset, n),
-                         fb=None)
+                         fb="fbcount")
     lines += [METHODS[method],
               ".control",
               "set num_threads=1",

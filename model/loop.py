@@ -329,7 +329,7 @@ def hold_step(network, state, current, duration):
 
 
 def settle(params, N, phase_error0, code_offset_lsb, stage_first, stage_last, cycles,
-           vint0_offset=0.0):
+           vint0_offset=0.0, midpoint_until=None, run_limit=None):
     """Cycle-by-cycle settling run, returning (timing errors, fine codes).
 
     Both arrays hold one value a reference cycle k. The timing error e_k is
@@ -358,6 +358,13 @@ def settle(params, N, phase_error0, code_offset_lsb, stage_first, stage_last, cy
 
     vint0_offset starts vint that many LSB from the level of the preset code.
 
+    With midpoint_until set, a reduction into a stage up to that one
+    restarts the code from the midpoint of the pair's two reversals (the
+    code held at the first, the code at the second) instead of stepping.
+    With run_limit set, that many decisions of one sign raise the step by
+    one stage, never above stage 0, and clear the pending reversal. The
+    floor of 0 is the one used before the gate opens.
+
     Phase. With G_k the output cycles gained over cycle k,
 
         e_(k+1) = e_k - G_k / (N fref)
@@ -378,6 +385,8 @@ def settle(params, N, phase_error0, code_offset_lsb, stage_first, stage_last, cy
     stage = stage_first
     previous = None
     reversal_pending = False
+    reversal_code = code
+    run = 1
 
     errors = np.empty(cycles)
     codes = np.empty(cycles)
@@ -399,13 +408,30 @@ def settle(params, N, phase_error0, code_offset_lsb, stage_first, stage_last, cy
 
         # decision, step stage and accumulator
         early = error < 0
+        restart = False
         if previous is not None and early != previous:
             if reversal_pending and stage < stage_last:
                 stage += 1
+                restart = midpoint_until is not None and stage <= midpoint_until
+            elif not reversal_pending:
+                reversal_code = code
             reversal_pending = not reversal_pending
+            run = 1
+        elif previous is not None:
+            run += 1
         previous = early
+
+        # a full run of one sign
+        if run_limit is not None and run >= run_limit and stage > 0:
+            stage -= 1
+            reversal_pending = False
+            run = 1
+
         step = 4.0 ** -stage
-        code += step if early else -step
+        if restart:
+            code = (code + reversal_code) / 2
+        else:
+            code += step if early else -step
         if latency:
             applied.append(code)
 
