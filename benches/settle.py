@@ -124,12 +124,9 @@ def logic_lines(vdd, vvp, constants, preset, driven=DRIVEN, watched=WATCHED, fb=
              ".model logic d_cosim(simulation=\"ivlng\" sim_args=[\"%s\"] delay=100p)" % vvp,
              "vrstn rst_n 0 pwl(0 %g 1n %g 1.1n 0 5n 0 5.1n %g)" % (vdd, vdd, vdd),
              "vlive live 0 pwl(0 0 %.6gn 0 %.6gn %g)" % (LIVE * 1e9, LIVE * 1e9 + 0.05, vdd),
-             "abridge [ref rst_n early live] [d_ref d_rst_n d_early d_live] tobit"]
-    if fb is None:
-        lines.append("a_fb d_fb zero")
-    else:
-        lines.append("abridge_fb [%s] [d_fb] tobit" % fb)
-    lines.append("ahold d_live d_hold flip")
+             "abridge [ref rst_n early live] [d_ref d_rst_n d_early d_live] tobit",
+             "abridge_fb [%s] [d_fb] tobit" % fb,
+             "ahold d_live d_hold flip"]
     for bit, value in constants.items():
         lines.append("a_%s d_%s %s" % (bit, bit, "one" if value else "zero"))
     # d_cosim takes the first node of a vector as its most significant bit

@@ -250,6 +250,28 @@ def test_settle_decision_sense():
     assert codes[1] < codes[0]
 
 
+def test_settle_midpoint_restart_at_reductions_into_stage_two():
+    # a loop gain of 1.5 flips the decision every cycle, and K_lsb = 0 keeps
+    # the code out of the phase
+    params = proportional_only(K_lsb=0.0, Kp=6.25e9)
+    errors, codes = loop.settle(params, 12, 2e-9, 0.0, 1, 4, 6, midpoint_until=2)
+    assert np.all(np.sign(errors) == [1, -1, 1, -1, 1, -1])
+    assert codes[:6] == pytest.approx([0.0, -0.25, 0.0, -0.125, -0.0625, -0.078125])
+
+    _, plain = loop.settle(params, 12, 2e-9, 0.0, 1, 4, 6)
+    assert plain[3] == pytest.approx(-0.0625)
+
+
+def test_settle_run_of_one_sign_raises_the_step():
+    params = proportional_only(K_lsb=0.0)
+    errors, codes = loop.settle(params, 12, 2e-9, 0.0, 1, 4, 8, run_limit=4)
+    assert np.all(errors > 0)
+    assert codes == pytest.approx([0.0, -0.25, -0.5, -0.75, -1.75, -2.75, -3.75, -4.75])
+
+    _, plain = loop.settle(params, 12, 2e-9, 0.0, 1, 4, 8)
+    assert plain[4] == pytest.approx(-1.0)
+
+
 # ------------------------------------------------------------------------------
 # Sizing over fitted corners
 # ------------------------------------------------------------------------------
