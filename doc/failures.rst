@@ -240,6 +240,18 @@ The failures below were met when the blocks were first put together.
      - The logic's fb input is tied low in the settling run, which passed
        both points. The logic does not use fb yet, and the bench refuses to
        build a logic that does.
+   * - settling run
+     - Once the logic counted fb for its gate and lock, the bench refused to
+       build it, so the loop bench failed at every corner. As the sequencer is
+       written, a tied-low fb reads as no edges in every monitor window, which
+       it takes as a slip, so it would jump the fine code to 64 about 64
+       cycles after closing the loop.
+     - The logic counts its own copy of the behavioural fb, a quarter of a
+       cycle later than the fb at the PFD and the retiming flop, so no fb
+       event lands on one of ref's. The run at tt passed the old failing
+       points and settled at cycle 240 of 400 with no restart (stages 1, 2
+       and 3 reached at cycles 3, 74 and 130), 119 cycles within 100 ps and
+       5.8 % model agreement (loop bench at tt, schematic).
    * - tran10, tt and ss
      - Started with fb 20 ps late, the first pump pulse left a net down step
        on vp at both ends of N (0.19 mV at N = 12 and 0.18 mV at N = 20 at
