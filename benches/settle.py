@@ -47,6 +47,12 @@ METHODS = [".option method=trap xmu=0.45", ".option method=trap"]
 WINDOW        = 16
 WINDOWS_STILL = 4
 SPREAD_LSB    = 0.5
+
+# Window means are multiples of 1/WINDOW, so a spread of exactly SPREAD_LSB
+# is common. Both rules compare against half a sample below it, because
+# ngspice's average carries rounding that let a spread of 0.5 pass there
+# and fail here.
+SPREAD_LIMIT  = SPREAD_LSB - 0.5 / WINDOW
 CAP_CYCLES    = 400
 PRESET_OFFSET = 5
 
@@ -208,7 +214,7 @@ def stop_rule_lines(vdd, fine_preset, cap):
             "  end",
             "  if moved > 0",
             "    if mean1 >= 0",
-            "      if high - low < %g" % SPREAD_LSB,
+            "      if high - low < %g" % SPREAD_LIMIT,
             "        let settled = 1",
             "        break",
             "      end",
@@ -316,7 +322,7 @@ def settled_cycle(code, preset):
     for k, mean in enumerate(means):
         moved = moved or abs(mean - preset) >= 1
         last = means[max(0, k - WINDOWS_STILL + 1):k + 1]
-        if moved and last.size == WINDOWS_STILL and last.max() - last.min() < SPREAD_LSB:
+        if moved and last.size == WINDOWS_STILL and last.max() - last.min() < SPREAD_LIMIT:
             return (k + 1) * WINDOW
     return None
 
