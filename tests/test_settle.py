@@ -47,3 +47,19 @@ def test_start_drift_takes_the_larger_side():
     vint = 0.9 + np.array([0, 1, -3, 2, 0, 0, 0, 0, 9, 9, 9]) * 1e-6
     assert settle.start_drift(t, vint, 5e-9) == pytest.approx(3e-6)
     assert settle.start_drift(t, vint, 10e-9) == pytest.approx(9e-6)
+
+
+
+def window_of(mean_sixteenths):
+    """One window of code 187 and 188 whose mean is 187 + count/16."""
+    return 187 + (np.arange(settle.WINDOW) < mean_sixteenths)
+
+
+def test_spread_of_exactly_half_an_lsb_is_still_moving():
+    # window means 188, 187.6875, 187.5 and 187.5625
+    code = np.concatenate([np.full(settle.WINDOW, PRESET - 10)] + [window_of(k) for k in (16, 11, 8, 9)])
+    assert settle.settled_cycle(code, PRESET) is None
+
+    # a fifth window at 187.8125 brings the spread to 0.3125
+    code = np.concatenate([code, window_of(13)])
+    assert settle.settled_cycle(code, PRESET) == 6 * settle.WINDOW
