@@ -252,6 +252,15 @@ The failures below were met when the blocks were first put together.
        points and settled at cycle 240 of 400 with no restart (stages 1, 2
        and 3 reached at cycles 3, 74 and 130), 119 cycles within 100 ps and
        5.8 % model agreement (loop bench at tt, schematic).
+   * - settling run, ss
+     - The deck stopped the run at cycle 272 as settled, but the bench's
+       own check of the sampled code found it still moving and failed the
+       loop bench. The last four window means spread by exactly 0.5 LSB
+       (188.25 to 187.75), which ngspice's average passed under the 0.5 LSB
+       limit by rounding. The code was still walking at stage 3.
+     - Window means are multiples of 1/16 LSB, so both rules now compare the
+       spread against 0.5 LSB less half a sample, which is the same rule
+       without the rounding.
    * - tran10, tt and ss
      - Started with fb 20 ps late, the first pump pulse left a net down step
        on vp at both ends of N (0.19 mV at N = 12 and 0.18 mV at N = 20 at
