@@ -8,9 +8,9 @@ longer than a corner's budget (see the timing run in the README).
 
 The logic counts fb from its own copy of the behavioural fb, a quarter of a
 cycle later than the fb that drives the PFD and the retiming flop. A bridge
-on fb itself put fb's events on top of ref's once the loop was near lock,
-and the time step collapsed there. The quarter cycle keeps every fb event
-clear of ref's edges while the counts per cycle are the same."""
+on fb itself stopped the run with a time step too small once the loop came
+near lock, where fb's edges meet ref's. The quarter cycle keeps the bridged
+edges clear of ref's while the counts per cycle stay the same."""
 
 import csv
 import os
