@@ -4,11 +4,16 @@
 """PFD, pump, bias, retiming flop and DAC are transistors, and the logic runs
 in d_cosim. The oscillator and dividers are behavioural, fitted to the
 oscillator bench at this corner, because the whole transistor loop takes far
-longer than a corner's budget (see the timing run in the README)."""
+longer than a corner's budget (see the timing run in the README).
+
+The logic counts fb from its own copy of the behavioural fb, a quarter of a
+cycle later than the fb that drives the PFD and the retiming flop. A bridge
+on fb itself stopped the run with a time step too small once the loop came
+near lock, where fb's edges meet ref's. The quarter cycle keeps the bridged
+edges clear of ref's while the counts per cycle stay the same."""
 
 import csv
 import os
-import re
 import subprocess
 from pathlib import Path
 
@@ -24,6 +29,7 @@ RREF = 200
 EDGE_SHARPNESS = 80
 REF_FIRST = 10e-9
 LIVE = 3e-9
+COUNT_LAG = 0.25
 
 # A run that stops with a time step too small is run again with the next
 # method. Each has stopped where the other passed: damped trapezoidal at
@@ -41,6 +47,12 @@ METHODS = [".option method=trap xmu=0.45", ".option method=trap"]
 WINDOW        = 16
 WINDOWS_STILL = 4
 SPREAD_LSB    = 0.5
+
+# Window means are multiples of 1/WINDOW, so a spread of exactly SPREAD_LSB
+# is common. Both rules compare against half a sample below it, because
+# ngspice's average carries rounding that let a spread of 0.5 pass there
+# and fail here.
+SPREAD_LIMIT  = SPREAD_LSB - 0.5 / WINDOW
 CAP_CYCLES    = 400
 PRESET_OFFSET = 5
 
@@ -73,10 +85,6 @@ def build_logic(folder, root):
     if not wrapper.is_file():
         raise spicerun.SimulationError("no RTL under rtl/")
     sources = [str(adapter)] + sorted(str(p) for p in (Path(root) / "rtl").glob("*.sv"))
-    logic = (Path(root) / "rtl" / "satloop_logic.sv").read_text()
-    uses = [line for line in logic.splitlines() if re.search(r"\bfb\b", line.split("//")[0])]
-    if len(uses) > 1:
-        raise spicerun.SimulationError("the logic now uses fb, which the settling run ties low")
     target = Path(folder) / "satloop_cosim.vvp"
     result = subprocess.run(["iverilog", "-g2012", "-s", "satloop_cosim_ivl", "-o", str(target)] + sources,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
@@ -87,7 +95,8 @@ def build_logic(folder, root):
 
 def constant_bits(codes, fine):
     """Preset and register-port inputs. The register port stays idle, so N
-    and the STEP stages keep their reset values (N = 20, stages 1 to 3)."""
+    and the STEP stages keep their reset values (N = 20, stages as in the
+    register block)."""
     value = {"reg_we": 0}
     value.update({"reg_addr%d" % k: 0 for k in range(3)})
     value.update({"reg_wdata%d" % k: 0 for k in range(8)})
@@ -121,12 +130,9 @@ def logic_lines(vdd, vvp, constants, preset, driven=DRIVEN, watched=WATCHED, fb=
              ".model logic d_cosim(simulation=\"ivlng\" sim_args=[\"%s\"] delay=100p)" % vvp,
              "vrstn rst_n 0 pwl(0 %g 1n %g 1.1n 0 5n 0 5.1n %g)" % (vdd, vdd, vdd),
              "vlive live 0 pwl(0 0 %.6gn 0 %.6gn %g)" % (LIVE * 1e9, LIVE * 1e9 + 0.05, vdd),
-             "abridge [ref rst_n early live] [d_ref d_rst_n d_early d_live] tobit"]
-    if fb is None:
-        lines.append("a_fb d_fb zero")
-    else:
-        lines.append("abridge_fb [%s] [d_fb] tobit" % fb)
-    lines.append("ahold d_live d_hold flip")
+             "abridge [ref rst_n early live] [d_ref d_rst_n d_early d_live] tobit",
+             "abridge_fb [%s] [d_fb] tobit" % fb,
+             "ahold d_live d_hold flip"]
     for bit, value in constants.items():
         lines.append("a_%s d_%s %s" % (bit, bit, "one" if value else "zero"))
     # d_cosim takes the first node of a vector as its most significant bit
@@ -208,7 +214,7 @@ def stop_rule_lines(vdd, fine_preset, cap):
             "  end",
             "  if moved > 0",
             "    if mean1 >= 0",
-            "      if high - low < %g" % SPREAD_LSB,
+            "      if high - low < %g" % SPREAD_LIMIT,
             "        let settled = 1",
             "        break",
             "      end",
@@ -254,16 +260,17 @@ def deck(env, vvp, codes, fit, n, phase_error, fine_preset, cap, name, method=0)
              "rfbb fbbsrc fbb %d" % RREF,
              "cfb_load fb 0 5f",
              "cfbb_load fbb 0 5f",
+             "bfbcount fbcountsrc 0 v = %g * (1 + tanh(%d * sin(2 * pi * (%.9f + (%.9g * time + v(pdev)) / %d))))"
+             " / 2" % (vdd, EDGE_SHARPNESS, theta0 - COUNT_LAG, fnom, n),
+             "rfbcount fbcountsrc fbcount %d" % RREF,
+             "cfbcount_load fbcount 0 5f",
              ".ic v(pdev)=0",
 
              tran10.pfd_idle("", vdd),
              "",
              "* logic"]
-    # The logic's fb input is tied low. A bridge on the behavioural fb, direct
-    # or through two inverters, collapsed the time step at fb's edges, and
-    # the logic does not use fb yet (checked when it is built).
     lines += logic_lines(vdd, vvp, constant_bits(codes, fine_preset), preset_outputs(codes, fine_preset, n),
-                         fb=None)
+                         fb="fbcount")
     lines += [METHODS[method],
               ".control",
               "set num_threads=1",
@@ -315,7 +322,7 @@ def settled_cycle(code, preset):
     for k, mean in enumerate(means):
         moved = moved or abs(mean - preset) >= 1
         last = means[max(0, k - WINDOWS_STILL + 1):k + 1]
-        if moved and last.size == WINDOWS_STILL and last.max() - last.min() < SPREAD_LSB:
+        if moved and last.size == WINDOWS_STILL and last.max() - last.min() < SPREAD_LIMIT:
             return (k + 1) * WINDOW
     return None
 
