@@ -260,7 +260,10 @@ The failures below were met when the blocks were first put together.
        limit by rounding. The code was still walking at stage 3.
      - Window means are multiples of 1/16 LSB, so both rules now compare the
        spread against 0.5 LSB less half a sample, which is the same rule
-       without the rounding.
+       without the rounding. Run again at ss, the code settled at cycle 288
+       of 400 with no restart (stages 1, 2 and 3 reached at cycles 3, 86 and
+       156), 80 cycles within 100 ps and 13.2 % model agreement (loop bench
+       at ss, schematic).
    * - tran10, tt and ss
      - Started with fb 20 ps late, the first pump pulse left a net down step
        on vp at both ends of N (0.19 mV at N = 12 and 0.18 mV at N = 20 at
