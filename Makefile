@@ -6,7 +6,7 @@ CONFIG  := signoff/satloop.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/satloop.sim
 
-.PHONY: deps test lock signoff sizing blocks tran10 timing-run loop-full crossing logic relock relock-all crossings block-crossings sizing-corners clean
+.PHONY: deps test lock signoff sizing blocks tran10 timing-run loop-full crossing logic relock relock-all crossings block-crossings sizing-corners noise-plot clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -86,6 +86,10 @@ block-crossings:
 	  done; \
 	done; \
 	exit $$status
+
+noise-plot: deps
+	signoff sim $(CONFIG) blocks --corner ss
+	$(PYTHON) benches/plot_noise.py $(SIMDIR).blocks/spec/blocks/ss/phase_noise_n20.txt doc/img/phase_noise_ss.png ss
 
 clean:
 	rm -rf build

@@ -352,6 +352,22 @@ with the typical, slow and fast ladders.
        against 10 us, with the STEP register at first stage 1 and last
        stage 4.
      - Not fixed yet.
+   * - model fit, pm_n12 and pm_n20
+     - The STEP register's last stage reset to 4, so the loop tracked at
+       1/256 LSB a decision. Linearised at a 3 ps timing error at the flop,
+       that integral gain put the zero above the crossover. The model gave
+       pm_n20 of 1.6 degrees and pm_n12 of -34.5 degrees at tt (blocks bench
+       at tt), and -14.4 and -38.8 degrees at ss (fit run of the blocks bench
+       on the final netlist).
+     - The accumulator holds 12 fraction bits and the loop tracks at stage 6
+       (1/4096 LSB a decision), the STEP register's last-stage reset. The
+       modulator takes the 12-bit fraction with 12 bits of dither. The model
+       gives 70.0 and 66.3 degrees at tt, and at least 63.0 degrees with a
+       ratio of at least 22.1 at ss and ff. Lock is declared 30 to 260
+       cycles later in the logic bench (1639 cycles at worst against 2500).
+       Relock at clk_out stays at 11.88 us there, because the gate still
+       opens at stage 3, and moves from 14.08 to 14.20 us in the blocks
+       bench at tt.
 
 
 4. Ring repair
@@ -435,3 +451,61 @@ the ripple run of the blocks bench at tt, at the N = 20 codes.
        isolated follower with 22 um starving devices gives 309 MHz.
      - Not fixed. The coarse DAC must reach about 50 mV lower vint at this
        crossing, or band 7 must carry more capacitance.
+
+
+5. Noise
+========
+
+The failures below were met in the jitter estimate of the ``blocks`` bench at
+the slow corner, N = 20 and 500 MHz. Every figure is a model estimate from the
+ring's impulse sensitivity function and the devices' .noise, not a measured
+jitter, with the bang-bang gain taken at the 24.6 ps timing error that the
+noise gives at the flop. The figures without a source come from the same
+run's noise data with that source's devices left out. The figures in the
+Fix column are from the run of attempt 3 in the jitter attempts, with the
+timing error at the flop at 15.4 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Run
+     - Cause
+     - Fix
+   * - blocks, ss
+     - The estimate is 24.9 ps rms against 15 ps. The pump line gives 16.2 ps
+       where 3 ps were budgeted, and nearly all of it is the bias block's
+       flicker noise on vbp (the core mirror and the vbp diode), which reaches
+       the starving gates through Rp. Without the bias devices the line is
+       2.1 ps.
+     - Partly fixed. The vbp mirror gate is filtered by 250 kohm and four
+       NMOS capacitors (pole near 15 kHz), which leaves Rvbp and Cvbp as they
+       were and brings the line to 7.9 ps. Most of the rest is flicker of the
+       vbp diode XMvbp2 (0.52 um^2 of gate), which must be sized together
+       with the ring's starving devices. The filter leaves vbp 21 % high 2 us
+       after the supply ramp and 1.2 % high after 60 us.
+   * - blocks, ss
+     - The vint line gives 16.2 ps against 4 ps. The DAC's 8u/2u reference
+       mirror (XM1, XM2) adds flicker that every sink copies. Without it the
+       line is 9.8 ps.
+     - The reference mirror is 32u/8u (same W/L, four times the length) and
+       the sink gate filter has eight MOS capacitors (pole near 13 kHz). The
+       line is 5.9 ps with the modulator, 5.2 ps without it.
+   * - blocks, ss
+     - The modulator held at fraction 1008/1024 gives 5.0 ps, against 2.0 ps
+       for white quantisation. A held fraction makes an idle tone at a
+       multiple of fref/1024, and the five-bit dither, added and taken off on
+       the next cycle, is too small to break it. With the tracking step at
+       1/256 LSB the held fraction gives 9.0 ps once vbp and the DAC mirror
+       are quiet. This is the case of design review R10.
+     - The dither is one whole LSB (ten bits of the LFSR, stepped ten times
+       a cycle), added and taken off on the next cycle as before. The worst
+       held fraction (49/1024) gives 2.8 ps against a 2.6 ps white floor.
+   * - blocks, ss
+     - The ring gives 9.5 ps against 7 ps. Flicker of the unstarved
+       minimum-length PMOS sets 7.2 ps of it, because each PMOS conducts only
+       on its own rising edge, where the ISF does not average out.
+     - Not fixed yet. A longer PMOS, sized again against the starved fall and
+       the range rows, would lower it. With the other fixes the line is
+       11.6 ps and the total 15.4 ps, so the ring line must fall to about
+       11.0 ps for the row and to about 6.4 ps for the stretch row.
