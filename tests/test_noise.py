@@ -28,14 +28,14 @@ LOOP = {"fref": 25e6, "Icp_unit": 6e-6, "Kp": 0.5e9, "Rp": 4.36e3, "Cp2": 7.1e-1
 # ------------------------------------------------------------------------------
 
 def test_raw_file_reads_with_repeated_names():
-    names, data = noise.read_raw(CASES / "noise_raw_good.raw")
+    names, data = noise.read_raw(CASES / "noise_raw_good.txt")
     assert names.count("onoise_n.x1.xm1.nsg13_lv_nmos_flicker") == 2
     assert data.shape == (2, 7)
     assert data[1, 0] == 1e6
 
 
 def test_device_total_and_flicker():
-    freq, devices = noise.device_noise(*noise.read_raw(CASES / "noise_raw_good.raw"))
+    freq, devices = noise.device_noise(*noise.read_raw(CASES / "noise_raw_good.txt"))
     total, flicker = devices["onoise_n.x1.xm1.nsg13_lv_nmos"]
     assert list(freq) == [1e3, 1e6]
     assert total == pytest.approx([25e-24, 3.1e-12 ** 2])
@@ -43,8 +43,8 @@ def test_device_total_and_flicker():
     assert list(devices) == ["onoise_n.x1.xm1.nsg13_lv_nmos"]
 
 
-@pytest.mark.parametrize("name", ["noise_raw_short.raw", "noise_raw_text.raw", "noise_raw_header.raw",
-                                  "noise_raw_missing.raw"])
+@pytest.mark.parametrize("name", ["noise_raw_short.txt", "noise_raw_text.txt", "noise_raw_header.txt",
+                                  "noise_raw_missing.txt"])
 def test_bad_raw_file_fails(name):
     with pytest.raises(spicerun.SimulationError):
         noise.read_raw(CASES / name)

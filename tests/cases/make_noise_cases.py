@@ -38,10 +38,10 @@ def values(rows):
 
 def main():
     body = values(ROWS)
-    (HERE / "noise_raw_good.raw").write_text(header() + body)
-    (HERE / "noise_raw_short.raw").write_text(header() + body.rsplit("\t", 1)[0] + "\n")
-    (HERE / "noise_raw_text.raw").write_text(header() + body.replace("3.000000000000000e-12", "three", 1))
-    (HERE / "noise_raw_header.raw").write_text(header(points=False) + body)
+    (HERE / "noise_raw_good.txt").write_text(header() + body)
+    (HERE / "noise_raw_short.txt").write_text(header() + body.rsplit("\t", 1)[0] + "\n")
+    (HERE / "noise_raw_text.txt").write_text(header() + body.replace("3.000000000000000e-12", "three", 1))
+    (HERE / "noise_raw_header.txt").write_text(header(points=False) + body)
 
 
 if __name__ == "__main__":
