@@ -78,7 +78,7 @@ def deck(env, codes, amplitude, name):
 def transient(env, codes, amplitude, name):
     folder = env["SIGNOFF_DIR"]
     spicerun.run(deck(env, codes, amplitude, name), folder, name)
-    stats = fullloop.statistics(open(os.path.join(folder, name + ".log")).read())
+    stats = spicerun.statistics(open(os.path.join(folder, name + ".log")).read())
     t, v = waveform.read_wrdata(os.path.join(folder, name + ".dat"), RECORD)
     rises = waveform.edges(t, v["v(clk_out)"], env["vdd"] / 2, "rise")
     if rises.size < 20 or rises[-1] < START + 0.8 * SPAN:
