@@ -63,6 +63,15 @@ The attempts are listed in the following table, in ps rms.
      - 5.9
      - 2.8
      - 15.4
+   * - 4. As 3, in the merged design: the loop tracking at 1/4096 LSB, Rp
+       3.13 kohm so the pump keeps its window at tt, and the floorplanned
+       ring
+     - 23.2
+     - 17.0
+     - 6.5
+     - 14.3
+     - 2.5
+     - 24.5
 
 The modulator's white floor is 2.6 ps in attempts 2 and 3, and its worst held
 fraction (49/1024) gives 2.8 ps. Before the dither was widened the worst held
@@ -129,3 +138,12 @@ attempt 3). The pm rows were
 already missed before these changes, because the fitted loop tracks at 1/256
 LSB. The DAC filter's gate leakage drops 3.6 mV across its 100 kohm resistor
 at ss and 125 C, and the fine LSB at N = 20 moved from 0.1161 % to 0.1156 %.
+
+Attempt 4 is the design as it stands. The finer tracking step and the lower
+Rp both narrow the loop, so less of the ring's and the vint node's noise is
+taken out, and the estimate at ss rose from 15.4 to 23.2 ps. The two were not
+separated at ss. At tt the finer step alone gave 14.4 ps with the higher Rp,
+and both together give 15.0 ps (blocks bench at tt). The higher Rp that gave attempt 3 leaves the pump
+no headroom at the top of its own window at tt (21.6 % mismatch), a row that
+was met before, so the lower Rp is kept until vbp and the pump's range are
+planned again (pump_mismatch_corners attempts).
