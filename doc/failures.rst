@@ -332,6 +332,17 @@ The failures below were met when the blocks were first put together.
        Relock at clk_out stays at 11.88 us there, because the gate still
        opens at stage 3, and moves from 14.08 to 14.20 us in the blocks
        bench at tt.
+   * - pump window against margin and noise
+     - With Rp at 4.82 kohm the pump's own window at tt reached 1.06 V and
+       its mismatch 21.6 %, a row that was met before. Rp at 3.13 kohm
+       brings the window top to 0.95 V (3.4 % at tt, 4.4 % worst over the
+       20 samples), but narrows the loop, so pm_n12 falls to 42.9 degrees
+       at ss and the jitter estimate at ss rises to 23.2 ps (blocks bench,
+       model fitted to the schematic).
+     - Not fixed. Rp stays at 3.13 kohm so the pump rows that were met stay
+       met. vbp at ss (0.81 V) and the pump's range must be planned again
+       together with the loop's gain, so that the higher Rp fits the pump's
+       window.
 
 
 3. Logic

@@ -54,6 +54,11 @@ The attempts are listed in the following table.
      - 70.0 deg
      - 63.7 deg
      - 70.1 deg
+   * - Tracking at stage 6 and Rp 3.13 kohm, so the pump keeps its own
+       window at tt (the design as it stands; blocks bench)
+     - 64.4 deg
+     - 42.9 deg
+     - 55.8 deg
 
 2. Analysis
 ===========
