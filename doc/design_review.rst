@@ -157,8 +157,8 @@ that the design takes from each.
      - major
      - Relock is measured at clk_out from the N write.
      - Logic bench relock_n12_to_n20 and the blocks bench's relock_us from the
-       fitted model, both at clk_out. Relock is 11.9 us at the typical ladder,
-       over 10 us (doc/attempts/logic_bench.rst), and stands in
+       fitted model, both at clk_out. Relock is 13.0, 13.8 and 28.4 us at tt,
+       ss and ff, over 10 us (doc/attempts/logic_bench.rst), and stands in
        signoff/pending.
 
 3. Review of the first loop
@@ -184,7 +184,7 @@ from its measured figures. The findings are listed in the following table.
        impedance in the model, and Icp, Rp and Cp2 are sized against every
        fitted corner (model/sizing.py).
      - Rows pm_n12, pm_n20, rur_n12 and rur_n20 at tt, ss and ff (blocks
-       bench).
+       bench). pm_n12 is 42.9 degrees at ss and stands in signoff/pending.
    * - F2
      - If fb stops at cycle 60 of 100, lock_cycles reports 50 and the lock rows
        pass.
@@ -223,14 +223,18 @@ from its measured figures. The findings are listed in the following table.
      - The pump bench sweeps the corner's own vbp plus and minus Icp Rp with
        the real bias block and reads Rp and Cp2 from the netlist.
      - Rows pump_mismatch and pump_mismatch_corners, which prints the net lock
-       charge.
+       charge. At ss the window leaves the up source no headroom (42.9 %), in
+       signoff/pending.
    * - F7
      - Offsets of plus and minus 15 ns cannot show a sign error near lock, and
        power is taken off frequency.
      - minor
      - Offsets of 100 ps and 20 ps of each sign are added, and power comes from
        a zero-offset run in lock.
-     - tran10 (count_right, correction_sign, power).
+     - tran10 (count_right, correction_sign, power). The 20 ps runs show the
+       detector and pump balancing about 33 ps late at the pins, so
+       correction_sign stands in signoff/pending
+       (doc/attempts/correction_sign.rst).
    * - F8
      - Each bench repeats the coarse sweep, band ladder and code search, and
        tran10 adds two 130 ns pre-runs.
@@ -290,9 +294,9 @@ path. The findings are listed in the following table.
      - The step schedule is made in the model at each corner. The finer preset
        is limited because a band held by the proportional path gives a count
        with no frequency in it.
-     - Row relock and logic bench relock_n12_to_n20. Still 11.9 us at the
-       typical ladder after five recorded attempts
-       (doc/attempts/logic_bench.rst).
+     - Row relock and logic bench relock_n12_to_n20. Still 13.0 us at tt
+       (blocks bench) and 11.9 us at the typical case ladder after five
+       recorded attempts (doc/attempts/logic_bench.rst).
    * - V3
      - A legal first stage of 3 with a 1.5 % residual needs 544 cycles, so the
        512-cycle time-out fires on a healthy part.
