@@ -1,133 +1,166 @@
 # satloop
 
-satloop is a transistor-level clock multiplier for IHP SG13G2 at 1.2 V. It multiplies a 25 MHz reference by N = 12 to 20 and drives a 1 pF clock spine at 300 to 500 MHz. The loop is split: an analog proportional path from the phase-frequency detector through a charge pump into a series resistor, and a digital integral path that accumulates early/late decisions and sets the ring's rail through a current DAC.
+satloop is a transistor-level clock multiplier for IHP SG13G2 at 1.2 V. It multiplies a 25 MHz reference by N = 12 to 20 and drives a 1 pF clock spine at 300 to 500 MHz. The loop is split: an analog proportional path from the phase-frequency detector through a charge pump into a series resistor, and a digital integral path that accumulates early/late decisions and sets the ring's rail through a current DAC. The logic searches the coarse level and band itself, closes the loop, opens the output gate once the output holds within 0.1 %, and watches lock.
 
 ```
             +-----+  up/dn  +-------+  vp  (Rp to vbp, Cp2 to vss)
  ref ---+-->| pfd |-------->| pump  |---+------------------------------+
-        |   +-----+         +-------+   Icp = 6 uA x (6 + isel)        | starving gates
+        |   +-----+         +-------+   Icp = 7.5 uA x (6 + isel)      | starving gates
         |      ^ fb                                                    v
         |      |   vdd--RL--+ vint                            +----------------+   +----------+   +--------+
         |      |            |--------------- follower gate -->| ring x3, bands |-->| lvlshift |-->| buffer |--> clk_out
         |      |    CL to vss  +------+                vring  +----------------+   +----------+   | + gate |    (1 pF)
         |      |            +--| dac  | coarse 6b, fine 8b                            |         +--------+
         |      |               +------+                                               v
-        |   +--------+ early  +------------------+                          +----------------+
-        +-->| retime |------->| logic (ref clock) |-- N, isel -------------->| prescaler /2/3 |
-            +--------+        | integral, sigma- |                          | + counter      |--> fb
-                 ^            | delta, sequencer |                          +----------------+
-                 +---- fb ----+------------------+
+        |   +--------+ early  +-------------------+                         +----------------+
+        +-->| retime |------->| logic (ref clock) |-- N, isel ------------->| prescaler /2/3 |
+            +--------+        | search, integral, |                         | + counter      |--> fb
+                 ^            | gate, lock, regs  |<-- fb (count) ----------+----------------+
+                 +---- fb ----+-------------------+
 ```
+
+The follower sits in an isolated p-well tied to vring, with its drain fed through an rppd and NMOS-capacitor filter, so the ring keeps its headroom at the slow corner at -40 C and the supply ripple stays off the rail. The ring's wire loads come from a floorplan (`doc/ring_floorplan.rst`). The logic is described in `doc/logic.rst`, its testbench and the phase-domain plant in `doc/logic_bench.rst`, the design review's findings and their tests in `doc/design_review.rst`, and every design failure met with its cause and fix in `doc/failures.rst`. Rows still missed after three recorded attempts have their attempts in `doc/attempts/`.
 
 ## 1. Results
 
-The rows below are the ones `signoff run signoff/satloop.toml` met in the CI run of commit 25e2b28. "Schematic" means the transistor netlists with junction areas and estimated wire loads. Limits are the specification's, and every row not listed here stands in `signoff/pending` with its reason.
+The table below gives every row of `signoff/satloop.toml` at each corner. The `blocks` figures come from `signoff sim signoff/satloop.toml blocks` at commit f2e9847, and the other benches' from a run of `bash .ci/run` on a fresh clone of commit cf029c7, the same circuits and logic (that run's `blocks` bench stopped at the ripple run on a renamed helper, mended in f2e9847). "Schematic" means the transistor netlists with junction areas and estimated wire loads (the ring's from its floorplan), and "model" the phase-domain model fitted to them at the corner. Limits are the specification's, or the plan's for the project's own block rows. A row marked "missed" stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| range_low, lowest frequency at the spine | at most 300 MHz | 25.1 MHz | 35.0 MHz | 34.4 MHz | blocks, schematic |
-| range_high, highest frequency at the spine | at least 500 MHz | 1253 MHz | 1105 MHz | 1477 MHz | blocks, schematic |
-| band_overlap, smallest overlap of adjacent bands | at least 10 % | 71.1 % | 57.7 % | 80.2 % | blocks, schematic |
-| bias_startup, bias current 2 us after a 1 us ramp | at least 95 % | 99.87 % | 99.63 % | 99.95 % | blocks, schematic |
-| pump_mismatch, 20 fixed-seed samples at tt | at most 5 % | 2.73 % worst | | | pump, schematic |
-| pump_mismatch_corners, nominal devices | at most 5 % | 1.96 % | 2.59 % | 2.26 % | pump, schematic |
-| lock_typical and lock_corners, cycles in lock at the end of the settling run | at least 50 | 85 | 82 | 64 | loop, schematic blocks with behavioural oscillator and dividers |
-| count_right, cycles whose ring count is not N | 0 | 0 | 0 | 0 | tran10, schematic |
-| correction_sign, runs with a wrong pump or decision sign | 0 | 0 | 0 | 0 | tran10, schematic |
-| power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 2.96 mW | (2.68 mW) | (3.29 mW) | tran10, schematic (power is judged at tt) |
+| range_low, lowest frequency at the spine | at most 300 MHz | 65.9 MHz | 72.9 MHz | 110.5 MHz | blocks, schematic |
+| range_high, highest frequency at the spine | at least 500 MHz | 1508 MHz | 1241 MHz | 1947 MHz | blocks, schematic |
+| range_high_cold, ss at 1.14 V and -40 C | at least 500 MHz | | 682 MHz | | blocks, schematic |
+| band_overlap, smallest overlap of adjacent bands | at least 10 % | 64.0 % | 47.3 % | 72.3 % | blocks, schematic |
+| ripple_tie, TIE under a 20 mV, 100 MHz square | at most 25 ps | 17.0 ps | 19.0 ps | 12.6 ps | blocks, schematic |
+| ripple_tie_stretch | at most 12 ps (stretch) | 17.0 ps | 19.0 ps | 12.6 ps | missed, gates nothing |
+| divider_headroom, divider's top above the ring's | at least 0 % | 25 % or more | 25 % or more | 25 % or more | blocks, schematic (the search stops at 1.25 times the ring's top) |
+| bias_startup, bias current 2 us after a 1 us ramp | at least 95 % | 99.90 % | 99.70 % | 99.97 % | blocks, schematic |
+| pm_n12, phase margin at N = 12 | at least 45 deg | 64.4 deg | 42.9 deg, missed | 55.8 deg | blocks, model |
+| pm_n20, phase margin at N = 20 | at least 45 deg | 71.5 deg | 70.8 deg | 73.7 deg | blocks, model |
+| rur_n12, reference to unity-gain ratio at N = 12 | at least 20 | 66.6 | 108.4 | 86.1 | blocks, model |
+| rur_n20, reference to unity-gain ratio at N = 20 | at least 20 | 39.7 | 57.8 | 41.4 | blocks, model |
+| relock, N = 12 to 20 at clk_out | at most 10 us | 13.0 us, missed | 13.8 us, missed | 28.4 us, missed | blocks, model with the logic in Icarus |
+| jitter, 10 kHz to 12.5 MHz at 500 MHz | at most 15 ps at ss | (15.0 ps) | 23.2 ps, missed | (19.5 ps) | blocks, model estimate (section 4.3) |
+| jitter_stretch | at most 12 ps (stretch) | 15.0 ps | 23.2 ps | 19.5 ps | missed, gates nothing |
+| pump_mismatch, 20 fixed-seed samples at tt | at most 5 % | 4.43 % worst | | | pump, schematic |
+| pump_mismatch_corners, nominal devices | at most 5 % | 3.38 % | 42.9 %, missed | 2.54 % | pump, schematic |
+| dac_monotonic, least fine step over 20 samples | at least -0.5 LSB | -0.057 LSB worst | | | dac, schematic |
+| lock_typical and lock_corners, cycles within 100 ps at the end | at least 50 | 61 | 58 | 53 | loop, schematic blocks with behavioural oscillator and dividers |
+| model_agreement, largest gap as a share of the step | at most 20 % | 7.5 % | 20.9 %, missed | 17.2 % | loop, model against that run |
+| count_right, cycles whose ring count is not N | 0 | TT_COUNT | SS_COUNT | FF_COUNT | tran10, schematic |
+| correction_sign, runs with a wrong pump or decision sign | 0 | TT_SIGN | SS_SIGN | FF_SIGN | tran10, schematic |
+| power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | TT_POWER | | | tran10, schematic |
+| logic_bench, failed checks | 0 | 1, missed | | | logic, RTL around the model |
+| logic_reset, unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
+| pfd_reset_pulse | 150 to 300 ps | 203.6 ps | 271.9 ps | 159.0 ps | pfd, schematic |
+| pfd_dead_zone, offsets with a wrong or non-growing net charge | 0 | 0 | 0 | 0 | pfd, schematic |
+| retime_threshold, flop threshold from the balance point | at most 20 ps | 1.6 ps | 10.9 ps | 4.7 ps | pfd, schematic |
+| spine_duty_low and spine_duty_high | 45 to 55 % | 51.1 to 52.1 % | 50.9 to 51.6 % | 50.8 to 51.6 % | spine, schematic |
+| lvlshift_low_rail, spine edges lost at a 0.42 V ring swing | 0 | 0 | 0 | 0 | spine, schematic |
 
-The settling run starts at N = 20 from the codes the bench found, with fb 2 ns late, and runs 100 reference cycles. At tt it overshoots to -294 ps, and the error stays within 46 ps over the last 50 cycles. Its transient is plotted below (`make lock`, from this run's waveforms).
+The logic_setup, logic_hold and logic_route rows wait for the logic's OpenROAD flow, which is not built yet.
+
+The settling run at tt starts at N = 20 with the fine code 5 LSB off and fb 2 ns late, and settles its code at cycle 256. Its transient, transistors against the model, is plotted below (`make lock`).
 
 ![Settling run at the typical corner](doc/img/lock_transient.png)
 
-The rows for supply ripple, divider headroom, loop margins and ratios, relock, jitter, DAC monotonicity, model agreement and the logic are not built yet, and stand in `signoff/pending` with the design's remaining parts.
-
 ## 2. Setting up and running
 
-Two commands set everything up on a fresh machine (Debian with the tools listed in section 5). The first runs the typical settling run and writes the lock transient to `doc/img/lock_transient.png`. The second runs the unit tests.
+Two commands set everything up on a fresh machine (Debian with the tools listed in section 6). The first runs the settling run at the typical corner and draws its transient, transistors against the model, into `doc/img/lock_transient.png`, whatever rows are still open. Each simulation prints its start, end and CPU seconds into the run folder's `command.log`. The second runs the unit tests.
 
 ```
 make lock
 make test
 ```
 
-`bash .ci/run` installs the Python packages, runs the tests, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+`bash .ci/run` installs the Python packages, runs the tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall and CPU time. CI_TIME_SENTENCE
 
 ## 3. Sign-off
 
-The project needs the `signoff` tool, which holds every figure to the specification at the typical, slow and fast corners. Only a run whose last line is `SIGNOFF PASS` is signed off. While a row or a part stands in `signoff/pending`, the last line is `SIGNOFF OPEN`. The locked limits in `signoff/satloop.limits.toml` are a copy of the project's locked file and are never edited.
+The project needs the `signoff` tool, which holds every figure to the specification at the typical, slow and fast corners. Only a run whose last line is `SIGNOFF PASS` is signed off. While a row or a part stands in `signoff/pending`, the last line is `SIGNOFF OPEN`. The locked limits in `signoff/satloop.limits.toml` and `signoff/ring.limits.toml` are copies of the project's locked files and are never edited. `signoff/ring.limits.toml` serves the drawn ring, which is not drawn yet.
 
-The configuration `signoff/satloop.toml` defines these benches.
+The configuration `signoff/satloop.toml` defines the following benches.
 
 | Bench | What it runs |
 |---|---|
-| blocks | vint and vring at the DAC's end codes, the spine frequency of band 0 at its fastest codes and band 7 at its slowest, the coarse level, band ladder and fine codes for N = 12 and N = 20 |
-| loop | the same code search at N = 20, a fit of the ring's gains, then the settling run with the logic in co-simulation |
-| tran10 | ten reference cycles of the whole loop on transistors alone at N = 12 and N = 20, started in lock with fb 15 ns late and 15 ns early |
-| pump | charge-pump currents over the output window, with 20 fixed-seed mismatch samples at typical |
+| blocks | bias start-up, the ring's end frequencies, the divider's top frequency, the coarse level, band ladder and codes for N = 12 and 20, the loop fit with the margins and ratios, the relock from the fitted plant with the logic in Icarus, the supply-ripple run and the jitter estimate |
+| loop | the code search at N = 20, the ring's gains, the settling run with the logic in co-simulation, and its comparison with the model |
+| tran10 | the whole loop on transistors alone at N = 12 and 20, started in lock with fb 15 ns, 100 ps and 20 ps late and early, and a run at zero offset for the power |
+| pump | pump currents over the corner's own window, vbp plus and minus Icp Rp, with the real bias, and 20 fixed-seed mismatch samples at tt |
+| dac | every one of the 255 fine steps with the real bias, and 20 fixed-seed mismatch samples at tt |
+| pfd | the detector driving the real pump at offsets of 0, 5, 10 and 20 ps of either sign, and the retiming flop's threshold |
+| spine | the level shifter into the buffer, prescaler and 1 pF spine at 300 and 500 MHz, and at a 0.42 V ring swing |
+| logic | the logic's self-checking bench around the phase-domain plant (cocotb and Icarus) and its Icarus reset test |
 
-The command bench `benches/satloop.py` checks before it simulates that the header loads the corner's models, temperature and supply, and that every leaf cell holds only kit devices and wire-load estimates. It exits non-zero on any failed simulation, so a figure is never a left-over value.
+The command bench `benches/satloop.py` checks before it simulates that the header loads the corner's models, temperature and supply, and that every leaf cell holds only kit devices and wire-load estimates. It exits non-zero on any failed simulation, so a figure is never a left-over value. The three `[[fault]]` entries are patches under `tests/faults/`: the decision captured on ref's rising edge, the pump's up dummy switch driven by the wrong phase, and the pump reference diode drawn with one finger instead of four.
 
-## 4. Runs kept outside CI
+## 4. Methods
 
-The runs below are make targets. Their figures are from the schematic (transistor netlists with junction areas and estimated wire loads), each named by its target and corner.
+### 4.1 Settling run and model agreement
 
-### 4.1 Timing run and the form of the settling run
+The whole transistor loop takes about 1500 CPU seconds a simulated microsecond (section 5.1), so the settling run in the `loop` bench uses a behavioural oscillator and dividers fitted at the corner to the oscillator bench (f = f0 + Kint (vint - vint0) + Kp (vp - vbp)), while the PFD, pump, bias, retiming flop and DAC stay transistors and the logic runs in d_cosim. The run starts at N = 20 with the fine code 5 LSB above the lock code, the integral path at the STEP register's first stage, and fb 2 ns late. The preset codes reach the DAC from the operating point on, so vint starts flat. The run stops when the code has moved and its window means over the last four 16-cycle windows lie within 0.5 LSB, with a cap of 400 cycles. The logic's fb input is a quarter-cycle-late copy of the behavioural fb, because a bridge on the fast node itself collapsed the time step.
 
-`make timing-run` runs the whole loop on transistors, with the logic in co-simulation, for 200 ns at typical and N = 20. It accepted 7014 time points in 305 CPU seconds, or 1526 CPU seconds a simulated microsecond at a 40 ps step limit. The settling run lasts 100 reference cycles (4 us), so on transistors alone it would take about 102 CPU minutes a corner, well over 30 minutes. The settling run in the `loop` bench therefore uses a behavioural oscillator and dividers fitted at the corner to the oscillator bench (f = f0 + Kint (vint - vint0) + Kp (vp - vbp), fb with a 50 % duty cycle), while the PFD, pump, bias, retiming flop and DAC stay transistors and the logic runs in d_cosim. The `loop` bench prints this in its figures (`kp_mhz_per_v`, `kint_mhz_per_v`). The settling run took 329 CPU seconds in `signoff sim signoff/satloop.toml loop --corner tt` run alone, and 652, 664 and 693 CPU seconds at tt, ss and ff in the CI run, which shared the machine. Each of the four `tran10` runs took about 8 CPU minutes in `signoff sim signoff/satloop.toml tran10 --corner tt`.
+The model runs the same start through `model.loop.settle`, with the fitted pump, Rp, Cp2, vbp impedance and vint pole, and the logic's step schedule. The agreement figure is the largest gap between the transistor and model timing-error trajectories over the run, as a share of the initial error. A factor of 2 in Kp, Icp, Rp or the DAC LSB moves it above 20 % (`tests/test_response.py`).
 
-### 4.2 Whole transistor settling run
+### 4.2 Supply ripple
 
-`make loop-full` runs the settling run with every block as transistors at typical: N = 20, the codes found by the oscillator bench, fb 2 ns late, 100 reference cycles. It was started once, at typical, with the previous form of its start (the PFD not yet cleared before the first edge). It had used 122 CPU minutes without finishing when this README was written, against the timing run's estimate of about 102, because the CI run shared the machine. No result of it is recorded yet, and the run stays open in `signoff/pending`.
+The ripple run in the `blocks` bench holds the bias, the DAC at the N = 20 codes with RL and CL, the pump at rest, the ring, level shifter, buffer with the 1 pF spine and the prescaler, all transistors. It runs twice, without and with a 20 mV peak-to-peak, 100 MHz square on vdd (100 ps edges), started in the middle of a high half so that the RL CL node gets no DC step. Rising spine edges after the ripple starts are paired by index with the ripple-free run, whose edges must agree within 1 ps before the ripple starts. A least-squares straight line in time is fitted to that TIE and removed, which takes out the offset and the mean frequency change that the loop's integral path removes in use. `ripple_tie_ps` is the peak to peak of the rest.
 
-### 4.3 Cold crossing
+### 4.3 Jitter estimate
 
-`make crossing` runs the `blocks` bench at the slow corner, 1.14 V and -40 C. The following figures were printed.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter figure is a model estimate from simulated sensitivities and device noise, never a measured jitter. Twenty-four 2 fC charge kicks on one ring node in one transient, read against a kick-free run, give the ring's impulse sensitivity function, and .noise at 24 operating points over the cycle gives each device's noise current into that node. .noise at the N = 20 codes gives the noise at vp and vint. The modulator is the logic's own dithered sequence at its worst held fraction, the divider, PFD and flop are a kT/C estimate, and the reference is taken at -150 dBc/Hz. The loop model fitted in the same run shapes every source, with the bang-bang gain taken at the timing error that the noise itself gives at the flop. The phase noise by source at ss is drawn by `make noise-plot`.
 
-| Figure | Value |
-|---|---|
-| vint, coarse 0 and fine 0 | 1.138 V |
-| vring, coarse 0 and fine 0 | 0.698 V |
-| vint and vring, coarse 63 and fine 0 | 0.711 V, 0.436 V |
-| vint and vring, coarse 0 and fine 255 | 1.024 V, 0.616 V |
-| band 0 at its fastest codes, at the spine | 470 MHz |
-| band 7 at fine 255, slowest coarse level where the ring runs (24) | 11.7 MHz |
-| smallest band overlap at coarse level 0 | 83 % |
+![Phase noise by source at the slow corner](doc/img/phase_noise_ss.png)
 
-Band 0 cannot pass 500 MHz (or the plan's 550 MHz) at this crossing, because the follower needs 0.44 V of Vgs when cold. The bench stops at the N = 20 code search for that reason. The fix named in `doc/failures.rst` is a regulator with a PMOS pass device, and the case stays open in `signoff/pending`.
+### 4.4 Loop fit and relock
 
-### 4.4 Ring range at the sign-off corners
+The `blocks` bench fits the loop at the corner: Kp at both bands that can lock N = 12 and N = 20, the fine and coarse slopes, Icp at every pump setting with the real bias, Rp and Cp2, vbp's output impedance, RL and CL from AC runs. It writes them to `fit.json` in the run folder, and the margins and ratios are taken at the worst Kp over the lock points, with the integral path at its tracking step (1/4096 LSB a decision, linearised at 3 ps at the flop). The relock figure runs the logic in Icarus around the phase-domain plant (`model/plant.py`) with those parameters, from the N write to the first clk_out edge after which every cycle stays within 0.1 % of 500 MHz.
 
-The `blocks` bench of the same CI run printed the figures below. vint and vring are at the DAC's end codes, with the ring running or stopped. The coarse level is the one that puts band 4 at mid fine code near 387 MHz, and the codes are those the bench found for 300 MHz (N = 12) and 500 MHz (N = 20).
+## 5. Runs kept outside CI
 
-| Figure | tt | ss | ff |
-|---|---|---|---|
-| vint, vring at coarse 0, fine 0 | 1.183 V, 0.819 V | 1.133 V, 0.803 V | 1.222 V, 0.851 V |
-| vint, vring at coarse 63, fine 0 | 0.737 V, 0.496 V | 0.706 V, 0.504 V | 0.766 V, 0.501 V |
-| vint, vring at coarse 0, fine 255 | 1.068 V, 0.729 V | 1.021 V, 0.720 V | 1.107 V, 0.757 V |
-| vint, vring at coarse 63, fine 255 | 0.617 V, 0.428 V | 0.593 V, 0.441 V | 0.640 V, 0.424 V |
-| band 0 at its fastest codes | 1253 MHz | 1105 MHz | 1477 MHz |
-| band 7 at its slowest codes | 25.1 MHz | 35.0 MHz | 34.4 MHz |
-| coarse level | 23 | 17 | 36 |
-| band 0 and band 7 at mid fine code | 716, 255 MHz | 732, 242 MHz | 669, 258 MHz |
-| N = 12: band, fine code | 6, 119 | 6, 83 | 6, 124 |
-| N = 20: band, fine code | 2, 165 | 2, 170 | 2, 140 |
-| fine range in frequency, N = 20 band | 1.56 | 1.42 | 1.77 |
-| fine LSB at 500 MHz | 0.913 MHz (0.18 %) | 0.724 MHz (0.14 %) | 1.125 MHz (0.23 %) |
-| Kp and Kint at 500 MHz (loop bench fit) | 0.498, 1.95 GHz/V | 0.335, 1.62 GHz/V | 0.589, 2.30 GHz/V |
+The runs below are make targets. Their figures are from the schematic (transistor netlists with junction areas and estimated wire loads) or the model, as each says, and each names its target and corner.
 
-The fine range meets the plan's 1.32 at every corner, but the fine LSB exceeds the plan's 0.17 % at tt and ff, so the fine DAC's full scale will be narrowed when the model is fitted to these figures. The first-cut pump values (Rp 4.36 kohm, Cp2 7.1 pF) came from `python3 -m model.sizing` with the tt gains above, which gives a crossover of 1.0 MHz and a phase margin of 71 degrees at N = 12 and N = 20 (model, printed only). The model does not yet include the output resistance of vbp (1.2 to 1.6 kohm with 110 pF), which shows as a 15 % overshoot in the settling run.
+### 5.1 Timing run and the form of the settling run
 
-## 5. Tools and packages
+`make timing-run` ran the whole loop on transistors with the logic in co-simulation for 200 ns at typical and N = 20, before the logic and ring of this release. It accepted 7014 time points in 305 CPU seconds, or about 1500 CPU seconds a simulated microsecond, so a settling run of several hundred reference cycles on transistors alone would take hours a corner. That is why the `loop` bench uses the behavioural oscillator and dividers of section 4.1, and why `tran10` stands for the transistors. The timing run has not been repeated on the present design.
 
-ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim through `ivlng`), Yosys with `read_slang` and the `signoff` tool are used where they are installed. The Python packages are in `requirements.txt` (NumPy, SciPy, Matplotlib, pytest), installed by pip.
+### 5.2 Whole transistor settling run
+
+`make loop-full` runs the settling run with every block as transistors at typical. It has not finished once, so no result is recorded and the run stays open in `signoff/pending`.
+
+### 5.3 Crossings
+
+The specification's ranges allow four crossings beyond the sign-off corners. `make crossings` runs the `blocks` bench there and `make block-crossings` the block benches. The figures below were printed by one run of each (schematic). The design ran these before the last changes to the pump, detector and loop sizing, so the pump and detector figures are of the earlier netlists.
+
+| Figure | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | ss, bcs passives | ff, wcs passives |
+|---|---|---|---|---|
+| band 0 at its fastest codes | 681 MHz | 1942 MHz | 1389 MHz | 1544 MHz |
+| band 7 at its slowest codes | 10.4 MHz | 351 MHz (misses 300 MHz) | 61.6 MHz | 46.6 MHz |
+| vring at code 0 | 0.732 V | 0.715 V | 0.798 V | 0.774 V |
+| ripple TIE | 27.6 ps (misses 25 ps) | not reached | 19.7 ps | 12.7 ps |
+| PFD reset pulse | 260.4 ps | 197.9 ps | 269.0 ps | 161.8 ps |
+| retime threshold from balance | 1.6 ps | 1.6 ps | 57.8 ps (misses 20 ps) | 4.7 ps |
+| pump mismatch over its window | 4.15 % | 28.6 % (misses 5 %) | 137 % (misses 5 %) | 2.43 % |
+| DAC least step | -0.009 LSB | -0.043 LSB | -0.008 LSB | not run |
+| spine duty, highest | 55.7 % (misses 55 %) | 50.8 % | 51.6 % | not run |
+| bias start-up | 99.68 % | 99.91 % | 99.96 % | 99.63 % |
+
+At ff, 1.14 V and 125 C the isolated follower keeps vring within about 80 mV of vint, so band 7 cannot reach down to 300 MHz and the `blocks` bench stops at the N = 12 code search. The misses stand in `signoff/pending` under `crossings`.
+
+### 5.4 Relock over every N step
+
+`make relock-all CORNER=tt` runs relock for all 72 ordered N steps with the logic around the plant, at the typical case ladder. It printed 11.0 us (14 to 17) to 33.6 us (20 to 12), 17.0 us on average (model, before the loop tracked at 1/4096 LSB). No step meets 10 us yet.
+
+## 6. Tools and packages
+
+ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim through `ivlng`, and the logic bench), Verilator for lint, Yosys with `read_slang` and the `signoff` tool are used where they are installed. The Python packages are in `requirements.txt` (NumPy, SciPy, Matplotlib, pytest and cocotb), installed by pip.
 
 | Folder | Contents |
 |---|---|
 | spice/ | one leaf block a file, and the top level `satloop.sp` that the benches include |
-| benches/ | block decks, the command bench and its run helpers |
-| rtl/ | the integral-path logic and its d_cosim wrapper |
-| model/ | the phase-domain loop model and first-cut sizing |
-| meas/ | measurement code for edges, frequency, phase error, lock cycles and power |
-| tests/ | pytest tests, the logic testbench, and test inputs in `tests/cases/` |
-| doc/ | design review table, design failures, plots |
+| benches/ | block decks, the command bench, the logic bench and their run helpers |
+| rtl/ | the loop logic and its d_cosim wrapper |
+| model/ | the phase-domain loop model, the plant, the noise model and the sizing search |
+| meas/ | measurement code for edges, phase error, lock cycles, power, TIE, jitter, relock and model agreement |
+| tests/ | pytest tests, the logic testbenches, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
+| doc/ | logic datasheet, logic bench, ring floorplan, design review, design failures, attempts and plots |
