@@ -47,9 +47,9 @@ The table below gives every row of `signoff/satloop.toml` at each corner. The `b
 | dac_monotonic, least fine step over 20 samples | at least -0.5 LSB | -0.057 LSB worst | | | dac, schematic |
 | lock_typical and lock_corners, cycles within 100 ps at the end | at least 50 | 61 | 58 | 53 | loop, schematic blocks with behavioural oscillator and dividers |
 | model_agreement, largest gap as a share of the step | at most 20 % | 7.5 % | 20.9 %, missed | 17.2 % | loop, model against that run |
-| count_right, cycles whose ring count is not N | 0 | TT_COUNT | SS_COUNT | FF_COUNT | tran10, schematic |
-| correction_sign, runs with a wrong pump or decision sign | 0 | TT_SIGN | SS_SIGN | FF_SIGN | tran10, schematic |
-| power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | TT_POWER | | | tran10, schematic |
+| count_right, cycles whose ring count is not N | 0 | 0 | 0 | 0 | tran10, schematic |
+| correction_sign, runs with a wrong pump or decision sign | 0 | 0 | 2, missed | 0 | tran10, schematic |
+| power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 3.14 mW | (2.75 mW) | (3.49 mW) | tran10, schematic |
 | logic_bench, failed checks | 0 | 1, missed | | | logic, RTL around the model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
 | pfd_reset_pulse | 150 to 300 ps | 203.6 ps | 271.9 ps | 159.0 ps | pfd, schematic |
