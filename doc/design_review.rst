@@ -231,10 +231,9 @@ from its measured figures. The findings are listed in the following table.
      - minor
      - Offsets of 100 ps and 20 ps of each sign are added, and power comes from
        a zero-offset run in lock.
-     - tran10 (count_right, correction_sign, power). The 20 ps runs show the
-       detector and pump balancing about 33 ps late at the pins, so
-       correction_sign stands in signoff/pending
-       (doc/attempts/correction_sign.rst).
+     - tran10 (count_right, correction_sign, power). Two of the 20 ps runs at
+       ss have a wrong sign (tt and ff have none), so correction_sign stands in
+       signoff/pending (doc/attempts/correction_sign.rst).
    * - F8
      - Each bench repeats the coarse sweep, band ladder and code search, and
        tran10 adds two 130 ns pre-runs.

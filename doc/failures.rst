@@ -287,7 +287,9 @@ The failures below were met when the blocks were first put together.
        bench's balance within 7 ps of zero at every corner, but moved the
        balance at the pins to about 27 ps early, because ref also carries the
        retiming flop's clock and crosses mid-supply 16 to 23 ps after fb.
-       The attempts record for correction_sign has the figures.
+       The attempts record for correction_sign has the figures. With Rp at
+       3.13 kohm the 20 ps runs at tt and ff have the right sign, and two
+       at ss do not (tran10 in the CI run of the merged design).
    * - model fit, rur_n20
      - The first-cut pump (Rp 4.36 kohm, Cp2 7.1 pF, 6 uA unit) was sized at
        typical with Kp from the N = 20 code alone and a stiff vbp. Fitted at
