@@ -73,7 +73,7 @@ make lock
 make test
 ```
 
-`bash .ci/run` installs the Python packages, runs the tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall and CPU time. CI_TIME_SENTENCE
+`bash .ci/run` installs the Python packages, runs the tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall and CPU time. A run on a fresh clone of commit cf029c7 took 3746 s of wall time and 288 CPU minutes on 8 cores. Its `blocks` bench stopped at the ripple run in that run (mended since), so a whole run takes longer, about 70 minutes by the `blocks` bench's own CPU figures, over the 60 minutes aimed at. The `tran10` bench (about 2700 CPU seconds a corner) and the fault that reruns the `blocks` bench at every corner take most of it.
 
 ## 3. Sign-off
 
