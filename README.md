@@ -23,7 +23,7 @@ The follower sits in an isolated p-well tied to vring, with its drain fed throug
 
 ## 1. Results
 
-The table below gives every row of `signoff/satloop.toml` at each corner. The `blocks` figures come from `signoff sim signoff/satloop.toml blocks` at commit f2e9847, and the other benches' from a run of `bash .ci/run` on a fresh clone of commit cf029c7, the same circuits and logic (that run's `blocks` bench stopped at the ripple run on a renamed helper, mended in f2e9847). "Schematic" means the transistor netlists with junction areas and estimated wire loads (the ring's from its floorplan), and "model" the phase-domain model fitted to them at the corner. Limits are the specification's, or the plan's for the project's own block rows. A row marked "missed" stands in `signoff/pending` with its reason.
+The table below gives every row of `signoff/satloop.toml` at each corner. The `blocks` figures come from `signoff sim signoff/satloop.toml blocks` at commit f2e9847, and the other benches' from a run of `bash .ci/run` on a fresh clone of commit cf029c7, the same circuits and logic (that run's `blocks` bench stopped at the ripple run on a renamed helper, mended in f2e9847). "Schematic" means the transistor netlists with junction areas and estimated wire loads (the ring's from its floorplan), and "model" the phase-domain model fitted to them at the corner. Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. A row marked "missed" stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
