@@ -17,7 +17,6 @@ import oscillator
 import spicerun
 from meas import jitter, waveform
 from model import noise as noise_model
-from model import sizing
 
 TITLE_NOISE = "satloop noise bench"
 
@@ -402,15 +401,3 @@ def jitter_figures(env, params, codes, write_curves=True):
     if write_curves:
         noise_model.write_curves(os.path.join(env["SIGNOFF_DIR"], "phase_noise_n20.txt"), result)
     return result
-
-
-
-def interim_params(codes):
-    """Loop dict from the bench's own figures, for use until fitted parameters exist.
-
-    K_lsb is the measured fine LSB at 500 MHz, Rp and Cp2 the pump netlist's
-    values, and Kp is left out, so jitter_figures measures it at the codes.
-    """
-    params = sizing.load_params({"K_lsb": codes["lsb_mhz"] * 1e6, "Rp": 4.36e3, "Cp2": 7.1e-12})
-    params.pop("Kp", None)
-    return params
