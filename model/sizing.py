@@ -99,13 +99,16 @@ def grid_figures(params, N, Kp, Rp, Cp2, step, iterations=36):
     """
     at = loop.at_n(params, N)
     at.update(Kp=Kp, Rp=Rp, Cp2=Cp2, step=step)
+    return bisect_crossover(at, np.broadcast(Kp, Rp, Cp2, step).shape, 9.0, iterations)
 
+
+def bisect_crossover(at, shape, log_f_high, iterations):
+    """Crossover and margin on a grid, by bisection on log f from 10 kHz up."""
     def gain(log_f):
         return np.abs(loop.open_loop(2j * math.pi * 10 ** log_f, at))
 
-    shape = np.broadcast(Kp, Rp, Cp2, step).shape
     low = np.full(shape, 4.0)
-    high = np.full(shape, 9.0)
+    high = np.full(shape, log_f_high)
     bracketed = (gain(low) > 1) & (gain(high) < 1)
     for _ in range(iterations):
         middle = 0.5 * (low + high)
@@ -114,8 +117,7 @@ def grid_figures(params, N, Kp, Rp, Cp2, step, iterations=36):
         high = np.where(above, high, middle)
 
     f_unity = np.where(bracketed, 10 ** (0.5 * (low + high)), np.nan)
-    margin = 180 + loop.loop_phase_deg(f_unity, at)
-    return f_unity, margin
+    return f_unity, 180 + loop.loop_phase_deg(f_unity, at)
 
 
 # ------------------------------------------------------------------------------
@@ -295,20 +297,7 @@ def corner_search(fits):
 
 def grid_figures_at(at, iterations=40):
     """Crossover and margin of a loop whose Rp, Cp2 and Icp are arrays."""
-    def gain(log_f):
-        return np.abs(loop.open_loop(2j * math.pi * 10 ** log_f, at))
-
-    shape = np.broadcast(at["Rp"], at["Cp2"], at["Icp"]).shape
-    low = np.full(shape, 4.0)
-    high = np.full(shape, 8.0)
-    bracketed = (gain(low) > 1) & (gain(high) < 1)
-    for _ in range(iterations):
-        middle = 0.5 * (low + high)
-        above = gain(middle) > 1
-        low = np.where(above, middle, low)
-        high = np.where(above, high, middle)
-    f_unity = np.where(bracketed, 10 ** (0.5 * (low + high)), np.nan)
-    return f_unity, 180 + loop.loop_phase_deg(f_unity, at)
+    return bisect_crossover(at, np.broadcast(at["Rp"], at["Cp2"], at["Icp"]).shape, 8.0, iterations)
 
 
 def choose_corners(found):
