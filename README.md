@@ -126,7 +126,7 @@ The runs below are make targets. Their figures are from the schematic (transisto
 
 ### 5.2 Whole transistor settling run
 
-`make loop-full` runs the settling run with every block as transistors at typical. It has not finished once, so no result is recorded and the run stays open in `signoff/pending`.
+`make loop-full` runs the loop with every block as transistors at typical and N = 20, from the preset band and DAC codes with fb 2 ns late, for 100 reference cycles. It ran once on commit 7f573b3 (schematic, 3558 CPU seconds, one ngspice thread). The phase error fell from +1.9 ns through zero to -6.7 ns at cycle 15, where the proportional path held the preset's frequency offset, and then returned at about 90 ps a cycle as the integral path stepped vint from 0.903 V to 0.896 V. It crossed zero at cycle 96 and stood at +0.37 ns at cycle 100, so no cycle was yet within 100 ps and lock was not reached within the run. The behavioural settling run of section 4.1 settles its code at cycle 256, so a run long enough to show lock on transistors alone needs about 300 cycles, or about 3 CPU hours, which has not been run. The item stays open in `signoff/pending`.
 
 ### 5.3 Crossings
 
