@@ -92,6 +92,7 @@ def reset_test(workdir):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("cases", nargs="*", help="cocotb case names, all when none")
+    parser.add_argument("--fail-on-miss", action="store_true", help="exit 1 when a case misses")
     arguments = parser.parse_args()
 
     workdir = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
@@ -117,7 +118,7 @@ def main():
         return 2
     print(f"unknown_outputs = {unknown}")
     print(f"cpu_s = {cpu_seconds():.1f}")
-    return 0
+    return 1 if arguments.fail_on_miss and failures else 0
 
 
 if __name__ == "__main__":

@@ -92,7 +92,7 @@ The configuration `signoff/satloop.toml` defines the following benches.
 | spine | the level shifter into the buffer, prescaler and 1 pF spine at 300 and 500 MHz, and at a 0.42 V ring swing |
 | logic | the logic's self-checking bench around the phase-domain plant (cocotb and Icarus) and its Icarus reset test |
 
-The command bench `benches/satloop.py` checks before it simulates that the header loads the corner's models, temperature and supply, and that every leaf cell holds only kit devices and wire-load estimates. It exits non-zero on any failed simulation, so a figure is never a left-over value. The three `[[fault]]` entries are patches under `tests/faults/`: the decision captured on ref's rising edge (row logic_bench), the pump's up dummy switch driven by the wrong phase (row pump_mismatch, 20 samples at tt: 150 to 158 % with it, from `signoff sim signoff/satloop.toml pump --corner tt --samples 20` on a patched copy), and the pump reference diode drawn with one finger instead of four (row rur_n20).
+The command bench `benches/satloop.py` checks before it simulates that the header loads the corner's models, temperature and supply, and that every leaf cell holds only kit devices and wire-load estimates. It exits non-zero on any failed simulation, so a figure is never a left-over value. The three `[[fault]]` entries are patches under `tests/faults/`: the decision captured on ref's rising edge (the logic bench's case fb_at_ref_edge, run alone by `python3 benches/logic.py --fail-on-miss fb_at_ref_edge`, which exits non-zero on a miss; the logic_bench row itself stays open on its relock case, so it cannot judge the fault), the pump's up dummy switch driven by the wrong phase (row pump_mismatch, 20 samples at tt: 150 to 158 % with it, from `signoff sim signoff/satloop.toml pump --corner tt --samples 20` on a patched copy), and the pump reference diode drawn with one finger instead of four (row rur_n20).
 
 ## 4. Methods
 
