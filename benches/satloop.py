@@ -283,34 +283,32 @@ def ten_cycles(env):
     level = coarse_level(env, full_ladder=False)
     codes = {n: codes_for(env, n, level) for n in (12, 20)}
 
-    # Ten counted cycles at 15 ns, a short run to ref's first falling edge
-    # for each offset near lock, and three cycles at zero offset for power.
-    cases = [(n, offset, 10.25) for n in (12, 20) for offset in (15e-9, -15e-9)]
-    cases += [(n, offset, 0.6) for n in (12, 20) for offset in (100e-12, -100e-12, 20e-12, -20e-12)]
-    cases += [(20, 0.0, 3.25)]
+    # the two long runs in lock go first, so the short ones fill in beside them
+    cases = [(n, 0.0) for n in (12, 20)]
+    cases += [(n, sign * size) for n in (12, 20) for size in (15e-9, 100e-12, 20e-12) for sign in (1, -1)]
 
     # two runs at a time: each is one single-threaded ngspice
     with ThreadPoolExecutor(max_workers=2) as pool:
         fb_first = dict(zip((12, 20), pool.map(lambda n: tran10.first_fb_edge(env, codes[n], n), (12, 20))))
         results = list(pool.map(lambda case: tran10.run_case(env, codes[case[0]], case[0], case[1],
-                                                              fb_first[case[0]], case[2]), cases))
+                                                              fb_first[case[0]]), cases))
 
     count_errors = 0
     sign_errors = 0
-    for (n, offset, cycles), result in zip(cases, results):
+    for (n, offset), result in zip(cases, results):
         tag = tran10.case_name(n, offset)
         say("%s_cpu_s" % tag, spicerun.CPU["t10_" + tag])
-        if offset == 0:
-            say("power_mw", result["power_mw"])
-            continue
         say("%s_offset_ps" % tag, result["offset"] * 1e12)
+        if offset == 0:
+            say("%s_count_errors" % tag, result["count_errors"])
+            say("%s_power_mw" % tag, result["power_mw"])
+            count_errors += result["count_errors"]
+            continue
         say("%s_charge_mv" % tag, result["charge_v"] * 1e3)
         say("%s_early" % tag, int(result["early"]))
         say("%s_sign_error" % tag, result["sign_error"])
-        if result["counts"] is not None:
-            say("%s_count_errors" % tag, result["count_errors"])
-        count_errors += result["count_errors"]
         sign_errors += result["sign_error"]
+    say("power_mw", results[cases.index((20, 0.0))]["power_mw"])
     say("count_errors", count_errors)
     say("sign_errors", sign_errors)
 

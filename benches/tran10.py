@@ -1,9 +1,11 @@
 # ==============================================================================
 # tran10.py    Ten reference cycles on transistors alone
 # ==============================================================================
-"""The whole loop as transistors, started in lock with a phase offset, for
-ten reference cycles. The logic's codes are held by DC sources, because no
-code may move in ten cycles at the tracking step."""
+"""The whole loop as transistors. A run started in lock lasts ten reference
+cycles and gives the counts and the power. A run started with a phase offset
+lasts until ref's first falling edge and gives the pump's and the decision's
+sign. The logic's codes are held by DC sources, because no code may move in
+ten cycles at the tracking step."""
 
 import numpy as np
 
@@ -16,6 +18,11 @@ RELEASE = 30e-9
 RREF = 200
 STEP = 40e-12
 PRE_TAIL = 1e-9
+
+# The run in lock is counted over ten reference cycles. A run with an offset
+# ends 4 ns after ref's first falling edge, once the decision has settled.
+LOCK_CYCLES = 10.25
+SHORT_CYCLES = 0.6
 
 # ref reaches its half level 57 ps after its pulse starts: half the 100 ps
 # ramp, and the 200 ohm source into the PFD and retime inputs (measured in
@@ -127,18 +134,24 @@ def case_name(n, offset):
     return "n%d_%s_%s" % (n, "late" if offset > 0 else "early", size)
 
 
-def run_case(env, codes, n, offset, fb_first, cycles=10.25):
-    """offset > 0: fb starts late against ref. A short run (cycles below 1)
-    still reaches ref's first falling edge, where the decision is taken."""
+def run_case(env, codes, n, offset, fb_first):
+    """offset > 0: fb starts late against ref.
+
+    The run in lock (offset 0) lasts LOCK_CYCLES and is counted. A run with
+    an offset stops after SHORT_CYCLES, past ref's first falling edge, where
+    the decision is taken.
+    """
     folder = env["SIGNOFF_DIR"]
     ref_first = fb_first - offset - REF_DELAY
     if ref_first <= 1e-9:
         raise spicerun.SimulationError("fb's first edge at %.1f ns leaves no room for the offset" % (fb_first * 1e9))
     name = "t10_" + case_name(n, offset)
-    stop = ref_first + cycles * T_REF
+    stop = ref_first + (LOCK_CYCLES if offset == 0 else SHORT_CYCLES) * T_REF
     spicerun.run(deck(env, codes, n, ref_first, stop, name), folder, name)
     t, v = waveform.read_wrdata("%s/%s.dat" % (folder, name), RECORD)
-    return analyse(t, v, env["vdd"], n, stop, offset, counted=cycles >= 10)
+    if offset == 0:
+        return analyse_lock(t, v, env["vdd"], n, stop)
+    return analyse_offset(t, v, env["vdd"], offset)
 
 
 def charge_step(t, vp_vbp, first, last):
@@ -158,13 +171,12 @@ def charge_step(t, vp_vbp, first, last):
     return float(np.interp(after, t, vp_vbp)) - level - slope * (after - before)
 
 
-def analyse(t, v, vdd, n, stop, requested, counted=True):
-    """Counts, pump charge and decision of a run started with the requested offset.
+# ------------------------------------------------------------------------------
+# analysis
+# ------------------------------------------------------------------------------
 
-    A run that is not counted is a short one, judged on sign alone. A run whose
-    offset landed off by more than half the requested one, or on the other
-    side, counts as a sign error, because its sign cannot be judged.
-    """
+def first_edges(t, v, vdd):
+    """Rising edges of ref, fb and clk_out, and ref's falls after its first rise."""
     half = vdd / 2
     ref_rise = waveform.edges(t, v["v(ref)"], half, "rise")
     ref_fall = waveform.edges(t, v["v(ref)"], half, "fall")
@@ -175,40 +187,48 @@ def analyse(t, v, vdd, n, stop, requested, counted=True):
     ref_fall = ref_fall[ref_fall > ref_rise[0]]
     if len(ref_fall) < 1:
         raise spicerun.SimulationError("ten-cycle run ends before ref's first falling edge")
-    if counted and len(ref_rise) < 10:
-        raise spicerun.SimulationError("ten-cycle run: %d ref edges" % len(ref_rise))
-
-    # ring cycles in each feedback cycle
-    count_errors = 0
-    counts = None
-    if counted:
-        if len(fb_rise) < 2:
-            raise spicerun.SimulationError("ten-cycle run: %d fb edges" % len(fb_rise))
-        counts = waveform.cycle_counts(fb_rise, clk_rise)
-        count_errors = int(sum(1 for c in counts if c != n))
-        if len(counts) < 8:
-            count_errors += 8 - len(counts)
-
-    # the offset reached, then pump charge and decision in the first cycle
     nearest = fb_rise[np.argmin(np.abs(fb_rise - ref_rise[0]))]
+    return ref_rise, ref_fall, fb_rise, clk_rise, nearest
+
+
+def analyse_lock(t, v, vdd, n, stop):
+    """Ring cycle counts and supply power of a run started in lock.
+
+    Every feedback cycle whose count is not N is an error, and so is every
+    count short of eight. Power is taken over the whole reference cycles
+    from ref's first rising edge.
+    """
+    ref_rise, _, fb_rise, clk_rise, nearest = first_edges(t, v, vdd)
+    if len(ref_rise) < 10:
+        raise spicerun.SimulationError("ten-cycle run: %d ref edges" % len(ref_rise))
+    if len(fb_rise) < 2:
+        raise spicerun.SimulationError("ten-cycle run: %d fb edges" % len(fb_rise))
+    counts = waveform.cycle_counts(fb_rise, clk_rise)
+    count_errors = int(sum(1 for c in counts if c != n)) + max(0, 8 - len(counts))
+
+    # the run ends where ngspice stopped, which may round the requested stop
+    cycles = int((min(stop, t[-1]) - ref_rise[0]) // T_REF)
+    if cycles < 1:
+        raise spicerun.SimulationError("the run in lock holds no whole reference cycle")
+    power = waveform.average_power(t, v["i(vsup)"], vdd, ref_rise[0], ref_rise[0] + cycles * T_REF)
+    return dict(counts=counts, count_errors=count_errors, offset=nearest - ref_rise[0], power_mw=power * 1e3)
+
+
+def analyse_offset(t, v, vdd, requested):
+    """Pump charge and decision in the first cycle of a run started with the requested offset.
+
+    A run whose offset landed off by more than half the requested one, or on
+    the other side, counts as a sign error, because its sign cannot be judged.
+    """
+    if requested == 0:
+        raise spicerun.SimulationError("a run at zero offset has no sign to judge")
+    ref_rise, ref_fall, _, _, nearest = first_edges(t, v, vdd)
     offset = nearest - ref_rise[0]
     charge = charge_step(t, v["v(xdut.vp)"] - v["v(xdut.vbp)"], min(ref_rise[0], nearest),
                          max(ref_rise[0], nearest))
-    decision = float(np.interp(ref_fall[0], t, v["v(early)"])) > half
-    result = dict(count_errors=count_errors, counts=counts, offset=offset, charge_v=charge, early=decision,
-                  sign_error=0, power_mw=None)
-    if requested == 0:
-        if counted:
-            raise spicerun.SimulationError("a run at zero offset is a short power run")
-        # the run ends where ngspice stopped, which may round the requested stop
-        cycles = int((min(stop, t[-1]) - ref_rise[0]) // T_REF)
-        if cycles < 1:
-            raise spicerun.SimulationError("the power run holds no whole reference cycle")
-        result["power_mw"] = waveform.average_power(t, v["i(vsup)"], vdd, ref_rise[0],
-                                                    ref_rise[0] + cycles * T_REF) * 1e3
-        return result
+    decision = float(np.interp(ref_fall[0], t, v["v(early)"])) > vdd / 2
     landed = offset * requested > 0 and abs(offset - requested) <= 0.5 * abs(requested)
     charge_right = (charge > 0) == (requested > 0)
     decision_right = decision == (requested < 0)
-    result["sign_error"] = int(not (charge_right and decision_right and landed))
-    return result
+    return dict(offset=offset, charge_v=charge, early=decision,
+                sign_error=int(not (charge_right and decision_right and landed)))

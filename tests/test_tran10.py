@@ -45,96 +45,135 @@ def waves(n=20, offset=2e-9, early=None, charge=None, drop_clk=None, cycles=10.2
     return t, v, stop
 
 
-@pytest.mark.parametrize("n, offset", [(12, 15e-9), (12, -15e-9), (20, 15e-9), (20, -15e-9)])
-def test_right_count_and_sign(n, offset):
-    t, v, stop = waves(n, offset)
-    result = tran10.analyse(t, v, VDD, n, stop, offset)
+# ------------------------------------------------------------------------------
+# run in lock: counts and power
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("n", [12, 20])
+def test_right_count_in_lock(n):
+    t, v, stop = waves(n, 0.0)
+    result = tran10.analyse_lock(t, v, VDD, n, stop)
     assert result["count_errors"] == 0
-    assert result["sign_error"] == 0
-    assert result["offset"] == pytest.approx(offset, abs=2 * STEP)
-
-
-@pytest.mark.parametrize("offset", [100e-12, -100e-12, 20e-12, -20e-12])
-def test_short_run_near_lock_is_judged_on_sign(offset):
-    t, v, stop = waves(20, offset, cycles=0.6)
-    result = tran10.analyse(t, v, VDD, 20, stop, offset, counted=False)
-    assert result["counts"] is None
-    assert result["sign_error"] == 0
-    assert result["offset"] == pytest.approx(offset, abs=1e-12)
-
-
-@pytest.mark.parametrize("offset", [100e-12, -100e-12, 20e-12, -20e-12])
-def test_short_run_with_a_swapped_decision_or_charge_fails(offset):
-    t, v, stop = waves(20, offset, early=offset > 0, cycles=0.6)
-    assert tran10.analyse(t, v, VDD, 20, stop, offset, counted=False)["sign_error"] == 1
-    t, v, stop = waves(20, offset, charge=-0.0001 if offset > 0 else 0.0001, cycles=0.6)
-    assert tran10.analyse(t, v, VDD, 20, stop, offset, counted=False)["sign_error"] == 1
-
-
-def test_short_run_that_missed_its_offset_fails():
-    t, v, stop = waves(20, 45e-12, cycles=0.6)
-    assert tran10.analyse(t, v, VDD, 20, stop, 20e-12, counted=False)["sign_error"] == 1
-    t, v, stop = waves(20, -20e-12, cycles=0.6)
-    assert tran10.analyse(t, v, VDD, 20, stop, 20e-12, counted=False)["sign_error"] == 1
-
-
-def test_power_from_the_zero_offset_run():
-    t, v, stop = waves(20, 0.0, cycles=3.25)
-    result = tran10.analyse(t, v, VDD, 20, stop, 0.0, counted=False)
-    assert result["power_mw"] == pytest.approx(2.4, rel=1e-6)
-    assert tran10.analyse(t, v, VDD, 20, stop + 1e-15, 0.0, counted=False)["power_mw"] == pytest.approx(2.4, rel=1e-6)
-
-
-def test_power_is_taken_over_whole_cycles_only():
-    t, v, stop = waves(20, 0.0, cycles=3.25)
-    ref_first = 50e-9
-    v["i(vsup)"] = np.where(t > ref_first + 3 * T_REF, -1.0, v["i(vsup)"])
-    assert tran10.analyse(t, v, VDD, 20, stop, 0.0, counted=False)["power_mw"] == pytest.approx(2.4, rel=1e-3)
-
-
-def test_offset_runs_give_no_power():
-    t, v, stop = waves()
-    assert tran10.analyse(t, v, VDD, 20, stop, 2e-9)["power_mw"] is None
+    assert len(result["counts"]) == 10
+    assert result["offset"] == pytest.approx(0.0, abs=2 * STEP)
 
 
 def test_wrong_count_is_found():
-    t, v, stop = waves(20, 15e-9, drop_clk=200e-9)
-    assert tran10.analyse(t, v, VDD, 20, stop, 15e-9)["count_errors"] == 1
-    t, v, stop = waves(20, 15e-9)
-    assert tran10.analyse(t, v, VDD, 10, stop, 15e-9)["count_errors"] > 0
+    t, v, stop = waves(20, 0.0, drop_clk=199e-9)
+    assert tran10.analyse_lock(t, v, VDD, 20, stop)["count_errors"] == 1
+    t, v, stop = waves(20, 0.0)
+    assert tran10.analyse_lock(t, v, VDD, 10, stop)["count_errors"] == 10
+
+
+def test_too_few_counts_are_errors():
+    t, v, stop = waves(20, 0.0)
+    v["v(fb)"] = np.where(t > 250e-9, 0.0, v["v(fb)"])
+    result = tran10.analyse_lock(t, v, VDD, 20, stop)
+    assert len(result["counts"]) == 5
+    assert result["count_errors"] == 3
 
 
 def test_counted_run_that_stopped_short_fails():
-    t, v, stop = waves(20, 15e-9, cycles=3.25)
+    t, v, stop = waves(20, 0.0, cycles=3.25)
     with pytest.raises(spicerun.SimulationError):
-        tran10.analyse(t, v, VDD, 20, stop, 15e-9)
+        tran10.analyse_lock(t, v, VDD, 20, stop)
 
 
-@pytest.mark.parametrize("offset", [15e-9, -15e-9])
+def test_power_in_lock():
+    t, v, stop = waves(20, 0.0)
+    assert tran10.analyse_lock(t, v, VDD, 20, stop)["power_mw"] == pytest.approx(2.4, rel=1e-6)
+    assert tran10.analyse_lock(t, v, VDD, 20, stop + 1e-15)["power_mw"] == pytest.approx(2.4, rel=1e-6)
+
+
+def test_power_is_taken_over_whole_cycles_only():
+    t, v, stop = waves(20, 0.0)
+    ref_first = 50e-9
+    v["i(vsup)"] = np.where(t > ref_first + 10 * T_REF, -1.0, v["i(vsup)"])
+    v["i(vsup)"] = np.where(t < ref_first, -1.0, v["i(vsup)"])
+    assert tran10.analyse_lock(t, v, VDD, 20, stop)["power_mw"] == pytest.approx(2.4, rel=1e-3)
+
+
+def test_power_has_the_supply_sign():
+    t, v, stop = waves(20, 0.0)
+    v["i(vsup)"] = -v["i(vsup)"]
+    assert tran10.analyse_lock(t, v, VDD, 20, stop)["power_mw"] == pytest.approx(-2.4, rel=1e-6)
+
+
+# ------------------------------------------------------------------------------
+# short runs with an offset: sign alone
+# ------------------------------------------------------------------------------
+
+OFFSETS = [15e-9, -15e-9, 100e-12, -100e-12, 20e-12, -20e-12]
+
+
+@pytest.mark.parametrize("n", [12, 20])
+@pytest.mark.parametrize("offset", OFFSETS)
+def test_short_run_is_judged_on_sign(n, offset):
+    t, v, stop = waves(n, offset, cycles=tran10.SHORT_CYCLES)
+    result = tran10.analyse_offset(t, v, VDD, offset)
+    assert result["sign_error"] == 0
+    assert result["early"] == (offset < 0)
+    assert result["charge_v"] * offset > 0
+    assert result["offset"] == pytest.approx(offset, abs=2 * STEP)
+
+
+@pytest.mark.parametrize("offset", OFFSETS)
 def test_swapped_decision_is_a_sign_error(offset):
-    t, v, stop = waves(20, offset, early=offset > 0)
-    assert tran10.analyse(t, v, VDD, 20, stop, offset)["sign_error"] == 1
+    t, v, stop = waves(20, offset, early=offset > 0, cycles=tran10.SHORT_CYCLES)
+    assert tran10.analyse_offset(t, v, VDD, offset)["sign_error"] == 1
 
 
-@pytest.mark.parametrize("offset", [15e-9, -15e-9])
+@pytest.mark.parametrize("offset", OFFSETS)
 def test_swapped_pump_charge_is_a_sign_error(offset):
-    t, v, stop = waves(20, offset, charge=-0.01 if offset > 0 else 0.01)
-    assert tran10.analyse(t, v, VDD, 20, stop, offset)["sign_error"] == 1
+    t, v, stop = waves(20, offset, charge=-0.0001 if offset > 0 else 0.0001, cycles=tran10.SHORT_CYCLES)
+    assert tran10.analyse_offset(t, v, VDD, offset)["sign_error"] == 1
+
+
+def test_decision_is_read_at_refs_falling_edge():
+    offset = 15e-9
+    t, v, stop = waves(20, offset, cycles=tran10.SHORT_CYCLES)
+    ref_fall = 50e-9 + T_REF / 2
+    v["v(early)"] = np.where(t < ref_fall - 1e-9, VDD, 0.0)
+    assert tran10.analyse_offset(t, v, VDD, offset)["sign_error"] == 0
+    v["v(early)"] = np.where(t < ref_fall + 1e-9, 0.0, VDD)
+    assert tran10.analyse_offset(t, v, VDD, offset)["sign_error"] == 0
+    v["v(early)"] = np.where(t < ref_fall - 1e-9, 0.0, VDD)
+    assert tran10.analyse_offset(t, v, VDD, offset)["sign_error"] == 1
 
 
 def test_offset_that_did_not_land_is_a_sign_error():
-    t, v, stop = waves(20, 1e-9)
-    assert tran10.analyse(t, v, VDD, 20, stop, 15e-9)["sign_error"] == 1
+    t, v, stop = waves(20, 1e-9, cycles=tran10.SHORT_CYCLES)
+    assert tran10.analyse_offset(t, v, VDD, 15e-9)["sign_error"] == 1
+    t, v, stop = waves(20, 45e-12, cycles=tran10.SHORT_CYCLES)
+    assert tran10.analyse_offset(t, v, VDD, 20e-12)["sign_error"] == 1
+    t, v, stop = waves(20, -20e-12, cycles=tran10.SHORT_CYCLES)
+    assert tran10.analyse_offset(t, v, VDD, 20e-12)["sign_error"] == 1
+
+
+def test_zero_offset_has_no_sign():
+    t, v, stop = waves(20, 0.0, cycles=tran10.SHORT_CYCLES)
+    with pytest.raises(spicerun.SimulationError):
+        tran10.analyse_offset(t, v, VDD, 0.0)
 
 
 def test_missing_edges_fail():
-    t, v, stop = waves()
+    t, v, stop = waves(20, 0.0)
     v["v(fb)"] = 0.0 * t
     with pytest.raises(spicerun.SimulationError):
-        tran10.analyse(t, v, VDD, 20, stop, 2e-9)
+        tran10.analyse_lock(t, v, VDD, 20, stop)
+    t, v, stop = waves(20, 2e-9, cycles=tran10.SHORT_CYCLES)
+    v["v(fb)"] = 0.0 * t
+    with pytest.raises(spicerun.SimulationError):
+        tran10.analyse_offset(t, v, VDD, 2e-9)
     t, v, stop = waves(20, 20e-12, cycles=0.3)
     with pytest.raises(spicerun.SimulationError):
-        tran10.analyse(t, v, VDD, 20, stop, 20e-12, counted=False)
+        tran10.analyse_offset(t, v, VDD, 20e-12)
+
+
+def test_run_that_ends_inside_the_pump_pulse_fails():
+    t, v, stop = waves(20, 15e-9, cycles=0.3)
+    with pytest.raises(spicerun.SimulationError):
+        tran10.analyse_offset(t, v, VDD, 15e-9)
 
 
 @pytest.mark.parametrize("offset, name", [(15e-9, "n20_late_15ns"), (-100e-12, "n20_early_100ps"),
