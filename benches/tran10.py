@@ -20,9 +20,9 @@ STEP = 40e-12
 PRE_TAIL = 1e-9
 
 # The run in lock is counted over ten reference cycles. A run with an offset
-# ends 4 ns after ref's first falling edge, once the decision has settled.
+# ends 1 ns after ref's first falling edge, where the decision is read.
 LOCK_CYCLES = 10.25
-SHORT_CYCLES = 0.6
+SHORT_CYCLES = 0.525
 
 # ref reaches its half level 57 ps after its pulse starts: half the 100 ps
 # ramp, and the 200 ohm source into the PFD and retime inputs (measured in
@@ -61,7 +61,17 @@ def code_sources(codes, n, vdd):
     return ["v%s %s 0 %g" % (name, name, vdd * value) for name, value in bits.items()]
 
 
-def deck(env, codes, n, ref_first, stop, name, control=None):
+def lock_step(n):
+    """Largest step of the run in lock: 50 steps a ring cycle at N x 25 MHz.
+
+    Only the counts and the power come from that run. The runs with an
+    offset keep STEP at every N, because their signs are read within
+    picoseconds of the balance point.
+    """
+    return T_REF / n / 50
+
+
+def deck(env, codes, n, ref_first, stop, name, control=None, step=STEP):
     vdd = env["vdd"]
     ports = ("ref clk_out early fb f0 f1 f2 f3 f4 f5 f6 f7 c0 c1 c2 c3 c4 c5 band0 band1 band2 "
              "isel0 isel1 isel2 p0 p1 p2 p3 s gate_en div_rstb vdd 0")
@@ -82,7 +92,7 @@ def deck(env, codes, n, ref_first, stop, name, control=None):
              ".option method=trap"]
     lines += code_sources(codes, n, vdd)
     if control is None:
-        control = ["tran %.4gp %.6gn 0 %.4gp" % (STEP * 1e12, stop * 1e9, STEP * 1e12)]
+        control = ["tran %.4gp %.6gn 0 %.4gp" % (step * 1e12, stop * 1e9, step * 1e12)]
     lines += [".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -146,8 +156,13 @@ def run_case(env, codes, n, offset, fb_first):
     if ref_first <= 1e-9:
         raise spicerun.SimulationError("fb's first edge at %.1f ns leaves no room for the offset" % (fb_first * 1e9))
     name = "t10_" + case_name(n, offset)
-    stop = ref_first + (LOCK_CYCLES if offset == 0 else SHORT_CYCLES) * T_REF
-    spicerun.run(deck(env, codes, n, ref_first, stop, name), folder, name)
+    if offset == 0:
+        stop = ref_first + LOCK_CYCLES * T_REF
+        text = deck(env, codes, n, ref_first, stop, name, step=lock_step(n))
+    else:
+        stop = ref_first + SHORT_CYCLES * T_REF
+        text = deck(env, codes, n, ref_first, stop, name)
+    spicerun.run(text, folder, name)
     t, v = waveform.read_wrdata("%s/%s.dat" % (folder, name), RECORD)
     if offset == 0:
         return analyse_lock(t, v, env["vdd"], n, stop)

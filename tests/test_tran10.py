@@ -191,3 +191,8 @@ def test_charge_step_takes_out_the_trend_before_the_pulse():
     assert tran10.charge_step(t, trend - step, 30e-9, 30.02e-9) == pytest.approx(0.15e-3, abs=1e-6)
     with pytest.raises(spicerun.SimulationError):
         tran10.charge_step(t, trend + step, 30e-9, 59.5e-9)
+
+
+def test_lock_step_is_fifty_steps_a_ring_cycle():
+    assert tran10.lock_step(20) == pytest.approx(40e-12, rel=1e-9)
+    assert tran10.lock_step(12) == pytest.approx(1 / 300e6 / 50, rel=1e-9)
