@@ -287,8 +287,10 @@ def ten_cycles(env):
     cases = [(n, 0.0) for n in (12, 20)]
     cases += [(n, sign * size) for n in (12, 20) for size in (15e-9, 100e-12, 20e-12) for sign in (1, -1)]
 
-    # two runs at a time: each is one single-threaded ngspice
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # Three single-threaded runs at a time. The run in lock at N = 20 takes a
+    # third of the bench's CPU time, so a third worker brings the bench's wall
+    # time down to about that run's.
+    with ThreadPoolExecutor(max_workers=3) as pool:
         fb_first = dict(zip((12, 20), pool.map(lambda n: tran10.first_fb_edge(env, codes[n], n), (12, 20))))
         results = list(pool.map(lambda case: tran10.run_case(env, codes[case[0]], case[0], case[1],
                                                               fb_first[case[0]]), cases))
