@@ -85,7 +85,7 @@ The configuration `signoff/satloop.toml` defines the following benches.
 |---|---|
 | blocks | bias start-up, the ring's end frequencies, the divider's top frequency, the coarse level, band ladder and codes for N = 12 and 20, the loop fit with the margins and ratios, the relock from the fitted plant with the logic in Icarus, the supply-ripple run and the jitter estimate |
 | loop | the code search at N = 20, the ring's gains, the settling run with the logic in co-simulation, and its comparison with the model |
-| tran10 | the whole loop on transistors alone at N = 12 and 20, started in lock with fb 15 ns, 100 ps and 20 ps late and early, and a run at zero offset for the power |
+| tran10 | the whole loop on transistors alone at N = 12 and 20: ten reference cycles started in lock at zero offset give the ring counts and the power, and a run to ref's first falling edge with fb 15 ns, 100 ps and 20 ps late and early gives the pump's and the decision's sign |
 | pump | pump currents over the corner's own window, vbp plus and minus Icp Rp, with the real bias, and 20 fixed-seed mismatch samples at tt |
 | dac | every one of the 255 fine steps with the real bias, and 20 fixed-seed mismatch samples at tt |
 | pfd | the detector driving the real pump at offsets of 0, 5, 10 and 20 ps of either sign, and the retiming flop's threshold |
