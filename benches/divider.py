@@ -7,8 +7,8 @@ vring, clocks the prescaler and counter on clk_int with the buffer and its
 level shifter has settled is N input periods, at N = 20 and N = 12."""
 
 import os
-import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -79,13 +79,15 @@ def divides(cycles, n):
 def top_frequency(passes, f_ring, steps=STEPS, span=SPAN):
     """Highest frequency that passes, by bisection around the ring's top.
 
-    The ring's own top frequency is tried first. The search then runs between
-    it and span times it, or between it divided by span and it when it fails.
+    The top of the span, span times the ring's top, is tried first and ends
+    the search when it passes, because the bisection already takes a divider
+    that passes at one frequency to pass below it. Otherwise the ring's top is
+    tried, and the search runs up from it or down to it divided by span.
     Returns the highest frequency found to pass, or 0 when none did."""
+    if passes(f_ring * span):
+        return f_ring * span
     if passes(f_ring):
         low, high = f_ring, f_ring * span
-        if passes(high):
-            return high
     else:
         low, high = f_ring / span, f_ring
         if not passes(low):
@@ -102,23 +104,24 @@ def top_frequency(passes, f_ring, steps=STEPS, span=SPAN):
 def headroom(env, f_ring_mhz, vring):
     """Top frequency and headroom over the ring's top, and the runs it took."""
     runs = []
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
 
+    def divides_at(f_hz, n, name):
+        deck = spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                                deck_body(f_hz, vring, n, env["vdd"], name))
+        spicerun.run(deck, env["SIGNOFF_DIR"], name)
+        t, v = waveform.read_wrdata(os.path.join(env["SIGNOFF_DIR"], name + ".dat"), ["v(fb)"])
+        return divides(cycle_counts(t, v["v(fb)"], f_hz, env["vdd"]), n)
+
+    # both ratios at once, each one single-threaded ngspice
     def passes(f_hz):
-        for n in RATIOS:
-            name = "divider_%d_n%d" % (len(runs), n)
-            deck = spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                                    deck_body(f_hz, vring, n, env["vdd"], name))
-            spicerun.run(deck, env["SIGNOFF_DIR"], name)
-            runs.append(name)
-            t, v = waveform.read_wrdata(os.path.join(env["SIGNOFF_DIR"], name + ".dat"), ["v(fb)"])
-            cycles = cycle_counts(t, v["v(fb)"], f_hz, env["vdd"])
-            if not divides(cycles, n):
-                return False
-        return True
+        names = ["divider_%d_n%d" % (len(runs) + k, n) for k, n in enumerate(RATIOS)]
+        runs.extend(names)
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            results = list(pool.map(lambda job: divides_at(f_hz, *job), zip(RATIOS, names)))
+        return all(results)
 
     top = top_frequency(passes, f_ring_mhz * 1e6)
-    seconds = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    seconds = sum(spicerun.CPU[name] for name in runs)
     return dict(top_mhz=top / 1e6, headroom_pct=100.0 * (top / (f_ring_mhz * 1e6) - 1.0),
                 runs=len(runs), cpu_s=seconds)
 

@@ -46,13 +46,19 @@ def bit_sources(prefix, value, width, vdd):
             for k in range(width)]
 
 
-def ac_lines(node, tag):
+def ac_lines(probes):
+    """One AC run a frequency, each probed node read from it.
+
+    Every probe source carries its AC current in every run, so a node's
+    response is the same whichever node the run is read for.
+    """
     lines = []
     for index, f in enumerate(AC_POINTS):
-        lines += ["ac lin 1 %g %g" % (f, f),
-                  "let %s_re_%d = real(v(%s))" % (tag, index, node),
-                  "let %s_im_%d = imag(v(%s))" % (tag, index, node),
-                  "print %s_re_%d %s_im_%d" % (tag, index, tag, index)]
+        lines.append("ac lin 1 %g %g" % (f, f))
+        for node, tag in probes:
+            lines += ["let %s_re_%d = real(v(%s))" % (tag, index, node),
+                      "let %s_im_%d = imag(v(%s))" % (tag, index, node),
+                      "print %s_re_%d %s_im_%d" % (tag, index, tag, index)]
     return lines
 
 
@@ -110,7 +116,7 @@ def small_signal_deck(env, codes):
         lines += ["op", "let vint_%s = v(vint)" % tag, "let vbp_at_%s = v(vbp1)" % tag,
                   "print vint_%s vbp_at_%s" % (tag, tag)]
 
-    lines += ac_lines("vbp1", "zvbp") + ac_lines("vp2", "zvp") + ac_lines("vint", "zint")
+    lines += ac_lines((("vbp1", "zvbp"), ("vp2", "zvp"), ("vint", "zint")))
     lines += ["quit", ".endc"]
     return spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
 
@@ -222,12 +228,18 @@ def kp_runs(env, level, codes, slope):
     """Kp = df/dvp at each lock point, vp moved by VP_STEP either side of vbp."""
     plan = [(n, point) for n in (12, 20) for point in lock_points(level, codes, n, slope)]
     levels = oscillator.dac_levels(env, [(level["coarse"], point["fine"]) for _, point in plan], "fit_kp_dac")
+
+    def one(job):
+        index, sign, tag = job
+        held = levels[index]
+        return oscillator.ring_point(env, plan[index][1]["band"], held["vint"], held["vbp"] + sign * VP_STEP,
+                                     "fit_kp_%d_%s" % (index, tag))
+
+    jobs = [(index, sign, tag) for index in range(len(plan)) for sign, tag in ((1, "up"), (-1, "down"))]
+    runs = oscillator.run_points(one, jobs)
     results = []
-    for index, ((n, point), held) in enumerate(zip(plan, levels)):
-        runs = [oscillator.ring_point(env, point["band"], held["vint"], held["vbp"] + sign * VP_STEP,
-                                      "fit_kp_%d_%s" % (index, tag))
-                for sign, tag in ((1, "up"), (-1, "down"))]
-        f_up, f_down = (run["f_mhz"] * 1e6 for run in runs)
+    for index, (n, point) in enumerate(plan):
+        f_up, f_down = (run["f_mhz"] * 1e6 for run in runs[2 * index:2 * index + 2])
         kp = (f_up - f_down) / (2 * VP_STEP)
         if kp <= 0:
             raise spicerun.SimulationError("Kp is not positive at band %d fine %d" % (point["band"], point["fine"]))

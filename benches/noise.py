@@ -10,6 +10,7 @@ shapes every source through model/loop.py."""
 import math
 import os
 import resource
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -371,15 +372,16 @@ def jitter_figures(env, params, codes, write_curves=True):
     level = oscillator.dac_levels(env, [(codes["coarse"], codes["fine"])], "noise_dac")[0]
     vint, vbp = level["vint"], level["vbp"]
 
-    # ring sensitivity and the cycle's operating points
-    reference = run_ring(env, codes["band"], vint, vbp, "noise_isf_ref", kick=False)
-    kicked = run_ring(env, codes["band"], vint, vbp, "noise_isf_kick", kick=True)
-    isf = isf_from_runs(reference, kicked)
-    points = cycle_points(reference, isf["period"])
-    freq, per_point = ring_device_noise(env, codes["band"], vint, vbp, points, "noise_ring")
+    # ring sensitivity, then ring and control noise side by side
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        reference, kicked = pool.map(lambda job: run_ring(env, codes["band"], vint, vbp, *job),
+                                     (("noise_isf_ref", False), ("noise_isf_kick", True)))
+        isf = isf_from_runs(reference, kicked)
+        points = cycle_points(reference, isf["period"])
+        control_job = pool.submit(control_noise, env, codes, "noise_ctl")
+        freq, per_point = ring_device_noise(env, codes["band"], vint, vbp, points, "noise_ring")
+        control = control_job.result()
     ring = noise_model.ring_phase_noise(isf["phase"], isf["gain"], freq, per_point, 1 / isf["period"])
-
-    control = control_noise(env, codes, "noise_ctl")
     kint = params["K_lsb"] / control["vint_per_lsb"]
     loop = dict(params)
     if "Kp" not in loop and "kp_points" not in loop:

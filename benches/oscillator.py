@@ -9,6 +9,7 @@ tens of nanoseconds a frequency takes."""
 
 import math
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 import spicerun
 from meas import waveform
@@ -113,25 +114,63 @@ def ring_point(env, band, vint, vp, name, need_frequency=True, span=WINDOW):
                         vring_v=float(v["v(vring)"][t > SETTLE].mean()), power_mw=None)
         raise spicerun.SimulationError("%s: the ring gave fewer than 4 spine cycles in %.0f ns (band %d, vint %.3f V)"
                                        % (name, window * 1e9, band, vint))
+    result = ring_figures(t, v, rises, env["vdd"])
+    result.update(band=band, vint_v=vint, vp_v=vp)
+    if window == span:
+        result.update(trace=(t, v), span=span)
+    return result
+
+
+def ring_figures(t, v, rises, vdd):
     t0, t1 = rises[0], rises[-1]
     window = (t >= t0) & (t <= t1)
-    return dict(band=band, vint_v=vint, vp_v=vp,
-                f_mhz=waveform.frequency(rises) / 1e6,
+    return dict(f_mhz=waveform.frequency(rises) / 1e6,
                 vring_v=float(v["v(vring)"][window].mean()),
-                power_mw=waveform.average_power(t, v["i(vsup)"], env["vdd"], t0, t1) * 1e3)
+                power_mw=waveform.average_power(t, v["i(vsup)"], vdd, t0, t1) * 1e3)
+
+
+def first_span(point, span, vdd):
+    """A point's figures over the first span of its window, or None.
+
+    The decks differ only in their stop time, so the steps agree and the
+    figures match a run of that span to the last digit, except where an edge
+    falls within one step of the shorter run's stop. None where the point
+    has no trace of its own span or too few edges within the shorter one.
+    """
+    if "trace" not in point or span > point["span"]:
+        return None
+    t, v = point["trace"]
+    kept = t <= SETTLE + span
+    t = t[kept]
+    v = {key: vector[kept] for key, vector in v.items()}
+    rises = waveform.edges(t, v["v(clk_out)"], vdd / 2, "rise")
+    rises = rises[rises > SETTLE]
+    if len(rises) < 4:
+        return None
+    result = ring_figures(t, v, rises, vdd)
+    result.update({key: point[key] for key in ("band", "vint_v", "vp_v")})
+    return result
+
+
+def run_points(function, items):
+    """function over items, two ngspice runs at a time, results in order."""
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        return list(pool.map(function, items))
 
 
 def measure(env, points, name, need_frequency=True, window=WINDOW):
     """Each point: coarse, fine, band, and optionally vp (else vbp)."""
     levels = dac_levels(env, [(p["coarse"], p["fine"]) for p in points], name + "_dac")
-    results = []
-    for index, (point, level) in enumerate(zip(points, levels)):
+
+    def one(job):
+        index, (point, level) = job
         result = ring_point(env, point["band"], level["vint"], point.get("vp", level["vbp"]),
                             "%s_%d" % (name, index), need_frequency, window)
         result.update(point)
         result["vbp_v"] = level["vbp"]
-        results.append(result)
-    return results
+        return result
+
+    return run_points(one, list(enumerate(zip(points, levels))))
 
 
 # ------------------------------------------------------------------------------
@@ -169,10 +208,9 @@ def find_coarse(env, centre_mhz=387.0, full_ladder=True):
 
     # one operating point run gives vint at mid code and both ends
     mid, low, high = dac_levels(env, [(coarse, 128), (coarse, 0), (coarse, 255)], "level_dac")
-    level = dict(coarse=coarse, sweep=sweep, mid=mid, ends=(low, high), ladder=[None] * 8)
+    level = dict(coarse=coarse, sweep=sweep, mid=mid, ends=(low, high), ladder=[None] * 8, band_ends={})
     if full_ladder:
-        for band in range(8):
-            band_point(env, level, band)
+        run_points(lambda band: band_point(env, level, band), range(8))
     return level
 
 
@@ -206,6 +244,34 @@ def closest_band(env, level, target_mhz):
     return min((low, high), key=lambda b: abs(math.log(band_point(env, level, b)["f_mhz"] / target_mhz)))
 
 
+def band_ends(env, level, span=WINDOW):
+    """Every band at fine codes 0 and 255, kept in the level for the code search."""
+    jobs = [(band, k) for band in range(8) for k in range(2)]
+
+    def one(job):
+        band, k = job
+        end = level["ends"][k]
+        point = ring_point(env, band, end["vint"], end["vbp"], "bands_%d" % (2 * band + k), span=span)
+        point.update(coarse=level["coarse"], fine=(0, 255)[k], vbp_v=end["vbp"])
+        return point
+
+    for job, point in zip(jobs, run_points(one, jobs)):
+        level["band_ends"][job] = point
+    return [(level["band_ends"][(band, 0)], level["band_ends"][(band, 1)]) for band in range(8)]
+
+
+def search_end(env, level, band, k, tag):
+    """A band's run at fine 0 or 255 over the search window, taken from the
+    band ends already run where they cover it."""
+    kept = level.get("band_ends", {}).get((band, k))
+    if kept is not None:
+        point = first_span(kept, SEARCH_WINDOW, env["vdd"])
+        if point is not None:
+            return point
+    end = level["ends"][k]
+    return ring_point(env, band, end["vint"], end["vbp"], "ends_%d_%d" % (tag, k), span=SEARCH_WINDOW)
+
+
 def find_codes(env, target_mhz, level, check=True):
     """Band and fine code for target_mhz at the coarse level found.
 
@@ -215,8 +281,7 @@ def find_codes(env, target_mhz, level, check=True):
     coarse = level["coarse"]
     band = closest_band(env, level, target_mhz)
     tag = int(round(target_mhz))
-    ends = [ring_point(env, band, end["vint"], end["vbp"], "ends_%d_%d" % (tag, k), span=SEARCH_WINDOW)
-            for k, end in enumerate(level["ends"])]
+    ends = [search_end(env, level, band, k, tag) for k in range(2)]
     codes = [0, 128, 255]
     freqs = [ends[0]["f_mhz"], level["ladder"][band]["f_mhz"], ends[1]["f_mhz"]]
     fine = interpolate_code(codes, freqs, target_mhz)

@@ -17,6 +17,7 @@ left. The square starts in the middle of a high half, so its running
 integral has zero mean and the RL CL node gets no DC step from the start."""
 
 import os
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -100,8 +101,9 @@ def rail_ripple(quiet, rippled, vector):
 
 
 def run(env, codes):
-    quiet = transient(env, codes, 0.0, "ripple_quiet")
-    rippled = transient(env, codes, AMPLITUDE, "ripple_square")
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        quiet, rippled = pool.map(lambda job: transient(env, codes, *job),
+                                  ((0.0, "ripple_quiet"), (AMPLITUDE, "ripple_square")))
 
     # edges before the ripple must agree, or the runs did not start alike
     early_quiet = quiet["rises"][quiet["rises"] < START]

@@ -122,9 +122,7 @@ def divider_figures(env, fast):
 
 def band_overlap(env, level):
     """Smallest overlap of adjacent bands over the fine range, as a share of the narrower band."""
-    points = [dict(coarse=level["coarse"], fine=f, band=b) for b in range(8) for f in (0, 255)]
-    runs = oscillator.measure(env, points, "bands")
-    spans = [(runs[2 * b]["f_mhz"], runs[2 * b + 1]["f_mhz"]) for b in range(8)]
+    spans = [(low["f_mhz"], high["f_mhz"]) for low, high in oscillator.band_ends(env, level)]
     for band, span in enumerate(spans):
         say("band%d_low_mhz" % band, min(span))
         say("band%d_high_mhz" % band, max(span))

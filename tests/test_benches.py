@@ -4,6 +4,7 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -160,3 +161,35 @@ def test_gap_between_bands_is_negative():
 def test_garbled_bands_fail(spans):
     with pytest.raises(ValueError):
         oscillator.overlap_pct(spans)
+
+
+# ------------------------------------------------------------------------------
+# ring run read over a shorter window
+# ------------------------------------------------------------------------------
+
+def ring_run(stop, f_first, f_later, switch=26e-9, step=5e-12, vdd=1.2):
+    """A ring point with its trace: f_first up to switch, f_later after it."""
+    t = np.arange(0.0, stop, step)
+    phase = np.where(t < switch, f_first * t, f_first * switch + f_later * (t - switch))
+    v = {"v(clk_out)": np.where(phase % 1.0 < 0.5, vdd, 0.0),
+         "v(vring)": np.full(t.size, 0.9),
+         "i(vsup)": np.full(t.size, -1e-3)}
+    return dict(band=3, vint_v=0.8, vp_v=0.6, trace=(t, v), span=stop - oscillator.SETTLE)
+
+
+def test_shorter_window_reads_the_early_frequency_only():
+    point = ring_run(46e-9, 400e6, 500e6)
+    early = oscillator.first_span(point, 20e-9, 1.2)
+    assert early["f_mhz"] == pytest.approx(400.0, rel=1e-3)
+    assert early["power_mw"] == pytest.approx(1.2, rel=1e-6)
+    assert early["band"] == 3
+
+
+def test_window_beyond_the_run_or_without_a_trace_gives_none():
+    point = ring_run(26e-9, 400e6, 400e6)
+    assert oscillator.first_span(point, 40e-9, 1.2) is None
+    assert oscillator.first_span({k: v for k, v in point.items() if k != "trace"}, 20e-9, 1.2) is None
+
+
+def test_too_few_edges_in_the_shorter_window_give_none():
+    assert oscillator.first_span(ring_run(46e-9, 100e6, 500e6), 20e-9, 1.2) is None

@@ -82,8 +82,10 @@ def test_top_frequency_below_the_ring_gives_negative_headroom():
     assert top > limit - 1.0e9 * (1 - 1 / divider.SPAN) / 2 ** divider.STEPS
 
 
-def test_top_frequency_beyond_the_span_is_the_span():
-    assert divider.top_frequency(threshold_check(5e9, []), 1.0e9) == pytest.approx(1.0e9 * divider.SPAN)
+def test_top_frequency_beyond_the_span_is_the_span_in_one_check():
+    calls = []
+    assert divider.top_frequency(threshold_check(5e9, calls), 1.0e9) == pytest.approx(1.0e9 * divider.SPAN)
+    assert calls == [pytest.approx(1.0e9 * divider.SPAN)]
 
 
 def test_no_passing_frequency_gives_zero():
