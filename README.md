@@ -75,7 +75,7 @@ make test
 
 `bash .ci/run` installs the Python packages, runs the tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall and CPU time. A run on a fresh clone of commit cf029c7 took 3746 s of wall time and 288 CPU minutes on 8 cores. Its `blocks` bench stopped at the ripple run in that run (mended since), so a whole run takes longer, about 70 minutes by the `blocks` bench's own CPU figures, over the 60 minutes aimed at. The `tran10` bench (about 2700 CPU seconds a corner) and the fault that reruns the `blocks` bench at every corner take most of it.
 
-The `blocks` bench runs at most two simulations at a time. Its code search reads the band-end runs of the band overlap, its divider search tries 1.25 times the ring's top first, and its small-signal fit reads every probed node from one AC run a frequency. At typical it took 1517 CPU seconds and 25 minutes on commit 8628cbb, and 822 CPU seconds and 8 minutes on commit 0817fe4, which printed every figure other than its CPU times to the same last digit (`signoff sim signoff/satloop.toml blocks --corner tt`, the second with `--at temp=25`, schematic). The shared machine was less loaded during the second run, in which the decks common to both took about two thirds of their earlier CPU time, so the runs left out account for about 15 % of the first run's CPU time and the rest is load. On commit 0817fe4 the bench took 904 CPU seconds and 9 minutes at ss and 889 CPU seconds and 8 minutes at ff, with every row figure as in the table above. The supply-ripple pair (about 280 CPU seconds) was kept at its full length because its TIE grows with the span read (14.5 ps over the first 40 ns after the ripple starts, 17.0 ps over the 150 ns, read from the typical run's waveforms on commit 8628cbb). The Kp runs were kept at 40 ns because reading the same waveforms over 20 ns moved pm_n12 by 0.3 degrees and rur_n12 by 0.4.
+The `blocks` bench runs at most two simulations at a time. Its code search reads the band-end runs of the band overlap, its divider search tries 1.25 times the ring's top first, and its small-signal fit reads every probed node from one AC run a frequency. At typical it took 1517 CPU seconds and 25 minutes on commit 8628cbb, and 822 CPU seconds and 8 minutes on commit 0817fe4, which printed every figure other than its CPU times to the same last digit (`signoff sim signoff/satloop.toml blocks --corner tt`, the second with `--at temp=25`, schematic). The shared machine was less loaded during the second run, in which the decks common to both took about two thirds of their earlier CPU time, so the runs left out account for about 15 % of the first run's CPU time and the rest is load. At ss it took 961 CPU seconds and 16 minutes on commit 8628cbb, and 904 CPU seconds and 9 minutes on commit 0817fe4, again with the same figures to the last digit, and there the runs left out held 12 % of the first run's CPU time. At ff it took 889 CPU seconds and 8 minutes on commit 0817fe4, with every row figure as in the table above. The supply-ripple pair (about 280 CPU seconds) was kept at its full length because its TIE grows with the span read (14.5 ps over the first 40 ns after the ripple starts, 17.0 ps over the 150 ns, read from the typical run's waveforms on commit 8628cbb). The Kp runs were kept at 40 ns because reading the same waveforms over 20 ns moved pm_n12 by 0.3 degrees and rur_n12 by 0.4.
 
 ## 3. Sign-off
 
