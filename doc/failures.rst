@@ -190,6 +190,14 @@ The failures below were met when the blocks were first put together.
        stopped at 71 ns with a time step too small.
      - The settling run uses damped trapezoidal integration (xmu = 0.45),
        which passes the same point.
+   * - retiming flop, ss
+     - A two-inverter clock buffer in the retiming flop, sized so that ref,
+       fb and fbb carry equal loads, with two more data inverters at
+       l = 0.18 um, removed the wrong decision at N = 20 in tran10 at ss, but
+       the loop bench at ss then ended with 5 cycles within 100 ps (58 with
+       the flop as found).
+     - The flop as found is kept, and correction_sign stays missed at ss
+       (attempts record for correction_sign, attempt 3).
    * - model fit, rur_n20
      - The first-cut pump (Rp 4.36 kohm, Cp2 7.1 pF, 6 uA unit) was sized at
        typical with Kp from the N = 20 code alone and a stiff vbp. Fitted at

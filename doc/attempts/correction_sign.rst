@@ -6,25 +6,38 @@
 Detector and pump balance point
 ==================================
 
-1. Attempts
-===========
+1. Balance point and threshold
+==============================
 
 The ten-cycle runs at plus and minus 20 ps count a wrong sign when the
-detector and pump balance far from zero offset. The balance point is the
-offset of fb against ref that leaves zero net charge on vp, from the charges
-at plus and minus 20 ps. Rows marked "charge runs" come from the pfd
-testbench's netlist and charge measurement, run at 0 and plus and minus 20 ps
-only. Rows marked "pfd bench" come from
-``signoff sim signoff/satloop.toml pfd`` at each corner. All are schematic
-figures.
+detector and pump, or the retiming flop, balance far from zero offset. The
+balance point is the offset of fb against ref that leaves zero net charge on
+vp, from the charges at plus and minus 20 ps. The flop's threshold is the
+offset at which its decision turns from early to late.
 
-The balance points of each attempt are listed in the following table.
+Rows marked "charge runs" come from the pfd testbench's netlist and charge
+measurement, run at 0 and plus and minus 20 ps only. Rows marked "pfd bench"
+come from ``signoff sim signoff/satloop.toml pfd`` at each corner. Rows marked
+"short runs" come from the 20 ps runs of the tran10 bench, run alone with the
+bench's own functions and the codes the bench finds at the corner. Rows marked
+"pin deck" come from the pfd testbench's circuit with ref driven as in tran10
+(200 ohm source, 100 ps ramp) and fb and fbb by a 3u/1.5u inverter with an edge
+of about 120 ps at ss, offsets read at the pins. The short runs and the pin
+deck were run from scratch scripts that are not kept. All figures are
+schematic.
+
+2. Attempt 1: detector pull-up trims
+====================================
+
+The up side's upb pull-up and the down side's pull-ups were trimmed to bring
+the balance point to zero. The balance points of each trim are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - Attempt
+   * - Detector
      - tt
      - ss
      - ff
@@ -64,9 +77,12 @@ close ss without taking tt and ff past zero. A weaker dn pull-up moves ss
 about one and a half times as far as tt, which matches the spread of the
 error.
 
-The retiming flop's threshold must then follow the balance point. The
-offsets between the two for each width of the flop's first data inverter
-(PMOS, with the NMOS at half) are listed in the following table (pfd bench).
+3. Attempt 2: retiming flop data inverter
+=========================================
+
+The retiming flop's threshold must follow the balance point. The offsets
+between the two for each width of the flop's first data inverter (PMOS, with
+the NMOS at half) are listed in the following table (pfd bench).
 
 .. list-table::
    :header-rows: 1
@@ -80,7 +96,7 @@ offsets between the two for each width of the flop's first data inverter
      - 4.7 ps
      - 10.9 ps
      - 4.7 ps
-   * - 0.5 um, last attempt
+   * - 0.5 um, with the last detector of attempt 1
      - 17.2 ps
      - 10.9 ps
      - 10.9 ps
@@ -94,13 +110,10 @@ offsets between the two for each width of the flop's first data inverter
      - 4.7 ps
 
 At 0.4 um the ten-cycle short run at N = 12 and tt read fb 21.5 ps early as
-late, so the last attempt used 0.5 um.
+late, so 0.5 um was kept for the result below.
 
-2. Result
-=========
-
-With the detector and flop as built the pfd testbench gives the figures in
-the following table (schematic, one run at each corner).
+With the last detector of attempt 1 and the 0.5 um data inverter, the pfd
+testbench gives the figures in the following table (one run at each corner).
 
 .. list-table::
    :header-rows: 1
@@ -157,13 +170,206 @@ first pump pulse only, are listed in the following table.
      - early
      - wrong
 
-The balance point at the pins is therefore about 27 ps early, and the row
-stays missed.
+The balance point at the pins is therefore about 27 ps early. Attempts 1 and
+2 together moved the balance at the pins from about 33 ps late to about 27 ps
+early, past zero, while they cut the retiming threshold's margin at tt from
+15 ps to 3 ps, so neither netlist holds the row. The detector and flop went
+back to their first sizes (upb pull-up 1.1 um, flop data inverter 1.5 um).
 
-The design keeps the detector and flop as they were before these attempts
-(upb pull-up 1.1 um, flop data inverter 1.5 um). The last attempt moved the
-balance at the pins from about 33 ps late to about 27 ps early, past zero,
-while it cut the retiming threshold's margin at tt from 15 ps to 3 ps, so
-neither netlist holds the row. The next attempt is equal loads on ref and fb
-at the pins (a clock buffer inside the retiming flop), then a trim between
-the two sizes with the ten-cycle short runs as the judge.
+4. Attempt 3: equal pin loads on the retiming flop
+==================================================
+
+Before this attempt ref drove the flop's clock directly (the tail NMOS and
+the four precharge PMOS), while fb and fbb each met one 1.5u/0.75u inverter.
+ref therefore carried about 3.25 um more NMOS gate than fb, and its slow edge
+reached the latch as it came. The flop now has a clock buffer of two
+inverters. The first is the same 1.5u/0.75u inverter that fb and fbb meet, so
+the three pins carry equal loads, and the second (4u/2u) drives the tail and
+precharge. The detector is unchanged.
+
+A clock buffer as long as the data path puts the threshold at the latch's own
+decision delay, well over 60 ps late at ss. Each data path therefore gets
+two more inverters (1u/0.5u), and their length was trimmed on the pin deck.
+The thresholds at the pins are listed in the following table (pin deck, the
+bracket between the last offset read early and the first read late).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Retiming flop
+     - tt
+     - ss
+     - ff
+   * - As found, no clock buffer
+     - -1.4 to 13.7 ps
+     - 15.5 to 20.5 ps
+     - not run
+   * - Clock buffer, data path as found
+     - not run
+     - over 61.6 ps
+     - not run
+   * - Clock buffer, two more data inverters, l = 0.13 um
+     - not run
+     - 31.6 to 41.6 ps
+     - not run
+   * - Clock buffer, four more data inverters, l = 0.13 um
+     - -45.1 to -30.2 ps
+     - -63.4 to -48.5 ps
+     - not run
+   * - Clock buffer, two more data inverters, l = 0.25 um
+     - not run
+     - under -38.5 ps
+     - not run
+   * - Clock buffer, two more data inverters, l = 0.18 um (attempt 3)
+     - 0.9 to 10.9 ps
+     - 1.6 to 11.6 ps
+     - 0.3 to 15.4 ps
+
+This trim tracks within a few picoseconds over the three corners, where
+the flop as found moved by about 12 ps from tt to ss. The pin deck's charge
+balance (about 13 ps late at ss) does not agree with the short runs (below),
+so it was used for the flop only.
+
+The 20 ps short runs before and after this attempt are listed in the
+following table (short runs). The vp step is the bench's charge figure, and a
+wrong sign is marked.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Run
+     - ss, as found
+     - ss, attempt 3
+     - tt, attempt 3
+   * - N = 12, fb late
+     - 20.7 ps, 0.281 mV, late
+     - 22.0 ps, 0.305 mV, late
+     - 22.2 ps, 0.029 mV, late
+   * - N = 12, fb early
+     - -20.3 ps, 0.032 mV (wrong), early
+     - -19.0 ps, 0.041 mV (wrong), early
+     - -18.7 ps, -0.291 mV, early
+   * - N = 20, fb late
+     - 21.3 ps, 0.256 mV, early (wrong)
+     - 22.8 ps, 0.284 mV, late
+     - 21.9 ps, 0.196 mV, late
+   * - N = 20, fb early
+     - -19.4 ps, -0.138 mV, early
+     - -17.9 ps, -0.129 mV, early
+     - -19.5 ps, -0.368 mV, early
+
+At ff after this attempt the runs reached 21.7 and -20.7 ps at N = 12 (0.322
+and -0.193 mV) and 22.2 and -20.3 ps at N = 20 (0.524 and -0.207 mV), every
+sign right. At tt as found every sign was right, with 0.026 mV at N = 12 and
+fb 20.8 ps late.
+
+The flop's wrong decision at ss is gone, and the one wrong sign left is the
+pump's first step at N = 12 and ss. At N = 12 the pump runs at isel 0, and
+the balance points found from the two N = 12 runs are about 25 ps early at
+ss and 18 ps late at tt (short runs, attempt 3). That spread of 44 ps exceeds
+the 40 ps between the two runs, so no detector trim alone can put both
+corners inside it. At N = 20 (isel 4) the balance lies within about 8 ps of
+zero at both corners.
+
+The pfd testbench before and after this attempt gives the figures in the
+following table (pfd bench, one run at each corner). Its balance point
+moved earlier because ref no longer carries the flop's clock load, and the
+threshold followed it. The as-found figures at tt and ff are those of the
+earlier runs recorded above, and those at ss come from a run repeated before
+this attempt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Reset pulse, as found
+     - 203.6 ps
+     - 271.9 ps
+     - 159.0 ps
+   * - Reset pulse, attempt 3
+     - 207.3 ps
+     - 277.6 ps
+     - 161.3 ps
+   * - Balance point, as found
+     - 27.3 ps
+     - 56.0 ps
+     - 17.3 ps
+   * - Balance point, attempt 3
+     - 10.4 ps
+     - 32.5 ps
+     - 4.0 ps
+   * - Retiming threshold, attempt 3
+     - 27.6 ps
+     - 40.3 ps
+     - 21.1 ps
+   * - Threshold from balance, as found
+     - 1.6 ps
+     - 10.9 ps
+     - 4.7 ps
+   * - Threshold from balance, attempt 3
+     - 17.2 ps
+     - 7.8 ps
+     - 17.2 ps
+   * - Dead zone errors, attempt 3
+     - 0
+     - 0
+     - 0
+
+The three pfd rows stay met, with 2.8 ps left on retime_threshold at tt and
+ff. The pfd testbench drives fb and ref through equal sharp buffers, where
+the flop's threshold lies later than at the pins of the ten-cycle runs.
+
+5. Result
+=========
+
+With attempt 3's flop, ``signoff sim signoff/satloop.toml tran10 --corner ss``
+counts one wrong sign (sign_errors 1, count_errors 0, power 2.68 mW, 1943
+CPU seconds). Its 20 ps runs are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run
+     - Offset reached
+     - vp step
+     - Decision
+   * - N = 12, fb late
+     - 22.0 ps
+     - 0.305 mV
+     - late
+   * - N = 12, fb early
+     - -19.0 ps
+     - 0.041 mV (wrong)
+     - early
+   * - N = 20, fb late
+     - 22.6 ps
+     - 0.282 mV
+     - late
+   * - N = 20, fb early
+     - -18.1 ps
+     - -0.131 mV
+     - early
+
+The whole tran10 bench was not run at tt and ff after this attempt, so those
+corners rest on the short runs above.
+
+Attempt 3 is not kept. With its flop, ``signoff sim signoff/satloop.toml loop
+--corner ss`` (schematic, 1633 CPU seconds) settled with the timing error
+near -92 ps and only 5 cycles within 100 ps at the end, where the flop as
+found gives 58, so lock_corners failed at ss. The bang-bang path settles
+where the flop's threshold lies, so the flop's threshold in the loop bench
+most likely moved with the clock buffer, which was not measured further. The
+design keeps the detector and
+flop as found, with two wrong signs at ss (tran10 at ss, schematic), and the
+row stays missed after three recorded attempts. Its best figure on a
+netlist that holds every other row is 2 at ss. Closing it needs a smaller
+corner spread of the pump's balance point at isel 0 together with a flop
+threshold that tracks the pins, which no trim of the detector or flop tried
+here gives.
