@@ -211,9 +211,11 @@ def model_errors(env, codes, gains, result, n=20):
     Pump, Rp, Cp2, vbp and the vint node come from the small-signal fit at
     the lock code, Kp and Kint from the loop bench's ring runs. The model
     starts with the run's phase error and preset offset and follows the
-    logic's own step schedule.
+    logic's own step schedule from the edge where the run's logic closed
+    the loop.
     """
     schedule = step_schedule()
+    close_cycle = settle.closing_cycle(result["rows"]["stage"], schedule["first"])
     small = fit.small_signal(env, codes)
     k_lsb = -gains["kint"] * small["vint_per_lsb"]
     fnom = n * F_REF_MHZ * 1e6
@@ -225,8 +227,9 @@ def model_errors(env, codes, gains, result, n=20):
                   sigma_t=3e-12, step=4.0 ** -schedule["last"])
     errors, _ = model_loop.settle(params, n, result["errors"][0], (fnom - f_preset) / k_lsb,
                                   schedule["first"], schedule["last"], result["errors"].size,
-                                  midpoint_until=schedule["midpoint_until"], run_limit=schedule["run_limit"])
-    return errors, k_lsb, small
+                                  midpoint_until=schedule["midpoint_until"], run_limit=schedule["run_limit"],
+                                  close_cycle=close_cycle)
+    return errors, k_lsb, small, close_cycle
 
 
 def loop(env):
@@ -245,7 +248,7 @@ def loop(env):
     result = settle.run(env, codes, gains, n=20)
     rows = result["rows"]
     errors = result["errors"]
-    model, k_lsb, small = model_errors(env, codes, gains, result)
+    model, k_lsb, small, close_cycle = model_errors(env, codes, gains, result)
     settle.write_trajectory(Path(env["SIGNOFF_DIR"]) / (result["name"] + ".csv"), rows, model)
 
     say("settle_cpu_s", result["cpu_s"])
@@ -267,6 +270,7 @@ def loop(env):
     say("locked_final", int(rows["locked"][-1]))
     say("vint_start_drift_uv", result["vint_drift"] * 1e6)
     say("first_code_move_ns", result["first_move"] * 1e9)
+    say("model_close_cycle", close_cycle)
     say("first_error_ps", errors[0] * 1e12)
     say("final_error_ps", errors[-1] * 1e12)
     say("lock_cycles", result["lock_cycles"])

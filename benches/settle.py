@@ -327,6 +327,21 @@ def settled_cycle(code, preset):
     return None
 
 
+def closing_cycle(stage, stage_first):
+    """Edge whose decision is the first the accumulator takes.
+
+    The stage output leaves 0 at the edge that loads the accumulator. The
+    step after the load uses the decision latched one edge before it, which
+    the falling-edge capture and the retiming flop have carried forward.
+    """
+    if stage_first < 1:
+        raise spicerun.SimulationError("a first stage of 0 leaves the accumulator's load unseen")
+    loaded = np.nonzero(np.asarray(stage) != 0)[0]
+    if loaded.size == 0:
+        raise spicerun.SimulationError("the logic never loaded its accumulator")
+    return max(int(loaded[0]) - 1, 0)
+
+
 def start_drift(t, vint, until):
     """Largest move of vint from its first value before time until."""
     inside = t <= until

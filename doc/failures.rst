@@ -275,6 +275,16 @@ The failures below were met when the blocks were first put together.
        of 400 with no restart (stages 1, 2 and 3 reached at cycles 3, 86 and
        156), 80 cycles within 100 ps and 13.2 % model agreement (loop bench
        at ss, schematic).
+   * - settling run, model
+     - The model took a decision at every reference edge from the first,
+       but the logic loads its accumulator at edge 3, after its reset and
+       preset synchronisers, and first uses the decision of edge 2. The
+       model's code ran 0.5 LSB ahead through the first descent, and the
+       agreement at ss was 20.9 %.
+     - The model takes its first decision at the edge before the one where
+       the run's stage output leaves 0. The same run at ss then agrees to
+       14.1 % (model replayed over the saved run, attempts record for
+       model_agreement).
    * - tran10, tt and ss
      - Started with fb 20 ps late, the first pump pulse left a net down step
        on vp at both ends of N (0.19 mV at N = 12 and 0.18 mV at N = 20 at

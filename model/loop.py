@@ -329,7 +329,7 @@ def hold_step(network, state, current, duration):
 
 
 def settle(params, N, phase_error0, code_offset_lsb, stage_first, stage_last, cycles,
-           vint0_offset=0.0, midpoint_until=None, run_limit=None):
+           vint0_offset=0.0, midpoint_until=None, run_limit=None, close_cycle=0):
     """Cycle-by-cycle settling run, returning (timing errors, fine codes).
 
     Both arrays hold one value a reference cycle k. The timing error e_k is
@@ -364,6 +364,10 @@ def settle(params, N, phase_error0, code_offset_lsb, stage_first, stage_last, cy
     With run_limit set, that many decisions of one sign raise the step by
     one stage, never above stage 0, and clear the pending reversal. The
     floor of 0 is the one used before the gate opens.
+
+    The first decision taken is the one at edge close_cycle. The logic
+    loads its accumulator only after its reset and preset synchronisers,
+    so earlier edges move vp alone.
 
     Phase. With G_k the output cycles gained over cycle k,
 
@@ -406,32 +410,33 @@ def settle(params, N, phase_error0, code_offset_lsb, stage_first, stage_last, cy
         gained += target * Tref + (f_integral - target) * tau_int * (1 - decay)
         f_integral = target + (f_integral - target) * decay
 
-        # decision, step stage and accumulator
-        early = error < 0
-        restart = False
-        if previous is not None and early != previous:
-            if reversal_pending and stage < stage_last:
-                stage += 1
-                restart = midpoint_until is not None and stage <= midpoint_until
-            elif not reversal_pending:
-                reversal_code = code
-            reversal_pending = not reversal_pending
-            run = 1
-        elif previous is not None:
-            run += 1
-        previous = early
+        if cycle >= close_cycle:
+            # decision, step stage and accumulator
+            early = error < 0
+            restart = False
+            if previous is not None and early != previous:
+                if reversal_pending and stage < stage_last:
+                    stage += 1
+                    restart = midpoint_until is not None and stage <= midpoint_until
+                elif not reversal_pending:
+                    reversal_code = code
+                reversal_pending = not reversal_pending
+                run = 1
+            elif previous is not None:
+                run += 1
+            previous = early
 
-        # a full run of one sign
-        if run_limit is not None and run >= run_limit and stage > 0:
-            stage -= 1
-            reversal_pending = False
-            run = 1
+            # a full run of one sign
+            if run_limit is not None and run >= run_limit and stage > 0:
+                stage -= 1
+                reversal_pending = False
+                run = 1
 
-        step = 4.0 ** -stage
-        if restart:
-            code = (code + reversal_code) / 2
-        else:
-            code += step if early else -step
+            step = 4.0 ** -stage
+            if restart:
+                code = (code + reversal_code) / 2
+            else:
+                code += step if early else -step
         if latency:
             applied.append(code)
 

@@ -250,6 +250,19 @@ def test_settle_decision_sense():
     assert codes[1] < codes[0]
 
 
+def test_settle_code_holds_until_the_loop_closes():
+    params = proportional_only(K_lsb=0.0)
+    _, codes = loop.settle(params, 12, 2e-9, 0.0, 1, 4, 6, close_cycle=2)
+    assert codes == pytest.approx([0.0, 0.0, 0.0, -0.25, -0.5, -0.75])
+
+    # the code held for two edges reaches the phase two edges later
+    params = with_vbp(K_lsb=0.9e6, f_int=280e3)
+    open_start, _ = loop.settle(params, 20, 2e-9, 4.0, 1, 4, 12)
+    closed_late, _ = loop.settle(params, 20, 2e-9, 4.0, 1, 4, 12, close_cycle=2)
+    assert closed_late[:4] == pytest.approx(open_start[:4], rel=1e-12)
+    assert closed_late[8] > open_start[8] + 10e-12
+
+
 def test_settle_midpoint_restart_at_reductions_into_stage_two():
     # a loop gain of 1.5 flips the decision every cycle, and K_lsb = 0 keeps
     # the code out of the phase

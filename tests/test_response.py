@@ -72,3 +72,18 @@ def test_garbled_responses_fail(model):
 def test_zero_step_fails():
     with pytest.raises(ValueError):
         response.agreement_pct(np.zeros(4), np.zeros(4))
+
+
+def staged_trajectory(**changes):
+    return loop.settle(settling_loop(**changes), 20, ERROR0, -OFFSET_LSB, 1, 6, 300,
+                       midpoint_until=2, run_limit=128, close_cycle=2)[0]
+
+
+@pytest.mark.parametrize("gain", ["Kp", "Icp_unit", "Rp", "K_lsb"])
+@pytest.mark.parametrize("factor", [2.0, 0.5])
+def test_a_factor_of_two_fails_the_staged_run(gain, factor):
+    # the loop bench's own model: staged step, first decision two edges in
+    nominal = staged_trajectory()
+    changed = staged_trajectory(**{gain: settling_loop()[gain] * factor})
+    assert response.agreement_pct(nominal, changed) > 20
+    assert response.agreement_pct(changed, nominal, initial=ERROR0) > 20

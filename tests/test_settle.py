@@ -63,3 +63,14 @@ def test_spread_of_exactly_half_an_lsb_is_still_moving():
     # a fifth window at 187.8125 brings the spread to 0.3125
     code = np.concatenate([code, window_of(13)])
     assert settle.settled_cycle(code, PRESET) == 6 * settle.WINDOW
+
+
+def test_first_decision_is_one_edge_before_the_load():
+    assert settle.closing_cycle([0, 0, 0, 1, 1, 2], 1) == 2
+    assert settle.closing_cycle([1, 1, 1], 1) == 0
+
+
+@pytest.mark.parametrize("stage, first", [([0, 0, 0, 0], 1), ([0, 0, 1, 1], 0), ([], 1)])
+def test_unseen_load_fails(stage, first):
+    with pytest.raises(settle.spicerun.SimulationError):
+        settle.closing_cycle(stage, first)

@@ -46,7 +46,7 @@ The table below gives every row of `signoff/satloop.toml` at each corner. The `b
 | pump_mismatch_corners, nominal devices | at most 5 % | 3.38 % | 42.9 %, missed | 2.54 % | pump, schematic |
 | dac_monotonic, least fine step over 20 samples | at least -0.5 LSB | -0.057 LSB worst | | | dac, schematic |
 | lock_typical and lock_corners, cycles within 100 ps at the end | at least 50 | 61 | 58 | 53 | loop, schematic blocks with behavioural oscillator and dividers |
-| model_agreement, largest gap as a share of the step | at most 20 % | 7.5 % | 20.9 %, missed | 17.2 % | loop, model against that run |
+| model_agreement, largest gap as a share of the step | at most 20 % | 6.3 % | 14.1 % | 11.5 % | loop, model against that run |
 | count_right, cycles whose ring count is not N | 0 | 0 | 0 | 0 | tran10, schematic |
 | correction_sign, runs with a wrong pump or decision sign | 0 | 0 | 2, missed | 0 | tran10, schematic |
 | power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 3.14 mW | (2.75 mW) | (3.49 mW) | tran10, schematic |
@@ -100,7 +100,7 @@ The command bench `benches/satloop.py` checks before it simulates that the heade
 
 The whole transistor loop takes about 1500 CPU seconds a simulated microsecond (section 5.1), so the settling run in the `loop` bench uses a behavioural oscillator and dividers fitted at the corner to the oscillator bench (f = f0 + Kint (vint - vint0) + Kp (vp - vbp)), while the PFD, pump, bias, retiming flop and DAC stay transistors and the logic runs in d_cosim. The run starts at N = 20 with the fine code 5 LSB above the lock code, the integral path at the STEP register's first stage, and fb 2 ns late. The preset codes reach the DAC from the operating point on, so vint starts flat. The run stops when the code has moved and its window means over the last four 16-cycle windows lie within 0.5 LSB, with a cap of 400 cycles. The logic's fb input is a quarter-cycle-late copy of the behavioural fb, because a bridge on the fast node itself collapsed the time step.
 
-The model runs the same start through `model.loop.settle`, with the fitted pump, Rp, Cp2, vbp impedance and vint pole, and the logic's step schedule. The agreement figure is the largest gap between the transistor and model timing-error trajectories over the run, as a share of the initial error. A factor of 2 in Kp, Icp, Rp or the DAC LSB moves it above 20 % (`tests/test_response.py`).
+The model runs the same start through `model.loop.settle`, with the fitted pump, Rp, Cp2, vbp impedance and vint pole, and the logic's step schedule. Its first decision is the one the run's logic takes first, at the edge before the one where the logic's stage output leaves 0 (edge 2, after the reset and preset synchronisers load the accumulator at edge 3). The agreement figure is the largest gap between the transistor and model timing-error trajectories over the run, as a share of the initial error. A factor of 2 in Kp, Icp, Rp or the DAC LSB moves it above 20 % (`tests/test_response.py`).
 
 ### 4.2 Supply ripple
 
