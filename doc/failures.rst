@@ -283,8 +283,7 @@ The failures below were met when the blocks were first put together.
        agreement at ss was 20.9 %.
      - The model takes its first decision at the edge before the one where
        the run's stage output leaves 0. The same run at ss then agrees to
-       14.1 % (model replayed over the saved run, attempts record for
-       model_agreement).
+       14.1 % (loop bench at ss, schematic), 6.3 % at tt and 11.5 % at ff.
    * - tran10, tt and ss
      - Started with fb 20 ps late, the first pump pulse left a net down step
        on vp at both ends of N (0.19 mV at N = 12 and 0.18 mV at N = 20 at

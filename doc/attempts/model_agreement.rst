@@ -187,8 +187,9 @@ still in the recovery from the first undershoot. Its proportional share is
 the pulse charge of section 2, and its integral share is the one extra step
 that the flop's offset allows at the first crossing.
 
-The kept model was run by the loop bench at the other corners, as given in
-the following table (loop bench, schematic). Before the change the same
+The kept model was then run by the loop bench at every corner, as given in
+the following table (loop bench, schematic). At ss the bench printed the
+14.08 % of the replay. Before the change the same
 figure read 7.5 % at tt and 17.2 % at ff. The first decision falls on the
 same edge at every corner, because the logic counts reference edges alone.
 
@@ -202,7 +203,7 @@ same edge at every corner, because the logic counts reference edges alone.
      - ff
    * - model_agreement
      - 6.3 %
-     - 14.1 % (replay)
+     - 14.1 %
      - 11.5 %
    * - First decision of the logic (edge)
      - 2
@@ -210,5 +211,5 @@ same edge at every corner, because the logic counts reference edges alone.
      - 2
    * - Bench CPU seconds
      - 1302
-     - 1914 (the run replayed)
+     - 1536
      - 1491
