@@ -240,7 +240,9 @@ from its measured figures. The findings are listed in the following table.
      - minor
      - A shorter search with fewer ring runs and shorter windows, and pre-runs
        that end at fb's first edge.
-     - CI wall time printed by .ci/run, and each bench's CPU seconds.
+     - CI wall time printed by .ci/run, and each bench's CPU seconds. A run
+       on a fresh clone of commit 4b5a31b took 4527 s, over the 60 minutes
+       set, so the CI time stands in signoff/pending (ci_time).
    * - F9
      - The benches never import the model, and fullloop.py and settle.py import
        each other.

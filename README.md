@@ -23,7 +23,7 @@ The follower sits in an isolated p-well tied to vring, with its drain fed throug
 
 ## 1. Results
 
-The table below gives every row of `signoff/satloop.toml` at each corner. The `blocks` figures come from `signoff sim signoff/satloop.toml blocks` at commit f2e9847, and the other benches' from a run of `bash .ci/run` on a fresh clone of commit cf029c7, the same circuits and logic (that run's `blocks` bench stopped at the ripple run on a renamed helper, mended in f2e9847). "Schematic" means the transistor netlists with junction areas and estimated wire loads (the ring's from its floorplan), and "model" the phase-domain model fitted to them at the corner. Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. A row marked "missed" stands in `signoff/pending` with its reason.
+The table below gives every row of `signoff/satloop.toml` at each corner, as printed by one run of `bash .ci/run` on a fresh clone of commit 4b5a31b. "Schematic" means the transistor netlists with junction areas and estimated wire loads (the ring's from its floorplan), and "model" the phase-domain model fitted to them at the corner. Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. A row marked "missed" stands in `signoff/pending` with its reason.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The table below gives every row of `signoff/satloop.toml` at each corner. The `b
 | model_agreement, largest gap as a share of the step | at most 20 % | 6.3 % | 14.1 % | 11.5 % | loop, model against that run |
 | count_right, cycles whose ring count is not N | 0 | 0 | 0 | 0 | tran10, schematic |
 | correction_sign, runs with a wrong pump or decision sign | 0 | 0 | 2, missed | 0 | tran10, schematic |
-| power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 3.14 mW | (2.75 mW) | (3.49 mW) | tran10, schematic |
+| power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 3.05 mW | (2.68 mW) | (3.40 mW) | tran10, its ten-cycle run in lock at N = 20, schematic |
 | logic_bench, failed checks | 0 | 1, missed | | | logic, RTL around the model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
 | pfd_reset_pulse | 150 to 300 ps | 203.6 ps | 271.9 ps | 159.0 ps | pfd, schematic |
@@ -73,7 +73,7 @@ make lock
 make test
 ```
 
-`bash .ci/run` installs the Python packages, runs the tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall and CPU time. A run on a fresh clone of commit cf029c7 took 3746 s of wall time and 288 CPU minutes on 8 cores. Its `blocks` bench stopped at the ripple run in that run (mended since), so a whole run takes longer, about 70 minutes by the `blocks` bench's own CPU figures, over the 60 minutes aimed at. The `tran10` bench (about 2700 CPU seconds a corner) and the fault that reruns the `blocks` bench at every corner take most of it.
+`bash .ci/run` installs the Python packages, runs the tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall and CPU time. A run on a fresh clone of commit 4b5a31b took 4527 s of wall time and 424 CPU minutes on 8 cores, over the 60 minutes set for this release and the 30 minutes the specification aims at, so the item stands in `signoff/pending` under `ci_time`. The spec check took 3254 s and the faults 1218 s. By the benches' own CPU figures in that run, `tran10` took 2737, 2507 and 2846 CPU seconds at tt, ss and ff, `loop` 1603, 1834 and 1831, and `blocks` 1139, 1105 and 1214, with 1392 more for its copy at ss and -40 C (range_high_cold) and about 1070 at each corner again for the fault that reruns it for rur_n20. Every bench and sample runs at once under the sign-off's scheduler, and the benches that run two or three simulations at a time load the 8 cores past full, so each run takes more CPU time than alone (the `blocks` bench took 822 to 904 CPU seconds a corner when run alone). On a machine with 2 cores the same work would take about 212 minutes, over the 120 minutes allowed.
 
 The `blocks` bench runs at most two simulations at a time. Its code search reads the band-end runs of the band overlap, its divider search tries 1.25 times the ring's top first, and its small-signal fit reads every probed node from one AC run a frequency. At typical it took 1517 CPU seconds and 25 minutes on commit 8628cbb, and 822 CPU seconds and 8 minutes on commit 0817fe4, which printed every figure other than its CPU times to the same last digit (`signoff sim signoff/satloop.toml blocks --corner tt`, the second with `--at temp=25`, schematic). The shared machine was less loaded during the second run, in which the decks common to both took about two thirds of their earlier CPU time, so the runs left out account for about 15 % of the first run's CPU time and the rest is load. At ss it took 961 CPU seconds and 16 minutes on commit 8628cbb, and 904 CPU seconds and 9 minutes on commit 0817fe4, again with the same figures to the last digit, and there the runs left out held 12 % of the first run's CPU time. At ff it took 889 CPU seconds and 8 minutes on commit 0817fe4, with every row figure as in the table above. The supply-ripple pair (about 280 CPU seconds) was kept at its full length because its TIE grows with the span read (14.5 ps over the first 40 ns after the ripple starts, 17.0 ps over the 150 ns, read from the typical run's waveforms on commit 8628cbb). The Kp runs were kept at 40 ns because reading the same waveforms over 20 ns moved pm_n12 by 0.3 degrees and rur_n12 by 0.4.
 
