@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# satloop.py    Command bench: blocks, loop and tran10
+# satloop.py    Command bench: blocks, model, loop and tran10
 # ==============================================================================
 """Run by the sign-off tool once for each corner as
 
-    python3 benches/satloop.py blocks | loop | tran10
+    python3 benches/satloop.py blocks | model | loop | tran10
 
 and prints figures as `name = number`. It exits non-zero on any failed
 simulation, so a figure is never a left-over or a default."""
@@ -168,10 +168,20 @@ def blocks(env):
     divider_figures(env, fast)
     level = coarse_level(env)
     band_overlap(env, level)
+    ripple.report(env, codes_for(env, 20, level), say)
+
+
+# ------------------------------------------------------------------------------
+# model
+# ------------------------------------------------------------------------------
+
+def model(env):
+    # The search is repeated here rather than read from the blocks bench,
+    # because a fault or an extra temperature reruns one bench alone.
+    level = coarse_level(env)
     codes = {n: codes_for(env, n, level) for n in (12, 20)}
     params = fit.run(env, level, codes, say)
     relock_figures(env)
-    ripple.report(env, codes[20], say)
     jitter_figures(env, params, codes[20])
 
 
@@ -349,7 +359,7 @@ def loop_full(env):
     say("full_lock_cycles", waveform.lock_cycles(errors, 100e-12))
 
 
-MODES = {"blocks": blocks, "loop": loop, "tran10": ten_cycles, "timing": timing, "loop_full": loop_full}
+MODES = {"blocks": blocks, "model": model, "loop": loop, "tran10": ten_cycles, "timing": timing, "loop_full": loop_full}
 
 
 def main(argv):
