@@ -6,7 +6,7 @@ CONFIG  := signoff/satloop.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/satloop.sim
 
-.PHONY: deps test lock signoff sizing blocks tran10 timing-run loop-full crossing logic relock relock-all crossings block-crossings sizing-corners noise-plot clean
+.PHONY: deps test lock signoff sizing blocks model tran10 timing-run loop-full crossing logic relock relock-all crossings block-crossings sizing-corners noise-plot clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -32,15 +32,18 @@ lock: deps
 blocks:
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER)
+
 tran10:
 	signoff sim $(CONFIG) tran10 --corner $(CORNER)
 
 sizing: deps
 	$(PYTHON) -m model.sizing
 
-# after `make blocks` at tt, ss and ff
+# after `make model` at tt, ss and ff
 sizing-corners: deps
-	$(PYTHON) -m model.sizing $(foreach c,tt ss ff,$(SIMDIR).blocks/spec/blocks/$(c)/fit.json)
+	$(PYTHON) -m model.sizing $(foreach c,tt ss ff,$(SIMDIR).model/spec/model/$(c)/fit.json)
 
 timing-run:
 	signoff sim benches/extra.toml timing --corner tt
@@ -54,6 +57,7 @@ crossing:
 # ------------------------------------------------------------------------------
 # logic around the plant
 # ------------------------------------------------------------------------------
+# LADDER may also name the fit.json of a model run
 LADDER ?= tests/cases/ladder_$(CORNER).json
 
 logic: deps
@@ -88,8 +92,8 @@ block-crossings:
 	exit $$status
 
 noise-plot: deps
-	signoff sim $(CONFIG) blocks --corner ss
-	$(PYTHON) benches/plot_noise.py $(SIMDIR).blocks/spec/blocks/ss/phase_noise_n20.txt doc/img/phase_noise_ss.png ss
+	signoff sim $(CONFIG) model --corner ss
+	$(PYTHON) benches/plot_noise.py $(SIMDIR).model/spec/model/ss/phase_noise_n20.txt doc/img/phase_noise_ss.png ss
 
 clean:
 	rm -rf build

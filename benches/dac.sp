@@ -177,5 +177,19 @@ let dnl_max_lsb = vecmax(steps) / lsb - 1
 
 print vint_c0_f0 vint_c63_f0 vint_c0_f255 vint_c32_f128 vint_c63_f255
 print coarse_lsb_mv fine_lsb_mv dnl_min_lsb dnl_max_lsb i_ua_c32_f128 pole_khz
+
+* ------------------------------------------------------------------------------
+* Own CPU time
+* ------------------------------------------------------------------------------
+* ngspice has no function for its own CPU time, so a shell copies this
+* process's counts from /proc into a script that is then sourced.
+shell sh -c "echo '*ng_script' > bench_cpu.sc"
+shell sh -c "echo .control >> bench_cpu.sc"
+shell sh -c "cut -d ' ' -f 14,15 /proc/$$/stat | sed 's/ / + /; s/^/let cpu_ticks = /' >> bench_cpu.sc"
+shell sh -c "echo let tick_hz = `getconf CLK_TCK` >> bench_cpu.sc"
+shell sh -c "echo .endc >> bench_cpu.sc"
+source bench_cpu.sc
+let bench_cpu_s = cpu_ticks / tick_hz
+print bench_cpu_s
 .endc
 .end

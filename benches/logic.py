@@ -102,6 +102,7 @@ def main():
         checks, total = simulate(workdir, arguments.cases or None)
     except Exception as error:
         print(f"logic bench cannot run: {error}", file=sys.stderr)
+        print(f"bench_cpu_s = {cpu_seconds():.1f}")
         return 2
 
     failures = sum(len(failed) for failed in checks.values())
@@ -115,9 +116,10 @@ def main():
         unknown = reset_test(workdir)
     except Exception as error:
         print(f"reset test cannot run: {error}", file=sys.stderr)
+        print(f"bench_cpu_s = {cpu_seconds():.1f}")
         return 2
     print(f"unknown_outputs = {unknown}")
-    print(f"cpu_s = {cpu_seconds():.1f}")
+    print(f"bench_cpu_s = {cpu_seconds():.1f}")
     return 1 if arguments.fail_on_miss and failures else 0
 
 

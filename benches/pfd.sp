@@ -198,5 +198,19 @@ let retime_offset_ps          = abs(threshold - balance)
 print reset_pulse_ps rp_kohm cp_pf charge_zero_fc
 print charge_gain_min_fc_per_ps dead_zone_errors
 print balance_ps retime_threshold_ps retime_offset_ps
+
+* ------------------------------------------------------------------------------
+* Own CPU time
+* ------------------------------------------------------------------------------
+* ngspice has no function for its own CPU time, so a shell copies this
+* process's counts from /proc into a script that is then sourced.
+shell sh -c "echo '*ng_script' > bench_cpu.sc"
+shell sh -c "echo .control >> bench_cpu.sc"
+shell sh -c "cut -d ' ' -f 14,15 /proc/$$/stat | sed 's/ / + /; s/^/let cpu_ticks = /' >> bench_cpu.sc"
+shell sh -c "echo let tick_hz = `getconf CLK_TCK` >> bench_cpu.sc"
+shell sh -c "echo .endc >> bench_cpu.sc"
+source bench_cpu.sc
+let bench_cpu_s = cpu_ticks / tick_hz
+print bench_cpu_s
 .endc
 .end

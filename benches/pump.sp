@@ -220,5 +220,19 @@ print vbp_v rp_kohm cp_pf
 print icp_up_ua_isel0 icp_dn_ua_isel0 icp_up_ua_isel4 icp_dn_ua_isel4
 print window_mv_isel0 window_mv_isel4 mismatch_isel0 mismatch_isel4
 print mismatch_pct lock_charge_fc
+
+* ------------------------------------------------------------------------------
+* Own CPU time
+* ------------------------------------------------------------------------------
+* ngspice has no function for its own CPU time, so a shell copies this
+* process's counts from /proc into a script that is then sourced.
+shell sh -c "echo '*ng_script' > bench_cpu.sc"
+shell sh -c "echo .control >> bench_cpu.sc"
+shell sh -c "cut -d ' ' -f 14,15 /proc/$$/stat | sed 's/ / + /; s/^/let cpu_ticks = /' >> bench_cpu.sc"
+shell sh -c "echo let tick_hz = `getconf CLK_TCK` >> bench_cpu.sc"
+shell sh -c "echo .endc >> bench_cpu.sc"
+source bench_cpu.sc
+let bench_cpu_s = cpu_ticks / tick_hz
+print bench_cpu_s
 .endc
 .end

@@ -117,5 +117,19 @@ let duty_min_pct = $duty_min
 let duty_max_pct = $duty_max
 let low_rail_edge_errors = $low_errors
 print duty_runs duty_min_pct duty_max_pct low_rail_edge_errors
+
+* ------------------------------------------------------------------------------
+* Own CPU time
+* ------------------------------------------------------------------------------
+* ngspice has no function for its own CPU time, so a shell copies this
+* process's counts from /proc into a script that is then sourced.
+shell sh -c "echo '*ng_script' > bench_cpu.sc"
+shell sh -c "echo .control >> bench_cpu.sc"
+shell sh -c "cut -d ' ' -f 14,15 /proc/$$/stat | sed 's/ / + /; s/^/let cpu_ticks = /' >> bench_cpu.sc"
+shell sh -c "echo let tick_hz = `getconf CLK_TCK` >> bench_cpu.sc"
+shell sh -c "echo .endc >> bench_cpu.sc"
+source bench_cpu.sc
+let bench_cpu_s = cpu_ticks / tick_hz
+print bench_cpu_s
 .endc
 .end

@@ -193,3 +193,45 @@ def test_window_beyond_the_run_or_without_a_trace_gives_none():
 
 def test_too_few_edges_in_the_shorter_window_give_none():
     assert oscillator.first_span(ring_run(46e-9, 100e6, 500e6), 20e-9, 1.2) is None
+
+
+# ------------------------------------------------------------------------------
+# a deck's own CPU time
+# ------------------------------------------------------------------------------
+
+DECKS = ["pump", "pfd", "spine", "dac"]
+CPU_BANNER = "* Own CPU time"
+
+
+def cpu_lines(name):
+    text = (ROOT / "benches" / ("%s.sp" % name)).read_text()
+    start = text.index(CPU_BANNER)
+    end = text.index("print bench_cpu_s", start)
+    return text[start:end] + "print bench_cpu_s\n"
+
+
+def busy_deck(lines, stop="40u"):
+    return ("busy deck\nv1 a 0 sin(0 1 1meg)\nr1 a b 1k\nc1 b 0 1n\n.control\nset num_threads=1\n"
+            "tran 1n %s\n%s.endc\n.end\n" % (stop, lines))
+
+
+@pytest.mark.parametrize("name", DECKS)
+def test_every_deck_carries_the_same_cpu_lines(name):
+    assert cpu_lines(name) == cpu_lines("pfd")
+
+
+def test_deck_cpu_time_matches_the_run(tmp_path):
+    # a longer run must read longer, and each must agree with the process's own rusage
+    readings = []
+    for stop in ("40u", "200u"):
+        figures = spicerun.run(busy_deck(cpu_lines("pfd"), stop), tmp_path, "busy_" + stop)
+        seconds = spicerun.CPU["busy_" + stop]
+        assert 0.7 * seconds - 0.02 <= figures["bench_cpu_s"] <= seconds + 0.01
+        readings.append(figures["bench_cpu_s"])
+    assert readings[1] > 2 * readings[0]
+
+
+def test_deck_cpu_time_without_proc_fails(tmp_path):
+    lines = cpu_lines("pfd").replace("/proc/$$/stat", "/proc/no_such_process/stat")
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.run(busy_deck(lines), tmp_path, "busy_broken")

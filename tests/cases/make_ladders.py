@@ -3,9 +3,9 @@
 # ==============================================================================
 """Writes ladder_*.json, one file a case, in the fitted-parameters layout.
 
-The corner figures are the blocks bench's printed ring range (README, ring
-range at the sign-off corners), until the blocks bench writes the fitted JSON
-itself. Run from the project's root: python3 tests/cases/make_ladders.py
+The corner figures are the ring range printed by the blocks and model
+benches at the sign-off corners. The model bench writes the fitted JSON of
+its own corner. Run from the project's root: python3 tests/cases/make_ladders.py
 """
 
 import json
