@@ -303,9 +303,11 @@ def ten_cycles(env):
     # third of the bench's CPU time, so a third worker brings the bench's wall
     # time down to about that run's.
     with ThreadPoolExecutor(max_workers=3) as pool:
-        fb_first = dict(zip((12, 20), pool.map(lambda n: tran10.first_fb_edge(env, codes[n], n), (12, 20))))
+        states = dict(zip((12, 20), pool.map(lambda n: tran10.start_state(env, codes[n], n), (12, 20))))
+        fb_first = dict(zip((12, 20), pool.map(lambda n: tran10.first_fb_edge(env, codes[n], n, states[n]),
+                                               (12, 20))))
         results = list(pool.map(lambda case: tran10.run_case(env, codes[case[0]], case[0], case[1],
-                                                              fb_first[case[0]]), cases))
+                                                              fb_first[case[0]], states[case[0]]), cases))
 
     count_errors = 0
     sign_errors = 0
@@ -322,6 +324,9 @@ def ten_cycles(env):
         say("%s_early" % tag, int(result["early"]))
         say("%s_sign_error" % tag, result["sign_error"])
         sign_errors += result["sign_error"]
+    for n in (12, 20):
+        say("n%d_start_cpu_s" % n, spicerun.CPU["t10_start_n%d" % n])
+        say("n%d_pre_cpu_s" % n, spicerun.CPU["t10_pre_n%d" % n])
     say("power_mw", results[cases.index((20, 0.0))]["power_mw"])
     say("count_errors", count_errors)
     say("sign_errors", sign_errors)

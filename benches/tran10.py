@@ -11,6 +11,7 @@ import numpy as np
 
 import spicerun
 from meas import waveform
+from noise import read_raw
 
 TITLE = "satloop ten-cycle transistor run"
 T_REF = 40e-9
@@ -30,6 +31,16 @@ SHORT_CYCLES = 0.525
 # placed early by it.
 REF_DELAY = 57e-12
 RECORD = ["v(ref)", "v(fb)", "v(clk_out)", "v(early)", "v(xdut.vp)", "v(xdut.vbp)", "i(vsup)"]
+
+# The runs of one N start from the state that a shared start run reaches
+# 3 ns before the divider's release, so the ring's start is simulated once.
+# The state is held as node voltages through the next operating point, which
+# drops the capacitors' currents, so the pre-run that places ref starts from
+# it as well and those runs follow one trajectory up to ref. A run whose ref
+# or fb edge comes less than RESTART_MARGIN after the restart (fb 15 ns late)
+# starts cold, because the charge is read from 2.2 ns before the first edge.
+RESTART = RELEASE - 3e-9
+RESTART_MARGIN = 2.5e-9
 
 
 def pfd_idle(prefix, vdd):
@@ -71,28 +82,42 @@ def lock_step(n):
     return T_REF / n / 50
 
 
-def deck(env, codes, n, ref_first, stop, name, control=None, step=STEP):
+def start_lines(state, vdd):
+    """Initial conditions: the shared start's node voltages, or a cold start."""
+    if state is None:
+        return [".ic v(xdut.ring_out)=0", pfd_idle("xdut.", vdd)]
+    items = ["v(%s)=%.9g" % (node, value) for node, value in sorted(state.items())]
+    return [".ic " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
+
+
+def deck(env, codes, n, ref_first, stop, name, control=None, step=STEP, state=None):
+    """A run from a cold start at time 0, or from state at RESTART.
+
+    Times in the arguments are those of a cold start; a deck started from
+    state runs RESTART earlier on its own clock.
+    """
     vdd = env["vdd"]
+    t0 = 0.0 if state is None else RESTART
     ports = ("ref clk_out early fb f0 f1 f2 f3 f4 f5 f6 f7 c0 c1 c2 c3 c4 c5 band0 band1 band2 "
              "isel0 isel1 isel2 p0 p1 p2 p3 s gate_en div_rstb vdd 0")
     if ref_first is None:
         ref = "vref refsrc 0 0"
     else:
         ref = ("vref refsrc 0 pulse(0 %g %.6gn 100p 100p %.6gn %.6gn)"
-               % (vdd, ref_first * 1e9, (T_REF / 2 - 100e-12) * 1e9, T_REF * 1e9))
+               % (vdd, (ref_first - t0) * 1e9, (T_REF / 2 - 100e-12) * 1e9, T_REF * 1e9))
+    release = (RELEASE - t0) * 1e9
     lines = ["vsup vdd 0 {vdd}",
              ref,
              "rref refsrc ref %d" % RREF,
-             "vrst div_rstb 0 pwl(0 0 %.6gn 0 %.6gn %g)" % (RELEASE * 1e9, RELEASE * 1e9 + 0.1, vdd),
+             "vrst div_rstb 0 pwl(0 0 %.6gn 0 %.6gn %g)" % (release, release + 0.1, vdd),
              "xdut %s satloop" % ports,
-             "cspine clk_out 0 1p",
-             ".ic v(xdut.ring_out)=0",
-             pfd_idle("xdut.", vdd),
-             ".include %s" % env["TOP"],
-             ".option method=trap"]
+             "cspine clk_out 0 1p"]
+    lines += start_lines(state, vdd)
+    lines += [".include %s" % env["TOP"],
+              ".option method=trap"]
     lines += code_sources(codes, n, vdd)
     if control is None:
-        control = ["tran %.4gp %.6gn 0 %.4gp" % (step * 1e12, stop * 1e9, step * 1e12)]
+        control = ["tran %.4gp %.6gn 0 %.4gp" % (step * 1e12, (stop - t0) * 1e9, step * 1e12)]
     lines += [".control",
               "set num_threads=1",
               "set wr_singlescale",
@@ -104,12 +129,12 @@ def deck(env, codes, n, ref_first, stop, name, control=None, step=STEP):
     return spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
 
 
-def until_first_fb_edge(vdd, stop):
+def until_first_fb_edge(vdd, stop, t0=0.0):
     """Transient control that ends PRE_TAIL after fb first rises past the
     divider's reset. A run where fb is already high at the release ends
     there, and the missing edge is caught when the waveform is read."""
-    return ["stop when time > %g" % RELEASE,
-            "tran %.4gp %.6gn 0 %.4gp" % (STEP * 1e12, stop * 1e9, STEP * 1e12),
+    return ["stop when time > %g" % (RELEASE - t0),
+            "tran %.4gp %.6gn 0 %.4gp" % (STEP * 1e12, (stop - t0) * 1e9, STEP * 1e12),
             "delete all",
             "stop when v(fb) > %g" % (vdd / 2),
             "resume",
@@ -119,7 +144,46 @@ def until_first_fb_edge(vdd, stop):
             "resume"]
 
 
-def first_fb_edge(env, codes, n):
+def read_run(folder, name, state):
+    """A run's recorded vectors, its time on a cold start's clock."""
+    t, v = waveform.read_wrdata("%s/%s.dat" % (folder, name), RECORD)
+    return (t if state is None else t + RESTART), v
+
+
+def state_at(names, data, time_name="time"):
+    """Node voltages at the last point of a raw file's vectors.
+
+    Branch currents and nodes inside a device (named with '#') are left out,
+    because .ic can set neither.
+    """
+    if time_name not in names or data.shape[0] < 1:
+        raise spicerun.SimulationError("the start run wrote no time point")
+    state = {}
+    for index, name in enumerate(names):
+        if name.startswith("v(") and name.endswith(")") and "#" not in name:
+            state[name[2:-1]] = float(data[-1, index])
+    for node in ("xdut.ring_out", "xdut.vp", "xdut.vbp", "fb"):
+        if node not in state:
+            raise spicerun.SimulationError("the start run holds no voltage at %s" % node)
+    return state
+
+
+def start_state(env, codes, n):
+    """Node voltages at RESTART from a cold start with ref held low."""
+    folder = env["SIGNOFF_DIR"]
+    name = "t10_start_n%d" % n
+    control = ["set filetype=ascii",
+               "tran %.4gp %.6gn %.6gn %.4gp" % (STEP * 1e12, RESTART * 1e9, (RESTART - 2 * STEP) * 1e9,
+                                                 STEP * 1e12),
+               "write %s.raw" % name]
+    spicerun.run(deck(env, codes, n, None, RESTART, name, control), folder, name)
+    names, data = read_raw("%s/%s.raw" % (folder, name))
+    if abs(data[-1, names.index("time")] - RESTART) > STEP:
+        raise spicerun.SimulationError("%s: the start run ended at %.4g s" % (name, data[-1, names.index("time")]))
+    return state_at(names, data)
+
+
+def first_fb_edge(env, codes, n, state=None):
     """Time of fb's first rising edge after the divider's reset, with ref held low.
 
     Until ref's first edge the run with ref is the same as this one, so ref
@@ -128,8 +192,10 @@ def first_fb_edge(env, codes, n):
     folder = env["SIGNOFF_DIR"]
     name = "t10_pre_n%d" % n
     stop = RELEASE + 100e-9
-    spicerun.run(deck(env, codes, n, None, stop, name, until_first_fb_edge(env["vdd"], stop)), folder, name)
-    t, v = waveform.read_wrdata("%s/%s.dat" % (folder, name), RECORD)
+    t0 = 0.0 if state is None else RESTART
+    spicerun.run(deck(env, codes, n, None, stop, name, until_first_fb_edge(env["vdd"], stop, t0), state=state),
+                 folder, name)
+    t, v = read_run(folder, name, state)
     edges = waveform.edges(t, v["v(fb)"], env["vdd"] / 2, "rise")
     edges = edges[edges > RELEASE]
     if len(edges) < 1:
@@ -144,7 +210,7 @@ def case_name(n, offset):
     return "n%d_%s_%s" % (n, "late" if offset > 0 else "early", size)
 
 
-def run_case(env, codes, n, offset, fb_first):
+def run_case(env, codes, n, offset, fb_first, state=None):
     """offset > 0: fb starts late against ref.
 
     The run in lock (offset 0) lasts LOCK_CYCLES and is counted. A run with
@@ -153,17 +219,19 @@ def run_case(env, codes, n, offset, fb_first):
     """
     folder = env["SIGNOFF_DIR"]
     ref_first = fb_first - offset - REF_DELAY
+    if state is not None and min(ref_first, fb_first) - RESTART < RESTART_MARGIN:
+        state = None
     if ref_first <= 1e-9:
         raise spicerun.SimulationError("fb's first edge at %.1f ns leaves no room for the offset" % (fb_first * 1e9))
     name = "t10_" + case_name(n, offset)
     if offset == 0:
         stop = ref_first + LOCK_CYCLES * T_REF
-        text = deck(env, codes, n, ref_first, stop, name, step=lock_step(n))
+        text = deck(env, codes, n, ref_first, stop, name, step=lock_step(n), state=state)
     else:
         stop = ref_first + SHORT_CYCLES * T_REF
-        text = deck(env, codes, n, ref_first, stop, name)
+        text = deck(env, codes, n, ref_first, stop, name, state=state)
     spicerun.run(text, folder, name)
-    t, v = waveform.read_wrdata("%s/%s.dat" % (folder, name), RECORD)
+    t, v = read_run(folder, name, state)
     if offset == 0:
         return analyse_lock(t, v, env["vdd"], n, stop)
     return analyse_offset(t, v, env["vdd"], offset)

@@ -196,3 +196,57 @@ def test_charge_step_takes_out_the_trend_before_the_pulse():
 def test_lock_step_is_fifty_steps_a_ring_cycle():
     assert tran10.lock_step(20) == pytest.approx(40e-12, rel=1e-9)
     assert tran10.lock_step(12) == pytest.approx(1 / 300e6 / 50, rel=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# shared start
+# ------------------------------------------------------------------------------
+
+START_NAMES = ["time", "v(fb)", "v(xdut.ring_out)", "v(xdut.vp)", "v(xdut.vbp)", "v(xdut.xm1#dbody)", "i(vsup)"]
+
+
+def start_data(last):
+    return np.array([[0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6], last])
+
+
+def test_state_is_the_last_point_of_the_node_voltages():
+    state = tran10.state_at(START_NAMES, start_data([29e-9, 0.0, 0.9, 0.71, 0.72, 0.3, -1e-3]))
+    assert state == {"fb": 0.0, "xdut.ring_out": 0.9, "xdut.vp": 0.71, "xdut.vbp": 0.72}
+
+
+@pytest.mark.parametrize("dropped", ["v(xdut.vp)", "v(xdut.ring_out)", "time"])
+def test_state_without_a_needed_vector_fails(dropped):
+    keep = [k for k, name in enumerate(START_NAMES) if name != dropped]
+    data = start_data([29e-9, 0.0, 0.9, 0.71, 0.72, 0.3, -1e-3])[:, keep]
+    with pytest.raises(spicerun.SimulationError):
+        tran10.state_at([START_NAMES[k] for k in keep], data)
+
+
+def test_state_lines_give_back_every_voltage():
+    state = {"n%d" % k: 0.01 * k for k in range(19)}
+    lines = tran10.start_lines(state, VDD)
+    assert all(line.startswith(".ic ") for line in lines)
+    read = dict(item[2:].split(")=") for line in lines for item in line.split()[1:])
+    assert {node: float(value) for node, value in read.items()} == pytest.approx(state)
+
+
+def test_cold_start_holds_the_ring_and_the_detector():
+    text = "\n".join(tran10.start_lines(None, VDD))
+    assert "v(xdut.ring_out)=0" in text and "v(xdut.xpfd.qu)=0" in text
+
+
+def test_restart_from_a_state_continues_the_run(tmp_path):
+    # an RC charging from a step: the state at 1 us restarts it on the same curve
+    body = "v1 a 0 pwl(0 0 1n 1)\nr1 a b 1k\nc1 b 0 1n\n"
+    first = ("rc start\n%s.control\nset filetype=ascii\ntran 1n 1u 0.99u 1n\nwrite start.raw\nquit\n.endc\n.end\n"
+             % body)
+    spicerun.run(first, tmp_path, "start")
+    names, data = tran10.read_raw(str(tmp_path / "start.raw"))
+    state = {node: value for node, value in
+             ((name[2:-1], data[-1, k]) for k, name in enumerate(names) if name.startswith("v("))}
+    second = ("rc restart\nv1 a 0 1\nr1 a b 1k\nc1 b 0 1n\n%s\n.control\ntran 1n 1u\n"
+              "let vend = v(b)[length(v(b)) - 1]\nprint vend\nquit\n.endc\n.end\n"
+              % "\n".join(tran10.start_lines(state, VDD)))
+    figures = spicerun.run(second, tmp_path, "restart")
+    assert state["b"] == pytest.approx(1 - np.exp(-1.0 + 0.5e-3), abs=2e-3)
+    assert figures["vend"] == pytest.approx(1 - np.exp(-2.0 + 0.5e-3), abs=2e-3)
