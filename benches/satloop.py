@@ -1,10 +1,10 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# satloop.py    Command bench: blocks, loop and tran10
+# satloop.py    Command bench: blocks, model, loop and tran10
 # ==============================================================================
 """Run by the sign-off tool once for each corner as
 
-    python3 benches/satloop.py blocks | loop | tran10
+    python3 benches/satloop.py blocks | model | loop | tran10
 
 and prints figures as `name = number`. It exits non-zero on any failed
 simulation, so a figure is never a left-over or a default."""
@@ -168,10 +168,20 @@ def blocks(env):
     divider_figures(env, fast)
     level = coarse_level(env)
     band_overlap(env, level)
+    ripple.report(env, codes_for(env, 20, level), say)
+
+
+# ------------------------------------------------------------------------------
+# model
+# ------------------------------------------------------------------------------
+
+def model(env):
+    # The search is repeated here rather than read from the blocks bench,
+    # because a fault or an extra temperature reruns one bench alone.
+    level = coarse_level(env)
     codes = {n: codes_for(env, n, level) for n in (12, 20)}
     params = fit.run(env, level, codes, say)
     relock_figures(env)
-    ripple.report(env, codes[20], say)
     jitter_figures(env, params, codes[20])
 
 
@@ -293,9 +303,11 @@ def ten_cycles(env):
     # third of the bench's CPU time, so a third worker brings the bench's wall
     # time down to about that run's.
     with ThreadPoolExecutor(max_workers=3) as pool:
-        fb_first = dict(zip((12, 20), pool.map(lambda n: tran10.first_fb_edge(env, codes[n], n), (12, 20))))
+        states = dict(zip((12, 20), pool.map(lambda n: tran10.start_state(env, codes[n], n), (12, 20))))
+        fb_first = dict(zip((12, 20), pool.map(lambda n: tran10.first_fb_edge(env, codes[n], n, states[n]),
+                                               (12, 20))))
         results = list(pool.map(lambda case: tran10.run_case(env, codes[case[0]], case[0], case[1],
-                                                              fb_first[case[0]]), cases))
+                                                              fb_first[case[0]], states[case[0]]), cases))
 
     count_errors = 0
     sign_errors = 0
@@ -312,6 +324,9 @@ def ten_cycles(env):
         say("%s_early" % tag, int(result["early"]))
         say("%s_sign_error" % tag, result["sign_error"])
         sign_errors += result["sign_error"]
+    for n in (12, 20):
+        say("n%d_start_cpu_s" % n, spicerun.CPU["t10_start_n%d" % n])
+        say("n%d_pre_cpu_s" % n, spicerun.CPU["t10_pre_n%d" % n])
     say("power_mw", results[cases.index((20, 0.0))]["power_mw"])
     say("count_errors", count_errors)
     say("sign_errors", sign_errors)
@@ -349,7 +364,7 @@ def loop_full(env):
     say("full_lock_cycles", waveform.lock_cycles(errors, 100e-12))
 
 
-MODES = {"blocks": blocks, "loop": loop, "tran10": ten_cycles, "timing": timing, "loop_full": loop_full}
+MODES = {"blocks": blocks, "model": model, "loop": loop, "tran10": ten_cycles, "timing": timing, "loop_full": loop_full}
 
 
 def main(argv):
