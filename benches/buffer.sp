@@ -14,12 +14,11 @@ buffer bench: spine edges, duty, delay, power, runt pulses
 * supplies, level shifter kept apart for power
 Vdd     vdd    0      {vdd+dvb}
 Vdls    vdls   0      {vdd+dvl}
-Vring   vring  0      {vr}
 
 * ring-like drive through the level shifter
 Vsrc    src    0      pulse(0 {vr} 1n {tedge} {tedge} {tclk/2-tedge} {tclk})
 Rsrc    src    ring   2k
-Xls     ring   vring  in     vdls   0      lvlshift
+Xls     ring   in     vdls   0      lvlshift
 
 * prescaler clock input, estimate
 Cpre    in     0      5f

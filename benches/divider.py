@@ -32,10 +32,9 @@ def deck_body(f_hz, vring, n, vdd, name):
     p, s = n // 2, n % 2
     stop = SETTLE + (PERIODS + 1.5) * n * period
     lines = ["vsup vdd 0 {vdd}",
-             "vring vring 0 %.6f" % vring,
              "vsrc src 0 pulse(0 %.6f 1n %.4g %.4g %.6g %.6g)" % (vring, edge, edge, period / 2 - edge, period),
              "rsrc src ring_out 2k",
-             "xlvl ring_out vring clk_int vdd 0 lvlshift",
+             "xlvl ring_out clk_int vdd 0 lvlshift",
              "xbuf clk_int vdd clk_out vdd 0 buffer",
              "cspine clk_out 0 1p",
              "xpre clk_int mc pre_out vdd 0 prescaler",
@@ -46,7 +45,7 @@ def deck_body(f_hz, vring, n, vdd, name):
              "cfbb fbb 0 3f"]
     lines += ["vp%d p%d 0 %g" % (k, k, vdd if (p >> k) & 1 else 0.0) for k in range(4)]
     lines += ["vs s 0 %g" % (vdd if s else 0.0)]
-    lines += ["cw_%s %s 0 5f" % (net, net) for net in ("ring_out", "vring", "clk_int", "mc", "pre_out", "fb", "fbb")]
+    lines += ["cw_%s %s 0 5f" % (net, net) for net in ("ring_out", "clk_int", "mc", "pre_out", "fb", "fbb")]
     lines += [".option method=trap",
               ".control",
               "set num_threads=1",

@@ -10,15 +10,14 @@ lvlshift bench: duty, delay, supply sensitivity, current
 .param tclk = {1/fclk}
 .param tedge = 300p
 
-* supply and ring rail
+* supply
 Vdd     vdd    0      pwl(0 {vdd+dv} 150n {vdd+dv} 150.02n {vdd+dv+step})
-Vring   vring  0      {vr}
 
 * ring-like drive, 300 ps edges through the ring's output resistance
 Vsrc    src    0      pulse(0 {vr} 1n {tedge} {tedge} {tclk/2-tedge} {tclk})
 Rsrc    src    in     2k
 
-Xdut    in     vring  out    vdd    0      lvlshift
+Xdut    in     out    vdd    0      lvlshift
 
 * buffer and prescaler clock inputs, estimate
 Cload   out    0      10f

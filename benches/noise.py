@@ -234,7 +234,7 @@ def ring_noise_deck(env, band, vint, vbp, points, name):
              "vvint vint 0 %.6f" % vint,
              "vvp vp 0 %.6f" % vbp,
              "xring vint vp b0 b1 b2 ring_out vring vdd 0 ring",
-             "xlvl ring_out vring clk_int vdd 0 lvlshift",
+             "xlvl ring_out clk_int vdd 0 lvlshift",
              "cw_ring_out ring_out 0 5f",
              "cw_vring vring 0 5f",
              "cw_clk_int clk_int 0 5f",

@@ -72,7 +72,7 @@ def ring_deck(env, band, vint, vp, name, window=WINDOW, step=20e-12):
              "vvp vp 0 %.6f" % vp,
              "vlow low 0 0",
              "xring vint vp b0 b1 b2 ring_out vring vdd 0 ring",
-             "xlvl ring_out vring clk_int vdd 0 lvlshift",
+             "xlvl ring_out clk_int vdd 0 lvlshift",
              "xbuf clk_int vdd clk_out vdd 0 buffer",
              "xpre clk_int low pre_out vdd 0 prescaler",
              "cspine clk_out 0 1p",

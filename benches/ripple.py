@@ -54,7 +54,7 @@ def deck(env, codes, amplitude, name):
              "xpump 0 vdd 0 vdd 0 0 vdd iref_pump vbp vp vdd 0 pump",
              "xdac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 iref_dac vint vdd 0 dac",
              "xring vint vp b0 b1 b2 ring_out vring vdd_ring 0 ring",
-             "xlvl ring_out vring clk_int vdd 0 lvlshift",
+             "xlvl ring_out clk_int vdd 0 lvlshift",
              "xbuf clk_int vdd clk_out vdd 0 buffer",
              "xpre clk_int 0 pre_out vdd 0 prescaler",
              "cspine clk_out 0 1p",

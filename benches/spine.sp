@@ -14,7 +14,6 @@ Output duty cycle at the clock spine
 * Supplies
 * ------------------------------------------------------------------------------
 Vdd      vdd     0       {vdd}
-Vring    vring   0       {vr}
 
 * ------------------------------------------------------------------------------
 * Ring-like drive
@@ -28,7 +27,7 @@ Rsrc     src     ring_out 2k
 * ------------------------------------------------------------------------------
 * The prescaler divides by 2 with mc low. The counter's clock input on pre_out
 * is an estimate, because only the load on clk_int matters here.
-Xlvl     ring_out vring clk_int vdd 0 lvlshift
+Xlvl     ring_out clk_int vdd 0 lvlshift
 Xbuf     clk_int vdd clk_out vdd 0 buffer
 Xpre     clk_int 0 pre_out vdd 0 prescaler
 Ccnt     pre_out 0       3f
@@ -38,7 +37,6 @@ Cspine   clk_out 0       1p
 
 * wire load
 Cw_ring_out ring_out 0   5f
-Cw_vring    vring    0   5f
 Cw_clk_int  clk_int  0   5f
 Cw_pre_out  pre_out  0   5f
 

@@ -6,8 +6,8 @@
 
 * The ring node is AC-coupled onto an inverter held at its own trip point, so
 * the output switches at the mean of the ring swing whatever vring is, which
-* keeps the duty cycle near 50 %. The port vring is not used by this circuit.
-.subckt lvlshift in vring out vdd vss
+* keeps the duty cycle near 50 %.
+.subckt lvlshift in out vdd vss
 
 * coupling capacitor
 XCc     in     gate   cap_cmim w=5u l=5u                                                                                   $ 38 fF, 8x the gate node

@@ -26,7 +26,7 @@ xdac    c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 iref_dac vint vdd vss  dac
 * oscillator, output and divider
 * ------------------------------------------------------------------------------
 xring   vint vp band0 band1 band2 ring_out vring vdd vss                ring
-xlvl    ring_out vring clk_int vdd vss                                  lvlshift
+xlvl    ring_out clk_int vdd vss                                        lvlshift
 xbuf    clk_int gate_en clk_out vdd vss                                 buffer
 xpre    clk_int mc pre_out vdd vss                                      prescaler
 xcnt    pre_out p0 p1 p2 p3 s div_rstb mc fb fbb vdd vss                counter
