@@ -24,9 +24,17 @@ signoff:
 # runs
 # ------------------------------------------------------------------------------
 # The plot is drawn whatever the rows' verdict, and fails only where the run
-# left no trajectory.
+# left no trajectory. The sign-off keeps a bench's output in its command.log, so
+# the simulations' start and end lines are followed there. A background job
+# ignores Ctrl-C, so the interrupt is passed on as SIGTERM.
+LOCK_LOG = $(SIMDIR).loop/spec/loop/$(CORNER)/command.log
+
 lock: deps
-	-signoff sim $(CONFIG) loop --corner $(CORNER)
+	@rm -f $(LOCK_LOG); \
+	signoff sim $(CONFIG) loop --corner $(CORNER) & sim=$$!; \
+	trap 'kill $$sim 2>/dev/null' INT TERM; \
+	tail -n +1 -F --pid=$$sim $(LOCK_LOG) 2>/dev/null | grep --line-buffered -E '^[0-9:]{8} ngspice '; \
+	wait $$sim || echo "lock: signoff sim ended with exit $$?"
 	$(PYTHON) benches/plot_lock.py $(SIMDIR).loop/spec/loop/$(CORNER)/settle_n20.csv doc/img/lock_transient.png $(CORNER)
 
 blocks:

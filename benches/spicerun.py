@@ -12,6 +12,8 @@ import re
 import resource
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 OSDI = ["mosvar.osdi", "psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi"]
@@ -22,6 +24,7 @@ FATAL = re.compile(r"(?i)(^error|fatal|aborted|timestep too small|singular matri
                    r"simulation\(s\) aborted|measure .* failed)")
 
 CPU = {}
+PROGRESS = threading.Lock()
 
 
 class SimulationError(RuntimeError):
@@ -83,7 +86,8 @@ def run(deck_text, folder, name):
 
     Raises SimulationError on a non-zero exit, an ngspice error line, or a
     figure line that does not parse. The run's start and end, with its CPU
-    seconds, go to stderr.
+    and wall seconds, go to stderr, which the sign-off keeps in the run
+    folder's command.log.
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -92,7 +96,8 @@ def run(deck_text, folder, name):
     deck = folder / ("%s.sp" % name)
     log = folder / ("%s.log" % name)
     deck.write_text(deck_text)
-    progress("%s: started" % name)
+    progress("%s started" % name)
+    wall = time.monotonic()
     with open(log, "w") as handle:
         process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder,
                                    stdout=handle, stderr=subprocess.STDOUT, text=True)
@@ -100,7 +105,7 @@ def run(deck_text, folder, name):
     process.returncode = os.waitstatus_to_exitcode(status)
     seconds = usage.ru_utime + usage.ru_stime
     CPU[name] = seconds
-    progress("%s: ended, exit %d, %.1f CPU s" % (name, process.returncode, seconds))
+    progress("%s ended, exit %d, %.1f CPU s, %.0f s" % (name, process.returncode, seconds, time.monotonic() - wall))
     output = log.read_text()
     if process.returncode != 0:
         raise SimulationError("%s: ngspice exit %d, see %s" % (name, process.returncode, log))
@@ -111,7 +116,15 @@ def run(deck_text, folder, name):
 
 
 def progress(message):
-    print(message, file=sys.stderr, flush=True)
+    """One line on stderr, stamped in UTC.
+
+    Runs in parallel threads share stderr, so each line goes out in a single
+    write. The line must hold no '=', which would read as a figure.
+    """
+    line = "%s ngspice %s\n" % (time.strftime("%H:%M:%S", time.gmtime()), message)
+    with PROGRESS:
+        sys.stderr.write(line)
+        sys.stderr.flush()
 
 
 def bench_cpu_seconds():
