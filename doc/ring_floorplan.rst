@@ -21,7 +21,8 @@ fingers of 10 by 5 um, about 56 by 66 um) lies between the follower and the
 stage rows. The follower's drain filter (170 NMOS capacitor fingers of 10 by
 10 um in a 17 by 10 array, about 190 by 115 um, and a 40 by 31 um rppd
 resistor) is placed on the far side of the follower. vring is a wide rail across the follower, the decap and the
-stage rows, and its wire capacitance is negligible beside the decap.
+stage rows, and its wire capacitance is negligible beside the decap. The
+level shifter is placed against the top edge of the stage rows, above stage 3.
 
 The placement is listed in the following table.
 
@@ -50,72 +51,137 @@ The placement is listed in the following table.
    * - decoder
      - 16 x 20
      - x = 84, beside the bank rows
+   * - level shifter
+     - 14 x 10
+     - above stage 3, y = 60
 
 2. Wire loads
 =============
 
-Every ring-internal net carries its route length times 0.21 fF/um, the rule
-given at the top of the ring netlist. The ring nodes run along their bank's
-row and drop to the next stage's gates. The output node also returns over
-two rows to the first stage, while its route to the level shifter is a
-top-level wire. Local nets inside a gate, a stage or a bank segment are
-given 5 um. Port nets (vint, vp, vring, the band bits) are loaded at the top
-level.
+2.1 Routing
+-----------
 
-The route lengths and loads are listed in the following table.
+The ring nodes run in Metal2 along their bank's row and drop to the next
+stage's gates. The output node also returns over two rows to the first stage
+and branches up to the level shifter. Every MIM top plate is reached from
+TopMetal1, so each ring node climbs from Metal1 to TopMetal1 once at each of
+its seven plates and lands on the plate's own TopMetal1. The thermometer lines
+run in Metal3 over the three banks, so each ring node crosses t1 to t7 once.
+The MIM bottom plates are Metal5, each reached from its switch's drain by a
+stack from Metal1 to Metal4.
+
+The foot node is a Metal2 strap over the source fingers of the pull-down
+(11 fingers of 4.91 um) and the drain fingers of the starving device (8 of
+5.5 um), joined by Metal1 finger straps. Each finger strap faces a strap of
+another net across every gate, and that sidewall is counted on the foot. The
+pull-up's drain straps face its source straps on vring across its 15 gates,
+and that sidewall is counted on the stage output. Local nets inside a gate or
+the decoder are given 5 um of Metal2. Port nets (vint, vp, vring, the band
+bits) are loaded at the top level, where ring_out also carries the level
+shifter's input pin.
+
+2.2 Capacitance per feature
+---------------------------
+
+Every value is the nominal one of the kit's Magic extraction rules (IHP
+SG13G2 Magic technology file, extract section, style ngspice, nominal
+variant). Pads are drawn at the minimum size of the same file's drc section:
+Metal1 0.3 um square (M1.d), Metal2 to Metal4 0.38 um square (M2.d to M4.d),
+Metal5 0.62 um square around TopVia1 (TV1.a, TV1.c), and TopMetal1 at its
+minimum width of 1.64 um (TM1.a), run 2.5 um from the stack to the plate to
+clear the bottom plate's 0.6 um margin (MIM.c) and the TopVia1 spacing to the
+MIM contacts (1.17 um). Each pad is charged its area and perimeter
+capacitance to substrate, which ignores the shielding by the pads below it
+and so errs high. The following table lists the features.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 40 15 15
+   :widths: 40 35 25
+
+   * - Feature
+     - Rule values used
+     - Load
+   * - Metal2 route, 0.4 um wide over Metal1, neighbours 1 um away
+     - Metal2 to Metal1 area 67.2 aF/um2, fringe 49.5 aF/um an edge,
+       sidewall 40.98 aF/um / (spacing - 0.033 um) a side
+     - 0.21 fF/um
+   * - via stack Metal1 to TopMetal1 with its pads
+     - Metal1 51 aF, Metal2 56 aF, Metal3 49 aF, Metal4 46 aF, Metal5 71 aF,
+       TopMetal1 333 aF (area 5.65 aF/um2, perimeter 37.4 aF/um)
+     - 0.60 fF each
+   * - via stack Metal1 to Metal4 under a bottom plate
+     - the first four pads above
+     - 0.20 fF each
+   * - Metal3 thermometer line, 0.2 um, crossing a Metal2 ring node
+     - Metal3 to Metal2 area 67.2 aF/um2, fringe 49.5 and 36.9 aF/um
+     - 0.06 fF each
+   * - TopMetal1 landing on a MIM top plate, to its bottom plate
+     - TopMetal1 edge to Metal5 65.9 aF/um
+     - 0.066 fF/um of edge
+   * - Metal5 bottom plate, MIM side plus 1.2 um, to substrate
+     - area 7.14 aF/um2, perimeter 27.5 aF/um
+     - 1.26 to 2.11 fF
+   * - Metal1 finger strap, 0.16 um at 0.47 um pitch (l = 0.13 um)
+     - sidewall 28.7 aF/um / (spacing - 0.057 um), one side
+     - 0.114 fF/um
+   * - Metal1 finger strap, 0.16 um at 0.60 um pitch (l = 0.26 um)
+     - as above
+     - 0.075 fF/um
+
+The cap_cmim model carries the MIM's own area and edge capacitance and leaves
+both plates' parasitics to extraction (IHP SG13G2 ngspice models, capacitor
+library), so the landing and the bottom plate are added here without double
+counting. The landing's coupling goes from the ring node to the segment's
+bottom plate, so it adds to a segment that is switched in and lies in series
+with the open switch otherwise.
+
+2.3 Loads
+---------
+
+The ring netlist states these values once as a rule at its head and sums
+them for each net. The loads are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 50 24
 
    * - Net
-     - Route
-     - Length (um)
+     - Contents
      - Load (fF)
    * - n1, n2
-     - along the bank row, then one row down to the next stage
-     - 100
-     - 21.0
-   * - out
-     - along the third bank row, then two rows back to stage 1
-     - 120
-     - 25.2
-   * - t1
-     - decoder to segment 1 column, over three rows
-     - 130
-     - 27.3
-   * - t2
-     - as t1, segment 2
-     - 122
+     - 100 um Metal2, 7 stacks to TopMetal1, 7 crossings
      - 25.6
-   * - t3
-     - as t1, segment 3
-     - 113
-     - 23.7
-   * - t4
-     - as t1, segment 4
-     - 103
-     - 21.6
-   * - t5
-     - as t1, segment 5
-     - 94
-     - 19.7
-   * - t6
-     - as t1, segment 6
-     - 83
-     - 17.4
-   * - t7
-     - as t1, segment 7
-     - 72
-     - 15.1
+   * - out
+     - 150 um Metal2 (120 um in the ring, 30 um to the level shifter),
+       7 stacks to TopMetal1, 7 crossings
+     - 36.1
+   * - stage output (each stage)
+     - pull-up drain straps, 15 gaps of 5 um
+     - 8.6
+   * - foot (each stage)
+     - 11 um Metal2 strap, pull-down straps (11 gaps of 4.91 um),
+       starving device straps (8 gaps of 5.5 um)
+     - 11.8
+   * - plate1 to plate7 (each bank)
+     - 5 um Metal2, one stack to Metal4, the Metal5 bottom plate
+     - 2.51 to 3.36
+   * - ring node to plate1 to plate7
+     - TopMetal1 landing, 4 times the MIM side
+     - 1.70 to 2.62
+   * - t1 to t7
+     - 130, 122, 113, 103, 94, 83 and 72 um, 3 crossings each
+     - 27.5 to 15.3
    * - vfol
-     - filter resistor to the follower's drain fingers
-     - 40
+     - 40 um from the filter resistor to the follower's drain fingers
      - 8.4
-   * - foot, plate1 to plate7, decoder and gate nets
+   * - decoder and gate nets
      - local
-     - 5
      - 1.05
+
+Against the Metal2-only loads, each ring node gains 4.6 fF of via stacks and
+crossings, 8.6 fF of drain straps and 14.9 fF of landing coupling to the
+bottom plates, and the output node another 6.3 fF to the level shifter. The
+foot rises from 1.05 fF to 11.8 fF.
 
 3. Isolated follower well
 =========================
