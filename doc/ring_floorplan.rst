@@ -15,14 +15,18 @@ to the right. The bank's seven MIM plates stand in a row of 66 um, segment 1
 nearest the stage, with their NMOS switches in a 4 um strip under the plates.
 The thermometer decoder (16 by 20 um) sits at the right-hand end of the
 bank rows, so every thermometer line runs vertically over the three banks at
-its segment's column. The follower is 12 rows of 120 fingers (75 by 132 um)
-inside its own isolated p-well of 80 by 140 um, and the rail decap (60
-fingers of 10 by 5 um, about 56 by 66 um) lies between the follower and the
-stage rows. The follower's drain filter (170 NMOS capacitor fingers of 10 by
-10 um in a 17 by 10 array, about 190 by 115 um, and a 40 by 31 um rppd
-resistor) is placed on the far side of the follower. vring is a wide rail across the follower, the decap and the
-stage rows, and its wire capacitance is negligible beside the decap. The
-level shifter is placed against the top edge of the stage rows, above stage 3.
+its segment's column. The level shifter is placed against the top edge of the
+stage rows, above stage 3.
+
+The follower is 12 rows of 120 fingers (75 by 132 um) inside its own isolated
+p-well of 80 by 140 um. Each row holds two devices of 60 fingers, because the
+kit's PCell draws at most 100 fingers. The rail decap (60 fingers of 10 by
+5 um, about 56 by 66 um) lies between the follower and the stage rows. The
+follower's drain filter is placed on the far side of the follower. It holds
+two NMOS capacitors of 85 fingers of 10 by 10 um in a 17 by 10 array (about
+190 by 115 um) and a 40 by 31 um rppd resistor. vring is a wide rail across
+the follower, the decap and the stage rows, and its wire capacitance is
+negligible beside the decap.
 
 The placement is listed in the following table.
 

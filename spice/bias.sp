@@ -20,7 +20,10 @@ XRcore   core_src   vss        vss  rppd w=1u l=69u  ; 18 kohm, sets about 5 uA
 * sense copies the core current and outruns the bleed once the core runs, which
 * turns the kick device off. In the zero-current state the bleed holds sense low.
 XMsense  sense      pgate      vdd        vdd  sg13_lv_pmos w=4u l=2u as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)}  ; unit, outruns bleed when started
-XMbleed  sense      vdd        vss        vss  sg13_lv_nmos w=0.15u l=40u as={0.15u*0.34u} ad={0.15u*0.34u} ps={2*(0.15u+0.34u)} pd={2*(0.15u+0.34u)}  ; weak pull-down, about 1 uA
+XMbleed1 sense      vdd        bleed1     vss  sg13_lv_nmos w=0.15u l=10u as={0.15u*0.34u} ad={0.15u*0.34u} ps={2*(0.15u+0.34u)} pd={2*(0.15u+0.34u)}  ; weak pull-down, about 1 uA, four of l=10u in series
+XMbleed2 bleed1     vdd        bleed2     vss  sg13_lv_nmos w=0.15u l=10u as={0.15u*0.34u} ad={0.15u*0.34u} ps={2*(0.15u+0.34u)} pd={2*(0.15u+0.34u)}  ; same
+XMbleed3 bleed2     vdd        bleed3     vss  sg13_lv_nmos w=0.15u l=10u as={0.15u*0.34u} ad={0.15u*0.34u} ps={2*(0.15u+0.34u)} pd={2*(0.15u+0.34u)}  ; same
+XMbleed4 bleed3     vdd        vss        vss  sg13_lv_nmos w=0.15u l=10u as={0.15u*0.34u} ad={0.15u*0.34u} ps={2*(0.15u+0.34u)} pd={2*(0.15u+0.34u)}  ; same
 XMkick   ngate      sense      vdd        vdd  sg13_lv_pmos w=1u l=1u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  ; kick into ngate while sense is low
 
 * ------------------------------------------------------------------------------
@@ -32,7 +35,8 @@ XRtop2   div1       div2       vss  rppd w=1u l=75u  ; unit
 XRtop3   div2       div        vss  rppd w=1u l=75u  ; unit
 XRbottom div        vss        vss  rppd w=1u l=75u  ; unit, k = 1/4
 XRsmooth div        ref        vss  rppd w=1u l=30u  ; 8 kohm, pole near 0.6 MHz
-XCsmooth ref        vss        cap_cmim w=90u l=90u  ; about 12 pF
+XCsmooth1 ref       vss        cap_cmim w=63.64u l=63.64u  ; two give about 12 pF
+XCsmooth2 ref       vss        cap_cmim w=63.64u l=63.64u  ; same
 
 * two-stage amplifier
 XMtail   tail       pgate      vdd        vdd  sg13_lv_pmos w=16u l=2u ng=4 as={16u*0.34u} ad={16u*0.34u} ps={2*(16u+4*0.34u)} pd={2*(16u+4*0.34u)}  ; 4 units, 20 uA
@@ -87,6 +91,9 @@ Cw_pgate      pgate      vss 1f
 Cw_ngate      ngate      vss 1f
 Cw_core_src   core_src   vss 1f
 Cw_sense      sense      vss 1f
+Cw_bleed1     bleed1     vss 1f
+Cw_bleed2     bleed2     vss 1f
+Cw_bleed3     bleed3     vss 1f
 Cw_div1       div1       vss 1f
 Cw_div2       div2       vss 1f
 Cw_div        div        vss 1f

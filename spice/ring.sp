@@ -131,7 +131,7 @@ XMsw3   plate3 t3     vss    vss  sg13_lv_nmos w=6u l=0.13u as={6u*0.34u} ad={6u
 XMsw4   plate4 t4     vss    vss  sg13_lv_nmos w=7u l=0.13u as={7u*0.34u} ad={7u*0.34u} ps={2*(7u+0.34u)} pd={2*(7u+0.34u)}  $ Ron C under 40 ps
 XMsw5   plate5 t5     vss    vss  sg13_lv_nmos w=8.5u l=0.13u as={8.5u*0.34u} ad={8.5u*0.34u} ps={2*(8.5u+0.34u)} pd={2*(8.5u+0.34u)}  $ Ron C under 40 ps
 XMsw6   plate6 t6     vss    vss  sg13_lv_nmos w=9.5u l=0.13u as={9.5u*0.34u} ad={9.5u*0.34u} ps={2*(9.5u+0.34u)} pd={2*(9.5u+0.34u)}  $ Ron C under 40 ps
-XMsw7   plate7 t7     vss    vss  sg13_lv_nmos w=11u l=0.13u as={11u*0.34u} ad={11u*0.34u} ps={2*(11u+0.34u)} pd={2*(11u+0.34u)}  $ Ron C under 40 ps
+XMsw7   plate7 t7     vss    vss  sg13_lv_nmos w=11u l=0.13u ng=2 as={11u*0.34u} ad={11u*0.34u} ps={2*(11u+2*0.34u)} pd={2*(11u+2*0.34u)}  $ Ron C under 40 ps, two fingers
 
 * wire load
 Cw_plate1 plate1 vss    {5*0.21f + 0.20f + 1.26f}
@@ -163,10 +163,34 @@ Cw_top7   node   plate7 {4*9.93*0.066f}
 * RC filter (about 40 ns) to keep supply ripple off the rail. The resistor also
 * limits the ring at its fastest codes on fast, hot corners, where the output
 * path fails above about 2.2 GHz. At 500 MHz it drops about 0.1 V.
-XMfol   vfol   vint   vring  vring sg13_lv_nmos w=14400u l=0.13u ng=1440 as={14400u*0.34u} ad={14400u*0.34u} ps={2*(14400u+1440*0.34u)} pd={2*(14400u+1440*0.34u)}  $ wide: Vgs under 0.4 V at ss
-Xiso    vring  vint   vss    isolbox w=80u l=140u                                    $ follower well, 12 rows of 120 fingers
+XMfol1  vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ 24 in all, two a row; wide: Vgs under 0.4 V at ss
+XMfol2  vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol3  vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol4  vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol5  vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol6  vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol7  vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol8  vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol9  vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol10 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol11 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol12 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol13 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol14 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol15 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol16 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol17 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol18 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol19 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol20 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol21 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol22 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol23 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+XMfol24 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
+Xiso    vring  vint   vss    isolbox w=80u l=140u                                    $ follower well, 12 rows of two 60-finger devices
 XRfil   vdd    vfol   vss    rppd w=40u l=31u                                        $ about 200 ohm, caps the top frequency at ff, 125 C
-XMfil   vss    vfol   vss    vss  sg13_lv_nmos w=1700u l=10u ng=170 as={1700u*0.34u} ad={1700u*0.34u} ps={2*(1700u+170*0.34u)} pd={2*(1700u+170*0.34u)}  $ about 200 pF, NMOS capacitor
+XMfil1  vss    vfol   vss    vss  sg13_lv_nmos w=850u l=10u ng=85 as={850u*0.34u} ad={850u*0.34u} ps={2*(850u+85*0.34u)} pd={2*(850u+85*0.34u)}  $ two give about 200 pF, NMOS capacitor
+XMfil2  vss    vfol   vss    vss  sg13_lv_nmos w=850u l=10u ng=85 as={850u*0.34u} ad={850u*0.34u} ps={2*(850u+85*0.34u)} pd={2*(850u+85*0.34u)}  $ same
 XMdec   vss    vring  vss    vss  sg13_lv_nmos w=600u l=5u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ rail decap, NMOS capacitor
 
 * stages

@@ -1,0 +1,4 @@
+* rppd wider than its PCell draws
+.subckt bad a b vdd vss
+XR1    a   b   vss rppd w=1001u l=10u
+.ends bad
