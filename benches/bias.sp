@@ -6,7 +6,7 @@ bias testbench: reference currents, vbp, supply ratio, noise and start-up
 * stage (pump w=30u l=4u ng=5, DAC w=8u l=2u). Four copies of the block let one
 * op, ac, noise and tran cover every figure.
 
-.option method=trap
+.option method=trap noopiter
 .param vdd_high  = {1.05*vdd}
 .param vdd_limit = {vdd-0.45}
 
@@ -45,12 +45,14 @@ Hsense_c    noise_c  0        Vpump_c 1
 * ------------------------------------------------------------------------------
 * Supply ramp, 0 to vdd in 1 us
 * ------------------------------------------------------------------------------
-Vsupply_r   vdd_r    0        pwl(0 0 1u {vdd})
+* The DC value gives the operating point of this same copy, the ramp its start.
+* The DAC sits at the sequencer's reset codes (coarse 32, fine 128).
+Vsupply_r   vdd_r    0        dc {vdd} pwl(0 0 1u {vdd})
 Xr          pump_r   dac_r    vbp_r   vdd_r   0  bias
 Vpump_r     pd_r     pump_r   0
 Vdac_r      dd_r     dac_r    0
 XMpl_r      pd_r     pd_r     vdd_r   vdd_r   sg13_lv_pmos w=30u l=4u ng=5 as={30u*0.34u} ad={30u*0.34u} ps={2*(30u+5*0.34u)} pd={2*(30u+5*0.34u)}
-XMdl_r      dd_r     dd_r     vdd_r   vdd_r   sg13_lv_pmos w=8u l=2u as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)}
+Xdac_r      0 0 0 0 0 vdd_r 0 0 0 0 0 0 0 vdd_r dd_r vint_r vdd_r 0 dac
 
 .control
 set num_threads=1
@@ -82,14 +84,14 @@ let compliance_pump_pct = -100*i(vpump_c)/i(vpump_a)
 let compliance_dac_pct  = -100*i(vdac_c)/i(vdac_a)
 print iref_pump_ua iref_dac_ua vbp_v i_total_ua
 print ratio_vdd ratio_vdd_dac compliance_pump_pct compliance_dac_pct
-let core_op = v(xa.core_src)
-let pump_op = i(vpump_a)
-let dac_op  = i(vdac_a)
-let vbp_op  = v(vbp_a)
-set core_op_value = "$&core_op"
-set pump_op_value = "$&pump_op"
-set dac_op_value  = "$&dac_op"
-set vbp_op_value  = "$&vbp_op"
+
+* settled values of the ramped copy
+let core_op = v(xr.core_src)
+let pump_op = 1e6*i(vpump_r)
+let dac_op  = 1e6*i(vdac_r)
+let vbp_op  = v(vbp_r)
+let vbn_op  = v(xdac_r.vbn)
+print core_op pump_op dac_op vbp_op vbn_op
 
 * vbp output resistance and decap
 ac dec 10 10 1meg
@@ -100,19 +102,36 @@ let rout_vbp_ohm = rout_vbp_at_10hz
 let decap_vbp_pf = 1e12*imag(vbp_admittance_at_1meg)/(2*pi*1e6)
 print rout_vbp_ohm decap_vbp_pf
 
-* start-up, read 2 us after the end of the ramp
-* The run starts from every node at 0 V, the zero-current state. The core current
-* is read as the voltage across its resistor.
-tran 5n 3u 0 5n uic
-meas tran core_at_3us find v(xr.core_src) at=3u
-meas tran pump_at_3us find i(vpump_r) at=3u
-meas tran dac_at_3us  find i(vdac_r) at=3u
-meas tran vbp_at_3us  find v(vbp_r) at=3u
-let startup_core_pct = 100*core_at_3us/$core_op_value
-let startup_pump_pct = 100*pump_at_3us/$pump_op_value
-let startup_dac_pct  = 100*dac_at_3us/$dac_op_value
-let startup_vbp_pct  = 100*vbp_at_3us/$vbp_op_value
-let bias_startup_pct = min(startup_core_pct, min(startup_pump_pct, startup_dac_pct))
-print startup_core_pct startup_pump_pct startup_dac_pct startup_vbp_pct
-print bias_startup_pct
+* start-up, read 2 us after the end of the ramp and after both releases
+* The run starts from every node at 0 V, the zero-current state. The core
+* current is read as the voltage across its resistor, in volts like its
+* settled value, and the currents in uA.
+tran 5n 12u 0 5n uic
+meas tran core_at_3us  find v(xr.core_src) at=3u
+meas tran pump_at_3us  find i(vpump_r) at=3u
+meas tran dac_at_3us   find i(vdac_r) at=3u
+meas tran vbp_at_3us   find v(vbp_r) at=3u
+meas tran vbn_at_3us   find v(xdac_r.vbn) at=3u
+meas tran core_at_12us find v(xr.core_src) at=12u
+meas tran pump_at_12us find i(vpump_r) at=12u
+meas tran dac_at_12us  find i(vdac_r) at=12u
+meas tran vbp_at_12us  find v(vbp_r) at=12u
+meas tran vbn_at_12us  find v(xdac_r.vbn) at=12u
+meas tran bias_release_s when v(xr.bypass)=0.5 fall=1
+meas tran dac_release_s  when v(xdac_r.bypass)=0.5 fall=1
+let core_startup = core_at_3us
+let pump_startup = 1e6*pump_at_3us
+let dac_startup  = 1e6*dac_at_3us
+let vbp_startup  = vbp_at_3us
+let vbn_startup  = vbn_at_3us
+let core_released = core_at_12us
+let pump_released = 1e6*pump_at_12us
+let dac_released  = 1e6*dac_at_12us
+let vbp_released  = vbp_at_12us
+let vbn_released  = vbn_at_12us
+let bias_release_us = 1e6*bias_release_s
+let dac_release_us  = 1e6*dac_release_s
+print core_startup pump_startup dac_startup vbp_startup vbn_startup
+print core_released pump_released dac_released vbp_released vbn_released
+print bias_release_us dac_release_us
 .endc

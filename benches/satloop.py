@@ -33,7 +33,7 @@ import ripple        # noqa: E402
 import settle        # noqa: E402
 import spicerun      # noqa: E402
 import tran10        # noqa: E402
-from meas import response, waveform  # noqa: E402
+from meas import response, startup, waveform  # noqa: E402
 from model import loop as model_loop  # noqa: E402
 
 LEAF_CELLS = ["bias", "pfd", "pump", "ring", "lvlshift", "buffer", "prescaler", "counter", "retime", "dac"]
@@ -108,8 +108,29 @@ def codes_for(env, n, level, check=True):
 def bias_figures(env):
     deck = spicerun.deck_file(ROOT / "benches" / "bias.sp", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     figures = spicerun.run(deck, env["SIGNOFF_DIR"], "bias")
-    for name in ("bias_startup_pct", "iref_pump_ua", "iref_dac_ua", "vbp_v"):
+    for name in ("iref_pump_ua", "iref_dac_ua", "vbp_v", "bias_release_us", "dac_release_us"):
         say(name, spicerun.require(figures, [name], "bias")[0])
+
+    # Both releases must fall inside the run, so that its last point shows
+    # the filters back in circuit.
+    last = max(figures["bias_release_us"], figures["dac_release_us"])
+    if not 0 < last < 11:
+        raise spicerun.SimulationError("bias: bypass released at %.3g us, outside the 12 us run" % last)
+
+    try:
+        at_start = startup.shares(figures, moment="startup")
+        released = startup.shares(figures, moment="released")
+    except ValueError as error:
+        raise spicerun.SimulationError("bias: %s" % error) from None
+    for name in startup.QUANTITIES:
+        say("bias_%s_op" % name, figures["%s_op" % name])
+        say("bias_%s_startup" % name, figures["%s_startup" % name])
+        say("bias_%s_startup_pct" % name, at_start[name])
+        say("bias_%s_released_pct" % name, released[name])
+    worst, share = startup.farthest(at_start)
+    print("note: bias_startup_pct is %s, 2 us after the ramp" % worst, flush=True)
+    say("bias_startup_pct", share)
+    say("bias_released_pct", startup.farthest(released)[1])
 
 
 def divider_figures(env, fast):

@@ -23,6 +23,34 @@ XMsense  sense      pgate      vdd        vdd  sg13_lv_pmos w=4u l=2u as={4u*0.3
 XMbleed  sense      vdd        vss        vss  sg13_lv_nmos w=0.15u l=40u as={0.15u*0.34u} ad={0.15u*0.34u} ps={2*(0.15u+0.34u)} pd={2*(0.15u+0.34u)}  ; weak pull-down, about 1 uA
 XMkick   ngate      sense      vdd        vdd  sg13_lv_pmos w=1u l=1u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  ; kick into ngate while sense is low
 
+* filter bypass
+* A 4x replica of the core's output leg drives pgate_f until the timer trips.
+* It has the core's current density, so pgate_f lands on pgate's voltage
+* without loading pgate itself, whose caps would hold the core in overshoot.
+XMfastp  fast       fast       vdd        vdd  sg13_lv_pmos w=16u l=2u ng=4 as={16u*0.34u} ad={16u*0.34u} ps={2*(16u+4*0.34u)} pd={2*(16u+4*0.34u)}  ; 4 units of XMcore2
+XMfastn  fast_d     ngate      fast_src   vss  sg13_lv_nmos w=32u l=2u ng=16 as={32u*0.34u} ad={32u*0.34u} ps={2*(32u+16*0.34u)} pd={2*(32u+16*0.34u)}  ; 4 copies of XMcore4
+XRfast1  fast_src   vss        vss  rppd w=1u l=69u  ; copy of XRcore
+XRfast2  fast_src   vss        vss  rppd w=1u l=69u  ; copy of XRcore
+XRfast3  fast_src   vss        vss  rppd w=1u l=69u  ; copy of XRcore
+XRfast4  fast_src   vss        vss  rppd w=1u l=69u  ; copy of XRcore
+XMfastsw fast       bypass     fast_d     vss  sg13_lv_nmos w=4u l=0.13u as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)}  ; cuts the replica current at release
+XMpassn  fast       bypass     pgate_f    vss  sg13_lv_nmos w=8u l=0.13u ng=2 as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+2*0.34u)} pd={2*(8u+2*0.34u)}  ; transmission gate, wide for ss at -40 C
+XMpassp  fast       bypass_n   pgate_f    vdd  sg13_lv_pmos w=16u l=0.13u ng=4 as={16u*0.34u} ad={16u*0.34u} ps={2*(16u+4*0.34u)} pd={2*(16u+4*0.34u)}  ; transmission gate, wide for ss at -40 C
+
+* bypass timer
+* A copy of the core current charges XCtimer, and the bypass holds from the
+* supply ramp until the first inverter trips. XMlatch then pulls timer to vdd
+* so that the release is clean and final.
+XMtimer  timer      pgate      vdd        vdd  sg13_lv_pmos w=1u l=8u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  ; about 0.3 uA, sets the hold time
+XCtimer  timer      vss        cap_cmim w=41u l=41u  ; about 2.5 pF
+XMholdp  held       timer      vdd        vdd  sg13_lv_pmos w=0.5u l=2u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  ; long: little crowbar on a slow input
+XMholdn  held       timer      vss        vss  sg13_lv_nmos w=0.5u l=2u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  ; long: little crowbar on a slow input
+XMinv1p  bypass_n   held       vdd        vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  ; min
+XMinv1n  bypass_n   held       vss        vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  ; min
+XMinv2p  bypass     bypass_n   vdd        vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  ; min
+XMinv2n  bypass     bypass_n   vss        vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  ; min
+XMlatch  timer      bypass     vdd        vdd  sg13_lv_pmos w=0.5u l=0.5u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  ; positive feedback past the trip point
+
 * ------------------------------------------------------------------------------
 * Ratiometric reference, Iref = vdd / (4 * Rref)
 * ------------------------------------------------------------------------------
@@ -67,10 +95,11 @@ XRdac    src_dac    vss        vss  rppd w=1u l=115u  ; copy of Rref
 * band search must not start before then.
 XRvbp    pgate      pgate_f    vss  rppd w=0.5u l=480u  ; 250 kohm, pole near 15 kHz
 XCvbp    pgate_f    vss        cap_cmim w=58u l=58u  ; about 5 pF
-XMcvbp1  vss        pgate_f    vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; NMOS capacitor, gate near 0.48 V
-XMcvbp2  vss        pgate_f    vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; same
-XMcvbp3  vss        pgate_f    vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; same
-XMcvbp4  vss        pgate_f    vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; same
+XCvbp1   pgate_f    vss        cap_cmim w=70u l=70u  ; about 7.3 pF, MIM because it does not leak
+XCvbp2   pgate_f    vss        cap_cmim w=70u l=70u  ; same
+XCvbp3   pgate_f    vss        cap_cmim w=70u l=70u  ; same
+XCvbp4   pgate_f    vss        cap_cmim w=70u l=70u  ; same
+XCvbp5   pgate_f    vss        cap_cmim w=70u l=70u  ; same
 XMvbp1   vbp        pgate_f    vdd        vdd  sg13_lv_pmos w=96u l=2u ng=24 as={96u*0.34u} ad={96u*0.34u} ps={2*(96u+24*0.34u)} pd={2*(96u+24*0.34u)}  ; 24 units, 120 uA
 XMvbp2   vbp        vbp        vss        vss  sg13_lv_nmos w=2u l=0.26u ng=2 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+2*0.34u)} pd={2*(2u+2*0.34u)}  ; 2x min L like the starving devices
 XMdecap1 vss        vbp        vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; NMOS capacitor, six give about 110 pF
@@ -102,5 +131,12 @@ Cw_fb         fb         vss 1f
 Cw_force_d    force_d    vss 1f
 Cw_src_pump   src_pump   vss 1f
 Cw_src_dac    src_dac    vss 1f
+Cw_fast       fast       vss 1f
+Cw_fast_d     fast_d     vss 1f
+Cw_fast_src   fast_src   vss 1f
+Cw_timer      timer      vss 1f
+Cw_bypass     bypass     vss 1f
+Cw_bypass_n   bypass_n   vss 1f
+Cw_held       held       vss 1f
 
 .ends bias
