@@ -10,7 +10,8 @@ module sequencer #(
     parameter int LOSS_RUN      = 4096,
     parameter int FINE_PER_EDGE = 12,
     parameter int REACH_EDGES   = 8,
-    parameter int HELD_OFFSET   = 24
+    parameter int HELD_OFFSET   = 24,
+    parameter int BIAS_WAIT     = 256
 ) (
     input  logic       clk,
     input  logic       reset_n,
@@ -137,6 +138,25 @@ module sequencer #(
     logic              gate_open;
     logic              carry_up_delayed;
     logic              carry_down_delayed;
+
+    // ---------------------------------------------------------------------------
+    // Bias start-up
+    // ---------------------------------------------------------------------------
+    // The bias and DAC filters are bypassed after power-on until their own
+    // timers release them, by 5.5 us at the slowest corner. The first search
+    // waits BIAS_WAIT cycles from reset (10.24 us), so no count runs on a
+    // drifting ring.
+    logic [8:0] bias_count;
+    logic       bias_ready;
+
+    assign bias_ready = (bias_count == 9'(BIAS_WAIT));
+
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            bias_count <= 9'd0;
+        else if (!bias_ready)
+            bias_count <= bias_count + 9'd1;
+    end
 
     // ---------------------------------------------------------------------------
     // Count evaluation
@@ -393,8 +413,10 @@ module sequencer #(
                         coarse     <= COARSE_MIDDLE;
                         coarse_bit <= 3'd5;
                         mode       <= MODE_COARSE;
-                        timer      <= 13'(SETTLE_CYCLES);
-                        state      <= SETTLE;
+                        if (bias_ready) begin
+                            timer <= 13'(SETTLE_CYCLES);
+                            state <= SETTLE;
+                        end
                     end
 
                     // Drift correction, fine to mid scale, band search

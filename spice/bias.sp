@@ -34,8 +34,7 @@ XRfast2  fast_src   vss        vss  rppd w=1u l=69u  ; copy of XRcore
 XRfast3  fast_src   vss        vss  rppd w=1u l=69u  ; copy of XRcore
 XRfast4  fast_src   vss        vss  rppd w=1u l=69u  ; copy of XRcore
 XMfastsw fast       bypass     fast_d     vss  sg13_lv_nmos w=4u l=0.13u as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)}  ; cuts the replica current at release
-XMpassn  fast       bypass     pgate_f    vss  sg13_lv_nmos w=8u l=0.13u ng=2 as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+2*0.34u)} pd={2*(8u+2*0.34u)}  ; transmission gate, wide for ss at -40 C
-XMpassp  fast       bypass_n   pgate_f    vdd  sg13_lv_pmos w=16u l=0.13u ng=4 as={16u*0.34u} ad={16u*0.34u} ps={2*(16u+4*0.34u)} pd={2*(16u+4*0.34u)}  ; transmission gate, wide for ss at -40 C
+XMpassn  fast       bypass     pgate_f    vss  sg13_lv_nmos w=8u l=0.13u ng=2 as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+2*0.34u)} pd={2*(8u+2*0.34u)}  ; pass switch, wide for ss at -40 C
 
 * bypass timer
 * A copy of the core current charges XCtimer, and the bypass holds from the

@@ -7,7 +7,7 @@ import math
 import cocotb
 import numpy as np
 
-from benches.logicbench.harness import (BUSY, CAL_FAIL, CONFIRM_CYCLES, CTRL, GATE_STAGE, LOST,
+from benches.logicbench.harness import (BIAS_WAIT, BUSY, CAL_FAIL, CONFIRM_CYCLES, CTRL, GATE_STAGE, LOST,
                                         N_ERROR, NDIV, SETTLE_TOLERANCE, STATUS, STEP,
                                         Checks, Loop, corner, frequency_error,
                                         gate_open_during_search, gate_runts, locked_now, target_hz)
@@ -499,6 +499,55 @@ async def refused_n_writes(dut):
 
 
 # ------------------------------------------------------------------------------
+# Wait for the bias start-up
+# ------------------------------------------------------------------------------
+
+# SETTLE, COUNT and DECIDE in the order of the sequencer's state_t
+SEARCH_STATES = (3, 4, 5)
+
+
+@cocotb.test()
+async def bias_wait(dut):
+    checks = Checks(dut._log, "bias_wait")
+    params = corner("tt")
+    loop = Loop(dut, params, n=20)
+    await loop.start()
+    control = dut.control
+    trace = {"state": [], "ready": []}
+
+    def watch(loop):
+        trace["state"].append(int(control.state.value))
+        trace["ready"].append(int(control.bias_ready.value))
+        return False
+
+    await loop.run(BIAS_WAIT + 100, stop=watch)
+    state = np.array(trace["state"])
+    ready = np.array(trace["ready"])
+    released = np.flatnonzero(ready == 1)
+    if checks(released.size > 0, "bias_ready rises within BIAS_WAIT + 100 cycles"):
+        release = int(released[0])
+        # reset leaves the synchroniser three cycles before the trace starts
+        checks(abs(release + 3 - BIAS_WAIT) <= 2,
+               f"bias_ready rises {BIAS_WAIT} cycles after reset (at {release + 3})")
+        waiting = state[:release]
+        checks(not np.any(np.isin(waiting, SEARCH_STATES)), "no search count before the release")
+        checks(loop.status & BUSY, "busy while the search runs")
+        first = np.flatnonzero(np.isin(state, SEARCH_STATES))
+        checks(first.size > 0 and first[0] - release <= 2,
+               "the coarse search starts within two cycles of the release")
+    coarse = loop.array("coarse")[:BIAS_WAIT - 3]
+    band = loop.array("band")[:BIAS_WAIT - 3]
+    checks(np.all(coarse == 32) and np.all(band == 4), "coarse and band stay at reset while waiting")
+    checks(np.all(loop.array("gate")[:BIAS_WAIT] == 0), "gate_en low while waiting")
+    cycles = await lock(loop)
+    checks(locked_now(loop), f"the sequence completes after the release (locked {cycles} cycles later)")
+    await loop.run(HOLD_CYCLES)
+    check_lock_quality(checks, loop, 20)
+    checks(loop.unknown == 0, f"outputs known on every cycle ({loop.unknown} unknown)")
+    checks.done()
+
+
+# ------------------------------------------------------------------------------
 # Reset in the middle of a search
 # ------------------------------------------------------------------------------
 
@@ -508,8 +557,8 @@ async def reset_mid_search(dut):
     params = corner("tt")
     loop = Loop(dut, params, n=20)
     await loop.start()
-    await loop.run(80)
-    checks(loop.status & BUSY, "search under way at cycle 80")
+    await loop.run(BIAS_WAIT + 80)
+    checks(loop.status & BUSY, "search under way 80 cycles after the bias wait")
     since = len(loop.records["time"])
     await loop.reset(3)
     await loop.run(2)

@@ -36,6 +36,10 @@ CONFIRM_CYCLES = 32
 
 SETTLE_TOLERANCE = 1e-3
 
+# The first search after reset waits for the bias filters' bypass to be
+# released, BIAS_WAIT cycles of ref (the sequencer's parameter).
+BIAS_WAIT = 256
+
 # The retiming flop's ref edge leads the logic's clock by the logic's clock-tree
 # delay, so a new decision makes early unknown from 200 ps before the logic's
 # edge until the SR latch has settled 500 ps after it. A logic flop that
