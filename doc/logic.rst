@@ -165,7 +165,17 @@ first.
 4.1 Sequence
 ------------
 
-At reset release with enable set, the sequencer searches the coarse level for
+At reset release with enable set, the sequencer first waits for the bias to
+settle. The bias block and the DAC bypass their vbp and vbn filters from
+power-on until their own timers release the bypass, which the block benches
+show by 5.5 us at the slowest corner (ss at -40 C). The logic has no port for
+that release, so the sequencer holds in COLD for 256 reference cycles
+(10.24 us) from reset release, the parameter ``BIAS_WAIT``. Note that this
+assumes ``rst_n`` is not released before the supply is up. Only the first
+search waits. A recalibration, a restart after a failure and every relock
+start at once, and a start from presets never waits.
+
+The sequencer then searches the coarse level for
 the centre of the range: band 4, fine 128 and N = 15 on the divider, six binary
 decisions from coarse 32 down, each after a 60-cycle wait. It then runs the
 relock sequence, which also follows every accepted N write and every loss of
@@ -191,7 +201,8 @@ The states are listed in the following table.
      - enable low, codes held, gate closed
      - COLD when enabled, CLOSE with presets, SETTLE with band override
    * - COLD
-     - band 4, coarse 32, N = 15 on the divider
+     - band 4, coarse 32, N = 15 on the divider, held until ``BIAS_WAIT``
+       cycles have passed since reset
      - SETTLE
    * - SETTLE
      - wait (60 cycles in the coarse search, 44 before the first band count,
