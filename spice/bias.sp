@@ -89,9 +89,11 @@ XRdac    src_dac    vss        vss  rppd w=1u l=115u  ; copy of Rref
 * ------------------------------------------------------------------------------
 * Filter the mirror gate to keep the core's flicker off vbp. The capacitors
 * return to vss, not vdd: tied to vdd they pull pgate up during the supply ramp
-* and stall the core for several microseconds. The slow pole leaves vbp 21 %
-* high 2 us after a 1 us ramp and 1.2 % high after 60 us (ss, 125 C), so the
-* band search must not start before then.
+* and stall the core for several microseconds. The pole would leave vbp 21 %
+* high 2 us after a 1 us ramp, so the replica above drives pgate_f until the
+* timer trips. The capacitors are MIM because NMOS capacitors leak through
+* their gates, which put pgate_f up to 28 mV below pgate (ff, -40 C) and away
+* from where the bypass leaves it.
 XRvbp    pgate      pgate_f    vss  rppd w=0.5u l=480u  ; 250 kohm, pole near 15 kHz
 XCvbp    pgate_f    vss        cap_cmim w=58u l=58u  ; about 5 pF
 XCvbp1   pgate_f    vss        cap_cmim w=70u l=70u  ; about 7.3 pF, MIM because it does not leak
