@@ -103,6 +103,10 @@ preset_fine from bit 0 up) and the outputs to ``out_vector[29:0]`` (fine,
 coarse, band, isel, p, s, gate_en, locked, stage from bit 0 up). The read data
 has no place in the vector.
 
+The logic has no input for the bias start-up. The bias block and the DAC
+release their filter bypass by their own timers, and the sequencer waits a
+fixed count from reset instead (section 4.1).
+
 3. Registers
 ============
 
