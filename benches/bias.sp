@@ -3,9 +3,12 @@ bias testbench: reference currents, vbp, supply ratio, noise and start-up
 * bias.sp    Bias block testbench
 * ==============================================================================
 * Each output is loaded by the diode-connected PMOS at the input of the next
-* stage (pump w=30u l=4u ng=5, DAC w=8u l=2u). Four copies of the block let one
-* op, ac, noise and tran cover every figure.
+* stage (pump w=30u l=4u ng=5, DAC w=8u l=2u), except in the ramped copy, which
+* drives the whole DAC so that vbn and its bypass are in the run. Four copies
+* of the block let one op, ac, noise and tran cover every figure.
 
+* Go straight to gmin stepping. The direct Newton attempt reports a singular
+* matrix on the latched bypass timers before gmin stepping converges.
 .option method=trap noopiter
 .param vdd_high  = {1.05*vdd}
 .param vdd_limit = {vdd-0.45}
