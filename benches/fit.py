@@ -304,36 +304,66 @@ def parameters(env, level, codes, small, kp, fine, coarse):
     }
 
 
-def model_at(params, n, kp, slope):
-    """Model loop at N with a given Kp and fine slope."""
+def model_at(params, n, kp, slope, band):
+    """Model loop at N in band with a given Kp and fine slope, at the
+    logic's pump setting for that N and band."""
     at = {key: value for key, value in params.items()
           if key not in ("kp_points", "fine_slope", "fine_slope_points")}
     at["Kp"] = kp
     at["K_lsb"] = -slope * n * F_REF
-    return loop.at_n(at, n)
+    return loop.at_n(at, n, band)
+
+
+def bracketing_bands(params, n):
+    """The two ladder bands either side of N fref that reach it, or the
+    nearest band when N fref lies outside the ladder."""
+    f_out = n * F_REF
+    ladder = params["ladder_hz"]
+    pairs = [(b, b + 1) for b in range(7) if ladder[b] >= f_out >= ladder[b + 1]]
+    bands = [b for b in (pairs[0] if pairs else ()) if loop.band_reaches(params, n, b)]
+    return bands or [loop.lock_band(params, n)]
+
+
+def lock_kps(params, kp, n):
+    """(band, Kp values) at N: the measured lock points at 12 and 20, every
+    value a band has there, otherwise the fitted Kp against frequency and
+    place in band."""
+    measured = {}
+    for r in kp:
+        if r["n"] == n:
+            measured.setdefault(r["band"], []).append(r["kp"])
+    if measured:
+        return sorted(measured.items())
+    coefficients = loop.kp_fit(params)
+    return [(band, [loop.kp_at(params, n * F_REF, band, coefficients)]) for band in bracketing_bands(params, n)]
 
 
 def loop_figures(params, kp, fine):
-    """Worst margin and ratio at each N over the Kp that its lock points give.
-
-    Kp is taken over a log grid spanning the lock points' values, so a
-    margin that peaks inside the span is still found at its worst."""
+    """Worst margin and ratio at every N from 12 to 20 over the lock points
+    that N may use, each at its own band's pump setting. Within a band, Kp is
+    taken over a log grid spanning its values, so a margin that peaks inside
+    the span is still found at its worst."""
+    slopes = {n: fine[12] + (fine[20] - fine[12]) * math.log(n / 12) / math.log(20 / 12) for n in loop.N_VALUES}
     result = {}
-    for n in (12, 20):
-        values = [r["kp"] for r in kp if r["n"] == n]
-        grid = np.geomspace(min(values), max(values), 5) if len(values) > 1 else values
+    for n in loop.N_VALUES:
         worst = None
-        for value in grid:
-            at = model_at(params, n, float(value), fine[n])
-            f_unity, margin = loop.phase_margin(at)
-            figures = dict(kp=float(value), fc=f_unity, pm=margin, rur=F_REF / f_unity)
-            if worst is None:
-                worst = dict(figures, pm_kp=value, rur_kp=value)
-            else:
+        for band, values in lock_kps(params, kp, n):
+            grid = np.geomspace(min(values), max(values), 5) if len(values) > 1 else values
+            for value in grid:
+                at = model_at(params, n, float(value), slopes[n], band)
+                f_unity, margin, ratio, zero_ratio = loop.loop_margins(at)
+                point = dict(kp=float(value), band=band, isel=at["isel"], fc=f_unity, pm=margin, rur=ratio,
+                             zero_ratio=zero_ratio)
+                if worst is None:
+                    worst = dict(point, pm_kp=float(value), pm_band=band, pm_isel=at["isel"],
+                                 rur_kp=float(value), rur_band=band, rur_isel=at["isel"])
+                    continue
                 if margin < worst["pm"]:
-                    worst.update(pm=margin, pm_kp=value)
-                if F_REF / f_unity < worst["rur"]:
-                    worst.update(rur=F_REF / f_unity, fc=f_unity, rur_kp=value)
+                    worst.update(pm=margin, pm_kp=float(value), pm_band=band, pm_isel=at["isel"])
+                if ratio < worst["rur"]:
+                    worst.update(rur=ratio, fc=f_unity, rur_kp=float(value), rur_band=band, rur_isel=at["isel"])
+                if zero_ratio < worst["zero_ratio"]:
+                    worst.update(zero_ratio=zero_ratio)
         result[n] = worst
     return result
 
@@ -372,11 +402,20 @@ def run(env, level, codes, say):
     say("fint_khz", params["f_int"] / 1e3)
     say("vint_lsb_mv", -1e3 * small["vint_per_lsb"])
 
+    say("vbp_pole_khz", 1e-3 / (2 * math.pi * small["Rvbp"] * small["Cvbp"]))
+    say("cp2_pole_mhz", 1e-6 / (2 * math.pi * small["Rp"] * small["Cp2"]))
+    say("td_ns", params["Td"] * 1e9)
     figures = loop_figures(params, kp, fine)
-    for n in (12, 20):
-        say("fc_n%d_mhz" % n, figures[n]["fc"] / 1e6)
-        say("pm_n%d_deg" % n, figures[n]["pm"])
-        say("rur_n%d" % n, figures[n]["rur"])
+    for n in loop.N_VALUES:
+        worst = figures[n]
+        say("fc_n%d_mhz" % n, worst["fc"] / 1e6)
+        say("pm_n%d_deg" % n, worst["pm"])
+        say("rur_n%d" % n, worst["rur"])
+        say("zero_ratio_n%d" % n, worst["zero_ratio"])
+        say("pm_band_n%d" % n, worst["pm_band"])
+        say("pm_isel_n%d" % n, worst["pm_isel"])
+        say("rur_band_n%d" % n, worst["rur_band"])
+        say("rur_isel_n%d" % n, worst["rur_isel"])
 
     end = os.times()
     say("fit_cpu_s", (end.children_user - cpu.children_user) + (end.children_system - cpu.children_system)

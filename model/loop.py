@@ -27,23 +27,64 @@ minus ref (positive means fb is late), as the waveform measurements give them.
 """
 
 import math
+import re
+from pathlib import Path
 
 import numpy as np
 from scipy import interpolate, linalg, optimize, signal
 
 # ------------------------------------------------------------------------------
-# Pump current law
+# Pump setting
 # ------------------------------------------------------------------------------
 
 ICP_UNIT = 6e-6
+N_VALUES = range(12, 21)
+BANDS = range(8)
+ISEL_MAX = 4
+PUMP_TABLE = Path(__file__).resolve().parent.parent / "rtl" / "pump_setting.sv"
 
 
-def icp_select(N):
-    return min(max((int(N) - 12) // 2, 0), 4)
+def read_pump_table(path=None):
+    """{(N, band): isel} from the RTL's table, rows from N = 20 down and
+    band 7 first in each row, as the logic indexes it."""
+    path = PUMP_TABLE if path is None else path
+    text = Path(path).read_text()
+    match = re.search(r"parameter\s+logic\s*\[215:0\]\s*TABLE\s*=\s*\{(.*?)\}", text, re.S)
+    if not match:
+        raise ValueError("no pump setting table in %s" % path)
+    body = re.sub(r"//[^\n]*", "", match.group(1))
+    rows = [row.strip() for row in body.split(",")]
+    if len(rows) != len(N_VALUES) or not all(re.fullmatch(r"24'o[0-7]{8}", row) for row in rows):
+        raise ValueError("pump setting table in %s is not nine rows of 24'o and eight digits" % path)
+    table = {}
+    for n, row in zip(reversed(N_VALUES), rows):
+        for position, digit in enumerate(row[4:]):
+            table[(n, 7 - position)] = int(digit)
+    if max(table.values()) > ISEL_MAX:
+        raise ValueError("pump setting above %d in %s" % (ISEL_MAX, path))
+    return table
 
 
-def icp_for_n(N, Icp_unit=ICP_UNIT):
-    return Icp_unit * (6 + icp_select(N))
+def icp_select(N, band, table=None):
+    """The logic's pump setting at N and band, N clamped to 12 to 20."""
+    table = read_pump_table() if table is None else table
+    return table[(min(max(int(N), N_VALUES[0]), N_VALUES[-1]), int(band))]
+
+
+def icp_for_n(N, band, Icp_unit=ICP_UNIT, table=None):
+    return Icp_unit * (6 + icp_select(N, band, table))
+
+
+def lock_band(params, N):
+    """Band that locks N: the one the blocks bench found, else the ladder's
+    band nearest in ratio, else None."""
+    codes = params.get("codes", {}).get(str(N))
+    if codes is not None:
+        return int(codes["band"])
+    if "ladder_hz" in params:
+        f_out = N * params["fref"]
+        return min(BANDS, key=lambda band: abs(math.log(params["ladder_hz"][band] / f_out)))
+    return None
 
 
 def interpolate_points(points, f):
@@ -53,10 +94,22 @@ def interpolate_points(points, f):
     return float(np.interp(math.log(f), log_f, [point[1] for point in points]))
 
 
-def at_n(params, N):
+def at_n(params, N, band=None):
+    """Loop at N locked in band, the band from lock_band when not given. A
+    loop that names no band takes the pump setting only where the table's
+    row for N holds one value."""
     loop = dict(params)
     loop["N"] = N
-    loop["Icp"] = icp_for_n(N, params.get("Icp_unit", ICP_UNIT))
+    table = read_pump_table()
+    band = lock_band(params, N) if band is None else band
+    if band is None:
+        settings = {table[(min(max(int(N), 12), 20), b)] for b in BANDS}
+        if len(settings) != 1:
+            raise ValueError("the pump setting at N = %d depends on the band, and the loop names none" % N)
+        band = 0
+    loop["band"] = band
+    loop["isel"] = icp_select(N, band, table)
+    loop["Icp"] = icp_for_n(N, band, params.get("Icp_unit", ICP_UNIT), table)
     f_out = N * params["fref"]
     if "kp_points" in params and "Kp" not in params:
         loop["Kp"] = interpolate_points(params["kp_points"], f_out)
@@ -173,6 +226,102 @@ def phase_margin(params):
 
 def reference_ratio(params):
     return params["fref"] / crossover(params)
+
+
+# ------------------------------------------------------------------------------
+# Pump table sizing
+# ------------------------------------------------------------------------------
+
+# Sizing margins on the fitted corners. The ratio keeps a tenth above the
+# specification's 20 for the spread between a fit and the transistor loop.
+RUR_SIZING = 22.0
+PM_SIZING = 60.0
+
+
+def band_position(params, f, band):
+    """ln of f over the band's mid-code frequency, the ring's place in its band."""
+    return math.log(f / params["ladder_hz"][band])
+
+
+def kp_fit(params):
+    """Coefficients of ln Kp = c0 + c1 ln f + c2 band_position over the
+    measured lock points. With fewer than three points, or points that sit at
+    one place in their bands, the position term is left out."""
+    rows = [(row[3], row[1], row[4]) for row in params["kp_lock_points"]]
+    if len(rows) < 2:
+        raise ValueError("Kp needs at least two lock points")
+    A = np.array([[1.0, math.log(f), band_position(params, f, band)] for f, band, _ in rows])
+    y = np.array([math.log(kp) for _, _, kp in rows])
+    if len(rows) < 3 or np.ptp(A[:, 2]) < 1e-3 or np.linalg.matrix_rank(A) < 3:
+        A = A[:, :2]
+    coefficients, *_ = np.linalg.lstsq(A, y, rcond=None)
+    return [float(c) for c in coefficients] + [0.0] * (3 - len(coefficients))
+
+
+def kp_at(params, f, band, coefficients=None):
+    c0, c1, c2 = kp_fit(params) if coefficients is None else coefficients
+    return math.exp(c0 + c1 * math.log(f) + c2 * band_position(params, f, band))
+
+
+def band_reaches(params, N, band):
+    """True when the band's fine range holds N fref, the fine slope taken at N."""
+    f_out = N * params["fref"]
+    slope = interpolate_points(params["fine_slope_points"], f_out)
+    fine = 128 + band_position(params, f_out, band) / slope
+    return 0 <= fine <= 255
+
+
+def loop_at(params, N, band, Kp, isel):
+    """Loop at N in band with a given Kp and pump setting."""
+    loop = {key: value for key, value in params.items()
+            if key not in ("kp_points", "fine_slope", "fine_slope_points", "Kp")}
+    f_out = N * params["fref"]
+    loop.update(N=N, band=band, isel=isel, Kp=Kp,
+                Icp=params.get("Icp_unit", ICP_UNIT) * (6 + isel),
+                K_lsb=-interpolate_points(params["fine_slope_points"], f_out) * f_out)
+    return loop
+
+
+def loop_margins(loop):
+    """(f_unity, phase margin, reference ratio, crossover over integral zero)."""
+    f_unity, margin = phase_margin(loop)
+    return f_unity, margin, loop["fref"] / f_unity, f_unity / integral_zero(loop)
+
+
+def size_pump_table(fits, rur_min=RUR_SIZING, pm_min=PM_SIZING):
+    """{(N, band): isel} from fitted corners. Each pair takes the largest
+    setting up to ISEL_MAX that keeps the ratio and the margin at every
+    corner whose band reaches N. Where no setting keeps both, the largest
+    that keeps the ratio, else 0. A pair that no corner reaches takes the
+    value of the nearest band that is reached at that N."""
+    coefficients = [kp_fit(fit) for fit in fits]
+    table = {}
+    for N in N_VALUES:
+        for band in BANDS:
+            corners = [(fit, c) for fit, c in zip(fits, coefficients) if band_reaches(fit, N, band)]
+            if not corners:
+                continue
+            keeps_ratio, keeps_both = [], []
+            for isel in range(ISEL_MAX + 1):
+                figures = [loop_margins(loop_at(fit, N, band, kp_at(fit, N * fit["fref"], band, c), isel))
+                           for fit, c in corners]
+                if all(rur >= rur_min for _, _, rur, _ in figures):
+                    keeps_ratio.append(isel)
+                    if all(pm >= pm_min for _, pm, _, _ in figures):
+                        keeps_both.append(isel)
+            table[(N, band)] = max(keeps_both or keeps_ratio or [0])
+        reached = [band for band in BANDS if (N, band) in table]
+        if not reached:
+            raise ValueError("no fitted corner reaches N = %d in any band" % N)
+        for band in BANDS:
+            if (N, band) not in table:
+                table[(N, band)] = table[(N, min(reached, key=lambda b: (abs(b - band), b)))]
+    return table
+
+
+def pump_table_rows(table):
+    """The table as the RTL's rows, N = 20 first and band 7 first in each."""
+    return ["24'o%s" % "".join(str(table[(N, band)]) for band in reversed(BANDS)) for N in reversed(N_VALUES)]
 
 
 # ------------------------------------------------------------------------------

@@ -17,7 +17,8 @@ where vp and vb are the deviations of vp and vbp from their rest level,
 tau_int = 1 / (2 pi f_int) is the RL CL pole, m(t) carries warming and any
 frequency bias, and theta counts ring cycles. The pump gives
 i_pump = Icp_unit (6 + isel) (up - down) from a tri-state PFD on ref's and fb's
-rising edges. The divider puts fb's rising edge at every N-th ring cycle and
+rising edges, isel as the logic drives it, or the logic's own table at N and
+band where a caller leaves it None. The divider puts fb's rising edge at every N-th ring cycle and
 its falling edge N/2 cycles later, taking a new N = 2P + S only at a rising
 edge. The retiming flop is a level sample of fb at ref's rising edge, so early
 is 1 when fb is high there.
@@ -27,6 +28,8 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+
+from model import loop
 
 # ------------------------------------------------------------------------------
 # Parameters
@@ -189,7 +192,7 @@ class Plant:
         (time, level) in that period and early for ref's next rising edge."""
         if self.u is None:
             self.u = self.code_target(codes)
-        icp = self.params["Icp_unit"] * (6 + codes.isel)
+        icp = self.pump_current(codes)
         self.pending_n = codes.n
         self.transitions = []
 
@@ -214,6 +217,10 @@ class Plant:
             return self.forced_cycle()
         self.fb_edges.extend(t for t, level in self.transitions if level)
         return self.transitions, self.fb
+
+    def pump_current(self, codes):
+        isel = loop.icp_select(codes.n, codes.band) if codes.isel is None else codes.isel
+        return self.params["Icp_unit"] * (6 + isel)
 
     def advance(self, codes, icp, target, h):
         decay = math.exp(-h / self.tau_int)

@@ -629,6 +629,15 @@ module sequencer #(
 
     assign busy = (state != IDLE) && (state != TRACK) && (state != FAIL);
 
+    // pump setting
+    logic [2:0] isel_table;
+
+    pump_setting pump_table (
+        .n    (n_used),
+        .band (band_set),
+        .isel (isel_table)
+    );
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             isel    <= 3'd4;
@@ -636,7 +645,7 @@ module sequencer #(
             s       <= 1'b0;
             gate_en <= 1'b0;
         end else begin
-            isel    <= 3'((n_used - N_MIN) >> 1);
+            isel    <= isel_table;
             p       <= n_used[4:1];
             s       <= n_used[0];
             gate_en <= ungated || (gate_open && !lost && !start_cold && !start_relock && enable);

@@ -91,23 +91,70 @@ def test_other_band_out_of_reach_is_left_out():
 
 PARAMS = {"corner": "tt", "fref": 25e6, "Icp_unit": 6e-6, "Rp": 4.4e3, "Cp2": 7e-12, "Rvbp": 1.34e3,
           "Cvbp": 72e-12, "f_int": 284e3, "Td": 20e-9, "sigma_t": 3e-12, "step": 1 / 1024,
-          "kp_points": [[300e6, 0.33e9], [500e6, 0.5e9]], "fine_slope": -0.0018, "K_lsb": 0.9e6}
+          "ladder_hz": [f * 1e6 for f in LADDER],
+          "kp_points": [[300e6, 0.33e9], [500e6, 0.5e9]], "fine_slope": -0.0018, "K_lsb": 0.9e6,
+          "fine_slope_points": [[300e6, -0.0017], [500e6, -0.0018]],
+          "kp_lock_points": [[12, 6, 119, 300e6, 0.33e9], [12, 5, 230, 300e6, 0.30e9],
+                             [20, 2, 165, 500e6, 0.50e9], [20, 3, 80, 500e6, 0.55e9]],
+          "codes": {"12": {"band": 6}, "20": {"band": 2}}}
 FINE = {12: -0.0017, 20: -0.0018}
+
+
+def lock_kp(rows):
+    return [dict(n=n, band=band, kp=kp) for n, band, kp in rows]
 
 
 @pytest.mark.parametrize("order", [1, -1])
 def test_worst_ratio_comes_from_the_highest_kp_in_either_order(order):
-    kp = [dict(n=20, kp=0.5e9), dict(n=20, kp=0.6e9), dict(n=12, kp=0.33e9)][::order]
+    kp = lock_kp([(20, 2, 0.5e9), (20, 2, 0.6e9), (12, 6, 0.33e9)][::order])
     figures = fit.loop_figures(PARAMS, kp, FINE)
-    high = fit.loop_figures(PARAMS, [dict(n=20, kp=0.6e9), dict(n=12, kp=0.33e9)], FINE)
+    high = fit.loop_figures(PARAMS, lock_kp([(20, 2, 0.6e9), (12, 6, 0.33e9)]), FINE)
     assert figures[20]["rur"] == pytest.approx(high[20]["rur"], rel=1e-9)
     assert figures[20]["rur_kp"] == pytest.approx(0.6e9)
 
 
 def test_doubled_kp_halves_the_ratio_roughly():
-    single = fit.loop_figures(PARAMS, [dict(n=20, kp=0.25e9), dict(n=12, kp=0.33e9)], FINE)
-    double = fit.loop_figures(PARAMS, [dict(n=20, kp=0.5e9), dict(n=12, kp=0.33e9)], FINE)
+    single = fit.loop_figures(PARAMS, lock_kp([(20, 2, 0.25e9), (12, 6, 0.33e9)]), FINE)
+    double = fit.loop_figures(PARAMS, lock_kp([(20, 2, 0.5e9), (12, 6, 0.33e9)]), FINE)
     assert double[20]["rur"] < 0.65 * single[20]["rur"]
+
+
+def test_figures_at_every_n_with_the_table_setting(tmp_path, monkeypatch):
+    rows = ["24'o%d%d%d%d%d%d%d%d" % tuple((row + band) % 5 for band in range(7, -1, -1)) for row in range(8, -1, -1)]
+    path = tmp_path / "pump_setting.sv"
+    path.write_text("parameter logic [215:0] TABLE = {%s};\n" % ", ".join(rows))
+    monkeypatch.setattr(fit.loop, "PUMP_TABLE", path)
+
+    kp = lock_kp([(row[0], row[1], row[4]) for row in PARAMS["kp_lock_points"]])
+    figures = fit.loop_figures(PARAMS, kp, FINE)
+    assert sorted(figures) == list(range(12, 21))
+    for n, worst in figures.items():
+        for key in ("pm", "rur"):
+            band = worst[key + "_band"]
+            assert worst[key + "_isel"] == (n - 12 + band) % 5
+        assert worst["zero_ratio"] > 1
+
+    # at N = 12 and 20 the lock points are the measured ones
+    assert {figures[12]["pm_band"], figures[12]["rur_band"]} <= {5, 6}
+    assert {figures[20]["pm_band"], figures[20]["rur_band"]} <= {2, 3}
+
+
+def test_figures_between_the_ends_use_both_bracketing_bands():
+    assert fit.bracketing_bands(PARAMS, 16) == [3, 4]
+    assert fit.bracketing_bands(PARAMS, 14) == [4, 5]
+
+    # the fitted Kp passes through the lock points
+    coefficients = fit.loop.kp_fit(PARAMS)
+    for n, band, _, f, kp in PARAMS["kp_lock_points"]:
+        assert fit.loop.kp_at(PARAMS, f, band, coefficients) == pytest.approx(kp, rel=0.05)
+
+
+def test_larger_pump_setting_raises_crossover_over_zero():
+    low = fit.loop.loop_margins(fit.loop.loop_at(PARAMS, 12, 6, 0.33e9, 0))
+    high = fit.loop.loop_margins(fit.loop.loop_at(PARAMS, 12, 6, 0.33e9, 4))
+    assert high[0] == pytest.approx(low[0] * 10 / 6, rel=0.1)
+    assert high[3] == pytest.approx(low[3] * (10 / 6) ** 2, rel=0.15)
+    assert high[2] < low[2]
 
 
 # ------------------------------------------------------------------------------

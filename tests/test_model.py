@@ -36,6 +36,23 @@ def sized():
     return sizing.size_loop()
 
 
+# Loop of the first sizing (Kp held at 1 GHz/V), kept fixed for the
+# time-domain tests so they do not follow the sizing search.
+@pytest.fixture(scope="module")
+def planned():
+    return sizing.load_params({"Rp": 2170.0, "Cp2": 14.65e-12, "step": 3.83e-4})
+
+
+def table_file(tmp_path, rows):
+    path = tmp_path / "pump_setting.sv"
+    body = "\n".join("        %s%s   // row" % (row, "," if k < len(rows) - 1 else "") for k, row in enumerate(rows))
+    path.write_text("module pump_setting #(\n    parameter logic [215:0] TABLE = {\n%s\n    }\n) ();\nendmodule\n" % body)
+    return path
+
+
+PATTERN = ["24'o%d%d%d%d%d%d%d%d" % tuple((row + band) % 5 for band in range(7, -1, -1)) for row in range(8, -1, -1)]
+
+
 # ------------------------------------------------------------------------------
 # Open loop
 # ------------------------------------------------------------------------------
@@ -68,9 +85,53 @@ def test_integral_zero_placement():
     assert abs(loop.integral(s, params)) == pytest.approx(abs(loop.proportional(s, params)), rel=1e-9)
 
 
-def test_pump_law():
-    assert [loop.icp_for_n(N) * 1e6 for N in (12, 13, 14, 18, 19, 20)] == \
-        pytest.approx([36, 36, 42, 54, 54, 60])
+def test_pump_table_reads_rows_from_n20_and_band7_first(tmp_path):
+    table = loop.read_pump_table(table_file(tmp_path, PATTERN))
+    assert len(table) == 72
+    for n in range(12, 21):
+        for band in range(8):
+            assert table[(n, band)] == (n - 12 + band) % 5
+    assert loop.icp_select(13, 4, table) == 0
+    assert loop.icp_select(9, 2, table) == table[(12, 2)]
+    assert loop.icp_for_n(20, 1, 6e-6, table) == pytest.approx(6e-6 * (6 + 4))
+
+
+@pytest.mark.parametrize("rows", [PATTERN[:8], PATTERN[:8] + ["24'o4444444"], PATTERN[:8] + ["24'o44454444"]])
+def test_pump_table_refuses_short_garbled_or_high(tmp_path, rows):
+    with pytest.raises(ValueError):
+        loop.read_pump_table(table_file(tmp_path, rows))
+
+
+def test_pump_table_missing_fails(tmp_path):
+    path = tmp_path / "pump_setting.sv"
+    path.write_text("module pump_setting ();\nendmodule\n")
+    with pytest.raises(ValueError):
+        loop.read_pump_table(path)
+
+
+def test_design_table_sets_icp_at_every_n_and_band():
+    table = loop.read_pump_table()
+    for n in range(12, 21):
+        for band in range(8):
+            assert 0 <= table[(n, band)] <= loop.ISEL_MAX
+            at = loop.at_n({"fref": FREF, "Icp_unit": 7.5e-6, "codes": {str(n): {"band": band}}}, n)
+            assert at["Icp"] == pytest.approx(7.5e-6 * (6 + table[(n, band)]))
+            assert at["band"] == band
+
+
+def test_at_n_takes_the_band_from_the_table(tmp_path, monkeypatch):
+    monkeypatch.setattr(loop, "PUMP_TABLE", table_file(tmp_path, PATTERN))
+    ladder = [700e6 / 1.15 ** band for band in range(8)]
+    params = {"fref": FREF, "Icp_unit": 6e-6, "ladder_hz": ladder}
+    for n in range(12, 21):
+        band = min(range(8), key=lambda b: abs(math.log(ladder[b] / (n * FREF))))
+        assert loop.at_n(params, n)["Icp"] == pytest.approx(6e-6 * (6 + (n - 12 + band) % 5))
+    found = dict(params, codes={"16": {"band": 7}})
+    assert loop.at_n(found, 16)["Icp"] == pytest.approx(6e-6 * (6 + (16 - 12 + 7) % 5))
+
+    # a loop that names no band needs a row that does not depend on it
+    with pytest.raises(ValueError):
+        loop.at_n({"fref": FREF, "Icp_unit": 6e-6}, 16)
 
 
 # ------------------------------------------------------------------------------
@@ -81,7 +142,14 @@ def test_pump_law():
 def test_sizing_keeps_limits(sized, N):
     assert sized[N]["pm"] >= 45.0
     assert sized[N]["rur"] >= 20.0
-    assert 0.7e6 < sized[N]["fc"] < 1.25e6
+
+
+def test_sizing_crossover_follows_its_single_kp(sized):
+    # The sizing search holds one Kp for both ends of N while the pump
+    # setting is flat over N, so N = 20 crosses lower by 12/20.
+    assert 0.7e6 < sized[12]["fc"] < 1.25e6
+    ratio = sized[20]["icp"] / sized[12]["icp"] * 12 / 20
+    assert sized[20]["fc"] == pytest.approx(ratio * sized[12]["fc"], rel=0.1)
 
 
 def test_sizing_report_lines(sized):
@@ -93,10 +161,11 @@ def test_sizing_report_lines(sized):
 
 def test_static_error_and_hold_range():
     params = sizing.load_params({"Rp": 2.0e3})
-    assert sizing.hold_range(params, 12) == pytest.approx(1.0e9 * 36e-6 * 2.0e3)
-    assert sizing.static_phase_error(params, 12, 7.2e6) == pytest.approx(0.1 * TREF)
+    icp = loop.at_n(params, 12)["Icp"]
+    assert sizing.hold_range(params, 12) == pytest.approx(1.0e9 * icp * 2.0e3)
+    assert sizing.static_phase_error(params, 12, 0.1 * 1.0e9 * icp * 2.0e3) == pytest.approx(0.1 * TREF)
     with pytest.raises(ValueError):
-        sizing.static_phase_error(params, 12, 80e6)
+        sizing.static_phase_error(params, 12, 1.2e9 * icp * 2.0e3)
 
 
 # ------------------------------------------------------------------------------
@@ -111,8 +180,8 @@ def test_proportional_step_response_is_one_pole():
     assert error == pytest.approx(1e-9 * np.exp(-omega_unity * t), abs=1e-15)
 
 
-def test_step_response_starts_and_settles(sized):
-    params = loop.at_n(sized["params"], 12)
+def test_step_response_starts_and_settles(planned):
+    params = loop.at_n(planned, 12)
     t = np.arange(0, 10e-6, TREF)
     error = loop.phase_step_response(params, 2e-9, t)
     assert error[0] == pytest.approx(2e-9, rel=1e-6)
@@ -122,7 +191,7 @@ def test_step_response_starts_and_settles(sized):
 def test_cycle_model_proportional_decay():
     params = sizing.load_params({"Rp": 2.0e3, "Cp2": 0.0, "step": 0.0})
     errors = loop.simulate_lock(params, 12, 2e-9, 0.0, 6)
-    gain = 1.0e9 * 36e-6 * 2.0e3 / (12 * FREF)
+    gain = 1.0e9 * loop.at_n(params, 12)["Icp"] * 2.0e3 / (12 * FREF)
     assert errors == pytest.approx(2e-9 * (1 - gain) ** np.arange(6), rel=1e-9)
 
 
@@ -134,8 +203,8 @@ def test_cycle_model_holds_offset_with_static_error():
     assert errors[-1] == pytest.approx(expected, rel=1e-3)
 
 
-def test_cycle_model_locks_from_preset(sized):
-    errors = loop.simulate_lock(sized["params"], 20, 2e-9, 2.0, 300, step=1 / 50)
+def test_cycle_model_locks_from_preset(planned):
+    errors = loop.simulate_lock(planned, 20, 2e-9, 2.0, 300, step=1 / 50)
     assert np.min(errors) < -100e-12
     assert np.all(np.abs(errors[-50:]) < 20e-12)
 
@@ -170,6 +239,23 @@ def test_vbp_impedance_lowers_ratio():
     assert soft < 0.95 * stiff
 
 
+def test_vbp_impedance_of_a_tenth_and_of_one_rp():
+    # a loop crossing near 1.15 MHz with vbp stiff, vbp's 110 pF across Rvbp
+    base = dict(fref=FREF, N=20, Kp=1.3e9, Icp=75e-6, Rp=1.56e3, Cp2=7e-12, Cvbp=110e-12, K_lsb=0.9e6,
+                step=1 / 1024, sigma_t=3e-12, f_int=284e3, Td=TREF / 2)
+    figures = {}
+    for share in (0.0, 0.1, 1.0):
+        f_unity, margin = loop.phase_margin(dict(base, Rvbp=share * base["Rp"]))
+        figures[share] = (margin, FREF / f_unity)
+
+    # the lag network raises the gain at crossover and costs phase there
+    assert figures[0.0][0] > figures[0.1][0] > figures[1.0][0]
+    assert figures[0.0][1] > figures[0.1][1] > figures[1.0][1]
+    assert figures[0.0][0] - figures[0.1][0] < 4.0
+    assert figures[0.0][0] - figures[1.0][0] > 15.0
+    assert figures[1.0][1] < 0.8 * figures[0.0][1]
+
+
 @pytest.mark.parametrize("f", [3e4, 3e5, 1e6, 3e6])
 def test_error_transfer_matches_open_loop(f):
     params = with_vbp(step=1e-3, f_int=280e3, Td=TREF / 2)
@@ -196,7 +282,7 @@ def test_fitted_points_set_kp_and_lsb_at_n():
 def test_settle_proportional_closed_form():
     params = proportional_only(K_lsb=0.0)
     errors, codes = loop.settle(params, 12, 2e-9, 0.0, 5, 5, 8)
-    gain = 1.0e9 * 36e-6 * 2.0e3 / (12 * FREF)
+    gain = 1.0e9 * loop.at_n(params, 12)["Icp"] * 2.0e3 / (12 * FREF)
     assert errors == pytest.approx(2e-9 * (1 - gain) ** np.arange(8), rel=1e-9)
     assert len(codes) == 8
 
@@ -205,7 +291,7 @@ def test_settle_proportional_with_cp2_matches_its_charge():
     # a long cycle against tau = Rp Cp2 makes the charge's integral Rp Icp e
     params = proportional_only(K_lsb=0.0, Cp2=1e-15)
     errors, _ = loop.settle(params, 12, 2e-9, 0.0, 5, 5, 6)
-    gain = 1.0e9 * 36e-6 * 2.0e3 / (12 * FREF)
+    gain = 1.0e9 * loop.at_n(params, 12)["Icp"] * 2.0e3 / (12 * FREF)
     assert errors == pytest.approx(2e-9 * (1 - gain) ** np.arange(6), rel=1e-4)
 
 

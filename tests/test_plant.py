@@ -105,3 +105,23 @@ def test_missing_parameter_fails():
         check_params(p)
     with pytest.raises(ValueError):
         check_params(dict(params(), ladder_hz=[1e8] * 7))
+
+
+# ------------------------------------------------------------------------------
+# Pump setting
+# ------------------------------------------------------------------------------
+
+def test_pump_current_follows_the_logic_or_the_table(tmp_path, monkeypatch):
+    from model import loop
+
+    rows = ["24'o%d%d%d%d%d%d%d%d" % tuple((row + band) % 5 for band in range(7, -1, -1)) for row in range(8, -1, -1)]
+    path = tmp_path / "pump_setting.sv"
+    path.write_text("parameter logic [215:0] TABLE = {%s};\n" % ", ".join(rows))
+    monkeypatch.setattr(loop, "PUMP_TABLE", path)
+
+    plant = Plant(params())
+    driven = Codes(band=3, coarse=20, fine=90, isel=1, p=8, s=1, gate_en=0)
+    assert plant.pump_current(driven) == pytest.approx(6e-6 * 7)
+    for band, n in ((3, 17), (6, 12), (2, 20)):
+        table = Codes(band=band, coarse=20, fine=90, isel=None, p=n // 2, s=n % 2, gate_en=0)
+        assert plant.pump_current(table) == pytest.approx(6e-6 * (6 + (n - 12 + band) % 5))

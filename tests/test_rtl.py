@@ -15,6 +15,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 import rtlsim  # noqa: E402
 
+sys.path.insert(0, str(ROOT))
+from model import loop  # noqa: E402
+
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
 WRAPPER = ROOT / "rtl" / "satloop_cosim.sv"
 
@@ -33,6 +36,21 @@ def test_loop_testbench(tmp_path):
     text = rtlsim.run_testbench("tb_loop", tmp_path)
     print(text)
     assert rtlsim.figure(text, "failures") == 0
+
+    # the setting the logic drives after each relock is the table's
+    table = loop.read_pump_table()
+    settings = re.findall(r"^pump setting n (\d+) band (\d+) isel (\d+)$", text, re.MULTILINE)
+    assert settings
+    for n, band, isel in settings:
+        assert int(isel) == table[(int(n), int(band))]
+
+
+def test_pump_setting_testbench(tmp_path):
+    text = rtlsim.run_testbench("tb_pump_setting", tmp_path)
+    assert rtlsim.figure(text, "errors") == 0
+    settings = re.findall(r"^setting n (\d+) band (\d+) isel (\d+)$", text, re.MULTILINE)
+    assert len(settings) == 72
+    assert {(int(n), int(band)): int(isel) for n, band, isel in settings} == loop.read_pump_table()
 
 
 def test_reset_test(tmp_path):

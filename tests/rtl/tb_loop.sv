@@ -42,6 +42,8 @@ module tb_loop;
     logic       gate_en;
     logic       locked;
     logic [2:0] stage;
+    logic [4:0] n_check    = 5'd20;
+    logic [2:0] isel_expected;
 
     int  failures      = 0;
     real ladder_scale  = 1.0;
@@ -52,6 +54,12 @@ module tb_loop;
     real worst_gated   = 0.0;
     bit  check_gated   = 1'b0;
     int  gated_misses  = 0;
+
+    pump_setting expected_table (
+        .n    (n_check),
+        .band (band),
+        .isel (isel_expected)
+    );
 
     satloop_logic dut (
         .ref_clk       (ref_clk),
@@ -219,8 +227,11 @@ module tb_loop;
                  n_value, cycles + 2, real'(cycles + 2) * REF_PERIOD / 1000.0, lock_cycles, band, coarse, fine);
         if (gate_en !== 1'b1 || locked !== 1'b1)
             fail($sformatf("no relock to N = %0d", n_value));
-        if (p !== 4'(n_value / 2) || s !== 1'(n_value % 2) || isel !== 3'((n_value - 12) / 2))
-            fail($sformatf("divider p %0d s %0d isel %0d for N = %0d", p, s, isel, n_value));
+        n_check = 5'(n_value);
+        #1;
+        $display("pump setting n %0d band %0d isel %0d", n_value, band, isel);
+        if (p !== 4'(n_value / 2) || s !== 1'(n_value % 2) || isel !== isel_expected)
+            fail($sformatf("divider p %0d s %0d isel %0d for N = %0d band %0d", p, s, isel, n_value, band));
     endtask
 
     task automatic case_refused_n();
