@@ -40,6 +40,8 @@ The modules are listed in the following table.
    * - ``sequencer``
      - state machine, counts, gate, lock and loss of lock, pump and divider
        settings
+   * - ``pump_setting``
+     - pump current setting by N and band, one table
 
 Everything runs on ref's rising edge except the fb counters, which run in the
 fb domain, and the flops that sample them and the decision on ref's falling
@@ -86,7 +88,8 @@ the ref domain except ``fb``.
      - fine code (modulator output), coarse level and band
    * - ``isel[2:0]``, ``p[3:0]``, ``s``
      - out
-     - pump current (N - 12) / 2, divider P = N / 2 and S = N mod 2
+     - pump current setting from the table at N and the band (section 4.6),
+       divider P = N / 2 and S = N mod 2
    * - ``gate_en``
      - out
      - output gate enable, a single flop
@@ -313,7 +316,81 @@ cycle, because the fine code reaches the DAC through the modulator's register.
 The accumulator is clamped to codes 1 to 253, so the modulator's carry of -1 to
 +2 never clips and its mean stays on the code.
 
-4.6 Time-out and calibration failure
+4.6 Pump setting
+----------------
+
+The pump current is Icp_unit (6 + isel), with isel from 0 to 4 (Icp_unit is
+about 7.5 uA). The setting is read from the table in ``rtl/pump_setting.sv``
+at the N in use and the band in use, and registered with the divider settings.
+During the coarse search the row of N = 15 is used, and the PFD is held in
+reset then. The model, the plant and the fit read the same table.
+
+The ring's Kp grows with its frequency, so a setting that rises with N would
+leave N = 12 with the least gain. Each entry is instead the largest setting up
+to 4 that keeps a reference-to-unity-gain ratio of at least 22 and a phase
+margin of at least 60 degrees at every fitted corner whose band reaches that N.
+The ratio keeps a tenth above the specification's 20 for the spread between
+the fit and the transistor loop. Kp at each N and band is taken from
+ln Kp = c0 + c1 ln f + c2 ln(f / f_band), fitted over the lock points, where
+f_band is the band's frequency at fine code 128. A band that no corner reaches
+at an N takes the entry of the nearest band that does. Settings above 4 are
+not used, because the pump bench checks the window and mismatch at 0 and 4
+only. ``python3 -m model.loop FIT.json ...`` prints the rows.
+
+The table was sized on the fitted corners of the blocks bench (tt, ss and ff,
+schematic of commit 9d98eb3, kept in ``tests/cases/fit_*.json``). The fits are
+summarised in the following table, with the figures of the model at setting 4
+over the bands that lock each N.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - Kp at N = 12 and 20 (MHz/V)
+     - 146 to 167, 225 to 259
+     - 98 to 112, 171 to 193
+     - 136, 220 to 245
+   * - c1, c2 of the Kp fit
+     - 0.98, 0.93
+     - 0.99, 0.90
+     - 0.98, 0.89
+   * - Rp, Rvbp (kohm), Cvbp (pF)
+     - 3.13, 1.29, 72
+     - 3.50, 1.48, 70
+     - 2.80, 1.01, 76
+   * - worst ratio over N = 12 to 20
+     - 37.1
+     - 54.7
+     - 39.1
+   * - worst margin over N = 12 to 20 (degrees)
+     - 70.7
+     - 69.7
+     - 73.5
+   * - crossover over integral zero
+     - 5.4 to 6.7
+     - 3.1 to 3.9
+     - 4.1 to 5.0
+
+Kp grows almost exactly with f, so the crossover is nearly flat over N and
+every corner allows setting 4 at every N and band. The table holds 4
+throughout. At ss this raises the margin at N = 12 from 42.9 degrees (setting
+0) to 70.9 degrees and the crossover over the integral zero from 1.2 to 3.5.
+The plan's ratio of 8 is not reached on this fit, because Kp is 3 to 4 times
+below plan while vbp sits near 0.8 V. A fit with a higher Kp lowers the
+entries, first for the bands that lock an N high in their range.
+
+On the fitted tt plant the cold start at N = 12 now acquires in band 5 and
+locks at fine 199. With setting 0, 2 or 3 at N = 12 the loop slipped to band 6
+and locked near fine 90 (traced at setting 2). The coarse correction at the
+write of N = 20 is then 5 steps up instead of 3 down, and the relock to N = 20
+took 17.5 us instead of 13.0 us (model, RTL in Icarus, ``benches/relock.py``).
+The fitted ss and ff plants gave 13.8 and 28.5 us, as before.
+
+4.7 Time-out and calibration failure
 ------------------------------------
 
 An acquisition that has not opened the gate within 4096 cycles fails. The limit
@@ -333,7 +410,7 @@ closed. The best settings are held there: the closest band, and the fine code at
 the end that the last count pointed to (1 when slow, 253 when fast), or where it
 stood at a time-out. A gate opening clears the failure count.
 
-4.7 Presets
+4.8 Presets
 -----------
 
 While ``preset_en`` is high, ``band``, ``coarse`` and ``fine`` show the preset
@@ -385,7 +462,7 @@ The parameters of the sequencer are listed in the following table.
 ===============
 
 The testbenches and checks are listed in the following table, with the figures
-of their last run. ``tests/test_rtl.py`` runs the first five.
+of their last run. ``tests/test_rtl.py`` runs the first six.
 
 .. list-table::
    :header-rows: 1
@@ -398,11 +475,17 @@ of their last run. ``tests/test_rtl.py`` runs the first five.
      - integral path and modulator alone: sign, step reduction, clamp, raise,
        carry, hold, convergence, modulator mean
      - 0 failures
+   * - ``tests/rtl/tb_pump_setting.sv``
+     - pump setting table: every N and band read back against the model's
+       reading of the table, and a patterned table that catches a swapped
+       index or row order
+     - 0 errors
    * - ``tests/rtl/tb_loop.sv``
      - whole logic around a behavioural loop of its own (hold range 25 %, RL
        CL lag 13 cycles): cold start, relock to N = 12, 17 and 20, refused N,
        drift with carries, supply step, loss of lock, cal_fail, recalibrate,
-       band override, ungated output, enable, presets
+       band override, ungated output, enable, presets, the pump setting after
+       each relock
      - 0 failures, gated output within 0.019 %, relock 11.8 to 20.8 us
    * - ``tests/rtl/tb_reset.sv``
      - 8 rounds from fixed seeds, the first from power-up and the rest after

@@ -592,3 +592,26 @@ def settle(params, N, phase_error0, code_offset_lsb, stage_first, stage_last, cy
         error -= gained / (N * fref)
 
     return errors, codes
+
+
+# ------------------------------------------------------------------------------
+# Table rows from fitted corners
+# ------------------------------------------------------------------------------
+
+def main(paths):
+    import json
+
+    fits = [json.loads(Path(path).read_text()) for path in paths]
+    table = size_pump_table(fits)
+    for N, row in zip(reversed(N_VALUES), pump_table_rows(table)):
+        print("        %s,   // N = %d" % (row, N))
+    return 0
+
+
+if __name__ == "__main__":
+    import sys
+
+    if len(sys.argv) < 2:
+        print("usage: python3 -m model.loop FIT.json ...", file=sys.stderr)
+        sys.exit(2)
+    sys.exit(main(sys.argv[1:]))

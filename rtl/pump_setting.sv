@@ -4,7 +4,8 @@
 
 // One row of eight octal digits for each N, band 7 first. The pump bench
 // checks the pump's window and mismatch at settings 0 and 4 only, so the
-// table never goes above 4. model/loop.py reads this table as written.
+// table never goes above 4. model/loop.py reads this table as written, and
+// `python3 -m model.loop FIT.json ...` sizes its rows from fitted corners.
 module pump_setting #(
     parameter logic [215:0] TABLE = {
         24'o44444444,   // N = 20

@@ -2,7 +2,9 @@
 # test_model.py    Known-answer tests of the phase-domain model
 # ==============================================================================
 
+import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -407,3 +409,54 @@ def test_corner_sizing_limits_on_the_fastest_corner(corners_sized):
     _, table = corners_sized
     worst = min(table, key=lambda row: row["rur"])
     assert (worst["corner"], worst["N"]) == ("ff", 20)
+
+
+# ------------------------------------------------------------------------------
+# Pump table sizing
+# ------------------------------------------------------------------------------
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def fitted(corner, scale_n12=1.0, scale_n20=1.0):
+    fit = json.loads((CASES / f"fit_{corner}.json").read_text())
+    fit["kp_lock_points"] = [row[:4] + [row[4] * (scale_n12 if row[0] == 12 else scale_n20)]
+                             for row in fit["kp_lock_points"]]
+    return fit
+
+
+def test_design_table_is_the_sizing_of_the_fitted_corners():
+    fits = [fitted(corner) for corner in ("tt", "ss", "ff")]
+    assert loop.size_pump_table(fits) == loop.read_pump_table()
+
+
+def test_sizing_takes_the_largest_setting_that_keeps_the_ratio():
+    fit = fitted("tt", 2.0, 2.0)
+    table = loop.size_pump_table([fit])
+    coefficients = loop.kp_fit(fit)
+    assert min(table.values()) < loop.ISEL_MAX
+    assert table[(20, 3)] < table[(20, 2)]
+    for (n, band), isel in table.items():
+        if not loop.band_reaches(fit, n, band):
+            continue
+        kp = loop.kp_at(fit, n * fit["fref"], band, coefficients)
+        _, _, rur, _ = loop.loop_margins(loop.loop_at(fit, n, band, kp, isel))
+        assert rur >= loop.RUR_SIZING
+        if isel < loop.ISEL_MAX:
+            _, _, above, _ = loop.loop_margins(loop.loop_at(fit, n, band, kp, isel + 1))
+            assert above < loop.RUR_SIZING
+
+
+@pytest.mark.parametrize("scale_n12, scale_n20", [(2.4, 2.0), (2.0, 2.4)])
+def test_sizing_gives_the_higher_kp_end_the_smaller_setting(scale_n12, scale_n20):
+    table = loop.size_pump_table([fitted("tt", scale_n12, scale_n20)])
+    n12 = table[(12, 6)]
+    n20 = table[(20, 3)]
+    assert (n12 < n20) if scale_n12 > scale_n20 else (n12 > n20)
+
+
+def test_sizing_refuses_a_fit_without_lock_points():
+    fit = fitted("tt")
+    fit["kp_lock_points"] = fit["kp_lock_points"][:1]
+    with pytest.raises(ValueError):
+        loop.size_pump_table([fit])
