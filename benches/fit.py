@@ -405,6 +405,7 @@ def run(env, level, codes, say):
     say("vbp_pole_khz", 1e-3 / (2 * math.pi * small["Rvbp"] * small["Cvbp"]))
     say("cp2_pole_mhz", 1e-6 / (2 * math.pi * small["Rp"] * small["Cp2"]))
     say("td_ns", params["Td"] * 1e9)
+
     figures = loop_figures(params, kp, fine)
     for n in loop.N_VALUES:
         worst = figures[n]
