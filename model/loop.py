@@ -65,13 +65,18 @@ def read_pump_table(path=None):
     return table
 
 
-def icp_select(N, band, table=None):
-    """The logic's pump setting at N and band, N clamped to 12 to 20."""
+def icp_select(N, band=None, table=None):
+    """The logic's pump setting at N and band, N clamped to 12 to 20.
+    Without a band, the largest setting of the row, which gives the widest
+    pump window and the highest gain."""
     table = read_pump_table() if table is None else table
-    return table[(min(max(int(N), N_VALUES[0]), N_VALUES[-1]), int(band))]
+    N = min(max(int(N), N_VALUES[0]), N_VALUES[-1])
+    if band is None:
+        return max(table[(N, b)] for b in BANDS)
+    return table[(N, int(band))]
 
 
-def icp_for_n(N, band, Icp_unit=ICP_UNIT, table=None):
+def icp_for_n(N, Icp_unit=ICP_UNIT, band=None, table=None):
     return Icp_unit * (6 + icp_select(N, band, table))
 
 
@@ -95,21 +100,15 @@ def interpolate_points(points, f):
 
 
 def at_n(params, N, band=None):
-    """Loop at N locked in band, the band from lock_band when not given. A
-    loop that names no band takes the pump setting only where the table's
-    row for N holds one value."""
+    """Loop at N locked in band, the band from lock_band when not given, and
+    the row's largest setting where the loop names no band at all."""
     loop = dict(params)
     loop["N"] = N
     table = read_pump_table()
     band = lock_band(params, N) if band is None else band
-    if band is None:
-        settings = {table[(min(max(int(N), 12), 20), b)] for b in BANDS}
-        if len(settings) != 1:
-            raise ValueError("the pump setting at N = %d depends on the band, and the loop names none" % N)
-        band = 0
     loop["band"] = band
     loop["isel"] = icp_select(N, band, table)
-    loop["Icp"] = icp_for_n(N, band, params.get("Icp_unit", ICP_UNIT), table)
+    loop["Icp"] = params.get("Icp_unit", ICP_UNIT) * (6 + loop["isel"])
     f_out = N * params["fref"]
     if "kp_points" in params and "Kp" not in params:
         loop["Kp"] = interpolate_points(params["kp_points"], f_out)

@@ -95,7 +95,11 @@ def test_pump_table_reads_rows_from_n20_and_band7_first(tmp_path):
             assert table[(n, band)] == (n - 12 + band) % 5
     assert loop.icp_select(13, 4, table) == 0
     assert loop.icp_select(9, 2, table) == table[(12, 2)]
-    assert loop.icp_for_n(20, 1, 6e-6, table) == pytest.approx(6e-6 * (6 + 4))
+    assert loop.icp_for_n(20, 6e-6, 1, table) == pytest.approx(6e-6 * (6 + 4))
+
+    # without a band, the row's largest setting
+    assert loop.icp_select(13, None, table) == 4
+    assert loop.icp_for_n(16, 6e-6, table=table) == pytest.approx(6e-6 * (6 + 4))
 
 
 @pytest.mark.parametrize("rows", [PATTERN[:8], PATTERN[:8] + ["24'o4444444"], PATTERN[:8] + ["24'o44454444"]])
@@ -131,9 +135,8 @@ def test_at_n_takes_the_band_from_the_table(tmp_path, monkeypatch):
     found = dict(params, codes={"16": {"band": 7}})
     assert loop.at_n(found, 16)["Icp"] == pytest.approx(6e-6 * (6 + (16 - 12 + 7) % 5))
 
-    # a loop that names no band needs a row that does not depend on it
-    with pytest.raises(ValueError):
-        loop.at_n({"fref": FREF, "Icp_unit": 6e-6}, 16)
+    # a loop that names no band takes the row's largest setting
+    assert loop.at_n({"fref": FREF, "Icp_unit": 6e-6}, 16)["isel"] == 4
 
 
 # ------------------------------------------------------------------------------
