@@ -320,7 +320,7 @@ The accumulator is clamped to codes 1 to 253, so the modulator's carry of -1 to
 ----------------
 
 The pump current is Icp_unit (6 + isel), with isel from 0 to 4 (Icp_unit is
-about 7.5 uA). The setting is read from the table in ``rtl/pump_setting.sv``
+about 7.5 uA at tt). The setting is read from the table in ``rtl/pump_setting.sv``
 at the N in use and the band in use, and registered with the divider settings.
 During the coarse search the row of N = 15 is used, and the PFD is held in
 reset then. The model, the plant and the fit read the same table.
@@ -337,53 +337,88 @@ at an N takes the entry of the nearest band that does. Settings above 4 are
 not used, because the pump bench checks the window and mismatch at 0 and 4
 only. ``python3 -m model.loop FIT.json ...`` prints the rows.
 
-The table was sized on the fitted corners of the blocks bench (tt, ss and ff,
-schematic of commit 9d98eb3, kept in ``tests/cases/fit_*.json``). The fits are
-summarised in the following table, with the figures of the model at setting 4
-over the bands that lock each N.
+The table was sized on two sets of fitted corners from the blocks bench (tt,
+ss and ff, schematic), both kept in ``tests/cases``. The first
+(``fit_first_*.json``, commit 9d98eb3) is the first build, with vbp near
+0.8 V and Rp about 3.1 kohm. The second (``fit_vbp_*.json``, commit 5fd4b2b)
+has vbp near 0.6 V and Rp about 1.5 kohm. The fits and the model's figures at
+setting 4 over the bands that lock each N from 12 to 20 are listed in the
+following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 28 24 24 24
+   :widths: 28 12 12 12 12 12 12
 
    * - Figure
-     - tt
-     - ss
-     - ff
-   * - Kp at N = 12 and 20 (MHz/V)
-     - 146 to 167, 225 to 259
-     - 98 to 112, 171 to 193
-     - 136, 220 to 245
+     - tt first
+     - ss first
+     - ff first
+     - tt vbp
+     - ss vbp
+     - ff vbp
+   * - Kp at N = 12 (MHz/V)
+     - 146 to 167
+     - 98 to 112
+     - 136
+     - 494 to 573
+     - 361
+     - 374 to 432
+   * - Kp at N = 20 (MHz/V)
+     - 225 to 259
+     - 171 to 193
+     - 220 to 245
+     - 777 to 910
+     - 553 to 643
+     - 630 to 716
    * - c1, c2 of the Kp fit
      - 0.98, 0.93
      - 0.99, 0.90
      - 0.98, 0.89
-   * - Rp, Rvbp (kohm), Cvbp (pF)
-     - 3.13, 1.29, 72
-     - 3.50, 1.48, 70
-     - 2.80, 1.01, 76
-   * - worst ratio over N = 12 to 20
+     - 0.99, 1.31
+     - 1.01, 1.20
+     - 1.01, 1.17
+   * - Rp, Rvbp (kohm)
+     - 3.13, 1.29
+     - 3.50, 1.48
+     - 2.80, 1.01
+     - 1.47, 0.22
+     - 1.64, 0.26
+     - 1.32, 0.17
+   * - worst ratio
      - 37.1
      - 54.7
      - 39.1
-   * - worst margin over N = 12 to 20 (degrees)
+     - 26.0
+     - 41.8
+     - 32.6
+   * - worst margin (degrees)
      - 70.7
      - 69.7
      - 73.5
+     - 77.6
+     - 80.6
+     - 80.2
    * - crossover over integral zero
      - 5.4 to 6.7
      - 3.1 to 3.9
      - 4.1 to 5.0
+     - 10.4 to 15.5
+     - 6.5 to 10.3
+     - 5.7 to 6.9
 
-Kp grows almost exactly with f, so the crossover is nearly flat over N and
-every corner allows setting 4 at every N and band. The table holds 4
-throughout. At ss this raises the margin at N = 12 from 42.9 degrees (setting
-0) to 70.9 degrees and the crossover over the integral zero from 1.2 to 3.5.
-The plan's ratio of 8 is not reached on this fit, because Kp is 3 to 4 times
-below plan while vbp sits near 0.8 V. A fit with a higher Kp lowers the
-entries, first for the bands that lock an N high in their range.
+Kp grows almost exactly with f (c1 near 1), so the crossover is nearly flat
+over N, and both sets allow setting 4 at every N and band. The table holds 4
+throughout. On the first build this raises the margin at N = 12 and ss from
+42.9 degrees (setting 0) to 70.9 degrees, and the crossover over the integral
+zero there from 1.2 to 3.5. On the second set the plan's ratio of 8 is
+reached at tt, in part at ss (6.5 to 10.3) and not at ff (5.7 to 6.9), where a
+setting above 4 would be needed. Its Kp at vbp was fitted with the pump window
+of the old setting, which was narrower at N = 12. The lowest
+ratio to the reference, 26.0 at tt and N = 18 on the second set, is the one
+that a higher Kp would bring down first, and the sizing then lowers the
+entries of the bands that lock an N high in their range (c2 above 1).
 
-On the fitted tt plant the cold start at N = 12 now acquires in band 5 and
+On the first build's fitted tt plant the cold start at N = 12 now acquires in band 5 and
 locks at fine 199. With setting 0, 2 or 3 at N = 12 the loop slipped to band 6
 and locked near fine 90 (traced at setting 2). The coarse correction at the
 write of N = 20 is then 5 steps up instead of 3 down, and the relock to N = 20

@@ -421,15 +421,16 @@ def test_corner_sizing_limits_on_the_fastest_corner(corners_sized):
 CASES = Path(__file__).resolve().parent / "cases"
 
 
-def fitted(corner, scale_n12=1.0, scale_n20=1.0):
-    fit = json.loads((CASES / f"fit_{corner}.json").read_text())
+def fitted(corner, scale_n12=1.0, scale_n20=1.0, build="first"):
+    fit = json.loads((CASES / f"fit_{build}_{corner}.json").read_text())
     fit["kp_lock_points"] = [row[:4] + [row[4] * (scale_n12 if row[0] == 12 else scale_n20)]
                              for row in fit["kp_lock_points"]]
     return fit
 
 
-def test_design_table_is_the_sizing_of_the_fitted_corners():
-    fits = [fitted(corner) for corner in ("tt", "ss", "ff")]
+@pytest.mark.parametrize("build", ["first", "vbp"])
+def test_design_table_is_the_sizing_of_the_fitted_corners(build):
+    fits = [fitted(corner, build=build) for corner in ("tt", "ss", "ff")]
     assert loop.size_pump_table(fits) == loop.read_pump_table()
 
 
