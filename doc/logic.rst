@@ -409,21 +409,24 @@ following table.
 Kp grows almost exactly with f (c1 near 1), so the crossover is nearly flat
 over N, and both sets allow setting 4 at every N and band. The table holds 4
 throughout. On the first build this raises the margin at N = 12 and ss from
-42.9 degrees (setting 0) to 70.9 degrees, and the crossover over the integral
-zero there from 1.2 to 3.5. On the second set the plan's ratio of 8 is
-reached at tt, in part at ss (6.5 to 10.3) and not at ff (5.7 to 6.9), where a
-setting above 4 would be needed. Its Kp at vbp was fitted with the pump window
-of the old setting, which was narrower at N = 12. The lowest
-ratio to the reference, 26.0 at tt and N = 18 on the second set, is the one
-that a higher Kp would bring down first, and the sizing then lowers the
+42.9 degrees (setting 0) to 70.9 degrees (70.85 in the blocks bench at ss), and
+the crossover over the integral zero there from 1.2 to 3.5. On the second set
+the plan's ratio of 8 is reached at tt, in part at ss (6.5 to 10.3) and not at
+ff (5.7 to 6.9), where a setting above 4 would be needed. Its Kp at vbp was
+fitted with the pump window of the old setting, which was narrower at N = 12.
+The lowest ratio to the reference, 26.0 at tt and N = 18 on the second set, is
+the one that a higher Kp would bring down first, and the sizing then lowers the
 entries of the bands that lock an N high in their range (c2 above 1).
 
-On the first build's fitted tt plant the cold start at N = 12 now acquires in band 5 and
-locks at fine 199. With setting 0, 2 or 3 at N = 12 the loop slipped to band 6
-and locked near fine 90 (traced at setting 2). The coarse correction at the
-write of N = 20 is then 5 steps up instead of 3 down, and the relock to N = 20
-took 17.5 us instead of 13.0 us (model, RTL in Icarus, ``benches/relock.py``).
-The fitted ss and ff plants gave 13.8 and 28.5 us, as before.
+On the first build's fitted tt plant the cold start at N = 12 now acquires in
+band 5 and locks at fine 199. With setting 0, 2 or 3 at N = 12 the loop slipped
+to band 6 and locked near fine 90 (traced at setting 2). The coarse correction
+at the write of N = 20 is then 5 steps up instead of 3 down, and the relock to
+N = 20 took 17.5 us instead of 13.0 us (model, RTL in Icarus,
+``benches/relock.py``). The fitted ss and ff plants gave 13.8 and 28.5 us, as
+before. On the second set the relock took 21.4 us at tt and 17.5 us at ff
+(21.4 and 23.6 us with the old setting), and at ss the loop did not lock after
+the step with either setting.
 
 4.7 Time-out and calibration failure
 ------------------------------------
