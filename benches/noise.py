@@ -17,6 +17,7 @@ import numpy as np
 import oscillator
 import spicerun
 from meas import jitter, waveform
+from model.loop import icp_select
 from model import noise as noise_model
 
 TITLE_NOISE = "satloop noise bench"
@@ -283,7 +284,7 @@ def ring_device_noise(env, band, vint, vbp, points, name):
 def control_noise_deck(env, codes, name):
     """Noise at vp (pump off, then both branches on) and at vint, at the N = 20 codes."""
     vdd = env["vdd"]
-    isel = min(max((N_OUT - 12) >> 1, 0), 4)
+    isel = icp_select(N_OUT, codes["band"])
     lines = ["vsup vdd 0 {vdd}",
              "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
              "xbias iref_pump iref_dac vbp vdd 0 bias",

@@ -22,6 +22,7 @@ import numpy as np
 import spicerun
 import tran10
 from meas import waveform
+from model.loop import icp_select
 
 TITLE = "satloop settling run"
 T_REF = 40e-9
@@ -108,7 +109,7 @@ def constant_bits(codes, fine):
 
 
 def preset_outputs(codes, fine, n):
-    isel = min(4, max(0, (n - 12) // 2))
+    isel = icp_select(n, codes["band"])
     bits = {"f%d" % k: (fine >> k) & 1 for k in range(8)}
     bits.update({"c%d" % k: (codes["coarse"] >> k) & 1 for k in range(6)})
     bits.update({"band%d" % k: (codes["band"] >> k) & 1 for k in range(3)})

@@ -11,6 +11,7 @@ import numpy as np
 
 import spicerun
 from meas import waveform
+from model.loop import icp_select
 from noise import read_raw
 
 TITLE = "satloop ten-cycle transistor run"
@@ -56,7 +57,7 @@ def pfd_idle(prefix, vdd):
 
 def code_sources(codes, n, vdd):
     p, s = n // 2, n % 2
-    isel = min(4, max(0, (n - 12) // 2))
+    isel = icp_select(n, codes["band"])
     bits = {}
     for k in range(8):
         bits["f%d" % k] = (codes["fine"] >> k) & 1
