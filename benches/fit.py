@@ -3,7 +3,8 @@
 # ==============================================================================
 """The blocks bench hands over its band ladder and the codes it found for
 N = 12 and N = 20, so no search is repeated here. Kp comes from ring runs
-with vp moved either side of vbp at the codes that lock each N, the fine and
+with vp stepped over vbp plus and minus Icp Rp at the codes that lock each
+N, Icp being the pump setting that N uses. The fine and
 coarse slopes from runs the search already made, and the pump, vbp, Rp, Cp2
 and vint node from one operating-point and AC deck of the blocks."""
 
@@ -25,7 +26,7 @@ from model import loop  # noqa: E402
 
 TITLE = "satloop small-signal fit"
 F_REF = 25e6
-VP_STEP = 0.02
+WINDOW_POINTS = 7
 ISEL_VALUES = range(5)
 AC_POINTS = (10.0, 1e5, 1e6, 3e6, 1e7)
 FINE_PROBE = 8
@@ -46,6 +47,20 @@ def bit_sources(prefix, value, width, vdd):
             for k in range(width)]
 
 
+def keep(*names):
+    """Hold vectors in shell variables, printed together by kept_lines.
+
+    A figure printed right after an analysis can be split by the solver's
+    own notes, which reach the same log unsynchronised, so nothing is
+    printed until every analysis has run.
+    """
+    return ['set kept_%s = "$&%s"' % (name, name) for name in names]
+
+
+def kept_lines(names):
+    return ["echo %s = $kept_%s" % (name, name) for name in names]
+
+
 def ac_lines(probes):
     """One AC run a frequency, each probed node read from it.
 
@@ -57,8 +72,8 @@ def ac_lines(probes):
         lines.append("ac lin 1 %g %g" % (f, f))
         for node, tag in probes:
             lines += ["let %s_re_%d = real(v(%s))" % (tag, index, node),
-                      "let %s_im_%d = imag(v(%s))" % (tag, index, node),
-                      "print %s_re_%d %s_im_%d" % (tag, index, tag, index)]
+                      "let %s_im_%d = imag(v(%s))" % (tag, index, node)]
+            lines += keep("%s_re_%d" % (tag, index), "%s_im_%d" % (tag, index))
     return lines
 
 
@@ -105,7 +120,7 @@ def small_signal_deck(env, codes):
                       "alter vdnb dc = %g" % (vdd if up else 0.0),
                       "op",
                       "let icp_%s_%d = %si(vhold)" % (side, isel, "" if up else "-"),
-                      "print icp_%s_%d" % (side, isel)]
+                      ] + keep("icp_%s_%d" % (side, isel))
     lines += ["alter vup dc = 0", "alter vupb dc = %g" % vdd, "alter vdn dc = 0", "alter vdnb dc = %g" % vdd]
     lines += oscillator.bit_lines("s", 0, 3, vdd)
 
@@ -114,10 +129,15 @@ def small_signal_deck(env, codes):
     for tag, fine in (("minus", low), ("plus", high), ("at", codes["fine"])):
         lines += oscillator.bit_lines("f", fine, 8, vdd)
         lines += ["op", "let vint_%s = v(vint)" % tag, "let vbp_at_%s = v(vbp1)" % tag,
-                  "print vint_%s vbp_at_%s" % (tag, tag)]
+                  ] + keep("vint_%s" % tag, "vbp_at_%s" % tag)
 
-    lines += ac_lines((("vbp1", "zvbp"), ("vp2", "zvp"), ("vint", "zint")))
-    lines += ["quit", ".endc"]
+    probes = (("vbp1", "zvbp"), ("vp2", "zvp"), ("vint", "zint"))
+    lines += ac_lines(probes)
+    names = ["icp_%s_%d" % (side, isel) for isel in ISEL_VALUES for side in ("up", "dn")]
+    names += ["%s_%s" % (name, tag) for tag in ("minus", "plus", "at") for name in ("vint", "vbp_at")]
+    names += ["%s_%s_%d" % (tag, part, index) for index in range(len(AC_POINTS)) for _, tag in probes
+              for part in ("re", "im")]
+    lines += kept_lines(names) + ["quit", ".endc"]
     return spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
 
 
@@ -224,27 +244,58 @@ def lock_points(level, codes, n, slope):
     return points
 
 
-def kp_runs(env, level, codes, slope):
-    """Kp = df/dvp at each lock point, vp moved by VP_STEP either side of vbp."""
+def window_offsets(window, points=WINDOW_POINTS):
+    """vp offsets from vbp, evenly spaced over minus to plus window."""
+    if not window > 0:
+        raise spicerun.SimulationError("the pump's window is not positive: %.4g V" % window)
+    return [window * (2 * k / (points - 1) - 1) for k in range(points)]
+
+
+def window_gains(offsets, freqs):
+    """Kp over the window: the slope of each step between adjacent offsets,
+    and the slope across the middle step pair as the value at vbp.
+
+    The offsets must rise and be odd in number, so the middle one is vbp.
+    """
+    if len(offsets) != len(freqs) or len(offsets) < 3 or len(offsets) % 2 == 0:
+        raise spicerun.SimulationError("the window needs an odd number of offsets, one frequency each")
+    if any(None in pair or b <= a for pair, a, b in zip(zip(freqs, freqs[1:]), offsets, offsets[1:])):
+        raise spicerun.SimulationError("window offsets do not rise, or a frequency is missing")
+    steps = [(f1 - f0) / (v1 - v0) for f0, f1, v0, v1 in zip(freqs, freqs[1:], offsets, offsets[1:])]
+    middle = len(offsets) // 2
+    centre = (freqs[middle + 1] - freqs[middle - 1]) / (offsets[middle + 1] - offsets[middle - 1])
+    return centre, steps
+
+
+def kp_runs(env, level, codes, slope, windows):
+    """Kp at each lock point over vp = vbp plus and minus its N's window.
+
+    Each lock point gives one record at vbp (its source as found by
+    lock_points) and one for each step of the window (source with _window).
+    """
     plan = [(n, point) for n in (12, 20) for point in lock_points(level, codes, n, slope)]
     levels = oscillator.dac_levels(env, [(level["coarse"], point["fine"]) for _, point in plan], "fit_kp_dac")
+    offsets = {n: window_offsets(windows[n]) for n in (12, 20)}
 
     def one(job):
-        index, sign, tag = job
+        index, step = job
         held = levels[index]
-        return oscillator.ring_point(env, plan[index][1]["band"], held["vint"], held["vbp"] + sign * VP_STEP,
-                                     "fit_kp_%d_%s" % (index, tag))
+        n, point = plan[index]
+        return oscillator.ring_point(env, point["band"], held["vint"], held["vbp"] + offsets[n][step],
+                                     "fit_kp_%d_w%d" % (index, step))
 
-    jobs = [(index, sign, tag) for index in range(len(plan)) for sign, tag in ((1, "up"), (-1, "down"))]
+    jobs = [(index, step) for index in range(len(plan)) for step in range(WINDOW_POINTS)]
     runs = oscillator.run_points(one, jobs)
     results = []
     for index, (n, point) in enumerate(plan):
-        f_up, f_down = (run["f_mhz"] * 1e6 for run in runs[2 * index:2 * index + 2])
-        kp = (f_up - f_down) / (2 * VP_STEP)
-        if kp <= 0:
-            raise spicerun.SimulationError("Kp is not positive at band %d fine %d" % (point["band"], point["fine"]))
-        results.append(dict(n=n, band=point["band"], fine=point["fine"], source=point["source"],
-                            f=(f_up + f_down) / 2, kp=kp))
+        freqs = [run["f_mhz"] * 1e6 for run in runs[index * WINDOW_POINTS:(index + 1) * WINDOW_POINTS]]
+        centre, steps = window_gains(offsets[n], freqs)
+        for kp, source in [(centre, point["source"])] + [(value, point["source"] + "_window") for value in steps]:
+            if kp <= 0:
+                raise spicerun.SimulationError("Kp is not positive at band %d fine %d" % (point["band"], point["fine"]))
+            results.append(dict(n=n, band=point["band"], fine=point["fine"], source=source,
+                                f=freqs[WINDOW_POINTS // 2], kp=kp))
+        results[-len(steps) - 1].update(offsets=offsets[n], freqs=freqs)
     return results
 
 
@@ -286,7 +337,9 @@ def parameters(env, level, codes, small, kp, fine, coarse):
         "fine_slope":   fine[20],
         "fine_slope_points": [[n * F_REF, fine[n]] for n in (12, 20)],
         "kp_points":    [[found[n]["f"], found[n]["kp"]] for n in (12, 20)],
-        "kp_lock_points": [[r["n"], r["band"], r["fine"], r["f"], r["kp"]] for r in kp],
+        "kp_lock_points": [[r["n"], r["band"], r["fine"], r["f"], r["kp"]] for r in kp
+                           if not r["source"].endswith("_window")],
+        "kp_windows":   [[r["n"], r["band"], r["fine"], r["offsets"], r["freqs"]] for r in kp if "offsets" in r],
         "Icp_unit":     small["Icp_unit"],
         "Rp":           small["Rp"],
         "Cp2":          small["Cp2"],
@@ -347,14 +400,21 @@ def run(env, level, codes, say):
     small = small_signal(env, codes[20])
     fine = {n: fine_slope(codes[n]) for n in (12, 20)}
     coarse = coarse_slope(level)
-    kp = kp_runs(env, level, codes, fine[20])
+    windows = {n: loop.icp_for_n(n, small["Icp_unit"]) * small["Rp"] for n in (12, 20)}
+    kp = kp_runs(env, level, codes, fine[20], windows)
     params = parameters(env, level, codes, small, kp, fine, coarse)
 
     path = Path(env["SIGNOFF_DIR"]) / "fit.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
 
     for r in kp:
-        say("kp_n%d_b%d_f%d_mhz_per_v" % (r["n"], r["band"], r["fine"]), r["kp"] / 1e6)
+        if not r["source"].endswith("_window"):
+            say("kp_n%d_b%d_f%d_mhz_per_v" % (r["n"], r["band"], r["fine"]), r["kp"] / 1e6)
+    for n in (12, 20):
+        values = [r["kp"] for r in kp if r["n"] == n]
+        say("kp_n%d_min_mhz_per_v" % n, min(values) / 1e6)
+        say("kp_n%d_max_mhz_per_v" % n, max(values) / 1e6)
+        say("kp_window_n%d_mv" % n, 1e3 * windows[n])
     for n in (12, 20):
         say("fine_lsb_n%d_pct" % n, -100 * fine[n])
         say("fine_range_n%d" % n, codes[n]["fine_ratio"])
@@ -372,11 +432,17 @@ def run(env, level, codes, say):
     say("fint_khz", params["f_int"] / 1e3)
     say("vint_lsb_mv", -1e3 * small["vint_per_lsb"])
 
-    figures = loop_figures(params, kp, fine)
+    figures = loop_figures(params, [r for r in kp if not r["source"].endswith("_window")], fine)
     for n in (12, 20):
         say("fc_n%d_mhz" % n, figures[n]["fc"] / 1e6)
         say("pm_n%d_deg" % n, figures[n]["pm"])
         say("rur_n%d" % n, figures[n]["rur"])
+
+    # The same over every Kp of the pump's full window, for the record.
+    swept = loop_figures(params, kp, fine)
+    for n in (12, 20):
+        say("pm_window_n%d_deg" % n, swept[n]["pm"])
+        say("rur_window_n%d" % n, swept[n]["rur"])
 
     end = os.times()
     say("fit_cpu_s", (end.children_user - cpu.children_user) + (end.children_system - cpu.children_system)

@@ -246,7 +246,7 @@ def report(result):
 # fitted with, so the corner's own spread of rppd, cap_cmim and the pump
 # reference rides along. The pump unit moves in steps of the reference
 # diode's finger count (unit = 3 fingers of 10 uA / fingers).
-RP_SCALES      = np.geomspace(0.3, 4.0, 110)
+RP_SCALES      = np.geomspace(0.1, 4.0, 130)
 CP2_SCALES     = np.geomspace(0.25, 4.0, 60)
 DIODE_FINGERS  = (3, 4, 5, 6)
 DIODE_NOW      = 4
@@ -254,19 +254,56 @@ CORNER_RUR_MIN = 21.0
 CORNER_PM_MIN  = 50.0
 
 
-def corner_cases(fit, N):
-    """Loop parameters at N for each Kp a lock point of N gives at this corner."""
-    values = [point[4] for point in fit["kp_lock_points"] if point[0] == N]
+def window_kp(offsets, freqs, window, points=7):
+    """Kp over vp = vbp plus and minus window, from a ring's f(vp) samples.
+
+    The samples are read piecewise linearly, and the slopes of the steps of
+    an evenly spaced grid over the window are returned with the slope at
+    vbp. A window wider than the samples cannot be read.
+    """
+    offsets = np.asarray(offsets, dtype=float)
+    freqs = np.asarray(freqs, dtype=float)
+    if offsets.size < 3 or offsets.size != freqs.size or np.any(np.diff(offsets) <= 0):
+        raise ValueError("window samples need rising offsets, one frequency each")
+    if not 0 < window <= min(-offsets[0], offsets[-1]) * (1 + 1e-9):
+        raise ValueError("window %.4g V lies outside the samples" % window)
+    grid = np.linspace(-window, window, points)
+    values = np.interp(grid, offsets, freqs)
+    steps = np.diff(values) / np.diff(grid)
+    centre = (np.interp(window / 10, offsets, freqs) - np.interp(-window / 10, offsets, freqs)) / (window / 5)
+    return np.concatenate([[centre], steps])
+
+
+def corner_cases(fit, N, window_scale=None):
+    """Loop parameters at N for each Kp a lock point of N gives at this corner.
+
+    With window_scale and the fit's window samples, Kp is read over the
+    window that the scaled Icp Rp gives, so a smaller window narrows the
+    spread of Kp. Otherwise the fitted values are taken as they stand.
+    """
+    if window_scale is not None and fit.get("kp_windows"):
+        values = []
+        for n, _, _, offsets, freqs in fit["kp_windows"]:
+            if n == N:
+                window = loop.icp_for_n(N, fit["Icp_unit"]) * fit["Rp"] * window_scale
+                values += list(window_kp(offsets, freqs, window))
+    else:
+        values = [point[4] for point in fit["kp_lock_points"] if point[0] == N]
     cases = []
     for kp in np.geomspace(min(values), max(values), 3) if len(values) > 1 else values:
-        at = {key: value for key, value in fit.items() if key not in ("kp_points", "kp_lock_points", "codes")}
+        at = {key: value for key, value in fit.items()
+              if key not in ("kp_points", "kp_lock_points", "kp_windows", "codes")}
         at["Kp"] = float(kp)
         cases.append(loop.at_n(at, N))
     return cases
 
 
-def corner_search(fits):
-    """Worst margin and ratio over corners, N and lock points, on the grid."""
+def corner_search(fits, window=False):
+    """Worst margin and ratio over corners, N and lock points, on the grid.
+
+    With window set, Kp is read again for each Rp and pump unit from the
+    fits' window samples, over the window they give.
+    """
     rp, cp2, diode = np.meshgrid(RP_SCALES, CP2_SCALES, DIODE_FINGERS, indexing="ij")
     rp, cp2, diode = rp.ravel(), cp2.ravel(), diode.ravel()
     icp = DIODE_NOW / diode
@@ -275,24 +312,44 @@ def corner_search(fits):
              "pm_tt": np.full(shape, np.inf), "rur_tt": np.full(shape, np.inf),
              "cp2_ratio": np.full(shape, np.inf), "hold": np.full(shape, np.inf)}
 
-    for fit in fits:
-        for N in N_ENDS:
-            for at in corner_cases(fit, N):
-                trial = dict(at)
-                trial.update(Rp=at["Rp"] * rp, Cp2=at["Cp2"] * cp2, Icp=at["Icp"] * icp)
-                f_unity, margin = grid_figures_at(trial)
-                ratio = at["fref"] / f_unity
-                pole = 1 / (2 * math.pi * trial["Rp"] * trial["Cp2"])
-                hold = trial["Kp"] * trial["Icp"] * (trial["Rp"] + trial.get("Rvbp", 0.0)) / (N * at["fref"])
-                worst["hold"] = np.fmin(worst["hold"], hold)
-                with np.errstate(invalid="ignore"):
-                    worst["pm"] = np.fmin(worst["pm"], np.where(np.isnan(margin), -np.inf, margin))
-                    worst["rur"] = np.fmin(worst["rur"], np.where(np.isnan(ratio), -np.inf, ratio))
-                    worst["cp2_ratio"] = np.fmin(worst["cp2_ratio"], pole / f_unity)
-                    if fit["corner"] == "tt":
-                        worst["pm_tt"] = np.fmin(worst["pm_tt"], margin)
-                        worst["rur_tt"] = np.fmin(worst["rur_tt"], ratio)
+    windowed = window_samples(fits, window)
+    groups = np.unique(np.round(rp * icp, 12)) if windowed else [None]
+    for scale in groups:
+        members = np.nonzero(np.isclose(rp * icp, scale, rtol=1e-9))[0] if windowed else np.arange(rp.size)
+        for fit in fits:
+            for N in N_ENDS:
+                try:
+                    cases = corner_cases(fit, N, scale if windowed else None)
+                except ValueError:
+                    worst["pm"][members] = -np.inf
+                    continue
+                for at in cases:
+                    trial = dict(at)
+                    trial.update(Rp=at["Rp"] * rp[members], Cp2=at["Cp2"] * cp2[members],
+                                 Icp=at["Icp"] * icp[members])
+                    f_unity, margin = grid_figures_at(trial)
+                    ratio = at["fref"] / f_unity
+                    pole = 1 / (2 * math.pi * trial["Rp"] * trial["Cp2"])
+                    hold = trial["Kp"] * trial["Icp"] * (trial["Rp"] + trial.get("Rvbp", 0.0)) / (N * at["fref"])
+                    update(worst, members, "hold", hold)
+                    with np.errstate(invalid="ignore"):
+                        update(worst, members, "pm", np.where(np.isnan(margin), -np.inf, margin))
+                        update(worst, members, "rur", np.where(np.isnan(ratio), -np.inf, ratio))
+                        update(worst, members, "cp2_ratio", pole / f_unity)
+                        if fit["corner"] == "tt":
+                            update(worst, members, "pm_tt", margin)
+                            update(worst, members, "rur_tt", ratio)
     return dict(worst, rp=rp, cp2=cp2, diode=diode)
+
+
+def window_samples(fits, window):
+    if window and not all(fit.get("kp_windows") for fit in fits):
+        raise ValueError("a fit carries no window samples")
+    return window
+
+
+def update(worst, members, name, values):
+    worst[name][members] = np.fmin(worst[name][members], values)
 
 
 def grid_figures_at(at, iterations=40):
@@ -332,14 +389,16 @@ def choose_corners(found):
     return chosen
 
 
-def size_corners(fits):
+def size_corners(fits, window=False):
     """Rp, Cp2 and pump unit scales against every fitted corner, with the
     figures of the chosen point at each corner and N."""
-    chosen = choose_corners(corner_search(fits))
+    chosen = choose_corners(corner_search(fits, window))
     table = []
+    windowed = window_samples(fits, window)
+    scale = chosen["rp"] * DIODE_NOW / chosen["diode"] if windowed else None
     for fit in fits:
         for N in N_ENDS:
-            for at in corner_cases(fit, N):
+            for at in corner_cases(fit, N, scale):
                 at.update(Rp=at["Rp"] * chosen["rp"], Cp2=at["Cp2"] * chosen["cp2"],
                           Icp=at["Icp"] * DIODE_NOW / chosen["diode"])
                 f_unity, margin = loop.phase_margin(at)
@@ -365,12 +424,14 @@ def corner_report(chosen, table):
 
 
 def main(argv):
+    window = "--window" in argv
+    argv = [arg for arg in argv if arg != "--window"]
     if len(argv) > 2:
         fits = []
         for path in argv[1:]:
             with open(path) as handle:
                 fits.append(json.load(handle))
-        print(corner_report(*size_corners(fits)))
+        print(corner_report(*size_corners(fits, window)))
         return
     figures = None
     if len(argv) > 1:

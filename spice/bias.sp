@@ -71,8 +71,8 @@ XMcvbp1  vss        pgate_f    vss        vss  sg13_lv_nmos w=100u l=10u ng=10 a
 XMcvbp2  vss        pgate_f    vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; same
 XMcvbp3  vss        pgate_f    vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; same
 XMcvbp4  vss        pgate_f    vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; same
-XMvbp1   vbp        pgate_f    vdd        vdd  sg13_lv_pmos w=96u l=2u ng=24 as={96u*0.34u} ad={96u*0.34u} ps={2*(96u+24*0.34u)} pd={2*(96u+24*0.34u)}  ; 24 units, 120 uA
-XMvbp2   vbp        vbp        vss        vss  sg13_lv_nmos w=2u l=0.26u ng=2 as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+2*0.34u)} pd={2*(2u+2*0.34u)}  ; 2x min L like the starving devices
+XMvbp1   vbp        pgate_f    vdd        vdd  sg13_lv_pmos w=384u l=2u ng=96 as={384u*0.34u} ad={384u*0.34u} ps={2*(384u+96*0.34u)} pd={2*(384u+96*0.34u)}  ; 96 units, 480 uA
+XMvbp2   vbp        vbp        vss        vss  sg13_lv_nmos w=18u l=0.26u ng=9 as={18u*0.34u} ad={18u*0.34u} ps={2*(18u+9*0.34u)} pd={2*(18u+9*0.34u)}  ; 2x min L like the starving devices, density puts vbp near 0.6 V
 XMdecap1 vss        vbp        vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; NMOS capacitor, six give about 110 pF
 XMdecap2 vss        vbp        vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; same
 XMdecap3 vss        vbp        vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; same

@@ -101,8 +101,8 @@ XCD      dummy   vss     cap_cmim w=18u l=18u                                   
 * ------------------------------------------------------------------------------
 * Loop filter
 * ------------------------------------------------------------------------------
-XRP      vp      vbp     vss     rppd          w=1u l=11.9u                                                                                              $ Rp 3.13 kohm: Icp Rp at isel 4 near 0.24 V keeps the up source in saturation at tt
-XCP      vp      vss     cap_cmim      w=67u l=67u                                                                                                       $ Cp2 6.7 pF, pole at 5 times the crossover at ff
+XRP      vp      vbp     vss     rppd          w=1u l=5.45u                                                                                             $ Rp 1.46 kohm, sized with Cp2 against the fitted Kp at every corner
+XCP      vp      vss     cap_cmim      w=71.8u l=71.8u                                                                                                  $ Cp2 7.8 pF, within one device; the Cp2 pole stays above 5 times the crossover
 
 * ------------------------------------------------------------------------------
 * Wire load

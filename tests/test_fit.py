@@ -86,6 +86,79 @@ def test_other_band_out_of_reach_is_left_out():
 
 
 # ------------------------------------------------------------------------------
+# figures held until every analysis has run
+# ------------------------------------------------------------------------------
+
+def held_deck(names, printed):
+    lines = ["held deck", "v1 a 0 1.2", "r1 a b 1k", "r2 b 0 3k", ".control", "op",
+             "let vb = v(b)", "let va = v(a)"] + fit.keep(*names)
+    lines += ["op"] + fit.kept_lines(printed) + ["quit", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def test_held_figures_come_out_at_the_end(tmp_path):
+    figures = spicerun.run(held_deck(["vb", "va"], ["vb", "va"]), tmp_path, "held")
+    assert figures["vb"] == pytest.approx(0.9, abs=1e-6)
+    assert figures["va"] == pytest.approx(1.2, abs=1e-6)
+
+
+def test_held_figure_never_kept_fails(tmp_path):
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.run(held_deck(["vb"], ["vb", "va"]), tmp_path, "held")
+
+
+def test_holding_a_vector_that_does_not_exist_fails(tmp_path):
+    with pytest.raises(spicerun.SimulationError):
+        spicerun.run(held_deck(["vc"], ["vc"]), tmp_path, "held")
+
+
+# ------------------------------------------------------------------------------
+# Kp over the pump window
+# ------------------------------------------------------------------------------
+
+def test_window_offsets_span_the_window_with_vbp_in_the_middle():
+    offsets = fit.window_offsets(0.12)
+    assert len(offsets) == fit.WINDOW_POINTS
+    assert offsets[0] == pytest.approx(-0.12) and offsets[-1] == pytest.approx(0.12)
+    assert offsets[len(offsets) // 2] == pytest.approx(0.0, abs=1e-15)
+
+
+@pytest.mark.parametrize("window", [0.0, -0.1])
+def test_window_that_is_not_positive_fails(window):
+    with pytest.raises(spicerun.SimulationError):
+        fit.window_offsets(window)
+
+
+def test_window_gains_of_a_quadratic_ring():
+    # f = 400 MHz + 500 MHz/V x + 2000 MHz/V2 x^2: slope 500 + 4000 x
+    offsets = fit.window_offsets(0.15)
+    freqs = [400e6 + 500e6 * x + 2000e6 * x * x for x in offsets]
+    centre, steps = fit.window_gains(offsets, freqs)
+    assert centre == pytest.approx(500e6, rel=1e-9)
+    for step, low, high in zip(steps, offsets, offsets[1:]):
+        assert step == pytest.approx(500e6 + 2000e6 * (low + high), rel=1e-9)
+    assert steps[0] < centre < steps[-1]
+
+
+def test_window_gains_keep_the_sign_of_a_falling_ring():
+    offsets = fit.window_offsets(0.1)
+    centre, steps = fit.window_gains(offsets, [300e6 - 200e6 * x for x in offsets])
+    assert centre == pytest.approx(-200e6, rel=1e-9)
+    assert all(step == pytest.approx(-200e6, rel=1e-9) for step in steps)
+
+
+@pytest.mark.parametrize("offsets, freqs", [
+    ([-0.1, 0.0, 0.1], [1e8, 2e8]),
+    ([-0.1, 0.1], [1e8, 2e8]),
+    ([-0.1, 0.1, 0.0], [1e8, 2e8, 3e8]),
+    ([-0.1, 0.0, 0.1], [1e8, None, 3e8]),
+])
+def test_garbled_window_fails(offsets, freqs):
+    with pytest.raises(spicerun.SimulationError):
+        fit.window_gains(offsets, freqs)
+
+
+# ------------------------------------------------------------------------------
 # worst loop figures
 # ------------------------------------------------------------------------------
 

@@ -321,3 +321,47 @@ def test_corner_sizing_limits_on_the_fastest_corner(corners_sized):
     _, table = corners_sized
     worst = min(table, key=lambda row: row["rur"])
     assert (worst["corner"], worst["N"]) == ("ff", 20)
+
+
+# ------------------------------------------------------------------------------
+# Kp over the pump window
+# ------------------------------------------------------------------------------
+
+OFFSETS = np.linspace(-0.2, 0.2, 13)
+
+
+def quadratic_ring(offsets):
+    # slope 500 MHz/V at vbp, falling 2000 MHz/V2 with vp
+    return 400e6 + 500e6 * offsets - 1000e6 * offsets ** 2
+
+
+def test_window_kp_of_a_quadratic_ring():
+    values = sizing.window_kp(OFFSETS, quadratic_ring(OFFSETS), 0.2)
+    assert values[0] == pytest.approx(500e6, rel=1e-9)
+    grid = np.linspace(-0.2, 0.2, 7)
+    midpoints = (grid[1:] + grid[:-1]) / 2
+    assert values[1:] == pytest.approx(500e6 - 2000e6 * midpoints, rel=1e-9)
+
+
+def test_smaller_window_narrows_the_spread():
+    wide = sizing.window_kp(OFFSETS, quadratic_ring(OFFSETS), 0.2)
+    narrow = sizing.window_kp(OFFSETS, quadratic_ring(OFFSETS), 0.05)
+    assert max(narrow) / min(narrow) < 0.5 * max(wide) / min(wide)
+
+
+@pytest.mark.parametrize("offsets, window", [(OFFSETS, 0.3), (OFFSETS, 0.0), (OFFSETS[::-1], 0.1),
+                                             (OFFSETS[:2], 0.05)])
+def test_window_kp_refuses_a_window_it_cannot_read(offsets, window):
+    with pytest.raises(ValueError):
+        sizing.window_kp(offsets, quadratic_ring(np.asarray(offsets)), window)
+
+
+def test_corner_cases_follow_the_window_scale():
+    fit = corner_fit("tt", 1.0, 1.0)
+    window = loop.icp_for_n(12, fit["Icp_unit"]) * fit["Rp"]
+    offsets = np.linspace(-window, window, 7)
+    fit["kp_windows"] = [[12, 6, 110, list(offsets), list(quadratic_ring(offsets))]]
+    wide = [at["Kp"] for at in sizing.corner_cases(fit, 12, 1.0)]
+    narrow = [at["Kp"] for at in sizing.corner_cases(fit, 12, 0.25)]
+    assert max(narrow) / min(narrow) < max(wide) / min(wide)
+    assert min(narrow) > min(wide) and max(narrow) < max(wide)
