@@ -75,8 +75,9 @@ XMcvbp1  vss        pgate_f    vss        vss  sg13_lv_nmos w=100u l=10u ng=10 a
 XMcvbp2  vss        pgate_f    vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; same
 XMcvbp3  vss        pgate_f    vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; same
 XMcvbp4  vss        pgate_f    vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; same
-XMvbp1   vbp        pgate_f    vdd        vdd  sg13_lv_pmos w=384u l=2u ng=96 as={384u*0.34u} ad={384u*0.34u} ps={2*(384u+96*0.34u)} pd={2*(384u+96*0.34u)}  ; 96 units, 480 uA
-XMvbp2   vbp        vbp        vss        vss  sg13_lv_nmos w=18u l=0.26u ng=9 as={18u*0.34u} ad={18u*0.34u} ps={2*(18u+9*0.34u)} pd={2*(18u+9*0.34u)}  ; 2x min L like the starving devices, density puts vbp near 0.6 V
+XMvbp1a  vbp        pgate_f    vdd        vdd  sg13_lv_pmos w=384u l=2u ng=96 as={384u*0.34u} ad={384u*0.34u} ps={2*(384u+96*0.34u)} pd={2*(384u+96*0.34u)}  ; 96 units, 480 uA, half of the vbp current
+XMvbp1b  vbp        pgate_f    vdd        vdd  sg13_lv_pmos w=384u l=2u ng=96 as={384u*0.34u} ad={384u*0.34u} ps={2*(384u+96*0.34u)} pd={2*(384u+96*0.34u)}  ; same
+XMvbp2   vbp        vbp        vss        vss  sg13_lv_nmos w=36u l=0.26u ng=18 as={36u*0.34u} ad={36u*0.34u} ps={2*(36u+18*0.34u)} pd={2*(36u+18*0.34u)}  ; 2x min L like the starving devices, 27 uA/um puts vbp near 0.6 V, area for its flicker
 XMdecap1 vss        vbp        vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; NMOS capacitor, six give about 110 pF
 XMdecap2 vss        vbp        vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; same
 XMdecap3 vss        vbp        vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; same

@@ -101,8 +101,8 @@ XCD      dummy   vss     cap_cmim w=18u l=18u                                   
 * ------------------------------------------------------------------------------
 * Loop filter
 * ------------------------------------------------------------------------------
-XRP      vp      vbp     vss     rppd          w=1u l=5.45u                                                                                             $ Rp 1.46 kohm, sized with Cp2 against the fitted Kp at every corner
-XCP      vp      vss     cap_cmim      w=71.8u l=71.8u                                                                                                  $ Cp2 7.8 pF, within one device; the Cp2 pole stays above 5 times the crossover
+XRP      vp      vbp     vss     rppd          w=1u l=7.09u                                                                                             $ Rp 1.89 kohm, sized with Cp2 against the fitted Kp at every corner
+XCP      vp      vss     cap_cmim      w=71.8u l=71.8u                                                                                                  $ Cp2 7.8 pF in one device, pole above 5 times the crossover
 
 * ------------------------------------------------------------------------------
 * Wire load

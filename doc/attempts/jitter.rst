@@ -72,6 +72,24 @@ The attempts are listed in the following table, in ps rms.
      - 14.3
      - 2.5
      - 24.5
+   * - 5. vbp near 0.6 V from an 18u/0.26u diode at 480 uA (gate area
+       4.7 um^2), Rp 1.64 kohm and Cp2 8.5 pF at ss, ring wire loads with
+       the MIM via stacks (commit 5fd4b2b)
+     - 16.3
+     - 11.7
+     - 8.0
+     - 7.9
+     - 1.7
+     - not printed
+   * - 6. As 5, with the vbp diode at 36u/0.26u and 960 uA (twice the
+       area at the same density) and Rp 2.11 kohm at ss, and the follower
+       split into 24 devices (commit of this attempt)
+     - 21.4
+     - 19.2
+     - 6.2
+     - 7.1
+     - 1.6
+     - not printed
 
 The modulator's white floor is 2.6 ps in attempts 2 and 3, and its worst held
 fraction (49/1024) gives 2.8 ps. Before the dither was widened the worst held
@@ -139,7 +157,7 @@ already missed before these changes, because the fitted loop tracks at 1/256
 LSB. The DAC filter's gate leakage drops 3.6 mV across its 100 kohm resistor
 at ss and 125 C, and the fine LSB at N = 20 moved from 0.1161 % to 0.1156 %.
 
-Attempt 4 is the design as it stands. The finer tracking step and the lower
+Attempt 4 was the design before the operating point was moved. The finer tracking step and the lower
 Rp both narrow the loop, so less of the ring's and the vint node's noise is
 taken out, and the estimate at ss rose from 15.4 to 23.2 ps. The two were not
 separated at ss. At tt the finer step alone gave 14.4 ps with the higher Rp,
@@ -147,3 +165,32 @@ and both together give 15.0 ps (blocks bench at tt). The higher Rp that gave att
 no headroom at the top of its own window at tt (21.6 % mismatch), a row that
 was met before, so the lower Rp is kept until vbp and the pump's range are
 planned again (pump_mismatch_corners attempts).
+
+4. Operating point near 0.6 V
+=============================
+
+Attempt 5 raises Kp at the lock points about 3.4 times, and the loop at ss,
+N = 20 crosses over at about 0.6 MHz (ratio 41.8), so the ring and vint lines
+fall to 11.7 and 7.9 ps. The same netlist gives 12.4 ps at tt (ring 8.0, pump
+6.1, vint 7.1, modulator 2.0). The .noise data at vp (ss, pump off) show the
+vbp diode's flicker as the largest source from 100 kHz to 1 MHz
+(2.4e-8 V/rtHz at 100 kHz, against 9e-9 from the core mirror) and Rp as the
+largest above 2 MHz. A diode of four times the area at the same length and
+current density would roughly halve its share, at about 1.4 mW more, and
+leave the estimate near 15.2 ps, so the ring line must also come down. A
+longer diode (0.39 or 0.52 um) was rejected because its vbp moves the wrong
+way with temperature: at 0.52 um and the same tt level, vbp rises 31 mV at
+ss and falls 26 mV at ss and -40 C, which lowers Kp at ss and band 0 at the
+cold crossing (op runs of the bias block, schematic).
+
+Attempt 6 lowers the pump and vint lines as intended, and at tt it gives
+10.3 ps (ring 7.0, pump 4.5, vint 6.0, modulator 1.9). Its ring line at ss is
+not a measurement of the ring. In two of the 24 operating points of the
+ring's .noise deck the split follower solved to a false operating point
+(vring -0.32 V, 103 mA through the sensed node), where the follower as one
+device gives vring 0.68 V from the same deck and forced voltages. Those two
+points raise the ring's phase noise at 1 MHz from -101.4 to -93.4 dBc/Hz.
+The deck must hold vring and the follower's drain near their transient values
+before the figure at ss can be read again. With the ring line of attempt 5
+the other lines of attempt 6 give about 15.1 ps, before the wider loop at ss
+takes its share of the ring line.

@@ -55,10 +55,21 @@ The attempts are listed in the following table.
      - 63.7 deg
      - 70.1 deg
    * - Tracking at stage 6 and Rp 3.13 kohm, so the pump keeps its own
-       window at tt (the design as it stands; blocks bench)
+       window at tt (blocks bench)
      - 64.4 deg
      - 42.9 deg
      - 55.8 deg
+   * - vbp near 0.6 V (18u/0.26u diode at 480 uA), Kp about 3.4 times
+       higher, Rp 1.47 kohm and Cp2 7.8 pF sized against the fitted
+       corners (commit 5fd4b2b, blocks bench)
+     - 80.7 deg
+     - 76.8 deg
+     - 68.1 deg
+   * - As above, with the vbp diode at 36u/0.26u and 960 uA (Rvbp 110 ohm
+       at tt, under a tenth of Rp) and Rp 1.89 kohm (blocks bench)
+     - 80.5 deg
+     - 80.1 deg
+     - not run
 
 2. Analysis
 ===========
