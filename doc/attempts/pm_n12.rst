@@ -66,10 +66,11 @@ The attempts are listed in the following table.
      - 76.8 deg
      - 68.1 deg
    * - As above, with the vbp diode at 36u/0.26u and 960 uA (Rvbp 110 ohm
-       at tt, under a tenth of Rp) and Rp 1.89 kohm (blocks bench)
+       at tt, under a tenth of Rp) and Rp 1.89 kohm (blocks bench at tt
+       and ss, the same fit run alone at ff)
      - 80.5 deg
      - 80.1 deg
-     - not run
+     - 77.6 deg
 
 2. Analysis
 ===========
@@ -114,3 +115,17 @@ above 45 degrees and every ratio above 20.
      - 63.0 deg
      - 34.7
      - 22.1
+
+3. Operating point near 0.6 V
+=============================
+
+The last two attempts move vbp to about 0.6 V, which raises Kp at the lock
+points 3.2 to 3.6 times, and size Rp and Cp2 again against the three fitted
+corners (``python3 -m model.sizing`` on each corner's fit.json). The worst
+ratio is now at tt, N = 20 (22.6), and the margins at N = 12 are 77.6 to
+80.5 degrees. The rows are read at the Kp that each lock point has at vbp.
+Over the pump's full window, vbp plus and minus Icp Rp, Kp varies 3 to 6
+times, because the ring's frequency bends over from the starving device's
+range into the switch's. Taken over that window the margin at N = 12 on ff
+falls to 32 degrees and the ratio at N = 20 to between 8 and 17, figures the
+fit prints as pm_window_n12_deg and rur_window_n20 beside the rows.
