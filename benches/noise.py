@@ -38,8 +38,9 @@ ISF_STEP     = 10e-12
 RING_NODES   = ["v(xring.n1)", "v(xring.n2)", "v(ring_out)", "v(vring)"]
 
 # operating points over the cycle and the .noise grid
-PHASES     = 24
-NOISE_GRID = "dec 10 1k 1g"
+PHASES         = 24
+RAIL_TOLERANCE = 0.05
+NOISE_GRID     = "dec 10 1k 1g"
 
 # The PFD's reset pulse keeps both pump branches on for 150 to 300 ps a cycle
 # in lock, and the top of that range is taken.
@@ -246,17 +247,36 @@ def ring_noise_deck(env, band, vint, vbp, points, name):
              "vforce2 xring.n2 0 dc %.6f" % first["v(xring.n2)"],
              "vforce3 ring_out 0 dc %.6f" % first["v(ring_out)"]]
     lines += ["vb%d b%d 0 %g" % (k, k, vdd if (band >> k) & 1 else 0.0) for k in range(3)]
+
+    # The split follower has a second solution with vring below ground, so the
+    # rail is steered to its transient level and each point's rail is printed.
+    lines += [".nodeset v(vring)=%.6f" % float(np.mean([point["v(vring)"] for point in points]))]
     lines += [".control", "set num_threads=1", "set filetype=ascii"]
     for index, point in enumerate(points):
         lines += ["alter vforce1 dc = %.6f" % point["v(xring.n1)"],
                   "alter vforce2 dc = %.6f" % point["v(xring.n2)"],
                   "alter vforce3 dc = %.6f" % point["v(ring_out)"],
+                  "op",
+                  "setplot const",
+                  "let rail_p%d = op%d.v(vring)" % (index, index + 1),
                   "noise v(sense1) vforce1 %s 1" % NOISE_GRID,
                   "setplot noise%d" % (2 * index + 1),
                   "write %s_p%d.raw" % (name, index),
                   "setplot const"]
+    lines += ["echo \"noise_rail_p%d = $&rail_p%d\"" % (index, index) for index in range(len(points))]
     lines += ["quit", ".endc"]
     return spicerun.compose(TITLE_NOISE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
+
+
+def check_rail(figures, points, name, tolerance=RAIL_TOLERANCE):
+    """Each forced point's operating rail must sit where the transient had it."""
+    for index, point in enumerate(points):
+        key = "noise_rail_p%d" % index
+        if key not in figures:
+            raise spicerun.SimulationError("%s printed no %s" % (name, key))
+        if abs(figures[key] - point["v(vring)"]) > tolerance:
+            raise spicerun.SimulationError("%s: point %d solved vring to %.3f V against %.3f V in the transient"
+                                           % (name, index, figures[key], point["v(vring)"]))
 
 
 def ring_device_noise(env, band, vint, vbp, points, name):
@@ -266,7 +286,8 @@ def ring_device_noise(env, band, vint, vbp, points, name):
         path = os.path.join(folder, "%s_p%d.raw" % (name, index))
         if os.path.exists(path):
             os.remove(path)
-    spicerun.run(ring_noise_deck(env, band, vint, vbp, points, name), folder, name)
+    figures = spicerun.run(ring_noise_deck(env, band, vint, vbp, points, name), folder, name)
+    check_rail(figures, points, name)
     freq, per_point = None, []
     for index in range(len(points)):
         grid, devices = device_noise(*read_raw(os.path.join(folder, "%s_p%d.raw" % (name, index))))

@@ -329,3 +329,30 @@ def test_modulator_code_outside_twelve_bits_fails():
         noise_model.modulator_error(4096, 100)
     with pytest.raises(ValueError):
         noise_model.modulator_error(-1, 100)
+
+
+# ------------------------------------------------------------------------------
+# operating rail of the forced noise points
+# ------------------------------------------------------------------------------
+
+RAIL_POINTS = [{"v(vring)": 0.683}, {"v(vring)": 0.681}]
+
+
+def test_rail_at_transient_level_passes():
+    noise.check_rail({"noise_rail_p0": 0.690, "noise_rail_p1": 0.640}, RAIL_POINTS, "deck")
+
+
+def test_rail_on_false_solution_fails():
+    with pytest.raises(spicerun.SimulationError, match="point 1"):
+        noise.check_rail({"noise_rail_p0": 0.683, "noise_rail_p1": -0.324}, RAIL_POINTS, "deck")
+
+
+def test_rail_off_either_way_fails():
+    for value in (0.683 + 0.06, 0.683 - 0.06):
+        with pytest.raises(spicerun.SimulationError, match="point 0"):
+            noise.check_rail({"noise_rail_p0": value, "noise_rail_p1": 0.681}, RAIL_POINTS, "deck")
+
+
+def test_rail_not_printed_fails():
+    with pytest.raises(spicerun.SimulationError, match="noise_rail_p1"):
+        noise.check_rail({"noise_rail_p0": 0.683}, RAIL_POINTS, "deck")
