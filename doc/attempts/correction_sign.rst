@@ -373,3 +373,134 @@ netlist that holds every other row is 2 at ss. Closing it needs a smaller
 corner spread of the pump's balance point at isel 0 together with a flop
 threshold that tracks the pins, which no trim of the detector or flop tried
 here gives.
+
+6. Attempt 4: data delay in the retiming flop
+=============================================
+
+This attempt starts from the repaired pump (vbp near 0.6 V, Rp 1.47 kohm,
+Cp2 7.8 pF) with the detector and flop as found. On that pump the pfd
+testbench puts the flop's threshold 10.9 ps after the balance point at ss,
+against 1.6 ps at tt. With the flop as found, a fb edge 21.3 ps late at
+N = 20 and ss was read early (section 4, short runs).
+
+Each of the flop's second data inverters (XM26, XM27 and XM30, XM31) was
+widened from 2u/1u to 3u/1.5u. Their gates load ia and ib, so the first data
+inverters, which the pins drive, switch later, and the latch sees its data
+later. The delay grows most at ss. The pins, the clock devices and the latch
+are unchanged, so the balance point stays within 0.3 ps at every corner.
+
+Other changes were tried first on a sweep deck built from the pfd testbench's
+run deck, with the balance point from the charges at 0 and plus and minus
+20 ps and the threshold bisected to 0.6 ps. For the pair asymmetry the
+threshold was taken against the balance point as found. The threshold's
+distance from the balance point for each change is listed in the following
+table (sweep deck, ss, except where tt is given). The sweep deck was a scratch
+deck and is not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 58 21 21
+
+   * - Change
+     - Threshold from balance
+     - Balance point
+   * - None
+     - 10.9 ps
+     - 32.8 ps
+   * - XM3 2.4u to 3.2u with XM2 at 2u (pair asymmetry)
+     - 9.7 to 7.8 ps
+     - not run
+   * - Both pair devices 3u
+     - 9.7 ps
+     - 32.6 ps
+   * - Cross-coupled NMOS 0.5u
+     - 9.7 ps
+     - 32.8 ps
+   * - Cross-coupled NMOS 2u
+     - 14.1 ps
+     - 32.7 ps
+   * - Tail 6u
+     - -2.8 ps (tt -9.1 ps)
+     - 46.5 ps (tt 40.0 ps)
+   * - Tail 8u
+     - -14.1 ps
+     - 60.5 ps
+   * - Second data inverters 1u/0.5u
+     - 22.8 ps
+     - 32.5 ps
+   * - XM26 1u only
+     - 10.9 ps
+     - 32.6 ps
+   * - XM31 2u only
+     - 10.3 ps
+     - 32.8 ps
+   * - Second data inverters 3u/1.5u (kept)
+     - 1.6 ps (tt -5.9 ps)
+     - 33.0 ps (tt 29.8 ps)
+   * - Second data inverters 4u/2u
+     - -7.2 ps
+     - 33.2 ps
+
+The pair asymmetry and the cross-coupled devices move the threshold by a few
+picoseconds at most. A wider tail adds its gate to ref, which moves the
+balance point about as far as the offset changes, while the threshold itself
+hardly moves, so it would not change the decision in the loop.
+
+The pfd testbench before and after this attempt gives the figures in the
+following table (``signoff sim signoff/satloop.toml pfd``, one run at each
+corner, schematic). A negative threshold from balance means the threshold
+lies before the balance point. The bench bisects the threshold to 3.1 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, -40 C
+   * - Balance point, as found
+     - 29.6 ps
+     - 32.8 ps
+     - 18.4 ps
+     - 41.0 ps
+   * - Balance point, attempt 4
+     - 29.8 ps
+     - 33.0 ps
+     - 18.5 ps
+     - 41.1 ps
+   * - Retiming threshold, as found
+     - 31.2 ps
+     - 43.7 ps
+     - 23.1 ps
+     - 48.8 ps
+   * - Retiming threshold, attempt 4
+     - 25.1 ps
+     - 34.6 ps
+     - 17.0 ps
+     - 36.4 ps
+   * - Threshold from balance, as found
+     - 1.6 ps
+     - 10.9 ps
+     - 4.7 ps
+     - 7.8 ps
+   * - Threshold from balance, attempt 4
+     - -4.7 ps
+     - 1.6 ps
+     - -1.6 ps
+     - -4.7 ps
+   * - Reset pulse, attempt 4
+     - 204.0 ps
+     - 273.0 ps
+     - 159.2 ps
+     - 260.6 ps
+   * - Dead zone errors, attempt 4
+     - 0
+     - 0
+     - 0
+     - 0
+
+The threshold moved 9.1 ps earlier at ss, 6.1 ps at tt and ff and 12.3 ps at
+ss, -40 C. The retime_threshold row holds with at least 15 ps to spare at
+every corner.
