@@ -504,3 +504,64 @@ lies before the balance point. The bench bisects the threshold to 3.1 ps.
 The threshold moved 9.1 ps earlier at ss, 6.1 ps at tt and ff and 12.3 ps at
 ss, -40 C. The retime_threshold row holds with at least 15 ps to spare at
 every corner.
+
+With this flop, ``signoff sim signoff/satloop.toml tran10 --corner ss``
+(schematic, 1280 CPU seconds) counts two wrong signs (sign_errors 2,
+count_errors 0, power 3.31 mW). Its offset runs are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Run
+     - Offset reached
+     - vp step
+     - Decision
+   * - N = 12, fb late 100 ps
+     - 99.9 ps
+     - 1.113 mV
+     - late
+   * - N = 12, fb early 100 ps
+     - -98.6 ps
+     - -0.142 mV
+     - early
+   * - N = 12, fb late 20 ps
+     - 20.7 ps
+     - 0.526 mV
+     - late
+   * - N = 12, fb early 20 ps
+     - -20.3 ps
+     - 0.279 mV (wrong)
+     - early
+   * - N = 20, fb late 100 ps
+     - 100.2 ps
+     - 1.116 mV
+     - late
+   * - N = 20, fb early 100 ps
+     - -98.5 ps
+     - -0.736 mV
+     - early
+   * - N = 20, fb late 20 ps
+     - 21.0 ps
+     - 0.514 mV
+     - late
+   * - N = 20, fb early 20 ps
+     - -19.9 ps
+     - 0.131 mV (wrong)
+     - early
+
+Every decision of the flop is right, including the run at N = 20 with fb
+21 ps late, which the flop as found read early. Both wrong signs are the
+pump's first step with fb 20 ps early, at N = 12 (isel 0) and at N = 20
+(isel 4). A straight line through the two 20 ps runs puts the pump's balance
+at the pins about 34 ps early at N = 20 and further still at N = 12, where
+the step at 100 ps early is only -0.14 mV. The flop changes no pin load, and
+the pfd testbench's balance point moved by under 0.3 ps, so these charges
+come from the detector and the repaired pump. With the pump before its
+repair and the flop as found, the same two runs at N = 20 put the balance at
+the pins about 5 ps early (section 4, ss, as found). The row stays missed at
+ss. Closing it now needs the pump's balance
+point at the pins brought back within 20 ps at ss, and the flop's threshold
+will then have to follow it, which the pfd testbench's row checks. The
+tran10 bench was not run at tt or ff with this flop.
