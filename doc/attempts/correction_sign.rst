@@ -373,3 +373,195 @@ netlist that holds every other row is 2 at ss. Closing it needs a smaller
 corner spread of the pump's balance point at isel 0 together with a flop
 threshold that tracks the pins, which no trim of the detector or flop tried
 here gives.
+
+6. Attempt 4: data delay in the retiming flop
+=============================================
+
+This attempt starts from the repaired pump (vbp near 0.6 V, Rp 1.47 kohm,
+Cp2 7.8 pF) with the detector and flop as found. On that pump the pfd
+testbench puts the flop's threshold 10.9 ps after the balance point at ss,
+against 1.6 ps at tt. With the flop as found, a fb edge 21.3 ps late at
+N = 20 and ss was read early (section 4, short runs).
+
+Each of the flop's second data inverters (XM26, XM27 and XM30, XM31) was
+widened from 2u/1u to 3u/1.5u. Their gates load ia and ib, so the first data
+inverters, which the pins drive, switch later, and the latch sees its data
+later. The delay grows most at ss. The pins, the clock devices and the latch
+are unchanged, so the balance point stays within 0.3 ps at every corner.
+
+Other changes were tried first on a sweep deck built from the pfd testbench's
+run deck, with the balance point from the charges at 0 and plus and minus
+20 ps and the threshold bisected to 0.6 ps. For the pair asymmetry the
+threshold was taken against the balance point as found. The threshold's
+distance from the balance point for each change is listed in the following
+table (sweep deck, ss, except where tt is given). The sweep deck was a scratch
+deck and is not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 58 21 21
+
+   * - Change
+     - Threshold from balance
+     - Balance point
+   * - None
+     - 10.9 ps
+     - 32.8 ps
+   * - XM3 2.4u to 3.2u with XM2 at 2u (pair asymmetry)
+     - 9.7 to 7.8 ps
+     - not run
+   * - Both pair devices 3u
+     - 9.7 ps
+     - 32.6 ps
+   * - Cross-coupled NMOS 0.5u
+     - 9.7 ps
+     - 32.8 ps
+   * - Cross-coupled NMOS 2u
+     - 14.1 ps
+     - 32.7 ps
+   * - Tail 6u
+     - -2.8 ps (tt -9.1 ps)
+     - 46.5 ps (tt 40.0 ps)
+   * - Tail 8u
+     - -14.1 ps
+     - 60.5 ps
+   * - Second data inverters 1u/0.5u
+     - 22.8 ps
+     - 32.5 ps
+   * - XM26 1u only
+     - 10.9 ps
+     - 32.6 ps
+   * - XM31 2u only
+     - 10.3 ps
+     - 32.8 ps
+   * - Second data inverters 3u/1.5u (kept)
+     - 1.6 ps (tt -5.9 ps)
+     - 33.0 ps (tt 29.8 ps)
+   * - Second data inverters 4u/2u
+     - -7.2 ps
+     - 33.2 ps
+
+The pair asymmetry and the cross-coupled devices move the threshold by a few
+picoseconds at most. A wider tail adds its gate to ref, which moves the
+balance point about as far as the offset changes, while the threshold itself
+hardly moves, so it would not change the decision in the loop.
+
+The pfd testbench before and after this attempt gives the figures in the
+following table (``signoff sim signoff/satloop.toml pfd``, one run at each
+corner, schematic). A negative threshold from balance means the threshold
+lies before the balance point. The bench bisects the threshold to 3.1 ps.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, -40 C
+   * - Balance point, as found
+     - 29.6 ps
+     - 32.8 ps
+     - 18.4 ps
+     - 41.0 ps
+   * - Balance point, attempt 4
+     - 29.8 ps
+     - 33.0 ps
+     - 18.5 ps
+     - 41.1 ps
+   * - Retiming threshold, as found
+     - 31.2 ps
+     - 43.7 ps
+     - 23.1 ps
+     - 48.8 ps
+   * - Retiming threshold, attempt 4
+     - 25.1 ps
+     - 34.6 ps
+     - 17.0 ps
+     - 36.4 ps
+   * - Threshold from balance, as found
+     - 1.6 ps
+     - 10.9 ps
+     - 4.7 ps
+     - 7.8 ps
+   * - Threshold from balance, attempt 4
+     - -4.7 ps
+     - 1.6 ps
+     - -1.6 ps
+     - -4.7 ps
+   * - Reset pulse, attempt 4
+     - 204.0 ps
+     - 273.0 ps
+     - 159.2 ps
+     - 260.6 ps
+   * - Dead zone errors, attempt 4
+     - 0
+     - 0
+     - 0
+     - 0
+
+The threshold moved 9.1 ps earlier at ss, 6.1 ps at tt and ff and 12.3 ps at
+ss, -40 C. The retime_threshold row holds with at least 15 ps to spare at
+every corner.
+
+With this flop, ``signoff sim signoff/satloop.toml tran10 --corner ss``
+(schematic, 1280 CPU seconds) counts two wrong signs (sign_errors 2,
+count_errors 0, power 3.31 mW). Its offset runs are listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Run
+     - Offset reached
+     - vp step
+     - Decision
+   * - N = 12, fb late 100 ps
+     - 99.9 ps
+     - 1.113 mV
+     - late
+   * - N = 12, fb early 100 ps
+     - -98.6 ps
+     - -0.142 mV
+     - early
+   * - N = 12, fb late 20 ps
+     - 20.7 ps
+     - 0.526 mV
+     - late
+   * - N = 12, fb early 20 ps
+     - -20.3 ps
+     - 0.279 mV (wrong)
+     - early
+   * - N = 20, fb late 100 ps
+     - 100.2 ps
+     - 1.116 mV
+     - late
+   * - N = 20, fb early 100 ps
+     - -98.5 ps
+     - -0.736 mV
+     - early
+   * - N = 20, fb late 20 ps
+     - 21.0 ps
+     - 0.514 mV
+     - late
+   * - N = 20, fb early 20 ps
+     - -19.9 ps
+     - 0.131 mV (wrong)
+     - early
+
+Every decision of the flop is right, including the run at N = 20 with fb
+21 ps late, which the flop as found read early. Both wrong signs are the
+pump's first step with fb 20 ps early, at N = 12 (isel 0) and at N = 20
+(isel 4). A straight line through the two 20 ps runs puts the pump's balance
+at the pins about 34 ps early at N = 20 and further still at N = 12, where
+the step at 100 ps early is only -0.14 mV. The flop changes no pin load, and
+the pfd testbench's balance point moved by under 0.3 ps, so these charges
+come from the detector and the repaired pump. With the pump before its
+repair and the flop as found, the same two runs at N = 20 put the balance at
+the pins about 5 ps early (section 4, ss, as found). The row stays missed at
+ss. Closing it now needs the pump's balance
+point at the pins brought back within 20 ps at ss, and the flop's threshold
+will then have to follow it, which the pfd testbench's row checks. The
+tran10 bench was not run at tt or ff with this flop.
