@@ -256,14 +256,21 @@ def ring_noise_deck(env, band, vint, vbp, points, name):
         lines += ["alter vforce1 dc = %.6f" % point["v(xring.n1)"],
                   "alter vforce2 dc = %.6f" % point["v(xring.n2)"],
                   "alter vforce3 dc = %.6f" % point["v(ring_out)"],
-                  "op",
-                  "setplot const",
-                  "let rail_p%d = op%d.v(vring)" % (index, index + 1),
                   "noise v(sense1) vforce1 %s 1" % NOISE_GRID,
                   "setplot noise%d" % (2 * index + 1),
                   "write %s_p%d.raw" % (name, index),
                   "setplot const"]
-    lines += ["echo \"noise_rail_p%d = $&rail_p%d\"" % (index, index) for index in range(len(points))]
+
+    # operating points after the noise runs, so the noise plots keep their numbers
+    for index, point in enumerate(points):
+        lines += ["alter vforce1 dc = %.6f" % point["v(xring.n1)"],
+                  "alter vforce2 dc = %.6f" % point["v(xring.n2)"],
+                  "alter vforce3 dc = %.6f" % point["v(ring_out)"],
+                  "op",
+                  "let rail = v(vring)",
+                  "set rail_p%d = \"$&rail\"" % index,
+                  "setplot const"]
+    lines += ["echo \"noise_rail_p%d = $rail_p%d\"" % (index, index) for index in range(len(points))]
     lines += ["quit", ".endc"]
     return spicerun.compose(TITLE_NOISE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
 

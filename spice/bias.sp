@@ -107,7 +107,7 @@ XCvbp4   pgate_f    vss        cap_cmim w=70u l=70u  ; same
 XCvbp5   pgate_f    vss        cap_cmim w=70u l=70u  ; same
 XMvbp1a  vbp        pgate_f    vdd        vdd  sg13_lv_pmos w=384u l=2u ng=96 as={384u*0.34u} ad={384u*0.34u} ps={2*(384u+96*0.34u)} pd={2*(384u+96*0.34u)}  ; 96 units, 480 uA, half of the vbp current
 XMvbp1b  vbp        pgate_f    vdd        vdd  sg13_lv_pmos w=384u l=2u ng=96 as={384u*0.34u} ad={384u*0.34u} ps={2*(384u+96*0.34u)} pd={2*(384u+96*0.34u)}  ; same
-XMvbp2   vbp        vbp        vss        vss  sg13_lv_nmos w=36u l=0.26u ng=18 as={36u*0.34u} ad={36u*0.34u} ps={2*(36u+18*0.34u)} pd={2*(36u+18*0.34u)}  ; 2x min L like the starving devices, 27 uA/um puts vbp near 0.6 V, area for its flicker
+XMvbp2   vbp        vbp        vss        vss  sg13_lv_nmos w=32u l=0.26u ng=16 as={32u*0.34u} ad={32u*0.34u} ps={2*(32u+16*0.34u)} pd={2*(32u+16*0.34u)}  ; 2x min L like the starving devices, 30 uA/um puts vbp at 0.58 V (tt), area for its flicker
 XMdecap1 vss        vbp        vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; NMOS capacitor, six give about 110 pF
 XMdecap2 vss        vbp        vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; same
 XMdecap3 vss        vbp        vss        vss  sg13_lv_nmos w=100u l=10u ng=10 as={100u*0.34u} ad={100u*0.34u} ps={2*(100u+10*0.34u)} pd={2*(100u+10*0.34u)}  ; same
