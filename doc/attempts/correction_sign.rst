@@ -565,3 +565,10 @@ ss. Closing it now needs the pump's balance
 point at the pins brought back within 20 ps at ss, and the flop's threshold
 will then have to follow it, which the pfd testbench's row checks. The
 tran10 bench was not run at tt or ff with this flop.
+
+Attempt 3's flop lost the lock count at ss, so the loop bench was run once
+with this flop (``signoff sim signoff/satloop.toml loop --corner ss``,
+schematic, 985 CPU seconds). It gives 82 cycles within 100 ps (lock_corners
+met), a final timing error of -78.4 ps and a model agreement of 7.4 %. The
+loop bench was not run at tt or ff, nor on the repaired pump with the flop as
+found.
