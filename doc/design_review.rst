@@ -319,3 +319,161 @@ path. The findings are listed in the following table.
      - The ring is sized for band 0 with the floorplan loads first (44 um
        starving devices), and the isolated follower supplies the rest.
      - range_high_cold and the ring's band-0 figure with floorplan loads.
+
+5. Review of the calibrating loop
+=================================
+
+The loop that calibrates itself was read as a designer would: every netlist
+and deck, the logic, the model, the attempt records and the waveforms of one
+CI run on a fresh clone. The relock was traced cycle by cycle in the
+phase-domain plant with the RTL in Icarus. The findings are listed in the
+following table. Figures for each test stand in the README's results table,
+and a row that is still missed stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - ss, N = 12: vbp at 0.813 V from a 2u/0.26u diode left the starving
+       devices in triode, Kp 3 to 4 times below plan, the pump's window above
+       the up source's range (42.9 % mismatch), Rp cut to 3.13 kohm and the
+       crossover at 208 to 630 kHz (pm_n12 42.9 degrees, jitter 23.2 ps).
+     - blocker
+     - vbp from a 32u/0.26u diode at 960 uA, 0.54 to 0.66 V over the
+       corners. Kp fitted at vbp and over the pump's window at every lock
+       point. Rp and Cp2 sized again against the fitted corners.
+     - Rows pm_n12, pm_n20, rur_n12, rur_n20 and jitter (model bench),
+       pump_mismatch_corners (pump deck at the corner's own vbp) and
+       range_high_cold (blocks bench at ss, -40 C), every corner.
+   * - C2
+     - The pump setting rose with N, so N = 12 had the least gain and its
+       crossover sat 1.2 times above the integral zero at ss.
+     - major
+     - One table of the pump setting by N and band (rtl/pump_setting.sv),
+       read by the sequencer, the model, the plant, the fit and the decks.
+       Sized on the fitted corners, it holds setting 4 at every N and band.
+     - The model bench prints pm, the reference ratio and the crossover over
+       the integral zero at every N from 12 to 20. Unit tests hold the table
+       to its sizing rule on the committed fits.
+   * - C3
+     - vbp was 121 to 151 % and vbn far off 2 us after a 1 us supply ramp,
+       while the start-up figure took only the smallest of three currents.
+     - major
+     - The figure is the bias quantity farthest from its operating value of
+       either sign (core, pump and DAC references, vbp, vbn). A start-up
+       bypass drives both filters until a power-on timer in each block
+       releases it, and the sequencer holds its first search 256 reference
+       cycles from reset, past the latest release simulated.
+     - Row bias_startup (95 to 105 %) at every corner and at ss, -40 C.
+       Logic bench case bias_wait. meas/startup.py with its tests.
+   * - C4
+     - Relock took 296 cycles at tt (11.9 us) and 28.4 us on the fitted ff
+       plant, because the band search counts fb and a held band reads one
+       edge fast.
+     - blocker for the relock row
+     - Open-loop counts on the prescaler, a verify count and a fast vint
+       switch during search and acquisition. Not built yet.
+     - Row relock, still missed (``signoff/pending``).
+   * - C5
+     - Lock and model agreement rest on a behavioural ring with no loads on
+       vp or vint.
+     - major
+     - A ten-cycle transistor run with and without a phase step from the same
+       lock state, compared with the model. Not built yet.
+     - ``model_agreement_transistors`` and ``loop_full`` in
+       ``signoff/pending``.
+   * - C6
+     - The DAC's degeneration resistors ran to 2.46 mm and the follower, CL
+       and the follower's filter to 1440, 256 and 170 fingers, past the kit's
+       PCells.
+     - major
+     - Series rppd segments refit for their extra heads, and repeated
+       instances. benches/netcheck.py refuses any device past a limit of the
+       kit's PCell file.
+     - tests/test_pcell_limits.py (a bad netlist for each limit and every
+       netlist of spice/), and row dac_monotonic.
+   * - C7
+     - The ring's wire loads counted Metal2 only, without the stacks to
+       TopMetal1 at seven MIM top plates a node.
+     - major
+     - Via stacks, TopMetal1 landings, line crossings, the foot strap and
+       ring_out to the level shifter, from the kit's extraction rules, in the
+       ring floorplan.
+     - Rows range_high and range_high_cold on those loads. Extraction of the
+       drawn ring is not built yet.
+   * - C8
+     - A fresh clone took 4527 s and 424 CPU minutes, about 212 minutes on two
+       cores.
+     - major
+     - The model rows read a bench of their own, so a fault on rur_n20 reruns
+       the model bench alone and range_high_cold the blocks bench alone.
+       tran10 starts each N's runs from one saved start. Every bench and
+       .ci/run print their CPU time.
+     - The wall and CPU time printed by .ci/run, in the README.
+   * - C9
+     - At ss a decision with fb 21.3 ps late read early, the flop's threshold
+       as built.
+     - minor
+     - The flop's second data inverters are 3u/1.5u, whose load delays the
+       data most at ss, so the threshold lies within 5 ps of the balance
+       point at every corner. The pump's own balance moved early with the
+       repaired pump and still gives two wrong steps at ss.
+     - Rows correction_sign (missed at ss, four recorded attempts in
+       doc/attempts/correction_sign.rst) and retime_threshold.
+
+6. Review of the repaired operating point
+=========================================
+
+The plan's repairs for C1 to C9 were worked by hand by a reviewer who had no
+part in them. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - P1
+     - ff: vbp's 1.4 kohm and 110 pF in series with a halved Rp move the
+       crossover to 1.40 MHz (ratio 17.9) and the margin to 42.9 degrees.
+     - blocker
+     - The wider vbp diode lowers vbp's impedance, and the model carries the
+       measured Rvbp and Cvbp in series with Rp at every N.
+     - The margin table of the model bench. A unit test moves vbp's
+       impedance from a tenth of Rp to Rp and checks that margin and ratio
+       fall.
+   * - P2
+     - At ss, -40 C the starving devices cannot saturate at vbp = 0.6 V,
+       because the stage's switch has only vring on its gate.
+     - blocker
+     - Saturation is not asked for. Kp is fitted at vbp and over the pump's
+       window at every corner. A replica bias on vring is not built.
+     - Model bench Kp figures and range_high_cold.
+   * - P3
+     - The ten-cycle runs hold about half of CI's CPU budget.
+     - major
+     - The runs of one N start from one saved start of the ring. No run is
+       dropped.
+     - tran10's printed CPU seconds and CI's printed CPU time.
+   * - P4
+     - A phase step from the lock codes is swamped by the codes' own offset.
+     - major
+     - The difference of a stepped and an unstepped run from one lock state.
+       Not built yet.
+     - ``model_agreement_transistors`` in ``signoff/pending``.
+   * - P5
+     - Prescaler counts sampled on ref's falling edge can read one edge off
+       in lock.
+     - major
+     - Prescaler counts serve only the open-loop search, which is not built
+       yet (C4).
+     - Row relock, in ``signoff/pending``.
