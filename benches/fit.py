@@ -267,6 +267,19 @@ def window_gains(offsets, freqs):
     return centre, steps
 
 
+def window_kp(offsets, freqs):
+    """Kp at vbp and over the window, where a frequency of None is a ring that
+    stopped at that vp. A stopped point counts as 0 Hz, a step with both ends
+    stopped has no gain and is left out, and the value at vbp needs the ring
+    running on both sides of vbp."""
+    middle = len(offsets) // 2
+    if len(offsets) != len(freqs) or freqs[middle - 1] is None or freqs[middle + 1] is None:
+        raise spicerun.SimulationError("the ring does not run on both sides of vbp")
+    centre, steps = window_gains(offsets, [0.0 if f is None else f for f in freqs])
+    running = [step for step, low, high in zip(steps, freqs, freqs[1:]) if low is not None or high is not None]
+    return centre, running, sum(f is None for f in freqs)
+
+
 def kp_runs(env, level, codes, slope, windows):
     """Kp at each lock point over vp = vbp plus and minus its N's window.
 
@@ -282,19 +295,20 @@ def kp_runs(env, level, codes, slope, windows):
         held = levels[index]
         n, point = plan[index]
         return oscillator.ring_point(env, point["band"], held["vint"], held["vbp"] + offsets[n][step],
-                                     "fit_kp_%d_w%d" % (index, step))
+                                     "fit_kp_%d_w%d" % (index, step), need_frequency=False)
 
     jobs = [(index, step) for index in range(len(plan)) for step in range(WINDOW_POINTS)]
     runs = oscillator.run_points(one, jobs)
     results = []
     for index, (n, point) in enumerate(plan):
-        freqs = [run["f_mhz"] * 1e6 for run in runs[index * WINDOW_POINTS:(index + 1) * WINDOW_POINTS]]
-        centre, steps = window_gains(offsets[n], freqs)
+        freqs = [None if run["f_mhz"] is None else run["f_mhz"] * 1e6
+                 for run in runs[index * WINDOW_POINTS:(index + 1) * WINDOW_POINTS]]
+        centre, steps, stopped = window_kp(offsets[n], freqs)
         for kp, source in [(centre, point["source"])] + [(value, point["source"] + "_window") for value in steps]:
             if kp <= 0:
                 raise spicerun.SimulationError("Kp is not positive at band %d fine %d" % (point["band"], point["fine"]))
             results.append(dict(n=n, band=point["band"], fine=point["fine"], source=source,
-                                f=freqs[WINDOW_POINTS // 2], kp=kp))
+                                f=freqs[WINDOW_POINTS // 2], kp=kp, stopped=stopped))
         results[-len(steps) - 1].update(offsets=offsets[n], freqs=freqs)
     return results
 
@@ -445,6 +459,7 @@ def run(env, level, codes, say):
         say("kp_n%d_min_mhz_per_v" % n, min(values) / 1e6)
         say("kp_n%d_max_mhz_per_v" % n, max(values) / 1e6)
         say("kp_window_n%d_mv" % n, 1e3 * windows[n])
+        say("kp_window_n%d_stopped" % n, max(r["stopped"] for r in kp if r["n"] == n))
     for n in (12, 20):
         say("fine_lsb_n%d_pct" % n, -100 * fine[n])
         say("fine_range_n%d" % n, codes[n]["fine_ratio"])

@@ -147,6 +147,35 @@ def test_window_gains_keep_the_sign_of_a_falling_ring():
     assert all(step == pytest.approx(-200e6, rel=1e-9) for step in steps)
 
 
+def test_window_with_the_ring_stopped_at_its_low_end():
+    # 7 points over plus and minus 0.6 V, the two lowest stopped: the first
+    # step has no gain and goes, the second rises from 0 Hz
+    offsets = fit.window_offsets(0.6)
+    freqs = [None, None] + [400e6 + 500e6 * x for x in offsets[2:]]
+    centre, steps, stopped = fit.window_kp(offsets, freqs)
+    assert stopped == 2
+    assert centre == pytest.approx(500e6, rel=1e-9)
+    assert len(steps) == len(offsets) - 2
+    assert steps[0] == pytest.approx(freqs[2] / (offsets[2] - offsets[1]), rel=1e-9)
+    assert all(step == pytest.approx(500e6, rel=1e-9) for step in steps[1:])
+
+
+def test_window_running_throughout_matches_window_gains():
+    offsets = fit.window_offsets(0.15)
+    freqs = [400e6 + 500e6 * x + 2000e6 * x * x for x in offsets]
+    centre, steps, stopped = fit.window_kp(offsets, freqs)
+    assert (centre, steps, stopped) == (*fit.window_gains(offsets, freqs), 0)
+
+
+@pytest.mark.parametrize("dead", [2, 4])
+def test_window_stopped_beside_vbp_fails(dead):
+    offsets = fit.window_offsets(0.3)
+    freqs = [400e6 + 500e6 * x for x in offsets]
+    freqs[dead] = None
+    with pytest.raises(spicerun.SimulationError):
+        fit.window_kp(offsets, freqs)
+
+
 @pytest.mark.parametrize("offsets, freqs", [
     ([-0.1, 0.0, 0.1], [1e8, 2e8]),
     ([-0.1, 0.1], [1e8, 2e8]),
