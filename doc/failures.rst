@@ -580,3 +580,106 @@ timing error at the flop at 15.4 ps.
        the range rows, would lower it. With the other fixes the line is
        11.6 ps and the total 15.4 ps, so the ring line must fall to about
        11.0 ps for the row and to about 6.4 ps for the stretch row.
+
+6. Operating point and start-up
+===============================
+
+The failures below were met while vbp was moved near 0.6 V, the bias was
+given a start-up bypass, and the ring's wire loads and devices were made
+drawable. Figures are schematic unless the model is named, and jitter is a
+model estimate from sensitivities and device noise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Block
+     - Cause
+     - Fix
+   * - ring
+     - The floorplan loads counted Metal2 only. With the via stacks to
+       TopMetal1, the landings on the MIM top plates and the finger straps,
+       band 0 fell from 682 to 638 MHz at ss, -40 C and the N = 20 lock point
+       at tt moved from band 3 to band 2, where the jitter estimate read
+       17.1 ps.
+     - The loads stay as drawn from the kit's extraction rules. The lower
+       vbp raised the jitter margin again (10 to 12 ps at tt).
+   * - all
+     - Nine devices lay past the kit's PCell limits (rppd segments of 1.2
+       and 2.5 mm, MOS of up to 1440 fingers).
+     - Series rppd segments refit for their extra heads and repeated
+       instances. Splitting the DAC's reference mirror into 8 um fingers
+       raised its currents 0.3 to 0.8 %, and no row moved past its limit.
+   * - bias
+     - A switch across the vbp filter resistor put the 40 pF on the core's
+       mirror gate, held the beta multiplier in overshoot and tripped the
+       start-up timer early.
+     - A replica of the core's output leg drives the filtered node until the
+       timer trips.
+   * - dac
+     - A 16 times replica of the reference cell loaded iref with about
+       30 pF, so vbn reached only 80 % at 3 us and the release kicked nref
+       by 0.1 V.
+     - A small follower from nref drives vbn until the DAC's own timer
+       trips.
+   * - bias
+     - NMOS filter capacitors leak through their gates, which left the
+       filtered mirror gate up to 28 mV below the mirror (ff, -40 C), so a
+       bypass that lands it on the mirror left vbp 7.4 % off.
+     - MIM capacitors on the vbp filter. The leak had raised the vbp
+       current, so vbp fell 10 mV at tt and 28 mV at ff, and the rur rows
+       at tt read 18.8 and 20.0 in the model. The vbp diode went from 36 to
+       32 um, which put the ratio back at 22.5 and 24.1.
+   * - bias, dac
+     - With one inverter after the timer the bypass fell over 0.5 us, so
+       the follower's current was cut while its switch still conducted and
+       vbn was pulled 60 mV down. PMOS pass devices also leaked from their
+       n-well at ss, 125 C.
+     - Three inverters with a latch on the last, an NMOS-only pass on the
+       vbp filter and a 4u PMOS on vbn.
+   * - bias, ring
+     - A plain vbp diode at constant-gm current cannot give both targets:
+       Kp three times the first build's at ff, -40 C needs vbp near 0.56 V,
+       while band 0 at 650 MHz at ss, -40 C needs about 0.67 V with the same
+       starving devices. Wider starving devices halve Kp, and a wider
+       pull-down or PMOS slows band 0 by its gate load.
+     - Not fixed. The starving devices stay at 44 um, and band 0 at ss,
+       -40 C meets the 500 MHz row but not the plan's 650 MHz. A replica of
+       one stage on vring is the route left.
+   * - ring, model
+     - The ring's frequency against vp is steep below vbp and flat above, so
+       Kp varies 3 to 6 times over vbp plus and minus Icp Rp, and over the
+       whole window no Rp and Cp2 meet 45 degrees and a ratio of 20
+       together.
+     - Not fixed. The rows are read at Kp at vbp at each lock point, and the
+       model bench prints the window's figures beside them.
+   * - model
+     - With the new bias the AC runs at ss started with gmin stepping, and a
+       solver note landed inside a printed figure line, so the fit stopped.
+     - The deck holds every figure in a variable and prints them all after
+       the last analysis.
+   * - model
+     - After the follower was split into 24 instances, the ring noise deck
+       solved 2 of its 24 forced points to a second solution with vring at
+       -0.32 V, which raised the ring's phase noise at 1 MHz by 8 dB and the
+       jitter estimate at ss to 21.4 ps with no change to the ring.
+     - A .nodeset puts vring at its transient level, and each point's
+       operating rail is checked against the transient within 50 mV, so a
+       false point fails the run. The estimate at ss is 15.5 ps.
+   * - logic
+     - With setting 4 at N = 12 the stronger pump holds band 5 near fine code
+       199, where setting 0 had slipped to band 6. The coarse correction at
+       an N write then goes the long way, and the fitted tt relock rose from
+       13.0 to 17.5 us.
+     - Not fixed. It belongs to the relock sequence, which is not built yet.
+   * - retime
+     - The StrongARM latch slows more than its data inverters at ss, so the
+       flop decided 10.9 ps after the pump's balance point and read a fb
+       edge 21 ps late as early.
+     - The second data inverters are 3u/1.5u, whose load delays the data
+       most at ss. The threshold moved 9.1 ps earlier at ss and every
+       decision at ss has the right sign.
+   * - pfd, pump
+     - On the repaired pump the detector and pump balance about 34 ps early
+       at ss, so fb 20 ps early still gives a net up step at N = 12 and 20.
+     - Not fixed (correction_sign, ``signoff/pending``).

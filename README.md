@@ -19,48 +19,64 @@ satloop is a transistor-level clock multiplier for IHP SG13G2 at 1.2 V. It multi
                  +---- fb ----+-------------------+
 ```
 
-The follower sits in an isolated p-well tied to vring, with its drain fed through an rppd and NMOS-capacitor filter, so the ring keeps its headroom at the slow corner at -40 C and the supply ripple stays off the rail. The ring's wire loads come from a floorplan (`doc/ring_floorplan.rst`). The logic is described in `doc/logic.rst`, its testbench and the phase-domain plant in `doc/logic_bench.rst`, the design review's findings and their tests in `doc/design_review.rst`, and every design failure met with its cause and fix in `doc/failures.rst`. Rows still missed after three recorded attempts have their attempts in `doc/attempts/`.
+The ring's starving gates rest at vbp, about 0.58 V at tt from a 32u/0.26u diode at 960 uA, where the starving devices sit near their threshold and the ring's gain Kp at the lock points is more than three times that of the first build. The pump setting comes from one table by N and band (`rtl/pump_setting.sv`), which holds setting 4 at every N and band on the fitted corners. A start-up bypass drives the vbp and DAC filters until a power-on timer in each block releases it, and the logic waits 256 reference cycles after reset before its first search. The follower sits in an isolated p-well tied to vring, with its drain fed through an rppd and NMOS-capacitor filter, so the ring keeps its headroom at the slow corner at -40 C and the supply ripple stays off the rail. The ring's wire loads come from a floorplan (`doc/ring_floorplan.rst`) with the via stacks to TopMetal1 at every MIM top plate. Every device lies within the kit's PCell limits, which `benches/netcheck.py` checks on every netlist before a bench simulates. The logic is described in `doc/logic.rst`, its testbench and the phase-domain plant in `doc/logic_bench.rst`, the design review's findings and their tests in `doc/design_review.rst`, and every design failure met with its cause and fix in `doc/failures.rst`. Rows still missed after three recorded attempts have their attempts in `doc/attempts/`.
 
 ## 1. Results
 
-The table below gives every row of `signoff/satloop.toml` at each corner, as printed by one run of `bash .ci/run` on a fresh clone of commit 4b5a31b. "Schematic" means the transistor netlists with junction areas and estimated wire loads (the ring's from its floorplan), and "model" the phase-domain model fitted to them at the corner. Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. A row marked "missed" stands in `signoff/pending` with its reason.
+The table below gives every row of `signoff/satloop.toml` at each corner, as printed by one run of `bash .ci/run` on a fresh clone of commit 30dd9c4. "Schematic" means the transistor netlists with junction areas and estimated wire loads (the ring's from its floorplan), and "model" the phase-domain model fitted to them at the corner. Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| range_low, lowest frequency at the spine | at most 300 MHz | 65.9 MHz | 72.9 MHz | 110.5 MHz | blocks, schematic |
-| range_high, highest frequency at the spine | at least 500 MHz | 1508 MHz | 1241 MHz | 1947 MHz | blocks, schematic |
-| range_high_cold, ss at 1.14 V and -40 C | at least 500 MHz | | 682 MHz | | blocks, schematic |
-| band_overlap, smallest overlap of adjacent bands | at least 10 % | 64.0 % | 47.3 % | 72.3 % | blocks, schematic |
-| ripple_tie, TIE under a 20 mV, 100 MHz square | at most 25 ps | 17.0 ps | 19.0 ps | 12.6 ps | blocks, schematic |
-| ripple_tie_stretch | at most 12 ps (stretch) | 17.0 ps | 19.0 ps | 12.6 ps | missed, gates nothing |
+| range_low, lowest frequency at the spine | at most 300 MHz | 61.0 MHz (80 %) | 67.1 MHz (78 %) | 100.1 MHz (67 %) | blocks, schematic |
+| range_high, highest frequency at the spine | at least 500 MHz | 1136 MHz (127 %) | 1005 MHz (101 %) | 1296 MHz (159 %) | blocks, schematic |
+| range_high_cold, ss at 1.14 V and -40 C | at least 500 MHz | | 540 MHz (8 %) | | blocks, schematic |
+| band_overlap, smallest overlap of adjacent bands | at least 10 % | 53.2 % | 36.3 % | 68.3 % | blocks, schematic |
+| ripple_tie, TIE under a 20 mV, 100 MHz square | at most 25 ps | 15.7 ps (37 %) | 19.0 ps (24 %) | 12.5 ps (50 %) | blocks, schematic |
+| ripple_tie_stretch | at most 12 ps (stretch) | 15.7 ps | 19.0 ps | 12.5 ps | missed, gates nothing |
 | divider_headroom, divider's top above the ring's | at least 0 % | 25 % or more | 25 % or more | 25 % or more | blocks, schematic (the search stops at 1.25 times the ring's top) |
-| bias_startup, bias current 2 us after a 1 us ramp | at least 95 % | 99.90 % | 99.70 % | 99.97 % | blocks, schematic |
-| pm_n12, phase margin at N = 12 | at least 45 deg | 64.4 deg | 42.9 deg, missed | 55.8 deg | blocks, model |
-| pm_n20, phase margin at N = 20 | at least 45 deg | 71.5 deg | 70.8 deg | 73.7 deg | blocks, model |
-| rur_n12, reference to unity-gain ratio at N = 12 | at least 20 | 66.6 | 108.4 | 86.1 | blocks, model |
-| rur_n20, reference to unity-gain ratio at N = 20 | at least 20 | 39.7 | 57.8 | 41.4 | blocks, model |
-| relock, N = 12 to 20 at clk_out | at most 10 us | 13.0 us, missed | 13.8 us, missed | 28.4 us, missed | blocks, model with the logic in Icarus |
-| jitter, 10 kHz to 12.5 MHz at 500 MHz | at most 15 ps at ss | (15.0 ps) | 23.2 ps, missed | (19.5 ps) | blocks, model estimate (section 4.3) |
-| jitter_stretch | at most 12 ps (stretch) | 15.0 ps | 23.2 ps | 19.5 ps | missed, gates nothing |
-| pump_mismatch, 20 fixed-seed samples at tt | at most 5 % | 4.43 % worst | | | pump, schematic |
-| pump_mismatch_corners, nominal devices | at most 5 % | 3.38 % | 42.9 %, missed | 2.54 % | pump, schematic |
-| dac_monotonic, least fine step over 20 samples | at least -0.5 LSB | -0.057 LSB worst | | | dac, schematic |
-| lock_typical and lock_corners, cycles within 100 ps at the end | at least 50 | 61 | 58 | 53 | loop, schematic blocks with behavioural oscillator and dividers |
-| model_agreement, largest gap as a share of the step | at most 20 % | 6.3 % | 14.1 % | 11.5 % | loop, model against that run |
+| bias_startup, bias quantity farthest from its operating value 2 us after a 1 us ramp | 95 to 105 % | 99.70 % (vbn) | 97.87 % (vbn) | 101.99 % (vbn) | blocks, schematic (97.19 % at ss, -40 C) |
+| pm_n12, phase margin at N = 12 | at least 45 deg | 75.4 deg (68 %) | 80.5 deg (79 %) | 76.3 deg (70 %) | model, fitted at the corner |
+| pm_n20, phase margin at N = 20 | at least 45 deg | 76.3 deg (70 %) | 80.2 deg (78 %) | 76.5 deg (70 %) | model |
+| rur_n12, reference to unity-gain ratio at N = 12 | at least 20 | 22.5 (13 %) | 42.2 (111 %) | 22.1 (10 %) | model |
+| rur_n20, reference to unity-gain ratio at N = 20 | at least 20 | 24.1 (20 %) | 40.8 (104 %) | 22.4 (12 %) | model |
+| relock, N = 12 to 20 at clk_out | at most 10 us | 22.0 us, missed | 24.0 us, missed | 14.6 us, missed | model with the logic in Icarus |
+| jitter, 10 kHz to 12.5 MHz at 500 MHz | at most 15 ps at ss | (11.0 ps) | 15.5 ps, missed | (10.4 ps) | model estimate from sensitivities and device noise (section 4.3) |
+| jitter_stretch | at most 12 ps (stretch) | 11.0 ps | 15.5 ps | 10.4 ps | missed at ss, gates nothing |
+| pump_mismatch, 20 fixed-seed samples at tt | at most 5 % | 2.27 % worst (55 %) | | | pump, schematic |
+| pump_mismatch_corners, nominal devices | at most 5 % | 1.24 % (75 %) | 1.71 % (66 %) | 1.25 % (75 %) | pump, schematic |
+| dac_monotonic, least fine step over 20 samples | at least -0.5 LSB | -0.087 LSB worst | | | dac, schematic |
+| lock_typical and lock_corners, cycles within 100 ps at the end | at least 50 | 169 | 83 | 56 (12 %) | loop, schematic blocks with behavioural oscillator and dividers |
+| model_agreement, largest gap as a share of the step | at most 20 % | 5.4 % | 7.5 % | 7.1 % | loop, model against that run |
 | count_right, cycles whose ring count is not N | 0 | 0 | 0 | 0 | tran10, schematic |
 | correction_sign, runs with a wrong pump or decision sign | 0 | 0 | 2, missed | 0 | tran10, schematic |
-| power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 3.05 mW | (2.68 mW) | (3.40 mW) | tran10, its ten-cycle run in lock at N = 20, schematic |
+| power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 4.10 mW (85 %) | (4.02 mW) | (4.39 mW) | tran10, its ten-cycle run in lock at N = 20, schematic |
 | logic_bench, failed checks | 0 | 1, missed | | | logic, RTL around the model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
-| pfd_reset_pulse | 150 to 300 ps | 203.6 ps | 271.9 ps | 159.0 ps | pfd, schematic |
+| pfd_reset_pulse | 150 to 300 ps | 204.0 ps | 272.9 ps | 159.3 ps | pfd, schematic |
 | pfd_dead_zone, offsets with a wrong or non-growing net charge | 0 | 0 | 0 | 0 | pfd, schematic |
-| retime_threshold, flop threshold from the balance point | at most 20 ps | 1.6 ps | 10.9 ps | 4.7 ps | pfd, schematic |
-| spine_duty_low and spine_duty_high | 45 to 55 % | 51.1 to 52.1 % | 50.9 to 51.6 % | 50.8 to 51.6 % | spine, schematic |
+| retime_threshold, flop threshold from the balance point | at most 20 ps | 4.7 ps | 1.6 ps | 1.6 ps | pfd, schematic |
+| spine_duty_low and spine_duty_high | 45 to 55 % | 52.3 to 53.7 % | 51.8 to 53.1 % | 51.7 to 53.0 % | spine, schematic, the ring itself driving the level shifter |
 | lvlshift_low_rail, spine edges lost at a 0.42 V ring swing | 0 | 0 | 0 | 0 | spine, schematic |
+
+The model bench prints the margin, the reference ratio and the crossover over the integral zero at every N from 12 to 20, each the worst over the bands that lock that N, with the pump setting of the logic's table (4 at every N and band). The table below gives them for the same run.
+
+| N | tt: pm, ratio, crossover / zero | ss | ff |
+|---|---|---|---|
+| 12 | 75.4 deg, 22.5, 20.4 | 80.5 deg, 42.2, 7.4 | 76.3 deg, 22.1, 15.7 |
+| 13 | 76.2 deg, 23.9, 16.9 | 80.8 deg, 47.1, 8.6 | 75.1 deg, 20.3, 19.1 |
+| 14 | 77.3 deg, 26.1, 14.2 | 80.5 deg, 43.0, 7.1 | 76.1 deg, 21.7, 16.7 |
+| 15 | 76.2 deg, 23.9, 16.8 | 80.8 deg, 47.6, 8.2 | 75.0 deg, 20.1, 19.6 |
+| 16 | 77.4 deg, 26.4, 13.6 | 80.6 deg, 43.9, 9.5 | 76.0 deg, 21.7, 16.8 |
+| 17 | 76.5 deg, 24.4, 15.8 | 80.2 deg, 40.8, 7.5 | 75.1 deg, 20.2, 19.3 |
+| 18 | 75.5 deg, 22.7, 18.2 | 80.7 deg, 46.1, 8.4 | 76.3 deg, 22.1, 16.3 |
+| 19 | 77.0 deg, 25.5, 14.6 | 80.5 deg, 43.1, 6.6 | 75.4 deg, 20.7, 18.5 |
+| 20 | 76.3 deg, 24.1, 17.0 | 80.2 deg, 40.8, 7.7 | 76.5 deg, 22.4, 15.5 |
+
+At ff the ratio at N = 13, 15 and 17 lies within 1.5 % of 20. Those N are not rows of the specification, but they leave the fast corner no room for a wider loop. Over the pump's whole window, vbp plus and minus Icp Rp, the same run gives ratios of 9.6 and 9.9 at tt, 20.1 and 19.2 at ss and 7.2 and 7.3 at ff (N = 12 and 20), with margins of 49 to 65 degrees (`kp_window` in `signoff/pending`). Kp at the lock points is 3.3 times the first build's at tt (479 against 146 MHz/V at N = 12 in band 6), but only 2.8 to 2.9 times at ss (322 against 112 MHz/V), because vbp was raised to 0.58 V at tt to hold the ratio at tt and ff. vbp reads 0.584 V at tt, 0.655 V at ss, 0.538 V at ff and 0.606 V at ss, -40 C.
 
 The logic_setup, logic_hold and logic_route rows wait for the logic's OpenROAD flow, which is not built yet.
 
-The settling run at tt starts at N = 20 with the fine code 5 LSB off and fb 2 ns late, and settles its code at cycle 256. Its transient, transistors against the model, is plotted below (`make lock`).
+The settling run at tt starts at N = 20 with the fine code 5 LSB off and fb 2 ns late, and settles its code at cycle 304 in the run above. Its transient, transistors against the model, was drawn from that run's trajectory by `benches/plot_lock.py` (`make lock` runs the bench and draws it).
 
 ![Settling run at the typical corner](doc/img/lock_transient.png)
 
@@ -73,9 +89,9 @@ make lock
 make test
 ```
 
-`bash .ci/run` installs the Python packages, runs the tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall and CPU time. A run on a fresh clone of commit 4b5a31b took 4527 s of wall time and 424 CPU minutes on 8 cores, over the 60 minutes set for this release and the 30 minutes the specification aims at, so the item stands in `signoff/pending` under `ci_time`. The spec check took 3254 s and the faults 1218 s. By the benches' own CPU figures in that run, `tran10` took 2737, 2507 and 2846 CPU seconds at tt, ss and ff, `loop` 1603, 1834 and 1831, and `blocks` 1139, 1105 and 1214, with 1392 more for its copy at ss and -40 C (range_high_cold) and about 1070 at each corner again for the fault that reruns it for rur_n20. Every bench and sample runs at once under the sign-off's scheduler, and the benches that run two or three simulations at a time load the 8 cores past full, so each run takes more CPU time than alone (the `blocks` bench took 822 to 904 CPU seconds a corner when run alone). On a machine with 2 cores the same work would take about 212 minutes, over the 120 minutes allowed.
+`bash .ci/run` installs the Python packages, runs the tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. A run on a fresh clone of commit 30dd9c4 with an empty HOME took 2116 s of wall time and 224 CPU minutes on 8 cores: the spec check 1836 s and the faults 232 s. That is within the 45 minutes and 250 CPU minutes set for this release, but over the 30 minutes and 200 CPU minutes that the specification aims at, so `ci_time` stays in `signoff/pending`. By the benches' own CPU figures in that run, `tran10` took 1250, 1147 and 1294 CPU seconds at tt, ss and ff, `loop` 665 at ff and 962 at ss, `model` 387, 379 and 408, `blocks` 511, 499 and 533, with 613 for its copy at ss and -40 C (range_high_cold), and `spine` about 250 a corner. Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
 
-The `blocks` bench runs at most two simulations at a time. Its code search reads the band-end runs of the band overlap, its divider search tries 1.25 times the ring's top first, and its small-signal fit reads every probed node from one AC run a frequency. At typical it took 1517 CPU seconds and 25 minutes on commit 8628cbb, and 822 CPU seconds and 8 minutes on commit 0817fe4, which printed every figure other than its CPU times to the same last digit (`signoff sim signoff/satloop.toml blocks --corner tt`, the second with `--at temp=25`, schematic). The shared machine was less loaded during the second run, in which the decks common to both took about two thirds of their earlier CPU time, so the runs left out account for about 15 % of the first run's CPU time and the rest is load. At ss it took 961 CPU seconds and 16 minutes on commit 8628cbb, and 904 CPU seconds and 9 minutes on commit 0817fe4, again with the same figures to the last digit, and there the runs left out held 12 % of the first run's CPU time. At ff it took 889 CPU seconds and 8 minutes on commit 0817fe4, with every row figure as in the table above. The supply-ripple pair (about 280 CPU seconds) was kept at its full length because its TIE grows with the span read (14.5 ps over the first 40 ns after the ripple starts, 17.0 ps over the 150 ns, read from the typical run's waveforms on commit 8628cbb). The Kp runs were kept at 40 ns because reading the same waveforms over 20 ns moved pm_n12 by 0.3 degrees and rur_n12 by 0.4.
+The `blocks` and `model` benches find their own coarse level and codes and share no results. Run alone at tt on the design before this release, the two took 464 and 246 CPU seconds, against 822 to 904 for the single bench they replace, and printed the same row figures. `tran10` simulates the ring's start once for each N, saves its node voltages at 27 ns, and starts every run of that N whose first edge comes later from there. Run alone at tt on that design it took 1206 CPU seconds against 1535 before, with every count, sign and charge as before.
 
 ## 3. Sign-off
 
@@ -85,16 +101,17 @@ The configuration `signoff/satloop.toml` defines the following benches.
 
 | Bench | What it runs |
 |---|---|
-| blocks | bias start-up, the ring's end frequencies, the divider's top frequency, the coarse level, band ladder and codes for N = 12 and 20, the loop fit with the margins and ratios, the relock from the fitted plant with the logic in Icarus, the supply-ripple run and the jitter estimate |
+| blocks | bias start-up (every bias current and voltage against its operating value), the ring's end frequencies, the divider's top frequency, the coarse level, band ladder and band overlap, the N = 20 codes and the supply-ripple run |
+| model | its own coarse level and codes for N = 12 and 20, the loop fit with Kp at vbp and over the pump's window, the margins and ratios at every N from 12 to 20, the relock from the fitted plant with the logic in Icarus, and the jitter estimate |
 | loop | the code search at N = 20, the ring's gains, the settling run with the logic in co-simulation, and its comparison with the model |
 | tran10 | the whole loop on transistors alone at N = 12 and 20: ten reference cycles started in lock at zero offset give the ring counts and the power, and a run to ref's first falling edge with fb 15 ns, 100 ps and 20 ps late and early gives the pump's and the decision's sign |
 | pump | pump currents over the corner's own window, vbp plus and minus Icp Rp, with the real bias, and 20 fixed-seed mismatch samples at tt |
 | dac | every one of the 255 fine steps with the real bias, and 20 fixed-seed mismatch samples at tt |
 | pfd | the detector driving the real pump at offsets of 0, 5, 10 and 20 ps of either sign, and the retiming flop's threshold |
-| spine | the level shifter into the buffer, prescaler and 1 pF spine at 300 and 500 MHz, and at a 0.42 V ring swing |
+| spine | the ring itself, set by the deck's own search to 300 and 500 MHz, driving the level shifter into the buffer, prescaler and 1 pF spine, and the level shifter at a 0.42 V ring swing |
 | logic | the logic's self-checking bench around the phase-domain plant (cocotb and Icarus) and its Icarus reset test |
 
-The command bench `benches/satloop.py` checks before it simulates that the header loads the corner's models, temperature and supply, and that every leaf cell holds only kit devices and wire-load estimates. It exits non-zero on any failed simulation, so a figure is never a left-over value. The three `[[fault]]` entries are patches under `tests/faults/`: the decision captured on ref's rising edge (the logic bench's case fb_at_ref_edge, run alone by `python3 benches/logic.py --fail-on-miss fb_at_ref_edge`, which exits non-zero on a miss; the logic_bench row itself stays open on its relock case, so it cannot judge the fault), the pump's up dummy switch driven by the wrong phase (row pump_mismatch, 20 samples at tt: 150 to 158 % with it, from `signoff sim signoff/satloop.toml pump --corner tt --samples 20` on a patched copy), and the pump reference diode drawn with one finger instead of four (row rur_n20).
+Every bench prints its own CPU seconds (`bench_cpu_s`). The command bench `benches/satloop.py` checks before it simulates that the header loads the corner's models, temperature and supply, and that every leaf cell holds only kit devices and wire-load estimates. It exits non-zero on any failed simulation, so a figure is never a left-over value. The three `[[fault]]` entries are patches under `tests/faults/`: the decision captured on ref's rising edge (the logic bench's case fb_at_ref_edge, run alone by `python3 benches/logic.py --fail-on-miss fb_at_ref_edge`, which exits non-zero on a miss; the logic_bench row itself stays open on its relock case, so it cannot judge the fault), the pump's up dummy switch driven by the wrong phase (row pump_mismatch, 20 samples at tt: 150 to 158 % with it, from `signoff sim signoff/satloop.toml pump --corner tt --samples 20` on a patched copy), and the pump reference diode drawn with one finger instead of four (row rur_n20, which reruns the model bench alone: 5.5 at tt with the fault, from `signoff sim signoff/satloop.toml model --corner tt` on a patched copy of commit f01b1de). In the pump's window sweep a point where the ring stops counts as 0 Hz and is counted in `kp_window_n12_stopped` and `kp_window_n20_stopped`, which the fault's fourfold window reaches at its low end.
 
 ## 4. Methods
 
@@ -110,13 +127,13 @@ The ripple run in the `blocks` bench holds the bias, the DAC at the N = 20 codes
 
 ### 4.3 Jitter estimate
 
-ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter figure is a model estimate from simulated sensitivities and device noise, never a measured jitter. Twenty-four 2 fC charge kicks on one ring node in one transient, read against a kick-free run, give the ring's impulse sensitivity function, and .noise at 24 operating points over the cycle gives each device's noise current into that node. .noise at the N = 20 codes gives the noise at vp and vint. The modulator is the logic's own dithered sequence at its worst held fraction, the divider, PFD and flop are a kT/C estimate, and the reference is taken at -150 dBc/Hz. The loop model fitted in the same run shapes every source, with the bang-bang gain taken at the timing error that the noise itself gives at the flop. The phase noise by source at ss is drawn by `make noise-plot`.
+ngspice has no periodic noise analysis and its devices are silent in a transient, so the jitter figure is a model estimate from simulated sensitivities and device noise, never a measured jitter. Twenty-four 2 fC charge kicks on one ring node in one transient, read against a kick-free run, give the ring's impulse sensitivity function, and .noise at 24 operating points over the cycle gives each device's noise current into that node. .noise at the N = 20 codes gives the noise at vp and vint. The modulator is the logic's own dithered sequence at its worst held fraction, the divider, PFD and flop are a kT/C estimate, and the reference is taken at -150 dBc/Hz. The loop model fitted in the same run shapes every source, with the bang-bang gain taken at the timing error that the noise itself gives at the flop. The phase noise by source at ss is drawn by `make noise-plot`. The plot below was drawn by `benches/plot_noise.py` from the model bench's phase-noise file at ss in the run of section 1.
 
 ![Phase noise by source at the slow corner](doc/img/phase_noise_ss.png)
 
 ### 4.4 Loop fit and relock
 
-The `blocks` bench fits the loop at the corner: Kp at both bands that can lock N = 12 and N = 20, the fine and coarse slopes, Icp at every pump setting with the real bias, Rp and Cp2, vbp's output impedance, RL and CL from AC runs. It writes them to `fit.json` in the run folder, and the margins and ratios are taken at the worst Kp over the lock points, with the integral path at its tracking step (1/4096 LSB a decision, linearised at 3 ps at the flop). The relock figure runs the logic in Icarus around the phase-domain plant (`model/plant.py`) with those parameters, from the N write to the first clk_out edge after which every cycle stays within 0.1 % of 500 MHz.
+The `model` bench fits the loop at the corner: Kp at both bands that can lock N = 12 and N = 20, at vbp and at six more points over vbp plus and minus Icp Rp, the fine and coarse slopes, Icp at every pump setting with the real bias, Rp and Cp2, vbp's output impedance, RL and CL from AC runs. It writes them to `fit.json` in the run folder. The margins and ratios of the rows are taken at the worst Kp at vbp over the lock points, at every N from 12 to 20 with the pump setting of the logic's table and vbp's impedance in series with Rp, with the integral path at its tracking step (1/4096 LSB a decision, linearised at 3 ps at the flop). The ring's frequency against vp is steep below vbp and flat above, so Kp varies 3 to 6 times over the pump's window, and the bench prints the margin and ratio over the whole window beside the rows (`pm_window_n12_deg` and the like). Those do not hold the limits (section 1), and the item stands in `signoff/pending` as `kp_window`. The relock figure runs the logic in Icarus around the phase-domain plant (`model/plant.py`) with those parameters, from the N write to the first clk_out edge after which every cycle stays within 0.1 % of 500 MHz.
 
 ## 5. Runs kept outside CI
 
@@ -132,22 +149,22 @@ The runs below are make targets. Their figures are from the schematic (transisto
 
 ### 5.3 Crossings
 
-The specification's ranges allow four crossings beyond the sign-off corners. `make crossings` runs the `blocks` bench there and `make block-crossings` the block benches. The figures below were printed by one run of each (schematic). The design ran these before the last changes to the pump, detector and loop sizing, so the pump and detector figures are of the earlier netlists.
+The specification's ranges allow four crossings beyond the sign-off corners. `make crossings` runs the `blocks` bench there and `make block-crossings` the block benches. The columns other than ss, 1.14 V, -40 C were printed by one run of each on an earlier design (schematic), before vbp moved near 0.6 V, the ring gained its via-stack loads and the pump, detector and flop were sized again, and have not been run on this design. The ss, -40 C column is from the `blocks` bench's own run at that crossing in the CI run of section 1 (range_high_cold), where a figure was printed, and from the earlier runs otherwise (marked).
 
 | Figure | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | ss, bcs passives | ff, wcs passives |
 |---|---|---|---|---|
-| band 0 at its fastest codes | 681 MHz | 1942 MHz | 1389 MHz | 1544 MHz |
-| band 7 at its slowest codes | 10.4 MHz | 351 MHz (misses 300 MHz) | 61.6 MHz | 46.6 MHz |
-| vring at code 0 | 0.732 V | 0.715 V | 0.798 V | 0.774 V |
-| ripple TIE | 27.6 ps (misses 25 ps) | not reached | 19.7 ps | 12.7 ps |
-| PFD reset pulse | 260.4 ps | 197.9 ps | 269.0 ps | 161.8 ps |
-| retime threshold from balance | 1.6 ps | 1.6 ps | 57.8 ps (misses 20 ps) | 4.7 ps |
-| pump mismatch over its window | 4.15 % | 28.6 % (misses 5 %) | 137 % (misses 5 %) | 2.43 % |
-| DAC least step | -0.009 LSB | -0.043 LSB | -0.008 LSB | not run |
-| spine duty, highest | 55.7 % (misses 55 %) | 50.8 % | 51.6 % | not run |
-| bias start-up | 99.68 % | 99.91 % | 99.96 % | 99.63 % |
+| band 0 at its fastest codes | 540 MHz | 1942 MHz | 1389 MHz | 1544 MHz |
+| band 7 at its slowest codes | 17.7 MHz | 351 MHz (misses 300 MHz) | 61.6 MHz | 46.6 MHz |
+| vring at code 0 | 0.737 V | 0.715 V | 0.798 V | 0.774 V |
+| ripple TIE | 30.3 ps (misses 25 ps) | not reached | 19.7 ps | 12.7 ps |
+| PFD reset pulse | 260.6 ps (pfd bench on commit 594edcb) | 197.9 ps | 269.0 ps | 161.8 ps |
+| retime threshold from balance | 4.7 ps (pfd bench on commit 594edcb) | 1.6 ps | 57.8 ps (misses 20 ps) | 4.7 ps |
+| pump mismatch over its window | 4.15 % (earlier) | 28.6 % (misses 5 %) | 137 % (misses 5 %) | 2.43 % |
+| DAC least step | -0.009 LSB (earlier) | -0.043 LSB | -0.008 LSB | not run |
+| spine duty, highest | 55.7 % (earlier, misses 55 %) | 50.8 % | 51.6 % | not run |
+| bias start-up | 97.19 % | 99.91 % (one-sided figure) | 99.96 % (one-sided figure) | 99.63 % (one-sided figure) |
 
-At ff, 1.14 V and 125 C the isolated follower keeps vring within about 80 mV of vint, so band 7 cannot reach down to 300 MHz and the `blocks` bench stops at the N = 12 code search. The misses stand in `signoff/pending` under `crossings`.
+At ff, 1.14 V and 125 C the isolated follower keeps vring within about 80 mV of vint, so band 7 could not reach down to 300 MHz. At ss, 1.14 V and -40 C the model bench (one run on commit dbb1730, with a 36u vbp diode) put the N = 20 lock point near the top of band 0, where Kp is about 1.7 GHz/V, and read a reference ratio of 13 at N = 20. The margin and ratio rows are judged at tt, ss and ff only, but this crossing is the loop's worst case. The misses stand in `signoff/pending` under `crossings`.
 
 ### 5.4 Relock over every N step
 
