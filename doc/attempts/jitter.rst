@@ -194,3 +194,13 @@ The deck must hold vring and the follower's drain near their transient values
 before the figure at ss can be read again. With the ring line of attempt 5
 the other lines of attempt 6 give about 15.1 ps, before the wider loop at ss
 takes its share of the ring line.
+
+The design as merged keeps attempt 6's diode density at 32u/0.26u and 960 uA,
+with vbp about 15 mV above attempt 6 at tt because the vbp filter now uses
+MIM capacitors that do not leak, and the ring's .noise deck now holds vring
+at its transient level and checks every point's rail. The CI run on a fresh
+clone of commit 30dd9c4 gives 15.5 ps at ss (ring 11.7, vint 8.2, pump
+6.1 ps), 11.0 ps at tt and 10.4 ps at ff, a model estimate from sensitivities
+and device noise. This is not counted as an attempt. The vint node (RL, CL
+and the DAC sinks), which the design as merged leaves as it was, is the next
+lever.
