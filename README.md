@@ -89,7 +89,7 @@ make lock
 make test
 ```
 
-`bash .ci/run` installs the Python packages, runs the tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. A run on a fresh clone of commit 30dd9c4 with an empty HOME took 2116 s of wall time and 224 CPU minutes on 8 cores: the spec check 1836 s and the faults 232 s. That is within the 45 minutes and 250 CPU minutes set for this release, but over the 30 minutes and 200 CPU minutes that the specification aims at, so `ci_time` stays in `signoff/pending`. By the benches' own CPU figures in that run, `tran10` took 1250, 1147 and 1294 CPU seconds at tt, ss and ff, `loop` 968, 962 and 665, `model` 387, 379 and 408, `blocks` 511, 499 and 533, with 613 for its copy at ss and -40 C (range_high_cold), and `spine` about 250 a corner. Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
+`bash .ci/run` installs the Python packages, runs the tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. A run on a fresh clone of commit 8e7dc67 with an empty HOME ended SIGNOFF OPEN and took 2275 s of wall time and 220.6 CPU minutes on 8 cores: the spec check 1714 s and the faults 512 s. It printed the same row figures as the run of section 1 (commit 30dd9c4, the same netlists, benches and logic, 2116 s and 224 CPU minutes). That is within the 45 minutes and 250 CPU minutes set for this release, but over the 30 minutes and 200 CPU minutes that the specification aims at, so `ci_time` stays in `signoff/pending`. By the benches' own CPU figures in the run of 8e7dc67, `tran10` took 1170, 1074 and 1205 CPU seconds at tt, ss and ff, `loop` 899, 908 and 622, `model` 356, 355 and 385, `blocks` 479, 467 and 500, with 566 for its copy at ss and -40 C (range_high_cold), and `spine` about 250 a corner. Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
 
 The `blocks` and `model` benches find their own coarse level and codes and share no results. Run alone at tt on the design before this release, the two took 464 and 246 CPU seconds, against 822 to 904 for the single bench they replace, and printed the same row figures. `tran10` simulates the ring's start once for each N, saves its node voltages at 27 ns, and starts every run of that N whose first edge comes later from there. Run alone at tt on that design it took 1206 CPU seconds against 1535 before, with every count, sign and charge as before.
 
