@@ -111,7 +111,7 @@ The configuration `signoff/satloop.toml` defines the following benches.
 | spine | the ring itself, set by the deck's own search to 300 and 500 MHz, driving the level shifter into the buffer, prescaler and 1 pF spine, and the level shifter at a 0.42 V ring swing |
 | logic | the logic's self-checking bench around the phase-domain plant (cocotb and Icarus) and its Icarus reset test |
 
-Every bench prints its own CPU seconds (`bench_cpu_s`). The command bench `benches/satloop.py` checks before it simulates that the header loads the corner's models, temperature and supply, and that every leaf cell holds only kit devices and wire-load estimates. It exits non-zero on any failed simulation, so a figure is never a left-over value. The three `[[fault]]` entries are patches under `tests/faults/`: the decision captured on ref's rising edge (the logic bench's case fb_at_ref_edge, run alone by `python3 benches/logic.py --fail-on-miss fb_at_ref_edge`, which exits non-zero on a miss; the logic_bench row itself stays open on its relock case, so it cannot judge the fault), the pump's up dummy switch driven by the wrong phase (row pump_mismatch, 20 samples at tt: 150 to 158 % with it, from `signoff sim signoff/satloop.toml pump --corner tt --samples 20` on a patched copy), and the pump reference diode drawn with one finger instead of four (row rur_n20, which reruns the model bench alone: 5.5 at tt with the fault, from `signoff sim signoff/satloop.toml model --corner tt` on a patched copy of commit f01b1de). In the pump's window sweep a point where the ring stops counts as 0 Hz and is counted in `kp_window_n12_stopped` and `kp_window_n20_stopped`, which the fault's fourfold window reaches at its low end.
+Every bench prints its own CPU seconds (`bench_cpu_s`). The command bench `benches/satloop.py` checks before it simulates that the header loads the corner's models, temperature and supply, and that every leaf cell holds only kit devices and wire-load estimates. It exits non-zero on any failed simulation, so a figure is never a left-over value. The three `[[fault]]` entries are patches under `tests/faults/`: the decision captured on ref's rising edge (the logic bench's case fb_at_ref_edge, run alone by `python3 benches/logic.py --fail-on-miss fb_at_ref_edge`, which exits non-zero on a miss; the logic_bench row itself stays open on its relock case, so it cannot judge the fault), the pump's up dummy switch driven by the wrong phase (row pump_mismatch, 20 samples at tt: 150 to 158 % with it, from `signoff sim signoff/satloop.toml pump --corner tt --samples 20` on a patched copy of an earlier design, before vbp moved near 0.6 V; the CI run of 8e7dc67 caught it again), and the pump reference diode drawn with one finger instead of four (row rur_n20, which reruns the model bench alone: 5.5 at tt with the fault, from `signoff sim signoff/satloop.toml model --corner tt` on a patched copy of commit f01b1de). In the pump's window sweep a point where the ring stops counts as 0 Hz and is counted in `kp_window_n12_stopped` and `kp_window_n20_stopped`, which the fault's fourfold window reaches at its low end.
 
 ## 4. Methods
 
