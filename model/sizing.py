@@ -259,10 +259,11 @@ def window_kp(offsets, freqs, window, points=7):
 
     The samples are read piecewise linearly, and the slopes of the steps of
     an evenly spaced grid over the window are returned with the slope at
-    vbp. A window wider than the samples cannot be read.
+    vbp. A window wider than the samples cannot be read. A frequency of None
+    is a ring that stopped at that vp and counts as 0 Hz, as in the fit.
     """
     offsets = np.asarray(offsets, dtype=float)
-    freqs = np.asarray(freqs, dtype=float)
+    freqs = np.asarray([0.0 if f is None else f for f in freqs], dtype=float)
     if offsets.size < 3 or offsets.size != freqs.size or np.any(np.diff(offsets) <= 0):
         raise ValueError("window samples need rising offsets, one frequency each")
     if not 0 < window <= min(-offsets[0], offsets[-1]) * (1 + 1e-9):

@@ -507,3 +507,13 @@ def test_corner_cases_follow_the_window_scale():
     narrow = [at["Kp"] for at in sizing.corner_cases(fit, 12, 0.25)]
     assert max(narrow) / min(narrow) < max(wide) / min(wide)
     assert min(narrow) > min(wide) and max(narrow) < max(wide)
+
+
+def test_window_kp_counts_a_stopped_ring_as_zero():
+    offsets = [-0.2, -0.1, 0.0, 0.1, 0.2]
+    freqs = [None, 100e6, 200e6, 300e6, 400e6]
+    values = sizing.window_kp(offsets, freqs, 0.2, points=5)
+    assert values[0] == pytest.approx(1e9, rel=1e-9)
+    assert values[1:] == pytest.approx([1e9, 1e9, 1e9, 1e9], rel=1e-9)
+    stopped_high = sizing.window_kp(offsets, [0.0, 100e6, 200e6, 300e6, None], 0.2, points=5)
+    assert stopped_high[-1] == pytest.approx(-3e9, rel=1e-9)
