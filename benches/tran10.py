@@ -39,9 +39,10 @@ RECORD = ["v(ref)", "v(fb)", "v(clk_out)", "v(early)", "v(xdut.vp)", "v(xdut.vbp
 # drops the capacitors' currents, so the pre-run that places ref starts from
 # it as well and those runs follow one trajectory up to ref. A run whose ref
 # or fb edge comes less than RESTART_MARGIN after the restart (fb 15 ns late)
-# starts cold, because the charge is read from 2.2 ns before the first edge.
+# starts cold, because the charge is read from 2.2 ns and one ring period
+# (at most T_REF / 12) before the first edge.
 RESTART = RELEASE - 3e-9
-RESTART_MARGIN = 2.5e-9
+RESTART_MARGIN = 2.5e-9 + T_REF / 12
 
 
 def pfd_idle(prefix, vdd):
@@ -235,24 +236,40 @@ def run_case(env, codes, n, offset, fb_first, state=None):
     t, v = read_run(folder, name, state)
     if offset == 0:
         return analyse_lock(t, v, env["vdd"], n, stop)
-    return analyse_offset(t, v, env["vdd"], offset)
+    return analyse_offset(t, v, env["vdd"], offset, n)
 
 
-def charge_step(t, vp_vbp, first, last):
+def window_mean(t, y, start, stop):
+    """Time average of y over [start, stop], the ends interpolated."""
+    if start < t[0] or stop > t[-1] or stop <= start:
+        raise spicerun.SimulationError("the run does not cover %.4g to %.4g s" % (start, stop))
+    inside = (t > start) & (t < stop)
+    times = np.concatenate([[start], t[inside], [stop]])
+    values = np.concatenate([[np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]])
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop - start))
+
+
+def charge_step(t, vp_vbp, first, last, period):
     """Step of vp - vbp across the first pump pulse (V), proportional to its net charge.
 
-    vp - vbp is read 0.2 ns before the earlier edge and 1 ns after the later
-    one, when the PFD's reset is over, and the trend of the 2 ns before the
-    pulse is taken out. vp still settles from the operating point by about
-    0.2 mV at the first edge, as much as a 20 ps pulse gives.
+    vp - vbp is averaged over one ring period (period) ending 0.2 ns before
+    the earlier edge and starting 1 ns after the later one, when the PFD's
+    reset is over. The trend of an equal window 2 ns earlier is taken out,
+    because vp still settles from the operating point by about 0.2 mV at
+    the first edge, as much as a 20 ps pulse gives.
+
+    The average matters because the ring's stages kick vp through the
+    starving gates. At ss the ripple is about 0.3 mV peak to peak at three
+    times the ring frequency and locked to fb, so a reading at one instant
+    adds the same error to every run of one N, as large as a 20 ps pulse.
     """
     before = first - 0.2e-9
     after = last + 1e-9
-    if after > t[-1] or before - 2e-9 < t[0]:
-        raise spicerun.SimulationError("the run does not cover the first pump pulse")
-    level = float(np.interp(before, t, vp_vbp))
-    slope = (level - float(np.interp(before - 2e-9, t, vp_vbp))) / 2e-9
-    return float(np.interp(after, t, vp_vbp)) - level - slope * (after - before)
+    earlier = before - 2e-9
+    level = window_mean(t, vp_vbp, before - period, before)
+    slope = (level - window_mean(t, vp_vbp, earlier - period, earlier)) / 2e-9
+    settled = window_mean(t, vp_vbp, after, after + period)
+    return settled - level - slope * (after - before + period)
 
 
 # ------------------------------------------------------------------------------
@@ -298,7 +315,7 @@ def analyse_lock(t, v, vdd, n, stop):
     return dict(counts=counts, count_errors=count_errors, offset=nearest - ref_rise[0], power_mw=power * 1e3)
 
 
-def analyse_offset(t, v, vdd, requested):
+def analyse_offset(t, v, vdd, requested, n):
     """Pump charge and decision in the first cycle of a run started with the requested offset.
 
     A run whose offset landed off by more than half the requested one, or on
@@ -309,7 +326,7 @@ def analyse_offset(t, v, vdd, requested):
     ref_rise, ref_fall, _, _, nearest = first_edges(t, v, vdd)
     offset = nearest - ref_rise[0]
     charge = charge_step(t, v["v(xdut.vp)"] - v["v(xdut.vbp)"], min(ref_rise[0], nearest),
-                         max(ref_rise[0], nearest))
+                         max(ref_rise[0], nearest), T_REF / n)
     decision = float(np.interp(ref_fall[0], t, v["v(early)"])) > vdd / 2
     landed = offset * requested > 0 and abs(offset - requested) <= 0.5 * abs(requested)
     charge_right = (charge > 0) == (requested > 0)

@@ -679,7 +679,13 @@ model estimate from sensitivities and device noise.
      - The second data inverters are 3u/1.5u, whose load delays the data
        most at ss. The threshold moved 9.1 ps earlier at ss and every
        decision at ss has the right sign.
-   * - pfd, pump
-     - On the repaired pump the detector and pump balance about 34 ps early
-       at ss, so fb 20 ps early still gives a net up step at N = 12 and 20.
-     - Not fixed (correction_sign, ``signoff/pending``).
+   * - tran10
+     - On the repaired pump the ten-cycle runs at ss read a net up step with
+       fb 20 ps early at N = 12 and 20 (0.26 and 0.13 mV), which put the
+       balance about 34 ps early. The step was read from vp - vbp at single
+       instants, and the ring kicks vp through the starving gates with about
+       0.3 mV peak to peak at three times its frequency, locked to fb, so
+       every run of one N carried the same error, as large as a 20 ps pulse.
+     - The step is averaged over one ring period at each reading. On the
+       same waveforms (tran10 at ss, CI run on commit 30dd9c4) every sign is
+       right, and the balance at the pins is about 19 ps early at N = 12.

@@ -110,7 +110,7 @@ OFFSETS = [15e-9, -15e-9, 100e-12, -100e-12, 20e-12, -20e-12]
 @pytest.mark.parametrize("offset", OFFSETS)
 def test_short_run_is_judged_on_sign(n, offset):
     t, v, stop = waves(n, offset, cycles=tran10.SHORT_CYCLES)
-    result = tran10.analyse_offset(t, v, VDD, offset)
+    result = tran10.analyse_offset(t, v, VDD, offset, n)
     assert result["sign_error"] == 0
     assert result["early"] == (offset < 0)
     assert result["charge_v"] * offset > 0
@@ -120,13 +120,13 @@ def test_short_run_is_judged_on_sign(n, offset):
 @pytest.mark.parametrize("offset", OFFSETS)
 def test_swapped_decision_is_a_sign_error(offset):
     t, v, stop = waves(20, offset, early=offset > 0, cycles=tran10.SHORT_CYCLES)
-    assert tran10.analyse_offset(t, v, VDD, offset)["sign_error"] == 1
+    assert tran10.analyse_offset(t, v, VDD, offset, 20)["sign_error"] == 1
 
 
 @pytest.mark.parametrize("offset", OFFSETS)
 def test_swapped_pump_charge_is_a_sign_error(offset):
     t, v, stop = waves(20, offset, charge=-0.0001 if offset > 0 else 0.0001, cycles=tran10.SHORT_CYCLES)
-    assert tran10.analyse_offset(t, v, VDD, offset)["sign_error"] == 1
+    assert tran10.analyse_offset(t, v, VDD, offset, 20)["sign_error"] == 1
 
 
 def test_decision_is_read_at_refs_falling_edge():
@@ -134,26 +134,26 @@ def test_decision_is_read_at_refs_falling_edge():
     t, v, stop = waves(20, offset, cycles=tran10.SHORT_CYCLES)
     ref_fall = 50e-9 + T_REF / 2
     v["v(early)"] = np.where(t < ref_fall - 1e-9, VDD, 0.0)
-    assert tran10.analyse_offset(t, v, VDD, offset)["sign_error"] == 0
+    assert tran10.analyse_offset(t, v, VDD, offset, 20)["sign_error"] == 0
     v["v(early)"] = np.where(t < ref_fall + 1e-9, 0.0, VDD)
-    assert tran10.analyse_offset(t, v, VDD, offset)["sign_error"] == 0
+    assert tran10.analyse_offset(t, v, VDD, offset, 20)["sign_error"] == 0
     v["v(early)"] = np.where(t < ref_fall - 1e-9, 0.0, VDD)
-    assert tran10.analyse_offset(t, v, VDD, offset)["sign_error"] == 1
+    assert tran10.analyse_offset(t, v, VDD, offset, 20)["sign_error"] == 1
 
 
 def test_offset_that_did_not_land_is_a_sign_error():
     t, v, stop = waves(20, 1e-9, cycles=tran10.SHORT_CYCLES)
-    assert tran10.analyse_offset(t, v, VDD, 15e-9)["sign_error"] == 1
+    assert tran10.analyse_offset(t, v, VDD, 15e-9, 20)["sign_error"] == 1
     t, v, stop = waves(20, 45e-12, cycles=tran10.SHORT_CYCLES)
-    assert tran10.analyse_offset(t, v, VDD, 20e-12)["sign_error"] == 1
+    assert tran10.analyse_offset(t, v, VDD, 20e-12, 20)["sign_error"] == 1
     t, v, stop = waves(20, -20e-12, cycles=tran10.SHORT_CYCLES)
-    assert tran10.analyse_offset(t, v, VDD, 20e-12)["sign_error"] == 1
+    assert tran10.analyse_offset(t, v, VDD, 20e-12, 20)["sign_error"] == 1
 
 
 def test_zero_offset_has_no_sign():
     t, v, stop = waves(20, 0.0, cycles=tran10.SHORT_CYCLES)
     with pytest.raises(spicerun.SimulationError):
-        tran10.analyse_offset(t, v, VDD, 0.0)
+        tran10.analyse_offset(t, v, VDD, 0.0, 20)
 
 
 def test_missing_edges_fail():
@@ -164,16 +164,16 @@ def test_missing_edges_fail():
     t, v, stop = waves(20, 2e-9, cycles=tran10.SHORT_CYCLES)
     v["v(fb)"] = 0.0 * t
     with pytest.raises(spicerun.SimulationError):
-        tran10.analyse_offset(t, v, VDD, 2e-9)
+        tran10.analyse_offset(t, v, VDD, 2e-9, 20)
     t, v, stop = waves(20, 20e-12, cycles=0.3)
     with pytest.raises(spicerun.SimulationError):
-        tran10.analyse_offset(t, v, VDD, 20e-12)
+        tran10.analyse_offset(t, v, VDD, 20e-12, 20)
 
 
 def test_run_that_ends_inside_the_pump_pulse_fails():
     t, v, stop = waves(20, 15e-9, cycles=0.3)
     with pytest.raises(spicerun.SimulationError):
-        tran10.analyse_offset(t, v, VDD, 15e-9)
+        tran10.analyse_offset(t, v, VDD, 15e-9, 20)
 
 
 @pytest.mark.parametrize("offset, name", [(15e-9, "n20_late_15ns"), (-100e-12, "n20_early_100ps"),
@@ -182,15 +182,55 @@ def test_case_names(offset, name):
     assert tran10.case_name(20, offset) == name
 
 
+RING_PERIOD = T_REF / 20
+
+
 def test_charge_step_takes_out_the_trend_before_the_pulse():
     t = np.linspace(0, 60e-9, 60001)
     trend = 0.2e-3 - 4e-6 * t / 1e-9
     step = np.where(t > 30.05e-9, -0.15e-3, 0.0)
-    charge = tran10.charge_step(t, trend + step, 30e-9, 30.02e-9)
+    charge = tran10.charge_step(t, trend + step, 30e-9, 30.02e-9, RING_PERIOD)
     assert charge == pytest.approx(-0.15e-3, abs=1e-6)
-    assert tran10.charge_step(t, trend - step, 30e-9, 30.02e-9) == pytest.approx(0.15e-3, abs=1e-6)
+    assert tran10.charge_step(t, trend - step, 30e-9, 30.02e-9, RING_PERIOD) == pytest.approx(0.15e-3, abs=1e-6)
     with pytest.raises(spicerun.SimulationError):
-        tran10.charge_step(t, trend + step, 30e-9, 59.5e-9)
+        tran10.charge_step(t, trend + step, 30e-9, 59.5e-9, RING_PERIOD)
+    with pytest.raises(spicerun.SimulationError):
+        tran10.charge_step(t, trend + step, 3e-9, 3.02e-9, RING_PERIOD)
+
+
+@pytest.mark.parametrize("n", [12, 20])
+@pytest.mark.parametrize("phase", [0.0, 0.3, 0.7])
+def test_charge_step_ignores_the_rings_ripple(n, phase):
+    # ripple of 0.3 mV peak to peak at three times the ring frequency, twice a 20 ps pulse's step
+    period = T_REF / n
+    t = np.linspace(0, 60e-9, 60001)
+    ripple = 0.15e-3 * np.sin(2 * np.pi * (3 * t / period + phase))
+    step = np.where(t > 30.05e-9, 0.08e-3, 0.0)
+    assert tran10.charge_step(t, ripple + step, 30e-9, 30.02e-9, period) == pytest.approx(0.08e-3, abs=2e-6)
+    assert tran10.charge_step(t, ripple - step, 30e-9, 30.02e-9, period) == pytest.approx(-0.08e-3, abs=2e-6)
+
+
+def test_charge_step_window_is_the_ring_period():
+    # a window of the wrong ring period leaves the ripple in, enough to flip a small step
+    period = T_REF / 20
+    t = np.linspace(0, 60e-9, 60001)
+    ripple = 0.15e-3 * np.sin(2 * np.pi * 3 * t / period)
+    step = np.where(t > 30.05e-9, 0.02e-3, 0.0)
+    right = tran10.charge_step(t, ripple + step, 30e-9, 30.02e-9, period)
+    half = tran10.charge_step(t, ripple + step, 30e-9, 30.02e-9, period / 2)
+    assert right == pytest.approx(0.02e-3, abs=2e-6)
+    assert half < 0
+
+
+def test_window_mean_of_a_known_signal():
+    t = np.array([0.0, 1.0, 3.0, 4.0])
+    y = np.array([0.0, 2.0, 2.0, 0.0])
+    assert tran10.window_mean(t, y, 0.0, 4.0) == pytest.approx(1.5)
+    assert tran10.window_mean(t, y, 0.5, 1.0) == pytest.approx(1.5)
+    with pytest.raises(spicerun.SimulationError):
+        tran10.window_mean(t, y, -0.1, 1.0)
+    with pytest.raises(spicerun.SimulationError):
+        tran10.window_mean(t, y, 2.0, 2.0)
 
 
 def test_lock_step_is_fifty_steps_a_ring_cycle():
