@@ -76,19 +76,8 @@ Cw_qt        qt     vss 1f
 * Detector
 * ------------------------------------------------------------------------------
 .subckt pfd ref fb up upb dn dnb vdd vss
-
-* input buffers
-* The flop's clock is 9.5 um of gate that switches near 0.75 V at ss, and it
-* slowed the counter's fb edge to about 85 ps (20 to 80 %) against 62 ps on ref.
-* A slower edge fires the flop later, which put the balance at the pins about
-* 17 ps early in the loop at ss. Both pins now see one small inverter.
-XIU1   ref  refn vdd vss pfd_inv wn=1u wp=1.5u   $ light pin load, switches near vdd/2
-XIU2   refn refc vdd vss pfd_inv wn=2u wp=3u     $ drives the flop clock
-XID1   fb   fbn  vdd vss pfd_inv wn=1u wp=1.5u   $ same as ref side
-XID2   fbn  fbc  vdd vss pfd_inv wn=2u wp=3u     $ same as ref side
-
-XFU    refc clrb qu vdd vss pfd_flop
-XFD    fbc  clrb qd vdd vss pfd_flop
+XFU    ref clrb qu vdd vss pfd_flop
+XFD    fb  clrb qd vdd vss pfd_flop
 
 * reset delay
 * The NAND drives the clear line through XRD. An inverter pair here adds about
@@ -106,10 +95,6 @@ XRD    rb  clrb  vss  rppd w=0.5u l=0.5u  $ one square into the clear load
 XSU    qu up upb   vdd vss pfd_split wnb=3u wpb=1.1u
 XSD    qd dn dnb   vdd vss pfd_split
 
-Cw_refn      refn   vss 1f
-Cw_refc      refc   vss 1f
-Cw_fbn       fbn    vss 1f
-Cw_fbc       fbc    vss 1f
 Cw_qu        qu     vss 1f
 Cw_qd        qd     vss 1f
 Cw_rb        rb     vss 1f

@@ -11,19 +11,18 @@
 * ------------------------------------------------------------------------------
 * The data path carries two inverters and clk none. The latch decides some 40 ps
 * after its clock edge, and the buffers move that point back to the pin balance.
-* The second inverters are kept small (1u/0.5u) so that ia and ib switch fast.
-* The detector's own input buffers moved its balance about 6 ps later and took
-* load off ref, which made the latch decide about 27 ps earlier at ss. The small
-* second inverters bring the threshold back within 15 ps of the balance point.
+* The second inverters are 3u/1.5u for their gate load on ia and ib, which delays
+* the data most at ss, where the latch is slowest. This keeps the threshold near
+* the pump's balance point at ss without loading inp or inn.
 
 XM24 ia    inp   vdd   vdd  sg13_lv_pmos w=1.5u l=0.13u as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)}  $ sets data delay, threshold trim
 XM25 ia    inp   vss   vss  sg13_lv_nmos w=0.75u l=0.13u as={0.75u*0.34u} ad={0.75u*0.34u} ps={2*(0.75u+0.34u)} pd={2*(0.75u+0.34u)}  $ sets data delay, threshold trim
-XM26 da    ia    vdd   vdd  sg13_lv_pmos w=1u   l=0.13u as={1u*0.34u}   ad={1u*0.34u}   ps={2*(1u+0.34u)}   pd={2*(1u+0.34u)}    $ light load on ia, fast data edge
-XM27 da    ia    vss   vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ light load on ia, fast data edge
+XM26 da    ia    vdd   vdd  sg13_lv_pmos w=3u   l=0.13u as={3u*0.34u}   ad={3u*0.34u}   ps={2*(3u+0.34u)}   pd={2*(3u+0.34u)}    $ gate load on ia sets data delay
+XM27 da    ia    vss   vss  sg13_lv_nmos w=1.5u l=0.13u as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)}  $ gate load on ia sets data delay
 XM28 ib    inn   vdd   vdd  sg13_lv_pmos w=1.5u l=0.13u as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)}  $ sets data delay, threshold trim
 XM29 ib    inn   vss   vss  sg13_lv_nmos w=0.75u l=0.13u as={0.75u*0.34u} ad={0.75u*0.34u} ps={2*(0.75u+0.34u)} pd={2*(0.75u+0.34u)}  $ sets data delay, threshold trim
-XM30 db    ib    vdd   vdd  sg13_lv_pmos w=1u   l=0.13u as={1u*0.34u}   ad={1u*0.34u}   ps={2*(1u+0.34u)}   pd={2*(1u+0.34u)}    $ light load on ib, fast data edge
-XM31 db    ib    vss   vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ light load on ib, fast data edge
+XM30 db    ib    vdd   vdd  sg13_lv_pmos w=3u   l=0.13u as={3u*0.34u}   ad={3u*0.34u}   ps={2*(3u+0.34u)}   pd={2*(3u+0.34u)}    $ gate load on ib sets data delay
+XM31 db    ib    vss   vss  sg13_lv_nmos w=1.5u l=0.13u as={1.5u*0.34u} ad={1.5u*0.34u} ps={2*(1.5u+0.34u)} pd={2*(1.5u+0.34u)}  $ gate load on ib sets data delay
 
 * ------------------------------------------------------------------------------
 * StrongARM latch
