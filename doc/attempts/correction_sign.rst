@@ -572,3 +572,518 @@ schematic, 985 CPU seconds). It gives 82 cycles within 100 ps (lock_corners
 met), a final timing error of -78.4 ps and a model agreement of 7.4 %. The
 loop bench was not run at tt or ff, nor on the repaired pump with the flop as
 found.
+
+7. Where the net charge comes from
+==================================
+
+Sections 7 to 10 start from the design of attempt 4 (commit 4c224bc). The figures of this section are schematic and come from scratch
+decks built from the pfd testbench's run deck at ss, one thread each. The
+decks are not kept.
+
+With 0 V sources in series with the drains of XMSU and XMSD, the up switch
+delivers 16.57 fC and the down switch 19.56 fC at zero offset, a net of
+-2.98 fC (the testbench reads -2.91 fC). The split is listed in the following
+table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 58 42
+
+   * - Part
+     - Net charge at ss
+   * - Pump alone, identical ideal pulses on up, upb, dn and dnb (60 ps
+       edges), 150, 270 and 400 ps wide
+     - -0.49, -0.69 and -0.79 fC
+   * - Pump and the detector's output stages, identical pulses on qu and qd,
+       150, 270 and 400 ps wide
+     - 0.70, 0.00 and -0.35 fC
+   * - Detector and pump, equal 100 ps linear ramps at the ref and fb pins
+     - -0.05 fC (balance 0.6 ps at the pins)
+   * - Detector and pump, fb ramp 150 ps and ref ramp 100 ps at the pins
+     - 0.68 fC (balance -7.7 ps at the pins)
+   * - pfd testbench, zero offset at the sources
+     - -2.91 fC
+
+At the switch gates the widths between the crossings of up and upb and of
+dn and dnb are equal (298.7 and 299.3 ps), and with identical inputs the
+output stages and the pump leave under 0.7 fC at every width. The up and
+down currents in the reset overlap, injection and feedthrough therefore hold
+a small part only. During the overlap both switches carry more than their
+DC current (about 75 uA up and 85 to 96 uA down against 63.8 and 64.4 uA).
+The down switch works as a source follower at vp near 0.65 V, and its source
+node, which carries the cascode drains, most likely recovers from the
+handover through it. The upb skew of the output stage cancels that at 270 ps.
+
+The largest part is the timing at the detector's inputs. In the pfd
+testbench ref also drives the retiming flop's clock (tail, four precharge
+devices and 3 fF) where fb meets one 1.5u/0.75u inverter, so with equal
+sources ref crosses mid-supply 17.8 ps after fb at the pins and with a
+slower edge. A 50 ps longer ramp fires the detector's flop 8 ps later at ss,
+as a gate switching near 0.75 V would. qd rises 31.7 ps before qu and falls
+7.6 ps after it, which at 64 uA gives about -2.5 fC of the -2.9 fC. With equal ramps at the pins the
+detector and pump balance within 10 ps at every corner, as listed in the
+following table (equal 100 ps ramps, balance read at the pins, a positive
+balance meaning that fb must lag).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, -40 C
+   * - Net charge at zero offset
+     - -0.59 fC
+     - -0.05 fC
+     - -0.19 fC
+     - -0.86 fC
+   * - Balance point at the pins
+     - 5.5 ps
+     - 0.6 ps
+     - 1.5 ps
+     - 9.7 ps
+
+8. Sign of the balance point in the two benches
+===============================================
+
+Both benches count an offset as positive when fb lags ref. The pfd
+testbench's balance at ss (33.5 ps, or 15.7 ps at its pins) asks fb to lag,
+while the ten-cycle runs at ss give an up step with fb 20 ps early, which
+puts their balance on the early side. The two are of opposite sign, and the
+testbench's balance does not predict the loop's. In the loop fb comes from
+the counter with an edge of about 85 ps (20 to 80 %, ss) and ref from the
+200 ohm source with 62 ps, the opposite of the testbench, where ref is the
+slower edge. At tt the testbench's 29.7 ps would have given a down step with
+fb 20 ps late in the ten-cycle runs, and none did.
+
+The ten-cycle bench reads the step of vp - vbp at single instants, 0.2 ns
+before the first edge and 1 ns after the last, with the trend from 2 ns
+earlier. vp carries the ring's ripple, about 0.3 mV peak to peak at three
+times the ring frequency at ss, at 40 ps and at 2 ps steps alike, where a
+20 ps pulse gives 0.17 to 0.19 mV. The ripple is locked to fb, so it adds
+about the same error to every run of one N. Averaged over one ring period at
+the same instants, the waveforms of a tran10 run at ss on this netlist give
+the figures in the following table (schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Run
+     - Offset reached
+     - vp step, bench
+     - vp step, averaged
+   * - N = 12, fb early 20 ps
+     - -20.3 ps
+     - 0.260 mV (wrong)
+     - -0.027 mV
+   * - N = 12, fb late 20 ps
+     - 20.7 ps
+     - 0.653 mV
+     - 0.310 mV
+   * - N = 12, fb early 100 ps
+     - -98.5 ps
+     - -0.449 mV
+     - -0.713 mV
+   * - N = 12, fb late 100 ps
+     - 99.9 ps
+     - 1.521 mV
+     - 0.991 mV
+   * - N = 20, fb early 20 ps
+     - -20.3 ps
+     - 0.126 mV (wrong)
+     - -0.029 mV
+   * - N = 20, fb late 20 ps
+     - 20.7 ps
+     - 0.501 mV
+     - 0.322 mV
+   * - N = 20, fb early 100 ps
+     - -98.5 ps
+     - -0.750 mV
+     - -0.750 mV
+   * - N = 20, fb late 100 ps
+     - 99.9 ps
+     - 1.115 mV
+     - 1.024 mV
+
+Averaged, every sign is right, and the balance at the pins is about 17 ps
+early at both N. The bench's error is about +0.16 mV at N = 20 and +0.30 mV
+at N = 12, the charge of 17 and 33 ps of offset. The two N = 20 runs of 20 ps
+repeated at a 2 ps step (copies of that run's decks) landed at 7.6 and
+-32.4 ps and give an averaged balance of about 9 ps early, so the bench's
+40 ps step moves the balance by some 8 ps as well. At N = 12 no detector or
+pump can give a right sign at fb 20 ps early in this bench unless its
+balance lies more than about 11 ps late at the pins.
+
+9. Attempt 5: detector input inverters
+======================================
+
+The detector's flop fires as a gate switching near 0.75 V would at ss
+(section 7), and it loads each pin with 9.5 um of gate. In the loop that load slowed the counter's fb edge to
+88.7 ps (20 to 80 %, ss, 40 ps step) against ref's 61.8 ps, and the slower
+edge fired the flop later. Each pin of the detector now meets one 1u/1.5u
+inverter, which switches near mid-supply, followed by a 2u/3u inverter that
+drives the flop's clock. The reset loop and the output stages are unchanged.
+In the loop fb's edge became 71.6 ps.
+
+The lighter ref also speeds ref's edge in the pfd testbench, and the
+retiming flop, clocked directly by ref, then decided about 27 ps earlier
+(balance 40.4 ps and threshold 7.6 ps at ss, 35.1 and 5.4 ps at tt), which
+breaks retime_threshold. The flop's second data inverters (XM26, XM27 and
+XM30, XM31) therefore went back from 3u/1.5u to 1u/0.5u, which delays the
+threshold again.
+
+With equal ramps at the pins the detector still balances 0.6 ps late at ss,
+and with fb's ramp 120 ps against ref's 100 ps it balances 4.6 ps early
+(pin deck, schematic).
+
+The pfd testbench before and after this attempt gives the figures in the
+following table (one run at each corner, schematic). The runs on commit
+4c224bc at ff and at ss, -40 C are the bench's own run deck, run on that
+commit's netlist.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, -40 C
+   * - Balance point, 4c224bc
+     - 29.7 ps
+     - 33.5 ps
+     - 18.3 ps
+     - 41.3 ps
+   * - Balance point, attempt 5
+     - 33.9 ps
+     - 39.0 ps
+     - 21.4 ps
+     - 46.5 ps
+   * - Retiming threshold, 4c224bc
+     - 25.0 ps
+     - 35.1 ps
+     - 16.7 ps
+     - 36.6 ps
+   * - Retiming threshold, attempt 5
+     - 23.0 ps
+     - 28.0 ps
+     - 16.7 ps
+     - 32.5 ps
+   * - Threshold from balance, attempt 5
+     - -10.9 ps
+     - -10.9 ps
+     - -4.7 ps
+     - -14.1 ps
+   * - Reset pulse, 4c224bc
+     - 204.0 ps
+     - 272.9 ps
+     - 159.3 ps
+     - 260.6 ps
+   * - Reset pulse, attempt 5
+     - 203.3 ps
+     - 272.0 ps
+     - 158.7 ps
+     - 259.8 ps
+   * - Dead zone errors, attempt 5
+     - 0
+     - 0
+     - 0
+     - 0
+
+The testbench's balance moved later, not towards zero, because its ref still
+carries the retiming flop's clock and is the slower edge there. The
+testbench's balance is not the target (section 8).
+
+``signoff sim signoff/satloop.toml tran10 --corner ss`` on commit d6a18b8
+(schematic, 1119 CPU seconds) counts two wrong signs (sign_errors 2,
+count_errors 0, power 4.02 mW). Its offset runs are listed in the following
+table, with the step averaged over one ring period as in section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Run
+     - Offset reached
+     - vp step
+     - Decision
+     - vp step, averaged
+   * - N = 12, fb late 100 ps
+     - 103.1 ps
+     - 1.514 mV
+     - late
+     - 1.000 mV
+   * - N = 12, fb early 100 ps
+     - -96.7 ps
+     - -0.420 mV
+     - early
+     - -0.718 mV
+   * - N = 12, fb late 20 ps
+     - 24.0 ps
+     - 0.675 mV
+     - late
+     - 0.310 mV
+   * - N = 12, fb early 20 ps
+     - -17.1 ps
+     - 0.249 mV (wrong)
+     - early
+     - -0.051 mV
+   * - N = 20, fb late 100 ps
+     - 103.1 ps
+     - 1.110 mV
+     - late
+     - 1.032 mV
+   * - N = 20, fb early 100 ps
+     - -96.7 ps
+     - -0.765 mV
+     - early
+     - -0.767 mV
+   * - N = 20, fb late 20 ps
+     - 24.0 ps
+     - 0.483 mV
+     - late
+     - 0.321 mV
+   * - N = 20, fb early 20 ps
+     - -17.0 ps
+     - 0.097 mV (wrong)
+     - early
+     - -0.062 mV
+
+Every decision is right. Averaged, the balance at the pins lies 11.3 ps
+early at N = 12 and 10.4 ps early at N = 20, against about 17 ps before. The
+two N = 20 runs of 20 ps at a 2 ps step (copies of the bench's decks) give
+6.0 ps early, against 9.3 ps before. The bench's reading still adds about
+0.16 and 0.30 mV, so both early runs read up, and the row is not met at ss.
+
+``signoff sim signoff/satloop.toml tran10 --corner tt`` on commit d6a18b8
+(schematic, 1097 CPU seconds) then counts two wrong signs, where the CI run
+on commit 30dd9c4, whose netlist is that of 4c224bc, counted none
+(sign_errors 2, count_errors 0, power 4.10 mW). The
+20 ps runs are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Run
+     - Offset reached
+     - vp step
+     - Decision
+     - vp step, averaged
+   * - N = 12, fb late 20 ps
+     - 22.5 ps
+     - -0.113 mV (wrong)
+     - late
+     - 0.118 mV
+   * - N = 12, fb early 20 ps
+     - -19.5 ps
+     - -0.602 mV
+     - early
+     - -0.322 mV
+   * - N = 20, fb late 20 ps
+     - 24.8 ps
+     - -0.002 mV (wrong)
+     - late
+     - 0.192 mV
+   * - N = 20, fb early 20 ps
+     - -17.1 ps
+     - -0.547 mV
+     - early
+     - -0.286 mV
+
+At tt the bench's reading errs the other way, by -0.19 to -0.28 mV, and the
+averaged balance lies 11.2 ps (N = 12) and 8.0 ps (N = 20) late. With the
+offsets the bench reaches, the row reads 0 at tt only while the balance lies
+below about 0 ps there, and 0 at ss only while it lies more than about 14 ps
+late there (N = 12). No detector or pump meets both while the bench reads
+the ring's ripple. Attempt 5 is not kept, because it loses the row at tt.
+
+10. Attempt 6: equal pin loads on the retiming flop
+===================================================
+
+Attempt 5 shows that a slow pin edge delays the detector, and that the loop
+and the pfd testbench give ref and fb edges of opposite order. The retiming
+flop, clocked directly by ref, reacts to a slow ref the other way, most
+likely because its tail device starts to conduct below mid-supply. Short runs from copies of the
+ten-cycle decks (N = 20, ss, 40 ps step, ref moved) put the flop's threshold
+in the loop between 10.6 and 15.9 ps late, while the pump balances about
+17 ps early there. The pfd testbench puts the same two within 2 ps.
+
+This attempt starts again from the detector and flop of commit 4c224bc and
+gives the flop the input structure of attempt 3 on the present pump. clk,
+inp and inn each meet one 1.5u/0.75u inverter, so ref and fb carry equal
+loads. A 4u/2u inverter drives the tail and the precharge devices, and each
+data path gets two more 1u/0.5u inverters after its 3u/1.5u inverter. The
+length of these two sets the threshold. Its effect at ss is listed in the
+following table (the pfd testbench's run deck on copies of the netlist,
+schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Length of the added data inverters
+     - Retiming threshold
+     - Balance point
+   * - 0.13 um
+     - 86.9 ps
+     - 10.3 ps
+   * - 0.18 um
+     - 65.0 ps
+     - 10.3 ps
+   * - 0.25 um
+     - 30.7 ps
+     - 10.3 ps
+   * - 0.28 um (kept)
+     - 11.9 ps
+     - 10.3 ps
+   * - 0.30 um
+     - -0.6 ps
+     - 10.3 ps
+   * - 0.35 um
+     - -35.0 ps
+     - 10.3 ps
+
+The threshold moves about 6.5 ps for each 10 nm, so the trim is steep. With
+0.28 um ``signoff sim signoff/satloop.toml pfd`` gives the figures in the
+following table (commit f806dce, one run at each corner, schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+     - ss, -40 C
+   * - Balance point
+     - 12.3 ps
+     - 10.3 ps
+     - 6.1 ps
+     - 19.2 ps
+   * - Retiming threshold
+     - 4.5 ps
+     - 11.9 ps
+     - 4.5 ps
+     - 36.4 ps
+   * - Threshold from balance
+     - -7.8 ps
+     - 1.6 ps
+     - -1.6 ps
+     - 17.2 ps
+   * - Reset pulse
+     - 207.9 ps
+     - 278.8 ps
+     - 162.1 ps
+     - 264.7 ps
+   * - Dead zone errors
+     - 0
+     - 0
+     - 0
+     - 0
+
+With equal loads on ref and fb the testbench's balance point falls from
+29.7 to 12.3 ps at tt, 33.5 to 10.3 ps at ss, 18.3 to 6.1 ps at ff and 41.3
+to 19.2 ps at ss, -40 C, close to the balance with equal edges (section 7).
+
+In the loop the short runs (N = 20, ss, 40 ps step) read fb 14.0 ps early
+as late and 19.1 ps early as early, so the flop's threshold there moved to
+about 16 ps early, next to the pump's balance. The pump's steps in the short
+runs are those of commit 4c224bc within 0.03 mV.
+
+``signoff sim signoff/satloop.toml tran10`` on commit f806dce gives the
+figures in the following table (schematic, one run at each corner). The
+averaged step is taken as in section 8.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Run
+     - Offset reached
+     - vp step
+     - Decision
+     - vp step, averaged
+   * - ss, N = 12, fb late 20 ps
+     - 21.9 ps
+     - 0.676 mV
+     - late
+     - 0.329 mV
+   * - ss, N = 12, fb early 20 ps
+     - -19.1 ps
+     - 0.279 mV (wrong)
+     - early
+     - -0.008 mV
+   * - ss, N = 20, fb late 20 ps
+     - 21.9 ps
+     - 0.519 mV
+     - late
+     - 0.341 mV
+   * - ss, N = 20, fb early 20 ps
+     - -19.1 ps
+     - 0.135 mV (wrong)
+     - early
+     - -0.022 mV
+   * - tt, N = 12, fb late 20 ps
+     - 21.5 ps
+     - 0.070 mV
+     - late
+     - 0.284 mV
+   * - tt, N = 12, fb early 20 ps
+     - -19.6 ps
+     - -0.456 mV
+     - early
+     - -0.193 mV
+   * - tt, N = 20, fb late 20 ps
+     - 21.4 ps
+     - 0.073 mV
+     - late
+     - 0.285 mV
+   * - tt, N = 20, fb early 20 ps
+     - -20.2 ps
+     - -0.482 mV
+     - early
+     - -0.232 mV
+
+At ss the run counts two wrong signs (sign_errors 2, count_errors 0, power
+4.02 mW, 1124 CPU seconds), the same two pump steps as before. At tt it
+counts none (sign_errors 0, count_errors 0, power 4.10 mW, 1290 CPU
+seconds). Every decision is right at both corners, and every 100 ps and
+15 ns run reads right. Averaged, the balance lies about 18 ps early at ss and
+2 to 3 ps early at tt.
+
+11. Result of attempts 5 and 6
+==============================
+
+With this flop ``signoff sim signoff/satloop.toml loop --corner ss``
+(commit f806dce, schematic, 878 CPU seconds in the settling run) settles
+with the timing error near -115 ps and no cycle within 100 ps at the end, so
+lock_corners and lock_typical fail at ss (model_agreement 8.8 %). Attempt 3
+failed the same way. The loop bench's settling point most likely follows
+the flop's threshold as that bench's own edges place it, which was not
+measured further.
+Attempt 6 is therefore not kept either.
+
+The loop bench on attempt 5 (commit d6a18b8, 1055 CPU seconds) gave 76
+cycles within 100 ps, a final timing error of -34.3 ps and a model agreement
+of 8.0 %, and the pump bench at ss gave pump_mismatch 2.54 % and
+pump_mismatch_corners 1.71 %, so attempt 5 held those rows and was dropped
+for the tt count alone.
+
+The design keeps the detector and flop of commit 4c224bc.
+
+Three attempts on the present operating point (4, 5 and 6) leave
+correction_sign missed at ss with two wrong signs, its best figure on a
+netlist that holds every other row. In each the wrong signs are the pump's
+first step with fb 20 ps early, read by the bench as up, while the step
+averaged over one ring period is down and every decision is right. The
+averaged balance at the pins lies within 20 ps of zero at tt, ss and ff in
+every run here, and the row cannot be met at ss and tt together until the
+ten-cycle bench reads the pump step clear of the ring's ripple (section 8).
+The 2 ps runs also show that the bench's 40 ps step moves the balance by
+some 8 ps.
