@@ -1077,9 +1077,9 @@ for the tt count alone.
 
 The design keeps the detector and flop of commit 4c224bc.
 
-Three attempts on the present operating point (4, 5 and 6) leave
-correction_sign missed at ss with two wrong signs, its best figure on a
-netlist that holds every other row. In each the wrong signs are the pump's
+With the bench's reading as it stood then, three attempts on the present
+operating point (4, 5 and 6) left correction_sign missed at ss with two
+wrong signs, its best figure on a netlist that holds every other row. In each the wrong signs are the pump's
 first step with fb 20 ps early, read by the bench as up, while the step
 averaged over one ring period is down and every decision is right. The
 averaged balance at the pins lies within 20 ps of zero at tt, ss and ff in
@@ -1087,3 +1087,65 @@ every run here, and the row cannot be met at ss and tt together until the
 ten-cycle bench reads the pump step clear of the ring's ripple (section 8).
 The 2 ps runs also show that the bench's 40 ps step moves the balance by
 some 8 ps.
+
+12. The repaired reading
+========================
+
+The ten-cycle bench now averages vp - vbp over one ring period (T_REF / N)
+at each of its three readings, so the ring's ripple no longer enters the
+step (commit 9791f16, with known-answer tests of a step under a ripple twice
+its size). The netlists were not changed for this. The 20 ps runs read with
+it are listed in the following table (vp step in mV, schematic). The ss
+figures are the CI run on commit 30dd9c4, read again from its own
+waveforms. The tt figures are ``signoff sim signoff/satloop.toml tran10
+--corner tt`` on commit 9791f16, and the ff figures of attempt 5 are the
+same bench at ff on attempt 5's detector and flop with the repaired reading.
+The ss figures of attempt 5 are its run of section 9, averaged by the same
+rule.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Run
+     - Attempt 4, ss
+     - Attempt 4, tt
+     - Attempt 5, ss
+     - Attempt 5, ff
+   * - N = 12, fb early 20 ps
+     - -0.007
+     - -0.152
+     - -0.051
+     - -0.187
+   * - N = 12, fb late 20 ps
+     - 0.330
+     - 0.250
+     - 0.310
+     - 0.094
+   * - N = 20, fb early 20 ps
+     - -0.021
+     - -0.141
+     - -0.062
+     - -0.310
+   * - N = 20, fb late 20 ps
+     - 0.330
+     - 0.268
+     - 0.321
+     - 0.069
+   * - Wrong signs, bench
+     - 0
+     - 0
+     - not run with it
+     - 0
+
+With the repaired reading the design as merged (attempt 4) reads no wrong
+sign at ss and tt, and correction_sign is met there. The margin at ss is
+small. A straight line through the 20 ps runs puts the balance at the pins
+19.4 ps early at N = 12 and 17.8 ps early at N = 20 at ss, against 5.4 and
+7.2 ps early at tt. Attempt 5 narrows the ss figure to about 11 ps early but
+moves the balance 10 to 14 ps late at ff, so its worst corner is only about
+5 ps better, and its loop bench was run at ss alone. The design keeps
+attempt 4. The tran10 bench on attempt 4 with the repaired reading was not
+run at ff before the CI run of this change, and the pfd testbench's
+balance and threshold, which are not those of the loop (section 8), were
+left as they are.
