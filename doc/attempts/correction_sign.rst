@@ -1100,8 +1100,10 @@ figures are the CI run on commit 30dd9c4, read again from its own
 waveforms. The tt figures are ``signoff sim signoff/satloop.toml tran10
 --corner tt`` on commit 9791f16, and the ff figures of attempt 5 are the
 same bench at ff on attempt 5's detector and flop with the repaired reading.
-The ss figures of attempt 5 are its run of section 9, averaged by the same
-rule.
+The ss figures of attempt 5 are its run of section 9, averaged over one
+ring period by a scratch script whose windows differ a little from the
+bench's (on the CI waveforms at ss, N = 12, fb early 20 ps, it gives
+-0.027 mV where the bench now gives -0.007 mV).
 
 .. list-table::
    :header-rows: 1
