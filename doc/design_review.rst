@@ -421,11 +421,16 @@ and a row that is still missed stands in ``signoff/pending``.
        as built.
      - minor
      - The flop's second data inverters are 3u/1.5u, whose load delays the
-       data most at ss, so the threshold lies within 5 ps of the balance
-       point at every corner. The pump's own balance moved early with the
-       repaired pump and still gives two wrong steps at ss.
-     - Rows correction_sign (missed at ss, four recorded attempts in
-       doc/attempts/correction_sign.rst) and retime_threshold.
+       data most at ss, so in the pfd testbench the threshold lies within
+       5 ps of the balance point at every corner. The ten-cycle bench reads
+       the pump's step averaged over one ring period, clear of the ring's
+       ripple on vp. In the ten-cycle runs at ss the pump balances about
+       19 ps early and the flop's threshold lies 11 to 16 ps late, so the
+       20 ps runs have the right sign with a few picoseconds to spare.
+     - Rows correction_sign (tran10, six recorded attempts in
+       doc/attempts/correction_sign.rst) and retime_threshold (pfd
+       testbench). A testbench with the loop's edges at the detector and
+       flop is not built yet (``retime_loop`` in ``signoff/pending``).
 
 6. Review of the repaired operating point
 =========================================

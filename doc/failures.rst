@@ -679,6 +679,42 @@ model estimate from sensitivities and device noise.
      - The second data inverters are 3u/1.5u, whose load delays the data
        most at ss. The threshold moved 9.1 ps earlier at ss and every
        decision at ss has the right sign.
+   * - dac
+     - Halving RL with twice the sink currents and twice CL lowered the
+       jitter estimate at ss only from 15.5 to 15.3 ps. More than half of
+       the vint line was noise of the sinks' shared reference (the DAC's
+       PMOS mirror, the bias mirror behind iref and the gate filter
+       resistor), which moves every sink together and does not fall with RL
+       at a fixed swing.
+     - The sink gate is filtered in a second stage, 300 kohm onto sixteen
+       MIM capacitors (about 117 pF). The estimate at ss is 13.6 ps.
+   * - dac
+     - Sixteen MOS capacitors on the sink gate held bias_startup at ss to
+       90.2 %, because the start-up follower could not charge 240 pF in
+       2 us. A 400 kohm filter onto the MOS capacitors dropped 13.6 mV (ss,
+       125 C) to 19 mV (tt) of gate leakage and narrowed the code map by 3 to
+       6 %, and onto MIM capacitors it widened the map by 2 to 3 %. Either
+       shift moved the ff lock points into bands with more Kp, and rur_n12
+       and rur_n20 at ff fell to between 16.5 and 19.5.
+     - The leaky MOS capacitors stay behind the first 100 kohm stage, the
+       second stage is MIM, and the start-up follower is four times as wide
+       and drives both stages (bias_startup 98.45 % at ss). The code map at
+       tt stays within 1.2 mV of the previous one.
+   * - pfd, retime
+     - Input inverters on ref and fb in the detector (1u/1.5u and 2u/3u)
+       moved the loop's balance at ss from about 17 to 11 ps early, but
+       took load off ref in the pfd testbench, where the flop then decided
+       27 ps earlier (retime_offset 32.8 ps at ss). With the flop's second
+       data inverters at 1u/0.5u the row held, and the balance at ff moved
+       10 to 14 ps late.
+     - Not kept. The detector and flop are as before (correction_sign
+       attempt 5).
+   * - retime
+     - A clock buffer in the flop with equal loads on its three pins put the
+       flop's threshold in the loop next to the pump's balance at ss, but the
+       loop bench at ss then settled with the timing error near -115 ps and
+       no cycle within 100 ps, as the first clock-buffer attempt did.
+     - Not kept (correction_sign attempt 6).
    * - tran10
      - On the repaired pump the ten-cycle runs at ss read a net up step with
        fb 20 ps early at N = 12 and 20 (0.26 and 0.13 mV), which put the

@@ -1151,3 +1151,10 @@ attempt 4. The tran10 bench on attempt 4 with the repaired reading was not
 run at ff before the CI run of this change, and the pfd testbench's
 balance and threshold, which are not those of the loop (section 8), were
 left as they are.
+
+With the DAC's two-stage gate filter of jitter attempt 8 merged (commit
+780fb76), ``signoff sim signoff/satloop.toml tran10`` at ss and at ff
+(schematic) reads no wrong sign. With fb 20 ps early the step is -0.010 and
+-0.026 mV at ss and -0.304 and -0.314 mV at ff (N = 12 and 20), and with fb
+20 ps late 0.327 and 0.340 mV at ss and 0.320 and 0.341 mV at ff. The ss
+margin is as small as before.
