@@ -715,6 +715,15 @@ model estimate from sensitivities and device noise.
        loop bench at ss then settled with the timing error near -115 ps and
        no cycle within 100 ps, as the first clock-buffer attempt did.
      - Not kept (correction_sign attempt 6).
+   * - CI
+     - With the DAC's second filter stage, a fresh clone took 3218 s and
+       290.8 CPU minutes (2275 s and 220.6 before). Every transient that
+       holds the DAC took 10 to 25 % more CPU time, and the settling run at
+       tt stopped after 460 CPU seconds with the timestep too small under
+       damped trapezoidal integration and ran again with the plain method.
+       The stiff nodes of the sixteen MIM capacitors (55 mohm in series in
+       the kit's model) are the likely cause, which was not measured.
+     - Not fixed (``ci_time`` in ``signoff/pending``).
    * - tran10
      - On the repaired pump the ten-cycle runs at ss read a net up step with
        fb 20 ps early at N = 12 and 20 (0.26 and 0.13 mV), which put the

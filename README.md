@@ -23,33 +23,33 @@ The ring's starving gates rest at vbp, about 0.58 V at tt from a 32u/0.26u diode
 
 ## 1. Results
 
-The table below gives every row of `signoff/satloop.toml` at each corner, as printed by one run of `bash .ci/run` on a fresh clone of commit 30dd9c4. "Schematic" means the transistor netlists with junction areas and estimated wire loads (the ring's from its floorplan), and "model" the phase-domain model fitted to them at the corner. Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information.
+The table below gives every row of `signoff/satloop.toml` at each corner, as printed by one run of `bash .ci/run` on a fresh clone of commit 371e950. "Schematic" means the transistor netlists with junction areas and estimated wire loads (the ring's from its floorplan), and "model" the phase-domain model fitted to them at the corner. Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| range_low, lowest frequency at the spine | at most 300 MHz | 61.0 MHz (80 %) | 67.1 MHz (78 %) | 100.1 MHz (67 %) | blocks, schematic |
+| range_low, lowest frequency at the spine | at most 300 MHz | 61.7 MHz (79 %) | 67.2 MHz (78 %) | 101.8 MHz (66 %) | blocks, schematic |
 | range_high, highest frequency at the spine | at least 500 MHz | 1136 MHz (127 %) | 1005 MHz (101 %) | 1296 MHz (159 %) | blocks, schematic |
 | range_high_cold, ss at 1.14 V and -40 C | at least 500 MHz | | 540 MHz (8 %) | | blocks, schematic |
-| band_overlap, smallest overlap of adjacent bands | at least 10 % | 53.2 % | 36.3 % | 68.3 % | blocks, schematic |
-| ripple_tie, TIE under a 20 mV, 100 MHz square | at most 25 ps | 15.7 ps (37 %) | 19.0 ps (24 %) | 12.5 ps (50 %) | blocks, schematic |
-| ripple_tie_stretch | at most 12 ps (stretch) | 15.7 ps | 19.0 ps | 12.5 ps | missed, gates nothing |
+| band_overlap, smallest overlap of adjacent bands | at least 10 % | 52.6 % | 35.8 % | 67.7 % | blocks, schematic |
+| ripple_tie, TIE under a 20 mV, 100 MHz square | at most 25 ps | 15.3 ps (39 %) | 19.1 ps (24 %) | 12.2 ps (51 %) | blocks, schematic |
+| ripple_tie_stretch | at most 12 ps (stretch) | 15.3 ps | 19.1 ps | 12.2 ps | missed, gates nothing |
 | divider_headroom, divider's top above the ring's | at least 0 % | 25 % or more | 25 % or more | 25 % or more | blocks, schematic (the search stops at 1.25 times the ring's top) |
-| bias_startup, bias quantity farthest from its operating value 2 us after a 1 us ramp | 95 to 105 % | 99.70 % (vbn) | 97.87 % (vbn) | 101.99 % (vbn) | blocks, schematic (97.19 % at ss, -40 C) |
-| pm_n12, phase margin at N = 12 | at least 45 deg | 75.4 deg (68 %) | 80.5 deg (79 %) | 76.3 deg (70 %) | model, fitted at the corner |
+| bias_startup, bias quantity farthest from its operating value 2 us after a 1 us ramp | 95 to 105 % | 100.20 % (vbp) | 98.45 % | 102.19 % | blocks, schematic (99.20 % at ss, -40 C) |
+| pm_n12, phase margin at N = 12 | at least 45 deg | 75.4 deg (68 %) | 80.5 deg (79 %) | 76.2 deg (69 %) | model, fitted at the corner |
 | pm_n20, phase margin at N = 20 | at least 45 deg | 76.3 deg (70 %) | 80.2 deg (78 %) | 76.5 deg (70 %) | model |
-| rur_n12, reference to unity-gain ratio at N = 12 | at least 20 | 22.5 (13 %) | 42.2 (111 %) | 22.1 (10 %) | model |
+| rur_n12, reference to unity-gain ratio at N = 12 | at least 20 | 22.5 (12 %) | 42.1 (111 %) | 22.0 (10 %) | model |
 | rur_n20, reference to unity-gain ratio at N = 20 | at least 20 | 24.1 (20 %) | 40.8 (104 %) | 22.4 (12 %) | model |
-| relock, N = 12 to 20 at clk_out | at most 10 us | 22.0 us, missed | 24.0 us, missed | 14.6 us, missed | model with the logic in Icarus |
-| jitter, 10 kHz to 12.5 MHz at 500 MHz | at most 15 ps at ss | (11.0 ps) | 15.5 ps, missed | (10.4 ps) | model estimate from sensitivities and device noise (section 4.3) |
-| jitter_stretch | at most 12 ps (stretch) | 11.0 ps | 15.5 ps | 10.4 ps | missed at ss, gates nothing |
+| relock, N = 12 to 20 at clk_out | at most 10 us | 14.0 us, missed | 24.2 us, missed | 21.1 us, missed | model with the logic in Icarus |
+| jitter, 10 kHz to 12.5 MHz at 500 MHz | at most 15 ps at ss | (9.3 ps) | 13.6 ps (9 %) | (7.9 ps) | model estimate from sensitivities and device noise (section 4.3) |
+| jitter_stretch | at most 12 ps (stretch) | 9.3 ps | 13.6 ps | 7.9 ps | missed at ss, gates nothing |
 | pump_mismatch, 20 fixed-seed samples at tt | at most 5 % | 2.27 % worst (55 %) | | | pump, schematic |
 | pump_mismatch_corners, nominal devices | at most 5 % | 1.24 % (75 %) | 1.71 % (66 %) | 1.25 % (75 %) | pump, schematic |
-| dac_monotonic, least fine step over 20 samples | at least -0.5 LSB | -0.087 LSB worst | | | dac, schematic |
-| lock_typical and lock_corners, cycles within 100 ps at the end | at least 50 | 169 | 83 | 56 (12 %) | loop, schematic blocks with behavioural oscillator and dividers |
-| model_agreement, largest gap as a share of the step | at most 20 % | 5.4 % | 7.5 % | 7.1 % | loop, model against that run |
+| dac_monotonic, least fine step over 20 samples | at least -0.5 LSB | -0.024 LSB worst | | | dac, schematic |
+| lock_typical and lock_corners, cycles within 100 ps at the end | at least 50 | 120 | 86 | 115 | loop, schematic blocks with behavioural oscillator and dividers |
+| model_agreement, largest gap as a share of the step | at most 20 % | 5.2 % | 8.2 % | 7.3 % | loop, model against that run |
 | count_right, cycles whose ring count is not N | 0 | 0 | 0 | 0 | tran10, schematic |
-| correction_sign, runs with a wrong pump or decision sign | 0 | 0 | 2, missed | 0 | tran10, schematic |
-| power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 4.10 mW (85 %) | (4.02 mW) | (4.39 mW) | tran10, its ten-cycle run in lock at N = 20, schematic |
+| correction_sign, runs with a wrong pump or decision sign | 0 | 0 | 0 | 0 | tran10, schematic (the pump's step averaged over one ring period; at ss the 20 ps early runs read -0.010 and -0.026 mV, a small margin) |
+| power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 4.45 mW (84 %) | (4.30 mW) | (4.81 mW) | tran10, its ten-cycle run in lock at N = 20, schematic |
 | logic_bench, failed checks | 0 | 1, missed | | | logic, RTL around the model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
 | pfd_reset_pulse | 150 to 300 ps | 204.0 ps | 272.9 ps | 159.3 ps | pfd, schematic |
@@ -62,21 +62,21 @@ The model bench prints the margin, the reference ratio and the crossover over th
 
 | N | tt: pm, ratio, crossover / zero | ss | ff |
 |---|---|---|---|
-| 12 | 75.4 deg, 22.5, 20.4 | 80.5 deg, 42.2, 7.4 | 76.3 deg, 22.1, 15.7 |
-| 13 | 76.2 deg, 23.9, 16.9 | 80.8 deg, 47.1, 8.6 | 75.1 deg, 20.3, 19.1 |
-| 14 | 77.3 deg, 26.1, 14.2 | 80.5 deg, 43.0, 7.1 | 76.1 deg, 21.7, 16.7 |
-| 15 | 76.2 deg, 23.9, 16.8 | 80.8 deg, 47.6, 8.2 | 75.0 deg, 20.1, 19.6 |
-| 16 | 77.4 deg, 26.4, 13.6 | 80.6 deg, 43.9, 9.5 | 76.0 deg, 21.7, 16.8 |
-| 17 | 76.5 deg, 24.4, 15.8 | 80.2 deg, 40.8, 7.5 | 75.1 deg, 20.2, 19.3 |
-| 18 | 75.5 deg, 22.7, 18.2 | 80.7 deg, 46.1, 8.4 | 76.3 deg, 22.1, 16.3 |
-| 19 | 77.0 deg, 25.5, 14.6 | 80.5 deg, 43.1, 6.6 | 75.4 deg, 20.7, 18.5 |
-| 20 | 76.3 deg, 24.1, 17.0 | 80.2 deg, 40.8, 7.7 | 76.5 deg, 22.4, 15.5 |
+| 12 | 75.4 deg, 22.5, 20.7 | 80.5 deg, 42.1, 7.5 | 76.2 deg, 22.0, 15.9 |
+| 13 | 76.2 deg, 23.9, 17.1 | 80.9 deg, 47.1, 8.7 | 75.1 deg, 20.3, 19.4 |
+| 14 | 77.3 deg, 26.1, 14.3 | 80.5 deg, 43.0, 7.1 | 76.1 deg, 21.7, 17.0 |
+| 15 | 76.2 deg, 23.9, 16.9 | 80.8 deg, 47.6, 8.3 | 75.0 deg, 20.1, 19.9 |
+| 16 | 77.4 deg, 26.4, 13.8 | 80.6 deg, 43.9, 9.5 | 76.1 deg, 21.7, 17.0 |
+| 17 | 76.5 deg, 24.4, 16.0 | 80.2 deg, 40.8, 7.5 | 75.1 deg, 20.2, 19.6 |
+| 18 | 75.5 deg, 22.7, 18.4 | 80.7 deg, 46.1, 8.5 | 76.3 deg, 22.1, 16.6 |
+| 19 | 77.0 deg, 25.5, 14.7 | 80.5 deg, 43.1, 6.7 | 75.4 deg, 20.7, 18.8 |
+| 20 | 76.3 deg, 24.1, 17.1 | 80.2 deg, 40.8, 7.8 | 76.5 deg, 22.4, 15.8 |
 
 At ff the ratio at N = 13, 15 and 17 lies within 1.5 % of 20. Those N are not rows of the specification, but they leave the fast corner no room for a wider loop. Over the pump's whole window, vbp plus and minus Icp Rp, the same run gives ratios of 9.6 and 9.9 at tt, 20.1 and 19.2 at ss and 7.2 and 7.3 at ff (N = 12 and 20), with margins of 49 to 65 degrees (`kp_window` in `signoff/pending`). Kp at the lock points is 3.3 times the first build's at tt (479 against 146 MHz/V at N = 12 in band 6), but only 2.8 to 2.9 times at ss (322 against 112 MHz/V), because vbp was raised to 0.58 V at tt to hold the ratio at tt and ff. vbp reads 0.584 V at tt, 0.655 V at ss, 0.538 V at ff and 0.606 V at ss, -40 C.
 
 The logic_setup, logic_hold and logic_route rows wait for the logic's OpenROAD flow, which is not built yet.
 
-The settling run at tt starts at N = 20 with the fine code 5 LSB off and fb 2 ns late, and settles its code at cycle 304 in the run above. Its transient, transistors against the model, was drawn from that run's trajectory by `benches/plot_lock.py` (`make lock` runs the bench and draws it).
+The settling run at tt starts at N = 20 with the fine code 5 LSB off and fb 2 ns late, and settles its code at cycle 256 in the run above. Its transient, transistors against the model, was drawn from that run's trajectory by `benches/plot_lock.py` (`make lock` runs the bench and draws it).
 
 ![Settling run at the typical corner](doc/img/lock_transient.png)
 
@@ -89,7 +89,7 @@ make lock
 make test
 ```
 
-`bash .ci/run` installs the Python packages, runs the tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. A run on a fresh clone of commit 8e7dc67 with an empty HOME ended SIGNOFF OPEN and took 2275 s of wall time and 220.6 CPU minutes on 8 cores: the spec check 1714 s and the faults 512 s. It printed the same row figures as the run of section 1 (commit 30dd9c4, the same netlists, benches and logic, 2116 s and 224 CPU minutes). That is within the 45 minutes and 250 CPU minutes set for this release, but over the 30 minutes and 200 CPU minutes that the specification aims at, so `ci_time` stays in `signoff/pending`. By the benches' own CPU figures in the run of 8e7dc67, `tran10` took 1170, 1074 and 1205 CPU seconds at tt, ss and ff, `loop` 899, 908 and 622, `model` 356, 355 and 385, `blocks` 479, 467 and 500, with 566 for its copy at ss and -40 C (range_high_cold), and `spine` about 250 a corner. Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
+`bash .ci/run` installs the Python packages, runs the tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. A run on a fresh clone of commit 371e950 with an empty HOME ended SIGNOFF OPEN and took 3218 s of wall time and 290.8 CPU minutes on 8 cores: the spec check 2538 s and the faults 618 s. That is over the 45 minutes and 250 CPU minutes set for this release (the run on commit 8e7dc67 took 2275 s and 220.6 CPU minutes), and over the 30 minutes and 200 CPU minutes that the specification aims at, so `ci_time` stays in `signoff/pending`. By the benches' own CPU figures, `tran10` took 1425, 1287 and 1507 CPU seconds at tt, ss and ff, `loop` 1527, 1217 and 1055, `model` 400, 392 and 447, `blocks` 578, 565 and 602, with 718 for its copy at ss and -40 C, and `logic` 122. Every transient that holds the DAC takes 10 to 25 % more CPU time since the DAC's sink gate gained its second filter stage on sixteen MIM capacitors, and the settling run at tt stopped at 460 CPU seconds with the timestep too small under damped trapezoidal integration and ran again with the plain method (955 CPU seconds), which sets the spec check's wall time. Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
 
 The `blocks` and `model` benches find their own coarse level and codes and share no results. Run alone at tt on the design before this release, the two took 464 and 246 CPU seconds, against 822 to 904 for the single bench they replace, and printed the same row figures. `tran10` simulates the ring's start once for each N, saves its node voltages at 27 ns, and starts every run of that N whose first edge comes later from there. Run alone at tt on that design it took 1206 CPU seconds against 1535 before, with every count, sign and charge as before.
 
