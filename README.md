@@ -154,15 +154,15 @@ The specification's ranges allow four crossings beyond the sign-off corners. `ma
 | Figure | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | ss, bcs passives | ff, wcs passives |
 |---|---|---|---|---|
 | band 0 at its fastest codes | 540 MHz | 1942 MHz | 1389 MHz | 1544 MHz |
-| band 7 at its slowest codes | 17.7 MHz | 351 MHz (misses 300 MHz) | 61.6 MHz | 46.6 MHz |
+| band 7 at its slowest codes | 17.8 MHz | 351 MHz (misses 300 MHz) | 61.6 MHz | 46.6 MHz |
 | vring at code 0 | 0.737 V | 0.715 V | 0.798 V | 0.774 V |
-| ripple TIE | 30.3 ps (misses 25 ps) | not reached | 19.7 ps | 12.7 ps |
+| ripple TIE | 30.2 ps (misses 25 ps) | not reached | 19.7 ps | 12.7 ps |
 | PFD reset pulse | 260.6 ps (pfd bench on commit 594edcb) | 197.9 ps | 269.0 ps | 161.8 ps |
 | retime threshold from balance | 4.7 ps (pfd bench on commit 594edcb) | 1.6 ps | 57.8 ps (misses 20 ps) | 4.7 ps |
 | pump mismatch over its window | 4.15 % (earlier) | 28.6 % (misses 5 %) | 137 % (misses 5 %) | 2.43 % |
 | DAC least step | -0.009 LSB (earlier) | -0.043 LSB | -0.008 LSB | not run |
 | spine duty, highest | 55.7 % (earlier, misses 55 %) | 50.8 % | 51.6 % | not run |
-| bias start-up | 97.19 % | 99.91 % (one-sided figure) | 99.96 % (one-sided figure) | 99.63 % (one-sided figure) |
+| bias start-up | 99.20 % | 99.91 % (one-sided figure) | 99.96 % (one-sided figure) | 99.63 % (one-sided figure) |
 
 At ff, 1.14 V and 125 C the isolated follower keeps vring within about 80 mV of vint, so band 7 could not reach down to 300 MHz. At ss, 1.14 V and -40 C the model bench (one run on commit dbb1730, with a 36u vbp diode) put the N = 20 lock point near the top of band 0, where Kp is about 1.7 GHz/V, and read a reference ratio of 13 at N = 20. The margin and ratio rows are judged at tt, ss and ff only, but this crossing is the loop's worst case. The misses stand in `signoff/pending` under `crossings`.
 
