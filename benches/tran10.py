@@ -239,16 +239,6 @@ def run_case(env, codes, n, offset, fb_first, state=None):
     return analyse_offset(t, v, env["vdd"], offset, n)
 
 
-def window_mean(t, y, start, stop):
-    """Time average of y over [start, stop], the ends interpolated."""
-    if start < t[0] or stop > t[-1] or stop <= start:
-        raise spicerun.SimulationError("the run does not cover %.4g to %.4g s" % (start, stop))
-    inside = (t > start) & (t < stop)
-    times = np.concatenate([[start], t[inside], [stop]])
-    values = np.concatenate([[np.interp(start, t, y)], y[inside], [np.interp(stop, t, y)]])
-    return float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2 / (stop - start))
-
-
 def charge_step(t, vp_vbp, first, last, period):
     """Step of vp - vbp across the first pump pulse (V), proportional to its net charge.
 
@@ -266,9 +256,13 @@ def charge_step(t, vp_vbp, first, last, period):
     before = first - 0.2e-9
     after = last + 1e-9
     earlier = before - 2e-9
-    level = window_mean(t, vp_vbp, before - period, before)
-    slope = (level - window_mean(t, vp_vbp, earlier - period, earlier)) / 2e-9
-    settled = window_mean(t, vp_vbp, after, after + period)
+    try:
+        level = waveform.window_mean(t, vp_vbp, before - period, before)
+        trend = waveform.window_mean(t, vp_vbp, earlier - period, earlier)
+        settled = waveform.window_mean(t, vp_vbp, after, after + period)
+    except ValueError as error:
+        raise spicerun.SimulationError("the run does not cover the first pump pulse: %s" % error) from None
+    slope = (level - trend) / 2e-9
     return settled - level - slope * (after - before + period)
 
 

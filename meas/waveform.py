@@ -192,6 +192,21 @@ def cycle_counts(ref_edges, clk_edges):
     return np.diff(np.searchsorted(clk_edges, ref_edges, side="left"))
 
 
+def window_mean(t, y, t0, t1):
+    """Trapezoidal mean of y over [t0, t1], the window's ends interpolated."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.size < 2 or t.shape != y.shape:
+        raise ValueError("a mean needs matching time and value arrays")
+    if not (t[0] <= t0 < t1 <= t[-1]):
+        raise ValueError(f"window [{t0}, {t1}] lies outside the data [{t[0]}, {t[-1]}]")
+
+    inside = (t > t0) & (t < t1)
+    window_t = np.concatenate(([t0], t[inside], [t1]))
+    window_y = np.interp(window_t, t, y)
+    return float(np.sum(0.5 * (window_y[1:] + window_y[:-1]) * np.diff(window_t)) / (t1 - t0))
+
+
 def average_power(t, i_supply, vdd, t0, t1):
     """Power delivered by a supply source over [t0, t1], trapezoidal mean.
 
@@ -199,18 +214,7 @@ def average_power(t, i_supply, vdd, t0, t1):
     node through the source, so it is negative while the source delivers.
     The power is therefore -vdd times the mean of that current.
     """
-    t = np.asarray(t, dtype=float)
-    i_supply = np.asarray(i_supply, dtype=float)
-    if t.size < 2 or t.shape != i_supply.shape:
-        raise ValueError("power needs matching time and current arrays")
-    if not (t[0] <= t0 < t1 <= t[-1]):
-        raise ValueError(f"window [{t0}, {t1}] lies outside the data [{t[0]}, {t[-1]}]")
-
-    inside = (t > t0) & (t < t1)
-    window_t = np.concatenate(([t0], t[inside], [t1]))
-    window_i = np.interp(window_t, t, i_supply)
-    charge = np.sum(0.5 * (window_i[1:] + window_i[:-1]) * np.diff(window_t))
-    return -vdd * charge / (t1 - t0)
+    return -vdd * window_mean(t, i_supply, t0, t1)
 
 
 def worst(values, key=abs):

@@ -201,3 +201,17 @@ def test_read_wrdata_refuses_wrong_names_and_missing_file(tmp_path):
         waveform.read_wrdata(CASES / "wrdata_single_bare.txt", ["v(a)", "v(b)", "v(c)"])
     with pytest.raises(FileNotFoundError):
         waveform.read_wrdata(tmp_path / "absent.txt", ["v(a)"])
+
+
+def test_window_mean_of_a_known_signal():
+    t = np.array([0.0, 1.0, 3.0, 4.0])
+    y = np.array([0.0, 2.0, 2.0, 0.0])
+    assert waveform.window_mean(t, y, 0.0, 4.0) == pytest.approx(1.5)
+    assert waveform.window_mean(t, y, 0.5, 1.0) == pytest.approx(1.5)
+    assert waveform.window_mean(t, -y, 0.0, 4.0) == pytest.approx(-1.5)
+    with pytest.raises(ValueError):
+        waveform.window_mean(t, y, -0.1, 1.0)
+    with pytest.raises(ValueError):
+        waveform.window_mean(t, y, 2.0, 2.0)
+    with pytest.raises(ValueError):
+        waveform.window_mean(t, y[:3], 0.0, 1.0)

@@ -222,17 +222,6 @@ def test_charge_step_window_is_the_ring_period():
     assert half < 0
 
 
-def test_window_mean_of_a_known_signal():
-    t = np.array([0.0, 1.0, 3.0, 4.0])
-    y = np.array([0.0, 2.0, 2.0, 0.0])
-    assert tran10.window_mean(t, y, 0.0, 4.0) == pytest.approx(1.5)
-    assert tran10.window_mean(t, y, 0.5, 1.0) == pytest.approx(1.5)
-    with pytest.raises(spicerun.SimulationError):
-        tran10.window_mean(t, y, -0.1, 1.0)
-    with pytest.raises(spicerun.SimulationError):
-        tran10.window_mean(t, y, 2.0, 2.0)
-
-
 def test_lock_step_is_fifty_steps_a_ring_cycle():
     assert tran10.lock_step(20) == pytest.approx(40e-12, rel=1e-9)
     assert tran10.lock_step(12) == pytest.approx(1 / 300e6 / 50, rel=1e-9)
