@@ -717,8 +717,9 @@ model estimate from sensitivities and device noise.
      - Not kept (correction_sign attempt 6).
    * - CI
      - With the DAC's second filter stage, a fresh clone took 3218 s and
-       290.8 CPU minutes (2275 s and 220.6 before). Every transient that
-       holds the DAC took 10 to 25 % more CPU time, and the settling run at
+       290.8 CPU minutes (2275 s and 220.6 before), and a second clone with
+       the same netlists 2671 s and 247.8. Every transient that holds the DAC
+       took more CPU time, and the settling run at
        tt stopped after 460 CPU seconds with the timestep too small under
        damped trapezoidal integration and ran again with the plain method.
        The stiff nodes of the sixteen MIM capacitors (55 mohm in series in

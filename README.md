@@ -89,7 +89,7 @@ make lock
 make test
 ```
 
-`bash .ci/run` installs the Python packages, runs the tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. A run on a fresh clone of commit 371e950 with an empty HOME ended SIGNOFF OPEN and took 3218 s of wall time and 290.8 CPU minutes on 8 cores: the spec check 2538 s and the faults 618 s. That is over the 45 minutes and 250 CPU minutes set for this release (the run on commit 8e7dc67 took 2275 s and 220.6 CPU minutes), and over the 30 minutes and 200 CPU minutes that the specification aims at, so `ci_time` stays in `signoff/pending`. By the benches' own CPU figures, `tran10` took 1425, 1287 and 1507 CPU seconds at tt, ss and ff, `loop` 1527, 1217 and 1055, `model` 400, 392 and 447, `blocks` 578, 565 and 602, with 718 for its copy at ss and -40 C, and `logic` 122. Every transient that holds the DAC takes 10 to 25 % more CPU time since the DAC's sink gate gained its second filter stage on sixteen MIM capacitors, and the settling run at tt stopped at 460 CPU seconds with the timestep too small under damped trapezoidal integration and ran again with the plain method (955 CPU seconds), which sets the spec check's wall time. Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
+`bash .ci/run` installs the Python packages, runs the tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. A run on a fresh clone of commit 4fea0e0 with an empty HOME ended SIGNOFF OPEN and took 2671 s of wall time and 247.8 CPU minutes on 8 cores: the spec check 2106 s and the faults 512 s. It printed the same row figures as the run of section 1 (commit 371e950, the same netlists and benches), which took 3218 s and 290.8 CPU minutes on the same machine. Both runs are close to or over the 45 minutes and 250 CPU minutes set for this release, and over the 30 minutes and 200 CPU minutes that the specification aims at, so `ci_time` stays in `signoff/pending`. By the benches' own CPU figures in the run of 4fea0e0, `tran10` took 1252, 1161 and 1288 CPU seconds at tt, ss and ff, `loop` 1195, 968 and 855, `model` 402, 394 and 442, `blocks` 544, 527 and 569, with 640 for its copy at ss and -40 C, and `logic` 101. Every transient that holds the DAC takes more CPU time since the DAC's sink gate gained its second filter stage on sixteen MIM capacitors, and in both runs the settling run at tt stopped with the timestep too small under damped trapezoidal integration and ran again with the plain method, which sets the spec check's wall time. Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
 
 The `blocks` and `model` benches find their own coarse level and codes and share no results. Run alone at tt on the design before this release, the two took 464 and 246 CPU seconds, against 822 to 904 for the single bench they replace, and printed the same row figures. `tran10` simulates the ring's start once for each N, saves its node voltages at 27 ns, and starts every run of that N whose first edge comes later from there. Run alone at tt on that design it took 1206 CPU seconds against 1535 before, with every count, sign and charge as before.
 
