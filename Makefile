@@ -6,10 +6,20 @@ CONFIG  := signoff/satloop.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/satloop.sim
 
-.PHONY: deps test lock signoff sizing blocks model tran10 timing-run loop-full crossing logic relock relock-all crossings block-crossings sizing-corners noise-plot clean
+.PHONY: deps test layout lock signoff sizing blocks model tran10 timing-run loop-full crossing logic relock relock-all crossings block-crossings sizing-corners noise-plot clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
+
+# ------------------------------------------------------------------------------
+# layout
+# ------------------------------------------------------------------------------
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout: build/gds/ring.gds
+
+build/gds/ring.gds: layout/ring.py
+	$(KLAYOUT_PYTHON) layout/ring.py $@
 
 # ------------------------------------------------------------------------------
 # tests and sign-off

@@ -3,23 +3,8 @@
 * ==============================================================================
 * Junctions: ng=1 as=ad=w*0.34u ps=pd=2*(w+0.34u); ng>1 is the per-finger rule
 * times ng, so as=ad=w*0.34u ps=pd=2*(w+ng*0.34u).
-* Wire load: every net inside a subcircuit carries Cw_<net> <net> vss, the sum
-* of the terms below with lengths and counts from the ring floorplan (Ring
-* floorplan, section 2). Values are the nominal ones of the kit's Magic
-* extraction rules (IHP SG13G2 Magic technology file, extract section, style
-* ngspice), with pad sizes at the minimum of its drc section.
-*   Metal2 route, 0.4 um, Metal1 below, neighbours 1 um away   0.21 fF/um
-*   via stack Metal1 to TopMetal1 with landing pads            0.60 fF each
-*   via stack Metal1 to Metal4 under a MIM bottom plate        0.20 fF each
-*   Metal3 thermometer line crossing a Metal2 ring node        0.06 fF each
-*   Metal1 finger straps, neighbours of another net, l=0.13u   0.114 fF/um
-*   Metal1 finger straps, neighbours of another net, l=0.26u   0.075 fF/um
-*   Metal5 bottom plate to substrate                           7.1 aF/um2, 27.5 aF/um
-* The TopMetal1 landing on a MIM top plate couples to that segment's bottom
-* plate by 0.066 fF/um of its edge, so it is written from the ring node to the
-* plate (Cw_top<k>) rather than to vss.
-* The sidewall between finger straps of two nets is counted once, on the net
-* the floorplan's table names.
+* Wire loads come from the extraction of the drawn ring, so no net
+* here carries an estimate.
 
 * ==============================================================================
 * Logic gates for the band decoder
@@ -34,7 +19,6 @@ XMpa    y      a      vdd    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u
 XMpb    y      b      vdd    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  $ static logic
 XMna    y      a      mid    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
 XMnb    mid    b      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
-Cw_mid  mid    vss    {5*0.21f}
 .ends ring_nand2
 
 .subckt ring_nand3 a b c y vdd vss
@@ -44,8 +28,6 @@ XMpc    y      c      vdd    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u
 XMna    y      a      mid1   vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
 XMnb    mid1   b      mid2   vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
 XMnc    mid2   c      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
-Cw_mid1 mid1   vss    {5*0.21f}
-Cw_mid2 mid2   vss    {5*0.21f}
 .ends ring_nand3
 
 .subckt ring_nor2 a b y vdd vss
@@ -53,7 +35,6 @@ XMpa    mid    a      vdd    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u
 XMpb    y      b      mid    vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u*0.34u} ps={2*(1u+0.34u)} pd={2*(1u+0.34u)}  $ static logic
 XMna    y      a      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
 XMnb    y      b      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
-Cw_mid  mid    vss    {5*0.21f}
 .ends ring_nor2
 
 .subckt ring_nor3 a b c y vdd vss
@@ -63,8 +44,6 @@ XMpc    y      c      mid2   vdd  sg13_lv_pmos w=1u l=0.13u as={1u*0.34u} ad={1u
 XMna    y      a      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
 XMnb    y      b      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
 XMnc    y      c      vss    vss  sg13_lv_nmos w=0.5u l=0.13u as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static logic
-Cw_mid1 mid1   vss    {5*0.21f}
-Cw_mid2 mid2   vss    {5*0.21f}
 .ends ring_nor3
 
 * ==============================================================================
@@ -90,14 +69,6 @@ Xt5     bn2 nor01 t5   vdd vss ring_nor2
 Xt6     bn2 bn1 t6     vdd vss ring_nor2
 Xt7     bn2 bn1 bn0 t7 vdd vss ring_nor3
 
-* wire load
-Cw_bn0    bn0    vss    {5*0.21f}
-Cw_bn1    bn1    vss    {5*0.21f}
-Cw_bn2    bn2    vss    {5*0.21f}
-Cw_b0     b0     vss    {5*0.21f}
-Cw_b1     b1     vss    {5*0.21f}
-Cw_nand01 nand01 vss    {5*0.21f}
-Cw_nor01  nor01  vss    {5*0.21f}
 .ends ring_decode
 
 * ==============================================================================
@@ -109,8 +80,6 @@ Cw_nor01  nor01  vss    {5*0.21f}
 XMp     out    in     vring  vring sg13_lv_pmos w=75u l=0.13u ng=15 as={75u*0.34u} ad={75u*0.34u} ps={2*(75u+15*0.34u)} pd={2*(75u+15*0.34u)}  $ unstarved, sized against the starved fall
 XMn     out    in     foot   vss  sg13_lv_nmos w=54u l=0.13u ng=11 as={54u*0.34u} ad={54u*0.34u} ps={2*(54u+11*0.34u)} pd={2*(54u+11*0.34u)}  $ pull-down, 5 um fingers
 XMs     foot   vp     vss    vss  sg13_lv_nmos w=44u l=0.26u ng=8 as={44u*0.34u} ad={44u*0.34u} ps={2*(44u+8*0.34u)} pd={2*(44u+8*0.34u)}  $ 2x min L: flicker; width sets band 0 at ss, -40 C
-Cw_foot foot   vss    {11*0.21f + 11*4.91*0.114f + 8*5.5*0.075f}
-Cw_out  out    vss    {15*5*0.114f}
 .ends ring_stage
 
 * ==============================================================================
@@ -133,21 +102,6 @@ XMsw5   plate5 t5     vss    vss  sg13_lv_nmos w=8.5u l=0.13u as={8.5u*0.34u} ad
 XMsw6   plate6 t6     vss    vss  sg13_lv_nmos w=9.5u l=0.13u as={9.5u*0.34u} ad={9.5u*0.34u} ps={2*(9.5u+0.34u)} pd={2*(9.5u+0.34u)}  $ Ron C under 40 ps
 XMsw7   plate7 t7     vss    vss  sg13_lv_nmos w=11u l=0.13u ng=2 as={11u*0.34u} ad={11u*0.34u} ps={2*(11u+2*0.34u)} pd={2*(11u+2*0.34u)}  $ Ron C under 40 ps, two fingers
 
-* wire load
-Cw_plate1 plate1 vss    {5*0.21f + 0.20f + 1.26f}
-Cw_plate2 plate2 vss    {5*0.21f + 0.20f + 1.36f}
-Cw_plate3 plate3 vss    {5*0.21f + 0.20f + 1.48f}
-Cw_plate4 plate4 vss    {5*0.21f + 0.20f + 1.61f}
-Cw_plate5 plate5 vss    {5*0.21f + 0.20f + 1.76f}
-Cw_plate6 plate6 vss    {5*0.21f + 0.20f + 1.92f}
-Cw_plate7 plate7 vss    {5*0.21f + 0.20f + 2.11f}
-Cw_top1   node   plate1 {4*6.43*0.066f}
-Cw_top2   node   plate2 {4*6.89*0.066f}
-Cw_top3   node   plate3 {4*7.42*0.066f}
-Cw_top4   node   plate4 {4*7.97*0.066f}
-Cw_top5   node   plate5 {4*8.57*0.066f}
-Cw_top6   node   plate6 {4*9.23*0.066f}
-Cw_top7   node   plate7 {4*9.93*0.066f}
 .ends ring_bank
 
 * ==============================================================================
@@ -204,16 +158,4 @@ Xb1     n1   t1 t2 t3 t4 t5 t6 t7 vss ring_bank
 Xb2     n2   t1 t2 t3 t4 t5 t6 t7 vss ring_bank
 Xb3     out  t1 t2 t3 t4 t5 t6 t7 vss ring_bank
 
-* wire load
-Cw_vfol   vfol   vss    {40*0.21f}
-Cw_out    out    vss    {150*0.21f + 7*0.60f + 7*0.06f}
-Cw_n1     n1     vss    {100*0.21f + 7*0.60f + 7*0.06f}
-Cw_n2     n2     vss    {100*0.21f + 7*0.60f + 7*0.06f}
-Cw_t1     t1     vss    {130*0.21f + 3*0.06f}
-Cw_t2     t2     vss    {122*0.21f + 3*0.06f}
-Cw_t3     t3     vss    {113*0.21f + 3*0.06f}
-Cw_t4     t4     vss    {103*0.21f + 3*0.06f}
-Cw_t5     t5     vss    {94*0.21f + 3*0.06f}
-Cw_t6     t6     vss    {83*0.21f + 3*0.06f}
-Cw_t7     t7     vss    {72*0.21f + 3*0.06f}
 .ends ring
