@@ -9,7 +9,9 @@ tens of nanoseconds a frequency takes."""
 
 import math
 import os
+import re
 from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
 
 import spicerun
 from meas import waveform
@@ -71,7 +73,7 @@ def ring_deck(env, band, vint, vp, name, window=WINDOW, step=20e-12):
              "vvint vint 0 %.6f" % vint,
              "vvp vp 0 %.6f" % vp,
              "vlow low 0 0",
-             "xring vint vp b0 b1 b2 ring_out vring vdd 0 ring",
+             "xring vint vp b0 b1 b2 ring_out vring vdd 0 %s" % env.get("ring_cell", "ring"),
              "xlvl ring_out clk_int vdd 0 lvlshift",
              "xbuf clk_int vdd clk_out vdd 0 buffer",
              "xpre clk_int low pre_out vdd 0 prescaler",
@@ -171,6 +173,24 @@ def measure(env, points, name, need_frequency=True, window=WINDOW):
         return result
 
     return run_points(one, list(enumerate(zip(points, levels))))
+
+
+def with_schematic_ring(env, schematic):
+    """env with the ring's schematic beside the cells, as cell sch_ring.
+
+    The sign-off netlist holds the drawn ring's extraction under the name
+    ring, so the schematic's subcircuits are renamed to sit beside it.
+    """
+    text = Path(schematic).read_text()
+    text = re.sub(r"\b(ring(?:_\w+)?)\b(?=\s|$)",
+                  lambda m: "sch_" + m.group(1) if m.group(1) in subcircuit_names(text) else m.group(1), text)
+    path = Path(env["SIGNOFF_DIR"]) / "cells_schematic_ring.spice"
+    path.write_text(Path(env["SIGNOFF_NETLIST"]).read_text() + "\n" + text)
+    return dict(env, SIGNOFF_NETLIST=str(path), ring_cell="sch_ring")
+
+
+def subcircuit_names(text):
+    return set(re.findall(r"^\.subckt\s+(\S+)", text, re.M | re.I))
 
 
 # ------------------------------------------------------------------------------

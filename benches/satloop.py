@@ -84,6 +84,13 @@ def range_figures(env):
     say("f_b7_slow_mhz", slow["f_mhz"])
     say("f_max_mhz", fast["f_mhz"])
     say("f_min_mhz", slow["f_mhz"])
+
+    # the same two points on the ring's schematic, against its extraction
+    schematic = oscillator.with_schematic_ring(env, ROOT / "spice" / "ring.sp")
+    for tag, point in (("b0", fast), ("b7", slow)):
+        bare = oscillator.ring_point(schematic, point["band"], point["vint_v"], point["vp_v"], "range_schematic_" + tag)
+        say("f_%s_schematic_mhz" % tag, bare["f_mhz"])
+        say("ring_extracted_ratio_%s" % tag, point["f_mhz"] / bare["f_mhz"])
     return fast
 
 
