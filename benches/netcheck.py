@@ -10,6 +10,7 @@ import json
 import operator
 import os
 import re
+import tomllib
 from pathlib import Path
 
 KIT_DEVICES = {"sg13_lv_nmos", "sg13_lv_pmos", "rppd", "cap_cmim", "isolbox"}
@@ -84,9 +85,14 @@ def instance_target(line):
     return words[-1].lower() if words else ""
 
 
-def check_transistor_level(netlist_text, cells):
-    """Each named cell, and all it calls, holds only kit devices and wire loads."""
+def check_transistor_level(netlist_text, cells, extracted=()):
+    """Each named cell, and all it calls, holds only kit devices and wire loads.
+
+    The cells in extracted come from a drawn layout, whose wire loads are the
+    extraction's own capacitors under any name.
+    """
     defined = subcircuits(netlist_text)
+    extracted = {cell.lower() for cell in extracted}
     findings = []
     for cell in cells:
         if cell.lower() not in defined:
@@ -98,7 +104,7 @@ def check_transistor_level(netlist_text, cells):
                 target = instance_target(line)
                 if target not in KIT_DEVICES and target not in defined:
                     findings.append("%s: %s calls %s, neither a kit device nor a cell" % (name, line.split()[0], target))
-            elif kind == "c" and WIRE_LOAD.match(line.split()[0]):
+            elif kind == "c" and (WIRE_LOAD.match(line.split()[0]) or name in extracted):
                 continue
             elif kind == ".":
                 if line.split()[0].lower() not in (".param",):
@@ -312,9 +318,19 @@ def check_pcell_limits(netlist_text, limits):
                            + ("" if len(unique) <= 8 else "; and %d more" % (len(unique) - 8)))
 
 
-def check_inputs(env, cells):
+def drawn_cells(config):
+    """Cells that a configuration simulates from their layout's extraction."""
+    try:
+        with open(config, "rb") as handle:
+            entries = tomllib.load(handle).get("cell", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise NetlistError("configuration unreadable: %s" % error)
+    return [entry["name"] for entry in entries if entry.get("layout")]
+
+
+def check_inputs(env, cells, extracted=()):
     check_header(Path(env["SIGNOFF_HEADER"]).read_text(), env["SIGNOFF_PROCESS"],
                  env["SIGNOFF_TEMP"], env["SIGNOFF_VDD"])
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
-    check_transistor_level(netlist, cells)
+    check_transistor_level(netlist, cells, extracted)
     check_pcell_limits(netlist, read_pcell_limits(tech_mod_path()))

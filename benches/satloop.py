@@ -47,7 +47,7 @@ def say(name, value):
 
 def environment():
     env = spicerun.signoff_env()
-    netcheck.check_inputs(env, LEAF_CELLS)
+    netcheck.check_inputs(env, LEAF_CELLS, netcheck.drawn_cells(ROOT / "signoff" / "satloop.toml"))
     env["ROOT"] = str(ROOT)
     env["TOP"] = str(ROOT / "spice" / "satloop.sp")
     return env

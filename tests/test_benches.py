@@ -60,6 +60,35 @@ def test_plain_capacitor_that_is_no_wire_load_fails():
         netcheck.check_transistor_level(text, ["a"])
 
 
+def test_extraction_capacitor_in_a_drawn_cell_passes():
+    text = ".subckt a x vss\nC1 x vss 1.5f\nX1 x x vss vss sg13_lv_nmos w=1u l=0.13u\n.ends\n"
+    netcheck.check_transistor_level(text, ["a"], extracted=["a"])
+
+
+def test_extraction_capacitor_in_another_cell_fails():
+    text = ".subckt a x vss\nC1 x vss 1.5f\n.ends\n.subckt b x vss\nC2 x vss 1.5f\n.ends\n"
+    with pytest.raises(netcheck.NetlistError, match="C1"):
+        netcheck.check_transistor_level(text, ["a", "b"], extracted=["b"])
+
+
+def test_behavioural_source_in_a_drawn_cell_fails():
+    text = ".subckt a x vss\nC1 x vss 1.5f\nB1 x vss v=0\n.ends\n"
+    with pytest.raises(netcheck.NetlistError, match="B1"):
+        netcheck.check_transistor_level(text, ["a"], extracted=["a"])
+
+
+def test_drawn_cells_are_those_with_a_layout(tmp_path):
+    config = tmp_path / "c.toml"
+    config.write_text('[[cell]]\nname = "ring"\nlayout = "build/gds/ring.gds"\n'
+                      '[[cell]]\nname = "bias"\nlayout = ""\n[[cell]]\nname = "pump"\n')
+    assert netcheck.drawn_cells(config) == ["ring"]
+
+
+def test_drawn_cells_of_a_missing_configuration_fail(tmp_path):
+    with pytest.raises(netcheck.NetlistError):
+        netcheck.drawn_cells(tmp_path / "none.toml")
+
+
 def test_unknown_subcircuit_fails():
     text = ".subckt a x vss\nX1 x vss ideal_switch\n.ends\n"
     with pytest.raises(netcheck.NetlistError, match="ideal_switch"):
