@@ -1,6 +1,7 @@
 # ==============================================================================
 # ring.py    Layout of the regulated ring with its band bank
 # ==============================================================================
+import math
 import os
 import sys
 
@@ -62,10 +63,413 @@ def pin(cell, metal, net, x1, y1, x2, y2):
 
 
 # ------------------------------------------------------------------------------
+# drawing helpers
+# ------------------------------------------------------------------------------
+METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+VIAS = ["Via1", "Via2", "Via3", "Via4", "TopVia1"]
+# Landing pads meet the minimum areas (M1.d, Mn.d) and the TopVia1 enclosures
+PAD = {"Metal1": 0.30, "Metal2": 0.38, "Metal3": 0.38, "Metal4": 0.38, "Metal5": 0.62, "TopMetal1": 1.64}
+VIA_SIZE = {"Via1": 0.19, "Via2": 0.19, "Via3": 0.19, "Via4": 0.19, "TopVia1": 0.42}
+CONT = 0.16
+CONT_PITCH = 0.36
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def square(cell, name, x, y, size):
+    box(cell, name, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def stack(cell, x, y, bottom, top):
+    """Vias and landing pads from one metal up to another at a point."""
+    first, last = METALS.index(bottom), METALS.index(top)
+    for index in range(first, last + 1):
+        square(cell, METALS[index], x, y, PAD[METALS[index]])
+    for index in range(first, last):
+        square(cell, VIAS[index], x, y, VIA_SIZE[VIAS[index]])
+
+
+def contacts(cell, x1, y1, x2, y2):
+    """Contacts filling a box, centred in it."""
+    columns = int((x2 - x1 - CONT) / CONT_PITCH + 1e-6) + 1
+    rows = int((y2 - y1 - CONT) / CONT_PITCH + 1e-6) + 1
+    left = snap((x1 + x2 - (columns - 1) * CONT_PITCH - CONT) / 2)
+    bottom = snap((y1 + y2 - (rows - 1) * CONT_PITCH - CONT) / 2)
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * CONT_PITCH, bottom + row * CONT_PITCH
+            box(cell, "Cont", x, y, x + CONT, y + CONT)
+
+
+def tap(cell, x1, y1, x2, y2, well=False):
+    """A row of contacts to the substrate (p+) or to an n-well (n+)."""
+    box(cell, "Activ", x1, y1, x2, y2)
+    contacts(cell, x1 + 0.07, y1 + 0.07, x2 - 0.07, y2 - 0.07)
+    if not well:
+        box(cell, "pSD", x1 - 0.03, y1 - 0.03, x2 + 0.03, y2 + 0.03)
+
+
+def strap_via(cell, x, y):
+    """Via1 on a 0.16 um source or drain strap, with its Metal1 widening."""
+    box(cell, "Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.145)
+    square(cell, "Via1", x, y, 0.19)
+
+
+class Mos:
+    """A kit MOS placed upright, its fingers side by side along x."""
+
+    def __init__(self, cell, kind, w, l, ng, x, y):
+        self.cell, self.l, self.ng, self.x, self.y = cell, l, ng, x, y
+        self.pitch = 0.38 + l
+        self.finger = math.floor(w / ng / GRID + 1e-6) * GRID
+        self.x2 = x + ng * self.pitch + 0.3
+        self.y2 = y + self.finger
+        place(cell, device(cell.layout(), kind, w=f"{w}u", l=f"{l}u", ng=str(ng)), x, y)
+
+    def strap(self, index):
+        return self.x + 0.15 + index * self.pitch
+
+    def gate(self, index):
+        return self.x + 0.34 + index * self.pitch + self.l / 2
+
+    def gate_bar(self, top=True):
+        """Gates joined by a poly bar beyond one end of the fingers, with its Metal1."""
+        sign, edge = (1, self.y2) if top else (-1, self.y)
+        near, far = edge + sign * 0.25, edge + sign * 0.55
+        x1, x2 = self.gate(0) - self.l / 2 - 0.1, self.gate(self.ng - 1) + self.l / 2 + 0.1
+        for index in range(self.ng):
+            gx = self.gate(index)
+            box(self.cell, "GatPoly", gx - self.l / 2, min(edge, far), gx + self.l / 2, max(edge, far))
+            square(self.cell, "Cont", gx, edge + sign * 0.40, CONT)
+        box(self.cell, "GatPoly", x1, min(near, far), x2, max(near, far))
+        box(self.cell, "Metal1", x1, edge + sign * 0.40 - 0.13, x2, edge + sign * 0.40 + 0.13)
+        return edge + sign * 0.40
+
+
+# ------------------------------------------------------------------------------
 # ring core: stages, band banks, decoder
 # ------------------------------------------------------------------------------
+ROW_PITCH = 20.0
+
+# stage devices (ring_stage): w, l, ng
+PULLUP = (75, 0.13, 15)
+PULLDOWN = (54, 0.13, 11)
+STARVE = (44, 0.26, 8)
+
+# stage floorplan, row coordinates
+STARVE_X = 0.6
+DEVICE_Y = 1.2
+PULLUP_X = 3.0
+PULLUP_Y = 8.9
+VSS_RAIL = (0.0, 0.6)
+VRING_RAIL = (14.8, 15.4)
+FOOT_Y = 1.65
+DRAIN_Y = 5.6
+OUT_Y = 9.35
+INPUT_Y = 7.5
+INPUT_X = 8.0
+OUTPUT_X = 9.2
+RETURN_X = 11.8
+NODE_X = 14.0
+
+# left-hand supply and bias columns
+VP_X = -1.0
+VSS_STRAP = (-3.5, -2.5)
+VRING_STRAP = (-5.5, -4.5)
+
+# band bank (ring_bank): MIM sides and switch w, ng; segment 1 nearest the stage
+CAP_SIDES = [6.43, 6.89, 7.42, 7.97, 8.57, 9.23, 9.93]
+SWITCHES = [(4.5, 1), (5.5, 1), (6, 1), (7, 1), (8.5, 1), (9.5, 1), (11, 2)]
+BANK_X = 16.6
+CAP_GAP = 1.8
+MIM_Y = 4.6
+SWITCH_Y = 1.2
+
+# thermometer lines: Metal4 bus under the rows
+BUS_Y = -5.0
+BUS_PITCH = 0.6
+
+# decoder
+DECODE_X = 86.0
+TRACK_Y = -1.0
+TRACK_PITCH = 0.5
+GATE_TEMPLATES = {
+    # inputs in column order, PMOS and NMOS source/drain nets in strap order
+    "inv":   (["a"], ["vdd", "y"], ["vss", "y"]),
+    "nand2": (["b", "a"], ["y", "vdd", "y"], ["vss", "mid", "y"]),
+    "nand3": (["c", "b", "a"], ["vdd", "y", "vdd", "y"], ["vss", "mid2", "mid1", "y"]),
+    "nor2":  (["a", "b"], ["vdd", "mid", "y"], ["y", "vss", "y"]),
+    "nor3":  (["a", "b", "c"], ["vdd", "mid1", "mid2", "y"], ["vss", "y", "vss", "y"]),
+}
+DECODER = [
+    ("inv", ["band0"], "bn0"),
+    ("inv", ["band1"], "bn1"),
+    ("inv", ["band2"], "bn2"),
+    ("inv", ["bn0"], "b0"),
+    ("inv", ["bn1"], "b1"),
+    ("nand3", ["bn0", "bn1", "bn2"], "t1"),
+    ("nand2", ["bn1", "bn2"], "t2"),
+    ("nand2", ["b0", "b1"], "nand01"),
+    ("nand2", ["nand01", "bn2"], "t3"),
+    ("inv", ["bn2"], "t4"),
+    ("nor2", ["b0", "b1"], "nor01"),
+    ("nor2", ["bn2", "nor01"], "t5"),
+    ("nor2", ["bn2", "bn1"], "t6"),
+    ("nor3", ["bn2", "bn1", "bn0"], "t7"),
+]
+DECODE_TRACKS = ["bn0", "bn1", "bn2", "b0", "b1", "nand01", "nor01"]
+
+# gate rows of the decoder
+GATE_NMOS_Y = 1.0
+GATE_PMOS_Y = 3.0
+GATE_PAD_Y = 2.24
+NMOS_BAR = (1.70, 1.88)
+PMOS_BAR = (2.60, 2.80)
+VDD_RAIL = (4.6, 5.0)
+
+CORE_PINS = {}
+
+
+def cap_columns():
+    """x of each segment's MIM, left edge."""
+    columns, x = [], BANK_X
+    for side in CAP_SIDES:
+        columns.append(x)
+        x += side + CAP_GAP
+    return columns
+
+
+def thermometer_x(segment):
+    return cap_columns()[segment] + 0.4
+
+
+def draw_stage(core, y0):
+    """One starved stage; returns the row's output node end for the bank."""
+    ms = Mos(core, "nmos", *STARVE, STARVE_X, y0 + DEVICE_Y)
+    mn = Mos(core, "nmos", *PULLDOWN, ms.x2 + 0.8, y0 + DEVICE_Y)
+    mp = Mos(core, "pmos", *PULLUP, PULLUP_X, y0 + PULLUP_Y)
+
+    # starving device: sources to vss, drains to the foot
+    for index in range(0, STARVE[2] + 1, 2):
+        x = ms.strap(index)
+        box(core, "Metal1", x - 0.08, y0 + 0.3, x + 0.08, ms.y)
+    for index in range(1, STARVE[2] + 1, 2):
+        strap_via(core, ms.strap(index), y0 + FOOT_Y)
+
+    # pull-down: sources on the foot, drains to the output
+    for index in range(0, PULLDOWN[2] + 1, 2):
+        strap_via(core, mn.strap(index), y0 + FOOT_Y)
+    for index in range(1, PULLDOWN[2] + 1, 2):
+        strap_via(core, mn.strap(index), y0 + DRAIN_Y)
+    box(core, "Metal2", ms.strap(1) - 0.15, y0 + FOOT_Y - 0.145, mn.strap(PULLDOWN[2] - 1) + 0.15, y0 + FOOT_Y + 0.145)
+    box(core, "Metal2", mn.strap(1) - 0.15, y0 + DRAIN_Y - 0.145, mn.strap(PULLDOWN[2]) + 0.15, y0 + DRAIN_Y + 0.145)
+
+    # pull-up: sources to the vring rail, drains to the output
+    for index in range(0, PULLUP[2] + 1, 2):
+        x = mp.strap(index)
+        box(core, "Metal1", x - 0.08, mp.y2, x + 0.08, y0 + VRING_RAIL[0])
+    for index in range(1, PULLUP[2] + 1, 2):
+        strap_via(core, mp.strap(index), y0 + OUT_Y)
+    box(core, "Metal2", mp.strap(1) - 0.15, y0 + OUT_Y - 0.145, NODE_X + 0.19, y0 + OUT_Y + 0.145)
+    box(core, "Metal2", OUTPUT_X - 0.15, y0 + DRAIN_Y - 0.145, OUTPUT_X + 0.15, y0 + OUT_Y + 0.145)
+
+    # n-well on vring, its tie under the rail
+    box(core, "NWell", mp.x - 0.31, mp.y - 0.31, mp.x2 + 0.31, y0 + VRING_RAIL[1] + 0.25)
+    tap(core, mp.x, y0 + VRING_RAIL[0] + 0.05, mp.x2, y0 + VRING_RAIL[1] - 0.05, well=True)
+
+    # gates: vp on the starving device, the stage input on both others
+    vp_y = ms.gate_bar(top=True)
+    box(core, "Metal1", VP_X - 0.2, vp_y - 0.13, ms.gate(0), vp_y + 0.13)
+    square(core, "Via1", VP_X, vp_y, 0.19)
+    low = mn.gate_bar(top=True)
+    high = mp.gate_bar(top=False)
+    box(core, "Metal1", INPUT_X - 0.13, low - 0.13, INPUT_X + 0.13, high + 0.13)
+    stack(core, INPUT_X, y0 + INPUT_Y, "Metal2", "Metal3")
+    square(core, "Via1", INPUT_X, y0 + INPUT_Y, 0.19)
+
+    # output up to TopMetal1 for the bank
+    stack(core, OUTPUT_X, y0 + OUT_Y, "Metal2", "Metal3")
+    stack(core, NODE_X, y0 + OUT_Y, "Metal2", "TopMetal1")
+
+
+def draw_switch(core, x, y, w, ng):
+    """A band switch turned on its side under its MIM; returns gate and drain points."""
+    finger = w / ng
+    place(core, device(core.layout(), "nmos", w=f"{w}u", l="0.13u", ng=str(ng)), x + finger, y, rotation=1)
+    strap = [y + 0.15 + 0.51 * index for index in range(ng + 1)]
+    gates = [y + 0.405 + 0.51 * index for index in range(ng)]
+
+    # sources to the vss rail; a second source strap returns round the far end
+    box(core, "Metal1", x, 0.3 + y - SWITCH_Y, x + finger + (0.5 if ng > 1 else 0), strap[0] + 0.08)
+    if ng > 1:
+        box(core, "Metal1", x + finger, strap[2] - 0.08, x + finger + 0.5, strap[2] + 0.08)
+        box(core, "Metal1", x + finger + 0.2, 0.3 + y - SWITCH_Y, x + finger + 0.5, strap[2] + 0.08)
+
+    # gate contact at the near end
+    middle = sum(gates) / ng
+    for gy in gates:
+        box(core, "GatPoly", x - 0.30, gy - 0.065, x - 0.1, gy + 0.065)
+    box(core, "GatPoly", x - 0.55, gates[0] - 0.15, x - 0.25, gates[-1] + 0.15)
+    square(core, "Cont", x - 0.40, middle, CONT)
+    box(core, "Metal1", x - 0.53, middle - 0.175, x - 0.27, middle + 0.175)
+    square(core, "Via1", x - 0.40, middle, 0.19)
+    square(core, "Metal2", x - 0.40, middle, 0.38)
+    square(core, "Via2", x - 0.40, middle, 0.19)
+    return (x - 0.40, middle), (x + finger / 2, strap[1])
+
+
+def draw_bank(core, y0):
+    """Seven MIM segments with their switches; returns the gate points."""
+    gates = []
+    columns = cap_columns()
+    for side, x, (w, ng) in zip(CAP_SIDES, columns, SWITCHES):
+        place(core, device(core.layout(), "cmim", w=f"{side}u", l=f"{side}u"), x, y0 + MIM_Y)
+        gate, drain = draw_switch(core, x + 0.8, y0 + SWITCH_Y, w, ng)
+        gates.append(gate)
+
+        # bottom plate down to the switch drain
+        stack(core, drain[0], drain[1], "Metal1", "Metal5")
+        box(core, "Metal5", drain[0] - 0.31, drain[1] - 0.31, drain[0] + 0.31, y0 + MIM_Y - 0.5)
+
+    # top plates joined in TopMetal1 to the node's stack
+    right = columns[-1] + CAP_SIDES[-1] - 0.065
+    box(core, "TopMetal1", NODE_X - 0.82, y0 + OUT_Y - 0.82, right, y0 + OUT_Y + 0.82)
+    return gates
+
+
+def draw_gate(core, x0, kind, inputs, output):
+    """One decoder gate; returns the Metal2 drop points of its nets."""
+    order, pnets, nnets = GATE_TEMPLATES[kind]
+    ng = len(order)
+    nmos = Mos(core, "nmos", 0.5 * ng, 0.13, ng, x0, GATE_NMOS_Y)
+    pmos = Mos(core, "pmos", 1.0 * ng, 0.13, ng, x0, GATE_PMOS_Y)
+    names = dict(zip(["a", "b", "c"], inputs))
+    drops = []
+
+    # inputs: poly from NMOS to PMOS, contact between them
+    for index, pin_name in enumerate(order):
+        gx = nmos.gate(index)
+        box(core, "GatPoly", gx - 0.065, nmos.y2, gx + 0.065, pmos.y)
+        box(core, "GatPoly", gx - 0.15, GATE_PAD_Y - 0.15, gx + 0.15, GATE_PAD_Y + 0.15)
+        square(core, "Cont", gx, GATE_PAD_Y, CONT)
+        box(core, "Metal1", gx - 0.13, GATE_PAD_Y - 0.175, gx + 0.13, GATE_PAD_Y + 0.175)
+        square(core, "Via1", gx, GATE_PAD_Y, 0.19)
+        drops.append((names[pin_name], gx))
+
+    # rails and the output bars
+    link = nmos.strap(ng) + 0.45
+    for index, net in enumerate(nnets):
+        x = nmos.strap(index)
+        if net == "vss":
+            box(core, "Metal1", x - 0.08, VSS_RAIL[0] + 0.3, x + 0.08, nmos.y)
+        elif net == "y":
+            box(core, "Metal1", x - 0.08, nmos.y2, x + 0.08, NMOS_BAR[1])
+        else:
+            # an inner node of a series stack, lengthened for the Metal1 minimum area
+            box(core, "Metal1", x - 0.08, nmos.y - 0.1, x + 0.08, nmos.y2)
+    for index, net in enumerate(pnets):
+        x = pmos.strap(index)
+        if net == "vdd":
+            box(core, "Metal1", x - 0.08, pmos.y2, x + 0.08, VDD_RAIL[0])
+        elif net == "y":
+            box(core, "Metal1", x - 0.08, PMOS_BAR[0], x + 0.08, pmos.y)
+    first_n = nmos.strap(nnets.index("y"))
+    first_p = pmos.strap(pnets.index("y"))
+    box(core, "Metal1", first_n - 0.08, NMOS_BAR[0], link + 0.13, NMOS_BAR[1])
+    box(core, "Metal1", first_p - 0.08, PMOS_BAR[0], link + 0.13, PMOS_BAR[1])
+    box(core, "Metal1", link - 0.13, NMOS_BAR[0], link + 0.13, PMOS_BAR[1])
+    square(core, "Via1", link, GATE_PAD_Y, 0.19)
+    drops.append((output, link))
+    return drops, nmos.x2 + 0.9
+
+
+def draw_decoder(core):
+    """The thermometer decoder in one gate row beside row 0, its tracks below."""
+    drops, x = [], DECODE_X
+    for kind, inputs, output in DECODER:
+        gate_drops, x = draw_gate(core, x, kind, inputs, output)
+        drops += gate_drops
+    right = x
+
+    # wells, rails and ties
+    box(core, "NWell", DECODE_X - 0.5, GATE_PMOS_Y - 0.31, right + 0.5, VDD_RAIL[1] + 0.3)
+    box(core, "Metal1", DECODE_X - 0.5, VDD_RAIL[0], right + 0.5, VDD_RAIL[1])
+    tap(core, DECODE_X - 0.2, VDD_RAIL[0] + 0.05, right + 0.2, VDD_RAIL[1] - 0.05, well=True)
+    CORE_PINS["vdd"] = ("Metal1", right - 1.0, VDD_RAIL[0], right, VDD_RAIL[1])
+
+    # Metal2 drops to the tracks
+    pins = {}
+    for net, x in drops:
+        if net.startswith("band"):
+            box(core, "Metal2", x - 0.1, -0.8, x + 0.1, GATE_PAD_Y + 0.145)
+            CORE_PINS[net] = ("Metal2", x - 0.1, -0.8, x + 0.1, -0.3)
+        elif net in DECODE_TRACKS:
+            y = TRACK_Y - TRACK_PITCH * DECODE_TRACKS.index(net)
+            box(core, "Metal2", x - 0.1, y - 0.145, x + 0.1, GATE_PAD_Y + 0.145)
+            square(core, "Via2", x, y, 0.19)
+            pins.setdefault(net, []).append(x)
+        else:
+            segment = int(net[1:]) - 1
+            y = BUS_Y - BUS_PITCH * segment
+            box(core, "Metal2", x - 0.1, y - 0.145, x + 0.1, GATE_PAD_Y + 0.145)
+            square(core, "Via2", x, y, 0.19)
+            stack(core, x, y, "Metal3", "Metal4")
+            box(core, "Metal4", thermometer_x(segment) - 0.15, y - 0.12, x + 0.19, y + 0.12)
+            square(core, "Via3", thermometer_x(segment), y, 0.19)
+    for net, xs in pins.items():
+        y = TRACK_Y - TRACK_PITCH * DECODE_TRACKS.index(net)
+        box(core, "Metal3", min(xs) - 0.15, y - 0.12, max(xs) + 0.15, y + 0.12)
+    return right
+
+
 def draw_core(layout):
     core = layout.create_cell("ring_core")
+    rows = range(3)
+
+    for row in rows:
+        y0 = row * ROW_PITCH
+        draw_stage(core, y0)
+        gates = draw_bank(core, y0)
+        if row == 2:
+            top_gates = gates
+    right = draw_decoder(core)
+
+    # vss rails on substrate ties, vring rails, joined at the left
+    for row in rows:
+        y0 = row * ROW_PITCH
+        end = right + 0.5 if row == 0 else cap_columns()[-1] + CAP_SIDES[-1] + 0.6
+        box(core, "Metal1", VSS_STRAP[0], y0 + VSS_RAIL[0], end, y0 + VSS_RAIL[1])
+        tap(core, VSS_STRAP[0] + 0.1, y0 + 0.1, end - 0.1, y0 + 0.5)
+        box(core, "Metal1", VRING_STRAP[0], y0 + VRING_RAIL[0], PULLUP_X + 8.4, y0 + VRING_RAIL[1])
+        for offset in (-0.25, 0.25):
+            square(core, "Via1", sum(VSS_STRAP) / 2 + offset, y0 + 0.3, 0.19)
+            square(core, "Via1", sum(VRING_STRAP) / 2 + offset, y0 + sum(VRING_RAIL) / 2, 0.19)
+    box(core, "Metal2", VSS_STRAP[0], 0.0, VSS_STRAP[1], 2 * ROW_PITCH + VSS_RAIL[1])
+    box(core, "Metal2", VRING_STRAP[0], VRING_RAIL[0], VRING_STRAP[1], 2 * ROW_PITCH + VRING_RAIL[1])
+    box(core, "Metal2", VP_X - 0.15, DEVICE_Y + 5.5, VP_X + 0.15, 2 * ROW_PITCH + DEVICE_Y + 6.2)
+    CORE_PINS["vss"] = ("Metal2", VSS_STRAP[0], 20.0, VSS_STRAP[1], 21.0)
+    CORE_PINS["vring"] = ("Metal2", VRING_STRAP[0], 20.0, VRING_STRAP[1], 21.0)
+    CORE_PINS["vp"] = ("Metal2", VP_X - 0.15, 20.0, VP_X + 0.15, 21.0)
+
+    # ring: each output rises in Metal3 to the next stage, the last returns to the first
+    for row in (0, 1):
+        y0 = row * ROW_PITCH
+        box(core, "Metal3", OUTPUT_X - 0.15, y0 + OUT_Y, OUTPUT_X + 0.15, y0 + ROW_PITCH + INPUT_Y + 0.15)
+        box(core, "Metal3", INPUT_X - 0.15, y0 + ROW_PITCH + INPUT_Y - 0.15, OUTPUT_X + 0.15, y0 + ROW_PITCH + INPUT_Y + 0.15)
+    last = 2 * ROW_PITCH
+    box(core, "Metal3", OUTPUT_X - 0.15, last + OUT_Y - 0.15, RETURN_X + 0.15, last + OUT_Y + 0.15)
+    box(core, "Metal3", RETURN_X - 0.15, INPUT_Y - 0.15, RETURN_X + 0.15, last + OUT_Y + 0.15)
+    box(core, "Metal3", INPUT_X - 0.15, INPUT_Y - 0.15, RETURN_X + 0.15, INPUT_Y + 0.15)
+    for row, net in zip(rows, ["n1", "n2", "out"]):
+        y = row * ROW_PITCH + OUT_Y
+        CORE_PINS[net] = ("Metal2", NODE_X - 2.5, y - 0.145, NODE_X - 1.5, y + 0.145)
+
+    # thermometer lines up the bank columns
+    for segment, (x, y) in enumerate(top_gates):
+        box(core, "Metal3", x - 0.15, BUS_Y - BUS_PITCH * segment - 0.145, x + 0.15, y + 0.19)
     return core
 
 
@@ -80,15 +484,24 @@ def draw_supply(layout):
 # ------------------------------------------------------------------------------
 # top
 # ------------------------------------------------------------------------------
-def main(path):
+def main(argv):
+    part = None
+    if argv[:1] == ["--part"]:
+        part, argv = argv[1], argv[2:]
+    path = argv[0] if argv else "build/gds/ring.gds"
     layout = db.Layout()
     layout.dbu = 0.001
-    top = layout.create_cell("ring")
-    place(top, draw_core(layout), 0, 0)
-    place(top, draw_supply(layout), 0, 0)
+    if part == "core":
+        core = draw_core(layout)
+        for net, (metal, *rect) in CORE_PINS.items():
+            pin(core, metal, net, *rect)
+    else:
+        top = layout.create_cell("ring")
+        place(top, draw_core(layout), 0, 0)
+        place(top, draw_supply(layout), 0, 0)
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/gds/ring.gds")
+    main(sys.argv[1:])
