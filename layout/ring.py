@@ -73,35 +73,36 @@ def draw_core(layout):
 # supply: follower in its isolated well, drain filter, rail decap
 # ------------------------------------------------------------------------------
 # devices, sizes from the ring netlist
-FOLLOWER     = dict(w="600u", l="0.13u", ng=60)    # XMfol1 to XMfol24, two a row
-FILTER_CAP   = dict(w="170u", l="10u", ng=17)      # ten in parallel make XMfil1 and XMfil2
-DECAP        = dict(w="100u", l="5u", ng=10)       # six in parallel make XMdec
-FILTER_RES   = dict(w="40u", l="31u")              # XRfil
-WELL         = dict(w="80u", l="140u")             # Xiso, turned upright
-FOLLOWER_PAIRS = 6
-FILTER_PAIRS   = 5
-DECAP_PAIRS    = 3
+FOLLOWER        = dict(w="600u", l="0.13u", ng=60)  # XMfol1 to XMfol24, two a row
+FILTER_CAP      = dict(w="170u", l="10u", ng=17)    # ten in parallel make XMfil1 and XMfil2
+DECAP           = dict(w="100u", l="5u", ng=10)     # six in parallel make XMdec
+FILTER_RES      = dict(w="40u", l="31u")            # XRfil
+WELL            = dict(w="80u", l="140u")           # Xiso, turned upright
+FOLLOWER_PAIRS  = 6
+FILTER_PAIRS    = 5
+DECAP_PAIRS     = 3
 
-# pair of mirrored rows sharing one gate bar, a tap strip below each pair
-PAIR_TAP   = 0.5
-PAIR_TAP_GAP      = 0.6
-PAIR_ROW   = 10.0
-PAIR_GATE_GAP     = 0.9
-PAIR_PITCH   = PAIR_TAP + 2 * PAIR_TAP_GAP + 2 * PAIR_ROW + PAIR_GATE_GAP
-PAIR_DEVICE_GAP   = 1.0
+# mirrored rows in pairs about a shared gate bar, a tap strip between pairs
+PAIR_TAP        = 0.5
+PAIR_TAP_GAP    = 0.6
+PAIR_ROW        = 10.0
+PAIR_GATE_GAP   = 0.9
+PAIR_DEVICE_GAP = 1.0
+PAIR_PITCH      = PAIR_TAP + 2 * PAIR_TAP_GAP + 2 * PAIR_ROW + PAIR_GATE_GAP
 
-# isolbox PCell: ring width, hole size and its Metal1 contact ring
-WELL_RING    = 1.05
-WELL_HOLE_X  = 80.0 - 2 * WELL_RING
-WELL_HOLE_Y  = 140.0 - 2 * WELL_RING
-WELL_METAL   = (0.40, 0.68)                        # Metal1 ring, outside the hole edge
+# isolbox PCell: ring width, hole and Metal1 contact ring outside the hole edge
+WELL_RING       = 1.05
+WELL_HOLE_X     = 80.0 - 2 * WELL_RING
+WELL_HOLE_Y     = 140.0 - 2 * WELL_RING
+WELL_METAL      = (0.40, 0.68)
 
-SUPPLY_CUTS = {"Cont": (0.16, 0.24), "Via1": (0.19, 0.29), "Via2": (0.19, 0.29), "Via3": (0.19, 0.29),
-       "Via4": (0.19, 0.29)}
-SUPPLY_METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
+# cut size and spacing, the array spacing for vias
+SUPPLY_CUTS     = {"Cont": (0.16, 0.24), "Via1": (0.19, 0.29), "Via2": (0.19, 0.29),
+                   "Via3": (0.19, 0.29), "Via4": (0.19, 0.29)}
+SUPPLY_METALS   = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5"]
 
 
-def snap(value):
+def supply_snap(value):
     return round(value / 0.005) * 0.005
 
 
@@ -118,8 +119,8 @@ def supply_cuts(cell, name, x1, y1, x2, y2):
     size, space = SUPPLY_CUTS[name]
     columns = max(1, int((x2 - x1 + space) / (size + space) + 1e-6))
     rows = max(1, int((y2 - y1 + space) / (size + space) + 1e-6))
-    x0 = snap((x1 + x2) / 2 - (columns * size + (columns - 1) * space) / 2)
-    y0 = snap((y1 + y2) / 2 - (rows * size + (rows - 1) * space) / 2)
+    x0 = supply_snap((x1 + x2) / 2 - (columns * size + (columns - 1) * space) / 2)
+    y0 = supply_snap((y1 + y2) / 2 - (rows * size + (rows - 1) * space) / 2)
     for column in range(columns):
         for row in range(rows):
             x, y = x0 + column * (size + space), y0 + row * (size + space)
