@@ -229,6 +229,7 @@ GATE_PAD_Y = 2.24
 NMOS_BAR = (1.70, 1.88)
 PMOS_BAR = (2.60, 2.80)
 VDD_RAIL = (4.6, 5.0)
+VDD_LANDING = (1.0, 3.0)
 
 CORE_PINS = {}
 
@@ -398,7 +399,11 @@ def draw_decoder(core):
     box(core, "NWell", DECODE_X - 0.5, GATE_PMOS_Y - 0.31, right + 0.5, VDD_RAIL[1] + 0.3)
     box(core, "Metal1", DECODE_X - 0.5, VDD_RAIL[0], right + 0.5, VDD_RAIL[1])
     tap(core, DECODE_X - 0.2, VDD_RAIL[0] + 0.05, right + 0.2, VDD_RAIL[1] - 0.05, well=True)
-    CORE_PINS["vdd"] = ("Metal1", right - 1.0, VDD_RAIL[0], right, VDD_RAIL[1])
+    box(core, "Metal1", right, VDD_RAIL[0], right + VDD_LANDING[1], VDD_RAIL[1])
+    box(core, "Metal2", right + VDD_LANDING[0], VDD_RAIL[0], right + VDD_LANDING[1], VDD_RAIL[1])
+    for index in range(4):
+        square(core, "Via1", right + VDD_LANDING[0] + 0.3 + 0.46 * index, sum(VDD_RAIL) / 2, 0.19)
+    CORE_PINS["vdd"] = ("Metal2", right + VDD_LANDING[0], VDD_RAIL[0], right + VDD_LANDING[1], VDD_RAIL[1])
 
     # Metal2 drops to the tracks
     pins = {}
@@ -742,6 +747,48 @@ def draw_supply(layout):
 # ------------------------------------------------------------------------------
 # top
 # ------------------------------------------------------------------------------
+SUPPLY_X = -8.0     # right-hand edge of the supply, 2.5 um clear of the core
+SUPPLY_Y = -14.0    # supply's vss rail below the thermometer bus
+PORTS = ["vint", "vp", "band0", "band1", "band2", "out", "vring", "vdd", "vss"]
+
+
+def draw_top(layout):
+    top = layout.create_cell("ring")
+    core = draw_core(layout)
+    supply, landings = draw_supply(layout)
+    place(top, core, 0, 0)
+    place(top, supply, SUPPLY_X, SUPPLY_Y)
+
+    def moved(x1, y1, x2, y2):
+        return x1 + SUPPLY_X, y1 + SUPPLY_Y, x2 + SUPPLY_X, y2 + SUPPLY_Y
+
+    # vring: the supply's rail across to the core's strap
+    rail = moved(*landings["vring"][1])
+    low, high = VRING_RAIL[0], 2 * ROW_PITCH + VRING_RAIL[1]
+    for metal in ("Metal3", "Metal4"):
+        box(top, metal, rail[0], low, VRING_STRAP[1], high)
+    supply_cuts(top, "Via2", VRING_STRAP[0] + 0.1, low + 0.1, VRING_STRAP[1] - 0.1, high - 0.1)
+
+    # vss: the supply's rail under the core, up the core's strap
+    rail = moved(*landings["vss"][1])
+    box(top, "Metal2", rail[0], rail[1], VSS_STRAP[1], rail[3])
+    box(top, "Metal2", VSS_STRAP[0], rail[1], VSS_STRAP[1], VSS_RAIL[1])
+
+    # vdd: the supply's rail over the core, down to the decoder
+    rail = moved(*landings["vdd"][1])
+    landing = CORE_PINS["vdd"][1:]
+    box(top, "Metal2", rail[0], rail[1], landing[2], rail[3])
+    box(top, "Metal2", landing[0], landing[1], landing[2], rail[3])
+
+    # ports
+    pins = dict(CORE_PINS)
+    pins["vint"] = (landings["vint"][0], *moved(*landings["vint"][1]))
+    for net in PORTS:
+        metal, *rect = pins[net]
+        pin(top, metal, net, *rect)
+    return top
+
+
 def main(argv):
     part = None
     if argv[:1] == ["--part"]:
@@ -754,9 +801,7 @@ def main(argv):
         for net, (metal, *rect) in CORE_PINS.items():
             pin(core, metal, net, *rect)
     else:
-        top = layout.create_cell("ring")
-        place(top, draw_core(layout), 0, 0)
-        place(top, draw_supply(layout), 0, 0)
+        draw_top(layout)
     os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
     layout.write(path)
 
