@@ -155,46 +155,46 @@ class Mos:
 ROW_PITCH = 20.0
 
 # stage devices (ring_stage): w, l, ng
-PULLUP = (75, 0.13, 15)
+PULLUP   = (75, 0.13, 15)
 PULLDOWN = (54, 0.13, 11)
-STARVE = (44, 0.26, 8)
+STARVE   = (44, 0.26, 8)
 
 # stage floorplan, row coordinates
-STARVE_X = 0.6
-DEVICE_Y = 1.2
-PULLUP_X = 3.0
-PULLUP_Y = 8.9
-VSS_RAIL = (0.0, 0.6)
+STARVE_X   = 0.6
+DEVICE_Y   = 1.2
+PULLUP_X   = 3.0
+PULLUP_Y   = 8.9
+VSS_RAIL   = (0.0, 0.6)
 VRING_RAIL = (14.8, 15.4)
-FOOT_Y = 1.65
-DRAIN_Y = 5.6
-OUT_Y = 9.35
-INPUT_Y = 7.5
-INPUT_X = 8.0
-OUTPUT_X = 9.2
-RETURN_X = 11.8
-NODE_X = 14.0
+FOOT_Y     = 1.65
+DRAIN_Y    = 5.6
+OUT_Y      = 9.35
+INPUT_Y    = 7.5
+INPUT_X    = 8.0
+OUTPUT_X   = 9.2
+RETURN_X   = 11.8
+NODE_X     = 14.0
 
 # left-hand supply and bias columns
-VP_X = -1.0
-VSS_STRAP = (-3.5, -2.5)
+VP_X        = -1.0
+VSS_STRAP   = (-3.5, -2.5)
 VRING_STRAP = (-5.5, -4.5)
 
 # band bank (ring_bank): MIM sides and switch w, ng; segment 1 nearest the stage
 CAP_SIDES = [6.43, 6.89, 7.42, 7.97, 8.57, 9.23, 9.93]
-SWITCHES = [(4.5, 1), (5.5, 1), (6, 1), (7, 1), (8.5, 1), (9.5, 1), (11, 2)]
-BANK_X = 16.6
-CAP_GAP = 1.8
-MIM_Y = 4.6
-SWITCH_Y = 1.2
+SWITCHES  = [(4.5, 1), (5.5, 1), (6, 1), (7, 1), (8.5, 1), (9.5, 1), (11, 2)]
+BANK_X    = 16.6
+CAP_GAP   = 1.8     # both plates' Metal5 margins (MIM.c) and 0.6 um between
+MIM_Y     = 4.6
+SWITCH_Y  = 1.2
 
 # thermometer lines: Metal4 bus under the rows
-BUS_Y = -5.0
+BUS_Y     = -5.0
 BUS_PITCH = 0.6
 
 # decoder
-DECODE_X = 86.0
-TRACK_Y = -1.0
+DECODE_X    = 86.0
+TRACK_Y     = -1.0
 TRACK_PITCH = 0.5
 GATE_TEMPLATES = {
     # inputs in column order, PMOS and NMOS source/drain nets in strap order
@@ -225,10 +225,10 @@ DECODE_TRACKS = ["bn0", "bn1", "bn2", "b0", "b1", "nand01", "nor01"]
 # gate rows of the decoder
 GATE_NMOS_Y = 1.0
 GATE_PMOS_Y = 3.0
-GATE_PAD_Y = 2.24
-NMOS_BAR = (1.70, 1.88)
-PMOS_BAR = (2.60, 2.80)
-VDD_RAIL = (4.6, 5.0)
+GATE_PAD_Y  = 2.24
+NMOS_BAR    = (1.70, 1.88)
+PMOS_BAR    = (2.60, 2.80)
+VDD_RAIL    = (4.6, 5.0)
 VDD_LANDING = (1.0, 3.0)
 
 CORE_PINS = {}
@@ -296,18 +296,19 @@ def draw_stage(core, y0):
     stack(core, NODE_X, y0 + OUT_Y, "Metal2", "TopMetal1")
 
 
-def draw_switch(core, x, y, w, ng):
+def draw_switch(core, x, y0, w, ng):
     """A band switch turned on its side under its MIM; returns gate and drain points."""
     finger = w / ng
+    y = y0 + SWITCH_Y
     place(core, device(core.layout(), "nmos", w=f"{w}u", l="0.13u", ng=str(ng)), x + finger, y, rotation=1)
     strap = [y + 0.15 + 0.51 * index for index in range(ng + 1)]
     gates = [y + 0.405 + 0.51 * index for index in range(ng)]
 
     # sources to the vss rail; a second source strap returns round the far end
-    box(core, "Metal1", x, 0.3 + y - SWITCH_Y, x + finger + (0.5 if ng > 1 else 0), strap[0] + 0.08)
+    box(core, "Metal1", x, y0 + 0.3, x + finger + (0.5 if ng > 1 else 0), strap[0] + 0.08)
     if ng > 1:
         box(core, "Metal1", x + finger, strap[2] - 0.08, x + finger + 0.5, strap[2] + 0.08)
-        box(core, "Metal1", x + finger + 0.2, 0.3 + y - SWITCH_Y, x + finger + 0.5, strap[2] + 0.08)
+        box(core, "Metal1", x + finger + 0.2, y0 + 0.3, x + finger + 0.5, strap[2] + 0.08)
 
     # gate contact at the near end
     middle = sum(gates) / ng
@@ -328,14 +329,15 @@ def draw_bank(core, y0):
     columns = cap_columns()
     for side, x, (w, ng) in zip(CAP_SIDES, columns, SWITCHES):
         place(core, device(core.layout(), "cmim", w=f"{side}u", l=f"{side}u"), x, y0 + MIM_Y)
-        gate, drain = draw_switch(core, x + 0.8, y0 + SWITCH_Y, w, ng)
+        gate, drain = draw_switch(core, x + 0.8, y0, w, ng)
         gates.append(gate)
 
         # bottom plate down to the switch drain
         stack(core, drain[0], drain[1], "Metal1", "Metal5")
         box(core, "Metal5", drain[0] - 0.31, drain[1] - 0.31, drain[0] + 0.31, y0 + MIM_Y - 0.5)
 
-    # top plates joined in TopMetal1 to the node's stack
+    # Top plates are joined along the row in TopMetal1, so the node climbs once
+    # a row instead of once a plate, which keeps its stacks off the ring node.
     right = columns[-1] + CAP_SIDES[-1] - 0.065
     box(core, "TopMetal1", NODE_X - 0.82, y0 + OUT_Y - 0.82, right, y0 + OUT_Y + 0.82)
     return gates
@@ -749,7 +751,7 @@ def draw_supply(layout):
 # ------------------------------------------------------------------------------
 SUPPLY_X = -8.0     # right-hand edge of the supply, 2.5 um clear of the core
 SUPPLY_Y = -14.0    # supply's vss rail below the thermometer bus
-PORTS = ["vint", "vp", "band0", "band1", "band2", "out", "vring", "vdd", "vss"]
+PORTS    = ["vint", "vp", "band0", "band1", "band2", "out", "vring", "vdd", "vss"]
 
 
 def draw_top(layout):
