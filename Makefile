@@ -6,7 +6,7 @@ CONFIG  := signoff/satloop.toml
 CORNER  ?= tt
 SIMDIR   = build/signoff/satloop.sim
 
-.PHONY: deps test layout layout-plot lock signoff sizing blocks model tran10 timing-run loop-full crossing logic relock relock-all crossings block-crossings sizing-corners noise-plot clean
+.PHONY: deps test layout ring-netlist layout-plot lock signoff sizing blocks model tran10 timing-run loop-full crossing logic relock relock-all crossings block-crossings sizing-corners noise-plot clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -20,6 +20,14 @@ layout: build/gds/ring.gds
 
 build/gds/ring.gds: layout/ring.py
 	$(KLAYOUT_PYTHON) layout/ring.py $@
+
+# The extraction comes from the drawn ring's configuration, and fails where
+# the layout does not match spice/ring.sp.
+ring-netlist: build/ring/ring.spice
+
+build/ring/ring.spice: build/gds/ring.gds spice/ring.sp layout/netlist.py
+	signoff extract signoff/ring.toml ring
+	$(PYTHON) layout/netlist.py build/extracted/ring.spice spice/ring.sp $@
 
 layout-plot: build/gds/ring.gds
 	$(KLAYOUT_PYTHON) layout/plot.py build/gds/ring.gds doc/img/ring_layout.png

@@ -106,6 +106,9 @@ def check_transistor_level(netlist_text, cells, extracted=()):
                     findings.append("%s: %s calls %s, neither a kit device nor a cell" % (name, line.split()[0], target))
             elif kind == "c" and (WIRE_LOAD.match(line.split()[0]) or name in extracted):
                 continue
+            elif kind == "r" and name in extracted:
+                # the extraction ties floating metal to ground through 1e15 ohm
+                continue
             elif kind == ".":
                 if line.split()[0].lower() not in (".param",):
                     findings.append("%s: control line %s" % (name, line.split()[0]))
@@ -268,11 +271,16 @@ def resolve(params, context):
     return values
 
 
-def check_pcell_limits(netlist_text, limits):
+def check_pcell_limits(netlist_text, limits, drawn=()):
     """Every kit device must be drawable by its PCell at every parameter set it
     is called with, and no instance may carry m=, because a multiplier hides
-    devices the layout must repeat."""
+    devices the layout must repeat.
+
+    A drawn cell is left out: its devices are the PCells placed in its layout,
+    and its simulated netlist joins their parallel fingers into one device.
+    """
     globals_, cells = parameter_scopes(netlist_text)
+    drawn = {cell.lower() for cell in drawn}
     try:
         top = resolve(globals_, {})
     except ValueError as error:
@@ -285,7 +293,7 @@ def check_pcell_limits(netlist_text, limits):
             return
         context = resolve(cells[cell]["params"], dict(resolve(cells[cell]["defaults"], top), **overrides))
         key = (cell, tuple(sorted(context.items())))
-        if key in seen:
+        if key in seen or cell in drawn:
             return
         seen.add(key)
         for line in cells[cell]["body"]:
@@ -325,7 +333,7 @@ def drawn_cells(config):
             entries = tomllib.load(handle).get("cell", [])
     except (OSError, tomllib.TOMLDecodeError) as error:
         raise NetlistError("configuration unreadable: %s" % error)
-    return [entry["name"] for entry in entries if entry.get("layout")]
+    return [entry["name"] for entry in entries if entry.get("layout") or entry.get("netlist")]
 
 
 def check_inputs(env, cells, extracted=()):
@@ -333,4 +341,4 @@ def check_inputs(env, cells, extracted=()):
                  env["SIGNOFF_TEMP"], env["SIGNOFF_VDD"])
     netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
     check_transistor_level(netlist, cells, extracted)
-    check_pcell_limits(netlist, read_pcell_limits(tech_mod_path()))
+    check_pcell_limits(netlist, read_pcell_limits(tech_mod_path()), extracted)

@@ -179,11 +179,13 @@ def with_schematic_ring(env, schematic):
     """env with the ring's schematic beside the cells, as cell sch_ring.
 
     The sign-off netlist holds the drawn ring's extraction under the name
-    ring, so the schematic's subcircuits are renamed to sit beside it.
+    ring, so the schematic's subcircuits are renamed to sit beside it. The
+    follower well's junctions are joined to it, as to the extraction.
     """
     text = Path(schematic).read_text()
     text = re.sub(r"\b(ring(?:_\w+)?)\b(?=\s|$)",
                   lambda m: "sch_" + m.group(1) if m.group(1) in subcircuit_names(text) else m.group(1), text)
+    text = re.sub(r"^(\.ends\s+sch_ring)\s*$", "Xwell vring vint vss sch_ring_well\n\\1", text, flags=re.M)
     path = Path(env["SIGNOFF_DIR"]) / "cells_schematic_ring.spice"
     path.write_text(Path(env["SIGNOFF_NETLIST"]).read_text() + "\n" + text)
     return dict(env, SIGNOFF_NETLIST=str(path), ring_cell="sch_ring")

@@ -22,7 +22,7 @@ def main(gds, png):
     view.zoom_fit()
 
     # keep the block's aspect ratio
-    box = view.box()
+    box = view.active_cellview().layout().top_cell().dbbox()
     height = max(200, int(round(WIDTH * box.height() / box.width())))
     view.save_image_with_options(png, WIDTH, height, 0, 0, 0, db.DBox(), False)
 

@@ -110,8 +110,8 @@ XMsw7   plate7 t7     vss    vss  sg13_lv_nmos w=11u l=0.13u ng=2 as={11u*0.34u}
 .subckt ring vint vp band0 band1 band2 out vring vdd vss
 * follower, its supply filter and rail decap
 * The follower sits in its own p-well on nBuLay with the well tied to vring,
-* which removes its body effect. The isolbox carries the p-well to nBuLay
-* junction and the nBuLay to substrate junction. The nBuLay is tied to vint,
+* which removes its body effect. The well's junctions are in ring_well below.
+* The nBuLay is tied to vint,
 * not vdd, so that junction does not couple supply ripple into vring.
 * The follower's drain junction now faces vring, so the drain is fed through an
 * RC filter (about 40 ns) to keep supply ripple off the rail. The resistor also
@@ -141,7 +141,6 @@ XMfol21 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.
 XMfol22 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
 XMfol23 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
 XMfol24 vfol   vint   vring  vring sg13_lv_nmos w=600u l=0.13u ng=60 as={600u*0.34u} ad={600u*0.34u} ps={2*(600u+60*0.34u)} pd={2*(600u+60*0.34u)}  $ same
-Xiso    vring  vint   vss    isolbox w=80u l=140u                                    $ follower well, 12 rows of two 60-finger devices
 XRfil   vdd    vfol   vss    rppd w=40u l=31u                                        $ about 200 ohm, caps the top frequency at ff, 125 C
 XMfil1  vss    vfol   vss    vss  sg13_lv_nmos w=850u l=10u ng=85 as={850u*0.34u} ad={850u*0.34u} ps={2*(850u+85*0.34u)} pd={2*(850u+85*0.34u)}  $ two give about 200 pF, NMOS capacitor
 XMfil2  vss    vfol   vss    vss  sg13_lv_nmos w=850u l=10u ng=85 as={850u*0.34u} ad={850u*0.34u} ps={2*(850u+85*0.34u)} pd={2*(850u+85*0.34u)}  $ same
@@ -159,3 +158,15 @@ Xb2     n2   t1 t2 t3 t4 t5 t6 t7 vss ring_bank
 Xb3     out  t1 t2 t3 t4 t5 t6 t7 vss ring_bank
 
 .ends ring
+
+* ==============================================================================
+* Follower well
+* ==============================================================================
+* The isolbox carries the p-well to nBuLay junction (vring to vint) and the
+* nBuLay to substrate junction (vint to vss) of the follower's well, which is
+* drawn in the ring. The sign-off's device comparison has no isolbox, so it is
+* kept out of the ring's schematic and joined to the ring's extraction in the
+* simulated netlist.
+.subckt ring_well vring vint vss
+Xiso    vring  vint   vss    isolbox w=80u l=140u                                    $ follower well, 12 rows of two 60-finger devices
+.ends ring_well
