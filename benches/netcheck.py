@@ -336,9 +336,33 @@ def drawn_cells(config):
     return [entry["name"] for entry in entries if entry.get("layout") or entry.get("netlist")]
 
 
+def netlist_text(path, depth=0):
+    """A netlist with its .include lines replaced by the files they name.
+
+    A cell given as its own netlist comes into the sign-off's netlist by an
+    .include, so the checks must read through it.
+    """
+    path = Path(path)
+    if depth > 10:
+        raise NetlistError("%s: includes nested deeper than 10 levels" % path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise NetlistError("netlist unreadable: %s" % error)
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] and words[0].lower() in (".include", ".inc") and len(words) > 1:
+            named = Path(words[1].strip("'\""))
+            lines.append(netlist_text(named if named.is_absolute() else path.parent / named, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def check_inputs(env, cells, extracted=()):
     check_header(Path(env["SIGNOFF_HEADER"]).read_text(), env["SIGNOFF_PROCESS"],
                  env["SIGNOFF_TEMP"], env["SIGNOFF_VDD"])
-    netlist = Path(env["SIGNOFF_NETLIST"]).read_text()
+    netlist = netlist_text(env["SIGNOFF_NETLIST"])
     check_transistor_level(netlist, cells, extracted)
     check_pcell_limits(netlist, read_pcell_limits(tech_mod_path()), extracted)

@@ -397,7 +397,8 @@ and a row that is still missed stands in ``signoff/pending``.
        instances. benches/netcheck.py refuses any device past a limit of the
        kit's PCell file.
      - tests/test_pcell_limits.py (a bad netlist for each limit and every
-       netlist of spice/), and row dac_monotonic.
+       netlist of spice/), and row dac_monotonic. The ring's devices are
+       drawn as the kit's PCells and pass its LVS (``signoff/ring.toml``).
    * - C7
      - The ring's wire loads counted Metal2 only, without the stacks to
        TopMetal1 at seven MIM top plates a node.
@@ -405,8 +406,12 @@ and a row that is still missed stands in ``signoff/pending``.
      - Via stacks, TopMetal1 landings, line crossings, the foot strap and
        ring_out to the level shifter, from the kit's extraction rules, in the
        ring floorplan.
-     - Rows range_high and range_high_cold on those loads. Extraction of the
-       drawn ring is not built yet.
+     - The ring is drawn (layout/ring.py) and signed off by DRC, LVS and
+       extraction in ``signoff/ring.toml``, whose row ring_fmax runs on the
+       extraction. Every loop bench simulates the extracted ring, so rows
+       range_high and range_high_cold are post-layout figures. The
+       extraction puts 37.0, 37.1 and 38.7 fF of wiring on n1, n2 and out,
+       against the floorplan's 49.1, 49.1 and 59.6 fF.
    * - C8
      - A fresh clone took 4527 s and 424 CPU minutes, about 212 minutes on two
        cores.

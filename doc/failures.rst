@@ -735,3 +735,54 @@ model estimate from sensitivities and device noise.
      - The step is averaged over one ring period at each reading. On the
        same waveforms (tran10 at ss, CI run on commit 30dd9c4) every sign is
        right, and the balance at the pins is about 19 ps early at N = 12.
+
+7. Drawn ring
+=============
+
+Each failure below was met on the drawn ring (layout/ring.py) in the kit's
+DRC deck, in LVS against spice/ring.sp, or in the first simulations of its
+extraction. The fix is in the layout script, the netlist or the benches as
+they now stand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Block
+     - Cause
+     - Fix
+   * - decoder
+     - NW.e at two places: the n-well tie of the decoder's PMOS row came
+       within 0.1 um of the well's end, against 0.24 um.
+     - The tie is shorter, so the well encloses it by 0.3 um.
+   * - decoder
+     - M1.d at five places: the inner node of each NAND stack kept only the
+       PCell's 0.16 x 0.5 um strap, 0.08 um2 against 0.09 um2.
+     - Each such strap is 0.1 um longer below the diffusion.
+   * - core
+     - V1.b at six places: paired Via1 cuts on the vss and vring straps stood
+       0.21 um apart, against 0.22 um.
+     - The pair pitch is 0.5 um.
+   * - follower well
+     - LVS and extraction refused the ring while spice/ring.sp held the
+       isolbox. The sign-off's device comparison has no isolbox, Magic
+       extracts none, and the kit's KLayout LVS deck, run by hand, leaves the
+       nBuLay terminal on a net of its own, so no drawing could match it.
+     - The isolbox moved to its own subcircuit, ring_well, outside the
+       compared ring, and layout/netlist.py joins it to the extraction that
+       the loop simulates (``ring_well`` in ``signoff/pending``, a tool
+       limit).
+   * - extraction
+     - Magic writes every finger as a device of its own: 1866 MOS against the
+       schematic's 127, 1440 of them in the follower, which would have made
+       every whole-loop transient several times slower.
+     - layout/netlist.py joins the fingers that share model, length, gate,
+       bulk and diffusion nets into one device of their summed width,
+       junctions and finger count, which leaves 81 MOS.
+   * - ring bench
+     - The drawn ring's own bench first loaded the ring with the level
+       shifter and took vp from the bias block, and the sign-off refused the
+       row because those blocks have no layout.
+     - The bench carries a copy of the level shifter's input stage and of
+       the bias block's vbp diode at its nominal 960 uA, and reads the
+       frequency at that stage's output.

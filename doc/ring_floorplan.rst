@@ -204,3 +204,76 @@ NMOS capacitor, a pole near 4 MHz. The drop across the resistor is about
 0.1 V at 500 MHz and does not reduce vring, which is set by the gate. At the
 fastest codes on fast, hot corners the drop pushes the follower toward
 triode, which keeps the ring below the frequency the output path can pass.
+
+4. Drawn ring
+=============
+
+The ring is drawn by layout/ring.py from the kit's PCells (``make layout``),
+and ``signoff/ring.toml`` signs it off by the kit's DRC deck, LVS against
+spice/ring.sp and a capacitance extraction. It covers 77331 um2 (502 by 154 um), and the
+extraction holds 5345 fF of wiring capacitance. The drawing departs from
+sections 1 and 2 as follows.
+
+- Each bank's top plates are joined by one TopMetal1 bar on the MIMs' own
+  TopMetal1, so a ring node climbs from Metal2 to TopMetal1 once a row,
+  between its stage and its bank, instead of once at each plate. Nothing
+  runs in Metal2 along the bank, and the nodes no longer cross the
+  thermometer lines.
+- The banks are 68.4 um long instead of 66 um, because adjacent MIMs stand
+  1.8 um apart (both bottom plates' margins and their spacing).
+- The switches are turned on their sides, one under each plate, and each
+  bottom plate reaches down to its switch's drain by a stack from Metal1 to
+  Metal5.
+- The thermometer lines are Metal3 over the three banks, as planned, fed
+  from a Metal4 bus of seven lines under the first row.
+- The decoder is one row of 14 gates, about 29 by 5.3 um beside the first
+  row, with its own nets in seven Metal3 tracks under it.
+- The drain filter capacitors are drawn as ten devices of 17 fingers and the
+  rail decap as six of 10 fingers, which LVS joins back to the schematic's
+  devices.
+- The level shifter is not part of the ring's netlist and is not drawn.
+
+The extraction's wiring on the ring nodes is lower than the estimate of
+section 2.3, because the single TopMetal1 join replaces seven stacks and
+landings a node. The following table compares the two (extraction of the
+drawn ring at nominal capacitance, ``signoff extract``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Net
+     - Extracted (fF)
+     - Section 2.3 (fF)
+   * - n1, n2
+     - 37.0, 37.1
+     - 49.1
+   * - out
+     - 38.7
+     - 59.6, with 30 um to the level shifter
+   * - foot, stages 1 to 3
+     - 11.4, 11.6, 11.6
+     - 11.8
+   * - plate1 to plate7
+     - 3.5 to 6.2
+     - 4.2 to 6.0, with the landing
+   * - t1 to t7
+     - 15.1 to 26.7
+     - 15.3 to 27.5
+   * - vfol
+     - 4030
+     - 8.4
+
+Of n1's 37 fF, 17.2 fF belongs to the stage output (8.3 fF of pull-up drain
+straps facing vring, 5.9 fF of pull-down straps facing the foot), 11.1 fF to
+the TopMetal1 join (5.6 fF of it where the top plates overhang their bottom
+plates' margins) and 8.7 fF to the Metal3 riser and the next stage's input,
+which includes about 4 fF of coupling to the other ring nodes. The vfol
+figure is the follower's and filter's drain wiring, about 2 % of the 200 pF
+filter.
+
+The simulated netlist of the loop (``make ring-netlist``) is the extraction
+with its parallel fingers joined, because the extraction lists each of the
+1866 fingers as a device, and with the follower well's isolbox joined from
+the schematic's ring_well, because neither the extraction nor the sign-off's
+device comparison carries an isolbox.

@@ -89,6 +89,25 @@ def test_drawn_cells_of_a_missing_configuration_fail(tmp_path):
         netcheck.drawn_cells(tmp_path / "none.toml")
 
 
+def test_included_cell_is_read(tmp_path):
+    (tmp_path / "ring.spice").write_text(".subckt ring a vss\nCw0 a vss 1f\n.ends ring\n")
+    (tmp_path / "cells.spice").write_text('* cells\n.include "%s"\n.subckt a x\n.ends a\n' % (tmp_path / "ring.spice"))
+    text = netcheck.netlist_text(tmp_path / "cells.spice")
+    netcheck.check_transistor_level(text, ["a", "ring"])
+
+
+def test_relative_include_is_read(tmp_path):
+    (tmp_path / "ring.spice").write_text(".subckt ring a vss\n.ends ring\n")
+    (tmp_path / "cells.spice").write_text(".include ring.spice\n")
+    assert ".subckt ring" in netcheck.netlist_text(tmp_path / "cells.spice")
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "cells.spice").write_text('.include "%s"\n' % (tmp_path / "none.spice"))
+    with pytest.raises(netcheck.NetlistError):
+        netcheck.netlist_text(tmp_path / "cells.spice")
+
+
 def test_unknown_subcircuit_fails():
     text = ".subckt a x vss\nX1 x vss ideal_switch\n.ends\n"
     with pytest.raises(netcheck.NetlistError, match="ideal_switch"):

@@ -19,7 +19,7 @@ satloop is a transistor-level clock multiplier for IHP SG13G2 at 1.2 V. It multi
                  +---- fb ----+-------------------+
 ```
 
-The ring's starving gates rest at vbp, about 0.58 V at tt from a 32u/0.26u diode at 960 uA, where the starving devices sit near their threshold and the ring's gain Kp at the lock points is more than three times that of the first build. The pump setting comes from one table by N and band (`rtl/pump_setting.sv`), which holds setting 4 at every N and band on the fitted corners. A start-up bypass drives the vbp and DAC filters until a power-on timer in each block releases it, and the logic waits 256 reference cycles after reset before its first search. The follower sits in an isolated p-well tied to vring, with its drain fed through an rppd and NMOS-capacitor filter, so the ring keeps its headroom at the slow corner at -40 C and the supply ripple stays off the rail. The ring's wire loads come from a floorplan (`doc/ring_floorplan.rst`) with the via stacks to TopMetal1 at every MIM top plate. Every device lies within the kit's PCell limits, which `benches/netcheck.py` checks on every netlist before a bench simulates. The logic is described in `doc/logic.rst`, its testbench and the phase-domain plant in `doc/logic_bench.rst`, the design review's findings and their tests in `doc/design_review.rst`, and every design failure met with its cause and fix in `doc/failures.rst`. Rows still missed after three recorded attempts have their attempts in `doc/attempts/`.
+The ring's starving gates rest at vbp, about 0.58 V at tt from a 32u/0.26u diode at 960 uA, where the starving devices sit near their threshold and the ring's gain Kp at the lock points is more than three times that of the first build. The pump setting comes from one table by N and band (`rtl/pump_setting.sv`), which holds setting 4 at every N and band on the fitted corners. A start-up bypass drives the vbp and DAC filters until a power-on timer in each block releases it, and the logic waits 256 reference cycles after reset before its first search. The follower sits in an isolated p-well tied to vring, with its drain fed through an rppd and NMOS-capacitor filter, so the ring keeps its headroom at the slow corner at -40 C and the supply ripple stays off the rail. The ring is drawn from the kit's PCells by `layout/ring.py` (`make layout`), signed off as a drawn block by DRC, LVS and extraction in `signoff/ring.toml`, and every loop bench simulates its extraction (`doc/ring_floorplan.rst`, section 4). Every device lies within the kit's PCell limits, which `benches/netcheck.py` checks on every netlist before a bench simulates. The logic is described in `doc/logic.rst`, its testbench and the phase-domain plant in `doc/logic_bench.rst`, the design review's findings and their tests in `doc/design_review.rst`, and every design failure met with its cause and fix in `doc/failures.rst`. Rows still missed after three recorded attempts have their attempts in `doc/attempts/`.
 
 ## 1. Results
 
@@ -95,7 +95,13 @@ The `blocks` and `model` benches find their own coarse level and codes and share
 
 ## 3. Sign-off
 
-The project needs the `signoff` tool, which holds every figure to the specification at the typical, slow and fast corners. Only a run whose last line is `SIGNOFF PASS` is signed off. While a row or a part stands in `signoff/pending`, the last line is `SIGNOFF OPEN`. The locked limits in `signoff/satloop.limits.toml` and `signoff/ring.limits.toml` are copies of the project's locked files and are never edited. `signoff/ring.limits.toml` serves the drawn ring, which is not drawn yet.
+The project needs the `signoff` tool, which holds every figure to the specification at the typical, slow and fast corners. Only a run whose last line is `SIGNOFF PASS` is signed off. While a row or a part stands in `signoff/pending`, the last line is `SIGNOFF OPEN`. The locked limits in `signoff/satloop.limits.toml` and `signoff/ring.limits.toml` are copies of the project's locked files and are never edited.
+
+The drawn ring has its own configuration, `signoff/ring.toml`, of kind analog. It runs the kit's KLayout DRC deck on `build/gds/ring.gds`, which `make layout` writes from `layout/ring.py`, then LVS against `spice/ring.sp` and a capacitance extraction by Magic, at tt, ss and ff. Its one row, ring_fmax, runs `benches/ring.sp` on that extraction: band 0 with vint at vdd and vp from a copy of the bias block's vbp diode, loaded by a copy of the level shifter's input stage. Its fault, `tests/faults/ring_switch_drain.patch`, leaves the seventh band switch's drain off its MIM bottom plate in every bank and must fail LVS. The loop's configuration simulates the ring from `build/ring/ring.spice`, which `make ring-netlist` writes from the same extraction (`signoff extract`) with its parallel fingers joined (Magic lists 1866 fingers, 81 devices once joined) and the follower well's isolbox joined from `ring_well` in `spice/ring.sp`. The isolbox stands outside the compared ring because the sign-off's device comparison has no isolbox (`ring_well` in `signoff/pending`, a tool limit). `.ci/run` runs `make layout ring-netlist` before the sign-off.
+
+![The drawn ring](doc/img/ring_layout.png)
+
+The drawn ring covers 77331 um2 (502 by 154 um), and its extraction holds 5345 fF of wiring capacitance (`ring.area_um2` and `ring.wiring_fF` of `signoff run signoff/ring.toml`). The plot above is made by `make layout-plot` with the kit's layer colours. From left to right it shows the follower's drain-filter capacitors, its rppd resistor, the follower in its isolated p-well, the rail decap, the three stage rows with their band banks, and the decoder.
 
 The configuration `signoff/satloop.toml` defines the following benches.
 
@@ -111,7 +117,7 @@ The configuration `signoff/satloop.toml` defines the following benches.
 | spine | the ring itself, set by the deck's own search to 300 and 500 MHz, driving the level shifter into the buffer, prescaler and 1 pF spine, and the level shifter at a 0.42 V ring swing |
 | logic | the logic's self-checking bench around the phase-domain plant (cocotb and Icarus) and its Icarus reset test |
 
-Every bench prints its own CPU seconds (`bench_cpu_s`). The command bench `benches/satloop.py` checks before it simulates that the header loads the corner's models, temperature and supply, and that every leaf cell holds only kit devices and wire-load estimates. It exits non-zero on any failed simulation, so a figure is never a left-over value. The three `[[fault]]` entries are patches under `tests/faults/`: the decision captured on ref's rising edge (the logic bench's case fb_at_ref_edge, run alone by `python3 benches/logic.py --fail-on-miss fb_at_ref_edge`, which exits non-zero on a miss; the logic_bench row itself stays open on its relock case, so it cannot judge the fault), the pump's up dummy switch driven by the wrong phase (row pump_mismatch, 20 samples at tt: 150 to 158 % with it, from `signoff sim signoff/satloop.toml pump --corner tt --samples 20` on a patched copy of an earlier design, before vbp moved near 0.6 V; the CI run of 8e7dc67 caught it again), and the pump reference diode drawn with one finger instead of four (row rur_n20, which reruns the model bench alone: 5.5 at tt with the fault, from `signoff sim signoff/satloop.toml model --corner tt` on a patched copy of commit f01b1de). In the pump's window sweep a point where the ring stops counts as 0 Hz and is counted in `kp_window_n12_stopped` and `kp_window_n20_stopped`, which the fault's fourfold window reaches at its low end.
+Every bench prints its own CPU seconds (`bench_cpu_s`). The command bench `benches/satloop.py` checks before it simulates that the header loads the corner's models, temperature and supply, and that every leaf cell holds only kit devices and wire-load estimates. It exits non-zero on any failed simulation, so a figure is never a left-over value. The three `[[fault]]` entries of `signoff/satloop.toml` are patches under `tests/faults/`: the decision captured on ref's rising edge (the logic bench's case fb_at_ref_edge, run alone by `python3 benches/logic.py --fail-on-miss fb_at_ref_edge`, which exits non-zero on a miss; the logic_bench row itself stays open on its relock case, so it cannot judge the fault), the pump's up dummy switch driven by the wrong phase (row pump_mismatch, 20 samples at tt: 150 to 158 % with it, from `signoff sim signoff/satloop.toml pump --corner tt --samples 20` on a patched copy of an earlier design, before vbp moved near 0.6 V; the CI run of 8e7dc67 caught it again), and the pump reference diode drawn with one finger instead of four (row rur_n20, which reruns the model bench alone: 5.5 at tt with the fault, from `signoff sim signoff/satloop.toml model --corner tt` on a patched copy of commit f01b1de). In the pump's window sweep a point where the ring stops counts as 0 Hz and is counted in `kp_window_n12_stopped` and `kp_window_n20_stopped`, which the fault's fourfold window reaches at its low end.
 
 ## 4. Methods
 
