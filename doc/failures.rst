@@ -786,3 +786,16 @@ they now stand.
      - The bench carries a copy of the level shifter's input stage and of
        the bias block's vbp diode at its nominal 960 uA, and reads the
        frequency at that stage's output.
+   * - loop at ss
+     - On the extracted ring the settling run at ss locked N = 20 in band 3
+       and stopped when its code settled at cycle 224 with the timing error
+       at 162 ps, so lock_corners read 0 cycles within 100 ps (CI run on
+       commit 65e2748).
+     - Not fixed (``lock_corners`` in ``signoff/pending``).
+   * - extraction
+     - The netlist with its parallel fingers joined runs the ring's band 0 at
+       1428 MHz in the ring bench at tt, against 1174 MHz for the
+       finger-by-finger extraction. An ac run of one 10-finger NMOS gives
+       24.3 fF of drain capacitance joined against 33.3 fF as ten fingers,
+       with the same junction areas given.
+     - Not settled (``ring_merge`` in ``signoff/pending``).

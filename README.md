@@ -23,42 +23,43 @@ The ring's starving gates rest at vbp, about 0.58 V at tt from a 32u/0.26u diode
 
 ## 1. Results
 
-The table below gives every row of `signoff/satloop.toml` at each corner, as printed by one run of `bash .ci/run` on a fresh clone of commit 371e950. "Schematic" means the transistor netlists with junction areas and estimated wire loads (the ring's from its floorplan), and "model" the phase-domain model fitted to them at the corner. Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information.
+The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml` at each corner, as printed by one run of `bash .ci/run` on a fresh clone of commit 65e2748, which ended SIGNOFF FAIL on lock_corners at ss (now in `signoff/pending`). "Extracted ring" means the drawn ring's extraction with its parallel fingers joined and the follower well's isolbox (`make ring-netlist`), with every other block as its transistor schematic with junction areas and estimated wire loads, and "model" the phase-domain model fitted to those benches at the corner. The joined netlist runs the ring's band 0 about 22 % faster than the finger-by-finger extraction that `signoff/ring.toml` simulates (1428 against 1174 MHz at tt in the ring bench), so every post-layout loop figure leans fast until that is settled (`ring_merge` in `signoff/pending`). The blocks bench prints the extracted ring against its schematic at band 0's fastest and band 7's slowest codes: 1.23, 1.23 and 1.24 at band 0 and 1.07, 1.06 and 1.08 at band 7 at tt, ss and ff (1.21 and 1.06 at ss, -40 C). Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| range_low, lowest frequency at the spine | at most 300 MHz | 61.7 MHz (79 %) | 67.2 MHz (78 %) | 101.8 MHz (66 %) | blocks, schematic |
-| range_high, highest frequency at the spine | at least 500 MHz | 1136 MHz (127 %) | 1005 MHz (101 %) | 1296 MHz (159 %) | blocks, schematic |
-| range_high_cold, ss at 1.14 V and -40 C | at least 500 MHz | | 540 MHz (8 %) | | blocks, schematic |
-| band_overlap, smallest overlap of adjacent bands | at least 10 % | 52.6 % | 35.8 % | 67.7 % | blocks, schematic |
-| ripple_tie, TIE under a 20 mV, 100 MHz square | at most 25 ps | 15.3 ps (39 %) | 19.1 ps (24 %) | 12.2 ps (51 %) | blocks, schematic |
-| ripple_tie_stretch | at most 12 ps (stretch) | 15.3 ps | 19.1 ps | 12.2 ps | missed, gates nothing |
-| divider_headroom, divider's top above the ring's | at least 0 % | 25 % or more | 25 % or more | 25 % or more | blocks, schematic (the search stops at 1.25 times the ring's top) |
+| range_low, lowest frequency at the spine | at most 300 MHz | 69.2 MHz (77 %) | 74.8 MHz (75 %) | 115.7 MHz (61 %) | blocks, extracted ring |
+| range_high, highest frequency at the spine | at least 500 MHz | 1612 MHz (222 %) | 1443 MHz (189 %) | 1853 MHz (271 %) | blocks, extracted ring |
+| range_high_cold, ss at 1.14 V and -40 C | at least 500 MHz | | 758 MHz (52 %) | | blocks, extracted ring |
+| band_overlap, smallest overlap of adjacent bands | at least 10 % | 49.1 % | 26.1 % | 60.5 % | blocks, extracted ring |
+| ripple_tie, TIE under a 20 mV, 100 MHz square | at most 25 ps | 15.5 ps (38 %) | 19.0 ps (24 %) | 12.1 ps (51 %) | blocks, extracted ring (29.6 ps at ss, -40 C) |
+| ripple_tie_stretch | at most 12 ps (stretch) | 15.5 ps | 19.0 ps | 12.1 ps | missed, gates nothing |
+| divider_headroom, divider's top above the ring's | at least 0 % | 25 % or more | 15.6 % | 25 % or more | blocks, extracted ring (the search stops at 1.25 times the ring's top) |
 | bias_startup, bias quantity farthest from its operating value 2 us after a 1 us ramp | 95 to 105 % | 100.20 % (vbp) | 98.45 % | 102.19 % | blocks, schematic (99.20 % at ss, -40 C) |
-| pm_n12, phase margin at N = 12 | at least 45 deg | 75.4 deg (68 %) | 80.5 deg (79 %) | 76.2 deg (69 %) | model, fitted at the corner |
-| pm_n20, phase margin at N = 20 | at least 45 deg | 76.3 deg (70 %) | 80.2 deg (78 %) | 76.5 deg (70 %) | model |
-| rur_n12, reference to unity-gain ratio at N = 12 | at least 20 | 22.5 (12 %) | 42.1 (111 %) | 22.0 (10 %) | model |
-| rur_n20, reference to unity-gain ratio at N = 20 | at least 20 | 24.1 (20 %) | 40.8 (104 %) | 22.4 (12 %) | model |
-| relock, N = 12 to 20 at clk_out | at most 10 us | 14.0 us, missed | 24.2 us, missed | 21.1 us, missed | model with the logic in Icarus |
-| jitter, 10 kHz to 12.5 MHz at 500 MHz | at most 15 ps at ss | (9.3 ps) | 13.6 ps (9 %) | (7.9 ps) | model estimate from sensitivities and device noise (section 4.3) |
-| jitter_stretch | at most 12 ps (stretch) | 9.3 ps | 13.6 ps | 7.9 ps | missed at ss, gates nothing |
+| ring_fmax, band 0 at its fastest codes, the ring alone (`signoff/ring.toml`) | at least 500 MHz | 1174 MHz (135 %) | 1008 MHz (102 %) | 1361 MHz (172 %) | ring, extracted finger by finger |
+| pm_n12, phase margin at N = 12 | at least 45 deg | 78.9 deg (75 %) | 79.3 deg (76 %) | 76.2 deg (69 %) | model, fitted on the extracted ring |
+| pm_n20, phase margin at N = 20 | at least 45 deg | 78.9 deg (75 %) | 80.5 deg (79 %) | 75.5 deg (68 %) | model, fitted on the extracted ring |
+| rur_n12, reference to unity-gain ratio at N = 12 | at least 20 | 31.2 (56 %) | 50.5 (153 %) | 21.9 (10 %) | model, fitted on the extracted ring |
+| rur_n20, reference to unity-gain ratio at N = 20 | at least 20 | 31.0 (55 %) | 51.9 (160 %) | 20.8 (4 %) | model, fitted on the extracted ring |
+| relock, N = 12 to 20 at clk_out | at most 10 us | 26.9 us, missed | 13.1 us, missed | 28.6 us, missed | model with the logic in Icarus, fitted on the extracted ring |
+| jitter, 10 kHz to 12.5 MHz at 500 MHz | at most 15 ps at ss | (10.3 ps) | 14.9 ps (0.6 %) | (7.5 ps) | model estimate from sensitivities and device noise on the extracted ring (section 4.3) |
+| jitter_stretch | at most 12 ps (stretch) | 10.3 ps | 14.9 ps | 7.5 ps | missed at ss, gates nothing |
 | pump_mismatch, 20 fixed-seed samples at tt | at most 5 % | 2.27 % worst (55 %) | | | pump, schematic |
 | pump_mismatch_corners, nominal devices | at most 5 % | 1.24 % (75 %) | 1.71 % (66 %) | 1.25 % (75 %) | pump, schematic |
 | dac_monotonic, least fine step over 20 samples | at least -0.5 LSB | -0.024 LSB worst | | | dac, schematic |
-| lock_typical and lock_corners, cycles within 100 ps at the end | at least 50 | 120 | 86 | 115 | loop, schematic blocks with behavioural oscillator and dividers |
-| model_agreement, largest gap as a share of the step | at most 20 % | 5.2 % | 8.2 % | 7.3 % | loop, model against that run |
-| count_right, cycles whose ring count is not N | 0 | 0 | 0 | 0 | tran10, schematic |
-| correction_sign, runs with a wrong pump or decision sign | 0 | 0 | 0 | 0 | tran10, schematic (the pump's step averaged over one ring period; at ss the 20 ps early runs read -0.010 and -0.026 mV, a small margin) |
-| power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 4.45 mW (84 %) | (4.30 mW) | (4.81 mW) | tran10, its ten-cycle run in lock at N = 20, schematic |
+| lock_typical and lock_corners, cycles within 100 ps at the end | at least 50 | 92 | 0, missed | 122 | loop, schematic blocks with the behavioural oscillator fitted on the extracted ring |
+| model_agreement, largest gap as a share of the step | at most 20 % | 6.9 % | 7.7 % | 5.5 % | loop, model against that run |
+| count_right, cycles whose ring count is not N | 0 | 0 | 0 | 0 | tran10, extracted ring and schematic blocks |
+| correction_sign, runs with a wrong pump or decision sign | 0 | 0 | 0 | 0 | tran10, extracted ring and schematic blocks |
+| power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 4.38 mW (84 %) | (4.25 mW) | (4.86 mW) | tran10, its ten-cycle run in lock at N = 20, extracted ring |
 | logic_bench, failed checks | 0 | 1, missed | | | logic, RTL around the model |
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
 | pfd_reset_pulse | 150 to 300 ps | 204.0 ps | 272.9 ps | 159.3 ps | pfd, schematic |
 | pfd_dead_zone, offsets with a wrong or non-growing net charge | 0 | 0 | 0 | 0 | pfd, schematic |
 | retime_threshold, flop threshold from the balance point | at most 20 ps | 4.7 ps | 1.6 ps | 1.6 ps | pfd, schematic |
-| spine_duty_low and spine_duty_high | 45 to 55 % | 52.3 to 53.7 % | 51.8 to 53.1 % | 51.7 to 53.0 % | spine, schematic, the ring itself driving the level shifter |
+| spine_duty_low and spine_duty_high | 45 to 55 % | 52.1 to 53.4 % | 51.6 to 52.7 % | 51.6 to 52.8 % | spine, the extracted ring driving the schematic level shifter |
 | lvlshift_low_rail, spine edges lost at a 0.42 V ring swing | 0 | 0 | 0 | 0 | spine, schematic |
 
-The model bench prints the margin, the reference ratio and the crossover over the integral zero at every N from 12 to 20, each the worst over the bands that lock that N, with the pump setting of the logic's table (4 at every N and band). The table below gives them for the same run.
+The model bench prints the margin, the reference ratio and the crossover over the integral zero at every N from 12 to 20, each the worst over the bands that lock that N, with the pump setting of the logic's table (4 at every N and band). The table below gives them for the CI run on commit 371e950, on the ring's schematic with estimated wire loads, and has not been redrawn from the extracted ring.
 
 | N | tt: pm, ratio, crossover / zero | ss | ff |
 |---|---|---|---|
@@ -72,11 +73,11 @@ The model bench prints the margin, the reference ratio and the crossover over th
 | 19 | 77.0 deg, 25.5, 14.7 | 80.5 deg, 43.1, 6.7 | 75.4 deg, 20.7, 18.8 |
 | 20 | 76.3 deg, 24.1, 17.1 | 80.2 deg, 40.8, 7.8 | 76.5 deg, 22.4, 15.8 |
 
-At ff the ratio at N = 13, 15 and 17 lies within 1.5 % of 20. Those N are not rows of the specification, but they leave the fast corner no room for a wider loop. Over the pump's whole window, vbp plus and minus Icp Rp, the same run gives ratios of 9.6 and 9.9 at tt, 20.1 and 19.2 at ss and 7.2 and 7.3 at ff (N = 12 and 20), with margins of 49 to 65 degrees (`kp_window` in `signoff/pending`). Kp at the lock points is 3.3 times the first build's at tt (479 against 146 MHz/V at N = 12 in band 6), but only 2.8 to 2.9 times at ss (322 against 112 MHz/V), because vbp was raised to 0.58 V at tt to hold the ratio at tt and ff. vbp reads 0.584 V at tt, 0.655 V at ss, 0.538 V at ff and 0.606 V at ss, -40 C.
+In that run, at ff the ratio at N = 13, 15 and 17 lay within 1.5 % of 20. Those N are not rows of the specification, but they leave the fast corner no room for a wider loop. Over the pump's whole window, vbp plus and minus Icp Rp, the same run gives ratios of 9.6 and 9.9 at tt, 20.1 and 19.2 at ss and 7.2 and 7.3 at ff (N = 12 and 20), with margins of 49 to 65 degrees (`kp_window` in `signoff/pending`). Kp at the lock points is 3.3 times the first build's at tt (479 against 146 MHz/V at N = 12 in band 6), but only 2.8 to 2.9 times at ss (322 against 112 MHz/V), because vbp was raised to 0.58 V at tt to hold the ratio at tt and ff. vbp reads 0.584 V at tt, 0.655 V at ss, 0.538 V at ff and 0.606 V at ss, -40 C.
 
 The logic_setup, logic_hold and logic_route rows wait for the logic's OpenROAD flow, which is not built yet.
 
-The settling run at tt starts at N = 20 with the fine code 5 LSB off and fb 2 ns late, and settles its code at cycle 256 in the run above. Its transient, transistors against the model, was drawn from that run's trajectory by `benches/plot_lock.py` (`make lock` runs the bench and draws it).
+The settling run at tt starts at N = 20 with the fine code 5 LSB off and fb 2 ns late, and settled its code at cycle 256 in the run on commit 371e950 (272 in the run on the extracted ring). Its transient, transistors against the model, was drawn from that run's trajectory by `benches/plot_lock.py` (`make lock` runs the bench and draws it).
 
 ![Settling run at the typical corner](doc/img/lock_transient.png)
 
@@ -89,7 +90,7 @@ make lock
 make test
 ```
 
-`bash .ci/run` installs the Python packages, runs the tests, then `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. A run on a fresh clone of commit 4fea0e0 with an empty HOME ended SIGNOFF OPEN and took 2671 s of wall time and 247.8 CPU minutes on 8 cores: the spec check 2106 s and the faults 512 s. It printed the same row figures as the run of section 1 (commit 371e950, the same netlists and benches), which took 3218 s and 290.8 CPU minutes on the same machine. Both runs are close to or over the 45 minutes and 250 CPU minutes set for this release, and over the 30 minutes and 200 CPU minutes that the specification aims at, so `ci_time` stays in `signoff/pending`. By the benches' own CPU figures in the run of 4fea0e0, `tran10` took 1252, 1161 and 1288 CPU seconds at tt, ss and ff, `loop` 1195, 968 and 855, `model` 402, 394 and 442, `blocks` 544, 527 and 569, with 640 for its copy at ss and -40 C, and `logic` 101. Every transient that holds the DAC takes more CPU time since the DAC's sink gate gained its second filter stage on sixteen MIM capacitors, and in both runs the settling run at tt stopped with the timestep too small under damped trapezoidal integration and ran again with the plain method, which sets the spec check's wall time. Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
+`bash .ci/run` installs the Python packages, runs the tests, draws the ring and writes its simulated netlist (`make layout ring-netlist`), then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. A run on a fresh clone of commit 65e2748 with an empty HOME took 2539 s of wall time and 252.9 CPU minutes on 8 cores: the drawn ring's configuration about 2 minutes, the loop's spec check 1908 s and its faults 462 s. It ended SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF FAIL for `signoff/satloop.toml`, on lock_corners at ss alone, which now stands in `signoff/pending`; CI has not been run again since. By the benches' own CPU figures in that run, `tran10` took 1335, 1246 and 1374 CPU seconds at tt, ss and ff, `loop` 956, 839 and 907, `model` 351, 312 and 422, `blocks` 530, 756 and 546, with 615 for its copy at ss and -40 C, and `logic` 109. Before the ring was drawn (commit 4fea0e0) the same run took 2671 s and 247.8 CPU minutes. Both are over the 30 minutes and 200 CPU minutes that the specification aims at (`ci_time` in `signoff/pending`). Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
 
 The `blocks` and `model` benches find their own coarse level and codes and share no results. Run alone at tt on the design before this release, the two took 464 and 246 CPU seconds, against 822 to 904 for the single bench they replace, and printed the same row figures. `tran10` simulates the ring's start once for each N, saves its node voltages at 27 ns, and starts every run of that N whose first edge comes later from there. Run alone at tt on that design it took 1206 CPU seconds against 1535 before, with every count, sign and charge as before.
 
