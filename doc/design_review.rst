@@ -411,7 +411,10 @@ and a row that is still missed stands in ``signoff/pending``.
        extraction. Every loop bench simulates the extracted ring, so rows
        range_high and range_high_cold are post-layout figures. The
        extraction puts 37.0, 37.1 and 38.7 fF of wiring on n1, n2 and out,
-       against the floorplan's 49.1, 49.1 and 59.6 fF.
+       against the floorplan's 49.1, 49.1 and 59.6 fF. The loop simulates
+       the extraction with its parallel fingers joined, which runs band 0
+       about 22 % faster than the finger-by-finger extraction that
+       ring_fmax simulates (``ring_merge`` in ``signoff/pending``).
    * - C8
      - A fresh clone took 4527 s and 424 CPU minutes, about 212 minutes on two
        cores.
