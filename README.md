@@ -160,10 +160,10 @@ The specification's ranges allow four crossings beyond the sign-off corners. `ma
 
 | Figure | ss, 1.14 V, -40 C | ff, 1.14 V, 125 C | ss, bcs passives | ff, wcs passives |
 |---|---|---|---|---|
-| band 0 at its fastest codes | 540 MHz | 1942 MHz | 1389 MHz | 1544 MHz |
-| band 7 at its slowest codes | 17.8 MHz | 351 MHz (misses 300 MHz) | 61.6 MHz | 46.6 MHz |
+| band 0 at its fastest codes | 758 MHz (extracted ring) | 1942 MHz | 1389 MHz | 1544 MHz |
+| band 7 at its slowest codes | 19.8 MHz (extracted ring) | 351 MHz (misses 300 MHz) | 61.6 MHz | 46.6 MHz |
 | vring at code 0 | 0.737 V | 0.715 V | 0.798 V | 0.774 V |
-| ripple TIE | 30.2 ps (misses 25 ps) | not reached | 19.7 ps | 12.7 ps |
+| ripple TIE | 29.6 ps (misses 25 ps, extracted ring) | not reached | 19.7 ps | 12.7 ps |
 | PFD reset pulse | 260.6 ps (pfd bench on commit 594edcb) | 197.9 ps | 269.0 ps | 161.8 ps |
 | retime threshold from balance | 4.7 ps (pfd bench on commit 594edcb) | 1.6 ps | 57.8 ps (misses 20 ps) | 4.7 ps |
 | pump mismatch over its window | 4.15 % (earlier) | 28.6 % (misses 5 %) | 137 % (misses 5 %) | 2.43 % |
