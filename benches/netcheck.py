@@ -277,7 +277,7 @@ def check_pcell_limits(netlist_text, limits, drawn=()):
     devices the layout must repeat.
 
     A drawn cell is left out: its devices are the PCells placed in its layout,
-    and its simulated netlist joins their parallel fingers into one device.
+    and its simulated netlist joins its identical fingers by m on the kit's device.
     """
     globals_, cells = parameter_scopes(netlist_text)
     drawn = {cell.lower() for cell in drawn}

@@ -3,11 +3,13 @@
 # ==============================================================================
 """The extraction lists every finger as a device of its own, about 1,900 in
 all against the schematic's 130, which would make each whole-loop run several
-times slower. Fingers with the same model, length, gate, bulk and pair of
-diffusion nets are parallel, so they are joined into one device of their
-summed width, junctions and finger count, as the schematic writes them. The
-follower well's junctions, which the extraction cannot carry, are joined from
-the schematic's ring_well."""
+times slower. Fingers that match in model, nets, width, length, junction
+areas and perimeters are one instance of the kit's device with m set to
+their count, which the model multiplies exactly. Joining them into one device
+of summed width and ng would not be the same device: with explicit junctions
+the model gives ng fingers about a quarter less drain capacitance than the
+same fingers one by one. The follower well's junctions, which the extraction
+cannot carry, are joined from the schematic's ring_well."""
 
 import re
 import sys
@@ -15,7 +17,6 @@ from collections import OrderedDict
 from pathlib import Path
 
 MOS = {"sg13_lv_nmos", "sg13_lv_pmos"}
-SUMMED = ("w", "as", "ad", "ps", "pd")
 SUFFIX = {"meg": 1e6, "t": 1e12, "g": 1e9, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
 NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?$", re.IGNORECASE)
 
@@ -50,7 +51,7 @@ def cell_lines(text, name):
 
 
 def merged(lines):
-    """MOS fingers joined where they are parallel; every other line kept."""
+    """Identical MOS fingers joined by m; every other line kept."""
     groups, others = OrderedDict(), []
     for line in lines[1:-1]:
         words = line.split()
@@ -61,24 +62,27 @@ def merged(lines):
         params = OrderedDict(w.split("=", 1) for w in words[6:])
         if "l" not in params or "w" not in params:
             raise NetlistError("%s has no w or l" % name)
-        key = (model.lower(), tuple(sorted((drain, source))), gate, bulk, number(params["l"]))
-        fingers = int(number(params.get("ng", "1")))
+        if "m" in params or number(params.get("ng", "1")) != 1:
+            raise NetlistError("%s is not a single finger" % name)
+
+        # a finger drawn the other way round keeps its junctions with their nets
+        ends = sorted([(drain, params.pop("ad", "0"), params.pop("pd", "0")),
+                       (source, params.pop("as", "0"), params.pop("ps", "0"))],
+                      key=lambda end: (end[0], number(end[1]), number(end[2])))
+        rest = tuple((field, number(value) if NUMBER.match(value) else value) for field, value in params.items())
+        key = (model.lower(), gate, bulk,
+               tuple((net, number(area), number(perimeter)) for net, area, perimeter in ends), rest)
         if key not in groups:
-            groups[key] = dict(nets=(drain, gate, source, bulk), model=model, params=params,
-                               sums=dict.fromkeys(SUMMED, 0.0), ng=0)
-        group = groups[key]
-        for field in SUMMED:
-            group["sums"][field] += number(params.get(field, "0"))
-        group["ng"] += fingers
+            groups[key] = dict(ends=ends, gate=gate, bulk=bulk, model=model, params=params, count=0)
+        groups[key]["count"] += 1
 
     devices = []
     for index, group in enumerate(groups.values()):
-        params = OrderedDict(group["params"])
-        for field in SUMMED:
-            params[field] = "%.6g" % group["sums"][field]
-        params["ng"] = str(group["ng"])
-        words = ["XM%d" % index, *group["nets"], group["model"]]
-        devices.append(" ".join(words + ["%s=%s" % item for item in params.items()]))
+        (drain, ad, pd), (source, as_, ps) = group["ends"]
+        fields = list(group["params"].items()) + [("ad", ad), ("pd", pd), ("as", as_), ("ps", ps),
+                                                  ("m", str(group["count"]))]
+        words = ["XM%d" % index, drain, group["gate"], source, group["bulk"], group["model"]]
+        devices.append(" ".join(words + ["%s=%s" % field for field in fields]))
     return [lines[0]] + devices + others + [lines[-1]], len(groups)
 
 
@@ -87,7 +91,7 @@ def build(extracted_text, schematic_text, cell="ring"):
     well = cell_lines(schematic_text, "ring_well")
     body, count = merged(lines)
     body.insert(-1, "Xwell vring vint vss ring_well")
-    return "\n".join(["* %s: drawn ring, extracted, with parallel fingers joined and the well's junctions" % cell,
+    return "\n".join(["* %s: drawn ring, extracted, with identical fingers joined and the well's junctions" % cell,
                       "* written by layout/netlist.py from the extraction and the schematic; not for editing",
                       *body, "", *well, ""]), count
 
@@ -96,7 +100,7 @@ def main(extracted, schematic, output):
     text, count = build(Path(extracted).read_text(), Path(schematic).read_text())
     Path(output).parent.mkdir(parents=True, exist_ok=True)
     Path(output).write_text(text)
-    print("%s: %d devices after joining parallel fingers" % (output, count))
+    print("%s: %d devices after joining identical fingers" % (output, count))
 
 
 if __name__ == "__main__":
