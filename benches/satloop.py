@@ -203,12 +203,28 @@ def blocks(env):
 # model
 # ------------------------------------------------------------------------------
 
+def tracking_figures(params):
+    """Time the tracking stage takes to clear half an LSB, with the logic's raise rule."""
+    schedule = step_schedule()
+    for n in (12, 20):
+        loop = model_loop.at_n(params, n)
+        loop["step"] = 4.0 ** -schedule["last"]
+        clear, held = model_loop.tracking_time(loop, n, schedule["last"], schedule["run_limit"],
+                                               schedule["gate_stage"])
+        if clear is None or held is None:
+            raise spicerun.SimulationError("the tracking stage does not clear half an LSB at N = %d" % n)
+        say("track_clear_n%d_cycles" % n, clear)
+        say("track_clear_n%d_us" % n, clear / (F_REF_MHZ * 1e6) * 1e6)
+        say("track_held_n%d_cycles" % n, held)
+
+
 def model(env):
     # The search is repeated here rather than read from the blocks bench,
     # because a fault or an extra temperature reruns one bench alone.
     level = coarse_level(env)
     codes = {n: codes_for(env, n, level) for n in (12, 20)}
     params = fit.run(env, level, codes, say)
+    tracking_figures(params)
     relock_figures(env)
     jitter_figures(env, params, codes[20])
 
@@ -236,8 +252,8 @@ def step_schedule():
                 fit.rtl_constant(accumulator, "FIRST_MAX", "integral.sv"))
     last = min(fit.rtl_constant(registers, "LAST_RESET", "registers.sv"),
                fit.rtl_constant(accumulator, "STAGE_MAX", "integral.sv"))
-    return dict(first=first, last=max(first, last),
-                midpoint_until=rtl_parameter("GATE_STAGE", "satloop_logic.sv") - 1,
+    gate = rtl_parameter("GATE_STAGE", "satloop_logic.sv")
+    return dict(first=first, last=max(first, last), midpoint_until=gate - 1, gate_stage=gate,
                 run_limit=rtl_parameter("RUN_LIMIT", "sequencer.sv"))
 
 
@@ -296,7 +312,7 @@ def loop(env):
     say("cp2_pf", small["Cp2"] * 1e12)
     say("fine_preset", result["fine_preset"])
     say("run_cycles", result["run_cycles"])
-    say("code_settled", int(result["settled"]))
+    say("loop_settled", int(result["settled"]))
     say("code_settled_cycle", result["settled_cycle"] if result["settled_cycle"] is not None else -1)
     tail = rows["code"][-settle.WINDOW:]
     say("code_final", float(np.mean(tail)))
@@ -312,7 +328,7 @@ def loop(env):
     say("lock_cycles", result["lock_cycles"])
     say("agreement_pct", response.agreement_pct(errors, model))
     if not result["settled"] or result["settled_cycle"] is None:
-        raise spicerun.SimulationError("the fine code was still moving after %d cycles" % result["run_cycles"])
+        raise spicerun.SimulationError("the loop had not settled after %d cycles" % result["run_cycles"])
 
 
 # ------------------------------------------------------------------------------

@@ -40,21 +40,26 @@ METHODS = [".option method=trap xmu=0.45", ".option method=trap"]
 # ------------------------------------------------------------------------------
 # Stop rule
 # ------------------------------------------------------------------------------
-# The run is cut into windows of WINDOW cycles. It stops once the fine code
-# has left its preset by at least one LSB and the mean codes of the last
-# WINDOWS_STILL windows lie within SPREAD_LSB, or at CAP_CYCLES. ngspice
-# reports the first pause as "Too many iterations without convergence", but
-# the resumed run matches an uninterrupted one.
+# The run is cut into windows of WINDOW cycles. The code has settled once the
+# fine code has left its preset by at least one LSB and the mean codes of the
+# last WINDOWS_STILL windows lie within SPREAD_LSB. The phase has settled once
+# every ref edge of a window finds fb within LOCK_ERROR. With both, the run
+# goes on for HOLD_WINDOWS more windows, so the end of the run shows the lock
+# held, and stops. CAP_CYCLES bounds it by count. ngspice reports the first
+# pause as "Too many iterations without convergence", but the resumed run
+# matches an uninterrupted one.
 WINDOW        = 16
 WINDOWS_STILL = 4
 SPREAD_LSB    = 0.5
+LOCK_ERROR    = 100e-12
+HOLD_WINDOWS  = 4
 
 # Window means are multiples of 1/WINDOW, so a spread of exactly SPREAD_LSB
 # is common. Both rules compare against half a sample below it, because
 # ngspice's average carries rounding that let a spread of 0.5 pass there
 # and fail here.
 SPREAD_LIMIT  = SPREAD_LSB - 0.5 / WINDOW
-CAP_CYCLES    = 400
+CAP_CYCLES    = 480
 PRESET_OFFSET = 5
 
 # ------------------------------------------------------------------------------
@@ -158,6 +163,37 @@ def logic_lines(vdd, vvp, constants, preset, driven=DRIVEN, watched=WATCHED, fb=
 # deck
 # ------------------------------------------------------------------------------
 
+def window_error_lines(vdd):
+    """Largest |fb - ref| over WINDOW ref edges, into worst_error.
+
+    fb's edge for a ref edge is its first rise after half a period before
+    it, so a slipped fb reads as half a period or more. The edges judged run
+    from the last of the window before to the one before the window's last,
+    because a failed measurement stops the run, and the last ref edge's fb
+    may still lie beyond the window's end.
+    """
+    half = vdd / 2
+    return ["  let worst_error = 0",
+            "  let edge = 0",
+            "  while edge < %d" % WINDOW,
+            "    let ref_from = window_start + (edge - 1) * %g - %g" % (T_REF, T_REF / 4),
+            "    let ref_edge = -1",
+            "    meas tran ref_edge when v(ref)=%g rise=1 td=$&ref_from" % half,
+            "    if ref_edge < 0",
+            "      echo \"error: ref edge not measured after $&ref_from\"",
+            "      quit 1",
+            "    end",
+            "    let fb_from = ref_edge - %g" % (T_REF / 2),
+            "    let fb_edge = -1",
+            "    meas tran fb_edge when v(fb)=%g rise=1 td=$&fb_from" % half,
+            "    let edge_error = abs(fb_edge - ref_edge)",
+            "    if edge_error > worst_error",
+            "      let worst_error = edge_error",
+            "    end",
+            "    let edge = edge + 1",
+            "  end"]
+
+
 def stop_rule_lines(vdd, fine_preset, cap):
     code = " + ".join("%d * v(f%d)" % (1 << k, k) for k in range(8))
     return ["let window_time = %d * %g" % (WINDOW, T_REF),
@@ -165,12 +201,14 @@ def stop_rule_lines(vdd, fine_preset, cap):
             "let cycles = 0",
             "let moved = 0",
             "let settled = 0",
+            "let phase_settled = 0",
+            "let hold_left = %d" % HOLD_WINDOWS,
             "let mean1 = -100",
             "let mean2 = -100",
             "let mean3 = -100",
             "let mean4 = -100",
             "stop when time > $&window_end",
-            "tran 20p %.6gn 0 200p" % ((REF_FIRST + cap * T_REF) * 1e9),
+            "tran 20p %.6gn 0 200p" % ((REF_FIRST + (cap + 0.5) * T_REF) * 1e9),
             "while cycles < %d" % cap,
             "  let cycles = cycles + %d" % WINDOW,
             "  let window_start = window_end - window_time",
@@ -185,7 +223,8 @@ def stop_rule_lines(vdd, fine_preset, cap):
             "    echo \"error: window mean of the fine code not measured at cycle $&cycles\"",
             "    quit 1",
             "  end",
-            "  echo \"window $&cycles $&window_mean\"",
+            *window_error_lines(vdd),
+            "  echo \"window $&cycles $&window_mean $&worst_error\"",
             "  let mean1 = mean2",
             "  let mean2 = mean3",
             "  let mean3 = mean4",
@@ -213,13 +252,22 @@ def stop_rule_lines(vdd, fine_preset, cap):
             "  if mean4 < low",
             "    let low = mean4",
             "  end",
-            "  if moved > 0",
-            "    if mean1 >= 0",
-            "      if high - low < %g" % SPREAD_LIMIT,
-            "        let settled = 1",
-            "        break",
+            "  if settled > 0",
+            "    let hold_left = hold_left - 1",
+            "  end",
+            "  if settled = 0",
+            "    if moved > 0",
+            "      if mean1 >= 0",
+            "        if high - low < %g" % SPREAD_LIMIT,
+            "          if worst_error <= %g" % LOCK_ERROR,
+            "            let settled = 1",
+            "          end",
+            "        end",
             "      end",
             "    end",
+            "  end",
+            "  if hold_left = 0",
+            "    break",
             "  end",
             "  if cycles < %d" % cap,
             "    let window_end = window_end + window_time",
@@ -229,7 +277,7 @@ def stop_rule_lines(vdd, fine_preset, cap):
             "  end",
             "end",
             "echo \"run_cycles = $&cycles\"",
-            "echo \"code_settled = $&settled\""]
+            "echo \"loop_settled = $&settled\""]
 
 
 def deck(env, vvp, codes, fit, n, phase_error, fine_preset, cap, name, method=0):
@@ -328,6 +376,31 @@ def settled_cycle(code, preset):
     return None
 
 
+def window_errors(errors):
+    """Largest |error| of each whole window as the run judges it, over the
+    last edge of the window before and all but the window's own last; a
+    missing fb edge counts as a miss."""
+    errors = np.abs(np.asarray(errors, dtype=float))
+    errors = np.where(np.isnan(errors), np.inf, errors)
+    count = errors.size // WINDOW
+    return np.array([errors[max(k * WINDOW - 1, 0):(k + 1) * WINDOW - 1].max() for k in range(count)])
+
+
+def stop_cycle(code, errors, preset, cap=CAP_CYCLES):
+    """Cycle at which the run stops: the first window with the code settled
+    and every error within LOCK_ERROR, then HOLD_WINDOWS more, or the cap."""
+    means = window_means(code)
+    worst = window_errors(errors)
+    moved = False
+    for k in range(min(means.size, worst.size)):
+        moved = moved or abs(means[k] - preset) >= 1
+        last = means[max(0, k - WINDOWS_STILL + 1):k + 1]
+        if moved and last.size == WINDOWS_STILL and last.max() - last.min() < SPREAD_LIMIT \
+                and worst[k] <= LOCK_ERROR:
+            return min((k + 1 + HOLD_WINDOWS) * WINDOW, cap)
+    return cap
+
+
 def closing_cycle(stage, stage_first):
     """Edge whose decision is the first the accumulator takes.
 
@@ -387,7 +460,7 @@ def run(env, codes, fit, n=20, phase_error=2e-9, offset=PRESET_OFFSET, cap=CAP_C
             if method + 1 == len(METHODS) or "timestep too small" not in log.read_text().lower():
                 raise
             spicerun.progress("%s: %s, run again with %s" % (name, error, METHODS[method + 1]))
-    run_cycles, settled = spicerun.require(figures, ["run_cycles", "code_settled"], name)
+    run_cycles, settled = spicerun.require(figures, ["run_cycles", "loop_settled"], name)
     log = Path(folder, name + ".log").read_text()
     stats = spicerun.statistics(log)
     t, v = waveform.read_wrdata(os.path.join(folder, name + ".dat"), RECORD)

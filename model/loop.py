@@ -477,7 +477,7 @@ def hold_step(network, state, current, duration):
 
 
 def settle(params, N, phase_error0, code_offset_lsb, stage_first, stage_last, cycles,
-           vint0_offset=0.0, midpoint_until=None, run_limit=None, close_cycle=0):
+           vint0_offset=0.0, midpoint_until=None, run_limit=None, close_cycle=0, stage_floor=0):
     """Cycle-by-cycle settling run, returning (timing errors, fine codes).
 
     Both arrays hold one value a reference cycle k. The timing error e_k is
@@ -510,8 +510,9 @@ def settle(params, N, phase_error0, code_offset_lsb, stage_first, stage_last, cy
     restarts the code from the midpoint of the pair's two reversals (the
     code held at the first, the code at the second) instead of stepping.
     With run_limit set, that many decisions of one sign raise the step by
-    one stage, never above stage 0, and clear the pending reversal. The
-    floor of 0 is the one used before the gate opens.
+    one stage, never above stage_floor, and clear the pending reversal. The
+    floor of 0 is the one used before the gate opens, the gate stage the one
+    after.
 
     The first decision taken is the one at edge close_cycle. The logic
     loads its accumulator only after its reset and preset synchronisers,
@@ -575,7 +576,7 @@ def settle(params, N, phase_error0, code_offset_lsb, stage_first, stage_last, cy
             previous = early
 
             # a full run of one sign
-            if run_limit is not None and run >= run_limit and stage > 0:
+            if run_limit is not None and run >= run_limit and stage > stage_floor:
                 stage -= 1
                 reversal_pending = False
                 run = 1
@@ -591,6 +592,23 @@ def settle(params, N, phase_error0, code_offset_lsb, stage_first, stage_last, cy
         error -= gained / (N * fref)
 
     return errors, codes
+
+
+def tracking_time(params, N, stage, run_limit, stage_floor, offset_lsb=0.5, limit=100e-12, cycles=4000):
+    """How the tracking stage clears a code offset left by acquisition.
+
+    The loop starts in phase with the code offset_lsb from the code that
+    locks, at the tracking stage with its raise rule. Returns the cycles
+    until the code is within offset_lsb/e of the lock code, and the cycle
+    after which the phase error stays within limit, each None when the run
+    ends first.
+    """
+    errors, codes = settle(params, N, 0.0, offset_lsb, stage, stage, cycles,
+                           run_limit=run_limit, stage_floor=stage_floor)
+    inside = np.nonzero(np.abs(codes) <= abs(offset_lsb) / math.e)[0]
+    outside = np.nonzero(np.abs(errors) > limit)[0]
+    settled = 0 if outside.size == 0 else int(outside[-1]) + 1
+    return (int(inside[0]) if inside.size else None), (settled if settled < cycles else None)
 
 
 # ------------------------------------------------------------------------------

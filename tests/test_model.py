@@ -376,6 +376,54 @@ def test_settle_run_of_one_sign_raises_the_step():
     assert plain[4] == pytest.approx(-1.0)
 
 
+def test_settle_raise_stops_at_the_floor():
+    params = proportional_only(K_lsb=0.0)
+    _, codes = loop.settle(params, 12, 2e-9, 0.0, 1, 4, 8, run_limit=4, stage_floor=1)
+    assert codes == pytest.approx([0.0, -0.25, -0.5, -0.75, -1.0, -1.25, -1.5, -1.75])
+
+
+# ------------------------------------------------------------------------------
+# Tracking stage
+# ------------------------------------------------------------------------------
+
+def tracking_loop():
+    return proportional_only(Cp2=8e-12, f_int=280e3, Td=TREF / 2, step=1 / 4096)
+
+
+@pytest.mark.parametrize("stage, clear", [(3, 21), (4, 81)])
+def test_tracking_walks_half_an_lsb_at_its_step(stage, clear):
+    # one step a cycle from 0.5 LSB down to 0.5/e LSB, without a raise
+    assert loop.tracking_time(tracking_loop(), 12, stage, None, 0, cycles=400)[0] == clear
+    assert clear == math.ceil((0.5 - 0.5 / math.e) * 4 ** stage)
+
+
+def test_tracking_offset_of_either_sign_clears_alike():
+    # a decision at zero error reads late, which costs the lower offset two cycles
+    params = tracking_loop()
+    above = loop.tracking_time(params, 12, 4, None, 0, cycles=400)[0]
+    below = loop.tracking_time(params, 12, 4, None, 0, offset_lsb=-0.5, cycles=400)[0]
+    assert abs(above - below) <= 2
+
+
+def test_tracking_raise_shortens_the_walk():
+    params = tracking_loop()
+    slow = loop.tracking_time(params, 12, 6, 128, 3, cycles=600)[0]
+    fast = loop.tracking_time(params, 12, 6, 32, 3, cycles=600)[0]
+    # 128 decisions at 1/4096 and 128 at 1/1024, then 1/256 a cycle
+    assert slow == 128 + 128 + math.ceil((0.5 - 0.5 / math.e - 128 / 4096 - 128 / 1024) * 256) - 1
+    assert fast < slow / 2
+
+
+def test_tracking_phase_settling_reads_the_limit():
+    # a weaker proportional path holds the offset as a larger phase error
+    params = tracking_loop()
+    params["Kp"] = 0.3e9
+    assert loop.tracking_time(params, 12, 6, 128, 3, cycles=1000)[1] > 296
+    assert loop.tracking_time(params, 12, 6, 128, 3, limit=1e-9, cycles=1000)[1] == 0
+    params["Kp"] = 0.1e9
+    assert loop.tracking_time(params, 12, 6, 128, 3, cycles=1000)[1] is None
+
+
 # ------------------------------------------------------------------------------
 # Sizing over fitted corners
 # ------------------------------------------------------------------------------

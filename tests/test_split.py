@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import satloop  # noqa: E402
 
 BLOCK_STEPS = {"bias", "range", "divider", "coarse", "overlap", "codes_20", "ripple"}
-MODEL_STEPS = {"coarse", "codes_12", "codes_20", "fit", "relock", "jitter"}
+MODEL_STEPS = {"coarse", "codes_12", "codes_20", "fit", "tracking", "relock", "jitter"}
 
 
 @pytest.fixture
@@ -52,6 +52,7 @@ def steps(monkeypatch):
     monkeypatch.setattr(satloop, "codes_for", codes)
     monkeypatch.setattr(satloop.ripple, "report", ripple)
     monkeypatch.setattr(satloop.fit, "run", fit)
+    monkeypatch.setattr(satloop, "tracking_figures", step("tracking"))
     monkeypatch.setattr(satloop, "relock_figures", step("relock"))
     monkeypatch.setattr(satloop, "jitter_figures", jitter)
     return called
