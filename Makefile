@@ -1,10 +1,11 @@
 # ==============================================================================
 # Makefile    Build, test and sign-off targets for satloop
 # ==============================================================================
-PYTHON  ?= python3
-CONFIG  := signoff/satloop.toml
-CORNER  ?= tt
-SIMDIR   = build/signoff/satloop.sim
+PYTHON       ?= python3
+CONFIG       := signoff/satloop.toml
+CORNER       ?= tt
+SIMDIR        = build/signoff/satloop.sim
+RING_NETLIST  = build/ring/ring.spice
 
 .PHONY: deps test layout ring-netlist layout-plot lock signoff sizing blocks model tran10 timing-run loop-full crossing logic relock relock-all crossings block-crossings sizing-corners noise-plot clean
 
@@ -22,10 +23,11 @@ build/gds/ring.gds: layout/ring.py
 	$(KLAYOUT_PYTHON) layout/ring.py $@
 
 # The extraction comes from the drawn ring's configuration, and fails where
-# the layout does not match spice/ring.sp.
-ring-netlist: build/ring/ring.spice
+# the layout does not match spice/ring.sp. Every target that simulates the
+# loop depends on it, so a fresh clone draws and extracts the ring first.
+ring-netlist: $(RING_NETLIST)
 
-build/ring/ring.spice: build/gds/ring.gds spice/ring.sp layout/netlist.py
+$(RING_NETLIST): build/gds/ring.gds spice/ring.sp layout/netlist.py
 	signoff extract signoff/ring.toml ring
 	$(PYTHON) layout/netlist.py build/extracted/ring.spice spice/ring.sp $@
 
@@ -38,7 +40,7 @@ layout-plot: build/gds/ring.gds
 test: deps
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: $(RING_NETLIST)
 	signoff run $(CONFIG)
 
 # ------------------------------------------------------------------------------
@@ -47,24 +49,28 @@ signoff:
 # The plot is drawn whatever the rows' verdict, and fails only where the run
 # left no trajectory. The sign-off keeps a bench's output in its command.log, so
 # the simulations' start and end lines are followed there. A background job
-# ignores Ctrl-C, so the interrupt is passed on as SIGTERM.
+# ignores Ctrl-C, so an interrupt or a SIGTERM is passed on to it as SIGTERM.
+# The follower runs in the background as well, because the shell takes a trap
+# only after its foreground command ends, while wait returns at once.
 LOCK_LOG = $(SIMDIR).loop/spec/loop/$(CORNER)/command.log
 
-lock: deps
+lock: deps $(RING_NETLIST)
 	@rm -f $(LOCK_LOG); \
 	signoff sim $(CONFIG) loop --corner $(CORNER) & sim=$$!; \
-	trap 'kill $$sim 2>/dev/null' INT TERM; \
-	tail -n +1 -F --pid=$$sim $(LOCK_LOG) 2>/dev/null | grep --line-buffered -E '^[0-9:]{8} ngspice '; \
-	wait $$sim || echo "lock: signoff sim ended with exit $$?"
+	trap 'kill $$sim 2>/dev/null; wait $$sim; exit 130' INT; \
+	trap 'kill $$sim 2>/dev/null; wait $$sim; exit 143' TERM; \
+	tail -n +1 -F --pid=$$sim $(LOCK_LOG) 2>/dev/null | grep --line-buffered -E '^[0-9:]{8} ngspice ' & \
+	wait $$sim || echo "lock: signoff sim ended with exit $$?"; \
+	wait
 	$(PYTHON) benches/plot_lock.py $(SIMDIR).loop/spec/loop/$(CORNER)/settle_n20.csv doc/img/lock_transient.png $(CORNER)
 
-blocks:
+blocks: $(RING_NETLIST)
 	signoff sim $(CONFIG) blocks --corner $(CORNER)
 
-model:
+model: $(RING_NETLIST)
 	signoff sim $(CONFIG) model --corner $(CORNER)
 
-tran10:
+tran10: $(RING_NETLIST)
 	signoff sim $(CONFIG) tran10 --corner $(CORNER)
 
 sizing: deps
@@ -74,13 +80,13 @@ sizing: deps
 sizing-corners: deps
 	$(PYTHON) -m model.sizing $(foreach c,tt ss ff,$(SIMDIR).model/spec/model/$(c)/fit.json)
 
-timing-run:
+timing-run: $(RING_NETLIST)
 	signoff sim benches/extra.toml timing --corner tt
 
-loop-full:
+loop-full: $(RING_NETLIST)
 	signoff sim benches/extra.toml loop_full --corner tt
 
-crossing:
+crossing: $(RING_NETLIST)
 	signoff sim benches/extra.toml blocks --corner ss_cold
 
 # ------------------------------------------------------------------------------
@@ -101,7 +107,7 @@ relock-all: deps
 # one crossing at a time, each in its own folder; a failing one does not stop the rest
 CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs
 
-crossings:
+crossings: $(RING_NETLIST)
 	status=0; for corner in $(CROSSINGS); do \
 	  signoff sim benches/extra.toml blocks --corner $$corner --out build/signoff/crossing_$$corner || status=1; \
 	done; exit $$status
@@ -111,7 +117,7 @@ crossings:
 # ------------------------------------------------------------------------------
 BLOCK_BENCHES := pfd pump dac spine bias divider
 
-block-crossings:
+block-crossings: $(RING_NETLIST)
 	@status=0; \
 	for corner in $(CROSSINGS); do \
 	  for bench in $(BLOCK_BENCHES); do \
@@ -120,7 +126,7 @@ block-crossings:
 	done; \
 	exit $$status
 
-noise-plot: deps
+noise-plot: deps $(RING_NETLIST)
 	signoff sim $(CONFIG) model --corner ss
 	$(PYTHON) benches/plot_noise.py $(SIMDIR).model/spec/model/ss/phase_noise_n20.txt doc/img/phase_noise_ss.png ss
 

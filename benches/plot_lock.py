@@ -10,20 +10,38 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
-CORNERS = {"tt": "typical corner", "ss": "slow corner", "ff": "fast corner"}
+CORNERS  = {"tt": "typical corner", "ss": "slow corner", "ff": "fast corner"}
+COLUMNS  = ("cycle", "error_ps", "fine", "stage", "vint_v")
+
+# empty where the run had no model to compare with
+OPTIONAL = ("model_error_ps",)
+
+
+class TrajectoryError(Exception):
+    pass
 
 
 def read_trajectory(path):
-    with open(path, newline="") as handle:
-        rows = list(csv.DictReader(handle))
+    try:
+        with open(path, newline="") as handle:
+            rows = list(csv.DictReader(handle))
+    except FileNotFoundError:
+        raise TrajectoryError("no trajectory at %s, the settling run did not finish" % path) from None
+    except (OSError, UnicodeDecodeError, csv.Error) as error:
+        raise TrajectoryError("trajectory %s does not read: %s" % (path, error)) from None
     if not rows:
-        raise ValueError("%s: no cycles" % path)
+        raise TrajectoryError("trajectory %s holds no cycles, the settling run did not finish" % path)
+
+    missing = [name for name in COLUMNS + OPTIONAL if name not in rows[0]]
+    if missing:
+        raise TrajectoryError("trajectory %s has no column %s" % (path, ", ".join(missing)))
+
     columns = {}
-    for name in rows[0]:
+    for name in COLUMNS + OPTIONAL:
         try:
-            columns[name] = [float(row[name]) if row[name] != "" else None for row in rows]
-        except ValueError:
-            raise ValueError("%s: column %s does not parse" % (path, name)) from None
+            columns[name] = [None if name in OPTIONAL and row[name] == "" else float(row[name]) for row in rows]
+        except (TypeError, ValueError):
+            raise TrajectoryError("trajectory %s: column %s does not parse" % (path, name)) from None
     return columns
 
 
@@ -56,4 +74,8 @@ if __name__ == "__main__":
     if len(sys.argv) != 4:
         print("usage: plot_lock.py TRAJECTORY.csv IMAGE.png CORNER", file=sys.stderr)
         sys.exit(2)
-    main(sys.argv[1], sys.argv[2], sys.argv[3])
+    try:
+        main(sys.argv[1], sys.argv[2], sys.argv[3])
+    except TrajectoryError as error:
+        print("plot_lock: %s" % error, file=sys.stderr)
+        sys.exit(1)

@@ -22,15 +22,27 @@ LABELS = {
 }
 
 
-def main(source, target, corner="ss"):
-    with open(source) as handle:
-        header = handle.readline().lstrip("#").split()
-    if not header or header[0] != "offset_hz":
-        raise ValueError("%s: header does not start with offset_hz" % source)
-    data = np.loadtxt(source, ndmin=2)
+def read_spectra(source):
+    try:
+        with open(source) as handle:
+            header = handle.readline().lstrip("#").split()
+        if not header or header[0] != "offset_hz":
+            raise ValueError("header does not start with offset_hz")
+        data = np.loadtxt(source, ndmin=2)
+    except OSError:
+        raise ValueError("no spectra, the model bench did not finish") from None
+    except (UnicodeDecodeError, ValueError) as error:
+        raise ValueError(str(error).splitlines()[0]) from None
     if data.shape[1] != len(header) or data.shape[0] < 2:
-        raise ValueError("%s: %d columns for %d names" % (source, data.shape[1], len(header)))
-    columns = dict(zip(header, data.T))
+        raise ValueError("%d columns for %d names" % (data.shape[1], len(header)))
+    missing = [name for name in LABELS if name not in header]
+    if missing:
+        raise ValueError("no column %s" % ", ".join(missing))
+    return dict(zip(header, data.T))
+
+
+def main(source, target, corner="ss"):
+    columns = read_spectra(source)
 
     figure, axis = plt.subplots(figsize=(6.4, 4.2))
     for name, label in LABELS.items():
@@ -49,4 +61,11 @@ def main(source, target, corner="ss"):
 
 
 if __name__ == "__main__":
-    main(*sys.argv[1:])
+    if len(sys.argv) not in (3, 4):
+        print("usage: plot_noise.py SPECTRA.txt IMAGE.png [CORNER]", file=sys.stderr)
+        sys.exit(2)
+    try:
+        main(*sys.argv[1:])
+    except ValueError as error:
+        print("plot_noise: %s: %s" % (sys.argv[1], error), file=sys.stderr)
+        sys.exit(1)

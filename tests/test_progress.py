@@ -80,6 +80,15 @@ def test_failing_run_prints_its_exit(tmp_path, capfd):
 # ------------------------------------------------------------------------------
 # make lock
 # ------------------------------------------------------------------------------
+def default_interrupt():
+    """Ctrl-C's default action in the child, as a terminal would leave it.
+
+    A shell started as a background job ignores SIGINT, every child inherits
+    that, and a non-interactive shell cannot trap a signal ignored on entry.
+    """
+    signal.signal(signal.SIGINT, signal.SIG_DFL)
+
+
 def start_lock(tmp_path):
     bin_folder = tmp_path / "bin"
     bin_folder.mkdir()
@@ -89,10 +98,11 @@ def start_lock(tmp_path):
     marks = tmp_path / "marks"
     marks.mkdir()
     env = dict(os.environ, PATH="%s:%s" % (bin_folder, os.environ["PATH"]), MARKS=str(marks))
-    # PYTHON=true stands in for the plot, and -o deps skips pip
-    make = subprocess.Popen(["make", "-s", "-f", str(ROOT / "Makefile"), "-o", "deps", "lock", "PYTHON=true"],
-                            cwd=tmp_path, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
-                            text=True, start_new_session=True)
+    # PYTHON=true stands in for the plot, -o skips pip and the ring's netlist
+    command = ["make", "-s", "-f", str(ROOT / "Makefile"), "-o", "deps", "-o", "build/ring/ring.spice",
+               "lock", "PYTHON=true"]
+    make = subprocess.Popen(command, cwd=tmp_path, env=env, stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
+                            text=True, start_new_session=True, preexec_fn=default_interrupt)
     return make, marks
 
 
@@ -117,12 +127,42 @@ def test_lock_shows_each_start_while_the_bench_runs(tmp_path):
     assert not any("fit_small_cpu_s" in line for line in rest)
 
 
-def test_interrupted_lock_stops_the_bench(tmp_path):
-    make, marks = start_lock(tmp_path)
+def stop_while_held(make, marks, send):
+    """make's exit status after send() while the stand-in holds its bench."""
     (marks / "hold").touch()
     assert STARTED.match(read_line(make.stdout).strip())
     (marks / "seen").touch()
     time.sleep(0.5)
-    os.killpg(make.pid, signal.SIGINT)
-    make.communicate(timeout=60)
+    send()
+    try:
+        make.communicate(timeout=60)
+    finally:
+        if make.poll() is None:
+            os.killpg(make.pid, signal.SIGKILL)
+    return make.returncode
+
+
+@pytest.mark.parametrize("signal_number, to_group", [
+    (signal.SIGINT, True),
+    (signal.SIGTERM, True),
+    (signal.SIGTERM, False),
+], ids=["interrupt", "term", "term_to_make"])
+def test_interrupted_lock_stops_the_bench(tmp_path, signal_number, to_group):
+    make, marks = start_lock(tmp_path)
+    if to_group:
+        status = stop_while_held(make, marks, lambda: os.killpg(make.pid, signal_number))
+    else:
+        status = stop_while_held(make, marks, lambda: make.send_signal(signal_number))
     assert (marks / "stopped").exists()
+    assert status == -signal_number
+
+
+def test_interrupt_reaches_the_bench_from_a_background_job(tmp_path):
+    previous = signal.signal(signal.SIGINT, signal.SIG_IGN)
+    try:
+        make, marks = start_lock(tmp_path)
+    finally:
+        signal.signal(signal.SIGINT, previous)
+    status = stop_while_held(make, marks, lambda: os.killpg(make.pid, signal.SIGINT))
+    assert (marks / "stopped").exists()
+    assert status == -signal.SIGINT
