@@ -9,12 +9,14 @@ on the 1 pF spine and the prescaler. The pump's switches are held off with
 their gates on the rails, as the PFD holds them between reference edges.
 
 TIE is taken at the spine's rising edges at vdd/2 after the ripple starts,
-each edge against the edge of the same index in the quiet run. A
-least-squares line in time is fitted to that TIE and subtracted, which takes
-out the offset and the mean frequency change, since the loop's integral path
-removes the mean frequency in use. The figure is the peak to peak of what is
-left. The square starts in the middle of a high half, so its running
-integral has zero mean and the RL CL node gets no DC step from the start."""
+each edge against the edge of the same index in the quiet run. A straight
+line in time is subtracted from that TIE, which takes out the offset and the
+mean frequency change, since the loop's integral path removes the mean
+frequency in use. The line is fitted by least squares to the TIE's mean over
+each whole ripple period, because a line fitted to every edge is tilted by the
+square itself. The figure is the peak to peak of what is left. The square
+starts in the middle of a high half, so its running integral has zero mean
+and the RL CL node gets no DC step from the start."""
 
 import os
 from concurrent.futures import ThreadPoolExecutor
@@ -116,7 +118,7 @@ def run(env, codes):
     first, last = after_quiet[[0, -1]]
     window = (quiet["t"] >= first) & (quiet["t"] <= last)
     ring_mw = env["vdd"] * np.trapezoid(quiet["v"]["i(vmeter)"][window], quiet["t"][window]) / (last - first) * 1e3
-    return dict(tie_ps=tie.tie_pp(after_rippled, after_quiet) * 1e12,
+    return dict(tie_ps=tie.tie_pp(after_rippled, after_quiet, PERIOD) * 1e12,
                 vring_mv=rail_ripple(quiet, rippled, "v(vring)") * 1e3,
                 vint_mv=rail_ripple(quiet, rippled, "v(vint)") * 1e3,
                 f_mhz=waveform.frequency(after_quiet) / 1e6,

@@ -4,9 +4,15 @@
 """Edges of a disturbed run are paired by index with the edges of an
 undisturbed run of the same deck, which started from the same operating
 point. The TIE of edge k is t[k] - t_ref[k]. A straight line in t_ref is
-fitted to the TIE by least squares and subtracted, which removes the constant
-offset and the mean frequency shift, because the loop's integral path removes
-the mean frequency in use. What is left is judged peak to peak."""
+subtracted from the TIE, which removes the constant offset and the mean
+frequency shift, because the loop's integral path removes the mean frequency
+in use. What is left is judged peak to peak.
+
+The line is fitted by least squares to the TIE's mean over each whole ripple
+period, placed at the mean time of that period's edges. A line fitted to every
+edge is tilted by the ripple itself, because the ripple's high and low halves
+fall at different times inside each period. On a square of 5 edges a period
+over 15 periods, that tilt reads about 9 % high."""
 
 import numpy as np
 
@@ -49,29 +55,53 @@ def tie(edges, reference):
     return reference, error
 
 
-def detrend(times, error):
-    """error less its least-squares line in times."""
+def detrend(times, error, period):
+    """error less a straight line in times fitted to its mean over each whole
+    ripple period (s). Edges after the last whole period are judged against
+    the same line."""
     times = np.asarray(times, dtype=float)
     error = np.asarray(error, dtype=float)
+    period = float(period)
     if times.shape != error.shape or times.size < 3:
         raise ValueError("detrend needs matching arrays of at least 3 values")
-    slope, offset = np.polyfit(times - times[0], error, 1)
-    return error - (offset + slope * (times - times[0]))
+    if not (np.isfinite(period) and period > 0):
+        raise ValueError(f"ripple period {period} s is not a positive finite time")
+    spacing = np.median(np.diff(times))
+    if period < 2 * spacing:
+        raise ValueError(f"ripple period {period} s is shorter than two edges")
+
+    # whole periods from the first edge
+    elapsed = times - times[0]
+    # A guard of 1e-9 period absorbs round-off, so an edge that lies on a
+    # period boundary opens the next period.
+    index = np.floor(elapsed / period + 1e-9).astype(int)
+    whole = int(np.floor((elapsed[-1] + spacing) / period + 1e-9))
+    if whole < 2:
+        raise ValueError(f"{whole} whole ripple periods in the window, the fit needs at least 2")
+    if np.any(np.bincount(index, minlength=whole)[:whole] == 0):
+        raise ValueError("a whole ripple period holds no edge")
+
+    # one point a period
+    mean_times = np.array([elapsed[index == k].mean() for k in range(whole)])
+    means = np.array([error[index == k].mean() for k in range(whole)])
+    slope, offset = np.polyfit(mean_times, means, 1)
+    return error - (offset + slope * elapsed)
 
 
-def tie_pp(edges, reference):
-    """Peak-to-peak TIE with offset and mean frequency removed (s)."""
+def tie_pp(edges, reference, period):
+    """Peak-to-peak TIE with offset and mean frequency removed (s), under a
+    ripple of the given period (s)."""
     times, error = tie(edges, reference)
-    residual = detrend(times, error)
+    residual = detrend(times, error, period)
     return float(residual.max() - residual.min())
 
 
-def worst_tie_pp(pairs):
+def worst_tie_pp(pairs, period):
     """Largest peak-to-peak TIE over (edges, reference) pairs, e.g. rising and falling."""
     pairs = list(pairs)
     if not pairs:
         raise ValueError("no edge sets to judge")
-    return max(tie_pp(edges, reference) for edges, reference in pairs)
+    return max(tie_pp(edges, reference, period) for edges, reference in pairs)
 
 
 # ------------------------------------------------------------------------------
