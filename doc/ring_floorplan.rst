@@ -205,6 +205,21 @@ NMOS capacitor, a pole near 4 MHz. The drop across the resistor is about
 fastest codes on fast, hot corners the drop pushes the follower toward
 triode, which keeps the ring below the frequency the output path can pass.
 
+Because the sign-off's device comparison carries no isolbox, layout/well.py
+traces the drawn well's nets with KLayout's extractor, from the n-well ring
+and nBuLay through the ring's contacts and metal to the top cell's labels,
+and fails unless the n-ring and nBuLay are on vint alone and the p-well is on
+vring alone. On the drawn ring it reports the n-ring and nBuLay on vint and
+the p-well on vring. The kit's KLayout LVS deck, run by hand on the same GDS,
+extracts the isolbox with its p-well on vring and its substrate terminal on
+vss, but puts its nBuLay terminal (I) on a net that holds nothing but the
+nBuLay. The deck connects nBuLay to no other layer, and it removes the
+isolbox's recognition layer (99/31) from its n-tap diffusion, so the ring's
+contacts reach neither the n-well ring nor the nBuLay. A copy of the deck with
+both connections added extracts the terminal on vint, while the whole ring's
+comparison still fails in both decks on the bank capacitors and stage
+devices, which was not pursued.
+
 4. Drawn ring
 =============
 
@@ -273,7 +288,8 @@ figure is the follower's and filter's drain wiring, about 2 % of the 200 pF
 filter.
 
 The simulated netlist of the loop (``make ring-netlist``) is the extraction
-with its parallel fingers joined, because the extraction lists each of the
-1866 fingers as a device, and with the follower well's isolbox joined from
+with its identical fingers joined as one instance of the kit's device with m
+set to their count (100 instances for 1866 fingers), which the model
+multiplies exactly, and with the follower well's isolbox joined from
 the schematic's ring_well, because neither the extraction nor the sign-off's
 device comparison carries an isolbox.
