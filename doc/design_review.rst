@@ -490,3 +490,176 @@ part in them. The findings are listed in the following table.
      - Prescaler counts serve only the open-loop search, which is not built
        yet (C4).
      - Row relock, in ``signoff/pending``.
+
+7. Review of the drawn ring
+===========================
+
+The drawn ring and the loop on its extraction were read as a designer reads
+them: the extraction and the loop's netlist made from it, the ring bench, the
+settling runs at each corner and the model bench's relock breakdown. The
+figures of the failing cases come from the CI run on commit 65e2748 or from
+short runs on its extraction at tt. The figures of the tests come from the
+benches run one corner at a time on the m-joined extraction (blocks, model,
+loop, tran10 and spine at tt, ss and ff), as the README's results say. The
+findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - D1
+     - The loop simulated the extraction with each set of parallel fingers
+       joined into one device of summed width and ng, which the kit's model
+       gives about a quarter less drain capacitance than the same fingers.
+       Band 0 ran at 1428 MHz in the ring bench at tt against 1174 MHz for
+       the finger-by-finger extraction, so every post-layout loop figure
+       came from a ring 22 % too fast.
+     - blocker
+     - layout/netlist.py joins only identical fingers (same nets, model, w,
+       l, junction areas and perimeters), as one instance of the kit's
+       device with m set to their count. A finger drawn the other way round
+       keeps its junctions with their nets. 1866 fingers become 100
+       instances.
+     - tests/test_ring_netlist.py: five unequal fingers and their m join
+       give the same drain capacitance in an ac run, at the gate off and on,
+       and the ng form 20 % less. The blocks bench prints the extracted to
+       schematic ratios at band 0 and band 7: 0.98 and 0.99 at tt, 0.97 and
+       0.99 at ss, 1.00 and 0.99 at ff. benches/ring.sp at tt, run by hand
+       on the finger-by-finger extraction and on its m join, gives
+       1174.17 MHz and vring 0.7793 V on both, in 86.6 and 5.0 CPU seconds.
+       ``ring_merge`` has left ``signoff/pending``.
+   * - D2
+     - CI started as a background job inherits an ignored SIGINT, which no
+       shell can trap, so tests/test_progress.py failed its interrupt case.
+     - major
+     - The test gives make the default action for SIGINT before it starts,
+       as a terminal would. ``make lock`` stops its bench on SIGTERM as well
+       as on an interrupt, with its log follower in the background so that
+       the trap runs at once.
+     - tests/test_progress.py: interrupt to the process group, SIGTERM to
+       the group and to make alone, and a case started with SIGINT ignored
+       in the test's own process. The test file passes under
+       ``trap "" INT``.
+   * - D3
+     - The settling run at ss stopped at cycle 224 because its code had
+       settled, with the phase error at 162 ps and falling, so lock_corners
+       read 0 cycles.
+     - major
+     - The stop rule reads the phase as well as the code. The run stops
+       once the code has settled and every ref edge of a 16-cycle window
+       finds fb within 100 ps, after four more windows that show the lock
+       held, and never later than 480 cycles. The model bench prints the
+       tracking stage's time to clear half an LSB at every corner
+       (``track_clear_n20_cycles``, 296 cycles at every corner, since the
+       raise after 128 decisions of one sign sets it) and the cycle after
+       which the phase stays within 100 ps (``track_held_n20_cycles``: 0,
+       284 and 0 at tt, ss and ff). The tracking step stays at 1/4096 LSB
+       (doc/attempts/lock_corners.rst).
+     - Rows lock_typical and lock_corners: 191, 133 and 179 cycles within
+       100 ps at the end at tt, ss and ff, with the runs stopped by the rule
+       at cycles 320, 368 and 304. tests/test_settle.py runs the stop rule
+       in ngspice on ideal edges and checks its Python copy.
+   * - D4
+     - Relock on the ng-joined extraction read 26.9 us at tt, 15.6 us of it a
+       bang-bang slew from a preset that knows only the sign.
+     - major
+     - The open-loop search with a verify count and the fast vint switch
+       (C4). Not built yet.
+     - Row relock, in ``signoff/pending`` with its figures on the m join
+       (13.9, 27.8 and 24.7 us at tt, ss and ff).
+   * - D5
+     - On a fresh clone ``make lock`` stopped at once, because only .ci/run
+       wrote the ring's netlist, and plot_lock.py then ended in a traceback.
+     - major
+     - Every make target that simulates the loop depends on
+       build/ring/ring.spice, which is drawn, extracted and joined when
+       missing or older than its sources. plot_lock.py and plot_noise.py
+       print one line for a missing or garbled input.
+     - tests/test_make.py runs make's dry run of every loop target in an
+       empty folder and finds the layout, extraction and netlist steps
+       before the simulation, and feeds plot_lock.py seven broken inputs.
+       The README's two commands were run on a fresh clone (section 2 of
+       the README).
+   * - D6
+     - One pump setting for every corner spreads the loop's bandwidth 2.3
+       times: on the m join the reference ratio at N = 12 reads 23.4, 45.1
+       and 19.9 at tt, ss and ff, and jitter at ss 15.5 ps.
+     - blocker
+     - The pump setting chosen from a loop gain the logic measures at cold
+       start (Q1 to Q4). Not built yet.
+     - Rows rur_n12 and jitter, in ``signoff/pending`` with their figures
+       on the m join.
+
+The review's lesser points were answered as follows. layout/well.py traces
+the drawn well's nets with KLayout's extractor and finds the n-well ring and
+nBuLay on vint and the p-well on vring, and tests/test_well.py makes it fail
+on three broken copies. The kit's KLayout LVS deck leaves the nBuLay terminal
+on a net of its own because it connects nBuLay to no other layer and takes
+the isolbox's recognition layer out of its n-tap diffusion (the ring
+floorplan, section 3). The ripple TIE's line is fitted to the TIE's mean over
+each whole ripple period, which reads a square phase modulation of plus and
+minus 7 ps at 500 MHz as 14.00 ps, where the line through every edge read
+15.24 ps (tests/test_tie.py). pm_window and rur_window describe acquisition
+with the pump's full window on vp, and bear on relock, not on the locked
+rows.
+
+8. Review of the corner-following gain
+======================================
+
+The plan's change for D6 was read by a reviewer who had no part in it, with
+the specification and the plan alone. It found no fault in the m join, since
+the kit passes m to its device as a multiplier of current, charge and noise.
+The kit draws mismatch once for each instance, so a mismatch run of the ring
+must use the unjoined fingers. No such run is made: the mismatch rows are the
+pump's and the DAC's, which are schematics. Every finding below waits on the
+corner-following gain, which is not built yet, and rows rur_n12 and jitter
+wait on it in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Q1
+     - The coarse level found at start-up follows the supply and
+       temperature as much as the corner, so a tt part at 1.14 V reads like
+       ss and would lock near a ratio of 14 with ss's setting.
+     - blocker
+     - The pump setting comes from a measured loop gain, and the coarse level
+       is only a first guess. Not built yet.
+     - A logic bench case with a tt ladder at 1.14 V and at 125 C. Not
+       built yet.
+   * - Q2
+     - Two 8-cycle prescaler counts resolve Kp to about 21 %, against the
+       20 % between a ratio of 25 and the limit.
+     - major
+     - One measurement at cold start, with counts of about 30 cycles and a
+       symmetric step of vp about vbp, stored and used at every N write.
+       Not built yet.
+     - The model's error of the measured gain at every corner. Not built
+       yet.
+   * - Q3
+     - At ss the setting for a ratio of 25 needs Icp Rp near 0.29 V, which
+       runs the pump's window past the up source's range.
+     - blocker
+     - Icp Rp capped near 0.2 V at every setting, accepting a ratio of 31 to
+       36 at ss. Not built yet.
+     - pump_mismatch_corners, pfd_dead_zone and correction_sign at both end
+       settings, at ss and at ss, -40 C. Not built yet.
+   * - Q4
+     - Kp changes about five times across a window of plus and minus
+       0.29 V, which halves the up-side hold range.
+     - major
+     - Q3's cap and a flatter Kp(vp) where the ring allows it. Not built
+       yet.
+     - The model's hold range and window rows at every corner. Not built
+       yet.

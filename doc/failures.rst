@@ -776,9 +776,10 @@ they now stand.
      - Magic writes every finger as a device of its own: 1866 MOS against the
        schematic's 127, 1440 of them in the follower, which would have made
        every whole-loop transient several times slower.
-     - layout/netlist.py joins the fingers that share model, length, gate,
-       bulk and diffusion nets into one device of their summed width,
-       junctions and finger count, which leaves 81 MOS.
+     - layout/netlist.py joins identical fingers (same nets, model, width,
+       length, junction areas and perimeters) into one instance of the kit's
+       device with m set to their count, which leaves 100 MOS. The first
+       form of this join was wrong (the last row below).
    * - ring bench
      - The drawn ring's own bench first loaded the ring with the level
        shifter and took vp from the bias block, and the sign-off refused the
@@ -790,12 +791,26 @@ they now stand.
      - On the extracted ring the settling run at ss locked N = 20 in band 3
        and stopped when its code settled at cycle 224 with the timing error
        at 162 ps, so lock_corners read 0 cycles within 100 ps (CI run on
-       commit 65e2748).
-     - Not fixed (``lock_corners`` in ``signoff/pending``).
+       commit 65e2748). The stop rule read the code alone, while the last
+       half LSB of the code, held by the proportional path as a static
+       phase error, takes the tracking stage about 300 cycles to clear.
+     - The stop rule reads the phase as well: the run stops once the code
+       has settled and every ref edge of a window finds fb within 100 ps,
+       after four more windows that show the lock held, or at 480 cycles.
+       The model bench prints the tracking stage's time to clear half an
+       LSB at every corner.
    * - extraction
-     - The netlist with its parallel fingers joined runs the ring's band 0 at
-       1428 MHz in the ring bench at tt, against 1174 MHz for the
-       finger-by-finger extraction. An ac run of one 10-finger NMOS gives
-       24.3 fF of drain capacitance joined against 33.3 fF as ten fingers,
-       with the same junction areas given.
-     - Not settled (``ring_merge`` in ``signoff/pending``).
+     - The first simulated netlist joined each set of parallel fingers into
+       one device of summed width, junctions and finger count (ng). With
+       explicit junctions the kit's model gives such a device about a
+       quarter less drain capacitance than the same fingers one by one (an
+       ac run of one 10-finger NMOS: 24.3 against 33.3 fF), so the ring ran
+       band 0 at 1428 MHz in the ring bench at tt against 1174 MHz for the
+       finger-by-finger extraction, and every post-layout loop figure of the
+       CI run on commit 65e2748 came from a ring 22 % too fast.
+     - Only identical fingers are joined, by m on the kit's device, which
+       multiplies the device exactly. tests/test_ring_netlist.py builds five
+       unequal fingers, joins them and finds the same drain capacitance in
+       an ac run of both forms, and 20 % less for the ng form. On the m join
+       the blocks bench prints extracted-to-schematic ratios of 0.98, 0.97
+       and 1.00 at band 0 (tt, ss, ff), against 1.23 on the ng join.
