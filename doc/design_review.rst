@@ -412,9 +412,9 @@ and a row that is still missed stands in ``signoff/pending``.
        range_high and range_high_cold are post-layout figures. The
        extraction puts 37.0, 37.1 and 38.7 fF of wiring on n1, n2 and out,
        against the floorplan's 49.1, 49.1 and 59.6 fF. The loop simulates
-       the extraction with its parallel fingers joined, which runs band 0
-       about 22 % faster than the finger-by-finger extraction that
-       ring_fmax simulates (``ring_merge`` in ``signoff/pending``).
+       the extraction with its identical fingers joined by m, which runs
+       the ring bench exactly as the finger-by-finger extraction that
+       ring_fmax simulates (D1).
    * - C8
      - A fresh clone took 4527 s and 424 CPU minutes, about 212 minutes on two
        cores.
@@ -499,9 +499,10 @@ them: the extraction and the loop's netlist made from it, the ring bench, the
 settling runs at each corner and the model bench's relock breakdown. The
 figures of the failing cases come from the CI run on commit 65e2748 or from
 short runs on its extraction at tt. The figures of the tests come from the
-benches run one corner at a time on the m-joined extraction (blocks, model,
-loop, tran10 and spine at tt, ss and ff), as the README's results say. The
-findings are listed in the following table.
+CI run on a fresh clone of commit 65ff3e0, on the m-joined extraction, which
+printed the same figures as the blocks, model, loop, tran10 and spine benches
+run one corner at a time before it. The findings are listed in the following
+table.
 
 .. list-table::
    :header-rows: 1

@@ -25,7 +25,8 @@ Every figure below comes from ``signoff sim signoff/satloop.toml loop`` and
 time, on the extraction with its identical fingers joined by m. The lock
 figures are from the settling run (schematic blocks, behavioural oscillator
 fitted on the extracted ring), the others from the model fitted in the same
-run. The attempts are listed in the following table.
+run. The CI run on a fresh clone of commit 65ff3e0 printed attempt 1's figures
+again. The attempts are listed in the following table.
 
 .. list-table::
    :header-rows: 1

@@ -23,7 +23,7 @@ The ring's starving gates rest at vbp, about 0.58 V at tt from a 32u/0.26u diode
 
 ## 1. Results
 
-The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml` at each corner, as printed by one run of `bash .ci/run` on a fresh clone of commit {CI}. "Extracted ring" means the drawn ring's extraction with its identical fingers joined by m on the kit's device and the follower well's isolbox (`make ring-netlist`), with every other block as its transistor schematic with junction areas and estimated wire loads, and "model" the phase-domain model fitted to those benches at the corner. The m join gives the same ring as the finger-by-finger extraction that `signoff/ring.toml` simulates. The blocks bench prints the extracted ring against its schematic at band 0's fastest and band 7's slowest codes: 0.98, 0.97 and 1.00 at band 0 and 0.99, 0.99 and 0.99 at band 7 at tt, ss and ff (0.97 and 0.99 at ss, -40 C). Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information.
+The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml` at each corner, as printed by one run of `bash .ci/run` on a fresh clone of commit 65ff3e0. "Extracted ring" means the drawn ring's extraction with its identical fingers joined by m on the kit's device and the follower well's isolbox (`make ring-netlist`), with every other block as its transistor schematic with junction areas and estimated wire loads, and "model" the phase-domain model fitted to those benches at the corner. The m join gives the same ring as the finger-by-finger extraction that `signoff/ring.toml` simulates. The blocks bench prints the extracted ring against its schematic at band 0's fastest and band 7's slowest codes: 0.98, 0.97 and 1.00 at band 0 and 0.99, 0.99 and 0.99 at band 7 at tt, ss and ff (0.97 and 0.99 at ss, -40 C). Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
@@ -79,20 +79,20 @@ The model bench also prints the time the tracking stage (1/4096 LSB a decision, 
 
 The logic_setup, logic_hold and logic_route rows wait for the logic's OpenROAD flow, which is not built yet.
 
-The settling run at tt starts at N = 20 with the fine code 5 LSB off and fb 2 ns late. In the same run it settled its code at cycle 256 and its phase at cycle 256, and stopped at cycle 320, with 191 cycles within 100 ps at the end. Its transient, transistors against the model, was drawn from the trajectory of `make lock` on a fresh clone of commit {LOCK} by `benches/plot_lock.py`.
+The settling run at tt starts at N = 20 with the fine code 5 LSB off and fb 2 ns late. In the same run it settled its code at cycle 256 and its phase at cycle 256, and stopped at cycle 320, with 191 cycles within 100 ps at the end. Its transient, transistors against the model, was drawn from the trajectory of `make lock` on a fresh clone of commit 82a4541 by `benches/plot_lock.py`.
 
 ![Settling run at the typical corner](doc/img/lock_transient.png)
 
 ## 2. Setting up and running
 
-Two commands set everything up on a fresh machine (Debian with the tools listed in section 6). The first runs the settling run at the typical corner and draws its transient, transistors against the model, into `doc/img/lock_transient.png`, whatever rows are still open. Each simulation prints its start, end and CPU seconds into the run folder's `command.log`, and `make lock` shows each start as it comes. The second runs the unit tests. Every target that simulates the loop first draws the ring, extracts it and writes its simulated netlist when `build/ring/ring.spice` is missing or older than its sources, which needs `$PYTHON_EXE`, a Python with the klayout module, and `signoff extract`. Ctrl-C or a SIGTERM to `make lock` stops its bench. On a fresh clone of commit {LOCK} with an empty HOME, `make lock` took 16 min 23 s of wall time and 988 CPU seconds on an 8-core machine that was running other benches at the same time, the ring's layout and extraction included, and ended with the plot drawn; `make test` took 70 s and passed its 542 tests.
+Two commands set everything up on a fresh machine (Debian with the tools listed in section 6). The first runs the settling run at the typical corner and draws its transient, transistors against the model, into `doc/img/lock_transient.png`, whatever rows are still open. Each simulation prints its start, end and CPU seconds into the run folder's `command.log`, and `make lock` shows each start as it comes. The second runs the unit tests. Every target that simulates the loop first draws the ring, extracts it and writes its simulated netlist when `build/ring/ring.spice` is missing or older than its sources, which needs `$PYTHON_EXE`, a Python with the klayout module, and `signoff extract`. Ctrl-C or a SIGTERM to `make lock` stops its bench. On a fresh clone of commit 82a4541 with an empty HOME, `make lock` took 16 min 23 s of wall time and 988 CPU seconds on an 8-core machine that was running other benches at the same time, the ring's layout and extraction included, and ended with the plot drawn; `make test` took 70 s and passed its 542 tests.
 
 ```
 make lock
 make test
 ```
 
-`bash .ci/run` installs the Python packages, runs the tests, draws the ring and writes its simulated netlist (`make layout ring-netlist`), then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. A run on a fresh clone of commit 65e2748 with an empty HOME took 2539 s of wall time and 252.9 CPU minutes on 8 cores: the drawn ring's configuration about 2 minutes, the loop's spec check 1908 s and its faults 462 s. It ended SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF FAIL for `signoff/satloop.toml`, on lock_corners at ss alone, which now stands in `signoff/pending`; CI has not been run again since. By the benches' own CPU figures in that run, `tran10` took 1335, 1246 and 1374 CPU seconds at tt, ss and ff, `loop` 956, 839 and 907, `model` 351, 312 and 422, `blocks` 530, 756 and 546, with 615 for its copy at ss and -40 C, and `logic` 109. Before the ring was drawn (commit 4fea0e0) the same run took 2671 s and 247.8 CPU minutes. Both are over the 30 minutes and 200 CPU minutes that the specification aims at (`ci_time` in `signoff/pending`). Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
+`bash .ci/run` installs the Python packages, runs the tests, draws the ring and writes its simulated netlist (`make layout ring-netlist`), then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. A run on a fresh clone of commit 65ff3e0, started as a background job with SIGINT ignored, CI=true and an empty HOME, took 3002 s of wall time and 277.7 CPU minutes on 8 cores: the unit tests 67 s, the drawn ring's configuration about 2.5 minutes, the loop's spec check 2226 s and its faults 577 s, all three caught. It ended SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for `signoff/satloop.toml`, and exited 0. By the benches' own CPU figures in that run, `tran10` took 1412, 1313 and 1463 CPU seconds at tt, ss and ff, `loop` 1134, 1279 and 1088, `model` 400, 406 and 441, `blocks` 583, 561 and 607, with 678 for its copy at ss and -40 C, and `logic` 120. Against the run on commit 65e2748 (2539 s and 252.9 CPU minutes) the loop bench costs about 30 % more, because its settling runs now go on until the phase has settled and hold four more windows (304 to 368 cycles, against 224 to 304). Both runs are over the 30 minutes and 200 CPU minutes that the specification aims at (`ci_time` in `signoff/pending`). Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
 
 The `blocks` and `model` benches find their own coarse level and codes and share no results. Run alone at tt on the design before this release, the two took 464 and 246 CPU seconds, against 822 to 904 for the single bench they replace, and printed the same row figures. `tran10` simulates the ring's start once for each N, saves its node voltages at 27 ns, and starts every run of that N whose first edge comes later from there. Run alone at tt on that design it took 1206 CPU seconds against 1535 before, with every count, sign and charge as before.
 
