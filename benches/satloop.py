@@ -208,7 +208,6 @@ def tracking_figures(params):
     schedule = step_schedule()
     for n in (12, 20):
         loop = model_loop.at_n(params, n)
-        loop["step"] = 4.0 ** -schedule["last"]
         clear, held = model_loop.tracking_time(loop, n, schedule["last"], schedule["run_limit"],
                                                schedule["gate_stage"])
         if clear is None or held is None:

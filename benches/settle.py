@@ -376,31 +376,6 @@ def settled_cycle(code, preset):
     return None
 
 
-def window_errors(errors):
-    """Largest |error| of each whole window as the run judges it, over the
-    last edge of the window before and all but the window's own last; a
-    missing fb edge counts as a miss."""
-    errors = np.abs(np.asarray(errors, dtype=float))
-    errors = np.where(np.isnan(errors), np.inf, errors)
-    count = errors.size // WINDOW
-    return np.array([errors[max(k * WINDOW - 1, 0):(k + 1) * WINDOW - 1].max() for k in range(count)])
-
-
-def stop_cycle(code, errors, preset, cap=CAP_CYCLES):
-    """Cycle at which the run stops: the first window with the code settled
-    and every error within LOCK_ERROR, then HOLD_WINDOWS more, or the cap."""
-    means = window_means(code)
-    worst = window_errors(errors)
-    moved = False
-    for k in range(min(means.size, worst.size)):
-        moved = moved or abs(means[k] - preset) >= 1
-        last = means[max(0, k - WINDOWS_STILL + 1):k + 1]
-        if moved and last.size == WINDOWS_STILL and last.max() - last.min() < SPREAD_LIMIT \
-                and worst[k] <= LOCK_ERROR:
-            return min((k + 1 + HOLD_WINDOWS) * WINDOW, cap)
-    return cap
-
-
 def closing_cycle(stage, stage_first):
     """Edge whose decision is the first the accumulator takes.
 

@@ -564,7 +564,8 @@ table.
      - Rows lock_typical and lock_corners: 191, 133 and 179 cycles within
        100 ps at the end at tt, ss and ff, with the runs stopped by the rule
        at cycles 320, 368 and 304. tests/test_settle.py runs the stop rule
-       in ngspice on ideal edges and checks its Python copy.
+       in ngspice on ideal edges: window boundaries, an early fb, the 100 ps
+       limit and the cap.
    * - D4
      - Relock on the ng-joined extraction read 26.9 us at tt, 15.6 us of it a
        bang-bang slew from a preset that knows only the sign.

@@ -813,4 +813,5 @@ they now stand.
        unequal fingers, joins them and finds the same drain capacitance in
        an ac run of both forms, and 20 % less for the ng form. On the m join
        the blocks bench prints extracted-to-schematic ratios of 0.98, 0.97
-       and 1.00 at band 0 (tt, ss, ff), against 1.23 on the ng join.
+       and 1.00 at band 0 (tt, ss, ff; CI run on commit 65ff3e0), against
+       1.23 on the ng join.

@@ -4,20 +4,15 @@
 import os
 import sys
 
-import klayout.db as db
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import klayout.db as db  # noqa: E402
+from ring import LAYERS  # noqa: E402
 
 # ------------------------------------------------------------------------------
 # layers
 # ------------------------------------------------------------------------------
-DRAWN = {
-    "Activ":     (1, 0),   "GatPoly":   (5, 0),   "Cont":      (6, 0),
-    "pSD":       (14, 0),  "NWell":     (31, 0),  "nBuLay":    (32, 0),
-    "Metal1":    (8, 0),   "Via1":      (19, 0),  "Metal2":    (10, 0),
-    "Via2":      (29, 0),  "Metal3":    (30, 0),  "Via3":      (49, 0),
-    "Metal4":    (50, 0),  "Via4":      (66, 0),  "Metal5":    (67, 0),
-    "TopVia1":   (125, 0), "TopMetal1": (126, 0), "TopVia2":   (133, 0),
-    "TopMetal2": (134, 0), "PolyRes":   (128, 0), "RES":       (24, 0),
-}
+# the drawn layers, and those the ring does not draw that could still join a net
+DRAWN = dict(LAYERS, TopVia2=(133, 0), TopMetal2=(134, 0), PolyRes=(128, 0), RES=(24, 0))
 STACK = ["Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4",
          "Metal5", "TopVia1", "TopMetal1", "TopVia2", "TopMetal2"]
 LABEL_PURPOSE = 25

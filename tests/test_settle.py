@@ -77,62 +77,20 @@ def test_unseen_load_fails(stage, first):
 
 
 # ------------------------------------------------------------------------------
-# phase as well as code
-# ------------------------------------------------------------------------------
-def settled_code(cycles):
-    return dithered([(PRESET, 16), (165, cycles - 16)])
-
-
-def test_stop_waits_for_the_phase_then_holds():
-    code = settled_code(480)
-    errors = np.full(480, 20e-12)
-    errors[:200] = 150e-12
-    # the code is still after window 4; window 12 (edges 191 to 206) still holds 150 ps
-    assert settle.stop_cycle(code, errors, PRESET) == (13 + 1 + settle.HOLD_WINDOWS) * settle.WINDOW
-
-
-def test_negative_error_is_judged_by_size():
-    code = settled_code(480)
-    late = np.full(480, 20e-12)
-    late[:200] = 150e-12
-    assert settle.stop_cycle(code, -late, PRESET) == settle.stop_cycle(code, late, PRESET)
-
-
-def test_settled_phase_without_settled_code_runs_on():
-    code = PRESET - 2 - np.floor(np.arange(480) * 0.25 / settle.WINDOW * 2).astype(int)
-    assert settle.stop_cycle(code, np.zeros(480), PRESET) == settle.CAP_CYCLES
-
-
-def test_missing_fb_edge_is_a_miss():
-    code = settled_code(480)
-    errors = np.zeros(480)
-    errors[4 * settle.WINDOW + 3] = np.nan
-    assert settle.stop_cycle(code, errors, PRESET) == (6 + settle.HOLD_WINDOWS) * settle.WINDOW
-
-
-@pytest.mark.parametrize("edge, window", [(4 * 16 - 1, 5), (4 * 16 + 14, 5), (4 * 16 + 15, 4)])
-def test_one_edge_past_the_limit_keeps_its_window_open(edge, window):
-    # a window judges the last edge of the one before and all but its own last
-    code = settled_code(480)
-    errors = np.zeros(480)
-    errors[edge] = 101e-12
-    assert settle.stop_cycle(code, errors, PRESET) == (window + 1 + settle.HOLD_WINDOWS) * settle.WINDOW
-    errors[edge] = 99e-12
-    assert settle.stop_cycle(code, errors, PRESET) == (4 + 1 + settle.HOLD_WINDOWS) * settle.WINDOW
-
-
-# ------------------------------------------------------------------------------
 # the stop rule in ngspice
 # ------------------------------------------------------------------------------
-def stop_rule_deck(last_late, code):
-    """Ideal ref, fb 300 ps late up to ref edge last_late then 30 ps late, and a fixed code."""
+def stop_rule_deck(last_late, code, late=300e-12, near=30e-12):
+    """Ideal ref, fb late by late up to ref edge last_late and by near after it
+    (early where negative), and a fixed code."""
     vdd, period = 1.2, settle.T_REF
     switch = settle.REF_FIRST + (last_late + 0.5) * period
     pulse = "pulse(0 %g %.6gn 100p 100p %.6gn %.6gn)"
-    lines = ["stop rule",
-             "vref ref 0 " + pulse % (vdd, settle.REF_FIRST * 1e9, period / 2e-9 - 0.1, period * 1e9),
-             "vlate late 0 " + pulse % (vdd, (settle.REF_FIRST + 300e-12) * 1e9, period / 2e-9 - 0.1, period * 1e9),
-             "vnear near 0 " + pulse % (vdd, (settle.REF_FIRST + 30e-12) * 1e9, period / 2e-9 - 0.1, period * 1e9),
+    width = period / 2e-9 - 0.1
+
+    def source(name, delay):
+        return "v%s %s 0 %s" % (name, name, pulse % (vdd, (settle.REF_FIRST + delay) * 1e9, width, period * 1e9))
+
+    lines = ["stop rule", source("ref", 0.0), source("late", late), source("near", near),
              "bfb fb 0 v = time < %g ? v(late) : v(near)" % switch]
     lines += ["vf%d f%d 0 %g" % (k, k, vdd * ((code >> k) & 1)) for k in range(8)]
     lines += ["rload fb 0 1meg", ".control", "set num_threads=1"]
@@ -141,15 +99,37 @@ def stop_rule_deck(last_late, code):
     return "\n".join(lines)
 
 
+def run_rule(tmp_path, *args, **kwargs):
+    return settle.spicerun.run(stop_rule_deck(*args, **kwargs), tmp_path, "stop_rule")
+
+
 @pytest.mark.parametrize("last_late, window", [(158, 10), (159, 11), (174, 11), (175, 12)])
 def test_deck_stops_a_hold_after_the_phase_settles(tmp_path, last_late, window):
     # a window judges the last edge of the one before and all but its own last
-    figures = settle.spicerun.run(stop_rule_deck(last_late, PRESET - 3), tmp_path, "stop_rule")
+    figures = run_rule(tmp_path, last_late, PRESET - 3)
     assert figures["loop_settled"] == 1
     assert figures["run_cycles"] == (window + 1 + settle.HOLD_WINDOWS) * settle.WINDOW
 
 
+def test_deck_judges_an_early_fb_by_its_size(tmp_path):
+    figures = run_rule(tmp_path, 158, PRESET - 3, late=-300e-12, near=-30e-12)
+    assert figures["loop_settled"] == 1
+    assert figures["run_cycles"] == (10 + 1 + settle.HOLD_WINDOWS) * settle.WINDOW
+
+
+@pytest.mark.parametrize("near, settled", [(95e-12, 1), (105e-12, 0), (-105e-12, 0)])
+def test_deck_limit_is_100_ps(tmp_path, near, settled):
+    figures = run_rule(tmp_path, 10, PRESET - 3, near=near)
+    assert figures["loop_settled"] == settled
+
+
 def test_deck_runs_to_the_cap_when_the_phase_never_settles(tmp_path):
-    figures = settle.spicerun.run(stop_rule_deck(10000, PRESET - 3), tmp_path, "stop_rule")
+    figures = run_rule(tmp_path, 10000, PRESET - 3)
+    assert figures["loop_settled"] == 0
+    assert figures["run_cycles"] == settle.CAP_CYCLES
+
+
+def test_deck_runs_to_the_cap_when_the_code_never_moves(tmp_path):
+    figures = run_rule(tmp_path, 10, PRESET)
     assert figures["loop_settled"] == 0
     assert figures["run_cycles"] == settle.CAP_CYCLES

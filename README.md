@@ -92,7 +92,7 @@ make lock
 make test
 ```
 
-`bash .ci/run` installs the Python packages, runs the tests, draws the ring and writes its simulated netlist (`make layout ring-netlist`), then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. A run on a fresh clone of commit 65ff3e0, started as a background job with SIGINT ignored, CI=true and an empty HOME, took 3002 s of wall time and 277.7 CPU minutes on 8 cores: the unit tests 67 s, the drawn ring's configuration about 2.5 minutes, the loop's spec check 2226 s and its faults 577 s, all three caught. It ended SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for `signoff/satloop.toml`, and exited 0. By the benches' own CPU figures in that run, `tran10` took 1412, 1313 and 1463 CPU seconds at tt, ss and ff, `loop` 1134, 1279 and 1088, `model` 400, 406 and 441, `blocks` 583, 561 and 607, with 678 for its copy at ss and -40 C, and `logic` 120. Against the run on commit 65e2748 (2539 s and 252.9 CPU minutes) the loop bench costs about 30 % more, because its settling runs now go on until the phase has settled and hold four more windows (304 to 368 cycles, against 224 to 304). Both runs are over the 30 minutes and 200 CPU minutes that the specification aims at (`ci_time` in `signoff/pending`). Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
+`bash .ci/run` installs the Python packages, runs the tests, draws the ring and writes its simulated netlist (`make layout ring-netlist`), then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. A run on a fresh clone of commit 65ff3e0, started as a background job with SIGINT ignored, CI=true and an empty HOME, took 3002 s of wall time and 277.7 CPU minutes on 8 cores: the unit tests 67 s, the drawn ring's configuration about 2.5 minutes, the loop's spec check 2226 s and its faults 577 s, all three caught. It ended SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for `signoff/satloop.toml`, and exited 0. By the benches' own CPU figures in that run, `tran10` took 1412, 1313 and 1463 CPU seconds at tt, ss and ff, `loop` 1134, 1279 and 1088, `model` 400, 406 and 441, `blocks` 583, 561 and 607, with 678 for its copy at ss and -40 C, and `logic` 120. Against the run on commit 65e2748 (2539 s and 252.9 CPU minutes) the loop bench costs about 30 % more, because its settling runs now go on until the phase has settled and hold four more windows (304 to 368 cycles, against 224 to 304). Both runs are over the 30 minutes and 200 CPU minutes that the specification aims at, and 277.7 CPU minutes would take about 139 minutes on a 2-core machine, past CI's 120-minute limit (`ci_time` in `signoff/pending`). Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
 
 The `blocks` and `model` benches find their own coarse level and codes and share no results. Run alone at tt on the design before this release, the two took 464 and 246 CPU seconds, against 822 to 904 for the single bench they replace, and printed the same row figures. `tran10` simulates the ring's start once for each N, saves its node voltages at 27 ns, and starts every run of that N whose first edge comes later from there. Run alone at tt on that design it took 1206 CPU seconds against 1535 before, with every count, sign and charge as before.
 
