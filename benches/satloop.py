@@ -361,6 +361,8 @@ def ten_cycles(env):
         if offset == 0:
             say("%s_count_errors" % tag, result["count_errors"])
             say("%s_power_mw" % tag, result["power_mw"])
+            for block, value in sorted(result["blocks_mw"].items()):
+                say("%s_power_%s_mw" % (tag, block), value)
             count_errors += result["count_errors"]
             continue
         say("%s_charge_mv" % tag, result["charge_v"] * 1e3)

@@ -44,6 +44,10 @@ RECORD = ["v(ref)", "v(fb)", "v(clk_out)", "v(early)", "v(xdut.vp)", "v(xdut.vbp
 RESTART = RELEASE - 3e-9
 RESTART_MARGIN = 2.5e-9 + T_REF / 12
 
+# The runs in lock feed every block's vdd through a 0 V source of its own in
+# a copy of the top level, so their power is also given block by block.
+BLOCK_SUPPLY = "vsup_"
+
 
 def pfd_idle(prefix, vdd):
     """Initial conditions that start the PFD with both flip-flops cleared.
@@ -92,11 +96,40 @@ def start_lines(state, vdd):
     return [".ic " + " ".join(items[k:k + 8]) for k in range(0, len(items), 8)]
 
 
-def deck(env, codes, n, ref_first, stop, name, control=None, step=STEP, state=None):
+def split_supplies(text):
+    """The top level with each block's vdd pin on a node of its own, fed from
+    vdd through a 0 V source, and the names of those sources' currents."""
+    lines = text.splitlines()
+    out = []
+    currents = []
+    inside = False
+    for line in lines:
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and words[1] == "satloop":
+            inside = True
+        elif words and words[0].lower() == ".ends":
+            inside = False
+        elif inside and words and words[0].lower().startswith("x"):
+            if words.count("vdd") != 1:
+                raise spicerun.SimulationError("%s: %d vdd pins in the top level" % (words[0], words.count("vdd")))
+            instance = words[0]
+            node = "vdd_" + instance
+            out.append(" ".join(node if word == "vdd" else word for word in words))
+            out.append("%s%s vdd %s 0" % (BLOCK_SUPPLY, instance, node))
+            currents.append("i(v.xdut.%s%s)" % (BLOCK_SUPPLY, instance))
+            continue
+        out.append(line)
+    if not currents:
+        raise spicerun.SimulationError("the top level holds no block instance")
+    return "\n".join(out) + "\n", currents
+
+
+def deck(env, codes, n, ref_first, stop, name, control=None, step=STEP, state=None, top=None, record=RECORD):
     """A run from a cold start at time 0, or from state at RESTART.
 
     Times in the arguments are those of a cold start; a deck started from
-    state runs RESTART earlier on its own clock.
+    state runs RESTART earlier on its own clock. top replaces the top level's
+    file.
     """
     vdd = env["vdd"]
     t0 = 0.0 if state is None else RESTART
@@ -115,7 +148,7 @@ def deck(env, codes, n, ref_first, stop, name, control=None, step=STEP, state=No
              "xdut %s satloop" % ports,
              "cspine clk_out 0 1p"]
     lines += start_lines(state, vdd)
-    lines += [".include %s" % env["TOP"],
+    lines += [".include %s" % (top or env["TOP"]),
               ".option method=trap"]
     lines += code_sources(codes, n, vdd)
     if control is None:
@@ -125,7 +158,7 @@ def deck(env, codes, n, ref_first, stop, name, control=None, step=STEP, state=No
               "set wr_singlescale",
               "set wr_vecnames"]
     lines += control
-    lines += ["wrdata %s.dat %s" % (name, " ".join(RECORD)),
+    lines += ["wrdata %s.dat %s" % (name, " ".join(record)),
               "quit",
               ".endc"]
     return spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
@@ -146,9 +179,9 @@ def until_first_fb_edge(vdd, stop, t0=0.0):
             "resume"]
 
 
-def read_run(folder, name, state):
+def read_run(folder, name, state, record=RECORD):
     """A run's recorded vectors, its time on a cold start's clock."""
-    t, v = waveform.read_wrdata("%s/%s.dat" % (folder, name), RECORD)
+    t, v = waveform.read_wrdata("%s/%s.dat" % (folder, name), record)
     return (t if state is None else t + RESTART), v
 
 
@@ -227,13 +260,20 @@ def run_case(env, codes, n, offset, fb_first, state=None):
         raise spicerun.SimulationError("fb's first edge at %.1f ns leaves no room for the offset" % (fb_first * 1e9))
     name = "t10_" + case_name(n, offset)
     if offset == 0:
+        with open(env["TOP"]) as handle:
+            split, currents = split_supplies(handle.read())
+        top = "%s/%s_top.sp" % (folder, name)
+        with open(top, "w") as handle:
+            handle.write(split)
+        record = RECORD + currents
         stop = ref_first + LOCK_CYCLES * T_REF
-        text = deck(env, codes, n, ref_first, stop, name, step=lock_step(n), state=state)
+        text = deck(env, codes, n, ref_first, stop, name, step=lock_step(n), state=state, top=top, record=record)
     else:
+        record = RECORD
         stop = ref_first + SHORT_CYCLES * T_REF
         text = deck(env, codes, n, ref_first, stop, name, state=state)
     spicerun.run(text, folder, name)
-    t, v = read_run(folder, name, state)
+    t, v = read_run(folder, name, state, record)
     if offset == 0:
         return analyse_lock(t, v, env["vdd"], n, stop)
     return analyse_offset(t, v, env["vdd"], offset, n)
@@ -305,8 +345,29 @@ def analyse_lock(t, v, vdd, n, stop):
     cycles = int((min(stop, t[-1]) - ref_rise[0]) // T_REF)
     if cycles < 1:
         raise spicerun.SimulationError("the run in lock holds no whole reference cycle")
-    power = waveform.average_power(t, v["i(vsup)"], vdd, ref_rise[0], ref_rise[0] + cycles * T_REF)
-    return dict(counts=counts, count_errors=count_errors, offset=nearest - ref_rise[0], power_mw=power * 1e3)
+    span = (ref_rise[0], ref_rise[0] + cycles * T_REF)
+    power = waveform.average_power(t, v["i(vsup)"], vdd, *span)
+    blocks = block_power(t, v, vdd, span, power)
+    return dict(counts=counts, count_errors=count_errors, offset=nearest - ref_rise[0], power_mw=power * 1e3,
+                blocks_mw={name: value * 1e3 for name, value in blocks.items()})
+
+
+def block_power(t, v, vdd, span, total):
+    """Power of each block from its own supply source (W), by instance name.
+
+    The sources sit between vdd and the blocks, so their current is positive
+    while a block draws. The blocks must add up to the whole supply's power
+    within 0.1 %, or a block was left on the shared vdd.
+    """
+    prefix = "i(v.xdut.%s" % BLOCK_SUPPLY
+    blocks = {name[len(prefix):-1]: -waveform.average_power(t, values, vdd, *span)
+              for name, values in v.items() if name.startswith(prefix)}
+    if not blocks:
+        raise spicerun.SimulationError("the run in lock recorded no block supply")
+    if abs(sum(blocks.values()) - total) > 1e-3 * abs(total):
+        raise spicerun.SimulationError("the blocks draw %.4g mW, the supply gives %.4g mW"
+                                       % (sum(blocks.values()) * 1e3, total * 1e3))
+    return blocks
 
 
 def analyse_offset(t, v, vdd, requested, n):

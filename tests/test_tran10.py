@@ -41,7 +41,8 @@ def waves(n=20, offset=2e-9, early=None, charge=None, drop_clk=None, cycles=10.2
     start = min(ref_first, fb_first)
     v = {"v(ref)": ref, "v(fb)": fb, "v(clk_out)": clk, "v(early)": decision,
          "v(xdut.vp)": 0.7 + np.where(t >= start, pump, 0.0), "v(xdut.vbp)": 0.7 + 0 * t,
-         "i(vsup)": -2e-3 + 0 * t}
+         "i(vsup)": -2e-3 + 0 * t,
+         "i(v.xdut.vsup_xring)": 1.5e-3 + 0 * t, "i(v.xdut.vsup_xbuf)": 0.5e-3 + 0 * t}
     return t, v, stop
 
 
@@ -95,8 +96,53 @@ def test_power_is_taken_over_whole_cycles_only():
 
 def test_power_has_the_supply_sign():
     t, v, stop = waves(20, 0.0)
-    v["i(vsup)"] = -v["i(vsup)"]
+    for name in ("i(vsup)", "i(v.xdut.vsup_xring)", "i(v.xdut.vsup_xbuf)"):
+        v[name] = -v[name]
     assert tran10.analyse_lock(t, v, VDD, 20, stop)["power_mw"] == pytest.approx(-2.4, rel=1e-6)
+
+
+def test_power_by_block():
+    t, v, stop = waves(20, 0.0)
+    blocks = tran10.analyse_lock(t, v, VDD, 20, stop)["blocks_mw"]
+    assert blocks == {"xring": pytest.approx(1.8, rel=1e-6), "xbuf": pytest.approx(0.6, rel=1e-6)}
+
+
+def test_block_left_out_of_the_split_fails():
+    t, v, stop = waves(20, 0.0)
+    del v["i(v.xdut.vsup_xbuf)"]
+    with pytest.raises(spicerun.SimulationError):
+        tran10.analyse_lock(t, v, VDD, 20, stop)
+    for name in ("i(v.xdut.vsup_xring)",):
+        del v[name]
+    with pytest.raises(spicerun.SimulationError):
+        tran10.analyse_lock(t, v, VDD, 20, stop)
+
+
+def test_block_supply_with_the_wrong_sign_fails():
+    t, v, stop = waves(20, 0.0)
+    v["i(v.xdut.vsup_xbuf)"] = -v["i(v.xdut.vsup_xbuf)"]
+    with pytest.raises(spicerun.SimulationError):
+        tran10.analyse_lock(t, v, VDD, 20, stop)
+
+
+def test_split_supplies_gives_every_block_its_own_vdd():
+    text = (ROOT / "spice" / "satloop.sp").read_text()
+    split, currents = tran10.split_supplies(text)
+    instances = [line.split()[0] for line in text.splitlines()
+                 if line.split() and line.split()[0].lower().startswith("x")]
+    assert len(currents) == len(instances) == 10
+    for instance in instances:
+        assert "vsup_%s vdd vdd_%s 0" % (instance, instance) in split
+        line = next(line for line in split.splitlines() if line.split() and line.split()[0] == instance)
+        assert "vdd_%s" % instance in line.split() and "vdd" not in line.split()
+
+
+def test_split_supplies_refuses_a_block_with_two_vdd_pins():
+    text = ".subckt satloop a vdd vss\nxone a vdd vdd vss cell\n.ends satloop\n"
+    with pytest.raises(spicerun.SimulationError):
+        tran10.split_supplies(text)
+    with pytest.raises(spicerun.SimulationError):
+        tran10.split_supplies(".subckt other a vdd vss\nxone a vdd vss cell\n.ends\n")
 
 
 # ------------------------------------------------------------------------------
