@@ -7,7 +7,7 @@ CORNER       ?= tt
 SIMDIR        = build/signoff/satloop.sim
 RING_NETLIST  = build/ring/ring.spice
 
-.PHONY: deps test layout ring-netlist layout-plot lock signoff sizing blocks model tran10 timing-run loop-full crossing logic relock relock-all crossings block-crossings sizing-corners noise-plot clean
+.PHONY: deps test layout ring-netlist layout-plot lock signoff sizing blocks model tran10 timing-run loop-full crossing logic relock relock-all crossings block-crossings sizing-corners noise-plot flow clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -129,6 +129,14 @@ block-crossings: $(RING_NETLIST)
 noise-plot: deps $(RING_NETLIST)
 	signoff sim $(CONFIG) model --corner ss
 	$(PYTHON) benches/plot_noise.py $(SIMDIR).model/spec/model/ss/phase_noise_n20.txt doc/img/phase_noise_ss.png ss
+
+# ------------------------------------------------------------------------------
+# logic's physical flow
+# ------------------------------------------------------------------------------
+# The routed logic lands in build/flow. The bench `python3 benches/flow.py` runs
+# the same flow afresh and times it at the slow and fast corners.
+flow:
+	bash flow/run.sh
 
 clean:
 	rm -rf build
