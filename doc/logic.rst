@@ -511,7 +511,119 @@ The parameters of the sequencer are listed in the following table.
      - 24
      - preset offset of a held band, in fine LSB
 
-6. Verification
+6. Physical implementation
+==========================
+
+The logic is placed and routed by the PDK's stock OpenROAD flow
+(OpenROAD-flow-scripts on the ihp-sg13g2 platform) from the same ``rtl/`` files
+that the testbenches read. Yosys reads them through ``read_slang`` with
+``satloop_logic`` as the top, so the d_cosim wrapper is not built. The core is
+square at 30 % utilisation, 20 um inside the die, which leaves room for the
+power ring on TopMetal1 and TopMetal2. Timing is repaired at the slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) Liberty corners of the PDK's standard cells with
+a 0.1 ns hold margin. The configuration is ``flow/config.mk``, the constraints
+are ``flow/constraint.sdc`` and ``flow/run.sh`` runs the flow (``make flow``).
+
+6.1 Constraints
+---------------
+
+The clocks and port constraints are listed in the following table. Delays are
+counted from ref's rising edge at the port. A 5 % derate applies early and late,
+inputs are driven by ``sg13g2_buf_4`` and every output carries 10 fF.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 26 44
+
+   * - Ports or paths
+     - Constraint
+     - Reason
+   * - ``ref_clk``
+     - clock, 40 ns
+     - 25 MHz reference
+   * - ``fb``
+     - clock, 5.714 ns
+     - the 3-bit edge counts hold up to seven edges a reference cycle
+       (175 MHz), above the ring's fastest band over the smallest N
+   * - fb to ref
+     - 5.14 ns without clock latency, no hold check
+     - the Gray counts are sampled on ref's falling edge, so their bits must
+       land within one fb period of each other
+   * - ref to fb
+     - false path
+     - the counters leave reset asynchronously to fb, and one Gray step changes
+       one bit, so a release on an fb edge gives the old or the new count
+   * - ``rst_n``
+     - 10 ns without clock latency, no hold check
+     - asynchronous, released to the sequencer through two flops
+   * - ``early``
+     - input, 0 to 0.5 ns
+     - the retiming flop is clocked by ref at the port and settles within
+       500 ps; it is captured on ref's falling edge
+   * - ``reg_we``, ``reg_addr``, ``reg_wdata``, ``preset_*``
+     - input, 0 to 16 ns
+     - bus master on ref's rising edge, 40 % of the period
+   * - ``reg_rdata``, ``locked``, ``stage``
+     - output, 0 to 16 ns
+     - the same master
+   * - ``fine``, ``coarse``, ``band``, ``isel``, ``p``, ``s``, ``gate_en``
+     - output, 0 to 20 ns
+     - the analog blocks have no clock from the logic, and their codes must
+       settle before ref's falling edge, where the decision and the fb counts
+       are sampled
+
+The register block leaves reset with ``rst_n`` itself. Its flops see their
+reset value at D while no write is made, so their release needs only the bound
+above. Synthesis finds no latch.
+
+6.2 Results
+-----------
+
+The figures of the routed logic are listed in the following table. They were
+printed by ``signoff sim signoff/satloop.toml flow`` on commit 287fca1, which
+runs ``benches/flow.py`` with the flow on two cores. The bench times the routed
+layout in OpenROAD at one corner at a time, with the flow's extracted
+parasitics, propagated clocks and the 5 % derate, and runs the detailed
+router's rule check on the final layout.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - slow
+     - fast
+   * - Worst setup slack
+     - 1.893 ns
+     - 3.111 ns
+   * - Worst hold slack
+     - 0.290 ns
+     - 0.123 ns
+   * - Power at 25 MHz
+     - 1.47 mW
+     - 2.26 mW
+   * - Rule violations after detailed routing
+     - 0
+     -
+   * - Cells, fill excluded (341 flops)
+     - 3665
+     -
+   * - Cell area
+     - 53066 um2
+     -
+   * - Core area (die 439 by 439 um)
+     - 156808 um2
+     -
+
+The worst setup path runs from ``preset_en`` through the preset multiplexer to
+``fine``, and the worst hold path at the fast corner joins the two flops of the
+reset synchroniser. The power comes from the flow's final report, with
+OpenSTA's default activity on the inputs and both clocks at their constrained
+rates. fb is counted at 175 MHz, so the figure lies above the power in lock.
+The flow's KLayout DRC and LVS targets are not run, and its ``make lvs`` fails
+as installed.
+
+7. Verification
 ===============
 
 The testbenches and checks are listed in the following table, with the figures

@@ -77,7 +77,7 @@ At ff the ratio falls below 20 at N = 12, 14 and 19 (19.9, 19.9 and 19.5), and a
 
 The model bench also prints the time the tracking stage (1/4096 LSB a decision, raised one stage after 128 decisions of one sign) takes to bring a half-LSB code offset to 1/e of itself: 296 cycles (11.8 us) at every corner, since the raise sets it. The phase error such an offset leaves stays within 100 ps after 0, 284 and 0 cycles at N = 20 (tt, ss, ff) and 70, 203 and 172 cycles at N = 12. A tracking step of 1/1024 LSB was tried and not kept (doc/attempts/lock_corners.rst).
 
-The logic_setup, logic_hold and logic_route rows wait for the logic's OpenROAD flow, which is not built yet.
+The logic_setup, logic_hold and logic_route rows were added after that run. `signoff sim signoff/satloop.toml flow` on commit 287fca1 met all three: worst setup slack 1.893 ns, worst hold slack 0.123 ns and no rule violation after routing (section 4.5).
 
 The settling run at tt starts at N = 20 with the fine code 5 LSB off and fb 2 ns late. In the same run it settled its code at cycle 256 and its phase at cycle 256, and stopped at cycle 320, with 191 cycles within 100 ps at the end. Its transient, transistors against the model, was drawn from the trajectory of `make lock` on a fresh clone of commit 82a4541 by `benches/plot_lock.py`.
 
@@ -119,6 +119,7 @@ The configuration `signoff/satloop.toml` defines the following benches.
 | pfd | the detector driving the real pump at offsets of 0, 5, 10 and 20 ps of either sign, and the retiming flop's threshold |
 | spine | the ring itself, set by the deck's own search to 300 and 500 MHz, driving the level shifter into the buffer, prescaler and 1 pF spine, and the level shifter at a 0.42 V ring swing |
 | logic | the logic's self-checking bench around the phase-domain plant (cocotb and Icarus) and its Icarus reset test |
+| flow | the logic through the PDK's stock OpenROAD flow, then its slack at the slow and fast Liberty corners with 5 % derate, the router's rule check on the final layout, power, cells and area |
 
 Every bench prints its own CPU seconds (`bench_cpu_s`). The command bench `benches/satloop.py` checks before it simulates that the header loads the corner's models, temperature and supply, and that every leaf cell holds only kit devices and wire-load estimates. It exits non-zero on any failed simulation, so a figure is never a left-over value. The three `[[fault]]` entries of `signoff/satloop.toml` are patches under `tests/faults/`: the decision captured on ref's rising edge (the logic bench's case fb_at_ref_edge, run alone by `python3 benches/logic.py --fail-on-miss fb_at_ref_edge`, which exits non-zero on a miss; the logic_bench row itself stays open on its relock case, so it cannot judge the fault), the pump's up dummy switch driven by the wrong phase (row pump_mismatch, 20 samples at tt: 150 to 158 % with it, from `signoff sim signoff/satloop.toml pump --corner tt --samples 20` on a patched copy of an earlier design, before vbp moved near 0.6 V; the CI run of 8e7dc67 caught it again), and the pump reference diode drawn with one finger instead of four (row rur_n20, which reruns the model bench alone: 5.5 at tt with the fault, from `signoff sim signoff/satloop.toml model --corner tt` on a patched copy of commit f01b1de). In the pump's window sweep a point where the ring stops counts as 0 Hz and is counted in `kp_window_n12_stopped` and `kp_window_n20_stopped`, which the fault's fourfold window reaches at its low end.
 
@@ -143,6 +144,23 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 ### 4.4 Loop fit and relock
 
 The `model` bench fits the loop at the corner: Kp at both bands that can lock N = 12 and N = 20, at vbp and at six more points over vbp plus and minus Icp Rp, the fine and coarse slopes, Icp at every pump setting with the real bias, Rp and Cp2, vbp's output impedance, RL and CL from AC runs. It writes them to `fit.json` in the run folder. The margins and ratios of the rows are taken at the worst Kp at vbp over the lock points, at every N from 12 to 20 with the pump setting of the logic's table and vbp's impedance in series with Rp, with the integral path at its tracking step (1/4096 LSB a decision, linearised at 3 ps at the flop). The ring's frequency against vp is steep below vbp and flat above, so Kp varies 3 to 6 times over the pump's window, and the bench prints the margin and ratio over the whole window beside the rows (`pm_window_n12_deg` and the like). Those do not hold the limits (section 1), and the item stands in `signoff/pending` as `kp_window`. The relock figure runs the logic in Icarus around the phase-domain plant (`model/plant.py`) with those parameters, from the N write to the first clk_out edge after which every cycle stays within 0.1 % of 500 MHz.
+
+### 4.5 Logic flow
+
+`make flow` takes the logic from `rtl/` to a routed layout in `build/flow` with the stock OpenROAD-flow-scripts in `$FLOW_HOME` on the ihp-sg13g2 platform. `flow/run.sh` calls the flow's own Makefile with `flow/config.mk` and `flow/constraint.sdc` and keeps every result under the given folder, and the flow reads the SystemVerilog through Yosys's `read_slang`. It runs on `NUM_CORES` cores, 2 unless set. The bench `python3 benches/flow.py` runs the same flow afresh in `$SIGNOFF_DIR` (or `build/flow`), times the routed layout in OpenROAD at the slow and fast Liberty corners one at a time, with the flow's extracted parasitics, propagated clocks and a 5 % derate, and runs the detailed router's rule check on the final layout. It prints the worst setup and hold slack over both corners and at each, the violations left by that check and by the router, the power at 25 MHz from the flow's final report at each corner (OpenSTA's default activity, fb counted at its 175 MHz constraint) with the higher as `logic_power_mw`, the cells without fill, the cell and core areas, and its own wall and CPU seconds, and exits non-zero with one line when a step fails or a report cannot be read. The flow's KLayout DRC and LVS targets are not run, and its `make lvs` fails as installed. The constraints and their reasons are in `doc/logic.rst`, section 6.
+
+`signoff sim signoff/satloop.toml flow --out build/w/flow` on commit 287fca1, on two cores of an 8-core machine that was running other work, printed the figures below. The command took 338 s of wall time and 584 CPU seconds, of which the flow took 327 s (detailed routing 209 s); the bench's own `flow_cpu_s`, the flow with its timing and rule check, was 582 s.
+
+| Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
+|---|---|---|
+| worst setup slack | 1.893 ns | 3.111 ns |
+| worst hold slack | 0.290 ns | 0.123 ns |
+| power at 25 MHz | 1.47 mW | 2.26 mW |
+| rule violations after routing | 0 | |
+| cells, fill excluded | 3665 (341 flops) | |
+| cell area and core area | 53066 um2 in 156808 um2 | |
+
+The power row is read by the `tran10` bench from the transistors alone, so it leaves out the logic. Added to its 4.51 mW at tt, even the fast corner's 2.26 mW gives about 6.8 mW against 28 mW.
 
 ## 5. Runs kept outside CI
 
@@ -181,14 +199,15 @@ At ff, 1.14 V and 125 C the isolated follower keeps vring within about 80 mV of 
 
 ## 6. Tools and packages
 
-ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim through `ivlng`, and the logic bench), Verilator for lint, Yosys with `read_slang` and the `signoff` tool are used where they are installed. The Python packages are in `requirements.txt` (NumPy, SciPy, Matplotlib, pytest and cocotb), installed by pip.
+ngspice 45 with the kit's OSDI models, Icarus Verilog (d_cosim through `ivlng`, and the logic bench), Verilator for lint, Yosys with `read_slang`, OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME` and KLayout for the logic's flow, and the `signoff` tool are used where they are installed. The Python packages are in `requirements.txt` (NumPy, SciPy, Matplotlib, pytest and cocotb), installed by pip.
 
 | Folder | Contents |
 |---|---|
 | spice/ | one leaf block a file, and the top level `satloop.sp` that the benches include |
 | benches/ | block decks, the command bench, the logic bench and their run helpers |
 | rtl/ | the loop logic and its d_cosim wrapper |
+| flow/ | the logic's OpenROAD flow configuration, constraints, run script and timing scripts |
 | model/ | the phase-domain loop model, the plant, the noise model and the sizing search |
-| meas/ | measurement code for edges, phase error, lock cycles, power, TIE, jitter, relock and model agreement |
+| meas/ | measurement code for edges, phase error, lock cycles, power, TIE, jitter, relock, model agreement and the flow's reports |
 | tests/ | pytest tests, the logic testbenches, test inputs in `tests/cases/` and planted faults in `tests/faults/` |
 | doc/ | logic datasheet, logic bench, ring floorplan, design review, design failures, attempts and plots |
