@@ -65,6 +65,7 @@ def read(path):
 
 def flow(work, cores):
     """Runs the flow afresh and returns its results and reports folders."""
+    work.mkdir(parents=True, exist_ok=True)
     for part in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / part / PLATFORM / DESIGN, ignore_errors=True)
     env = dict(os.environ, NUM_CORES=str(cores))
