@@ -7,7 +7,7 @@ CORNER       ?= tt
 SIMDIR        = build/signoff/satloop.sim
 RING_NETLIST  = build/ring/ring.spice
 
-.PHONY: deps test layout ring-netlist layout-plot lock signoff sizing blocks model tran10 timing-run loop-full crossing logic relock relock-all crossings block-crossings sizing-corners noise-plot clean
+.PHONY: deps test layout ring-netlist layout-plot lock signoff sizing blocks model tran10 timing-run loop-full crossing logic relock relock-all relock-plot crossings block-crossings sizing-corners noise-plot clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -103,6 +103,13 @@ relock: deps
 
 relock-all: deps
 	$(PYTHON) benches/relock.py $(LADDER) --all --workdir build/relock_all_$(CORNER)
+
+# after `make model` at tt, ss and ff; RELOCK_WALKS may name the walks that
+# benches/relock.py --all wrote from each corner's fit.json instead
+RELOCK_WALKS ?= $(foreach c,tt ss ff,$(SIMDIR).model/spec/model/$(c)/relock/relock_all_steps.json)
+
+relock-plot: deps
+	$(PYTHON) benches/plot_relock.py $(RELOCK_WALKS) doc/img/relock_steps.png
 
 # one crossing at a time, each in its own folder; a failing one does not stop the rest
 CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# relock.py    Relock figure at clk_out from fitted parameters
+# relock.py    Relock, recovery and temperature ramp from fitted parameters
 # ==============================================================================
 
 import argparse
@@ -13,51 +13,155 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from benches.logic import cpu_seconds, simulate  # noqa: E402
-from meas.relock import worst  # noqa: E402
+from meas.relock import sweep_summary  # noqa: E402
 
-MODULE = "benches.logicbench.relock_runs"
+MODULES = ["benches.logicbench.relock_runs", "benches.logicbench.recovery_runs"]
+PARTS = ("vint_wait", "search", "acquisition", "confirming_count", "output_settling")
+RECOVERY = (("recovery_phase", "reference phase jump"), ("recovery_supply", "supply step"),
+            ("recovery_band", "band register upset"))
+
+SINGLE = ["relock_12_to_20"]
+WALK = ["relock_all_steps"]
+RECOVERIES = [case for case, _ in RECOVERY]
+RAMP = ["temperature_ramp"]
+MODEL = WALK + RECOVERIES + RAMP
 
 
-def run_relock(params_json, workdir, every_step=False):
-    """Relock from N = 12 to 20 (or every ordered N step) with the RTL in Icarus
-    and the plant at the corner. Returns the worst result with its breakdown,
-    in microseconds, and the list of all results."""
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run_cases(params_json, workdir, cases):
+    """Runs the cases with the RTL in Icarus and the plant at the corner, in
+    one simulation. Returns {case: result} and the cases that did not finish,
+    and raises where the simulation itself cannot run."""
     params_json = pathlib.Path(params_json).resolve()
     if not params_json.is_file():
         raise FileNotFoundError(f"{params_json}: no fitted parameters")
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
-    output = workdir / "relock.json"
-    output.unlink(missing_ok=True)
-    case = "relock_all_steps" if every_step else "relock_12_to_20"
-    env = {"SATLOOP_PARAMS": str(params_json), "RELOCK_OUT": str(output),
-           "RELOCK_ALL": "1" if every_step else "0"}
-    checks, _ = simulate(workdir, [case], env, module=MODULE)
-    if any(checks.values()) or not output.is_file():
-        raise RuntimeError(f"the relock run failed, see {workdir / 'sim.log'}")
-    results = json.loads(output.read_text())
-    return worst(results), results
+    for case in cases:
+        (workdir / f"{case}.json").unlink(missing_ok=True)
+    env = {"SATLOOP_PARAMS": str(params_json), "RELOCK_DIR": str(workdir)}
+    checks, _ = simulate(workdir, cases, env, module=MODULES)
+    results, broken = {}, []
+    for case in cases:
+        path = workdir / f"{case}.json"
+        if checks.get(case) or not path.is_file():
+            broken.append(case)
+        else:
+            results[case] = json.loads(path.read_text())
+    return results, broken
+
+
+# ------------------------------------------------------------------------------
+# Report
+# ------------------------------------------------------------------------------
+
+def parts_of(result, prefix, say):
+    say(f"{prefix}_us", result["relock_us"])
+    for part in PARTS:
+        say(f"{prefix}_{part}_us", result[f"{part}_us"])
+
+
+def report_steps(steps, say, every_step=False):
+    """The N = 12 to 20 step as relock_us with its breakdown, and for a sweep
+    the worst step, the misses and the resets that followed them."""
+    worst, missed = sweep_summary(steps)
+    first = steps[0]
+    if (first["from"], first["to"]) != (12, 20):
+        raise ValueError("the walk does not start with the step from N = 12 to 20")
+    for entry in missed:
+        print(f"miss: relock {entry['from']} to {entry['to']}: {entry['missed']}", flush=True)
+        outcome = "locked again" if entry["restored"] else "did not lock again"
+        print(f"note: relock walk: logic reset after the step from N = {entry['from']} to "
+              f"{entry['to']}, cold start at N = {entry['to']}, {outcome}", flush=True)
+    if "relock_us" in first:
+        say("relock_us", first["relock_us"])
+        for part in PARTS:
+            say(f"{part}_us", first[f"{part}_us"])
+    if not every_step:
+        return
+    say("relock_steps", len(steps))
+    say("relock_steps_missed", len(missed))
+    if worst is not None:
+        say("relock_worst_from", worst["from"])
+        say("relock_worst_to", worst["to"])
+        parts_of(worst, "relock_worst", say)
+
+
+def report_recovery(results, say):
+    for case, what in RECOVERY:
+        result = results[case]
+        for key in ("jump_ns", "step_mv", "band_from", "band_to"):
+            if key in result:
+                say(f"{case}_{key.replace('band_', '')}", result[key])
+        say(f"{case}_lost", int(result["lost"]))
+        if "missed" in result:
+            print(f"miss: recovery after a {what}: {result['missed']}", flush=True)
+        else:
+            say(f"{case}_us", result["recovery_us"])
+
+
+def report_ramp(result, say):
+    say("ramp_ring_ratio", 1 - result["fraction"])
+    if "lost_count" in result:
+        say("ramp_lost_count", result["lost_count"])
+        say("ramp_carries", result["carries_up"] + result["carries_down"])
+        say("ramp_carries_up", result["carries_up"])
+        say("ramp_carries_down", result["carries_down"])
+        say("ramp_coarse_up", result["coarse_up"])
+        say("ramp_coarse_down", result["coarse_down"])
+        say("ramp_gate_closed_cycles", result["gate_closed_cycles"])
+    if "worst_error" in result:
+        say("ramp_worst_error_pct", 100 * result["worst_error"])
+    if "missed" in result:
+        print(f"miss: temperature ramp: {result['missed']}", flush=True)
+
+
+def report(results, say):
+    if WALK[0] in results:
+        report_steps(results[WALK[0]], say, every_step=True)
+    elif SINGLE[0] in results:
+        report_steps(results[SINGLE[0]], say)
+    if all(case in results for case in RECOVERIES):
+        report_recovery(results, say)
+    if RAMP[0] in results:
+        report_ramp(results[RAMP[0]], say)
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def say(name, value):
+    print(f"{name} = {value:.3f}" if isinstance(value, float) else f"{name} = {value}", flush=True)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("params", help="fitted-parameters JSON of the corner")
     parser.add_argument("--all", action="store_true", help="every ordered N step")
+    parser.add_argument("--recovery", action="store_true", help="recovery from loss of lock")
+    parser.add_argument("--ramp", action="store_true", help="temperature ramp at N = 20")
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/relock"))
     arguments = parser.parse_args()
+    cases = ((WALK if arguments.all else []) + (RECOVERIES if arguments.recovery else [])
+             + (RAMP if arguments.ramp else [])) or SINGLE
     try:
-        result, results = run_relock(arguments.params, arguments.workdir, arguments.all)
-    except Exception as error:
+        results, broken = run_cases(arguments.params, arguments.workdir, cases)
+        for entry in results.get(WALK[0], []):
+            if "relock_us" in entry:
+                say(f"relock_{entry['from']}_{entry['to']}_us", entry["relock_us"])
+        report(results, say)
+    except (OSError, RuntimeError, ValueError, KeyError) as error:
         print(f"relock run failed: {error}", file=sys.stderr)
         return 2
-    if arguments.all:
-        for entry in results:
-            print(f"relock_{entry['step'].replace('-', '_')}_us = {entry['relock_us']:.3f}")
-        print(f"worst_step = {result['step']}")
-    for name, value in result.items():
-        if name != "step":
-            print(f"{name} = {value:.3f}")
     print(f"relock_cpu_s = {cpu_seconds():.1f}")
+    if broken:
+        print(f"relock run failed: {', '.join(broken)} did not finish, see "
+              f"{pathlib.Path(arguments.workdir) / 'sim.log'}", file=sys.stderr)
+        return 2
     return 0
 
 

@@ -30,6 +30,7 @@ import noise         # noqa: E402
 import oscillator    # noqa: E402
 import relock        # noqa: E402
 import ripple        # noqa: E402
+import sensitivity   # noqa: E402
 import settle        # noqa: E402
 import spicerun      # noqa: E402
 import tran10        # noqa: E402
@@ -174,20 +175,22 @@ def jitter_figures(env, params, codes):
 
 
 def relock_figures(env):
-    """Relock from N = 12 to 20 at clk_out, the RTL around the plant fitted here.
+    """Relock over every ordered N step, recovery from loss of lock and a
+    temperature ramp, the RTL around the plant fitted here.
 
-    A loop that never relocks prints no relock_us, so the row fails as not
-    measured, while the bench's other figures stand.
+    A case that did not finish prints none of its figures, so a row that
+    reads them fails as not measured, while the bench's other figures stand.
     """
     folder = Path(env["SIGNOFF_DIR"])
     try:
-        result, _ = relock.run_relock(folder / "fit.json", folder / "relock")
-    except RuntimeError as error:
+        results, broken = relock.run_cases(folder / "fit.json", folder / "relock", relock.MODEL)
+        relock.report(results, say)
+    except (RuntimeError, ValueError, KeyError) as error:
         print("relock: %s" % error, file=sys.stderr, flush=True)
         return
-    for name, value in result.items():
-        if name != "step":
-            say(name, value)
+    if broken:
+        print("relock: %s did not finish, see %s" % (", ".join(broken), folder / "relock" / "sim.log"),
+              file=sys.stderr, flush=True)
 
 
 def blocks(env):
@@ -223,6 +226,7 @@ def model(env):
     level = coarse_level(env)
     codes = {n: codes_for(env, n, level) for n in (12, 20)}
     params = fit.run(env, level, codes, say)
+    sensitivity.run(env, codes[20], say)
     tracking_figures(params)
     relock_figures(env)
     jitter_figures(env, params, codes[20])

@@ -136,12 +136,60 @@ def ordered_steps(values):
     return list(zip(walk[:-1], walk[1:]))
 
 
-def worst(results, key="relock_us"):
-    """The result with the largest key, for a sweep of relocks."""
+# ------------------------------------------------------------------------------
+# Sweeps and ramps
+# ------------------------------------------------------------------------------
+
+def sweep_summary(results, key="relock_us"):
+    """Worst relock of a sweep of N steps and the steps that missed.
+
+    Each result names its step by from and to and holds either a finite key
+    or a missed reason, never both. Returns the worst measured result (None
+    when every step missed) and the list of missed results in sweep order.
+    """
     results = list(results)
     if not results:
         raise ValueError("no relock results")
+    measured, missed = [], []
     for result in results:
-        if key not in result or not math.isfinite(result[key]):
-            raise ValueError(f"a relock result lacks a finite {key}")
-    return max(results, key=lambda result: result[key])
+        if not all(isinstance(result.get(end), int) for end in ("from", "to")):
+            raise ValueError("a relock result does not name its step by from and to")
+        has_value = key in result
+        has_miss = bool(result.get("missed"))
+        if has_value == has_miss:
+            raise ValueError(f"step {result['from']} to {result['to']} needs either {key} or a miss")
+        if has_miss:
+            missed.append(result)
+        elif not (math.isfinite(result[key]) and result[key] >= 0):
+            raise ValueError(f"step {result['from']} to {result['to']} has no finite {key}")
+        else:
+            measured.append(result)
+    return (max(measured, key=lambda result: result[key]) if measured else None), missed
+
+
+def gated_error(edges, gated, target, start, stop):
+    """Largest per-cycle frequency error at clk_out, as a signed fraction of
+    target, over whole cycles between start and stop whose edges both passed
+    the gate."""
+    edges = _edges(edges)
+    gated = np.asarray(gated, dtype=bool)
+    if gated.shape != edges.shape:
+        raise ValueError("one gate flag is needed for every edge")
+    if not target > 0:
+        raise ValueError("target must be positive")
+    whole = gated[:-1] & gated[1:] & (edges[:-1] >= start) & (edges[1:] <= stop)
+    if not np.any(whole):
+        raise ValueError("no whole clk_out cycle passed the gate in the window")
+    error = (1.0 / np.diff(edges)[whole]) / target - 1
+    return float(error[np.argmax(np.abs(error))])
+
+
+def coarse_steps(coarse):
+    """Steps of the coarse level up and down over a per-cycle record."""
+    coarse = np.asarray(coarse)
+    if coarse.ndim != 1 or coarse.size < 2:
+        raise ValueError("at least two coarse levels are needed")
+    if not np.issubdtype(coarse.dtype, np.integer):
+        raise ValueError("coarse levels must be integers")
+    change = np.diff(coarse)
+    return int(change[change > 0].sum()), int(-change[change < 0].sum())

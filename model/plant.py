@@ -24,6 +24,7 @@ edge. The retiming flop is a level sample of fb at ref's rising edge, so early
 is 1 when fb is high there.
 """
 
+import bisect
 import math
 from dataclasses import dataclass
 
@@ -50,6 +51,21 @@ def check_params(params):
     for key in ("fref", "Rp", "Cp2", "Rvbp", "Cvbp", "f_int", "Icp_unit"):
         if not params[key] > 0:
             raise ValueError(f"{key} must be positive")
+
+
+def temperature_scale(params, start_c, stop_c):
+    """Plant bias at start_c and the share by which the ring slows from
+    start_c to stop_c, from the ring's frequencies at fixed codes
+    (temperature_points) and the corner's own temperature (temp)."""
+    points = {float(t): f for t, f in params.get("temperature_points", [])}
+    needed = [start_c, stop_c, params.get("temp")]
+    if any(t is None or float(t) not in points for t in needed):
+        raise ValueError("the parameters hold no ring frequency at %s C"
+                         % " or ".join(str(t) for t in needed if t is None or float(t) not in points))
+    if not all(f > 0 for f in points.values()):
+        raise ValueError("a ring frequency over temperature is not positive")
+    corner = points[float(params["temp"])]
+    return math.log(points[start_c] / corner), 1 - points[stop_c] / points[start_c]
 
 
 @dataclass
@@ -133,6 +149,7 @@ class Plant:
         self.warming = None
         self.bias = 0.0
         self.fb_forced = None
+        self.jump_pending = None
 
         # records
         self.trace_time = [0.0]
@@ -150,6 +167,25 @@ class Plant:
     def warm(self, start, stop, fraction):
         """Ring slows by fraction, linearly from start to stop."""
         self.warming = (start, stop, fraction)
+
+    def jump_reference(self, seconds):
+        """ref's phase steps later by seconds, at fb's next rising edge.
+
+        The divider's following edges move earlier by as many ring cycles at
+        the frequency of that moment, so fb moves against ref while the ring
+        and clk_out run on without a step. Taking the jump just after a
+        rising edge keeps the moved rising edge ahead of the ring's phase for
+        any jump shorter than a reference period.
+        """
+        if not abs(seconds) < self.Tref:
+            raise ValueError("a reference phase jump must be shorter than a reference period")
+        self.jump_pending = seconds
+
+    def apply_jump(self, band):
+        cycles = self.jump_pending * self.frequency(band, self.u, self.v[0], self.time)
+        self.jump_pending = None
+        self.next_rise -= cycles
+        self.next_fall = max(self.next_fall - cycles, self.theta)
 
     def force_fb(self, offsets):
         """fb's rising edge at ref's edge plus offsets[k], whatever the ring does."""
@@ -177,7 +213,17 @@ class Plant:
                 + p.get("supply_gain", 0.0) * self.supply(self.time))
 
     def kp(self, f):
-        return float(np.interp(math.log(f), self.kp_lnf, self.kp_value))
+        # np.interp's own formula, written out because a call of it costs more
+        # than the rest of a substep
+        x = math.log(f)
+        lnf, value = self.kp_lnf, self.kp_value
+        if x <= lnf[0]:
+            return value[0]
+        if x >= lnf[-1]:
+            return value[-1]
+        j = bisect.bisect_right(lnf, x) - 1
+        slope = (value[j + 1] - value[j]) / (lnf[j + 1] - lnf[j])
+        return slope * (x - lnf[j]) + value[j]
 
     def frequency(self, band, u, vp, t):
         f0 = self.params["ladder_hz"][band] * math.exp(u) * self.multiplier(t)
@@ -244,6 +290,8 @@ class Plant:
         self.time += h
         if self.theta >= self.next_rise - 1e-6:
             self.fb_rise()
+            if self.jump_pending is not None:
+                self.apply_jump(codes.band)
         elif self.next_fall is not None and self.theta >= self.next_fall - 1e-6:
             self.fb = 0
             self.transitions.append((self.time, 0))
@@ -285,13 +333,15 @@ class Plant:
     # Spine
     # --------------------------------------------------------------------------
 
-    def spine_edges(self):
-        """Rising edges of the ring at the spine and whether the gate passed each.
-        The gate is glitch-free, so a ring cycle is passed whole or not at all,
-        decided by gate_en at its start."""
-        theta = np.asarray(self.trace_theta)
-        times = np.asarray(self.trace_time)
-        gate = np.asarray(self.trace_gate)
+    def spine_edges(self, after=None):
+        """Rising edges of the ring at the spine and whether the gate passed each,
+        from time after on where it is given. The gate is glitch-free, so a
+        ring cycle is passed whole or not at all, decided by gate_en at its
+        start."""
+        first = 0 if after is None else max(bisect.bisect_left(self.trace_time, after) - 1, 0)
+        theta = np.asarray(self.trace_theta[first:])
+        times = np.asarray(self.trace_time[first:])
+        gate = np.asarray(self.trace_gate[first:])
         cycles = np.arange(math.ceil(theta[0]), math.floor(theta[-1]) + 1)
         edges = np.interp(cycles, theta, times)
         index = np.clip(np.searchsorted(times, edges, side="right"), 0, len(gate) - 1)

@@ -120,6 +120,8 @@ module sequencer #(
     logic              have_best;
     logic              retried;
     logic [7:0]        fine_start;
+    logic [7:0]        lock_code;
+    logic              anchored;
 
     logic [5:0]        monitor_count;
     logic [6:0]        rise_sum;
@@ -223,13 +225,17 @@ module sequencer #(
     // ---------------------------------------------------------------------------
     // Coarse drift correction
     // ---------------------------------------------------------------------------
-    // One coarse step equals about 15 fine LSB, and 17/256 stands for 1/15.
+    // The drift is the fine code's move since lock was declared, not its
+    // offset from mid scale, which only says where the target sat in its band.
+    // Carries moved the coarse level and the code together, so they need no
+    // term. One coarse step equals about 15 fine LSB, and 17/256 stands for
+    // 1/15.
     logic signed [8:0]  drift;
     logic signed [13:0] drift_scaled;
     logic signed [5:0]  coarse_step;
     logic signed [7:0]  coarse_corrected;
 
-    assign drift            = $signed({1'b0, code_integer}) - 9'sd128;
+    assign drift            = anchored ? $signed({1'b0, code_integer}) - $signed({1'b0, lock_code}) : 9'sd0;
     assign drift_scaled     = 14'(drift) * 14'sd17 + 14'sd128;
     assign coarse_step      = 6'(drift_scaled >>> 8);
     assign coarse_corrected = $signed({2'b00, coarse}) + 8'(coarse_step);
@@ -335,6 +341,8 @@ module sequencer #(
             have_best          <= 1'b0;
             retried            <= 1'b0;
             fine_start         <= FINE_MIDDLE;
+            lock_code          <= FINE_MIDDLE;
+            anchored           <= 1'b0;
             jumped             <= 1'b0;
             probe_needed       <= 1'b1;
             band_set           <= BAND_MIDDLE;
@@ -409,6 +417,7 @@ module sequencer #(
                 case (state)
                     // Coarse search for the range centre
                     COLD: begin
+                        anchored   <= 1'b0;
                         band_set   <= BAND_MIDDLE;
                         coarse     <= COARSE_MIDDLE;
                         coarse_bit <= 3'd5;
@@ -421,6 +430,7 @@ module sequencer #(
 
                     // Drift correction, fine to mid scale, band search
                     RELOCK: begin
+                        anchored     <= 1'b0;
                         probe_needed <= 1'b1;
                         coarse <= (coarse_corrected < 8'sd0)  ? 6'd0
                                 : (coarse_corrected > 8'sd63) ? 6'd63 : coarse_corrected[5:0];
@@ -530,8 +540,13 @@ module sequencer #(
                     end
 
                     TRACK: begin
-                        if (monitor_end && track_held && tracking && count_exact && balanced)
+                        if (monitor_end && track_held && tracking && count_exact && balanced) begin
                             locked <= 1'b1;
+                            if (!locked) begin
+                                lock_code <= code_integer;
+                                anchored  <= 1'b1;
+                            end
+                        end
                     end
 
                     FAIL: ;

@@ -9,7 +9,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from model.plant import Codes, Plant, check_params
+from model.plant import Codes, Plant, check_params, temperature_scale
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -96,6 +96,60 @@ def test_gate_passes_whole_cycles_only():
     edges, gated = plant.spine_edges()
     assert not np.any(gated[edges < 20 / p["fref"] - 1e-9])
     assert np.all(gated[edges > 20 / p["fref"] + 2.1e-9])
+
+
+def test_reference_jump_moves_fb_against_ref():
+    # with the pump off, fb's edges after a jump of ref by 12 ns lie 12 ns
+    # earlier than the free ring's, while the ring itself runs on
+    p = dict(params(), Icp_unit=1e-30)
+    codes = Codes(band=2, coarse=23, fine=165, isel=4, p=10, s=0, gate_en=1)
+    plain, jumped = Plant(p, n=20), Plant(p, n=20)
+    before = np.concatenate([fb_rises(plant, codes, 40) for plant in (plain, jumped)]).reshape(2, -1)
+    jumped.jump_reference(12e-9)
+    after = [fb_rises(plant, codes, 40) for plant in (plain, jumped)]
+    assert np.array_equal(before[0], before[1])
+    shift = after[1][-20:] - after[0][-20:]
+    assert shift == pytest.approx(np.full(20, -12e-9), abs=2e-12)
+    assert np.allclose(jumped.spine_edges()[0], plain.spine_edges()[0], rtol=0, atol=1e-15)
+
+
+def test_reference_jump_of_a_period_fails():
+    plant = Plant(params())
+    with pytest.raises(ValueError):
+        plant.jump_reference(1 / params()["fref"])
+
+
+def test_kp_is_interpolated_in_ln_f_and_held_beyond():
+    p = params()
+    plant = Plant(p)
+    (f_low, kp_low), (f_high, kp_high) = p["kp_points"]
+    middle = math.sqrt(f_low * f_high)
+    assert plant.kp(middle) == pytest.approx((kp_low + kp_high) / 2, rel=1e-12)
+    assert plant.kp(f_low / 2) == kp_low
+    assert plant.kp(f_high * 2) == kp_high
+    for f in np.geomspace(f_low / 2, f_high * 2, 37):
+        assert plant.kp(f) == float(np.interp(math.log(f), plant.kp_lnf, plant.kp_value))
+
+
+def test_temperature_scale_from_ring_points():
+    p = dict(params(), temp=25, temperature_points=[[-40, 300e6], [25, 500e6], [125, 800e6]])
+    bias, fraction = temperature_scale(p, -40.0, 125.0)
+    assert bias == pytest.approx(math.log(0.6))
+    assert fraction == pytest.approx(1 - 8 / 3)
+    bias, fraction = temperature_scale(p, 125.0, -40.0)
+    assert bias == pytest.approx(math.log(1.6))
+    assert fraction == pytest.approx(1 - 3 / 8)
+
+
+@pytest.mark.parametrize("changes", [dict(temperature_points=[[-40, 300e6], [25, 500e6]]),
+                                     dict(temp=85),
+                                     dict(temperature_points=[[-40, 300e6], [25, 0.0], [125, 8e8]]),
+                                     dict(temperature_points=[])])
+def test_temperature_scale_needs_every_point(changes):
+    p = dict(params(), temp=25, temperature_points=[[-40, 300e6], [25, 500e6], [125, 800e6]])
+    p.update(changes)
+    with pytest.raises(ValueError):
+        temperature_scale(p, -40.0, 125.0)
 
 
 def test_missing_parameter_fails():

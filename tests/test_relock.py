@@ -142,20 +142,94 @@ def test_breakdown_fails_without_gate():
         relock.breakdown(times, band, fine, stage, gate, 0.0, 1e-6)
 
 
-def test_worst_in_both_orders():
-    small = {"relock_us": 8.1, "step": "12-20"}
-    large = {"relock_us": 9.7, "step": "13-20"}
-    assert relock.worst([small, large]) is large
-    assert relock.worst([large, small]) is large
+def step(n_from, n_to, value=None, missed=None):
+    entry = {"step": f"{n_from}-{n_to}", "from": n_from, "to": n_to}
+    if value is not None:
+        entry["relock_us"] = value
+    if missed is not None:
+        entry.update(missed=missed, restored=True)
+    return entry
 
 
-def test_worst_rejects_missing():
+def test_sweep_worst_in_both_orders():
+    small = step(12, 20, 8.1)
+    large = step(13, 20, 16.2)
+    for results in ([small, large], [large, small]):
+        worst, missed = relock.sweep_summary(results)
+        assert worst is large
+        assert missed == []
+
+
+def test_sweep_keeps_misses_out_of_the_worst():
+    # a missed step has no time, so it is listed, never taken as the worst
+    first = step(12, 20, 9.7)
+    miss = step(16, 13, missed="no lock within 5000 cycles of the N write")
+    last = step(13, 12, 4.85)
+    worst, missed = relock.sweep_summary([first, miss, last])
+    assert worst is first
+    assert missed == [miss]
+    worst, missed = relock.sweep_summary([miss])
+    assert worst is None and missed == [miss]
+
+
+@pytest.mark.parametrize("results", [
+    [],
+    [{"relock_us": 1.0}],
+    [step(12, 20)],
+    [dict(step(12, 20, 3.0), missed="both")],
+    [step(12, 20, float("nan"))],
+    [step(12, 20, -1.0)],
+    [dict(step(12, 20, 3.0), to="20")],
+])
+def test_sweep_rejects_garbled_results(results):
     with pytest.raises(ValueError):
-        relock.worst([])
+        relock.sweep_summary(results)
+
+
+# ------------------------------------------------------------------------------
+# Gated error and coarse steps
+# ------------------------------------------------------------------------------
+
+def test_gated_error_known_and_signed():
+    # one cycle 0.2 % fast and one 0.1 % slow: the fast one is the worst
+    edges = clock([(500e6, 100), (501e6, 1), (500e6, 100), (499.5e6, 1), (500e6, 100)])
+    gated = np.ones(edges.size, dtype=bool)
+    assert relock.gated_error(edges, gated, TARGET, 0.0, edges[-1]) == pytest.approx(2e-3, rel=1e-6)
+    slow = clock([(500e6, 100), (499e6, 1), (500e6, 100), (500.5e6, 1), (500e6, 100)])
+    assert relock.gated_error(slow, gated, TARGET, 0.0, slow[-1]) == pytest.approx(-2e-3, rel=1e-6)
+
+
+def test_gated_error_skips_closed_gate_and_window():
+    edges = clock([(400e6, 50), (500e6, 100), (500.5e6, 1), (500e6, 100), (600e6, 10)])
+    gated = np.ones(edges.size, dtype=bool)
+    gated[:50] = False
+    stop = edges[251]
+    assert relock.gated_error(edges, gated, TARGET, 0.0, stop) == pytest.approx(1e-3, rel=1e-6)
+
+
+@pytest.mark.parametrize("gate, size, window", [(False, None, (0.0, 1.0)), (True, 3, (0.0, 1.0)),
+                                                 (True, None, (1.0, 2.0))])
+def test_gated_error_needs_gated_cycles(gate, size, window):
+    edges = clock([(500e6, 100)])
+    gated = np.full(edges.size if size is None else size, gate)
     with pytest.raises(ValueError):
-        relock.worst([{"relock_us": 1.0}, {"step": "12-20"}])
+        relock.gated_error(edges, gated, TARGET, *window)
+
+
+def test_gated_error_garbled_edges_fail():
     with pytest.raises(ValueError):
-        relock.worst([{"relock_us": float("nan")}])
+        relock.gated_error([0.0, 2e-9, 1e-9], [True] * 3, TARGET, 0.0, 1.0)
+
+
+def test_coarse_steps_by_sign():
+    assert relock.coarse_steps([20, 20, 21, 21, 22, 21, 23]) == (4, 1)
+    assert relock.coarse_steps([23, 21, 22, 21, 21, 20, 20]) == (1, 4)
+
+
+@pytest.mark.parametrize("coarse", [[], [3], [[1, 2], [3, 4]], [1.5, 2.5]])
+def test_coarse_steps_garbled_fail(coarse):
+    with pytest.raises(ValueError):
+        relock.coarse_steps(coarse)
 
 
 def test_ordered_steps_cover_every_pair_once():

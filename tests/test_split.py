@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import satloop  # noqa: E402
 
 BLOCK_STEPS = {"bias", "range", "divider", "coarse", "overlap", "codes_20", "ripple"}
-MODEL_STEPS = {"coarse", "codes_12", "codes_20", "fit", "tracking", "relock", "jitter"}
+MODEL_STEPS = {"coarse", "codes_12", "codes_20", "fit", "sensitivity", "tracking", "relock", "jitter"}
 
 
 @pytest.fixture
@@ -40,6 +40,10 @@ def steps(monkeypatch):
         called.append("fit")
         return "params"
 
+    def sensitivity(env, codes_20, say):
+        assert codes_20 == "codes_20"
+        called.append("sensitivity")
+
     def jitter(env, params, codes_20):
         assert (params, codes_20) == ("params", "codes_20")
         called.append("jitter")
@@ -52,6 +56,7 @@ def steps(monkeypatch):
     monkeypatch.setattr(satloop, "codes_for", codes)
     monkeypatch.setattr(satloop.ripple, "report", ripple)
     monkeypatch.setattr(satloop.fit, "run", fit)
+    monkeypatch.setattr(satloop.sensitivity, "run", sensitivity)
     monkeypatch.setattr(satloop, "tracking_figures", step("tracking"))
     monkeypatch.setattr(satloop, "relock_figures", step("relock"))
     monkeypatch.setattr(satloop, "jitter_figures", jitter)
@@ -68,7 +73,7 @@ def test_model_runs_its_own_steps_only(steps):
     satloop.MODES["model"]({})
     assert set(steps) == MODEL_STEPS
     assert len(steps) == len(MODEL_STEPS)
-    assert steps.index("fit") < steps.index("relock")
+    assert steps.index("fit") < steps.index("sensitivity") < steps.index("relock")
 
 
 def test_each_bench_finds_its_own_level(steps):

@@ -247,8 +247,8 @@ class Loop:
     def flag(self, bit, since=0):
         return (self.array("status")[since:] & bit) != 0
 
-    def spine(self):
-        return self.plant.spine_edges()
+    def spine(self, after=None):
+        return self.plant.spine_edges(after)
 
     def peak_frequency(self, after):
         edges, gated = self.spine()

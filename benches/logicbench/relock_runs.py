@@ -4,6 +4,7 @@
 
 import json
 import os
+import pathlib
 
 import cocotb
 
@@ -14,11 +15,16 @@ from meas import relock
 
 LOCK_LIMIT = 5000
 HOLD_CYCLES = 300
+RESET_CYCLES = 4
 
 # The vint wait in the breakdown ends where the sequencer (instance control)
 # first enters its counting state, read through the hierarchy. Without that
 # handle the wait stays inside the search figure.
 COUNT_INDEX = 4
+
+
+class Miss(Exception):
+    pass
 
 
 def count_started(dut):
@@ -30,7 +36,17 @@ def count_started(dut):
         return None
 
 
+def output_path(case):
+    return pathlib.Path(os.environ["RELOCK_DIR"]) / f"{case}.json"
+
+
+# ------------------------------------------------------------------------------
+# One step
+# ------------------------------------------------------------------------------
+
 async def measure(loop, n_from, n_to, starts):
+    """Relock from the N write to n_to, with its breakdown. Raises Miss where
+    the logic does not lock or clk_out does not settle."""
     loop.write(NDIV, n_to)
     await loop.run(1)
     written = len(loop.records["time"])
@@ -38,22 +54,40 @@ async def measure(loop, n_from, n_to, starts):
     await loop.run(20)
     await lock(loop, LOCK_LIMIT)
     if not locked_now(loop):
-        raise RuntimeError(f"no lock after the step from N = {n_from} to {n_to}")
+        raise Miss(f"no lock within {LOCK_LIMIT} cycles of the N write")
     await loop.run(HOLD_CYCLES)
     t_end = loop.cycle_time()
 
-    edges, gated = loop.spine()
+    # The spine from one period before the write is enough for the settling
+    # edge, and reading the whole walk's trace at every step would cost more
+    # than the step itself.
+    edges, gated = loop.spine(after=t_write - loop.Tref * 1e-12)
     window = gated & (edges < t_end)
-    settle = relock.settle_time(edges[window], target_hz(loop.params, n_to), SETTLE_TOLERANCE,
-                                t_write)
     index = slice(written, None)
     t_count = next((loop.records["time"][k] for k in starts if k >= written), None)
-    parts = relock.breakdown(loop.array("time")[index], loop.array("band")[index],
-                             loop.array("fine")[index], loop.array("stage")[index],
-                             loop.array("gate")[index], t_write, settle, t_count)
-    result = {"step": f"{n_from}-{n_to}", "relock_us": settle * 1e6}
+    try:
+        settle = relock.settle_time(edges[window], target_hz(loop.params, n_to), SETTLE_TOLERANCE,
+                                    t_write)
+        parts = relock.breakdown(loop.array("time")[index], loop.array("band")[index],
+                                 loop.array("fine")[index], loop.array("stage")[index],
+                                 loop.array("gate")[index], t_write, settle, t_count)
+    except ValueError as error:
+        raise Miss(str(error)) from None
+    result = {"step": f"{n_from}-{n_to}", "from": n_from, "to": n_to, "relock_us": settle * 1e6}
     result.update({f"{name}_us": value * 1e6 for name, value in parts.items()})
     return result
+
+
+async def restore(loop, n):
+    """Logic reset and a cold start at n, so the next step starts from lock."""
+    await loop.reset(RESET_CYCLES)
+    loop.write(NDIV, n)
+    await loop.run(20)
+    await lock(loop, LOCK_LIMIT)
+    if not locked_now(loop):
+        return False
+    await loop.run(HOLD_CYCLES)
+    return True
 
 
 class CountWatch:
@@ -74,7 +108,14 @@ class CountWatch:
         loop.step = step
 
 
-async def relock_walk(dut, steps):
+# ------------------------------------------------------------------------------
+# Walk
+# ------------------------------------------------------------------------------
+
+async def relock_walk(dut, steps, case):
+    """Every step in order from one cold start. A step that misses is kept
+    with its reason, and the logic is reset and locked at the step's N before
+    the walk goes on."""
     params = corner("fit")
     loop = Loop(dut, params, n=20)
     watch = CountWatch(loop)
@@ -87,19 +128,24 @@ async def relock_walk(dut, steps):
     if not locked_now(loop):
         raise RuntimeError(f"no lock at cold start, N = {first}")
     await loop.run(HOLD_CYCLES)
+
     results = []
     for n_from, n_to in steps:
-        results.append(await measure(loop, n_from, n_to, watch.starts))
+        try:
+            results.append(await measure(loop, n_from, n_to, watch.starts))
+        except Miss as miss:
+            entry = {"step": f"{n_from}-{n_to}", "from": n_from, "to": n_to, "missed": str(miss)}
+            entry["restored"] = await restore(loop, n_to)
+            results.append(entry)
         dut._log.info("relock %s", results[-1])
-    with open(os.environ["RELOCK_OUT"], "w") as handle:
-        json.dump(results, handle, indent=1)
+    output_path(case).write_text(json.dumps(results, indent=1) + "\n")
 
 
 @cocotb.test()
 async def relock_12_to_20(dut):
-    await relock_walk(dut, [(12, 20)])
+    await relock_walk(dut, [(12, 20)], "relock_12_to_20")
 
 
-@cocotb.test(skip=os.environ.get("RELOCK_ALL") != "1")
+@cocotb.test()
 async def relock_all_steps(dut):
-    await relock_walk(dut, relock.ordered_steps(list(range(12, 21))))
+    await relock_walk(dut, relock.ordered_steps(list(range(12, 21))), "relock_all_steps")

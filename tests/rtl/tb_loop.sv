@@ -42,7 +42,8 @@ module tb_loop;
     logic       gate_en;
     logic       locked;
     logic [2:0] stage;
-    logic [4:0] n_check    = 5'd20;
+    logic [4:0] n_check     = 5'd20;
+    logic [5:0] coarse_home = 6'd0;
     logic [2:0] isel_expected;
 
     int  failures      = 0;
@@ -208,6 +209,7 @@ module tb_loop;
         $display("cold start: lock %0d cycles after the gate, stage %0d", cycles, stage);
         if (locked !== 1'b1)
             fail("cold start never locked");
+        coarse_home = coarse;
         read_register(3'd5, value);
         if (value[0] !== 1'b1 || value[3] !== 1'b0)
             fail($sformatf("STATUS %b after lock", value));
@@ -227,6 +229,11 @@ module tb_loop;
                  n_value, cycles + 2, real'(cycles + 2) * REF_PERIOD / 1000.0, lock_cycles, band, coarse, fine);
         if (gate_en !== 1'b1 || locked !== 1'b1)
             fail($sformatf("no relock to N = %0d", n_value));
+
+        // The ring has not drifted since the cold start, so a relock must
+        // leave the coarse level where that search put it.
+        if (coarse > coarse_home + 6'd1 || coarse + 6'd1 < coarse_home)
+            fail($sformatf("coarse level walked from %0d to %0d without drift", coarse_home, coarse));
         n_check = 5'(n_value);
         #1;
         $display("pump setting n %0d band %0d isel %0d", n_value, band, isel);
@@ -262,7 +269,7 @@ module tb_loop;
         lost_count    = 0;
         repeat (16000) begin
             @(posedge ref_clk);
-            ladder_scale = ladder_scale * (1.0 + 5.0e-6);
+            ladder_scale = ladder_scale * (1.0 + 1.0e-5);
             if (gate_en !== 1'b1)
                 lost_count++;
         end

@@ -1,0 +1,203 @@
+# ==============================================================================
+# recovery_runs.py    Loss-of-lock recovery and temperature ramp, plant
+# ==============================================================================
+
+import json
+
+import cocotb
+import numpy as np
+
+from benches.logicbench.cases import lock
+from benches.logicbench.harness import LOST, SETTLE_TOLERANCE, Loop, corner, locked_now, target_hz
+from benches.logicbench.relock_runs import HOLD_CYCLES, LOCK_LIMIT, output_path
+from meas import relock
+from model.plant import temperature_scale
+
+N = 20
+
+# A loss of lock shows within a few windows as a count error, or after a run
+# of 4096 decisions at the gate stage, so a loop that has not lost lock by
+# QUIET_CYCLES never will. RECOVERY_LIMIT bounds the relock that follows.
+QUIET_CYCLES = 4500
+RECOVERY_LIMIT = 12000
+
+# ref steps later by three quarters of a period. fb's locked edges then lie
+# past ref's falling edge, where the counts are sampled, so the window that
+# holds the jump counts one edge too many. A jump under half a period is
+# pulled in by the proportional path without a slip.
+PHASE_JUMP = 0.75
+
+# The supply droops by 5 % of vdd, the width of its tolerance. At the fitted
+# supply gain of about 3 per volt that slows the ring by some 17 %, more than
+# the proportional path holds with the integral path at the gate stage.
+SUPPLY_DROOP = 0.05
+
+RAMP_SECONDS = 1e-3
+RAMP_FROM_C = -40.0
+RAMP_TO_C = 125.0
+
+
+# ------------------------------------------------------------------------------
+# Helpers
+# ------------------------------------------------------------------------------
+
+class Pulses:
+    """Cycles where the sequencer's event outputs (instance control) were
+    high, read through the hierarchy after every period: loss of lock and
+    the carries into the coarse level."""
+
+    NAMES = ("lost_event", "carry_up", "carry_down")
+
+    def __init__(self, loop):
+        self.cycles = {name: [] for name in self.NAMES}
+        original = loop.step
+
+        async def step():
+            await original()
+            for name in self.NAMES:
+                value = getattr(loop.dut.control, name).value
+                if not value.is_resolvable:
+                    raise RuntimeError(f"the sequencer's {name} is unknown")
+                if int(value):
+                    self.cycles[name].append(len(loop.records["time"]) - 1)
+        loop.step = step
+
+    def count(self, name, since):
+        return sum(k >= since for k in self.cycles[name])
+
+
+async def locked_loop(dut, params, bias=0.0):
+    """Cold start at N = 20 and a hold, or None where the loop does not lock."""
+    loop = Loop(dut, params, n=N)
+    loop.plant.bias = bias
+    watch = Pulses(loop)
+    await loop.start()
+    await loop.run(20)
+    await lock(loop, LOCK_LIMIT)
+    if not locked_now(loop):
+        return None, watch
+    await loop.run(HOLD_CYCLES)
+    return loop, watch
+
+
+async def recover(loop, watch, since):
+    """Runs from an upset until the loop is locked again after a loss, or
+    past QUIET_CYCLES without one, then holds. Returns the case's result."""
+    def done(loop):
+        lost = watch.count("lost_event", since) > 0
+        quiet = len(loop.records["time"]) - since >= QUIET_CYCLES
+        return locked_now(loop) and (lost or quiet)
+
+    await loop.run(RECOVERY_LIMIT, stop=done)
+    result = {"lost": bool(np.any(loop.flag(LOST, since)))}
+    if not locked_now(loop):
+        result["missed"] = f"no lock within {RECOVERY_LIMIT} cycles of the upset"
+        return result
+    await loop.run(HOLD_CYCLES)
+    t_upset = loop.records["time"][since]
+    try:
+        result["recovery_us"] = loop.settle(target_hz(loop.params, N), t_upset) * 1e6
+    except ValueError as error:
+        result["missed"] = str(error)
+    return result
+
+
+def cold_miss(**result):
+    return dict(result, missed=f"no lock within {LOCK_LIMIT} cycles of the cold start")
+
+
+def save(case, result):
+    output_path(case).write_text(json.dumps(result, indent=1) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Recovery from loss of lock
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def recovery_phase(dut):
+    params = corner("fit")
+    jump = PHASE_JUMP / params["fref"]
+    loop, watch = await locked_loop(dut, params)
+    if loop is None:
+        return save("recovery_phase", cold_miss(lost=False, jump_ns=jump * 1e9))
+    since = len(loop.records["time"])
+    loop.plant.jump_reference(jump)
+    result = await recover(loop, watch, since)
+    result["jump_ns"] = jump * 1e9
+    save("recovery_phase", result)
+
+
+@cocotb.test()
+async def recovery_supply(dut):
+    params = corner("fit")
+    if not params.get("supply_gain", 0) > 0:
+        raise RuntimeError("the fitted parameters hold no positive supply_gain")
+    step = -SUPPLY_DROOP * params["vdd"]
+    loop, watch = await locked_loop(dut, params)
+    if loop is None:
+        return save("recovery_supply", cold_miss(lost=False, step_mv=step * 1e3))
+    since = len(loop.records["time"])
+    loop.plant.supply_step(loop.plant.time, step)
+    result = await recover(loop, watch, since)
+    result["step_mv"] = step * 1e3
+    save("recovery_supply", result)
+
+
+@cocotb.test()
+async def recovery_band(dut):
+    """An upset of bit 0 of the sequencer's band register, one band off."""
+    params = corner("fit")
+    loop, watch = await locked_loop(dut, params)
+    if loop is None:
+        return save("recovery_band", cold_miss(lost=False))
+    register = dut.control.band_set
+    band = int(register.value)
+    since = len(loop.records["time"])
+    register.value = band ^ 1
+    result = await recover(loop, watch, since)
+    result.update(band_from=band, band_to=band ^ 1)
+    save("recovery_band", result)
+
+
+# ------------------------------------------------------------------------------
+# Temperature ramp
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def temperature_ramp(dut):
+    params = corner("fit")
+    bias, fraction = temperature_scale(params, RAMP_FROM_C, RAMP_TO_C)
+    loop, watch = await locked_loop(dut, params, bias)
+    if loop is None:
+        return save("temperature_ramp", cold_miss(fraction=fraction, start_bias=bias))
+    since = len(loop.records["time"])
+    start = loop.plant.time
+    loop.plant.warm(start, start + RAMP_SECONDS, fraction)
+    cycles = round(RAMP_SECONDS * params["fref"])
+    await loop.run(cycles)
+    stop = loop.cycle_time()
+
+    edges, gated = loop.spine()
+    up, down = relock.coarse_steps(loop.array("coarse")[since - 1:])
+    result = {"fraction": fraction, "start_bias": bias,
+              "lost_count": watch.count("lost_event", since),
+              "carries_up": watch.count("carry_up", since),
+              "carries_down": watch.count("carry_down", since),
+              "coarse_up": up, "coarse_down": down,
+              "gate_closed_cycles": int(np.count_nonzero(loop.array("gate")[since:] == 0))}
+
+    reasons = []
+    try:
+        result["worst_error"] = relock.gated_error(edges, gated, target_hz(params, N), start, stop)
+        if abs(result["worst_error"]) > SETTLE_TOLERANCE:
+            reasons.append(f"clk_out {result['worst_error']:+.3%} off while the gate is open")
+    except ValueError as error:
+        reasons.append(str(error))
+    if result["lost_count"]:
+        reasons.append(f"{result['lost_count']} loss-of-lock declarations")
+    if not locked_now(loop):
+        reasons.append("not locked at the end")
+    if reasons:
+        result["missed"] = ", ".join(reasons)
+    save("temperature_ramp", result)

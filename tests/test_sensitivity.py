@@ -1,0 +1,56 @@
+# ==============================================================================
+# test_sensitivity.py    Supply gain and header of the sensitivity runs
+# ==============================================================================
+
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import sensitivity  # noqa: E402
+import spicerun  # noqa: E402
+
+HEADER = (ROOT / "tests" / "cases" / "header_tt.spice").read_text()
+
+
+def test_header_takes_the_new_temperature_and_supply():
+    text = sensitivity.header_text(HEADER, -40.0, 1.23)
+    lines = text.splitlines()
+    assert ".temp -40" in lines
+    assert ".param vdd=1.23" in lines
+    assert not any(line.startswith(".temp 25") or line == ".param vdd=1.2" for line in lines)
+    kept = [line for line in HEADER.splitlines() if not line.startswith((".temp", ".param vdd"))]
+    assert [line for line in lines if not line.startswith((".temp", ".param vdd"))] == kept
+
+
+@pytest.mark.parametrize("drop", [".temp", ".param vdd"])
+def test_header_without_temperature_or_supply_fails(drop):
+    text = "\n".join(line for line in HEADER.splitlines() if not line.startswith(drop))
+    with pytest.raises(spicerun.SimulationError):
+        sensitivity.header_text(text, 125.0, 1.2)
+
+
+def test_supply_gain_known_and_signed():
+    # 3 % up over plus and minus 30 mV is ln(1.03) / 60 mV
+    assert sensitivity.supply_gain(500e6, 515e6, 0.03) == pytest.approx(math.log(1.03) / 0.06)
+    assert sensitivity.supply_gain(515e6, 500e6, 0.03) == pytest.approx(-math.log(1.03) / 0.06)
+
+
+@pytest.mark.parametrize("values", [(0.0, 5e8, 0.03), (5e8, -1.0, 0.03), (5e8, 5.1e8, 0.0)])
+def test_supply_gain_garbled_fails(values):
+    with pytest.raises(ValueError):
+        sensitivity.supply_gain(*values)
+
+
+def test_conditions_run_the_corner_once():
+    env = dict(temp=125.0, vdd=1.14)
+    tags = [tag for tag, _, _ in sensitivity.conditions(env)]
+    assert tags == ["corner", "supply_low", "supply_high", "temp_m40"]
+    env = dict(temp=25.0, vdd=1.2)
+    conditions = sensitivity.conditions(env)
+    assert [c[0] for c in conditions] == ["corner", "supply_low", "supply_high", "temp_m40", "temp_125"]
+    assert conditions[1][2] == pytest.approx(1.17) and conditions[2][2] == pytest.approx(1.23)
