@@ -439,6 +439,21 @@ with the typical, slow and fast ladders.
        against 10 us, with the STEP register at first stage 1 and last
        stage 4.
      - Not fixed yet.
+   * - relock walk over the 72 N steps, tt ladder
+     - Every relock moved the coarse level by the fine code's offset from
+       128, which mostly says where the target sat in its band, not how far
+       the ring had drifted. Over the walk these offsets added up and the
+       coarse level wandered from 25 down to 7, where N = 13 lay at the
+       slow end of band 7. The held band's count pointed the wrong way, the
+       gate opened at stage 3 with vp 0.16 V from rest, and the code took
+       4400 cycles to walk in, so the step from N = 16 to 13 was not locked
+       5000 cycles after the write.
+     - The sequencer keeps the fine code at which lock was first declared
+       and corrects the coarse level by the code's move since then, and not
+       at all without a lock since the last search. tb_loop checks that
+       relocks without drift leave the coarse level within one step of the
+       cold search's, which the old rule missed (30 to 26 and 32). All 72
+       steps now lock at the tt ladder.
 
 
 4. Ring repair

@@ -186,9 +186,13 @@ The sequencer then searches the coarse level for
 the centre of the range: band 4, fine 128 and N = 15 on the divider, six binary
 decisions from coarse 32 down, each after a 60-cycle wait. It then runs the
 relock sequence, which also follows every accepted N write and every loss of
-lock. The coarse level is corrected by the fine code's drift from 128 (15 fine
-LSB to a coarse step), the fine code is reset to 128, and the band bits are
-searched from band 4 down. The first band count ends 60 cycles after the
+lock. The coarse level is corrected by the fine code's drift (15 fine LSB to a
+coarse step), the fine code is reset to 128, and the band bits are searched
+from band 4 down. The drift is the code's move since lock was first declared
+after the last search, which carries leave unchanged. The code's offset from
+128 only tells where the target sat in its band and is not counted, so the
+coarse level stays where the coarse search put it while the ring does not
+drift. Without a lock since the last search the coarse level is kept. The first band count ends 60 cycles after the
 correction, which is three RL CL time constants at a 200 kHz pole. The result
 is counted once more when the search never counted it (band 0 after three slow
 decisions, for example), and the band whose count came closest is kept. The
@@ -536,10 +540,10 @@ of their last run. ``tests/test_rtl.py`` runs the first six.
    * - ``tests/rtl/tb_loop.sv``
      - whole logic around a behavioural loop of its own (hold range 25 %, RL
        CL lag 13 cycles): cold start, relock to N = 12, 17 and 20, refused N,
-       drift with carries, supply step, loss of lock, cal_fail, recalibrate,
-       band override, ungated output, enable, presets, the pump setting after
-       each relock
-     - 0 failures, gated output within 0.019 %, relock 11.8 to 20.8 us
+       coarse level held over relocks, drift with carries, supply step, loss
+       of lock, cal_fail, recalibrate, band override, ungated output, enable,
+       presets, the pump setting after each relock
+     - 0 failures, gated output within 0.022 %, relock 11.8 to 20.2 us
    * - ``tests/rtl/tb_reset.sv``
      - 8 rounds from fixed seeds, the first from power-up and the rest after
        random register writes and fb rates, every output bit checked 1 ns after
@@ -550,18 +554,16 @@ of their last run. ``tests/test_rtl.py`` runs the first six.
      - no warning
    * - Yosys synthesis
      - ``read_slang``, ``synth``, no latch
-     - 2854 cells, 331 flops (generic gates)
+     - 2967 cells, 347 flops (generic gates)
    * - logic bench
      - the project's cocotb cases around the phase-domain plant
-     - 19 cases, 2 misses (below)
+     - 24 cases, 1 miss (below)
 
 The logic bench's run on the plant with the typical, slow and fast ladders of
-``tests/cases`` (``python3 benches/logic.py``, model) gave 2 misses. The relock
-from N = 12 to 20 at clk_out took 11.9 us against the specification's 10 us.
-About 130 cycles go to the band search (three counts here) and 170 to
-acquisition. The held band leaves a residual of several percent that the preset
-cannot see, and the walk from stage 0 down to the gate stage 3 takes three
-reversal pairs of about two lags each, before the 32-cycle confirming count.
-The case with fb forced onto ref's edge does not lock in its first 400 cycles,
-because a zero offset gives decisions of one sign there and lock needs them to
-balance.
+``tests/cases`` (``python3 benches/logic.py``, model, commit 4af2ef1) gave one
+miss. The relock from N = 12 to 20 at clk_out took 13.3 us against the
+specification's 10 us. About 130 cycles go to the vint wait and the band
+search (three counts here) and 205 to acquisition and the confirming count.
+The held band leaves a residual of several percent that the preset cannot
+see, and the walk down to the gate stage 3 takes several reversal pairs of
+about two lags each, before the 32-cycle confirming count.

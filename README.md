@@ -111,7 +111,7 @@ The configuration `signoff/satloop.toml` defines the following benches.
 | Bench | What it runs |
 |---|---|
 | blocks | bias start-up (every bias current and voltage against its operating value), the ring's end frequencies, the divider's top frequency, the coarse level, band ladder and band overlap, the N = 20 codes and the supply-ripple run |
-| model | its own coarse level and codes for N = 12 and 20, the loop fit with Kp at vbp and over the pump's window, the margins and ratios at every N from 12 to 20, the relock from the fitted plant with the logic in Icarus, and the jitter estimate |
+| model | its own coarse level and codes for N = 12 and 20, the loop fit with Kp at vbp and over the pump's window, the ring's supply gain and its frequency at -40 and 125 C at the N = 20 codes, the margins and ratios at every N from 12 to 20, relock over every ordered N step, recovery from three upsets and a temperature ramp from the fitted plant with the logic in Icarus, and the jitter estimate |
 | loop | the code search at N = 20, the ring's gains, the settling run with the logic in co-simulation, and its comparison with the model |
 | tran10 | the whole loop on transistors alone at N = 12 and 20: ten reference cycles started in lock at zero offset give the ring counts and the power, and a run to ref's first falling edge with fb 15 ns, 100 ps and 20 ps late and early gives the pump's and the decision's sign |
 | pump | pump currents over the corner's own window, vbp plus and minus Icp Rp, with the real bias, and 20 fixed-seed mismatch samples at tt |
@@ -142,7 +142,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 ### 4.4 Loop fit and relock
 
-The `model` bench fits the loop at the corner: Kp at both bands that can lock N = 12 and N = 20, at vbp and at six more points over vbp plus and minus Icp Rp, the fine and coarse slopes, Icp at every pump setting with the real bias, Rp and Cp2, vbp's output impedance, RL and CL from AC runs. It writes them to `fit.json` in the run folder. The margins and ratios of the rows are taken at the worst Kp at vbp over the lock points, at every N from 12 to 20 with the pump setting of the logic's table and vbp's impedance in series with Rp, with the integral path at its tracking step (1/4096 LSB a decision, linearised at 3 ps at the flop). The ring's frequency against vp is steep below vbp and flat above, so Kp varies 3 to 6 times over the pump's window, and the bench prints the margin and ratio over the whole window beside the rows (`pm_window_n12_deg` and the like). Those do not hold the limits (section 1), and the item stands in `signoff/pending` as `kp_window`. The relock figure runs the logic in Icarus around the phase-domain plant (`model/plant.py`) with those parameters, from the N write to the first clk_out edge after which every cycle stays within 0.1 % of 500 MHz.
+The `model` bench fits the loop at the corner: Kp at both bands that can lock N = 12 and N = 20, at vbp and at six more points over vbp plus and minus Icp Rp, the fine and coarse slopes, Icp at every pump setting with the real bias, Rp and Cp2, vbp's output impedance, RL and CL from AC runs. It writes them to `fit.json` in the run folder. The margins and ratios of the rows are taken at the worst Kp at vbp over the lock points, at every N from 12 to 20 with the pump setting of the logic's table and vbp's impedance in series with Rp, with the integral path at its tracking step (1/4096 LSB a decision, linearised at 3 ps at the flop). The ring's frequency against vp is steep below vbp and flat above, so Kp varies 3 to 6 times over the pump's window, and the bench prints the margin and ratio over the whole window beside the rows (`pm_window_n12_deg` and the like). Those do not hold the limits (section 1), and the item stands in `signoff/pending` as `kp_window`. The relock figure runs the logic in Icarus around the phase-domain plant (`model/plant.py`) with those parameters, from the N write to the first clk_out edge after which every cycle stays within 0.1 % of 500 MHz. It is the first step of a walk over all 72 ordered N steps from one cold start, which the bench prints with its worst step and every step that misses. The same simulation then recovers from a reference phase jump, a supply droop and an upset of the band register, and ramps the temperature from -40 to 125 C in 1 ms at N = 20, with the supply gain and the ring's temperature dependence taken from ring runs at the N = 20 codes in the same bench (Logic testbench and phase-domain plant, section 7).
 
 ## 5. Runs kept outside CI
 
@@ -177,7 +177,9 @@ At ff, 1.14 V and 125 C the isolated follower keeps vring within about 80 mV of 
 
 ### 5.4 Relock over every N step
 
-`make relock-all CORNER=tt` runs relock for all 72 ordered N steps with the logic around the plant, at the typical case ladder. It printed 11.0 us (14 to 17) to 33.6 us (20 to 12), 17.0 us on average (model, before the loop tracked at 1/4096 LSB). No step meets 10 us yet.
+The model bench walks all 72 ordered N steps at every corner (section 4.4). In its runs on commit 4af2ef1 the worst step took 30.8 us at tt (20 to 12), 43.2 us at ss (14 to 17) and 28.0 us at ff (19 to 13), the step from 20 to 14 missed at ss, and no step met 10 us. `make relock-plot` draws every step of the three walks from the model bench's run folders, and drew the plot below from those runs. `make relock-all CORNER=tt` runs the same walk at the typical case ladder, where every step locked, between 11.3 us (15 to 19) and 27.6 us (13 to 18). The walk, the recovery cases and the temperature ramp are described, with their figures, in Logic testbench and phase-domain plant, section 7.
+
+![Relock over every ordered N step at tt, ss and ff](doc/img/relock_steps.png)
 
 ## 6. Tools and packages
 
