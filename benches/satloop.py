@@ -226,7 +226,7 @@ def model(env):
     level = coarse_level(env)
     codes = {n: codes_for(env, n, level) for n in (12, 20)}
     params = fit.run(env, level, codes, say)
-    sensitivity.run(env, codes[20], say)
+    sensitivity.run(env, codes, level, say)
     tracking_figures(params)
     relock_figures(env)
     jitter_figures(env, params, codes[20])

@@ -8,14 +8,17 @@ over one reference period, the plant integrates
 
     u' = (g - u) / tau_int,       g = coarse_slope (coarse - coarse0)
                                       + fine_slope (fine - 128) + supply_gain dv(t)
-    f  = ladder_hz[band] exp(u) m(t) + Kp(f) vp
+    fc = ladder_hz[band] exp(u)
+    f  = fc r(fc, T) m(t) + Kp(f) vp
     Cp2  vp' = i_pump - (vp - vb) / Rp
     Cvbp vb' = (vp - vb) / Rp - vb / Rvbp
     theta' = f
 
 where vp and vb are the deviations of vp and vbp from their rest level,
-tau_int = 1 / (2 pi f_int) is the RL CL pole, m(t) carries warming and any
-frequency bias, and theta counts ring cycles. The pump gives
+tau_int = 1 / (2 pi f_int) is the RL CL pole, r(fc, T) is the ring's
+change from the corner's temperature to T at the code that gives fc (1 where
+no temperature is set), m(t) carries warming and any frequency bias, and
+theta counts ring cycles. The pump gives
 i_pump = Icp_unit (6 + isel) (up - down) from a tri-state PFD on ref's and fb's
 rising edges, isel as the logic drives it, or the logic's own table at N and
 band where a caller leaves it None. The divider puts fb's rising edge at every N-th ring cycle and
@@ -53,19 +56,72 @@ def check_params(params):
             raise ValueError(f"{key} must be positive")
 
 
-def temperature_scale(params, start_c, stop_c):
-    """Plant bias at start_c and the share by which the ring slows from
-    start_c to stop_c, from the ring's frequencies at fixed codes
-    (temperature_points) and the corner's own temperature (temp)."""
-    points = {float(t): f for t, f in params.get("temperature_points", [])}
-    needed = [start_c, stop_c, params.get("temp")]
-    if any(t is None or float(t) not in points for t in needed):
-        raise ValueError("the parameters hold no ring frequency at %s C"
-                         % " or ".join(str(t) for t in needed if t is None or float(t) not in points))
-    if not all(f > 0 for f in points.values()):
-        raise ValueError("a ring frequency over temperature is not positive")
-    corner = points[float(params["temp"])]
-    return math.log(points[start_c] / corner), 1 - points[stop_c] / points[start_c]
+class TemperatureMap:
+    """The ring's change with temperature as it follows the codes.
+
+    temperature_map holds rows [temp, f_corner, f_temp]: one code point's
+    frequency at the corner's temperature and at temp, from the same run.
+    ln(f_temp / f_corner) is interpolated linearly in ln f_corner between
+    the points and held at the end values beyond them. Between measured
+    temperatures, and between those and the corner's own, where the ratio is
+    1, it is interpolated linearly in temperature.
+    """
+
+    def __init__(self, params):
+        corner = params.get("temp")
+        rows = params.get("temperature_map")
+        if not isinstance(corner, (int, float)) or not math.isfinite(corner):
+            raise ValueError("the parameters give no corner temperature")
+        if not isinstance(rows, list) or not rows:
+            raise ValueError("the parameters hold no temperature map")
+        by_temp = {}
+        for row in rows:
+            if (not isinstance(row, list) or len(row) != 3
+                    or not all(isinstance(x, (int, float)) and math.isfinite(x) for x in row)):
+                raise ValueError(f"temperature map row {row!r} is not [temp, f_corner, f_temp]")
+            temp, f_corner, f_temp = (float(x) for x in row)
+            if not (f_corner > 0 and f_temp > 0):
+                raise ValueError(f"temperature map row {row!r} holds a frequency that is not positive")
+            if temp == float(corner):
+                raise ValueError("the temperature map repeats the corner's own temperature")
+            by_temp.setdefault(temp, {})
+            if f_corner in by_temp[temp]:
+                raise ValueError(f"the temperature map gives {f_corner:g} Hz twice at {temp:g} C")
+            by_temp[temp][f_corner] = f_temp
+
+        corners = sorted(next(iter(by_temp.values())))
+        if any(sorted(points) != corners for points in by_temp.values()):
+            raise ValueError("the temperature map's temperatures hold different code points")
+        if len(corners) < 2:
+            raise ValueError("the temperature map holds fewer than 2 code points")
+        self.lnf = [math.log(f) for f in corners]
+        rows_by_temp = {temp: [math.log(points[f] / f) for f in corners] for temp, points in by_temp.items()}
+        rows_by_temp[float(corner)] = [0.0] * len(corners)
+        self.temps = sorted(rows_by_temp)
+        self.rows = [rows_by_temp[temp] for temp in self.temps]
+
+    def row(self, temp):
+        """ln(f_temp / f_corner) at every code point, at temp."""
+        if not self.temps[0] <= temp <= self.temps[-1]:
+            raise ValueError(f"{temp:g} C lies outside the temperature map's "
+                             f"{self.temps[0]:g} to {self.temps[-1]:g} C")
+        j = min(bisect.bisect_right(self.temps, temp) - 1, len(self.temps) - 2)
+        w = (temp - self.temps[j]) / (self.temps[j + 1] - self.temps[j])
+        return [(1 - w) * a + w * b for a, b in zip(self.rows[j], self.rows[j + 1])]
+
+    def log_ratio(self, f_corner, row):
+        x = math.log(f_corner)
+        lnf = self.lnf
+        if x <= lnf[0]:
+            return row[0]
+        if x >= lnf[-1]:
+            return row[-1]
+        j = bisect.bisect_right(lnf, x) - 1
+        return row[j] + (row[j + 1] - row[j]) * (x - lnf[j]) / (lnf[j + 1] - lnf[j])
+
+    def ratio(self, f_corner, temp):
+        """f_temp / f_corner for the code that gives f_corner at the corner."""
+        return math.exp(self.log_ratio(f_corner, self.row(temp)))
 
 
 @dataclass
@@ -148,6 +204,9 @@ class Plant:
         self.supply_steps = []
         self.warming = None
         self.bias = 0.0
+        self.thermal = None
+        self.thermal_row = None
+        self.temperature_ramp = None
         self.fb_forced = None
         self.jump_pending = None
 
@@ -167,6 +226,21 @@ class Plant:
     def warm(self, start, stop, fraction):
         """Ring slows by fraction, linearly from start to stop."""
         self.warming = (start, stop, fraction)
+
+    def set_temperature(self, celsius):
+        """The ring at celsius from now on, each code by its own factor."""
+        if self.thermal is None:
+            self.thermal = TemperatureMap(self.params)
+        self.temperature_ramp = None
+        self.thermal_row = self.thermal.row(celsius)
+        self.temperature = celsius
+
+    def ramp_temperature(self, start, stop, celsius):
+        """Temperature moves linearly from the one set to celsius over [start, stop]."""
+        if self.thermal is None:
+            raise ValueError("a temperature ramp needs a starting temperature")
+        self.thermal.row(celsius)
+        self.temperature_ramp = (start, stop, self.temperature, celsius)
 
     def jump_reference(self, seconds):
         """ref's phase steps later by seconds, at fb's next rising edge.
@@ -226,8 +300,20 @@ class Plant:
         return slope * (x - lnf[j]) + value[j]
 
     def frequency(self, band, u, vp, t):
-        f0 = self.params["ladder_hz"][band] * math.exp(u) * self.multiplier(t)
+        f0 = self.params["ladder_hz"][band] * math.exp(u)
+        if self.thermal_row is not None:
+            f0 *= math.exp(self.thermal.log_ratio(f0, self.thermal_row))
+        f0 *= self.multiplier(t)
         return max(f0 + self.kp(f0) * vp, 1e6)
+
+    def follow_temperature(self):
+        # The temperature is taken once a reference period, which over the
+        # 1 ms ramp is a step of 0.007 C, to keep the substeps cheap.
+        start, stop, begin, end = self.temperature_ramp
+        middle = self.time + 0.5 * self.Tref
+        progress = min(max((middle - start) / (stop - start), 0.0), 1.0)
+        self.temperature = begin + (end - begin) * progress
+        self.thermal_row = self.thermal.row(self.temperature)
 
     # --------------------------------------------------------------------------
     # One reference period
@@ -239,6 +325,8 @@ class Plant:
         if self.u is None:
             self.u = self.code_target(codes)
         icp = self.pump_current(codes)
+        if self.temperature_ramp is not None:
+            self.follow_temperature()
         self.pending_n = codes.n
         self.transitions = []
 

@@ -9,7 +9,7 @@ import pathlib
 import numpy as np
 import pytest
 
-from model.plant import Codes, Plant, check_params, temperature_scale
+from model.plant import Codes, Plant, TemperatureMap, check_params
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -131,25 +131,125 @@ def test_kp_is_interpolated_in_ln_f_and_held_beyond():
         assert plant.kp(f) == float(np.interp(math.log(f), plant.kp_lnf, plant.kp_value))
 
 
-def test_temperature_scale_from_ring_points():
-    p = dict(params(), temp=25, temperature_points=[[-40, 300e6], [25, 500e6], [125, 800e6]])
-    bias, fraction = temperature_scale(p, -40.0, 125.0)
-    assert bias == pytest.approx(math.log(0.6))
-    assert fraction == pytest.approx(1 - 8 / 3)
-    bias, fraction = temperature_scale(p, 125.0, -40.0)
-    assert bias == pytest.approx(math.log(1.6))
-    assert fraction == pytest.approx(1 - 3 / 8)
+# ------------------------------------------------------------------------------
+# Temperature map
+# ------------------------------------------------------------------------------
+
+# corner at 25 C; at 300 MHz the ring halves at -40 C and doubles at 125 C,
+# at 1.2 GHz it moves by 0.8 and 1.25 only
+MAP = [[-40, 300e6, 150e6], [-40, 1.2e9, 0.96e9],
+       [125, 300e6, 600e6], [125, 1.2e9, 1.5e9]]
 
 
-@pytest.mark.parametrize("changes", [dict(temperature_points=[[-40, 300e6], [25, 500e6]]),
-                                     dict(temp=85),
-                                     dict(temperature_points=[[-40, 300e6], [25, 0.0], [125, 8e8]]),
-                                     dict(temperature_points=[])])
-def test_temperature_scale_needs_every_point(changes):
-    p = dict(params(), temp=25, temperature_points=[[-40, 300e6], [25, 500e6], [125, 800e6]])
-    p.update(changes)
+def mapped(rows=MAP, temp=25):
+    return dict(params(), temp=temp, temperature_map=rows)
+
+
+def test_temperature_map_at_its_points_and_between():
+    thermal = TemperatureMap(mapped())
+    assert thermal.ratio(300e6, -40) == pytest.approx(0.5, rel=1e-12)
+    assert thermal.ratio(300e6, 125) == pytest.approx(2.0, rel=1e-12)
+    assert thermal.ratio(1.2e9, -40) == pytest.approx(0.8, rel=1e-12)
+    assert thermal.ratio(1.2e9, 125) == pytest.approx(1.25, rel=1e-12)
+    assert thermal.ratio(700e6, 25) == 1.0
+
+    # halfway in ln f, the geometric mean of the ratios
+    assert thermal.ratio(600e6, -40) == pytest.approx(math.sqrt(0.4), rel=1e-12)
+    assert thermal.ratio(600e6, 125) == pytest.approx(math.sqrt(2.5), rel=1e-12)
+
+    # halfway from the corner to 125 C in temperature
+    assert thermal.ratio(300e6, 75) == pytest.approx(math.sqrt(2.0), rel=1e-12)
+    assert thermal.ratio(300e6, -7.5) == pytest.approx(math.sqrt(0.5), rel=1e-12)
+
+
+def test_temperature_map_is_held_beyond_its_points():
+    thermal = TemperatureMap(mapped())
+    assert thermal.ratio(100e6, -40) == pytest.approx(0.5, rel=1e-12)
+    assert thermal.ratio(5e9, 125) == pytest.approx(1.25, rel=1e-12)
     with pytest.raises(ValueError):
-        temperature_scale(p, -40.0, 125.0)
+        thermal.ratio(300e6, 130)
+    with pytest.raises(ValueError):
+        thermal.ratio(300e6, -45)
+
+
+def test_temperature_map_rows_in_any_order():
+    thermal = TemperatureMap(mapped(rows=MAP[::-1]))
+    assert thermal.ratio(300e6, -40) == pytest.approx(0.5, rel=1e-12)
+    assert thermal.ratio(1.2e9, 125) == pytest.approx(1.25, rel=1e-12)
+
+
+def test_temperature_map_with_the_corner_at_an_end():
+    rows = [[125, 300e6, 600e6], [125, 1.2e9, 1.5e9]]
+    thermal = TemperatureMap(mapped(rows=rows, temp=-40))
+    assert thermal.ratio(300e6, -40) == 1.0
+    assert thermal.ratio(300e6, 42.5) == pytest.approx(math.sqrt(2.0), rel=1e-12)
+
+
+def test_plant_follows_the_code_at_a_temperature():
+    # with the pump off, fb runs at the code's own frequency times its own ratio
+    slow = Codes(band=5, coarse=23, fine=128, isel=0, p=10, s=0, gate_en=0)
+    middle = Codes(band=2, coarse=23, fine=165, isel=0, p=10, s=0, gate_en=0)
+    fast = Codes(band=0, coarse=0, fine=0, isel=0, p=10, s=0, gate_en=0)
+    f_slow, f_fast = free_frequency(params(), slow), free_frequency(params(), fast)
+    rows = [[-40, f_slow, 0.5 * f_slow], [-40, f_fast, 0.8 * f_fast],
+            [125, f_slow, 2.0 * f_slow], [125, f_fast, 1.25 * f_fast]]
+    p = dict(mapped(rows=rows), Icp_unit=1e-30)
+    thermal = TemperatureMap(p)
+    ratios = []
+    for codes in (slow, middle, fast):
+        for temp in (-40.0, 125.0):
+            plant = Plant(p, n=20)
+            plant.set_temperature(temp)
+            rises = fb_rises(plant, codes, 200)
+            f = free_frequency(p, codes)
+            assert np.mean(np.diff(rises[50:])) == pytest.approx(20 / (f * thermal.ratio(f, temp)), rel=1e-6)
+            ratios.append(20 / np.mean(np.diff(rises[50:])) / f)
+    assert ratios[0] == pytest.approx(0.5, rel=1e-6)
+    assert ratios[1] == pytest.approx(2.0, rel=1e-6)
+    assert ratios[4] == pytest.approx(0.8, rel=1e-6)
+    assert ratios[5] == pytest.approx(1.25, rel=1e-6)
+
+
+def test_plant_ramp_reaches_the_end_temperature():
+    p = dict(mapped(), Icp_unit=1e-30)
+    codes = Codes(band=2, coarse=23, fine=165, isel=0, p=10, s=0, gate_en=0)
+    plant = Plant(p, n=20)
+    plant.set_temperature(-40.0)
+    plant.ramp_temperature(0.0, 100 / p["fref"], 125.0)
+    fb_rises(plant, codes, 50)
+    assert plant.temperature == pytest.approx(-40 + 165 * 49.5 / 100)
+    rises = fb_rises(plant, codes, 150)
+    f = free_frequency(p, codes)
+    assert np.mean(np.diff(rises[-40:])) == pytest.approx(20 / (f * TemperatureMap(p).ratio(f, 125.0)), rel=1e-6)
+
+
+def test_ramp_needs_a_starting_temperature():
+    plant = Plant(mapped())
+    with pytest.raises(ValueError):
+        plant.ramp_temperature(0.0, 1e-3, 125.0)
+
+
+@pytest.mark.parametrize("rows", [[], None, [[-40, 300e6, 150e6]],
+                                  MAP[:3],
+                                  [[-40, 300e6, 150e6], [-40, 1.2e9], [125, 300e6, 6e8], [125, 1.2e9, 1.5e9]],
+                                  [[-40, 300e6, 0.0]] + MAP[1:],
+                                  [[-40, 300e6, float("nan")]] + MAP[1:],
+                                  [[-40, "300e6", 150e6]] + MAP[1:],
+                                  [[-40, 300e6, 150e6], [-40, 300e6, 160e6]],
+                                  MAP + [[25, 300e6, 300e6], [25, 1.2e9, 1.2e9]]])
+def test_temperature_map_fails_on_missing_or_garbled_rows(rows):
+    p = mapped(rows=rows)
+    if rows is None:
+        del p["temperature_map"]
+    with pytest.raises(ValueError):
+        TemperatureMap(p)
+
+
+def test_temperature_map_needs_the_corner_temperature():
+    p = mapped()
+    del p["temp"]
+    with pytest.raises(ValueError):
+        TemperatureMap(p)
 
 
 def test_missing_parameter_fails():

@@ -40,8 +40,8 @@ def steps(monkeypatch):
         called.append("fit")
         return "params"
 
-    def sensitivity(env, codes_20, say):
-        assert codes_20 == "codes_20"
+    def sensitivity(env, codes, level, say):
+        assert codes == {12: "codes_12", 20: "codes_20"} and level == "level"
         called.append("sensitivity")
 
     def jitter(env, params, codes_20):

@@ -11,7 +11,7 @@ from benches.logicbench.cases import lock
 from benches.logicbench.harness import LOST, SETTLE_TOLERANCE, Loop, corner, locked_now, target_hz
 from benches.logicbench.relock_runs import HOLD_CYCLES, LOCK_LIMIT, output_path
 from meas import relock
-from model.plant import temperature_scale
+from model.plant import TemperatureMap
 
 N = 20
 
@@ -66,10 +66,11 @@ class Pulses:
         return sum(k >= since for k in self.cycles[name])
 
 
-async def locked_loop(dut, params, bias=0.0):
+async def locked_loop(dut, params, temperature=None):
     """Cold start at N = 20 and a hold, or None where the loop does not lock."""
     loop = Loop(dut, params, n=N)
-    loop.plant.bias = bias
+    if temperature is not None:
+        loop.plant.set_temperature(temperature)
     watch = Pulses(loop)
     await loop.start()
     await loop.run(20)
@@ -167,20 +168,22 @@ async def recovery_band(dut):
 @cocotb.test()
 async def temperature_ramp(dut):
     params = corner("fit")
-    bias, fraction = temperature_scale(params, RAMP_FROM_C, RAMP_TO_C)
-    loop, watch = await locked_loop(dut, params, bias)
+    thermal = TemperatureMap(params)
+    lock_hz = target_hz(params, N)
+    fraction = 1 - thermal.ratio(lock_hz, RAMP_TO_C) / thermal.ratio(lock_hz, RAMP_FROM_C)
+    loop, watch = await locked_loop(dut, params, RAMP_FROM_C)
     if loop is None:
-        return save("temperature_ramp", cold_miss(fraction=fraction, start_bias=bias))
+        return save("temperature_ramp", cold_miss(fraction=fraction))
     since = len(loop.records["time"])
     start = loop.plant.time
-    loop.plant.warm(start, start + RAMP_SECONDS, fraction)
+    loop.plant.ramp_temperature(start, start + RAMP_SECONDS, RAMP_TO_C)
     cycles = round(RAMP_SECONDS * params["fref"])
     await loop.run(cycles)
     stop = loop.cycle_time()
 
     edges, gated = loop.spine()
     up, down = relock.coarse_steps(loop.array("coarse")[since - 1:])
-    result = {"fraction": fraction, "start_bias": bias,
+    result = {"fraction": fraction,
               "lost_count": watch.count("lost_event", since),
               "carries_up": watch.count("carry_up", since),
               "carries_down": watch.count("carry_down", since),
