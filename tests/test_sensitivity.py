@@ -1,5 +1,5 @@
 # ==============================================================================
-# test_sensitivity.py    Supply gain and header of the sensitivity runs
+# test_sensitivity.py    Supply gain, header and temperature map runs
 # ==============================================================================
 
 import math
@@ -54,3 +54,31 @@ def test_conditions_run_the_corner_once():
     conditions = sensitivity.conditions(env)
     assert [c[0] for c in conditions] == ["corner", "supply_low", "supply_high", "temp_m40", "temp_125"]
     assert conditions[1][2] == pytest.approx(1.17) and conditions[2][2] == pytest.approx(1.23)
+
+
+def test_temperature_map_pairs_each_point_with_its_corner_run(monkeypatch):
+    # every code point runs at 100 MHz times its index at the corner, and
+    # at -40 C half and at 125 C three times that
+    points = {"n12": {}, "b0_level": {}, "b0_fast": {}}
+    scale = {"corner": 1.0, "temp_m40": 0.5, "temp_125": 3.0}
+    index = {"n12": 1, "b0_level": 3, "b0_fast": 7}
+
+    def ring_at(env, condition, wanted, prefix):
+        tag, temp, _ = condition
+        assert not tag.startswith("supply")
+        return [(tag, temp, label, 1e8 * index[label] * scale[tag], 0.9) for label in wanted]
+
+    monkeypatch.setattr(sensitivity, "ring_at", ring_at)
+    n20 = [("corner", 25.0, 5e8), ("supply_low", 25.0, 4.9e8), ("supply_high", 25.0, 5.1e8),
+           ("temp_m40", -40.0, 3e8), ("temp_125", 125.0, 8e8)]
+    rows, _, _ = sensitivity.temperature_map(dict(temp=25.0, vdd=1.2), points, n20)
+    assert sorted(rows) == sorted([[-40.0, 1e8, 0.5e8], [-40.0, 3e8, 1.5e8], [-40.0, 7e8, 3.5e8],
+                                   [-40.0, 5e8, 3e8], [125.0, 1e8, 3e8], [125.0, 3e8, 9e8],
+                                   [125.0, 7e8, 21e8], [125.0, 5e8, 8e8]])
+
+
+def test_temperature_map_without_a_corner_run_fails(monkeypatch):
+    monkeypatch.setattr(sensitivity, "ring_at", lambda env, condition, wanted, prefix:
+                        [(condition[0], condition[1], label, 1e8, 0.9) for label in wanted])
+    with pytest.raises(KeyError):
+        sensitivity.temperature_map(dict(temp=25.0, vdd=1.2), {"n12": {}}, [("temp_m40", -40.0, 3e8)])
