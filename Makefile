@@ -7,7 +7,7 @@ CORNER       ?= tt
 SIMDIR        = build/signoff/satloop.sim
 RING_NETLIST  = build/ring/ring.spice
 
-.PHONY: deps test layout ring-netlist layout-plot lock signoff sizing blocks model tran10 timing-run loop-full crossing logic relock relock-all crossings block-crossings sizing-corners noise-plot clean
+.PHONY: deps test layout ring-netlist layout-plot lock signoff sizing blocks model tran10 timing-run loop-full crossing logic relock relock-all crossings block-crossings sizing-corners noise-plot tuning-plot clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -129,6 +129,18 @@ block-crossings: $(RING_NETLIST)
 noise-plot: deps $(RING_NETLIST)
 	signoff sim $(CONFIG) model --corner ss
 	$(PYTHON) benches/plot_noise.py $(SIMDIR).model/spec/model/ss/phase_noise_n20.txt doc/img/phase_noise_ss.png ss
+
+# Every band over nine fine codes at the coarse level the blocks bench finds,
+# with vp at vbp, at tt, ss and ff. doc/img/tuning_curves.png was drawn from
+# the runs of this target on commit RUNCOMMIT.
+TUNING_CORNERS := tt ss ff
+
+tuning-plot: deps $(RING_NETLIST)
+	status=0; for corner in $(TUNING_CORNERS); do \
+	  signoff sim benches/extra.toml tuning --corner $$corner --out build/tuning/$$corner || status=1; \
+	done; \
+	$(PYTHON) benches/plot_tuning.py doc/img/tuning_curves.png \
+	  $(foreach c,$(TUNING_CORNERS),build/tuning/$(c)/spec/tuning/$(c)/tuning.csv) && exit $$status
 
 clean:
 	rm -rf build

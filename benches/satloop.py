@@ -1,14 +1,15 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# satloop.py    Command bench: blocks, model, loop and tran10
+# satloop.py    Command bench: blocks, model, loop, tran10 and tuning
 # ==============================================================================
 """Run by the sign-off tool once for each corner as
 
-    python3 benches/satloop.py blocks | model | loop | tran10
+    python3 benches/satloop.py blocks | model | loop | tran10 | tuning
 
 and prints figures as `name = number`. It exits non-zero on any failed
 simulation, so a figure is never a left-over or a default."""
 
+import csv
 import math
 import re
 import sys
@@ -376,6 +377,35 @@ def ten_cycles(env):
 
 
 # ------------------------------------------------------------------------------
+# tuning curves
+# ------------------------------------------------------------------------------
+
+TUNING_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
+TUNING_COLUMNS = ["corner", "coarse", "band", "fine", "vint_v", "vbp_v", "vring_v", "f_mhz"]
+
+
+def write_tuning(path, corner, points):
+    with open(path, "w", newline="") as handle:
+        out = csv.writer(handle)
+        out.writerow(TUNING_COLUMNS)
+        for point in points:
+            out.writerow([corner, point["coarse"], point["band"], point["fine"], "%.6f" % point["vint_v"],
+                          "%.6f" % point["vbp_v"], "%.6f" % point["vring_v"], "%.4f" % point["f_mhz"]])
+
+
+def tuning(env):
+    level = coarse_level(env, full_ladder=False)
+    points = [dict(coarse=level["coarse"], fine=fine, band=band) for band in range(8) for fine in TUNING_CODES]
+    results = oscillator.measure(env, points, "tuning", window=oscillator.SEARCH_WINDOW)
+    write_tuning(Path(env["SIGNOFF_DIR"]) / "tuning.csv", env["SIGNOFF_CORNER"], results)
+    for band in range(8):
+        curve = [point["f_mhz"] for point in results if point["band"] == band]
+        say("tuning_band%d_low_mhz" % band, min(curve))
+        say("tuning_band%d_high_mhz" % band, max(curve))
+    say("tuning_points", len(results))
+
+
+# ------------------------------------------------------------------------------
 # whole transistor loop: timing run and settling run
 # ------------------------------------------------------------------------------
 
@@ -407,7 +437,8 @@ def loop_full(env):
     say("full_lock_cycles", waveform.lock_cycles(errors, 100e-12))
 
 
-MODES = {"blocks": blocks, "model": model, "loop": loop, "tran10": ten_cycles, "timing": timing, "loop_full": loop_full}
+MODES = {"blocks": blocks, "model": model, "loop": loop, "tran10": ten_cycles, "tuning": tuning, "timing": timing,
+         "loop_full": loop_full}
 
 
 def main(argv):
