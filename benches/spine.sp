@@ -83,7 +83,11 @@ set num_threads=1
 * Duty at 300 and 500 MHz on the ring
 * ==============================================================================
 * Each target runs on the two bands that bracket it at the coarse level the
-* loop picks (band 4 near 387 MHz at mid code). vint is bisected from
+* loop picks (band 4 near 387 MHz at mid code). A pair whose search never
+* crosses its target moves one band towards it and is searched again, so a
+* crossing that shifts the ladder is run on the bands the loop would use
+* there. Only a pair stopped at an end band counts against the run, and a
+* pair never turns back, so the search ends. vint is bisected from
 * [vdd - 0.7 V, vdd] until both ends have run, then found by regula falsi
 * (Illinois), in a fixed number of runs. The run closest to the target is
 * kept. Edges and duty come from interpolated crossings on the vectors, not
@@ -106,6 +110,13 @@ compose f_found     values 0 0 0 0
 compose duty_found  values 0 0 0 0
 compose vint_found  values 0 0 0 0
 compose vring_found values 0 0 0 0
+compose band_used   values 0 0 0 0
+compose shift       values 0 0
+let group = 0
+let first = 0
+let second = 0
+let step = 0
+let searched = 0
 let case = 0
 let run = 0
 let code = 0
@@ -132,7 +143,8 @@ let high_time = 0
 let search_errors = 0
 
 while case < 4
-  let code = band[case]
+  let group = floor(case / 2)
+  let code = band[case] + shift[group]
   let level = (code % 2) * $supply
   alter vb0 dc = $&level
   let level = (floor(code / 2) % 2) * $supply
@@ -218,12 +230,37 @@ while case < 4
     end
     destroy all
     let run = run + 1
+    let searched = searched + 1
   end
 
-  if best > tolerance * target[case]
-    let search_errors = search_errors + 1
+* pair moved when no run crossed the target
+  let first = 2 * group
+  let second = first + 1
+  let step = 0
+  if high_known < 0.5
+    if band[first] + shift[group] > 0.5
+      let step = -1
+    end
   end
-  let case = case + 1
+  if low_known < 0.5
+    if band[second] + shift[group] < 6.5
+      let step = 1
+    end
+  end
+  if step * shift[group] < -0.5
+    let step = 0
+  end
+  if abs(step) > 0.5
+    let shift[group] = shift[group] + step
+    echo "search $&case band $&code: target not crossed, pair moves by $&step band"
+    let case = first
+  else
+    if best > tolerance * target[case]
+      let search_errors = search_errors + 1
+    end
+    let band_used[case] = code
+    let case = case + 1
+  end
 end
 
 * ==============================================================================
@@ -261,27 +298,32 @@ setplot const
 if search_errors > 0.5
   echo "Error: $&search_errors frequency searches ended more than 1 % from their target"
 end
-let f_500_band2_mhz     = f_found[0] / 1e6
-let f_500_band3_mhz     = f_found[1] / 1e6
-let f_300_band5_mhz     = f_found[2] / 1e6
-let f_300_band6_mhz     = f_found[3] / 1e6
-let duty_500_band2_pct  = duty_found[0]
-let duty_500_band3_pct  = duty_found[1]
-let duty_300_band5_pct  = duty_found[2]
-let duty_300_band6_pct  = duty_found[3]
-let vint_500_band2_v    = vint_found[0]
-let vint_500_band3_v    = vint_found[1]
-let vint_300_band5_v    = vint_found[2]
-let vint_300_band6_v    = vint_found[3]
-let vring_500_band2_v   = vring_found[0]
-let vring_500_band3_v   = vring_found[1]
-let vring_300_band5_v   = vring_found[2]
-let vring_300_band6_v   = vring_found[3]
-print f_500_band2_mhz f_500_band3_mhz f_300_band5_mhz f_300_band6_mhz
-print duty_500_band2_pct duty_500_band3_pct duty_300_band5_pct duty_300_band6_pct
-print vint_500_band2_v vint_500_band3_v vint_300_band5_v vint_300_band6_v
-print vring_500_band2_v vring_500_band3_v vring_300_band5_v vring_300_band6_v
-let duty_runs    = 4 * runs
+let f_500_fast_mhz      = f_found[0] / 1e6
+let f_500_slow_mhz      = f_found[1] / 1e6
+let f_300_fast_mhz      = f_found[2] / 1e6
+let f_300_slow_mhz      = f_found[3] / 1e6
+let duty_500_fast_pct   = duty_found[0]
+let duty_500_slow_pct   = duty_found[1]
+let duty_300_fast_pct   = duty_found[2]
+let duty_300_slow_pct   = duty_found[3]
+let vint_500_fast_v     = vint_found[0]
+let vint_500_slow_v     = vint_found[1]
+let vint_300_fast_v     = vint_found[2]
+let vint_300_slow_v     = vint_found[3]
+let vring_500_fast_v    = vring_found[0]
+let vring_500_slow_v    = vring_found[1]
+let vring_300_fast_v    = vring_found[2]
+let vring_300_slow_v    = vring_found[3]
+let band_500_fast       = band_used[0]
+let band_500_slow       = band_used[1]
+let band_300_fast       = band_used[2]
+let band_300_slow       = band_used[3]
+print f_500_fast_mhz f_500_slow_mhz f_300_fast_mhz f_300_slow_mhz
+print duty_500_fast_pct duty_500_slow_pct duty_300_fast_pct duty_300_slow_pct
+print vint_500_fast_v vint_500_slow_v vint_300_fast_v vint_300_slow_v
+print vring_500_fast_v vring_500_slow_v vring_300_fast_v vring_300_slow_v
+print band_500_fast band_500_slow band_300_fast band_300_slow
+let duty_runs    = searched
 let duty_min_pct = vecmin(duty_found)
 let duty_max_pct = vecmax(duty_found)
 let low_rail_edge_errors = $low_errors
