@@ -394,9 +394,21 @@ def write_tuning(path, corner, points):
 
 
 def tuning(env):
-    level = coarse_level(env, full_ladder=False)
-    points = [dict(coarse=level["coarse"], fine=fine, band=band) for band in range(8) for fine in TUNING_CODES]
-    results = oscillator.measure(env, points, "tuning", window=oscillator.SEARCH_WINDOW)
+    # Every band at a code shares one vint, so the levels are found once a
+    # code. An operating-point deck of many points also lets a gmin note split
+    # a printed figure in the run's log, which then reads as missing.
+    coarse = coarse_level(env, full_ladder=False)["coarse"]
+    levels = oscillator.dac_levels(env, [(coarse, fine) for fine in TUNING_CODES], "tuning_dac")
+    jobs = [(band, fine, level) for band in range(8) for fine, level in zip(TUNING_CODES, levels)]
+
+    def one(job):
+        index, (band, fine, level) = job
+        point = oscillator.ring_point(env, band, level["vint"], level["vbp"], "tuning_%d" % index,
+                                      span=oscillator.SEARCH_WINDOW)
+        point.update(coarse=coarse, fine=fine, vbp_v=level["vbp"])
+        return point
+
+    results = oscillator.run_points(one, list(enumerate(jobs)))
     write_tuning(Path(env["SIGNOFF_DIR"]) / "tuning.csv", env["SIGNOFF_CORNER"], results)
     for band in range(8):
         curve = [point["f_mhz"] for point in results if point["band"] == band]

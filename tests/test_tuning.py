@@ -42,22 +42,30 @@ def test_known_curves_come_back_in_code_order():
 
 def test_bench_output_reads_back(tmp_path, monkeypatch):
     """The bench's own file, from stand-in ring runs, gives the plot every point."""
-    asked = {}
+    asked = dict(codes=None, rings=[])
 
-    def measure(env, points, name, need_frequency=True, window=None):
-        asked.update(points=points, window=window, need_frequency=need_frequency)
-        return [dict(point, vint_v=0.9, vbp_v=0.584, vring_v=0.68,
-                     f_mhz=1000.0 / (1.2 ** point["band"]) * (1 - point["fine"] / 600.0)) for point in points]
+    def dac_levels(env, codes, name):
+        asked["codes"] = codes
+        return [dict(vint=1.0 - fine / 1000.0, vbp=0.58 + fine / 1e5) for _, fine in codes]
+
+    def ring_point(env, band, vint, vp, name, need_frequency=True, span=None):
+        asked["rings"].append((band, vint, vp, span, need_frequency))
+        fine = round((1.0 - vint) * 1000.0)
+        return dict(band=band, vint_v=vint, vp_v=vp, vring_v=vint - 0.2, power_mw=1.0,
+                    f_mhz=1000.0 / (1.2 ** band) * (1 - fine / 600.0))
 
     printed = []
     monkeypatch.setattr(satloop, "coarse_level", lambda env, full_ladder=True: dict(coarse=29))
-    monkeypatch.setattr(satloop.oscillator, "measure", measure)
+    monkeypatch.setattr(satloop.oscillator, "dac_levels", dac_levels)
+    monkeypatch.setattr(satloop.oscillator, "ring_point", ring_point)
     monkeypatch.setattr(satloop, "say", lambda name, value: printed.append((name, value)))
     satloop.MODES["tuning"](dict(SIGNOFF_DIR=str(tmp_path), SIGNOFF_CORNER="ss"))
 
-    assert len(asked["points"]) == 72 and asked["need_frequency"]
-    assert asked["window"] == oscillator.SEARCH_WINDOW
-    assert all("vp" not in point and point["coarse"] == 29 for point in asked["points"])
+    assert asked["codes"] == [(29, fine) for fine in satloop.TUNING_CODES]
+    assert len(asked["rings"]) == 72
+    for band, vint, vp, span, need_frequency in asked["rings"]:
+        assert vp == pytest.approx(0.58 + (1.0 - vint) / 100.0)
+        assert span == oscillator.SEARCH_WINDOW and need_frequency
     run = plot_tuning.read_tuning(tmp_path / "tuning.csv")
     assert run["corner"] == "ss" and run["coarse"] == 29
     assert [code for code, _ in run["curves"][5]] == satloop.TUNING_CODES
