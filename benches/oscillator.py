@@ -26,6 +26,7 @@ SETTLE = 6e-9
 # about 0.05 MHz against a fine LSB near 0.9 MHz.
 SEARCH_WINDOW = 20e-9
 COARSE_GRID = [8, 28, 48]
+COARSE_TOP = 63
 
 
 def bit_lines(prefix, value, width, vdd):
@@ -218,6 +219,13 @@ def find_coarse(env, centre_mhz=387.0, full_ladder=True):
     """
     sweep = measure(env, [dict(coarse=c, fine=128, band=4) for c in COARSE_GRID], "coarse",
                     need_frequency=False, window=SEARCH_WINDOW)
+
+    # A ring still fast at the grid's top is run at the DAC's last level as
+    # well, which the logic's binary search reaches, so a fast corner is not
+    # held at the grid's top.
+    if sweep[-1]["f_mhz"] and sweep[-1]["f_mhz"] > centre_mhz:
+        sweep += measure(env, [dict(coarse=COARSE_TOP, fine=128, band=4)], "coarse_top",
+                         need_frequency=False, window=SEARCH_WINDOW)
 
     # a level where the ring stops counts as too slow
     running = [(p["coarse"], p["f_mhz"]) for p in sweep if p["f_mhz"]]

@@ -1,6 +1,7 @@
 # ==============================================================================
 # test_benches.py    Checks the command bench makes on its inputs
 # ==============================================================================
+import math
 import sys
 from pathlib import Path
 
@@ -183,6 +184,44 @@ def test_code_interpolation_finds_the_crossing_in_either_direction():
     falling = list(reversed(rising))
     assert 0 < oscillator.interpolate_code(codes, falling, 480.0) < 128
     assert oscillator.interpolate_code(codes, rising, 600.0) is None
+
+
+# ------------------------------------------------------------------------------
+# coarse search
+# ------------------------------------------------------------------------------
+
+def coarse_search(monkeypatch, law):
+    """find_coarse over a stand-in ring whose band 4 at mid code runs at law(coarse)."""
+    runs = []
+
+    def measure(env, points, name, need_frequency=True, window=None):
+        runs.extend(point["coarse"] for point in points)
+        return [dict(point, f_mhz=law(point["coarse"])) for point in points]
+
+    monkeypatch.setattr(oscillator, "measure", measure)
+    monkeypatch.setattr(oscillator, "dac_levels", lambda env, codes, name: [dict(vint=0.9, vbp=0.58)] * len(codes))
+    return oscillator.find_coarse({}, full_ladder=False)["coarse"], runs
+
+
+def test_coarse_level_inside_the_grid_needs_no_more_runs(monkeypatch):
+    coarse, runs = coarse_search(monkeypatch, lambda c: 650.0 - 8.0 * c)
+    assert runs == [8, 28, 48]
+    assert coarse == round(28 + 20 * math.log(387 / 426) / math.log(266 / 426))
+
+
+def test_fast_ring_is_searched_up_to_the_dac_top(monkeypatch):
+    coarse, runs = coarse_search(monkeypatch, lambda c: 800.0 - 8.0 * c)
+    assert runs == [8, 28, 48, 63]
+    assert coarse == round(48 + 15 * math.log(387 / 416) / math.log(296 / 416))
+
+
+def test_ring_fast_at_every_level_takes_the_dac_top(monkeypatch):
+    assert coarse_search(monkeypatch, lambda c: 2000.0 - 10.0 * c)[0] == 63
+
+
+def test_ring_slow_at_every_level_takes_the_dac_bottom(monkeypatch):
+    coarse, runs = coarse_search(monkeypatch, lambda c: None if c > 30 else 300.0 - c)
+    assert (coarse, runs) == (0, [8, 28, 48])
 
 
 # ------------------------------------------------------------------------------
