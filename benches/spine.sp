@@ -83,16 +83,18 @@ set num_threads=1
 * Duty at 300 and 500 MHz on the ring
 * ==============================================================================
 * Each target runs on the two bands that bracket it at the coarse level the
-* loop picks (band 4 near 387 MHz at mid code). A pair whose search never
-* crosses its target moves one band towards it and is searched again, so a
-* crossing that shifts the ladder is run on the bands the loop would use
-* there. Only a pair stopped at an end band counts against the run, and a
-* pair never turns back, so the search ends. vint is bisected from
-* [vdd - 0.7 V, vdd] until both ends have run, then found by regula falsi
-* (Illinois), in a fixed number of runs. The run closest to the target is
-* kept. Edges and duty come from interpolated crossings on the vectors, not
-* from meas, so that a ring that stops in the search gives a low frequency
-* instead of a failed measurement.
+* loop picks (band 4 near 387 MHz at mid code). vint is bisected from
+* [vdd - 0.7 V, vdd] until runs lie on both sides of the target, then found
+* by regula falsi (Illinois), in five runs. The bisection never runs the
+* range's ends, so a search that has not crossed its target runs the near end
+* once, with two more runs when that crosses it. A pair whose search still
+* has not crossed its target moves one band towards it and is searched
+* again, so a crossing that shifts the ladder is run on the bands the loop
+* would use there. Only a pair stopped at an end band counts against the
+* run, and a pair never turns back, so the search ends. The run closest to
+* the target is kept. Edges and duty come from interpolated crossings on the
+* vectors, not from meas, so that a ring that stops in the search gives a
+* low frequency instead of a failed measurement.
 op
 let supply = v(vdd)
 set supply = "$&supply"
@@ -113,6 +115,9 @@ compose vring_found values 0 0 0 0
 compose band_used   values 0 0 0 0
 compose shift       values 0 0
 let group = 0
+let limit = 0
+let end_tried = 0
+let next_end = 0
 let first = 0
 let second = 0
 let step = 0
@@ -161,13 +166,24 @@ while case < 4
   let side = 0
   let best = 1e30
   let run = 0
-  while run < runs
+  let limit = runs
+  let end_tried = 0
+  let next_end = 0
+  while run < limit
 
-* next vint
-    if low_known * high_known > 0.5
-      let level = low - g_low * (high - low) / (g_high - g_low)
+* next vint, or an end of the range
+    if next_end > 0.5
+      let level = high
     else
-      let level = (low + high) / 2
+      if next_end < -0.5
+        let level = low
+      else
+        if low_known * high_known > 0.5
+          let level = low - g_low * (high - low) / (g_high - g_low)
+        else
+          let level = (low + high) / 2
+        end
+      end
     end
     alter vint dc = $&level
     tran 10p $&window_stop 0 20p
@@ -231,6 +247,24 @@ while case < 4
     destroy all
     let run = run + 1
     let searched = searched + 1
+
+* end of the range when the target is not crossed
+    if abs(next_end) > 0.5
+      let next_end = 0
+      if low_known * high_known < 0.5
+        let limit = run
+      end
+    else
+      if run > limit - 0.5
+        if end_tried < 0.5
+          if low_known * high_known < 0.5
+            let end_tried = 1
+            let limit = limit + 3
+            let next_end = 1 - 2 * high_known
+          end
+        end
+      end
+    end
   end
 
 * pair moved when no run crossed the target

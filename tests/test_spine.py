@@ -73,14 +73,22 @@ def test_pair_short_of_its_target_moves_to_faster_bands(tmp_path):
         assert f_mhz == pytest.approx({1: 3.5e9, 2: 3e9}[band] * (figures["vint_500_%s_v" % side] - 0.6) / 1e6,
                                       rel=0.002)
         assert figures["duty_500_%s_pct" % side] == pytest.approx(duty, abs=0.05)
-    assert figures["duty_runs"] == 30
+    assert figures["duty_runs"] == 31
 
 
 def test_pair_above_its_target_moves_to_slower_bands(tmp_path):
-    figures = run_spine(tmp_path, vstop=0.45, slope_5=5e9)
+    figures = run_spine(tmp_path, vstop=0.45, slope_5=8e9)
     assert (figures["band_300_fast"], figures["band_300_slow"]) == (6, 7)
     assert (figures["band_500_fast"], figures["band_500_slow"]) == (2, 3)
     assert figures["f_300_fast_mhz"] == pytest.approx(300, rel=0.01)
     assert figures["f_300_slow_mhz"] == pytest.approx(300, rel=0.01)
     assert figures["duty_300_slow_pct"] == pytest.approx(41, abs=0.05)
 
+
+
+def test_target_near_the_range_end_is_found_there(tmp_path):
+    figures = run_spine(tmp_path, slope_3=8.47e8)
+    assert figures["band_500_slow"] == 3
+    assert figures["f_500_slow_mhz"] == pytest.approx(500, rel=0.01)
+    assert figures["vint_500_slow_v"] > 1.178
+    assert figures["duty_runs"] == 23
