@@ -115,13 +115,16 @@ crossings: $(RING_NETLIST)
 # ------------------------------------------------------------------------------
 # block benches at the crossings, one run at a time
 # ------------------------------------------------------------------------------
+# Each run gets its own folder, because the sign-off empties a run's folder
+# before it starts.
 BLOCK_BENCHES := pfd pump dac spine bias divider
 
 block-crossings: $(RING_NETLIST)
 	@status=0; \
 	for corner in $(CROSSINGS); do \
 	  for bench in $(BLOCK_BENCHES); do \
-	    signoff sim benches/extra.toml $$bench --corner $$corner --samples 0 || status=1; \
+	    signoff sim benches/extra.toml $$bench --corner $$corner --samples 0 \
+	      --out build/signoff/crossing_$${corner}_$$bench || status=1; \
 	  done; \
 	done; \
 	exit $$status
