@@ -15,7 +15,7 @@ from matplotlib import ticker  # noqa: E402
 BANDS    = 8
 COLUMNS  = ("corner", "coarse", "band", "fine", "f_mhz")
 RANGE    = (300.0, 500.0)
-TICKS    = [20, 50, 100, 200, 300, 500, 1000, 2000, 5000]
+TICKS    = [20, 50, 100, 150, 200, 300, 400, 500, 600, 800, 1000, 1500, 2000, 3000]
 CORNERS  = {"tt": "typical", "ss": "slow, 1.14 V, 125 C", "ff": "fast, 1.26 V, -40 C"}
 
 
