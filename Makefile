@@ -134,8 +134,8 @@ noise-plot: deps $(RING_NETLIST)
 	$(PYTHON) benches/plot_noise.py $(SIMDIR).model/spec/model/ss/phase_noise_n20.txt doc/img/phase_noise_ss.png ss
 
 # Every band over nine fine codes at the coarse level the blocks bench finds,
-# with vp at vbp, at tt, ss and ff. doc/img/tuning_curves.png was drawn from
-# the runs of this target on commit RUNCOMMIT.
+# with vp at vbp, at tt, ss and ff on the extracted ring. The committed
+# doc/img/tuning_curves.png was drawn from this target's run on commit 111a1c2.
 TUNING_CORNERS := tt ss ff
 
 tuning-plot: deps $(RING_NETLIST)
