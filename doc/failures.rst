@@ -120,14 +120,18 @@ unless a corner is named. The fix is in the netlist as it now stands.
        ``make block-crossings``).
      - Not fixed yet. It is the pump headroom failure above, made worse by
        the low-resistance passives, and needs a lower vbp or more headroom
-       in the up source.
+       in the up source. On the present design vbp is 0.708 V there, the
+       mismatch 3.20 % and the retiming threshold 7.8 ps from the balance
+       point (README, section 5.3.1).
    * - lvlshift and buffer, crossing ss, 1.14 V, -40 C
      - The duty cycle at the 1 pF spine is 55.7 % at 500 MHz with a ring
        swing of 0.55 V, over the 55 % budget (spine bench through
        ``make block-crossings``). It is 51.1 to 52.1 % at tt.
      - Not fixed yet. The level shifter's output stage (2 um and 1 um) was
        sized for about 11 fF, while clk_int carries the buffer and prescaler
-       inputs, so its edges are slow and unequal when cold.
+       inputs, so its edges are slow and unequal when cold. On the drawn
+       ring the duty there is 56.1 and 56.6 % at 500 MHz in bands 0 and 1
+       (README, section 5.3.1).
    * - lvlshift
      - A resistor fed back from the inverter output to its gate moved the bias
        90 mV off the trip point, for a duty cycle of 47 to 55 %.
@@ -521,7 +525,9 @@ the ripple run of the blocks bench at tt, at the N = 20 codes.
        N = 12 code search. The previous ring gave 264 MHz there, and the
        isolated follower with 22 um starving devices gives 309 MHz.
      - Not fixed. The coarse DAC must reach about 50 mV lower vint at this
-       crossing, or band 7 must carry more capacitance.
+       crossing, or band 7 must carry more capacitance. On the drawn ring
+       the lowest frequency there is 429.3 MHz, with vint 0.663 V and vring
+       0.564 V (README, section 5.3.1).
 
 
 5. Noise
