@@ -7,7 +7,7 @@ CORNER       ?= tt
 SIMDIR        = build/signoff/satloop.sim
 RING_NETLIST  = build/ring/ring.spice
 
-.PHONY: deps test layout ring-netlist layout-plot lock signoff sizing blocks model tran10 timing-run loop-full crossing logic relock relock-all relock-plot crossings block-crossings sizing-corners noise-plot flow clean
+.PHONY: deps test layout ring-netlist layout-plot lock signoff sizing blocks model tran10 timing-run loop-full crossing logic relock relock-all relock-plot crossings block-crossings sizing-corners noise-plot tuning-plot flow clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -122,13 +122,16 @@ crossings: $(RING_NETLIST)
 # ------------------------------------------------------------------------------
 # block benches at the crossings, one run at a time
 # ------------------------------------------------------------------------------
+# Each run gets its own folder, because the sign-off empties a run's folder
+# before it starts.
 BLOCK_BENCHES := pfd pump dac spine bias divider
 
 block-crossings: $(RING_NETLIST)
 	@status=0; \
 	for corner in $(CROSSINGS); do \
 	  for bench in $(BLOCK_BENCHES); do \
-	    signoff sim benches/extra.toml $$bench --corner $$corner --samples 0 || status=1; \
+	    signoff sim benches/extra.toml $$bench --corner $$corner --samples 0 \
+	      --out build/signoff/crossing_$${corner}_$$bench || status=1; \
 	  done; \
 	done; \
 	exit $$status
@@ -144,6 +147,18 @@ noise-plot: deps $(RING_NETLIST)
 # the same flow afresh and times it at the slow and fast corners.
 flow:
 	bash flow/run.sh
+
+# Every band over nine fine codes at the coarse level the blocks bench finds,
+# with vp at vbp, at tt, ss and ff on the extracted ring. The committed
+# doc/img/tuning_curves.png was drawn from this target's run on commit 111a1c2.
+TUNING_CORNERS := tt ss ff
+
+tuning-plot: deps $(RING_NETLIST)
+	status=0; for corner in $(TUNING_CORNERS); do \
+	  signoff sim benches/extra.toml tuning --corner $$corner --out build/tuning/$$corner || status=1; \
+	done; \
+	$(PYTHON) benches/plot_tuning.py doc/img/tuning_curves.png \
+	  $(foreach c,$(TUNING_CORNERS),build/tuning/$(c)/spec/tuning/$(c)/tuning.csv) && exit $$status
 
 clean:
 	rm -rf build
