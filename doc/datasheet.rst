@@ -1,0 +1,738 @@
+.. ==============================================================================
+.. datasheet.rst    satloop clock multiplier datasheet
+.. ==============================================================================
+
+=======================================
+satloop 300 to 500 MHz clock multiplier
+=======================================
+
+1. Description
+==============
+
+satloop is a clock multiplier for IHP SG13G2 at 1.2 V. It multiplies a 25 MHz
+reference by N = 12 to 20 and drives a 1 pF clock spine at 300 to 500 MHz in
+25 MHz steps, from -40 to 125 C and at 1.2 V plus or minus 5 %. The loop is
+split. An analog proportional path runs from a NAND tri-state phase-frequency
+detector through a current-steering charge pump into a series resistor, whose
+voltage vp sets the ring's starving gates about vbp. A digital integral path
+takes early/late decisions from a sense-amplifier retiming flop, accumulates
+them in the logic and sets the ring's rail through an 8-bit fine and 6-bit
+coarse current DAC into an RL CL node (vint), which an NMOS follower in an
+isolated p-well copies onto the ring's rail (vring). A 3-bit bank of MIM
+capacitors selects one of eight bands. The logic runs at the reference rate. It
+searches the coarse level and the band, closes the loop, opens the output gate
+once the output holds within 0.1 %, and declares and watches lock.
+
+The block diagram is shown below.
+
+::
+
+               +-----+  up/dn  +-------+  vp  (Rp to vbp, Cp2 to vss)
+    ref ---+-->| pfd |-------->| pump  |---+------------------------------+
+           |   +-----+         +-------+   Icp = 7.5 uA x (6 + isel)      | starving gates
+           |      ^ fb                                                    v
+           |      |   vdd--RL--+ vint                            +----------------+   +----------+   +--------+
+           |      |            |--------------- follower gate -->| ring x3, bands |-->| lvlshift |-->| buffer |--> clk_out
+           |      |    CL to vss  +------+                vring  +----------------+   +----------+   | + gate |    (1 pF)
+           |      |            +--| dac  | coarse 6b, fine 8b                            |         +--------+
+           |      |               +------+                                               v
+           |   +--------+ early  +-------------------+                         +----------------+
+           +-->| retime |------->| logic (ref clock) |-- N, isel ------------->| prescaler /2/3 |
+               +--------+        | search, integral, |                         | + counter      |--> fb
+                    ^            | gate, lock, regs  |<-- fb (count) ----------+----------------+
+                    +---- fb ----+-------------------+
+
+The blocks are listed in the following table. Every block is a hand-written
+SPICE subcircuit on the kit's sg13_lv devices, rppd resistors and cap_cmim
+capacitors, and the logic is synthesisable SystemVerilog.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 22 60
+
+   * - Block
+     - Source
+     - Contents
+   * - bias
+     - ``spice/bias.sp``
+     - beta-multiplier with start-up, vbp diode (32u/0.26u at 960 uA), pump
+       and DAC references, filter bypass released by its own timer
+   * - pfd
+     - ``spice/pfd.sp``
+     - NAND tri-state detector with a reset delay
+   * - pump
+     - ``spice/pump.sp``
+     - current-steering pump with dummy switches, 3-bit current setting, Rp
+       and Cp2
+   * - retime
+     - ``spice/retime.sp``
+     - sense-amplifier flop with SR latch, decision taken on ref's falling edge
+   * - dac
+     - ``spice/dac.sp``
+     - 6-bit coarse and 8-bit fine current DAC into RL and CL
+   * - ring
+     - ``spice/ring.sp``, drawn by ``layout/ring.py``
+     - three-stage current-starved inverter ring on the follower's rail, 3-bit
+       MIM band bank, follower in an isolated p-well with a filtered drain
+   * - lvlshift, buffer
+     - ``spice/lvlshift.sp``, ``spice/buffer.sp``
+     - level shifter from the ring's swing, output gate and inverter chain
+       into the 1 pF spine
+   * - prescaler, counter
+     - ``spice/prescaler.sp``, ``spice/counter.sp``
+     - TSPC divide-by-2/3 and pulse-swallow counter
+   * - logic
+     - ``rtl/``
+     - sequencer, band search, integral accumulator with staged step and
+       dithered modulator, lock detector, register block (``doc/logic.rst``)
+
+2. Ports
+========
+
+The ports of the IP are listed in the following table. The analog top level is
+the subcircuit ``satloop`` in ``spice/satloop.sp``, and the logic's top module
+is ``satloop_logic``. The ports between the two (codes, band, pump setting,
+divider settings, early and fb) are internal and are described in the logic's
+datasheet, section 2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 64
+
+   * - Port
+     - Dir
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.2 V plus or minus 5 %
+   * - ``ref``
+     - in
+     - 25 MHz reference, full swing
+   * - ``clk_out``
+     - out
+     - N times 25 MHz into the 1 pF spine, held low while the gate is closed
+   * - ``rst_n``
+     - in
+     - asynchronous reset of the logic, released after the supply is up
+   * - ``reg_we``, ``reg_addr[2:0]``, ``reg_wdata[7:0]``, ``reg_rdata[7:0]``
+     - in, out
+     - register port in the reference domain (section 3)
+   * - ``locked``
+     - out
+     - lock indicator, also STATUS bit 0
+   * - ``preset_en``, ``preset_band[2:0]``, ``preset_coarse[5:0]``, ``preset_fine[7:0]``
+     - in
+     - start from these codes instead of searching (test and fast restart),
+       tied low in normal use
+
+3. Registers
+============
+
+The registers are listed in the following table. A write of N outside 12 to 20
+is refused and sets the N error bit. Sticky bits are cleared by writing 1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 56 24
+
+   * - Address
+     - Name
+     - Fields
+     - Reset
+   * - 0
+     - CTRL
+     - bit 0 enable, bit 1 recalibrate (self-clearing), bit 2 hold integral,
+       bit 3 band override, bit 4 ungated output
+     - 0x01
+   * - 1
+     - NDIV
+     - bits 4:0 N, 12 to 20
+     - 20
+   * - 2
+     - STEP
+     - bits 2:0 first stage, bits 5:3 tracking stage, 4^-stage LSB a decision
+     - 0x31
+   * - 3
+     - BAND
+     - bits 2:0 band used with override
+     - 4
+   * - 4
+     - COARSE
+     - write: coarse level used with override, read: present coarse level
+     - 32
+   * - 5
+     - STATUS
+     - bit 0 locked, bit 1 lost (sticky), bit 2 cal_fail (sticky), bit 3 busy,
+       bit 4 N error (sticky)
+     - 0
+   * - 6
+     - CODE
+     - present fine code
+     - 128
+   * - 7
+     - BANDNOW
+     - present band
+     - 4
+
+4. Operation
+============
+
+4.1 Start-up and calibration
+----------------------------
+
+At power-on the bias block and the DAC drive their filter nodes through a
+bypass until their own timers release it, 5.5 us at the slowest corner. The
+logic leaves reset through two flops and holds the ring at band 4, coarse 32
+and fine 128 for 256 reference cycles (10.24 us). It then searches the coarse
+level for 375 MHz (N = 15) with six binary decisions, each after a 60-cycle
+wait, and runs the relock sequence of section 4.2 at the N of the NDIV register.
+The output gate stays closed until the loop holds the output within 0.1 %, so
+the core is never clocked off frequency.
+
+4.2 Relock after an N write
+---------------------------
+
+An accepted N write closes the gate at once. The coarse level is corrected by
+the fine code's drift, the fine code returns to 128 and the band is searched
+by counts of fb from band 4 down. The loop is then closed at the first stage of
+STEP with the fine code preset from the closest band's count. The integral step
+falls by 4 after each pair of decision reversals. The gate opens at stage 3
+(1/64 LSB a decision), once a 32-cycle count of fb edges is exact, and lock is
+declared at the tracking stage (1/4096 LSB) once the decisions balance. Relock
+is measured at clk_out, from the N write to the first edge after which the
+frequency stays within 0.1 % of its target.
+
+4.3 Tracking and carries
+------------------------
+
+In lock the integral path tracks drift at the tracking step. A run of 128
+decisions of one sign raises the step by one stage, never above the gate stage,
+so a supply step or die warming is followed without closing the gate. A fine
+code of 223 or more adds one coarse step and removes 15 LSB, and a code of 32
+or less does the reverse, at most once every 64 cycles.
+
+4.4 Loss of lock
+----------------
+
+Loss of lock is declared on a count error with the gate open, or on a run of
+4096 decisions of one sign at the gate stage. It sets the sticky lost bit,
+closes the gate and starts the relock sequence of section 4.2.
+
+4.5 Calibration failure
+-----------------------
+
+An acquisition that has not opened the gate within 4096 cycles fails, and so
+does a band search that ends at band 0 or band 7 with the count out of the
+fine range's reach. The first failure restarts with a fresh coarse search. The
+second sets the sticky cal_fail bit and holds the best settings with the gate
+closed, until a recalibrate, an N write, enable low or a reset.
+
+5. Electrical characteristics
+=============================
+
+The corners are listed in the following table. Every row is judged at tt, ss
+and ff unless the table of section 5.1 says otherwise. Mismatch rows use 20
+fixed-seed samples at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 16 16 16 36
+
+   * - Corner
+     - Process
+     - Supply
+     - Temperature
+     - Passives
+   * - tt
+     - tt
+     - 1.20 V
+     - 25 C
+     - typical
+   * - ss
+     - ss
+     - 1.14 V
+     - 125 C
+     - typical
+   * - ff
+     - ff
+     - 1.26 V
+     - -40 C
+     - typical
+   * - ss, -40 C
+     - ss
+     - 1.14 V
+     - -40 C
+     - typical (range_high_cold only)
+
+5.1 Rows of the specification
+-----------------------------
+
+Every row of the sign-off configuration is listed in the following table with
+its limit and its figure at each corner. The margin in brackets is the distance
+to the limit as a share of the limit, and "missed" marks a figure outside it.
+A figure in square brackets is printed at a corner that the row does not judge.
+The source column names the bench and what it simulates: "extracted" is the
+drawn ring's extraction with every other block as its transistor schematic
+with junction areas and estimated wire loads, "schematic" is transistor
+schematics alone, and "model" is the phase-domain model fitted to the block
+benches at the corner. The figures come from the run named in section 5.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 13 14 14 14 21
+
+   * - Row
+     - Limit
+     - tt
+     - ss
+     - ff
+     - Source
+   * - range_low, lowest frequency at the spine
+     - at most 300 MHz
+     - 64.1 MHz (79 %)
+     - 69.7 MHz (77 %)
+     - 106.4 MHz (65 %)
+     - blocks, extracted
+   * - range_high, highest frequency at the spine
+     - at least 500 MHz
+     - 1290 MHz (158 %)
+     - 1136 MHz (127 %)
+     - 1491 MHz (198 %)
+     - blocks, extracted
+   * - range_high_cold, at ss, 1.14 V, -40 C
+     - at least 500 MHz
+     -
+     - 604 MHz (21 %)
+     -
+     - blocks, extracted
+   * - band_overlap, least overlap of adjacent bands
+     - at least 10 %
+     - 53.7 %
+     - 34.7 %
+     - 69.0 %
+     - blocks, extracted
+   * - ripple_tie, 20 mV, 100 MHz square on vdd
+     - at most 25 ps
+     - 15.9 ps (36 %)
+     - 18.8 ps (25 %)
+     - 11.8 ps (53 %)
+     - blocks, extracted
+   * - ripple_tie_stretch
+     - at most 12 ps (stretch)
+     - 15.9 ps, missed
+     - 18.8 ps, missed
+     - 11.8 ps
+     - blocks, extracted
+   * - divider_headroom, divider's top over the ring's
+     - at least 0 %
+     - 25 % or more
+     - 25 % or more
+     - 25 % or more
+     - blocks, extracted
+   * - bias_startup, 2 us after a 1 us supply ramp
+     - 95 to 105 %
+     - 100.20 %
+     - 98.45 %
+     - 102.19 %
+     - blocks, schematic
+   * - ring_fmax, band 0 at its fastest codes, ring alone
+     - at least 500 MHz
+     - 1174 MHz (135 %)
+     - 1008 MHz (102 %)
+     - 1361 MHz (172 %)
+     - ring, extracted finger by finger
+   * - pm_n12, phase margin at N = 12
+     - at least 45 deg
+     - 75.9 deg (69 %)
+     - 80.7 deg (79 %)
+     - 77.1 deg (71 %)
+     - model
+   * - pm_n20, phase margin at N = 20
+     - at least 45 deg
+     - 77.3 deg (72 %)
+     - 80.4 deg (79 %)
+     - 76.1 deg (69 %)
+     - model
+   * - rur_n12, reference to unity-gain ratio at N = 12
+     - at least 20
+     - 23.4 (17 %)
+     - 45.1 (126 %)
+     - 23.7 (18 %)
+     - model
+   * - rur_n20, reference to unity-gain ratio at N = 20
+     - at least 20
+     - 26.2 (31 %)
+     - 45.2 (126 %)
+     - 21.8 (9 %)
+     - model
+   * - relock, N = 12 to 20 at clk_out, search included
+     - at most 10 us
+     - 18.9 us, missed
+     - 15.6 us, missed
+     - 20.9 us, missed
+     - model with the logic in Icarus
+   * - jitter, 10 kHz to 12.5 MHz at 500 MHz
+     - at most 15 ps at ss
+     - [8.75 ps]
+     - 15.5 ps, missed
+     - [8.93 ps]
+     - model estimate (section 10)
+   * - jitter_stretch
+     - at most 12 ps (stretch)
+     - 8.75 ps
+     - 15.5 ps, missed
+     - 8.93 ps
+     - model estimate
+   * - pump_mismatch, 20 samples
+     - at most 5 %
+     - 2.27 % worst (55 %)
+     -
+     -
+     - pump, schematic
+   * - pump_mismatch_corners, nominal devices
+     - at most 5 %
+     - 1.24 % (75 %)
+     - 1.71 % (66 %)
+     - 1.25 % (75 %)
+     - pump, schematic
+   * - dac_monotonic, least fine step over 20 samples
+     - at least -0.5 LSB
+     - -0.024 LSB
+     -
+     -
+     - dac, schematic
+   * - lock_typical and lock_corners, cycles within 100 ps at the end
+     - at least 50
+     - 191 (282 %)
+     - 133 (166 %)
+     - 180 (260 %)
+     - loop, schematic blocks, behavioural oscillator fitted on the extracted ring
+   * - model_agreement, largest gap as a share of the step
+     - at most 20 %
+     - 4.9 % (76 %)
+     - 9.2 % (54 %)
+     - 7.9 % (60 %)
+     - loop, model against that run
+   * - count_right, cycles whose count is not N
+     - 0
+     - 0
+     - 0
+     - 0
+     - tran10, extracted
+   * - correction_sign, runs with a wrong pump or decision sign
+     - 0
+     - 0
+     - 0
+     - 0
+     - tran10, extracted
+   * - power, loop and 1 pF spine in lock at 500 MHz
+     - at most 28 mW
+     - 4.51 mW (84 %)
+     - [4.23 mW]
+     - [4.74 mW]
+     - tran10, extracted (logic in section 7)
+   * - logic_bench, failed checks
+     - 0
+     - 1, missed
+     -
+     -
+     - logic, RTL around the model
+   * - logic_reset, unknown outputs after reset
+     - 0
+     - 0
+     -
+     -
+     - logic, RTL in Icarus
+   * - logic_setup, worst of slow and fast Liberty, 5 % derate
+     - at least 0 ns
+     - 1.893 ns
+     -
+     -
+     - flow, routed logic
+   * - logic_hold, worst of slow and fast Liberty, 5 % derate
+     - at least 0 ns
+     - 0.123 ns
+     -
+     -
+     - flow, routed logic
+   * - logic_route, violations after detailed routing
+     - 0
+     - 0
+     -
+     -
+     - flow, routed logic
+   * - pfd_reset_pulse
+     - 150 to 300 ps
+     - 204.0 ps
+     - 272.9 ps
+     - 159.3 ps
+     - pfd, schematic
+   * - pfd_dead_zone, offsets with a wrong or non-growing charge
+     - 0
+     - 0
+     - 0
+     - 0
+     - pfd, schematic
+   * - retime_threshold, flop threshold from the balance point
+     - at most 20 ps
+     - 4.7 ps (76 %)
+     - 1.6 ps (92 %)
+     - 1.6 ps (92 %)
+     - pfd, schematic
+   * - spine_duty_low and spine_duty_high, at 300 and 500 MHz
+     - 45 to 55 %
+     - 52.2 to 53.6 %
+     - 51.7 to 52.9 %
+     - 51.7 to 52.9 %
+     - spine, extracted ring driving the schematic level shifter
+   * - lvlshift_low_rail, spine edges lost at a 0.42 V swing
+     - 0
+     - 0
+     - 0
+     - 0
+     - spine, schematic
+
+The relock, jitter and logic_bench rows are missed. The band search counts fb
+with the loop closed, so a band that the proportional path holds gives its count
+no frequency, and acquisition starts from a preset that knows only the count's
+sign. The ss corner's loop is about twice as narrow as the ff corner's with one
+pump setting, so the ring's noise is left unsuppressed there. Both repairs are
+in the satloop architecture, section 4, and are not built yet.
+
+5.2 Runs
+--------
+
+The figures of section 5.1 were printed by one run of ``bash .ci/run`` on a
+fresh clone of the release, as the README's results table records, and equal
+the single-bench runs of ``signoff sim signoff/satloop.toml BENCH --corner C``
+on the same commit.
+
+6. Crossings
+============
+
+The specification's ranges allow four crossings beyond the sign-off corners.
+Every block bench ran once at each of them on the extracted ring, and the rows
+that miss there are listed in the following table. Every other row is met at
+every crossing. The whole table is in the README, section 5.3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 22 52
+
+   * - Crossing
+     - Row and figure
+     - Cause
+   * - ss, 1.14 V, -40 C
+     - ripple_tie 29.9 ps against 25 ps
+     - vring moves only 0.10 mV, so the TIE comes through the level shifter
+       and buffer, which are slowest cold
+   * - ss, 1.14 V, -40 C
+     - spine_duty_high 56.6 % against 55 %
+     - the ring reaches 500 MHz only with vint at 1.09 to 1.13 V, and the
+       level shifter's output stage is slow when cold
+   * - ff, 1.14 V, 125 C, bcs passives
+     - range_low 429.3 MHz against 300 MHz
+     - at coarse 63 and fine 255 the DAC holds vint at 0.663 V, and the
+       follower keeps vring 99 mV below it, so band 7 cannot reach 300 MHz
+       and N = 12 is out of reach
+   * - ff, 1.14 V, 125 C, bcs passives
+     - bias_startup 105.97 % against 105 %
+     - vbn, the DAC sink gate, settles at 0.534 V against its 0.503 V
+       operating point, an offset and not a start-up delay
+
+7. Power
+========
+
+The power of each block in lock at N = 20 (500 MHz into the 1 pF spine) is
+listed in the following table. The ``tran10`` bench feeds every block's vdd
+through a 0 V source of its own in its ten-cycle run in lock, and the blocks
+add up to the supply's power within 0.1 %. The logic's power comes from the
+flow's power report at 25 MHz with OpenSTA's default input activity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Block
+     - tt (mW)
+     - ss (mW)
+     - ff (mW)
+   * - bias (beta multiplier, vbp diode at 960 uA, references)
+     - 1.355
+     -
+     - 1.339
+   * - buffer, output gate and 1 pF spine
+     - 1.355
+     -
+     - 1.517
+   * - ring with follower
+     - 0.743
+     -
+     - 0.605
+   * - DAC, RL and CL
+     - 0.728
+     -
+     - 0.885
+   * - pump
+     - 0.134
+     -
+     - 0.169
+   * - counter and prescaler
+     - 0.128
+     -
+     - 0.145
+   * - level shifter
+     - 0.041
+     -
+     - 0.055
+   * - PFD and retiming flop
+     - 0.021
+     -
+     - 0.024
+   * - analog total (row power)
+     - 4.505
+     - 4.23
+     - 4.739
+   * - logic, routed, slow and fast Liberty
+     - 1.47 (slow) to 2.26 (fast)
+     -
+     -
+
+With the logic at its fast-corner figure the IP takes about 6.8 mW at tt,
+against the specification's 28 mW. The bias takes almost a third of the analog
+power, because the vbp diode runs at 960 uA to place vbp near 0.58 V.
+
+8. Area
+=======
+
+The drawn ring, with its follower, the follower's drain filter, the rail decap,
+the three stage rows with their band banks and the decoder, covers 77331 um2
+(502 um by 154 um), with 5345 fF of wiring capacitance in its extraction
+(``signoff run signoff/ring.toml``). The routed logic holds 3665 cells (341
+flops) in 53066 um2 of cell area, in a 439 um square die at 30 % utilisation.
+The other analog blocks are not drawn.
+
+9. Relock, loss of lock and temperature
+=======================================
+
+The model bench runs the logic in Icarus around the phase-domain plant fitted
+at the corner. The relock over every ordered N step, the recovery from three
+upsets and a temperature ramp are listed in the following table. Relock and
+recovery are measured at clk_out, up to the first edge after which the
+frequency stays within 0.1 % of its target.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Case
+     - tt
+     - ss
+     - ff
+   * - relock, N = 12 to 20
+     - 18.9 us
+     - 15.6 us
+     - 20.9 us
+   * - worst of the 72 steps
+     - 30.8 us (20 to 12)
+     - 43.2 us (14 to 17)
+     - 34.5 us (18 to 13)
+   * - worst step: vint wait, search, acquisition, confirming count
+     - 1.84, 3.28, 23.88, 1.32 us
+     - 1.84, 17.36, 21.48, 1.32 us
+     - 1.84, 14.56, 15.72, 1.32 us
+   * - steps that do not relock
+     - 0
+     - 1 (20 to 14)
+     - 0
+   * - reference phase jump of 30 ns, loss declared, recovery
+     - yes, 21.1 us
+     - yes, 33.0 us
+     - yes, 15.1 us
+   * - supply droop of 5 %, loss declared, recovery
+     - yes, 25.0 us
+     - yes, 16.7 us
+     - yes, 25.1 us
+   * - band register upset (band 2 to 3), loss declared, recovery
+     - yes, 12.0 us
+     - yes, 33.0 us
+     - yes, 15.1 us
+   * - ramp from -40 to 125 C in 1 ms at N = 20: loss of lock, worst error
+       with the gate open
+     - 2, -7.0 %, missed
+     - 2, -3.4 %, missed
+     - 2, -8.3 %, missed
+
+No step relocks within 10 us, for the reason of section 5.1. At ss the step
+from N = 20 to 14 does not lock, because 350 MHz lies 8 % from mid code in
+bands 4 and 5 alike, beyond half the proportional path's hold range. The ring
+at fixed codes moves 2.9, 8.3 and 2.7 times in frequency from -40 to 125 C,
+while the integral path at the gate stage slews at most 1/64 LSB a decision, so
+a ramp of 165 C in 1 ms outruns the loop. The misses stand in the project's
+pending list. The plot below shows the relock time of every step at each
+corner, drawn by ``make relock-plot`` from the model bench's walks (tt and ss
+on commit c935b9e, ff on commit ab96a6a).
+
+.. image:: img/relock_steps.png
+
+10. Estimates
+=============
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the jitter and phase noise are model estimates from simulated
+sensitivities and device noise, never the jitter of a simulated run. The ring's
+impulse sensitivity function comes from charge kicks on one ring node, each
+device's noise from .noise at 24 operating points over the cycle, and the noise
+at vp and vint from .noise at the N = 20 codes. The loop model fitted at the
+corner shapes every source. The sources of the estimate at 500 MHz are listed
+in the following table, summed in power.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Source
+     - tt (ps rms)
+     - ss (ps rms)
+     - ff (ps rms)
+   * - ring, thermal and flicker
+     - 6.55
+     - 13.55
+     - 6.63
+   * - pump, Rp and vbp
+     - 5.00
+     - 5.81
+     - 3.96
+   * - vint node
+     - 2.92
+     - 4.76
+     - 4.46
+   * - total, 10 kHz to 12.5 MHz
+     - 8.75
+     - 15.5
+     - 8.93
+
+The phase noise by source at ss is shown below, drawn by ``make noise-plot``.
+
+.. image:: img/phase_noise_ss.png
+
+The relock, recovery and ramp figures of section 9 and the margins and ratios
+of section 5.1 come from the model as well.
+
+11. Plots
+=========
+
+The tuning curves below give every band over the fine code at the coarse level
+the logic finds, with vp at vbp, at tt, ss and ff on the extracted ring
+(``make tuning-plot``, commit 111a1c2).
+
+.. image:: img/tuning_curves.png
+
+The settling run at tt, transistors with the behavioural oscillator against the
+model, is shown below (``make lock``).
+
+.. image:: img/lock_transient.png
+
+The drawn ring is shown below (``make layout-plot``).
+
+.. image:: img/ring_layout.png
