@@ -59,7 +59,21 @@ The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml
 | spine_duty_low and spine_duty_high | 45 to 55 % | 52.2 to 53.6 % | 51.7 to 52.9 % | 51.7 to 52.9 % | spine, the extracted ring driving the schematic level shifter |
 | lvlshift_low_rail, spine edges lost at a 0.42 V ring swing | 0 | 0 | 0 | 0 | spine, schematic |
 
-The model bench prints the margin, the reference ratio and the crossover over the integral zero at every N from 12 to 20, each the worst over the bands that lock that N, with the pump setting of the logic's table (4 at every N and band). The table below gives them from the same run, on the extracted ring.
+Since that run the coarse search also runs level 63 where level 48 still runs above 387 MHz (section 5.3.1), as the logic's own search can. This moves ff from coarse 48 to 50 and leaves tt and ss as they were. Each bench run alone at ff on commit 111a1c2 then gave the figures below, and every other row at ff as in the table above. rur_n12 is met at every corner and has left `signoff/pending`.
+
+| Row at ff, coarse 50 | Figure | Bench |
+|---|---|---|
+| band_overlap | 69.0 % | blocks, 589 CPU s |
+| ripple_tie and ripple_tie_stretch | 11.8 ps, both met | blocks |
+| pm_n12 and pm_n20 | 77.1 and 76.1 deg | model, 430 CPU s |
+| rur_n12 and rur_n20 | 23.7 and 21.8 | model |
+| relock | 20.2 us, missed | model |
+| jitter | (8.93 ps) | model |
+| lock_corners and model_agreement | 180 cycles, 7.9 % | loop, 1098 CPU s |
+| count_right and correction_sign | 0 and 0 | tran10, 1165 CPU s |
+| power, printed for information | (4.74 mW) | tran10 |
+
+The model bench prints the margin, the reference ratio and the crossover over the integral zero at every N from 12 to 20, each the worst over the bands that lock that N, with the pump setting of the logic's table (4 at every N and band). The table below gives them from the CI run on commit 65ff3e0, on the extracted ring, with ff at coarse 48.
 
 | N | tt: pm, ratio, crossover / zero | ss | ff |
 |---|---|---|---|
@@ -73,7 +87,7 @@ The model bench prints the margin, the reference ratio and the crossover over th
 | 19 | 78.1 deg, 28.2, 12.3 | 80.0 deg, 47.8, 4.8 | 74.5 deg, 19.5, 20.9 |
 | 20 | 77.3 deg, 26.2, 13.8 | 80.4 deg, 45.2, 5.6 | 75.9 deg, 21.4, 16.9 |
 
-At ff the ratio falls below 20 at N = 12, 14 and 19 (19.9, 19.9 and 19.5), and at ss it lies near 45, so one pump setting for every corner spreads the loop's bandwidth about 2.3 times. rur_n12 at ff and jitter at ss stand in `signoff/pending` until the pump setting follows the corner. Over the pump's whole window, vbp plus and minus Icp Rp, the same run gives ratios of 9.5 and 9.9 at tt, 21.1 and 20.6 at ss and 7.2 and 7.3 at ff (N = 12 and 20), with margins of 49 to 58 degrees (`kp_window` in `signoff/pending`). Kp at the lock points is 448 MHz/V at tt and 304 MHz/V at ss at N = 12 in band 6, 3.1 and 2.7 times the first build's, because vbp was raised to 0.58 V at tt to hold the ratio at tt and ff. vbp reads 0.584 V at tt, 0.655 V at ss, 0.538 V at ff and 0.606 V at ss, -40 C.
+At ff the ratio fell below 20 at N = 12, 14 and 19 (19.9, 19.9 and 19.5) at coarse 48, and at coarse 50 its least is 21.8 (N = 13 and 15). At ss it lies near 45, so one pump setting for every corner spreads the loop's bandwidth 1.9 to 2.3 times over the N at coarse 50 (2.3 at N = 12 at coarse 48). jitter at ss stands in `signoff/pending` until the pump setting follows the corner. Over the pump's whole window, vbp plus and minus Icp Rp, the same run gives ratios of 9.5 and 9.9 at tt, 21.1 and 20.6 at ss and 7.2 and 7.3 at ff (N = 12 and 20), with margins of 49 to 58 degrees (`kp_window` in `signoff/pending`). Kp at the lock points is 448 MHz/V at tt and 304 MHz/V at ss at N = 12 in band 6, 3.1 and 2.7 times the first build's, because vbp was raised to 0.58 V at tt to hold the ratio at tt and ff. vbp reads 0.584 V at tt, 0.655 V at ss, 0.538 V at ff and 0.606 V at ss, -40 C.
 
 The model bench also prints the time the tracking stage (1/4096 LSB a decision, raised one stage after 128 decisions of one sign) takes to bring a half-LSB code offset to 1/e of itself: 296 cycles (11.8 us) at every corner, since the raise sets it. The phase error such an offset leaves stays within 100 ps after 0, 284 and 0 cycles at N = 20 (tt, ss, ff) and 70, 203 and 172 cycles at N = 12. A tracking step of 1/1024 LSB was tried and not kept (doc/attempts/lock_corners.rst).
 
@@ -211,7 +225,7 @@ Every bench completes at every crossing, and the divider counts right up to 1.25
 - At ff_hot_low the lowest frequency is 429.3 MHz, so N = 12 cannot be reached. At coarse 63, fine 255 and band 7 the DAC's lowest vint is 0.663 V, and the follower holds vring at 0.564 V, only 99 mV below it. The spine bench meets its rows there with vint held at 0.49 to 0.55 V, below the DAC's reach.
 - At ff_hot_low bias_startup is 105.97 %, set by vbn, the DAC sink gate, at 0.534 V against its operating point of 0.503 V. vbn still reads 105.66 % at 12 us, after both start-up bypasses have released (1.9 and 3.7 us), so the offset is not a start-up delay.
 
-Three bench faults met at the crossings were fixed in the benches. The spine bench ran each target on bands 2 and 3 or 5 and 6 only, which at ss_cold reach at most 408 and 256 MHz within the search, so it now moves a pair of bands towards a target that its search does not cross, and runs the near end of the range once before it does. The coarse search ran levels 8, 28 and 48 only, and at ff_hot_low level 48 left band 7 at 540 to 614 MHz, so the blocks bench found no N = 20 codes. It now runs level 63 as well where level 48 is still above 387 MHz, as the logic's own search reaches it. `make block-crossings` wrote every run into one folder, which the sign-off empties before each run, so each run now has its own.
+Three bench faults met at the crossings were fixed in the benches. The spine bench ran each target on bands 2 and 3 or 5 and 6 only, which at ss_cold reach at most 408 and 256 MHz within the search, so it now moves a pair of bands towards a target that its search does not cross, and runs the near end of the range once before it does. The coarse search ran levels 8, 28 and 48 only, and at ff_hot_low level 48 left band 7 at 540 to 614 MHz, so the blocks bench found no N = 20 codes. It now runs level 63 as well where level 48 is still above 387 MHz, as the logic's own search reaches it, which also moves ff from coarse 48 to 50 (section 1). `make block-crossings` wrote every run into one folder, which the sign-off empties before each run, so each run now has its own.
 
 At ss, 1.14 V and -40 C the model bench (one run on commit dbb1730, with a 36u vbp diode) put the N = 20 lock point near the top of band 0, where Kp is about 1.7 GHz/V, and read a reference ratio of 13 at N = 20. It has not been run at the crossings on this design. The margin and ratio rows are judged at tt, ss and ff only, but this crossing is the loop's worst case.
 
