@@ -445,13 +445,13 @@ benches at the corner. The figures come from the run named in section 5.2.
      - logic, RTL in Icarus
    * - logic_setup, worst of slow and fast Liberty, 5 % derate
      - at least 0 ns
-     - 1.893 ns
+     - 1.768 ns
      -
      -
      - flow, routed logic
    * - logic_hold, worst of slow and fast Liberty, 5 % derate
      - at least 0 ns
-     - 0.123 ns
+     - 0.122 ns
      -
      -
      - flow, routed logic
@@ -502,10 +502,10 @@ in the satloop architecture, section 4, and are not built yet.
 5.2 Runs
 --------
 
-The figures of section 5.1 were printed by one run of ``bash .ci/run`` on a
-fresh clone of the release, as the README's results table records, and equal
-the single-bench runs of ``signoff sim signoff/satloop.toml BENCH --corner C``
-on the same commit.
+The figures of section 5.1, and those of sections 7, 9 and 10 unless they
+say otherwise, were printed by one run of ``bash .ci/run`` on a fresh clone of
+commit f44b4c6, as the README's results table records. The ring_fmax row comes
+from ``signoff/ring.toml`` in the same run.
 
 6. Crossings
 ============
@@ -547,7 +547,8 @@ The power of each block in lock at N = 20 (500 MHz into the 1 pF spine) is
 listed in the following table. The ``tran10`` bench feeds every block's vdd
 through a 0 V source of its own in its ten-cycle run in lock, and the blocks
 add up to the supply's power within 0.1 %. The logic's power comes from the
-flow's power report at 25 MHz with OpenSTA's default input activity.
+flow's power report at 25 MHz with OpenSTA's default input activity and fb
+counted at its 175 MHz constraint, so it is an upper estimate.
 
 .. list-table::
    :header-rows: 1
@@ -559,46 +560,46 @@ flow's power report at 25 MHz with OpenSTA's default input activity.
      - ff (mW)
    * - bias (beta multiplier, vbp diode at 960 uA, references)
      - 1.355
-     -
+     - 1.542
      - 1.339
    * - buffer, output gate and 1 pF spine
      - 1.355
-     -
+     - 1.216
      - 1.517
    * - ring with follower
      - 0.743
-     -
+     - 0.616
      - 0.605
    * - DAC, RL and CL
      - 0.728
-     -
+     - 0.586
      - 0.885
    * - pump
      - 0.134
-     -
+     - 0.105
      - 0.169
    * - counter and prescaler
      - 0.128
-     -
+     - 0.114
      - 0.145
    * - level shifter
      - 0.041
-     -
+     - 0.034
      - 0.055
    * - PFD and retiming flop
      - 0.021
-     -
+     - 0.019
      - 0.024
    * - analog total (row power)
      - 4.505
-     - 4.23
+     - 4.232
      - 4.739
-   * - logic, routed, slow and fast Liberty
-     - 1.47 (slow) to 2.26 (fast)
+   * - logic, routed, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+     - 1.64 (slow), 2.51 (fast)
      -
      -
 
-With the logic at its fast-corner figure the IP takes about 6.8 mW at tt,
+With the logic at its fast-corner figure the IP takes about 7.0 mW at tt,
 against the specification's 28 mW. The bias takes almost a third of the analog
 power, because the vbp diode runs at 960 uA to place vbp near 0.58 V.
 
@@ -608,8 +609,9 @@ power, because the vbp diode runs at 960 uA to place vbp near 0.58 V.
 The drawn ring, with its follower, the follower's drain filter, the rail decap,
 the three stage rows with their band banks and the decoder, covers 77331 um2
 (502 um by 154 um), with 5345 fF of wiring capacitance in its extraction
-(``signoff run signoff/ring.toml``). The routed logic holds 3665 cells (341
-flops) in 53066 um2 of cell area, in a 439 um square die at 30 % utilisation.
+(``signoff run signoff/ring.toml``). The routed logic holds 3911 cells, fill
+excluded, in 55332 um2 of cell area, in a core of 165602 um2 at 30 %
+utilisation.
 The other analog blocks are not drawn.
 
 9. Relock, loss of lock and temperature
@@ -670,8 +672,8 @@ at fixed codes moves 2.9, 8.3 and 2.7 times in frequency from -40 to 125 C,
 while the integral path at the gate stage slews at most 1/64 LSB a decision, so
 a ramp of 165 C in 1 ms outruns the loop. The misses stand in the project's
 pending list. The plot below shows the relock time of every step at each
-corner, drawn by ``make relock-plot`` from the model bench's walks (tt and ss
-on commit c935b9e, ff on commit ab96a6a).
+corner, drawn by ``make relock-plot`` from the model bench's walks in the run
+of section 5.2.
 
 .. image:: img/relock_steps.png
 

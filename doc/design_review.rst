@@ -573,7 +573,9 @@ table.
      - The open-loop search with a verify count and the fast vint switch
        (C4). Not built yet.
      - Row relock, in ``signoff/pending`` with its figures on the m join
-       (13.9, 27.8 and 24.7 us at tt, ss and ff).
+       (18.9, 15.6 and 20.9 us at tt, ss and ff, with the coarse correction
+       taken from the drift since lock). The model bench walks all 72
+       ordered N steps at every corner, and none relocks within 10 us.
    * - D5
      - On a fresh clone ``make lock`` stopped at once, because only .ci/run
        wrote the ring's netlist, and plot_lock.py then ended in a traceback.
@@ -594,8 +596,11 @@ table.
      - blocker
      - The pump setting chosen from a loop gain the logic measures at cold
        start (Q1 to Q4). Not built yet.
-     - Rows rur_n12 and jitter, in ``signoff/pending`` with their figures
-       on the m join.
+     - Row jitter, in ``signoff/pending`` with its figure on the m join.
+       rur_n12 is met at every corner since the coarse search reaches level
+       63 as the logic's own search does, which moved the ff lock from
+       coarse 48 to 50: 23.4, 45.1 and 23.7 at tt, ss and ff, and rur_n20
+       21.8 at ff.
 
 The review's lesser points were answered as follows. layout/well.py traces
 the drawn well's nets with KLayout's extractor and finds the n-well ring and
@@ -619,8 +624,9 @@ the kit passes m to its device as a multiplier of current, charge and noise.
 The kit draws mismatch once for each instance, so a mismatch run of the ring
 must use the unjoined fingers. No such run is made: the mismatch rows are the
 pump's and the DAC's, which are schematics. Every finding below waits on the
-corner-following gain, which is not built yet, and rows rur_n12 and jitter
-wait on it in ``signoff/pending``.
+corner-following gain, which is not built yet, and row jitter waits on it
+in ``signoff/pending``. rur_n12 and rur_n20 are met at every corner, with 9 %
+margin left at ff for rur_n20.
 
 .. list-table::
    :header-rows: 1

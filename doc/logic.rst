@@ -584,8 +584,8 @@ above. Synthesis finds no latch.
 -----------
 
 The figures of the routed logic are listed in the following table. They were
-printed by ``signoff sim signoff/satloop.toml flow`` on commit 287fca1, which
-runs ``benches/flow.py`` with the flow on two cores. The bench times the routed
+printed by the flow bench in the CI run on a fresh clone of commit f44b4c6,
+which runs ``benches/flow.py`` with the flow on two cores. The bench times the routed
 layout in OpenROAD at one corner at a time, with the flow's extracted
 parasitics, propagated clocks and the 5 % derate, and runs the detailed
 router's rule check on the final layout.
@@ -598,30 +598,29 @@ router's rule check on the final layout.
      - slow
      - fast
    * - Worst setup slack
-     - 1.893 ns
-     - 3.111 ns
+     - 1.768 ns
+     - 3.063 ns
    * - Worst hold slack
-     - 0.290 ns
-     - 0.123 ns
+     - 0.287 ns
+     - 0.122 ns
    * - Power at 25 MHz
-     - 1.47 mW
-     - 2.26 mW
+     - 1.64 mW
+     - 2.51 mW
    * - Rule violations after detailed routing
      - 0
      -
-   * - Cells, fill excluded (341 flops)
-     - 3665
+   * - Cells, fill excluded
+     - 3911
      -
    * - Cell area
-     - 53066 um2
+     - 55332 um2
      -
-   * - Core area (die 439 by 439 um)
-     - 156808 um2
+   * - Core area
+     - 165602 um2
      -
 
-The worst setup path runs from ``preset_en`` through the preset multiplexer to
-``fine``, and the worst hold path at the fast corner joins the two flops of the
-reset synchroniser. The power comes from the flow's final report, with
+The bench keeps each corner's worst paths in its run folder (``sta_slow.log``
+and ``sta_fast.log``). The power comes from the flow's final report, with
 OpenSTA's default activity on the inputs and both clocks at their constrained
 rates. fb is counted at 175 MHz, so the figure lies above the power in lock.
 The flow's KLayout DRC and LVS targets are not run, and its ``make lvs`` fails
