@@ -115,18 +115,25 @@ def save(case, result):
 # Recovery from loss of lock
 # ------------------------------------------------------------------------------
 
+async def upset_case(dut, params, case, upset, **figures):
+    """Cold start, lock, upset and recovery, saved under the case's name.
+    upset(loop) applies the upset and may return more figures."""
+    loop, watch = await locked_loop(dut, params)
+    if loop is None:
+        return save(case, cold_miss(lost=False, **figures))
+    since = len(loop.records["time"])
+    more = upset(loop) or {}
+    result = await recover(loop, watch, since)
+    result.update(figures, **more)
+    save(case, result)
+
+
 @cocotb.test()
 async def recovery_phase(dut):
     params = corner("fit")
     jump = PHASE_JUMP / params["fref"]
-    loop, watch = await locked_loop(dut, params)
-    if loop is None:
-        return save("recovery_phase", cold_miss(lost=False, jump_ns=jump * 1e9))
-    since = len(loop.records["time"])
-    loop.plant.jump_reference(jump)
-    result = await recover(loop, watch, since)
-    result["jump_ns"] = jump * 1e9
-    save("recovery_phase", result)
+    await upset_case(dut, params, "recovery_phase", lambda loop: loop.plant.jump_reference(jump),
+                     jump_ns=jump * 1e9)
 
 
 @cocotb.test()
@@ -135,30 +142,21 @@ async def recovery_supply(dut):
     if not params.get("supply_gain", 0) > 0:
         raise RuntimeError("the fitted parameters hold no positive supply_gain")
     step = -SUPPLY_DROOP * params["vdd"]
-    loop, watch = await locked_loop(dut, params)
-    if loop is None:
-        return save("recovery_supply", cold_miss(lost=False, step_mv=step * 1e3))
-    since = len(loop.records["time"])
-    loop.plant.supply_step(loop.plant.time, step)
-    result = await recover(loop, watch, since)
-    result["step_mv"] = step * 1e3
-    save("recovery_supply", result)
+    await upset_case(dut, params, "recovery_supply", lambda loop: loop.plant.supply_step(loop.plant.time, step),
+                     step_mv=step * 1e3)
+
+
+def flip_band(loop):
+    """Bit 0 of the sequencer's band register flipped, one band off."""
+    register = loop.dut.control.band_set
+    band = int(register.value)
+    register.value = band ^ 1
+    return dict(band_from=band, band_to=band ^ 1)
 
 
 @cocotb.test()
 async def recovery_band(dut):
-    """An upset of bit 0 of the sequencer's band register, one band off."""
-    params = corner("fit")
-    loop, watch = await locked_loop(dut, params)
-    if loop is None:
-        return save("recovery_band", cold_miss(lost=False))
-    register = dut.control.band_set
-    band = int(register.value)
-    since = len(loop.records["time"])
-    register.value = band ^ 1
-    result = await recover(loop, watch, since)
-    result.update(band_from=band, band_to=band ^ 1)
-    save("recovery_band", result)
+    await upset_case(dut, corner("fit"), "recovery_band", flip_band)
 
 
 # ------------------------------------------------------------------------------
