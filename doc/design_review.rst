@@ -499,9 +499,9 @@ them: the extraction and the loop's netlist made from it, the ring bench, the
 settling runs at each corner and the model bench's relock breakdown. The
 figures of the failing cases come from the CI run on commit 65e2748 or from
 short runs on its extraction at tt. The figures of the tests come from the
-CI run on a fresh clone of commit 65ff3e0, on the m-joined extraction, which
-printed the same figures as the blocks, model, loop, tran10 and spine benches
-run one corner at a time before it. The findings are listed in the following
+CI run on a fresh clone of commit f44b4c6, on the m-joined extraction, where
+the ff lock sits at coarse 50 since the coarse search reaches level 63 (the
+run on commit 65ff3e0, at coarse 48, gave the same figures at tt and ss). The findings are listed in the following
 table.
 
 .. list-table::
@@ -559,11 +559,11 @@ table.
        (``track_clear_n20_cycles``, 296 cycles at every corner, since the
        raise after 128 decisions of one sign sets it) and the cycle after
        which the phase stays within 100 ps (``track_held_n20_cycles``: 0,
-       284 and 0 at tt, ss and ff). The tracking step stays at 1/4096 LSB
+       284 and 216 at tt, ss and ff). The tracking step stays at 1/4096 LSB
        (doc/attempts/lock_corners.rst).
-     - Rows lock_typical and lock_corners: 191, 133 and 179 cycles within
+     - Rows lock_typical and lock_corners: 191, 133 and 180 cycles within
        100 ps at the end at tt, ss and ff, with the runs stopped by the rule
-       at cycles 320, 368 and 304. tests/test_settle.py runs the stop rule
+       at cycles 320, 368 and 352. tests/test_settle.py runs the stop rule
        in ngspice on ideal edges: window boundaries, an early fb, the 100 ps
        limit and the cap.
    * - D4

@@ -836,3 +836,21 @@ they now stand.
        the blocks bench prints extracted-to-schematic ratios of 0.98, 0.97
        and 1.00 at band 0 (tt, ss, ff; CI run on commit 65ff3e0), against
        1.23 on the ng join.
+   * - coarse search (blocks and model benches)
+     - The bench's coarse search ran levels 8, 28 and 48 and interpolated
+       between them, while the logic's binary search reaches 63. At ff,
+       1.14 V, 125 C level 48 left band 7 at 540 to 614 MHz, so the blocks
+       bench found no N = 20 codes, and at ff itself the lock was held at
+       level 48 where the logic's search would go to 50, with rur_n12 at
+       19.9.
+     - Level 63 is run as well where level 48 is still above the target.
+       tests/test_benches.py covers it. The ff corner now locks at coarse
+       50, where rur_n12 is 23.7 (CI run on commit f44b4c6).
+   * - spine bench at ss, 1.14 V, -40 C
+     - The bench searched bands 2 and 3 for 500 MHz and 5 and 6 for
+       300 MHz, which reach at most 408 and 256 MHz there, so its search
+       never crossed its target.
+     - A pair of bands whose search misses its target moves one band
+       towards it, and the search runs the near end of the range once.
+       tests/test_spine.py covers it. At tt, ss and ff the bench runs as
+       before.
