@@ -88,14 +88,14 @@ The settling run at tt starts at N = 20 with the fine code 5 LSB off and fb 2 ns
 
 ## 2. Setting up and running
 
-Two commands set everything up on a fresh machine (Debian with the tools listed in section 6). The first runs the settling run at the typical corner and draws its transient, transistors against the model, into `doc/img/lock_transient.png`, whatever rows are still open. Each simulation prints its start, end and CPU seconds into the run folder's `command.log`, and `make lock` shows each start as it comes. The second runs the unit tests. Every target that simulates the loop first draws the ring, extracts it and writes its simulated netlist when `build/ring/ring.spice` is missing or older than its sources, which needs `$PYTHON_EXE`, a Python with the klayout module, and `signoff extract`. Ctrl-C or a SIGTERM to `make lock` stops its bench. On a fresh clone of commit 82a4541 with an empty HOME, `make lock` took 16 min 23 s of wall time and 988 CPU seconds on an 8-core machine that was running other benches at the same time, the ring's layout and extraction included, and ended with the plot drawn; `make test` took 70 s and passed its 542 tests.
+Two commands set everything up on a fresh machine (Debian with the tools listed in section 6). The first runs the settling run at the typical corner and draws its transient, transistors against the model, into `doc/img/lock_transient.png`, whatever rows are still open. Each simulation prints its start, end and CPU seconds into the run folder's `command.log`, and `make lock` shows each start as it comes. The second runs the unit tests. Every target that simulates the loop first draws the ring, extracts it and writes its simulated netlist when `build/ring/ring.spice` is missing or older than its sources, which needs `$PYTHON_EXE`, a Python with the klayout module, and `signoff extract`. Ctrl-C or a SIGTERM to `make lock` stops its bench. On a fresh clone of commit 225e0e0 with an empty HOME, `make lock` took 17 min 47 s of wall time, 1038 CPU seconds for its bench, the ring's layout and extraction included, on an 8-core machine that was running a CI run at the same time, and ended with the plot drawn (the same 191 cycles within 100 ps as section 1, and a plot equal to the committed one); `make test` then took 106 s and passed its 654 tests.
 
 ```
 make lock
 make test
 ```
 
-`bash .ci/run` installs the Python packages, runs the tests, draws the ring and writes its simulated netlist (`make layout ring-netlist`), then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. It needs ngspice, Icarus Verilog, Yosys, OpenROAD, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` and the PDK in `$PDK_ROOT`, and stops at once where one is missing. A run on a fresh clone of commit f44b4c6, started as a background job with SIGINT ignored, CI=true and an empty HOME, took 3186 s of wall time and 282.9 CPU minutes on 8 cores: the unit tests 99 s (654 tests), the drawn ring's configuration about 2.5 minutes, the loop's spec check 2160 s and its faults 801 s, all three caught. It ended SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for `signoff/satloop.toml`, and exited 0. By the benches' own CPU figures in that run, `tran10` took 1184, 1095 and 1228 CPU seconds at tt, ss and ff, `loop` 1030, 1142 and 1157, `model` 529, 541 and 554, `blocks` 551, 533 and 575, with 621 for its copy at ss and -40 C, `logic` 74 and `flow` 626 (614 s of wall time on two cores). Against the run on commit 65ff3e0 (3002 s and 277.7 CPU minutes) the flow bench is new, the model bench costs about 120 CPU seconds more a corner for its walk over every N step, its recoveries, its temperature ramp and the ring runs they need, and the fault on rur_n20, which reruns the model bench at every corner, costs as much more, while the logic bench fell from 120 to 74 CPU seconds with the plant's faster Kp interpolation. Both runs are over the 30 minutes and 200 CPU minutes that the specification aims at, and 282.9 CPU minutes would take about 142 minutes on a 2-core machine, past CI's 120-minute limit (`ci_time` in `signoff/pending`). Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
+`bash .ci/run` installs the Python packages, runs the tests, draws the ring and writes its simulated netlist (`make layout ring-netlist`), then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. It needs ngspice, Icarus Verilog, Yosys, OpenROAD, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` and the PDK in `$PDK_ROOT`, and stops at once where one is missing. A run on a fresh clone of commit f44b4c6, started as a background job with SIGINT ignored, CI=true and an empty HOME, took 3186 s of wall time and 282.9 CPU minutes on 8 cores: the unit tests 99 s (654 tests), the drawn ring's configuration about 2.5 minutes, the loop's spec check 2160 s and its faults 801 s, all three caught. It ended SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for `signoff/satloop.toml`, and exited 0. A second run the same way on a fresh clone of commit 1aff999, after the recovery cases were gathered into one routine and the documents renewed, printed the same figure for every row, ended the same way and exited 0 in 3294 s and 289.0 CPU minutes, with `make lock` running beside it for its first 18 minutes. By the benches' own CPU figures in the first run, `tran10` took 1184, 1095 and 1228 CPU seconds at tt, ss and ff, `loop` 1030, 1142 and 1157, `model` 529, 541 and 554, `blocks` 551, 533 and 575, with 621 for its copy at ss and -40 C, `logic` 74 and `flow` 626 (614 s of wall time on two cores). Against the run on commit 65ff3e0 (3002 s and 277.7 CPU minutes) the flow bench is new, the model bench costs about 120 CPU seconds more a corner for its walk over every N step, its recoveries, its temperature ramp and the ring runs they need, and the fault on rur_n20, which reruns the model bench at every corner, costs as much more, while the logic bench fell from 120 to 74 CPU seconds with the plant's faster Kp interpolation. Both runs are over the 30 minutes and 200 CPU minutes that the specification aims at, and 282.9 CPU minutes would take about 142 minutes on a 2-core machine, past CI's 120-minute limit (`ci_time` in `signoff/pending`). Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
 
 The `blocks` and `model` benches find their own coarse level and codes and share no results. Run alone at tt on the design before this release, the two took 464 and 246 CPU seconds, against 822 to 904 for the single bench they replace, and printed the same row figures. `tran10` simulates the ring's start once for each N, saves its node voltages at 27 ns, and starts every run of that N whose first edge comes later from there. Run alone at tt on that design it took 1206 CPU seconds against 1535 before, with every count, sign and charge as before.
 
