@@ -33,6 +33,8 @@ from pathlib import Path
 import numpy as np
 from scipy import interpolate, linalg, optimize, signal
 
+from model.pump_choice import pump_units
+
 # ------------------------------------------------------------------------------
 # Pump setting
 # ------------------------------------------------------------------------------
@@ -77,7 +79,7 @@ def icp_select(N, band=None, table=None):
 
 
 def icp_for_n(N, Icp_unit=ICP_UNIT, band=None, table=None):
-    return Icp_unit * (6 + icp_select(N, band, table))
+    return Icp_unit * pump_units(icp_select(N, band, table))
 
 
 def lock_band(params, N):
@@ -108,7 +110,7 @@ def at_n(params, N, band=None):
     band = lock_band(params, N) if band is None else band
     loop["band"] = band
     loop["isel"] = icp_select(N, band, table)
-    loop["Icp"] = params.get("Icp_unit", ICP_UNIT) * (6 + loop["isel"])
+    loop["Icp"] = params.get("Icp_unit", ICP_UNIT) * pump_units(loop["isel"])
     f_out = N * params["fref"]
     if "kp_points" in params and "Kp" not in params:
         loop["Kp"] = interpolate_points(params["kp_points"], f_out)
@@ -276,7 +278,7 @@ def loop_at(params, N, band, Kp, isel):
             if key not in ("kp_points", "fine_slope", "fine_slope_points", "Kp")}
     f_out = N * params["fref"]
     loop.update(N=N, band=band, isel=isel, Kp=Kp,
-                Icp=params.get("Icp_unit", ICP_UNIT) * (6 + isel),
+                Icp=params.get("Icp_unit", ICP_UNIT) * pump_units(isel),
                 K_lsb=-interpolate_points(params["fine_slope_points"], f_out) * f_out)
     return loop
 

@@ -19,7 +19,7 @@ tau_int = 1 / (2 pi f_int) is the RL CL pole, r(fc, T) is the ring's
 change from the corner's temperature to T at the code that gives fc (1 where
 no temperature is set), m(t) carries warming and any frequency bias, and
 theta counts ring cycles. The pump gives
-i_pump = Icp_unit (6 + isel) (up - down) from a tri-state PFD on ref's and fb's
+i_pump = Icp_unit units(isel) (up - down) from a tri-state PFD on ref's and fb's
 rising edges, isel as the logic drives it, or the logic's own table at N and
 band where a caller leaves it None. The divider puts fb's rising edge at every N-th ring cycle and
 its falling edge N/2 cycles later, taking a new N = 2P + S only at a rising
@@ -33,7 +33,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model import loop
+from model import loop, pump_choice
 
 # ------------------------------------------------------------------------------
 # Parameters
@@ -354,7 +354,7 @@ class Plant:
 
     def pump_current(self, codes):
         isel = loop.icp_select(codes.n, codes.band) if codes.isel is None else codes.isel
-        return self.params["Icp_unit"] * (6 + isel)
+        return self.params["Icp_unit"] * pump_choice.pump_units(isel)
 
     def advance(self, codes, icp, target, h):
         decay = math.exp(-h / self.tau_int)
