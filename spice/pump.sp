@@ -39,10 +39,10 @@ XMNC     vcn     vcn     vss     vss  sg13_lv_nmos  w=0.3u l=2u            as={0
 * ------------------------------------------------------------------------------
 * Up source
 * ------------------------------------------------------------------------------
-XMU0     su      iref    vdd     vdd  sg13_lv_pmos  w=108u l=4u ng=18      as={108u*0.34u} ad={108u*0.34u} ps={2*(108u+18*0.34u)} pd={2*(108u+18*0.34u)} $ 18 fingers: 45 uA base
-XMU1     su      pg0     vdd     vdd  sg13_lv_pmos  w=18u l=4u ng=3        as={18u*0.34u} ad={18u*0.34u} ps={2*(18u+3*0.34u)} pd={2*(18u+3*0.34u)}       $ 3 fingers: 7.5 uA
-XMU2     su      pg1     vdd     vdd  sg13_lv_pmos  w=36u l=4u ng=6        as={36u*0.34u} ad={36u*0.34u} ps={2*(36u+6*0.34u)} pd={2*(36u+6*0.34u)}       $ 6 fingers: 15 uA
-XMU3     su      pg2     vdd     vdd  sg13_lv_pmos  w=72u l=4u ng=12       as={72u*0.34u} ad={72u*0.34u} ps={2*(72u+12*0.34u)} pd={2*(72u+12*0.34u)}     $ 12 fingers: 30 uA
+XMU0     su      iref    vdd     vdd  sg13_lv_pmos  w=72u l=4u ng=12       as={72u*0.34u} ad={72u*0.34u} ps={2*(72u+12*0.34u)} pd={2*(72u+12*0.34u)}     $ 12 fingers: 30 uA always on
+XMU1     su      pg0     vdd     vdd  sg13_lv_pmos  w=24u l=4u ng=4        as={24u*0.34u} ad={24u*0.34u} ps={2*(24u+4*0.34u)} pd={2*(24u+4*0.34u)}       $ 4 fingers: 10 uA
+XMU2     su      pg1     vdd     vdd  sg13_lv_pmos  w=48u l=4u ng=8        as={48u*0.34u} ad={48u*0.34u} ps={2*(48u+8*0.34u)} pd={2*(48u+8*0.34u)}       $ 8 fingers: 20 uA
+XMU3     su      pg2     vdd     vdd  sg13_lv_pmos  w=90u l=4u ng=15       as={90u*0.34u} ad={90u*0.34u} ps={2*(90u+15*0.34u)} pd={2*(90u+15*0.34u)}     $ 15 fingers: 37.5 uA, top setting 39 fingers
 
 * segment gates
 XMGPN0   iref    sel0    pg0     vss  sg13_lv_nmos  w=0.5u l=0.13u         as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}       $ gate switch
@@ -58,14 +58,14 @@ XMGPO2   pg2     sel2    vdd     vdd  sg13_lv_pmos  w=0.5u l=0.13u         as={0
 * ------------------------------------------------------------------------------
 * Down sink
 * ------------------------------------------------------------------------------
-XMD0     sd0     nref    vss     vss  sg13_lv_nmos  w=36u l=8u ng=18       as={36u*0.34u} ad={36u*0.34u} ps={2*(36u+18*0.34u)} pd={2*(36u+18*0.34u)}     $ 18 fingers: 45 uA base
-XMDC0    sd      vcn     sd0     vss  sg13_lv_nmos  w=72u l=2u ng=18       as={72u*0.34u} ad={72u*0.34u} ps={2*(72u+18*0.34u)} pd={2*(72u+18*0.34u)}     $ cascode at finger density
-XMD1     sd1     ng0     vss     vss  sg13_lv_nmos  w=6u l=8u ng=3         as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+3*0.34u)} pd={2*(6u+3*0.34u)}           $ 3 fingers: 7.5 uA
-XMDC1    sd      vcn     sd1     vss  sg13_lv_nmos  w=12u l=2u ng=3        as={12u*0.34u} ad={12u*0.34u} ps={2*(12u+3*0.34u)} pd={2*(12u+3*0.34u)}       $ cascode at finger density
-XMD2     sd2     ng1     vss     vss  sg13_lv_nmos  w=12u l=8u ng=6        as={12u*0.34u} ad={12u*0.34u} ps={2*(12u+6*0.34u)} pd={2*(12u+6*0.34u)}       $ 6 fingers: 15 uA
-XMDC2    sd      vcn     sd2     vss  sg13_lv_nmos  w=24u l=2u ng=6        as={24u*0.34u} ad={24u*0.34u} ps={2*(24u+6*0.34u)} pd={2*(24u+6*0.34u)}       $ cascode at finger density
-XMD3     sd3     ng2     vss     vss  sg13_lv_nmos  w=24u l=8u ng=12       as={24u*0.34u} ad={24u*0.34u} ps={2*(24u+12*0.34u)} pd={2*(24u+12*0.34u)}     $ 12 fingers: 30 uA
-XMDC3    sd      vcn     sd3     vss  sg13_lv_nmos  w=48u l=2u ng=12       as={48u*0.34u} ad={48u*0.34u} ps={2*(48u+12*0.34u)} pd={2*(48u+12*0.34u)}     $ cascode at finger density
+XMD0     sd0     nref    vss     vss  sg13_lv_nmos  w=24u l=8u ng=12       as={24u*0.34u} ad={24u*0.34u} ps={2*(24u+12*0.34u)} pd={2*(24u+12*0.34u)}     $ 12 fingers: 30 uA always on
+XMDC0    sd      vcn     sd0     vss  sg13_lv_nmos  w=48u l=2u ng=12       as={48u*0.34u} ad={48u*0.34u} ps={2*(48u+12*0.34u)} pd={2*(48u+12*0.34u)}     $ cascode at finger density
+XMD1     sd1     ng0     vss     vss  sg13_lv_nmos  w=8u l=8u ng=4         as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+4*0.34u)} pd={2*(8u+4*0.34u)}           $ 4 fingers: 10 uA
+XMDC1    sd      vcn     sd1     vss  sg13_lv_nmos  w=16u l=2u ng=4        as={16u*0.34u} ad={16u*0.34u} ps={2*(16u+4*0.34u)} pd={2*(16u+4*0.34u)}       $ cascode at finger density
+XMD2     sd2     ng1     vss     vss  sg13_lv_nmos  w=16u l=8u ng=8        as={16u*0.34u} ad={16u*0.34u} ps={2*(16u+8*0.34u)} pd={2*(16u+8*0.34u)}       $ 8 fingers: 20 uA
+XMDC2    sd      vcn     sd2     vss  sg13_lv_nmos  w=32u l=2u ng=8        as={32u*0.34u} ad={32u*0.34u} ps={2*(32u+8*0.34u)} pd={2*(32u+8*0.34u)}       $ cascode at finger density
+XMD3     sd3     ng2     vss     vss  sg13_lv_nmos  w=30u l=8u ng=15       as={30u*0.34u} ad={30u*0.34u} ps={2*(30u+15*0.34u)} pd={2*(30u+15*0.34u)}     $ 15 fingers: 37.5 uA
+XMDC3    sd      vcn     sd3     vss  sg13_lv_nmos  w=60u l=2u ng=15       as={60u*0.34u} ad={60u*0.34u} ps={2*(60u+15*0.34u)} pd={2*(60u+15*0.34u)}     $ cascode at finger density
 
 * segment gates
 XMGNN0   nref    sel0    ng0     vss  sg13_lv_nmos  w=0.5u l=0.13u         as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}       $ gate switch
