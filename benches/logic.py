@@ -34,8 +34,11 @@ def build(workdir):
 
     if not (shutil.which("iverilog") and shutil.which("vvp")):
         raise RuntimeError("iverilog and vvp are needed on PATH")
+    from benches.rtlsim import icarus_include
+
     runner = get_runner("icarus")
     runner.build(sources=sorted((ROOT / "rtl").glob("*.sv")), hdl_toplevel=TOPLEVEL,
+                 includes=[icarus_include(workdir)],
                  build_dir=workdir / "sim_build", timescale=("1ps", "1ps"), always=True,
                  log_file=workdir / "build.log")
     return runner

@@ -24,6 +24,29 @@ def sources(rtl=RTL):
     return [str(path) for path in files]
 
 
+# ------------------------------------------------------------------------------
+# Icarus include
+# ------------------------------------------------------------------------------
+
+# Icarus 13 has no unpacked array parameters, so its runs include a copy of
+# the generated constants with each table declared as an initialised variable
+# of the same shape. The RTL itself, Verilator and the synthesis read the
+# generated file as it is.
+TABLE_PARAMETER = re.compile(r"^localparam\s+(logic\s*\[\d+:\d+\]\s+\w+\s*\[\d+:\d+\]\s*=\s*'\{)",
+                             re.MULTILINE)
+
+
+def icarus_include(workdir, rtl=RTL):
+    """Folder holding the Icarus copy of every header under rtl."""
+    headers = sorted(pathlib.Path(rtl).glob("*.svh"))
+    folder = pathlib.Path(workdir) / "icarus_include"
+    folder.mkdir(parents=True, exist_ok=True)
+    for header in headers:
+        text = header.read_text()
+        (folder / header.name).write_text(TABLE_PARAMETER.sub(r"\1", text))
+    return folder
+
+
 def figure(text, name):
     """The integer printed as 'name = N', which must appear exactly once."""
     found = re.findall(rf"^{re.escape(name)} = (-?\d+)\s*$", text, re.MULTILINE)
@@ -40,8 +63,10 @@ def run_testbench(top, workdir, timeout=900, rtl=RTL):
     workdir = pathlib.Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
     image = workdir / f"{top}.vvp"
+    include = icarus_include(workdir, rtl)
     compiled = subprocess.run(
-        ["iverilog", "-g2012", "-s", top, "-o", str(image), str(TESTBENCHES / f"{top}.sv")] + sources(rtl),
+        ["iverilog", "-g2012", "-I", str(include), "-s", top, "-o", str(image),
+         str(TESTBENCHES / f"{top}.sv")] + sources(rtl),
         stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if compiled.returncode != 0:
         raise SimulationError(f"iverilog failed on {top}:\n{compiled.stdout}")

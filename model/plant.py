@@ -6,25 +6,34 @@
 Symbols follow the fitted-parameters JSON (SI units). With the codes held
 over one reference period, the plant integrates
 
-    u' = (g - u) / tau_int,       g = coarse_slope (coarse - coarse0)
+    u' = (g - u) / tau,           g = coarse_slope (coarse - coarse0)
                                       + fine_slope (fine - 128) + supply_gain dv(t)
     fc = ladder_hz[band] exp(u)
-    f  = fc r(fc, T) m(t) + Kp(f) vp
+    f  = fc r(fc, T) m(t) + Kp(f) vp       or  fc r m exp(w(fc, vp))
     Cp2  vp' = i_pump - (vp - vb) / Rp
     Cvbp vb' = (vp - vb) / Rp - vb / Rvbp
     theta' = f
 
 where vp and vb are the deviations of vp and vbp from their rest level,
-tau_int = 1 / (2 pi f_int) is the RL CL pole, r(fc, T) is the ring's
-change from the corner's temperature to T at the code that gives fc (1 where
-no temperature is set), m(t) carries warming and any frequency bias, and
-theta counts ring cycles. The pump gives
-i_pump = Icp_unit units(isel) (up - down) from a tri-state PFD on ref's and fb's
-rising edges, isel as the logic drives it, or the logic's own table at N and
-band where a caller leaves it None. The divider puts fb's rising edge at every N-th ring cycle and
-its falling edge N/2 cycles later, taking a new N = 2P + S only at a rising
-edge. The retiming flop is a level sample of fb at ref's rising edge, so early
-is 1 when fb is high there.
+tau = 1 / (2 pi f_int) is the RL CL pole (eight times shorter, or
+1 / (2 pi f_int_fast), while the codes ask for the fast pole), r(fc, T) is
+the ring's change from the corner's temperature to T at the code that gives
+fc (1 where no temperature is set), m(t) carries warming and any frequency
+bias, and theta counts ring cycles. Where the fit gives kp_windows, w(fc, vp)
+is the log of the fitted f(vp) over f(0) at the lock points, interpolated in
+vp and in ln fc, so the ring follows the curve's shape instead of a line.
+
+The pump gives i_pump = Icp_unit units(isel) (up - down) from a tri-state
+PFD on ref's and fb's rising edges. With pfd_hold the PFD is in reset and
+gives no current, unless force drives the pump up (+1) or down (-1)
+continuously. On release it starts from reset. Releasing the fast pole
+adds release_kick_lsb fine LSB to u, which then decays with the tracking
+pole. The divider puts fb's rising edge at every N-th ring cycle and its
+falling edge N/2 cycles later, taking a new N = 2P + S only at a rising
+edge. The prescaler's output rises at the start of each of its periods, S
+periods of 3 ring cycles and P - S of 2 from fb's rising edge, and falls one
+ring cycle later. The retiming flop is a level sample of fb at ref's rising
+edge, so early is 1 when fb is high there.
 """
 
 import bisect
@@ -33,7 +42,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-from model import loop, pump_choice
+from model import pump_choice
 
 # ------------------------------------------------------------------------------
 # Parameters
@@ -124,6 +133,73 @@ class TemperatureMap:
         return math.exp(self.log_ratio(f_corner, self.row(temp)))
 
 
+class WindowShape:
+    """ln(f(vp) / f(0)) of the ring from the fit's kp_windows.
+
+    Each row is [N, band, fine, vp offsets, f at each offset]. The rows at
+    one N are averaged, the curve is interpolated linearly in vp and carried
+    on beyond the ends with the end segments' slopes, and between the lock
+    points linearly in ln f(0), held beyond them.
+    """
+
+    def __init__(self, rows):
+        if not isinstance(rows, list) or not rows:
+            raise ValueError("kp_windows holds no row")
+        by_n = {}
+        for row in rows:
+            if not (isinstance(row, list) and len(row) == 5):
+                raise ValueError(f"kp_windows row {row!r} is not [N, band, fine, vp, f]")
+            offsets, frequencies = row[3], row[4]
+            if (not isinstance(offsets, list) or not isinstance(frequencies, list)
+                    or len(offsets) != len(frequencies) or len(offsets) < 2):
+                raise ValueError("a kp_windows row needs as many frequencies as vp offsets, at least 2")
+            if not all(isinstance(x, (int, float)) and math.isfinite(x) for x in offsets + frequencies):
+                raise ValueError("a kp_windows row holds a value that is not a finite number")
+            if any(b <= a for a, b in zip(offsets, offsets[1:])):
+                raise ValueError("kp_windows offsets must increase")
+            if 0.0 not in offsets:
+                raise ValueError("a kp_windows row has no point at vp = 0")
+            if not all(f > 0 for f in frequencies):
+                raise ValueError("a kp_windows row holds a frequency that is not positive")
+            by_n.setdefault(row[0], []).append((offsets, frequencies))
+
+        self.offsets = None
+        points = []
+        for n in sorted(by_n):
+            curves = by_n[n]
+            offsets = curves[0][0]
+            if any(other != offsets for other, _ in curves) or (self.offsets not in (None, offsets)):
+                raise ValueError("kp_windows rows must share their vp offsets")
+            self.offsets = offsets
+            centre = offsets.index(0.0)
+            lnf0 = sum(math.log(f[centre]) for _, f in curves) / len(curves)
+            shape = [sum(math.log(f[k] / f[centre]) for _, f in curves) / len(curves)
+                     for k in range(len(offsets))]
+            points.append((lnf0, shape))
+        points.sort()
+        self.lnf = [lnf for lnf, _ in points]
+        self.shapes = [shape for _, shape in points]
+
+    def shape(self, f0):
+        x = math.log(f0)
+        lnf = self.lnf
+        if len(lnf) == 1 or x <= lnf[0]:
+            return self.shapes[0]
+        if x >= lnf[-1]:
+            return self.shapes[-1]
+        j = bisect.bisect_right(lnf, x) - 1
+        w = (x - lnf[j]) / (lnf[j + 1] - lnf[j])
+        return [(1 - w) * a + w * b for a, b in zip(self.shapes[j], self.shapes[j + 1])]
+
+    def log_ratio(self, f0, vp):
+        """ln(f(vp) / f(0)) at the lock point of frequency f0."""
+        shape = self.shape(f0)
+        offsets = self.offsets
+        j = min(max(bisect.bisect_right(offsets, vp) - 1, 0), len(offsets) - 2)
+        slope = (shape[j + 1] - shape[j]) / (offsets[j + 1] - offsets[j])
+        return shape[j] + slope * (vp - offsets[j])
+
+
 @dataclass
 class Codes:
     band: int
@@ -133,6 +209,9 @@ class Codes:
     p: int
     s: int
     gate_en: int
+    pfd_hold: int = 0
+    force: int = 0
+    fast: int = 0
 
     @property
     def n(self):
@@ -182,6 +261,12 @@ class Plant:
         self.params = params
         self.Tref = 1 / params["fref"]
         self.tau_int = 1 / (2 * math.pi * params["f_int"])
+        self.tau_fast = (1 / (2 * math.pi * params["f_int_fast"]) if "f_int_fast" in params
+                         else self.tau_int / 8)
+        if not self.tau_fast > 0:
+            raise ValueError("f_int_fast must be positive")
+        self.release_kick = params.get("release_kick_lsb", 0.0) * params["fine_slope"]
+        self.window = WindowShape(params["kp_windows"]) if "kp_windows" in params else None
         self.network = Network(params["Rp"], params["Cp2"], params["Rvbp"], params["Cvbp"])
         points = sorted(params["kp_points"])
         self.kp_lnf = [math.log(f) for f, _ in points]
@@ -199,6 +284,10 @@ class Plant:
         self.next_rise = fb_phase * n
         self.next_fall = None
         self.fb = 0
+        self.held = False
+        self.fast = False
+        self.pre_pending = []
+        self.pre_transitions = []
 
         # perturbations
         self.supply_steps = []
@@ -304,6 +393,8 @@ class Plant:
         if self.thermal_row is not None:
             f0 *= math.exp(self.thermal.log_ratio(f0, self.thermal_row))
         f0 *= self.multiplier(t)
+        if self.window is not None:
+            return max(f0 * math.exp(self.window.log_ratio(f0, vp)), 1e6)
         return max(f0 + self.kp(f0) * vp, 1e6)
 
     def follow_temperature(self):
@@ -329,12 +420,28 @@ class Plant:
             self.follow_temperature()
         self.pending_n = codes.n
         self.transitions = []
+        self.pre_transitions = []
 
-        # ref's rising edge opens the period
-        if self.down:
-            self.down = 0
+        # fast vint pole, and the release's kick
+        if self.fast and not codes.fast:
+            self.u += self.release_kick
+        self.fast = bool(codes.fast)
+        self.tau = self.tau_fast if self.fast else self.tau_int
+
+        # ref's rising edge opens the period, and a held PFD stays in reset
+        if codes.pfd_hold:
+            if codes.force not in (-1, 0, 1):
+                raise ValueError("force must be +1, -1 or 0")
+            self.held = True
+            self.up, self.down = (1, 0) if codes.force > 0 else (0, 1) if codes.force < 0 else (0, 0)
         else:
-            self.up = 1
+            if self.held:
+                self.held = False
+                self.up = self.down = 0
+            if self.down:
+                self.down = 0
+            else:
+                self.up = 1
 
         target = self.code_target(codes)
         h = self.Tref / SUBSTEPS
@@ -353,11 +460,12 @@ class Plant:
         return self.transitions, self.fb
 
     def pump_current(self, codes):
-        isel = loop.icp_select(codes.n, codes.band) if codes.isel is None else codes.isel
-        return self.params["Icp_unit"] * pump_choice.pump_units(isel)
+        if codes.isel is None:
+            raise ValueError("the codes give no pump setting")
+        return self.params["Icp_unit"] * pump_choice.pump_units(codes.isel)
 
     def advance(self, codes, icp, target, h):
-        decay = math.exp(-h / self.tau_int)
+        decay = math.exp(-h / self.tau)
         f_start = self.frequency(codes.band, self.u, self.v[0], self.time)
         u_end = target + (self.u - target) * decay
         v_end = self.network.step(self.v, icp * (self.up - self.down), h)
@@ -374,8 +482,13 @@ class Plant:
                 self.advance(codes, icp, target, h - first)
                 return
 
+        theta_start, time_start = self.theta, self.time
         self.u, self.v, self.theta = u_end, v_end, theta_end
         self.time += h
+        while self.pre_pending and self.pre_pending[0][0] <= theta_end:
+            position, level = self.pre_pending.pop(0)
+            share = (position - theta_start) / (theta_end - theta_start) if theta_end > theta_start else 1.0
+            self.pre_transitions.append((time_start + h * min(max(share, 0.0), 1.0), level))
         if self.theta >= self.next_rise - 1e-6:
             self.fb_rise()
             if self.jump_pending is not None:
@@ -390,12 +503,28 @@ class Plant:
         self.n_active = self.pending_n
         self.fb = 1
         self.transitions.append((self.time, 1))
+        self.prescaler_cycle(self.next_rise)
         self.next_fall = self.next_rise + 0.5 * self.n_active
         self.next_rise += self.n_active
+        if self.held:
+            return
         if self.up:
             self.up = 0
         else:
             self.down = 1
+
+    def prescaler_cycle(self, start):
+        """The prescaler's edges over the fb cycle that starts at ring phase
+        start: S periods of 3 ring cycles, then P - S of 2."""
+        p, s = divmod(self.n_active, 2)
+        self.pre_transitions.append((self.time, 1))
+        self.pre_pending.append((start + 1, 0))
+        position = start
+        for period in range(p - 1):
+            position += 3 if period < s else 2
+            self.pre_pending.append((position, 1))
+            self.pre_pending.append((position + 1, 0))
+        self.pre_pending.sort()
 
     def forced_cycle(self):
         """fb edges placed at ref's edges by the case, rising near t_k and t_k+1."""

@@ -1,25 +1,19 @@
 // ==============================================================================
-// fb_counter.sv    Gray-coded feedback edge counters
+// fb_counter.sv    Gray-coded feedback edge counter
 // ==============================================================================
 
 module fb_counter (
     input  logic       clk,
     input  logic       reset_n,
     input  logic       fb,
-    output logic [2:0] rise_count,
-    output logic [2:0] fall_count
+    output logic [2:0] rise_count
 );
 
     logic [3:0] rise_gray;
-    logic [3:0] fall_gray;
     logic [3:0] rise_sampled;
-    logic [3:0] fall_sampled;
     logic [3:0] rise_synced;
-    logic [3:0] fall_synced;
     logic [3:0] rise_binary;
-    logic [3:0] fall_binary;
     logic [3:0] rise_previous;
-    logic [3:0] fall_previous;
 
     function automatic logic [3:0] gray_increment(input logic [3:0] gray);
         logic [3:0] binary;
@@ -42,28 +36,17 @@ module fb_counter (
             rise_gray <= gray_increment(rise_gray);
     end
 
-    always_ff @(negedge fb or negedge reset_n) begin
-        if (!reset_n)
-            fall_gray <= 4'd0;
-        else
-            fall_gray <= gray_increment(fall_gray);
-    end
-
     // ---------------------------------------------------------------------------
     // Falling-edge sample
     // ---------------------------------------------------------------------------
     // The Gray code changes one bit per fb edge, so a sample taken during an
-    // edge reads the old or the new count. In lock the rising count is sampled
-    // half a period from every fb rising edge. The falling count sits near its
-    // edges then, so it serves only the frequency estimate of the searches.
+    // edge reads the old or the new count. In lock the count is sampled half a
+    // period from every fb rising edge.
     always_ff @(negedge clk or negedge reset_n) begin
-        if (!reset_n) begin
+        if (!reset_n)
             rise_sampled <= 4'd0;
-            fall_sampled <= 4'd0;
-        end else begin
+        else
             rise_sampled <= rise_gray;
-            fall_sampled <= fall_gray;
-        end
     end
 
     // ---------------------------------------------------------------------------
@@ -72,24 +55,16 @@ module fb_counter (
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             rise_synced   <= 4'd0;
-            fall_synced   <= 4'd0;
             rise_previous <= 4'd0;
-            fall_previous <= 4'd0;
         end else begin
             rise_synced   <= rise_sampled;
-            fall_synced   <= fall_sampled;
             rise_previous <= rise_binary;
-            fall_previous <= fall_binary;
         end
     end
 
     assign rise_binary = gray_to_binary(rise_synced);
-    assign fall_binary = gray_to_binary(fall_synced);
 
-    // Seven edges of each kind a cycle (fb at 175 MHz) is far above any band
-    always_comb begin
-        rise_count = 3'(rise_binary - rise_previous);
-        fall_count = 3'(fall_binary - fall_previous);
-    end
+    // Seven edges a cycle (fb at 175 MHz) is far above any band
+    assign rise_count = 3'(rise_binary - rise_previous);
 
 endmodule

@@ -1,35 +1,56 @@
 // ==============================================================================
-// pump_setting.sv    Pump current setting by N and band
+// pump_setting.sv    Pump setting from the measured loop gain
 // ==============================================================================
 
-// One row of eight octal digits for each N, band 7 first. The pump bench
-// checks the pump's window and mismatch at settings 0 and 4 only, so the
-// table never goes above 4. model/loop.py reads this table as written, and
-// `python3 -m model.loop FIT.json ...` sizes its rows from fitted corners.
-module pump_setting #(
-    parameter logic [215:0] TABLE = {
-        24'o44444444,   // N = 20
-        24'o44444444,   // N = 19
-        24'o44444444,   // N = 18
-        24'o44444444,   // N = 17
-        24'o44444444,   // N = 16
-        24'o44444444,   // N = 15
-        24'o44444444,   // N = 14
-        24'o44444444,   // N = 13
-        24'o44444444    // N = 12
-    }
-) (
+module pump_setting (
+    input  logic [8:0] gain,
     input  logic [4:0] n,
     input  logic [2:0] band,
     output logic [2:0] isel
 );
 
-    localparam logic [4:0] N_MIN = 5'd12;
-    localparam logic [4:0] N_MAX = 5'd20;
+    // the measuring setting and window are the sequencer's
+    /* verilator lint_off UNUSEDPARAM */
+    `include "pump_choice.svh"
+    /* verilator lint_on UNUSEDPARAM */
 
-    logic [3:0] row;
+    localparam logic [4:0] N_MIN        = 5'd12;
+    localparam logic [4:0] N_MAX        = 5'd20;
+    localparam int         BAND_MEASURE = 4;
 
-    assign row  = (n < N_MIN) ? 4'd0 : (n > N_MAX) ? 4'd8 : 4'(n - N_MIN);
-    assign isel = TABLE[8'(24 * row + 3 * band) +: 3];
+    logic [4:0]         n_used;
+    logic [3:0]         position;
+    logic [4:0]         mantissa;
+    logic [9:0]         log_gain;
+    logic signed [11:0] wanted;
+
+    // ---------------------------------------------------------------------------
+    // Log of the gain count, 1/32 octave
+    // ---------------------------------------------------------------------------
+    // A count of 0 (no gain measured, or the wrong sign) is read as 1, which
+    // asks for the largest setting.
+    always_comb begin
+        position = 4'd0;
+        for (int bit_index = 1; bit_index < 9; bit_index++)
+            if (gain[bit_index])
+                position = 4'(bit_index);
+    end
+
+    assign mantissa = (gain == 9'd0) ? 5'd0 : 5'(9'(gain << (4'd8 - position)) >> 3);
+    assign log_gain = {1'b0, position, 5'd0} + 10'(LOG_MANTISSA[mantissa]);
+
+    // ---------------------------------------------------------------------------
+    // Fingers wanted and the nearest setting
+    // ---------------------------------------------------------------------------
+    assign n_used = (n < N_MIN) ? N_MIN : (n > N_MAX) ? N_MAX : n;
+
+    always_comb begin
+        wanted = $signed({2'b00, GAIN_OFFSET[n_used]}) - $signed({2'b00, log_gain})
+               - 12'(BAND_STEP) * ($signed({9'd0, band}) - 12'(BAND_MEASURE));
+        isel = 3'd0;
+        for (int setting = 1; setting < 8; setting++)
+            if (wanted >= $signed({4'd0, SETTING_THRESHOLD[setting]}))
+                isel = 3'(setting);
+    end
 
 endmodule

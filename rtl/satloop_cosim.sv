@@ -7,8 +7,8 @@
 // One input and one output vector keep the bit order fixed, because the
 // vlnggen build for Verilator reorders separate ports.
 module satloop_cosim (
-    input  logic [33:0] in_vector,
-    output logic [29:0] out_vector
+    input  logic [34:0] in_vector,
+    output logic [33:0] out_vector
 );
 
     // reg_rdata has no bit in the vector and is left open
@@ -18,6 +18,7 @@ module satloop_cosim (
         .rst_n         (in_vector[1]),
         .early         (in_vector[2]),
         .fb            (in_vector[3]),
+        .pre_count     (in_vector[34]),
         .reg_we        (in_vector[4]),
         .reg_addr      (in_vector[7:5]),
         .reg_wdata     (in_vector[15:8]),
@@ -34,7 +35,11 @@ module satloop_cosim (
         .s             (out_vector[24]),
         .gate_en       (out_vector[25]),
         .locked        (out_vector[26]),
-        .stage         (out_vector[29:27])
+        .stage         (out_vector[29:27]),
+        .pfd_hold      (out_vector[30]),
+        .force_up      (out_vector[31]),
+        .force_down    (out_vector[32]),
+        .vint_fast     (out_vector[33])
     );
     /* verilator lint_on PINCONNECTEMPTY */
 

@@ -9,6 +9,7 @@ module satloop_logic #(
     input  logic       rst_n,
     input  logic       early,
     input  logic       fb,
+    input  logic       pre_count,
     input  logic       reg_we,
     input  logic [2:0] reg_addr,
     input  logic [7:0] reg_wdata,
@@ -25,7 +26,11 @@ module satloop_logic #(
     output logic       s,
     output logic       gate_en,
     output logic       locked,
-    output logic [2:0] stage
+    output logic [2:0] stage,
+    output logic       pfd_hold,
+    output logic       force_up,
+    output logic       force_down,
+    output logic       vint_fast
 );
 
     logic [1:0]  reset_sync;
@@ -49,7 +54,7 @@ module satloop_logic #(
     logic        cal_fail_event;
 
     logic [2:0]  rise_count;
-    logic [2:0]  fall_count;
+    logic [5:0]  pre_edges;
     logic        decision_valid;
     logic        decision_early;
     logic        integral_load;
@@ -67,6 +72,8 @@ module satloop_logic #(
     logic [5:0]  coarse_held;
     logic [2:0]  band_held;
     logic        modulator_live;
+    logic        freeze;
+    logic        integral_hold;
 
     // ---------------------------------------------------------------------------
     // Reset and preset synchronisers
@@ -120,14 +127,20 @@ module satloop_logic #(
     );
 
     // ---------------------------------------------------------------------------
-    // Feedback count and decision
+    // Counts and decision
     // ---------------------------------------------------------------------------
     fb_counter feedback_counter (
         .clk        (ref_clk),
         .reset_n    (reset_n),
         .fb         (fb),
-        .rise_count (rise_count),
-        .fall_count (fall_count)
+        .rise_count (rise_count)
+    );
+
+    pre_counter prescaler_counter (
+        .clk        (ref_clk),
+        .reset_n    (reset_n),
+        .pre_count  (pre_count),
+        .edge_count (pre_edges)
     );
 
     decision decision_capture (
@@ -152,7 +165,7 @@ module satloop_logic #(
         .stage_last     (stage_last),
         .stage_floor    (stage_floor),
         .enable         (loop_closed),
-        .hold           (ctrl_hold),
+        .hold           (integral_hold),
         .raise          (raise),
         .carry_up       (carry_up),
         .carry_down     (carry_down),
@@ -196,7 +209,7 @@ module satloop_logic #(
         .preset_coarse      (preset_coarse),
         .preset_fine        (preset_fine),
         .rise_count         (rise_count),
-        .fall_count         (fall_count),
+        .pre_edges          (pre_edges),
         .decision_valid     (decision_valid),
         .decision_early     (decision_early),
         .code_integer       (code_integer),
@@ -219,8 +232,15 @@ module satloop_logic #(
         .locked             (locked),
         .busy               (busy),
         .lost_event         (lost_event),
-        .cal_fail_event     (cal_fail_event)
+        .cal_fail_event     (cal_fail_event),
+        .pfd_hold           (pfd_hold),
+        .force_up           (force_up),
+        .force_down         (force_down),
+        .vint_fast          (vint_fast),
+        .freeze             (freeze)
     );
+
+    assign integral_hold = ctrl_hold || freeze;
 
     // ---------------------------------------------------------------------------
     // Preset codes

@@ -1,17 +1,23 @@
 // ==============================================================================
-// sequencer.sv    Start-up, band search, gate and lock control
+// sequencer.sv    Start-up, open-loop search, gate and lock control
 // ==============================================================================
 
 module sequencer #(
-    parameter int GATE_STAGE    = 3,
-    parameter int SETTLE_CYCLES = 60,
-    parameter int TIMEOUT       = 4096,
-    parameter int RUN_LIMIT     = 128,
-    parameter int LOSS_RUN      = 4096,
-    parameter int FINE_PER_EDGE = 12,
-    parameter int REACH_EDGES   = 8,
-    parameter int HELD_OFFSET   = 24,
-    parameter int BIAS_WAIT     = 256
+    parameter int GATE_STAGE     = 3,
+    parameter int TIMEOUT        = 4096,
+    parameter int RUN_LIMIT      = 128,
+    parameter int LOSS_RUN       = 4096,
+    parameter int BIAS_WAIT      = 256,
+    parameter int FIRST_CYCLES   = 8,
+    parameter int VERIFY_CYCLES  = 16,
+    parameter int COARSE_CYCLES  = 8,
+    parameter int FAST_WAIT      = 2,
+    parameter int COARSE_WAIT    = 8,
+    parameter int FORCE_WAIT     = 2,
+    parameter int RELEASE_CYCLES = 28,
+    parameter int RELEASE_STAGE  = 2,
+    parameter int PULL_LIMIT     = 32,
+    parameter int FINE_GAIN      = 1818
 ) (
     input  logic       clk,
     input  logic       reset_n,
@@ -31,7 +37,7 @@ module sequencer #(
     input  logic [7:0] preset_fine,
 
     input  logic [2:0] rise_count,
-    input  logic [2:0] fall_count,
+    input  logic [5:0] pre_edges,
     input  logic       decision_valid,
     input  logic       decision_early,
     input  logic [7:0] code_integer,
@@ -55,8 +61,18 @@ module sequencer #(
     output logic       locked,
     output logic       busy,
     output logic       lost_event,
-    output logic       cal_fail_event
+    output logic       cal_fail_event,
+    output logic       pfd_hold,
+    output logic       force_up,
+    output logic       force_down,
+    output logic       vint_fast,
+    output logic       freeze
 );
+
+    // only the measuring setting and window are used here
+    /* verilator lint_off UNUSEDPARAM */
+    `include "pump_choice.svh"
+    /* verilator lint_on UNUSEDPARAM */
 
     // ---------------------------------------------------------------------------
     // States and constants
@@ -74,10 +90,12 @@ module sequencer #(
         FAIL
     } state_t;
 
-    typedef enum logic [1:0] {
+    typedef enum logic [2:0] {
         MODE_COARSE,
-        MODE_BAND,
-        MODE_FINAL,
+        MODE_GAIN_UP,
+        MODE_GAIN_DOWN,
+        MODE_FIRST,
+        MODE_VERIFY,
         MODE_OVERRIDE
     } mode_t;
 
@@ -89,39 +107,52 @@ module sequencer #(
     localparam logic [7:0] FINE_MIDDLE   = 8'd128;
     localparam logic [7:0] CARRY_LOW     = 8'd32;
     localparam logic [7:0] CARRY_HIGH    = 8'd223;
-    localparam int         SHORT_WINDOW  = 16;
     localparam int         WINDOW        = 32;
-    localparam int         GAP_CYCLES    = 10;
-    localparam int         SHORT_GAP     = 3;
-    localparam int         PROBE_CYCLES  = 6;
     localparam int         CARRY_HOLDOFF = 63;
     localparam int         BALANCE       = 16;
+    localparam int         LATENCY       = 3;
+    localparam int         REACH_LOW     = 16;
+    localparam int         REACH_HIGH    = 240;
+    localparam logic [8:0] GAIN_RESET    = 9'd96;
 
-    localparam logic signed [8:0]  REACH    = 9'(REACH_EDGES);
-    localparam logic signed [12:0] PER_EDGE = 13'(FINE_PER_EDGE);
+    // 256 times the ladder's ratio to the power j - 1/2 (1.159 between
+    // bands at tt)
+    function automatic logic [9:0] band_edge(input int j);
+        case (j)
+            1:       return 10'd276;
+            2:       return 10'd319;
+            3:       return 10'd370;
+            4:       return 10'd429;
+            5:       return 10'd497;
+            6:       return 10'd576;
+            default: return 10'd668;
+        endcase
+    endfunction
 
     state_t            state;
     mode_t             mode;
-    logic [1:0]        bit_index;
     logic [2:0]        coarse_bit;
     logic [12:0]       timer;
     logic              jumped;
     logic [5:0]        window_length;
     logic [5:0]        window_count;
-    logic [7:0]        edge_sum;
-    logic [5:0]        early_votes;
-    logic [2:0]        trial_band;
-    logic [7:0]        counted;
+    logic [10:0]       edge_sum;
+    logic [10:0]       count_up;
+    logic [8:0]        gain;
     logic [2:0]        band_set;
-    logic              probe;
-    logic              probe_needed;
-    logic [2:0]        best_band;
-    logic signed [8:0] best_error;
-    logic              have_best;
+    logic              moved;
+    logic              moved_slower;
     logic              retried;
     logic [7:0]        fine_start;
     logic [7:0]        lock_code;
     logic              anchored;
+    logic              searching;
+    logic              fast;
+    logic [4:0]        release_count;
+    logic              pulling;
+    logic              pull_early;
+    logic              pull_seen;
+    logic [5:0]        pull_count;
 
     logic [5:0]        monitor_count;
     logic [6:0]        rise_sum;
@@ -161,66 +192,80 @@ module sequencer #(
     end
 
     // ---------------------------------------------------------------------------
+    // Divider setting
+    // ---------------------------------------------------------------------------
+    logic       coarse_searching;
+    logic [4:0] n_search;
+    logic [4:0] n_used;
+    logic [3:0] p_used;
+
+    assign n_search = coarse_searching ? N_CENTRE : n;
+    assign n_used   = (n_search < N_MIN) ? N_MIN : (n_search > N_MAX) ? N_MAX : n_search;
+    assign p_used   = n_used[4:1];
+
+    // ---------------------------------------------------------------------------
     // Count evaluation
     // ---------------------------------------------------------------------------
-    logic signed [8:0] count_error;
-    logic signed [8:0] count_error_scaled;
-    logic signed [8:0] measure;
-    logic [8:0]        error_size;
-    logic              best_fast;
-    logic              final_fast;
-    logic [8:0]        best_size;
-    logic              early_majority;
-    logic              count_held;
-    logic              count_fast;
-    logic [2:0]        result_band;
-    logic              closer;
-    logic [2:0]        final_band;
-    logic signed [8:0] final_error;
-    logic              out_of_reach;
-    logic              next_done;
-    logic signed [12:0] fine_estimate;
+    // Every count is made with the PFD held in reset, so it reads the ring's
+    // own frequency. Its target is P edges a reference cycle.
+    logic [10:0]        target;
+    logic               count_fast;
+    logic [19:0]        count_scaled;
+    logic [19:0]        target_scaled;
+    logic signed [3:0]  band_shift;
+    logic signed [4:0]  band_wanted;
+    logic [2:0]         band_chosen;
+    logic signed [11:0] count_error;
+    logic [11:0]        count_total;
+    logic signed [23:0] fine_numerator;
+    logic signed [12:0] fine_offset;
+    logic signed [12:0] fine_wanted;
+    logic               want_slower;
+    logic               want_faster;
+    logic               at_end;
+    logic               out_of_reach;
     logic [7:0]         fine_preset;
+    logic signed [11:0] gain_difference;
 
-    // The proportional path holds a band near the target in phase, so the
-    // count alone cannot tell a held band's sign, and the decisions read the
-    // wrong sign once the held phase passes half a period. Every count
-    // therefore starts from band 0, which runs fast and leaves the phase
-    // between 0 and 1 period. The count over the pull-in is then -1 for a held
-    // phase near zero, where the decisions of the window's second half are
-    // right, at least 0 for a fast band and at most -2 for a slow one. The
-    // error below is offset by one to centre it.
-    assign early_majority     = (early_votes > {2'b00, window_length[5:2]});
-    assign count_error        = $signed({1'b0, edge_sum}) - $signed({2'b00, window_length, 1'b0}) + 9'sd1;
-    assign count_error_scaled = (window_length == 6'(SHORT_WINDOW)) ? count_error <<< 1 : count_error;
-    assign measure            = count_held ? 9'sd0 : count_error_scaled;
-    assign error_size         = measure[8] ? 9'(-measure) : 9'(measure);
-    assign best_size          = best_error[8] ? 9'(-best_error) : 9'(best_error);
-    assign count_held         = (count_error == 9'sd0);
-    assign count_fast         = count_held ? early_majority : !count_error[8];
+    assign target     = 11'(window_length) * 11'(p_used);
+    assign count_fast = (edge_sum > target);
 
-    // Band bit under test, kept when the trial band is fast
-    assign result_band = count_fast ? trial_band : (trial_band & ~(3'b001 << bit_index));
+    // Band from the first count: the ladder's bands lie nearly equal ratios
+    // apart, and a fast count wants a slower band, which is a higher index.
+    assign count_scaled  = {9'd0, edge_sum} << 8;
+    assign target_scaled = {9'd0, target} << 8;
 
-    // The final count is skipped when the search has counted its result.
-    assign next_done   = (mode == MODE_FINAL)
-                      || (mode == MODE_BAND && bit_index == 2'd0 && (count_fast || counted[result_band]));
+    always_comb begin
+        band_shift = 4'sd0;
+        for (int step_index = 1; step_index < 8; step_index++) begin
+            if (20'(edge_sum) * 20'(band_edge(step_index)) < target_scaled)
+                band_shift = band_shift - 4'sd1;
+            if (count_scaled > 20'(target) * 20'(band_edge(step_index)))
+                band_shift = band_shift + 4'sd1;
+        end
+    end
 
-    // Closest band so far, this count included
-    assign closer      = !have_best || (error_size < best_size);
-    assign final_band  = closer ? trial_band : best_band;
-    assign final_error = closer ? measure : best_error;
-    assign final_fast  = closer ? count_fast : best_fast;
+    assign band_wanted = $signed({2'b00, band_set}) + 5'(band_shift);
+    assign band_chosen = (band_wanted < 5'sd0) ? 3'd0 : (band_wanted > 5'sd7) ? 3'd7 : band_wanted[2:0];
 
-    assign out_of_reach = ((final_band == 3'd0) && (final_error < -REACH))
-                       || ((final_band == 3'd7) && (final_error >  REACH));
+    // Fine preset from the verify count, 2 (c - t) / (c + t) standing for
+    // ln(c / t), and FINE_GAIN for 2 over the fine code's slope (0.0011 of
+    // ln f an LSB, a fast count wanting a higher code).
+    assign count_error    = $signed({1'b0, edge_sum}) - $signed({1'b0, target});
+    assign count_total    = 12'(edge_sum) + 12'(target);
+    assign fine_numerator = 24'(count_error) * 24'(FINE_GAIN);
+    assign fine_offset    = (count_total == 12'd0) ? 13'sd0
+                          : 13'(fine_numerator / $signed({12'd0, count_total}));
+    assign fine_wanted    = 13'sd128 + fine_offset;
+    assign want_slower    = (fine_wanted > 13'(REACH_HIGH));
+    assign want_faster    = (fine_wanted < 13'(REACH_LOW));
+    assign at_end         = want_slower ? (band_set == 3'd7) : (band_set == 3'd0);
 
-    // A fast count wants a slower ring, which is a higher fine code. A held
-    // band is known only by its sign, and starts a few percent to that side.
-    assign fine_estimate = (final_error != 9'sd0) ? 13'sd128 + 13'(final_error) * PER_EDGE
-                         : final_fast ? 13'sd128 + 13'(HELD_OFFSET) : 13'sd128 - 13'(HELD_OFFSET);
-    assign fine_preset   = (fine_estimate < 13'sd1)   ? 8'd1
-                         : (fine_estimate > 13'sd253) ? 8'd253 : fine_estimate[7:0];
+    assign out_of_reach   = (want_slower || want_faster) && at_end;
+    assign fine_preset    = (fine_wanted < 13'sd1)   ? 8'd1
+                          : (fine_wanted > 13'sd253) ? 8'd253 : fine_wanted[7:0];
+
+    assign gain_difference = $signed({1'b0, count_up}) - $signed({1'b0, edge_sum});
 
     // ---------------------------------------------------------------------------
     // Coarse drift correction
@@ -250,6 +295,7 @@ module sequencer #(
     logic run_full;
     logic timed_out;
     logic lost;
+    logic vint_settled;
 
     assign monitor_end = (monitor_count == 6'(WINDOW - 1));
     assign count_exact = (rise_sum + 7'(rise_count) == 7'(WINDOW));
@@ -261,7 +307,13 @@ module sequencer #(
     assign early_pair  = 7'(early_sum) + 7'(early_previous);
     assign balanced    = (early_pair >= 7'(WINDOW - BALANCE)) && (early_pair <= 7'(WINDOW + BALANCE))
                       && (monitor_reversal || reversal_earlier);
-    assign gate_ready  = ((stage >= 3'(GATE_STAGE)) || tracking) && (reversals_seen == 2'd2);
+
+    // The fast vint pole is released before the gate stage, and the
+    // confirming count waits RELEASE_CYCLES (two tracking time constants)
+    // after it, so the gate never opens while vint still moves.
+    assign vint_settled = !fast && (release_count == 5'(RELEASE_CYCLES));
+    assign gate_ready   = ((stage >= 3'(GATE_STAGE)) || tracking) && (reversals_seen == 2'd2)
+                       && vint_settled;
 
     // The confirming count starts when the gate stage is reached, not at the
     // next monitor window, which saves up to a window of relock time.
@@ -275,9 +327,7 @@ module sequencer #(
     // stops at the gate stage, and a run that persists there for LOSS_RUN
     // decisions (64 LSB, about 8 %) is a loss of lock. Before the gate opens
     // it may go back to stage 0, which shortens a long walk from a held band
-    // or a slow first stage. The limit is long because the proportional path
-    // still holds the phase through such a walk, and a slip shows sooner as a
-    // count error.
+    // or a slow first stage.
     logic run_long;
 
     assign run_full    = decision_valid && (decision_early == run_early)
@@ -305,18 +355,20 @@ module sequencer #(
     assign fine_jump = slip && !band_step && !(jumped && fine_start == (slip_fast ? 8'd253 : 8'd1));
     assign jump_code = slip_fast ? (jumped ? 8'd253 : 8'd192) : (jumped ? 8'd1 : 8'd64);
 
-    logic       start_cold;
-    logic       coarse_searching;
-    logic       start_relock;
-    logic       failure;
+    logic start_cold;
+    logic start_relock;
+    logic failure;
+    logic verify_done;
 
-    // An N write during the cold coarse search lets it finish, and the band
-    // search that follows uses the new N.
+    // An N write during the cold coarse search or the gain measurement lets
+    // it finish, and the band search that follows uses the new N.
     assign coarse_searching = (state == COLD)
-                           || ((state == SETTLE || state == COUNT || state == DECIDE) && mode == MODE_COARSE);
+                           || ((state == SETTLE || state == COUNT || state == DECIDE)
+                               && (mode == MODE_COARSE || mode == MODE_GAIN_UP || mode == MODE_GAIN_DOWN));
     assign start_cold       = recalibrate || (state == IDLE && enable);
     assign start_relock     = n_written && !coarse_searching;
-    assign failure          = timed_out || (state == DECIDE && mode != MODE_COARSE && next_done && out_of_reach)
+    assign verify_done      = (state == DECIDE) && (mode == MODE_VERIFY);
+    assign failure          = timed_out || (verify_done && out_of_reach)
                            || (slip && !band_step && !fine_jump);
 
     // ---------------------------------------------------------------------------
@@ -326,25 +378,21 @@ module sequencer #(
         if (!reset_n) begin
             state              <= IDLE;
             mode               <= MODE_COARSE;
-            bit_index          <= 2'd0;
             coarse_bit         <= 3'd0;
             timer              <= 13'd0;
-            window_length      <= 6'(WINDOW);
+            window_length      <= 6'(FIRST_CYCLES);
             window_count       <= 6'd0;
-            edge_sum           <= 8'd0;
-            early_votes        <= 6'd0;
-            trial_band         <= BAND_MIDDLE;
-            counted            <= 8'd0;
-            best_band          <= BAND_MIDDLE;
-            best_error         <= 9'sd0;
-            best_fast          <= 1'b0;
-            have_best          <= 1'b0;
+            edge_sum           <= 11'd0;
+            count_up           <= 11'd0;
+            gain               <= GAIN_RESET;
+            moved              <= 1'b0;
+            moved_slower       <= 1'b0;
             retried            <= 1'b0;
             fine_start         <= FINE_MIDDLE;
             lock_code          <= FINE_MIDDLE;
             anchored           <= 1'b0;
+            searching          <= 1'b0;
             jumped             <= 1'b0;
-            probe_needed       <= 1'b1;
             band_set           <= BAND_MIDDLE;
             coarse             <= COARSE_MIDDLE;
             gate_open          <= 1'b0;
@@ -368,6 +416,7 @@ module sequencer #(
 
             if (!enable) begin
                 state     <= IDLE;
+                searching <= 1'b0;
                 gate_open <= 1'b0;
                 locked    <= 1'b0;
                 retried   <= 1'b0;
@@ -382,15 +431,14 @@ module sequencer #(
 
                 if (failure && retried) begin
                     state          <= FAIL;
+                    searching      <= 1'b0;
                     cal_fail_event <= 1'b1;
-                    if (state == DECIDE) begin
-                        band_set   <= final_band;
-                        fine_start <= final_error[8] ? 8'd1 : 8'd253;
-                    end else if (slip) begin
+                    if (verify_done)
+                        fine_start <= want_slower ? 8'd253 : 8'd1;
+                    else if (slip)
                         fine_start <= slip_fast ? 8'd253 : 8'd1;
-                    end else begin
+                    else
                         fine_start <= code_integer;
-                    end
                 end else begin
                     if (failure)
                         retried <= 1'b1;
@@ -398,19 +446,23 @@ module sequencer #(
                         band_set   <= preset_band;
                         coarse     <= preset_coarse;
                         fine_start <= preset_fine;
+                        searching  <= 1'b0;
                         timer      <= 13'd0;
                         state      <= CLOSE;
                     end else if (band_override) begin
                         band_set   <= band_value;
                         coarse     <= coarse_value;
                         fine_start <= FINE_MIDDLE;
+                        searching  <= 1'b1;
                         mode       <= MODE_OVERRIDE;
-                        timer      <= 13'(SETTLE_CYCLES);
+                        timer      <= 13'(COARSE_WAIT);
                         state      <= SETTLE;
                     end else if (start_cold || failure) begin
-                        state <= COLD;
+                        searching <= 1'b1;
+                        state     <= COLD;
                     end else begin
-                        state <= RELOCK;
+                        searching <= 1'b1;
+                        state     <= RELOCK;
                     end
                 end
             end else begin
@@ -423,34 +475,29 @@ module sequencer #(
                         coarse_bit <= 3'd5;
                         mode       <= MODE_COARSE;
                         if (bias_ready) begin
-                            timer <= 13'(SETTLE_CYCLES);
-                            state <= SETTLE;
+                            window_length <= 6'(COARSE_CYCLES);
+                            timer         <= 13'(COARSE_WAIT + LATENCY);
+                            state         <= SETTLE;
                         end
                     end
 
-                    // Drift correction, fine to mid scale, band search
+                    // Drift correction and fine to mid scale, then the first
+                    // count in the band held so far
                     RELOCK: begin
-                        anchored     <= 1'b0;
-                        probe_needed <= 1'b1;
-                        coarse <= (coarse_corrected < 8'sd0)  ? 6'd0
-                                : (coarse_corrected > 8'sd63) ? 6'd63 : coarse_corrected[5:0];
-                        band_set   <= 3'b100;
-                        trial_band <= 3'b100;
-                        counted    <= 8'd0;
-                        bit_index  <= 2'd2;
-                        have_best  <= 1'b0;
-                        mode       <= MODE_BAND;
-                        timer      <= 13'(SETTLE_CYCLES - SHORT_WINDOW);
-                        state      <= SETTLE;
+                        anchored      <= 1'b0;
+                        moved         <= 1'b0;
+                        coarse        <= (coarse_corrected < 8'sd0)  ? 6'd0
+                                       : (coarse_corrected > 8'sd63) ? 6'd63 : coarse_corrected[5:0];
+                        mode          <= MODE_FIRST;
+                        window_length <= 6'(FIRST_CYCLES);
+                        timer         <= 13'(FAST_WAIT + LATENCY);
+                        state         <= SETTLE;
                     end
 
                     SETTLE: begin
                         if (timer <= 13'd1) begin
-                            window_length <= (mode == MODE_BAND && bit_index != 2'd0)
-                                           ? 6'(SHORT_WINDOW) : 6'(WINDOW);
-                            window_count  <= 6'd0;
-                            edge_sum      <= 8'd0;
-                            early_votes   <= 6'd0;
+                            window_count <= 6'd0;
+                            edge_sum     <= 11'd0;
                             if (mode == MODE_OVERRIDE)
                                 state <= CLOSE;
                             else
@@ -461,53 +508,61 @@ module sequencer #(
                     end
 
                     COUNT: begin
-                        edge_sum     <= (edge_sum > 8'd240) ? edge_sum
-                                      : edge_sum + 8'(rise_count) + 8'(fall_count);
+                        edge_sum     <= edge_sum + 11'(pre_edges);
                         window_count <= window_count + 6'd1;
-                        if (window_count >= {1'b0, window_length[5:1]})
-                            early_votes <= early_votes + 6'(decision_valid && decision_early);
                         if (window_count == window_length - 6'd1)
                             state <= DECIDE;
                     end
 
-                    // After a fast trial the phase already lies between 0 and
-                    // 1 period, so the next count needs no band-0 start.
                     DECIDE: begin
-                        timer        <= (mode != MODE_COARSE && count_fast) ? 13'(SHORT_GAP) : 13'(GAP_CYCLES);
-                        probe_needed <= (mode == MODE_COARSE) || !count_fast;
-                        state        <= SETTLE;
+                        state <= SETTLE;
                         case (mode)
                             MODE_COARSE: begin
                                 if (!count_fast)
                                     coarse[coarse_bit] <= 1'b0;
                                 if (coarse_bit == 3'd0) begin
-                                    state <= RELOCK;
+                                    mode          <= MODE_GAIN_UP;
+                                    window_length <= 6'(GAIN_CYCLES);
+                                    timer         <= 13'(FAST_WAIT + LATENCY);
                                 end else begin
                                     coarse[coarse_bit - 3'd1] <= 1'b1;
                                     coarse_bit <= coarse_bit - 3'd1;
-                                    timer      <= 13'(SETTLE_CYCLES);
+                                    timer      <= 13'(COARSE_WAIT + LATENCY);
                                 end
                             end
 
+                            MODE_GAIN_UP: begin
+                                count_up <= edge_sum;
+                                mode     <= MODE_GAIN_DOWN;
+                                timer    <= 13'(FORCE_WAIT + LATENCY);
+                            end
+
+                            MODE_GAIN_DOWN: begin
+                                gain  <= (gain_difference < 12'sd0)   ? 9'd0
+                                       : (gain_difference > 12'sd511) ? 9'd511 : gain_difference[8:0];
+                                state <= RELOCK;
+                            end
+
+                            // the band lies within reach of the first count
+                            MODE_FIRST: begin
+                                band_set      <= band_chosen;
+                                mode          <= MODE_VERIFY;
+                                window_length <= 6'(VERIFY_CYCLES);
+                                timer         <= 13'(LATENCY);
+                            end
+
+                            // A target beyond the fine code's reach moves the
+                            // band once that way, never back.
                             default: begin
-                                best_band  <= final_band;
-                                best_error <= final_error;
-                                best_fast  <= final_fast;
-                                have_best  <= 1'b1;
-                                counted[trial_band] <= 1'b1;
-                                if (next_done) begin
-                                    band_set   <= final_band;
+                                if ((want_slower || want_faster) && !(moved && moved_slower != want_slower)) begin
+                                    band_set     <= want_slower ? band_set + 3'd1 : band_set - 3'd1;
+                                    moved        <= 1'b1;
+                                    moved_slower <= want_slower;
+                                    timer        <= 13'(LATENCY);
+                                end else begin
                                     fine_start <= fine_preset;
                                     timer      <= 13'd0;
                                     state      <= CLOSE;
-                                end else if (mode == MODE_BAND && bit_index == 2'd0) begin
-                                    band_set   <= result_band;
-                                    trial_band <= result_band;
-                                    mode       <= MODE_FINAL;
-                                end else begin
-                                    band_set   <= result_band | (3'b001 << (bit_index - 2'd1));
-                                    trial_band <= result_band | (3'b001 << (bit_index - 2'd1));
-                                    bit_index  <= bit_index - 2'd1;
                                 end
                             end
                         endcase
@@ -537,9 +592,12 @@ module sequencer #(
                             jumped     <= 1'b1;
                             state      <= CLOSE;
                         end
+                        if (stage >= 3'(RELEASE_STAGE))
+                            searching <= 1'b0;
                     end
 
                     TRACK: begin
+                        searching <= 1'b0;
                         if (monitor_end && track_held && tracking && count_exact && balanced) begin
                             locked <= 1'b1;
                             if (!locked) begin
@@ -650,43 +708,86 @@ module sequencer #(
     end
 
     // ---------------------------------------------------------------------------
+    // Phase pull-in
+    // ---------------------------------------------------------------------------
+    // The PFD leaves reset with fb anywhere in the reference period, and the
+    // proportional path pulls that phase in within about ten cycles. Its
+    // decisions all have one sign meanwhile and say nothing of the frequency,
+    // so the integral path holds its code until they first change sign, or
+    // for PULL_LIMIT cycles at most.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            pulling    <= 1'b0;
+            pull_early <= 1'b0;
+            pull_seen  <= 1'b0;
+            pull_count <= 6'd0;
+        end else if (state == CLOSE) begin
+            pulling    <= 1'b1;
+            pull_seen  <= 1'b0;
+            pull_count <= 6'd0;
+        end else if (!loop_closed) begin
+            pulling <= 1'b0;
+        end else if (pulling) begin
+            pull_count <= pull_count + 6'd1;
+            if (decision_valid) begin
+                pull_seen  <= 1'b1;
+                pull_early <= decision_early;
+            end
+            if ((decision_valid && pull_seen && decision_early != pull_early)
+                    || pull_count == 6'(PULL_LIMIT - 1))
+                pulling <= 1'b0;
+        end
+    end
+
+    assign freeze = pulling;
+
+    // ---------------------------------------------------------------------------
     // Outputs
     // ---------------------------------------------------------------------------
-    logic [4:0] n_search;
-    logic [4:0] n_used;
-
-    assign n_search = coarse_searching ? N_CENTRE : n;
-    assign n_used   = (n_search < N_MIN) ? N_MIN : (n_search > N_MAX) ? N_MAX : n_search;
-
-    // Band 0 for the last cycles before each count. It is left two cycles
-    // before the window opens, which is the counter's latency.
-    assign probe = (state == SETTLE) && (mode != MODE_OVERRIDE) && probe_needed
-                && (timer > 13'd2) && (timer <= 13'(PROBE_CYCLES + 2));
-    assign band  = probe ? 3'd0 : band_set;
-
+    assign band = band_set;
     assign busy = (state != IDLE) && (state != TRACK) && (state != FAIL);
 
-    // pump setting
-    logic [2:0] isel_table;
+    // pump setting from the stored gain
+    logic [2:0] isel_chosen;
+    logic       measuring;
 
-    pump_setting pump_table (
+    pump_setting pump_choice (
+        .gain (gain),
         .n    (n_used),
         .band (band_set),
-        .isel (isel_table)
+        .isel (isel_chosen)
     );
+
+    assign measuring = (state == SETTLE || state == COUNT || state == DECIDE)
+                    && (mode == MODE_GAIN_UP || mode == MODE_GAIN_DOWN);
 
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            isel    <= 3'd4;
-            p       <= 4'd10;
-            s       <= 1'b0;
-            gate_en <= 1'b0;
+            isel          <= 3'd4;
+            p             <= 4'd10;
+            s             <= 1'b0;
+            gate_en       <= 1'b0;
+            pfd_hold      <= 1'b1;
+            force_up      <= 1'b0;
+            force_down    <= 1'b0;
+            fast          <= 1'b0;
+            release_count <= 5'd0;
         end else begin
-            isel    <= isel_table;
-            p       <= n_used[4:1];
-            s       <= n_used[0];
-            gate_en <= ungated || (gate_open && !lost && !start_cold && !start_relock && enable);
+            isel       <= measuring ? 3'(GAIN_SETTING) : isel_chosen;
+            p          <= p_used;
+            s          <= n_used[0];
+            gate_en    <= ungated || (gate_open && !lost && !start_cold && !start_relock && enable);
+            pfd_hold   <= !(loop_closed || state == CLOSE) || start_cold || start_relock || failure || lost;
+            force_up   <= measuring && mode == MODE_GAIN_UP;
+            force_down <= measuring && mode == MODE_GAIN_DOWN;
+            fast       <= searching && enable;
+            if (fast || !loop_closed)
+                release_count <= 5'd0;
+            else if (release_count != 5'(RELEASE_CYCLES))
+                release_count <= release_count + 5'd1;
         end
     end
+
+    assign vint_fast = fast;
 
 endmodule

@@ -9,7 +9,8 @@ import pathlib
 import numpy as np
 import pytest
 
-from model.plant import Codes, Plant, TemperatureMap, check_params
+from model import pump_choice
+from model.plant import Codes, Plant, TemperatureMap, WindowShape, check_params
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 
@@ -72,7 +73,7 @@ def test_static_phase_error_of_proportional_path():
     late = rises[-1] - round(rises[-1] / Tref) * Tref
     offset = 500e6 - free_frequency(p, codes)
     kp = p["kp_points"][1][1]
-    icp = p["Icp_unit"] * 10
+    icp = p["Icp_unit"] * pump_choice.pump_units(4)
     expected = offset * Tref / (kp * icp * (p["Rp"] + p["Rvbp"]))
     assert late > 0
     assert late == pytest.approx(expected, rel=0.1)
@@ -265,17 +266,14 @@ def test_missing_parameter_fails():
 # Pump setting
 # ------------------------------------------------------------------------------
 
-def test_pump_current_follows_the_logic_or_the_table(tmp_path, monkeypatch):
-    from model import loop
-
-    rows = ["24'o%d%d%d%d%d%d%d%d" % tuple((row + band) % 5 for band in range(7, -1, -1)) for row in range(8, -1, -1)]
-    path = tmp_path / "pump_setting.sv"
-    path.write_text("parameter logic [215:0] TABLE = {%s};\n" % ", ".join(rows))
-    monkeypatch.setattr(loop, "PUMP_TABLE", path)
-
+def test_pump_current_follows_the_logic():
     plant = Plant(params())
-    driven = Codes(band=3, coarse=20, fine=90, isel=1, p=8, s=1, gate_en=0)
-    assert plant.pump_current(driven) == pytest.approx(6e-6 * 7)
-    for band, n in ((3, 17), (6, 12), (2, 20)):
-        table = Codes(band=band, coarse=20, fine=90, isel=None, p=n // 2, s=n % 2, gate_en=0)
-        assert plant.pump_current(table) == pytest.approx(6e-6 * (6 + (n - 12 + band) % 5))
+    unit = params()["Icp_unit"]
+    for isel, fingers in ((1, 16), (4, 27), (7, 39)):
+        driven = Codes(band=3, coarse=20, fine=90, isel=isel, p=8, s=1, gate_en=0)
+        assert plant.pump_current(driven) == pytest.approx(unit * fingers / 3)
+
+
+def test_pump_current_needs_a_setting():
+    with pytest.raises(ValueError):
+        Plant(params()).pump_current(Codes(band=3, coarse=20, fine=90, isel=None, p=8, s=1, gate_en=0))

@@ -100,7 +100,7 @@ def test_cosim_wrapper_lints_clean():
 
     # The wrapper goes first, as in the d_cosim builds, so its timescale leads.
     files = [str(WRAPPER)] + [str(path) for path in RTL if path != WRAPPER]
-    run = subprocess.run(["verilator", "--lint-only", "-Wall", "--top-module", "satloop_cosim"] + files,
+    run = subprocess.run(["verilator", "--lint-only", "-Wall", "-Irtl", "--top-module", "satloop_cosim"] + files,
                          capture_output=True, text=True, cwd=ROOT, timeout=600)
     assert run.returncode == 0, run.stdout + run.stderr
     assert "%Warning" not in run.stderr and "%Error" not in run.stderr, run.stderr

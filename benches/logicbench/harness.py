@@ -82,11 +82,13 @@ class Loop:
         self.writes = []
         self.write_active = False
         self.status = 0
-        keys = ("time", "band", "coarse", "fine", "stage", "gate", "locked", "status", "n")
+        keys = ("time", "band", "coarse", "fine", "stage", "gate", "locked", "status", "n",
+                "pfd_hold", "vint_fast", "isel")
         self.records = {key: [] for key in keys}
         self.unknown = 0
         self.bias_rule = None
         self.fb_skew = 0.0
+        self.pre_skew = 0.0
 
     # --------------------------------------------------------------------------
     # Start and reset
@@ -98,6 +100,7 @@ class Loop:
         dut.rst_n.value = 0
         dut.early.value = 0
         dut.fb.value = 0
+        dut.pre_count.value = 0
         dut.reg_we.value = 0
         dut.reg_addr.value = STATUS
         dut.reg_wdata.value = 0
@@ -154,14 +157,16 @@ class Loop:
     def codes(self):
         dut = self.dut
         values = [read_int(getattr(dut, name)) for name in
-                  ("band", "coarse", "fine", "isel", "p", "s", "gate_en", "locked", "stage")]
+                  ("band", "coarse", "fine", "isel", "p", "s", "gate_en", "locked", "stage",
+                   "pfd_hold", "force_up", "force_down", "vint_fast")]
         if any(value is None for value in values):
             self.unknown += 1
             values = [0 if value is None else value for value in values]
-        band, coarse, fine, isel, p, s, gate, locked, stage = values
+        band, coarse, fine, isel, p, s, gate, locked, stage, hold, up, down, fast = values
         # the divider never sees a P outside 6..10
         p = min(max(p, 6), 10)
-        return Codes(band, coarse, fine, isel, p, s, gate), locked, stage
+        force = (up - down) if hold else 0
+        return Codes(band, coarse, fine, isel, p, s, gate, hold, force, fast), locked, stage
 
     async def step(self):
         dut = self.dut
@@ -197,16 +202,27 @@ class Loop:
         record["locked"].append(locked)
         record["status"].append(self.status)
         record["n"].append(codes.n)
+        record["pfd_hold"].append(codes.pfd_hold)
+        record["vint_fast"].append(codes.fast)
+        record["isel"].append(codes.isel)
 
-        # fb edges and ref's falling edge, in time order
+        # fb and prescaler edges and ref's falling edge, in time order
         events = [(max(round((t + self.fb_skew) * 1e12) + self.origin, edge + 1001), "fb", level)
                   for t, level in transitions]
+        events += [(max(round((t + self.pre_skew) * 1e12) + self.origin, edge + 1001), "pre", level)
+                   for t, level in self.plant.pre_transitions]
         events.append((edge + self.Tref // 2, "ref", 0))
         events.sort(key=lambda event: event[0])
+        last = edge + 1000
         for when, name, level in events:
+            # two changes in one picosecond would merge into one
+            when = max(when, last + 1) if name != "ref" else when
+            last = when
             await self.until(when)
             if name == "fb":
                 dut.fb.value = level
+            elif name == "pre":
+                dut.pre_count.value = level
             else:
                 dut.ref_clk.value = 0
                 self.falling_edge()
