@@ -16,8 +16,7 @@ module sequencer #(
     parameter int FORCE_WAIT     = 2,
     parameter int RELEASE_CYCLES = 28,
     parameter int RELEASE_STAGE  = 2,
-    parameter int PULL_LIMIT     = 32,
-    parameter int FINE_GAIN      = 1818
+    parameter int PULL_LIMIT     = 32
 ) (
     input  logic       clk,
     input  logic       reset_n,
@@ -87,13 +86,16 @@ module sequencer #(
         CLOSE,
         ACQUIRE,
         TRACK,
-        FAIL
+        FAIL,
+        DIVIDE
     } state_t;
 
     typedef enum logic [2:0] {
         MODE_COARSE,
         MODE_GAIN_UP,
         MODE_GAIN_DOWN,
+        MODE_SLOPE_FAST,
+        MODE_SLOPE_SLOW,
         MODE_FIRST,
         MODE_VERIFY,
         MODE_OVERRIDE
@@ -114,6 +116,10 @@ module sequencer #(
     localparam int         REACH_LOW     = 16;
     localparam int         REACH_HIGH    = 240;
     localparam logic [8:0] GAIN_RESET    = 9'd96;
+    localparam int         SLOPE_CYCLES  = 32;
+    localparam logic [7:0] SLOPE_FAST    = 8'd64;
+    localparam logic [7:0] SLOPE_SLOW    = 8'd192;
+    localparam logic [10:0] PER_LN_RESET = 11'd909;
 
     // 256 times the ladder's ratio to the power j - 1/2 (1.159 between
     // bands at tt)
@@ -138,6 +144,13 @@ module sequencer #(
     logic [5:0]        window_count;
     logic [10:0]       edge_sum;
     logic [10:0]       count_up;
+    logic [10:0]       count_fast_code;
+    logic [10:0]       per_ln;
+    logic [17:0]       divide_numerator;
+    logic [8:0]        divide_denominator;
+    logic [8:0]        divide_remainder;
+    logic [17:0]       divide_quotient;
+    logic [4:0]        divide_bit;
     logic [8:0]        gain;
     logic [2:0]        band_set;
     logic              moved;
@@ -216,8 +229,6 @@ module sequencer #(
     logic signed [4:0]  band_wanted;
     logic [2:0]         band_chosen;
     logic signed [11:0] count_error;
-    logic [11:0]        count_total;
-    logic signed [23:0] fine_numerator;
     logic signed [12:0] fine_offset;
     logic signed [12:0] fine_wanted;
     logic               want_slower;
@@ -248,14 +259,31 @@ module sequencer #(
     assign band_wanted = $signed({2'b00, band_set}) + 5'(band_shift);
     assign band_chosen = (band_wanted < 5'sd0) ? 3'd0 : (band_wanted > 5'sd7) ? 3'd7 : band_wanted[2:0];
 
-    // Fine preset from the verify count, 2 (c - t) / (c + t) standing for
-    // ln(c / t), and FINE_GAIN for 2 over the fine code's slope (0.0011 of
-    // ln f an LSB, a fast count wanting a higher code).
-    assign count_error    = $signed({1'b0, edge_sum}) - $signed({1'b0, target});
-    assign count_total    = 12'(edge_sum) + 12'(target);
-    assign fine_numerator = 24'(count_error) * 24'(FINE_GAIN);
-    assign fine_offset    = (count_total == 12'd0) ? 13'sd0
-                          : 13'(fine_numerator / $signed({12'd0, count_total}));
+    // Fine preset from the verify count. With x = (c - t) / t, x - x^2 / 2
+    // stands for ln(c / t) (Q16), and per_ln, the fine LSB a unit of ln f
+    // measured at cold start, turns it into a code step. A fast count wants a
+    // slower ring, which is a higher code.
+    function automatic logic [11:0] verify_reciprocal(input logic [3:0] p_value);
+        case (p_value)
+            4'd6:    return 12'(65536 / (VERIFY_CYCLES * 6));
+            4'd7:    return 12'(65536 / (VERIFY_CYCLES * 7));
+            4'd8:    return 12'(65536 / (VERIFY_CYCLES * 8));
+            4'd9:    return 12'(65536 / (VERIFY_CYCLES * 9));
+            default: return 12'(65536 / (VERIFY_CYCLES * 10));
+        endcase
+    endfunction
+
+    logic signed [23:0] ratio_q;
+    logic signed [47:0] ratio_square;
+    logic signed [23:0] log_q;
+    logic signed [35:0] fine_step;
+
+    assign count_error  = $signed({1'b0, edge_sum}) - $signed({1'b0, target});
+    assign ratio_q      = 24'(count_error) * $signed({12'd0, verify_reciprocal(p_used)});
+    assign ratio_square = 48'(ratio_q) * 48'(ratio_q);
+    assign log_q        = ratio_q - 24'(ratio_square >>> 17);
+    assign fine_step    = 36'(log_q) * $signed({25'd0, per_ln});
+    assign fine_offset  = 13'(fine_step >>> 16);
     assign fine_wanted    = 13'sd128 + fine_offset;
     assign want_slower    = (fine_wanted > 13'(REACH_HIGH));
     assign want_faster    = (fine_wanted < 13'(REACH_LOW));
@@ -360,11 +388,13 @@ module sequencer #(
     logic failure;
     logic verify_done;
 
-    // An N write during the cold coarse search or the gain measurement lets
-    // it finish, and the band search that follows uses the new N.
+    // An N write during the cold coarse search or the gain and slope
+    // measurements lets them finish, and the band search that follows uses the new N.
     assign coarse_searching = (state == COLD)
+                           || (state == DIVIDE)
                            || ((state == SETTLE || state == COUNT || state == DECIDE)
-                               && (mode == MODE_COARSE || mode == MODE_GAIN_UP || mode == MODE_GAIN_DOWN));
+                               && (mode == MODE_COARSE || mode == MODE_GAIN_UP || mode == MODE_GAIN_DOWN
+                                   || mode == MODE_SLOPE_FAST || mode == MODE_SLOPE_SLOW));
     assign start_cold       = recalibrate || (state == IDLE && enable);
     assign start_relock     = n_written && !coarse_searching;
     assign verify_done      = (state == DECIDE) && (mode == MODE_VERIFY);
@@ -384,6 +414,13 @@ module sequencer #(
             window_count       <= 6'd0;
             edge_sum           <= 11'd0;
             count_up           <= 11'd0;
+            count_fast_code    <= 11'd0;
+            per_ln             <= PER_LN_RESET;
+            divide_numerator   <= 18'd0;
+            divide_denominator <= 9'd0;
+            divide_remainder   <= 9'd0;
+            divide_quotient    <= 18'd0;
+            divide_bit         <= 5'd0;
             gain               <= GAIN_RESET;
             moved              <= 1'b0;
             moved_slower       <= 1'b0;
@@ -538,9 +575,28 @@ module sequencer #(
                             end
 
                             MODE_GAIN_DOWN: begin
-                                gain  <= (gain_difference < 12'sd0)   ? 9'd0
-                                       : (gain_difference > 12'sd511) ? 9'd511 : gain_difference[8:0];
-                                state <= RELOCK;
+                                gain          <= (gain_difference < 12'sd0)   ? 9'd0
+                                               : (gain_difference > 12'sd511) ? 9'd511 : gain_difference[8:0];
+                                mode          <= MODE_SLOPE_FAST;
+                                window_length <= 6'(SLOPE_CYCLES);
+                                timer         <= 13'(FAST_WAIT * 3 + LATENCY);
+                            end
+
+                            // fine code's slope from counts at codes 64 and 192
+                            MODE_SLOPE_FAST: begin
+                                count_fast_code <= edge_sum;
+                                mode            <= MODE_SLOPE_SLOW;
+                                timer           <= 13'(FAST_WAIT * 3 + LATENCY);
+                            end
+
+                            MODE_SLOPE_SLOW: begin
+                                divide_numerator   <= 18'(count_fast_code + edge_sum) << 6;
+                                divide_denominator <= (count_fast_code > edge_sum)
+                                                    ? 9'(count_fast_code - edge_sum) : 9'd0;
+                                divide_remainder   <= 9'd0;
+                                divide_quotient    <= 18'd0;
+                                divide_bit         <= 5'd17;
+                                state              <= DIVIDE;
                             end
 
                             // the band lies within reach of the first count
@@ -609,6 +665,26 @@ module sequencer #(
 
                     FAIL: ;
 
+                    // per_ln = 64 (c64 + c192) / (c64 - c192), one quotient
+                    // bit a cycle; a slope of the wrong sign or one too flat
+                    // to count keeps the last value.
+                    DIVIDE: begin
+                        if ({divide_remainder, divide_numerator[divide_bit]} >= {1'b0, divide_denominator}) begin
+                            divide_remainder <= 9'({divide_remainder, divide_numerator[divide_bit]}
+                                                   - {1'b0, divide_denominator});
+                            divide_quotient[divide_bit] <= 1'b1;
+                        end else begin
+                            divide_remainder <= 9'({divide_remainder, divide_numerator[divide_bit]});
+                        end
+                        if (divide_bit == 5'd0) begin
+                            if (divide_denominator != 9'd0 && divide_quotient[17:11] == 7'd0)
+                                per_ln <= divide_quotient[10:0];
+                            state <= RELOCK;
+                        end else begin
+                            divide_bit <= divide_bit - 5'd1;
+                        end
+                    end
+
                     default: state <= IDLE;
                 endcase
             end
@@ -624,6 +700,10 @@ module sequencer #(
         integral_load_code = FINE_MIDDLE;
         if (state == CLOSE || state == FAIL)
             integral_load_code = fine_start;
+        else if ((state == SETTLE || state == COUNT) && mode == MODE_SLOPE_FAST)
+            integral_load_code = SLOPE_FAST;
+        else if ((state == SETTLE || state == COUNT) && mode == MODE_SLOPE_SLOW)
+            integral_load_code = SLOPE_SLOW;
         raise      = loop_closed && run_full;
         carry_up   = loop_closed && (carry_wait == 6'd0) && (code_integer >= CARRY_HIGH) && (coarse != 6'd63);
         carry_down = loop_closed && (carry_wait == 6'd0) && (code_integer <= CARRY_LOW)  && (coarse != 6'd0);
