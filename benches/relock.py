@@ -16,7 +16,7 @@ from benches.logic import cpu_seconds, simulate  # noqa: E402
 from meas.relock import sweep_summary  # noqa: E402
 
 MODULES = ["benches.logicbench.relock_runs", "benches.logicbench.recovery_runs"]
-PARTS = ("vint_wait", "search", "acquisition", "confirming_count", "output_settling")
+PARTS = ("vint_wait", "search", "acquisition", "confirming_count", "output_settling", "release_lead")
 RECOVERY = (("recovery_phase", "reference phase jump"), ("recovery_supply", "supply step"),
             ("recovery_band", "band register upset"))
 

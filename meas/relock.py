@@ -70,51 +70,52 @@ def peak_frequency(edges, gated, after):
 # Relock breakdown
 # ------------------------------------------------------------------------------
 
-def breakdown(times, band, fine, stage, gate_en, t_write, relock, t_count=None):
+def breakdown(times, pfd_hold, vint_fast, gate_en, t_write, relock, t_count, t_confirm):
     """Splits a relock into vint wait, search, acquisition and confirming count.
 
-    Per reference cycle: time, band, fine code, integral stage and gate_en,
-    from the logic's ports. The search ends when the fine code first moves
-    after the last band change (the loop is closed), acquisition when the stage
-    first reaches the one at which gate_en later rises, and the confirming
-    count when gate_en rises.
-    The rest, to the settled edge, is the output's own settling. t_count is
-    the start of the search's first count, where the vint wait ends. Without
-    it the wait is left inside the search and returned as zero.
+    Per reference cycle: time, pfd_hold, vint_fast and gate_en from the
+    logic's ports. The vint wait runs from the N write to t_count, the start
+    of the first search count. The search ends when the loop closes for the
+    last time before the gate opens (pfd_hold falls), acquisition at
+    t_confirm, the start of the confirming count, and the confirming count
+    when gate_en rises. The rest, to the settled edge, is the output's own
+    settling. Also returned: release_lead, the time from the fast vint pole's
+    last release before the confirming count to that count (zero where the
+    pole was never raised after the write).
     """
-    arrays = [np.asarray(x) for x in (times, band, fine, stage, gate_en)]
+    arrays = [np.asarray(x) for x in (times, pfd_hold, vint_fast, gate_en)]
     lengths = {len(x) for x in arrays}
     if len(lengths) != 1 or lengths == {0}:
         raise ValueError("the per-cycle records must be of one non-zero length")
-    times, band, fine, stage, gate_en = arrays
-    index = np.arange(times.size)
+    times, pfd_hold, vint_fast, gate_en = arrays
     after = times >= t_write
     if not np.any(after):
         raise ValueError("no record after the N write")
+    if t_count is None or t_confirm is None:
+        raise ValueError("the first count's or the confirming count's start is missing")
 
-    def first(mask, what):
-        found = np.flatnonzero(mask & after)
-        if found.size == 0:
-            raise ValueError(f"the relock never shows {what}")
-        return int(found[0])
+    opened = np.flatnonzero((gate_en == 1) & after & (times > t_confirm))
+    if opened.size == 0:
+        raise ValueError("the relock never shows the gate opening")
+    opened = int(opened[0])
+    closes = np.flatnonzero((pfd_hold[1:] == 0) & (pfd_hold[:-1] == 1) & after[1:]) + 1
+    closes = closes[closes <= opened]
+    if closes.size == 0:
+        raise ValueError("the relock never shows the loop closing")
+    closed = int(closes[-1])
+    if not t_write <= t_count <= times[closed] <= t_confirm <= times[opened]:
+        raise ValueError("the write, first count, close, confirming count and gate are out of order")
 
-    changes = np.flatnonzero((band[1:] != band[:-1]) & after[1:]) + 1
-    last_change = int(changes[-1]) if changes.size else first(after, "a record")
-    moved = np.zeros(times.size, dtype=bool)
-    moved[1:] = fine[1:] != fine[:-1]
-    closed = first(moved & (index > last_change), "the loop closing")
-    opened = first((gate_en == 1) & (index >= closed), "the gate opening")
-    at_gate_stage = first((stage >= stage[opened]) & (index >= closed), "the gate stage")
-
-    wait_end = t_write if t_count is None else t_count
-    if not t_write <= wait_end <= times[closed]:
-        raise ValueError("the first count does not start between the N write and the loop closing")
-    marks = [t_write, wait_end, times[closed], times[at_gate_stage], times[opened]]
+    marks = [t_write, t_count, times[closed], t_confirm, times[opened]]
     parts = dict(zip(("vint_wait", "search", "acquisition", "confirming_count"), np.diff(marks)))
     parts["output_settling"] = t_write + relock - times[opened]
     for name, value in parts.items():
         if not math.isfinite(value) or value < -1e-12:
             raise ValueError(f"relock part {name} is negative or not finite")
+
+    before = after & (times <= t_confirm)
+    releases = np.flatnonzero((vint_fast[1:] == 0) & (vint_fast[:-1] == 1) & before[1:]) + 1
+    parts["release_lead"] = float(t_confirm - times[releases[-1]]) if releases.size else 0.0
     return {name: float(value) for name, value in parts.items()}
 
 

@@ -109,37 +109,53 @@ def record():
     Tref = 40e-9
     cycles = 400
     times = np.arange(cycles) * Tref
-    band = np.full(cycles, 6)
-    band[60:80], band[80:] = 4, 2
-    fine = np.full(cycles, 128)
-    fine[100:] = 128 + np.arange(cycles - 100) % 3
-    stage = np.zeros(cycles, dtype=int)
-    stage[150:], stage[200:] = 1, 2
+    hold = np.zeros(cycles, dtype=int)
+    hold[11:101] = 1
+    fast = np.zeros(cycles, dtype=int)
+    fast[12:160] = 1
     gate = np.zeros(cycles, dtype=int)
     gate[232:] = 1
-    return times, band, fine, stage, gate
+    return times, hold, fast, gate
 
 
 def test_breakdown_known():
-    times, band, fine, stage, gate = record()
-    parts = relock.breakdown(times, band, fine, stage, gate, t_write=10 * 40e-9,
-                             relock=250 * 40e-9, t_count=40 * 40e-9)
+    times, hold, fast, gate = record()
+    parts = relock.breakdown(times, hold, fast, gate, t_write=10 * 40e-9, relock=250 * 40e-9,
+                             t_count=40 * 40e-9, t_confirm=199 * 40e-9)
     assert parts["vint_wait"] == pytest.approx(30 * 40e-9)
     assert parts["search"] == pytest.approx(61 * 40e-9)
-    assert parts["acquisition"] == pytest.approx(99 * 40e-9)
-    assert parts["confirming_count"] == pytest.approx(32 * 40e-9)
+    assert parts["acquisition"] == pytest.approx(98 * 40e-9)
+    assert parts["confirming_count"] == pytest.approx(33 * 40e-9)
     assert parts["output_settling"] == pytest.approx(28 * 40e-9)
-    assert sum(parts.values()) == pytest.approx(250 * 40e-9)
+    assert parts["release_lead"] == pytest.approx(39 * 40e-9)
+    assert sum(value for name, value in parts.items() if name != "release_lead") == pytest.approx(250 * 40e-9)
 
 
-def test_breakdown_fails_without_gate():
-    times, band, fine, stage, gate = record()
+def test_breakdown_takes_the_last_close():
+    # a band step in acquisition opens and closes the loop again
+    times, hold, fast, gate = record()
+    hold[130:134] = 1
+    parts = relock.breakdown(times, hold, fast, gate, t_write=10 * 40e-9, relock=250 * 40e-9,
+                             t_count=40 * 40e-9, t_confirm=199 * 40e-9)
+    assert parts["search"] == pytest.approx(94 * 40e-9)
+    assert parts["acquisition"] == pytest.approx(65 * 40e-9)
+
+
+def test_breakdown_fails_without_gate_close_or_order():
+    times, hold, fast, gate = record()
+    args = dict(t_write=0.0, relock=1e-5, t_count=40 * 40e-9, t_confirm=199 * 40e-9)
     with pytest.raises(ValueError):
-        relock.breakdown(times, band, fine, stage, np.zeros_like(gate), 0.0, 1e-5)
+        relock.breakdown(times, hold, fast, np.zeros_like(gate), **args)
     with pytest.raises(ValueError):
-        relock.breakdown(times[:-1], band, fine, stage, gate, 0.0, 1e-5)
+        relock.breakdown(times, np.zeros_like(hold), fast, gate, **args)
     with pytest.raises(ValueError):
-        relock.breakdown(times, band, fine, stage, gate, 0.0, 1e-6)
+        relock.breakdown(times[:-1], hold, fast, gate, **args)
+    with pytest.raises(ValueError):
+        relock.breakdown(times, hold, fast, gate, **dict(args, relock=1e-6))
+    with pytest.raises(ValueError):
+        relock.breakdown(times, hold, fast, gate, **dict(args, t_count=150 * 40e-9))
+    with pytest.raises(ValueError):
+        relock.breakdown(times, hold, fast, gate, **dict(args, t_confirm=None))
 
 
 def step(n_from, n_to, value=None, missed=None):

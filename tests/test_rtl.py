@@ -16,9 +16,10 @@ sys.path.insert(0, str(ROOT / "benches"))
 import rtlsim  # noqa: E402
 
 sys.path.insert(0, str(ROOT))
-from model import loop  # noqa: E402
+from model import pump_choice  # noqa: E402
 
 RTL = sorted((ROOT / "rtl").glob("*.sv"))
+HEADERS = sorted((ROOT / "rtl").glob("*.svh"))
 WRAPPER = ROOT / "rtl" / "satloop_cosim.sv"
 
 
@@ -37,20 +38,35 @@ def test_loop_testbench(tmp_path):
     print(text)
     assert rtlsim.figure(text, "failures") == 0
 
-    # the setting the logic drives after each relock is the table's
-    table = loop.read_pump_table()
-    settings = re.findall(r"^pump setting n (\d+) band (\d+) isel (\d+)$", text, re.MULTILINE)
+    # the setting the logic drives after each relock is the rule's
+    settings = re.findall(r"^pump setting gain (\d+) n (\d+) band (\d+) isel (\d+)$", text, re.MULTILINE)
     assert settings
-    for n, band, isel in settings:
-        assert int(isel) == table[(int(n), int(band))]
+    for gain, n, band, isel in settings:
+        assert int(isel) == pump_choice.choose(max(int(gain), 1), int(n), int(band))
 
 
-def test_pump_setting_testbench(tmp_path):
+def pump_choices(text):
+    """{(gain, N, band): isel} from the pump setting testbench's lines."""
+    rows = re.findall(r"^choice gain (\d+) n (\d+) isel((?: \d){8})$", text, re.MULTILINE)
+    return {(int(gain), int(n), band): int(isel)
+            for gain, n, settings in rows for band, isel in enumerate(settings.split())}
+
+
+def test_pump_setting_matches_the_rule(tmp_path):
     text = rtlsim.run_testbench("tb_pump_setting", tmp_path)
-    assert rtlsim.figure(text, "errors") == 0
-    settings = re.findall(r"^setting n (\d+) band (\d+) isel (\d+)$", text, re.MULTILINE)
-    assert len(settings) == 72
-    assert {(int(n), int(band)): int(isel) for n, band, isel in settings} == loop.read_pump_table()
+    assert rtlsim.figure(text, "unknown_outputs") == 0
+    choices = pump_choices(text)
+    assert len(choices) == 512 * 11 * 8
+
+    # a count of 0 reads as 1, N outside 12 to 20 as the nearest end
+    wrong = [(key, isel) for key, isel in choices.items()
+             if isel != pump_choice.choose(max(key[0], 1), key[1], key[2])]
+    assert not wrong, f"{len(wrong)} settings differ from the rule, first {wrong[:5]}"
+    assert len({isel for isel in choices.values()}) == 8
+
+
+def test_pump_choices_refuse_a_short_row():
+    assert pump_choices("choice gain 3 n 12 isel 1 2 3\n") == {}
 
 
 def test_reset_test(tmp_path):
@@ -61,11 +77,11 @@ def test_reset_test_sees_a_flop_without_reset(tmp_path):
     # gate_en left out of the reset branch stays unknown through reset
     copy = tmp_path / "rtl"
     copy.mkdir()
-    for path in RTL:
+    for path in RTL + HEADERS:
         (copy / path.name).write_text(path.read_text())
     sequencer = copy / "sequencer.sv"
     text = sequencer.read_text()
-    line = re.search(r"^\s*gate_en <= 1'b0;\n", text, re.MULTILINE)
+    line = re.search(r"^\s*gate_en\s+<= 1'b0;\n", text, re.MULTILINE)
     assert line, "reset of gate_en not found"
     sequencer.write_text(text[:line.start()] + text[line.end():])
     assert rtlsim.run_reset_test(tmp_path / "run", rtl=copy) > 0

@@ -18,8 +18,9 @@ HOLD_CYCLES = 300
 RESET_CYCLES = 4
 
 # The vint wait in the breakdown ends where the sequencer (instance control)
-# first enters its counting state, read through the hierarchy. Without that
-# handle the wait stays inside the search figure.
+# first enters its counting state, and acquisition where its confirming
+# count starts (gate_ready rises), both read through the hierarchy. Without
+# that handle the breakdown cannot be made and the step is a miss.
 COUNT_INDEX = 4
 
 
@@ -36,6 +37,16 @@ def count_started(dut):
         return None
 
 
+def confirming(dut):
+    """True while the sequencer's confirming count may run."""
+    try:
+        return int(dut.control.gate_ready.value) == 1
+    except AttributeError:
+        return None
+    except ValueError:
+        return False
+
+
 def output_path(case):
     return pathlib.Path(os.environ["RELOCK_DIR"]) / f"{case}.json"
 
@@ -44,7 +55,7 @@ def output_path(case):
 # One step
 # ------------------------------------------------------------------------------
 
-async def measure(loop, n_from, n_to, starts):
+async def measure(loop, n_from, n_to, watch):
     """Relock from the N write to n_to, with its breakdown. Raises Miss where
     the logic does not lock or clk_out does not settle."""
     loop.write(NDIV, n_to)
@@ -64,13 +75,18 @@ async def measure(loop, n_from, n_to, starts):
     edges, gated = loop.spine(after=t_write - loop.Tref * 1e-12)
     window = gated & (edges < t_end)
     index = slice(written, None)
-    t_count = next((loop.records["time"][k] for k in starts if k >= written), None)
+    times = loop.records["time"]
+    t_count = next((times[k] for k in watch.starts if k >= written), None)
+    gate = loop.array("gate")
+    opened = next((k for k in range(written + 1, gate.size) if gate[k] == 1 and gate[k - 1] == 0), None)
+    t_confirm = (None if opened is None else
+                 next((times[k] for k in reversed(watch.confirms) if written <= k <= opened), None))
     try:
         settle = relock.settle_time(edges[window], target_hz(loop.params, n_to), SETTLE_TOLERANCE,
                                     t_write)
-        parts = relock.breakdown(loop.array("time")[index], loop.array("band")[index],
-                                 loop.array("fine")[index], loop.array("stage")[index],
-                                 loop.array("gate")[index], t_write, settle, t_count)
+        parts = relock.breakdown(loop.array("time")[index], loop.array("pfd_hold")[index],
+                                 loop.array("vint_fast")[index], gate[index], t_write, settle,
+                                 t_count, t_confirm)
     except ValueError as error:
         raise Miss(str(error)) from None
     result = {"step": f"{n_from}-{n_to}", "from": n_from, "to": n_to, "relock_us": settle * 1e6}
@@ -91,20 +107,27 @@ async def restore(loop, n):
 
 
 class CountWatch:
-    """Periods where the sequencer entered its counting state."""
+    """Periods where the sequencer entered its counting state, and where its
+    confirming count could start."""
 
     def __init__(self, loop):
         self.loop = loop
         self.starts = []
+        self.confirms = []
         self.previous = False
+        self.ready = False
         original = loop.step
 
         async def step():
             await original()
             now = count_started(loop.dut)
+            ready = confirming(loop.dut)
             if now and not self.previous:
                 self.starts.append(len(loop.records["time"]) - 1)
+            if ready and not self.ready:
+                self.confirms.append(len(loop.records["time"]) - 1)
             self.previous = bool(now)
+            self.ready = bool(ready)
         loop.step = step
 
 
@@ -132,7 +155,7 @@ async def relock_walk(dut, steps, case):
     results = []
     for n_from, n_to in steps:
         try:
-            results.append(await measure(loop, n_from, n_to, watch.starts))
+            results.append(await measure(loop, n_from, n_to, watch))
         except Miss as miss:
             entry = {"step": f"{n_from}-{n_to}", "from": n_from, "to": n_to, "missed": str(miss)}
             entry["restored"] = await restore(loop, n_to)

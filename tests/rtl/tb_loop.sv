@@ -11,7 +11,8 @@ module tb_loop;
     // ---------------------------------------------------------------------------
     // Band 0 at 650 MHz and 1.16 between bands at coarse 32, one coarse step
     // worth 15 fine LSB of 0.13 % each, an RL CL lag of 13 reference cycles,
-    // and a proportional hold range of 25 % of the output frequency.
+    // eight times shorter with the fast pole, and a proportional hold range
+    // of 25 % of the output frequency, which a forced pump also gives.
     localparam real REF_PERIOD   = 40.0;
     localparam real BAND_TOP     = 650.0e6;
     localparam real BAND_RATIO   = 1.16;
@@ -25,6 +26,7 @@ module tb_loop;
     logic       rst_n     = 1'b0;
     logic       early     = 1'b0;
     logic       fb        = 1'b0;
+    logic       pre_count = 1'b0;
     logic       reg_we    = 1'b0;
     logic [2:0] reg_addr  = 3'd0;
     logic [7:0] reg_wdata = 8'd0;
@@ -42,6 +44,10 @@ module tb_loop;
     logic       gate_en;
     logic       locked;
     logic [2:0] stage;
+    logic       pfd_hold;
+    logic       force_up;
+    logic       force_down;
+    logic       vint_fast;
     logic [4:0] n_check     = 5'd20;
     logic [5:0] coarse_home = 6'd0;
     logic [2:0] isel_expected;
@@ -57,6 +63,7 @@ module tb_loop;
     int  gated_misses  = 0;
 
     pump_setting expected_table (
+        .gain (dut.control.gain),
         .n    (n_check),
         .band (band),
         .isel (isel_expected)
@@ -67,6 +74,7 @@ module tb_loop;
         .rst_n         (rst_n),
         .early         (early),
         .fb            (fb),
+        .pre_count     (pre_count),
         .reg_we        (reg_we),
         .reg_addr      (reg_addr),
         .reg_wdata     (reg_wdata),
@@ -83,7 +91,11 @@ module tb_loop;
         .s             (s),
         .gate_en       (gate_en),
         .locked        (locked),
-        .stage         (stage)
+        .stage         (stage),
+        .pfd_hold      (pfd_hold),
+        .force_up      (force_up),
+        .force_down    (force_down),
+        .vint_fast     (vint_fast)
     );
 
     always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
@@ -104,7 +116,9 @@ module tb_loop;
     // The flop reads fb's level at ref's rising edge, which is early when fb
     // leads by less than half a period. The phase-frequency detector slips a
     // cycle at an error of one period, which keeps its state and fb's phase
-    // an exact number of cycles apart.
+    // an exact number of cycles apart. Held in reset it follows fb's phase
+    // and gives no current unless the pump is forced. The prescaler's edges
+    // are spread evenly, P of them a fb cycle.
     always @(posedge ref_clk) begin
         real divide;
         real advance;
@@ -112,12 +126,18 @@ module tb_loop;
         early = fb;
         #0.001;
 
-        level     = level + (real'(coarse) * COARSE_FINE + real'(fine) - level) / RLCL_CYCLES;
+        level     = level + (real'(coarse) * COARSE_FINE + real'(fine) - level)
+                          / (vint_fast ? RLCL_CYCLES / 8.0 : RLCL_CYCLES);
         divide    = 2.0 * real'(p) + real'(s);
-        output_hz = ring_hz() * (1.0 - HOLD_RANGE * pfd_state);
+        if (pfd_hold)
+            output_hz = ring_hz() * (1.0 + HOLD_RANGE * (real'(force_up) - real'(force_down)));
+        else
+            output_hz = ring_hz() * (1.0 - HOLD_RANGE * pfd_state);
         advance   = output_hz / divide * REF_PERIOD * 1.0e-9;
         pfd_state = pfd_state + advance - 1.0;
         pfd_state = (pfd_state > 1.0) ? pfd_state - 1.0 : (pfd_state < -1.0) ? pfd_state + 1.0 : pfd_state;
+        if (pfd_hold)
+            pfd_state = (fb_phase + advance) - $floor(fb_phase + advance + 0.5);
         start     = fb_phase;
         fb_phase  = fb_phase + advance;
 
@@ -147,6 +167,25 @@ module tb_loop;
                 #(at - last_time);
                 last_time = at;
                 fb = ($floor(edge_phase * 2.0 + 0.5) % 2.0 == 0.0);
+                edge_phase = edge_phase + 0.5;
+            end
+        end join_none
+
+        fork begin
+            real edge_phase;
+            real last_time;
+            real pre_start;
+            real pre_advance;
+            last_time   = 0.0;
+            pre_start   = start * real'(p);
+            pre_advance = advance * real'(p);
+            edge_phase  = $floor(pre_start * 2.0 + 1.0) / 2.0;
+            while (edge_phase <= pre_start + pre_advance) begin
+                real at;
+                at = (edge_phase - pre_start) / pre_advance * (REF_PERIOD - 0.002);
+                #(at - last_time);
+                last_time = at;
+                pre_count = ($floor(edge_phase * 2.0 + 0.5) % 2.0 == 0.0);
                 edge_phase = edge_phase + 0.5;
             end
         end join_none
@@ -236,7 +275,7 @@ module tb_loop;
             fail($sformatf("coarse level walked from %0d to %0d without drift", coarse_home, coarse));
         n_check = 5'(n_value);
         #1;
-        $display("pump setting n %0d band %0d isel %0d", n_value, band, isel);
+        $display("pump setting gain %0d n %0d band %0d isel %0d", dut.control.gain, n_value, band, isel);
         if (p !== 4'(n_value / 2) || s !== 1'(n_value % 2) || isel !== isel_expected)
             fail($sformatf("divider p %0d s %0d isel %0d for N = %0d band %0d", p, s, isel, n_value, band));
     endtask

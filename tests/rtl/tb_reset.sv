@@ -14,6 +14,7 @@ module tb_reset;
     logic       rst_n;
     logic       early;
     logic       fb;
+    logic       pre_count;
     logic       reg_we;
     logic [2:0] reg_addr;
     logic [7:0] reg_wdata;
@@ -32,6 +33,10 @@ module tb_reset;
     logic       gate_en;
     logic       locked;
     logic [2:0] stage;
+    logic       pfd_hold;
+    logic       force_up;
+    logic       force_down;
+    logic       vint_fast;
 
     int  unknown_outputs = 0;
     int  checked_cycles  = 0;
@@ -45,6 +50,7 @@ module tb_reset;
         .rst_n         (rst_n),
         .early         (early),
         .fb            (fb),
+        .pre_count     (pre_count),
         .reg_we        (reg_we),
         .reg_addr      (reg_addr),
         .reg_wdata     (reg_wdata),
@@ -61,7 +67,11 @@ module tb_reset;
         .s             (s),
         .gate_en       (gate_en),
         .locked        (locked),
-        .stage         (stage)
+        .stage         (stage),
+        .pfd_hold      (pfd_hold),
+        .force_up      (force_up),
+        .force_down    (force_down),
+        .vint_fast     (vint_fast)
     );
 
     always #(REF_PERIOD / 2) ref_clk = ~ref_clk;
@@ -71,9 +81,10 @@ module tb_reset;
     // ---------------------------------------------------------------------------
     // Every output bit is checked on its own, 1 ns after each edge of ref.
     task automatic check_outputs();
-        logic [37:0] outputs;
-        outputs = {reg_rdata, fine, coarse, band, isel, p, s, gate_en, locked, stage};
-        for (int index = 0; index < 38; index++) begin
+        logic [41:0] outputs;
+        outputs = {reg_rdata, fine, coarse, band, isel, p, s, gate_en, locked, stage,
+                   pfd_hold, force_up, force_down, vint_fast};
+        for (int index = 0; index < 42; index++) begin
             if (outputs[index] !== 1'b0 && outputs[index] !== 1'b1) begin
                 unknown_outputs++;
                 if (unknown_outputs <= 10)
@@ -93,11 +104,18 @@ module tb_reset;
     // Random stimulus
     // ---------------------------------------------------------------------------
     // fb runs at a random rate near the reference and early follows the
-    // reference edge's sample of it, as the retiming flop would give.
+    // reference edge's sample of it, as the retiming flop would give. The
+    // prescaler's output runs ten times faster.
     always begin
         #(fb_half_period);
         if (running)
             fb = ~fb;
+    end
+
+    always begin
+        #(fb_half_period / 10.0);
+        if (running)
+            pre_count = ~pre_count;
     end
 
     always @(posedge ref_clk) begin
@@ -137,6 +155,7 @@ module tb_reset;
         rst_n     = 1'bx;
         early     = 1'bx;
         fb        = 1'bx;
+        pre_count = 1'bx;
         reg_we    = 1'bx;
         reg_addr  = 3'bx;
         reg_wdata = 8'bx;
@@ -156,6 +175,8 @@ module tb_reset;
             early  = 1'b0;
             if (fb !== 1'b1)
                 fb = 1'b0;
+            if (pre_count !== 1'b1)
+                pre_count = 1'b0;
             random_inputs();
             running  = 1'b1;
             #1;
