@@ -15,7 +15,6 @@ module sequencer #(
     parameter int COARSE_WAIT    = 8,
     parameter int FORCE_WAIT     = 2,
     parameter int RELEASE_CYCLES = 28,
-    parameter int RELEASE_STAGE  = 2,
     parameter int PULL_LIMIT     = 32
 ) (
     input  logic       clk,
@@ -648,7 +647,9 @@ module sequencer #(
                             jumped     <= 1'b1;
                             state      <= CLOSE;
                         end
-                        if (stage >= 3'(RELEASE_STAGE))
+                        // the fast pole is released at the first reversal
+                        // of the stage below the gate stage
+                        if (stage >= 3'(GATE_STAGE) || (stage == 3'(GATE_STAGE - 1) && reversal))
                             searching <= 1'b0;
                     end
 
