@@ -568,3 +568,244 @@ async def reset_mid_search(dut):
     check_lock_quality(checks, loop, 20, since=since)
     checks(loop.unknown == 0, f"outputs known on every cycle ({loop.unknown} unknown)")
     checks.done()
+
+
+# ------------------------------------------------------------------------------
+# Held-band pair (C4)
+# ------------------------------------------------------------------------------
+
+# A fine preset within this much of the lock code, in ln f, is a right one
+PRESET_TOLERANCE = 0.01
+
+
+def search_outcome(loop, since):
+    """Band and fine code at the loop's last close after since, and the
+    settled lock code, from the records."""
+    hold = loop.array("pfd_hold")
+    closes = [k for k in range(max(since, 1), hold.size) if hold[k] == 0 and hold[k - 1] == 1]
+    if not closes:
+        return None
+    close = closes[-1]
+    fine = loop.array("fine")
+    preset = int(round(np.mean(fine[close + 1:close + 4])))
+    final = float(np.mean(fine[-64:]))
+    return int(loop.array("band")[close]), preset, final
+
+
+@cocotb.test()
+async def held_band_pair_ff(dut):
+    """Bands 2 (+5.6 %) and 3 (-7.8 %) both lie within the hold range of
+    500 MHz. The open-loop search must choose band 2 and preset the fine code
+    towards the target."""
+    checks = Checks(dut._log, "held_band_pair_ff")
+    loop = await cold_start(dut, "ff_held", n=12, checks=checks)
+    await loop.run(200)
+    relock_time, written, _ = await relock_step(loop, 12, 20)
+    checks(relock_time * 1e6 <= RELOCK_LIMIT_US,
+           f"relock from N = 12 to 20 within 10 us ({relock_time * 1e6:.2f} us)")
+    outcome = search_outcome(loop, written)
+    if checks(outcome is not None, "the loop closes after the search"):
+        band, preset, final = outcome
+        checks(band == 2, f"the search chooses band 2, the nearer (chose {band})")
+        checks(preset > 128, f"the preset moves the fine code up, to slow the fast band (preset {preset})")
+        error = abs(preset - final) * abs(loop.params["fine_slope"])
+        checks(error <= PRESET_TOLERANCE,
+               f"preset within 1 % of the lock code ({preset} against {final:.1f}, {error:.2%})")
+    check_lock_quality(checks, loop, 20, since=written, label="after the N write: ")
+    checks.done()
+
+
+# ------------------------------------------------------------------------------
+# Fast vint pole against the gate
+# ------------------------------------------------------------------------------
+
+# Two tracking time constants of the RL CL pole, in reference cycles
+RELEASE_CYCLES = 27
+# vint still moving: its lag behind the codes above a fifth of the gate's 0.1 %
+VINT_MOVING = 2e-4
+RELEASE_KICK_LSB = 4
+
+
+@cocotb.test()
+async def vint_release_against_gate(dut):
+    """The gate never opens within two tracking time constants of the fast
+    pole's release, nor while vint still moves, with a release kick of
+    4 fine LSB."""
+    checks = Checks(dut._log, "vint_release_against_gate")
+    for name in ("tt", "ss", "ff"):
+        params = corner(name)
+        params["release_kick_lsb"] = RELEASE_KICK_LSB
+        loop = Loop(dut, params, n=20)
+        await loop.start()
+        loop.write(NDIV, 12)
+        await loop.run(20)
+        await lock(loop)
+        await loop.run(200)
+        await relock_step(loop, 12, 20)
+
+        fast = loop.array("vint_fast")
+        gate = loop.array("gate")
+        lag = np.abs(loop.array("vint_lag"))
+        releases = np.flatnonzero((fast[1:] == 0) & (fast[:-1] == 1)) + 1
+        opens = np.flatnonzero((gate[1:] == 1) & (gate[:-1] == 0)) + 1
+        label = f"{name}: "
+        if not checks(releases.size > 0 and opens.size > 0, f"{label}the pole is released and the gate opens"):
+            continue
+        soon = [int(k - releases[releases < k].max()) for k in opens if np.any(releases < k)]
+        checks(all(gap > RELEASE_CYCLES for gap in soon),
+               f"{label}every gate opening more than {RELEASE_CYCLES} cycles after a release "
+               f"(gaps {soon})")
+        moving = [float(lag[k]) for k in opens]
+        checks(all(value <= VINT_MOVING for value in moving),
+               f"{label}vint within {VINT_MOVING:.2%} of its codes when the gate opens "
+               f"(lag {', '.join(f'{value:.4%}' for value in moving)})")
+        checks(np.all(fast[gate == 1] == 0), f"{label}the fast pole is never raised with the gate open")
+    checks.done()
+
+
+# ------------------------------------------------------------------------------
+# Interrupted search counts
+# ------------------------------------------------------------------------------
+
+COUNT_STATE = 4
+VERIFY_MODE = 6
+
+
+def in_count(dut, mode=None):
+    state = int(dut.control.state.value)
+    return state == COUNT_STATE and (mode is None or int(dut.control.mode.value) == mode)
+
+
+@cocotb.test()
+async def n_write_during_count(dut):
+    """An N write during the relock's first count restarts the search for the
+    new N."""
+    checks = Checks(dut._log, "n_write_during_count")
+    loop = await cold_start(dut, "tt", n=12, checks=checks)
+    await loop.run(200)
+    loop.write(NDIV, 20)
+    written = len(loop.records["time"])
+    counted = await loop.run(40, stop=lambda loop: in_count(loop.dut))
+    checks(in_count(dut), f"the first count runs {counted} cycles after the write")
+    await loop.run(3)
+    loop.write(NDIV, 16)
+    await loop.run(20)
+    cycles = await lock(loop)
+    checks(locked_now(loop), f"locks at N = 16 after the second write (took {cycles})")
+    await loop.run(HOLD_CYCLES)
+    checks(no_flag(loop, CAL_FAIL, written) and no_flag(loop, LOST, written), "neither lost nor cal_fail is set")
+    check_lock_quality(checks, loop, 16, since=written, label="N = 16: ")
+    checks.done()
+
+
+@cocotb.test()
+async def reset_during_verify_count(dut):
+    """A reset during the verify count of a relock: the logic starts cold at
+    N = 20 and locks."""
+    checks = Checks(dut._log, "reset_during_verify_count")
+    loop = await cold_start(dut, "tt", n=12, checks=checks)
+    await loop.run(200)
+    loop.write(NDIV, 20)
+    counted = await loop.run(60, stop=lambda loop: in_count(loop.dut, VERIFY_MODE))
+    checks(in_count(dut, VERIFY_MODE), f"the verify count runs {counted} cycles after the write")
+    await loop.run(4)
+    since = len(loop.records["time"])
+    await loop.reset(3)
+    cycles = await lock(loop)
+    checks(locked_now(loop), f"locks after the reset (took {cycles})")
+    await loop.run(HOLD_CYCLES)
+    check_lock_quality(checks, loop, 20, since=since, label="after the reset: ")
+    checks(loop.unknown == 0, f"outputs known on every cycle ({loop.unknown} unknown)")
+    checks.done()
+
+
+# ------------------------------------------------------------------------------
+# Prescaler count sampled on a transition (P5)
+# ------------------------------------------------------------------------------
+
+SAMPLE_JITTER_PS = 2
+
+
+@cocotb.test()
+async def prescaler_sampled_on_transition(dut):
+    """In lock, a prescaler edge is placed within 2 ps of ref's falling edge
+    every cycle, so the prescaler count reads P plus or minus 1. Lock and loss
+    of lock must not see it."""
+    checks = Checks(dut._log, "prescaler_sampled_on_transition")
+    loop = await cold_start(dut, "tt", checks=checks)
+    await loop.run(200)
+    random = np.random.default_rng(5)
+
+    def on_the_fall(loop, transitions, fall):
+        rises = [when for when, level in transitions if level == 1]
+        if not rises:
+            return transitions
+        nearest = min(rises, key=lambda when: abs(when - fall))
+        shift = fall - nearest + int(random.integers(-SAMPLE_JITTER_PS, SAMPLE_JITTER_PS + 1))
+        return [(when + shift, level) for when, level in transitions]
+
+    readings = []
+
+    def read_count(loop):
+        try:
+            readings.append(int(loop.dut.prescaler_counter.edge_count.value))
+        except ValueError:
+            readings.append(-1)
+        return False
+
+    loop.pre_rule = on_the_fall
+    since = len(loop.records["time"])
+    await loop.run(2000, stop=read_count)
+    counts = np.array(readings[8:])
+    off = int(np.sum(counts != 10))
+    checks(off > 0, f"the prescaler count reads other than P = 10 in {off} of {counts.size} cycles")
+    checks(np.all(np.abs(counts - 10) <= 1), f"every reading within one edge of P ({sorted(set(counts.tolist()))})")
+    checks(no_flag(loop, LOST, since), "lost stays 0")
+    checks(np.all(loop.array("locked")[since:] == 1), "locked holds through the 2000 cycles")
+    checks(np.all(loop.array("gate")[since:] == 1), "the gate stays open")
+    checks.done()
+
+
+# ------------------------------------------------------------------------------
+# Pump choice at the corners and at Q1's supply and temperature
+# ------------------------------------------------------------------------------
+
+# The reference-to-unity-gain ratio is taken as 2 pi N fref / (Kp Icp R),
+# with R = Rp + Rvbp and Kp at N fref from the ladder, the single-pole
+# estimate the pump choice is built on, without its crossover factor.
+RATIO_LOW = 20.0
+RATIO_HIGH = 40.0
+
+
+def loop_ratio(params, n, isel):
+    from model import pump_choice
+    from model.plant import Plant
+
+    kp = Plant(params).kp(n * params["fref"])
+    icp = params["Icp_unit"] * pump_choice.pump_units(isel)
+    return 2 * math.pi * n * params["fref"] / (kp * icp * (params["Rp"] + params["Rvbp"]))
+
+
+async def ratio_case(dut, name, ladders):
+    checks = Checks(dut._log, name)
+    for ladder in ladders:
+        for n in (12, 20):
+            loop = await cold_start(dut, ladder, n=n, checks=checks)
+            gain = int(dut.control.gain.value)
+            isel = loop.records["isel"][-1]
+            band = loop.records["band"][-1]
+            ratio = loop_ratio(loop.params, n, isel)
+            checks(RATIO_LOW <= ratio <= RATIO_HIGH,
+                   f"{ladder}, N = {n}: ratio {ratio:.1f} within {RATIO_LOW:.0f} to {RATIO_HIGH:.0f} "
+                   f"(gain count {gain}, band {band}, setting {isel})")
+    checks.done()
+
+
+@cocotb.test()
+async def pump_choice_corners(dut):
+    await ratio_case(dut, "pump_choice_corners", ("tt", "ss", "ff"))
+
+
+@cocotb.test()
+async def pump_choice_supply_temperature(dut):
+    await ratio_case(dut, "pump_choice_supply_temperature", ("tt_114v", "tt_125c"))

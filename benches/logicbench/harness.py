@@ -83,12 +83,13 @@ class Loop:
         self.write_active = False
         self.status = 0
         keys = ("time", "band", "coarse", "fine", "stage", "gate", "locked", "status", "n",
-                "pfd_hold", "vint_fast", "isel")
+                "pfd_hold", "vint_fast", "isel", "vint_lag")
         self.records = {key: [] for key in keys}
         self.unknown = 0
         self.bias_rule = None
         self.fb_skew = 0.0
         self.pre_skew = 0.0
+        self.pre_rule = None
 
     # --------------------------------------------------------------------------
     # Start and reset
@@ -205,12 +206,16 @@ class Loop:
         record["pfd_hold"].append(codes.pfd_hold)
         record["vint_fast"].append(codes.fast)
         record["isel"].append(codes.isel)
+        record["vint_lag"].append(self.plant.u - self.plant.code_target(codes))
 
         # fb and prescaler edges and ref's falling edge, in time order
         events = [(max(round((t + self.fb_skew) * 1e12) + self.origin, edge + 1001), "fb", level)
                   for t, level in transitions]
-        events += [(max(round((t + self.pre_skew) * 1e12) + self.origin, edge + 1001), "pre", level)
-                   for t, level in self.plant.pre_transitions]
+        prescaler = [(round((t + self.pre_skew) * 1e12) + self.origin, level)
+                     for t, level in self.plant.pre_transitions]
+        if self.pre_rule is not None:
+            prescaler = self.pre_rule(self, prescaler, edge + self.Tref // 2)
+        events += [(max(when, edge + 1001), "pre", level) for when, level in prescaler]
         events.append((edge + self.Tref // 2, "ref", 0))
         events.sort(key=lambda event: event[0])
         last = edge + 1000

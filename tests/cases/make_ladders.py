@@ -100,6 +100,42 @@ def midpoint(params, target, band):
     return params
 
 
+def slowed(params, name, log_ratio, how):
+    """The ladder and Kp at every code moved by exp(log_ratio), so Kp over f
+    stays as it was at each code."""
+    scale = math.exp(log_ratio)
+    params["corner"] = name
+    params["ladder_hz"] = [f * scale for f in params["ladder_hz"]]
+    params["kp_points"] = [[f * scale, kp * scale] for f, kp in params["kp_points"]]
+    params["made_as"] = how
+    return params
+
+
+def held_pair(params, above, below):
+    """Bands 2 and 3 at above and below 500 MHz (fractions) at coarse0 and mid
+    fine code, band 4 at 375 MHz there so the coarse search keeps coarse0,
+    and the other bands spaced in the corner's own ratio."""
+    ratio = (params["ladder_hz"][0] / params["ladder_hz"][7]) ** (1 / 7)
+    bands = {2: 500e6 * (1 + above), 3: 500e6 * (1 + below), 4: 375e6}
+    bands[1], bands[0] = bands[2] * ratio, bands[2] * ratio ** 2
+    bands[5], bands[6], bands[7] = (375e6 / ratio ** k for k in (1, 2, 3))
+    params["ladder_hz"] = [bands[band] for band in range(8)]
+    return params
+
+
+# A tt part at 1.14 V: the typical ladder's supply gain (d ln f / d vdd at the
+# coarse level's vint) over the 60 mV below 1.2 V.
+SUPPLY_DROP = -0.06
+
+# A tt part at 125 C: the tt fit's temperature map (model bench on the
+# extracted ring, commit c935b9e) gives the ring at fixed codes 1.69 times
+# faster at the N = 20 codes, 1.75 times at the N = 12 codes and 1.75 times
+# on band 0 at mid fine code from 27 to 125 C; the ladder takes their mean
+# in ln f. The map shows the ring faster when hot, so the coarse search must
+# move the other way from the slow supply.
+HOT_LOG_RATIO = (math.log(845.2 / 499.8) + math.log(525.4 / 300.0) + math.log(1277.3 / 731.8)) / 3
+
+
 def main():
     cases = {name: ladder(name) for name in CORNERS}
 
@@ -112,6 +148,16 @@ def main():
     # 500 MHz halfway between bands 2 and 3
     for corner in CORNERS:
         cases[f"{corner}_mid"] = midpoint(ladder(corner, name=f"{corner}_mid"), 500e6, 2)
+
+    # ff with bands 2 and 3 both within the hold range of 500 MHz, as the
+    # first build's fb counts met them
+    cases["ff_held"] = held_pair(ladder("ff", name="ff_held"), 0.056, -0.078)
+    # the typical part at 1.14 V and at 125 C
+    low = ladder("tt")
+    cases["tt_114v"] = slowed(low, "tt_114v", low["supply_gain"] * SUPPLY_DROP,
+                              "typical ladder moved by its supply gain over -60 mV")
+    cases["tt_125c"] = slowed(ladder("tt"), "tt_125c", HOT_LOG_RATIO,
+                              "typical ladder moved by the tt fit's temperature map to 125 C")
 
     for name, params in cases.items():
         path = HERE / f"ladder_{name}.json"
