@@ -606,8 +606,18 @@ async def held_band_pair_ff(dut):
     outcome = search_outcome(loop, written)
     if checks(outcome is not None, "the loop closes after the search"):
         band, preset, final = outcome
-        checks(band == 2, f"the search chooses band 2, the nearer (chose {band})")
-        checks(preset > 128, f"the preset moves the fine code up, to slow the fast band (preset {preset})")
+        params = loop.params
+        coarse = int(loop.array("coarse")[-1])
+        offsets = [params["ladder_hz"][b] * math.exp(params["coarse_slope"] * (coarse - params["coarse0"]))
+                   / 500e6 - 1 for b in (2, 3)]
+        nearer = 2 if abs(math.log(1 + offsets[0])) < abs(math.log(1 + offsets[1])) else 3
+        checks(nearer == 2 and offsets[0] > 0 > offsets[1],
+               f"at coarse {coarse} both bands lie within 8 % of 500 MHz "
+               f"(band 2 {offsets[0]:+.1%}, band 3 {offsets[1]:+.1%})")
+        checks(band == nearer, f"the search chooses band {nearer}, the nearer (chose {band})")
+        fast = offsets[band - 2] > 0
+        checks((preset > 128) == fast,
+               f"the preset moves the fine code {'up' if fast else 'down'}, towards 500 MHz (preset {preset})")
         error = abs(preset - final) * abs(loop.params["fine_slope"])
         checks(error <= PRESET_TOLERANCE,
                f"preset within 1 % of the lock code ({preset} against {final:.1f}, {error:.2%})")
@@ -621,8 +631,10 @@ async def held_band_pair_ff(dut):
 
 # Two tracking time constants of the RL CL pole, in reference cycles
 RELEASE_CYCLES = 27
-# vint still moving: its lag behind the codes above a fifth of the gate's 0.1 %
+# vint still moving: its lag behind the codes' mean over the last 16 cycles,
+# which the modulator's dither leaves out, above a fifth of the gate's 0.1 %
 VINT_MOVING = 2e-4
+LAG_WINDOW = 16
 RELEASE_KICK_LSB = 4
 
 
@@ -645,7 +657,8 @@ async def vint_release_against_gate(dut):
 
         fast = loop.array("vint_fast")
         gate = loop.array("gate")
-        lag = np.abs(loop.array("vint_lag"))
+        vint = loop.array("vint")
+        target = loop.array("vint_target")
         releases = np.flatnonzero((fast[1:] == 0) & (fast[:-1] == 1)) + 1
         opens = np.flatnonzero((gate[1:] == 1) & (gate[:-1] == 0)) + 1
         label = f"{name}: "
@@ -655,7 +668,7 @@ async def vint_release_against_gate(dut):
         checks(all(gap > RELEASE_CYCLES for gap in soon),
                f"{label}every gate opening more than {RELEASE_CYCLES} cycles after a release "
                f"(gaps {soon})")
-        moving = [float(lag[k]) for k in opens]
+        moving = [abs(float(vint[k] - np.mean(target[k - LAG_WINDOW + 1:k + 1]))) for k in opens]
         checks(all(value <= VINT_MOVING for value in moving),
                f"{label}vint within {VINT_MOVING:.2%} of its codes when the gate opens "
                f"(lag {', '.join(f'{value:.4%}' for value in moving)})")
@@ -770,9 +783,10 @@ async def prescaler_sampled_on_transition(dut):
 # Pump choice at the corners and at Q1's supply and temperature
 # ------------------------------------------------------------------------------
 
-# The reference-to-unity-gain ratio is taken as 2 pi N fref / (Kp Icp R),
-# with R = Rp + Rvbp and Kp at N fref from the ladder, the single-pole
-# estimate the pump choice is built on, without its crossover factor.
+# The reference-to-unity-gain ratio is taken as 2 pi N fref / (Kp Icp R)
+# times the pump choice's CROSSOVER_FACTOR, with R = Rp + Rvbp and Kp at
+# N fref from the ladder: the single-pole estimate the choice is built on,
+# brought to the loop model's ratio as the choice itself does.
 RATIO_LOW = 20.0
 RATIO_HIGH = 40.0
 
@@ -783,7 +797,8 @@ def loop_ratio(params, n, isel):
 
     kp = Plant(params).kp(n * params["fref"])
     icp = params["Icp_unit"] * pump_choice.pump_units(isel)
-    return 2 * math.pi * n * params["fref"] / (kp * icp * (params["Rp"] + params["Rvbp"]))
+    return (pump_choice.CROSSOVER_FACTOR * 2 * math.pi * n * params["fref"]
+            / (kp * icp * (params["Rp"] + params["Rvbp"])))
 
 
 async def ratio_case(dut, name, ladders):

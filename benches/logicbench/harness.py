@@ -83,7 +83,7 @@ class Loop:
         self.write_active = False
         self.status = 0
         keys = ("time", "band", "coarse", "fine", "stage", "gate", "locked", "status", "n",
-                "pfd_hold", "vint_fast", "isel", "vint_lag")
+                "pfd_hold", "vint_fast", "isel", "vint", "vint_target")
         self.records = {key: [] for key in keys}
         self.unknown = 0
         self.bias_rule = None
@@ -206,7 +206,8 @@ class Loop:
         record["pfd_hold"].append(codes.pfd_hold)
         record["vint_fast"].append(codes.fast)
         record["isel"].append(codes.isel)
-        record["vint_lag"].append(self.plant.u - self.plant.code_target(codes))
+        record["vint"].append(self.plant.u)
+        record["vint_target"].append(self.plant.code_target(codes))
 
         # fb and prescaler edges and ref's falling edge, in time order
         events = [(max(round((t + self.fb_skew) * 1e12) + self.origin, edge + 1001), "fb", level)

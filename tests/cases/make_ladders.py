@@ -102,23 +102,32 @@ def midpoint(params, target, band):
 
 def slowed(params, name, log_ratio, how):
     """The ladder and Kp at every code moved by exp(log_ratio), so Kp over f
-    stays as it was at each code."""
+    stays as it was at each code. Kp is given again at the lock points, from
+    the moved curve extended linearly in ln f."""
     scale = math.exp(log_ratio)
+    (f_low, kp_low), (f_high, kp_high) = sorted(params["kp_points"])
+    slope = (kp_high - kp_low) / math.log(f_high / f_low)
+
+    def kp_moved(f):
+        return scale * (kp_low + slope * math.log(f / scale / f_low))
+
     params["corner"] = name
     params["ladder_hz"] = [f * scale for f in params["ladder_hz"]]
-    params["kp_points"] = [[f * scale, kp * scale] for f, kp in params["kp_points"]]
+    params["kp_points"] = [[f, kp_moved(f)] for f, _ in params["kp_points"]]
     params["made_as"] = how
     return params
 
 
 def held_pair(params, above, below):
     """Bands 2 and 3 at above and below 500 MHz (fractions) at coarse0 and mid
-    fine code, band 4 at 375 MHz there so the coarse search keeps coarse0,
+    fine code, band 4 near 375 MHz there so the coarse search keeps coarse0,
     and the other bands spaced in the corner's own ratio."""
     ratio = (params["ladder_hz"][0] / params["ladder_hz"][7]) ** (1 / 7)
-    bands = {2: 500e6 * (1 + above), 3: 500e6 * (1 + below), 4: 375e6}
+    # band 4 half a coarse step fast of 375 MHz, where the search stops
+    centre = 375e6 * math.exp(-params["coarse_slope"] / 2)
+    bands = {2: 500e6 * (1 + above), 3: 500e6 * (1 + below), 4: centre}
     bands[1], bands[0] = bands[2] * ratio, bands[2] * ratio ** 2
-    bands[5], bands[6], bands[7] = (375e6 / ratio ** k for k in (1, 2, 3))
+    bands[5], bands[6], bands[7] = (centre / ratio ** k for k in (1, 2, 3))
     params["ladder_hz"] = [bands[band] for band in range(8)]
     return params
 
