@@ -277,3 +277,186 @@ def test_pump_current_follows_the_logic():
 def test_pump_current_needs_a_setting():
     with pytest.raises(ValueError):
         Plant(params()).pump_current(Codes(band=3, coarse=20, fine=90, isel=None, p=8, s=1, gate_en=0))
+
+
+# ------------------------------------------------------------------------------
+# PFD hold, forced pump, fast pole and release kick
+# ------------------------------------------------------------------------------
+
+def held(**changes):
+    codes = dict(band=2, coarse=23, fine=170, isel=4, p=10, s=0, gate_en=0, pfd_hold=1)
+    codes.update(changes)
+    return Codes(**codes)
+
+
+def test_held_pfd_gives_no_current():
+    # 2 % off its target, the ring would pull vp at once with the PFD free
+    plant = Plant(params(), n=20)
+    for _ in range(50):
+        plant.cycle(held())
+    assert plant.v == (0.0, 0.0)
+    assert plant.up == 0 and plant.down == 0
+
+
+@pytest.mark.parametrize("force", [1, -1])
+def test_forced_pump_holds_vp_at_icp_r(force):
+    p = params()
+    plant = Plant(p, n=20)
+    for _ in range(100):
+        plant.cycle(held(force=force))
+    icp = p["Icp_unit"] * pump_choice.pump_units(4)
+    assert plant.v[0] == pytest.approx(force * icp * (p["Rp"] + p["Rvbp"]), rel=1e-3)
+
+
+def test_force_needs_a_sign():
+    with pytest.raises(ValueError):
+        Plant(params(), n=20).cycle(held(force=2))
+
+
+def test_release_starts_the_pfd_from_reset():
+    plant = Plant(params(), n=20)
+    for _ in range(20):
+        plant.cycle(held(force=1))
+    assert plant.up == 1
+    assert not plant.held or plant.up == 1
+    # a forced down on release would leave down set through ref's edge
+    for _ in range(5):
+        plant.cycle(held(force=-1))
+    assert plant.down == 1
+    plant.cycle(held(pfd_hold=0))
+    assert not plant.held
+    assert not (plant.up and plant.down)
+    assert plant.up + plant.down <= 1
+
+
+def pole_step(p, fast, cycles):
+    plant = Plant(dict(p, Icp_unit=1e-30), n=20)
+    plant.cycle(Codes(band=2, coarse=23, fine=100, isel=4, p=10, s=0, gate_en=0, fast=fast))
+    start = plant.u
+    moved = Codes(band=2, coarse=23, fine=200, isel=4, p=10, s=0, gate_en=0, fast=fast)
+    for _ in range(cycles):
+        plant.cycle(moved)
+    return (plant.u - start) / (p["fine_slope"] * 100)
+
+
+def test_fast_pole_is_eight_times_shorter():
+    p = params()
+    tau = 1 / (2 * math.pi * p["f_int"])
+    cycles = max(round(tau / 8 * p["fref"]), 1)
+    expected = 1 - math.exp(-cycles / p["fref"] / (tau / 8))
+    assert pole_step(p, 1, cycles) == pytest.approx(expected, rel=0.05)
+    assert pole_step(p, 0, cycles) == pytest.approx(1 - math.exp(-cycles / p["fref"] / tau), rel=0.05)
+
+
+def test_fast_pole_from_its_own_frequency():
+    p = dict(params())
+    p["f_int_fast"] = 4 * p["f_int"]
+    tau = 1 / (2 * math.pi * p["f_int_fast"])
+    cycles = round(tau * p["fref"])
+    assert pole_step(p, 1, cycles) == pytest.approx(1 - math.exp(-cycles / p["fref"] / tau), rel=0.05)
+    with pytest.raises(ValueError):
+        Plant(dict(p, f_int_fast=-1.0))
+
+
+def test_release_kick_decays_with_the_tracking_pole():
+    p = dict(params(), Icp_unit=1e-30, release_kick_lsb=4)
+    plant = Plant(p, n=20)
+    codes = Codes(band=2, coarse=23, fine=128, isel=4, p=10, s=0, gate_en=0, fast=1)
+    for _ in range(100):
+        plant.cycle(codes)
+    rest = plant.u
+    plant.cycle(Codes(band=2, coarse=23, fine=128, isel=4, p=10, s=0, gate_en=0, fast=0))
+    tau = 1 / (2 * math.pi * p["f_int"])
+    decay = math.exp(-1 / p["fref"] / tau)
+    assert plant.u - rest == pytest.approx(4 * p["fine_slope"] * decay, rel=1e-3)
+    # the fast pole's rise takes no kick
+    again = Plant(p, n=20)
+    again.cycle(Codes(band=2, coarse=23, fine=128, isel=4, p=10, s=0, gate_en=0, fast=0))
+    before = again.u
+    again.cycle(codes)
+    assert again.u == pytest.approx(before, abs=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Prescaler edges
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("n", [20, 17, 12])
+def test_prescaler_gives_p_edges_a_fb_cycle(n):
+    p = dict(params(), Icp_unit=1e-30)
+    codes = Codes(band=3, coarse=20, fine=90, isel=0, p=n // 2, s=n % 2, gate_en=0, pfd_hold=1)
+    plant = Plant(p, n=n)
+    rises, pre = [], []
+    for _ in range(60):
+        transitions, _ = plant.cycle(codes)
+        rises += [t for t, level in transitions if level]
+        pre += plant.pre_transitions
+    pre_rises = np.array([t for t, level in pre if level])
+    pre_falls = np.array([t for t, level in pre if not level])
+    first, last = rises[10], rises[40]
+    inside = pre_rises[(pre_rises >= first - 1e-13) & (pre_rises < last - 1e-13)]
+    assert inside.size == (n // 2) * 30
+
+    # S periods of 3 ring cycles, then periods of 2, from each fb edge
+    ring = 1 / free_frequency(p, codes)
+    cycle = pre_rises[(pre_rises >= first - 1e-13) & (pre_rises < rises[11] - 1e-13)]
+    gaps = np.round(np.diff(np.append(cycle, rises[11])) / ring).astype(int)
+    assert list(gaps) == [3] * (n % 2) + [2] * (n // 2 - n % 2)
+    assert cycle[0] == pytest.approx(first, abs=1e-12)
+
+    # each fall one ring cycle after its rise
+    later = pre_falls[pre_falls > first]
+    assert later[0] - cycle[0] == pytest.approx(ring, rel=1e-3)
+
+
+# ------------------------------------------------------------------------------
+# Fitted f(vp) shape
+# ------------------------------------------------------------------------------
+
+OFFSETS = [-0.1, -0.05, 0.0, 0.05, 0.1]
+
+
+def windows():
+    # N = 12 at 300 MHz and N = 20 at 500 MHz, curves that bend unlike a line
+    low = [300e6 * math.exp(x) for x in (-0.30, -0.12, 0.0, 0.06, 0.09)]
+    high = [500e6 * math.exp(x) for x in (-0.40, -0.15, 0.0, 0.08, 0.12)]
+    return [[12, 6, 130, OFFSETS, low], [20, 2, 140, OFFSETS, high]]
+
+
+def test_window_shape_known_points():
+    shape = WindowShape(windows())
+    assert shape.log_ratio(500e6, 0.05) == pytest.approx(0.08)
+    assert shape.log_ratio(300e6, -0.1) == pytest.approx(-0.30)
+    # halfway in ln f between the lock points, halfway between the curves
+    middle = math.sqrt(300e6 * 500e6)
+    assert shape.log_ratio(middle, -0.05) == pytest.approx((-0.12 - 0.15) / 2)
+    # beyond the window the end segment carries on, and beyond the lock points it is held
+    assert shape.log_ratio(500e6, 0.15) == pytest.approx(0.12 + 0.04)
+    assert shape.log_ratio(800e6, 0.05) == pytest.approx(0.08)
+
+
+def test_plant_follows_the_window_not_the_line():
+    p = dict(params(), kp_windows=windows())
+    plant = Plant(p, n=20)
+    f0 = 500e6
+    band = 2
+    u = math.log(f0 / p["ladder_hz"][band])
+    assert plant.frequency(band, u, 0.1, 0.0) == pytest.approx(f0 * math.exp(0.12), rel=1e-9)
+    assert plant.frequency(band, u, -0.1, 0.0) == pytest.approx(f0 * math.exp(-0.40), rel=1e-9)
+    line = Plant(params(), n=20)
+    assert line.frequency(band, u, 0.1, 0.0) != pytest.approx(f0 * math.exp(0.12), rel=1e-3)
+
+
+@pytest.mark.parametrize("rows", [
+    [],
+    [[20, 2, 140, OFFSETS]],
+    [[20, 2, 140, OFFSETS, [1.0, 2.0, 3.0]]],
+    [[20, 2, 140, [-0.1, -0.05, 0.01, 0.05, 0.1], [1.0, 2.0, 3.0, 4.0, 5.0]]],
+    [[20, 2, 140, [0.0, -0.05, -0.1, 0.05, 0.1], [1.0, 2.0, 3.0, 4.0, 5.0]]],
+    [[20, 2, 140, OFFSETS, [1.0, 2.0, -3.0, 4.0, 5.0]]],
+    [[20, 2, 140, OFFSETS, [1.0, 2.0, "3", 4.0, 5.0]]],
+    [[12, 6, 130, OFFSETS, [1.0] * 5], [20, 2, 140, [-0.2, -0.1, 0.0, 0.1, 0.2], [1.0] * 5]],
+])
+def test_window_shape_refuses_missing_or_garbled_rows(rows):
+    with pytest.raises(ValueError):
+        WindowShape(rows)
