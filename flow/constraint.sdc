@@ -14,6 +14,12 @@ create_clock -name ref_clk -period $ref_period [get_ports ref_clk]
 set fb_period [expr {$ref_period / 7.0}]
 create_clock -name fb -period $fb_period [get_ports fb]
 
+# The prescaler's output is counted for the open-loop searches only. Band 0's
+# fastest code gives about 30 edges a reference cycle (about 1.3 ns each), and
+# the 6-bit count leaves room for 63, so 2.5 ns covers it with margin.
+set pre_period 2.5
+create_clock -name pre_count -period $pre_period [get_ports pre_count]
+
 set_timing_derate -early 0.95
 set_timing_derate -late  1.05
 
@@ -24,19 +30,26 @@ set_driving_cell -lib_cell sg13g2_buf_4 -pin X [all_inputs]
 set_load 0.010 [all_outputs]
 
 # ------------------------------------------------------------------------------
-# fb crossing
+# fb and prescaler crossings
 # ------------------------------------------------------------------------------
 # The Gray counts reach ref through a falling-edge sample and a rising-edge
-# flop. The bits must land within one fb period of each other so that a sample
-# reads the old or the new count, and hold has no meaning across the crossing.
+# flop. The bits must land within one period of their own clock of each other
+# so that a sample reads the old or the new count, and hold has no meaning
+# across the crossing.
 set_max_delay -ignore_clock_latency [expr {0.9 * $fb_period}] \
     -from [get_clocks fb] -to [get_clocks ref_clk]
 set_false_path -hold -from [get_clocks fb] -to [get_clocks ref_clk]
+set_max_delay -ignore_clock_latency [expr {0.9 * $pre_period}] \
+    -from [get_clocks pre_count] -to [get_clocks ref_clk]
+set_false_path -hold -from [get_clocks pre_count] -to [get_clocks ref_clk]
 
-# The counters leave reset asynchronously to fb. One Gray step changes one bit,
-# so a release on an fb edge leaves the old or the new count, and the first
-# count after reset covers a partial cycle in any case.
+# The counters leave reset asynchronously to fb and the prescaler. One Gray
+# step changes one bit, so a release on an edge leaves the old or the new
+# count, and the first count after reset covers a partial cycle in any case.
 set_false_path -from [get_clocks ref_clk] -to [get_clocks fb]
+set_false_path -from [get_clocks ref_clk] -to [get_clocks pre_count]
+set_false_path -from [get_clocks fb] -to [get_clocks pre_count]
+set_false_path -from [get_clocks pre_count] -to [get_clocks fb]
 
 # ------------------------------------------------------------------------------
 # Reset
@@ -74,13 +87,14 @@ set_output_delay -clock ref_clk -min 0.0         $bus_outputs
 # ------------------------------------------------------------------------------
 # Analog controls
 # ------------------------------------------------------------------------------
-# The DAC, band bank, pump switches, prescaler and output gate have no clock
-# from this logic. Their codes must settle within half a period of ref's
+# The DAC and its pole switch, band bank, pump switches, PFD hold and forces,
+# prescaler and output gate have no clock from this logic. Their codes must settle within half a period of ref's
 # rising edge, so that no code steps near the falling edge where the decision
 # and the fb counts are sampled. p and s are loaded at the divider's own
 # terminal count and the gate enable by the buffer's latch, both in the ring's
 # domain, and change only while the sequencer restarts the count or the gate.
-set analog_outputs [get_ports {fine[*] coarse[*] band[*] isel[*] p[*] s gate_en}]
+set analog_outputs [get_ports {fine[*] coarse[*] band[*] isel[*] p[*] s gate_en
+                               pfd_hold force_up force_down vint_fast}]
 
 set_output_delay -clock ref_clk -max [expr {0.5 * $ref_period}] $analog_outputs
 set_output_delay -clock ref_clk -min 0.0                         $analog_outputs

@@ -272,17 +272,22 @@ module sequencer #(
         endcase
     endfunction
 
-    logic signed [23:0] ratio_q;
-    logic signed [47:0] ratio_square;
-    logic signed [23:0] log_q;
-    logic signed [35:0] fine_step;
+    logic signed [23:0] ratio_full;
+    logic signed [15:0] ratio_q;
+    logic signed [31:0] ratio_square;
+    logic signed [16:0] log_q;
+    logic signed [28:0] fine_step;
 
+    // |x| is clamped below 1/2, far beyond the fine code's reach
     assign count_error  = $signed({1'b0, edge_sum}) - $signed({1'b0, target});
-    assign ratio_q      = 24'(count_error) * $signed({12'd0, verify_reciprocal(p_used)});
-    assign ratio_square = 48'(ratio_q) * 48'(ratio_q);
-    assign log_q        = ratio_q - 24'(ratio_square >>> 17);
-    assign fine_step    = 36'(log_q) * $signed({25'd0, per_ln});
+    assign ratio_full   = 24'(count_error) * $signed({12'd0, verify_reciprocal(p_used)});
+    assign ratio_q      = (ratio_full > 24'sd32767)  ? 16'sd32767
+                        : (ratio_full < -24'sd32767) ? -16'sd32767 : 16'(ratio_full);
+    assign ratio_square = 32'(ratio_q) * 32'(ratio_q);
+    assign log_q        = 17'(ratio_q) - 17'(ratio_square >>> 17);
+    assign fine_step    = 29'(log_q) * $signed({18'd0, per_ln});
     assign fine_offset  = 13'(fine_step >>> 16);
+
     assign fine_wanted    = 13'sd128 + fine_offset;
     assign want_slower    = (fine_wanted > 13'(REACH_HIGH));
     assign want_faster    = (fine_wanted < 13'(REACH_LOW));
