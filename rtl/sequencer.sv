@@ -120,17 +120,29 @@ module sequencer #(
     localparam logic [7:0] SLOPE_SLOW    = 8'd192;
     localparam logic [10:0] PER_LN_RESET = 11'd909;
 
-    // 256 times the ladder's ratio to the power j - 1/2 (1.159 between
-    // bands at tt)
-    function automatic logic [9:0] band_edge(input int j);
+    // The ladder's ratio to the powers j - 1/2 and -(j - 1/2), Q16 (1.159
+    // between bands at tt)
+    function automatic logic [17:0] band_above(input int j);
         case (j)
-            1:       return 10'd276;
-            2:       return 10'd319;
-            3:       return 10'd370;
-            4:       return 10'd429;
-            5:       return 10'd497;
-            6:       return 10'd576;
-            default: return 10'd668;
+            1:       return 18'd70554;
+            2:       return 18'd81772;
+            3:       return 18'd94774;
+            4:       return 18'd109843;
+            5:       return 18'd127308;
+            6:       return 18'd147550;
+            default: return 18'd171010;
+        endcase
+    endfunction
+
+    function automatic logic [17:0] band_below(input int j);
+        case (j)
+            1:       return 18'd60875;
+            2:       return 18'd52524;
+            3:       return 18'd45318;
+            4:       return 18'd39101;
+            5:       return 18'd33737;
+            6:       return 18'd29109;
+            default: return 18'd25115;
         endcase
     endfunction
 
@@ -222,12 +234,11 @@ module sequencer #(
     // own frequency. Its target is P edges a reference cycle.
     logic [10:0]        target;
     logic               count_fast;
-    logic [19:0]        count_scaled;
-    logic [19:0]        target_scaled;
+    logic [21:0]        count_scaled;
+    logic [21:0]        first_ratio;
     logic signed [3:0]  band_shift;
     logic signed [4:0]  band_wanted;
     logic [2:0]         band_chosen;
-    logic signed [11:0] count_error;
     logic signed [12:0] fine_offset;
     logic signed [12:0] fine_wanted;
     logic               want_slower;
@@ -242,15 +253,17 @@ module sequencer #(
 
     // Band from the first count: the ladder's bands lie nearly equal ratios
     // apart, and a fast count wants a slower band, which is a higher index.
-    assign count_scaled  = {9'd0, edge_sum} << 8;
-    assign target_scaled = {9'd0, target} << 8;
+    // The count over P edges a cycle is scaled to Q16 by one product, which
+    // the verify count shares.
+    assign count_scaled = 22'(edge_sum) * 22'(verify_reciprocal(p_used));
+    assign first_ratio  = count_scaled * 22'(VERIFY_CYCLES / FIRST_CYCLES);
 
     always_comb begin
         band_shift = 4'sd0;
         for (int step_index = 1; step_index < 8; step_index++) begin
-            if (20'(edge_sum) * 20'(band_edge(step_index)) < target_scaled)
+            if (first_ratio < 22'(band_below(step_index)))
                 band_shift = band_shift - 4'sd1;
-            if (count_scaled > 20'(target) * 20'(band_edge(step_index)))
+            if (first_ratio > 22'(band_above(step_index)))
                 band_shift = band_shift + 4'sd1;
         end
     end
@@ -272,21 +285,34 @@ module sequencer #(
         endcase
     endfunction
 
-    logic signed [23:0] ratio_full;
-    logic signed [15:0] ratio_q;
-    logic signed [31:0] ratio_square;
-    logic signed [16:0] log_q;
-    logic signed [28:0] fine_step;
+    // the verify target's own product, so a count on target reads x = 0
+    function automatic logic [17:0] verify_unity(input logic [3:0] p_value);
+        case (p_value)
+            4'd6:    return 18'(VERIFY_CYCLES * 6 * (65536 / (VERIFY_CYCLES * 6)));
+            4'd7:    return 18'(VERIFY_CYCLES * 7 * (65536 / (VERIFY_CYCLES * 7)));
+            4'd8:    return 18'(VERIFY_CYCLES * 8 * (65536 / (VERIFY_CYCLES * 8)));
+            4'd9:    return 18'(VERIFY_CYCLES * 9 * (65536 / (VERIFY_CYCLES * 9)));
+            default: return 18'(VERIFY_CYCLES * 10 * (65536 / (VERIFY_CYCLES * 10)));
+        endcase
+    endfunction
 
-    // |x| is clamped below 1/2, far beyond the fine code's reach
-    assign count_error  = $signed({1'b0, edge_sum}) - $signed({1'b0, target});
-    assign ratio_full   = 24'(count_error) * $signed({12'd0, verify_reciprocal(p_used)});
-    assign ratio_q      = (ratio_full > 24'sd32767)  ? 16'sd32767
-                        : (ratio_full < -24'sd32767) ? -16'sd32767 : 16'(ratio_full);
-    assign ratio_square = 32'(ratio_q) * 32'(ratio_q);
-    assign log_q        = 17'(ratio_q) - 17'(ratio_square >>> 17);
-    assign fine_step    = 29'(log_q) * $signed({18'd0, per_ln});
-    assign fine_offset  = 13'(fine_step >>> 16);
+    logic signed [22:0] ratio_full;
+    logic signed [15:0] ratio_q;
+    logic signed [9:0]  ratio_coarse;
+    logic [17:0]        ratio_square;
+    logic signed [11:0] log_q;
+    logic signed [22:0] fine_step;
+
+    // x in Q16, clamped to 1/4, far beyond the fine code's reach, then ln in
+    // Q12; x^2 / 2 needs only x to 1/512
+    assign ratio_full   = $signed({1'b0, count_scaled}) - $signed({5'd0, verify_unity(p_used)});
+    assign ratio_q      = (ratio_full > 23'sd16383)  ? 16'sd16383
+                        : (ratio_full < -23'sd16383) ? -16'sd16383 : 16'(ratio_full);
+    assign ratio_coarse = 10'(ratio_q >>> 7);
+    assign ratio_square = 18'(20'(ratio_coarse) * 20'(ratio_coarse));
+    assign log_q        = 12'((ratio_q - 16'(ratio_square >> 3)) >>> 4);
+    assign fine_step    = 23'(log_q) * $signed({12'd0, per_ln});
+    assign fine_offset  = 13'(fine_step >>> 12);
 
     assign fine_wanted    = 13'sd128 + fine_offset;
     assign want_slower    = (fine_wanted > 13'(REACH_HIGH));
