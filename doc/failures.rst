@@ -458,6 +458,40 @@ with the typical, slow and fast ladders.
        relocks without drift leave the coarse level within one step of the
        cold search's, which the old rule missed (30 to 26 and 32). All 72
        steps now lock at the tt ladder.
+   * - logic bench, open-loop coarse search (plant)
+     - With ``pfd_hold`` set the plant's PFD still took fb's edges, so the
+       proportional path held the ring and every prescaler count read exactly
+       P. The coarse search, treating exact as slow, ended at coarse 17.
+     - A held PFD ignores both edges and gives no current unless forced, and
+       starts from reset on release (plant test of the held PFD).
+   * - relock N = 12 to 20, fitted tt plant
+     - The PFD leaves reset with fb up to half a period from ref. During the
+       ten cycles of the phase pull-in every decision had one sign, and the
+       integral path walked the fine code 3 LSB from a preset 0.3 % from the
+       lock code and back, so acquisition took 133 cycles.
+     - The integral path holds its code after each close until the decisions
+       first change sign, for 32 cycles at most (section 4.3 of the logic
+       datasheet). Acquisition then took 80 cycles.
+   * - relock, fitted ff plant
+     - The fine preset took 0.0011 of ln f an LSB, while the ff fit gives
+       0.00158, so a verify count 11.9 % slow preset the code 108 LSB down
+       instead of 75, 5 % too fast, and relock took 15.2 us.
+     - The fine code's slope is measured at cold start from counts at codes 64
+       and 192 and scales the preset: 8.6 us.
+   * - logic bench, the whole bench (Icarus)
+     - ``rtl/pump_choice.svh`` holds its tables as unpacked array parameters,
+       which Icarus 13 refuses ("unpacked array parameters are not supported
+       yet").
+     - The Icarus runs include a copy in which each table is an initialised
+       variable of the same shape (``benches/rtlsim.icarus_include``).
+   * - synthesis of the open-loop search
+     - The band thresholds as 14 products of the count and the target, a
+       full square of the Q16 ratio and a wide product with the slope took
+       the sequencer to 8060 generic cells (2967 for the whole logic before).
+     - One product of the count and the window's reciprocal serves both
+       counts, the square is taken of the ratio to 1/512, and the log is cut
+       to Q12: 4403 cells, and relock moved by at most 0.3 us at tt, ss and
+       ff.
 
 
 4. Ring repair

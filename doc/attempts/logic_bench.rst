@@ -48,3 +48,73 @@ lags, three pairs lie between stage 0 and the gate stage, and the gate then
 waits for a 32-cycle confirming count. A band held by the proportional path
 gives its count no frequency, so the fine code cannot be preset closer than
 the sign of the held phase allows.
+
+Open-loop search
+================
+
+The attempts below follow the satloop architecture, section 4: every search
+count is made with the PFD held in reset on the prescaler's output, the band
+comes from a first count and the ladder's ratio, a verify count presets the
+fine code, and a fast vint pole runs from the start of the search through
+acquisition. Each was run with ``python3 benches/relock.py FIT.json`` (model,
+RTL in Icarus) on the plants fitted by the model bench on the extracted ring
+at tt, ss and ff (``fit.json`` of the model bench's runs in the main
+worktree, the old pump table with isel 4 as 10 units), and where stated with
+``--all`` over the 72 ordered N steps. Figures are the relock from N = 12 to
+20 at tt, ss and ff, then the walk's mean and worst.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 64 30
+
+   * - #
+     - Change to the logic
+     - Relock (us)
+   * - 6
+     - Open-loop counts (8-cycle first count, 16-cycle verify count), a fixed
+       fine slope of 0.0011 an LSB, fast pole released on entering stage 2
+     - 23.76 at tt; the plant's held PFD still took fb's edges (doc/failures.rst,
+       section 3)
+   * - 7
+     - As 6 with the plant's PFD held in reset
+     - acquisition 19.2 at tt, the phase pull-in walked the code away
+   * - 8
+     - The integral path holds its code during the phase pull-in
+     - 7.64, 7.96, 15.16; ff preset 5 % off by its fine slope
+   * - 9
+     - The fine code's slope measured at cold start scales the preset
+     - 8.24, 7.84, 8.64
+   * - 10
+     - Fast pole released on entering the gate stage
+     - 7.16, 7.76, 7.96; walk 7.56, 8.21, 7.60 mean and 9.84, 11.36, 8.92
+       worst; rejected, the release is not before the gate stage
+   * - 11
+     - Fast pole released at the first reversal of stage 2 (kept)
+     - 6.92, 7.76, 8.80; walk 7.19, 7.81, 8.11 mean and 9.92, 11.60, 10.16
+       worst, no step missed
+   * - 12
+     - Verify window of 32 cycles instead of 16
+     - 6.96, 8.16, 8.48; walk 7.86, 8.31, 8.71 mean and 9.64, 10.04, 9.84
+       worst, preset errors halved (mean 1.1 to 1.7 LSB); rejected for the
+       longer mean
+   * - 13
+     - Verify window of 24 cycles
+     - 6.56, 8.08, 9.40; walk 7.44, 8.06, 8.25 mean and 9.20, 10.72, 9.48
+       worst; rejected
+   * - 14
+     - As 11 with the shared product and the narrower square and log
+       (4403 generic cells for the sequencer instead of 8060), kept
+     - 6.76, 7.76, 9.12; walk 7.32, 7.82, 8.14 mean and 10.00, 9.72, 10.04
+       worst, no step missed
+   * - 15
+     - As 14, with the confirming count waiting for a reversal at the gate
+       stage, so the gate opens on a settled phase
+     - 9.68, 11.60, 11.32; the output settled as the gate opened, but the
+       reversal at 1/64 LSB a decision came 3 to 4 us later; rejected
+
+Acquisition sets most of what is left. After the close the phase pull-in
+takes about 14 cycles, stage 1 about 35 (two reversals at 1/4 LSB a decision
+from a preset 2 to 7 LSB off) and stage 2 about 30 more, most of it on the
+tracking pole after the release, before the 32-cycle confirming count. The
+verify window's length changes the preset error but hardly the acquisition,
+whose reversals come from the loop's lag rather than from the preset.
