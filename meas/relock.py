@@ -119,6 +119,23 @@ def breakdown(times, pfd_hold, vint_fast, gate_en, t_write, relock, t_count, t_c
     return {name: float(value) for name, value in parts.items()}
 
 
+def preset_error(pfd_hold, fine, settled=64):
+    """The fine preset less the code held at the end, in LSB: the mean code
+    over the 3 cycles after the loop's last close (pfd_hold falls) less the
+    mean over the last settled cycles, which averages the modulator's
+    dither."""
+    pfd_hold, fine = np.asarray(pfd_hold), np.asarray(fine, dtype=float)
+    if pfd_hold.shape != fine.shape or fine.ndim != 1:
+        raise ValueError("one pfd_hold flag is needed for every fine code")
+    closes = np.flatnonzero((pfd_hold[1:] == 0) & (pfd_hold[:-1] == 1)) + 1
+    if closes.size == 0:
+        raise ValueError("the record never shows the loop closing")
+    close = int(closes[-1])
+    if fine.size < close + 4 + settled:
+        raise ValueError("the record ends too soon after the loop closes")
+    return float(np.mean(fine[close + 1:close + 4]) - np.mean(fine[-settled:]))
+
+
 def ordered_steps(values):
     """Every ordered pair of distinct values exactly once, as one walk, so a
     sweep of N steps needs a single cold start (Hierholzer)."""

@@ -158,6 +158,30 @@ def test_breakdown_fails_without_gate_close_or_order():
         relock.breakdown(times, hold, fast, gate, **dict(args, t_confirm=None))
 
 
+def test_preset_error_known():
+    hold = np.zeros(300, dtype=int)
+    hold[20:50] = 1
+    hold[80:90] = 1
+    fine = np.full(300, 150.0)
+    fine[91:94] = [141, 142, 143]
+    fine[-64:] = 146 + np.tile([0, 1], 32)
+    assert relock.preset_error(hold, fine) == pytest.approx(142 - 146.5)
+    # the earlier close is not the one that counts, and the sign follows the preset
+    fine[91:94] = [151, 152, 153]
+    assert relock.preset_error(hold, fine) == pytest.approx(152 - 146.5)
+
+
+def test_preset_error_needs_a_close_and_a_record():
+    hold = np.ones(300, dtype=int)
+    with pytest.raises(ValueError):
+        relock.preset_error(hold, np.full(300, 128.0))
+    hold[290:] = 0
+    with pytest.raises(ValueError):
+        relock.preset_error(hold, np.full(300, 128.0))
+    with pytest.raises(ValueError):
+        relock.preset_error(hold[:-1], np.full(300, 128.0))
+
+
 def step(n_from, n_to, value=None, missed=None):
     entry = {"step": f"{n_from}-{n_to}", "from": n_from, "to": n_to}
     if value is not None:

@@ -7,7 +7,6 @@ import os
 import pathlib
 
 import cocotb
-import numpy as np
 
 from benches.logicbench.cases import lock
 from benches.logicbench.harness import (NDIV, SETTLE_TOLERANCE, Loop, corner,
@@ -92,20 +91,11 @@ async def measure(loop, n_from, n_to, watch):
         raise Miss(str(error)) from None
     result = {"step": f"{n_from}-{n_to}", "from": n_from, "to": n_to, "relock_us": settle * 1e6}
     result.update({f"{name}_us": value * 1e6 for name, value in parts.items()})
-    result["preset_lsb"] = preset_error(loop, written)
+    try:
+        result["preset_lsb"] = relock.preset_error(loop.array("pfd_hold")[index], loop.array("fine")[index])
+    except ValueError:
+        result["preset_lsb"] = None
     return result
-
-
-def preset_error(loop, written):
-    """Fine preset at the loop's last close less the code held at the end, in
-    LSB, from the records (the modulator's dither averaged over 3 and 64
-    cycles)."""
-    hold = loop.array("pfd_hold")
-    fine = loop.array("fine")
-    closes = [k for k in range(written + 1, hold.size) if hold[k] == 0 and hold[k - 1] == 1]
-    if not closes:
-        return None
-    return float(np.mean(fine[closes[-1] + 1:closes[-1] + 4]) - np.mean(fine[-64:]))
 
 
 async def restore(loop, n):
