@@ -100,25 +100,25 @@ module sequencer #(
         MODE_OVERRIDE
     } mode_t;
 
-    localparam logic [4:0] N_MIN         = 5'd12;
-    localparam logic [4:0] N_MAX         = 5'd20;
-    localparam logic [4:0] N_CENTRE      = 5'd15;
-    localparam logic [2:0] BAND_MIDDLE   = 3'd4;
-    localparam logic [5:0] COARSE_MIDDLE = 6'd32;
-    localparam logic [7:0] FINE_MIDDLE   = 8'd128;
-    localparam logic [7:0] CARRY_LOW     = 8'd32;
-    localparam logic [7:0] CARRY_HIGH    = 8'd223;
-    localparam int         WINDOW        = 32;
-    localparam int         CARRY_HOLDOFF = 63;
-    localparam int         BALANCE       = 16;
-    localparam int         LATENCY       = 3;
-    localparam int         REACH_LOW     = 16;
-    localparam int         REACH_HIGH    = 240;
-    localparam logic [8:0] GAIN_RESET    = 9'd96;
-    localparam int         SLOPE_CYCLES  = 32;
-    localparam logic [7:0] SLOPE_FAST    = 8'd64;
-    localparam logic [7:0] SLOPE_SLOW    = 8'd192;
-    localparam logic [10:0] PER_LN_RESET = 11'd909;
+    localparam logic [4:0]  N_MIN         = 5'd12;
+    localparam logic [4:0]  N_MAX         = 5'd20;
+    localparam logic [4:0]  N_CENTRE      = 5'd15;
+    localparam logic [2:0]  BAND_MIDDLE   = 3'd4;
+    localparam logic [5:0]  COARSE_MIDDLE = 6'd32;
+    localparam logic [7:0]  FINE_MIDDLE   = 8'd128;
+    localparam logic [7:0]  CARRY_LOW     = 8'd32;
+    localparam logic [7:0]  CARRY_HIGH    = 8'd223;
+    localparam int          WINDOW        = 32;
+    localparam int          CARRY_HOLDOFF = 63;
+    localparam int          BALANCE       = 16;
+    localparam int          LATENCY       = 3;
+    localparam int          REACH_LOW     = 16;
+    localparam int          REACH_HIGH    = 240;
+    localparam logic [8:0]  GAIN_RESET    = 9'd96;
+    localparam int          SLOPE_CYCLES  = 32;
+    localparam logic [7:0]  SLOPE_FAST    = 8'd64;
+    localparam logic [7:0]  SLOPE_SLOW    = 8'd192;
+    localparam logic [10:0] PER_LN_RESET  = 11'd909;
 
     // The ladder's ratio to the powers j - 1/2 and -(j - 1/2), Q16 (1.159
     // between bands at tt)
@@ -384,8 +384,8 @@ module sequencer #(
     // A run of one sign raises the step by one stage. Once the gate is open it
     // stops at the gate stage, and a run that persists there for LOSS_RUN
     // decisions (64 LSB, about 8 %) is a loss of lock. Before the gate opens
-    // it may go back to stage 0, which shortens a long walk from a held band
-    // or a slow first stage.
+    // it may go back to stage 0, which shortens a long walk from a preset
+    // beyond the hold range or a slow first stage.
     logic run_long;
 
     assign run_full    = decision_valid && (decision_early == run_early)
@@ -419,7 +419,8 @@ module sequencer #(
     logic verify_done;
 
     // An N write during the cold coarse search or the gain and slope
-    // measurements lets them finish, and the band search that follows uses the new N.
+    // measurements lets them finish, and the band search that follows uses
+    // the new N.
     assign coarse_searching = (state == COLD)
                            || (state == DIVIDE)
                            || ((state == SETTLE || state == COUNT || state == DECIDE)
@@ -629,7 +630,7 @@ module sequencer #(
                                 state              <= DIVIDE;
                             end
 
-                            // the band lies within reach of the first count
+                            // band from the first count
                             MODE_FIRST: begin
                                 band_set      <= band_chosen;
                                 mode          <= MODE_VERIFY;
@@ -656,7 +657,7 @@ module sequencer #(
 
                     CLOSE: state <= ACQUIRE;
 
-                    // A band held beyond half the hold range gives decisions of
+                    // A preset beyond half the hold range gives decisions of
                     // the wrong sign, and the integral path then walks until
                     // cycles slip. The slips have the right sign, so the band
                     // is stepped once towards them and the loop closed again.
@@ -698,8 +699,8 @@ module sequencer #(
                     FAIL: ;
 
                     // per_ln = 64 (c64 + c192) / (c64 - c192), one quotient
-                    // bit a cycle; a slope of the wrong sign or one too flat
-                    // to count keeps the last value.
+                    // bit a cycle. A slope of the wrong sign, or one too flat
+                    // to count, keeps the last value.
                     DIVIDE: begin
                         if ({divide_remainder, divide_numerator[divide_bit]} >= {1'b0, divide_denominator}) begin
                             divide_remainder <= 9'({divide_remainder, divide_numerator[divide_bit]}
