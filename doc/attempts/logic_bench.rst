@@ -111,6 +111,11 @@ worktree, the old pump table with isel 4 as 10 units), and where stated with
        stage, so the gate opens on a settled phase
      - 9.68, 11.60, 11.32; the output settled as the gate opened, but the
        reversal at 1/64 LSB a decision came 3 to 4 us later; rejected
+   * - 16
+     - As 14, with the reduction out of stage 1 going straight to the gate
+       stage during acquisition from a search
+     - 5.96, 6.20, 9.12; at ff the gate opened 3.1 us before the output
+       settled, and the pole's release fell on the gate stage; rejected
 
 Acquisition sets most of what is left. After the close the phase pull-in
 takes about 14 cycles, stage 1 about 35 (two reversals at 1/4 LSB a decision
