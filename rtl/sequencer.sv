@@ -874,6 +874,12 @@ module sequencer #(
     assign measuring = (state == SETTLE || state == COUNT || state == DECIDE)
                     && (mode == MODE_GAIN_UP || mode == MODE_GAIN_DOWN);
 
+    // the fast pole rises with the search's first cycle
+    logic search_start;
+
+    assign search_start = (start_cold || start_relock || failure || lost) && !preset_en
+                       && !(failure && retried);
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             isel          <= 3'd4;
@@ -893,7 +899,7 @@ module sequencer #(
             pfd_hold   <= !(loop_closed || state == CLOSE) || start_cold || start_relock || failure || lost;
             force_up   <= measuring && mode == MODE_GAIN_UP;
             force_down <= measuring && mode == MODE_GAIN_DOWN;
-            fast       <= searching && enable;
+            fast       <= (searching || search_start) && enable;
             if (fast || !loop_closed)
                 release_count <= 5'd0;
             else if (release_count != 5'(RELEASE_CYCLES))
