@@ -105,7 +105,8 @@ worktree, the old pump table with isel 4 as 10 units), and where stated with
      - As 11 with the shared product and the narrower square and log
        (4403 generic cells for the sequencer instead of 8060), kept
      - 6.76, 7.76, 9.12; walk 7.32, 7.82, 8.14 mean and 10.00, 9.72, 10.04
-       worst, no step missed
+       worst, no step missed; with the fast pole raised in the search's first
+       cycle, walk 7.29, 7.81, 8.13 mean and 9.60, 9.80, 10.04 worst
    * - 15
      - As 14, with the confirming count waiting for a reversal at the gate
        stage, so the gate opens on a settled phase
