@@ -138,3 +138,25 @@ def test_synthesis_has_no_latch(tmp_path):
     assert run.returncode == 0, log[-3000:]
     assert not re.search(r"^ERROR", log, re.MULTILINE)
     assert "Latch inferred" not in log
+
+
+# ------------------------------------------------------------------------------
+# Icarus copy of the generated constants
+# ------------------------------------------------------------------------------
+
+def test_icarus_include_declares_tables_as_variables(tmp_path):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "constants.svh").write_text(
+        "localparam int SIZE = 3;\n"
+        "localparam logic [9:0] OFFSET [12:20] = '{\n    10'd1,\n    10'd2\n};\n")
+    text = (rtlsim.icarus_include(tmp_path / "run", rtl=rtl) / "constants.svh").read_text()
+    assert "localparam int SIZE = 3;" in text
+    assert "logic [9:0] OFFSET [12:20] = '{" in text
+    assert "localparam logic [9:0] OFFSET" not in text
+
+
+def test_icarus_include_copies_the_project_header(tmp_path):
+    folder = rtlsim.icarus_include(tmp_path)
+    assert (folder / "pump_choice.svh").is_file()
+    assert "localparam logic" not in (folder / "pump_choice.svh").read_text()
