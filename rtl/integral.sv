@@ -13,6 +13,7 @@ module integral #(
     input  logic [2:0]  stage_first,
     input  logic [2:0]  stage_last,
     input  logic [2:0]  stage_floor,
+    input  logic [2:0]  stage_ceiling,
     input  logic        enable,
     input  logic        hold,
     input  logic        raise,
@@ -83,7 +84,7 @@ module integral #(
     // stage. A raise goes one stage back, never past the floor.
     assign reversal   = enable && !hold && decision_valid && have_previous
                      && (decision_early != early_previous);
-    assign reduce     = reversal && reversal_pending && (stage < stage_end);
+    assign reduce     = reversal && reversal_pending && (stage < stage_end) && (stage < stage_ceiling);
     assign increase   = raise && (stage > stage_floor);
     assign stage_next = increase ? stage - 3'd1 : reduce ? stage + 3'd1 : stage;
 
@@ -91,11 +92,11 @@ module integral #(
     // needs, by about the step times the loop's lag. Below the gate stage the
     // code restarts from their midpoint at each reduction, so the smaller step
     // does not have to walk back the larger step's overshoot. The reduction
-    // into the gate stage keeps the code, because the jump would still be
-    // settling when the gate opens.
+    // into the gate stage comes only after the fast vint pole's release has
+    // settled (stage_ceiling), so its midpoint is read on the tracking pole.
     assign midpoint   = {1'b0, accumulator[19:1]} + {1'b0, reversal_code[19:1]}
                       + {19'd0, accumulator[0] & reversal_code[0]};
-    assign recentre   = reduce && (stage < 3'(GATE_STAGE - 1));
+    assign recentre   = reduce && (stage < 3'(GATE_STAGE));
 
     // ---------------------------------------------------------------------------
     // Registers

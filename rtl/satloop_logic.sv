@@ -62,6 +62,7 @@ module satloop_logic #(
     logic        loop_closed;
     logic        raise;
     logic [2:0]  stage_floor;
+    logic [2:0]  stage_ceiling;
     logic        carry_up;
     logic        carry_down;
     logic        reversal;
@@ -164,6 +165,7 @@ module satloop_logic #(
         .stage_first    (stage_first),
         .stage_last     (stage_last),
         .stage_floor    (stage_floor),
+        .stage_ceiling  (stage_ceiling),
         .enable         (loop_closed),
         .hold           (integral_hold),
         .raise          (raise),
@@ -221,6 +223,7 @@ module satloop_logic #(
         .loop_closed        (loop_closed),
         .raise              (raise),
         .stage_floor        (stage_floor),
+        .stage_ceiling      (stage_ceiling),
         .carry_up           (carry_up),
         .carry_down         (carry_down),
         .coarse             (coarse_held),

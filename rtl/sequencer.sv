@@ -48,6 +48,7 @@ module sequencer #(
     output logic       loop_closed,
     output logic       raise,
     output logic [2:0] stage_floor,
+    output logic [2:0] stage_ceiling,
     output logic       carry_up,
     output logic       carry_down,
     output logic [5:0] coarse,
@@ -111,6 +112,7 @@ module sequencer #(
     localparam int          WINDOW        = 32;
     localparam int          CARRY_HOLDOFF = 63;
     localparam int          BALANCE       = 16;
+    localparam int          LOPSIDED      = 1;
     localparam int          LATENCY       = 3;
     localparam int          REACH_LOW     = 16;
     localparam int          REACH_HIGH    = 240;
@@ -187,6 +189,9 @@ module sequencer #(
     logic              pulled_in;
     logic [5:0]        confirm_count;
     logic [6:0]        confirm_sum;
+    logic              confirm_reversal;
+    logic [5:0]        confirm_early;
+    logic              confirmed;
     logic              track_held;
     logic [1:0]        reversals_seen;
     logic [11:0]       run_length;
@@ -378,7 +383,14 @@ module sequencer #(
     logic confirm_end;
     logic confirm_exact;
 
-    assign confirm_end   = gate_ready && (confirm_count == 6'(WINDOW - 1));
+    // A confirming count whose decisions are nearly all of one sign shows a
+    // static phase error, held by the proportional path against the integral
+    // path's remaining frequency error. Its pump pulses move single cycles by
+    // more than 0.1 %, so the gate then waits for the next reversal.
+    logic confirm_lopsided;
+
+    assign confirm_end      = gate_ready && (confirm_count == 6'(WINDOW - 1));
+    assign confirm_lopsided = (confirm_early < 6'(LOPSIDED)) || (confirm_early > 6'(WINDOW - LOPSIDED));
     assign confirm_exact = (confirm_sum + 7'(rise_count) == 7'(WINDOW));
 
     // A run of one sign raises the step by one stage. Once the gate is open it
@@ -393,6 +405,9 @@ module sequencer #(
     assign run_long    = decision_valid && (decision_early == run_early)
                       && (run_length == 12'(LOSS_RUN - 1));
     assign stage_floor = (state == ACQUIRE) ? 3'd0 : 3'(GATE_STAGE);
+
+    // The gate stage waits for the fast pole's release to settle
+    assign stage_ceiling = (state == ACQUIRE && !vint_settled) ? 3'(GATE_STAGE - 1) : 3'd7;
     assign timed_out   = (state == ACQUIRE) && (timer == 13'(TIMEOUT - 1));
     assign lost        = (state == TRACK)
                       && ((monitor_end && !count_exact) || (locked && run_long));
@@ -666,7 +681,7 @@ module sequencer #(
                     ACQUIRE: begin
                         if (!hold)
                             timer <= timer + 13'd1;
-                        if (confirm_end && confirm_exact) begin
+                        if ((confirm_end && confirm_exact && !confirm_lopsided) || (confirmed && reversal)) begin
                             gate_open <= 1'b1;
                             retried   <= 1'b0;
                             state     <= TRACK;
@@ -756,6 +771,9 @@ module sequencer #(
             pulled_in        <= 1'b0;
             confirm_count    <= 6'd0;
             confirm_sum      <= 7'd0;
+            confirm_reversal <= 1'b0;
+            confirmed        <= 1'b0;
+            confirm_early    <= 6'd0;
             track_held       <= 1'b0;
             reversals_seen   <= 2'd0;
             run_length       <= 12'd0;
@@ -771,6 +789,9 @@ module sequencer #(
             pulled_in        <= 1'b0;
             confirm_count    <= 6'd0;
             confirm_sum      <= 7'd0;
+            confirm_reversal <= 1'b0;
+            confirmed        <= 1'b0;
+            confirm_early    <= 6'd0;
             track_held       <= 1'b1;
             reversals_seen   <= 2'd0;
             run_length       <= 12'd0;
@@ -794,12 +815,21 @@ module sequencer #(
             end
 
             if (!gate_ready || confirm_end) begin
-                confirm_count <= 6'd0;
-                confirm_sum   <= 7'd0;
+                confirm_count    <= 6'd0;
+                confirm_sum      <= 7'd0;
+                confirm_reversal <= 1'b0;
+                confirm_early    <= 6'd0;
             end else begin
-                confirm_count <= confirm_count + 6'd1;
-                confirm_sum   <= confirm_sum + 7'(rise_count);
+                confirm_count    <= confirm_count + 6'd1;
+                confirm_sum      <= confirm_sum + 7'(rise_count);
+                confirm_reversal <= confirm_reversal || reversal;
+                confirm_early    <= confirm_early + 6'(decision_valid && decision_early);
             end
+
+            if (!gate_ready)
+                confirmed <= 1'b0;
+            else if (confirm_end && confirm_exact)
+                confirmed <= 1'b1;
 
             if (reversal && reversals_seen != 2'd2)
                 reversals_seen <= reversals_seen + 2'd1;
