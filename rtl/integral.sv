@@ -91,12 +91,25 @@ module integral #(
     // The two reversals of a pair lie on either side of the code the loop
     // needs, by about the step times the loop's lag. Below the gate stage the
     // code restarts from their midpoint at each reduction, so the smaller step
-    // does not have to walk back the larger step's overshoot. The reduction
-    // into the gate stage comes only after the fast vint pole's release has
-    // settled (stage_ceiling), so its midpoint is read on the tracking pole.
+    // does not have to walk back the larger step's overshoot. A full jump
+    // into the gate stage would still be settling when the gate opens. That reduction
+    // also waits for the fast vint pole's release to settle (stage_ceiling).
     assign midpoint   = {1'b0, accumulator[19:1]} + {1'b0, reversal_code[19:1]}
                       + {19'd0, accumulator[0] & reversal_code[0]};
     assign recentre   = reduce && (stage < 3'(GATE_STAGE));
+
+    // Into the gate stage the jump is held to one LSB, which settles on the
+    // tracking pole well inside the confirming count.
+    logic [WIDTH:0] gate_low;
+    logic [WIDTH:0] gate_high;
+    logic [WIDTH:0] gate_midpoint;
+
+    assign gate_low      = {1'b0, accumulator} - (WIDTH+1)'(1 << FRACTION_BITS);
+    assign gate_high     = {1'b0, accumulator} + (WIDTH+1)'(1 << FRACTION_BITS);
+    assign gate_midpoint = (stage < 3'(GATE_STAGE - 1)) ? {1'b0, midpoint[WIDTH-1:0]}
+                         : ({1'b0, midpoint[WIDTH-1:0]} < gate_low && !gate_low[WIDTH])  ? gate_low
+                         : ({1'b0, midpoint[WIDTH-1:0]} > gate_high && !gate_high[WIDTH]) ? gate_high
+                         : {1'b0, midpoint[WIDTH-1:0]};
 
     // ---------------------------------------------------------------------------
     // Registers
@@ -129,7 +142,7 @@ module integral #(
             stage    <= stage_next;
             tracking <= (stage_next >= stage_end);
             if (decision_valid) begin
-                accumulator    <= recentre ? midpoint : accumulator_next;
+                accumulator    <= recentre ? gate_midpoint[WIDTH-1:0] : accumulator_next;
                 early_previous <= decision_early;
                 have_previous  <= 1'b1;
             end
