@@ -100,16 +100,16 @@ module integral #(
 
     // Into the gate stage the jump is held to one LSB, which settles on the
     // tracking pole well inside the confirming count.
-    logic [WIDTH:0] gate_low;
-    logic [WIDTH:0] gate_high;
-    logic [WIDTH:0] gate_midpoint;
+    logic [WIDTH:0]   gate_low;
+    logic [WIDTH:0]   gate_high;
+    logic [WIDTH-1:0] gate_midpoint;
 
     assign gate_low      = {1'b0, accumulator} - (WIDTH+1)'(1 << FRACTION_BITS);
     assign gate_high     = {1'b0, accumulator} + (WIDTH+1)'(1 << FRACTION_BITS);
-    assign gate_midpoint = (stage < 3'(GATE_STAGE - 1)) ? {1'b0, midpoint[WIDTH-1:0]}
-                         : ({1'b0, midpoint[WIDTH-1:0]} < gate_low && !gate_low[WIDTH])  ? gate_low
-                         : ({1'b0, midpoint[WIDTH-1:0]} > gate_high && !gate_high[WIDTH]) ? gate_high
-                         : {1'b0, midpoint[WIDTH-1:0]};
+    assign gate_midpoint = (stage < 3'(GATE_STAGE - 1)) ? midpoint
+                         : ({1'b0, midpoint} < gate_low && !gate_low[WIDTH])   ? gate_low[WIDTH-1:0]
+                         : ({1'b0, midpoint} > gate_high && !gate_high[WIDTH]) ? gate_high[WIDTH-1:0]
+                         : midpoint;
 
     // ---------------------------------------------------------------------------
     // Registers
@@ -142,7 +142,7 @@ module integral #(
             stage    <= stage_next;
             tracking <= (stage_next >= stage_end);
             if (decision_valid) begin
-                accumulator    <= recentre ? gate_midpoint[WIDTH-1:0] : accumulator_next;
+                accumulator    <= recentre ? gate_midpoint : accumulator_next;
                 early_previous <= decision_early;
                 have_previous  <= 1'b1;
             end

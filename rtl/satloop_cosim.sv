@@ -7,7 +7,7 @@
 // One input and one output vector keep the bit order fixed, because the
 // vlnggen build for Verilator reorders separate ports.
 module satloop_cosim (
-    input  logic [34:0] in_vector,
+    input  logic [43:0] in_vector,
     output logic [33:0] out_vector
 );
 
@@ -27,6 +27,7 @@ module satloop_cosim (
         .preset_band   (in_vector[19:17]),
         .preset_coarse (in_vector[25:20]),
         .preset_fine   (in_vector[33:26]),
+        .preset_gain   (in_vector[43:35]),
         .fine          (out_vector[7:0]),
         .coarse        (out_vector[13:8]),
         .band          (out_vector[16:14]),

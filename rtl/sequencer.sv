@@ -33,6 +33,7 @@ module sequencer #(
     input  logic [2:0] preset_band,
     input  logic [5:0] preset_coarse,
     input  logic [7:0] preset_fine,
+    input  logic [8:0] preset_gain,
 
     input  logic [2:0] rise_count,
     input  logic [5:0] pre_edges,
@@ -894,10 +895,11 @@ module sequencer #(
     logic [2:0] isel_chosen;
     logic       measuring;
 
+    // A start from presets is a lock state, which carries its gain count
     pump_setting pump_choice (
-        .gain (gain),
+        .gain (preset_en ? preset_gain : gain),
         .n    (n_used),
-        .band (band_set),
+        .band (preset_en ? preset_band : band_set),
         .isel (isel_chosen)
     );
 

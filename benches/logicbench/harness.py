@@ -48,6 +48,15 @@ LATCH_CHANGE_PS = -200
 LATCH_SETTLED_PS = 500
 
 
+# A start from presets carries the gain count the logic would have measured:
+# the fit's own where it gives one, else the count the RTL holds after reset.
+GAIN_RESET = 96
+
+
+def preset_gain(params):
+    return int(round(params.get("gain_count", GAIN_RESET)))
+
+
 def corner(name):
     path = os.environ.get("SATLOOP_PARAMS") if name == "fit" else CASES / f"ladder_{name}.json"
     if not path or not pathlib.Path(path).is_file():
@@ -106,10 +115,11 @@ class Loop:
         dut.reg_addr.value = STATUS
         dut.reg_wdata.value = 0
         dut.preset_en.value = 1 if preset else 0
-        band, coarse, fine = preset if preset else (0, 0, 0)
+        band, coarse, fine = preset[:3] if preset else (0, 0, 0)
         dut.preset_band.value = band
         dut.preset_coarse.value = coarse
         dut.preset_fine.value = fine
+        dut.preset_gain.value = preset[3] if preset and len(preset) > 3 else preset_gain(self.params)
         await Timer(self.Tref // 2, unit="ps")
         self.origin = get_sim_time(unit="ps") + self.Tref // 2
         await Timer(self.Tref // 2, unit="ps")

@@ -67,6 +67,7 @@ module tb_integral;
         .stage_first    (stage_first),
         .stage_last     (stage_last),
         .stage_floor    (3'd2),
+        .stage_ceiling  (3'd7),
         .enable         (enable),
         .hold           (hold),
         .raise          (raise),
@@ -211,15 +212,15 @@ module tb_integral;
     endtask
 
     task automatic test_step_reduction();
-        int expected[17] = '{4096, 4096, 4096, -4096, 2048, -1024, 512, -256, 256, -64, 64, -16, 16, -4, 4, -1, 1};
+        int expected[17] = '{4096, 4096, 4096, -4096, 2048, -1024, 512, -256, 128, -64, 64, -16, 16, -4, 4, -1, 1};
         int previous;
         int change;
         int changes;
 
         // Three early decisions are already in the retiming pipeline when the
         // loop closes, and every later one reverses. The reductions into
-        // stages 1 and 2 restart from the midpoint of the pair's reversals,
-        // which is half a step away here.
+        // stages 1, 2 and 3 restart from the midpoint of the pair's reversals,
+        // which is half a step away here (within the one-LSB hold into 3).
         follow_model = 1'b0;
         early        = 1'b1;
         start_preset(8'd128, 3'd0, 3'd6);
