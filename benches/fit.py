@@ -1,12 +1,12 @@
 # ==============================================================================
 # fit.py    Loop model fitted to the blocks at the corner
 # ==============================================================================
-"""The blocks bench hands over its band ladder and the codes it found for
-N = 12 and N = 20, so no search is repeated here. Kp comes from ring runs
-with vp stepped over vbp plus and minus Icp Rp at the codes that lock each
-N, Icp being the pump setting that N uses. The fine and
-coarse slopes from runs the search already made, and the pump, vbp, Rp, Cp2
-and vint node from one operating-point and AC deck of the blocks."""
+"""The search hands over its band ladder and the codes it found for N = 12
+and N = 20, so no search is repeated here. The gain count comes from ring
+runs at the logic's measuring point, Kp from ring runs at the codes that
+lock each N with vp stepped over the window of the setting chosen there.
+The fine and coarse slopes come from runs the search already made, and the
+pump, vbp, Rp, Cp2 and vint node from one operating-point and AC deck."""
 
 import json
 import math
@@ -22,12 +22,13 @@ import spicerun
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from model import loop  # noqa: E402
+from model import loop, pump_choice  # noqa: E402
 
 TITLE = "satloop small-signal fit"
 F_REF = 25e6
 WINDOW_POINTS = 7
-ISEL_VALUES = range(5)
+KP_STEP = 0.03
+ISEL_VALUES = range(len(pump_choice.PUMP_FINGERS))
 AC_POINTS = (10.0, 1e5, 1e6, 3e6, 1e7)
 FINE_PROBE = 8
 
@@ -163,7 +164,7 @@ def small_signal(env, codes):
     for isel in ISEL_VALUES:
         up, down = spicerun.require(figures, ["icp_up_%d" % isel, "icp_dn_%d" % isel], "fit_small")
         icp[isel] = (up, down)
-    units = [6 + isel for isel in ISEL_VALUES]
+    units = [pump_choice.pump_units(isel) for isel in ISEL_VALUES]
     Icp_unit = sum(u * (icp[i][0] + icp[i][1]) / 2 for u, i in zip(units, ISEL_VALUES)) / sum(u * u for u in units)
     if Icp_unit <= 0:
         raise spicerun.SimulationError("pump current has the wrong sign: %.3g A" % Icp_unit)
@@ -281,36 +282,145 @@ def window_kp(offsets, freqs):
 
 
 def kp_runs(env, level, codes, slope, windows):
-    """Kp at each lock point over vp = vbp plus and minus its N's window.
+    """Kp at each lock point, at vbp and over vp = vbp plus and minus the
+    window of the setting chosen there.
 
-    Each lock point gives one record at vbp (its source as found by
-    lock_points) and one for each step of the window (source with _window).
+    windows maps (n, band) to (setting, window). Each lock point gives one
+    record at vbp (its source as found by lock_points) and one for each step
+    of the window (source with _window).
     """
     plan = [(n, point) for n in (12, 20) for point in lock_points(level, codes, n, slope)]
     levels = oscillator.dac_levels(env, [(level["coarse"], point["fine"]) for _, point in plan], "fit_kp_dac")
-    offsets = {n: window_offsets(windows[n]) for n in (12, 20)}
+    offsets = [window_offsets(windows[(n, point["band"])][1]) + [-KP_STEP, KP_STEP] for n, point in plan]
 
     def one(job):
         index, step = job
         held = levels[index]
         n, point = plan[index]
-        return oscillator.ring_point(env, point["band"], held["vint"], held["vbp"] + offsets[n][step],
-                                     "fit_kp_%d_w%d" % (index, step), need_frequency=False)
+        return oscillator.ring_point(env, point["band"], held["vint"], held["vbp"] + offsets[index][step],
+                                     "fit_kp_%d_w%d" % (index, step), need_frequency=step >= WINDOW_POINTS)
 
-    jobs = [(index, step) for index in range(len(plan)) for step in range(WINDOW_POINTS)]
+    jobs = [(index, step) for index in range(len(plan)) for step in range(WINDOW_POINTS + 2)]
     runs = oscillator.run_points(one, jobs)
     results = []
     for index, (n, point) in enumerate(plan):
         freqs = [None if run["f_mhz"] is None else run["f_mhz"] * 1e6
-                 for run in runs[index * WINDOW_POINTS:(index + 1) * WINDOW_POINTS]]
-        centre, steps, stopped = window_kp(offsets[n], freqs)
+                 for run in runs[index * (WINDOW_POINTS + 2):(index + 1) * (WINDOW_POINTS + 2)]]
+        window = offsets[index][:WINDOW_POINTS]
+        _, steps, stopped = window_kp(window, freqs[:WINDOW_POINTS])
+        centre = (freqs[-1] - freqs[-2]) / (2 * KP_STEP)
+        isel = windows[(n, point["band"])][0]
         for kp, source in [(centre, point["source"])] + [(value, point["source"] + "_window") for value in steps]:
             if kp <= 0:
                 raise spicerun.SimulationError("Kp is not positive at band %d fine %d" % (point["band"], point["fine"]))
-            results.append(dict(n=n, band=point["band"], fine=point["fine"], source=source,
+            results.append(dict(n=n, band=point["band"], fine=point["fine"], source=source, isel=isel,
                                 f=freqs[WINDOW_POINTS // 2], kp=kp, stopped=stopped))
-        results[-len(steps) - 1].update(offsets=offsets[n], freqs=freqs)
+        results[-len(steps) - 1].update(offsets=window, freqs=freqs[:WINDOW_POINTS])
     return results
+
+
+# ------------------------------------------------------------------------------
+# Gain count at the logic's measuring point
+# ------------------------------------------------------------------------------
+
+COUNT_RANGE = 2
+
+
+def gain_offsets(step_up, step_down):
+    """vp offsets of the gain runs: the two forced levels, vbp, and KP_STEP
+    either side of vbp for the slope there."""
+    if not (step_up > KP_STEP and step_down > KP_STEP):
+        raise spicerun.SimulationError("the forced steps %.4g and %.4g V do not exceed the slope's %.3g V"
+                                       % (step_up, step_down, KP_STEP))
+    return [-step_down, -KP_STEP, 0.0, KP_STEP, step_up]
+
+
+def gain_figures(offsets, freqs, fref=F_REF):
+    """Chord gain over the forced levels, Kp at vbp, and the count D the
+    logic reads there, each of its counts an integer of prescaler edges."""
+    if len(offsets) != 5 or len(freqs) != 5 or any(f is None or not f > 0 for f in freqs):
+        raise spicerun.SimulationError("the gain runs need five running frequencies")
+    if any(b <= a for a, b in zip(offsets, offsets[1:])):
+        raise spicerun.SimulationError("the gain runs' offsets do not rise")
+    f_down, f_low, f_mid, f_high, f_up = freqs
+    chord = (f_up - f_down) / (offsets[4] - offsets[0])
+    kp = (f_high - f_low) / (offsets[3] - offsets[1])
+    if not (chord > 0 and kp > 0):
+        raise spicerun.SimulationError("the ring's gain at the measuring point is not positive")
+    count = pump_choice.edge_count(f_up, fref) - pump_choice.edge_count(f_down, fref)
+    limit = (1 << pump_choice.COUNT_BITS) - 1
+    exact = (pump_choice.MEASURE_CYCLES * pump_choice.P_MEASURE * (f_up - f_down)
+             / (pump_choice.N_MEASURE * fref))
+    return dict(chord=chord, kp=kp, chord_ratio=chord / kp, f=f_mid, count=min(max(count, 1), limit),
+                count_exact=exact, count_low=max(count - COUNT_RANGE, 1), count_high=min(count + COUNT_RANGE, limit))
+
+
+def gain_runs(env, level, small):
+    """Ring at band 4, fine 128 and the coarse level found, vp forced up and
+    down by the measuring setting's own currents through Rp and vbp."""
+    held = oscillator.dac_levels(env, [(level["coarse"], 128)], "fit_gain_dac")[0]
+    resistance = small["Rp"] + small["Rvbp"]
+    up, down = small["icp"][pump_choice.MEASURE_SETTING]
+    offsets = gain_offsets(up * resistance, down * resistance)
+
+    def one(index):
+        return oscillator.ring_point(env, pump_choice.BAND_MEASURE, held["vint"], held["vbp"] + offsets[index],
+                                     "fit_gain_%d" % index)
+
+    runs = oscillator.run_points(one, range(len(offsets)))
+    result = gain_figures(offsets, [run["f_mhz"] * 1e6 for run in runs])
+    result.update(offsets=offsets, freqs=[run["f_mhz"] * 1e6 for run in runs], coarse=level["coarse"])
+    return result
+
+
+# ------------------------------------------------------------------------------
+# vint pole with the DAC's fast switch
+# ------------------------------------------------------------------------------
+
+DAC_SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "dac.sp"
+FAST_RATIO = 8.0
+
+
+def subckt_ports(path, name):
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if len(fields) > 1 and fields[0].lower() == ".subckt" and fields[1] == name:
+            return fields[2:]
+    raise spicerun.SimulationError("no subcircuit %s in %s" % (name, path))
+
+
+def fast_deck(env, codes):
+    """The DAC alone at the N = 20 code with its fast input high."""
+    vdd = env["vdd"]
+    lines = ["vsup vdd 0 {vdd}",
+             "vlow low 0 0",
+             "vfast fast 0 %g" % vdd,
+             "xbias iref_pump iref_dac vbp vdd 0 bias",
+             "xpump low vdd low vdd low low low iref_pump vbp vp vdd 0 pump",
+             "xdac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 fast iref_dac vint vdd 0 dac",
+             "iprobe_vint 0 vint dc 0 ac 1"]
+    lines += bit_sources("c", codes["coarse"], 6, vdd)
+    lines += bit_sources("f", codes["fine"], 8, vdd)
+    lines += [".option noopiter", ".control", "set num_threads=1"]
+    lines += ac_lines((("vint", "zfast"),))
+    names = ["zfast_%s_%d" % (part, index) for index in range(len(AC_POINTS)) for part in ("re", "im")]
+    lines += kept_lines(names) + ["quit", ".endc"]
+    return spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
+
+
+def fast_pole(env, codes, small):
+    """f_int_fast from the DAC's AC deck with fast high where the DAC has the
+    input, else FAST_RATIO times the tracking pole (and False)."""
+    if "fast" not in subckt_ports(DAC_SCHEMATIC, "dac"):
+        return FAST_RATIO / (2 * math.pi * small["RL"] * small["CL"]), False
+    figures = spicerun.run(fast_deck(env, codes), env["SIGNOFF_DIR"], "fit_fast")
+    z_fast = impedances(figures, "zfast")
+    index = AC_POINTS.index(3e6)
+    RL = z_fast[0].real
+    CL = shunt_capacitance(z_fast[index], AC_POINTS[index])
+    if not (RL > 0 and CL > 0):
+        raise spicerun.SimulationError("the fast vint node gives RL = %.4g and CL = %.4g" % (RL, CL))
+    return 1 / (2 * math.pi * RL * CL), True
 
 
 # ------------------------------------------------------------------------------
@@ -339,8 +449,9 @@ def tracking_step(path=ACCUMULATOR, registers=REGISTERS):
     return 4.0 ** -stage
 
 
-def parameters(env, level, codes, small, kp, fine, coarse):
+def parameters(env, level, codes, small, kp, fine, coarse, gain, fast):
     found = {n: [r for r in kp if r["n"] == n and r["source"] == "found"][0] for n in (12, 20)}
+    f_int = 1 / (2 * math.pi * small["RL"] * small["CL"])
     return {
         "corner":       env["SIGNOFF_CORNER"],
         "fref":         F_REF,
@@ -353,7 +464,17 @@ def parameters(env, level, codes, small, kp, fine, coarse):
         "kp_points":    [[found[n]["f"], found[n]["kp"]] for n in (12, 20)],
         "kp_lock_points": [[r["n"], r["band"], r["fine"], r["f"], r["kp"]] for r in kp
                            if not r["source"].endswith("_window")],
-        "kp_windows":   [[r["n"], r["band"], r["fine"], r["offsets"], r["freqs"]] for r in kp if "offsets" in r],
+        "kp_windows":   [[r["n"], r["band"], r["fine"], r["offsets"], r["freqs"], r["isel"]]
+                         for r in kp if "offsets" in r],
+        "gain_count":   gain["count"],
+        "gain_count_range": [gain["count_low"], gain["count_high"]],
+        "gain_count_exact": gain["count_exact"],
+        "gain_coarse":  gain["coarse"],
+        "gain_chord":   gain["chord"],
+        "gain_kp":      gain["kp"],
+        "gain_f":       gain["f"],
+        "gain_offsets": gain["offsets"],
+        "gain_freqs":   gain["freqs"],
         "Icp_unit":     small["Icp_unit"],
         "Rp":           small["Rp"],
         "Cp2":          small["Cp2"],
@@ -361,7 +482,9 @@ def parameters(env, level, codes, small, kp, fine, coarse):
         "Cvbp":         small["Cvbp"],
         "RL":           small["RL"],
         "CL":           small["CL"],
-        "f_int":        1 / (2 * math.pi * small["RL"] * small["CL"]),
+        "f_int":        f_int,
+        "f_int_fast":   fast[0],
+        "f_int_fast_simulated": fast[1],
         "K_lsb":        -fine[20] * 20 * F_REF,
         "vint_per_lsb": small["vint_per_lsb"],
         "Td":           0.5 / F_REF,
@@ -369,16 +492,6 @@ def parameters(env, level, codes, small, kp, fine, coarse):
         "step":         tracking_step(),
         "codes":        {str(n): {key: codes[n][key] for key in ("coarse", "band", "fine")} for n in (12, 20)},
     }
-
-
-def model_at(params, n, kp, slope, band):
-    """Model loop at N in band with a given Kp and fine slope, at the
-    logic's pump setting for that N and band."""
-    at = {key: value for key, value in params.items()
-          if key not in ("kp_points", "fine_slope", "fine_slope_points")}
-    at["Kp"] = kp
-    at["K_lsb"] = -slope * n * F_REF
-    return loop.at_n(at, n, band)
 
 
 def bracketing_bands(params, n):
@@ -391,52 +504,100 @@ def bracketing_bands(params, n):
     return bands or [loop.lock_band(params, n)]
 
 
-def lock_kps(params, kp, n):
-    """(band, Kp values) at N: the measured lock points at 12 and 20, every
-    value a band has there, otherwise the fitted Kp against frequency and
-    place in band."""
-    measured = {}
-    for r in kp:
-        if r["n"] == n:
-            measured.setdefault(r["band"], []).append(r["kp"])
-    if measured:
-        return sorted(measured.items())
+def lock_bands(params, n):
+    """Bands that may lock N: the found one and every bracketing band."""
+    found = loop.lock_band(params, n)
+    return sorted(set(bracketing_bands(params, n)) | {found})
+
+
+# Residual frequency error after the fine preset that the proportional path
+# must pull in, for a verify count of about 24 reference cycles.
+PRESET_RESIDUAL = 0.005
+
+
+def window_curve(params, n, band):
+    """(offsets, freqs, setting) of the measured window nearest N fref, a
+    window in the same band preferred."""
+    rows = params.get("kp_windows") or []
+    if not rows:
+        raise ValueError("the fit holds no Kp window")
+    f_out = n * params["fref"]
+    return min(((row[3], row[4], row[5] if len(row) > 5 else None) for row in rows
+                if row[4][len(row[4]) // 2]),
+               key=lambda curve, rows=rows: abs(math.log(curve[1][len(curve[1]) // 2] / f_out)))
+
+
+def hold_range(params, n, band, isel, coefficients=None):
+    """Up-side hold range as a share of N fref: the fitted Kp at the lock
+    point times the shape of the measured f(vp) above vbp, taken to vbp plus
+    Icp (Rp + Rvbp). Beyond the measured window the last step's slope holds."""
+    offsets, freqs, _ = window_curve(params, n, band)
+    middle = len(offsets) // 2
+    centre = (freqs[middle + 1] - freqs[middle - 1]) / (offsets[middle + 1] - offsets[middle - 1])
+    top = pump_choice.pump_units(isel) * params["Icp_unit"] * (params["Rp"] + params.get("Rvbp", 0.0))
+    rise = [0.0 if f is None else f - freqs[middle] for f in freqs[middle:]]
+    above = offsets[middle:]
+    if top <= above[-1]:
+        gained = float(np.interp(top, above, rise))
+    else:
+        gained = rise[-1] + (rise[-1] - rise[-2]) / (above[-1] - above[-2]) * (top - above[-1])
+    f_out = n * params["fref"]
+    return loop.kp_at(params, f_out, band, coefficients) * gained / centre / f_out
+
+
+def lock_figures(params, n, band, coefficients=None):
+    """Margin, ratio, gain error and hold range at N locked in band, at the
+    setting the logic chooses there."""
+    at = loop.at_n(dict(params, Kp=loop.kp_at(params, n * F_REF, band, coefficients)), n, band)
+    f_unity, margin, ratio, zero_ratio = loop.loop_margins(at)
+    resistance = params["Rp"] + params.get("Rvbp", 0.0)
+    estimate = pump_choice.gain_estimate(params["gain_count"], n, band, at["isel"], params["fref"])
+    hold = hold_range(params, n, band, at["isel"], coefficients)
+    return dict(band=band, isel=at["isel"], kp=at["Kp"], fc=f_unity, pm=margin, rur=ratio, zero_ratio=zero_ratio,
+                gain_error=estimate / (at["Kp"] * at["Icp"] * resistance) - 1,
+                rule_ratio=pump_choice.ratio_estimate(params["gain_count"], n, band, at["isel"], params["fref"]),
+                hold=hold, hold_ratio=hold / PRESET_RESIDUAL)
+
+
+def loop_figures(params):
+    """At every N from 12 to 20: the figures in the band that locks it, and
+    the worst margin and ratio over every band that may lock it."""
     coefficients = loop.kp_fit(params)
-    return [(band, [loop.kp_at(params, n * F_REF, band, coefficients)]) for band in bracketing_bands(params, n)]
-
-
-def loop_figures(params, kp, fine):
-    """Worst margin and ratio at every N from 12 to 20 over the lock points
-    that N may use, each at its own band's pump setting. Within a band, Kp is
-    taken over a log grid spanning its values, so a margin that peaks inside
-    the span is still found at its worst."""
-    slopes = {n: fine[12] + (fine[20] - fine[12]) * math.log(n / 12) / math.log(20 / 12) for n in loop.N_VALUES}
     result = {}
     for n in loop.N_VALUES:
-        worst = None
-        for band, values in lock_kps(params, kp, n):
-            grid = np.geomspace(min(values), max(values), 5) if len(values) > 1 else values
-            for value in grid:
-                at = model_at(params, n, float(value), slopes[n], band)
-                f_unity, margin, ratio, zero_ratio = loop.loop_margins(at)
-                point = dict(kp=float(value), band=band, isel=at["isel"], fc=f_unity, pm=margin, rur=ratio,
-                             zero_ratio=zero_ratio)
-                if worst is None:
-                    worst = dict(point, pm_kp=float(value), pm_band=band, pm_isel=at["isel"],
-                                 rur_kp=float(value), rur_band=band, rur_isel=at["isel"])
-                    continue
-                if margin < worst["pm"]:
-                    worst.update(pm=margin, pm_kp=float(value), pm_band=band, pm_isel=at["isel"])
-                if ratio < worst["rur"]:
-                    worst.update(rur=ratio, fc=f_unity, rur_kp=float(value), rur_band=band, rur_isel=at["isel"])
-                if zero_ratio < worst["zero_ratio"]:
-                    worst.update(zero_ratio=zero_ratio)
-        result[n] = worst
+        locked = loop.lock_band(params, n)
+        figures = {band: lock_figures(params, n, band, coefficients) for band in lock_bands(params, n)}
+        worst_pm = min(figures.values(), key=lambda point: point["pm"])
+        worst_rur = min(figures.values(), key=lambda point: point["rur"])
+        result[n] = dict(figures[locked], pm=worst_pm["pm"], pm_band=worst_pm["band"], pm_isel=worst_pm["isel"],
+                         rur=worst_rur["rur"], fc=worst_rur["fc"], rur_band=worst_rur["band"],
+                         rur_isel=worst_rur["isel"],
+                         zero_ratio=min(point["zero_ratio"] for point in figures.values()),
+                         hold=min(point["hold"] for point in figures.values()),
+                         hold_ratio=min(point["hold_ratio"] for point in figures.values()),
+                         gain_error_worst=max((point["gain_error"] for point in figures.values()), key=abs))
     return result
 
 
+def window_figures(params, kp, n):
+    """Worst margin and ratio over every Kp of the pump's window at N, each
+    lock point at its own setting."""
+    worst = None
+    for record in kp:
+        if record["n"] != n or not record["source"].endswith("_window"):
+            continue
+        at = loop.loop_at(params, n, record["band"], record["kp"], record["isel"])
+        _, margin, ratio, _ = loop.loop_margins(at)
+        if worst is None:
+            worst = dict(pm=margin, rur=ratio)
+        worst = dict(pm=min(worst["pm"], margin), rur=min(worst["rur"], ratio))
+    if worst is None:
+        raise ValueError("no window Kp at N = %d" % n)
+    return worst
+
+
 # ------------------------------------------------------------------------------
-# Entry from the blocks bench
+# Entry from the model bench
 # ------------------------------------------------------------------------------
 
 def run(env, level, codes, say):
@@ -444,22 +605,53 @@ def run(env, level, codes, say):
     small = small_signal(env, codes[20])
     fine = {n: fine_slope(codes[n]) for n in (12, 20)}
     coarse = coarse_slope(level)
-    windows = {n: loop.icp_for_n(n, small["Icp_unit"]) * small["Rp"] for n in (12, 20)}
+    gain = gain_runs(env, level, small)
+
+    # the window of each lock point follows the setting the logic chooses there
+    resistance = small["Rp"] + small["Rvbp"]
+    windows = {}
+    for n in (12, 20):
+        for point in lock_points(level, codes, n, fine[20]):
+            isel = pump_choice.choose(gain["count"], n, point["band"])
+            windows[(n, point["band"])] = (isel, small["Icp_unit"] * pump_choice.pump_units(isel) * resistance)
     kp = kp_runs(env, level, codes, fine[20], windows)
-    params = parameters(env, level, codes, small, kp, fine, coarse)
+    fast = fast_pole(env, codes[20], small)
+    params = parameters(env, level, codes, small, kp, fine, coarse, gain, fast)
 
     path = Path(env["SIGNOFF_DIR"]) / "fit.json"
     path.write_text(json.dumps(params, indent=1) + "\n")
 
+    # gain measurement
+    say("gain_coarse", gain["coarse"])
+    say("gain_f_mhz", gain["f"] / 1e6)
+    say("gain_count", gain["count"])
+    say("gain_count_exact", gain["count_exact"])
+    say("gain_count_low", gain["count_low"])
+    say("gain_count_high", gain["count_high"])
+    say("gain_chord_mhz_per_v", gain["chord"] / 1e6)
+    say("gain_kp_mhz_per_v", gain["kp"] / 1e6)
+    say("gain_chord_ratio", gain["chord_ratio"])
+    say("gain_step_up_mv", 1e3 * gain["offsets"][-1])
+    say("gain_step_down_mv", -1e3 * gain["offsets"][0])
+
+    # Kp at the lock points and its fit
     for r in kp:
         if not r["source"].endswith("_window"):
             say("kp_n%d_b%d_f%d_mhz_per_v" % (r["n"], r["band"], r["fine"]), r["kp"] / 1e6)
+    coefficients = loop.kp_fit(params)
+    say("kp_k0_per_v", math.exp(coefficients[0]))
+    say("kp_beta", coefficients[1])
+    say("kp_fit_residual_pct", 100 * max(loop.kp_residuals(params, coefficients), key=abs))
+    say("kp_fit_gain_point_pct", 100 * (gain["kp"] / loop.kp_at(params, gain["f"], pump_choice.BAND_MEASURE,
+                                                                  coefficients) - 1))
     for n in (12, 20):
         values = [r["kp"] for r in kp if r["n"] == n]
         say("kp_n%d_min_mhz_per_v" % n, min(values) / 1e6)
         say("kp_n%d_max_mhz_per_v" % n, max(values) / 1e6)
-        say("kp_window_n%d_mv" % n, 1e3 * windows[n])
+        say("kp_window_n%d_mv" % n, 1e3 * max(windows[key][1] for key in windows if key[0] == n))
         say("kp_window_n%d_stopped" % n, max(r["stopped"] for r in kp if r["n"] == n))
+
+    # blocks
     for n in (12, 20):
         say("fine_lsb_n%d_pct" % n, -100 * fine[n])
         say("fine_range_n%d" % n, codes[n]["fine_ratio"])
@@ -475,29 +667,45 @@ def run(env, level, codes, say):
     say("rl_kohm", small["RL"] / 1e3)
     say("cl_pf", small["CL"] * 1e12)
     say("fint_khz", params["f_int"] / 1e3)
+    say("fint_fast_khz", params["f_int_fast"] / 1e3)
+    say("fint_fast_simulated", int(fast[1]))
     say("vint_lsb_mv", -1e3 * small["vint_per_lsb"])
-
     say("vbp_pole_khz", 1e-3 / (2 * math.pi * small["Rvbp"] * small["Cvbp"]))
     say("cp2_pole_mhz", 1e-6 / (2 * math.pi * small["Rp"] * small["Cp2"]))
     say("td_ns", params["Td"] * 1e9)
 
-    figures = loop_figures(params, [r for r in kp if not r["source"].endswith("_window")], fine)
+    # loop at every N with the chosen setting
+    figures = loop_figures(params)
     for n in loop.N_VALUES:
-        worst = figures[n]
-        say("fc_n%d_mhz" % n, worst["fc"] / 1e6)
-        say("pm_n%d_deg" % n, worst["pm"])
-        say("rur_n%d" % n, worst["rur"])
-        say("zero_ratio_n%d" % n, worst["zero_ratio"])
-        say("pm_band_n%d" % n, worst["pm_band"])
-        say("pm_isel_n%d" % n, worst["pm_isel"])
-        say("rur_band_n%d" % n, worst["rur_band"])
-        say("rur_isel_n%d" % n, worst["rur_isel"])
+        point = figures[n]
+        say("band_n%d" % n, point["band"])
+        say("isel_n%d" % n, point["isel"])
+        say("kp_n%d_mhz_per_v" % n, point["kp"] / 1e6)
+        say("fc_n%d_mhz" % n, point["fc"] / 1e6)
+        say("pm_n%d_deg" % n, point["pm"])
+        say("rur_n%d" % n, point["rur"])
+        say("rule_ratio_n%d" % n, point["rule_ratio"])
+        say("zero_ratio_n%d" % n, point["zero_ratio"])
+        say("pm_band_n%d" % n, point["pm_band"])
+        say("pm_isel_n%d" % n, point["pm_isel"])
+        say("rur_band_n%d" % n, point["rur_band"])
+        say("rur_isel_n%d" % n, point["rur_isel"])
+        say("gain_error_n%d_pct" % n, 100 * point["gain_error"])
+        say("gain_error_worst_n%d_pct" % n, 100 * point["gain_error_worst"])
+        say("hold_up_n%d_pct" % n, 100 * point["hold"])
+        say("hold_ratio_n%d" % n, point["hold_ratio"])
+    say("rur_min", min(point["rur"] for point in figures.values()))
+    say("rur_max", max(point["rur"] for point in figures.values()))
+    say("pm_min_deg", min(point["pm"] for point in figures.values()))
+    say("hold_ratio_min", min(point["hold_ratio"] for point in figures.values()))
+    say("gain_error_max_pct", 100 * max((point["gain_error_worst"] for point in figures.values()), key=abs))
+    say("gain_error_count_pct", 100 * COUNT_RANGE / gain["count"])
 
-    # The same over every Kp of the pump's full window, for the record.
-    swept = loop_figures(params, kp, fine)
+    # every Kp of the pump's window, each lock point at its own setting
     for n in (12, 20):
-        say("pm_window_n%d_deg" % n, swept[n]["pm"])
-        say("rur_window_n%d" % n, swept[n]["rur"])
+        swept = window_figures(params, kp, n)
+        say("pm_window_n%d_deg" % n, swept["pm"])
+        say("rur_window_n%d" % n, swept["rur"])
 
     end = os.times()
     say("fit_cpu_s", (end.children_user - cpu.children_user) + (end.children_system - cpu.children_system)

@@ -139,12 +139,12 @@ def output_noise(names, data):
 # ring: impulse sensitivity from staggered kicks
 # ------------------------------------------------------------------------------
 
-def kick_period():
-    return (KICK_SPACING + 1.0 / KICKS) / F_OUT
+def kick_period(f_out=F_OUT):
+    return (KICK_SPACING + 1.0 / KICKS) / f_out
 
 
-def isf_deck(env, band, vint, vbp, name, kick):
-    stop = KICK_START + KICKS * kick_period() - 0.15 / F_OUT
+def isf_deck(env, band, vint, vbp, name, kick, f_out=F_OUT):
+    stop = KICK_START + KICKS * kick_period(f_out) - 0.15 / f_out
     deck = oscillator.ring_deck(env, band, vint, vbp, name, stop - oscillator.SETTLE, ISF_STEP)
     lines = deck.splitlines()
     out = []
@@ -153,7 +153,7 @@ def isf_deck(env, band, vint, vbp, name, kick):
             if kick:
                 out.append("ikick 0 xring.n1 pulse(0 %g %.6gp %gp %gp %gp %.6gp)"
                            % (KICK_CURRENT, KICK_START * 1e12, KICK_EDGE * 1e12, KICK_EDGE * 1e12,
-                              KICK_FLAT * 1e12, kick_period() * 1e12))
+                              KICK_FLAT * 1e12, kick_period(f_out) * 1e12))
         if line.startswith("wrdata "):
             line = "wrdata %s.dat %s" % (name, " ".join(RING_NODES))
         out.append(line)
@@ -162,9 +162,9 @@ def isf_deck(env, band, vint, vbp, name, kick):
     return "\n".join(out) + "\n"
 
 
-def run_ring(env, band, vint, vbp, name, kick):
+def run_ring(env, band, vint, vbp, name, kick, f_out=F_OUT):
     folder = env["SIGNOFF_DIR"]
-    spicerun.run(isf_deck(env, band, vint, vbp, name, kick), folder, name)
+    spicerun.run(isf_deck(env, band, vint, vbp, name, kick, f_out), folder, name)
     return waveform.read_wrdata(os.path.join(folder, name + ".dat"), RING_NODES)
 
 
@@ -195,10 +195,10 @@ def isf_from_runs(reference, kicked, f_target=F_OUT):
     charge = KICK_CURRENT * (KICK_FLAT + KICK_EDGE)
     phases, gains = [], []
     for k in range(KICKS):
-        start = KICK_START + k * kick_period()
+        start = KICK_START + k * kick_period(f_target)
         centre = start + KICK_EDGE + KICK_FLAT / 2
         before = np.nonzero(edges_kick < start)[0]
-        after = np.nonzero(edges_kick < start + kick_period())[0]
+        after = np.nonzero(edges_kick < start + kick_period(f_target))[0]
         origin = n1_kick[n1_kick <= centre]
         if not len(before) or not len(origin) or after[-1] - before[-1] < KICK_SPACING - 1:
             raise spicerun.SimulationError("kick %d has no edges around it" % k)
@@ -309,10 +309,9 @@ def ring_device_noise(env, band, vint, vbp, points, name):
 # vp and vint: pump, Rp, vbp, DAC and RL CL
 # ------------------------------------------------------------------------------
 
-def control_noise_deck(env, codes, name):
-    """Noise at vp (pump off, then both branches on) and at vint, at the N = 20 codes."""
+def control_noise_deck(env, codes, name, isel):
+    """Noise at vp (pump off, then both branches on at setting isel) and at vint."""
     vdd = env["vdd"]
-    isel = icp_select(N_OUT, codes["band"])
     lines = ["vsup vdd 0 {vdd}",
              "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
              "xbias iref_pump iref_dac vbp vdd 0 bias",
@@ -347,13 +346,13 @@ def pump_device_noise(curve):
     return np.sum(parts, axis=0)
 
 
-def control_noise(env, codes, name):
+def control_noise(env, codes, name, isel):
     folder = env["SIGNOFF_DIR"]
     for tag in ("vp_off", "vint", "vp_on"):
         path = os.path.join(folder, "%s_%s.raw" % (name, tag))
         if os.path.exists(path):
             os.remove(path)
-    figures = spicerun.run(control_noise_deck(env, codes, name), folder, name)
+    figures = spicerun.run(control_noise_deck(env, codes, name, isel), folder, name)
     vint_lo, vint_hi = spicerun.require(figures, ["vint_lo", "vint_hi"], name)
     span = min(codes["fine"] + DAC_STEP_LSB, 255) - max(codes["fine"] - DAC_STEP_LSB, 0)
 
@@ -380,49 +379,82 @@ def control_noise(env, codes, name):
 # ------------------------------------------------------------------------------
 
 def kp_at(env, codes, vint, vbp, name="noise_kp"):
-    """Output frequency gain of vp (Hz/V) at the N = 20 codes, from two ring runs."""
+    """Output frequency gain of vp (Hz/V) at the codes, from two ring runs."""
     runs = [oscillator.ring_point(env, codes["band"], vint, vbp + step, "%s_%d" % (name, index))
             for index, step in enumerate((KP_STEP_V, -KP_STEP_V))]
     return (runs[0]["f_mhz"] - runs[1]["f_mhz"]) * 1e6 / (2 * KP_STEP_V)
 
 
 # ------------------------------------------------------------------------------
+# DAC fast switch
+# ------------------------------------------------------------------------------
+
+# The DAC has no fast switch yet, so its on-resistance and the off buffer
+# switch's leakage are estimates for a PMOS switch of about 20u/0.13u with
+# vint near 1 V on its source: about 300 ohm at tt and 500 ohm at ss, 125 C,
+# and at most 20 nA of subthreshold and junction leakage when hot. The ss
+# figures are taken at every corner.
+SWITCH_RON     = 500.0
+SWITCH_LEAKAGE = 20e-9
+
+
+def switch_figures(params):
+    """(Ron, leakage, simulated) of the fast switch: from the DAC bench's
+    figures where the fit carries them, else the estimates."""
+    if "switch_ron" in params and "switch_leakage" in params:
+        return float(params["switch_ron"]), float(params["switch_leakage"]), True
+    return SWITCH_RON, SWITCH_LEAKAGE, False
+
+
+# ------------------------------------------------------------------------------
 # entry point
 # ------------------------------------------------------------------------------
 
-def jitter_figures(env, params, codes, write_curves=True):
-    """Jitter at 500 MHz from the bench's device noise and the loop in params.
+def jitter_figures(env, params, codes, n=N_OUT, write_curves=True):
+    """Jitter at N fref from the bench's device noise and the loop in params.
 
     params is a loop dict of the fitted-parameter form (Kp or kp_points, Rp,
-    Cp2, Icp_unit, f_int, K_lsb, sigma_t, fref, Td); codes are the N = 20
-    codes. The result is a model estimate and is printed as one.
+    Cp2, Icp_unit, f_int, K_lsb, sigma_t, fref, Td, gain_count); codes are
+    the codes that lock N. The pump runs at the setting the logic chooses
+    there. The result is a model estimate and is printed as one.
     """
     start = resource.getrusage(resource.RUSAGE_CHILDREN)
-    level = oscillator.dac_levels(env, [(codes["coarse"], codes["fine"])], "noise_dac")[0]
+    f_out = n * params["fref"]
+    tag = "noise_n%d" % n
+    isel = icp_select(n, codes["band"], params)
+    level = oscillator.dac_levels(env, [(codes["coarse"], codes["fine"])], tag + "_dac")[0]
     vint, vbp = level["vint"], level["vbp"]
 
     # ring sensitivity, then ring and control noise side by side
     with ThreadPoolExecutor(max_workers=2) as pool:
-        reference, kicked = pool.map(lambda job: run_ring(env, codes["band"], vint, vbp, *job),
-                                     (("noise_isf_ref", False), ("noise_isf_kick", True)))
-        isf = isf_from_runs(reference, kicked)
+        reference, kicked = pool.map(lambda job: run_ring(env, codes["band"], vint, vbp, *job, f_out),
+                                     ((tag + "_isf_ref", False), (tag + "_isf_kick", True)))
+        isf = isf_from_runs(reference, kicked, f_out)
         points = cycle_points(reference, isf["period"])
-        control_job = pool.submit(control_noise, env, codes, "noise_ctl")
-        freq, per_point = ring_device_noise(env, codes["band"], vint, vbp, points, "noise_ring")
+        control_job = pool.submit(control_noise, env, codes, tag + "_ctl", isel)
+        freq, per_point = ring_device_noise(env, codes["band"], vint, vbp, points, tag + "_ring")
         control = control_job.result()
     ring = noise_model.ring_phase_noise(isf["phase"], isf["gain"], freq, per_point, 1 / isf["period"])
-    kint = params["K_lsb"] / control["vint_per_lsb"]
     loop = dict(params)
-    if "Kp" not in loop and "kp_points" not in loop:
+    if "Kp" not in loop and "kp_points" not in loop and "kp_lock_points" not in loop:
         loop["Kp"] = kp_at(env, codes, vint, vbp)
+    at = noise_model.loop_at(loop, n, f_out)
+    kint = at["K_lsb"] / control["vint_per_lsb"]
 
+    ron, leakage, simulated = switch_figures(params)
+    temperature = env["temp"] + 273.15
+    switch = noise_model.switch_noise(freq, params["RL"], params["CL"], ron, leakage, temperature)
     sources = noise_model.Sources(freq=freq, ring=ring["total"],
                                   vp=control["vp"], pump_on=control["vp_pump"] * PUMP_ON_TIME * loop["fref"],
-                                  vint=control["vint"], kint=kint, temperature=env["temp"] + 273.15,
-                                  vdd=env["vdd"])
-    result = noise_model.jitter_breakdown(loop, sources, N_OUT, F_OUT)
+                                  vint=control["vint"], kint=kint, temperature=temperature,
+                                  vdd=env["vdd"], vint_switch=switch)
+    result = noise_model.jitter_breakdown(loop, sources, n, f_out)
+    result["isel"] = isel
+    result["switch_ron"] = ron
+    result["switch_leakage"] = leakage
+    result["switch_simulated"] = simulated
     result["kint_hz_per_v"] = kint
-    result["kp_hz_per_v"] = noise_model.kp_for(loop, F_OUT)
+    result["kp_hz_per_v"] = at["Kp"]
     result["isf_rms_per_fc"] = float(np.sqrt(np.mean(isf["gain"] ** 2))) * 1e-15
     result["isf_dc_per_fc"] = float(np.mean(isf["gain"])) * 1e-15
     result["ring_period_ps"] = isf["period"] * 1e12
@@ -430,5 +462,5 @@ def jitter_figures(env, params, codes, write_curves=True):
     end = resource.getrusage(resource.RUSAGE_CHILDREN)
     result["cpu_s"] = (end.ru_utime - start.ru_utime) + (end.ru_stime - start.ru_stime)
     if write_curves:
-        noise_model.write_curves(os.path.join(env["SIGNOFF_DIR"], "phase_noise_n20.txt"), result)
+        noise_model.write_curves(os.path.join(env["SIGNOFF_DIR"], "phase_noise_n%d.txt" % n), result)
     return result

@@ -159,20 +159,36 @@ def band_overlap(env, level):
     say("band_overlap_pct", oscillator.overlap_pct(spans))
 
 
+def figure_at_n(name, n):
+    """jitter_ring_ps at N = 12 as jitter_ring_n12_ps."""
+    head, _, unit = name.rpartition("_")
+    return "%s_n%d_%s" % (head, n, unit) if unit in ("ps", "dbc", "s") else "%s_n%d" % (name, n)
+
+
 def jitter_figures(env, params, codes):
-    """Jitter at 500 MHz, a model estimate from the ring's ISF and .noise."""
-    result = noise.jitter_figures(env, params, codes)
+    """Jitter at N = 12 and 20, a model estimate from the ring's ISF and .noise.
+    The row reads jitter_ps, the figure at 500 MHz."""
     print("note: jitter_ps is a model estimate from simulated sensitivities and device noise", flush=True)
-    for name in ("jitter_ps", "jitter_ring_ps", "jitter_pump_ps", "jitter_vint_ps", "jitter_modulator_ps",
-                 "jitter_modulator_white_ps", "modulator_worst_fraction", "jitter_bangbang_ps",
-                 "jitter_divider_ps", "jitter_ref_ps"):
+    names = ["jitter_ps", "jitter_ring_ps", "jitter_pump_ps", "jitter_vint_ps", "jitter_switch_ps",
+             "jitter_modulator_ps", "jitter_modulator_white_ps", "modulator_worst_fraction", "jitter_bangbang_ps",
+             "jitter_divider_ps", "jitter_ref_ps", "flop_sigma_ps", "ring_pn_1mhz_dbc"]
+    for n in (12, 20):
+        result = noise.jitter_figures(env, params, codes[n], n)
+        for name in names:
+            say(figure_at_n(name, n), result[name])
+        say("noise_isel_n%d" % n, result["isel"])
+        say("noise_kp_n%d_mhz_per_v" % n, result["kp_hz_per_v"] / 1e6)
+        say("noise_kint_n%d_mhz_per_v" % n, result["kint_hz_per_v"] / 1e6)
+        say("isf_rms_n%d_rad_per_fc" % n, result["isf_rms_per_fc"])
+        say("jitter_n%d_cpu_s" % n, result["cpu_s"])
+
+    # the row's figures at 500 MHz
+    for name in names:
         say(name, result[name])
-    say("flop_sigma_ps", result["flop_sigma_ps"])
-    say("ring_pn_1mhz_dbc", result["ring_pn_1mhz_dbc"])
-    say("isf_rms_rad_per_fc", result["isf_rms_per_fc"])
     say("noise_kp_mhz_per_v", result["kp_hz_per_v"] / 1e6)
-    say("noise_kint_mhz_per_v", result["kint_hz_per_v"] / 1e6)
-    say("jitter_cpu_s", result["cpu_s"])
+    say("switch_ron_ohm", result["switch_ron"])
+    say("switch_leakage_na", result["switch_leakage"] * 1e9)
+    say("switch_simulated", int(result["switch_simulated"]))
 
 
 def relock_figures(env):
@@ -230,7 +246,7 @@ def model(env):
     sensitivity.run(env, codes, level, say)
     tracking_figures(params)
     relock_figures(env)
-    jitter_figures(env, params, codes[20])
+    jitter_figures(env, params, codes)
 
 
 # ------------------------------------------------------------------------------

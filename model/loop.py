@@ -17,23 +17,24 @@
     f_int    RL CL pole of the vint node (Hz)
     Td       reference sampling delay (s), normally Tref/2
 
-A fitted parameter set carries kp_points ([f, Kp] pairs) in place of Kp,
-and fine_slope (d ln f / d fine code, optionally fine_slope_points as [f,
-slope] pairs) beside K_lsb. at_n then evaluates Kp and K_lsb at the output
-frequency N fref.
+A fitted parameter set carries kp_lock_points ([N, band, fine, f, Kp]
+rows, from which Kp / f = k0 exp(beta u) is fitted, u being ln f over the
+band's mid-code frequency) or kp_points ([f, Kp] pairs) in place of Kp,
+fine_slope (d ln f / d fine code, optionally fine_slope_points as [f, slope]
+pairs) beside K_lsb, and gain_count, the count D the logic measures at cold
+start. at_n then evaluates Kp and K_lsb at the output frequency N fref and
+takes the pump setting the logic chooses from D, N and the band.
 
 The phase error phi_e is in radians of the reference. Timing errors are fb
 minus ref (positive means fb is late), as the waveform measurements give them.
 """
 
 import math
-import re
-from pathlib import Path
 
 import numpy as np
 from scipy import interpolate, linalg, optimize, signal
 
-from model.pump_choice import pump_units
+from model import pump_choice
 
 # ------------------------------------------------------------------------------
 # Pump setting
@@ -42,44 +43,33 @@ from model.pump_choice import pump_units
 ICP_UNIT = 6e-6
 N_VALUES = range(12, 21)
 BANDS = range(8)
-ISEL_MAX = 4
-PUMP_TABLE = Path(__file__).resolve().parent.parent / "rtl" / "pump_setting.sv"
 
 
-def read_pump_table(path=None):
-    """{(N, band): isel} from the RTL's table, rows from N = 20 down and
-    band 7 first in each row, as the logic indexes it."""
-    path = PUMP_TABLE if path is None else path
-    text = Path(path).read_text()
-    match = re.search(r"parameter\s+logic\s*\[215:0\]\s*TABLE\s*=\s*\{(.*?)\}", text, re.S)
-    if not match:
-        raise ValueError("no pump setting table in %s" % path)
-    body = re.sub(r"//[^\n]*", "", match.group(1))
-    rows = [row.strip() for row in body.split(",")]
-    if len(rows) != len(N_VALUES) or not all(re.fullmatch(r"24'o[0-7]{8}", row) for row in rows):
-        raise ValueError("pump setting table in %s is not nine rows of 24'o and eight digits" % path)
-    table = {}
-    for n, row in zip(reversed(N_VALUES), rows):
-        for position, digit in enumerate(row[4:]):
-            table[(n, 7 - position)] = int(digit)
-    if max(table.values()) > ISEL_MAX:
-        raise ValueError("pump setting above %d in %s" % (ISEL_MAX, path))
-    return table
+def gain_count(gain):
+    """The count D from fitted params (their gain_count) or from D itself."""
+    if isinstance(gain, dict):
+        if "gain_count" not in gain:
+            raise ValueError("the fitted parameters hold no gain_count, so no pump setting can be chosen")
+        gain = gain["gain_count"]
+    if gain is None or isinstance(gain, bool):
+        raise ValueError("no gain count was given, so no pump setting can be chosen")
+    return int(gain)
 
 
-def icp_select(N, band=None, table=None):
-    """The logic's pump setting at N and band, N clamped to 12 to 20.
-    Without a band, the largest setting of the row, which gives the widest
-    pump window and the highest gain."""
-    table = read_pump_table() if table is None else table
-    N = min(max(int(N), N_VALUES[0]), N_VALUES[-1])
+def icp_select(N, band=None, gain=None):
+    """The setting the logic chooses at N and band from the gain count, given
+    as fitted params or as D. Without a band, the band that locks N in the
+    params."""
+    count = gain_count(gain)
     if band is None:
-        return max(table[(N, b)] for b in BANDS)
-    return table[(N, int(band))]
+        band = lock_band(gain, N) if isinstance(gain, dict) else None
+        if band is None:
+            raise ValueError("no band is given or found for N = %d" % N)
+    return pump_choice.choose(count, N, band)
 
 
-def icp_for_n(N, Icp_unit=ICP_UNIT, band=None, table=None):
-    return Icp_unit * pump_units(icp_select(N, band, table))
+def icp_for_n(N, Icp_unit=ICP_UNIT, band=None, gain=None):
+    return Icp_unit * pump_choice.pump_units(icp_select(N, band, gain))
 
 
 def lock_band(params, N):
@@ -101,24 +91,68 @@ def interpolate_points(points, f):
     return float(np.interp(math.log(f), log_f, [point[1] for point in points]))
 
 
-def at_n(params, N, band=None):
-    """Loop at N locked in band, the band from lock_band when not given, and
-    the row's largest setting where the loop names no band at all."""
+def at_n(params, N, band=None, gain=None):
+    """Loop at N locked in band, the band from lock_band when not given.
+
+    The pump setting is the params' own isel where they fix one, otherwise
+    the logic's choice from the gain count (gain, else the params'). Kp is
+    the params' Kp, else the fit over the lock points at N fref in that
+    band, else kp_points interpolated in ln f.
+    """
     loop = dict(params)
     loop["N"] = N
-    table = read_pump_table()
     band = lock_band(params, N) if band is None else band
     loop["band"] = band
-    loop["isel"] = icp_select(N, band, table)
-    loop["Icp"] = params.get("Icp_unit", ICP_UNIT) * pump_units(loop["isel"])
+    if "isel" not in params:
+        loop["isel"] = icp_select(N, band, params if gain is None else gain)
+    loop["Icp"] = params.get("Icp_unit", ICP_UNIT) * pump_choice.pump_units(loop["isel"])
     f_out = N * params["fref"]
-    if "kp_points" in params and "Kp" not in params:
-        loop["Kp"] = interpolate_points(params["kp_points"], f_out)
+    if "Kp" not in params:
+        if "kp_lock_points" in params and band is not None:
+            loop["Kp"] = kp_at(params, f_out, band)
+        elif "kp_points" in params:
+            loop["Kp"] = interpolate_points(params["kp_points"], f_out)
     if "fine_slope_points" in params:
         loop["K_lsb"] = -interpolate_points(params["fine_slope_points"], f_out) * f_out
     elif "fine_slope" in params:
         loop["K_lsb"] = -params["fine_slope"] * f_out
     return loop
+
+
+# ------------------------------------------------------------------------------
+# Ring gain over N and band
+# ------------------------------------------------------------------------------
+
+def band_position(params, f, band):
+    """u = ln of f over the band's mid-code frequency, the ring's place in its band."""
+    return math.log(f / params["ladder_hz"][int(band)])
+
+
+def kp_fit(params):
+    """(ln k0, beta) of Kp / f = k0 exp(beta u) over the measured lock points."""
+    rows = [(row[3], row[1], row[4]) for row in params.get("kp_lock_points", [])]
+    if len(rows) < 2:
+        raise ValueError("Kp needs at least two lock points")
+    if any(not (f > 0 and kp > 0) for f, _, kp in rows):
+        raise ValueError("a lock point has a frequency or Kp that is not positive")
+    u = np.array([band_position(params, f, band) for f, band, _ in rows])
+    if np.ptp(u) < 1e-3:
+        raise ValueError("the lock points sit at one place in their bands, so beta cannot be fitted")
+    A = np.column_stack([np.ones_like(u), u])
+    y = np.array([math.log(kp / f) for f, _, kp in rows])
+    coefficients, *_ = np.linalg.lstsq(A, y, rcond=None)
+    return float(coefficients[0]), float(coefficients[1])
+
+
+def kp_at(params, f, band, coefficients=None):
+    log_k0, beta = kp_fit(params) if coefficients is None else coefficients
+    return f * math.exp(log_k0 + beta * band_position(params, f, band))
+
+
+def kp_residuals(params, coefficients=None):
+    """Measured over fitted Kp, less one, at each lock point."""
+    coefficients = kp_fit(params) if coefficients is None else coefficients
+    return [row[4] / kp_at(params, row[3], row[1], coefficients) - 1 for row in params["kp_lock_points"]]
 
 
 # ------------------------------------------------------------------------------
@@ -230,39 +264,8 @@ def reference_ratio(params):
 
 
 # ------------------------------------------------------------------------------
-# Pump table sizing
+# Loop at a lock point
 # ------------------------------------------------------------------------------
-
-# Sizing margins on the fitted corners. The ratio keeps a tenth above the
-# specification's 20 for the spread between a fit and the transistor loop.
-RUR_SIZING = 22.0
-PM_SIZING = 60.0
-
-
-def band_position(params, f, band):
-    """ln of f over the band's mid-code frequency, the ring's place in its band."""
-    return math.log(f / params["ladder_hz"][band])
-
-
-def kp_fit(params):
-    """Coefficients of ln Kp = c0 + c1 ln f + c2 band_position over the
-    measured lock points. With fewer than three points, or points that sit at
-    one place in their bands, the position term is left out."""
-    rows = [(row[3], row[1], row[4]) for row in params["kp_lock_points"]]
-    if len(rows) < 2:
-        raise ValueError("Kp needs at least two lock points")
-    A = np.array([[1.0, math.log(f), band_position(params, f, band)] for f, band, _ in rows])
-    y = np.array([math.log(kp) for _, _, kp in rows])
-    if len(rows) < 3 or np.ptp(A[:, 2]) < 1e-3 or np.linalg.matrix_rank(A) < 3:
-        A = A[:, :2]
-    coefficients, *_ = np.linalg.lstsq(A, y, rcond=None)
-    return [float(c) for c in coefficients] + [0.0] * (3 - len(coefficients))
-
-
-def kp_at(params, f, band, coefficients=None):
-    c0, c1, c2 = kp_fit(params) if coefficients is None else coefficients
-    return math.exp(c0 + c1 * math.log(f) + c2 * band_position(params, f, band))
-
 
 def band_reaches(params, N, band):
     """True when the band's fine range holds N fref, the fine slope taken at N."""
@@ -278,7 +281,7 @@ def loop_at(params, N, band, Kp, isel):
             if key not in ("kp_points", "fine_slope", "fine_slope_points", "Kp")}
     f_out = N * params["fref"]
     loop.update(N=N, band=band, isel=isel, Kp=Kp,
-                Icp=params.get("Icp_unit", ICP_UNIT) * pump_units(isel),
+                Icp=params.get("Icp_unit", ICP_UNIT) * pump_choice.pump_units(isel),
                 K_lsb=-interpolate_points(params["fine_slope_points"], f_out) * f_out)
     return loop
 
@@ -287,42 +290,6 @@ def loop_margins(loop):
     """(f_unity, phase margin, reference ratio, crossover over integral zero)."""
     f_unity, margin = phase_margin(loop)
     return f_unity, margin, loop["fref"] / f_unity, f_unity / integral_zero(loop)
-
-
-def size_pump_table(fits, rur_min=RUR_SIZING, pm_min=PM_SIZING):
-    """{(N, band): isel} from fitted corners. Each pair takes the largest
-    setting up to ISEL_MAX that keeps the ratio and the margin at every
-    corner whose band reaches N. Where no setting keeps both, the largest
-    that keeps the ratio, else 0. A pair that no corner reaches takes the
-    value of the nearest band that is reached at that N."""
-    coefficients = [kp_fit(fit) for fit in fits]
-    table = {}
-    for N in N_VALUES:
-        for band in BANDS:
-            corners = [(fit, c) for fit, c in zip(fits, coefficients) if band_reaches(fit, N, band)]
-            if not corners:
-                continue
-            keeps_ratio, keeps_both = [], []
-            for isel in range(ISEL_MAX + 1):
-                figures = [loop_margins(loop_at(fit, N, band, kp_at(fit, N * fit["fref"], band, c), isel))
-                           for fit, c in corners]
-                if all(rur >= rur_min for _, _, rur, _ in figures):
-                    keeps_ratio.append(isel)
-                    if all(pm >= pm_min for _, pm, _, _ in figures):
-                        keeps_both.append(isel)
-            table[(N, band)] = max(keeps_both or keeps_ratio or [0])
-        reached = [band for band in BANDS if (N, band) in table]
-        if not reached:
-            raise ValueError("no fitted corner reaches N = %d in any band" % N)
-        for band in BANDS:
-            if (N, band) not in table:
-                table[(N, band)] = table[(N, min(reached, key=lambda b: (abs(b - band), b)))]
-    return table
-
-
-def pump_table_rows(table):
-    """The table as the RTL's rows, N = 20 first and band 7 first in each."""
-    return ["24'o%s" % "".join(str(table[(N, band)]) for band in reversed(BANDS)) for N in reversed(N_VALUES)]
 
 
 # ------------------------------------------------------------------------------
@@ -611,26 +578,3 @@ def tracking_time(params, N, stage, run_limit, stage_floor, offset_lsb=0.5, limi
     outside = np.nonzero(np.abs(errors) > limit)[0]
     settled = 0 if outside.size == 0 else int(outside[-1]) + 1
     return (int(inside[0]) if inside.size else None), (settled if settled < cycles else None)
-
-
-# ------------------------------------------------------------------------------
-# Table rows from fitted corners
-# ------------------------------------------------------------------------------
-
-def main(paths):
-    import json
-
-    fits = [json.loads(Path(path).read_text()) for path in paths]
-    table = size_pump_table(fits)
-    for N, row in zip(reversed(N_VALUES), pump_table_rows(table)):
-        print("        %s,   // N = %d" % (row, N))
-    return 0
-
-
-if __name__ == "__main__":
-    import sys
-
-    if len(sys.argv) < 2:
-        print("usage: python3 -m model.loop FIT.json ...", file=sys.stderr)
-        sys.exit(2)
-    sys.exit(main(sys.argv[1:]))

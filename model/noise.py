@@ -14,6 +14,7 @@ from meas import jitter
 from model import loop as loop_model
 
 BOLTZMANN = 1.380649e-23
+CHARGE    = 1.602176634e-19
 
 # ------------------------------------------------------------------------------
 # Fixed figures
@@ -118,16 +119,45 @@ def kp_for(params, f_out):
 
 
 def loop_at(params, N, f_out):
+    """Loop at N with the setting the logic chooses, Kp from the lock-point
+    fit where the params carry one."""
     required = ["fref", "Rp", "Cp2", "K_lsb", "sigma_t", "f_int"]
     missing = [key for key in required if key not in params]
     if missing:
         raise ValueError("loop parameters lack %s" % ", ".join(missing))
     loop = loop_model.at_n(params, N)
-    loop["Kp"] = kp_for(params, f_out)
+    if "Kp" not in loop:
+        loop["Kp"] = kp_for(params, f_out)
     loop["K_lsb"] = abs(loop["K_lsb"])
     loop.setdefault("step", TRACKING_STEP)
     loop.setdefault("Td", 0.5 / loop["fref"])
     return loop
+
+
+# ------------------------------------------------------------------------------
+# DAC fast switch in tracking
+# ------------------------------------------------------------------------------
+
+FAST_SHARE = 7.0 / 8
+
+
+def switch_noise(freq, RL, CL, Ron, leakage, temperature, share=FAST_SHARE):
+    """vint noise (V^2/Hz) from the fast switch in tracking.
+
+    The closed switch's Ron sits in series with share of CL, the rest of CL
+    and RL at vint. Its thermal noise is a series voltage in that branch,
+    and the off buffer switch's leakage is a shot-noise current into the
+    node between Ron and its capacitor.
+    """
+    s = 2j * math.pi * np.asarray(freq, dtype=float)
+    G = 1 / Ron
+    y_node = 1 / RL + s * (1 - share) * CL
+    y_cap = s * share * CL
+    y_branch = G * y_cap / (G + y_cap)
+    thermal = 4 * BOLTZMANN * temperature * Ron * np.abs(y_branch / (y_node + y_branch)) ** 2
+    transfer = G / ((y_node + G) * (G + y_cap) - G * G)
+    shot = 2 * CHARGE * leakage * np.abs(transfer) ** 2
+    return thermal + shot
 
 
 @dataclass
@@ -141,6 +171,7 @@ class Sources:
     kint: float
     temperature: float
     vdd: float
+    vint_switch: np.ndarray = None
 
 
 def output_spectra(loop, sources, N, freq):
@@ -159,6 +190,11 @@ def output_spectra(loop, sources, N, freq):
     ring = at(sources.ring) * error
     pump = loop["Kp"] ** 2 * (at(sources.vp) + at(sources.pump_on)) / freq ** 2 * error
     vint_devices = sources.kint ** 2 * at(sources.vint) / freq ** 2 * error
+    if sources.vint_switch is not None:
+        switch = sources.kint ** 2 * at(sources.vint_switch) / freq ** 2 * error
+    else:
+        switch = np.zeros_like(freq)
+    vint_devices = vint_devices + switch
     shaping = (2 * np.sin(math.pi * freq / fref)) ** 2
     modulator = loop["K_lsb"] ** 2 * MODULATOR_VARIANCE * 2 / fref * shaping * h_int / freq ** 2 * error
 
@@ -181,7 +217,7 @@ def output_spectra(loop, sources, N, freq):
             + reference_side / (2 * math.pi * fref) ** 2)
 
     return dict(ring=ring, pump=pump, vint=vint_devices + modulator, vint_devices=vint_devices,
-                modulator=modulator, bangbang=bangbang, divider=divider, ref=ref, flop=flop)
+                vint_switch=switch, modulator=modulator, bangbang=bangbang, divider=divider, ref=ref, flop=flop)
 
 
 def flop_sigma(loop, sources, N, iterations=60):
@@ -229,6 +265,8 @@ def jitter_breakdown(params, sources, N, f_out, self_consistent=True):
     for name in SOURCES:
         result["jitter_%s_ps" % name] = parts[name] * 1e12
     result["jitter_modulator_ps"] = modulator * 1e12
+    if sources.vint_switch is not None:
+        result["jitter_switch_ps"] = jitter.jitter_from_psd(freq, spectra["vint_switch"], f_out) * 1e12
     result["jitter_modulator_white_ps"] = white * 1e12
     result["modulator_worst_fraction"] = fraction
     result["jitter_ps"] = jitter.total(parts) * 1e12

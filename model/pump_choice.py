@@ -122,6 +122,28 @@ def gain_count(kp_chord, icp, resistance, fref=25e6):
     return 2 * MEASURE_CYCLES * P_MEASURE / N_MEASURE * kp_chord * icp * resistance / fref
 
 
+def edge_count(f_out, fref=25e6):
+    """Prescaler edges counted over MEASURE_CYCLES at an output f_out, the
+    count's start taken on an edge."""
+    return math.floor(MEASURE_CYCLES * P_MEASURE * f_out / (N_MEASURE * fref))
+
+
+def kappa(n, band):
+    """Ring gain at N and band over the gain at the measuring point."""
+    return (n / N_MEASURE) ** (1 + BETA) * BAND_RATIO ** (BETA * (int(band) - BAND_MEASURE))
+
+
+def gain_estimate(d, n, band, isel, fref=25e6):
+    """Kp Icp R (Hz) at N and band with setting isel, as the rule infers it from D."""
+    measured = d * fref * N_MEASURE / (2 * MEASURE_CYCLES * P_MEASURE * CHORD)
+    return measured * kappa(n, band) * PUMP_FINGERS[int(isel)] / PUMP_FINGERS[MEASURE_SETTING]
+
+
+def ratio_estimate(d, n, band, isel, fref=25e6):
+    """Reference-to-unity-gain ratio the rule expects at N and band with setting isel."""
+    return 2 * math.pi * n * fref * CROSSOVER_FACTOR / gain_estimate(d, n, band, isel, fref)
+
+
 # ------------------------------------------------------------------------------
 # RTL constants
 # ------------------------------------------------------------------------------

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from model import loop
+from model import loop, pump_choice
 
 # ------------------------------------------------------------------------------
 # Block figures
@@ -24,7 +24,11 @@ DEFAULT_FIGURES = {
     "CL":       300e-12,
     "sigma_t":  3e-12,
     "Icp_unit": 6e-6,
+    "isel":     4,
 }
+
+# Pump setting of a fit that carries no gain count
+SIZING_SETTING = 4
 
 N_ENDS = (12, 20)
 
@@ -284,10 +288,11 @@ def corner_cases(fit, N, window_scale=None):
     """
     if window_scale is not None and fit.get("kp_windows"):
         values = []
-        for n, _, _, offsets, freqs in fit["kp_windows"]:
-            if n == N:
-                window = loop.icp_for_n(N, fit["Icp_unit"]) * fit["Rp"] * window_scale
-                values += list(window_kp(offsets, freqs, window))
+        for row in fit["kp_windows"]:
+            if row[0] == N:
+                isel = row[5] if len(row) > 5 else SIZING_SETTING
+                window = fit["Icp_unit"] * pump_choice.pump_units(isel) * fit["Rp"] * window_scale
+                values += list(window_kp(row[3], row[4], window))
     else:
         values = [point[4] for point in fit["kp_lock_points"] if point[0] == N]
     cases = []
@@ -295,6 +300,8 @@ def corner_cases(fit, N, window_scale=None):
         at = {key: value for key, value in fit.items()
               if key not in ("kp_points", "kp_lock_points", "kp_windows", "codes")}
         at["Kp"] = float(kp)
+        if "gain_count" not in at:
+            at.setdefault("isel", SIZING_SETTING)
         cases.append(loop.at_n(at, N))
     return cases
 

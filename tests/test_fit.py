@@ -199,64 +199,187 @@ PARAMS = {"corner": "tt", "fref": 25e6, "Icp_unit": 6e-6, "Rp": 4.4e3, "Cp2": 7e
           "kp_lock_points": [[12, 6, 119, 300e6, 0.33e9], [12, 5, 230, 300e6, 0.30e9],
                              [20, 2, 165, 500e6, 0.50e9], [20, 3, 80, 500e6, 0.55e9]],
           "codes": {"12": {"band": 6}, "20": {"band": 2}}}
-FINE = {12: -0.0017, 20: -0.0018}
+WINDOW = [[n, band, fine, [x * 0.15 for x in (-1, -2 / 3, -1 / 3, 0, 1 / 3, 2 / 3, 1)],
+           [f + kp * x * 0.15 for x in (-1, -2 / 3, -1 / 3, 0, 1 / 3, 2 / 3, 1)], 4]
+          for n, band, fine, f, kp in PARAMS["kp_lock_points"]]
 
 
-def lock_kp(rows):
-    return [dict(n=n, band=band, kp=kp) for n, band, kp in rows]
+def chosen(**changes):
+    params = dict(PARAMS, gain_count=90, kp_windows=WINDOW)
+    params.update(changes)
+    return params
+
+
+def test_figures_at_every_n_with_the_chosen_setting():
+    params = chosen()
+    figures = fit.loop_figures(params)
+    assert sorted(figures) == list(range(12, 21))
+    for n, point in figures.items():
+        assert point["band"] == fit.loop.lock_band(params, n)
+        assert point["isel"] == fit.pump_choice.choose(90, n, point["band"])
+        for key in ("pm", "rur"):
+            assert point[key + "_isel"] == fit.pump_choice.choose(90, n, point[key + "_band"])
+        assert point["zero_ratio"] > 1
+    assert {figures[12]["rur_band"], figures[12]["pm_band"]} <= {5, 6}
+    assert {figures[20]["rur_band"], figures[20]["pm_band"]} <= {2, 3}
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_worst_ratio_comes_from_the_highest_kp_in_either_order(order):
-    kp = lock_kp([(20, 2, 0.5e9), (20, 2, 0.6e9), (12, 6, 0.33e9)][::order])
-    figures = fit.loop_figures(PARAMS, kp, FINE)
-    high = fit.loop_figures(PARAMS, lock_kp([(20, 2, 0.6e9), (12, 6, 0.33e9)]), FINE)
-    assert figures[20]["rur"] == pytest.approx(high[20]["rur"], rel=1e-9)
-    assert figures[20]["rur_kp"] == pytest.approx(0.6e9)
+def test_worst_ratio_is_the_smaller_band_in_either_order(order):
+    params = chosen()
+    params["kp_lock_points"] = params["kp_lock_points"][::order]
+    coefficients = fit.loop.kp_fit(params)
+    bands = fit.lock_bands(params, 16)
+    ratios = {band: fit.lock_figures(params, 16, band, coefficients)["rur"] for band in bands}
+    assert len(bands) == 2 and ratios[bands[0]] != pytest.approx(ratios[bands[1]], rel=1e-3)
+    assert fit.loop_figures(params)[16]["rur"] == pytest.approx(min(ratios.values()), rel=1e-12)
 
 
-def test_doubled_kp_halves_the_ratio_roughly():
-    single = fit.loop_figures(PARAMS, lock_kp([(20, 2, 0.25e9), (12, 6, 0.33e9)]), FINE)
-    double = fit.loop_figures(PARAMS, lock_kp([(20, 2, 0.5e9), (12, 6, 0.33e9)]), FINE)
-    assert double[20]["rur"] < 0.65 * single[20]["rur"]
+def test_gain_error_reads_the_rule_against_the_model():
+    params = chosen()
+    coefficients = fit.loop.kp_fit(params)
+    point = fit.lock_figures(params, 12, 6, coefficients)
+    kp = fit.loop.kp_at(params, 300e6, 6, coefficients)
+    icp = 6e-6 * fit.pump_choice.pump_units(point["isel"])
+    estimate = fit.pump_choice.gain_estimate(90, 12, 6, point["isel"])
+    assert point["gain_error"] == pytest.approx(estimate / (kp * icp * (4.4e3 + 1.34e3)) - 1, rel=1e-12)
+
+    # a count twice as large reads twice the gain, whatever setting it picks
+    double = fit.lock_figures(dict(params, gain_count=180), 12, 6, coefficients)
+    assert double["isel"] < point["isel"]
+    assert 1 + double["gain_error"] == pytest.approx(2 * (1 + point["gain_error"]), rel=1e-12)
 
 
-def test_figures_at_every_n_with_the_table_setting(tmp_path, monkeypatch):
-    rows = ["24'o%d%d%d%d%d%d%d%d" % tuple((row + band) % 5 for band in range(7, -1, -1)) for row in range(8, -1, -1)]
-    path = tmp_path / "pump_setting.sv"
-    path.write_text("parameter logic [215:0] TABLE = {%s};\n" % ", ".join(rows))
-    monkeypatch.setattr(fit.loop, "PUMP_TABLE", path)
+def test_hold_range_of_a_straight_ring():
+    # f(vp) straight at the lock point's Kp, so the hold is Kp Icp (Rp + Rvbp)
+    params = chosen()
+    coefficients = fit.loop.kp_fit(params)
+    kp = fit.loop.kp_at(params, 300e6, 6, coefficients)
+    for isel in (0, 4, 7):
+        top = 6e-6 * fit.pump_choice.pump_units(isel) * (4.4e3 + 1.34e3)
+        assert fit.hold_range(params, 12, 6, isel, coefficients) == pytest.approx(kp * top / 300e6, rel=1e-9)
 
-    kp = lock_kp([(row[0], row[1], row[4]) for row in PARAMS["kp_lock_points"]])
-    figures = fit.loop_figures(PARAMS, kp, FINE)
-    assert sorted(figures) == list(range(12, 21))
-    for n, worst in figures.items():
-        for key in ("pm", "rur"):
-            band = worst[key + "_band"]
-            assert worst[key + "_isel"] == (n - 12 + band) % 5
-        assert worst["zero_ratio"] > 1
 
-    # at N = 12 and 20 the lock points are the measured ones
-    assert {figures[12]["pm_band"], figures[12]["rur_band"]} <= {5, 6}
-    assert {figures[20]["pm_band"], figures[20]["rur_band"]} <= {2, 3}
+def test_hold_range_follows_a_flattening_ring():
+    # above vbp the ring gains half as much, so the hold halves
+    params = chosen()
+    rows = []
+    for row in WINDOW:
+        offsets = row[3]
+        middle = row[4][3]
+        slope = (row[4][4] - row[4][2]) / (offsets[4] - offsets[2])
+        freqs = [middle + slope * x * (1 if x < 0 else 0.5) for x in offsets]
+        freqs[2], freqs[4] = middle - slope * 0.05, middle + slope * 0.05
+        rows.append(row[:4] + [freqs, 4])
+    straight = fit.hold_range(chosen(), 20, 2, 0)
+    flat = fit.hold_range(dict(params, kp_windows=rows), 20, 2, 0)
+    assert flat < 0.75 * straight
+
+
+def test_hold_range_without_a_window_fails():
+    with pytest.raises(ValueError):
+        fit.hold_range(chosen(kp_windows=[]), 12, 6, 4)
+
+
+def test_figures_without_a_count_fail():
+    params = chosen()
+    params.pop("gain_count")
+    with pytest.raises(ValueError):
+        fit.loop_figures(params)
 
 
 def test_figures_between_the_ends_use_both_bracketing_bands():
     assert fit.bracketing_bands(PARAMS, 16) == [3, 4]
     assert fit.bracketing_bands(PARAMS, 14) == [4, 5]
 
-    # the fitted Kp passes through the lock points
+    # the fitted Kp passes near the lock points
     coefficients = fit.loop.kp_fit(PARAMS)
     for n, band, _, f, kp in PARAMS["kp_lock_points"]:
-        assert fit.loop.kp_at(PARAMS, f, band, coefficients) == pytest.approx(kp, rel=0.05)
+        assert fit.loop.kp_at(PARAMS, f, band, coefficients) == pytest.approx(kp, rel=0.1)
 
 
 def test_larger_pump_setting_raises_crossover_over_zero():
-    low = fit.loop.loop_margins(fit.loop.loop_at(PARAMS, 12, 6, 0.33e9, 0))
-    high = fit.loop.loop_margins(fit.loop.loop_at(PARAMS, 12, 6, 0.33e9, 4))
-    assert high[0] == pytest.approx(low[0] * 10 / 6, rel=0.1)
-    assert high[3] == pytest.approx(low[3] * (10 / 6) ** 2, rel=0.15)
+    # settings of 16 and 31 fingers, both above the integral zero
+    low = fit.loop.loop_margins(fit.loop.loop_at(PARAMS, 12, 6, 0.33e9, 1))
+    high = fit.loop.loop_margins(fit.loop.loop_at(PARAMS, 12, 6, 0.33e9, 5))
+    assert high[0] == pytest.approx(low[0] * 31 / 16, rel=0.1)
+    assert high[3] == pytest.approx(low[3] * (31 / 16) ** 2, rel=0.15)
     assert high[2] < low[2]
+
+
+# ------------------------------------------------------------------------------
+# gain count at the measuring point
+# ------------------------------------------------------------------------------
+
+def test_gain_count_of_a_straight_ring():
+    # 400 MHz at vbp, 500 MHz/V: plus and minus 0.15 V give 475 and 325 MHz
+    offsets = fit.gain_offsets(0.15, 0.15)
+    freqs = [400e6 + 500e6 * x for x in offsets]
+    figures = fit.gain_figures(offsets, freqs)
+    assert figures["chord"] == pytest.approx(500e6, rel=1e-9)
+    assert figures["kp"] == pytest.approx(500e6, rel=1e-9)
+    assert figures["chord_ratio"] == pytest.approx(1.0, rel=1e-9)
+
+    # 32 cycles of 7 edges a 15 output cycles: 475 MHz gives 283.7, 325 MHz 194.1
+    assert figures["count_exact"] == pytest.approx(32 * 7 * 150e6 / (15 * 25e6), rel=1e-12)
+    assert figures["count"] == 283 - 194
+    assert (figures["count_low"], figures["count_high"]) == (87, 91)
+
+
+def test_gain_count_of_a_bent_ring_reads_the_chord():
+    # steep below vbp, flat above: the chord lies above the slope at vbp
+    offsets = fit.gain_offsets(0.15, 0.12)
+    freqs = [400e6 + 600e6 * x - 1500e6 * x * x for x in offsets]
+    figures = fit.gain_figures(offsets, freqs)
+    chord = (freqs[4] - freqs[0]) / 0.27
+    assert figures["chord"] == pytest.approx(chord, rel=1e-9)
+    assert figures["kp"] == pytest.approx(600e6, rel=1e-9)
+    assert figures["chord_ratio"] < 1
+
+
+def test_gain_count_saturates_at_nine_bits():
+    offsets = fit.gain_offsets(0.15, 0.15)
+    figures = fit.gain_figures(offsets, [800e6 + 3e9 * x for x in offsets])
+    assert figures["count_exact"] > 511
+    assert figures["count"] == 511 and figures["count_high"] == 511
+
+
+@pytest.mark.parametrize("freqs", [[1e8, 2e8, None, 4e8, 5e8], [1e8, 2e8, 3e8, 4e8], [5e8, 4e8, 3e8, 2e8, 1e8]])
+def test_gain_runs_that_cannot_be_read_fail(freqs):
+    offsets = fit.gain_offsets(0.15, 0.15)[:len(freqs)]
+    with pytest.raises(spicerun.SimulationError):
+        fit.gain_figures(offsets, freqs)
+
+
+def test_gain_step_inside_the_slope_step_fails():
+    with pytest.raises(spicerun.SimulationError):
+        fit.gain_offsets(0.02, 0.15)
+
+
+def test_fast_pole_without_the_dac_input_is_eight_times(tmp_path, monkeypatch):
+    schematic = tmp_path / "dac.sp"
+    schematic.write_text(".subckt dac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 iref vint vdd vss\n.ends\n")
+    monkeypatch.setattr(fit, "DAC_SCHEMATIC", schematic)
+    pole, simulated = fit.fast_pole({}, {}, {"RL": 1e3, "CL": 500e-12})
+    assert not simulated
+    assert pole == pytest.approx(8 / (2 * math.pi * 1e3 * 500e-12), rel=1e-12)
+
+
+def test_fast_deck_drives_the_dac_input_high():
+    env = {"vdd": 1.2, "SIGNOFF_HEADER": "", "SIGNOFF_NETLIST": ""}
+    ports = ["c%d" % k for k in range(6)] + ["f%d" % k for k in range(8)] + ["fast", "iref", "vint", "vdd", "vss"]
+    deck = fit.fast_deck(env, {"coarse": 5, "fine": 200})
+    line = [text for text in deck.splitlines() if text.startswith("xdac ")][0]
+    assert line.split()[1:-1] == [port if port not in ("iref", "vss") else {"iref": "iref_dac", "vss": "0"}[port]
+                                  for port in ports]
+    assert "vfast fast 0 1.2" in deck
+
+
+def test_subcircuit_missing_fails(tmp_path):
+    schematic = tmp_path / "dac.sp"
+    schematic.write_text(".subckt other a b\n.ends\n")
+    with pytest.raises(spicerun.SimulationError):
+        fit.subckt_ports(schematic, "dac")
 
 
 # ------------------------------------------------------------------------------

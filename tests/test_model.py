@@ -2,14 +2,12 @@
 # test_model.py    Known-answer tests of the phase-domain model
 # ==============================================================================
 
-import json
 import math
-from pathlib import Path
 
 import numpy as np
 import pytest
 
-from model import loop, sizing
+from model import loop, pump_choice, sizing
 
 FREF = 25e6
 TREF = 1 / FREF
@@ -28,6 +26,7 @@ def proportional_only(**changes):
         "sigma_t": 3e-12,
         "f_int":   math.inf,
         "Td":      0.0,
+        "isel":    4,
     }
     params.update(changes)
     return params
@@ -43,16 +42,6 @@ def sized():
 @pytest.fixture(scope="module")
 def planned():
     return sizing.load_params({"Rp": 2170.0, "Cp2": 14.65e-12, "step": 3.83e-4})
-
-
-def table_file(tmp_path, rows):
-    path = tmp_path / "pump_setting.sv"
-    body = "\n".join("        %s%s   // row" % (row, "," if k < len(rows) - 1 else "") for k, row in enumerate(rows))
-    path.write_text("module pump_setting #(\n    parameter logic [215:0] TABLE = {\n%s\n    }\n) ();\nendmodule\n" % body)
-    return path
-
-
-PATTERN = ["24'o%d%d%d%d%d%d%d%d" % tuple((row + band) % 5 for band in range(7, -1, -1)) for row in range(8, -1, -1)]
 
 
 # ------------------------------------------------------------------------------
@@ -87,56 +76,115 @@ def test_integral_zero_placement():
     assert abs(loop.integral(s, params)) == pytest.approx(abs(loop.proportional(s, params)), rel=1e-9)
 
 
-def test_pump_table_reads_rows_from_n20_and_band7_first(tmp_path):
-    table = loop.read_pump_table(table_file(tmp_path, PATTERN))
-    assert len(table) == 72
-    for n in range(12, 21):
-        for band in range(8):
-            assert table[(n, band)] == (n - 12 + band) % 5
-    assert loop.icp_select(13, 4, table) == 0
-    assert loop.icp_select(9, 2, table) == table[(12, 2)]
-    assert loop.icp_for_n(20, 6e-6, 1, table) == pytest.approx(6e-6 * (6 + 4))
+# ------------------------------------------------------------------------------
+# Pump setting from the gain count
+# ------------------------------------------------------------------------------
 
-    # without a band, the row's largest setting
-    assert loop.icp_select(13, None, table) == 4
-    assert loop.icp_for_n(16, 6e-6, table=table) == pytest.approx(6e-6 * (6 + 4))
+LADDER = [716.4e6, 618.2e6, 533.7e6, 460.3e6, 397.3e6, 342.7e6, 295.6e6, 255.0e6]
 
 
-@pytest.mark.parametrize("rows", [PATTERN[:8], PATTERN[:8] + ["24'o4444444"], PATTERN[:8] + ["24'o44454444"]])
-def test_pump_table_refuses_short_garbled_or_high(tmp_path, rows):
+def test_setting_follows_the_rule_from_a_count_or_the_params():
+    for count in (40, 70, 100, 160):
+        for n, band in ((12, 6), (16, 4), (20, 2)):
+            assert loop.icp_select(n, band, count) == pump_choice.choose(count, n, band)
+    params = {"fref": FREF, "gain_count": 90, "codes": {"12": {"band": 6}}, "ladder_hz": LADDER}
+    assert loop.icp_select(12, None, params) == pump_choice.choose(90, 12, 6)
+    assert loop.icp_select(16, None, params) == pump_choice.choose(90, 16, 4)
+    assert loop.icp_for_n(12, 6e-6, 6, 90) == pytest.approx(6e-6 * pump_choice.pump_units(pump_choice.choose(90, 12, 6)))
+
+
+def test_larger_count_never_raises_the_setting():
+    settings = [loop.icp_select(20, 3, count) for count in range(20, 500, 7)]
+    assert all(b <= a for a, b in zip(settings, settings[1:]))
+    assert settings[0] == 7 and settings[-1] == 0
+
+
+@pytest.mark.parametrize("gain", [None, {"fref": FREF}, True])
+def test_setting_without_a_count_fails(gain):
     with pytest.raises(ValueError):
-        loop.read_pump_table(table_file(tmp_path, rows))
+        loop.icp_select(12, 6, gain)
 
 
-def test_pump_table_missing_fails(tmp_path):
-    path = tmp_path / "pump_setting.sv"
-    path.write_text("module pump_setting ();\nendmodule\n")
+def test_setting_without_a_band_fails():
     with pytest.raises(ValueError):
-        loop.read_pump_table(path)
+        loop.icp_select(12, None, 90)
+    with pytest.raises(ValueError):
+        loop.at_n({"fref": FREF, "Icp_unit": 6e-6, "gain_count": 90}, 12)
 
 
-def test_design_table_sets_icp_at_every_n_and_band():
-    table = loop.read_pump_table()
+def test_at_n_takes_the_chosen_setting_and_band():
+    params = {"fref": FREF, "Icp_unit": 7.5e-6, "gain_count": 80, "ladder_hz": LADDER,
+              "codes": {"12": {"band": 7}}}
     for n in range(12, 21):
-        for band in range(8):
-            assert 0 <= table[(n, band)] <= loop.ISEL_MAX
-            at = loop.at_n({"fref": FREF, "Icp_unit": 7.5e-6, "codes": {str(n): {"band": band}}}, n)
-            assert at["Icp"] == pytest.approx(7.5e-6 * (6 + table[(n, band)]))
-            assert at["band"] == band
+        at = loop.at_n(params, n)
+        band = 7 if n == 12 else min(range(8), key=lambda b: abs(math.log(LADDER[b] / (n * FREF))))
+        assert at["band"] == band
+        assert at["isel"] == pump_choice.choose(80, n, band)
+        assert at["Icp"] == pytest.approx(7.5e-6 * pump_choice.pump_units(at["isel"]))
+
+    # a fixed setting in the params wins over the count
+    assert loop.at_n(dict(params, isel=2), 12)["Icp"] == pytest.approx(7.5e-6 * 20 / 3)
 
 
-def test_at_n_takes_the_band_from_the_table(tmp_path, monkeypatch):
-    monkeypatch.setattr(loop, "PUMP_TABLE", table_file(tmp_path, PATTERN))
-    ladder = [700e6 / 1.15 ** band for band in range(8)]
-    params = {"fref": FREF, "Icp_unit": 6e-6, "ladder_hz": ladder}
-    for n in range(12, 21):
-        band = min(range(8), key=lambda b: abs(math.log(ladder[b] / (n * FREF))))
-        assert loop.at_n(params, n)["Icp"] == pytest.approx(6e-6 * (6 + (n - 12 + band) % 5))
-    found = dict(params, codes={"16": {"band": 7}})
-    assert loop.at_n(found, 16)["Icp"] == pytest.approx(6e-6 * (6 + (16 - 12 + 7) % 5))
+# ------------------------------------------------------------------------------
+# Kp over N and band
+# ------------------------------------------------------------------------------
 
-    # a loop that names no band takes the row's largest setting
-    assert loop.at_n({"fref": FREF, "Icp_unit": 6e-6}, 16)["isel"] == 4
+def ring_params(log_k0=math.log(1.6), beta=1.2, points=((12, 6), (12, 7), (20, 3), (20, 2))):
+    params = {"fref": FREF, "ladder_hz": LADDER}
+    rows = []
+    for n, band in points:
+        f = n * FREF * (1.003 if band % 2 else 0.998)
+        u = math.log(f / LADDER[band])
+        rows.append([n, band, 128, f, f * math.exp(log_k0 + beta * u)])
+    params["kp_lock_points"] = rows
+    return params
+
+
+@pytest.mark.parametrize("beta", [0.9, 1.25])
+def test_kp_fit_recovers_its_ring(beta):
+    params = ring_params(beta=beta)
+    log_k0, fitted = loop.kp_fit(params)
+    assert fitted == pytest.approx(beta, rel=1e-9)
+    assert math.exp(log_k0) == pytest.approx(1.6, rel=1e-9)
+    assert max(abs(r) for r in loop.kp_residuals(params)) < 1e-9
+
+    # Kp at N = 16 in band 4 is k0 f exp(beta u)
+    f = 16 * FREF
+    expected = f * 1.6 * math.exp(beta * math.log(f / LADDER[4]))
+    assert loop.kp_at(params, f, 4) == pytest.approx(expected, rel=1e-9)
+    at = loop.at_n(dict(params, Icp_unit=6e-6, gain_count=80), 16, 4)
+    assert at["Kp"] == pytest.approx(expected, rel=1e-9)
+
+
+def test_kp_fit_takes_the_points_in_either_order():
+    params = ring_params()
+    params["kp_lock_points"][0][4] *= 1.2
+    forward = loop.kp_fit(params)
+    params["kp_lock_points"] = params["kp_lock_points"][::-1]
+    assert loop.kp_fit(params) == pytest.approx(forward, rel=1e-12)
+    assert forward[1] != pytest.approx(1.2, rel=1e-3)
+
+
+def test_higher_band_at_one_frequency_has_more_gain():
+    params = ring_params()
+    assert loop.kp_at(params, 300e6, 7) > loop.kp_at(params, 300e6, 6)
+    assert loop.kp_at(params, 300e6, 7) / loop.kp_at(params, 300e6, 6) == pytest.approx(
+        (LADDER[6] / LADDER[7]) ** 1.2, rel=1e-9)
+
+
+@pytest.mark.parametrize("points", [((12, 6),), ((12, 6), (12, 6))])
+def test_kp_fit_refuses_points_it_cannot_fit(points):
+    params = ring_params(points=points)
+    with pytest.raises(ValueError):
+        loop.kp_fit(params)
+
+
+def test_kp_fit_refuses_a_point_that_is_not_positive():
+    params = ring_params()
+    params["kp_lock_points"][2][4] = -1.0
+    with pytest.raises(ValueError):
+        loop.kp_fit(params)
 
 
 # ------------------------------------------------------------------------------
@@ -463,57 +511,6 @@ def test_corner_sizing_limits_on_the_fastest_corner(corners_sized):
 
 
 # ------------------------------------------------------------------------------
-# Pump table sizing
-# ------------------------------------------------------------------------------
-
-CASES = Path(__file__).resolve().parent / "cases"
-
-
-def fitted(corner, scale_n12=1.0, scale_n20=1.0, build="first"):
-    fit = json.loads((CASES / f"fit_{build}_{corner}.json").read_text())
-    fit["kp_lock_points"] = [row[:4] + [row[4] * (scale_n12 if row[0] == 12 else scale_n20)]
-                             for row in fit["kp_lock_points"]]
-    return fit
-
-
-@pytest.mark.parametrize("build", ["first", "vbp"])
-def test_design_table_is_the_sizing_of_the_fitted_corners(build):
-    fits = [fitted(corner, build=build) for corner in ("tt", "ss", "ff")]
-    assert loop.size_pump_table(fits) == loop.read_pump_table()
-
-
-def test_sizing_takes_the_largest_setting_that_keeps_the_ratio():
-    fit = fitted("tt", 2.0, 2.0)
-    table = loop.size_pump_table([fit])
-    coefficients = loop.kp_fit(fit)
-    assert min(table.values()) < loop.ISEL_MAX
-    assert table[(20, 3)] < table[(20, 2)]
-    for (n, band), isel in table.items():
-        if not loop.band_reaches(fit, n, band):
-            continue
-        kp = loop.kp_at(fit, n * fit["fref"], band, coefficients)
-        _, _, rur, _ = loop.loop_margins(loop.loop_at(fit, n, band, kp, isel))
-        assert rur >= loop.RUR_SIZING
-        if isel < loop.ISEL_MAX:
-            _, _, above, _ = loop.loop_margins(loop.loop_at(fit, n, band, kp, isel + 1))
-            assert above < loop.RUR_SIZING
-
-
-@pytest.mark.parametrize("scale_n12, scale_n20", [(2.4, 2.0), (2.0, 2.4)])
-def test_sizing_gives_the_higher_kp_end_the_smaller_setting(scale_n12, scale_n20):
-    table = loop.size_pump_table([fitted("tt", scale_n12, scale_n20)])
-    n12 = table[(12, 6)]
-    n20 = table[(20, 3)]
-    assert (n12 < n20) if scale_n12 > scale_n20 else (n12 > n20)
-
-
-def test_sizing_refuses_a_fit_without_lock_points():
-    fit = fitted("tt")
-    fit["kp_lock_points"] = fit["kp_lock_points"][:1]
-    with pytest.raises(ValueError):
-        loop.size_pump_table([fit])
-
-
 # Kp over the pump window
 # ------------------------------------------------------------------------------
 
@@ -548,7 +545,7 @@ def test_window_kp_refuses_a_window_it_cannot_read(offsets, window):
 
 def test_corner_cases_follow_the_window_scale():
     fit = corner_fit("tt", 1.0, 1.0)
-    window = loop.icp_for_n(12, fit["Icp_unit"]) * fit["Rp"]
+    window = fit["Icp_unit"] * pump_choice.pump_units(sizing.SIZING_SETTING) * fit["Rp"]
     offsets = np.linspace(-window, window, 7)
     fit["kp_windows"] = [[12, 6, 110, list(offsets), list(quadratic_ring(offsets))]]
     wide = [at["Kp"] for at in sizing.corner_cases(fit, 12, 1.0)]

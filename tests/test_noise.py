@@ -15,12 +15,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 import noise  # noqa: E402
 import spicerun  # noqa: E402
 from meas import jitter  # noqa: E402
+from model import loop as loop_model  # noqa: E402
 from model import noise as noise_model  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
 
 LOOP = {"fref": 25e6, "Icp_unit": 6e-6, "Kp": 0.5e9, "Rp": 4.36e3, "Cp2": 7.1e-12, "K_lsb": 0.9e6,
-        "sigma_t": 3e-12, "f_int": 295e3, "Td": 20e-9}
+        "sigma_t": 3e-12, "f_int": 295e3, "Td": 20e-9, "isel": 4}
 
 
 # ------------------------------------------------------------------------------
@@ -151,6 +152,57 @@ def test_devices_that_differ_between_points_fail():
     bad[3] = {"m2": bad[3]["m1"]}
     with pytest.raises(ValueError):
         noise_model.ring_phase_noise(np.linspace(0, 6, 8), np.ones(8), FREQ, bad, 5e8)
+
+
+# ------------------------------------------------------------------------------
+# DAC fast switch
+# ------------------------------------------------------------------------------
+
+KT = noise_model.BOLTZMANN * 300.0
+
+
+def test_switch_leakage_at_dc_flows_through_rl():
+    value = noise_model.switch_noise(np.array([1.0]), 900.0, 600e-12, 500.0, 20e-9, 300.0)
+    assert value[0] == pytest.approx(2 * noise_model.CHARGE * 20e-9 * 900.0 ** 2, rel=1e-6)
+
+
+def test_switch_thermal_noise_above_the_poles_divides_with_rl():
+    # all of CL behind the switch: far above RL CL, Ron and RL divide its noise
+    value = noise_model.switch_noise(np.array([1e11]), 900.0, 600e-12, 500.0, 0.0, 300.0, share=1.0)
+    assert value[0] == pytest.approx(4 * KT * 500.0 * (900.0 / 1400.0) ** 2, rel=1e-4)
+
+
+@pytest.mark.parametrize("f", [1e4, 3e5, 3e6])
+def test_switch_noise_matches_a_nodal_solve(f):
+    RL, CL, Ron, leakage, share = 900.0, 600e-12, 500.0, 20e-9, 7 / 8
+    s = 2j * math.pi * f
+    G = 1 / Ron
+    Y = np.array([[1 / RL + s * (1 - share) * CL + G, -G], [-G, G + s * share * CL]])
+
+    # Ron's noise as a Norton current between the two nodes, the leakage into the capacitor's node
+    thermal = np.linalg.solve(Y, np.array([1.0, -1.0]))[0]
+    shot = np.linalg.solve(Y, np.array([0.0, 1.0]))[0]
+    expected = 4 * KT / Ron * abs(thermal) ** 2 + 2 * noise_model.CHARGE * leakage * abs(shot) ** 2
+    value = noise_model.switch_noise(np.array([f]), RL, CL, Ron, leakage, 300.0, share)
+    assert value[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_switch_noise_reaches_the_vint_jitter():
+    loop = noise_model.loop_at(LOOP, 20, 500e6)
+    freq = np.array([1e5, 1e6])
+    quiet = sources()
+    switched = sources()
+    switched.vint_switch = 1e-14 * np.ones_like(FREQ)
+    base = noise_model.output_spectra(loop, quiet, 20, freq)
+    noisy = noise_model.output_spectra(loop, switched, 20, freq)
+    assert np.all(base["vint_switch"] == 0)
+    assert noisy["vint_switch"] == pytest.approx(2e9 ** 2 * 1e-14 / freq ** 2 * np.abs(
+        1 / (1 + loop_gain(loop, freq))) ** 2, rel=1e-6)
+    assert np.all(noisy["vint"] > base["vint"])
+
+
+def loop_gain(loop, freq):
+    return loop_model.open_loop(2j * math.pi * freq, loop)
 
 
 # ------------------------------------------------------------------------------
