@@ -516,15 +516,18 @@ PRESET_RESIDUAL = 0.005
 
 
 def window_curve(params, n, band):
-    """(offsets, freqs, setting) of the measured window nearest N fref, a
-    window in the same band preferred."""
-    rows = params.get("kp_windows") or []
+    """(offsets, freqs, setting) of the measured window nearest N fref in
+    frequency, the window of the same band taken among those of that N."""
+    rows = [row for row in params.get("kp_windows") or [] if row[4][len(row[4]) // 2]]
     if not rows:
         raise ValueError("the fit holds no Kp window")
     f_out = n * params["fref"]
-    return min(((row[3], row[4], row[5] if len(row) > 5 else None) for row in rows
-                if row[4][len(row[4]) // 2]),
-               key=lambda curve, rows=rows: abs(math.log(curve[1][len(curve[1]) // 2] / f_out)))
+
+    def distance(row):
+        return (round(abs(math.log(row[4][len(row[4]) // 2] / f_out)), 1), row[1] != band)
+
+    row = min(rows, key=distance)
+    return row[3], row[4], row[5] if len(row) > 5 else None
 
 
 def hold_range(params, n, band, isel, coefficients=None):

@@ -431,7 +431,83 @@ def corner_report(chosen, table):
     return "\n".join(lines)
 
 
+# ------------------------------------------------------------------------------
+# Pump choice constants from fitted corners
+# ------------------------------------------------------------------------------
+
+def rule_gain(fit, N, band, coefficients):
+    """(rule's Kp over the model's, with CHORD = 1) at N in band, and the
+    model's ratio over its single-pole estimate at the chosen setting."""
+    resistance = fit["Rp"] + fit.get("Rvbp", 0.0)
+    kp = loop.kp_at(fit, N * fit["fref"], band, coefficients)
+    icp_measure = fit["Icp_unit"] * pump_choice.pump_units(pump_choice.MEASURE_SETTING)
+    measured = (fit["gain_count"] * fit["fref"] * pump_choice.N_MEASURE
+                / (2 * pump_choice.MEASURE_CYCLES * pump_choice.P_MEASURE * icp_measure * resistance))
+    inferred = measured * pump_choice.kappa(N, band)
+    at = loop.at_n(dict(fit, Kp=kp), N, band)
+    single_pole = 2 * math.pi * N * fit["fref"] / (kp * at["Icp"] * resistance)
+    return inferred / kp, loop.reference_ratio(at) / single_pole
+
+
+def choice_constants(fits, iterations=4):
+    """BETA, BAND_RATIO, CHORD and CROSSOVER_FACTOR from fitted corners.
+
+    BETA is the mean of the corners' Kp fits and BAND_RATIO the geometric
+    mean of their ladder steps. CHORD is the geometric mean, over every N
+    and corner in the band that locks it, of the gain the rule infers from D
+    against the model's, so it carries the measuring point's distance from
+    N_MEASURE fref as well as the chord. CROSSOVER_FACTOR is the geometric
+    mean of the model's ratio over the single-pole estimate at the chosen
+    setting, repeated until the settings stop moving.
+    """
+    betas = [loop.kp_fit(fit)[1] for fit in fits]
+    steps = [math.log(a / b) for fit in fits for a, b in zip(fit["ladder_hz"], fit["ladder_hz"][1:])]
+    constants = dict(BETA=float(np.mean(betas)), BAND_RATIO=math.exp(float(np.mean(steps))))
+    saved = {name: getattr(pump_choice, name) for name in ("BETA", "BAND_RATIO", "CHORD", "CROSSOVER_FACTOR",
+                                                          "BAND_STEP")}
+    try:
+        for name, value in constants.items():
+            setattr(pump_choice, name, value)
+        pump_choice.BAND_STEP = round(pump_choice.FRACTION * pump_choice.BETA * math.log2(pump_choice.BAND_RATIO))
+        for _ in range(iterations):
+            gains, factors = [], []
+            for fit in fits:
+                coefficients = loop.kp_fit(fit)
+                for N in loop.N_VALUES:
+                    gain, factor = rule_gain(fit, N, loop.lock_band(fit, N), coefficients)
+                    gains.append(math.log(gain))
+                    factors.append(math.log(factor))
+            pump_choice.CHORD = math.exp(float(np.mean(gains)))
+            pump_choice.CROSSOVER_FACTOR = math.exp(float(np.mean(factors)))
+        constants.update(CHORD=pump_choice.CHORD, CROSSOVER_FACTOR=pump_choice.CROSSOVER_FACTOR,
+                         BAND_STEP=pump_choice.BAND_STEP, gain_spread=math.exp(float(np.ptp(gains))),
+                         betas=betas)
+    finally:
+        for name, value in saved.items():
+            setattr(pump_choice, name, value)
+    return constants
+
+
+def choice_report(fits):
+    constants = choice_constants(fits)
+    lines = ["BETA             = %.3f   (%s)" % (constants["BETA"],
+                                                ", ".join("%.3f" % beta for beta in constants["betas"])),
+             "BAND_RATIO       = %.4f" % constants["BAND_RATIO"],
+             "CHORD            = %.3f" % constants["CHORD"],
+             "CROSSOVER_FACTOR = %.3f" % constants["CROSSOVER_FACTOR"],
+             "BAND_STEP        = %d" % constants["BAND_STEP"],
+             "gain spread      = %.3f" % constants["gain_spread"]]
+    return "\n".join(lines)
+
+
 def main(argv):
+    if "--choice" in argv:
+        fits = []
+        for path in [arg for arg in argv[1:] if arg != "--choice"]:
+            with open(path) as handle:
+                fits.append(json.load(handle))
+        print(choice_report(fits))
+        return
     window = "--window" in argv
     argv = [arg for arg in argv if arg != "--window"]
     if len(argv) > 2:

@@ -44,8 +44,8 @@ def steps(monkeypatch):
         assert codes == {12: "codes_12", 20: "codes_20"} and level == "level"
         called.append("sensitivity")
 
-    def jitter(env, params, codes_20):
-        assert (params, codes_20) == ("params", "codes_20")
+    def jitter(env, params, codes):
+        assert (params, codes) == ("params", {12: "codes_12", 20: "codes_20"})
         called.append("jitter")
 
     monkeypatch.setattr(satloop, "bias_figures", step("bias"))
