@@ -464,7 +464,7 @@ def parameters(env, level, codes, small, kp, fine, coarse, gain, fast):
         "kp_points":    [[found[n]["f"], found[n]["kp"]] for n in (12, 20)],
         "kp_lock_points": [[r["n"], r["band"], r["fine"], r["f"], r["kp"]] for r in kp
                            if not r["source"].endswith("_window")],
-        "kp_windows":   [[r["n"], r["band"], r["fine"], r["offsets"], r["freqs"], r["isel"]]
+        "kp_windows":   [[r["n"], r["band"], r["fine"], r["offsets"], r["freqs"], r["isel"], r["kp"]]
                          for r in kp if "offsets" in r],
         "gain_count":   gain["count"],
         "gain_count_range": [gain["count_low"], gain["count_high"]],
@@ -516,8 +516,8 @@ PRESET_RESIDUAL = 0.005
 
 
 def window_curve(params, n, band):
-    """(offsets, freqs, setting) of the measured window nearest N fref in
-    frequency, the window of the same band taken among those of that N."""
+    """The kp_windows row of the window nearest N fref in frequency, the
+    window of the same band taken among those of that N."""
     rows = [row for row in params.get("kp_windows") or [] if row[4][len(row[4]) // 2]]
     if not rows:
         raise ValueError("the fit holds no Kp window")
@@ -526,17 +526,22 @@ def window_curve(params, n, band):
     def distance(row):
         return (round(abs(math.log(row[4][len(row[4]) // 2] / f_out)), 1), row[1] != band)
 
-    row = min(rows, key=distance)
-    return row[3], row[4], row[5] if len(row) > 5 else None
+    return min(rows, key=distance)
 
 
 def hold_range(params, n, band, isel, coefficients=None):
     """Up-side hold range as a share of N fref: the fitted Kp at the lock
     point times the shape of the measured f(vp) above vbp, taken to vbp plus
     Icp (Rp + Rvbp). Beyond the measured window the last step's slope holds."""
-    offsets, freqs, _ = window_curve(params, n, band)
+    row = window_curve(params, n, band)
+    offsets, freqs = row[3], row[4]
     middle = len(offsets) // 2
-    centre = (freqs[middle + 1] - freqs[middle - 1]) / (offsets[middle + 1] - offsets[middle - 1])
+
+    # the shape is scaled by the Kp the fit was made from, else the window's own middle step
+    if len(row) > 6:
+        centre = row[6]
+    else:
+        centre = (freqs[middle + 1] - freqs[middle - 1]) / (offsets[middle + 1] - offsets[middle - 1])
     top = pump_choice.pump_units(isel) * params["Icp_unit"] * (params["Rp"] + params.get("Rvbp", 0.0))
     rise = [0.0 if f is None else f - freqs[middle] for f in freqs[middle:]]
     above = offsets[middle:]

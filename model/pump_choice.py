@@ -60,11 +60,16 @@ N_MEASURE = 15
 P_MEASURE = 7
 BAND_MEASURE = 4
 
-BETA = 1.17              # d ln(Kp / f) / du, 1.25, 1.14 and 1.12 in the tt, ss and ff fits
-BAND_RATIO = 1.159       # tt ladder, 1.157 to 1.160 between neighbours
-CHORD = 1.22             # chord over the step against the slope at vbp, tt
-CROSSOVER_FACTOR = 1.1   # loop model's ratio over the single-pole estimate, tt
-RATIO_TARGET = 25.0
+# Calibrated by `python3 -m model.sizing --choice` on the fit.json of the model
+# bench at tt, ss and ff on the m-joined extraction, gain count and lock points
+# from the fit of commit e0856a2 (D = 108, 57 and 130). CHORD also carries the
+# measuring point's offset from N_MEASURE fref (band 4 at fine 128 runs at 408,
+# 392 and 389 MHz), so the rule reads the gain at the lock point within 12 %.
+BETA             = 1.142    # mean of the corners' fits, 1.288, 1.052 and 1.086
+BAND_RATIO       = 1.158    # geometric mean of the ladders' steps
+CHORD            = 1.412    # inferred over model gain, geometric mean over N and corners
+CROSSOVER_FACTOR = 1.025    # model ratio over the single-pole estimate, geometric mean
+RATIO_TARGET     = 25.0
 
 FRACTION = 32            # 1/32 octave
 MANTISSA_BITS = 5

@@ -10,15 +10,15 @@ localparam int BAND_STEP    = 8;
 
 // A(N) for N = 12 to 20, 1/32 octave
 localparam logic [9:0] GAIN_OFFSET [12:20] = '{
-    10'd390,
+    10'd394,
+    10'd389,
     10'd386,
     10'd382,
     10'd378,
     10'd375,
     10'd372,
     10'd369,
-    10'd366,
-    10'd363
+    10'd367
 };
 
 // 32 log2 of (32 + m + 1/2) / 32

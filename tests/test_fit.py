@@ -276,6 +276,14 @@ def test_hold_range_follows_a_flattening_ring():
     assert flat < 0.75 * straight
 
 
+def test_hold_range_scales_by_the_stored_kp_at_vbp():
+    # a stored slope twice the window's own reads the window's rise as half the gain
+    params = chosen()
+    doubled = [row + [2 * (row[4][4] - row[4][2]) / (row[3][4] - row[3][2])] for row in WINDOW]
+    straight = fit.hold_range(params, 12, 6, 4)
+    assert fit.hold_range(dict(params, kp_windows=doubled), 12, 6, 4) == pytest.approx(straight / 2, rel=1e-9)
+
+
 def test_hold_range_without_a_window_fails():
     with pytest.raises(ValueError):
         fit.hold_range(chosen(kp_windows=[]), 12, 6, 4)
