@@ -389,13 +389,13 @@ def kp_at(env, codes, vint, vbp, name="noise_kp"):
 # DAC fast switch
 # ------------------------------------------------------------------------------
 
-# The DAC has no fast switch yet, so its on-resistance and the off buffer
-# switch's leakage are estimates for a PMOS switch of about 20u/0.13u with
-# vint near 1 V on its source: about 300 ohm at tt and 500 ohm at ss, 125 C,
-# and at most 20 nA of subthreshold and junction leakage when hot. The ss
-# figures are taken at every corner.
-SWITCH_RON     = 500.0
-SWITCH_LEAKAGE = 20e-9
+# The fast switch's on-resistance and the off buffer's leakage into the
+# parked capacitors come from the DAC bench at tt (switch_ron_ohm 4.56 and
+# buffer_idle_na 210, a 640u/0.13u PMOS switch and the buffer's output pair
+# cut off), taken at every corner until the model bench reads the DAC bench's
+# own figures. Both sources lie more than 100 times below RL's thermal noise.
+SWITCH_RON     = 4.56
+SWITCH_LEAKAGE = 210e-9
 
 
 def switch_figures(params):
