@@ -64,7 +64,7 @@ BAND_MEASURE = 4
 # bench at tt, ss and ff on the m-joined extraction, gain count and lock points
 # from the fit of commit e0856a2 (D = 108, 57 and 130). CHORD also carries the
 # measuring point's offset from N_MEASURE fref (band 4 at fine 128 runs at 408,
-# 392 and 389 MHz), so the rule reads the gain at the lock point within 12 %.
+# 392 and 389 MHz), so the rule reads the gain at the lock point within 13 %.
 BETA             = 1.142    # mean of the corners' fits, 1.288, 1.052 and 1.086
 BAND_RATIO       = 1.158    # geometric mean of the ladders' steps
 CHORD            = 1.412    # inferred over model gain, geometric mean over N and corners
