@@ -408,11 +408,45 @@ def fast_deck(env, codes):
     return spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
 
 
+RELEASE_AT = 200e-9
+RELEASE_READ = 5e-9
+
+
+def release_deck(env, codes):
+    """The DAC alone at the N = 20 code, settled with fast high, then released."""
+    vdd = env["vdd"]
+    lines = ["vsup vdd 0 {vdd}",
+             "vlow low 0 0",
+             "vfast fast 0 pwl(0 %g %gn %g %gn 0)" % (vdd, RELEASE_AT * 1e9, vdd, RELEASE_AT * 1e9 + 0.1),
+             "xbias iref_pump iref_dac vbp vdd 0 bias",
+             "xpump low vdd low vdd low low low iref_pump vbp vp vdd 0 pump",
+             "xdac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 fast iref_dac vint vdd 0 dac"]
+    lines += bit_sources("c", codes["coarse"], 6, vdd)
+    lines += bit_sources("f", codes["fine"], 8, vdd)
+    lines += [".control", "set num_threads=1",
+              "tran 0.1n %gn 0 0.2n" % ((RELEASE_AT + 4 * RELEASE_READ) * 1e9),
+              "meas tran vint_held find v(vint) at=%gn" % (RELEASE_AT * 1e9),
+              "meas tran vint_released find v(vint) at=%gn" % ((RELEASE_AT + RELEASE_READ) * 1e9)]
+    lines += keep("vint_held", "vint_released")
+    lines += kept_lines(["vint_held", "vint_released"]) + ["quit", ".endc"]
+    return spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
+
+
+def release_kick(figures, vint_per_lsb):
+    """vint's step over RELEASE_READ after the release, in fine LSB of the
+    code (positive where vint falls, as a rise of the code moves it)."""
+    held, released = spicerun.require(figures, ["vint_held", "vint_released"], "fit_release")
+    if not vint_per_lsb < 0:
+        raise spicerun.SimulationError("vint does not fall with the fine code: %.4g V/LSB" % vint_per_lsb)
+    return (released - held) / vint_per_lsb
+
+
 def fast_pole(env, codes, small):
-    """f_int_fast from the DAC's AC deck with fast high where the DAC has the
-    input, else FAST_RATIO times the tracking pole (and False)."""
+    """(f_int_fast, release kick in fine LSB, simulated) from the DAC's AC
+    deck with fast high and its release, where the DAC has the input. Else
+    FAST_RATIO times the tracking pole and no kick."""
     if "fast" not in subckt_ports(DAC_SCHEMATIC, "dac"):
-        return FAST_RATIO / (2 * math.pi * small["RL"] * small["CL"]), False
+        return FAST_RATIO / (2 * math.pi * small["RL"] * small["CL"]), None, False
     figures = spicerun.run(fast_deck(env, codes), env["SIGNOFF_DIR"], "fit_fast")
     z_fast = impedances(figures, "zfast")
     index = AC_POINTS.index(3e6)
@@ -420,7 +454,9 @@ def fast_pole(env, codes, small):
     CL = shunt_capacitance(z_fast[index], AC_POINTS[index])
     if not (RL > 0 and CL > 0):
         raise spicerun.SimulationError("the fast vint node gives RL = %.4g and CL = %.4g" % (RL, CL))
-    return 1 / (2 * math.pi * RL * CL), True
+    kick = release_kick(spicerun.run(release_deck(env, codes), env["SIGNOFF_DIR"], "fit_release"),
+                        small["vint_per_lsb"])
+    return 1 / (2 * math.pi * RL * CL), kick, True
 
 
 # ------------------------------------------------------------------------------
@@ -452,7 +488,7 @@ def tracking_step(path=ACCUMULATOR, registers=REGISTERS):
 def parameters(env, level, codes, small, kp, fine, coarse, gain, fast):
     found = {n: [r for r in kp if r["n"] == n and r["source"] == "found"][0] for n in (12, 20)}
     f_int = 1 / (2 * math.pi * small["RL"] * small["CL"])
-    return {
+    params = {
         "corner":       env["SIGNOFF_CORNER"],
         "fref":         F_REF,
         "vdd":          env["vdd"],
@@ -484,7 +520,7 @@ def parameters(env, level, codes, small, kp, fine, coarse, gain, fast):
         "CL":           small["CL"],
         "f_int":        f_int,
         "f_int_fast":   fast[0],
-        "f_int_fast_simulated": fast[1],
+        "f_int_fast_simulated": fast[2],
         "K_lsb":        -fine[20] * 20 * F_REF,
         "vint_per_lsb": small["vint_per_lsb"],
         "Td":           0.5 / F_REF,
@@ -492,6 +528,9 @@ def parameters(env, level, codes, small, kp, fine, coarse, gain, fast):
         "step":         tracking_step(),
         "codes":        {str(n): {key: codes[n][key] for key in ("coarse", "band", "fine")} for n in (12, 20)},
     }
+    if fast[1] is not None:
+        params["release_kick_lsb"] = fast[1]
+    return params
 
 
 def bracketing_bands(params, n):
@@ -676,7 +715,9 @@ def run(env, level, codes, say):
     say("cl_pf", small["CL"] * 1e12)
     say("fint_khz", params["f_int"] / 1e3)
     say("fint_fast_khz", params["f_int_fast"] / 1e3)
-    say("fint_fast_simulated", int(fast[1]))
+    say("fint_fast_simulated", int(fast[2]))
+    if fast[1] is not None:
+        say("release_kick_lsb", fast[1])
     say("vint_lsb_mv", -1e3 * small["vint_per_lsb"])
     say("vbp_pole_khz", 1e-3 / (2 * math.pi * small["Rvbp"] * small["Cvbp"]))
     say("cp2_pole_mhz", 1e-6 / (2 * math.pi * small["Rp"] * small["Cp2"]))

@@ -368,8 +368,8 @@ def test_fast_pole_without_the_dac_input_is_eight_times(tmp_path, monkeypatch):
     schematic = tmp_path / "dac.sp"
     schematic.write_text(".subckt dac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 iref vint vdd vss\n.ends\n")
     monkeypatch.setattr(fit, "DAC_SCHEMATIC", schematic)
-    pole, simulated = fit.fast_pole({}, {}, {"RL": 1e3, "CL": 500e-12})
-    assert not simulated
+    pole, kick, simulated = fit.fast_pole({}, {}, {"RL": 1e3, "CL": 500e-12})
+    assert not simulated and kick is None
     assert pole == pytest.approx(8 / (2 * math.pi * 1e3 * 500e-12), rel=1e-12)
 
 
@@ -381,6 +381,26 @@ def test_fast_deck_drives_the_dac_input_high():
     assert line.split()[1:-1] == [port if port not in ("iref", "vss") else {"iref": "iref_dac", "vss": "0"}[port]
                                   for port in ports]
     assert "vfast fast 0 1.2" in deck
+
+
+def test_release_kick_in_fine_lsb():
+    # vint falls 1.5 mV at 0.3 mV an LSB: the code's rise of 5 LSB
+    assert fit.release_kick({"vint_held": 0.9300, "vint_released": 0.9285}, -0.3e-3) == pytest.approx(5.0)
+    assert fit.release_kick({"vint_held": 0.9285, "vint_released": 0.9300}, -0.3e-3) == pytest.approx(-5.0)
+
+
+@pytest.mark.parametrize("figures, lsb", [({"vint_held": 0.93}, -0.3e-3),
+                                          ({"vint_held": 0.93, "vint_released": 0.92}, 0.3e-3)])
+def test_release_kick_that_cannot_be_read_fails(figures, lsb):
+    with pytest.raises(spicerun.SimulationError):
+        fit.release_kick(figures, lsb)
+
+
+def test_release_deck_holds_fast_high_until_the_release():
+    env = {"vdd": 1.2, "SIGNOFF_HEADER": "", "SIGNOFF_NETLIST": ""}
+    deck = fit.release_deck(env, {"coarse": 5, "fine": 200})
+    assert "vfast fast 0 pwl(0 1.2 200n 1.2 200.1n 0)" in deck
+    assert "meas tran vint_released find v(vint) at=205n" in deck
 
 
 def test_subcircuit_missing_fails(tmp_path):
