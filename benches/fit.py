@@ -373,6 +373,12 @@ def gain_runs(env, level, small):
     return result
 
 
+def measured_count(env, level, codes):
+    """The count D the logic reads at this corner, for benches that choose
+    the pump setting without the whole fit (codes: the N = 20 codes)."""
+    return gain_runs(env, level, small_signal(env, codes))["count"]
+
+
 # ------------------------------------------------------------------------------
 # vint pole with the DAC's fast switch
 # ------------------------------------------------------------------------------
