@@ -649,6 +649,46 @@ def window_figures(params, kp, n):
     return worst
 
 
+def window_steps(params, n, band, isel, coefficients=None, points=WINDOW_POINTS):
+    """Kp of each step of vbp plus and minus Icp (Rp + Rvbp) at N and band
+    with setting isel, from the nearest measured f(vp) scaled to the fitted
+    Kp at vbp. Beyond the measured window the end steps' slopes hold."""
+    row = window_curve(params, n, band)
+    offsets = np.asarray(row[3], dtype=float)
+    freqs = np.asarray([0.0 if f is None else f for f in row[4]], dtype=float)
+    middle = len(offsets) // 2
+    centre = row[6] if len(row) > 6 else (freqs[middle + 1] - freqs[middle - 1]) / (offsets[middle + 1] - offsets[middle - 1])
+    top = pump_choice.pump_units(isel) * params["Icp_unit"] * (params["Rp"] + params.get("Rvbp", 0.0))
+    grid = np.linspace(-top, top, points)
+
+    def f_at(v):
+        if v < offsets[0]:
+            return freqs[0] + (freqs[1] - freqs[0]) / (offsets[1] - offsets[0]) * (v - offsets[0])
+        if v > offsets[-1]:
+            return freqs[-1] + (freqs[-1] - freqs[-2]) / (offsets[-1] - offsets[-2]) * (v - offsets[-1])
+        return float(np.interp(v, offsets, freqs))
+
+    values = np.array([f_at(v) for v in grid])
+    scale = loop.kp_at(params, n * params["fref"], band, coefficients) / centre
+    return [float(step) * scale for step in np.diff(values) / np.diff(grid)]
+
+
+def window_figures_at(params, n, coefficients=None):
+    """Worst margin and ratio over the window at N, every band that may lock
+    it at its own setting, from window_steps."""
+    worst = dict(pm=math.inf, rur=math.inf)
+    for band in lock_bands(params, n):
+        isel = loop.icp_select(n, band, params)
+        for kp in window_steps(params, n, band, isel, coefficients):
+            if not kp > 0:
+                continue
+            _, margin, ratio, _ = loop.loop_margins(loop.loop_at(params, n, band, kp, isel))
+            worst = dict(pm=min(worst["pm"], margin), rur=min(worst["rur"], ratio))
+    if not math.isfinite(worst["pm"]):
+        raise ValueError("no window Kp at N = %d" % n)
+    return worst
+
+
 # ------------------------------------------------------------------------------
 # Entry from the model bench
 # ------------------------------------------------------------------------------
@@ -756,9 +796,10 @@ def run(env, level, codes, say):
     say("gain_error_max_pct", 100 * max((point["gain_error_worst"] for point in figures.values()), key=abs))
     say("gain_error_count_pct", 100 * COUNT_RANGE / gain["count"])
 
-    # every Kp of the pump's window, each lock point at its own setting
-    for n in (12, 20):
-        swept = window_figures(params, kp, n)
+    # every Kp of the pump's window, each lock point at its own setting: as
+    # measured at N = 12 and 20, from the nearest measured curve between them
+    for n in loop.N_VALUES:
+        swept = window_figures(params, kp, n) if n in (12, 20) else window_figures_at(params, n, coefficients)
         say("pm_window_n%d_deg" % n, swept["pm"])
         say("rur_window_n%d" % n, swept["rur"])
 

@@ -284,6 +284,29 @@ def test_hold_range_scales_by_the_stored_kp_at_vbp():
     assert fit.hold_range(dict(params, kp_windows=doubled), 12, 6, 4) == pytest.approx(straight / 2, rel=1e-9)
 
 
+def test_window_steps_of_a_straight_ring_are_the_fitted_kp():
+    params = chosen()
+    coefficients = fit.loop.kp_fit(params)
+    kp = fit.loop.kp_at(params, 400e6, 4, coefficients)
+    for isel in (0, 7):
+        steps = fit.window_steps(params, 16, 4, isel, coefficients)
+        assert len(steps) == fit.WINDOW_POINTS - 1
+        assert steps == pytest.approx([kp] * len(steps), rel=1e-9)
+
+
+def test_window_figures_between_the_ends_lie_below_the_lock_point():
+    # a ring steep below vbp and flat above: the window's worst ratio falls below the locked one
+    params = chosen()
+    rows = []
+    for row in WINDOW:
+        slope = (row[4][4] - row[4][2]) / (row[3][4] - row[3][2])
+        rows.append(row[:4] + [[row[4][3] + slope * x * (2.0 if x < 0 else 0.5) for x in row[3]], 4, slope])
+    params["kp_windows"] = rows
+    window = fit.window_figures_at(params, 16)
+    locked = fit.loop_figures(params)[16]
+    assert window["rur"] < locked["rur"]
+
+
 def test_hold_range_without_a_window_fails():
     with pytest.raises(ValueError):
         fit.hold_range(chosen(kp_windows=[]), 12, 6, 4)
