@@ -6,6 +6,13 @@ Phase detector, pump and retiming flop at the lock point
 
 .option method=trap
 .param off = 0
+.param held = 0
+.param release = 1
+.param force_up = 0
+.param force_dn = 0
+.param sel0 = 0
+.param sel1 = 0
+.param sel2 = 1
 
 * ------------------------------------------------------------------------------
 * Supply
@@ -37,12 +44,22 @@ Xfbb1    fbbr    fbbm    vdd 0 tb_inv
 Xfbb2    fbbm    fbb     vdd 0 tb_inv
 
 * ------------------------------------------------------------------------------
+* Hold and forces
+* ------------------------------------------------------------------------------
+* With held set, hold stays high until release and then falls in 50 ps.
+Vhold    hold    0       pwl(0 {held*vdd} {release} {held*vdd} {release+50p} 0)
+Vfu      fup     0       {force_up*vdd}
+Vfd      fdn     0       {force_dn*vdd}
+
+* ------------------------------------------------------------------------------
 * Detector, pump at isel 4, bias and flop
 * ------------------------------------------------------------------------------
-Vsel     isel2   0       {vdd}
+Vsel0    isel0   0       {sel0*vdd}
+Vsel1    isel1   0       {sel1*vdd}
+Vsel2    isel2   0       {sel2*vdd}
 Xbias    iref_pump iref_dac vbp vdd 0 bias
-Xpfd     ref fb up upb dn dnb vdd 0 pfd
-Xpump    up upb dn dnb 0 0 isel2 iref_pump vbp vp vdd 0 pump
+Xpfd     ref fb hold fup fdn up upb dn dnb vdd 0 pfd
+Xpump    up upb dn dnb isel0 isel1 isel2 iref_pump vbp vp vdd 0 pump
 Xret     ref fb fbb early early_b vdd 0 retime
 
 * DAC input diode on the second bias output
@@ -67,6 +84,9 @@ Cw_ip    iref_pump 0     5f
 Cw_id    iref_dac  0     5f
 Cw_e     early   0       5f
 Cw_eb    early_b 0       5f
+Cw_hold  hold    0       5f
+Cw_fup   fup     0       5f
+Cw_fdn   fdn     0       5f
 
 * The operating point can leave a detector flop set, which runs the pump before
 * the first edge, so both flops start cleared.
@@ -184,6 +204,146 @@ end
 let threshold = (lo + hi) / 2
 
 * ==============================================================================
+* Release of the hold
+* ==============================================================================
+* Ref and fb run in phase while hold is high, and hold falls either 1 ns after
+* ref's edge at 22 ns or 200 ps before its edge at 32 ns. Each held run is set
+* against a run that was never held. The held run's window starts 0.5 ns
+* before the release, the free run's at 31.3 ns, after its cycle at 22 ns has
+* settled, and both end 3 ns after the edge at 52 ns, so each holds the same
+* three edges. The charge taken is the difference of their net charge into vp.
+* The vp figure is the largest difference between the two runs' vp steps over
+* the edges at 32, 42 and 52 ns (0.4 ns before to 3.1 ns after each), or the
+* held run's own step over a release clear of those edges, whichever is larger.
+setplot const
+let edges = vector(3)
+let edges[0] = 32e-9
+let edges[1] = 42e-9
+let edges[2] = 52e-9
+let steps_free = vector(3)
+alterparam off = 0
+alterparam held = 0
+reset
+tran 2p 56n 0 10p
+meas tran fa_start find v(vp) at=31.3e-9
+meas tran fa_end find v(vp) at=55e-9
+let irp = (v(vp) - v(vbp)) / $rp_value
+meas tran fa_rp integ irp from=31.3e-9 to=55e-9
+let qa = $cvp_value * (fa_end - fa_start) + fa_rp
+set qa_value = "$&qa"
+set free_plot = $curplot
+foreach k 0 1 2
+  setplot $free_plot
+  let ta = edges[$k] - 0.4e-9
+  let tb = edges[$k] + 3.1e-9
+  meas tran step_a find v(vp) at=$&ta
+  meas tran step_b find v(vp) at=$&tb
+  let step_now = step_b - step_a
+  set step_value = "$&step_now"
+  setplot const
+  let steps_free[$k] = $step_value
+end
+let release_times = vector(2)
+let release_times[0] = 23e-9
+let release_times[1] = 31.8e-9
+let release_q = vector(2)
+let release_v = vector(2)
+let case = 0
+while case < 2
+  let t_release = release_times[case]
+  let t1 = t_release - 0.5e-9
+  let t2 = t_release + 3e-9
+  set trel = "$&t_release"
+  set tfrom = "$&t1"
+  set tto = "$&t2"
+
+  alterparam held = 1
+  alterparam release = $trel
+  reset
+  tran 2p 56n 0 10p
+  meas tran fb_start find v(vp) at=$tfrom
+  meas tran fb_end find v(vp) at=55e-9
+  let irp = (v(vp) - v(vbp)) / $rp_value
+  meas tran fb_rp integ irp from=$tfrom to=55e-9
+  let qb = $cvp_value * (fb_end - fb_start) + fb_rp
+  set qb_value = "$&qb"
+  let gap_max = 0
+  if t2 lt 31.6e-9
+    meas tran own_end find v(vp) at=$tto
+    let gap_max = abs(own_end - fb_start)
+  end
+  foreach k 0 1 2
+    let ta = edges[$k] - 0.4e-9
+    let tb = edges[$k] + 3.1e-9
+    meas tran step_a find v(vp) at=$&ta
+    meas tran step_b find v(vp) at=$&tb
+    let gap = abs(step_b - step_a - steps_free[$k])
+    if gap gt gap_max
+      let gap_max = gap
+    end
+  end
+  set gap_value = "$&gap_max"
+
+  setplot const
+  let release_q[case] = ($qb_value - $qa_value) * 1e15
+  let release_v[case] = $gap_value * 1000
+  let case = case + 1
+end
+alterparam held = 0
+alterparam release = 1
+
+* ==============================================================================
+* Forced currents
+* ==============================================================================
+* Held, with up or down forced on at isel 0 and 7, vp settles where the pump's
+* current meets Rp and vbp's own impedance. Levels are taken against vbp at
+* rest, currents from the drop across Rp.
+alterparam held = 1
+reset
+op
+let vbp_rest = v(vbp)
+set vbp_rest = "$&vbp_rest"
+setplot const
+let forced = vector(8)
+let slot = 0
+foreach sel 0 7
+  if $sel = 7
+    alterparam sel0 = 1
+    alterparam sel1 = 1
+    alterparam sel2 = 1
+  else
+    alterparam sel0 = 0
+    alterparam sel1 = 0
+    alterparam sel2 = 0
+  end
+  foreach side 1 2
+    if $side = 1
+      alterparam force_up = 1
+      alterparam force_dn = 0
+    else
+      alterparam force_up = 0
+      alterparam force_dn = 1
+    end
+    reset
+    op
+    let level = v(vp) - $vbp_rest
+    let current = (v(vp) - v(vbp)) / $rp_value
+    set level_value = "$&level"
+    set current_value = "$&current"
+    setplot const
+    let forced[slot] = $level_value * 1000
+    let forced[slot + 1] = $current_value * 1e6
+    let slot = slot + 2
+  end
+end
+alterparam force_up = 0
+alterparam force_dn = 0
+alterparam held = 0
+alterparam sel0 = 0
+alterparam sel1 = 0
+alterparam sel2 = 1
+
+* ==============================================================================
 * Figures
 * ==============================================================================
 let reset_pulse_ps            = $reset_value
@@ -198,6 +358,32 @@ let retime_offset_ps          = abs(threshold - balance)
 print reset_pulse_ps rp_kohm cp_pf charge_zero_fc
 print charge_gain_min_fc_per_ps dead_zone_errors
 print balance_ps retime_threshold_ps retime_offset_ps
+
+let release_mid_charge_fc     = release_q[0]
+let release_edge_charge_fc    = release_q[1]
+let release_mid_vp_mv         = release_v[0]
+let release_edge_vp_mv        = release_v[1]
+let release_charge_fc         = release_q[0]
+if abs(release_q[1]) gt abs(release_q[0])
+  let release_charge_fc       = release_q[1]
+end
+let release_vp_mv             = vecmax(release_v)
+print release_mid_charge_fc release_edge_charge_fc release_charge_fc
+let cycle_vp_mv               = 1e3 * abs(steps_free[0])
+print release_mid_vp_mv release_edge_vp_mv release_vp_mv cycle_vp_mv
+
+let vbp_rest_v                = $vbp_rest
+let forced_up_mv_isel0        = forced[0]
+let forced_up_ua_isel0        = forced[1]
+let forced_dn_mv_isel0        = forced[2]
+let forced_dn_ua_isel0        = forced[3]
+let forced_up_mv_isel7        = forced[4]
+let forced_up_ua_isel7        = forced[5]
+let forced_dn_mv_isel7        = forced[6]
+let forced_dn_ua_isel7        = forced[7]
+print vbp_rest_v
+print forced_up_mv_isel0 forced_up_ua_isel0 forced_dn_mv_isel0 forced_dn_ua_isel0
+print forced_up_mv_isel7 forced_up_ua_isel7 forced_dn_mv_isel7 forced_dn_ua_isel7
 
 * ------------------------------------------------------------------------------
 * Own CPU time

@@ -53,13 +53,19 @@ Cw_qb        qb     vss 1f
 * ------------------------------------------------------------------------------
 * Output pair with matched edges
 * ------------------------------------------------------------------------------
-* The inverted side passes an always-on transmission gate in place of the first
-* inverter, so both outputs see two stages of similar delay.
-.subckt pfd_split q out outb vdd vss wnb=1.5u wpb=3u
-X1     q  qi   vdd vss pfd_inv wn=0.5u wp=1u
+* The inverted side passes a transmission gate in place of the first inverter,
+* so both outputs see two stages of similar delay. force (forceb low) turns
+* the gate off and pulls qt high, and the first inverter is a NOR, so out is
+* held high and outb low whatever q does.
+.subckt pfd_split q force forceb out outb vdd vss wnb=1.5u wpb=3u
+XMN1   qi  q      vss vss sg13_lv_nmos w={0.5u} l=0.13u  as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ as the inverter it replaces
+XMNF   qi  force  vss vss sg13_lv_nmos w={0.5u} l=0.13u  as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static force, min
+XMPF   qis force  vdd vdd sg13_lv_pmos w={2u} l=0.13u    as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)}  $ 2x for series stack, keeps the 1u edge
+XMP1   qi  q      qis vdd sg13_lv_pmos w={2u} l=0.13u    as={2u*0.34u} ad={2u*0.34u} ps={2*(2u+0.34u)} pd={2*(2u+0.34u)}  $ 2x for series stack, keeps the 1u edge
 X2     qi out  vdd vss pfd_inv wn=1.5u wp=3u
-XMTN   qt  vdd q   vss sg13_lv_nmos w={0.5u} l=0.13u  as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ always-on pass gate
-XMTP   qt  vss q   vdd sg13_lv_pmos w={0.5u} l=0.13u  as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ always-on pass gate
+XMTN   qt  forceb q   vss sg13_lv_nmos w={0.5u} l=0.13u  as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ pass gate, on unless forced
+XMTP   qt  force  q   vdd sg13_lv_pmos w={0.5u} l=0.13u  as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ pass gate, on unless forced
+XMTU   qt  forceb vdd vdd sg13_lv_pmos w={0.5u} l=0.13u  as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static force, min
 X3     qt outb vdd vss pfd_inv wn={wnb} wp={wpb}
 
 * weak keeper aligns the crossings
@@ -69,34 +75,63 @@ XMKN2  out outb vss vss sg13_lv_nmos w={0.3u} l=0.13u  as={0.3u*0.34u} ad={0.3u*
 XMKP2  out outb vdd vdd sg13_lv_pmos w={0.3u} l=0.13u  as={0.3u*0.34u} ad={0.3u*0.34u} ps={2*(0.3u+0.34u)} pd={2*(0.3u+0.34u)}  $ weak keeper
 
 Cw_qi        qi     vss 1f
+Cw_qis       qis    vss 1f
 Cw_qt        qt     vss 1f
 .ends pfd_split
 
 * ------------------------------------------------------------------------------
+* Reset gate with hold
+* ------------------------------------------------------------------------------
+* rb = not (qa and qb, or hold). The hold devices sit off the falling edge of
+* rb, which starts the reset, so the reset pulse keeps its width. The series
+* PMOS is twice the pull-up width so rb still rises in about the same time.
+.subckt pfd_reset qa qb hold rb vdd vss
+XMNA   rb  qa   x   vss sg13_lv_nmos w=4u l=0.13u  as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)}  $ as the NAND it replaces
+XMNB   x   qb   vss vss sg13_lv_nmos w=4u l=0.13u  as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)}  $ as the NAND it replaces
+XMNH   rb  hold vss vss sg13_lv_nmos w=0.5u l=0.13u  as={0.5u*0.34u} ad={0.5u*0.34u} ps={2*(0.5u+0.34u)} pd={2*(0.5u+0.34u)}  $ static, min, little load on rb
+XMPH   y   hold vdd vdd sg13_lv_pmos w=8u l=0.13u  as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)}  $ 2x for series stack
+XMPA   rb  qa   y   vdd sg13_lv_pmos w=4u l=0.13u  as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)}  $ as the NAND it replaces
+XMPB   rb  qb   y   vdd sg13_lv_pmos w=4u l=0.13u  as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)}  $ as the NAND it replaces
+Cw_x         x      vss 1f
+Cw_y         y      vss 1f
+.ends pfd_reset
+
+* ------------------------------------------------------------------------------
 * Detector
 * ------------------------------------------------------------------------------
-.subckt pfd ref fb up upb dn dnb vdd vss
+.subckt pfd ref fb hold force_up force_dn up upb dn dnb vdd vss
 XFU    ref clrb qu vdd vss pfd_flop
 XFD    fb  clrb qd vdd vss pfd_flop
 
 * reset delay
-* The NAND drives the clear line through XRD. An inverter pair here adds about
-* 70 ps at typical, which would take the slow corner well past 300 ps. The resistor
-* adds about 20 ps and spreads less over corners.
-XR     qu qd rb    vdd vss pfd_nand2 wn=4u wp=4u
+* The reset gate drives the clear line through XRD. An inverter pair here adds
+* about 70 ps at typical, which would take the slow corner well past 300 ps.
+* The resistor adds about 20 ps and spreads less over corners.
+XR     qu qd hold rb vdd vss pfd_reset
 XRD    rb  clrb  vss  rppd w=0.5u l=0.5u  $ one square into the clear load
+
+* forces, only while held
+XGU    force_up hold fub vdd vss pfd_nand2 wn=0.5u wp=0.5u
+XGUI   fub fu vdd vss pfd_inv
+XGD    force_dn hold fdb vdd vss pfd_nand2 wn=0.5u wp=0.5u
+XGDI   fdb fd vdd vss pfd_inv
 
 * outputs
 * The pump's up side delivers less charge than its down side while both are on
 * in the reset overlap, which left the net charge at equal edges near -3 fC at
 * tt and -4.6 fC at ss. The up side's upb inverter is skewed (strong NMOS, weak
 * PMOS) so the up switch opens early and closes late, by an amount that grows
-* at the slow corner like the shortfall does.
-XSU    qu up upb   vdd vss pfd_split wnb=3u wpb=1.1u
-XSD    qd dn dnb   vdd vss pfd_split
+* at the slow corner like the shortfall does. Its PMOS went from 1.1u to 0.9u
+* with the force gates, which close the dn switch a little later.
+XSU    qu fu fub up upb   vdd vss pfd_split wnb=3u wpb=0.9u
+XSD    qd fd fdb dn dnb   vdd vss pfd_split
 
 Cw_qu        qu     vss 1f
 Cw_qd        qd     vss 1f
 Cw_rb        rb     vss 1f
 Cw_clrb      clrb   vss 1f
+Cw_fub       fub    vss 1f
+Cw_fu        fu     vss 1f
+Cw_fdb       fdb    vss 1f
+Cw_fd        fd     vss 1f
 .ends pfd
