@@ -37,7 +37,7 @@ def deck_body(f_hz, vring, n, vdd, name):
              "xlvl ring_out clk_int vdd 0 lvlshift",
              "xbuf clk_int vdd clk_out vdd 0 buffer",
              "cspine clk_out 0 1p",
-             "xpre clk_int mc pre_out vdd 0 prescaler",
+             "xpre clk_int mc pre_out pre_count vdd 0 prescaler",
              "xcnt pre_out p0 p1 p2 p3 s rstb mc fb fbb vdd 0 counter",
              "vrst rsts 0 pulse(0 {vdd} 3n 100p 100p 1 2)",
              "rrst rsts rstb 1k",
@@ -45,7 +45,7 @@ def deck_body(f_hz, vring, n, vdd, name):
              "cfbb fbb 0 3f"]
     lines += ["vp%d p%d 0 %g" % (k, k, vdd if (p >> k) & 1 else 0.0) for k in range(4)]
     lines += ["vs s 0 %g" % (vdd if s else 0.0)]
-    lines += ["cw_%s %s 0 5f" % (net, net) for net in ("ring_out", "clk_int", "mc", "pre_out", "fb", "fbb")]
+    lines += ["cw_%s %s 0 5f" % (net, net) for net in ("ring_out", "clk_int", "mc", "pre_out", "pre_count", "fb", "fbb")]
     lines += [".option method=trap",
               ".control",
               "set num_threads=1",

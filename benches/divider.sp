@@ -45,7 +45,7 @@ Vw4     w4      0    pulse(0 {ws*vdd} {twrite} 50p 50p 1 2)
 * ------------------------------------------------------------------------------
 * Divider
 * ------------------------------------------------------------------------------
-Xpre    clk     mc   out  vddd vss  prescaler
+Xpre    clk     mc   out  count vddd vss  prescaler
 Xcnt    out     p0   p1   p2   p3   s    rstb mc  fb  fbb vddd vss counter
 
 * route between the two blocks

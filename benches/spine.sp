@@ -39,8 +39,9 @@ Xring    vint vp band0 band1 band2 ring_out vring vdd 0 ring
 * is an estimate, because only the load on clk_int matters here.
 Xlvl     ring_out clk_int vdd 0 lvlshift
 Xbuf     clk_int vdd clk_out vdd 0 buffer
-Xpre     clk_int 0 pre_out vdd 0 prescaler
+Xpre     clk_int 0 pre_out pre_count vdd 0 prescaler
 Ccnt     pre_out 0       3f
+Clogic   pre_count 0     8f
 Cspine   clk_out 0       1p
 
 * ------------------------------------------------------------------------------
@@ -53,8 +54,9 @@ Vsrc     src     0       pulse(0 {vr} 1n {tedge} {tedge} {tclk/2-tedge} {tclk})
 Rsrc     src     low_in  2k
 Xlvl_low low_in clk_low_int vdd 0 lvlshift
 Xbuf_low clk_low_int vdd clk_low vdd 0 buffer
-Xpre_low clk_low_int 0 pre_low vdd 0 prescaler
+Xpre_low clk_low_int 0 pre_low pre_low_count vdd 0 prescaler
 Ccnt_low pre_low 0       3f
+Clogic_low pre_low_count 0 8f
 Cspine_low clk_low 0     1p
 
 * ------------------------------------------------------------------------------

@@ -4,7 +4,7 @@
 * Junction rule, every MOS (ng=1): as=ad=w*0.34u, ps=pd=2*(w+0.34u)
 * Wire rule: every internal net carries Cw_<net> <net> vss 1f
 
-.subckt prescaler clk mc out vdd vss
+.subckt prescaler clk mc out count vdd vss
 
 * ------------------------------------------------------------------------------
 * First flop with modulus gate
@@ -54,6 +54,15 @@ XM24    o1b    o1     vss    vss  sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.204
 XM25    out    o1b    vdd    vdd  sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ drives counter clock buffer
 XM26    out    o1b    vss    vss  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ drives counter clock buffer
 
+* ------------------------------------------------------------------------------
+* Count output for the logic
+* ------------------------------------------------------------------------------
+* The logic's wire hangs on count, so out sees one minimum gate.
+XM27    cntb   out    vdd    vdd  sg13_lv_pmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u      $ min, light load on out
+XM28    cntb   out    vss    vss  sg13_lv_nmos w=0.5u l=0.13u as=0.17p ad=0.17p ps=1.68u pd=1.68u    $ min, light load on out
+XM29    count  cntb   vdd    vdd  sg13_lv_pmos w=4u l=0.13u as=1.36p ad=1.36p ps=8.68u pd=8.68u      $ drives the route to the logic
+XM30    count  cntb   vss    vss  sg13_lv_nmos w=2u l=0.13u as=0.68p ad=0.68p ps=4.68u pd=4.68u      $ drives the route to the logic
+
 * wire load
 Cw_x1    x1   vss 1f
 Cw_b1    b1   vss 1f
@@ -62,6 +71,7 @@ Cw_x2    x2   vss 1f
 Cw_b2    b2   vss 1f
 Cw_o2    o2   vss 1f
 Cw_o1b   o1b  vss 1f
+Cw_cntb  cntb vss 1f
 Cw_u1    u1   vss 1f
 Cw_u2    u2   vss 1f
 Cw_u3    u3   vss 1f

@@ -53,6 +53,7 @@ Eout    out    vss    in vss {vdd / 0.42}
 Eout    out    vss    in vss 1
 .ends buffer
 
-.subckt prescaler clk mc out vdd vss
+.subckt prescaler clk mc out count vdd vss
 Rout    out    vss    1k
+Rcount  count  vss    1k
 .ends prescaler
