@@ -55,7 +55,7 @@ Xr          pump_r   dac_r    vbp_r   vdd_r   0  bias
 Vpump_r     pd_r     pump_r   0
 Vdac_r      dd_r     dac_r    0
 XMpl_r      pd_r     pd_r     vdd_r   vdd_r   sg13_lv_pmos w=30u l=4u ng=5 as={30u*0.34u} ad={30u*0.34u} ps={2*(30u+5*0.34u)} pd={2*(30u+5*0.34u)}
-Xdac_r      0 0 0 0 0 vdd_r 0 0 0 0 0 0 0 vdd_r dd_r vint_r vdd_r 0 dac
+Xdac_r      0 0 0 0 0 vdd_r 0 0 0 0 0 0 0 vdd_r 0 dd_r vint_r vdd_r 0 dac
 
 .control
 set num_threads=1

@@ -103,7 +103,7 @@ def small_signal_deck(env, codes):
              "iprobe_vp 0 vp2 dc 0 ac 1",
              "",
              "* DAC at the N = 20 code",
-             "xdac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 iref_dac1 vint vdd 0 dac",
+             "xdac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 0 iref_dac1 vint vdd 0 dac",
              "iprobe_vint 0 vint dc 0 ac 1"]
     lines += bit_sources("s", 0, 3, vdd)
     lines += bit_sources("c", codes["coarse"], 6, vdd)

@@ -317,7 +317,7 @@ def control_noise_deck(env, codes, name):
              "vup up 0 0", "vupb upb 0 {vdd}", "vdn dn 0 0", "vdnb dnb 0 {vdd}",
              "xbias iref_pump iref_dac vbp vdd 0 bias",
              "xpump up upb dn dnb s0 s1 s2 iref_pump vbp vp vdd 0 pump",
-             "xdac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 iref_dac vint vdd 0 dac",
+             "xdac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 0 iref_dac vint vdd 0 dac",
              "vac acin 0 dc 0 ac 1",
              "racin acin 0 1meg"]
     lines += ["vs%d s%d 0 %g" % (k, k, vdd if (isel >> k) & 1 else 0.0) for k in range(3)]

@@ -45,7 +45,7 @@ def dac_levels(env, codes, name):
              "vlow low 0 0",
              "xbias iref_pump iref_dac vbp vdd 0 bias",
              "xpump low vdd low vdd low low low iref_pump vbp vp vdd 0 pump",
-             "xdac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 iref_dac vint vdd 0 dac"]
+             "xdac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 0 iref_dac vint vdd 0 dac"]
     lines += ["v%s %s 0 0" % (bit, bit) for bit in ["c%d" % k for k in range(6)] + ["f%d" % k for k in range(8)]]
     lines += [".option noopiter", ".control", "set num_threads=1"]
     for index, (coarse, fine) in enumerate(codes):
@@ -77,9 +77,10 @@ def ring_deck(env, band, vint, vp, name, window=WINDOW, step=20e-12):
              "xring vint vp b0 b1 b2 ring_out vring vdd 0 %s" % env.get("ring_cell", "ring"),
              "xlvl ring_out clk_int vdd 0 lvlshift",
              "xbuf clk_int vdd clk_out vdd 0 buffer",
-             "xpre clk_int low pre_out vdd 0 prescaler",
+             "xpre clk_int low pre_out pre_count vdd 0 prescaler",
              "cspine clk_out 0 1p",
-             "cpre_load pre_out 0 5f"]
+             "cpre_load pre_out 0 5f",
+             "cpre_count pre_count 0 5f"]
     lines += ["cw_%s %s 0 5f" % (net, net) for net in RING_NETS]
     lines += ["vb%d b%d 0 %g" % (k, k, vdd if (band >> k) & 1 else 0.0) for k in range(3)]
     lines += [".ic v(ring_out)=0",

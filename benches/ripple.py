@@ -54,13 +54,14 @@ def deck(env, codes, amplitude, name):
              "vmeter vdd vdd_ring 0",
              "xbias iref_pump iref_dac vbp vdd 0 bias",
              "xpump 0 vdd 0 vdd 0 0 vdd iref_pump vbp vp vdd 0 pump",
-             "xdac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 iref_dac vint vdd 0 dac",
+             "xdac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 0 iref_dac vint vdd 0 dac",
              "xring vint vp b0 b1 b2 ring_out vring vdd_ring 0 ring",
              "xlvl ring_out clk_int vdd 0 lvlshift",
              "xbuf clk_int vdd clk_out vdd 0 buffer",
-             "xpre clk_int 0 pre_out vdd 0 prescaler",
+             "xpre clk_int 0 pre_out pre_count vdd 0 prescaler",
              "cspine clk_out 0 1p",
-             "cpre_load pre_out 0 5f"]
+             "cpre_load pre_out 0 5f",
+             "cpre_count pre_count 0 5f"]
     lines += ["cw_%s %s 0 5f" % (net, net)
               for net in ["vint", "vp", "vbp", "iref_pump", "iref_dac", "ring_out", "vring", "clk_int", "pre_out"]]
     lines += bit_nodes("c", codes["coarse"], 6) + bit_nodes("f", codes["fine"], 8) + bit_nodes("b", codes["band"], 3)
