@@ -20,9 +20,11 @@ Vup      up      0       0
 Vupb     upb     0       {vdd}
 Vdn      dn      0       0
 Vdnb     dnb     0       {vdd}
+Vsel0    isel0   0       0
+Vsel1    isel1   0       0
 Vsel2    isel2   0       0
 Vvp      vp      0       0.7
-Xdut     up upb dn dnb 0 0 isel2 iref vbp vp vdd 0 pump
+Xdut     up upb dn dnb isel0 isel1 isel2 iref vbp vp vdd 0 pump
 Cw_iref  iref    0       5f
 Cw_vbp   vbp     0       5f
 
@@ -48,7 +50,7 @@ Xfb2     fbm     fb      vdd 0 tb_inv
 Vlsel2   lsel2   0       {vdd}
 Xbiasl   irefl   irefl_dac vbpl vdd 0 bias
 XMdacl   irefl_dac irefl_dac vdd vdd sg13_lv_pmos w=8u l=2u as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)}
-Xpfd     ref fb lup lupb ldn ldnb vdd 0 pfd
+Xpfd     ref fb 0 0 0 lup lupb ldn ldnb vdd 0 pfd
 Xlock    lup lupb ldn ldnb 0 0 lsel2 irefl vbpl vpl vdd 0 pump
 
 * retiming flop and logic clock on ref and fb
@@ -104,20 +106,31 @@ let rp = ((v(vp)[1] - v(vbp)[1]) - (v(vp)[0] - v(vbp)[0])) / abs(vvp#branch[1] -
 set rp_value = "$&rp"
 
 * ==============================================================================
-* Currents over vbp plus and minus Icp Rp, isel 0 and 4
+* Currents over vbp plus and minus Icp Rp, end settings and the two in use
 * ==============================================================================
-* Icp is first taken at vp = vbp, then the window is swept in eight steps with
-* up on, down on and both off. Currents are taken against the both-off state.
-* The sweep's end is padded by a tenth of a step, so rounding never drops the
-* last point.
+* Settings 0 and 7 are the ends, 3 is the gain measurement's and 4 is the one
+* the pfd and lock-charge runs use. Icp is first taken at vp = vbp, then the
+* window is swept in eight steps with up on, down on and both off. Currents
+* are taken against the both-off state. The sweep's end is padded by a tenth
+* of a step, so rounding never drops the last point.
 setplot const
 let worst = 0
-foreach sel 0 4
-  if $sel = 4
-    alter vsel2 dc = $vh
-  else
-    alter vsel2 dc = 0
-  end
+let icp_up = vector(8)
+let icp_dn = vector(8)
+let window = vector(8)
+let error = vector(8)
+let vp_low = vector(8)
+let vp_high = vector(8)
+foreach sel 0 3 4 7
+  let b0 = $sel - 2 * floor($sel / 2)
+  let b1 = floor($sel / 2) - 2 * floor($sel / 4)
+  let b2 = floor($sel / 4)
+  let l0 = b0 * $vh
+  let l1 = b1 * $vh
+  let l2 = b2 * $vh
+  alter vsel0 dc = $&l0
+  alter vsel1 dc = $&l1
+  alter vsel2 dc = $&l2
 
   alter vup dc = $vh
   alter vupb dc = 0
@@ -140,8 +153,6 @@ foreach sel 0 4
   set vlo = "$&vlo"
   set vhi = "$&vhi"
   set vstep = "$&vstep"
-  set icp_$sel = "$&icp"
-  set span_$sel = "$&span"
 
   dc vvp $vlo $vhi $vstep
   set off_plot = $curplot
@@ -163,17 +174,21 @@ foreach sel 0 4
   let idn = {$off_plot}.vvp#branch - {$dn_plot}.vvp#branch
   let err = abs(iup - idn) / ((iup + idn) / 2) * 100
   let errmax = vecmax(err)
-  set err_$sel = "$&errmax"
-  let iupc = iup[4] * 1e6
-  let idnc = idn[4] * 1e6
-  set iup_$sel = "$&iupc"
-  set idn_$sel = "$&idnc"
+  let icp_up[$sel] = iup[4] * 1e6
+  let icp_dn[$sel] = idn[4] * 1e6
+  let window[$sel] = span * 1000
+  let error[$sel] = errmax
+  let vp_low[$sel] = $vlo
+  let vp_high[$sel] = $vbp0 + span
   if errmax gt worst
     let worst = errmax
   end
 end
 let mismatch_pct = worst
 set mismatch_value = "$&worst"
+alter vsel0 dc = 0
+alter vsel1 dc = 0
+alter vsel2 dc = $vh
 
 * ==============================================================================
 * Lock charge
@@ -206,19 +221,31 @@ setplot const
 let vbp_v             = $vbp0
 let rp_kohm           = $rp_value / 1000
 let cp_pf             = $cvp_value * 1e12
-let icp_up_ua_isel0   = $iup_0
-let icp_dn_ua_isel0   = $idn_0
-let icp_up_ua_isel4   = $iup_4
-let icp_dn_ua_isel4   = $idn_4
-let window_mv_isel0   = $span_0 * 1000
-let window_mv_isel4   = $span_4 * 1000
-let mismatch_isel0    = $err_0
-let mismatch_isel4    = $err_4
+let icp_up_ua_isel0   = icp_up[0]
+let icp_dn_ua_isel0   = icp_dn[0]
+let icp_up_ua_isel4   = icp_up[4]
+let icp_dn_ua_isel4   = icp_dn[4]
+let icp_up_ua_isel7   = icp_up[7]
+let icp_dn_ua_isel7   = icp_dn[7]
+let window_mv_isel0   = window[0]
+let window_mv_isel4   = window[4]
+let window_mv_isel7   = window[7]
+let vp_low_v_isel7    = vp_low[7]
+let vp_high_v_isel7   = vp_high[7]
+let mismatch_isel0    = error[0]
+let mismatch_isel3    = error[3]
+let mismatch_isel4    = error[4]
+let mismatch_isel7    = error[7]
+let mismatch_ends_pct = error[0]
+if error[7] gt error[0]
+  let mismatch_ends_pct = error[7]
+end
 let mismatch_pct      = $mismatch_value
 let lock_charge_fc    = $charge_value
 print vbp_v rp_kohm cp_pf
-print icp_up_ua_isel0 icp_dn_ua_isel0 icp_up_ua_isel4 icp_dn_ua_isel4
-print window_mv_isel0 window_mv_isel4 mismatch_isel0 mismatch_isel4
+print icp_up_ua_isel0 icp_dn_ua_isel0 icp_up_ua_isel4 icp_dn_ua_isel4 icp_up_ua_isel7 icp_dn_ua_isel7
+print window_mv_isel0 window_mv_isel4 window_mv_isel7 vp_low_v_isel7 vp_high_v_isel7
+print mismatch_isel0 mismatch_isel3 mismatch_isel4 mismatch_isel7 mismatch_ends_pct
 print mismatch_pct lock_charge_fc
 
 * ------------------------------------------------------------------------------

@@ -81,21 +81,21 @@ XMGNO2   ng2     selb2   vss     vss  sg13_lv_nmos  w=0.5u l=0.13u         as={0
 * ------------------------------------------------------------------------------
 * Steering switches
 * ------------------------------------------------------------------------------
-XMSU     vp      upb     su      vdd  sg13_lv_pmos  w=6u l=0.13u           as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)}               $ low drop at 75 uA
-XMSUD    dummy   up      su      vdd  sg13_lv_pmos  w=6u l=0.13u           as={6u*0.34u} ad={6u*0.34u} ps={2*(6u+0.34u)} pd={2*(6u+0.34u)}               $ matches XMSU
-XMSD     vp      dn      sd      vss  sg13_lv_nmos  w=4u l=0.13u           as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)}               $ low drop at 75 uA
-XMSDD    dummy   dnb     sd      vss  sg13_lv_nmos  w=4u l=0.13u           as={4u*0.34u} ad={4u*0.34u} ps={2*(4u+0.34u)} pd={2*(4u+0.34u)}               $ matches XMSD
+XMSU     vp      upb     su      vdd  sg13_lv_pmos  w=8u l=0.13u           as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)}               $ low drop at 97.5 uA
+XMSUD    dummy   up      su      vdd  sg13_lv_pmos  w=8u l=0.13u           as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)}               $ matches XMSU
+XMSD     vp      dn      sd      vss  sg13_lv_nmos  w=5.2u l=0.13u         as={5.2u*0.34u} ad={5.2u*0.34u} ps={2*(5.2u+0.34u)} pd={2*(5.2u+0.34u)}       $ low drop at 97.5 uA
+XMSDD    dummy   dnb     sd      vss  sg13_lv_nmos  w=5.2u l=0.13u         as={5.2u*0.34u} ad={5.2u*0.34u} ps={2*(5.2u+0.34u)} pd={2*(5.2u+0.34u)}       $ matches XMSD
 
 * ------------------------------------------------------------------------------
 * Dummy node buffer
 * ------------------------------------------------------------------------------
-* The buffer drives only 20 uA, so dummy leans on XCD during single-sided pulses.
+* The buffer drives only 25 uA, so dummy leans on XCD during single-sided pulses.
 * With one side held on at DC, dummy runs to a rail; vp is not affected.
 XMB1     bx      vp      bt      vss  sg13_lv_nmos  w=8u l=1u              as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)}               $ low offset pair
 XMB2     dummy   dummy   bt      vss  sg13_lv_nmos  w=8u l=1u              as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)}               $ low offset pair
 XMB3     bx      bx      vdd     vdd  sg13_lv_pmos  w=8u l=1u              as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)}               $ mirror load
 XMB4     dummy   bx      vdd     vdd  sg13_lv_pmos  w=8u l=1u              as={8u*0.34u} ad={8u*0.34u} ps={2*(8u+0.34u)} pd={2*(8u+0.34u)}               $ mirror load
-XMBT     bt      nref    vss     vss  sg13_lv_nmos  w=16u l=8u ng=8        as={16u*0.34u} ad={16u*0.34u} ps={2*(16u+8*0.34u)} pd={2*(16u+8*0.34u)}       $ 8 fingers: 20 uA tail
+XMBT     bt      nref    vss     vss  sg13_lv_nmos  w=20u l=8u ng=10       as={20u*0.34u} ad={20u*0.34u} ps={2*(20u+10*0.34u)} pd={2*(20u+10*0.34u)}     $ 10 fingers: 25 uA tail, scaled with the top setting
 XCD      dummy   vss     cap_cmim w=18u l=18u                                                                                                            $ 0.5 pF holds dummy through pulses
 
 * ------------------------------------------------------------------------------
