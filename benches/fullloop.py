@@ -19,7 +19,8 @@ T_REF = tran10.T_REF
 def deck(env, vvp, codes, n, ref_first, stop, name, record):
     vdd = env["vdd"]
     ports = ("ref clk_out early fb f0 f1 f2 f3 f4 f5 f6 f7 c0 c1 c2 c3 c4 c5 band0 band1 band2 "
-             "isel0 isel1 isel2 p0 p1 p2 p3 s gate_en div_rstb vdd 0")
+             "isel0 isel1 isel2 p0 p1 p2 p3 s gate_en div_rstb "
+             "pfd_hold force_up force_down vint_fast pre_count vdd 0")
     lines = ["vsup vdd 0 {vdd}",
              "vref refsrc 0 pulse(0 %g %.6gn 100p 100p %.6gn %.6gn)"
              % (vdd, ref_first * 1e9, (T_REF / 2 - 100e-12) * 1e9, T_REF * 1e9),

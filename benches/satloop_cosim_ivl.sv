@@ -4,19 +4,21 @@
 
 `timescale 1ns / 1ps
 
-// d_cosim under Icarus reads at most 32 bits of an input port and drops the
-// rest as 0, so the 34-bit input vector arrives here in two ports. Nodes
-// fill the ports in order, most significant bit first, so the deck's node
-// list is the same as for one 34-bit vector.
+// d_cosim under Icarus reads and writes at most 32 bits of a port and drops
+// the rest, so the 35-bit input vector arrives here in two ports and the
+// 34-bit output vector leaves in two. Nodes fill the ports in order, most
+// significant bit first, so the deck's node lists are the same as for one
+// vector each way.
 module satloop_cosim_ivl (
-    input  logic [1:0]  in_high,
+    input  logic [2:0]  in_high,
     input  logic [31:0] in_low,
-    output logic [29:0] out_vector
+    output logic [1:0]  out_high,
+    output logic [31:0] out_low
 );
 
     satloop_cosim wrapper (
         .in_vector  ({in_high, in_low}),
-        .out_vector (out_vector)
+        .out_vector ({out_high, out_low})
     );
 
 endmodule

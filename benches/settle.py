@@ -65,15 +65,17 @@ PRESET_OFFSET = 5
 # ------------------------------------------------------------------------------
 # d_cosim vectors, least significant bit first
 # ------------------------------------------------------------------------------
+OPEN_LOOP = ["pfd_hold", "force_up", "force_down", "vint_fast"]
 IN_BITS = (["ref", "rst_n", "early", "fb", "reg_we"] +
            ["reg_addr%d" % k for k in range(3)] + ["reg_wdata%d" % k for k in range(8)] +
            ["preset_en"] + ["pband%d" % k for k in range(3)] +
-           ["pcoarse%d" % k for k in range(6)] + ["pfine%d" % k for k in range(8)])
+           ["pcoarse%d" % k for k in range(6)] + ["pfine%d" % k for k in range(8)] + ["pre_count"])
 OUT_BITS = (["f%d" % k for k in range(8)] + ["c%d" % k for k in range(6)] +
             ["band%d" % k for k in range(3)] + ["isel%d" % k for k in range(3)] +
             ["p%d" % k for k in range(4)] + ["s", "gate_en", "locked"] +
-            ["stage%d" % k for k in range(3)])
-DRIVEN = ["f%d" % k for k in range(8)] + ["c%d" % k for k in range(6)] + ["isel%d" % k for k in range(3)]
+            ["stage%d" % k for k in range(3)] + OPEN_LOOP)
+DRIVEN = (["f%d" % k for k in range(8)] + ["c%d" % k for k in range(6)] + ["isel%d" % k for k in range(3)] +
+          OPEN_LOOP)
 WATCHED = ["locked"] + ["stage%d" % k for k in range(3)]
 TOP_DRIVEN = [b for b in OUT_BITS if b not in WATCHED]
 RECORD = (["v(ref)", "v(fb)", "v(vp)", "v(vint)", "v(pdev)"] +
@@ -122,10 +124,11 @@ def preset_outputs(codes, fine, n):
     bits.update({"p%d" % k: ((n // 2) >> k) & 1 for k in range(4)})
     bits.update({"s": n % 2, "gate_en": 0, "locked": 0})
     bits.update({"stage%d" % k: 0 for k in range(3)})
+    bits.update({name: 0 for name in OPEN_LOOP})
     return bits
 
 
-def logic_lines(vdd, vvp, constants, preset, driven=DRIVEN, watched=WATCHED, fb="fb"):
+def logic_lines(vdd, vvp, constants, preset, driven=DRIVEN, watched=WATCHED, fb="fb", count="pre_count"):
     lines = [".model tobit adc_bridge(in_low=%g in_high=%g rise_delay=10p fall_delay=10p)" % (vdd / 2, vdd / 2),
              ".model tovolt dac_bridge(out_low=0 out_high=%g out_undef=0 input_load=1f t_rise=50p t_fall=50p)" % vdd,
              ".model one d_pullup(load=1f)",
@@ -138,6 +141,7 @@ def logic_lines(vdd, vvp, constants, preset, driven=DRIVEN, watched=WATCHED, fb=
              "vlive live 0 pwl(0 0 %.6gn 0 %.6gn %g)" % (LIVE * 1e9, LIVE * 1e9 + 0.05, vdd),
              "abridge [ref rst_n early live] [d_ref d_rst_n d_early d_live] tobit",
              "abridge_fb [%s] [d_fb] tobit" % fb,
+             "abridge_count [%s] [d_pre_count] tobit" % count,
              "ahold d_live d_hold flip"]
     for bit, value in constants.items():
         lines.append("a_%s d_%s %s" % (bit, bit, "one" if value else "zero"))
@@ -293,10 +297,10 @@ def deck(env, vvp, codes, fit, n, phase_error, fine_preset, cap, name, method=0)
              "",
              "* transistor blocks",
              "xbias iref_pump iref_dac vbp vdd 0 bias",
-             "xpfd ref fb up upb dn dnb vdd 0 pfd",
+             "xpfd ref fb pfd_hold force_up force_down up upb dn dnb vdd 0 pfd",
              "xpump up upb dn dnb isel0 isel1 isel2 iref_pump vbp vp vdd 0 pump",
              "xret ref fb fbb early early_b vdd 0 retime",
-             "xdac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 iref_dac vint vdd 0 dac",
+             "xdac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 vint_fast iref_dac vint vdd 0 dac",
              "",
              "* behavioural oscillator and divider, fitted at this corner",
              "bfreq 0 pdev i = 1e-9 * (%.6g + %.6g * (v(vint) - %.6f) + %.6g * (v(vp) - %.6f))"
@@ -313,6 +317,10 @@ def deck(env, vvp, codes, fit, n, phase_error, fine_preset, cap, name, method=0)
              " / 2" % (vdd, EDGE_SHARPNESS, theta0 - COUNT_LAG, fnom, n),
              "rfbcount fbcountsrc fbcount %d" % RREF,
              "cfbcount_load fbcount 0 5f",
+             "bprecount precountsrc 0 v = %g * (1 + tanh(%d * sin(2 * pi * (%.9f + (%.9g * time + v(pdev)) * %d / %d))))"
+             " / 2" % (vdd, EDGE_SHARPNESS, theta0 - COUNT_LAG, fnom, n // 2, n),
+             "rprecount precountsrc pre_count %d" % RREF,
+             "cprecount_load pre_count 0 5f",
              ".ic v(pdev)=0",
 
              tran10.pfd_idle("", vdd),

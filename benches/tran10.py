@@ -75,6 +75,9 @@ def code_sources(codes, n, vdd):
         bits["p%d" % k] = (p >> k) & 1
     bits["s"] = s
     bits["gate_en"] = 1
+    # the runs start in lock, so the loop is closed and vint tracks
+    for name in ("pfd_hold", "force_up", "force_down", "vint_fast"):
+        bits[name] = 0
     return ["v%s %s 0 %g" % (name, name, vdd * value) for name, value in bits.items()]
 
 
@@ -134,7 +137,8 @@ def deck(env, codes, n, ref_first, stop, name, control=None, step=STEP, state=No
     vdd = env["vdd"]
     t0 = 0.0 if state is None else RESTART
     ports = ("ref clk_out early fb f0 f1 f2 f3 f4 f5 f6 f7 c0 c1 c2 c3 c4 c5 band0 band1 band2 "
-             "isel0 isel1 isel2 p0 p1 p2 p3 s gate_en div_rstb vdd 0")
+             "isel0 isel1 isel2 p0 p1 p2 p3 s gate_en div_rstb "
+             "pfd_hold force_up force_down vint_fast pre_count vdd 0")
     if ref_first is None:
         ref = "vref refsrc 0 0"
     else:

@@ -7,20 +7,21 @@
 
 .subckt satloop ref clk_out early fb
 + f0 f1 f2 f3 f4 f5 f6 f7 c0 c1 c2 c3 c4 c5 band0 band1 band2
-+ isel0 isel1 isel2 p0 p1 p2 p3 s gate_en div_rstb vdd vss
++ isel0 isel1 isel2 p0 p1 p2 p3 s gate_en div_rstb
++ pfd_hold force_up force_down vint_fast pre_count vdd vss
 
 * ------------------------------------------------------------------------------
 * bias and proportional path
 * ------------------------------------------------------------------------------
 xbias   iref_pump iref_dac vbp vdd vss                                  bias
-xpfd    ref fb up upb dn dnb vdd vss                                    pfd
+xpfd    ref fb pfd_hold force_up force_down up upb dn dnb vdd vss       pfd
 xpump   up upb dn dnb isel0 isel1 isel2 iref_pump vbp vp vdd vss        pump
 
 * ------------------------------------------------------------------------------
 * integral path
 * ------------------------------------------------------------------------------
 xret    ref fb fbb early early_b vdd vss                                retime
-xdac    c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 iref_dac vint vdd vss  dac
+xdac    c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 vint_fast iref_dac vint vdd vss dac
 
 * ------------------------------------------------------------------------------
 * oscillator, output and divider
@@ -28,7 +29,7 @@ xdac    c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 iref_dac vint vdd vss  dac
 xring   vint vp band0 band1 band2 ring_out vring vdd vss                ring
 xlvl    ring_out clk_int vdd vss                                        lvlshift
 xbuf    clk_int gate_en clk_out vdd vss                                 buffer
-xpre    clk_int mc pre_out vdd vss                                      prescaler
+xpre    clk_int mc pre_out pre_count vdd vss                            prescaler
 xcnt    pre_out p0 p1 p2 p3 s div_rstb mc fb fbb vdd vss                counter
 
 * ------------------------------------------------------------------------------
@@ -53,5 +54,10 @@ Cw_vring      vring      vss 5f
 Cw_clk_int    clk_int    vss 5f
 Cw_mc         mc         vss 5f
 Cw_pre_out    pre_out    vss 5f
+Cw_pre_count  pre_count  vss 5f
+Cw_pfd_hold   pfd_hold   vss 5f
+Cw_force_up   force_up   vss 5f
+Cw_force_down force_down vss 5f
+Cw_vint_fast  vint_fast  vss 5f
 
 .ends satloop
