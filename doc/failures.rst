@@ -854,3 +854,56 @@ they now stand.
        towards it, and the search runs the near end of the range once.
        tests/test_spine.py covers it. At tt, ss and ff the bench runs as
        before.
+
+8. Open-loop search blocks
+==========================
+
+Each failure below was met while the PFD hold and forces, the DAC's fast
+switch, the prescaler's count output and the pump's top setting were added,
+in the block's own testbench at the typical corner unless a corner is named.
+The fix is in the netlist as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 44 44
+
+   * - Block
+     - Cause
+     - Fix
+   * - pfd
+     - The force gates (a NOR in place of the first output inverter, and a
+       transmission gate driven by gates instead of the rails) closed the dn
+       switch a little later, which moved the charge at equal edges from
+       -2.77 to -3.23 fC and the balance point by 4.5 ps, so the retime
+       offset went from 4.7 to 10.9 ps. Widening the NOR's PMOS from 2 to
+       3 um restored the balance but cut the reset pulse from 200 to 177 ps,
+       which would have taken ff below 150 ps.
+     - The NOR keeps 2 um PMOS and the up side's upb inverter is skewed a
+       little further (PMOS 1.1 to 0.9 um), which gives 200.9 ps, -2.78 fC
+       and 4.7 ps at tt, as before the change.
+   * - dac (fast switch)
+     - The follower that holds the parked capacitors at vint also feeds
+       their gate leak, which RL carried before, so fast mode lifted vint
+       by RL times that leak: 4.8 mV at tt with NMOS capacitors (seven times
+       0.49 uA at 0.93 V), about 16 fine LSB.
+     - The seven parked devices are PMOS capacitors (gate to vss, well and
+       channel on vcl), whose gates leak about a third as much at the same
+       capacitance. The shift is 1.5 mV at tt, still open in
+       signoff/pending as dac_fast_dc.
+   * - dac (fast buffer)
+     - A five-transistor follower left its input pair's drains 0.2 V apart,
+       the diode side at the mirror's 0.72 V and the output side at vcl, and
+       the short input devices turned that into an offset of -14.7 mV, which
+       the release shares into vint.
+     - Both input devices work into PMOS diodes, so their drains sit alike,
+       and the output takes a copy of each side, one through an NMOS mirror.
+       The sink is 0.8 of its diode's width against the copies' unequal
+       drain voltages, which leaves -1.3 mV at coarse 32 and +0.8 mV at
+       coarse 48 (tt).
+   * - pump (top setting)
+     - With the legs of 4, 8 and 15 fingers the top setting carries 97.5 uA
+       through switches sized for 75 uA, and the up/down mismatch over the
+       window at ss grew from 1.3 % at isel 0 to 2.54 % at isel 7.
+     - The steering switches and their dummies are 8 and 5.2 um, and the
+       dummy buffer's tail is 25 uA, scaled with the current. isel 7 at ss
+       is 2.21 %.
