@@ -253,17 +253,17 @@ end
 * Release after a code change in fast mode
 * ------------------------------------------------------------------------------
 * In fast mode the fine code steps between 64 and 192 at coarse 32 (about
-* 40 mV on vint) at 50 ns, and fast is released one fast time constant later.
+* 40 mV on vint) at 10 ns, and fast is released one fast time constant later.
 * The kick is vint's move over the 5 ns after the release, and the lag the
 * gap between vint and the parked plate just before it.
 let tau = 1 / (2 * pi * $fast_value)
-let t_release = 50e-9 + tau
+let t_release = 10e-9 + tau
 let t_after = t_release + 5e-9
-let t_stop = t_release + 20e-9
+let t_stop = t_release + 10e-9
 set trel_value = "$&t_release"
 set tafter = "$&t_after"
 set tstop = "$&t_stop"
-alterparam tcode = 50e-9
+alterparam tcode = 10e-9
 alterparam trel = $trel_value
 alterparam fast_a = 1
 alterparam a_c5 = 1
