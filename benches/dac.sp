@@ -184,7 +184,7 @@ set track_plot = $curplot
 * ------------------------------------------------------------------------------
 * The switch's on-resistance comes from its gds in tracking, the off switch's
 * and the idle buffer's leakage from their channel currents, and the buffer's
-* supply from its tail.
+* supply from its tail and its two PMOS copies.
 op
 let ron_now = 1 / @n.xdac.xmsw.nsg13_lv_pmos[gds]
 let idle_now = abs(@n.xdac.xmb5.nsg13_lv_pmos[ids]) + abs(@n.xdac.xmb8.nsg13_lv_nmos[ids])
@@ -193,7 +193,7 @@ set idle_value = "$&idle_now"
 alter vfast dc = $&vsup
 op
 let leak_now = abs(@n.xdac.xmsw.nsg13_lv_pmos[ids])
-let tail_now = abs(@n.xdac.xmbt.nsg13_lv_nmos[ids]) + abs(@n.xdac.xmb6.nsg13_lv_pmos[ids])
+let tail_now = abs(@n.xdac.xmbt.nsg13_lv_nmos[ids]) + abs(@n.xdac.xmb5.nsg13_lv_pmos[ids]) + abs(@n.xdac.xmb6.nsg13_lv_pmos[ids])
 let offset_now = v(xdac.vcl) - v(vint)
 set leak_value = "$&leak_now"
 set offset_value = "$&offset_now"
