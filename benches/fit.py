@@ -395,21 +395,22 @@ def subckt_ports(path, name):
     raise spicerun.SimulationError("no subcircuit %s in %s" % (name, path))
 
 
-def fast_deck(env, codes):
-    """The DAC alone at the N = 20 code with its fast input high."""
+def fast_deck(env, codes, fast=True):
+    """The DAC alone at the N = 20 code with its fast input high (or low)."""
     vdd = env["vdd"]
     lines = ["vsup vdd 0 {vdd}",
              "vlow low 0 0",
-             "vfast fast 0 %g" % vdd,
+             "vfast fast 0 %g" % (vdd if fast else 0.0),
              "xbias iref_pump iref_dac vbp vdd 0 bias",
              "xpump low vdd low vdd low low low iref_pump vbp vp vdd 0 pump",
              "xdac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 fast iref_dac vint vdd 0 dac",
              "iprobe_vint 0 vint dc 0 ac 1"]
     lines += bit_sources("c", codes["coarse"], 6, vdd)
     lines += bit_sources("f", codes["fine"], 8, vdd)
-    lines += [".option noopiter", ".control", "set num_threads=1"]
+    lines += [".option noopiter", ".control", "set num_threads=1", "op", "let vint_dc = v(vint)"]
+    lines += keep("vint_dc")
     lines += ac_lines((("vint", "zfast"),))
-    names = ["zfast_%s_%d" % (part, index) for index in range(len(AC_POINTS)) for part in ("re", "im")]
+    names = ["vint_dc"] + ["zfast_%s_%d" % (part, index) for index in range(len(AC_POINTS)) for part in ("re", "im")]
     lines += kept_lines(names) + ["quit", ".endc"]
     return spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
 
@@ -447,13 +448,26 @@ def release_kick(figures, vint_per_lsb):
     return (released - held) / vint_per_lsb
 
 
+def fast_shift(fast, tracking, vint_per_lsb):
+    """vint's DC move with the fast pole raised, in fine LSB of the code
+    (positive where vint falls, as a rise of the code moves it)."""
+    held = spicerun.require(fast, ["vint_dc"], "fit_fast")[0]
+    free = spicerun.require(tracking, ["vint_dc"], "fit_tracking")[0]
+    if not vint_per_lsb < 0:
+        raise spicerun.SimulationError("vint does not fall with the fine code: %.4g V/LSB" % vint_per_lsb)
+    return (held - free) / vint_per_lsb
+
+
 def fast_pole(env, codes, small):
-    """(f_int_fast, release kick in fine LSB, simulated) from the DAC's AC
-    deck with fast high and its release, where the DAC has the input. Else
-    FAST_RATIO times the tracking pole and no kick."""
+    """(f_int_fast, release kick in fine LSB, simulated, DC shift in fine LSB)
+    from the DAC's AC deck with fast high and low and its release, where the
+    DAC has the input. Else FAST_RATIO times the tracking pole, no kick and no
+    shift."""
     if "fast" not in subckt_ports(DAC_SCHEMATIC, "dac"):
-        return FAST_RATIO / (2 * math.pi * small["RL"] * small["CL"]), None, False
+        return FAST_RATIO / (2 * math.pi * small["RL"] * small["CL"]), None, False, None
     figures = spicerun.run(fast_deck(env, codes), env["SIGNOFF_DIR"], "fit_fast")
+    tracking = spicerun.run(fast_deck(env, codes, fast=False), env["SIGNOFF_DIR"], "fit_tracking")
+    shift = fast_shift(figures, tracking, small["vint_per_lsb"])
     z_fast = impedances(figures, "zfast")
     index = AC_POINTS.index(3e6)
     RL = z_fast[0].real
@@ -462,7 +476,7 @@ def fast_pole(env, codes, small):
         raise spicerun.SimulationError("the fast vint node gives RL = %.4g and CL = %.4g" % (RL, CL))
     kick = release_kick(spicerun.run(release_deck(env, codes), env["SIGNOFF_DIR"], "fit_release"),
                         small["vint_per_lsb"])
-    return 1 / (2 * math.pi * RL * CL), kick, True
+    return 1 / (2 * math.pi * RL * CL), kick, True, shift
 
 
 # ------------------------------------------------------------------------------
@@ -536,6 +550,8 @@ def parameters(env, level, codes, small, kp, fine, coarse, gain, fast):
     }
     if fast[1] is not None:
         params["release_kick_lsb"] = fast[1]
+    if fast[3] is not None:
+        params["fast_shift_lsb"] = fast[3]
     return params
 
 
@@ -764,6 +780,8 @@ def run(env, level, codes, say):
     say("fint_fast_simulated", int(fast[2]))
     if fast[1] is not None:
         say("release_kick_lsb", fast[1])
+    if fast[3] is not None:
+        say("fast_shift_lsb", fast[3])
     say("vint_lsb_mv", -1e3 * small["vint_per_lsb"])
     say("vbp_pole_khz", 1e-3 / (2 * math.pi * small["Rvbp"] * small["Cvbp"]))
     say("cp2_pole_mhz", 1e-6 / (2 * math.pi * small["Rp"] * small["Cp2"]))

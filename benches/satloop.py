@@ -306,7 +306,8 @@ def model_errors(env, codes, gains, result, n=20):
 
 def loop(env):
     # the settling run finds the lock code itself, so the search needs no check run
-    codes = codes_for(env, 20, coarse_level(env, full_ladder=False), check=False)
+    level = coarse_level(env, full_ladder=False)
+    codes = codes_for(env, 20, level, check=False)
     gains = oscillator.fit_gains(env, codes)
     say("kp_mhz_per_v", gains["kp"] / 1e6)
     say("kint_mhz_per_v", gains["kint"] / 1e6)
@@ -316,7 +317,8 @@ def loop(env):
     lock_code = codes["fine"] + (gains["f0"] - 20 * F_REF_MHZ * 1e6) / (gains["kint"] * volts_per_code)
     say("fine_interpolated", codes["fine"])
     say("fine_lock_estimate", lock_code)
-    codes = dict(codes, fine=int(round(lock_code)))
+    codes = dict(codes, fine=int(round(lock_code)), gain=fit.measured_count(env, level, codes))
+    say("gain_count", codes["gain"])
     result = settle.run(env, codes, gains, n=20)
     rows = result["rows"]
     errors = result["errors"]
@@ -358,6 +360,9 @@ def loop(env):
 def ten_cycles(env):
     level = coarse_level(env, full_ladder=False)
     codes = {n: codes_for(env, n, level) for n in (12, 20)}
+    gain = fit.measured_count(env, level, codes[20])
+    say("gain_count", gain)
+    codes = {n: dict(codes[n], gain=gain) for n in (12, 20)}
 
     # the two long runs in lock go first, so the short ones fill in beside them
     cases = [(n, 0.0) for n in (12, 20)]

@@ -19,6 +19,7 @@ from pathlib import Path
 
 import numpy as np
 
+import rtlsim
 import spicerun
 import tran10
 from meas import waveform
@@ -69,7 +70,8 @@ OPEN_LOOP = ["pfd_hold", "force_up", "force_down", "vint_fast"]
 IN_BITS = (["ref", "rst_n", "early", "fb", "reg_we"] +
            ["reg_addr%d" % k for k in range(3)] + ["reg_wdata%d" % k for k in range(8)] +
            ["preset_en"] + ["pband%d" % k for k in range(3)] +
-           ["pcoarse%d" % k for k in range(6)] + ["pfine%d" % k for k in range(8)] + ["pre_count"])
+           ["pcoarse%d" % k for k in range(6)] + ["pfine%d" % k for k in range(8)] + ["pre_count"] +
+           ["pgain%d" % k for k in range(9)])
 OUT_BITS = (["f%d" % k for k in range(8)] + ["c%d" % k for k in range(6)] +
             ["band%d" % k for k in range(3)] + ["isel%d" % k for k in range(3)] +
             ["p%d" % k for k in range(4)] + ["s", "gate_en", "locked"] +
@@ -94,7 +96,9 @@ def build_logic(folder, root):
         raise spicerun.SimulationError("no RTL under rtl/")
     sources = [str(adapter)] + sorted(str(p) for p in (Path(root) / "rtl").glob("*.sv"))
     target = Path(folder) / "satloop_cosim.vvp"
-    result = subprocess.run(["iverilog", "-g2012", "-s", "satloop_cosim_ivl", "-o", str(target)] + sources,
+    include = rtlsim.icarus_include(folder, Path(root) / "rtl")
+    result = subprocess.run(["iverilog", "-g2012", "-I", str(include), "-s", "satloop_cosim_ivl",
+                             "-o", str(target)] + sources,
                             stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     if result.returncode != 0:
         raise spicerun.SimulationError("iverilog failed:\n" + result.stdout)
@@ -111,12 +115,21 @@ def constant_bits(codes, fine):
     value.update({"pband%d" % k: (codes["band"] >> k) & 1 for k in range(3)})
     value.update({"pcoarse%d" % k: (codes["coarse"] >> k) & 1 for k in range(6)})
     value.update({"pfine%d" % k: (fine >> k) & 1 for k in range(8)})
+    value.update({"pgain%d" % k: (gain_count(codes) >> k) & 1 for k in range(9)})
     value["preset_en"] = 1
     return value
 
 
+def gain_count(codes):
+    """The gain count D the preset carries, the one the logic would have
+    measured at this corner."""
+    if "gain" not in codes:
+        raise spicerun.SimulationError("the codes carry no gain count, so no pump setting can be chosen")
+    return int(codes["gain"])
+
+
 def preset_outputs(codes, fine, n):
-    isel = icp_select(n, codes["band"])
+    isel = icp_select(n, codes["band"], gain_count(codes))
     bits = {"f%d" % k: (fine >> k) & 1 for k in range(8)}
     bits.update({"c%d" % k: (codes["coarse"] >> k) & 1 for k in range(6)})
     bits.update({"band%d" % k: (codes["band"] >> k) & 1 for k in range(3)})

@@ -62,7 +62,9 @@ def pfd_idle(prefix, vdd):
 
 def code_sources(codes, n, vdd):
     p, s = n // 2, n % 2
-    isel = icp_select(n, codes["band"])
+    if "gain" not in codes:
+        raise spicerun.SimulationError("the codes carry no gain count, so no pump setting can be chosen")
+    isel = icp_select(n, codes["band"], int(codes["gain"]))
     bits = {}
     for k in range(8):
         bits["f%d" % k] = (codes["fine"] >> k) & 1

@@ -26,9 +26,10 @@ vp and in ln fc, so the ring follows the curve's shape instead of a line.
 The pump gives i_pump = Icp_unit units(isel) (up - down) from a tri-state
 PFD on ref's and fb's rising edges. With pfd_hold the PFD is in reset and
 gives no current, unless force drives the pump up (+1) or down (-1)
-continuously. On release it starts from reset. Releasing the fast pole
-adds release_kick_lsb fine LSB to u, which then decays with the tracking
-pole. The divider puts fb's rising edge at every N-th ring cycle and its
+continuously. On release it starts from reset. With the fast pole raised
+the codes' target moves by fast_shift_lsb fine LSB (the DAC's follower
+feeds the parked capacitors' leak), and releasing it adds release_kick_lsb
+fine LSB to u, which then decays with the tracking pole. The divider puts fb's rising edge at every N-th ring cycle and its
 falling edge N/2 cycles later, taking a new N = 2P + S only at a rising
 edge. The prescaler's output rises at the start of each of its periods, S
 periods of 3 ring cycles and P - S of 2 from fb's rising edge, and falls one
@@ -266,6 +267,7 @@ class Plant:
         if not self.tau_fast > 0:
             raise ValueError("f_int_fast must be positive")
         self.release_kick = params.get("release_kick_lsb", 0.0) * params["fine_slope"]
+        self.fast_shift = params.get("fast_shift_lsb", 0.0) * params["fine_slope"]
         self.window = WindowShape(params["kp_windows"]) if "kp_windows" in params else None
         self.network = Network(params["Rp"], params["Cp2"], params["Rvbp"], params["Cvbp"])
         points = sorted(params["kp_points"])
@@ -443,7 +445,7 @@ class Plant:
             else:
                 self.up = 1
 
-        target = self.code_target(codes)
+        target = self.code_target(codes) + (self.fast_shift if codes.fast else 0.0)
         h = self.Tref / SUBSTEPS
         end = self.time + self.Tref
         while self.time < end - 1e-15:

@@ -391,8 +391,8 @@ def test_fast_pole_without_the_dac_input_is_eight_times(tmp_path, monkeypatch):
     schematic = tmp_path / "dac.sp"
     schematic.write_text(".subckt dac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 iref vint vdd vss\n.ends\n")
     monkeypatch.setattr(fit, "DAC_SCHEMATIC", schematic)
-    pole, kick, simulated = fit.fast_pole({}, {}, {"RL": 1e3, "CL": 500e-12})
-    assert not simulated and kick is None
+    pole, kick, simulated, shift = fit.fast_pole({}, {}, {"RL": 1e3, "CL": 500e-12})
+    assert not simulated and kick is None and shift is None
     assert pole == pytest.approx(8 / (2 * math.pi * 1e3 * 500e-12), rel=1e-12)
 
 
@@ -469,3 +469,17 @@ def test_register_block_without_its_reset_fails(tmp_path):
     registers.write_text("localparam logic [2:0] FIRST_RESET = 3'd0;\n")
     with pytest.raises(spicerun.SimulationError):
         fit.tracking_step(accumulator(tmp_path, 5, 10), registers)
+
+
+def test_fast_shift_is_in_code_lsb_with_sign():
+    # vint 1.5 mV higher with the pole raised reads as a code 5 LSB lower
+    shift = fit.fast_shift({"vint_dc": 0.9015}, {"vint_dc": 0.9000}, -0.0003)
+    assert shift == pytest.approx(-5.0, rel=1e-9)
+    assert fit.fast_shift({"vint_dc": 0.8985}, {"vint_dc": 0.9000}, -0.0003) == pytest.approx(5.0, rel=1e-9)
+
+
+def test_fast_shift_without_a_reading_fails():
+    with pytest.raises(spicerun.SimulationError):
+        fit.fast_shift({}, {"vint_dc": 0.9}, -0.0003)
+    with pytest.raises(spicerun.SimulationError):
+        fit.fast_shift({"vint_dc": 0.9}, {"vint_dc": 0.9}, 0.0003)
