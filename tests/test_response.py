@@ -27,7 +27,7 @@ def settling_loop(**changes):
         "sigma_t":  3e-12,
         "f_int":    1 / (2 * math.pi * 1.8e3 * 300e-12),
         "Td":       20e-9,
-        "gain_count": 100,
+        "isel":     4,
     }
     params.update(changes)
     return params
