@@ -148,7 +148,8 @@ class WindowShape:
             raise ValueError("kp_windows holds no row")
         by_n = {}
         for row in rows:
-            if not (isinstance(row, list) and len(row) == 5):
+            # rows may carry the setting and Kp at vbp after the five fields
+            if not (isinstance(row, list) and len(row) >= 5):
                 raise ValueError(f"kp_windows row {row!r} is not [N, band, fine, vp, f]")
             offsets, frequencies = row[3], row[4]
             if (not isinstance(offsets, list) or not isinstance(frequencies, list)
@@ -164,18 +165,22 @@ class WindowShape:
                 raise ValueError("a kp_windows row holds a frequency that is not positive")
             by_n.setdefault(row[0], []).append((offsets, frequencies))
 
-        self.offsets = None
+        # Rows measured at different pump settings span different windows, so
+        # every curve is read on the narrowest row's offsets, where all of
+        # them hold measured points.
+        span = min(min(-curve[0][0], curve[0][-1]) for curves in by_n.values() for curve in curves)
+        grid = sorted({x for curves in by_n.values() for offsets, _ in curves for x in offsets
+                       if -span - 1e-12 <= x <= span + 1e-12})
+        if not span > 0 or len(grid) < 3:
+            raise ValueError("the kp_windows rows share no span of vp either side of vbp")
+        self.offsets = grid
         points = []
         for n in sorted(by_n):
             curves = by_n[n]
-            offsets = curves[0][0]
-            if any(other != offsets for other, _ in curves) or (self.offsets not in (None, offsets)):
-                raise ValueError("kp_windows rows must share their vp offsets")
-            self.offsets = offsets
-            centre = offsets.index(0.0)
-            lnf0 = sum(math.log(f[centre]) for _, f in curves) / len(curves)
-            shape = [sum(math.log(f[k] / f[centre]) for _, f in curves) / len(curves)
-                     for k in range(len(offsets))]
+            logs = [np.interp(grid, offsets, [math.log(f / frequencies[offsets.index(0.0)]) for f in frequencies])
+                    for offsets, frequencies in curves]
+            lnf0 = sum(math.log(f[offsets.index(0.0)]) for offsets, f in curves) / len(curves)
+            shape = [float(sum(values[k] for values in logs) / len(logs)) for k in range(len(grid))]
             points.append((lnf0, shape))
         points.sort()
         self.lnf = [lnf for lnf, _ in points]

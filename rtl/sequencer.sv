@@ -114,6 +114,8 @@ module sequencer #(
     localparam int          CARRY_HOLDOFF = 63;
     localparam int          BALANCE       = 16;
     localparam int          LOPSIDED      = 1;
+    localparam int          RELEASE_STAGE = 1;
+    localparam int          FAST_SHIFT    = -6;
     localparam int          LATENCY       = 3;
     localparam int          REACH_LOW     = 16;
     localparam int          REACH_HIGH    = 240;
@@ -320,7 +322,11 @@ module sequencer #(
     assign fine_step    = 23'(log_q) * $signed({12'd0, per_ln});
     assign fine_offset  = 13'(fine_step >>> 12);
 
-    assign fine_wanted    = 13'sd128 + fine_offset;
+    // The verify count runs on the fast pole, whose follower feeds the parked
+    // capacitors' gate leak that RL carries in tracking, so vint sits 3.6,
+    // 10.8 and 4.1 fine LSB of code higher there at tt, ss and ff. The preset
+    // is moved by their mean, and acquisition takes up the rest.
+    assign fine_wanted    = 13'sd128 + fine_offset + 13'(FAST_SHIFT);
     assign want_slower    = (fine_wanted > 13'(REACH_HIGH));
     assign want_faster    = (fine_wanted < 13'(REACH_LOW));
     assign at_end         = want_slower ? (band_set == 3'd7) : (band_set == 3'd0);
@@ -696,8 +702,8 @@ module sequencer #(
                             state      <= CLOSE;
                         end
                         // the fast pole is released at the first reversal
-                        // of the stage below the gate stage
-                        if (stage >= 3'(GATE_STAGE) || (stage == 3'(GATE_STAGE - 1) && reversal))
+                        // of RELEASE_STAGE
+                        if (stage > 3'(RELEASE_STAGE) || (stage == 3'(RELEASE_STAGE) && reversal))
                             searching <= 1'b0;
                     end
 

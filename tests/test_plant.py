@@ -359,7 +359,7 @@ def test_fast_pole_from_its_own_frequency():
 
 
 def test_release_kick_decays_with_the_tracking_pole():
-    p = dict(params(), Icp_unit=1e-30, release_kick_lsb=4)
+    p = dict(params(), Icp_unit=1e-30, release_kick_lsb=4, fast_shift_lsb=0.0)
     plant = Plant(p, n=20)
     codes = Codes(band=2, coarse=23, fine=128, isel=4, p=10, s=0, gate_en=0, fast=1)
     for _ in range(100):
@@ -375,6 +375,20 @@ def test_release_kick_decays_with_the_tracking_pole():
     before = again.u
     again.cycle(codes)
     assert again.u == pytest.approx(before, abs=1e-12)
+
+
+def test_fast_pole_moves_the_codes_target_by_its_shift():
+    # 3 LSB of shift with the fast pole raised, none in tracking, in both orders
+    p = dict(params(), Icp_unit=1e-30, release_kick_lsb=0.0, fast_shift_lsb=-3.0)
+    fast = Codes(band=2, coarse=23, fine=128, isel=4, p=10, s=0, gate_en=0, fast=1)
+    slow = Codes(band=2, coarse=23, fine=128, isel=4, p=10, s=0, gate_en=0, fast=0)
+    for first, second in ((fast, slow), (slow, fast)):
+        plant = Plant(p, n=20)
+        for codes in (first, second):
+            for _ in range(400):
+                plant.cycle(codes)
+            wanted = plant.code_target(codes) + (-3.0 * p["fine_slope"] if codes.fast else 0.0)
+            assert plant.u == pytest.approx(wanted, abs=1e-9)
 
 
 # ------------------------------------------------------------------------------
@@ -455,8 +469,23 @@ def test_plant_follows_the_window_not_the_line():
     [[20, 2, 140, [0.0, -0.05, -0.1, 0.05, 0.1], [1.0, 2.0, 3.0, 4.0, 5.0]]],
     [[20, 2, 140, OFFSETS, [1.0, 2.0, -3.0, 4.0, 5.0]]],
     [[20, 2, 140, OFFSETS, [1.0, 2.0, "3", 4.0, 5.0]]],
-    [[12, 6, 130, OFFSETS, [1.0] * 5], [20, 2, 140, [-0.2, -0.1, 0.0, 0.1, 0.2], [1.0] * 5]],
+    [[12, 6, 130, [0.0, 0.05, 0.1], [1.0, 2.0, 3.0]], [20, 2, 140, [-0.2, -0.1, 0.0, 0.1, 0.2], [1.0] * 5]],
 ])
 def test_window_shape_refuses_missing_or_garbled_rows(rows):
     with pytest.raises(ValueError):
         WindowShape(rows)
+
+
+def test_window_rows_of_different_spans_are_read_on_the_shared_offsets():
+    # ln f linear in vp with slopes 2 and 4 per volt, measured over plus and
+    # minus 0.1 and 0.2 V: read at 0.05 V both slopes hold, and the two rows
+    # are averaged at their mean ln f
+    narrow = [-0.1, -0.05, 0.0, 0.05, 0.1]
+    wide = [-0.2, -0.1, 0.0, 0.1, 0.2]
+    rows = [[12, 6, 130, narrow, [300e6 * math.exp(2 * v) for v in narrow]],
+            [20, 2, 140, wide, [500e6 * math.exp(4 * v) for v in wide], 7, 1e9]]
+    window = WindowShape(rows)
+    assert window.offsets == [-0.1, -0.05, 0.0, 0.05, 0.1]
+    assert window.log_ratio(300e6, 0.05) == pytest.approx(0.1, rel=1e-9)
+    assert window.log_ratio(500e6, 0.05) == pytest.approx(0.2, rel=1e-9)
+    assert window.log_ratio(500e6, -0.1) == pytest.approx(-0.4, rel=1e-9)

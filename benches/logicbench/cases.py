@@ -783,22 +783,23 @@ async def prescaler_sampled_on_transition(dut):
 # Pump choice at the corners and at Q1's supply and temperature
 # ------------------------------------------------------------------------------
 
-# The reference-to-unity-gain ratio is taken as 2 pi N fref / (Kp Icp R)
-# times the pump choice's CROSSOVER_FACTOR, with R = Rp + Rvbp and Kp at
-# N fref from the ladder: the single-pole estimate the choice is built on,
-# brought to the loop model's ratio as the choice itself does.
+# The reference-to-unity-gain ratio is the loop model's (model.loop), with
+# the setting the logic chose, in the band it locked, and Kp from the fit's
+# lock points. The cases run on the model bench's own fits, whose f(vp)
+# curves give the gain measurement its chord. The choice must never leave the
+# ratio below the rows' 20, must be no more than one setting from the best
+# the pump's span allows (nearest 25 in log), and may leave the ratio above
+# RATIO_HIGH only at the top setting, where Icp Rp is already at its cap.
 RATIO_LOW = 20.0
 RATIO_HIGH = 40.0
+RATIO_TARGET = 25.0
+TOP_SETTING = 7
 
 
-def loop_ratio(params, n, isel):
-    from model import pump_choice
-    from model.plant import Plant
+def loop_ratio(params, n, isel, band):
+    from model import loop as model_loop
 
-    kp = Plant(params).kp(n * params["fref"])
-    icp = params["Icp_unit"] * pump_choice.pump_units(isel)
-    return (pump_choice.CROSSOVER_FACTOR * 2 * math.pi * n * params["fref"]
-            / (kp * icp * (params["Rp"] + params["Rvbp"])))
+    return model_loop.reference_ratio(model_loop.at_n(dict(params, isel=isel), n, band))
 
 
 async def ratio_case(dut, name, ladders):
@@ -809,18 +810,22 @@ async def ratio_case(dut, name, ladders):
             gain = int(dut.control.gain.value)
             isel = loop.records["isel"][-1]
             band = loop.records["band"][-1]
-            ratio = loop_ratio(loop.params, n, isel)
-            checks(RATIO_LOW <= ratio <= RATIO_HIGH,
-                   f"{ladder}, N = {n}: ratio {ratio:.1f} within {RATIO_LOW:.0f} to {RATIO_HIGH:.0f} "
-                   f"(gain count {gain}, band {band}, setting {isel})")
+            ratios = [loop_ratio(loop.params, n, setting, band) for setting in range(TOP_SETTING + 1)]
+            best = min(range(TOP_SETTING + 1), key=lambda setting: abs(math.log(ratios[setting] / RATIO_TARGET)))
+            ratio = ratios[isel]
+            where = f"{ladder}, N = {n}: ratio {ratio:.1f} at setting {isel} (gain count {gain}, band {band})"
+            checks(ratio >= RATIO_LOW, f"{where} at least {RATIO_LOW:.0f}")
+            checks(ratio <= RATIO_HIGH or isel == TOP_SETTING,
+                   f"{where} at most {RATIO_HIGH:.0f} below the top setting")
+            checks(abs(isel - best) <= 1, f"{where} within one setting of the best, {best} ({ratios[best]:.1f})")
     checks.done()
 
 
 @cocotb.test()
 async def pump_choice_corners(dut):
-    await ratio_case(dut, "pump_choice_corners", ("tt", "ss", "ff"))
+    await ratio_case(dut, "pump_choice_corners", ("fit_tt", "fit_ss", "fit_ff"))
 
 
 @cocotb.test()
 async def pump_choice_supply_temperature(dut):
-    await ratio_case(dut, "pump_choice_supply_temperature", ("tt_114v", "tt_125c"))
+    await ratio_case(dut, "pump_choice_supply_temperature", ("fit_tt_low", "fit_tt_hot"))

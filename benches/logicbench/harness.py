@@ -99,6 +99,7 @@ class Loop:
         self.fb_skew = 0.0
         self.pre_skew = 0.0
         self.pre_rule = None
+        self.pre_always = False
 
     # --------------------------------------------------------------------------
     # Start and reset
@@ -222,8 +223,12 @@ class Loop:
         # fb and prescaler edges and ref's falling edge, in time order
         events = [(max(round((t + self.fb_skew) * 1e12) + self.origin, edge + 1001), "fb", level)
                   for t, level in transitions]
+        # The logic reads its prescaler count only while the loop is open, so
+        # the edges are driven then (and always for a case that watches them),
+        # which halves the simulation's events in lock.
+        drive_prescaler = codes.pfd_hold or self.pre_always or self.pre_rule is not None
         prescaler = [(round((t + self.pre_skew) * 1e12) + self.origin, level)
-                     for t, level in self.plant.pre_transitions]
+                     for t, level in self.plant.pre_transitions] if drive_prescaler else []
         if self.pre_rule is not None:
             prescaler = self.pre_rule(self, prescaler, edge + self.Tref // 2)
         events += [(max(when, edge + 1001), "pre", level) for when, level in prescaler]

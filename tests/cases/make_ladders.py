@@ -29,6 +29,12 @@ CORNERS = {
                vint_c0=1.222, vint_c63=0.766, vint_f255=1.107),
 }
 
+# The DAC's fast pole moves vint's DC level and kicks it at the release, in
+# fine LSB of code, as the model bench's fits read them on commit 7d0b4a5 (the
+# fits of the m-joined extraction, tt, ss and ff).
+FAST_SHIFT_LSB = {"tt": -3.57, "ss": -10.83, "ff": -4.11}
+RELEASE_KICK_LSB = {"tt": 0.26, "ss": 2.54, "ff": -2.12}
+
 # Kp at the N = 12 code is not printed yet, so it is scaled with frequency from
 # the N = 20 fit, which is how a starved ring's gain at vp goes to first order.
 KP_RATIO_300 = 0.6
@@ -66,6 +72,8 @@ def ladder(corner, **changes):
         K_lsb=figures["lsb"],
         f_int=1 / (2 * math.pi * ELEMENTS["RL"] * ELEMENTS["CL"]),
         supply_gain=supply_gain,
+        fast_shift_lsb=FAST_SHIFT_LSB[corner],
+        release_kick_lsb=RELEASE_KICK_LSB[corner],
     )
     return params
 
@@ -100,24 +108,6 @@ def midpoint(params, target, band):
     return params
 
 
-def slowed(params, name, log_ratio, how):
-    """The ladder and Kp at every code moved by exp(log_ratio), so Kp over f
-    stays as it was at each code. Kp is given again at the lock points, from
-    the moved curve extended linearly in ln f."""
-    scale = math.exp(log_ratio)
-    (f_low, kp_low), (f_high, kp_high) = sorted(params["kp_points"])
-    slope = (kp_high - kp_low) / math.log(f_high / f_low)
-
-    def kp_moved(f):
-        return scale * (kp_low + slope * math.log(f / scale / f_low))
-
-    params["corner"] = name
-    params["ladder_hz"] = [f * scale for f in params["ladder_hz"]]
-    params["kp_points"] = [[f, kp_moved(f)] for f, _ in params["kp_points"]]
-    params["made_as"] = how
-    return params
-
-
 def held_pair(params, above, below):
     """Bands 2 and 3 at above and below 500 MHz (fractions) at coarse0 and mid
     fine code, band 4 near 375 MHz there so the coarse search keeps coarse0,
@@ -130,19 +120,6 @@ def held_pair(params, above, below):
     bands[5], bands[6], bands[7] = (centre / ratio ** k for k in (1, 2, 3))
     params["ladder_hz"] = [bands[band] for band in range(8)]
     return params
-
-
-# A tt part at 1.14 V: the typical ladder's supply gain (d ln f / d vdd at the
-# coarse level's vint) over the 60 mV below 1.2 V.
-SUPPLY_DROP = -0.06
-
-# A tt part at 125 C: the tt fit's temperature map (model bench on the
-# extracted ring, commit c935b9e) gives the ring at fixed codes 1.69 times
-# faster at the N = 20 codes, 1.75 times at the N = 12 codes and 1.75 times
-# on band 0 at mid fine code from 27 to 125 C; the ladder takes their mean
-# in ln f. The map shows the ring faster when hot, so the coarse search must
-# move the other way from the slow supply.
-HOT_LOG_RATIO = (math.log(845.2 / 499.8) + math.log(525.4 / 300.0) + math.log(1277.3 / 731.8)) / 3
 
 
 def main():
@@ -161,12 +138,6 @@ def main():
     # ff with bands 2 and 3 both within the hold range of 500 MHz, as the
     # first build's fb counts met them
     cases["ff_held"] = held_pair(ladder("ff", name="ff_held"), 0.056, -0.078)
-    # the typical part at 1.14 V and at 125 C
-    low = ladder("tt")
-    cases["tt_114v"] = slowed(low, "tt_114v", low["supply_gain"] * SUPPLY_DROP,
-                              "typical ladder moved by its supply gain over -60 mV")
-    cases["tt_125c"] = slowed(ladder("tt"), "tt_125c", HOT_LOG_RATIO,
-                              "typical ladder moved by the tt fit's temperature map to 125 C")
 
     for name, params in cases.items():
         path = HERE / f"ladder_{name}.json"
