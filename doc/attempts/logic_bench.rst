@@ -118,6 +118,33 @@ worktree, the old pump table with isel 4 as 10 units), and where stated with
      - 5.96, 6.20, 9.12; at ff the gate opened 3.1 us before the output
        settled, and the pole's release fell on the gate stage; rejected
 
+   * - 17
+     - As 14, the gate waiting after an exact confirming count whose 32
+       decisions all have one sign until the next reversal, the gate stage
+       waiting two tracking time constants after the release, and the
+       reduction into it restarting from the pair's midpoint, its jump held
+       to one LSB (the cold start of ff_band7 at N = 12 had opened the gate
+       at 300.31 MHz with about 320 ps of phase error still draining)
+     - 9.04, 7.04, 7.68 on the same plants (walk 8.04, 8.00, 8.02 mean and
+       9.76, 12.40, 9.88 worst), every logic bench case passing; kept
+   * - 18
+     - As 17 on the plants the model bench fitted on commit 7d0b4a5, where
+       the DAC's fast switch moves vint's DC level by -3.6, -10.8 and -4.1
+       LSB of code and kicks it by 0.3, 2.5 and -2.1 LSB at release, and the
+       pump follows the measured gain; the pole released at the first
+       reversal of stage 0, 1 or 2
+     - release at stage 2: 8.44, 16.20, 10.80; at stage 1: 7.88, 11.20, 9.40
+       (walk mean 8.40, 13.60, 8.89); at stage 0: 8.96, 14.68, 8.00; stage 1
+       kept
+   * - 19
+     - As 18 with the pole released in stage 1 and the verify count's preset
+       moved by a fixed share of the fast pole's DC shift: 0, -6 or -9 LSB
+     - 0: 7.88, 11.20, 9.40 (walk mean 8.40, 13.60, 8.89, worst 10.20,
+       19.92, 10.80); -6: 8.56, 12.00, 7.32 (walk mean 8.18, 11.40, 8.35,
+       worst 10.04, 14.12, 9.64); -9: 8.40, 12.52, 8.52 (walk mean 8.73,
+       11.04, 8.96); -6 kept, so ss misses by 20 %, held by the slow
+       tracking pole after the release at the top pump setting
+
 Acquisition sets most of what is left. After the close the phase pull-in
 takes about 14 cycles, stage 1 about 35 (two reversals at 1/4 LSB a decision
 from a preset 2 to 7 LSB off) and stage 2 about 30 more, most of it on the
