@@ -126,7 +126,8 @@ worktree, the old pump table with isel 4 as 10 units), and where stated with
        to one LSB (the cold start of ff_band7 at N = 12 had opened the gate
        at 300.31 MHz with about 320 ps of phase error still draining)
      - 9.04, 7.04, 7.68 on the same plants (walk 8.04, 8.00, 8.02 mean and
-       9.76, 12.40, 9.88 worst), every logic bench case passing; kept
+       9.76, 12.40, 9.88 worst), every logic bench case passing but the
+       two pump choice cases, then on the typical ladders; kept
    * - 18
      - As 17 on the plants the model bench fitted on commit 7d0b4a5, where
        the DAC's fast switch moves vint's DC level by -3.6, -10.8 and -4.1
