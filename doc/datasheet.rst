@@ -29,7 +29,7 @@ The block diagram is shown below.
 
                +-----+  up/dn  +-------+  vp  (Rp to vbp, Cp2 to vss)
     ref ---+-->| pfd |-------->| pump  |---+------------------------------+
-           |   +-----+         +-------+   Icp = 7.5 uA x (6 + isel)      | starving gates
+           |   +-----+         +-------+   Icp 12 to 39 fingers of 2.5 uA | starving gates
            |      ^ fb                                                    v
            |      |   vdd--RL--+ vint                            +----------------+   +----------+   +--------+
            |      |            |--------------- follower gate -->| ring x3, bands |-->| lvlshift |-->| buffer |--> clk_out
@@ -183,24 +183,36 @@ is refused and sets the N error bit. Sticky bits are cleared by writing 1.
 At power-on the bias block and the DAC drive their filter nodes through a
 bypass until their own timers release it, 5.5 us at the slowest corner. The
 logic leaves reset through two flops and holds the ring at band 4, coarse 32
-and fine 128 for 256 reference cycles (10.24 us). It then searches the coarse
-level for 375 MHz (N = 15) with six binary decisions, each after a 60-cycle
-wait, and runs the relock sequence of section 4.2 at the N of the NDIV register.
-The output gate stays closed until the loop holds the output within 0.1 %, so
-the core is never clocked off frequency.
+and fine 128 for 256 reference cycles (10.24 us). Every count of a search is
+then made with the PFD held in reset, so vp rests at vbp and each count reads
+the ring's own frequency, on the prescaler's output (P edges a fb cycle), and
+the DAC's fast switch raises the RL CL pole about 7.7 times. The coarse level
+is searched for 375 MHz (N = 15) with six binary decisions of 8-cycle counts.
+The loop's gain is then measured once: with the pump forced up and then down
+at setting 3, vp sits at vbp plus and minus Icp (Rp + Rvbp), and the
+difference D of two 32-cycle counts gives the gain at every corner, supply and
+temperature. Two 32-cycle counts at fine 64 and 192 give the fine code's
+slope. The relock sequence of section 4.2 follows at the N of the NDIV
+register. The output gate stays closed until the loop holds the output within
+0.1 %, so the core is never clocked off frequency.
 
 4.2 Relock after an N write
 ---------------------------
 
-An accepted N write closes the gate at once. The coarse level is corrected by
-the fine code's drift, the fine code returns to 128 and the band is searched
-by counts of fb from band 4 down. The loop is then closed at the first stage of
-STEP with the fine code preset from the closest band's count. The integral step
-falls by 4 after each pair of decision reversals. The gate opens at stage 3
-(1/64 LSB a decision), once a 32-cycle count of fb edges is exact, and lock is
-declared at the tracking stage (1/4096 LSB) once the decisions balance. Relock
-is measured at clk_out, from the N write to the first edge after which the
-frequency stays within 0.1 % of its target.
+An accepted N write closes the gate at once and holds the PFD. The coarse level
+is corrected by the fine code's drift since lock, and the fine code returns to
+128 in the band held so far. An 8-cycle first count and the ladder's ratio
+between bands (about 1.159) give the band, and a 16-cycle verify count in that
+band presets the fine code within about 0.3 % at N = 20. The pump setting is
+chosen from D, N and the band (section 4.6). The loop is then closed at the
+first stage of STEP, and the integral step falls by 4 after each pair of
+decision reversals. The fast pole is released at the first reversal of stage
+1, and the gate stage starts two tracking time constants later. The gate opens
+at stage 3 (1/64 LSB a decision), once a 32-cycle count of fb edges is exact
+and its decisions are not all of one sign, and lock is declared at the tracking
+stage (1/4096 LSB) once the decisions balance. Relock is measured at clk_out,
+from the N write to the first edge after which the frequency stays within
+0.1 % of its target.
 
 4.3 Tracking and carries
 ------------------------
@@ -226,6 +238,18 @@ does a band search that ends at band 0 or band 7 with the count out of the
 fine range's reach. The first failure restarts with a fresh coarse search. The
 second sets the sticky cal_fail bit and holds the best settings with the gate
 closed, until a recalibrate, an N write, enable low or a reset.
+
+4.6 Pump setting
+----------------
+
+The pump has 12 fingers of 2.5 uA always on and legs of 4, 8 and 15 fingers,
+so its eight settings give 30 to 97.5 uA, and Icp Rp at the top setting stays
+below 0.2 V at every corner. The logic chooses the setting at every N write
+from the gain count D measured at cold start, N and the band, as the ring's
+gain at vp over its frequency follows its place in the band
+(``model/pump_choice.py``, whose constants the RTL includes). The setting
+aims at a reference-to-unity-gain ratio of 25, and at the slow corner the top
+setting leaves it near 35.
 
 5. Electrical characteristics
 =============================
