@@ -330,10 +330,10 @@ def deck(env, vvp, codes, fit, n, phase_error, fine_preset, cap, name, method=0)
              " / 2" % (vdd, EDGE_SHARPNESS, theta0 - COUNT_LAG, fnom, n),
              "rfbcount fbcountsrc fbcount %d" % RREF,
              "cfbcount_load fbcount 0 5f",
-             "bprecount precountsrc 0 v = %g * (1 + tanh(%d * sin(2 * pi * (%.9f + (%.9g * time + v(pdev)) * %d / %d))))"
-             " / 2" % (vdd, EDGE_SHARPNESS, theta0 - COUNT_LAG, fnom, n // 2, n),
-             "rprecount precountsrc pre_count %d" % RREF,
-             "cprecount_load pre_count 0 5f",
+             "* The run starts from presets and never searches, and the logic reads",
+             "* its prescaler count only in a search, so pre_count is held low: a",
+             "* 250 MHz waveform here tripled the run's time steps.",
+             "vprecount pre_count 0 0",
              ".ic v(pdev)=0",
 
              tran10.pfd_idle("", vdd),
