@@ -492,6 +492,34 @@ with the typical, slow and fast ladders.
        counts, the square is taken of the ratio to 1/512, and the log is cut
        to Q12: 4403 cells, and relock moved by at most 0.3 us at tt, ss and
        ff.
+   * - logic bench, cold start at ff_band7, N = 12
+     - The gate opened 33 cycles into the gate stage with about 320 ps of
+       phase error still draining. The proportional path held that phase
+       against the integral path's remaining frequency error, and its pump
+       pulses moved single cycles to 300.31 MHz against the 0.1 % limit.
+       Waiting for a reversal after every confirming count fixed the case but
+       took relock to 10.3 us at ss, because at 1/64 LSB a decision the
+       reversal came 2.5 us later.
+     - The gate waits for a reversal only after a confirming count whose
+       decisions all have one sign, the gate stage waits two tracking time
+       constants after the fast pole's release, and the reduction into it
+       restarts from the pair's midpoint with its jump held to one LSB.
+   * - relock on the fitted plants with the DAC's fast switch
+     - The fast pole's follower feeds the parked capacitors' gate leak, so
+       vint sits 3.6, 10.8 and 4.1 LSB of code higher with the pole raised
+       (fits at tt, ss and ff). A preset made on the fast pole and a release
+       at stage 2 then left the shift to stage 2's 1/16 LSB steps, and relock
+       at ss took 16.2 us.
+     - The pole is released at the first reversal of stage 1 and the preset
+       moves by the shift's mean, -6 LSB: 12.0 us at ss (relock row, still
+       missed, doc/attempts/logic_bench.rst).
+   * - pump choice cases on the typical ladders
+     - The case ladders give Kp(vp) as a line, so the forced step read no
+       chord, while the choice takes the fitted ring's chord, and the ratio
+       at tt, N = 20 read 19.4.
+     - The pump choice cases run on the model bench's own fits at tt, ss,
+       ff and at tt with 1.14 V and with 125 C, whose f(vp) curves the plant
+       follows (``tests/cases/copy_fits.py``).
 
 
 4. Ring repair
@@ -934,6 +962,17 @@ The fix is in the netlist as it now stands.
        The sink is 0.8 of its diode's width against the copies' unequal
        drain voltages, which leaves -1.3 mV at coarse 32 and +0.8 mV at
        coarse 48 (tt).
+   * - pump (planted bug)
+     - The dummy-gate fault's patch still carried the 6 um switch lines as
+       context, so it no longer applied to the resized pump and the fault
+       could not run.
+     - The patch follows the 8 um switches, and tests/test_fault_patches.py
+       checks that every planted bug says so and still applies.
+   * - settling run (behavioural pre_count)
+     - A behavioural pre_count at 250 MHz in the settling run tripled its time
+       steps, about 7 cycles a CPU minute against 19 before.
+     - The run starts from presets and never searches, and the logic reads
+       its prescaler count only in a search, so pre_count is held low there.
    * - pump (top setting)
      - With the legs of 4, 8 and 15 fingers the top setting carries 97.5 uA
        through switches sized for 75 uA, and the up/down mismatch over the
