@@ -332,7 +332,7 @@ def deck(env, vvp, codes, fit, n, phase_error, fine_preset, cap, name, method=0)
              "cfbcount_load fbcount 0 5f",
              "* The run starts from presets and never searches, and the logic reads",
              "* its prescaler count only in a search, so pre_count is held low: a",
-             "* 250 MHz waveform here tripled the run's time steps.",
+             "* 250 MHz waveform here slowed the run.",
              "vprecount pre_count 0 0",
              ".ic v(pdev)=0",
 

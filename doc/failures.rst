@@ -969,8 +969,10 @@ The fix is in the netlist as it now stands.
      - The patch follows the 8 um switches, and tests/test_fault_patches.py
        checks that every planted bug says so and still applies.
    * - settling run (behavioural pre_count)
-     - A behavioural pre_count at 250 MHz in the settling run tripled its time
-       steps, about 7 cycles a CPU minute against 19 before.
+     - A behavioural pre_count at 250 MHz in the settling run slowed it: at
+       tt it advanced about 7 cycles a minute beside three other benches,
+       against about 19 cycles a CPU minute in the last CI run before the
+       change.
      - The run starts from presets and never searches, and the logic reads
        its prescaler count only in a search, so pre_count is held low there.
    * - pump (top setting)
