@@ -377,9 +377,19 @@ and a row that is still missed stands in ``signoff/pending``.
        plant, because the band search counts fb and a held band reads one
        edge fast.
      - blocker for the relock row
-     - Open-loop counts on the prescaler, a verify count and a fast vint
-       switch during search and acquisition. Not built yet.
-     - Row relock, still missed (``signoff/pending``).
+     - Every search count is made with the PFD held in reset, on the
+       prescaler's output through a Gray counter sampled on ref's falling
+       edge. The band comes from an 8-cycle first count and the ladder's
+       ratio, a 16-cycle verify count presets the fine code through the fine
+       slope measured at cold start, and the DAC's fast switch raises the RL
+       CL pole 7.7 times from the search's first cycle to the first reversal
+       of stage 1. The gate stage starts two tracking time constants after
+       the release.
+     - Row relock with its breakdown at every corner (8.56, 12.00 and 7.32
+       us at tt, ss and ff, ss still missed in ``signoff/pending``). Logic
+       bench cases held_band_pair_ff, vint_release_against_gate,
+       n_write_during_count, reset_during_verify_count and
+       prescaler_sampled_on_transition.
    * - C5
      - Lock and model agreement rest on a behavioural ring with no loads on
        vp or vint.
@@ -571,11 +581,12 @@ table.
        bang-bang slew from a preset that knows only the sign.
      - major
      - The open-loop search with a verify count and the fast vint switch
-       (C4). Not built yet.
-     - Row relock, in ``signoff/pending`` with its figures on the m join
-       (18.9, 15.6 and 20.9 us at tt, ss and ff, with the coarse correction
-       taken from the drift since lock). The model bench walks all 72
-       ordered N steps at every corner, and none relocks within 10 us.
+       (C4).
+     - Row relock, printed with vint wait, search, acquisition and
+       confirming count at every corner: 0.28, 1.20, 5.76 and 1.32 us at tt,
+       0.28, 1.20, 9.20 and 1.32 us at ss, 0.28, 1.20, 4.52 and 1.32 us at
+       ff. The model bench walks all 72 ordered N steps at every corner and
+       every step locks, 8.18, 11.40 and 8.35 us on average.
    * - D5
      - On a fresh clone ``make lock`` stopped at once, because only .ci/run
        wrote the ring's netlist, and plot_lock.py then ended in a traceback.
@@ -595,12 +606,11 @@ table.
        and 19.9 at tt, ss and ff, and jitter at ss 15.5 ps.
      - blocker
      - The pump setting chosen from a loop gain the logic measures at cold
-       start (Q1 to Q4). Not built yet.
-     - Row jitter, in ``signoff/pending`` with its figure on the m join.
-       rur_n12 is met at every corner since the coarse search reaches level
-       63 as the logic's own search does, which moved the ff lock from
-       coarse 48 to 50: 23.4, 45.1 and 23.7 at tt, ss and ff, and rur_n20
-       21.8 at ff.
+       start (Q1 to Q4), over settings of 12 to 39 fingers of 2.5 uA.
+     - Rows rur_n12, rur_n20 and jitter at every corner: 25.0, 35.8 and 28.1
+       at N = 12, 23.1, 34.2 and 25.1 at N = 20, and jitter 8.65, 12.60 and
+       8.86 ps at tt, ss and ff. The model bench prints the ratio, margin and
+       chosen setting at every N from 12 to 20.
 
 The review's lesser points were answered as follows. layout/well.py traces
 the drawn well's nets with KLayout's extractor and finds the n-well ring and
@@ -624,9 +634,9 @@ the kit passes m to its device as a multiplier of current, charge and noise.
 The kit draws mismatch once for each instance, so a mismatch run of the ring
 must use the unjoined fingers. No such run is made: the mismatch rows are the
 pump's and the DAC's, which are schematics. Every finding below waits on the
-corner-following gain, which is not built yet, and row jitter waits on it
-in ``signoff/pending``. rur_n12 and rur_n20 are met at every corner, with 9 %
-margin left at ff for rur_n20.
+corner-following gain, which is now built: the logic measures the loop's gain
+once at cold start and chooses the pump setting from it, N and the band at
+every N write.
 
 .. list-table::
    :header-rows: 1
@@ -643,31 +653,41 @@ margin left at ff for rur_n20.
        ss and would lock near a ratio of 14 with ss's setting.
      - blocker
      - The pump setting comes from a measured loop gain, and the coarse level
-       is only a first guess. Not built yet.
-     - A logic bench case with a tt ladder at 1.14 V and at 125 C. Not
-       built yet.
+       is only a first guess.
+     - Logic bench case pump_choice_supply_temperature on the model bench's
+       fits at tt, 1.14 V and tt, 125 C (``benches/extra.toml``): gain
+       counts 98 and 45 against 103 at tt, ratios 23.1 to 25.5 at 1.14 V,
+       and 45 to 51 at 125 C, where the ring's gain falls and the top setting
+       is reached.
    * - Q2
      - Two 8-cycle prescaler counts resolve Kp to about 21 %, against the
        20 % between a ratio of 25 and the limit.
      - major
-     - One measurement at cold start, with counts of about 30 cycles and a
-       symmetric step of vp about vbp, stored and used at every N write.
-       Not built yet.
-     - The model's error of the measured gain at every corner. Not built
-       yet.
+     - One measurement at cold start, two 32-cycle prescaler counts with the
+       pump forced up and down at setting 3, so vp steps symmetrically about
+       vbp through Rp and vbp's own impedance. The count D is stored and read
+       at every N write.
+     - The model's error of the gain inferred from D against the loop's gain
+       at the lock point: 0.8, -15.1 and 11.5 % at N = 12 and 0.8, -12.3 and
+       6.2 % at N = 20 at tt, ss and ff. Logic bench case
+       pump_choice_corners on the fits.
    * - Q3
      - At ss the setting for a ratio of 25 needs Icp Rp near 0.29 V, which
        runs the pump's window past the up source's range.
      - blocker
-     - Icp Rp capped near 0.2 V at every setting, accepting a ratio of 31 to
-       36 at ss. Not built yet.
-     - pump_mismatch_corners, pfd_dead_zone and correction_sign at both end
-       settings, at ss and at ss, -40 C. Not built yet.
+     - Icp Rp capped near 0.2 V at every setting (186, 175 and 197 mV at the
+       top setting at tt, ss and ff), accepting a ratio of 34 to 39 at ss.
+     - pump_mismatch_corners read at settings 0, 3, 4 and 7 at every corner,
+       pfd_dead_zone with the pump at both end settings. At ss, -40 C the
+       pump and PFD figures come from runs outside the sign-off (``pump_cold``
+       in ``signoff/pending``), and correction_sign is read at the chosen
+       settings only (``sign_settings``).
    * - Q4
      - Kp changes about five times across a window of plus and minus
        0.29 V, which halves the up-side hold range.
      - major
-     - Q3's cap and a flatter Kp(vp) where the ring allows it. Not built
-       yet.
-     - The model's hold range and window rows at every corner. Not built
-       yet.
+     - Q3's cap. A flatter Kp(vp) (a replica bias for vbp) is not built.
+     - The model prints the up-side hold range from the fitted Kp(vp) curve
+       at every N and corner, at least 19 times the 0.5 % residual after the
+       preset, and the window's margin and ratio (``kp_window`` in
+       ``signoff/pending``).
