@@ -19,7 +19,7 @@ satloop is a transistor-level clock multiplier for IHP SG13G2 at 1.2 V. It multi
                  +---- fb ----+-------------------+
 ```
 
-The ring's starving gates rest at vbp, about 0.58 V at tt from a 32u/0.26u diode at 960 uA, where the starving devices sit near their threshold and the ring's gain Kp at the lock points is more than three times that of the first build. The pump setting comes from one table by N and band (`rtl/pump_setting.sv`), which holds setting 4 at every N and band on the fitted corners. A start-up bypass drives the vbp and DAC filters until a power-on timer in each block releases it, and the logic waits 256 reference cycles after reset before its first search. The follower sits in an isolated p-well tied to vring, with its drain fed through an rppd and NMOS-capacitor filter, so the ring keeps its headroom at the slow corner at -40 C and the supply ripple stays off the rail. The ring is drawn from the kit's PCells by `layout/ring.py` (`make layout`), signed off as a drawn block by DRC, LVS and extraction in `signoff/ring.toml`, and every loop bench simulates its extraction (`doc/ring_floorplan.rst`, section 4). Every device lies within the kit's PCell limits, which `benches/netcheck.py` checks on every netlist before a bench simulates. The logic is described in `doc/logic.rst`, its testbench and the phase-domain plant in `doc/logic_bench.rst`, the design review's findings and their tests in `doc/design_review.rst`, and every design failure met with its cause and fix in `doc/failures.rst`. Rows still missed after three recorded attempts have their attempts in `doc/attempts/`.
+The ring's starving gates rest at vbp, about 0.58 V at tt from a 32u/0.26u diode at 960 uA, where the starving devices sit near their threshold and the ring's gain Kp at the lock points is more than three times that of the first build. The logic measures the loop's gain once at cold start, with the PFD held and the pump forced up and then down so vp steps symmetrically about vbp, and chooses the pump setting (12 to 39 fingers of 2.5 uA) from that count, N and the band at every N write (`model/pump_choice.py` holds the rule, and `rtl/pump_choice.svh` its constants, written by it). Every search count is made with the loop open, on the prescaler's output, while the DAC's fast switch raises the RL CL pole about 7.7 times. A start-up bypass drives the vbp and DAC filters until a power-on timer in each block releases it, and the logic waits 256 reference cycles after reset before its first search. The follower sits in an isolated p-well tied to vring, with its drain fed through an rppd and NMOS-capacitor filter, so the ring keeps its headroom at the slow corner at -40 C and the supply ripple stays off the rail. The ring is drawn from the kit's PCells by `layout/ring.py` (`make layout`), signed off as a drawn block by DRC, LVS and extraction in `signoff/ring.toml`, and every loop bench simulates its extraction (`doc/ring_floorplan.rst`, section 4). Every device lies within the kit's PCell limits, which `benches/netcheck.py` checks on every netlist before a bench simulates. The logic is described in `doc/logic.rst`, its testbench and the phase-domain plant in `doc/logic_bench.rst`, the design review's findings and their tests in `doc/design_review.rst`, and every design failure met with its cause and fix in `doc/failures.rst`. Rows still missed after three recorded attempts have their attempts in `doc/attempts/`.
 
 ## 1. Results
 
