@@ -655,10 +655,12 @@ every N write.
      - The pump setting comes from a measured loop gain, and the coarse level
        is only a first guess.
      - Logic bench case pump_choice_supply_temperature on the model bench's
-       fits at tt, 1.14 V and tt, 125 C (``benches/extra.toml``): gain
-       counts 98 and 45 against 103 at tt, ratios 23.1 to 25.5 at 1.14 V,
-       and 45 to 51 at 125 C, where the ring's gain falls and the top setting
-       is reached.
+       fits at tt, 1.14 V and tt, 125 C (``benches/extra.toml``): the logic
+       counts 93 and 46 there against 99 at tt, and its choice gives ratios
+       of 22.8 and 24.9 at 1.14 V and 55.0 and 50.3 at 125 C (N = 12 and
+       20), where the ring's gain falls to that of ss and the top setting is
+       reached. The model bench at those crossings gives jitter of 8.71 and
+       14.69 ps at N = 20.
    * - Q2
      - Two 8-cycle prescaler counts resolve Kp to about 21 %, against the
        20 % between a ratio of 25 and the limit.
