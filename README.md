@@ -146,7 +146,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 ### 4.4 Loop fit and relock
 
-The `model` bench fits the loop at the corner: Kp at both bands that can lock N = 12 and N = 20, at vbp and at six more points over vbp plus and minus Icp Rp, the fine and coarse slopes, Icp at every pump setting with the real bias, Rp and Cp2, vbp's output impedance, RL and CL from AC runs. It writes them to `fit.json` in the run folder. The margins and ratios of the rows are taken at the worst Kp at vbp over the lock points, at every N from 12 to 20 with the pump setting of the logic's table and vbp's impedance in series with Rp, with the integral path at its tracking step (1/4096 LSB a decision, linearised at 3 ps at the flop). The ring's frequency against vp is steep below vbp and flat above, so Kp varies 3 to 6 times over the pump's window, and the bench prints the margin and ratio over the whole window beside the rows (`pm_window_n12_deg` and the like). Those do not hold the limits (section 1), and the item stands in `signoff/pending` as `kp_window`. The relock figure runs the logic in Icarus around the phase-domain plant (`model/plant.py`) with those parameters, from the N write to the first clk_out edge after which every cycle stays within 0.1 % of 500 MHz. It is the first step of a walk over all 72 ordered N steps from one cold start, which the bench prints with its worst step and every step that misses. The same simulation then recovers from a reference phase jump, a supply droop and an upset of the band register, and ramps the temperature from -40 to 125 C in 1 ms at N = 20, with the supply gain and the ring's temperature dependence taken from ring runs at the N = 20 codes in the same bench (Logic testbench and phase-domain plant, section 7).
+The `model` bench fits the loop at the corner: Kp at both bands that can lock N = 12 and N = 20, at vbp and at six more points over vbp plus and minus Icp (Rp + Rvbp) at the setting the logic chooses there, the fine and coarse slopes, Icp at every pump setting with the real bias, Rp and Cp2, vbp's output impedance, RL and CL from AC runs, the fast pole with the DAC's fast input high, its DC shift and its release kick. Five ring runs at the logic's measuring point (the coarse level found, band 4, fine 128, vp at vbp and stepped by the forced pump at setting 3) give the gain count D the logic reads there, in whole prescaler edges, and Kp over f is fitted as k0 exp(beta u) over the four lock points, u being the ring's place in its band. It writes them to `fit.json` in the run folder. At every N from 12 to 20 the bench prints the setting `model/pump_choice.py` chooses from D, N and the band, and at that setting the margin, the reference ratio, the gain inferred from D against the model's, the up-side hold range from the fitted Kp(vp) curve and its ratio to a 0.5 % residual, and the margin and ratio over the pump's whole window (`pm_window_n12_deg` and the like), with vbp's impedance in series with Rp and the integral path at its tracking step (1/4096 LSB a decision, linearised at 3 ps at the flop). The ring's frequency against vp is steep below vbp and flat above, so the window figures do not hold the limits, and the item stands in `signoff/pending` as `kp_window`. Jitter is estimated at N = 12 and 20 at the chosen settings. The relock figure runs the logic in Icarus around the phase-domain plant (`model/plant.py`) with those parameters, from the N write to the first clk_out edge after which every cycle stays within 0.1 % of 500 MHz, and prints its vint wait, search, acquisition and confirming count. It is the first step of a walk over all 72 ordered N steps from one cold start, which the bench prints with its worst step and every step that misses. The same simulation then recovers from a reference phase jump, a supply droop and an upset of the band register, and ramps the temperature from -40 to 125 C in 1 ms at N = 20, with the supply gain and the ring's temperature dependence taken from ring runs at the N = 20 codes in the same bench (Logic testbench and phase-domain plant, section 7).
 
 ### 4.5 Logic flow
 
