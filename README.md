@@ -62,23 +62,21 @@ The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml
 | spine_duty_low and spine_duty_high | 45 to 55 % | 52.2 to 53.6 % | 51.7 to 52.9 % | 51.7 to 52.9 % | spine, the extracted ring driving the schematic level shifter |
 | lvlshift_low_rail, spine edges lost at a 0.42 V ring swing | 0 | 0 | 0 | 0 | spine, schematic |
 
-The coarse search of the blocks and model benches also runs level 63 where level 48 still runs above 387 MHz (section 5.3.1), as the logic's own search can. This moved ff from coarse 48 to 50 against the run on commit 65ff3e0 and left tt and ss as they were, so rur_n12 at ff went from 19.9 to 23.7 and is met at every corner. The relock row moved with the coarse correction, which now takes the fine code's drift since lock (the design failures document, section 3).
+The model bench prints the margin, the reference ratio and the crossover over the integral zero at every N from 12 to 20 in the band that locks it, with the pump setting the logic chooses from the gain count it would read at that corner (103, 55 and 133 at tt, ss and ff). The table below gives them from the same run, on the extracted ring.
 
-The model bench prints the margin, the reference ratio and the crossover over the integral zero at every N from 12 to 20, each the worst over the bands that lock that N, with the pump setting of the logic's table (4 at every N and band). The table below gives them from the same run, on the extracted ring.
-
-| N | tt: pm, ratio, crossover / zero | ss | ff |
+| N | tt: setting, pm, ratio, crossover / zero | ss | ff |
 |---|---|---|---|
-| 12 | 75.9 deg, 23.4, 16.8 | 80.7 deg, 45.1, 6.2 | 77.1 deg, 23.7, 12.9 |
-| 13 | 77.1 deg, 25.8, 14.0 | 80.8 deg, 50.8, 7.0 | 76.1 deg, 21.8, 15.4 |
-| 14 | 76.0 deg, 23.6, 17.0 | 80.5 deg, 46.4, 5.6 | 77.1 deg, 23.6, 13.1 |
-| 15 | 77.2 deg, 26.0, 14.0 | 80.4 deg, 42.7, 6.5 | 76.1 deg, 21.8, 15.3 |
-| 16 | 76.3 deg, 24.1, 16.6 | 80.7 deg, 48.0, 7.4 | 77.1 deg, 23.8, 12.7 |
-| 17 | 77.6 deg, 26.8, 13.4 | 80.5 deg, 44.6, 5.7 | 76.3 deg, 22.2, 14.5 |
-| 18 | 76.8 deg, 25.0, 15.5 | 80.6 deg, 51.1, 6.4 | 77.5 deg, 24.5, 12.0 |
-| 19 | 78.1 deg, 28.2, 12.3 | 80.0 deg, 47.8, 4.8 | 76.8 deg, 23.0, 13.5 |
-| 20 | 77.3 deg, 26.2, 13.8 | 80.4 deg, 45.2, 5.6 | 76.1 deg, 21.8, 15.4 |
+| 12 | 6, 76.8 deg, 25.0, 18.5 | 7, 79.4 deg, 35.8, 9.9 | 4, 78.8 deg, 28.1, 12.4 |
+| 13 | 7, 76.3 deg, 24.2, 19.3 | 7, 79.9 deg, 38.9, 11.6 | 5, 78.1 deg, 25.9, 11.9 |
+| 14 | 6, 76.6 deg, 24.8, 18.4 | 7, 79.3 deg, 35.8, 9.5 | 4, 78.6 deg, 27.6, 12.8 |
+| 15 | 7, 76.4 deg, 24.3, 18.7 | 7, 80.0 deg, 39.4, 10.8 | 5, 78.0 deg, 25.7, 11.9 |
+| 16 | 6, 76.8 deg, 25.2, 17.4 | 7, 79.5 deg, 36.7, 12.2 | 4, 78.7 deg, 27.6, 12.6 |
+| 17 | 6, 75.9 deg, 23.4, 19.8 | 7, 79.0 deg, 34.3, 9.7 | 5, 78.0 deg, 25.8, 14.3 |
+| 18 | 6, 76.6 deg, 24.8, 18.0 | 7, 79.8 deg, 38.5, 10.8 | 4, 78.6 deg, 27.4, 12.2 |
+| 19 | 6, 76.5 deg, 24.5, 17.9 | 7, 79.4 deg, 36.2, 8.5 | 4, 78.3 deg, 26.6, 13.6 |
+| 20 | 7, 75.7 deg, 23.1, 20.0 | 7, 78.9 deg, 34.2, 9.4 | 5, 77.7 deg, 25.1, 15.1 |
 
-At ss the ratio lies near 45 and at ff its least is 21.8 (N = 13, 15 and 20), so one pump setting for every corner spreads the loop's bandwidth about 2.1 times. jitter at ss stands in `signoff/pending` until the pump setting follows the corner. Over the pump's whole window, vbp plus and minus Icp Rp, the same run gives ratios of 9.5 and 9.9 at tt, 21.1 and 20.6 at ss and 7.2 and 7.3 at ff (N = 12 and 20), with margins of 49 to 58 degrees (`kp_window` in `signoff/pending`). Kp at the lock points is 448 MHz/V at tt and 304 MHz/V at ss at N = 12 in band 6, 3.1 and 2.7 times the first build's, because vbp was raised to 0.58 V at tt to hold the ratio at tt and ff. vbp reads 0.584 V at tt, 0.655 V at ss, 0.538 V at ff and 0.606 V at ss, -40 C.
+The ratio sits near 25 at tt and ff (23.1 to 28.1) and at 34 to 39 at ss, where the top setting (39 fingers, Icp Rp 175 mV) is reached at every N, so the loop's bandwidth spreads about 1.6 times over the corners, against 2.1 with one setting. The gain inferred from the count is within 0.5 to 0.8 % of the model's at tt, 12.3 to 15.1 % low at ss and 6.2 to 11.5 % high at ff, where the chord of f(vp) over the forced step differs most from the tt chord the rule takes. The up-side hold range from the fitted Kp(vp) curve is at least 19 times a 0.5 % preset residual at every N and corner. Over the pump's whole window the same run gives ratios of 6.6 to 8.4 at tt, 11.6 to 13.6 at ss and 6.3 to 9.0 at ff over N = 12 to 20, with margins of 41.5 to 63.9 degrees (`kp_window` in `signoff/pending`), which bear on acquisition rather than on the locked rows. vbp reads 0.584 V at tt, 0.655 V at ss, 0.538 V at ff and 0.606 V at ss, -40 C.
 
 The model bench also prints the time the tracking stage (1/4096 LSB a decision, raised one stage after 128 decisions of one sign) takes to bring a half-LSB code offset to 1/e of itself: 296 cycles (11.8 us) at every corner, since the raise sets it. The phase error such an offset leaves stays within 100 ps after 0, 284 and 216 cycles at N = 20 (tt, ss, ff) and 70, 203 and 172 cycles at N = 12. A tracking step of 1/1024 LSB was tried and not kept (doc/attempts/lock_corners.rst).
 
