@@ -313,39 +313,39 @@ benches at the corner. The figures come from the run named in section 5.2.
      - Source
    * - range_low, lowest frequency at the spine
      - at most 300 MHz
-     - 64.1 MHz (79 %)
-     - 69.7 MHz (77 %)
-     - 106.4 MHz (65 %)
+     - 64.2 MHz (79 %)
+     - 68.6 MHz (77 %)
+     - 107.5 MHz (64 %)
      - blocks, extracted
    * - range_high, highest frequency at the spine
      - at least 500 MHz
-     - 1290 MHz (158 %)
-     - 1136 MHz (127 %)
-     - 1491 MHz (198 %)
+     - 1294 MHz (159 %)
+     - 1137 MHz (127 %)
+     - 1494 MHz (199 %)
      - blocks, extracted
    * - range_high_cold, at ss, 1.14 V, -40 C
      - at least 500 MHz
      -
-     - 604 MHz (21 %)
+     - 607 MHz (21 %)
      -
      - blocks, extracted
    * - band_overlap, least overlap of adjacent bands
      - at least 10 %
-     - 53.7 %
-     - 34.7 %
-     - 69.0 %
+     - 55.9 %
+     - 35.6 %
+     - 69.3 %
      - blocks, extracted
    * - ripple_tie, 20 mV, 100 MHz square on vdd
      - at most 25 ps
-     - 15.9 ps (36 %)
-     - 18.8 ps (25 %)
-     - 11.8 ps (53 %)
+     - 15.6 ps (37 %)
+     - 18.7 ps (25 %)
+     - 12.3 ps (51 %)
      - blocks, extracted
    * - ripple_tie_stretch
      - at most 12 ps (stretch)
-     - 15.9 ps, missed
-     - 18.8 ps, missed
-     - 11.8 ps
+     - 15.6 ps, missed
+     - 18.7 ps, missed
+     - 12.3 ps
      - blocks, extracted
    * - divider_headroom, divider's top over the ring's
      - at least 0 %
@@ -367,61 +367,61 @@ benches at the corner. The figures come from the run named in section 5.2.
      - ring, extracted finger by finger
    * - pm_n12, phase margin at N = 12
      - at least 45 deg
-     - 75.9 deg (69 %)
-     - 80.7 deg (79 %)
-     - 77.1 deg (71 %)
+     - 76.8 deg (71 %)
+     - 79.4 deg (76 %)
+     - 78.8 deg (75 %)
      - model
    * - pm_n20, phase margin at N = 20
      - at least 45 deg
-     - 77.3 deg (72 %)
-     - 80.4 deg (79 %)
-     - 76.1 deg (69 %)
+     - 75.7 deg (68 %)
+     - 78.9 deg (75 %)
+     - 77.7 deg (73 %)
      - model
    * - rur_n12, reference to unity-gain ratio at N = 12
      - at least 20
-     - 23.4 (17 %)
-     - 45.1 (126 %)
-     - 23.7 (18 %)
+     - 25.0 (25 %)
+     - 35.8 (79 %)
+     - 28.1 (40 %)
      - model
    * - rur_n20, reference to unity-gain ratio at N = 20
      - at least 20
-     - 26.2 (31 %)
-     - 45.2 (126 %)
-     - 21.8 (9 %)
+     - 23.1 (16 %)
+     - 34.2 (71 %)
+     - 25.1 (25 %)
      - model
    * - relock, N = 12 to 20 at clk_out, search included
      - at most 10 us
-     - 18.9 us, missed
-     - 15.6 us, missed
-     - 20.9 us, missed
+     - 8.56 us (14 %)
+     - 12.00 us, missed
+     - 7.32 us (27 %)
      - model with the logic in Icarus
    * - jitter, 10 kHz to 12.5 MHz at 500 MHz
      - at most 15 ps at ss
-     - [8.75 ps]
-     - 15.5 ps, missed
-     - [8.93 ps]
+     - [8.65 ps]
+     - 12.60 ps (16 %)
+     - [8.86 ps]
      - model estimate (section 10)
    * - jitter_stretch
      - at most 12 ps (stretch)
-     - 8.75 ps
-     - 15.5 ps, missed
-     - 8.93 ps
+     - 8.65 ps
+     - 12.60 ps, missed
+     - 8.86 ps
      - model estimate
    * - pump_mismatch, 20 samples
      - at most 5 %
-     - 2.27 % worst (55 %)
+     - 2.35 % worst (53 %)
      -
      -
      - pump, schematic
    * - pump_mismatch_corners, nominal devices
      - at most 5 %
-     - 1.24 % (75 %)
-     - 1.71 % (66 %)
-     - 1.25 % (75 %)
+     - 1.41 % (72 %)
+     - 2.21 % (56 %)
+     - 1.40 % (72 %)
      - pump, schematic
    * - dac_monotonic, least fine step over 20 samples
      - at least -0.5 LSB
-     - -0.024 LSB
+     - -0.021 LSB worst
      -
      -
      - dac, schematic
@@ -457,7 +457,7 @@ benches at the corner. The figures come from the run named in section 5.2.
      - tran10, extracted (logic in section 7)
    * - logic_bench, failed checks
      - 0
-     - 1, missed
+     - 0
      -
      -
      - logic, RTL around the model

@@ -27,31 +27,31 @@ The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| range_low, lowest frequency at the spine | at most 300 MHz | 64.1 MHz (79 %) | 69.7 MHz (77 %) | 106.4 MHz (65 %) | blocks, extracted ring |
-| range_high, highest frequency at the spine | at least 500 MHz | 1290 MHz (158 %) | 1136 MHz (127 %) | 1491 MHz (198 %) | blocks, extracted ring |
-| range_high_cold, ss at 1.14 V and -40 C | at least 500 MHz | | 604 MHz (21 %) | | blocks, extracted ring |
-| band_overlap, smallest overlap of adjacent bands | at least 10 % | 53.7 % | 34.7 % | 69.0 % | blocks, extracted ring |
-| ripple_tie, TIE under a 20 mV, 100 MHz square | at most 25 ps | 15.9 ps (36 %) | 18.8 ps (25 %) | 11.8 ps (53 %) | blocks, extracted ring (29.9 ps at ss, -40 C) |
-| ripple_tie_stretch | at most 12 ps (stretch) | 15.9 ps | 18.8 ps | 11.8 ps | missed at tt and ss, gates nothing |
+| range_low, lowest frequency at the spine | at most 300 MHz | 64.2 MHz (79 %) | 68.6 MHz (77 %) | 107.5 MHz (64 %) | blocks, extracted ring |
+| range_high, highest frequency at the spine | at least 500 MHz | 1294 MHz (159 %) | 1137 MHz (127 %) | 1494 MHz (199 %) | blocks, extracted ring |
+| range_high_cold, ss at 1.14 V and -40 C | at least 500 MHz |  | 607 MHz (21 %) | 
+| band_overlap, smallest overlap of adjacent bands | at least 10 % | 55.9 % | 35.6 % | 69.3 % | blocks, extracted ring |
+| ripple_tie, TIE under a 20 mV, 100 MHz square | at most 25 ps | 15.6 ps (37 %) | 18.7 ps (25 %) | 12.3 ps (51 %) | blocks, extracted ring (29.9 ps at ss, -40 C) |
+| ripple_tie_stretch | at most 12 ps (stretch) | 15.6 ps | 18.7 ps | 12.3 ps | missed at tt and ss, gates nothing |
 | divider_headroom, divider's top above the ring's | at least 0 % | 25 % or more | 25 % or more | 25 % or more | blocks, extracted ring (the search stops at 1.25 times the ring's top) |
 | bias_startup, bias quantity farthest from its operating value 2 us after a 1 us ramp | 95 to 105 % | 100.20 % (vbp) | 98.45 % | 102.19 % | blocks, schematic (99.20 % at ss, -40 C) |
 | ring_fmax, band 0 at its fastest codes, the ring alone (`signoff/ring.toml`) | at least 500 MHz | 1174 MHz (135 %) | 1008 MHz (102 %) | 1361 MHz (172 %) | ring, extracted finger by finger |
-| pm_n12, phase margin at N = 12 | at least 45 deg | 75.9 deg (69 %) | 80.7 deg (79 %) | 77.1 deg (71 %) | model, fitted on the extracted ring |
-| pm_n20, phase margin at N = 20 | at least 45 deg | 77.3 deg (72 %) | 80.4 deg (79 %) | 76.1 deg (69 %) | model, fitted on the extracted ring |
-| rur_n12, reference to unity-gain ratio at N = 12 | at least 20 | 23.4 (17 %) | 45.1 (126 %) | 23.7 (18 %) | model, fitted on the extracted ring |
-| rur_n20, reference to unity-gain ratio at N = 20 | at least 20 | 26.2 (31 %) | 45.2 (126 %) | 21.8 (9 %) | model, fitted on the extracted ring |
-| relock, N = 12 to 20 at clk_out | at most 10 us | 18.9 us, missed | 15.6 us, missed | 20.9 us, missed | model with the logic in Icarus, fitted on the extracted ring |
-| jitter, 10 kHz to 12.5 MHz at 500 MHz | at most 15 ps at ss | (8.75 ps) | 15.5 ps, missed | (8.93 ps) | model estimate from sensitivities and device noise on the extracted ring (section 4.3) |
-| jitter_stretch | at most 12 ps (stretch) | 8.75 ps | 15.5 ps | 8.93 ps | missed at ss, gates nothing |
-| pump_mismatch, 20 fixed-seed samples at tt | at most 5 % | 2.27 % worst (55 %) | | | pump, schematic |
-| pump_mismatch_corners, nominal devices | at most 5 % | 1.24 % (75 %) | 1.71 % (66 %) | 1.25 % (75 %) | pump, schematic |
-| dac_monotonic, least fine step over 20 samples | at least -0.5 LSB | -0.024 LSB worst | | | dac, schematic |
+| pm_n12, phase margin at N = 12 | at least 45 deg | 76.8 deg (71 %) | 79.4 deg (76 %) | 78.8 deg (75 %) | model, fitted on the extracted ring |
+| pm_n20, phase margin at N = 20 | at least 45 deg | 75.7 deg (68 %) | 78.9 deg (75 %) | 77.7 deg (73 %) | model, fitted on the extracted ring |
+| rur_n12, reference to unity-gain ratio at N = 12 | at least 20 | 25.0 (25 %) | 35.8 (79 %) | 28.1 (40 %) | model, fitted on the extracted ring |
+| rur_n20, reference to unity-gain ratio at N = 20 | at least 20 | 23.1 (16 %) | 34.2 (71 %) | 25.1 (25 %) | model, fitted on the extracted ring |
+| relock, N = 12 to 20 at clk_out | at most 10 us | 8.56 us (14 %) | 12.00 us, missed | 7.32 us (27 %) | model with the logic in Icarus, fitted on the extracted ring |
+| jitter, 10 kHz to 12.5 MHz at 500 MHz | at most 15 ps at ss | (8.65 ps) | 12.60 ps (16 %) | (8.86 ps) | model estimate from sensitivities and device noise on the extracted ring (section 4.3) |
+| jitter_stretch | at most 12 ps (stretch) | 8.65 ps | 12.60 ps | 8.86 ps | missed at ss, gates nothing |
+| pump_mismatch, 20 fixed-seed samples at tt | at most 5 % | 2.35 % worst (53 %) |  | 
+| pump_mismatch_corners, nominal devices | at most 5 % | 1.41 % (72 %) | 2.21 % (56 %) | 1.40 % (72 %) | pump, schematic |
+| dac_monotonic, least fine step over 20 samples | at least -0.5 LSB | -0.021 LSB worst |  | 
 | lock_typical and lock_corners, cycles within 100 ps at the end | at least 50 | 191 (282 %) | 133 (166 %) | 180 (260 %) | loop, schematic blocks with the behavioural oscillator fitted on the extracted ring |
 | model_agreement, largest gap as a share of the step | at most 20 % | 4.9 % | 9.2 % | 7.9 % | loop, model against that run |
 | count_right, cycles whose ring count is not N | 0 | 0 | 0 | 0 | tran10, extracted ring and schematic blocks |
 | correction_sign, runs with a wrong pump or decision sign | 0 | 0 | 0 | 0 | tran10, extracted ring and schematic blocks |
 | power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 4.51 mW (84 %) | (4.23 mW) | (4.74 mW) | tran10, its ten-cycle run in lock at N = 20, extracted ring |
-| logic_bench, failed checks | 0 | 1, missed | | | logic, RTL around the model |
+| logic_bench, failed checks | 0 | 0 |  | 
 | logic_reset, unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
 | logic_setup, worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 1.768 ns | | | flow, routed logic (section 4.5) |
 | logic_hold, worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.122 ns | | | flow, routed logic |
@@ -196,7 +196,7 @@ Every bench ran once at every crossing on commit 111a1c2, on the drawn ring's ex
 | range_high (blocks.f_max_mhz) | at least 500 MHz | 604.4 MHz | 1851 MHz | 1313 MHz | 1226 MHz |
 | band_overlap (blocks.band_overlap_pct) | at least 10 % | 56.9 % | 21.5 % | 54.0 % | 48.5 % |
 | ripple_tie (blocks.ripple_tie_ps) | at most 25 ps | 29.9 ps, missed | 10.9 ps | 19.3 ps | 15.9 ps |
-| ripple_tie_stretch | at most 12 ps | missed | met | missed | missed |
+| ripple_tie_stretch | at most 12 ps | 15.6 ps | 18.7 ps | 12.3 ps | missed |
 | divider_headroom (blocks.divider_headroom_pct) | at least 0 % | 25 % or more | 25 % or more | 25 % or more | 25 % or more |
 | bias_startup (blocks.bias_startup_pct) | 95 to 105 % | 99.20 % | 105.97 %, missed | 98.05 % | 102.59 % |
 | pfd_reset_pulse (pfd.reset_pulse_ps) | 150 to 300 ps | 260.6 ps | 198.6 ps | 270.1 ps | 161.8 ps |
