@@ -656,48 +656,54 @@ frequency stays within 0.1 % of its target.
      - ss
      - ff
    * - relock, N = 12 to 20
-     - 18.9 us
-     - 15.6 us
-     - 20.9 us
+     - 8.56 us
+     - 12.00 us, missed
+     - 7.32 us
+   * - relock, N = 12 to 20: vint wait, search, acquisition, confirming count
+     - 0.28, 1.20, 5.76, 1.32 us
+     - 0.28, 1.20, 9.20, 1.32 us
+     - 0.28, 1.20, 4.52, 1.32 us
    * - worst of the 72 steps
-     - 30.8 us (20 to 12)
-     - 43.2 us (14 to 17)
-     - 34.5 us (18 to 13)
+     - 10.04 us (15 to 20)
+     - 14.12 us (18 to 13)
+     - 9.64 us (12 to 16)
    * - worst step: vint wait, search, acquisition, confirming count
-     - 1.84, 3.28, 23.88, 1.32 us
-     - 1.84, 17.36, 21.48, 1.32 us
-     - 1.84, 14.56, 15.72, 1.32 us
+     - 0.28, 1.20, 5.96, 2.60 us
+     - 0.28, 1.20, 11.08, 1.56 us
+     - 0.28, 1.20, 5.56, 2.60 us
    * - steps that do not relock
      - 0
-     - 1 (20 to 14)
+     - 0
      - 0
    * - reference phase jump of 30 ns, loss declared, recovery
-     - yes, 21.1 us
-     - yes, 33.0 us
-     - yes, 15.1 us
+     - no, 0.53 us
+     - no, 0.92 us
+     - no, 0.57 us
    * - supply droop of 5 %, loss declared, recovery
-     - yes, 25.0 us
-     - yes, 16.7 us
-     - yes, 25.1 us
+     - yes, 9.76 us
+     - yes, 10.12 us
+     - yes, 8.12 us
    * - band register upset (band 2 to 3), loss declared, recovery
-     - yes, 12.0 us
-     - yes, 33.0 us
-     - yes, 15.1 us
+     - yes, 9.68 us
+     - yes, 10.40 us
+     - yes, 8.40 us
    * - ramp from -40 to 125 C in 1 ms at N = 20: loss of lock, worst error
        with the gate open
-     - 2, -7.0 %, missed
-     - 2, -3.4 %, missed
-     - 2, -8.3 %, missed
+     - 2, -21.5 %, missed
+     - no lock at -40 C within 5000 cycles, missed
+     - 1, -28.4 %, missed
 
-No step relocks within 10 us, for the reason of section 5.1. At ss the step
-from N = 20 to 14 does not lock, because 350 MHz lies 8 % from mid code in
-bands 4 and 5 alike, beyond half the proportional path's hold range. The ring
-at fixed codes moves 2.9, 8.3 and 2.7 times in frequency from -40 to 125 C,
-while the integral path at the gate stage slews at most 1/64 LSB a decision, so
-a ramp of 165 C in 1 ms outruns the loop. The misses stand in the project's
-pending list. The plot below shows the relock time of every step at each
-corner, drawn by ``make relock-plot`` from the model bench's walks in the run
-of section 5.2.
+Every step relocks, and the relock from 12 to 20 meets 10 us at tt and ff.
+At ss it takes 12.0 us: the DAC's fast pole moves vint's DC level by 10.8 LSB
+of code there, the logic's fixed correction of 6 LSB leaves about 5 LSB, and
+acquisition takes that up on the tracking pole (0.60 us at ss) with the loop
+at the top pump setting. The ring at fixed codes moves 3.4, 8.1 and 2.6 times
+in frequency from -40 to 125 C, while the integral path at the gate stage
+slews at most 1/64 LSB a decision, so a ramp of 165 C in 1 ms outruns the
+loop, and at ss the plant's cold start at -40 C does not lock within 5000
+cycles. The misses stand in the project's pending list. The plot below shows
+the relock time of every step at each corner, drawn by ``make relock-plot``
+from the model bench's walks in the run of section 5.2.
 
 .. image:: img/relock_steps.png
 
