@@ -248,7 +248,7 @@ The runs' own CPU seconds are in the table below, each bench alone with at most 
 
 ### 5.4 Relock over every N step
 
-The model bench walks all 72 ordered N steps at every corner (section 4.4). In the CI run of section 1 the worst step took 30.8 us at tt (20 to 12), 43.2 us at ss (14 to 17) and 34.5 us at ff (18 to 13), the step from 20 to 14 missed at ss, and no step met 10 us. `make relock-plot` draws every step of the three walks from the model bench's run folders, and drew the plot below from that run's walks. `make relock-all CORNER=tt` runs the same walk at the typical case ladder, where every step locked, between 11.3 us (15 to 19) and 27.6 us (13 to 18). The walk, the recovery cases and the temperature ramp are described, with their figures, in Logic testbench and phase-domain plant, section 7, and in the datasheet, section 9.
+The model bench walks all 72 ordered N steps at every corner (section 4.4). In the CI run of section 1 every step relocked, 8.18, 11.40 and 8.35 us on average at tt, ss and ff, the worst step taking 10.04 us at tt (15 to 20), 14.12 us at ss (18 to 13) and 9.64 us at ff (12 to 16). The relock from 12 to 20 took 8.56, 12.00 and 7.32 us: vint wait 0.28 us and search 1.20 us at every corner, acquisition 5.76, 9.20 and 4.52 us and the confirming count 1.32 us. At ss the DAC's fast pole moves vint's DC level by 10.8 LSB of code, of which the logic's preset takes 6, and acquisition takes up the rest on the tracking pole at the top pump setting, so the relock row stays missed there (`signoff/pending`). `make relock-plot` draws every step of the three walks from the model bench's run folders, and drew the plot below from that run's walks. The walk, the recovery cases and the temperature ramp are described, with their figures, in Logic testbench and phase-domain plant, section 7, and in the datasheet, section 9.
 
 ![Relock over every ordered N step at tt, ss and ff](doc/img/relock_steps.png)
 
