@@ -587,44 +587,46 @@ counted at its 175 MHz constraint, so it is an upper estimate.
      - 1.542
      - 1.339
    * - buffer, output gate and 1 pF spine
-     - 1.355
-     - 1.216
+     - 1.354
+     - 1.211
      - 1.517
    * - ring with follower
-     - 0.743
      - 0.616
+     - 0.614
      - 0.605
    * - DAC, RL and CL
-     - 0.728
-     - 0.586
-     - 0.885
+     - 0.725
+     - 0.589
+     - 0.880
    * - pump
-     - 0.134
-     - 0.105
-     - 0.169
+     - 0.167
+     - 0.131
+     - 0.180
    * - counter and prescaler
-     - 0.128
-     - 0.114
-     - 0.145
+     - 0.138
+     - 0.123
+     - 0.157
    * - level shifter
      - 0.041
      - 0.034
      - 0.055
    * - PFD and retiming flop
-     - 0.021
+     - 0.022
      - 0.019
-     - 0.024
+     - 0.025
    * - analog total (row power)
-     - 4.505
-     - 4.232
-     - 4.739
+     - 4.418
+     - 4.262
+     - 4.758
    * - logic, routed, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
      - 1.64 (slow), 2.51 (fast)
      -
      -
 
-With the logic at its fast-corner figure the IP takes about 7.0 mW at tt,
-against the specification's 28 mW. The bias takes almost a third of the analog
+The figures come from the tran10 bench in the CI run of commit ce0be74, with
+the pump at the setting the logic chooses (7 at tt and ss, 5 at ff at
+N = 20). With the logic at its fast-corner figure the IP takes about 6.9 mW at
+tt, against the specification's 28 mW. The bias takes almost a third of the analog
 power, because the vbp diode runs at 960 uA to place vbp near 0.58 V.
 
 8. Area
