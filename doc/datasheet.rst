@@ -619,14 +619,17 @@ counted at its 175 MHz constraint, so it is an upper estimate.
      - 4.262
      - 4.758
    * - logic, routed, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-     - 1.64 (slow), 2.51 (fast)
+     - 6.82 (slow), 10.40 (fast)
      -
      -
 
 The figures come from the tran10 bench in the CI run of commit ce0be74, with
 the pump at the setting the logic chooses (7 at tt and ss, 5 at ff at
-N = 20). With the logic at its fast-corner figure the IP takes about 6.9 mW at
-tt, against the specification's 28 mW. The bias takes almost a third of the analog
+N = 20). With the logic at its fast-corner figure the IP takes about 14.8 mW at
+tt, against the specification's 28 mW. The logic's estimate grew from 2.51 mW
+with the prescaler's count clock, constrained at 400 MHz and counted at that
+rate with OpenSTA's default activity, and with the open-loop search's 7927
+cells (3911 before). The bias takes almost a third of the analog
 power, because the vbp diode runs at 960 uA to place vbp near 0.58 V.
 
 8. Area
