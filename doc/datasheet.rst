@@ -638,9 +638,9 @@ power, because the vbp diode runs at 960 uA to place vbp near 0.58 V.
 The drawn ring, with its follower, the follower's drain filter, the rail decap,
 the three stage rows with their band banks and the decoder, covers 77331 um2
 (502 um by 154 um), with 5345 fF of wiring capacitance in its extraction
-(``signoff run signoff/ring.toml``). The routed logic holds 3911 cells, fill
-excluded, in 55332 um2 of cell area, in a core of 165602 um2 at 30 %
-utilisation.
+(``signoff run signoff/ring.toml``). The routed logic holds 7927 cells, fill
+excluded, in 99277 um2 of cell area, in a core of 327399 um2 at 30 %
+utilisation (flow bench, CI run of commit ce0be74).
 The other analog blocks are not drawn.
 
 9. Relock, loss of lock and temperature
