@@ -451,9 +451,9 @@ benches at the corner. The figures come from the run named in section 5.2.
      - tran10, extracted
    * - power, loop and 1 pF spine in lock at 500 MHz
      - at most 28 mW
-     - 4.51 mW (84 %)
-     - [4.23 mW]
-     - [4.74 mW]
+     - 4.42 mW (84 %)
+     - [4.26 mW]
+     - [4.76 mW]
      - tran10, extracted (logic in section 7)
    * - logic_bench, failed checks
      - 0
@@ -469,13 +469,13 @@ benches at the corner. The figures come from the run named in section 5.2.
      - logic, RTL in Icarus
    * - logic_setup, worst of slow and fast Liberty, 5 % derate
      - at least 0 ns
-     - 1.768 ns
+     - 1.027 ns
      -
      -
      - flow, routed logic
    * - logic_hold, worst of slow and fast Liberty, 5 % derate
      - at least 0 ns
-     - 0.122 ns
+     - 0.112 ns
      -
      -
      - flow, routed logic
@@ -487,9 +487,9 @@ benches at the corner. The figures come from the run named in section 5.2.
      - flow, routed logic
    * - pfd_reset_pulse
      - 150 to 300 ps
-     - 204.0 ps
-     - 272.9 ps
-     - 159.3 ps
+     - 200.4 ps
+     - 266.1 ps
+     - 156.6 ps
      - pfd, schematic
    * - pfd_dead_zone, offsets with a wrong or non-growing charge
      - 0
@@ -499,9 +499,9 @@ benches at the corner. The figures come from the run named in section 5.2.
      - pfd, schematic
    * - retime_threshold, flop threshold from the balance point
      - at most 20 ps
-     - 4.7 ps (76 %)
-     - 1.6 ps (92 %)
-     - 1.6 ps (92 %)
+     - 4.7 ps
+     - 1.6 ps
+     - 4.7 ps
      - pfd, schematic
    * - spine_duty_low and spine_duty_high, at 300 and 500 MHz
      - 45 to 55 %

@@ -50,15 +50,15 @@ The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml
 | model_agreement, largest gap as a share of the step | at most 20 % | 4.9 % | 9.2 % | 7.9 % | loop, model against that run |
 | count_right, cycles whose ring count is not N | 0 | 0 | 0 | 0 | tran10, extracted ring and schematic blocks |
 | correction_sign, runs with a wrong pump or decision sign | 0 | 0 | 0 | 0 | tran10, extracted ring and schematic blocks |
-| power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 4.51 mW (84 %) | (4.23 mW) | (4.74 mW) | tran10, its ten-cycle run in lock at N = 20, extracted ring |
+| power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 4.42 mW (84 %) | (4.26 mW) | (4.76 mW) | tran10, its ten-cycle run in lock at N = 20, extracted ring |
 | logic_bench, failed checks | 0 | 0 |  | 
-| logic_reset, unknown outputs after reset | 0 | 0 | | | logic, RTL in Icarus |
-| logic_setup, worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 1.768 ns | | | flow, routed logic (section 4.5) |
-| logic_hold, worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.122 ns | | | flow, routed logic |
-| logic_route, violations after detailed routing | 0 | 0 | | | flow, routed logic |
-| pfd_reset_pulse | 150 to 300 ps | 204.0 ps | 272.9 ps | 159.3 ps | pfd, schematic |
+| logic_reset, unknown outputs after reset | 0 | 0 |  | 
+| logic_setup, worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 1.027 ns |  | 
+| logic_hold, worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.112 ns |  | 
+| logic_route, violations after detailed routing | 0 | 0 |  | 
+| pfd_reset_pulse | 150 to 300 ps | 200.4 ps | 266.1 ps | 156.6 ps | pfd, schematic |
 | pfd_dead_zone, offsets with a wrong or non-growing net charge | 0 | 0 | 0 | 0 | pfd, schematic |
-| retime_threshold, flop threshold from the balance point | at most 20 ps | 4.7 ps | 1.6 ps | 1.6 ps | pfd, schematic |
+| retime_threshold, flop threshold from the balance point | at most 20 ps | 4.7 ps | 1.6 ps | 4.7 ps | pfd, schematic |
 | spine_duty_low and spine_duty_high | 45 to 55 % | 52.2 to 53.6 % | 51.7 to 52.9 % | 51.7 to 52.9 % | spine, the extracted ring driving the schematic level shifter |
 | lvlshift_low_rail, spine edges lost at a 0.42 V ring swing | 0 | 0 | 0 | 0 | spine, schematic |
 
@@ -199,7 +199,7 @@ Every bench ran once at every crossing on commit 111a1c2, on the drawn ring's ex
 | ripple_tie_stretch | at most 12 ps | 15.6 ps | 18.7 ps | 12.3 ps | missed |
 | divider_headroom (blocks.divider_headroom_pct) | at least 0 % | 25 % or more | 25 % or more | 25 % or more | 25 % or more |
 | bias_startup (blocks.bias_startup_pct) | 95 to 105 % | 99.20 % | 105.97 %, missed | 98.05 % | 102.59 % |
-| pfd_reset_pulse (pfd.reset_pulse_ps) | 150 to 300 ps | 260.6 ps | 198.6 ps | 270.1 ps | 161.8 ps |
+| pfd_reset_pulse (pfd.reset_pulse_ps) | 150 to 300 ps | 200.4 ps | 266.1 ps | 156.6 ps | 161.8 ps |
 | pfd_dead_zone (pfd.dead_zone_errors) | 0 | 0 | 0 | 0 | 0 |
 | retime_threshold (pfd.retime_offset_ps) | at most 20 ps | 4.7 ps | 4.7 ps | 7.8 ps | 1.6 ps |
 | pump_mismatch_corners (pump.mismatch_pct) | at most 5 % | 1.53 % | 1.83 % | 3.20 % | 1.30 % |
