@@ -148,20 +148,20 @@ The `model` bench fits the loop at the corner: Kp at both bands that can lock N 
 
 ### 4.5 Logic flow
 
-`make flow` takes the logic from `rtl/` to a routed layout in `build/flow` with the stock OpenROAD-flow-scripts in `$FLOW_HOME` on the ihp-sg13g2 platform. `flow/run.sh` calls the flow's own Makefile with `flow/config.mk` and `flow/constraint.sdc` and keeps every result under the given folder, and the flow reads the SystemVerilog through Yosys's `read_slang`. It runs on `NUM_CORES` cores, 2 unless set. The bench `python3 benches/flow.py` runs the same flow afresh in `$SIGNOFF_DIR` (or `build/flow`), times the routed layout in OpenROAD at the slow and fast Liberty corners one at a time, with the flow's extracted parasitics, propagated clocks and a 5 % derate, and runs the detailed router's rule check on the final layout. It prints the worst setup and hold slack over both corners and at each, the violations left by that check and by the router, the power at 25 MHz from the flow's final report at each corner (OpenSTA's default activity, fb counted at its 175 MHz constraint) with the higher as `logic_power_mw`, the cells without fill, the cell and core areas, and its own wall and CPU seconds, and exits non-zero with one line when a step fails or a report cannot be read. The flow's KLayout DRC and LVS targets are not run, and its `make lvs` fails as installed. The constraints and their reasons are in `doc/logic.rst`, section 6.
+`make flow` takes the logic from `rtl/` to a routed layout in `build/flow` with the stock OpenROAD-flow-scripts in `$FLOW_HOME` on the ihp-sg13g2 platform. `flow/run.sh` calls the flow's own Makefile with `flow/config.mk` and `flow/constraint.sdc` and keeps every result under the given folder, and the flow reads the SystemVerilog through Yosys's `read_slang`. It runs on `NUM_CORES` cores, 2 unless set. The bench `python3 benches/flow.py` runs the same flow afresh in `$SIGNOFF_DIR` (or `build/flow`), times the routed layout in OpenROAD at the slow and fast Liberty corners one at a time, with the flow's extracted parasitics, propagated clocks and a 5 % derate, and runs the detailed router's rule check on the final layout. It prints the worst setup and hold slack over both corners and at each, the violations left by that check and by the router, the power at 25 MHz from the flow's final report at each corner (OpenSTA's default activity, fb counted at its 175 MHz constraint) (and the prescaler's count clock at its 400 MHz constraint) with the higher as `logic_power_mw`, the cells without fill, the cell and core areas, and its own wall and CPU seconds, and exits non-zero with one line when a step fails or a report cannot be read. The flow's KLayout DRC and LVS targets are not run, and its `make lvs` fails as installed. The constraints and their reasons are in `doc/logic.rst`, section 6.
 
-The flow bench in the CI run of section 1 (commit f44b4c6, two cores, with the rest of the sign-off running beside it) printed the figures below. It took 614 s of wall time and 626 CPU seconds. The same bench on commit 287fca1, before the sequencer's coarse correction changed, gave 3665 cells and a worst setup slack of 1.893 ns in 584 CPU seconds.
+The flow bench in the CI run of section 1 (commit ce0be74, two cores, with the rest of the sign-off running beside it) printed the figures below. It took 1067 s of wall time and 1236 CPU seconds. Before the open-loop search (commit f44b4c6) the routed logic held 3911 cells and gave 1.64 and 2.51 mW.
 
 | Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|
-| worst setup slack | 1.768 ns | 3.063 ns |
-| worst hold slack | 0.287 ns | 0.122 ns |
-| power at 25 MHz | 1.64 mW | 2.51 mW |
+| worst setup slack | 1.027 ns | 1.886 ns |
+| worst hold slack | 0.267 ns | 0.112 ns |
+| power at 25 MHz | 6.82 mW | 10.40 mW |
 | rule violations after routing | 0 | |
-| cells, fill excluded | 3911 | |
-| cell area and core area | 55332 um2 in 165602 um2 | |
+| cells, fill excluded | 7927 | |
+| cell area and core area | 99277 um2 in 327399 um2 | |
 
-The power row is read by the `tran10` bench from the transistors alone, so it leaves out the logic. Added to its 4.51 mW at tt, even the fast corner's 2.51 mW gives about 7.0 mW against 28 mW.
+The power row is read by the `tran10` bench from the transistors alone, so it leaves out the logic. Added to its 4.42 mW at tt, the fast corner's 10.40 mW gives about 14.8 mW against 28 mW. That logic figure counts the prescaler's count clock at its 400 MHz constraint with OpenSTA's default activity, while that clock runs only during searches (`logic_power` in `signoff/pending`).
 
 ## 5. Runs kept outside CI
 
