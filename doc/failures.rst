@@ -513,6 +513,15 @@ with the typical, slow and fast ladders.
      - The pole is released at the first reversal of stage 1 and the preset
        moves by the shift's mean, -6 LSB: 12.0 us at ss (relock row, still
        missed, doc/attempts/logic_bench.rst).
+   * - settling run on transistors, CI run of commit ce0be74
+     - ``pfd_hold`` fell with ref's rising edge, so the transistor PFD missed
+       that edge and caught fb's 2 ns later, and pumped down for most of a
+       period: vp fell 73 mV at the close, the ring ran about 11 % slow, and
+       fb slipped a cycle at cycle 8 at tt, ss and ff. The plant lets the
+       released PFD take the same ref edge, so the logic bench did not see it.
+     - ``pfd_hold`` changes on ref's falling edge, half a period before the
+       edges the PFD takes first, so the release measures their true phase as
+       the plant does. The flow constrains it from that edge.
    * - pump choice cases on the typical ladders
      - The case ladders give Kp(vp) as a line, so the forced step read no
        chord, while the choice takes the fitted ring's chord, and the ratio

@@ -94,7 +94,12 @@ set_output_delay -clock ref_clk -min 0.0         $bus_outputs
 # terminal count and the gate enable by the buffer's latch, both in the ring's
 # domain, and change only while the sequencer restarts the count or the gate.
 set analog_outputs [get_ports {fine[*] coarse[*] band[*] isel[*] p[*] s gate_en
-                               pfd_hold force_up force_down vint_fast}]
+                               force_up force_down vint_fast}]
 
 set_output_delay -clock ref_clk -max [expr {0.5 * $ref_period}] $analog_outputs
 set_output_delay -clock ref_clk -min 0.0                         $analog_outputs
+
+# The PFD's hold is launched on ref's falling edge, so it must settle by the
+# rising edge that follows, half a period later.
+set_output_delay -clock ref_clk -clock_fall -max [expr {0.5 * $ref_period}] [get_ports pfd_hold]
+set_output_delay -clock ref_clk -clock_fall -min 0.0                         [get_ports pfd_hold]

@@ -918,13 +918,23 @@ module sequencer #(
     assign search_start = (start_cold || start_relock || failure || lost) && !preset_en
                        && !(failure && retried);
 
+    // The PFD's hold changes on ref's falling edge. Released on the rising
+    // edge, it would miss that edge and catch fb's a little later, and pump
+    // down for most of a period; released half a period before, the PFD
+    // takes the next edges of both and measures their true phase.
+    always_ff @(negedge clk or negedge reset_n) begin
+        if (!reset_n)
+            pfd_hold <= 1'b1;
+        else
+            pfd_hold <= !(loop_closed || state == CLOSE) || start_cold || start_relock || failure || lost;
+    end
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             isel          <= 3'd4;
             p             <= 4'd10;
             s             <= 1'b0;
             gate_en       <= 1'b0;
-            pfd_hold      <= 1'b1;
             force_up      <= 1'b0;
             force_down    <= 1'b0;
             fast          <= 1'b0;
@@ -934,7 +944,6 @@ module sequencer #(
             p          <= p_used;
             s          <= n_used[0];
             gate_en    <= ungated || (gate_open && !lost && !start_cold && !start_relock && enable);
-            pfd_hold   <= !(loop_closed || state == CLOSE) || start_cold || start_relock || failure || lost;
             force_up   <= measuring && mode == MODE_GAIN_UP;
             force_down <= measuring && mode == MODE_GAIN_DOWN;
             fast       <= (searching || search_start) && enable;
