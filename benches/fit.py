@@ -338,8 +338,10 @@ def gain_offsets(step_up, step_down):
 def gain_figures(offsets, freqs, fref=F_REF):
     """Chord gain over the forced levels, Kp at vbp, and the count D the
     logic reads there, each of its counts an integer of prescaler edges."""
-    if len(offsets) != 5 or len(freqs) != 5 or any(f is None or not f > 0 for f in freqs):
-        raise spicerun.SimulationError("the gain runs need five running frequencies")
+    # the forced-down level may stop the ring, where the logic counts no edge
+    if (len(offsets) != 5 or len(freqs) != 5 or any(f is None for f in freqs)
+            or not freqs[0] >= 0 or any(not f > 0 for f in freqs[1:])):
+        raise spicerun.SimulationError("the gain runs need five frequencies, all but the lowest running")
     if any(b <= a for a, b in zip(offsets, offsets[1:])):
         raise spicerun.SimulationError("the gain runs' offsets do not rise")
     f_down, f_low, f_mid, f_high, f_up = freqs
@@ -364,8 +366,15 @@ def gain_runs(env, level, small):
     offsets = gain_offsets(up * resistance, down * resistance)
 
     def one(index):
-        return oscillator.ring_point(env, pump_choice.BAND_MEASURE, held["vint"], held["vbp"] + offsets[index],
-                                     "fit_gain_%d" % index)
+        try:
+            return oscillator.ring_point(env, pump_choice.BAND_MEASURE, held["vint"],
+                                         held["vbp"] + offsets[index], "fit_gain_%d" % index)
+        except spicerun.SimulationError as error:
+            # A ring stopped by the forced-down level gives the logic no edge
+            # to count, which is what its count then reads.
+            if index == 0 and "fewer than 4 spine cycles" in str(error):
+                return {"f_mhz": 0.0}
+            raise
 
     runs = oscillator.run_points(one, range(len(offsets)))
     result = gain_figures(offsets, [run["f_mhz"] * 1e6 for run in runs])

@@ -483,3 +483,14 @@ def test_fast_shift_without_a_reading_fails():
         fit.fast_shift({}, {"vint_dc": 0.9}, -0.0003)
     with pytest.raises(spicerun.SimulationError):
         fit.fast_shift({"vint_dc": 0.9}, {"vint_dc": 0.9}, 0.0003)
+
+
+def test_gain_count_with_the_ring_stopped_at_the_lower_level():
+    # f_up 450 MHz with the ring stopped below: D is the upper count alone
+    offsets = fit.gain_offsets(0.15, 0.15)
+    figures = fit.gain_figures(offsets, [0.0, 350e6, 375e6, 400e6, 450e6])
+    assert figures["count"] == math.floor(32 * 7 * 450e6 / (15 * 25e6))
+    with pytest.raises(spicerun.SimulationError):
+        fit.gain_figures(offsets, [0.0, 0.0, 375e6, 400e6, 450e6])
+    with pytest.raises(spicerun.SimulationError):
+        fit.gain_figures(offsets, [-1.0, 350e6, 375e6, 400e6, 450e6])
