@@ -296,6 +296,7 @@ def model_errors(env, codes, gains, result, n=20):
     params = dict(fref=F_REF_MHZ * 1e6, Icp_unit=small["Icp_unit"], Kp=gains["kp"], Rp=small["Rp"],
                   Cp2=small["Cp2"], Rvbp=small["Rvbp"], Cvbp=small["Cvbp"], K_lsb=k_lsb,
                   f_int=1 / (2 * math.pi * small["RL"] * small["CL"]), Td=0.5 / (F_REF_MHZ * 1e6),
+                  isel=model_loop.icp_select(n, codes["band"], codes["gain"]),
                   sigma_t=3e-12, step=4.0 ** -schedule["last"])
     errors, _ = model_loop.settle(params, n, result["errors"][0], (fnom - f_preset) / k_lsb,
                                   schedule["first"], schedule["last"], result["errors"].size,
