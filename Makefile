@@ -7,7 +7,7 @@ CORNER       ?= tt
 SIMDIR        = build/signoff/satloop.sim
 RING_NETLIST  = build/ring/ring.spice
 
-.PHONY: deps test layout ring-netlist layout-plot lock signoff sizing blocks model tran10 timing-run loop-full crossing logic relock relock-all relock-plot crossings block-crossings sizing-corners noise-plot tuning-plot flow clean
+.PHONY: deps test layout ring-netlist layout-plot lock signoff sizing blocks model tran10 timing-run loop-full crossing logic relock relock-all relock-plot crossings range-hot block-crossings sizing-corners noise-plot tuning-plot flow clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -112,12 +112,16 @@ relock-plot: deps
 	$(PYTHON) benches/plot_relock.py $(RELOCK_WALKS) doc/img/relock_steps.png
 
 # one crossing at a time, each in its own folder; a failing one does not stop the rest
-CROSSINGS := ss_cold ff_hot_low ss_bcs ff_wcs
+CROSSINGS := ss_cold ff_hot_low ff_hot ss_bcs ff_wcs
 
 crossings: $(RING_NETLIST)
 	status=0; for corner in $(CROSSINGS); do \
 	  signoff sim benches/extra.toml blocks --corner $$corner --out build/signoff/crossing_$$corner || status=1; \
 	done; exit $$status
+
+# the rows of benches/extra.toml, fast and hot at both supply ends
+range-hot: $(RING_NETLIST)
+	signoff run benches/extra.toml --only spec
 
 # ------------------------------------------------------------------------------
 # block benches at the crossings, one run at a time
