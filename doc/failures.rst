@@ -610,10 +610,21 @@ the ripple run of the blocks bench at tt, at the N = 20 codes.
        above the 300 MHz needed for N = 12, and the blocks bench stops at the
        N = 12 code search. The previous ring gave 264 MHz there, and the
        isolated follower with 22 um starving devices gives 309 MHz.
-     - Not fixed. The coarse DAC must reach about 50 mV lower vint at this
-       crossing, or band 7 must carry more capacitance. On the drawn ring
-       the lowest frequency there is 429.3 MHz, with vint 0.663 V and vring
-       0.564 V (README, section 5.3.1).
+     - On the drawn ring the lowest frequency there was 429.3 MHz, with vint
+       0.663 V and vring 0.564 V. The coarse sinks now carry 1.6 times the
+       unit current (next row), which gives 152.2 MHz at vint 0.419 V.
+   * - crossing ff, 1.26 V, 125 C
+     - Fast and hot at the high supply was never simulated, because the
+       sign-off holds ff at -40 C and the crossings held ff hot only at
+       1.14 V. There the lowest frequency was 526.4 MHz (blocks bench,
+       drawn ring), so no N from 12 to 20 could be reached. The DAC's
+       ratiometric full scale left vint at 0.729 V, its floor rising with
+       the supply, and the hot ring needs about 0.53 V for 270 MHz in band 7.
+     - Every coarse sink, its switch, dump and degeneration are 1.6 times
+       wider (unit 7.8 to 12.5 uA), so coarse 63, fine 255 takes vint to
+       0.470 V and band 7 to 206.4 MHz, with the bands overlapping by
+       58.3 %. The fine DAC and RL are unchanged. The rows range_low_hot and
+       band_overlap_hot of ``benches/extra.toml`` hold this case.
 
 
 5. Noise
