@@ -154,7 +154,7 @@ flow:
 
 # Every band over nine fine codes at the coarse level the blocks bench finds,
 # with vp at vbp, at tt, ss and ff on the extracted ring. The committed
-# doc/img/tuning_curves.png was drawn from this target's run on commit 111a1c2.
+# doc/img/tuning_curves.png was drawn from this target's run on commit e7ba187.
 TUNING_CORNERS := tt ss ff
 
 tuning-plot: deps $(RING_NETLIST)

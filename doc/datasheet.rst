@@ -534,10 +534,13 @@ from ``signoff/ring.toml`` in the same run.
 6. Crossings
 ============
 
-The specification's ranges allow four crossings beyond the sign-off corners.
+The specification's ranges allow five crossings beyond the sign-off corners.
 Every block bench ran once at each of them on the extracted ring, and the rows
 that miss there are listed in the following table. Every other row is met at
-every crossing. The whole table is in the README, section 5.3.
+every crossing, and the lowest frequency at ff and 125 C is held by the rows
+range_low_hot and band_overlap_hot of ``benches/extra.toml`` (152.2 MHz and
+53.6 % at 1.14 V, 206.4 MHz and 58.3 % at 1.26 V). The whole table is in the
+README, section 5.3.
 
 .. list-table::
    :header-rows: 1
@@ -547,22 +550,21 @@ every crossing. The whole table is in the README, section 5.3.
      - Row and figure
      - Cause
    * - ss, 1.14 V, -40 C
-     - ripple_tie 29.9 ps against 25 ps
-     - vring moves only 0.10 mV, so the TIE comes through the level shifter
+     - ripple_tie 30.2 ps against 25 ps
+     - vring moves only 0.16 mV, so the TIE comes through the level shifter
        and buffer, which are slowest cold
    * - ss, 1.14 V, -40 C
      - spine_duty_high 56.6 % against 55 %
      - the ring reaches 500 MHz only with vint at 1.09 to 1.13 V, and the
        level shifter's output stage is slow when cold
    * - ff, 1.14 V, 125 C, bcs passives
-     - range_low 429.3 MHz against 300 MHz
-     - at coarse 63 and fine 255 the DAC holds vint at 0.663 V, and the
-       follower keeps vring 99 mV below it, so band 7 cannot reach 300 MHz
-       and N = 12 is out of reach
-   * - ff, 1.14 V, 125 C, bcs passives
-     - bias_startup 105.97 % against 105 %
-     - vbn, the DAC sink gate, settles at 0.534 V against its 0.503 V
-       operating point, an offset and not a start-up delay
+     - bias_startup 106.1 % against 105 %
+     - vbn, the DAC sink gate, reads 0.534 V 2 us after the ramp against
+       its 0.503 V operating point
+   * - ff, 1.26 V, 125 C, bcs passives
+     - bias_startup 108.1 % against 105 %
+     - vbn reads 0.576 V 2 us after the ramp against its 0.533 V
+       operating point
 
 7. Power
 ========
@@ -760,8 +762,8 @@ of section 5.1 come from the model as well.
 =========
 
 The tuning curves below give every band over the fine code at the coarse level
-the logic finds, with vp at vbp, at tt, ss and ff on the extracted ring
-(``make tuning-plot``, commit 111a1c2).
+the blocks bench finds, with vp at vbp, at tt, ss and ff on the extracted ring
+(``make tuning-plot``, commit e7ba187).
 
 .. image:: img/tuning_curves.png
 

@@ -693,3 +693,24 @@ every N write.
        at every N and corner, at least 19 times the 0.5 % residual after the
        preset, and the window's margin and ratio (``kp_window`` in
        ``signoff/pending``).
+
+9. Findings after release
+=========================
+
+Each finding below was met after the reviews above, in a case that the
+sign-off corners do not reach.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 36 9 28 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - A1
+     - ff, 1.26 V, 125 C: band 7 at the slowest codes runs at 526 MHz.
+     - blocker
+     - Coarse sinks 1.6 times wider.
+     - range_low_hot and band_overlap_hot, ``benches/extra.toml``.

@@ -177,74 +177,74 @@ The runs below are make targets. Their figures are from the schematic (transisto
 
 ### 5.3 Crossings
 
-The specification's ranges allow four crossings beyond the sign-off corners, which `benches/extra.toml` defines as in the table below. `make crossings` runs the `blocks` bench at each of them, and `make block-crossings` runs the `pfd`, `pump`, `dac`, `spine`, `bias` and `divider` benches with nominal devices (`--samples 0`). Each run goes into a folder of its own under `build/signoff/`.
+The specification's ranges allow five crossings beyond the sign-off corners, which `benches/extra.toml` defines as in the table below. `make crossings` runs the `blocks` bench at each of them, and `make block-crossings` runs the `pfd`, `pump`, `dac`, `spine`, `bias` and `divider` benches with nominal devices (`--samples 0`). Each run goes into a folder of its own under `build/signoff/`.
 
 | Crossing | Process | Supply | Temperature | Passives |
 |---|---|---|---|---|
 | ss_cold | ss | 1.14 V | -40 C | wcs |
 | ff_hot_low | ff | 1.14 V | 125 C | bcs |
+| ff_hot | ff | 1.26 V | 125 C | bcs |
 | ss_bcs | ss | 1.14 V | 125 C | bcs |
 | ff_wcs | ff | 1.26 V | -40 C | wcs |
 
 #### 5.3.1 Rows at the crossings on the drawn ring
 
-Every bench ran once at every crossing on commit 111a1c2, on the drawn ring's extraction (`make ring-netlist`) with every other block as its schematic, as `signoff sim benches/extra.toml BENCH --corner CROSSING --out FOLDER`, with `--samples 0` for the block benches. These are the commands of `make crossings` and `make block-crossings`, run one at a time. The table below compares each figure with the limit of the row of the same figure in `signoff/satloop.limits.toml` or `signoff/satloop.toml`. The DAC's row there is judged on 20 mismatch samples at tt, so its figure here is for nominal devices only, and ripple_tie_stretch is a stretch goal that gates nothing.
+Every bench ran once at every crossing on the drawn ring's extraction (`make ring-netlist`) with every other block as its schematic, as `signoff sim benches/extra.toml BENCH --corner CROSSING --out FOLDER`, with `--samples 0` for the block benches. These are the commands of `make crossings` and `make block-crossings`. The `blocks` and `dac` benches, the only ones that hold the DAC, ran at every crossing on commit e7ba187, up to five at once, and every bench ran at ff_hot on that commit. The `pfd`, `pump`, `spine` and `divider` benches at the other four crossings ran one at a time on commit 111a1c2, whose blocks they simulate are unchanged. The table below compares each figure with the limit of the row of the same figure in `signoff/satloop.limits.toml` or `signoff/satloop.toml`. The DAC's row there is judged on 20 mismatch samples at tt, so its figure here is for nominal devices only, and ripple_tie_stretch is a stretch goal that gates nothing.
 
-| Row (figure) | Limit | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
-|---|---|---|---|---|---|
-| range_low (blocks.f_min_mhz) | at most 300 MHz | 18.4 MHz | 429.3 MHz, missed | 82.7 MHz | 92.2 MHz |
-| range_high (blocks.f_max_mhz) | at least 500 MHz | 604.4 MHz | 1851 MHz | 1313 MHz | 1226 MHz |
-| band_overlap (blocks.band_overlap_pct) | at least 10 % | 56.9 % | 21.5 % | 54.0 % | 48.5 % |
-| ripple_tie (blocks.ripple_tie_ps) | at most 25 ps | 29.9 ps, missed | 10.9 ps | 19.3 ps | 15.9 ps |
-| ripple_tie_stretch | at most 12 ps | 15.6 ps | 18.7 ps | 12.3 ps | missed |
-| divider_headroom (blocks.divider_headroom_pct) | at least 0 % | 25 % or more | 25 % or more | 25 % or more | 25 % or more |
-| bias_startup (blocks.bias_startup_pct) | 95 to 105 % | 99.20 % | 105.97 %, missed | 98.05 % | 102.59 % |
-| pfd_reset_pulse (pfd.reset_pulse_ps) | 150 to 300 ps | 200.4 ps | 266.1 ps | 156.6 ps | 161.8 ps |
-| pfd_dead_zone (pfd.dead_zone_errors) | 0 | 0 | 0 | 0 | 0 |
-| retime_threshold (pfd.retime_offset_ps) | at most 20 ps | 4.7 ps | 4.7 ps | 7.8 ps | 1.6 ps |
-| pump_mismatch_corners (pump.mismatch_pct) | at most 5 % | 1.53 % | 1.83 % | 3.20 % | 1.30 % |
-| dac_monotonic (dac.dnl_min_lsb), nominal | at least -0.5 LSB | -0.014 LSB | -0.039 LSB | -0.013 LSB | -0.064 LSB |
-| spine_duty_low (spine.duty_min_pct) | at least 45 % | 54.1 % | 51.1 % | 51.3 % | 52.0 % |
-| spine_duty_high (spine.duty_max_pct) | at most 55 % | 56.6 %, missed | 51.8 % | 52.3 % | 53.5 % |
-| lvlshift_low_rail (spine.low_rail_edge_errors) | 0 | 0 | 0 | 0 | 0 |
+| Row (figure) | Limit | ss_cold | ff_hot_low | ff_hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|---|
+| range_low (blocks.f_min_mhz) | at most 300 MHz | 30.1 MHz | 152.2 MHz | 206.4 MHz | 17.3 MHz | 31.6 MHz |
+| range_high (blocks.f_max_mhz) | at least 500 MHz | 607.2 MHz | 1852 MHz | 2060 MHz | 1315 MHz | 1227 MHz |
+| band_overlap (blocks.band_overlap_pct) | at least 10 % | 57.0 % | 53.6 % | 58.3 % | 53.1 % | 49.7 % |
+| ripple_tie (blocks.ripple_tie_ps) | at most 25 ps | 30.2 ps, missed | 11.4 ps | 9.1 ps | 19.9 ps | 15.4 ps |
+| ripple_tie_stretch | at most 12 ps | missed | 11.4 ps | 9.1 ps | missed | missed |
+| divider_headroom (blocks.divider_headroom_pct) | at least 0 % | 25 % or more | 25 % or more | 25 % or more | 25 % or more | 25 % or more |
+| bias_startup (blocks.bias_startup_pct) | 95 to 105 % | 99.34 % | 106.14 %, missed | 108.13 %, missed | 98.07 % | 102.65 % |
+| pfd_reset_pulse (pfd.reset_pulse_ps) | 150 to 300 ps | 200.4 ps | 266.1 ps | 167.9 ps | 156.6 ps | 161.8 ps |
+| pfd_dead_zone (pfd.dead_zone_errors) | 0 | 0 | 0 | 0 | 0 | 0 |
+| retime_threshold (pfd.retime_offset_ps) | at most 20 ps | 4.7 ps | 4.7 ps | 10.9 ps | 7.8 ps | 1.6 ps |
+| pump_mismatch_corners (pump.mismatch_pct) | at most 5 % | 1.53 % | 1.83 % | 2.04 % | 3.20 % | 1.30 % |
+| dac_monotonic (dac.dnl_min_lsb), nominal | at least -0.5 LSB | -0.011 LSB | -0.032 LSB | -0.037 LSB | -0.012 LSB | -0.024 LSB |
+| spine_duty_low (spine.duty_min_pct) | at least 45 % | 54.1 % | 51.1 % | 50.9 % | 51.3 % | 52.0 % |
+| spine_duty_high (spine.duty_max_pct) | at most 55 % | 56.6 %, missed | 51.8 % | 51.6 % | 52.3 % | 53.5 % |
+| lvlshift_low_rail (spine.low_rail_edge_errors) | 0 | 0 | 0 | 0 | 0 | 0 |
+
+The two rows of `benches/extra.toml`, range_low_hot (at most 300 MHz) and band_overlap_hot (at least 10 %), judge the same `blocks` figures at ff_hot_low and ff_hot, and `make range-hot` runs them. Before the coarse sinks were widened the lowest frequency was 429.3 MHz at ff_hot_low (commit 111a1c2) and 526.4 MHz at ff_hot (commit 5b6c75d), so no N from 12 to 20 could be reached there (the design failures document, section 4).
 
 The same runs printed the operating figures below. The coarse level is the one the `blocks` bench finds (band 4 at fine code 128 nearest 387 MHz), the lowest frequency is taken at the slowest coarse level at which band 7 still runs, and the spine bench's bands are those its search settled on. The `divider` bench alone clocks the divider at 1000 MHz with a 0.70 V ring swing, whatever the crossing, and its search stops at 1.25 times that.
 
-| Figure | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
-|---|---|---|---|---|
-| coarse level found, N = 20 band and fine code | 0, band 0, 149 | 63, band 7, 26 | 36, band 2, 158 | 44, band 3, 58 |
-| coarse level of the lowest frequency | 32 | 63 | 63 | 63 |
-| vint and vring at code 0 | 1.138 V, 0.736 V | 1.075 V, 0.727 V | 1.134 V, 0.806 V | 1.215 V, 0.796 V |
-| vint and vring at coarse 63, fine 255 | | 0.663 V, 0.564 V | 0.639 V, 0.496 V | 0.715 V, 0.496 V |
-| vbp | 0.606 V | 0.599 V | 0.708 V | 0.510 V |
-| extracted ring against its schematic, band 0 and band 7 | 0.97, 0.99 | 1.00, 1.00 | 0.98, 0.99 | 0.99, 0.99 |
-| divider's top on the ring's own path (blocks) | 755 MHz | 2314 MHz | 1642 MHz | 1533 MHz |
-| divider's top at 1000 MHz and 0.70 V (divider) | 1187.5 MHz | 1250 MHz or more | 1250 MHz or more | 1250 MHz or more |
-| spine bands at 500 MHz and at 300 MHz | 0 and 1, 3 and 4 | 2 and 3, 5 and 6 | 2 and 3, 5 and 6 | 2 and 3, 5 and 6 |
-| retime flop's balance point and threshold | 41.3 ps, 36.6 ps | 14.9 ps, 19.6 ps | 27.5 ps, 35.3 ps | 17.3 ps, 15.7 ps |
+| Figure | ss_cold | ff_hot_low | ff_hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| coarse level found, N = 20 band and fine code | 0, band 0, 152 | 55, band 2, 158 | 62, band 2, 140 | 21, band 2, 184 | 27, band 3, 67 |
+| coarse level of the lowest frequency | 16 | 63 | 63 | 56 | 48 |
+| vint and vring at code 0 | 1.139 V, 0.737 V | 1.107 V, 0.727 V | 1.216 V, 0.774 V | 1.136 V, 0.806 V | 1.246 V, 0.797 V |
+| vint and vring at that coarse level, fine 255 | 0.884 V, 0.558 V | 0.419 V, 0.399 V | 0.470 V, 0.435 V | 0.449 V, 0.387 V | 0.604 V, 0.427 V |
+| vbp | 0.606 V | 0.599 V | 0.607 V | 0.708 V | 0.510 V |
+| extracted ring against its schematic, band 0 and band 7 | 0.97, 0.99 | 1.00, 0.99 | 1.00, 0.99 | 0.98, 0.98 | 0.99, 0.99 |
+| divider's top on the ring's own path (blocks) | 759 MHz | 2315 MHz | 2575 MHz | 1643 MHz | 1534 MHz |
+| divider's top at 1000 MHz and 0.70 V (divider) | 1187.5 MHz | 1250 MHz or more | 1250 MHz or more | 1250 MHz or more | 1250 MHz or more |
+| spine bands at 500 MHz and at 300 MHz | 0 and 1, 3 and 4 | 2 and 3, 5 and 6 | 4 and 5, 6 and 7 | 2 and 3, 5 and 6 | 2 and 3, 5 and 6 |
+| retime flop's balance point and threshold | 41.3 ps, 36.6 ps | 14.9 ps, 19.6 ps | 6.9 ps, 17.9 ps | 27.5 ps, 35.3 ps | 17.3 ps, 15.7 ps |
 
-Every bench completes at every crossing, and the divider counts right up to 1.25 times the ring's top. The ring stops only at ss_cold, in band 7 at fine code 255, where it gives no spine edge within 400 ns at coarse 56 and 63 (vring 0.443 and 0.417 V) and one to three edges at 48 and 40. The lowest frequency there is therefore taken at coarse 32 (vring 0.535 V), and the loop's own level at that crossing is 0. Four figures miss their rows, and they stand in `signoff/pending` under `crossings`.
+Every bench completes at every crossing, and the divider counts right up to 1.25 times the ring's top. With the full coarse scale the ring stops in band 7 at fine code 255 at the top coarse levels at ss_cold, ss_bcs and ff_wcs (at ss_cold it gives fewer than four spine edges within 400 ns from coarse 24 up), so the lowest frequency there is taken at coarse 16, 56 and 48. Four figures miss their rows, and they stand in `signoff/pending` under `crossings`.
 
-- At ss_cold the ripple TIE is 29.9 ps while vring moves only 0.10 mV, as in the CI run of section 1 (section 4.2 and the design failures document, section 4).
+- At ss_cold the ripple TIE is 30.2 ps while vring moves only 0.16 mV (section 4.2 and the design failures document, section 4).
 - At ss_cold the spine's duty reaches 56.1 and 56.6 % at 500 MHz in bands 0 and 1 and 54.6 % at 300 MHz. The ring reaches 500 MHz there only with vint at 1.09 to 1.13 V, close to the DAC's top of 1.138 V, and the duty grows with vint in every band searched. The design failures document (section 1) puts the cold duty down to the level shifter's output stage, which was sized for about 11 fF.
-- At ff_hot_low the lowest frequency is 429.3 MHz, so N = 12 cannot be reached. At coarse 63, fine 255 and band 7 the DAC's lowest vint is 0.663 V, and the follower holds vring at 0.564 V, only 99 mV below it. The spine bench meets its rows there with vint held at 0.49 to 0.55 V, below the DAC's reach.
-- At ff_hot_low bias_startup is 105.97 %, set by vbn, the DAC sink gate, at 0.534 V against its operating point of 0.503 V. vbn still reads 105.66 % at 12 us, after both start-up bypasses have released (1.9 and 3.7 us), so the offset is not a start-up delay.
-
-Three bench faults met at the crossings were fixed in the benches. The spine bench ran each target on bands 2 and 3 or 5 and 6 only, which at ss_cold reach at most 408 and 256 MHz within the search, so it now moves a pair of bands towards a target that its search does not cross, and runs the near end of the range once before it does. The coarse search ran levels 8, 28 and 48 only, and at ff_hot_low level 48 left band 7 at 540 to 614 MHz, so the blocks bench found no N = 20 codes. It now runs level 63 as well where level 48 is still above 387 MHz, as the logic's own search reaches it, which also moves ff from coarse 48 to 50 (section 1). `make block-crossings` wrote every run into one folder, which the sign-off empties before each run, so each run now has its own.
+- At ff_hot_low and ff_hot bias_startup is 106.14 and 108.13 %, set by vbn, the DAC sink gate, at 0.534 and 0.576 V 2 us after the ramp against operating points of 0.503 and 0.533 V. At 12 us vbn still reads 105.8 and 107.6 %.
 
 At ss, 1.14 V and -40 C the model bench (one run on commit dbb1730, with a 36u vbp diode) put the N = 20 lock point near the top of band 0, where Kp is about 1.7 GHz/V, and read a reference ratio of 13 at N = 20. It has not been run at the crossings on this design. The margin and ratio rows are judged at tt, ss and ff only, but this crossing is the loop's worst case.
 
-The runs' own CPU seconds are in the table below, each bench alone with at most three simulations on the machine at once.
+The runs' own CPU seconds are in the table below. The runs on commit 111a1c2 ran each bench alone with at most three simulations on the machine at once, and those on commit e7ba187 ran up to five benches at once. The bias bench prints no CPU time of its own, and its ff_hot run is not timed here.
 
-| Bench | ss_cold | ff_hot_low | ss_bcs | ff_wcs |
-|---|---|---|---|---|
-| blocks | 663 | 561 | 533 | 553 |
-| pfd | 62 | 71 | 61 | 60 |
-| pump | 18 | 19 | 17 | 19 |
-| dac | 77 | 66 | 88 | 119 |
-| spine | 753 | 234 | 230 | 269 |
-| bias | 22 | 18 | 21 | 19 |
-| divider | 336 | 73 | 83 | 94 |
+| Bench | ss_cold | ff_hot_low | ff_hot | ss_bcs | ff_wcs |
+|---|---|---|---|---|---|
+| blocks | 839 | 678 | 705 | 709 | 881 |
+| pfd | 62 | 71 | 163 | 61 | 60 |
+| pump | 18 | 19 | 28 | 17 | 19 |
+| dac | 133 | 115 | 105 | 113 | 182 |
+| spine | 753 | 234 | 733 | 230 | 269 |
+| bias | 22 | 18 | | 21 | 19 |
+| divider | 336 | 73 | 104 | 83 | 94 |
 
 ### 5.4 Relock over every N step
 
@@ -254,7 +254,7 @@ The model bench walks all 72 ordered N steps at every corner (section 4.4). In t
 
 ### 5.5 Tuning curves
 
-`make tuning-plot` runs the `tuning` bench of `benches/extra.toml` at tt, ss and ff, each into its own folder under `build/tuning/`, and draws `doc/img/tuning_curves.png` with `benches/plot_tuning.py` from the three runs' `tuning.csv`. The bench holds vp at vbp and finds the coarse level as the `blocks` bench does, then runs every band at fine codes 0 to 224 in steps of 32 and at 255, 72 ring runs a corner, and measures the frequency at the 1 pF spine. The plot below was drawn from the target's run on commit 111a1c2, on the extracted ring. Its benches took 357, 322 and 346 CPU seconds at tt, ss and ff, and the whole target 1032 CPU seconds. The coarse levels were 35, 30 and 50. Every frequency from 300 to 500 MHz lies within at least two bands at tt and ff. At ss it lies within one band only from 319 to 342 MHz, 373 to 399 MHz and 436 to 470 MHz.
+`make tuning-plot` runs the `tuning` bench of `benches/extra.toml` at tt, ss and ff, each into its own folder under `build/tuning/`, and draws `doc/img/tuning_curves.png` with `benches/plot_tuning.py` from the three runs' `tuning.csv`. The bench holds vp at vbp and finds the coarse level as the `blocks` bench does, then runs every band at fine codes 0 to 224 in steps of 32 and at 255, 72 ring runs a corner, and measures the frequency at the 1 pF spine. The plot below was drawn from the target's run on commit e7ba187, on the extracted ring. Its benches took 484, 396 and 446 CPU seconds at tt, ss and ff, with other benches running beside them. The coarse levels were 20, 16 and 30. Every frequency from 300 to 500 MHz lies within at least two bands at ff. At tt it lies within one band only from 316 to 319 MHz, 367 to 370 MHz, 425 to 429 MHz and 492 to 497 MHz, and at ss from 300 to 317 MHz, 340 to 370 MHz, 397 to 434 MHz and 465 to 500 MHz.
 
 ![Tuning curves at the spine](doc/img/tuning_curves.png)
 
