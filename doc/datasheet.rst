@@ -313,9 +313,9 @@ benches at the corner. The figures come from the run named in section 5.2.
      - Source
    * - range_low, lowest frequency at the spine
      - at most 300 MHz
-     - 64.2 MHz (79 %)
-     - 68.6 MHz (77 %)
-     - 107.5 MHz (64 %)
+     - 21.8 MHz (93 %)
+     - 14.4 MHz (95 %)
+     - 10.9 MHz (96 %)
      - blocks, extracted
    * - range_high, highest frequency at the spine
      - at least 500 MHz
@@ -331,21 +331,21 @@ benches at the corner. The figures come from the run named in section 5.2.
      - blocks, extracted
    * - band_overlap, least overlap of adjacent bands
      - at least 10 %
-     - 55.9 %
-     - 35.6 %
-     - 69.3 %
+     - 50.8 %
+     - 29.5 %
+     - 68.3 %
      - blocks, extracted
    * - ripple_tie, 20 mV, 100 MHz square on vdd
      - at most 25 ps
-     - 15.6 ps (37 %)
-     - 18.7 ps (25 %)
-     - 12.3 ps (51 %)
+     - 15.7 ps (37 %)
+     - 18.9 ps (24 %)
+     - 12.2 ps (51 %)
      - blocks, extracted
    * - ripple_tie_stretch
      - at most 12 ps (stretch)
-     - 15.6 ps, missed
-     - 18.7 ps, missed
-     - 12.3 ps
+     - 15.7 ps, missed
+     - 18.9 ps, missed
+     - 12.2 ps, missed
      - blocks, extracted
    * - divider_headroom, divider's top over the ring's
      - at least 0 %
@@ -356,8 +356,8 @@ benches at the corner. The figures come from the run named in section 5.2.
    * - bias_startup, 2 us after a 1 us supply ramp
      - 95 to 105 %
      - 100.20 %
-     - 98.45 %
-     - 102.19 %
+     - 98.47 %
+     - 102.25 %
      - blocks, schematic
    * - ring_fmax, band 0 at its fastest codes, ring alone
      - at least 500 MHz
@@ -367,45 +367,45 @@ benches at the corner. The figures come from the run named in section 5.2.
      - ring, extracted finger by finger
    * - pm_n12, phase margin at N = 12
      - at least 45 deg
-     - 76.8 deg (71 %)
+     - 77.6 deg (72 %)
      - 79.4 deg (76 %)
-     - 78.8 deg (75 %)
+     - 78.3 deg (74 %)
      - model
    * - pm_n20, phase margin at N = 20
      - at least 45 deg
-     - 75.7 deg (68 %)
+     - 78.6 deg (75 %)
      - 78.9 deg (75 %)
-     - 77.7 deg (73 %)
+     - 77.9 deg (73 %)
      - model
    * - rur_n12, reference to unity-gain ratio at N = 12
      - at least 20
-     - 25.0 (25 %)
+     - 26.9 (35 %)
      - 35.8 (79 %)
-     - 28.1 (40 %)
+     - 26.5 (32 %)
      - model
    * - rur_n20, reference to unity-gain ratio at N = 20
      - at least 20
-     - 23.1 (16 %)
-     - 34.2 (71 %)
-     - 25.1 (25 %)
+     - 29.7 (49 %)
+     - 33.8 (69 %)
+     - 25.5 (27 %)
      - model
    * - relock, N = 12 to 20 at clk_out, search included
      - at most 10 us
-     - 8.56 us (14 %)
-     - 12.00 us, missed
-     - 7.32 us (27 %)
+     - 7.28 us (27 %)
+     - 12.44 us, missed
+     - 7.96 us (20 %)
      - model with the logic in Icarus
    * - jitter, 10 kHz to 12.5 MHz at 500 MHz
      - at most 15 ps at ss
-     - [8.65 ps]
-     - 12.60 ps (16 %)
-     - [8.86 ps]
+     - [9.46 ps]
+     - 10.51 ps (30 %)
+     - [8.90 ps]
      - model estimate (section 10)
    * - jitter_stretch
      - at most 12 ps (stretch)
-     - 8.65 ps
-     - 12.60 ps, missed
-     - 8.86 ps
+     - 9.46 ps
+     - 10.51 ps
+     - 8.90 ps
      - model estimate
    * - pump_mismatch, 20 samples
      - at most 5 %
@@ -421,21 +421,21 @@ benches at the corner. The figures come from the run named in section 5.2.
      - pump, schematic
    * - dac_monotonic, least fine step over 20 samples
      - at least -0.5 LSB
-     - -0.021 LSB worst
+     - -0.020 LSB worst
      -
      -
      - dac, schematic
    * - lock_typical and lock_corners, cycles within 100 ps at the end
      - at least 50
-     - 191 (282 %)
-     - 133 (166 %)
-     - 180 (260 %)
+     - 139 (178 %)
+     - 145 (190 %)
+     - 143 (186 %)
      - loop, schematic blocks, behavioural oscillator fitted on the extracted ring
    * - model_agreement, largest gap as a share of the step
      - at most 20 %
-     - 4.9 % (76 %)
-     - 9.2 % (54 %)
-     - 7.9 % (60 %)
+     - 64.8 %, missed
+     - 53.1 %, missed
+     - 81.9 %, missed
      - loop, model against that run
    * - count_right, cycles whose count is not N
      - 0
@@ -451,9 +451,9 @@ benches at the corner. The figures come from the run named in section 5.2.
      - tran10, extracted
    * - power, loop and 1 pF spine in lock at 500 MHz
      - at most 28 mW
-     - 4.42 mW (84 %)
-     - [4.26 mW]
-     - [4.76 mW]
+     - 4.90 mW (83 %)
+     - [4.72 mW]
+     - [5.22 mW]
      - tran10, extracted (logic in section 7)
    * - logic_bench, failed checks
      - 0
@@ -516,20 +516,23 @@ benches at the corner. The figures come from the run named in section 5.2.
      - 0
      - spine, schematic
 
-The relock, jitter and logic_bench rows are missed. The band search counts fb
-with the loop closed, so a band that the proportional path holds gives its count
-no frequency, and acquisition starts from a preset that knows only the count's
-sign. The ss corner's loop is about twice as narrow as the ff corner's with one
-pump setting, so the ring's noise is left unsuppressed there. Both repairs are
-in the satloop architecture, section 4, and are not built yet.
+Two rows are missed. The relock at ss takes 12.44 us, because acquisition
+there works off about 5 fine LSB of fast-mode DC shift on the tracking pole at
+the top pump setting (section 9). The model's response leaves the settling run
+by 53 to 82 % of the step at every corner, and the run's fine code first
+moves about 36 cycles later than the model's integral path. Both stand in
+``signoff/pending``.
 
 5.2 Runs
 --------
 
-The figures of section 5.1, and those of sections 7, 9 and 10 unless they
-say otherwise, were printed by one run of ``bash .ci/run`` on a fresh clone of
-commit f44b4c6, as the README's results table records. The ring_fmax row comes
-from ``signoff/ring.toml`` in the same run.
+The figures of section 5.1 were printed by one run of ``bash .ci/run`` on a
+fresh clone of commit e7ba187, except the logic's flow rows (logic_setup,
+logic_hold and logic_route), which come from the run named in the README,
+section 2. The ring_fmax row comes from ``signoff/ring.toml`` in the same run.
+The figures of sections 7, 9 and 10 were printed by one run on a fresh clone
+of commit f44b4c6, unless they say otherwise, and have not been renewed for
+the wider coarse sinks.
 
 6. Crossings
 ============

@@ -624,7 +624,11 @@ the ripple run of the blocks bench at tt, at the N = 20 codes.
        wider (unit 7.8 to 12.5 uA), so coarse 63, fine 255 takes vint to
        0.470 V and band 7 to 206.4 MHz, with the bands overlapping by
        58.3 %. The fine DAC and RL are unchanged. The rows range_low_hot and
-       band_overlap_hot of ``benches/extra.toml`` hold this case.
+       band_overlap_hot of ``benches/extra.toml`` hold this case. The off
+       coarse bits dump their current to vdd, so the sinks draw about
+       0.36 mW more at tt at every code. One coarse step is now 35 to 53 fine
+       LSB in the model bench's fits, while the logic's carry and coarse
+       correction still take 15 (``logic_ratio`` in ``signoff/pending``).
 
 
 5. Noise

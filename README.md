@@ -27,32 +27,32 @@ The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
-| range_low, lowest frequency at the spine | at most 300 MHz | 64.2 MHz (79 %) | 68.6 MHz (77 %) | 107.5 MHz (64 %) | blocks, extracted ring |
+| range_low, lowest frequency at the spine | at most 300 MHz | 21.8 MHz (93 %) | 14.4 MHz (95 %) | 10.9 MHz (96 %) | blocks, extracted ring |
 | range_high, highest frequency at the spine | at least 500 MHz | 1294 MHz (159 %) | 1137 MHz (127 %) | 1494 MHz (199 %) | blocks, extracted ring |
-| range_high_cold, ss at 1.14 V and -40 C | at least 500 MHz |  | 607 MHz (21 %) | 
-| band_overlap, smallest overlap of adjacent bands | at least 10 % | 55.9 % | 35.6 % | 69.3 % | blocks, extracted ring |
-| ripple_tie, TIE under a 20 mV, 100 MHz square | at most 25 ps | 15.6 ps (37 %) | 18.7 ps (25 %) | 12.3 ps (51 %) | blocks, extracted ring (29.9 ps at ss, -40 C) |
-| ripple_tie_stretch | at most 12 ps (stretch) | 15.6 ps | 18.7 ps | 12.3 ps | missed at tt and ss, gates nothing |
+| range_high_cold, ss at 1.14 V and -40 C | at least 500 MHz |  | 607 MHz (21 %) |  | blocks, extracted ring |
+| band_overlap, smallest overlap of adjacent bands | at least 10 % | 50.8 % | 29.5 % | 68.3 % | blocks, extracted ring |
+| ripple_tie, TIE under a 20 mV, 100 MHz square | at most 25 ps | 15.7 ps (37 %) | 18.9 ps (24 %) | 12.2 ps (51 %) | blocks, extracted ring (30.2 ps at ss, -40 C) |
+| ripple_tie_stretch | at most 12 ps (stretch) | 15.7 ps | 18.9 ps | 12.2 ps | missed at every corner, gates nothing |
 | divider_headroom, divider's top above the ring's | at least 0 % | 25 % or more | 25 % or more | 25 % or more | blocks, extracted ring (the search stops at 1.25 times the ring's top) |
-| bias_startup, bias quantity farthest from its operating value 2 us after a 1 us ramp | 95 to 105 % | 100.20 % (vbp) | 98.45 % | 102.19 % | blocks, schematic (99.20 % at ss, -40 C) |
+| bias_startup, bias quantity farthest from its operating value 2 us after a 1 us ramp | 95 to 105 % | 100.20 % (vbp) | 98.47 % | 102.25 % | blocks, schematic (99.34 % at ss, -40 C) |
 | ring_fmax, band 0 at its fastest codes, the ring alone (`signoff/ring.toml`) | at least 500 MHz | 1174 MHz (135 %) | 1008 MHz (102 %) | 1361 MHz (172 %) | ring, extracted finger by finger |
-| pm_n12, phase margin at N = 12 | at least 45 deg | 76.8 deg (71 %) | 79.4 deg (76 %) | 78.8 deg (75 %) | model, fitted on the extracted ring |
-| pm_n20, phase margin at N = 20 | at least 45 deg | 75.7 deg (68 %) | 78.9 deg (75 %) | 77.7 deg (73 %) | model, fitted on the extracted ring |
-| rur_n12, reference to unity-gain ratio at N = 12 | at least 20 | 25.0 (25 %) | 35.8 (79 %) | 28.1 (40 %) | model, fitted on the extracted ring |
-| rur_n20, reference to unity-gain ratio at N = 20 | at least 20 | 23.1 (16 %) | 34.2 (71 %) | 25.1 (25 %) | model, fitted on the extracted ring |
-| relock, N = 12 to 20 at clk_out | at most 10 us | 8.56 us (14 %) | 12.00 us, missed | 7.32 us (27 %) | model with the logic in Icarus, fitted on the extracted ring |
-| jitter, 10 kHz to 12.5 MHz at 500 MHz | at most 15 ps at ss | (8.65 ps) | 12.60 ps (16 %) | (8.86 ps) | model estimate from sensitivities and device noise on the extracted ring (section 4.3) |
-| jitter_stretch | at most 12 ps (stretch) | 8.65 ps | 12.60 ps | 8.86 ps | missed at ss, gates nothing |
-| pump_mismatch, 20 fixed-seed samples at tt | at most 5 % | 2.35 % worst (53 %) |  | 
+| pm_n12, phase margin at N = 12 | at least 45 deg | 77.6 deg (72 %) | 79.4 deg (76 %) | 78.3 deg (74 %) | model, fitted on the extracted ring |
+| pm_n20, phase margin at N = 20 | at least 45 deg | 78.6 deg (75 %) | 78.9 deg (75 %) | 77.9 deg (73 %) | model, fitted on the extracted ring |
+| rur_n12, reference to unity-gain ratio at N = 12 | at least 20 | 26.9 (35 %) | 35.8 (79 %) | 26.5 (32 %) | model, fitted on the extracted ring |
+| rur_n20, reference to unity-gain ratio at N = 20 | at least 20 | 29.7 (49 %) | 33.8 (69 %) | 25.5 (27 %) | model, fitted on the extracted ring |
+| relock, N = 12 to 20 at clk_out | at most 10 us | 7.28 us (27 %) | 12.44 us, missed | 7.96 us (20 %) | model with the logic in Icarus, fitted on the extracted ring |
+| jitter, 10 kHz to 12.5 MHz at 500 MHz | at most 15 ps at ss | (9.46 ps) | 10.51 ps (30 %) | (8.90 ps) | model estimate from sensitivities and device noise on the extracted ring (section 4.3) |
+| jitter_stretch | at most 12 ps (stretch) | 9.46 ps | 10.51 ps | 8.90 ps | met at every corner, gates nothing |
+| pump_mismatch, 20 fixed-seed samples at tt | at most 5 % | 2.35 % worst (53 %) |  |  | pump, schematic |
 | pump_mismatch_corners, nominal devices | at most 5 % | 1.41 % (72 %) | 2.21 % (56 %) | 1.40 % (72 %) | pump, schematic |
-| dac_monotonic, least fine step over 20 samples | at least -0.5 LSB | -0.021 LSB worst |  | 
-| lock_typical and lock_corners, cycles within 100 ps at the end | at least 50 | 191 (282 %) | 133 (166 %) | 180 (260 %) | loop, schematic blocks with the behavioural oscillator fitted on the extracted ring |
-| model_agreement, largest gap as a share of the step | at most 20 % | 4.9 % | 9.2 % | 7.9 % | loop, model against that run |
+| dac_monotonic, least fine step over 20 samples | at least -0.5 LSB | -0.020 LSB worst |  |  | dac, schematic |
+| lock_typical and lock_corners, cycles within 100 ps at the end | at least 50 | 139 (178 %) | 145 (190 %) | 143 (186 %) | loop, schematic blocks with the behavioural oscillator fitted on the extracted ring |
+| model_agreement, largest gap as a share of the step | at most 20 % | 64.8 %, missed | 53.1 %, missed | 81.9 %, missed | loop, model against that run |
 | count_right, cycles whose ring count is not N | 0 | 0 | 0 | 0 | tran10, extracted ring and schematic blocks |
 | correction_sign, runs with a wrong pump or decision sign | 0 | 0 | 0 | 0 | tran10, extracted ring and schematic blocks |
-| power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 4.42 mW (84 %) | (4.26 mW) | (4.76 mW) | tran10, its ten-cycle run in lock at N = 20, extracted ring |
-| logic_bench, failed checks | 0 | 0 |  | 
-| logic_reset, unknown outputs after reset | 0 | 0 |  | 
+| power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 4.90 mW (83 %) | (4.72 mW) | (5.22 mW) | tran10, its ten-cycle run in lock at N = 20, extracted ring |
+| logic_bench, failed checks | 0 | 0 |  |  | logic, RTL in Icarus around the model |
+| logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic, RTL in Icarus |
 | logic_setup, worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 1.027 ns |  | 
 | logic_hold, worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.112 ns |  | 
 | logic_route, violations after detailed routing | 0 | 0 |  | 
@@ -62,25 +62,25 @@ The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml
 | spine_duty_low and spine_duty_high | 45 to 55 % | 52.2 to 53.6 % | 51.7 to 52.9 % | 51.7 to 52.9 % | spine, the extracted ring driving the schematic level shifter |
 | lvlshift_low_rail, spine edges lost at a 0.42 V ring swing | 0 | 0 | 0 | 0 | spine, schematic |
 
-The model bench prints the margin, the reference ratio and the crossover over the integral zero at every N from 12 to 20 in the band that locks it, with the pump setting the logic chooses from the gain count it would read at that corner (103, 55 and 133 at tt, ss and ff). The table below gives them from the same run, on the extracted ring.
+The model bench prints the margin, the reference ratio and the crossover over the integral zero at every N from 12 to 20 in the band that locks it, with the pump setting the logic chooses from the gain count it would read at that corner (121, 65 and 139 at tt, ss and ff). The table below gives them from the same run, on the extracted ring.
 
 | N | tt: setting, pm, ratio, crossover / zero | ss | ff |
 |---|---|---|---|
-| 12 | 6, 76.8 deg, 25.0, 18.5 | 7, 79.4 deg, 35.8, 9.9 | 4, 78.8 deg, 28.1, 12.4 |
-| 13 | 7, 76.3 deg, 24.2, 19.3 | 7, 79.9 deg, 38.9, 11.6 | 5, 78.1 deg, 25.9, 11.9 |
-| 14 | 6, 76.6 deg, 24.8, 18.4 | 7, 79.3 deg, 35.8, 9.5 | 4, 78.6 deg, 27.6, 12.8 |
-| 15 | 7, 76.4 deg, 24.3, 18.7 | 7, 80.0 deg, 39.4, 10.8 | 5, 78.0 deg, 25.7, 11.9 |
-| 16 | 6, 76.8 deg, 25.2, 17.4 | 7, 79.5 deg, 36.7, 12.2 | 4, 78.7 deg, 27.6, 12.6 |
-| 17 | 6, 75.9 deg, 23.4, 19.8 | 7, 79.0 deg, 34.3, 9.7 | 5, 78.0 deg, 25.8, 14.3 |
-| 18 | 6, 76.6 deg, 24.8, 18.0 | 7, 79.8 deg, 38.5, 10.8 | 4, 78.6 deg, 27.4, 12.2 |
-| 19 | 6, 76.5 deg, 24.5, 17.9 | 7, 79.4 deg, 36.2, 8.5 | 4, 78.3 deg, 26.6, 13.6 |
-| 20 | 7, 75.7 deg, 23.1, 20.0 | 7, 78.9 deg, 34.2, 9.4 | 5, 77.7 deg, 25.1, 15.1 |
+| 12 | 5, 77.6 deg, 26.9, 16.3 | 7, 79.4 deg, 35.8, 13.7 | 4, 78.3 deg, 26.5, 12.8 |
+| 13 | 4, 78.5 deg, 29.4, 13.9 | 7, 78.5 deg, 32.3, 11.4 | 3, 79.0 deg, 28.7, 10.9 |
+| 14 | 5, 77.5 deg, 26.7, 17.0 | 7, 79.4 deg, 35.7, 13.9 | 4, 78.1 deg, 26.0, 13.2 |
+| 15 | 4, 77.7 deg, 27.3, 15.5 | 7, 78.6 deg, 32.7, 11.2 | 3, 78.1 deg, 26.1, 12.3 |
+| 16 | 4, 77.7 deg, 27.1, 16.8 | 7, 79.6 deg, 36.9, 13.3 | 4, 78.1 deg, 26.2, 12.8 |
+| 17 | 4, 78.1 deg, 28.4, 14.9 | 7, 79.0 deg, 34.1, 15.6 | 3, 78.2 deg, 26.4, 11.7 |
+| 18 | 4, 78.1 deg, 28.2, 15.9 | 7, 78.3 deg, 31.7, 12.2 | 4, 78.4 deg, 26.9, 12.2 |
+| 19 | 5, 77.8 deg, 27.5, 15.8 | 7, 79.5 deg, 36.1, 14.1 | 4, 78.2 deg, 26.4, 13.1 |
+| 20 | 4, 78.6 deg, 29.7, 15.9 | 7, 78.9 deg, 33.8, 16.1 | 5, 77.9 deg, 25.5, 12.4 |
 
-The ratio sits near 25 at tt and ff (23.1 to 28.1) and at 34 to 39 at ss, where the top setting (39 fingers, Icp Rp 175 mV) is reached at every N, so the loop's bandwidth spreads about 1.6 times over the corners, against 2.1 with one setting. The gain inferred from the count is within 0.5 to 0.8 % of the model's at tt, 12.3 to 15.1 % low at ss and 6.2 to 11.5 % high at ff, where the chord of f(vp) over the forced step differs most from the tt chord the rule takes. The up-side hold range from the fitted Kp(vp) curve is at least 19 times a 0.5 % preset residual at every N and corner. Over the pump's whole window the same run gives ratios of 6.6 to 8.4 at tt, 11.6 to 13.6 at ss and 6.3 to 9.0 at ff over N = 12 to 20, with margins of 41.5 to 63.9 degrees (`kp_window` in `signoff/pending`), which bear on acquisition rather than on the locked rows. vbp reads 0.584 V at tt, 0.655 V at ss, 0.538 V at ff and 0.606 V at ss, -40 C.
+The ratio sits at 25.5 to 29.7 at tt and ff and at 31.7 to 36.9 at ss, where the top setting (39 fingers, Icp Rp 175 mV) is reached at every N, so the loop's bandwidth spreads about 1.4 times over the corners. The gain inferred from the count is 16.1 to 17.8 % above the model's at tt, -0.5 to 3.5 % at ss and 11.9 to 16.7 % at ff, because the rule's constants were written from the tt fit of the narrower coarse sinks, whose coarse level put the count elsewhere (`kp_gain` in `signoff/pending`). The up-side hold range from the fitted Kp(vp) curve is at least 20 times a 0.5 % preset residual at every N and corner. Over the pump's whole window the same run gives ratios of 9.1 to 11.5 at tt, 11.2 to 13.3 at ss and 6.9 to 8.9 at ff over N = 12 to 20, with margins of 47.4 to 63.4 degrees (`kp_window` in `signoff/pending`), which bear on acquisition rather than on the locked rows. vbp reads 0.584 V at tt, 0.655 V at ss, 0.538 V at ff and 0.606 V at ss, -40 C.
 
-The model bench also prints the time the tracking stage (1/4096 LSB a decision, raised one stage after 128 decisions of one sign) takes to bring a half-LSB code offset to 1/e of itself: 296 cycles (11.8 us) at every corner, since the raise sets it. The phase error such an offset leaves stays within 100 ps after 0, 284 and 216 cycles at N = 20 (tt, ss, ff) and 70, 203 and 172 cycles at N = 12. A tracking step of 1/1024 LSB was tried and not kept (doc/attempts/lock_corners.rst).
+The model bench also prints the time the tracking stage (1/4096 LSB a decision, raised one stage after 128 decisions of one sign) takes to bring a half-LSB code offset to 1/e of itself: 296 cycles (11.8 us) at every corner, since the raise sets it. The phase error such an offset leaves stays within 100 ps after 63, 0 and 225 cycles at N = 20 (tt, ss, ff) and 119, 0 and 248 cycles at N = 12. A tracking step of 1/1024 LSB was tried and not kept (doc/attempts/lock_corners.rst).
 
-The settling run at tt starts at N = 20 with the fine code 5 LSB off and fb 2 ns late. In the same run it settled its code at cycle 256 and its phase at cycle 256, and stopped at cycle 320, with 191 cycles within 100 ps at the end. Its transient, transistors against the model, was drawn from the trajectory of `make lock` on a fresh clone of commit 82a4541 by `benches/plot_lock.py`.
+The settling run at tt starts at N = 20 with the fine code 5 LSB off and fb 2 ns late. In the CI run of commit e7ba187 it settled its code at cycle 240 and stopped at cycle 304, with 139 cycles within 100 ps at the end. Its fine code first moved at cycle 38, while the model's integral path acts from cycle 2, and the model leaves the run by 64.8 % of the step (model_agreement, `signoff/pending`). Its transient, transistors against the model, was drawn from that run's trajectory by `benches/plot_lock.py`, as `make lock` draws it.
 
 ![Settling run at the typical corner](doc/img/lock_transient.png)
 
@@ -209,7 +209,7 @@ Every bench ran once at every crossing on the drawn ring's extraction (`make rin
 | spine_duty_high (spine.duty_max_pct) | at most 55 % | 56.6 %, missed | 51.8 % | 51.6 % | 52.3 % | 53.5 % |
 | lvlshift_low_rail (spine.low_rail_edge_errors) | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The two rows of `benches/extra.toml`, range_low_hot (at most 300 MHz) and band_overlap_hot (at least 10 %), judge the same `blocks` figures at ff_hot_low and ff_hot, and `make range-hot` runs them. Before the coarse sinks were widened the lowest frequency was 429.3 MHz at ff_hot_low (commit 111a1c2) and 526.4 MHz at ff_hot (commit 5b6c75d), so no N from 12 to 20 could be reached there (the design failures document, section 4).
+The two rows of `benches/extra.toml`, range_low_hot (at most 300 MHz) and band_overlap_hot (at least 10 %), judge the same `blocks` figures at ff_hot_low and ff_hot, and `make range-hot` runs them. On commit 84fa4ad it passed both, in 418 s of wall time, with the same figures as the table (the worst of the two crossings, 206.4 MHz and 53.6 %). Before the coarse sinks were widened the lowest frequency was 429.3 MHz at ff_hot_low (commit 111a1c2) and 526.4 MHz at ff_hot (commit 5b6c75d), so no N from 12 to 20 could be reached there (the design failures document, section 4).
 
 The same runs printed the operating figures below. The coarse level is the one the `blocks` bench finds (band 4 at fine code 128 nearest 387 MHz), the lowest frequency is taken at the slowest coarse level at which band 7 still runs, and the spine bench's bands are those its search settled on. The `divider` bench alone clocks the divider at 1000 MHz with a 0.70 V ring swing, whatever the crossing, and its search stops at 1.25 times that.
 
