@@ -530,9 +530,10 @@ The figures of section 5.1 were printed by one run of ``bash .ci/run`` on a
 fresh clone of commit e7ba187, except the logic's flow rows (logic_setup,
 logic_hold and logic_route), which come from the run named in the README,
 section 2. The ring_fmax row comes from ``signoff/ring.toml`` in the same run.
-The figures of sections 7, 9 and 10 were printed by one run on a fresh clone
-of commit f44b4c6, unless they say otherwise, and have not been renewed for
-the wider coarse sinks.
+The figures of section 9 come from the run on commit e7ba187 as well. Those
+of sections 7 and 10 were printed by one run on a fresh clone of commit
+f44b4c6, unless they say otherwise, and have not been renewed for the wider
+coarse sinks.
 
 6. Crossings
 ============
@@ -666,54 +667,58 @@ frequency stays within 0.1 % of its target.
      - ss
      - ff
    * - relock, N = 12 to 20
-     - 8.56 us
-     - 12.00 us, missed
-     - 7.32 us
+     - 7.28 us
+     - 12.44 us, missed
+     - 7.96 us
    * - relock, N = 12 to 20: vint wait, search, acquisition, confirming count
-     - 0.28, 1.20, 5.76, 1.32 us
-     - 0.28, 1.20, 9.20, 1.32 us
-     - 0.28, 1.20, 4.52, 1.32 us
+     - 0.28, 1.20, 4.48, 1.32 us
+     - 0.28, 1.20, 9.64, 1.32 us
+     - 0.28, 1.20, 5.16, 1.32 us
    * - worst of the 72 steps
-     - 10.04 us (15 to 20)
-     - 14.12 us (18 to 13)
-     - 9.64 us (12 to 16)
+     - 12.24 us (17 to 20)
+     - 19.44 us (18 to 15)
+     - 12.68 us (13 to 15)
    * - worst step: vint wait, search, acquisition, confirming count
-     - 0.28, 1.20, 5.96, 2.60 us
-     - 0.28, 1.20, 11.08, 1.56 us
-     - 0.28, 1.20, 5.56, 2.60 us
+     - 0.28, 1.20, 9.44, 1.32 us
+     - 0.28, 1.20, 16.64, 1.32 us
+     - 0.28, 1.20, 9.88, 1.32 us
    * - steps that do not relock
      - 0
      - 0
      - 0
    * - reference phase jump of 30 ns, loss declared, recovery
-     - no, 0.53 us
-     - no, 0.92 us
-     - no, 0.57 us
+     - no, 0.60 us
+     - no, 0.88 us
+     - no, 0.80 us
    * - supply droop of 5 %, loss declared, recovery
-     - yes, 9.76 us
-     - yes, 10.12 us
-     - yes, 8.12 us
-   * - band register upset (band 2 to 3), loss declared, recovery
-     - yes, 9.68 us
-     - yes, 10.40 us
-     - yes, 8.40 us
+     - yes, 8.20 us
+     - yes, 12.32 us
+     - yes, 9.20 us
+   * - band register upset, loss declared, recovery
+     - yes, 8.20 us (band 2 to 3)
+     - yes, 9.56 us (band 2 to 3)
+     - yes, 187.28 us (band 3 to 2)
    * - ramp from -40 to 125 C in 1 ms at N = 20: loss of lock, worst error
        with the gate open
-     - 2, -21.5 %, missed
-     - no lock at -40 C within 5000 cycles, missed
-     - 1, -28.4 %, missed
+     - 1, -16.4 %, missed
+     - 1, -8.8 %, missed
+     - 1, -11.2 %, missed
 
 Every step relocks, and the relock from 12 to 20 meets 10 us at tt and ff.
-At ss it takes 12.0 us: the DAC's fast pole moves vint's DC level by 10.8 LSB
+At ss it takes 12.44 us: the DAC's fast pole moves vint's DC level by 11.4 LSB
 of code there, the logic's fixed correction of 6 LSB leaves about 5 LSB, and
 acquisition takes that up on the tracking pole (0.60 us at ss) with the loop
-at the top pump setting. The ring at fixed codes moves 3.4, 8.1 and 2.6 times
-in frequency from -40 to 125 C, while the integral path at the gate stage
-slews at most 1/64 LSB a decision, so a ramp of 165 C in 1 ms outruns the
-loop, and at ss the plant's cold start at -40 C does not lock within 5000
-cycles. The misses stand in the project's pending list. The plot below shows
-the relock time of every step at each corner, drawn by ``make relock-plot``
-from the model bench's walks in the run of section 5.2.
+at the top pump setting. One coarse step is 35, 43 and 53 fine LSB in the
+fits at tt, ss and ff, while the logic's relock correction and carries take
+15, and the worst steps at ss start from a preset about one coarse step off.
+The band register upset at ff takes 187 us to recover, a case whose cause has
+not been traced. The ring at fixed codes moves 2.9, 5.4 and 2.6 times in
+frequency from -40 to 125 C, while the integral path at the gate stage slews
+at most 1/64 LSB a decision, so a ramp of 165 C in 1 ms outruns the loop. The
+misses stand in the project's pending list. The figures of this section come
+from the CI run of commit e7ba187. The plot below shows the relock time of
+every step at each corner, drawn by ``make relock-plot`` from the model
+bench's walks in that run.
 
 .. image:: img/relock_steps.png
 

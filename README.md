@@ -248,7 +248,7 @@ The runs' own CPU seconds are in the table below. The runs on commit 111a1c2 ran
 
 ### 5.4 Relock over every N step
 
-The model bench walks all 72 ordered N steps at every corner (section 4.4). In the CI run of section 1 every step relocked, 8.18, 11.40 and 8.35 us on average at tt, ss and ff, the worst step taking 10.04 us at tt (15 to 20), 14.12 us at ss (18 to 13) and 9.64 us at ff (12 to 16). The relock from 12 to 20 took 8.56, 12.00 and 7.32 us: vint wait 0.28 us and search 1.20 us at every corner, acquisition 5.76, 9.20 and 4.52 us and the confirming count 1.32 us. At ss the DAC's fast pole moves vint's DC level by 10.8 LSB of code, of which the logic's preset takes 6, and acquisition takes up the rest on the tracking pole at the top pump setting, so the relock row stays missed there (`signoff/pending`). `make relock-plot` draws every step of the three walks from the model bench's run folders, and drew the plot below from that run's walks. The walk, the recovery cases and the temperature ramp are described, with their figures, in Logic testbench and phase-domain plant, section 7, and in the datasheet, section 9.
+The model bench walks all 72 ordered N steps at every corner (section 4.4). In the CI run of commit e7ba187 every step relocked, 8.46, 11.85 and 8.63 us on average at tt, ss and ff, the worst step taking 12.24 us at tt (17 to 20), 19.44 us at ss (18 to 15) and 12.68 us at ff (13 to 15). The relock from 12 to 20 took 7.28, 12.44 and 7.96 us: vint wait 0.28 us and search 1.20 us at every corner, acquisition 4.48, 9.64 and 5.16 us and the confirming count 1.32 us. At ss the DAC's fast pole moves vint's DC level by 11.4 LSB of code, of which the logic's preset takes 6, and acquisition takes up the rest on the tracking pole at the top pump setting, so the relock row stays missed there (`signoff/pending`). The worst steps at ss start from a preset 34 LSB off, close to one coarse step there, while the logic's coarse correction takes a coarse step as 15 fine LSB (`logic_ratio` in `signoff/pending`). `make relock-plot` draws every step of the three walks from the model bench's run folders, and drew the plot below from that run's walks. The walk, the recovery cases and the temperature ramp are described, with their figures, in Logic testbench and phase-domain plant, section 7, and in the datasheet, section 9.
 
 ![Relock over every ordered N step at tt, ss and ff](doc/img/relock_steps.png)
 
