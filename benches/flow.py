@@ -23,7 +23,7 @@ LIBERTY = {
     "slow": "sg13g2_stdcell_slow_1p08V_125C.lib",
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
-FLOW_MINUTES = 25
+FLOW_MINUTES = 55
 STA_MINUTES = 3
 
 

@@ -529,6 +529,15 @@ with the typical, slow and fast ladders.
      - The pump choice cases run on the model bench's own fits at tt, ss,
        ff and at tt with 1.14 V and with 125 C, whose f(vp) curves the plant
        follows (``tests/cases/copy_fits.py``).
+   * - flow bench, CI runs of commits e7ba187 and 388dd95
+     - The flow ran past the bench's own 25-minute limit in detailed
+       routing (iteration 0 at 30 % and iteration 1 at 30 %), while the
+       three settling runs, which now run to their end, shared the machine
+       with it. The logic_setup, logic_hold and logic_route rows gave
+       no value. In the CI run of commit ce0be74 the same bench took 1067 s.
+     - The bench allows the flow 55 minutes and the sign-off 60. A run of
+       the flow bench alone beside the CI run of commit 388dd95 is recorded
+       in the README, section 2.
 
 
 4. Ring repair
