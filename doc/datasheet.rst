@@ -469,13 +469,13 @@ benches at the corner. The figures come from the run named in section 5.2.
      - logic, RTL in Icarus
    * - logic_setup, worst of slow and fast Liberty, 5 % derate
      - at least 0 ns
-     - 1.027 ns
+     - 1.011 ns
      -
      -
      - flow, routed logic
    * - logic_hold, worst of slow and fast Liberty, 5 % derate
      - at least 0 ns
-     - 0.112 ns
+     - 0.121 ns
      -
      -
      - flow, routed logic
@@ -528,8 +528,8 @@ moves about 36 cycles later than the model's integral path. Both stand in
 
 The figures of section 5.1 were printed by one run of ``bash .ci/run`` on a
 fresh clone of commit e7ba187, except the logic's flow rows (logic_setup,
-logic_hold and logic_route), which come from the run named in the README,
-section 2. The ring_fmax row comes from ``signoff/ring.toml`` in the same run.
+logic_hold and logic_route), which come from a run of the flow bench by hand
+on commit 14fb609 (README, section 2). The ring_fmax row comes from ``signoff/ring.toml`` in the same run.
 The figures of section 9 come from the run on commit e7ba187 as well. Those
 of sections 7 and 10 were printed by one run on a fresh clone of commit
 f44b4c6, unless they say otherwise, and have not been renewed for the wider

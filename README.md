@@ -53,9 +53,9 @@ The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml
 | power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 4.90 mW (83 %) | (4.72 mW) | (5.22 mW) | tran10, its ten-cycle run in lock at N = 20, extracted ring |
 | logic_bench, failed checks | 0 | 0 |  |  | logic, RTL in Icarus around the model |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic, RTL in Icarus |
-| logic_setup, worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 1.027 ns |  | 
-| logic_hold, worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.112 ns |  | 
-| logic_route, violations after detailed routing | 0 | 0 |  | 
+| logic_setup, worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 1.011 ns |  |  | flow, routed logic (run by hand on commit 14fb609) |
+| logic_hold, worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.121 ns |  |  | flow, routed logic (run by hand on commit 14fb609) |
+| logic_route, violations after detailed routing | 0 | 0 |  |  | flow, routed logic (run by hand on commit 14fb609) |
 | pfd_reset_pulse | 150 to 300 ps | 200.4 ps | 266.1 ps | 156.6 ps | pfd, schematic |
 | pfd_dead_zone, offsets with a wrong or non-growing net charge | 0 | 0 | 0 | 0 | pfd, schematic |
 | retime_threshold, flop threshold from the balance point | at most 20 ps | 4.7 ps | 1.6 ps | 4.7 ps | pfd, schematic |
@@ -93,7 +93,7 @@ make lock
 make test
 ```
 
-`bash .ci/run` installs the Python packages, runs the tests, draws the ring and writes its simulated netlist (`make layout ring-netlist`), then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. It needs ngspice, Icarus Verilog, Yosys, OpenROAD, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` and the PDK in `$PDK_ROOT`, and stops at once where one is missing. A run on a fresh clone of commit f44b4c6, started as a background job with SIGINT ignored, CI=true and an empty HOME, took 3186 s of wall time and 282.9 CPU minutes on 8 cores: the unit tests 99 s (654 tests), the drawn ring's configuration about 2.5 minutes, the loop's spec check 2160 s and its faults 801 s, all three caught. It ended SIGNOFF PASS for `signoff/ring.toml` and SIGNOFF OPEN for `signoff/satloop.toml`, and exited 0. A second run the same way on a fresh clone of commit 1aff999, after the recovery cases were gathered into one routine and the documents renewed, printed the same figure for every row, ended the same way and exited 0 in 3294 s and 289.0 CPU minutes, with `make lock` running beside it for its first 18 minutes. By the benches' own CPU figures in the first run, `tran10` took 1184, 1095 and 1228 CPU seconds at tt, ss and ff, `loop` 1030, 1142 and 1157, `model` 529, 541 and 554, `blocks` 551, 533 and 575, with 621 for its copy at ss and -40 C, `logic` 74 and `flow` 626 (614 s of wall time on two cores). Against the run on commit 65ff3e0 (3002 s and 277.7 CPU minutes) the flow bench is new, the model bench costs about 120 CPU seconds more a corner for its walk over every N step, its recoveries, its temperature ramp and the ring runs they need, and the fault on rur_n20, which reruns the model bench at every corner, costs as much more, while the logic bench fell from 120 to 74 CPU seconds with the plant's faster Kp interpolation. Both runs are over the 30 minutes and 200 CPU minutes that the specification aims at, and 282.9 CPU minutes would take about 142 minutes on a 2-core machine, past CI's 120-minute limit (`ci_time` in `signoff/pending`). Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
+`bash .ci/run` installs the Python packages, runs the tests, draws the ring and writes its simulated netlist (`make layout ring-netlist`), then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. It needs ngspice, Icarus Verilog, Yosys, OpenROAD, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` and the PDK in `$PDK_ROOT`, and stops at once where one is missing. Two runs on fresh clones, each started as a background job with SIGINT ignored, CI=true and an empty HOME, record this release. The run on commit e7ba187 took 5637 s of wall time and 453.0 CPU minutes, with other benches of the release running beside it for its first 40 minutes, and the run on commit 388dd95 ran alone. Both ended SIGNOFF PASS for `signoff/ring.toml`, passed every fault of `signoff/satloop.toml` (3 of 3 in the first, 1206 s) and printed the same figure for every row, and both exited 1, because the flow bench ran past its own 25-minute limit in detailed routing, so logic_setup, logic_hold and logic_route gave no value (the design failures document, section 3). In the second run the loop's spec check took 3544 s. The flow bench now allows the flow 55 minutes. Run by hand on commit 14fb609 beside the second CI run, it took 1081 s of wall time for the flow on two cores and met the three rows (1.011 ns, 0.121 ns and 0 violations). The whole CI has not been run on commit 14fb609 or later. By the benches' own CPU figures in the second run, `tran10` took 1709, 1587 and 1840 CPU seconds at tt, ss and ff, `loop` 1612, 1543 and 1946 with its settling runs to their end, `model` 1010, 910 and 1116, `blocks` 846, 761 and 870, with 974 for its copy at ss and -40 C, and `logic` 114. Both runs are over the 30 minutes and 200 CPU minutes that the specification aims at (`ci_time` in `signoff/pending`). Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
 
 The `blocks` and `model` benches find their own coarse level and codes and share no results. Run alone at tt on the design before this release, the two took 464 and 246 CPU seconds, against 822 to 904 for the single bench they replace, and printed the same row figures. `tran10` simulates the ring's start once for each N, saves its node voltages at 27 ns, and starts every run of that N whose first edge comes later from there. Run alone at tt on that design it took 1206 CPU seconds against 1535 before, with every count, sign and charge as before.
 
