@@ -93,7 +93,7 @@ make lock
 make test
 ```
 
-`bash .ci/run` installs the Python packages, runs the tests, draws the ring and writes its simulated netlist (`make layout ring-netlist`), then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. It needs ngspice, Icarus Verilog, Yosys, OpenROAD, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` and the PDK in `$PDK_ROOT`, and stops at once where one is missing. Two runs on fresh clones, each started as a background job with SIGINT ignored, CI=true and an empty HOME, record this release. The run on commit e7ba187 took 5637 s of wall time and 453.0 CPU minutes, with other benches of the release running beside it for its first 40 minutes, and the run on commit 388dd95 ran alone. Both ended SIGNOFF PASS for `signoff/ring.toml`, passed every fault of `signoff/satloop.toml` (3 of 3 in the first, 1206 s) and printed the same figure for every row, and both exited 1, because the flow bench ran past its own 25-minute limit in detailed routing, so logic_setup, logic_hold and logic_route gave no value (the design failures document, section 3). In the second run the loop's spec check took 3544 s. The flow bench now allows the flow 55 minutes. Run by hand on commit 14fb609 beside the second CI run, it took 1081 s of wall time for the flow on two cores and met the three rows (1.011 ns, 0.121 ns and 0 violations). The whole CI has not been run on commit 14fb609 or later. By the benches' own CPU figures in the second run, `tran10` took 1709, 1587 and 1840 CPU seconds at tt, ss and ff, `loop` 1612, 1543 and 1946 with its settling runs to their end, `model` 1010, 910 and 1116, `blocks` 846, 761 and 870, with 974 for its copy at ss and -40 C, and `logic` 114. Both runs are over the 30 minutes and 200 CPU minutes that the specification aims at (`ci_time` in `signoff/pending`). Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
+`bash .ci/run` installs the Python packages, runs the tests, draws the ring and writes its simulated netlist (`make layout ring-netlist`), then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. It needs ngspice, Icarus Verilog, Yosys, OpenROAD, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` and the PDK in `$PDK_ROOT`, and stops at once where one is missing. Two runs on fresh clones, each started as a background job with SIGINT ignored, CI=true and an empty HOME, record this release. The run on commit e7ba187 took 5637 s of wall time and 453.0 CPU minutes, with other benches of the release running beside it for its first 40 minutes, and the run on commit 388dd95 took 5103 s and 438.1 CPU minutes, alone on the machine but for the flow bench run below. Both ended SIGNOFF PASS for `signoff/ring.toml`, passed every fault of `signoff/satloop.toml` (3 of 3, 1206 and 1269 s) and printed the same figure for every row, and both exited 1, because the flow bench ran past its own 25-minute limit in detailed routing, so logic_setup, logic_hold and logic_route gave no value (the design failures document, section 3). In the second run the loop's spec check took 3544 s. The flow bench now allows the flow 55 minutes. Run by hand on commit 14fb609 beside the second CI run, it took 1081 s of wall time for the flow on two cores and met the three rows (1.011 ns, 0.121 ns and 0 violations). The whole CI has not been run on commit 14fb609 or later. By the benches' own CPU figures in the second run, `tran10` took 1709, 1587 and 1840 CPU seconds at tt, ss and ff, `loop` 1612, 1543 and 1946 with its settling runs to their end, `model` 1010, 910 and 1116, `blocks` 846, 761 and 870, with 974 for its copy at ss and -40 C, and `logic` 114. Both runs are over the 30 minutes and 200 CPU minutes that the specification aims at (`ci_time` in `signoff/pending`). Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
 
 The `blocks` and `model` benches find their own coarse level and codes and share no results. Run alone at tt on the design before this release, the two took 464 and 246 CPU seconds, against 822 to 904 for the single bench they replace, and printed the same row figures. `tran10` simulates the ring's start once for each N, saves its node voltages at 27 ns, and starts every run of that N whose first edge comes later from there. Run alone at tt on that design it took 1206 CPU seconds against 1535 before, with every count, sign and charge as before.
 
