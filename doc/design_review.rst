@@ -655,7 +655,8 @@ every N write.
      - The pump setting comes from a measured loop gain, and the coarse level
        is only a first guess.
      - Logic bench case pump_choice_supply_temperature on the model bench's
-       fits at tt, 1.14 V and tt, 125 C (``benches/extra.toml``): the logic
+       fits at tt, 1.14 V and tt, 125 C (``benches/extra.toml``, fits made
+       before the coarse sinks were widened): the logic
        counts 93 and 46 there against 99 at tt, and its choice gives ratios
        of 22.8 and 24.9 at 1.14 V and 55.0 and 50.3 at 125 C (N = 12 and
        20), where the ring's gain falls to that of ss and the top setting is
@@ -670,8 +671,9 @@ every N write.
        vbp through Rp and vbp's own impedance. The count D is stored and read
        at every N write.
      - The model's error of the gain inferred from D against the loop's gain
-       at the lock point: 0.8, -15.1 and 11.5 % at N = 12 and 0.8, -12.3 and
-       6.2 % at N = 20 at tt, ss and ff. Logic bench case
+       at the lock point, model bench in the CI run of commit e7ba187: 17.8,
+       0.3 and 16.7 % at N = 12 and 17.0, 3.0 and 11.9 % at N = 20 at tt, ss
+       and ff (``kp_gain`` in ``signoff/pending``). Logic bench case
        pump_choice_corners on the fits.
    * - Q3
      - At ss the setting for a ratio of 25 needs Icp Rp near 0.29 V, which

@@ -23,7 +23,7 @@ The ring's starving gates rest at vbp, about 0.58 V at tt from a 32u/0.26u diode
 
 ## 1. Results
 
-The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml` at each corner, as printed by one run of `bash .ci/run` on a fresh clone of commit f44b4c6. "Extracted ring" means the drawn ring's extraction with its identical fingers joined by m on the kit's device and the follower well's isolbox (`make ring-netlist`), with every other block as its transistor schematic with junction areas and estimated wire loads, and "model" the phase-domain model fitted to those benches at the corner. The m join gives the same ring as the finger-by-finger extraction that `signoff/ring.toml` simulates. The blocks bench prints the extracted ring against its schematic at band 0's fastest and band 7's slowest codes: 0.98, 0.97 and 1.00 at band 0 and 0.99, 0.99 and 0.99 at band 7 at tt, ss and ff (0.97 and 0.99 at ss, -40 C). Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information. The datasheet (`doc/datasheet.rst`) gives the same table with the power by block, the relock over every N step, the crossings and the plots.
+The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml` at each corner, as printed by the run of `bash .ci/run` on a fresh clone of commit e7ba187 (the run on commit 388dd95 printed the same figures), except the logic's flow rows, which come from the flow bench run by hand on commit 14fb609 (section 2). "Extracted ring" means the drawn ring's extraction with its identical fingers joined by m on the kit's device and the follower well's isolbox (`make ring-netlist`), with every other block as its transistor schematic with junction areas and estimated wire loads, and "model" the phase-domain model fitted to those benches at the corner. The m join gives the same ring as the finger-by-finger extraction that `signoff/ring.toml` simulates. The blocks bench prints the extracted ring against its schematic at band 0's fastest and band 7's slowest codes: 0.98, 0.97 and 1.00 at band 0 and 0.99, 0.99 and 0.99 at band 7 at tt, ss and ff (0.97 and 0.99 at ss, -40 C). Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information. The datasheet (`doc/datasheet.rst`) gives the same table with the power by block, the relock over every N step, the crossings and the plots.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
@@ -150,18 +150,18 @@ The `model` bench fits the loop at the corner: Kp at both bands that can lock N 
 
 `make flow` takes the logic from `rtl/` to a routed layout in `build/flow` with the stock OpenROAD-flow-scripts in `$FLOW_HOME` on the ihp-sg13g2 platform. `flow/run.sh` calls the flow's own Makefile with `flow/config.mk` and `flow/constraint.sdc` and keeps every result under the given folder, and the flow reads the SystemVerilog through Yosys's `read_slang`. It runs on `NUM_CORES` cores, 2 unless set. The bench `python3 benches/flow.py` runs the same flow afresh in `$SIGNOFF_DIR` (or `build/flow`), times the routed layout in OpenROAD at the slow and fast Liberty corners one at a time, with the flow's extracted parasitics, propagated clocks and a 5 % derate, and runs the detailed router's rule check on the final layout. It prints the worst setup and hold slack over both corners and at each, the violations left by that check and by the router, the power at 25 MHz from the flow's final report at each corner (OpenSTA's default activity, fb counted at its 175 MHz constraint) (and the prescaler's count clock at its 400 MHz constraint) with the higher as `logic_power_mw`, the cells without fill, the cell and core areas, and its own wall and CPU seconds, and exits non-zero with one line when a step fails or a report cannot be read. The flow's KLayout DRC and LVS targets are not run, and its `make lvs` fails as installed. The constraints and their reasons are in `doc/logic.rst`, section 6.
 
-The flow bench in the CI run of section 1 (commit ce0be74, two cores, with the rest of the sign-off running beside it) printed the figures below. It took 1067 s of wall time and 1236 CPU seconds. Before the open-loop search (commit f44b4c6) the routed logic held 3911 cells and gave 1.64 and 2.51 mW.
+The flow bench run by hand on commit 14fb609 (two cores, beside the CI run of commit 388dd95) printed the figures below. Its flow took 1081 s of wall time and 2116 CPU seconds. In the CI run of commit ce0be74 the routed logic held 7927 cells and gave 6.82 and 10.40 mW, and before the open-loop search (commit f44b4c6) it held 3911 cells and gave 1.64 and 2.51 mW.
 
 | Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|
-| worst setup slack | 1.027 ns | 1.886 ns |
-| worst hold slack | 0.267 ns | 0.112 ns |
-| power at 25 MHz | 6.82 mW | 10.40 mW |
+| worst setup slack | 1.011 ns | 1.884 ns |
+| worst hold slack | 0.286 ns | 0.121 ns |
+| power at 25 MHz | 53.4 mW | 82.2 mW |
 | rule violations after routing | 0 | |
-| cells, fill excluded | 7927 | |
-| cell area and core area | 99277 um2 in 327399 um2 | |
+| cells, fill excluded | 8238 | |
+| cell area and core area | 102810 um2 in 324420 um2 | |
 
-The power row is read by the `tran10` bench from the transistors alone, so it leaves out the logic. Added to its 4.42 mW at tt, the fast corner's 10.40 mW gives about 14.8 mW against 28 mW. That logic figure counts the prescaler's count clock at its 400 MHz constraint with OpenSTA's default activity, while that clock runs only during searches (`logic_power` in `signoff/pending`).
+The power row is read by the `tran10` bench from the transistors alone, so it leaves out the logic. Added to its 4.90 mW at tt, the fast corner's 82.2 mW would exceed the 28 mW of the specification. That logic figure counts the prescaler's count clock at its 400 MHz constraint with OpenSTA's default activity, while that clock runs only during searches (`logic_power` in `signoff/pending`).
 
 ## 5. Runs kept outside CI
 
