@@ -66,6 +66,37 @@ def peak_frequency(edges, gated, after):
     return float(np.max(1.0 / np.diff(edges)[whole]))
 
 
+def worst_window_error(edges, gated, after, cycles, target):
+    """Frequency error, as a signed fraction of target, of the window of
+    cycles whole clk_out cycles that is farthest from target, from time
+    after on.
+
+    Windows follow one another without overlap through each stretch of edges
+    that all passed the gate, and a new stretch after a gate gap starts its
+    own windows, so no window spans a gap. With cycles equal to N, a window
+    is one reference period of the locked loop. Raises where no whole window
+    passed the gate."""
+    edges = _edges(edges)
+    gated = np.asarray(gated, dtype=bool)
+    if gated.shape != edges.shape:
+        raise ValueError("one gate flag is needed for every edge")
+    if not (isinstance(cycles, int) and cycles >= 1):
+        raise ValueError("a window holds a whole number of cycles, at least one")
+    if not target > 0:
+        raise ValueError("target must be positive")
+    usable = np.concatenate([[False], gated & (edges >= after), [False]]).astype(int)
+    starts = np.flatnonzero(np.diff(usable) == 1)
+    stops = np.flatnonzero(np.diff(usable) == -1) - 1
+    errors = []
+    for start, stop in zip(starts, stops):
+        first = np.arange(start, stop - cycles + 1, cycles)
+        errors.append(cycles / (edges[first + cycles] - edges[first]) / target - 1)
+    errors = np.concatenate(errors) if errors else np.empty(0)
+    if errors.size == 0:
+        raise ValueError(f"no window of {cycles} whole clk_out cycles passed the gate")
+    return float(errors[np.argmax(np.abs(errors))])
+
+
 # ------------------------------------------------------------------------------
 # Relock breakdown
 # ------------------------------------------------------------------------------

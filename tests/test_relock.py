@@ -102,6 +102,73 @@ def test_peak_frequency_needs_open_gate():
 
 
 # ------------------------------------------------------------------------------
+# Worst window through the gate
+# ------------------------------------------------------------------------------
+
+def test_window_error_known():
+    # windows of 20 cycles: one window at 500.6 MHz among windows at 500 MHz
+    edges = clock([(500e6, 200), (500.6e6, 20), (500e6, 200)])
+    gated = np.ones(edges.size, dtype=bool)
+    assert relock.worst_window_error(edges, gated, 0.0, 20, TARGET) == pytest.approx(1.2e-3, rel=1e-6)
+    # the same shift spread over two windows reads half as far
+    edges = clock([(500e6, 210), (500.6e6, 20), (500e6, 190)])
+    assert relock.worst_window_error(edges, gated, 0.0, 20, TARGET) == pytest.approx(0.6e-3, rel=1e-3)
+
+
+def test_window_error_sign_and_order():
+    # a slow window and a faster one by less, in both orders: the slow one is the worst
+    for segments in ([(499e6, 20), (500.5e6, 20)], [(500.5e6, 20), (499e6, 20)]):
+        edges = clock([(500e6, 40)] + segments + [(500e6, 40)])
+        gated = np.ones(edges.size, dtype=bool)
+        assert relock.worst_window_error(edges, gated, 0.0, 20, TARGET) == pytest.approx(-2e-3, rel=1e-6)
+
+
+def test_window_error_skips_gated_and_earlier_cycles():
+    # a fast stretch before after, and one the gate held, do not count
+    edges = clock([(510e6, 40), (500e6, 40), (520e6, 40), (500e6, 60)])
+    gated = np.ones(edges.size, dtype=bool)
+    gated[80:121] = False
+    after = edges[40]
+    assert relock.worst_window_error(edges, gated, after, 20, TARGET) == pytest.approx(0.0, abs=1e-9)
+    # with the gate open there the fast stretch is read
+    assert relock.worst_window_error(edges, np.ones(edges.size, dtype=bool), after, 20,
+                                     TARGET) == pytest.approx(0.04, rel=1e-6)
+
+
+def test_window_error_never_spans_a_gap():
+    # 30 gated cycles, 25 fast ones the gate holds, 30 more gated: windows of
+    # 20 never reach across the held cycles
+    edges = clock([(500e6, 30), (520e6, 25), (500e6, 30)])
+    gated = np.ones(edges.size, dtype=bool)
+    gated[31:55] = False
+    assert relock.worst_window_error(edges, gated, 0.0, 20, TARGET) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_window_error_fails_without_a_window():
+    edges = clock([(500e6, 30)])
+    with pytest.raises(ValueError):
+        relock.worst_window_error(edges, np.zeros(edges.size, dtype=bool), 0.0, 20, TARGET)
+    with pytest.raises(ValueError):
+        relock.worst_window_error(edges, np.ones(edges.size, dtype=bool), 0.0, 40, TARGET)
+    with pytest.raises(ValueError):
+        relock.worst_window_error(edges, np.ones(3, dtype=bool), 0.0, 20, TARGET)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9], [0, 2e-9, 1e-9, 3e-9], [0, np.nan, 4e-9]])
+def test_window_error_garbled_edges_fail(edges):
+    with pytest.raises(ValueError):
+        relock.worst_window_error(edges, np.ones(len(edges), dtype=bool), 0.0, 1, TARGET)
+
+
+def test_window_error_refuses_bad_window():
+    edges = clock([(500e6, 60)])
+    gated = np.ones(edges.size, dtype=bool)
+    for cycles in (0, 2.5):
+        with pytest.raises(ValueError):
+            relock.worst_window_error(edges, gated, 0.0, cycles, TARGET)
+
+
+# ------------------------------------------------------------------------------
 # Breakdown and worst case
 # ------------------------------------------------------------------------------
 

@@ -11,6 +11,7 @@ from benches.logicbench.harness import (BIAS_WAIT, BUSY, CAL_FAIL, CONFIRM_CYCLE
                                         N_ERROR, NDIV, SETTLE_TOLERANCE, STATUS, STEP,
                                         Checks, Loop, corner, frequency_error,
                                         gate_open_during_search, gate_runts, locked_now, target_hz)
+from meas import relock
 
 # cycle limits, all by count
 LOCK_LIMIT = 2500
@@ -323,6 +324,81 @@ async def supply_step_and_carry(dut):
         checks(no_flag(loop, LOST, since), f"{label}lost stays 0")
         checks(np.all(loop.array("gate")[since:] == 1), f"{label}gate stays open")
         checks(locked_now(loop), f"{label}locked at the end")
+    checks.done()
+
+
+# ------------------------------------------------------------------------------
+# Carry at the DAC's own coarse step (S1)
+# ------------------------------------------------------------------------------
+
+# One coarse step in fine LSB on the transistor DAC: coarse_lsb_mv over
+# fine_lsb_mv of the DAC bench (nominal devices, schematic, commit e7ba187),
+# 11.51 / 0.308, 11.01 / 0.293 and 11.76 / 0.318 mV at tt, ss and ff.
+DAC_RATIO = {"tt": 37.4, "ss": 37.6, "ff": 37.0}
+
+# The drift moves the fine code's target by DRIFT_LSB over DRIFT_CYCLES
+# reference cycles (0.2 LSB a microsecond, half the gate stage's slew), from
+# a lock DRIFT_LSB - 40 LSB short of the carry level, so each run carries once
+# and goes on about 40 LSB past it.
+DRIFT_LSB = 80
+DRIFT_CYCLES = 10000
+
+
+def carry_preset(params, fine):
+    """Band, coarse and fine near fine that put the ring at 500 MHz, with the
+    coarse level at least four codes from its ends."""
+    best = None
+    for band in range(8):
+        for coarse in range(4, 60):
+            shift = params["coarse_slope"] * (coarse - params["coarse0"])
+            code = 128 + (math.log(500e6 / params["ladder_hz"][band]) - shift) / params["fine_slope"]
+            if best is None or abs(code - fine) < abs(best[2] - fine):
+                best = (band, coarse, code)
+    band, coarse, code = best
+    return band, coarse, round(code)
+
+
+@cocotb.test()
+async def carry_at_dac_ratio(dut):
+    """The fitted plants at tt, ss and ff with the DAC's own coarse step; after
+    lock the ring drifts slowly through one carry up and, in a second run, one
+    carry down. While the gate is open, every reference period of clk_out
+    (20 cycles) must stay within 0.1 % of 500 MHz."""
+    checks = Checks(dut._log, "carry_at_dac_ratio")
+    for name in ("tt", "ss", "ff"):
+        for direction, start_fine in ((1, 223 - (DRIFT_LSB - 40)), (-1, 32 + (DRIFT_LSB - 40))):
+            params = corner(f"fit_{name}")
+            params["coarse_slope"] = params["fine_slope"] * DAC_RATIO[name]
+            loop = Loop(dut, params, n=20)
+            preset = carry_preset(params, start_fine)
+            await loop.start(preset=preset)
+            label = f"{name}, carry {'up' if direction > 0 else 'down'} from {preset}: "
+            cycles = await lock(loop)
+            if not checks(locked_now(loop), f"{label}locks from the preset (took {cycles})"):
+                continue
+            await loop.run(HOLD_CYCLES)
+            since = len(loop.records["time"])
+            start = loop.cycle_time()
+            # a ring that speeds up raises the fine code towards the upper carry
+            shift = direction * DRIFT_LSB * abs(params["fine_slope"])
+            loop.plant.warm(start, start + DRIFT_CYCLES / params["fref"], 1 - math.exp(shift))
+            await loop.run(DRIFT_CYCLES + HOLD_CYCLES)
+            coarse = loop.array("coarse")[since:]
+            moved = np.diff(coarse.astype(int))
+            checks(np.any(moved == direction) and not np.any(moved == -direction),
+                   f"{label}the fine code carries {'up' if direction > 0 else 'down'} "
+                   f"(coarse {coarse[0]} to {coarse[-1]})")
+            checks(no_flag(loop, LOST, since), f"{label}lost stays 0")
+            checks(np.all(loop.array("gate")[since:] == 1), f"{label}gate stays open")
+            edges, gated = loop.spine()
+            try:
+                worst = relock.worst_window_error(edges, gated, start, 20, target_hz(params, 20))
+            except ValueError as error:
+                checks(False, f"{label}{error}")
+                continue
+            checks(abs(worst) <= SETTLE_TOLERANCE,
+                   f"{label}every reference period of clk_out within 0.1 % while the gate is open "
+                   f"({worst:+.3%} at the worst)")
     checks.done()
 
 
