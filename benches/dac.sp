@@ -312,6 +312,64 @@ if abs(lag[1]) gt abs(lag_worst)
 end
 
 * ------------------------------------------------------------------------------
+* Coarse step at the logic's carries
+* ------------------------------------------------------------------------------
+* A carry adds one coarse step from fine 223 on and moves the fine code back
+* by the logic's fixed count. The step is read in the fine LSB local to the
+* carry, over fine 186 to 223, at coarse 4 to 5 (one unit switched) and at
+* the binary carries 15 to 16, 31 to 32 and 47 to 48 (every lower bit off).
+alter vfast dc = 0
+setplot const
+let carry = vector(4)
+let slot = 0
+foreach level 4 15 31 47
+  let vcarry = vector(3)
+  let point = 0
+  while point < 3
+    if point = 0
+      let cc = $level
+      let ff = 223
+    end
+    if point = 1
+      let cc = $level
+      let ff = 186
+    end
+    if point = 2
+      let cc = $level + 1
+      let ff = 186
+    end
+    let b = 0
+    while b < 6
+      let lv = bit(cc, b) * vsup
+      set lvs = "$&lv"
+      set bn = "$&b"
+      alter vc$bn dc = $lvs
+      let b = b + 1
+    end
+    let b = 0
+    while b < 8
+      let lv = bit(ff, b) * vsup
+      set lvs = "$&lv"
+      set bn = "$&b"
+      alter vf$bn dc = $lvs
+      let b = b + 1
+    end
+    op
+    let vnow = v(vint)
+    set vnow = "$&vnow"
+    setplot const
+    destroy all
+    let vcarry[point] = $vnow
+    let point = point + 1
+  end
+  let carry[slot] = 37 * (vcarry[1] - vcarry[2]) / (vcarry[1] - vcarry[0])
+  let slot = slot + 1
+end
+let carry_lsb_min = vecmin(carry)
+let carry_lsb_max = vecmax(carry)
+print carry_lsb_min carry_lsb_max
+
+* ------------------------------------------------------------------------------
 * Figures
 * ------------------------------------------------------------------------------
 let vint_c0_f0    = vend[0]

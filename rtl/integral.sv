@@ -3,7 +3,7 @@
 // ==============================================================================
 
 module integral #(
-    parameter int CARRY_LSB  = 15,
+    parameter int CARRY_LSB  = 38,
     parameter int GATE_STAGE = 3
 ) (
     input  logic        clk,

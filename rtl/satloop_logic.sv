@@ -34,6 +34,15 @@ module satloop_logic #(
     output logic       vint_fast
 );
 
+    // One coarse step of the DAC in fine LSB, the ratio of its unit sinks:
+    // 12.5 uA a coarse unit against 5.8 uA for 16 fine LSB, each a source
+    // over its own degeneration (W/L 2.35 and resistor 2.25 times the fine
+    // unit's), so 36 to 38 LSB with the switches' drop. The DAC bench reads
+    // the step at the carries as 36.8 to 38.4 fine LSB at tt, ss, ff and the
+    // crossings, the binary carries (31 to 32) lowest, so a carry lands
+    // within 1.3 LSB.
+    localparam int CARRY_LSB = 38;
+
     logic [1:0]  reset_sync;
     logic        reset_n;
     logic [1:0]  preset_sync;
@@ -157,6 +166,7 @@ module satloop_logic #(
     // Integral path
     // ---------------------------------------------------------------------------
     integral #(
+        .CARRY_LSB  (CARRY_LSB),
         .GATE_STAGE (GATE_STAGE)
     ) integrator (
         .clk            (ref_clk),
@@ -194,6 +204,7 @@ module satloop_logic #(
     // Sequencer
     // ---------------------------------------------------------------------------
     sequencer #(
+        .CARRY_LSB  (CARRY_LSB),
         .GATE_STAGE (GATE_STAGE)
     ) control (
         .clk                (ref_clk),

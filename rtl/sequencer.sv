@@ -3,6 +3,7 @@
 // ==============================================================================
 
 module sequencer #(
+    parameter int CARRY_LSB      = 38,
     parameter int GATE_STAGE     = 3,
     parameter int TIMEOUT        = 4096,
     parameter int RUN_LIMIT      = 128,
@@ -343,15 +344,17 @@ module sequencer #(
     // The drift is the fine code's move since lock was declared, not its
     // offset from mid scale, which only says where the target sat in its band.
     // Carries moved the coarse level and the code together, so they need no
-    // term. One coarse step equals about 15 fine LSB, and 17/256 stands for
-    // 1/15.
+    // term. One coarse step is CARRY_LSB fine LSB, and DRIFT_GAIN / 256 stands
+    // for 1 / CARRY_LSB (7/256 = 1/36.6 for 38).
+    localparam int DRIFT_GAIN = (256 + CARRY_LSB / 2) / CARRY_LSB;
+
     logic signed [8:0]  drift;
     logic signed [13:0] drift_scaled;
     logic signed [5:0]  coarse_step;
     logic signed [7:0]  coarse_corrected;
 
     assign drift            = anchored ? $signed({1'b0, code_integer}) - $signed({1'b0, lock_code}) : 9'sd0;
-    assign drift_scaled     = 14'(drift) * 14'sd17 + 14'sd128;
+    assign drift_scaled     = 14'(drift) * 14'(DRIFT_GAIN) + 14'sd128;
     assign coarse_step      = 6'(drift_scaled >>> 8);
     assign coarse_corrected = $signed({2'b00, coarse}) + 8'(coarse_step);
 

@@ -74,3 +74,36 @@ def test_dac_without_its_switch_fails(tmp_path):
     cells.write_text(text)
     with pytest.raises(spicerun.SimulationError):
         run_dac(tmp_path, cells=cells)
+
+
+# ------------------------------------------------------------------------------
+# Coarse step at the carries
+# ------------------------------------------------------------------------------
+
+def weighted_dac(tmp_path, old, new):
+    """The stand-in with one coarse bit's weight changed."""
+    text = (CASES / "dac_standins.spice").read_text()
+    assert old in text
+    cells = tmp_path / "weighted.spice"
+    cells.write_text(text.replace(old, new))
+    return run_dac(tmp_path, cells=cells)
+
+
+def test_carry_step_is_the_unit_over_the_lsb(figures):
+    ratio = 7.8 / 0.36
+    assert figures["carry_lsb_min"] == pytest.approx(ratio, rel=1e-3)
+    assert figures["carry_lsb_max"] == pytest.approx(ratio, rel=1e-3)
+
+
+def test_carry_step_reads_a_heavy_top_bit(tmp_path):
+    # bit 5 at 32.64 units: 31 to 32 steps by 1.64 units, every other carry by one
+    figures = weighted_dac(tmp_path, "32 * v(c5)", "32.64 * v(c5)")
+    assert figures["carry_lsb_max"] == pytest.approx(1.64 * 7.8 / 0.36, rel=1e-3)
+    assert figures["carry_lsb_min"] == pytest.approx(7.8 / 0.36, rel=1e-3)
+
+
+def test_carry_step_reads_a_light_bit_on_both_sides(tmp_path):
+    # bit 4 at 15.68 units: 15 to 16 and 47 to 48 step by 0.68 units, 31 to 32 by 1.32
+    figures = weighted_dac(tmp_path, "16 * v(c4)", "15.68 * v(c4)")
+    assert figures["carry_lsb_min"] == pytest.approx(0.68 * 7.8 / 0.36, rel=1e-3)
+    assert figures["carry_lsb_max"] == pytest.approx(1.32 * 7.8 / 0.36, rel=1e-3)

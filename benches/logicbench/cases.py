@@ -281,8 +281,8 @@ async def gate_stage_holds(dut):
 # ------------------------------------------------------------------------------
 
 # The logic recentres the fine code by this many LSB when it carries into the
-# coarse level (CARRY_LSB of the integral path).
-CARRY_LSB = 15
+# coarse level (CARRY_LSB of the logic's top level).
+CARRY_LSB = 38
 
 
 @cocotb.test()
@@ -308,7 +308,7 @@ async def supply_step_and_carry(dut):
         params = corner("tt")
         params["coarse_slope"] = params["fine_slope"] * (CARRY_LSB + offset)
         loop = Loop(dut, params, n=20)
-        coarse = params["coarse0"] - 4
+        coarse = params["coarse0"] - 1
         shift = params["coarse_slope"] * (coarse - params["coarse0"])
         fine = round(128 + (math.log(500e6 / params["ladder_hz"][2]) - shift) / params["fine_slope"])
         await loop.start(preset=(2, coarse, fine))
@@ -338,8 +338,9 @@ DAC_RATIO = {"tt": 37.4, "ss": 37.6, "ff": 37.0}
 
 # The drift moves the fine code's target by DRIFT_LSB over DRIFT_CYCLES
 # reference cycles (0.2 LSB a microsecond, half the gate stage's slew), from
-# a lock DRIFT_LSB - 40 LSB short of the carry level, so each run carries once
-# and goes on about 40 LSB past it.
+# a lock DRIFT_LSB - 40 LSB short of the carry level, so each run carries about
+# 40 LSB into the drift and, where the carry lands right, once more about one
+# coarse step later.
 DRIFT_LSB = 80
 DRIFT_CYCLES = 10000
 

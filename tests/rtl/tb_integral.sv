@@ -295,7 +295,7 @@ module tb_integral;
     endtask
 
     // A raise goes back one stage, never past the floor (stage 2 here), and a
-    // carry moves the code by 15 LSB against the coarse step.
+    // carry moves the code by CARRY_LSB (38) LSB against the coarse step.
     task automatic test_raise_and_carry();
         int previous_code;
 
@@ -319,13 +319,13 @@ module tb_integral;
         carry_up = 1'b1;
         @(negedge ref_clk);
         carry_up = 1'b0;
-        if (accumulator() != previous_code - 15 * ONE_LSB)
+        if (accumulator() != previous_code - 38 * ONE_LSB)
             fail($sformatf("carry up moved the code by %0d", accumulator() - previous_code));
         previous_code     = accumulator();
         carry_down = 1'b1;
         @(negedge ref_clk);
         carry_down = 1'b0;
-        if (accumulator() != previous_code + 15 * ONE_LSB)
+        if (accumulator() != previous_code + 38 * ONE_LSB)
             fail($sformatf("carry down moved the code by %0d", accumulator() - previous_code));
 
         previous_code = accumulator();

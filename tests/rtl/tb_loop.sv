@@ -10,15 +10,15 @@ module tb_loop;
     // Oscillator and loop figures
     // ---------------------------------------------------------------------------
     // Band 0 at 650 MHz and 1.16 between bands at coarse 32, one coarse step
-    // worth 15 fine LSB of 0.13 % each, an RL CL lag of 13 reference cycles,
+    // worth 38 fine LSB of 0.13 % each (the DAC's ratio), an RL CL lag of 13 reference cycles,
     // eight times shorter with the fast pole, and a proportional hold range
     // of 25 % of the output frequency, which a forced pump also gives.
     localparam real REF_PERIOD   = 40.0;
     localparam real BAND_TOP     = 650.0e6;
     localparam real BAND_RATIO   = 1.16;
     localparam real FINE_SLOPE   = -0.0013;
-    localparam real COARSE_FINE  = 15.0;
-    localparam real LEVEL_CENTRE = 32.0 * 15.0 + 128.0;
+    localparam real COARSE_FINE  = 38.0;
+    localparam real LEVEL_CENTRE = 32.0 * 38.0 + 128.0;
     localparam real RLCL_CYCLES  = 13.0;
     localparam real HOLD_RANGE   = 0.25;
 
@@ -382,7 +382,7 @@ module tb_loop;
         logic [7:0] value;
         write_register(3'd5, 8'h16);
         write_register(3'd0, 8'h03);
-        ladder_scale = 0.25;
+        ladder_scale = 0.1;
         cycles = 0;
         value  = 8'd0;
         while (value[2] !== 1'b1 && cycles < 40000) begin
