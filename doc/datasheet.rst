@@ -220,8 +220,15 @@ from the N write to the first edge after which the frequency stays within
 In lock the integral path tracks drift at the tracking step. A run of 128
 decisions of one sign raises the step by one stage, never above the gate stage,
 so a supply step or die warming is followed without closing the gate. A fine
-code of 223 or more adds one coarse step and removes 15 LSB, and a code of 32
-or less does the reverse, at most once every 64 cycles.
+code of 223 or more adds one coarse step and removes 38 LSB, and a code of 32
+or less does the reverse, at most once every 64 cycles. The 38 LSB are the
+DAC's coarse step, the ratio of its unit sinks: the DAC bench reads the step
+at the carries as 36.8 to 38.4 fine LSB at tt, ss, ff and the crossings
+(nominal devices, schematic), so a carry lands within 1.3 LSB. Around the
+phase-domain plant fitted at tt, ss and ff, with the coarse step at 37.4,
+37.6 and 37.0 fine LSB, every reference period of clk_out stays within
+0.038 % of 500 MHz through a carry up and a carry down with the gate open
+(logic bench, case carry_at_dac_ratio).
 
 4.4 Loss of lock
 ----------------
@@ -392,7 +399,7 @@ benches at the corner. The figures come from the run named in section 5.2.
    * - relock, N = 12 to 20 at clk_out, search included
      - at most 10 us
      - 7.28 us (27 %)
-     - 12.44 us, missed
+     - 9.76 us (2 %)
      - 7.96 us (20 %)
      - model with the logic in Icarus
    * - jitter, 10 kHz to 12.5 MHz at 500 MHz
@@ -516,12 +523,11 @@ benches at the corner. The figures come from the run named in section 5.2.
      - 0
      - spine, schematic
 
-Two rows are missed. The relock at ss takes 12.44 us, because acquisition
-there works off about 5 fine LSB of fast-mode DC shift on the tracking pole at
-the top pump setting (section 9). The model's response leaves the settling run
-by 53 to 82 % of the step at every corner, and the run's fine code first
-moves about 36 cycles later than the model's integral path. Both stand in
-``signoff/pending``.
+One row is missed. The model's response leaves the settling run by 53 to
+82 % of the step at every corner, and the run's fine code first moves about
+36 cycles later than the model's integral path. It stands in
+``signoff/pending``. The relock at ss meets 10 us by 0.24 us only, and 41 of
+the 72 N steps at ss take longer (section 9).
 
 5.2 Runs
 --------
@@ -530,7 +536,9 @@ The figures of section 5.1 were printed by one run of ``bash .ci/run`` on a
 fresh clone of commit e7ba187, except the logic's flow rows (logic_setup,
 logic_hold and logic_route), which come from a run of the flow bench by hand
 on commit 14fb609 (README, section 2). The ring_fmax row comes from ``signoff/ring.toml`` in the same run.
-The figures of section 9 come from the run on commit e7ba187 as well. Those
+The relock row and the figures of section 9 come from the model bench run by
+hand at tt, ss and ff on commit 0011630, whose logic takes the DAC's coarse
+step at a carry; its other figures at those corners equal the CI run's. Those
 of sections 7 and 10 were printed by one run on a fresh clone of commit
 f44b4c6, unless they say otherwise, and have not been renewed for the wider
 coarse sinks.
@@ -668,19 +676,23 @@ frequency stays within 0.1 % of its target.
      - ff
    * - relock, N = 12 to 20
      - 7.28 us
-     - 12.44 us, missed
+     - 9.76 us
      - 7.96 us
    * - relock, N = 12 to 20: vint wait, search, acquisition, confirming count
      - 0.28, 1.20, 4.48, 1.32 us
-     - 0.28, 1.20, 9.64, 1.32 us
+     - 0.28, 1.20, 5.68, 2.60 us
      - 0.28, 1.20, 5.16, 1.32 us
+   * - mean of the 72 steps, steps over 10 us
+     - 8.46 us, 1
+     - 11.13 us, 41
+     - 8.63 us, 3
    * - worst of the 72 steps
      - 12.24 us (17 to 20)
-     - 19.44 us (18 to 15)
+     - 15.56 us (18 to 12)
      - 12.68 us (13 to 15)
    * - worst step: vint wait, search, acquisition, confirming count
      - 0.28, 1.20, 9.44, 1.32 us
-     - 0.28, 1.20, 16.64, 1.32 us
+     - 0.28, 1.20, 12.48, 1.60 us
      - 0.28, 1.20, 9.88, 1.32 us
    * - steps that do not relock
      - 0
@@ -697,28 +709,37 @@ frequency stays within 0.1 % of its target.
    * - band register upset, loss declared, recovery
      - yes, 8.20 us (band 2 to 3)
      - yes, 9.56 us (band 2 to 3)
-     - yes, 187.28 us (band 3 to 2)
+     - yes, 186.16 us (band 3 to 2)
    * - ramp from -40 to 125 C in 1 ms at N = 20: loss of lock, worst error
        with the gate open
-     - 1, -16.4 %, missed
-     - 1, -8.8 %, missed
-     - 1, -11.2 %, missed
+     - 4, -14.5 %, missed
+     - 2, -10.5 %, missed
+     - 1, -16.0 %, missed
 
-Every step relocks, and the relock from 12 to 20 meets 10 us at tt and ff.
-At ss it takes 12.44 us: the DAC's fast pole moves vint's DC level by 11.4 LSB
-of code there, the logic's fixed correction of 6 LSB leaves about 5 LSB, and
-acquisition takes that up on the tracking pole (0.60 us at ss) with the loop
-at the top pump setting. One coarse step is 35, 43 and 53 fine LSB in the
-fits at tt, ss and ff, while the logic's relock correction and carries take
-15, and the worst steps at ss start from a preset about one coarse step off.
-The band register upset at ff takes 187 us to recover, a case whose cause has
-not been traced. The ring at fixed codes moves 2.9, 5.4 and 2.6 times in
-frequency from -40 to 125 C, while the integral path at the gate stage slews
-at most 1/64 LSB a decision, so a ramp of 165 C in 1 ms outruns the loop. The
-misses stand in the project's pending list. The figures of this section come
-from the CI run of commit e7ba187. The plot below shows the relock time of
-every step at each corner, drawn by ``make relock-plot`` from the model
-bench's walks in that run.
+Every step relocks, and the relock from 12 to 20 meets 10 us at every corner,
+at ss by 0.24 us. That margin depends on the state the step starts from: in
+the CI run of commit e7ba187 the same step took 12.44 us, after a cold start
+at N = 12 whose carry of 15 LSB landed 23 LSB off; a diagnostic run by hand
+found both runs at coarse 18 and fine 68 when N was written, so the two
+differ only below one LSB, in the accumulator, the modulator and the plant's
+state. Over the
+walk, 41 of the 72 steps at ss take more than 10 us. Their acquisition
+works off the DAC's fast-mode DC shift, 11.4 LSB of code at ss of which the
+logic's fixed correction takes 6, on the tracking pole (0.60 us at ss) with
+the loop at the top pump setting; the slowest steps start from presets 11 to
+14 LSB off. The band register upset at ff takes 186 us to recover, a case
+whose cause has not been traced. The ring at fixed codes moves 2.9, 5.4 and
+2.6 times in frequency from -40 to 125 C, while the integral path at the
+gate stage slews at most 1/64 LSB a decision, so a ramp of 165 C in 1 ms
+outruns the loop. The plant's coarse step, fitted in band 4, is 35, 43 and
+53 fine LSB of the N = 20 fine slope at tt, ss and ff, against the DAC's 37
+to 38, so in the ramp each carry moves the plant 3 LSB less and 5 and 15
+LSB more than the fine code gives back. The misses stand in the project's
+pending list. The figures of this section come from the model bench run by
+hand at tt, ss and ff on commit 0011630 (``signoff sim signoff/satloop.toml
+model --corner``), on the extracted ring. The plot below shows the relock
+time of every step at each corner, drawn by ``make relock-plot`` from the
+model bench's walks in those runs.
 
 .. image:: img/relock_steps.png
 

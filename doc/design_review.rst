@@ -699,8 +699,8 @@ every N write.
 9. Findings after release
 =========================
 
-Each finding below was met after the reviews above, in a case that the
-sign-off corners do not reach.
+Each finding below was met after the reviews above, in a case that no row
+of the sign-off judges.
 
 .. list-table::
    :header-rows: 1
@@ -716,3 +716,9 @@ sign-off corners do not reach.
      - blocker
      - Coarse sinks 1.6 times wider.
      - range_low_hot and band_overlap_hot, ``benches/extra.toml``.
+   * - A2
+     - A carry in lock moves the fine code by 15 LSB for a coarse step of
+       about 38; clk_out leaves 0.1 % with the gate open.
+     - minor
+     - Carry and relock correction take 38.
+     - Logic bench carry_at_dac_ratio.

@@ -538,6 +538,22 @@ with the typical, slow and fast ladders.
      - The bench allows the flow 55 minutes and the sign-off 60. A run of
        the flow bench alone beside the CI run of commit 388dd95 is recorded
        in the README, section 2.
+   * - logic bench, carry_at_dac_ratio, commit f9ae424
+     - A carry removed 15 fine LSB and the relock's coarse correction took
+       17/256 of the drift, while one coarse step of the DAC with the wider
+       coarse sinks is 36.8 to 38.4 fine LSB at the carries (DAC bench, tt,
+       ss, ff and the crossings). On the fitted plants with the DAC's ratio a
+       carry left the ring about 22 LSB off, and reference periods of clk_out
+       left 500 MHz by up to -0.730 % with the gate open and no loss of lock.
+       The carry case of the logic bench had set the plant's step at the
+       logic's 15 plus or minus 2, so it could not see the fault.
+     - ``CARRY_LSB`` is 38, set once in the logic's top level, for the carry
+       and the relock's correction (7/256 of the drift). The case reads
+       0.038 % at the worst. The DAC bench prints the step at the carries.
+       The model bench's relock at ss went from 12.44 to 9.76 us, and its
+       temperature ramp, which outruns the gate stage's slew, lost the extra
+       slew that the mis-sized carries gave on the fitted plant (datasheet,
+       section 9).
 
 
 4. Ring repair
@@ -635,9 +651,9 @@ the ripple run of the blocks bench at tt, at the N = 20 codes.
        58.3 %. The fine DAC and RL are unchanged. The rows range_low_hot and
        band_overlap_hot of ``benches/extra.toml`` hold this case. The off
        coarse bits dump their current to vdd, so the sinks draw about
-       0.36 mW more at tt at every code. One coarse step is now 35 to 53 fine
-       LSB in the model bench's fits, while the logic's carry and coarse
-       correction still take 15 (``logic_ratio`` in ``signoff/pending``).
+       0.36 mW more at tt at every code. One coarse step grew to about 38
+       fine LSB, while the logic's carry and coarse correction still took 15
+       (section 3, carry_at_dac_ratio).
 
 
 5. Noise

@@ -23,7 +23,7 @@ The ring's starving gates rest at vbp, about 0.58 V at tt from a 32u/0.26u diode
 
 ## 1. Results
 
-The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml` at each corner, as printed by the run of `bash .ci/run` on a fresh clone of commit e7ba187 (the run on commit 388dd95 printed the same figures), except the logic's flow rows, which come from the flow bench run by hand on commit 14fb609 (section 2). "Extracted ring" means the drawn ring's extraction with its identical fingers joined by m on the kit's device and the follower well's isolbox (`make ring-netlist`), with every other block as its transistor schematic with junction areas and estimated wire loads, and "model" the phase-domain model fitted to those benches at the corner. The m join gives the same ring as the finger-by-finger extraction that `signoff/ring.toml` simulates. The blocks bench prints the extracted ring against its schematic at band 0's fastest and band 7's slowest codes: 0.98, 0.97 and 1.00 at band 0 and 0.99, 0.99 and 0.99 at band 7 at tt, ss and ff (0.97 and 0.99 at ss, -40 C). Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information. The datasheet (`doc/datasheet.rst`) gives the same table with the power by block, the relock over every N step, the crossings and the plots.
+The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml` at each corner, as printed by the run of `bash .ci/run` on a fresh clone of commit e7ba187 (the run on commit 388dd95 printed the same figures), except the logic's flow rows, which come from the flow bench run by hand on commit 14fb609 (section 2), and the relock row, which comes from the model bench run by hand at tt, ss and ff on commit 0011630, whose logic takes the DAC's coarse step at a carry (section 5.4). "Extracted ring" means the drawn ring's extraction with its identical fingers joined by m on the kit's device and the follower well's isolbox (`make ring-netlist`), with every other block as its transistor schematic with junction areas and estimated wire loads, and "model" the phase-domain model fitted to those benches at the corner. The m join gives the same ring as the finger-by-finger extraction that `signoff/ring.toml` simulates. The blocks bench prints the extracted ring against its schematic at band 0's fastest and band 7's slowest codes: 0.98, 0.97 and 1.00 at band 0 and 0.99, 0.99 and 0.99 at band 7 at tt, ss and ff (0.97 and 0.99 at ss, -40 C). Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information. The datasheet (`doc/datasheet.rst`) gives the same table with the power by block, the relock over every N step, the crossings and the plots.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml
 | pm_n20, phase margin at N = 20 | at least 45 deg | 78.6 deg (75 %) | 78.9 deg (75 %) | 77.9 deg (73 %) | model, fitted on the extracted ring |
 | rur_n12, reference to unity-gain ratio at N = 12 | at least 20 | 26.9 (35 %) | 35.8 (79 %) | 26.5 (32 %) | model, fitted on the extracted ring |
 | rur_n20, reference to unity-gain ratio at N = 20 | at least 20 | 29.7 (49 %) | 33.8 (69 %) | 25.5 (27 %) | model, fitted on the extracted ring |
-| relock, N = 12 to 20 at clk_out | at most 10 us | 7.28 us (27 %) | 12.44 us, missed | 7.96 us (20 %) | model with the logic in Icarus, fitted on the extracted ring |
+| relock, N = 12 to 20 at clk_out | at most 10 us | 7.28 us (27 %) | 9.76 us (2 %) | 7.96 us (20 %) | model with the logic in Icarus, fitted on the extracted ring |
 | jitter, 10 kHz to 12.5 MHz at 500 MHz | at most 15 ps at ss | (9.46 ps) | 10.51 ps (30 %) | (8.90 ps) | model estimate from sensitivities and device noise on the extracted ring (section 4.3) |
 | jitter_stretch | at most 12 ps (stretch) | 9.46 ps | 10.51 ps | 8.90 ps | met at every corner, gates nothing |
 | pump_mismatch, 20 fixed-seed samples at tt | at most 5 % | 2.35 % worst (53 %) |  |  | pump, schematic |
@@ -248,7 +248,7 @@ The runs' own CPU seconds are in the table below. The runs on commit 111a1c2 ran
 
 ### 5.4 Relock over every N step
 
-The model bench walks all 72 ordered N steps at every corner (section 4.4). In the CI run of commit e7ba187 every step relocked, 8.46, 11.85 and 8.63 us on average at tt, ss and ff, the worst step taking 12.24 us at tt (17 to 20), 19.44 us at ss (18 to 15) and 12.68 us at ff (13 to 15). The relock from 12 to 20 took 7.28, 12.44 and 7.96 us: vint wait 0.28 us and search 1.20 us at every corner, acquisition 4.48, 9.64 and 5.16 us and the confirming count 1.32 us. At ss the DAC's fast pole moves vint's DC level by 11.4 LSB of code, of which the logic's preset takes 6, and acquisition takes up the rest on the tracking pole at the top pump setting, so the relock row stays missed there (`signoff/pending`). The worst steps at ss start from a preset 34 LSB off, close to one coarse step there, while the logic's coarse correction takes a coarse step as 15 fine LSB (`logic_ratio` in `signoff/pending`). `make relock-plot` draws every step of the three walks from the model bench's run folders, and drew the plot below from that run's walks. The walk, the recovery cases and the temperature ramp are described, with their figures, in Logic testbench and phase-domain plant, section 7, and in the datasheet, section 9.
+The model bench walks all 72 ordered N steps at every corner (section 4.4). In the model bench runs by hand at tt, ss and ff on commit 0011630 every step relocked, 8.46, 11.13 and 8.63 us on average at tt, ss and ff, the worst step taking 12.24 us at tt (17 to 20), 15.56 us at ss (18 to 12) and 12.68 us at ff (13 to 15), and 1, 41 and 3 steps took more than 10 us. The relock from 12 to 20 took 7.28, 9.76 and 7.96 us: vint wait 0.28 us and search 1.20 us at every corner, acquisition 4.48, 5.68 and 5.16 us and the confirming count 1.32, 2.60 and 1.32 us. At ss the margin is 0.24 us and depends on the state the step starts from: in the CI run of commit e7ba187, whose logic took a coarse step as 15 fine LSB, the same step from the same codes took 12.44 us (datasheet, section 9). At ss the DAC's fast pole moves vint's DC level by 11.4 LSB of code, of which the logic's preset takes 6, and acquisition takes up the rest on the tracking pole at the top pump setting; the slowest steps there start from presets 11 to 14 LSB off. `make relock-plot` draws every step of the three walks from the model bench's run folders, and drew the plot below from those runs' walks. The walk, the recovery cases and the temperature ramp are described, with their figures, in Logic testbench and phase-domain plant, section 7, and in the datasheet, section 9.
 
 ![Relock over every ordered N step at tt, ss and ff](doc/img/relock_steps.png)
 
