@@ -222,13 +222,14 @@ decisions of one sign raises the step by one stage, never above the gate stage,
 so a supply step or die warming is followed without closing the gate. A fine
 code of 223 or more adds one coarse step and removes 38 LSB, and a code of 32
 or less does the reverse, at most once every 64 cycles. The 38 LSB are the
-DAC's coarse step, the ratio of its unit sinks: the DAC bench reads the step
-at the carries as 36.8 to 38.4 fine LSB at tt, ss, ff and the crossings
-(nominal devices, schematic), so a carry lands within 1.3 LSB. Around the
-phase-domain plant fitted at tt, ss and ff, with the coarse step at 37.4,
-37.6 and 37.0 fine LSB, every reference period of clk_out stays within
-0.038 % of 500 MHz through a carry up and a carry down with the gate open
-(logic bench, case carry_at_dac_ratio).
+DAC's coarse step, the ratio of its unit sinks: the DAC bench reads the step at
+the carries as 36.8 to 38.4 fine LSB at tt, ss, ff and the crossings (nominal
+devices, schematic), so a carry lands within 1.3 LSB; over the 20 fixed-seed
+mismatch samples at tt (CI run of commit e2fa829) it reads 35.6 to 38.4, within
+2.4 LSB. Around the phase-domain plant fitted at tt, ss and ff, with the coarse
+step at 37.4, 37.6 and 37.0 fine LSB, every reference period of clk_out stays
+within 0.038 % of 500 MHz through a carry up and a carry down with the gate
+open (logic bench, case carry_at_dac_ratio).
 
 4.4 Loss of lock
 ----------------
@@ -476,7 +477,7 @@ benches at the corner. The figures come from the run named in section 5.2.
      - logic, RTL in Icarus
    * - logic_setup, worst of slow and fast Liberty, 5 % derate
      - at least 0 ns
-     - 1.011 ns
+     - 0.907 ns
      -
      -
      - flow, routed logic
@@ -532,14 +533,11 @@ the 72 N steps at ss take longer (section 9).
 5.2 Runs
 --------
 
-The figures of section 5.1 were printed by one run of ``bash .ci/run`` on a
-fresh clone of commit e7ba187, except the logic's flow rows (logic_setup,
-logic_hold and logic_route), which come from a run of the flow bench by hand
-on commit 14fb609 (README, section 2). The ring_fmax row comes from ``signoff/ring.toml`` in the same run.
-The relock row and the figures of section 9 come from the model bench run by
-hand at tt, ss and ff on commit 0011630, whose logic takes the DAC's coarse
-step at a carry; its other figures at those corners equal the CI run's. Those
-of sections 7 and 10 were printed by one run on a fresh clone of commit
+The figures of sections 5.1 and 9 were printed by one run of ``bash .ci/run``
+on a fresh clone of commit e2fa829 (README, section 2); the ring_fmax row
+comes from ``signoff/ring.toml`` in the same run. The model bench runs by hand
+at tt, ss and ff on commit 0011630 printed the same figures for section 9.
+Those of sections 7 and 10 were printed by one run on a fresh clone of commit
 f44b4c6, unless they say otherwise, and have not been renewed for the wider
 coarse sinks.
 
@@ -717,29 +715,27 @@ frequency stays within 0.1 % of its target.
      - 1, -16.0 %, missed
 
 Every step relocks, and the relock from 12 to 20 meets 10 us at every corner,
-at ss by 0.24 us. That margin depends on the state the step starts from: in
-the CI run of commit e7ba187 the same step took 12.44 us, after a cold start
-at N = 12 whose carry of 15 LSB landed 23 LSB off; a diagnostic run by hand
-found both runs at coarse 18 and fine 68 when N was written, so the two
-differ only below one LSB, in the accumulator, the modulator and the plant's
-state. Over the
-walk, 41 of the 72 steps at ss take more than 10 us. Their acquisition
+at ss by 0.24 us. That margin depends on the state the step starts from: in the
+CI run of commit e7ba187 the same step took 12.44 us, after a cold start at
+N = 12 whose carry of 15 LSB landed 23 LSB off; a diagnostic run by hand found
+both runs at coarse 18 and fine 68 when N was written, so the two differ only
+below one LSB, in the accumulator, the modulator and the plant's state. Over
+the walk, 41 of the 72 steps at ss take more than 10 us. Their acquisition
 works off the DAC's fast-mode DC shift, 11.4 LSB of code at ss of which the
-logic's fixed correction takes 6, on the tracking pole (0.60 us at ss) with
-the loop at the top pump setting; the slowest steps start from presets 11 to
-14 LSB off. The band register upset at ff takes 186 us to recover, a case
-whose cause has not been traced. The ring at fixed codes moves 2.9, 5.4 and
-2.6 times in frequency from -40 to 125 C, while the integral path at the
-gate stage slews at most 1/64 LSB a decision, so a ramp of 165 C in 1 ms
-outruns the loop. The plant's coarse step, fitted in band 4, is 35, 43 and
-53 fine LSB of the N = 20 fine slope at tt, ss and ff, against the DAC's 37
-to 38, so in the ramp each carry moves the plant 3 LSB less and 5 and 15
-LSB more than the fine code gives back. The misses stand in the project's
-pending list. The figures of this section come from the model bench run by
-hand at tt, ss and ff on commit 0011630 (``signoff sim signoff/satloop.toml
-model --corner``), on the extracted ring. The plot below shows the relock
-time of every step at each corner, drawn by ``make relock-plot`` from the
-model bench's walks in those runs.
+logic's fixed correction takes 6, on the tracking pole (0.60 us at ss) with the
+loop at the top pump setting; the slowest steps start from presets 11 to 14 LSB
+off. The band register upset at ff takes 186 us to recover, a case whose cause
+has not been traced. The ring at fixed codes moves 2.9, 5.4 and 2.6 times in
+frequency from -40 to 125 C, while the integral path at the gate stage slews at
+most 1/64 LSB a decision, so a ramp of 165 C in 1 ms outruns the loop. The
+plant's coarse step, fitted in band 4, is 35, 43 and 53 fine LSB of the N = 20
+fine slope at tt, ss and ff, against the DAC's 36.8 to 38.4, so in the ramp
+each carry moves the plant 3 LSB less and 5 and 15 LSB more than the fine code
+gives back. The misses stand in the project's pending list. The figures of this
+section come from the model bench in the CI run of commit e2fa829, on the
+extracted ring. The plot below shows the relock time of every step at each
+corner, drawn by ``make relock-plot`` from the model bench's walks of the runs
+by hand on commit 0011630, which equal that run's.
 
 .. image:: img/relock_steps.png
 

@@ -23,7 +23,7 @@ The ring's starving gates rest at vbp, about 0.58 V at tt from a 32u/0.26u diode
 
 ## 1. Results
 
-The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml` at each corner, as printed by the run of `bash .ci/run` on a fresh clone of commit e7ba187 (the run on commit 388dd95 printed the same figures), except the logic's flow rows, which come from the flow bench run by hand on commit 14fb609 (section 2), and the relock row, which comes from the model bench run by hand at tt, ss and ff on commit 0011630, whose logic takes the DAC's coarse step at a carry (section 5.4). "Extracted ring" means the drawn ring's extraction with its identical fingers joined by m on the kit's device and the follower well's isolbox (`make ring-netlist`), with every other block as its transistor schematic with junction areas and estimated wire loads, and "model" the phase-domain model fitted to those benches at the corner. The m join gives the same ring as the finger-by-finger extraction that `signoff/ring.toml` simulates. The blocks bench prints the extracted ring against its schematic at band 0's fastest and band 7's slowest codes: 0.98, 0.97 and 1.00 at band 0 and 0.99, 0.99 and 0.99 at band 7 at tt, ss and ff (0.97 and 0.99 at ss, -40 C). Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information. The datasheet (`doc/datasheet.rst`) gives the same table with the power by block, the relock over every N step, the crossings and the plots.
+The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml` at each corner, as printed by the run of `bash .ci/run` on a fresh clone of commit e2fa829. The runs of commits e7ba187 and 388dd95 printed the same figures but for the relock row at ss (12.44 us, with the logic's carry of 15 fine LSB, section 5.4) and the logic's flow rows, which gave no value there (section 2). "Extracted ring" means the drawn ring's extraction with its identical fingers joined by m on the kit's device and the follower well's isolbox (`make ring-netlist`), with every other block as its transistor schematic with junction areas and estimated wire loads, and "model" the phase-domain model fitted to those benches at the corner. The m join gives the same ring as the finger-by-finger extraction that `signoff/ring.toml` simulates. The blocks bench prints the extracted ring against its schematic at band 0's fastest and band 7's slowest codes: 0.98, 0.97 and 1.00 at band 0 and 0.99, 0.99 and 0.99 at band 7 at tt, ss and ff (0.97 and 0.99 at ss, -40 C). Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information. The datasheet (`doc/datasheet.rst`) gives the same table with the power by block, the relock over every N step, the crossings and the plots.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
@@ -53,9 +53,9 @@ The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml
 | power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 4.90 mW (83 %) | (4.72 mW) | (5.22 mW) | tran10, its ten-cycle run in lock at N = 20, extracted ring |
 | logic_bench, failed checks | 0 | 0 |  |  | logic, RTL in Icarus around the model |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic, RTL in Icarus |
-| logic_setup, worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 1.011 ns |  |  | flow, routed logic (run by hand on commit 14fb609) |
-| logic_hold, worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.121 ns |  |  | flow, routed logic (run by hand on commit 14fb609) |
-| logic_route, violations after detailed routing | 0 | 0 |  |  | flow, routed logic (run by hand on commit 14fb609) |
+| logic_setup, worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.907 ns |  |  | flow, routed logic |
+| logic_hold, worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.121 ns |  |  | flow, routed logic |
+| logic_route, violations after detailed routing | 0 | 0 |  |  | flow, routed logic |
 | pfd_reset_pulse | 150 to 300 ps | 200.4 ps | 266.1 ps | 156.6 ps | pfd, schematic |
 | pfd_dead_zone, offsets with a wrong or non-growing net charge | 0 | 0 | 0 | 0 | pfd, schematic |
 | retime_threshold, flop threshold from the balance point | at most 20 ps | 4.7 ps | 1.6 ps | 4.7 ps | pfd, schematic |
@@ -93,7 +93,7 @@ make lock
 make test
 ```
 
-`bash .ci/run` installs the Python packages, runs the tests, draws the ring and writes its simulated netlist (`make layout ring-netlist`), then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. It needs ngspice, Icarus Verilog, Yosys, OpenROAD, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` and the PDK in `$PDK_ROOT`, and stops at once where one is missing. Two runs on fresh clones, each started as a background job with SIGINT ignored, CI=true and an empty HOME, record this release. The run on commit e7ba187 took 5637 s of wall time and 453.0 CPU minutes, with other benches of the release running beside it for its first 40 minutes, and the run on commit 388dd95 took 5103 s and 438.1 CPU minutes, alone on the machine but for the flow bench run below. Both ended SIGNOFF PASS for `signoff/ring.toml`, passed every fault of `signoff/satloop.toml` (3 of 3, 1206 and 1269 s) and printed the same figure for every row, and both exited 1, because the flow bench ran past its own 25-minute limit in detailed routing, so logic_setup, logic_hold and logic_route gave no value (the design failures document, section 3). In the second run the loop's spec check took 3544 s. The flow bench now allows the flow 55 minutes. Run by hand on commit 14fb609 beside the second CI run, it took 1081 s of wall time for the flow on two cores and met the three rows (1.011 ns, 0.121 ns and 0 violations). The whole CI has not been run on commit 14fb609 or later. By the benches' own CPU figures in the second run, `tran10` took 1709, 1587 and 1840 CPU seconds at tt, ss and ff, `loop` 1612, 1543 and 1946 with its settling runs to their end, `model` 1010, 910 and 1116, `blocks` 846, 761 and 870, with 974 for its copy at ss and -40 C, and `logic` 114. Both runs are over the 30 minutes and 200 CPU minutes that the specification aims at (`ci_time` in `signoff/pending`). Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
+`bash .ci/run` installs the Python packages, runs the tests, draws the ring and writes its simulated netlist (`make layout ring-netlist`), then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. It needs ngspice, Icarus Verilog, Yosys, OpenROAD, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` and the PDK in `$PDK_ROOT`, and stops at once where one is missing. The run that records this release, on a fresh clone of commit e2fa829, was started as a background job with SIGINT ignored, CI=true and an empty HOME, alone on the machine. It took 4224 s of wall time and 388.1 CPU minutes and exited 0: 777 tests passed, `signoff/ring.toml` ended SIGNOFF PASS, and `signoff/satloop.toml` ended SIGNOFF OPEN, its spec check (2979 s) passing 32 of 33 items with model_agreement open in `signoff/pending`, and its faults passing 3 of 3 (951 s). By the benches' own CPU figures, `tran10` took 1634, 1409 and 1515 CPU seconds at tt, ss and ff, `loop` 1661, 1353 and 1381 with its settling runs to their end, `model` 902, 730 and 820, `blocks` 685, 624 and 747, with 651 for its copy at ss and -40 C, `logic` 182, and the flow bench's flow 1451 s of wall time on two cores. The earlier runs on commits e7ba187 and 388dd95 (5637 and 5103 s, 453.0 and 438.1 CPU minutes) exited 1, because the flow bench then ran past its own 25-minute limit in detailed routing (the design failures document, section 3); the flow now has 55 minutes. The run is over the 30 minutes and 200 CPU minutes that the specification aims at (`ci_time` in `signoff/pending`). Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
 
 The `blocks` and `model` benches find their own coarse level and codes and share no results. Run alone at tt on the design before this release, the two took 464 and 246 CPU seconds, against 822 to 904 for the single bench they replace, and printed the same row figures. `tran10` simulates the ring's start once for each N, saves its node voltages at 27 ns, and starts every run of that N whose first edge comes later from there. Run alone at tt on that design it took 1206 CPU seconds against 1535 before, with every count, sign and charge as before.
 
@@ -150,18 +150,18 @@ The `model` bench fits the loop at the corner: Kp at both bands that can lock N 
 
 `make flow` takes the logic from `rtl/` to a routed layout in `build/flow` with the stock OpenROAD-flow-scripts in `$FLOW_HOME` on the ihp-sg13g2 platform. `flow/run.sh` calls the flow's own Makefile with `flow/config.mk` and `flow/constraint.sdc` and keeps every result under the given folder, and the flow reads the SystemVerilog through Yosys's `read_slang`. It runs on `NUM_CORES` cores, 2 unless set. The bench `python3 benches/flow.py` runs the same flow afresh in `$SIGNOFF_DIR` (or `build/flow`), times the routed layout in OpenROAD at the slow and fast Liberty corners one at a time, with the flow's extracted parasitics, propagated clocks and a 5 % derate, and runs the detailed router's rule check on the final layout. It prints the worst setup and hold slack over both corners and at each, the violations left by that check and by the router, the power at 25 MHz from the flow's final report at each corner (OpenSTA's default activity, fb counted at its 175 MHz constraint) (and the prescaler's count clock at its 400 MHz constraint) with the higher as `logic_power_mw`, the cells without fill, the cell and core areas, and its own wall and CPU seconds, and exits non-zero with one line when a step fails or a report cannot be read. The flow's KLayout DRC and LVS targets are not run, and its `make lvs` fails as installed. The constraints and their reasons are in `doc/logic.rst`, section 6.
 
-The flow bench run by hand on commit 14fb609 (two cores, beside the CI run of commit 388dd95) printed the figures below. Its flow took 1081 s of wall time and 2116 CPU seconds. In the CI run of commit ce0be74 the routed logic held 7927 cells and gave 6.82 and 10.40 mW, and before the open-loop search (commit f44b4c6) it held 3911 cells and gave 1.64 and 2.51 mW.
+The flow bench in the CI run of commit e2fa829 printed the figures below. Its flow took 1451 s of wall time and 1671 CPU seconds on two cores. Run by hand on commit 14fb609 it held 8238 cells and gave 53.4 and 82.2 mW, in the CI run of commit ce0be74 the routed logic held 7927 cells and gave 6.82 and 10.40 mW, and before the open-loop search (commit f44b4c6) it held 3911 cells and gave 1.64 and 2.51 mW.
 
 | Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|
-| worst setup slack | 1.011 ns | 1.884 ns |
-| worst hold slack | 0.286 ns | 0.121 ns |
-| power at 25 MHz | 53.4 mW | 82.2 mW |
+| worst setup slack | 0.907 ns | 1.881 ns |
+| worst hold slack | 0.287 ns | 0.121 ns |
+| power at 25 MHz | 60.1 mW | 92.3 mW |
 | rule violations after routing | 0 | |
-| cells, fill excluded | 8238 | |
-| cell area and core area | 102810 um2 in 324420 um2 | |
+| cells, fill excluded | 8472 | |
+| cell area and core area | 104823 um2 in 337010 um2 | |
 
-The power row is read by the `tran10` bench from the transistors alone, so it leaves out the logic. Added to its 4.90 mW at tt, the fast corner's 82.2 mW would exceed the 28 mW of the specification. That logic figure counts the prescaler's count clock at its 400 MHz constraint with OpenSTA's default activity, while that clock runs only during searches (`logic_power` in `signoff/pending`).
+The power row is read by the `tran10` bench from the transistors alone, so it leaves out the logic. Added to its 4.90 mW at tt, the fast corner's 92.3 mW would exceed the 28 mW of the specification. That logic figure counts the prescaler's count clock at its 400 MHz constraint with OpenSTA's default activity, while that clock runs only during searches (`logic_power` in `signoff/pending`).
 
 ## 5. Runs kept outside CI
 
@@ -248,7 +248,7 @@ The runs' own CPU seconds are in the table below. The runs on commit 111a1c2 ran
 
 ### 5.4 Relock over every N step
 
-The model bench walks all 72 ordered N steps at every corner (section 4.4). In the model bench runs by hand at tt, ss and ff on commit 0011630 every step relocked, 8.46, 11.13 and 8.63 us on average at tt, ss and ff, the worst step taking 12.24 us at tt (17 to 20), 15.56 us at ss (18 to 12) and 12.68 us at ff (13 to 15), and 1, 41 and 3 steps took more than 10 us. The relock from 12 to 20 took 7.28, 9.76 and 7.96 us: vint wait 0.28 us and search 1.20 us at every corner, acquisition 4.48, 5.68 and 5.16 us and the confirming count 1.32, 2.60 and 1.32 us. At ss the margin is 0.24 us and depends on the state the step starts from: in the CI run of commit e7ba187, whose logic took a coarse step as 15 fine LSB, the same step from the same codes took 12.44 us (datasheet, section 9). At ss the DAC's fast pole moves vint's DC level by 11.4 LSB of code, of which the logic's preset takes 6, and acquisition takes up the rest on the tracking pole at the top pump setting; the slowest steps there start from presets 11 to 14 LSB off. `make relock-plot` draws every step of the three walks from the model bench's run folders, and drew the plot below from those runs' walks. The walk, the recovery cases and the temperature ramp are described, with their figures, in Logic testbench and phase-domain plant, section 7, and in the datasheet, section 9.
+The model bench walks all 72 ordered N steps at every corner (section 4.4). In the CI run of commit e2fa829 every step relocked, 8.46, 11.13 and 8.63 us on average at tt, ss and ff, the worst step taking 12.24 us at tt (17 to 20), 15.56 us at ss (18 to 12) and 12.68 us at ff (13 to 15), and 1, 41 and 3 steps took more than 10 us. The relock from 12 to 20 took 7.28, 9.76 and 7.96 us: vint wait 0.28 us and search 1.20 us at every corner, acquisition 4.48, 5.68 and 5.16 us and the confirming count 1.32, 2.60 and 1.32 us. At ss the margin is 0.24 us and depends on the state the step starts from: in the CI run of commit e7ba187, whose logic took a coarse step as 15 fine LSB, the same step from the same codes took 12.44 us (datasheet, section 9). At ss the DAC's fast pole moves vint's DC level by 11.4 LSB of code, of which the logic's preset takes 6, and acquisition takes up the rest on the tracking pole at the top pump setting; the slowest steps there start from presets 11 to 14 LSB off. `make relock-plot` draws every step of the three walks from the model bench's run folders, and drew the plot below from that run's walks (the model bench runs by hand on commit 0011630 gave the same walks). The walk, the recovery cases and the temperature ramp are described, with their figures, in Logic testbench and phase-domain plant, section 7, and in the datasheet, section 9.
 
 ![Relock over every ordered N step at tt, ss and ff](doc/img/relock_steps.png)
 
