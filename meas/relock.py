@@ -66,10 +66,10 @@ def peak_frequency(edges, gated, after):
     return float(np.max(1.0 / np.diff(edges)[whole]))
 
 
-def worst_window_error(edges, gated, after, cycles, target):
+def worst_window_error(edges, gated, after, cycles, target, stop=math.inf):
     """Frequency error, as a signed fraction of target, of the window of
-    cycles whole clk_out cycles that is farthest from target, from time
-    after on.
+    cycles whole clk_out cycles that is farthest from target, between times
+    after and stop.
 
     Windows follow one another without overlap through each stretch of edges
     that all passed the gate, and a new stretch after a gate gap starts its
@@ -84,7 +84,7 @@ def worst_window_error(edges, gated, after, cycles, target):
         raise ValueError("a window holds a whole number of cycles, at least one")
     if not target > 0:
         raise ValueError("target must be positive")
-    usable = np.concatenate([[False], gated & (edges >= after), [False]]).astype(int)
+    usable = np.concatenate([[False], gated & (edges >= after) & (edges <= stop), [False]]).astype(int)
     starts = np.flatnonzero(np.diff(usable) == 1)
     stops = np.flatnonzero(np.diff(usable) == -1) - 1
     errors = []
@@ -219,18 +219,8 @@ def sweep_summary(results, key="relock_us"):
 def gated_error(edges, gated, target, start, stop):
     """Largest per-cycle frequency error at clk_out, as a signed fraction of
     target, over whole cycles between start and stop whose edges both passed
-    the gate."""
-    edges = _edges(edges)
-    gated = np.asarray(gated, dtype=bool)
-    if gated.shape != edges.shape:
-        raise ValueError("one gate flag is needed for every edge")
-    if not target > 0:
-        raise ValueError("target must be positive")
-    whole = gated[:-1] & gated[1:] & (edges[:-1] >= start) & (edges[1:] <= stop)
-    if not np.any(whole):
-        raise ValueError("no whole clk_out cycle passed the gate in the window")
-    error = (1.0 / np.diff(edges)[whole]) / target - 1
-    return float(error[np.argmax(np.abs(error))])
+    the gate: the worst window of one cycle."""
+    return worst_window_error(edges, gated, start, 1, target, stop)
 
 
 def coarse_steps(coarse):

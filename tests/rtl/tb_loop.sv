@@ -10,9 +10,10 @@ module tb_loop;
     // Oscillator and loop figures
     // ---------------------------------------------------------------------------
     // Band 0 at 650 MHz and 1.16 between bands at coarse 32, one coarse step
-    // worth 38 fine LSB of 0.13 % each (the DAC's ratio), an RL CL lag of 13 reference cycles,
-    // eight times shorter with the fast pole, and a proportional hold range
-    // of 25 % of the output frequency, which a forced pump also gives.
+    // worth 38 fine LSB of 0.13 % each (the DAC's ratio), an RL CL lag of 13
+    // reference cycles, eight times shorter with the fast pole, and a
+    // proportional hold range of 25 % of the output frequency, which a forced
+    // pump also gives.
     localparam real REF_PERIOD   = 40.0;
     localparam real BAND_TOP     = 650.0e6;
     localparam real BAND_RATIO   = 1.16;
