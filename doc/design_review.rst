@@ -157,9 +157,8 @@ that the design takes from each.
      - major
      - Relock is measured at clk_out from the N write.
      - Logic bench relock_n12_to_n20 and the blocks bench's relock_us from the
-       fitted model, both at clk_out. Relock is 13.0, 13.8 and 28.4 us at tt,
-       ss and ff, over 10 us (doc/attempts/logic_bench.rst), and stands in
-       signoff/pending.
+       fitted model, both at clk_out. Relock is 7.28, 9.76 and 7.96 us at tt,
+       ss and ff (model bench in the CI run of commit e2fa829, model).
 
 3. Review of the first loop
 ===========================
@@ -184,7 +183,9 @@ from its measured figures. The findings are listed in the following table.
        impedance in the model, and Icp, Rp and Cp2 are sized against every
        fitted corner (model/sizing.py).
      - Rows pm_n12, pm_n20, rur_n12 and rur_n20 at tt, ss and ff (blocks
-       bench). pm_n12 is 42.9 degrees at ss and stands in signoff/pending.
+       bench). pm_n12 was 42.9 degrees at ss in the first loop; it is 77.6,
+       79.4 and 78.3 degrees at tt, ss and ff in the CI run of commit
+       e2fa829 (model fitted on the extracted ring).
    * - F2
      - If fb stops at cycle 60 of 100, lock_cycles reports 50 and the lock rows
        pass.
@@ -223,8 +224,9 @@ from its measured figures. The findings are listed in the following table.
      - The pump bench sweeps the corner's own vbp plus and minus Icp Rp with
        the real bias block and reads Rp and Cp2 from the netlist.
      - Rows pump_mismatch and pump_mismatch_corners, which prints the net lock
-       charge. At ss the window leaves the up source no headroom (42.9 %), in
-       signoff/pending.
+       charge. At ss the first loop's window left the up source no headroom
+       (42.9 %); in the CI run of commit e2fa829 the row reads 1.41, 2.21
+       and 1.40 % at tt, ss and ff (schematic).
    * - F7
      - Offsets of plus and minus 15 ns cannot show a sign error near lock, and
        power is taken off frequency.
@@ -232,17 +234,19 @@ from its measured figures. The findings are listed in the following table.
      - Offsets of 100 ps and 20 ps of each sign are added, and power comes from
        a zero-offset run in lock.
      - tran10 (count_right, correction_sign, power). Two of the 20 ps runs at
-       ss have a wrong sign (tt and ff have none), so correction_sign stands in
-       signoff/pending (doc/attempts/correction_sign.rst).
+       ss had a wrong sign in the first loop (doc/attempts/correction_sign.rst);
+       correction_sign is met at tt, ss and ff in the CI run of commit e2fa829
+       (transistors).
    * - F8
      - Each bench repeats the coarse sweep, band ladder and code search, and
        tran10 adds two 130 ns pre-runs.
      - minor
      - A shorter search with fewer ring runs and shorter windows, and pre-runs
        that end at fb's first edge.
-     - CI wall time printed by .ci/run, and each bench's CPU seconds. A run
-       on a fresh clone of commit 4b5a31b took 4527 s, over the 60 minutes
-       set, so the CI time stands in signoff/pending (ci_time).
+     - CI wall time printed by .ci/run, and each bench's CPU seconds. The run
+       on a fresh clone of commit e2fa829 took 4224 s and 388.1 CPU minutes,
+       over the 30 minutes aimed at, so the CI time stands in
+       signoff/pending (ci_time).
    * - F9
      - The benches never import the model, and fullloop.py and settle.py import
        each other.
@@ -295,9 +299,9 @@ path. The findings are listed in the following table.
      - The step schedule is made in the model at each corner. The finer preset
        is limited because a band held by the proportional path gives a count
        with no frequency in it.
-     - Row relock and logic bench relock_n12_to_n20. Still 13.0 us at tt
-       (blocks bench) and 11.9 us at the typical case ladder after five
-       recorded attempts (doc/attempts/logic_bench.rst).
+     - Row relock and logic bench relock_n12_to_n20: 7.28, 9.76 and 7.96 us
+       at tt, ss and ff in the CI run of commit e2fa829 (model), after the
+       attempts of doc/attempts/logic_bench.rst.
    * - V3
      - A legal first stage of 3 with a 1.5 % residual needs 544 cycles, so the
        512-cycle time-out fires on a healthy part.
@@ -385,8 +389,8 @@ and a row that is still missed stands in ``signoff/pending``.
        CL pole 7.7 times from the search's first cycle to the first reversal
        of stage 1. The gate stage starts two tracking time constants after
        the release.
-     - Row relock with its breakdown at every corner (8.56, 12.00 and 7.32
-       us at tt, ss and ff, ss still missed in ``signoff/pending``). Logic
+     - Row relock with its breakdown at every corner (7.28, 9.76 and 7.96
+       us at tt, ss and ff in the CI run of commit e2fa829, model). Logic
        bench cases held_band_pair_ff, vint_release_against_gate,
        n_write_during_count, reset_during_verify_count and
        prescaler_sampled_on_transition.
@@ -396,8 +400,7 @@ and a row that is still missed stands in ``signoff/pending``.
      - major
      - A ten-cycle transistor run with and without a phase step from the same
        lock state, compared with the model. Not built yet.
-     - ``model_agreement_transistors`` and ``loop_full`` in
-       ``signoff/pending``.
+     - ``agreement_tran`` and ``loop_full`` in ``signoff/pending``.
    * - C6
      - The DAC's degeneration resistors ran to 2.46 mm and the follower, CL
        and the follower's filter to 1440, 256 and 170 fingers, past the kit's
@@ -492,14 +495,14 @@ part in them. The findings are listed in the following table.
      - major
      - The difference of a stepped and an unstepped run from one lock state.
        Not built yet.
-     - ``model_agreement_transistors`` in ``signoff/pending``.
+     - ``agreement_tran`` in ``signoff/pending``.
    * - P5
      - Prescaler counts sampled on ref's falling edge can read one edge off
        in lock.
      - major
-     - Prescaler counts serve only the open-loop search, which is not built
-       yet (C4).
-     - Row relock, in ``signoff/pending``.
+     - Prescaler counts serve only the open-loop search (C4).
+     - Row relock (met in the CI run of commit e2fa829, model) and logic
+       bench case prescaler_sampled_on_transition.
 
 7. Review of the drawn ring
 ===========================
@@ -583,10 +586,11 @@ table.
      - The open-loop search with a verify count and the fast vint switch
        (C4).
      - Row relock, printed with vint wait, search, acquisition and
-       confirming count at every corner: 0.28, 1.20, 5.76 and 1.32 us at tt,
-       0.28, 1.20, 9.20 and 1.32 us at ss, 0.28, 1.20, 4.52 and 1.32 us at
+       confirming count at every corner: 0.28, 1.20, 4.48 and 1.32 us at tt,
+       0.28, 1.20, 5.68 and 2.60 us at ss, 0.28, 1.20, 5.16 and 1.32 us at
        ff. The model bench walks all 72 ordered N steps at every corner and
-       every step locks, 8.18, 11.40 and 8.35 us on average.
+       every step locks, 8.46, 11.13 and 8.63 us on average (CI run of
+       commit e2fa829, model).
    * - D5
      - On a fresh clone ``make lock`` stopped at once, because only .ci/run
        wrote the ring's netlist, and plot_lock.py then ended in a traceback.

@@ -80,7 +80,7 @@ The ratio sits at 25.5 to 29.7 at tt and ff and at 31.7 to 36.9 at ss, where the
 
 The model bench also prints the time the tracking stage (1/4096 LSB a decision, raised one stage after 128 decisions of one sign) takes to bring a half-LSB code offset to 1/e of itself: 296 cycles (11.8 us) at every corner, since the raise sets it. The phase error such an offset leaves stays within 100 ps after 63, 0 and 225 cycles at N = 20 (tt, ss, ff) and 119, 0 and 248 cycles at N = 12. A tracking step of 1/1024 LSB was tried and not kept (doc/attempts/lock_corners.rst).
 
-The settling run at tt starts at N = 20 with the fine code 5 LSB off and fb 2 ns late. In the CI run of commit e7ba187 it settled its code at cycle 240 and stopped at cycle 304, with 139 cycles within 100 ps at the end. Its fine code first moved at cycle 38, while the model's integral path acts from cycle 2, and the model leaves the run by 64.8 % of the step (model_agreement, `signoff/pending`). Its transient, transistors against the model, was drawn from that run's trajectory by `benches/plot_lock.py`, as `make lock` draws it.
+The settling run at tt starts at N = 20 with the fine code 5 LSB off and fb 2 ns late. In the CI run of commit e2fa829 (as in that of commit e7ba187) it settled its code at cycle 240 and stopped at cycle 304, with 139 cycles within 100 ps at the end. Its fine code first moved at cycle 38, while the model's integral path acts from cycle 2, and the model leaves the run by 64.8 % of the step (model_agreement, `signoff/pending`). Its transient, transistors against the model, was drawn from that run's trajectory by `benches/plot_lock.py`, as `make lock` draws it.
 
 ![Settling run at the typical corner](doc/img/lock_transient.png)
 
