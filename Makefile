@@ -7,7 +7,7 @@ CORNER       ?= tt
 SIMDIR        = build/signoff/satloop.sim
 RING_NETLIST  = build/ring/ring.spice
 
-.PHONY: deps test layout ring-netlist layout-plot lock signoff sizing blocks model tran10 timing-run loop-full crossing logic relock relock-all relock-plot crossings range-hot block-crossings sizing-corners noise-plot tuning-plot flow clean
+.PHONY: deps test layout ring-netlist layout-plot lock signoff sizing blocks model tran10 timing-run loop-full crossing logic relock relock-all relock-plot crossings range-hot block-crossings power-up sizing-corners noise-plot tuning-plot flow clean
 
 deps:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -137,6 +137,16 @@ block-crossings: $(RING_NETLIST)
 	    signoff sim benches/extra.toml $$bench --corner $$corner --samples 0 \
 	      --out build/signoff/crossing_$${corner}_$$bench || status=1; \
 	  done; \
+	done; \
+	exit $$status
+
+# bias settling after supply ramps of 1 us to 1 ms, at the sign-off corners
+# and the crossings, for the time rst_n must stay low after power-up
+power-up: $(RING_NETLIST)
+	@status=0; \
+	for corner in tt ss ff $(CROSSINGS); do \
+	  signoff sim benches/extra.toml powerup --corner $$corner \
+	    --out build/powerup/$$corner || status=1; \
 	done; \
 	exit $$status
 

@@ -12,6 +12,7 @@ bias testbench: reference currents, vbp, supply ratio, noise and start-up
 .option method=trap noopiter
 .param vdd_high  = {1.05*vdd}
 .param vdd_limit = {vdd-0.45}
+.param t_ramp    = 1u
 
 * ------------------------------------------------------------------------------
 * Nominal supply
@@ -46,11 +47,13 @@ Vdac_c      dac_c    0        {vdd_limit}
 Hsense_c    noise_c  0        Vpump_c 1
 
 * ------------------------------------------------------------------------------
-* Supply ramp, 0 to vdd in 1 us
+* Supply ramp, 0 to vdd in t_ramp
 * ------------------------------------------------------------------------------
 * The DC value gives the operating point of this same copy, the ramp its start.
+* The start-up figures below read a 1 us ramp, and the power-up run of
+* benches/powerup.py sets slower ones.
 * The DAC sits at the sequencer's reset codes (coarse 32, fine 128).
-Vsupply_r   vdd_r    0        dc {vdd} pwl(0 0 1u {vdd})
+Vsupply_r   vdd_r    0        dc {vdd} pwl(0 0 {t_ramp} {vdd})
 Xr          pump_r   dac_r    vbp_r   vdd_r   0  bias
 Vpump_r     pd_r     pump_r   0
 Vdac_r      dd_r     dac_r    0

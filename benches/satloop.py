@@ -29,6 +29,7 @@ import fullloop      # noqa: E402
 import netcheck      # noqa: E402
 import noise         # noqa: E402
 import oscillator    # noqa: E402
+import powerup       # noqa: E402
 import relock        # noqa: E402
 import ripple        # noqa: E402
 import sensitivity   # noqa: E402
@@ -477,8 +478,12 @@ def loop_full(env):
     say("full_lock_cycles", waveform.lock_cycles(errors, 100e-12))
 
 
+def power_up(env):
+    powerup.run(env, say)
+
+
 MODES = {"blocks": blocks, "model": model, "loop": loop, "tran10": ten_cycles, "tuning": tuning, "timing": timing,
-         "loop_full": loop_full}
+         "loop_full": loop_full, "powerup": power_up}
 
 
 def main(argv):

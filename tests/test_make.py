@@ -14,7 +14,7 @@ ROOT = Path(__file__).resolve().parent.parent
 MAKEFILE = ROOT / "Makefile"
 RING_SOURCES = ["layout/ring.py", "layout/netlist.py", "spice/ring.sp"]
 LOOP_TARGETS = ["lock", "signoff", "blocks", "model", "tran10", "timing-run", "loop-full",
-                "crossing", "crossings", "range-hot", "block-crossings", "noise-plot", "tuning-plot"]
+                "crossing", "crossings", "range-hot", "block-crossings", "power-up", "noise-plot", "tuning-plot"]
 RING_STEPS = ["layout/ring.py", "signoff extract", "layout/netlist.py"]
 SIMULATION = re.compile(r"signoff (sim|run) \S*(satloop|extra)\.toml")
 HEADER = "cycle,time_ns,error_ps,model_error_ps,fine,stage,locked,vint_v,vp_v\n"

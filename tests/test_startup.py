@@ -4,6 +4,7 @@
 
 import math
 
+import numpy as np
 import pytest
 
 from meas import startup
@@ -101,3 +102,93 @@ def test_farthest_empty_fails():
 def test_farthest_garbled_fails():
     with pytest.raises(ValueError, match="vbp"):
         startup.farthest({"core": 100.0, "vbp": math.nan})
+
+
+# ------------------------------------------------------------------------------
+# Settling after a ramp
+# ------------------------------------------------------------------------------
+
+TIMES = np.linspace(0.0, 400e-6, 40001)
+
+
+def decay(start, tau, times=TIMES):
+    """A share that starts at start % and decays to 100 % with tau."""
+    return 100.0 + (start - 100.0) * np.exp(-times / tau)
+
+
+def test_settle_known_answer():
+    # 30 % off with tau 50 us enters 1 % at 50 us ln 30
+    moment, name = startup.settle_time(TIMES, {"vbn": decay(70.0, 50e-6)}, 1.0)
+    assert name == "vbn"
+    assert moment == pytest.approx(50e-6 * math.log(30.0), rel=1e-4)
+
+
+def test_settle_catches_a_factor_of_two_in_tau():
+    fast = startup.settle_time(TIMES, {"vbn": decay(70.0, 25e-6)}, 1.0)[0]
+    slow = startup.settle_time(TIMES, {"vbn": decay(70.0, 50e-6)}, 1.0)[0]
+    assert slow / fast == pytest.approx(2.0, rel=1e-3)
+
+
+def test_settle_from_above_and_below_alike():
+    above = startup.settle_time(TIMES, {"vbp": decay(130.0, 40e-6)}, 5.0)[0]
+    below = startup.settle_time(TIMES, {"vbp": decay(70.0, 40e-6)}, 5.0)[0]
+    assert above == pytest.approx(below, rel=1e-6)
+    assert above == pytest.approx(40e-6 * math.log(6.0), rel=1e-4)
+
+
+def test_settle_band_sets_the_time():
+    shares = {"vbn": decay(70.0, 50e-6)}
+    assert startup.settle_time(TIMES, shares, 5.0)[0] == pytest.approx(50e-6 * math.log(6.0), rel=1e-4)
+    assert startup.settle_time(TIMES, shares, 1.0)[0] == pytest.approx(50e-6 * math.log(30.0), rel=1e-4)
+
+
+def test_settle_takes_the_last_quantity_in_either_order():
+    early, late = decay(80.0, 20e-6), decay(115.0, 60e-6)
+    expected = 60e-6 * math.log(15.0)
+    assert startup.settle_time(TIMES, {"core": early, "vbn": late}, 1.0) == (pytest.approx(expected, rel=1e-4), "vbn")
+    assert startup.settle_time(TIMES, {"vbn": late, "core": early}, 1.0) == (pytest.approx(expected, rel=1e-4), "vbn")
+
+
+def test_settle_counts_a_late_excursion():
+    shares = decay(70.0, 10e-6)
+    shares[(TIMES > 200e-6) & (TIMES < 210e-6)] = 103.0
+    moment, _ = startup.settle_time(TIMES, {"dac": shares}, 1.0)
+    assert 209e-6 < moment <= 210e-6
+
+
+def test_settle_inside_throughout():
+    assert startup.settle_time(TIMES, {"core": np.full(TIMES.size, 100.5)}, 1.0) == (0.0, None)
+
+
+def test_settle_not_reached_in_the_run_fails():
+    with pytest.raises(ValueError, match="vbn"):
+        startup.settle_time(TIMES, {"vbn": decay(70.0, 500e-6)}, 1.0)
+
+
+@pytest.mark.parametrize("garbled", [math.nan, math.inf])
+def test_settle_garbled_sample_fails(garbled):
+    shares = decay(70.0, 50e-6)
+    shares[100] = garbled
+    with pytest.raises(ValueError, match="vbn"):
+        startup.settle_time(TIMES, {"vbn": shares}, 1.0)
+
+
+def test_settle_uneven_or_missing_input_fails():
+    with pytest.raises(ValueError, match="vbn"):
+        startup.settle_time(TIMES, {"vbn": decay(70.0, 50e-6)[:-1]}, 1.0)
+    with pytest.raises(ValueError):
+        startup.settle_time(TIMES, {}, 1.0)
+    with pytest.raises(ValueError):
+        startup.settle_time(TIMES[::-1], {"vbn": decay(70.0, 50e-6)}, 1.0)
+    with pytest.raises(ValueError):
+        startup.settle_time(TIMES, {"vbn": decay(70.0, 50e-6)}, 0.0)
+
+
+def test_shares_at_interpolates():
+    shares = startup.shares_at([0.0, 2.0], {"vbp": [90.0, 110.0], "vbn": [100.0, 96.0]}, 0.5)
+    assert shares == {"vbp": pytest.approx(95.0), "vbn": pytest.approx(99.0)}
+
+
+def test_shares_at_outside_the_run_fails():
+    with pytest.raises(ValueError):
+        startup.shares_at([0.0, 2.0], {"vbp": [90.0, 110.0]}, 2.5)
