@@ -95,6 +95,7 @@ def read_data(path):
 
 def crossing(times, values, level):
     """First time values reach level, interpolated."""
+    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
     above = np.nonzero(values >= level)[0]
     if above.size == 0:
         raise spicerun.SimulationError("vdd never reaches %.3g V" % level)

@@ -113,7 +113,13 @@ datasheet, section 2.
      - N times 25 MHz into the 1 pF spine, held low while the gate is closed
    * - ``rst_n``
      - in
-     - asynchronous reset of the logic, released after the supply is up
+     - asynchronous reset of the logic, held low for at least 300 us after
+       vdd first reaches 1.14 V (section 4.1)
+   * - ``div_rstb``
+     - in
+     - asynchronous reset of the feedback counter on the analog top level,
+       active low, holding fb low. No logic output drives it, and it is tied
+       to ``rst_n`` in normal use
    * - ``reg_we``, ``reg_addr[2:0]``, ``reg_wdata[7:0]``, ``reg_rdata[7:0]``
      - in, out
      - register port in the reference domain (section 3)
@@ -181,8 +187,68 @@ is refused and sets the N error bit. Sticky bits are cleared by writing 1.
 ----------------------------
 
 At power-on the bias block and the DAC drive their filter nodes through a
-bypass until their own timers release it, 5.5 us at the slowest corner. The
-logic leaves reset through two flops and holds the ring at band 4, coarse 32
+bypass until their own timers release it, 5.5 us after the supply ramp starts
+at the slowest corner. A slower ramp releases the bypass while vdd is still
+rising, and the vbp and vbn filters then settle over a few hundred
+microseconds. ``rst_n`` must therefore be held low for at least 300 us after
+vdd first reaches 1.14 V, so that every bias quantity (the core, pump and DAC
+references, vbp and vbn) is within 1 % of its operating value when the first
+search starts. The power-up run (``make power-up``, commit 2331c98, schematic
+bias and DAC) ramps vdd linearly from 0 V in 1, 20, 50, 100, 200, 500 and
+1000 us, and its results are listed in the following table. The hold is the
+settling time less the logic's 10.24 us wait, and the last column gives the
+farthest quantity at the first search if ``rst_n`` were released as vdd
+reaches 1.14 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 16 32
+
+   * - Corner
+     - Within 1 % after 1.14 V
+     - Hold needed
+     - Farthest at the first search
+   * - tt
+     - 221.5 us (100 us ramp)
+     - 211 us
+     - vbn, 64.1 % (100 us ramp)
+   * - ss
+     - 283.2 us (100 us ramp)
+     - 273 us
+     - vbn, 59.0 % (100 us ramp)
+   * - ff
+     - 175.6 us (100 us ramp)
+     - 165 us
+     - vbn, 65.7 % (100 us ramp)
+   * - ss, 1.14 V, -40 C
+     - 255.3 us (100 us ramp)
+     - 245 us
+     - vbn, 67.6 % (100 us ramp)
+   * - ff, 1.14 V, 125 C
+     - 186.2 us (50 us ramp)
+     - 176 us
+     - vbn, 45.7 % (50 us ramp)
+   * - ff, 1.26 V, 125 C
+     - 187.4 us (50 us ramp)
+     - 177 us
+     - vbn, 41.2 % (50 us ramp)
+   * - ss, 1.14 V, 125 C, bcs
+     - 201.0 us (50 us ramp)
+     - 191 us
+     - vbn, 59.4 % (50 us ramp)
+   * - ff, 1.26 V, -40 C, wcs
+     - 249.2 us (100 us ramp)
+     - 239 us
+     - vbp, 138.3 % (20 us ramp)
+
+The slowest to settle is vbn, the DAC's sink gate, at every corner, after a
+ramp of 50 or 100 us, and the longest hold, 273 us, is at ss. After the 1 us
+ramp of the bias_startup row every quantity is within 5 % at most 4.7 us
+after vdd reaches 1.14 V, except at ff and 125 C, where vbn takes 18.7 us at
+1.14 V and 29.8 us at 1.26 V (section 6), and within 1 % after at most
+96.2 us.
+
+The logic leaves reset through two flops and holds the ring at band 4, coarse 32
 and fine 128 for 256 reference cycles (10.24 us). Every count of a search is
 then made with the PFD held in reset, so vp rests at vbp and each count reads
 the ring's own frequency, on the prescaler's output (P edges a fb cycle), and
@@ -533,24 +599,26 @@ the 72 N steps at ss take longer (section 9).
 5.2 Runs
 --------
 
-The figures of sections 5.1 and 9 were printed by one run of ``bash .ci/run``
-on a fresh clone of commit e2fa829 (README, section 2); the ring_fmax row
-comes from ``signoff/ring.toml`` in the same run. The model bench runs by hand
-at tt, ss and ff on commit 0011630 printed the same figures for section 9.
-Those of sections 7 and 10 were printed by one run on a fresh clone of commit
-f44b4c6, unless they say otherwise, and have not been renewed for the wider
-coarse sinks.
+The figures of sections 5.1, 9 and 10 were printed by one run of ``bash
+.ci/run`` on a fresh clone of commit e2fa829 (README, section 2); the
+ring_fmax row comes from ``signoff/ring.toml`` in the same run. The model
+bench runs by hand at tt, ss and ff on commit 0011630 printed the same figures
+for section 9. Those of section 7 were printed by one run on a fresh clone of
+commit f44b4c6, unless they say otherwise, and have not been renewed for the
+wider coarse sinks.
 
 6. Crossings
 ============
 
 The specification's ranges allow five crossings beyond the sign-off corners.
 Every block bench ran once at each of them on the extracted ring, and the rows
-that miss there are listed in the following table. Every other row is met at
-every crossing, and the lowest frequency at ff and 125 C is held by the rows
-range_low_hot and band_overlap_hot of ``benches/extra.toml`` (152.2 MHz and
-53.6 % at 1.14 V, 206.4 MHz and 58.3 % at 1.26 V). The whole table is in the
-README, section 5.3.
+that miss there are listed in the following table. Every other block row is
+met at every crossing. The model bench's rows are judged at tt, ss and ff. The
+model bench stopped in its fit at ss, 1.14 V, -40 C and has not been run at
+the other four crossings. The lowest frequency at ff and 125 C is held by the
+rows range_low_hot and band_overlap_hot of ``benches/extra.toml`` (152.2 MHz
+and 53.6 % at 1.14 V, 206.4 MHz and 58.3 % at 1.26 V). The whole table is in
+the README, section 5.3.
 
 .. list-table::
    :header-rows: 1
@@ -567,14 +635,18 @@ README, section 5.3.
      - spine_duty_high 56.6 % against 55 %
      - the ring reaches 500 MHz only with vint at 1.09 to 1.13 V, and the
        level shifter's output stage is slow when cold
+   * - ss, 1.14 V, -40 C
+     - rur_n12 and rur_n20 below 20
+     - given in words, because the model bench stops in its fit there (its
+       coarse sweep has fewer than two running levels)
    * - ff, 1.14 V, 125 C, bcs passives
      - bias_startup 106.1 % against 105 %
-     - vbn, the DAC sink gate, reads 0.534 V 2 us after the ramp against
-       its 0.503 V operating point
+     - vbn, the DAC sink gate, is still settling 2 us after the ramp and is
+       within 5 % after 18.7 us and within 1 % after 86.8 us (section 4.1)
    * - ff, 1.26 V, 125 C, bcs passives
      - bias_startup 108.1 % against 105 %
-     - vbn reads 0.576 V 2 us after the ramp against its 0.533 V
-       operating point
+     - vbn is still settling, within 5 % after 29.8 us and within 1 %
+       after 96.2 us (section 4.1)
 
 7. Power
 ========
@@ -748,8 +820,11 @@ sensitivities and device noise, never the jitter of a simulated run. The ring's
 impulse sensitivity function comes from charge kicks on one ring node, each
 device's noise from .noise at 24 operating points over the cycle, and the noise
 at vp and vint from .noise at the N = 20 codes. The loop model fitted at the
-corner shapes every source. The sources of the estimate at 500 MHz are listed
-in the following table, summed in power.
+corner shapes every source. The sources of the estimate at 500 MHz (N = 20)
+are listed in the following table, summed in power, from the run of section
+5.2, so each total is the jitter figure of section 5.1. The vint node holds
+the DAC's devices, its fast switch and the modulator at its worst held
+fraction, which alone gives 1.93, 1.47 and 2.83 ps at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -760,23 +835,37 @@ in the following table, summed in power.
      - ss (ps rms)
      - ff (ps rms)
    * - ring, thermal and flicker
-     - 6.55
-     - 13.55
-     - 6.63
+     - 7.07
+     - 8.87
+     - 6.66
    * - pump, Rp and vbp
-     - 5.00
-     - 5.81
-     - 3.96
+     - 5.41
+     - 4.89
+     - 3.82
    * - vint node
-     - 2.92
-     - 4.76
-     - 4.46
+     - 3.18
+     - 2.78
+     - 4.48
+   * - bang-bang decision
+     - 0.27
+     - 0.25
+     - 0.31
+   * - divider, PFD and flop (kT/C estimate)
+     - 0.04
+     - 0.04
+     - 0.03
+   * - reference, -150 dBc/Hz
+     - 0.35
+     - 0.32
+     - 0.38
    * - total, 10 kHz to 12.5 MHz
-     - 8.75
-     - 15.5
-     - 8.93
+     - 9.46
+     - 10.51
+     - 8.90
 
-The phase noise by source at ss is shown below, drawn by ``make noise-plot``.
+The phase noise by source at ss is shown below, drawn by
+``benches/plot_noise.py`` from the same run's spectra (``make noise-plot``
+reruns the model bench at ss and draws it).
 
 .. image:: img/phase_noise_ss.png
 

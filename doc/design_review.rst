@@ -611,10 +611,11 @@ table.
      - blocker
      - The pump setting chosen from a loop gain the logic measures at cold
        start (Q1 to Q4), over settings of 12 to 39 fingers of 2.5 uA.
-     - Rows rur_n12, rur_n20 and jitter at every corner: 25.0, 35.8 and 28.1
-       at N = 12, 23.1, 34.2 and 25.1 at N = 20, and jitter 8.65, 12.60 and
-       8.86 ps at tt, ss and ff. The model bench prints the ratio, margin and
-       chosen setting at every N from 12 to 20.
+     - Rows rur_n12, rur_n20 and jitter at every corner, in the CI run of
+       commit e2fa829: 26.9, 35.8 and 26.5 at N = 12, 29.7, 33.8 and 25.5 at
+       N = 20, and jitter 9.46, 10.51 and 8.90 ps at tt, ss and ff. The model
+       bench prints the ratio, margin and chosen setting at every N from 12
+       to 20.
 
 The review's lesser points were answered as follows. layout/well.py traces
 the drawn well's nets with KLayout's extractor and finds the n-well ring and
@@ -726,3 +727,9 @@ of the sign-off judges.
      - minor
      - Carry and relock correction take 38.
      - Logic bench carry_at_dac_ratio.
+   * - A3
+     - After a 20 us supply ramp, with rst_n released at the top, the first
+       search runs on vbp or vbn up to 38 % off.
+     - major
+     - rst_n held low 300 us after 1.14 V.
+     - ``make power-up``.

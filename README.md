@@ -200,6 +200,7 @@ Every bench ran once at every crossing on the drawn ring's extraction (`make rin
 | ripple_tie_stretch | at most 12 ps | missed | 11.4 ps | 9.1 ps | missed | missed |
 | divider_headroom (blocks.divider_headroom_pct) | at least 0 % | 25 % or more | 25 % or more | 25 % or more | 25 % or more | 25 % or more |
 | bias_startup (blocks.bias_startup_pct) | 95 to 105 % | 99.34 % | 106.14 %, missed | 108.13 %, missed | 98.07 % | 102.65 % |
+| rur_n12 and rur_n20 (model.rur_n12, model.rur_n20) | at least 20 | below 20, missed (in words) | not run | not run | not run | not run |
 | pfd_reset_pulse (pfd.reset_pulse_ps) | 150 to 300 ps | 200.4 ps | 266.1 ps | 167.9 ps | 156.6 ps | 161.8 ps |
 | pfd_dead_zone (pfd.dead_zone_errors) | 0 | 0 | 0 | 0 | 0 | 0 |
 | retime_threshold (pfd.retime_offset_ps) | at most 20 ps | 4.7 ps | 4.7 ps | 10.9 ps | 7.8 ps | 1.6 ps |
@@ -226,13 +227,12 @@ The same runs printed the operating figures below. The coarse level is the one t
 | spine bands at 500 MHz and at 300 MHz | 0 and 1, 3 and 4 | 2 and 3, 5 and 6 | 4 and 5, 6 and 7 | 2 and 3, 5 and 6 | 2 and 3, 5 and 6 |
 | retime flop's balance point and threshold | 41.3 ps, 36.6 ps | 14.9 ps, 19.6 ps | 6.9 ps, 17.9 ps | 27.5 ps, 35.3 ps | 17.3 ps, 15.7 ps |
 
-Every bench completes at every crossing, and the divider counts right up to 1.25 times the ring's top. With the full coarse scale the ring stops in band 7 at fine code 255 at the top coarse levels at ss_cold, ss_bcs and ff_wcs (at ss_cold it gives fewer than four spine edges within 400 ns from coarse 24 up), so the lowest frequency there is taken at coarse 16, 56 and 48. Four figures miss their rows, and they stand in `signoff/pending` under `crossings`.
+Every block bench completes at every crossing, and the divider counts right up to 1.25 times the ring's top. With the full coarse scale the ring stops in band 7 at fine code 255 at the top coarse levels at ss_cold, ss_bcs and ff_wcs (at ss_cold it gives fewer than four spine edges within 400 ns from coarse 24 up), so the lowest frequency there is taken at coarse 16, 56 and 48. Five rows are missed, and they stand in `signoff/pending` under `crossings`.
 
 - At ss_cold the ripple TIE is 30.2 ps while vring moves only 0.16 mV (section 4.2 and the design failures document, section 4).
 - At ss_cold the spine's duty reaches 56.1 and 56.6 % at 500 MHz in bands 0 and 1 and 54.6 % at 300 MHz. The ring reaches 500 MHz there only with vint at 1.09 to 1.13 V, close to the DAC's top of 1.138 V, and the duty grows with vint in every band searched. The design failures document (section 1) puts the cold duty down to the level shifter's output stage, which was sized for about 11 fF.
-- At ff_hot_low and ff_hot bias_startup is 106.14 and 108.13 %, set by vbn, the DAC sink gate, at 0.534 and 0.576 V 2 us after the ramp against operating points of 0.503 and 0.533 V. At 12 us vbn still reads 105.8 and 107.6 %.
-
-At ss, 1.14 V and -40 C the model bench (one run on commit dbb1730, with a 36u vbp diode) put the N = 20 lock point near the top of band 0, where Kp is about 1.7 GHz/V, and read a reference ratio of 13 at N = 20. It has not been run at the crossings on this design. The margin and ratio rows are judged at tt, ss and ff only, but this crossing is the loop's worst case.
+- At ff_hot_low and ff_hot bias_startup is 106.14 and 108.13 %, set by vbn, the DAC sink gate, at 0.534 and 0.576 V 2 us after the ramp against operating points of 0.503 and 0.533 V. vbn is still settling there. The power-up run of datasheet section 4.1 (`make power-up`, commit 2331c98) puts it within 5 % of its operating value 18.7 and 29.8 us after vdd reaches 1.14 V and within 1 % after 86.8 and 96.2 us, which the 300 us that rst_n must stay low covers.
+- At ss_cold the reference ratio is below 20 at N = 12 and at N = 20. It stands in words, because the model bench stops in its fit there: run once on commit b4aa719 (`signoff sim benches/extra.toml model --corner ss_cold`), it found coarse level 0 and ended with "coarse sweep has fewer than two running levels". The margin and ratio rows are judged at tt, ss and ff only, and the model bench has not been run at the other crossings.
 
 The runs' own CPU seconds are in the table below. The runs on commit 111a1c2 ran each bench alone with at most three simulations on the machine at once, and those on commit e7ba187 ran up to five benches at once. The bias bench prints no CPU time of its own, and its ff_hot run is not timed here.
 
@@ -257,6 +257,10 @@ The model bench walks all 72 ordered N steps at every corner (section 4.4). In t
 `make tuning-plot` runs the `tuning` bench of `benches/extra.toml` at tt, ss and ff, each into its own folder under `build/tuning/`, and draws `doc/img/tuning_curves.png` with `benches/plot_tuning.py` from the three runs' `tuning.csv`. The bench holds vp at vbp and finds the coarse level as the `blocks` bench does, then runs every band at fine codes 0 to 224 in steps of 32 and at 255, 72 ring runs a corner, and measures the frequency at the 1 pF spine. The plot below was drawn from the target's run on commit e7ba187, on the extracted ring. Its benches took 484, 396 and 446 CPU seconds at tt, ss and ff, with other benches running beside them. The coarse levels were 20, 16 and 30. Every frequency from 300 to 500 MHz lies within at least two bands at ff. At tt it lies within one band only from 316 to 319 MHz, 367 to 370 MHz, 425 to 429 MHz and 492 to 497 MHz, and at ss from 300 to 317 MHz, 340 to 370 MHz, 397 to 434 MHz and 465 to 500 MHz.
 
 ![Tuning curves at the spine](doc/img/tuning_curves.png)
+
+### 5.6 Power-up
+
+`make power-up` runs the `powerup` bench of `benches/extra.toml` at tt, ss, ff and the five crossings, each into its own folder under `build/powerup/`. The bench (`benches/powerup.py`) takes the bias testbench's ramped copy, the bias block driving the whole DAC at the sequencer's reset codes, sets its supply ramp from 0 V to 1, 20, 50, 100, 200, 500 and 1000 us, and follows each ramp with 600 us at vdd. The operating point of the same deck gives each quantity's settled value. For each ramp the bench prints the time after vdd reaches 1.14 V from which every quantity stays within 1 % and within 5 % of that value (`meas.startup.settle_time`, tested in `tests/test_startup.py`) and the farthest quantity 10.24 us after that moment, and it prints `rst_hold_1pct_us`, the longest 1 % time less the logic's 10.24 us wait. It ran once on commit 2331c98 (schematic), with four ngspice runs at a time and the test suite running beside it for part of the run, in 1992 s of wall time and 5447 CPU seconds (638 to 720 a corner). The datasheet, section 4.1, gives its figures. The longest hold is 273 us, at ss after a 100 us ramp, and the datasheet asks for 300 us.
 
 ## 6. Tools and packages
 
