@@ -200,8 +200,11 @@ The failures below were met when the blocks were first put together.
        l = 0.18 um, removed the wrong decision at N = 20 in tran10 at ss, but
        the loop bench at ss then ended with 5 cycles within 100 ps (58 with
        the flop as found).
-     - The flop as found is kept, and correction_sign stays missed at ss
-       (attempts record for correction_sign, attempt 3).
+     - The flop as found is kept, and correction_sign stayed missed at ss
+       (attempts record for correction_sign, attempt 3). It is met at every
+       corner since the bench's reading was repaired (that record, section
+       12), 0 wrong signs at tt, ss and ff in the CI run of commit e2fa829
+       (tran10, extracted ring).
    * - model fit, rur_n20
      - The first-cut pump (Rp 4.36 kohm, Cp2 7.1 pF, 6 uA unit) was sized at
        typical with Kp from the N = 20 code alone and a stiff vbp. Fitted at
@@ -303,8 +306,10 @@ The failures below were met when the blocks were first put together.
        correctly. From the 20 ps and 100 ps runs the PFD and pump balance
        with fb about 31 to 38 ps late. Runs at the 15 ns offsets cannot show
        this.
-     - Not fixed. The 20 ps runs count it as a sign error, so correction_sign
-       is missed. Skewing the detector's up and down drivers brought the pfd
+     - Not fixed in the circuit. The 20 ps runs counted it as a sign error, so
+       correction_sign was missed until the bench's reading was repaired
+       (the attempts record for correction_sign, section 12); the CI run of
+       commit e2fa829 reads 0 wrong signs at tt, ss and ff. Skewing the detector's up and down drivers brought the pfd
        bench's balance within 7 ps of zero at every corner, but moved the
        balance at the pins to about 27 ps early, because ref also carries the
        retiming flop's clock and crosses mid-supply 16 to 23 ps after fb.
@@ -511,8 +516,10 @@ with the typical, slow and fast ladders.
        at stage 2 then left the shift to stage 2's 1/16 LSB steps, and relock
        at ss took 16.2 us.
      - The pole is released at the first reversal of stage 1 and the preset
-       moves by the shift's mean, -6 LSB: 12.0 us at ss (relock row, still
-       missed, doc/attempts/logic_bench.rst).
+       moves by the shift's mean, -6 LSB: 12.0 us at ss
+       (doc/attempts/logic_bench.rst). The relock row is met since the carry
+       fix (the carry_at_dac_ratio row below): 9.76 us at ss in the CI run
+       of commit e2fa829 (model).
    * - settling run on transistors, CI run of commit ce0be74
      - ``pfd_hold`` fell with ref's rising edge, so the transistor PFD missed
        that edge and caught fb's 2 ns later, and pumped down for most of a
