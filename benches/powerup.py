@@ -16,10 +16,8 @@ import re
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import numpy as np
-
 import spicerun
-from meas import startup
+from meas import startup, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 
@@ -66,44 +64,16 @@ def deck(env, ramp_us, data):
     """The bias testbench with the ramp set and a long tail in place of its
     own analyses."""
     text = (ROOT / "benches" / "bias.sp").read_text()
-    lines = text.splitlines()
-    ramp = [index for index, line in enumerate(lines) if re.match(r"\.param\s+t_ramp\s*=", line)]
-    if len(ramp) != 1 or ".control" not in text:
-        raise spicerun.SimulationError("bias.sp has no single t_ramp parameter and control section")
-    lines[ramp[0]] = ".param t_ramp = %gu" % ramp_us
-    body = "\n".join(lines)
-    body = body[:body.index(".control")]
+    if ".control" not in text:
+        raise spicerun.SimulationError("bias.sp has no control section")
+    head, count = re.subn(r"^\.param\s+t_ramp\s*=.*$", ".param t_ramp = %gu" % ramp_us,
+                          text[:text.index(".control")], flags=re.M)
+    if count != 1:
+        raise spicerun.SimulationError("bias.sp sets t_ramp %d times, not once" % count)
+    title, body = head.split("\n", 1)
     body += CONTROL.format(stop="%g" % (ramp_us + TAIL_US), data=data,
                            vectors=" ".join(vector for _, vector, _ in COLUMNS))
-    title, rest = body.split("\n", 1)
-    return spicerun.compose(title, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], rest)
-
-
-def read_data(path):
-    """Time and each column of the run, checked against the names asked for."""
-    with open(path) as handle:
-        header = handle.readline().split()
-    expected = ["time"] + [vector for _, vector, _ in COLUMNS]
-    if header != expected:
-        raise spicerun.SimulationError("%s: columns %s, expected %s" % (path, header, expected))
-    data = np.loadtxt(path, skiprows=1, ndmin=2)
-    if data.shape[1] != len(expected) or data.shape[0] < 2:
-        raise spicerun.SimulationError("%s: %d columns and %d rows" % (path, data.shape[1], data.shape[0]))
-    columns = {name: data[:, index + 1] * scale for index, (name, _, scale) in enumerate(COLUMNS)}
-    return data[:, 0], columns
-
-
-def crossing(times, values, level):
-    """First time values reach level, interpolated."""
-    times, values = np.asarray(times, dtype=float), np.asarray(values, dtype=float)
-    above = np.nonzero(values >= level)[0]
-    if above.size == 0:
-        raise spicerun.SimulationError("vdd never reaches %.3g V" % level)
-    index = above[0]
-    if index == 0:
-        return float(times[0])
-    fraction = (level - values[index - 1]) / (values[index] - values[index - 1])
-    return float(times[index - 1] + fraction * (times[index] - times[index - 1]))
+    return spicerun.compose(title, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], body)
 
 
 def one_ramp(env, ramp_us, wait_us):
@@ -111,7 +81,11 @@ def one_ramp(env, ramp_us, wait_us):
     name = "powerup_%g" % ramp_us
     data = "%s.dat" % name
     figures = spicerun.run(deck(env, ramp_us, data), folder, name)
-    times, columns = read_data(folder / data)
+    try:
+        times, vectors = waveform.read_wrdata(folder / data, [vector for _, vector, _ in COLUMNS])
+    except (OSError, ValueError) as error:
+        raise spicerun.SimulationError("%s: %s" % (name, error)) from None
+    columns = {quantity: vectors[vector] * scale for quantity, vector, scale in COLUMNS}
 
     shares = {}
     for quantity in startup.QUANTITIES:
@@ -121,8 +95,11 @@ def one_ramp(env, ramp_us, wait_us):
         shares[quantity] = 100.0 * columns[quantity] / settled
 
     # 1.14 V is the lowest supply; the ss corner's ramp ends exactly there
+    rises = waveform.edges(times, columns["vdd"], VDD_MIN - 1e-6, "rise")
+    if rises.size == 0:
+        raise spicerun.SimulationError("%s: vdd never reaches %.3g V" % (name, VDD_MIN))
+    at_min = float(rises[0])
     try:
-        at_min = crossing(times, columns["vdd"], VDD_MIN - 1e-6)
         search = startup.shares_at(times, shares, at_min + wait_us * 1e-6)
         result = dict(ramp_us=ramp_us, vdd_min_us=at_min * 1e6, first_search=startup.farthest(search))
         for band in BANDS_PCT:
