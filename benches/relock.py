@@ -24,7 +24,9 @@ SINGLE = ["relock_12_to_20"]
 WALK = ["relock_all_steps"]
 RECOVERIES = [case for case, _ in RECOVERY]
 RAMP = ["temperature_ramp"]
-MODEL = WALK + RECOVERIES + RAMP
+COLD = ["cold_start_n20"]
+STATES = ["relock_12_to_20_states"]
+MODEL = WALK + RECOVERIES + RAMP + COLD + STATES
 
 
 # ------------------------------------------------------------------------------
@@ -119,6 +121,34 @@ def report_ramp(result, say):
         print(f"miss: temperature ramp: {result['missed']}", flush=True)
 
 
+def report_cold(result, say):
+    """Cold start at N = 20 to declared lock; a start that does not lock
+    prints a miss and no lock time, so the row fails as not measured."""
+    say("cold_cal_fail_n20", int(result["cal_fail"]))
+    say("cold_band_moves_n20", result["band_moves"])
+    say("cold_slips_n20", result["slips"])
+    if "missed" in result:
+        print(f"miss: cold start at N = 20: {result['missed']}", flush=True)
+    else:
+        say("cold_lock_n20_us", result["lock_us"])
+        say("cold_gate_n20_us", result["gate_us"])
+
+
+def report_states(results, say):
+    """The N = 12 to 20 step from each N = 12 state, and the worst of them."""
+    worst, missed = sweep_summary(results)
+    for entry in results:
+        if "relock_us" in entry:
+            say(f"relock_state_{entry['dwell_us']}us_us", entry["relock_us"])
+    for entry in missed:
+        print(f"miss: relock 12 to 20 after {entry['dwell_us']} us at N = 12: {entry['missed']}", flush=True)
+    say("relock_states", len(results))
+    say("relock_states_missed", len(missed))
+    if worst is not None:
+        say("relock_states_worst_dwell_us", worst["dwell_us"])
+        parts_of(worst, "relock_states_worst", say)
+
+
 def report(results, say):
     if WALK[0] in results:
         report_steps(results[WALK[0]], say, every_step=True)
@@ -128,6 +158,10 @@ def report(results, say):
         report_recovery(results, say)
     if RAMP[0] in results:
         report_ramp(results[RAMP[0]], say)
+    if COLD[0] in results:
+        report_cold(results[COLD[0]], say)
+    if STATES[0] in results:
+        report_states(results[STATES[0]], say)
 
 
 # ------------------------------------------------------------------------------
@@ -144,10 +178,13 @@ def main():
     parser.add_argument("--all", action="store_true", help="every ordered N step")
     parser.add_argument("--recovery", action="store_true", help="recovery from loss of lock")
     parser.add_argument("--ramp", action="store_true", help="temperature ramp at N = 20")
+    parser.add_argument("--cold", action="store_true", help="cold start at N = 20 to declared lock")
+    parser.add_argument("--states", action="store_true", help="the N = 12 to 20 step from several states")
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/relock"))
     arguments = parser.parse_args()
     cases = ((WALK if arguments.all else []) + (RECOVERIES if arguments.recovery else [])
-             + (RAMP if arguments.ramp else [])) or SINGLE
+             + (RAMP if arguments.ramp else []) + (COLD if arguments.cold else [])
+             + (STATES if arguments.states else [])) or SINGLE
     try:
         results, broken = run_cases(arguments.params, arguments.workdir, cases)
         for entry in results.get(WALK[0], []):

@@ -77,8 +77,18 @@ def ring_at(env, condition, points, prefix):
 
     def one(job):
         label, level = job
-        point = oscillator.ring_point(at, points[label]["band"], level["vint"], level["vbp"],
-                                      "%s_%s" % (name, label), span=oscillator.SEARCH_WINDOW)
+        try:
+            point = oscillator.ring_point(at, points[label]["band"], level["vint"], level["vbp"],
+                                          "%s_%s" % (name, label), span=oscillator.SEARCH_WINDOW)
+        except spicerun.SimulationError as error:
+            # At the other end of the temperature range the corner's codes may
+            # leave the ring's rail too low to start: the map then holds 0 Hz,
+            # which the plant refuses, so a ramp through it cannot run.
+            if not tag.startswith("temp_") or "fewer than 4 spine cycles" not in str(error):
+                raise
+            print("note: the ring stops at %g C at the %s codes (band %d, vint %.3f V)"
+                  % (temp, label, points[label]["band"], level["vint"]), flush=True)
+            return tag, temp, label, 0.0, level["vint"]
         return tag, temp, label, point["f_mhz"] * 1e6, level["vint"]
 
     return [one(job) for job in zip(labels, levels)]

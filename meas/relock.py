@@ -167,6 +167,23 @@ def preset_error(pfd_hold, fine, settled=64):
     return float(np.mean(fine[close + 1:close + 4]) - np.mean(fine[-settled:]))
 
 
+def first_rise(times, flag, start):
+    """Time from start to the first period at or after start whose flag is 1
+    (lock declared, the gate opened), or None where it never is. times holds
+    one strictly increasing period start for every flag, which is 0 or 1."""
+    times, flag = np.asarray(times, dtype=float), np.asarray(flag)
+    if times.ndim != 1 or times.shape != flag.shape or times.size == 0:
+        raise ValueError("one flag is needed for every period time")
+    if not np.all(np.isfinite(times)) or np.any(np.diff(times) <= 0):
+        raise ValueError("period times are not finite and strictly increasing")
+    if not np.all((flag == 0) | (flag == 1)):
+        raise ValueError("a flag is neither 0 nor 1")
+    if not times[0] <= start <= times[-1]:
+        raise ValueError("start lies outside the record")
+    hits = np.flatnonzero((flag == 1) & (times >= start))
+    return None if hits.size == 0 else float(times[hits[0]] - start)
+
+
 def ordered_steps(values):
     """Every ordered pair of distinct values exactly once, as one walk, so a
     sweep of N steps needs a single cold start (Hierholzer)."""

@@ -19,6 +19,8 @@ module integral #(
     input  logic        raise,
     input  logic        carry_up,
     input  logic        carry_down,
+    input  logic        shift,
+    input  logic signed [7:0] shift_lsb,
     input  logic        decision_valid,
     input  logic        decision_early,
     output logic [7:0]  code_integer,
@@ -76,6 +78,30 @@ module integral #(
 
     // A carry moves the code by one coarse step's worth the other way.
     assign carried = carry_up ? accumulator - CARRY_STEP : accumulator + CARRY_STEP;
+
+    // The fast vint pole's release moves the code by shift_lsb the other way,
+    // together with any carry of the same cycle, so vint in tracking holds the
+    // level the loop found on the fast pole.
+    logic signed [21:0] shift_step;
+    logic [19:0]        base;
+    logic [19:0]        base_reversal;
+    logic [19:0]        shifted;
+    logic [19:0]        shifted_reversal;
+
+    function automatic logic [19:0] clamp_code(input logic signed [21:0] value);
+        if (value < $signed({2'b00, CODE_MIN}))
+            return CODE_MIN;
+        if (value > $signed({2'b00, CODE_MAX}))
+            return CODE_MAX;
+        return value[19:0];
+    endfunction
+
+    assign shift_step       = 22'(shift_lsb) <<< FRACTION_BITS;
+    assign base             = (carry_up || carry_down) ? carried : accumulator;
+    assign base_reversal    = carry_up ? reversal_code - CARRY_STEP
+                            : carry_down ? reversal_code + CARRY_STEP : reversal_code;
+    assign shifted          = clamp_code($signed({2'b00, base}) - shift_step);
+    assign shifted_reversal = clamp_code($signed({2'b00, base_reversal}) - shift_step);
 
     // ---------------------------------------------------------------------------
     // Reversal count
@@ -135,6 +161,9 @@ module integral #(
             tracking         <= 1'b0;
             have_previous    <= 1'b0;
             reversal_pending <= 1'b0;
+        end else if (shift) begin
+            accumulator   <= shifted;
+            reversal_code <= shifted_reversal;
         end else if (carry_up || carry_down) begin
             accumulator   <= carried;
             reversal_code <= carry_up ? reversal_code - CARRY_STEP : reversal_code + CARRY_STEP;

@@ -74,6 +74,8 @@ module satloop_logic #(
     logic [2:0]  stage_floor;
     logic [2:0]  stage_ceiling;
     logic        carry_up;
+    logic        release_shift;
+    logic signed [7:0] release_lsb;
     logic        carry_down;
     logic        reversal;
     logic        tracking;
@@ -182,6 +184,8 @@ module satloop_logic #(
         .raise          (raise),
         .carry_up       (carry_up),
         .carry_down     (carry_down),
+        .shift          (release_shift),
+        .shift_lsb      (release_lsb),
         .decision_valid (decision_valid),
         .decision_early (decision_early),
         .code_integer   (code_integer),
@@ -239,6 +243,8 @@ module satloop_logic #(
         .stage_ceiling      (stage_ceiling),
         .carry_up           (carry_up),
         .carry_down         (carry_down),
+        .release_shift      (release_shift),
+        .release_lsb        (release_lsb),
         .coarse             (coarse_held),
         .band               (band_held),
         .isel               (isel),

@@ -16,6 +16,7 @@ module sequencer #(
     parameter int COARSE_WAIT    = 8,
     parameter int FORCE_WAIT     = 2,
     parameter int RELEASE_CYCLES = 28,
+    parameter int LIFT_WAIT      = 64,
     parameter int PULL_LIMIT     = 32
 ) (
     input  logic       clk,
@@ -53,6 +54,8 @@ module sequencer #(
     output logic [2:0] stage_ceiling,
     output logic       carry_up,
     output logic       carry_down,
+    output logic       release_shift,
+    output logic signed [7:0] release_lsb,
     output logic [5:0] coarse,
     output logic [2:0] band,
     output logic [2:0] isel,
@@ -92,7 +95,7 @@ module sequencer #(
         DIVIDE
     } state_t;
 
-    typedef enum logic [2:0] {
+    typedef enum logic [3:0] {
         MODE_COARSE,
         MODE_GAIN_UP,
         MODE_GAIN_DOWN,
@@ -100,7 +103,8 @@ module sequencer #(
         MODE_SLOPE_SLOW,
         MODE_FIRST,
         MODE_VERIFY,
-        MODE_OVERRIDE
+        MODE_OVERRIDE,
+        MODE_LIFT
     } mode_t;
 
     localparam logic [4:0]  N_MIN         = 5'd12;
@@ -116,12 +120,12 @@ module sequencer #(
     localparam int          BALANCE       = 16;
     localparam int          LOPSIDED      = 1;
     localparam int          RELEASE_STAGE = 1;
-    localparam int          FAST_SHIFT    = -6;
+    localparam logic signed [7:0] LIFT_RESET = 8'sd6;
     localparam int          LATENCY       = 3;
     localparam int          REACH_LOW     = 16;
     localparam int          REACH_HIGH    = 240;
     localparam logic [8:0]  GAIN_RESET    = 9'd96;
-    localparam int          SLOPE_CYCLES  = 32;
+    localparam int          SLOPE_CYCLES  = 63;
     localparam logic [7:0]  SLOPE_FAST    = 8'd64;
     localparam logic [7:0]  SLOPE_SLOW    = 8'd192;
     localparam logic [10:0] PER_LN_RESET  = 11'd909;
@@ -162,11 +166,16 @@ module sequencer #(
     logic [10:0]       edge_sum;
     logic [10:0]       count_up;
     logic [10:0]       count_fast_code;
+    logic [10:0]       count_slow_code;
+    logic signed [11:0] lift_count;
+    logic [11:0]       lift_sum;
+    logic signed [7:0] lift;
+    logic              divide_lift;
     logic [10:0]       per_ln;
-    logic [17:0]       divide_numerator;
-    logic [8:0]        divide_denominator;
-    logic [8:0]        divide_remainder;
-    logic [17:0]       divide_quotient;
+    logic [21:0]       divide_numerator;
+    logic [11:0]       divide_denominator;
+    logic [11:0]       divide_remainder;
+    logic [21:0]       divide_quotient;
     logic [4:0]        divide_bit;
     logic [8:0]        gain;
     logic [2:0]        band_set;
@@ -324,12 +333,17 @@ module sequencer #(
     assign fine_offset  = 13'(fine_step >>> 12);
 
     // The verify count runs on the fast pole, whose follower feeds the parked
-    // capacitors' gate leak that RL carries in tracking, so vint sits 3.6,
-    // 10.8 and 4.1 fine LSB of code higher there at tt, ss and ff. The preset
-    // is moved by their mean, and acquisition takes up the rest.
-    assign fine_wanted    = 13'sd128 + fine_offset + 13'(FAST_SHIFT);
-    assign want_slower    = (fine_wanted > 13'(REACH_HIGH));
-    assign want_faster    = (fine_wanted < 13'(REACH_LOW));
+    // capacitors' gate leak that RL carries in tracking, so vint sits higher
+    // there than the same code holds it in tracking. The preset is the code
+    // the count asks for on the fast pole, where acquisition starts, and the
+    // pole's release moves the code by the lift measured at cold start. Both
+    // codes must lie within the fine code's reach.
+    logic signed [12:0] fine_tracked;
+
+    assign fine_wanted    = 13'sd128 + fine_offset;
+    assign fine_tracked   = fine_wanted - 13'(lift);
+    assign want_slower    = (fine_wanted > 13'(REACH_HIGH)) || (fine_tracked > 13'(REACH_HIGH));
+    assign want_faster    = (fine_wanted < 13'(REACH_LOW)) || (fine_tracked < 13'(REACH_LOW));
     assign at_end         = want_slower ? (band_set == 3'd7) : (band_set == 3'd0);
 
     assign out_of_reach   = (want_slower || want_faster) && at_end;
@@ -337,6 +351,40 @@ module sequencer #(
                           : (fine_wanted > 13'sd253) ? 8'd253 : fine_wanted[7:0];
 
     assign gain_difference = $signed({1'b0, count_up}) - $signed({1'b0, edge_sum});
+
+    // ---------------------------------------------------------------------------
+    // Slope and lift quotients
+    // ---------------------------------------------------------------------------
+    // The slope count at fine 192 runs on the fast pole, and a count of the
+    // same length at the same code follows in tracking, LIFT_WAIT cycles
+    // (about four tracking time constants at ss) after the pole's release.
+    // The lift in fine LSB is per_ln ln(c_fast / c_track), taken as
+    // per_ln 2 (c_fast - c_track) / (c_fast + c_track), rounded: a second
+    // quotient after the slope's. A 63-cycle window reads one edge as about
+    // 2 LSB at tt.
+    logic        per_ln_valid;
+    logic [10:0] per_ln_next;
+    logic [8:0]  lift_edges;
+    logic [21:0] lift_numerator;
+    logic [12:0] divide_trial;
+    logic        divide_fits;
+    logic [11:0] divide_remainder_next;
+    logic [21:0] divide_quotient_next;
+
+    assign per_ln_valid   = (divide_denominator != 12'd0) && (divide_quotient_next[21:11] == 11'd0);
+    assign per_ln_next    = per_ln_valid ? divide_quotient_next[10:0] : per_ln;
+    assign lift_edges     = (lift_count > 12'sd511 || lift_count < -12'sd511) ? 9'd511
+                          : (lift_count < 12'sd0) ? 9'(-lift_count) : 9'(lift_count);
+    assign lift_numerator = ((22'(per_ln_next) * 22'(lift_edges)) << 1) + 22'(lift_sum >> 1);
+
+    assign divide_trial          = {divide_remainder, divide_numerator[divide_bit]};
+    assign divide_fits           = (divide_trial >= {1'b0, divide_denominator});
+    assign divide_remainder_next = divide_fits ? 12'(divide_trial - {1'b0, divide_denominator}) : 12'(divide_trial);
+
+    always_comb begin
+        divide_quotient_next             = divide_quotient;
+        divide_quotient_next[divide_bit] = divide_fits;
+    end
 
     // ---------------------------------------------------------------------------
     // Coarse drift correction
@@ -450,7 +498,8 @@ module sequencer #(
                            || (state == DIVIDE)
                            || ((state == SETTLE || state == COUNT || state == DECIDE)
                                && (mode == MODE_COARSE || mode == MODE_GAIN_UP || mode == MODE_GAIN_DOWN
-                                   || mode == MODE_SLOPE_FAST || mode == MODE_SLOPE_SLOW));
+                                   || mode == MODE_SLOPE_FAST || mode == MODE_SLOPE_SLOW
+                                   || mode == MODE_LIFT));
     assign start_cold       = recalibrate || (state == IDLE && enable);
     assign start_relock     = n_written && !coarse_searching;
     assign verify_done      = (state == DECIDE) && (mode == MODE_VERIFY);
@@ -471,11 +520,16 @@ module sequencer #(
             edge_sum           <= 11'd0;
             count_up           <= 11'd0;
             count_fast_code    <= 11'd0;
+            count_slow_code    <= 11'd0;
+            lift_count         <= 12'sd0;
+            lift_sum           <= 12'd0;
+            lift               <= LIFT_RESET;
+            divide_lift        <= 1'b0;
             per_ln             <= PER_LN_RESET;
-            divide_numerator   <= 18'd0;
-            divide_denominator <= 9'd0;
-            divide_remainder   <= 9'd0;
-            divide_quotient    <= 18'd0;
+            divide_numerator   <= 22'd0;
+            divide_denominator <= 12'd0;
+            divide_remainder   <= 12'd0;
+            divide_quotient    <= 22'd0;
             divide_bit         <= 5'd0;
             gain               <= GAIN_RESET;
             moved              <= 1'b0;
@@ -646,12 +700,22 @@ module sequencer #(
                             end
 
                             MODE_SLOPE_SLOW: begin
-                                divide_numerator   <= 18'(count_fast_code + edge_sum) << 6;
-                                divide_denominator <= (count_fast_code > edge_sum)
-                                                    ? 9'(count_fast_code - edge_sum) : 9'd0;
-                                divide_remainder   <= 9'd0;
-                                divide_quotient    <= 18'd0;
+                                count_slow_code <= edge_sum;
+                                mode            <= MODE_LIFT;
+                                timer           <= 13'(LIFT_WAIT + LATENCY);
+                            end
+
+                            // the same code in tracking, then the quotients
+                            MODE_LIFT: begin
+                                lift_count         <= $signed({1'b0, count_slow_code}) - $signed({1'b0, edge_sum});
+                                lift_sum           <= 12'(count_slow_code) + 12'(edge_sum);
+                                divide_numerator   <= 22'(count_fast_code + count_slow_code) << 6;
+                                divide_denominator <= (count_fast_code > count_slow_code)
+                                                    ? 12'(9'(count_fast_code - count_slow_code)) : 12'd0;
+                                divide_remainder   <= 12'd0;
+                                divide_quotient    <= 22'd0;
                                 divide_bit         <= 5'd17;
+                                divide_lift        <= 1'b0;
                                 state              <= DIVIDE;
                             end
 
@@ -723,23 +787,28 @@ module sequencer #(
 
                     FAIL: ;
 
-                    // per_ln = 64 (c64 + c192) / (c64 - c192), one quotient
-                    // bit a cycle. A slope of the wrong sign, or one too flat
-                    // to count, keeps the last value.
+                    // per_ln = 64 (c64 + c192) / (c64 - c192), then the
+                    // lift, one quotient bit a cycle. A slope of the wrong
+                    // sign, or one too flat to count, keeps the last per_ln,
+                    // and a lift beyond 127 LSB keeps the last lift.
                     DIVIDE: begin
-                        if ({divide_remainder, divide_numerator[divide_bit]} >= {1'b0, divide_denominator}) begin
-                            divide_remainder <= 9'({divide_remainder, divide_numerator[divide_bit]}
-                                                   - {1'b0, divide_denominator});
-                            divide_quotient[divide_bit] <= 1'b1;
-                        end else begin
-                            divide_remainder <= 9'({divide_remainder, divide_numerator[divide_bit]});
-                        end
-                        if (divide_bit == 5'd0) begin
-                            if (divide_denominator != 9'd0 && divide_quotient[17:11] == 7'd0)
-                                per_ln <= divide_quotient[10:0];
-                            state <= RELOCK;
-                        end else begin
+                        divide_remainder <= divide_remainder_next;
+                        divide_quotient  <= divide_quotient_next;
+                        if (divide_bit != 5'd0) begin
                             divide_bit <= divide_bit - 5'd1;
+                        end else if (!divide_lift) begin
+                            per_ln             <= per_ln_next;
+                            divide_numerator   <= lift_numerator;
+                            divide_denominator <= lift_sum;
+                            divide_remainder   <= 12'd0;
+                            divide_quotient    <= 22'd0;
+                            divide_bit         <= 5'd21;
+                            divide_lift        <= 1'b1;
+                        end else begin
+                            if (divide_denominator != 12'd0 && divide_quotient_next[21:7] == 15'd0)
+                                lift <= (lift_count < 12'sd0) ? -$signed({1'b0, divide_quotient_next[6:0]})
+                                                              : $signed({1'b0, divide_quotient_next[6:0]});
+                            state <= RELOCK;
                         end
                     end
 
@@ -760,7 +829,7 @@ module sequencer #(
             integral_load_code = fine_start;
         else if ((state == SETTLE || state == COUNT) && mode == MODE_SLOPE_FAST)
             integral_load_code = SLOPE_FAST;
-        else if ((state == SETTLE || state == COUNT) && mode == MODE_SLOPE_SLOW)
+        else if ((state == SETTLE || state == COUNT) && (mode == MODE_SLOPE_SLOW || mode == MODE_LIFT))
             integral_load_code = SLOPE_SLOW;
         raise      = loop_closed && run_full;
         carry_up   = loop_closed && (carry_wait == 6'd0) && (code_integer >= CARRY_HIGH) && (coarse != 6'd63);
@@ -915,8 +984,19 @@ module sequencer #(
     assign measuring = (state == SETTLE || state == COUNT || state == DECIDE)
                     && (mode == MODE_GAIN_UP || mode == MODE_GAIN_DOWN);
 
-    // the fast pole rises with the search's first cycle
+    // the fast pole rises with the search's first cycle, and is released for
+    // the lift's tracking count
     logic search_start;
+    logic lift_tracking;
+    logic fast_next;
+
+    assign lift_tracking = (state == SETTLE || state == COUNT) && mode == MODE_LIFT;
+    assign fast_next     = ((searching && !lift_tracking) || search_start) && enable;
+
+    // At the pole's release in acquisition the code moves by the lift, in the
+    // same cycle as the pole
+    assign release_shift = fast && !fast_next && (state == ACQUIRE);
+    assign release_lsb   = lift;
 
     assign search_start = (start_cold || start_relock || failure || lost) && !preset_en
                        && !(failure && retried);
@@ -949,7 +1029,7 @@ module sequencer #(
             gate_en    <= ungated || (gate_open && !lost && !start_cold && !start_relock && enable);
             force_up   <= measuring && mode == MODE_GAIN_UP;
             force_down <= measuring && mode == MODE_GAIN_DOWN;
-            fast       <= (searching || search_start) && enable;
+            fast       <= fast_next;
             if (fast || !loop_closed)
                 release_count <= 5'd0;
             else if (release_count != 5'(RELEASE_CYCLES))

@@ -348,3 +348,34 @@ def test_ordered_steps_cover_every_pair_once():
     assert (12, 20) in steps and (20, 12) in steps
     with pytest.raises(ValueError):
         relock.ordered_steps([12])
+
+
+# ------------------------------------------------------------------------------
+# First rise of a flag (cold-start lock time)
+# ------------------------------------------------------------------------------
+
+def test_first_rise_known():
+    times = np.arange(10) * 40e-9
+    flag = np.array([0, 0, 0, 0, 0, 1, 1, 0, 1, 1])
+    assert relock.first_rise(times, flag, 80e-9) == pytest.approx(120e-9, rel=1e-12)
+    # a factor of 2 in the period doubles it
+    assert relock.first_rise(2 * times, flag, 160e-9) == pytest.approx(240e-9, rel=1e-12)
+
+
+def test_first_rise_counts_from_start_and_may_never_come():
+    times = np.arange(6) * 40e-9
+    assert relock.first_rise(times, np.array([1, 0, 0, 1, 0, 0]), 40e-9) == pytest.approx(80e-9)
+    assert relock.first_rise(times, np.array([1, 0, 0, 0, 0, 0]), 40e-9) is None
+
+
+@pytest.mark.parametrize("times, flag, start", [
+    ([], [], 0.0),
+    ([0.0, 1.0, 2.0], [0, 1], 0.0),
+    ([0.0, 2.0, 1.0], [0, 1, 1], 0.0),
+    ([0.0, float("nan"), 2.0], [0, 1, 1], 0.0),
+    ([0.0, 1.0, 2.0], [0, 2, 1], 0.0),
+    ([0.0, 1.0, 2.0], [0, 1, 1], 3.0),
+])
+def test_first_rise_garbled_fails(times, flag, start):
+    with pytest.raises(ValueError):
+        relock.first_rise(np.array(times, dtype=float), np.array(flag), start)

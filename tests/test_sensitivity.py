@@ -82,3 +82,35 @@ def test_temperature_map_without_a_corner_run_fails(monkeypatch):
                         [(condition[0], condition[1], label, 1e8, 0.9) for label in wanted])
     with pytest.raises(KeyError):
         sensitivity.temperature_map(dict(temp=25.0, vdd=1.2), {"n12": {}}, [("temp_m40", -40.0, 3e8)])
+
+
+def stopping_ring(monkeypatch, message):
+    """Two code points; the second one's ring run fails with message."""
+    monkeypatch.setattr(sensitivity, "at_condition", lambda env, tag, temp, vdd: env)
+    monkeypatch.setattr(sensitivity.oscillator, "dac_levels",
+                        lambda env, codes, name: [dict(vint=0.48, vbp=0.58) for _ in codes])
+
+    def ring_point(env, band, vint, vbp, name, span=None):
+        if name.endswith("b0_fast"):
+            raise spicerun.SimulationError(message)
+        return {"f_mhz": 400.0}
+
+    monkeypatch.setattr(sensitivity.oscillator, "ring_point", ring_point)
+    return {"n12": dict(band=2, coarse=30, fine=100), "b0_fast": dict(band=0, coarse=0, fine=0)}
+
+
+def test_a_ring_stopped_at_the_other_temperature_reads_zero(monkeypatch):
+    points = stopping_ring(monkeypatch, "x: the ring gave fewer than 4 spine cycles in 200 ns")
+    runs = sensitivity.ring_at({}, ("temp_m40", -40.0, 1.14), points, "temp_map")
+    assert runs == [("temp_m40", -40.0, "n12", 400e6, 0.48), ("temp_m40", -40.0, "b0_fast", 0.0, 0.48)]
+
+
+@pytest.mark.parametrize("condition, message", [
+    (("corner", 125.0, 1.14), "x: the ring gave fewer than 4 spine cycles in 200 ns"),
+    (("supply_low", 125.0, 1.11), "x: the ring gave fewer than 4 spine cycles in 200 ns"),
+    (("temp_m40", -40.0, 1.14), "x: ngspice ended with exit 1"),
+])
+def test_other_ring_failures_still_fail(monkeypatch, condition, message):
+    points = stopping_ring(monkeypatch, message)
+    with pytest.raises(spicerun.SimulationError):
+        sensitivity.ring_at({}, condition, points, "temp_map")

@@ -695,9 +695,13 @@ async def held_band_pair_ff(dut):
         fast = offsets[band - 2] > 0
         checks((preset > 128) == fast,
                f"the preset moves the fine code {'up' if fast else 'down'}, towards 500 MHz (preset {preset})")
-        error = abs(preset - final) * abs(loop.params["fine_slope"])
+        # The preset is the code on the fast pole, and the pole's release
+        # moves it by the lift the logic measured at cold start.
+        lift = dut.control.lift.value.to_signed()
+        error = abs(preset - lift - final) * abs(loop.params["fine_slope"])
         checks(error <= PRESET_TOLERANCE,
-               f"preset within 1 % of the lock code ({preset} against {final:.1f}, {error:.2%})")
+               f"preset less the measured lift within 1 % of the lock code ({preset} - {lift} "
+               f"against {final:.1f}, {error:.2%})")
     check_lock_quality(checks, loop, 20, since=written, label="after the N write: ")
     checks.done()
 
@@ -750,6 +754,56 @@ async def vint_release_against_gate(dut):
                f"{label}vint within {VINT_MOVING:.2%} of its codes when the gate opens "
                f"(lag {', '.join(f'{value:.4%}' for value in moving)})")
         checks(np.all(fast[gate == 1] == 0), f"{label}the fast pole is never raised with the gate open")
+    checks.done()
+
+
+# ------------------------------------------------------------------------------
+# Fast-mode lift measured at cold start
+# ------------------------------------------------------------------------------
+
+# The plant's DC shift on the fast pole, in fine LSB (negative where the ring
+# runs faster there, as the DAC's follower makes it), from the ff crossings'
+# size through the sign the DAC does not show. The logic reads it from two
+# 63-cycle counts whose edge is about 2 LSB at tt, so each count's one edge
+# of error allows 4.
+LIFTS_LSB = (-40.0, -11.0, 0.0, 5.0)
+LIFT_TOLERANCE_LSB = 4.0
+
+
+def release_shifts(loop, since=0):
+    """The fine code's move at each release of the fast pole with the loop
+    closed: the mean over the 3 cycles after it less the 3 before."""
+    fast = loop.array("vint_fast")
+    hold = loop.array("pfd_hold")
+    fine = loop.array("fine").astype(float)
+    releases = [k for k in np.flatnonzero((fast[1:] == 0) & (fast[:-1] == 1)) + 1
+                if k >= since + 3 and hold[k] == 0 and k + 4 <= fine.size]
+    return [float(np.mean(fine[k + 1:k + 4]) - np.mean(fine[k - 3:k])) for k in releases]
+
+
+@cocotb.test()
+async def fast_lift_measured(dut):
+    """At cold start the logic measures the fast pole's DC shift, and the
+    pole's release in acquisition moves the code by it, for shifts of either
+    sign up to the size seen at ff and 125 C."""
+    checks = Checks(dut._log, "fast_lift_measured")
+    for shift in LIFTS_LSB:
+        params = corner("tt")
+        params["fast_shift_lsb"] = shift
+        loop = Loop(dut, params, n=20)
+        await loop.start()
+        cycles = await lock(loop)
+        label = f"plant shift {shift:+.0f} LSB: "
+        checks(locked_now(loop), f"{label}cold start at N = 20 locks (took {cycles})")
+        lift = dut.control.lift.value.to_signed()
+        checks(abs(lift + shift) <= LIFT_TOLERANCE_LSB,
+               f"{label}lift measured within {LIFT_TOLERANCE_LSB:.0f} LSB of {-shift:+.0f} ({lift:+d})")
+        moves = release_shifts(loop)
+        checks(len(moves) > 0 and all(abs(move + lift) <= 2.0 for move in moves),
+               f"{label}each release in acquisition moves the code by {-lift:+d} within 2 LSB "
+               f"({', '.join(f'{move:+.1f}' for move in moves)})")
+        await loop.run(HOLD_CYCLES)
+        check_lock_quality(checks, loop, 20, label=label)
     checks.done()
 
 

@@ -7,15 +7,26 @@ import os
 import pathlib
 
 import cocotb
+import numpy as np
 
 from benches.logicbench.cases import lock
-from benches.logicbench.harness import (NDIV, SETTLE_TOLERANCE, Loop, corner,
+from benches.logicbench.harness import (CAL_FAIL, NDIV, SETTLE_TOLERANCE, Loop, corner,
                                         locked_now, target_hz)
 from meas import relock
 
 LOCK_LIMIT = 5000
 HOLD_CYCLES = 300
 RESET_CYCLES = 4
+
+# A cold start runs 10000 cycles (400 us), room for the logic's own bounds:
+# two acquisitions of at most 4096 cycles each with their searches, after
+# which the logic either holds lock or has set cal_fail.
+COLD_CYCLES = 10000
+
+# The N = 12 to 20 step is taken from several N = 12 states: after a cold
+# start at N = 20, N = 12 is held for each of these times before N = 20 is
+# written, so the accumulator, the modulator and the plant start elsewhere.
+DWELLS_US = (20, 30, 40, 50)
 
 # The vint wait in the breakdown ends where the sequencer (instance control)
 # first enters its counting state, and acquisition where its confirming
@@ -176,3 +187,84 @@ async def relock_12_to_20(dut):
 @cocotb.test()
 async def relock_all_steps(dut):
     await relock_walk(dut, relock.ordered_steps(list(range(12, 21))), "relock_all_steps")
+
+
+# ------------------------------------------------------------------------------
+# Cold start and the step from several states
+# ------------------------------------------------------------------------------
+
+class SlipWatch:
+    """Cycles where acquisition saw cycles slip (the sequencer's slip, read
+    through the hierarchy), each of which steps the band, jumps the fine
+    code or fails the acquisition."""
+
+    def __init__(self, loop):
+        self.slips = 0
+        original = loop.step
+
+        async def step():
+            await original()
+            value = loop.dut.control.slip.value
+            if not value.is_resolvable:
+                raise RuntimeError("the sequencer's slip is unknown")
+            self.slips += int(value)
+        loop.step = step
+
+
+@cocotb.test()
+async def cold_start_n20(dut):
+    """Cold start with NDIV at its reset value of 20, from rst_n's release to
+    declared lock, for COLD_CYCLES with the logic's own time-outs, and the
+    slips its acquisitions saw. A start that does not lock is kept as a miss
+    with cal_fail and the band moves."""
+    params = corner("fit")
+    loop = Loop(dut, params, n=20)
+    watch = SlipWatch(loop)
+    await loop.start(reset_cycles=RESET_CYCLES)
+    released = RESET_CYCLES * loop.Tref * 1e-12
+    await loop.run(COLD_CYCLES)
+    times = loop.array("time")
+    band = loop.array("band")
+    result = {"n": 20, "cal_fail": bool(np.any(loop.flag(CAL_FAIL))),
+              "band_moves": int(np.sum(band[1:] != band[:-1])), "slips": watch.slips}
+    locked = relock.first_rise(times, loop.array("locked"), released)
+    opened = relock.first_rise(times, loop.array("gate"), released)
+    if locked is None:
+        result["missed"] = (f"no lock within {COLD_CYCLES} cycles of rst_n's release "
+                            f"(cal_fail {'set' if result['cal_fail'] else 'not set'}, "
+                            f"{result['band_moves']} band moves)")
+    else:
+        result["lock_us"] = locked * 1e6
+        result["gate_us"] = opened * 1e6
+    dut._log.info("cold start %s", result)
+    output_path("cold_start_n20").write_text(json.dumps(result, indent=1) + "\n")
+
+
+@cocotb.test()
+async def relock_12_to_20_states(dut):
+    """The N = 12 to 20 step after N = 12 was held for each of DWELLS_US,
+    from one cold start at N = 20."""
+    params = corner("fit")
+    loop = Loop(dut, params, n=20)
+    watch = CountWatch(loop)
+    await loop.start()
+    await loop.run(20)
+    await lock(loop, LOCK_LIMIT)
+    if not locked_now(loop):
+        raise RuntimeError("no lock at cold start, N = 20")
+    await loop.run(HOLD_CYCLES)
+
+    results = []
+    for dwell in DWELLS_US:
+        loop.write(NDIV, 12)
+        await loop.run(round(dwell * 1e-6 * params["fref"]))
+        held = bool(locked_now(loop))
+        try:
+            entry = await measure(loop, 12, 20, watch)
+        except Miss as miss:
+            entry = {"step": "12-20", "from": 12, "to": 20, "missed": str(miss)}
+            entry["restored"] = await restore(loop, 20)
+        entry.update({"dwell_us": dwell, "locked_at_12": held})
+        results.append(entry)
+        dut._log.info("relock from state %s", entry)
+    output_path("relock_12_to_20_states").write_text(json.dumps(results, indent=1) + "\n")

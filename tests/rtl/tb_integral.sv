@@ -33,6 +33,8 @@ module tb_integral;
     logic       raise        = 1'b0;
     logic       carry_up     = 1'b0;
     logic       carry_down   = 1'b0;
+    logic       shift        = 1'b0;
+    logic signed [7:0] shift_lsb = 8'sd0;
 
     logic       decision_valid;
     logic       decision_early;
@@ -73,6 +75,8 @@ module tb_integral;
         .raise          (raise),
         .carry_up       (carry_up),
         .carry_down     (carry_down),
+        .shift          (shift),
+        .shift_lsb      (shift_lsb),
         .decision_valid (decision_valid),
         .decision_early (decision_early),
         .code_integer   (code_integer),
@@ -336,6 +340,48 @@ module tb_integral;
             fail("hold let the code move");
     endtask
 
+    // The fast pole's release moves the code by the lift the other way, with a
+    // carry of the same cycle added and the result held within 1 to 253, and
+    // no decision of that cycle taken.
+    task automatic shift_once(input logic signed [7:0] lsb, input bit with_carry);
+        shift      = 1'b1;
+        shift_lsb  = lsb;
+        carry_up   = with_carry;
+        @(negedge ref_clk);
+        shift      = 1'b0;
+        carry_up   = 1'b0;
+        shift_lsb  = 8'sd0;
+    endtask
+
+    task automatic test_shift();
+        int previous_code;
+
+        follow_model = 1'b0;
+        early        = 1'b1;
+        start_preset(8'd160, 3'd1, 3'd5);
+        previous_code = accumulator();
+        shift_once(8'sd40, 1'b0);
+        if (accumulator() != previous_code - 40 * ONE_LSB)
+            fail($sformatf("a shift of 40 moved the code by %0d", accumulator() - previous_code));
+        previous_code = accumulator();
+        shift_once(-8'sd7, 1'b0);
+        if (accumulator() != previous_code + 7 * ONE_LSB)
+            fail($sformatf("a shift of -7 moved the code by %0d", accumulator() - previous_code));
+        previous_code = accumulator();
+        shift_once(8'sd5, 1'b1);
+        if (accumulator() != previous_code - 43 * ONE_LSB)
+            fail($sformatf("a shift of 5 with a carry up moved the code by %0d", accumulator() - previous_code));
+
+        start_preset(8'd20, 3'd1, 3'd5);
+        shift_once(8'sd40, 1'b0);
+        if (accumulator() != CODE_MIN)
+            fail($sformatf("a shift below code 1 left %0d", accumulator()));
+        start_preset(8'd240, 3'd1, 3'd5);
+        shift_once(-8'sd40, 1'b0);
+        if (accumulator() != CODE_MAX)
+            fail($sformatf("a shift above code 253 left %0d", accumulator()));
+    endtask
+
     task automatic test_convergence(input logic [7:0] preset, input real goal);
         real sum_accumulator;
         real sum_fine;
@@ -452,6 +498,7 @@ module tb_integral;
         test_step_reduction();
         test_clamp();
         test_raise_and_carry();
+        test_shift();
         test_convergence(8'd128, 130.3);
         test_convergence(8'd132, 130.3);
         test_modulator_mean(65);
