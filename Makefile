@@ -119,7 +119,9 @@ crossings: $(RING_NETLIST)
 	  signoff sim benches/extra.toml blocks --corner $$corner --out build/signoff/crossing_$$corner || status=1; \
 	done; exit $$status
 
-# the rows of benches/extra.toml, fast and hot at both supply ends
+# every row of benches/extra.toml: range and band overlap (blocks) and the
+# cold start (model) fast and hot at both supply ends, and the relock from
+# several N = 12 states (model) at ss
 range-hot: $(RING_NETLIST)
 	signoff run benches/extra.toml --only spec
 

@@ -257,10 +257,20 @@ is searched for 375 MHz (N = 15) with six binary decisions of 8-cycle counts.
 The loop's gain is then measured once: with the pump forced up and then down
 at setting 3, vp sits at vbp plus and minus Icp (Rp + Rvbp), and the
 difference D of two 32-cycle counts gives the gain at every corner, supply and
-temperature. Two 32-cycle counts at fine 64 and 192 give the fine code's
-slope. The relock sequence of section 4.2 follows at the N of the NDIV
-register. The output gate stays closed until the loop holds the output within
-0.1 %, so the core is never clocked off frequency.
+temperature. Two 63-cycle counts at fine 64 and 192 give the fine code's
+slope. The fast switch's follower feeds the parked capacitors' gate leak,
+which RL carries in tracking, so vint sits higher with the fast pole raised
+than the same code holds it in tracking, by a lift of 4.1, 11.4 and 4.1 fine
+LSB at tt, ss and ff and 42.6 and 38.9 LSB at ff and 125 C at 1.14 and 1.26 V
+(the model bench's fits, runs by hand on commit fdec412). The fast pole is
+therefore released, and 64 cycles later a third 63-cycle count at fine 192
+gives that lift against the slope count there. The relock sequence of section
+4.2 follows at the N of the NDIV register. A cold start at N = 20 opens the
+gate 37.8, 40.2 and 40.2 us after rst_n's release at tt, ss and ff, and 42.4
+and 42.7 us at ff and 125 C, and declares lock 48.9, 51.5, 51.5, 59.2 and
+57.9 us after it, with no slip in acquisition (model, sections 6 and 9). The
+output gate stays closed until the loop holds the output within 0.1 %, so the
+core is never clocked off frequency.
 
 4.2 Relock after an N write
 ---------------------------
@@ -269,11 +279,14 @@ An accepted N write closes the gate at once and holds the PFD. The coarse level
 is corrected by the fine code's drift since lock, and the fine code returns to
 128 in the band held so far. An 8-cycle first count and the ladder's ratio
 between bands (about 1.159) give the band, and a 16-cycle verify count in that
-band presets the fine code within about 0.3 % at N = 20. The pump setting is
-chosen from D, N and the band (section 4.6). The loop is then closed at the
-first stage of STEP, and the integral step falls by 4 after each pair of
-decision reversals. The fast pole is released at the first reversal of stage
-1, and the gate stage starts two tracking time constants later. The gate opens
+band presets the fine code within about 0.3 % at N = 20, as the loop needs it
+with the fast pole raised. The pump setting is chosen from D, N and the band
+(section 4.6). The loop is then closed at the first stage of STEP, and the
+integral step falls by 4 after each pair of decision reversals. The fast pole
+is released at the first reversal of stage 1, and in the same cycle the fine
+code moves by the lift measured at cold start, so vint in tracking holds the
+level the loop found. The gate stage starts two tracking time constants
+later. The gate opens
 at stage 3 (1/64 LSB a decision), once a 32-cycle count of fb edges is exact
 and its decisions are not all of one sign, and lock is declared at the tracking
 stage (1/4096 LSB) once the decisions balance. Relock is measured at clk_out,
@@ -465,10 +478,11 @@ benches at the corner. The figures come from the run named in section 5.2.
      - model
    * - relock, N = 12 to 20 at clk_out, search included
      - at most 10 us
-     - 7.28 us (27 %)
-     - 9.76 us (2 %)
-     - 7.96 us (20 %)
-     - model with the logic in Icarus
+     - 7.60 us (24 %)
+     - 8.80 us (12 %)
+     - 7.44 us (26 %)
+     - model with the logic in Icarus (runs by hand on commit fdec412,
+       section 9)
    * - jitter, 10 kHz to 12.5 MHz at 500 MHz
      - at most 15 ps at ss
      - [9.46 ps]
@@ -593,8 +607,8 @@ benches at the corner. The figures come from the run named in section 5.2.
 One row is missed. The model's response leaves the settling run by 53 to
 82 % of the step at every corner, and the run's fine code first moves about
 36 cycles later than the model's integral path. It stands in
-``signoff/pending``. The relock at ss meets 10 us by 0.24 us only, and 41 of
-the 72 N steps at ss take longer (section 9).
+``signoff/pending``. The relock at ss meets 10 us by 1.20 us, and 22 of the
+72 N steps at ss take longer (section 9).
 
 5.2 Runs
 --------
@@ -614,11 +628,14 @@ The specification's ranges allow five crossings beyond the sign-off corners.
 Every block bench ran once at each of them on the extracted ring, and the rows
 that miss there are listed in the following table. Every other block row is
 met at every crossing. The model bench's rows are judged at tt, ss and ff. The
-model bench stopped in its fit at ss, 1.14 V, -40 C and has not been run at
-the other four crossings. The lowest frequency at ff and 125 C is held by the
-rows range_low_hot and band_overlap_hot of ``benches/extra.toml`` (152.2 MHz
-and 53.6 % at 1.14 V, 206.4 MHz and 58.3 % at 1.26 V). The whole table is in
-the README, section 5.3.
+model bench stopped in its fit at ss, 1.14 V, -40 C, ran at ff and 125 C at
+both supply ends on commit fdec412, and has not been run at the other two
+crossings. The lowest frequency at ff and 125 C is held by the rows
+range_low_hot and band_overlap_hot of ``benches/extra.toml`` (152.2 MHz and
+53.6 % at 1.14 V, 206.4 MHz and 58.3 % at 1.26 V), and the cold start there by
+its rows cold_start_hot and cold_start_slips_hot (lock declared 59.2 and
+57.9 us after rst_n's release at 1.14 and 1.26 V, at most 100 us, with no
+slip in acquisition). The whole table is in the README, section 5.3.
 
 .. list-table::
    :header-rows: 1
@@ -647,6 +664,12 @@ the README, section 5.3.
      - bias_startup 108.1 % against 105 %
      - vbn is still settling, within 5 % after 29.8 us and within 1 %
        after 96.2 us (section 4.1)
+   * - ff, 125 C, bcs passives, 1.14 and 1.26 V
+     - relock 10.24 and 11.88 us against 10 us (model)
+     - the DAC's release kick, 16.6 and 18.5 fine LSB there in the fits
+       against 2.1 to 7.8 at tt, ss and ff, decays on the tracking pole after
+       the fast pole's release, and the integral path walks to follow it and
+       back
 
 7. Power
 ========
@@ -731,10 +754,11 @@ The other analog blocks are not drawn.
 =======================================
 
 The model bench runs the logic in Icarus around the phase-domain plant fitted
-at the corner. The relock over every ordered N step, the recovery from three
-upsets and a temperature ramp are listed in the following table. Relock and
-recovery are measured at clk_out, up to the first edge after which the
-frequency stays within 0.1 % of its target.
+at the corner. The relock over every ordered N step and from four N = 12
+states, a cold start, the recovery from three upsets and a temperature ramp
+are listed in the following table. Relock and recovery are measured at
+clk_out, up to the first edge after which the frequency stays within 0.1 % of
+its target.
 
 .. list-table::
    :header-rows: 1
@@ -745,69 +769,77 @@ frequency stays within 0.1 % of its target.
      - ss
      - ff
    * - relock, N = 12 to 20
-     - 7.28 us
-     - 9.76 us
-     - 7.96 us
+     - 7.60 us
+     - 8.80 us
+     - 7.44 us
    * - relock, N = 12 to 20: vint wait, search, acquisition, confirming count
-     - 0.28, 1.20, 4.48, 1.32 us
-     - 0.28, 1.20, 5.68, 2.60 us
-     - 0.28, 1.20, 5.16, 1.32 us
+     - 0.28, 1.20, 4.80, 1.32 us
+     - 0.28, 1.20, 5.48, 1.84 us
+     - 0.28, 1.20, 4.64, 1.32 us
+   * - relock, N = 12 to 20, after 20, 30, 40 and 50 us at N = 12: worst
+     - 7.60 us
+     - 8.88 us
+     - 9.40 us
    * - mean of the 72 steps, steps over 10 us
-     - 8.46 us, 1
-     - 11.13 us, 41
-     - 8.63 us, 3
+     - 7.70 us, 0
+     - 9.89 us, 22
+     - 7.87 us, 0
    * - worst of the 72 steps
-     - 12.24 us (17 to 20)
-     - 15.56 us (18 to 12)
-     - 12.68 us (13 to 15)
+     - 9.48 us (15 to 13)
+     - 15.96 us (18 to 15)
+     - 9.76 us (15 to 13)
    * - worst step: vint wait, search, acquisition, confirming count
-     - 0.28, 1.20, 9.44, 1.32 us
-     - 0.28, 1.20, 12.48, 1.60 us
-     - 0.28, 1.20, 9.88, 1.32 us
+     - 0.28, 1.20, 5.40, 2.60 us
+     - 0.28, 1.20, 13.16, 1.32 us
+     - 0.28, 1.20, 6.84, 1.44 us
    * - steps that do not relock
      - 0
      - 0
      - 0
+   * - cold start at N = 20: gate open, lock declared, slips
+     - 37.80 us, 48.92 us, 0
+     - 40.20 us, 51.48 us, 0
+     - 40.16 us, 51.48 us, 0
    * - reference phase jump of 30 ns, loss declared, recovery
-     - no, 0.60 us
+     - no, 0.61 us
      - no, 0.88 us
-     - no, 0.80 us
+     - no, 0.76 us
    * - supply droop of 5 %, loss declared, recovery
-     - yes, 8.20 us
-     - yes, 12.32 us
-     - yes, 9.20 us
+     - yes, 7.84 us
+     - yes, 10.52 us
+     - yes, 6.76 us
    * - band register upset, loss declared, recovery
-     - yes, 8.20 us (band 2 to 3)
+     - yes, 8.00 us (band 2 to 3)
      - yes, 9.56 us (band 2 to 3)
-     - yes, 186.16 us (band 3 to 2)
+     - yes, 186.32 us (band 3 to 2)
    * - ramp from -40 to 125 C in 1 ms at N = 20: loss of lock, worst error
        with the gate open
      - 4, -14.5 %, missed
-     - 2, -10.5 %, missed
-     - 1, -16.0 %, missed
+     - 3, -10.5 %, missed
+     - 1, -15.9 %, missed
 
-Every step relocks, and the relock from 12 to 20 meets 10 us at every corner,
-at ss by 0.24 us. That margin depends on the state the step starts from: in the
-CI run of commit e7ba187 the same step took 12.44 us, after a cold start at
-N = 12 whose carry of 15 LSB landed 23 LSB off; a diagnostic run by hand found
-both runs at coarse 18 and fine 68 when N was written, so the two differ only
-below one LSB, in the accumulator, the modulator and the plant's state. Over
-the walk, 41 of the 72 steps at ss take more than 10 us. Their acquisition
-works off the DAC's fast-mode DC shift, 11.4 LSB of code at ss of which the
-logic's fixed correction takes 6, on the tracking pole (0.60 us at ss) with the
-loop at the top pump setting; the slowest steps start from presets 11 to 14 LSB
-off. The band register upset at ff takes 186 us to recover, a case whose cause
-has not been traced. The ring at fixed codes moves 2.9, 5.4 and 2.6 times in
-frequency from -40 to 125 C, while the integral path at the gate stage slews at
-most 1/64 LSB a decision, so a ramp of 165 C in 1 ms outruns the loop. The
-plant's coarse step, fitted in band 4, is 35, 43 and 53 fine LSB of the N = 20
-fine slope at tt, ss and ff, against the DAC's 36.8 to 38.4, so in the ramp
-each carry moves the plant 3 LSB less and 5 and 15 LSB more than the fine code
-gives back. The misses stand in the project's pending list. The figures of this
-section come from the model bench in the CI run of commit e2fa829, on the
-extracted ring. The plot below shows the relock time of every step at each
-corner, drawn by ``make relock-plot`` from the model bench's walks of the runs
-by hand on commit 0011630, which equal that run's.
+Every step relocks, and the relock from 12 to 20 meets 10 us at every corner
+from each of the four N = 12 states, at ss by 1.12 us at the worst. Over the
+walk, 22 of the 72 steps at ss take more than 10 us. In its three slowest
+(15.96, 15.76 and 14.64 us) the code at the end lies 31 to 43 LSB above the
+preset less the fitted lift, about one coarse step of 38 LSB, whose cause has
+not been traced further. The
+preset is made on the fast pole, and the pole's release moves the code by the
+lift the logic measured at cold start (section 4.2): 4.1, 11.4 and 4.1 fine
+LSB at tt, ss and ff in the bench's fits. A cold start declares lock about
+11 us after the gate opens, at the tracking stage. The band register upset at
+ff takes 186 us to recover, a case whose cause has not been traced. The ring
+at fixed codes moves 2.9, 5.4 and 2.6 times in frequency from -40 to 125 C,
+while the integral path at the gate stage slews at most 1/64 LSB a decision,
+so a ramp of 165 C in 1 ms outruns the loop. The plant's coarse step, fitted
+in band 4, is 35, 43 and 53 fine LSB of the N = 20 fine slope at tt, ss and
+ff, against the DAC's 36.8 to 38.4, so in the ramp each carry moves the plant
+3 LSB less and 5 and 15 LSB more than the fine code gives back. The misses
+stand in the project's pending list. The figures of this section come from
+the model bench run by hand on commit fdec412 at each corner
+(``signoff sim benches/extra.toml model --corner CORNER``, extracted ring),
+and the plot below shows the relock time of every step at each corner, drawn
+by ``make relock-plot`` from those runs' walks.
 
 .. image:: img/relock_steps.png
 

@@ -157,8 +157,8 @@ that the design takes from each.
      - major
      - Relock is measured at clk_out from the N write.
      - Logic bench relock_n12_to_n20 and the blocks bench's relock_us from the
-       fitted model, both at clk_out. Relock is 7.28, 9.76 and 7.96 us at tt,
-       ss and ff (model bench in the CI run of commit e2fa829, model).
+       fitted model, both at clk_out. Relock is 7.60, 8.80 and 7.44 us at tt,
+       ss and ff (model bench runs by hand on commit fdec412, model).
 
 3. Review of the first loop
 ===========================
@@ -299,9 +299,9 @@ path. The findings are listed in the following table.
      - The step schedule is made in the model at each corner. The finer preset
        is limited because a band held by the proportional path gives a count
        with no frequency in it.
-     - Row relock and logic bench relock_n12_to_n20: 7.28, 9.76 and 7.96 us
-       at tt, ss and ff in the CI run of commit e2fa829 (model), after the
-       attempts of doc/attempts/logic_bench.rst.
+     - Row relock and logic bench relock_n12_to_n20: 7.60, 8.80 and 7.44 us
+       at tt, ss and ff in the model bench runs by hand on commit fdec412
+       (model), after the attempts of doc/attempts/logic_bench.rst.
    * - V3
      - A legal first stage of 3 with a 1.5 % residual needs 544 cycles, so the
        512-cycle time-out fires on a healthy part.
@@ -389,8 +389,9 @@ and a row that is still missed stands in ``signoff/pending``.
        CL pole 7.7 times from the search's first cycle to the first reversal
        of stage 1. The gate stage starts two tracking time constants after
        the release.
-     - Row relock with its breakdown at every corner (7.28, 9.76 and 7.96
-       us at tt, ss and ff in the CI run of commit e2fa829, model). Logic
+     - Row relock with its breakdown at every corner (7.60, 8.80 and 7.44
+       us at tt, ss and ff in the model bench runs by hand on commit fdec412,
+       model). Logic
        bench cases held_band_pair_ff, vint_release_against_gate,
        n_write_during_count, reset_during_verify_count and
        prescaler_sampled_on_transition.
@@ -586,11 +587,11 @@ table.
      - The open-loop search with a verify count and the fast vint switch
        (C4).
      - Row relock, printed with vint wait, search, acquisition and
-       confirming count at every corner: 0.28, 1.20, 4.48 and 1.32 us at tt,
-       0.28, 1.20, 5.68 and 2.60 us at ss, 0.28, 1.20, 5.16 and 1.32 us at
+       confirming count at every corner: 0.28, 1.20, 4.80 and 1.32 us at tt,
+       0.28, 1.20, 5.48 and 1.84 us at ss, 0.28, 1.20, 4.64 and 1.32 us at
        ff. The model bench walks all 72 ordered N steps at every corner and
-       every step locks, 8.46, 11.13 and 8.63 us on average (CI run of
-       commit e2fa829, model).
+       every step locks, 7.70, 9.89 and 7.87 us on average (model bench runs
+       by hand on commit fdec412, model).
    * - D5
      - On a fresh clone ``make lock`` stopped at once, because only .ci/run
        wrote the ring's netlist, and plot_lock.py then ended in a traceback.
@@ -733,3 +734,10 @@ of the sign-off judges.
      - major
      - rst_n held low 300 us after 1.14 V.
      - ``make power-up``.
+   * - A4
+     - ff, 125 C: fast mode lifts vint 40 fine LSB, the logic took off 6;
+       acquisition slips, the band steps.
+     - blocker
+     - Lift measured at cold start; release moves the code by it.
+     - cold_start_hot, cold_start_slips_hot, relock_states,
+       ``benches/extra.toml``.

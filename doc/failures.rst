@@ -519,7 +519,27 @@ with the typical, slow and fast ladders.
        moves by the shift's mean, -6 LSB: 12.0 us at ss
        (doc/attempts/logic_bench.rst). The relock row is met since the carry
        fix (the carry_at_dac_ratio row below): 9.76 us at ss in the CI run
-       of commit e2fa829 (model).
+       of commit e2fa829 (model). The fixed -6 LSB was replaced by the
+       measured lift of the next row.
+   * - model bench at ff, 125 C and at ss, the logic of commit 4fd3980
+     - The lift grows steeply with temperature, to 42.6 and 38.9 LSB at ff,
+       125 C at 1.14 and 1.26 V, and the logic took off 6. Acquisition
+       starts on the fast pole, so the loop first walked the code up by the
+       lift and, after the release, back down on the tracking pole. At ff,
+       1.14 V, 125 C the cold start at N = 20 slipped cycles twice and
+       stepped the band before locking at 68.56 us, the walk's cold start at
+       N = 12 did not lock within 5000 cycles, and the step from 12 to 20
+       after N = 12 was held 20 to 50 us took up to 30.28 us (32.68 us at
+       1.26 V and 12.44 us at ss).
+     - The logic measures the lift at cold start, from a 63-cycle count at
+       fine 192 on the fast pole and one in tracking, presets the code the
+       fast pole needs, and moves the code by the lift at the pole's
+       release. On commit fdec412: no slip, lock at 59.16 and 57.88 us at
+       ff, 125 C at 1.14 and 1.26 V, every walk step locks, and the step
+       from those states takes at most 12.24 and 10.52 us there and 8.88 us
+       at ss. A lift taken as 128 (c_fast - c_track) / (c64 - c192), on the
+       chord of the slope counts, read 34 for a plant lift of 40 in the
+       logic bench, so the lift is taken in ln f with the stored slope.
    * - settling run on transistors, CI run of commit ce0be74
      - ``pfd_hold`` fell with ref's rising edge, so the transistor PFD missed
        that edge and caught fb's 2 ns later, and pumped down for most of a

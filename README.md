@@ -23,7 +23,7 @@ The ring's starving gates rest at vbp, about 0.58 V at tt from a 32u/0.26u diode
 
 ## 1. Results
 
-The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml` at each corner, as printed by the run of `bash .ci/run` on a fresh clone of commit e2fa829. The last run, on a fresh clone of commit f4208a3, printed every figure the same (section 2). The runs of commits e7ba187 and 388dd95 printed the same figures but for the relock row at ss (12.44 us, with the logic's carry of 15 fine LSB, section 5.4) and the logic's flow rows, which gave no value there (section 2). "Extracted ring" means the drawn ring's extraction with its identical fingers joined by m on the kit's device and the follower well's isolbox (`make ring-netlist`), with every other block as its transistor schematic with junction areas and estimated wire loads, and "model" the phase-domain model fitted to those benches at the corner. The m join gives the same ring as the finger-by-finger extraction that `signoff/ring.toml` simulates. The blocks bench prints the extracted ring against its schematic at band 0's fastest and band 7's slowest codes: 0.98, 0.97 and 1.00 at band 0 and 0.99, 0.99 and 0.99 at band 7 at tt, ss and ff (0.97 and 0.99 at ss, -40 C). Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information. The datasheet (`doc/datasheet.rst`) gives the same table with the power by block, the relock over every N step, the crossings and the plots.
+The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml` at each corner, as printed by the run of `bash .ci/run` on a fresh clone of commit e2fa829, except the relock row, which gives the model bench's runs by hand on commit fdec412, where the logic measures the DAC's fast-mode lift (section 5.4). The run on a fresh clone of commit f4208a3 printed every figure the same as e2fa829's (section 2). The runs of commits e7ba187 and 388dd95 printed the same figures but for the relock row at ss (12.44 us, with the logic's carry of 15 fine LSB, section 5.4) and the logic's flow rows, which gave no value there (section 2). "Extracted ring" means the drawn ring's extraction with its identical fingers joined by m on the kit's device and the follower well's isolbox (`make ring-netlist`), with every other block as its transistor schematic with junction areas and estimated wire loads, and "model" the phase-domain model fitted to those benches at the corner. The m join gives the same ring as the finger-by-finger extraction that `signoff/ring.toml` simulates. The blocks bench prints the extracted ring against its schematic at band 0's fastest and band 7's slowest codes: 0.98, 0.97 and 1.00 at band 0 and 0.99, 0.99 and 0.99 at band 7 at tt, ss and ff (0.97 and 0.99 at ss, -40 C). Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information. The datasheet (`doc/datasheet.rst`) gives the same table with the power by block, the relock over every N step, the crossings and the plots.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml
 | pm_n20, phase margin at N = 20 | at least 45 deg | 78.6 deg (75 %) | 78.9 deg (75 %) | 77.9 deg (73 %) | model, fitted on the extracted ring |
 | rur_n12, reference to unity-gain ratio at N = 12 | at least 20 | 26.9 (35 %) | 35.8 (79 %) | 26.5 (32 %) | model, fitted on the extracted ring |
 | rur_n20, reference to unity-gain ratio at N = 20 | at least 20 | 29.7 (49 %) | 33.8 (69 %) | 25.5 (27 %) | model, fitted on the extracted ring |
-| relock, N = 12 to 20 at clk_out | at most 10 us | 7.28 us (27 %) | 9.76 us (2 %) | 7.96 us (20 %) | model with the logic in Icarus, fitted on the extracted ring |
+| relock, N = 12 to 20 at clk_out | at most 10 us | 7.60 us (24 %) | 8.80 us (12 %) | 7.44 us (26 %) | model with the logic in Icarus, fitted on the extracted ring; model bench runs by hand on commit fdec412 (section 5.4) |
 | jitter, 10 kHz to 12.5 MHz at 500 MHz | at most 15 ps at ss | (9.46 ps) | 10.51 ps (30 %) | (8.90 ps) | model estimate from sensitivities and device noise on the extracted ring (section 4.3) |
 | jitter_stretch | at most 12 ps (stretch) | 9.46 ps | 10.51 ps | 8.90 ps | met at every corner, gates nothing |
 | pump_mismatch, 20 fixed-seed samples at tt | at most 5 % | 2.35 % worst (53 %) |  |  | pump, schematic |
@@ -112,7 +112,7 @@ The configuration `signoff/satloop.toml` defines the following benches.
 | Bench | What it runs |
 |---|---|
 | blocks | bias start-up (every bias current and voltage against its operating value), the ring's end frequencies, the divider's top frequency, the coarse level, band ladder and band overlap, the N = 20 codes and the supply-ripple run |
-| model | its own coarse level and codes for N = 12 and 20, the loop fit with Kp at vbp and over the pump's window, the ring's supply gain and its frequency at -40 and 125 C at the N = 20 codes, the margins and ratios at every N from 12 to 20, relock over every ordered N step, recovery from three upsets and a temperature ramp from the fitted plant with the logic in Icarus, and the jitter estimate |
+| model | its own coarse level and codes for N = 12 and 20, the loop fit with Kp at vbp and over the pump's window, the ring's supply gain and its frequency at -40 and 125 C at the N = 20 codes, the margins and ratios at every N from 12 to 20, relock over every ordered N step and from four N = 12 states, a cold start at N = 20, recovery from three upsets and a temperature ramp from the fitted plant with the logic in Icarus, and the jitter estimate |
 | loop | the code search at N = 20, the ring's gains, the settling run with the logic in co-simulation, and its comparison with the model |
 | tran10 | the whole loop on transistors alone at N = 12 and 20: ten reference cycles started in lock at zero offset give the ring counts and the power, and a run to ref's first falling edge with fb 15 ns, 100 ps and 20 ps late and early gives the pump's and the decision's sign |
 | pump | pump currents over the corner's own window, vbp plus and minus Icp Rp, with the real bias, and 20 fixed-seed mismatch samples at tt |
@@ -144,7 +144,7 @@ ngspice has no periodic noise analysis and its devices are silent in a transient
 
 ### 4.4 Loop fit and relock
 
-The `model` bench fits the loop at the corner: Kp at both bands that can lock N = 12 and N = 20, at vbp and at six more points over vbp plus and minus Icp (Rp + Rvbp) at the setting the logic chooses there, the fine and coarse slopes, Icp at every pump setting with the real bias, Rp and Cp2, vbp's output impedance, RL and CL from AC runs, the fast pole with the DAC's fast input high, its DC shift and its release kick. Five ring runs at the logic's measuring point (the coarse level found, band 4, fine 128, vp at vbp and stepped by the forced pump at setting 3) give the gain count D the logic reads there, in whole prescaler edges, and Kp over f is fitted as k0 exp(beta u) over the four lock points, u being the ring's place in its band. It writes them to `fit.json` in the run folder. At every N from 12 to 20 the bench prints the setting `model/pump_choice.py` chooses from D, N and the band, and at that setting the margin, the reference ratio, the gain inferred from D against the model's, the up-side hold range from the fitted Kp(vp) curve and its ratio to a 0.5 % residual, and the margin and ratio over the pump's whole window (`pm_window_n12_deg` and the like), with vbp's impedance in series with Rp and the integral path at its tracking step (1/4096 LSB a decision, linearised at 3 ps at the flop). The ring's frequency against vp is steep below vbp and flat above, so the window figures do not hold the limits, and the item stands in `signoff/pending` as `kp_window`. Jitter is estimated at N = 12 and 20 at the chosen settings. The relock figure runs the logic in Icarus around the phase-domain plant (`model/plant.py`) with those parameters, from the N write to the first clk_out edge after which every cycle stays within 0.1 % of 500 MHz, and prints its vint wait, search, acquisition and confirming count. It is the first step of a walk over all 72 ordered N steps from one cold start, which the bench prints with its worst step and every step that misses. The same simulation then recovers from a reference phase jump, a supply droop and an upset of the band register, and ramps the temperature from -40 to 125 C in 1 ms at N = 20, with the supply gain and the ring's temperature dependence taken from ring runs at the N = 20 codes in the same bench (Logic testbench and phase-domain plant, section 7).
+The `model` bench fits the loop at the corner: Kp at both bands that can lock N = 12 and N = 20, at vbp and at six more points over vbp plus and minus Icp (Rp + Rvbp) at the setting the logic chooses there, the fine and coarse slopes, Icp at every pump setting with the real bias, Rp and Cp2, vbp's output impedance, RL and CL from AC runs, the fast pole with the DAC's fast input high, its DC shift and its release kick. Five ring runs at the logic's measuring point (the coarse level found, band 4, fine 128, vp at vbp and stepped by the forced pump at setting 3) give the gain count D the logic reads there, in whole prescaler edges, and Kp over f is fitted as k0 exp(beta u) over the four lock points, u being the ring's place in its band. It writes them to `fit.json` in the run folder. At every N from 12 to 20 the bench prints the setting `model/pump_choice.py` chooses from D, N and the band, and at that setting the margin, the reference ratio, the gain inferred from D against the model's, the up-side hold range from the fitted Kp(vp) curve and its ratio to a 0.5 % residual, and the margin and ratio over the pump's whole window (`pm_window_n12_deg` and the like), with vbp's impedance in series with Rp and the integral path at its tracking step (1/4096 LSB a decision, linearised at 3 ps at the flop). The ring's frequency against vp is steep below vbp and flat above, so the window figures do not hold the limits, and the item stands in `signoff/pending` as `kp_window`. Jitter is estimated at N = 12 and 20 at the chosen settings. The relock figure runs the logic in Icarus around the phase-domain plant (`model/plant.py`) with those parameters, from the N write to the first clk_out edge after which every cycle stays within 0.1 % of 500 MHz, and prints its vint wait, search, acquisition and confirming count. It is the first step of a walk over all 72 ordered N steps from one cold start, which the bench prints with its worst step and every step that misses. The same simulation then recovers from a reference phase jump, a supply droop and an upset of the band register, and ramps the temperature from -40 to 125 C in 1 ms at N = 20, with the supply gain and the ring's temperature dependence taken from ring runs at the N = 20 codes in the same bench (Logic testbench and phase-domain plant, section 7). It also runs a cold start at N = 20 to declared lock with the logic's own time-outs, printing the slips its acquisition saw, and the N = 12 to 20 step after N = 12 was held for 20, 30, 40 and 50 us, printing the worst (section 7.4 of the same document).
 
 ### 4.5 Logic flow
 
@@ -189,7 +189,7 @@ The specification's ranges allow five crossings beyond the sign-off corners, whi
 
 #### 5.3.1 Rows at the crossings on the drawn ring
 
-Every bench ran once at every crossing on the drawn ring's extraction (`make ring-netlist`) with every other block as its schematic, as `signoff sim benches/extra.toml BENCH --corner CROSSING --out FOLDER`, with `--samples 0` for the block benches. These are the commands of `make crossings` and `make block-crossings`. The `blocks` and `dac` benches, the only ones that hold the DAC, ran at every crossing on commit e7ba187, up to five at once, and every bench ran at ff_hot on that commit. The `pfd`, `pump`, `spine` and `divider` benches at the other four crossings ran one at a time on commit 111a1c2, whose blocks they simulate are unchanged. The table below compares each figure with the limit of the row of the same figure in `signoff/satloop.limits.toml` or `signoff/satloop.toml`. The DAC's row there is judged on 20 mismatch samples at tt, so its figure here is for nominal devices only, and ripple_tie_stretch is a stretch goal that gates nothing.
+Every bench ran once at every crossing on the drawn ring's extraction (`make ring-netlist`) with every other block as its schematic, as `signoff sim benches/extra.toml BENCH --corner CROSSING --out FOLDER`, with `--samples 0` for the block benches. These are the commands of `make crossings` and `make block-crossings`. The `blocks` and `dac` benches, the only ones that hold the DAC, ran at every crossing on commit e7ba187, up to five at once, and every bench ran at ff_hot on that commit. The `pfd`, `pump`, `spine` and `divider` benches at the other four crossings ran one at a time on commit 111a1c2, whose blocks they simulate are unchanged. The `model` bench ran at ff_hot_low and ff_hot on commit fdec412, up to five runs at a time with the same bench at tt, ss and ff, in 1401 and 1518 CPU seconds. The table below compares each figure with the limit of the row of the same figure in `signoff/satloop.limits.toml`, `signoff/satloop.toml` or `benches/extra.toml`. The DAC's row there is judged on 20 mismatch samples at tt, so its figure here is for nominal devices only, and ripple_tie_stretch is a stretch goal that gates nothing.
 
 | Row (figure) | Limit | ss_cold | ff_hot_low | ff_hot | ss_bcs | ff_wcs |
 |---|---|---|---|---|---|---|
@@ -200,7 +200,12 @@ Every bench ran once at every crossing on the drawn ring's extraction (`make rin
 | ripple_tie_stretch | at most 12 ps | missed | 11.4 ps | 9.1 ps | missed | missed |
 | divider_headroom (blocks.divider_headroom_pct) | at least 0 % | 25 % or more | 25 % or more | 25 % or more | 25 % or more | 25 % or more |
 | bias_startup (blocks.bias_startup_pct) | 95 to 105 % | 99.34 % | 106.14 %, missed | 108.13 %, missed | 98.07 % | 102.65 % |
-| rur_n12 and rur_n20 (model.rur_n12, model.rur_n20) | at least 20 | below 20, missed (in words) | not run | not run | not run | not run |
+| rur_n12 and rur_n20 (model.rur_n12, model.rur_n20) | at least 20 | below 20, missed (in words) | 92.0, 83.7 | 87.5, 79.3 | not run | not run |
+| pm_n12 and pm_n20 (model.pm_n12_deg, model.pm_n20_deg) | at least 45 deg | not run | 54.7, 60.4 deg | 55.5, 61.4 deg | not run | not run |
+| relock (model.relock_us) | at most 10 us | not run | 10.24 us, missed | 11.88 us, missed | not run | not run |
+| jitter (model.jitter_ps), judged at ss only | at most 15 ps | not run | (27.5 ps) | (27.1 ps) | not run | not run |
+| cold_start_hot (model.cold_lock_n20_us) | at most 100 us | not run | 59.16 us | 57.88 us | not run | not run |
+| cold_start_slips_hot (model.cold_slips_n20) | 0 | not run | 0 | 0 | not run | not run |
 | pfd_reset_pulse (pfd.reset_pulse_ps) | 150 to 300 ps | 200.4 ps | 266.1 ps | 167.9 ps | 156.6 ps | 161.8 ps |
 | pfd_dead_zone (pfd.dead_zone_errors) | 0 | 0 | 0 | 0 | 0 | 0 |
 | retime_threshold (pfd.retime_offset_ps) | at most 20 ps | 4.7 ps | 4.7 ps | 10.9 ps | 7.8 ps | 1.6 ps |
@@ -210,7 +215,7 @@ Every bench ran once at every crossing on the drawn ring's extraction (`make rin
 | spine_duty_high (spine.duty_max_pct) | at most 55 % | 56.6 %, missed | 51.8 % | 51.6 % | 52.3 % | 53.5 % |
 | lvlshift_low_rail (spine.low_rail_edge_errors) | 0 | 0 | 0 | 0 | 0 | 0 |
 
-The two rows of `benches/extra.toml`, range_low_hot (at most 300 MHz) and band_overlap_hot (at least 10 %), judge the same `blocks` figures at ff_hot_low and ff_hot, and `make range-hot` runs them. On commit 84fa4ad it passed both, in 418 s of wall time, with the same figures as the table (the worst of the two crossings, 206.4 MHz and 53.6 %). Before the coarse sinks were widened the lowest frequency was 429.3 MHz at ff_hot_low (commit 111a1c2) and 526.4 MHz at ff_hot (commit 5b6c75d), so no N from 12 to 20 could be reached there (the design failures document, section 4).
+Two rows of `benches/extra.toml`, range_low_hot (at most 300 MHz) and band_overlap_hot (at least 10 %), judge the same `blocks` figures at ff_hot_low and ff_hot. Two more, cold_start_hot (lock declared within 100 us of rst_n's release at N = 20) and cold_start_slips_hot (no slip in acquisition on the way), judge the `model` bench there, and relock_states judges it at ss (the N = 12 to 20 step after 20, 30, 40 and 50 us at N = 12, at most 10 us: 8.88 us at the worst, commit fdec412). `make range-hot` runs all five. On commit 84fa4ad it passed the first two, in 418 s of wall time, with the same figures as the table (the worst of the two crossings, 206.4 MHz and 53.6 %). Before the coarse sinks were widened the lowest frequency was 429.3 MHz at ff_hot_low (commit 111a1c2) and 526.4 MHz at ff_hot (commit 5b6c75d), so no N from 12 to 20 could be reached there (the design failures document, section 4).
 
 The same runs printed the operating figures below. The coarse level is the one the `blocks` bench finds (band 4 at fine code 128 nearest 387 MHz), the lowest frequency is taken at the slowest coarse level at which band 7 still runs, and the spine bench's bands are those its search settled on. The `divider` bench alone clocks the divider at 1000 MHz with a 0.70 V ring swing, whatever the crossing, and its search stops at 1.25 times that.
 
@@ -227,12 +232,15 @@ The same runs printed the operating figures below. The coarse level is the one t
 | spine bands at 500 MHz and at 300 MHz | 0 and 1, 3 and 4 | 2 and 3, 5 and 6 | 4 and 5, 6 and 7 | 2 and 3, 5 and 6 | 2 and 3, 5 and 6 |
 | retime flop's balance point and threshold | 41.3 ps, 36.6 ps | 14.9 ps, 19.6 ps | 6.9 ps, 17.9 ps | 27.5 ps, 35.3 ps | 17.3 ps, 15.7 ps |
 
-Every block bench completes at every crossing, and the divider counts right up to 1.25 times the ring's top. With the full coarse scale the ring stops in band 7 at fine code 255 at the top coarse levels at ss_cold, ss_bcs and ff_wcs (at ss_cold it gives fewer than four spine edges within 400 ns from coarse 24 up), so the lowest frequency there is taken at coarse 16, 56 and 48. Five rows are missed, and they stand in `signoff/pending` under `crossings`.
+Every block bench completes at every crossing, and the divider counts right up to 1.25 times the ring's top. With the full coarse scale the ring stops in band 7 at fine code 255 at the top coarse levels at ss_cold, ss_bcs and ff_wcs (at ss_cold it gives fewer than four spine edges within 400 ns from coarse 24 up), so the lowest frequency there is taken at coarse 16, 56 and 48. Seven rows are missed, and they stand in `signoff/pending` under `crossings`.
 
 - At ss_cold the ripple TIE is 30.2 ps while vring moves only 0.16 mV (section 4.2 and the design failures document, section 4).
 - At ss_cold the spine's duty reaches 56.1 and 56.6 % at 500 MHz in bands 0 and 1 and 54.6 % at 300 MHz. The ring reaches 500 MHz there only with vint at 1.09 to 1.13 V, close to the DAC's top of 1.138 V, and the duty grows with vint in every band searched. The design failures document (section 1) puts the cold duty down to the level shifter's output stage, which was sized for about 11 fF.
 - At ff_hot_low and ff_hot bias_startup is 106.14 and 108.13 %, set by vbn, the DAC sink gate, at 0.534 and 0.576 V 2 us after the ramp against operating points of 0.503 and 0.533 V. vbn is still settling there. The power-up run of datasheet section 4.1 (`make power-up`, commit 2331c98) puts it within 5 % of its operating value 18.7 and 29.8 us after vdd reaches 1.14 V and within 1 % after 86.8 and 96.2 us, which the 300 us that rst_n must stay low covers.
-- At ss_cold the reference ratio is below 20 at N = 12 and at N = 20. It stands in words, because the model bench stops in its fit there: run once on commit b4aa719 (`signoff sim benches/extra.toml model --corner ss_cold`), it found coarse level 0 and ended with "coarse sweep has fewer than two running levels". The margin and ratio rows are judged at tt, ss and ff only, and the model bench has not been run at the other crossings.
+- At ss_cold the reference ratio is below 20 at N = 12 and at N = 20. It stands in words, because the model bench stops in its fit there: run once on commit b4aa719 (`signoff sim benches/extra.toml model --corner ss_cold`), it found coarse level 0 and ended with "coarse sweep has fewer than two running levels". The margin and ratio rows are judged at tt, ss and ff only, and the model bench has not been run at ss_bcs and ff_wcs.
+- At ff_hot_low and ff_hot the relock from 12 to 20 takes 10.24 and 11.88 us (model, commit fdec412), and the walk over the 72 steps averages 11.27 and 11.33 us with 63 and 70 steps over 10 us, every step locking. After the fast pole's release the DAC's release kick, 16.6 and 18.5 fine LSB in those fits against 2.1 to 7.8 at tt, ss and ff, decays on the tracking pole, and the integral path walks about 11 LSB to follow it and back (a trace of one step at ff_hot_low). Holding the integral path after the release, as after the loop's close, made every corner slower (the N = 12 to 20 step 8.64, 9.00, 13.44 and 11.32 us at tt, ss, ff_hot_low and ff_hot on the same fits) and was not kept.
+- At ff_hot_low and ff_hot the gain count falls to 26 and 28 (121 at tt), the logic takes the top pump setting, and the reference ratio is 79 to 92, well above the 25 it aims at. The jitter estimate there is 27.5 and 27.1 ps; the jitter row is judged at ss only.
+- At ff_hot_low and ff_hot the ring stops at -40 C at the N = 20 and N = 12 codes found there, so the temperature map holds 0 Hz and the ramp case cannot run.
 
 The runs' own CPU seconds are in the table below. The runs on commit 111a1c2 ran each bench alone with at most three simulations on the machine at once, and those on commit e7ba187 ran up to five benches at once. The bias bench prints no CPU time of its own, and its ff_hot run is not timed here.
 
@@ -248,7 +256,7 @@ The runs' own CPU seconds are in the table below. The runs on commit 111a1c2 ran
 
 ### 5.4 Relock over every N step
 
-The model bench walks all 72 ordered N steps at every corner (section 4.4). In the CI run of commit e2fa829 every step relocked, 8.46, 11.13 and 8.63 us on average at tt, ss and ff, the worst step taking 12.24 us at tt (17 to 20), 15.56 us at ss (18 to 12) and 12.68 us at ff (13 to 15), and 1, 41 and 3 steps took more than 10 us. The relock from 12 to 20 took 7.28, 9.76 and 7.96 us: vint wait 0.28 us and search 1.20 us at every corner, acquisition 4.48, 5.68 and 5.16 us and the confirming count 1.32, 2.60 and 1.32 us. At ss the margin is 0.24 us and depends on the state the step starts from: in the CI run of commit e7ba187, whose logic took a coarse step as 15 fine LSB, the same step from the same codes took 12.44 us (datasheet, section 9). At ss the DAC's fast pole moves vint's DC level by 11.4 LSB of code, of which the logic's preset takes 6, and acquisition takes up the rest on the tracking pole at the top pump setting; the slowest steps there start from presets 11 to 14 LSB off. `make relock-plot` draws every step of the three walks from the model bench's run folders, and drew the plot below from that run's walks (the model bench runs by hand on commit 0011630 gave the same walks). The walk, the recovery cases and the temperature ramp are described, with their figures, in Logic testbench and phase-domain plant, section 7, and in the datasheet, section 9.
+The model bench walks all 72 ordered N steps at every corner (section 4.4). Run by hand on commit fdec412 (`signoff sim benches/extra.toml model --corner CORNER`, the same bench and corners as `signoff/satloop.toml`, up to five runs at a time), every step relocked, 7.70, 9.89 and 7.87 us on average at tt, ss and ff, the worst step taking 9.48 us at tt (15 to 13), 15.96 us at ss (18 to 15) and 9.76 us at ff (15 to 13), and 0, 22 and 0 steps took more than 10 us. The relock from 12 to 20 took 7.60, 8.80 and 7.44 us: vint wait 0.28 us and search 1.20 us at every corner, acquisition 4.80, 5.48 and 4.64 us and the confirming count 1.32, 1.84 and 1.32 us. Taken after N = 12 was held for 20, 30, 40 and 50 us from one cold start at N = 20, the same step took at most 7.60, 8.88 and 9.40 us (relock_states of `benches/extra.toml` judges ss). In the CI run of commit e2fa829, before the logic measured the DAC's fast-mode lift, the step took 7.28, 9.76 and 7.96 us, and from those four states at ss up to 12.44 us (the model bench at ss with the logic of commit 4fd3980 and the cases of commit fdec412). The DAC's fast pole lifts vint's DC level by 4.1, 11.4 and 4.1 fine LSB at tt, ss and ff in the fits; the logic measures the lift at cold start and moves the code by it at the pole's release (datasheet, sections 4.1 and 4.2). `make relock-plot` draws every step of the three walks from the model bench's run folders, and drew the plot below from the walks of the runs on commit fdec412. The walk, the recovery cases and the temperature ramp are described in Logic testbench and phase-domain plant, section 7, and their figures are in the datasheet, section 9.
 
 ![Relock over every ordered N step at tt, ss and ff](doc/img/relock_steps.png)
 
