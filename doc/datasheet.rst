@@ -557,16 +557,16 @@ benches at the corner. The figures come from the run named in section 5.2.
      - logic, RTL in Icarus
    * - logic_setup, worst of slow and fast Liberty, 5 % derate
      - at least 0 ns
-     - 0.907 ns
+     - 0.984 ns
      -
      -
-     - flow, routed logic
+     - flow, routed logic (run by hand on commit fdec412)
    * - logic_hold, worst of slow and fast Liberty, 5 % derate
      - at least 0 ns
      - 0.121 ns
      -
      -
-     - flow, routed logic
+     - flow, routed logic (run by hand on commit fdec412)
    * - logic_route, violations after detailed routing
      - 0
      - 0
