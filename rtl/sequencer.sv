@@ -711,7 +711,7 @@ module sequencer #(
                                 lift_sum           <= 12'(count_slow_code) + 12'(edge_sum);
                                 divide_numerator   <= 22'(count_fast_code + count_slow_code) << 6;
                                 divide_denominator <= (count_fast_code > count_slow_code)
-                                                    ? 12'(9'(count_fast_code - count_slow_code)) : 12'd0;
+                                                    ? 12'(count_fast_code - count_slow_code) : 12'd0;
                                 divide_remainder   <= 12'd0;
                                 divide_quotient    <= 22'd0;
                                 divide_bit         <= 5'd17;

@@ -297,6 +297,36 @@ class Loop:
 
 
 # ------------------------------------------------------------------------------
+# Pulses read through the hierarchy
+# ------------------------------------------------------------------------------
+
+class Pulses:
+    """Cycles where the sequencer's outputs or signals (instance control)
+    named here were high, read through the hierarchy after every period: by
+    default loss of lock and the carries into the coarse level."""
+
+    NAMES = ("lost_event", "carry_up", "carry_down")
+
+    def __init__(self, loop, names=NAMES):
+        self.names = tuple(names)
+        self.cycles = {name: [] for name in self.names}
+        original = loop.step
+
+        async def step():
+            await original()
+            for name in self.names:
+                value = getattr(loop.dut.control, name).value
+                if not value.is_resolvable:
+                    raise RuntimeError(f"the sequencer's {name} is unknown")
+                if int(value):
+                    self.cycles[name].append(len(loop.records["time"]) - 1)
+        loop.step = step
+
+    def count(self, name, since=0):
+        return sum(k >= since for k in self.cycles[name])
+
+
+# ------------------------------------------------------------------------------
 # Checks
 # ------------------------------------------------------------------------------
 

@@ -8,7 +8,7 @@ import cocotb
 import numpy as np
 
 from benches.logicbench.cases import lock
-from benches.logicbench.harness import LOST, SETTLE_TOLERANCE, Loop, corner, locked_now, target_hz
+from benches.logicbench.harness import LOST, SETTLE_TOLERANCE, Loop, Pulses, corner, locked_now, target_hz
 from benches.logicbench.relock_runs import HOLD_CYCLES, LOCK_LIMIT, output_path
 from meas import relock
 from model.plant import TemperatureMap
@@ -40,31 +40,6 @@ RAMP_TO_C = 125.0
 # ------------------------------------------------------------------------------
 # Helpers
 # ------------------------------------------------------------------------------
-
-class Pulses:
-    """Cycles where the sequencer's event outputs (instance control) were
-    high, read through the hierarchy after every period: loss of lock and
-    the carries into the coarse level."""
-
-    NAMES = ("lost_event", "carry_up", "carry_down")
-
-    def __init__(self, loop):
-        self.cycles = {name: [] for name in self.NAMES}
-        original = loop.step
-
-        async def step():
-            await original()
-            for name in self.NAMES:
-                value = getattr(loop.dut.control, name).value
-                if not value.is_resolvable:
-                    raise RuntimeError(f"the sequencer's {name} is unknown")
-                if int(value):
-                    self.cycles[name].append(len(loop.records["time"]) - 1)
-        loop.step = step
-
-    def count(self, name, since):
-        return sum(k >= since for k in self.cycles[name])
-
 
 async def locked_loop(dut, params, temperature=None):
     """Cold start at N = 20 and a hold, or None where the loop does not lock."""

@@ -10,7 +10,7 @@ import cocotb
 import numpy as np
 
 from benches.logicbench.cases import lock
-from benches.logicbench.harness import (CAL_FAIL, NDIV, SETTLE_TOLERANCE, Loop, corner,
+from benches.logicbench.harness import (CAL_FAIL, NDIV, SETTLE_TOLERANCE, Loop, Pulses, corner,
                                         locked_now, target_hz)
 from meas import relock
 
@@ -193,24 +193,6 @@ async def relock_all_steps(dut):
 # Cold start and the step from several states
 # ------------------------------------------------------------------------------
 
-class SlipWatch:
-    """Cycles where acquisition saw cycles slip (the sequencer's slip, read
-    through the hierarchy), each of which steps the band, jumps the fine
-    code or fails the acquisition."""
-
-    def __init__(self, loop):
-        self.slips = 0
-        original = loop.step
-
-        async def step():
-            await original()
-            value = loop.dut.control.slip.value
-            if not value.is_resolvable:
-                raise RuntimeError("the sequencer's slip is unknown")
-            self.slips += int(value)
-        loop.step = step
-
-
 @cocotb.test()
 async def cold_start_n20(dut):
     """Cold start with NDIV at its reset value of 20, from rst_n's release to
@@ -219,14 +201,15 @@ async def cold_start_n20(dut):
     with cal_fail and the band moves."""
     params = corner("fit")
     loop = Loop(dut, params, n=20)
-    watch = SlipWatch(loop)
+    # each slip in acquisition steps the band, jumps the fine code or fails
+    watch = Pulses(loop, ("slip",))
     await loop.start(reset_cycles=RESET_CYCLES)
     released = RESET_CYCLES * loop.Tref * 1e-12
     await loop.run(COLD_CYCLES)
     times = loop.array("time")
     band = loop.array("band")
     result = {"n": 20, "cal_fail": bool(np.any(loop.flag(CAL_FAIL))),
-              "band_moves": int(np.sum(band[1:] != band[:-1])), "slips": watch.slips}
+              "band_moves": int(np.sum(band[1:] != band[:-1])), "slips": watch.count("slip")}
     locked = relock.first_rise(times, loop.array("locked"), released)
     opened = relock.first_rise(times, loop.array("gate"), released)
     if locked is None:
