@@ -613,11 +613,14 @@ One row is missed. The model's response leaves the settling run by 53 to
 5.2 Runs
 --------
 
-The figures of sections 5.1, 9 and 10 were printed by one run of ``bash
-.ci/run`` on a fresh clone of commit e2fa829 (README, section 2); the
-ring_fmax row comes from ``signoff/ring.toml`` in the same run. The model
-bench runs by hand at tt, ss and ff on commit 0011630 printed the same figures
-for section 9. Those of section 7 were printed by one run on a fresh clone of
+The figures of sections 5.1 and 10 were printed by one run of ``bash
+.ci/run`` on a fresh clone of commit e2fa829; the ring_fmax row comes from
+``signoff/ring.toml`` in the same run. The relock row and the logic's flow
+rows of section 5.1 and the figures of section 9 come from the model and flow
+benches run by hand on commit fdec412, where the logic measures the DAC's
+fast-mode lift. The last run of ``bash .ci/run``, on a fresh clone of commit
+c416911 (README, section 2), printed the same figure for every row of
+section 5.1 at every corner. Those of section 7 were printed by one run on a fresh clone of
 commit f44b4c6, unless they say otherwise, and have not been renewed for the
 wider coarse sinks.
 
