@@ -557,16 +557,16 @@ benches at the corner. The figures come from the run named in section 5.2.
      - logic, RTL in Icarus
    * - logic_setup, worst of slow and fast Liberty, 5 % derate
      - at least 0 ns
-     - 0.984 ns
+     - 0.997 ns
      -
      -
-     - flow, routed logic (run by hand on commit fdec412)
+     - flow, routed logic (run by hand on commit 2374106)
    * - logic_hold, worst of slow and fast Liberty, 5 % derate
      - at least 0 ns
-     - 0.121 ns
+     - 0.118 ns
      -
      -
-     - flow, routed logic (run by hand on commit fdec412)
+     - flow, routed logic (run by hand on commit 2374106)
    * - logic_route, violations after detailed routing
      - 0
      - 0
@@ -615,12 +615,13 @@ One row is missed. The model's response leaves the settling run by 53 to
 
 The figures of sections 5.1 and 10 were printed by one run of ``bash
 .ci/run`` on a fresh clone of commit e2fa829; the ring_fmax row comes from
-``signoff/ring.toml`` in the same run. The relock row and the logic's flow
-rows of section 5.1 and the figures of section 9 come from the model and flow
-benches run by hand on commit fdec412, where the logic measures the DAC's
-fast-mode lift. The last run of ``bash .ci/run``, on a fresh clone of commit
-c416911 (README, section 2), printed the same figure for every row of
-section 5.1 at every corner. Those of section 7 were printed by one run on a fresh clone of
+``signoff/ring.toml`` in the same run. The relock row of section 5.1 and the
+figures of section 9 come from the model bench run by hand on commit fdec412,
+where the logic measures the DAC's fast-mode lift, and the logic's flow rows
+from the flow bench run by hand on commit 2374106. The last run of ``bash
+.ci/run``, on a fresh clone of commit c416911 (README, section 2), printed the
+same figure for every other row of section 5.1 at every corner, the same
+relock figures, and 0.984 and 0.121 ns for the flow rows of its logic. Those of section 7 were printed by one run on a fresh clone of
 commit f44b4c6, unless they say otherwise, and have not been renewed for the
 wider coarse sinks.
 

@@ -23,7 +23,7 @@ The ring's starving gates rest at vbp, about 0.58 V at tt from a 32u/0.26u diode
 
 ## 1. Results
 
-The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml` at each corner, as printed by the run of `bash .ci/run` on a fresh clone of commit e2fa829, except the relock row and the logic's flow rows, which give the model and flow benches run by hand on commit fdec412, where the logic measures the DAC's fast-mode lift (sections 4.5 and 5.4). The last run, on a fresh clone of commit c416911, printed every figure of the table the same, the relock and flow rows as the runs by hand (section 2). The runs of commits e7ba187 and 388dd95 printed the same figures but for the relock row at ss (12.44 us, with the logic's carry of 15 fine LSB, section 5.4) and the logic's flow rows, which gave no value there (section 2). "Extracted ring" means the drawn ring's extraction with its identical fingers joined by m on the kit's device and the follower well's isolbox (`make ring-netlist`), with every other block as its transistor schematic with junction areas and estimated wire loads, and "model" the phase-domain model fitted to those benches at the corner. The m join gives the same ring as the finger-by-finger extraction that `signoff/ring.toml` simulates. The blocks bench prints the extracted ring against its schematic at band 0's fastest and band 7's slowest codes: 0.98, 0.97 and 1.00 at band 0 and 0.99, 0.99 and 0.99 at band 7 at tt, ss and ff (0.97 and 0.99 at ss, -40 C). Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information. The datasheet (`doc/datasheet.rst`) gives the same table with the power by block, the relock over every N step, the crossings and the plots.
+The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml` at each corner, as printed by the run of `bash .ci/run` on a fresh clone of commit e2fa829, except the relock row, which gives the model bench run by hand on commit fdec412, where the logic measures the DAC's fast-mode lift (section 5.4), and the logic's flow rows, which give the flow bench run by hand on commit 2374106 (section 4.5). The last run, on a fresh clone of commit c416911, printed every figure of the table the same, the relock row as the runs by hand, and the flow rows of that commit's logic (0.984 and 0.121 ns, section 2). The runs of commits e7ba187 and 388dd95 printed the same figures but for the relock row at ss (12.44 us, with the logic's carry of 15 fine LSB, section 5.4) and the logic's flow rows, which gave no value there (section 2). "Extracted ring" means the drawn ring's extraction with its identical fingers joined by m on the kit's device and the follower well's isolbox (`make ring-netlist`), with every other block as its transistor schematic with junction areas and estimated wire loads, and "model" the phase-domain model fitted to those benches at the corner. The m join gives the same ring as the finger-by-finger extraction that `signoff/ring.toml` simulates. The blocks bench prints the extracted ring against its schematic at band 0's fastest and band 7's slowest codes: 0.98, 0.97 and 1.00 at band 0 and 0.99, 0.99 and 0.99 at band 7 at tt, ss and ff (0.97 and 0.99 at ss, -40 C). Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information. The datasheet (`doc/datasheet.rst`) gives the same table with the power by block, the relock over every N step, the crossings and the plots.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
@@ -53,8 +53,8 @@ The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml
 | power, whole loop with the 1 pF spine in lock at 500 MHz | at most 28 mW | 4.90 mW (83 %) | (4.72 mW) | (5.22 mW) | tran10, its ten-cycle run in lock at N = 20, extracted ring |
 | logic_bench, failed checks | 0 | 0 |  |  | logic, RTL in Icarus around the model |
 | logic_reset, unknown outputs after reset | 0 | 0 |  |  | logic, RTL in Icarus |
-| logic_setup, worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.984 ns |  |  | flow, routed logic; run by hand on commit fdec412 (section 4.5) |
-| logic_hold, worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.121 ns |  |  | flow, routed logic; run by hand on commit fdec412 (section 4.5) |
+| logic_setup, worst setup slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.997 ns |  |  | flow, routed logic; run by hand on commit 2374106 (section 4.5) |
+| logic_hold, worst hold slack, slow and fast Liberty, 5 % derate | at least 0 ns | 0.118 ns |  |  | flow, routed logic; run by hand on commit 2374106 (section 4.5) |
 | logic_route, violations after detailed routing | 0 | 0 |  |  | flow, routed logic |
 | pfd_reset_pulse | 150 to 300 ps | 200.4 ps | 266.1 ps | 156.6 ps | pfd, schematic |
 | pfd_dead_zone, offsets with a wrong or non-growing net charge | 0 | 0 | 0 | 0 | pfd, schematic |
@@ -150,18 +150,18 @@ The `model` bench fits the loop at the corner: Kp at both bands that can lock N 
 
 `make flow` takes the logic from `rtl/` to a routed layout in `build/flow` with the stock OpenROAD-flow-scripts in `$FLOW_HOME` on the ihp-sg13g2 platform. `flow/run.sh` calls the flow's own Makefile with `flow/config.mk` and `flow/constraint.sdc` and keeps every result under the given folder, and the flow reads the SystemVerilog through Yosys's `read_slang`. It runs on `NUM_CORES` cores, 2 unless set. The bench `python3 benches/flow.py` runs the same flow afresh in `$SIGNOFF_DIR` (or `build/flow`), times the routed layout in OpenROAD at the slow and fast Liberty corners one at a time, with the flow's extracted parasitics, propagated clocks and a 5 % derate, and runs the detailed router's rule check on the final layout. It prints the worst setup and hold slack over both corners and at each, the violations left by that check and by the router, the power at 25 MHz from the flow's final report at each corner (OpenSTA's default activity, fb counted at its 175 MHz constraint) (and the prescaler's count clock at its 400 MHz constraint) with the higher as `logic_power_mw`, the cells without fill, the cell and core areas, and its own wall and CPU seconds, and exits non-zero with one line when a step fails or a report cannot be read. The flow's KLayout DRC and LVS targets are not run, and its `make lvs` fails as installed. The constraints and their reasons are in `doc/logic.rst`, section 6.
 
-The flow bench run by hand on commit fdec412 (`signoff sim signoff/satloop.toml flow --corner tt`) printed the figures below. Its flow took 2073 s of wall time and 4304 CPU seconds on two cores, with four model benches running beside it for its first 16 minutes. The lift measurement of that commit (a third count, a second division of 22 bits and an 11 by 9 bit product) added 1879 cells to the 8472 of the CI run of commit e2fa829, whose flow gave 0.907 ns of setup slack and 60.1 and 92.3 mW. Run by hand on commit 14fb609 it held 8238 cells and gave 53.4 and 82.2 mW, in the CI run of commit ce0be74 the routed logic held 7927 cells and gave 6.82 and 10.40 mW, and before the open-loop search (commit f44b4c6) it held 3911 cells and gave 1.64 and 2.51 mW.
+The flow bench run by hand on commit 2374106 (`signoff sim signoff/satloop.toml flow --corner tt`) printed the figures below. Its flow took 1570 s of wall time and 3339 CPU seconds on two cores, beside a `make lock` run. The lift measurement of commit fdec412 (a third count, a second division of 22 bits and an 11 by 9 bit product) took the logic from the 8472 cells of the CI run of commit e2fa829 (0.907 ns of setup slack, 60.1 and 92.3 mW) to 10351 (run by hand on commit fdec412: 0.984 ns, 63.0 and 96.8 mW). Commit 2374106 only lifts the old 9-bit cut from the slope quotient's 12-bit denominator, which changes no figure of the logic's runs, yet its flow gives 10411 cells and 2.97 and 4.57 mW, the combinational part's power at the slow corner falling from 61.3 to 1.29 mW; so the flow's estimate at OpenSTA's default activity swings with the synthesised structure, and the cause has not been traced. Run by hand on commit 14fb609 it held 8238 cells and gave 53.4 and 82.2 mW, in the CI run of commit ce0be74 the routed logic held 7927 cells and gave 6.82 and 10.40 mW, and before the open-loop search (commit f44b4c6) it held 3911 cells and gave 1.64 and 2.51 mW.
 
 | Figure | slow (1.08 V, 125 C) | fast (1.32 V, -40 C) |
 |---|---|---|
-| worst setup slack | 0.984 ns | 1.889 ns |
-| worst hold slack | 0.286 ns | 0.121 ns |
-| power at 25 MHz | 63.0 mW | 96.8 mW |
+| worst setup slack | 0.997 ns | 1.873 ns |
+| worst hold slack | 0.275 ns | 0.118 ns |
+| power at 25 MHz | 2.97 mW | 4.57 mW |
 | rule violations after routing | 0 | |
-| cells, fill excluded | 10351 | |
-| cell area and core area | 126230 um2 in 397571 um2 | |
+| cells, fill excluded | 10411 | |
+| cell area and core area | 127318 um2 in 406629 um2 | |
 
-The power row is read by the `tran10` bench from the transistors alone, so it leaves out the logic. Added to its 4.90 mW at tt, the fast corner's 96.8 mW would exceed the 28 mW of the specification. That logic figure counts the prescaler's count clock at its 400 MHz constraint with OpenSTA's default activity, while that clock runs only during searches (`logic_power` in `signoff/pending`).
+The power row is read by the `tran10` bench from the transistors alone, so it leaves out the logic. Added to its 4.90 mW at tt, the fast corner's 4.57 mW gives 9.47 mW against the 28 mW of the specification, while the figure of commit fdec412, 96.8 mW, would have exceeded it. That logic figure counts the prescaler's count clock at its 400 MHz constraint with OpenSTA's default activity, while that clock runs only during searches (`logic_power` in `signoff/pending`).
 
 ## 5. Runs kept outside CI
 
