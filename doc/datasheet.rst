@@ -682,8 +682,9 @@ The power of each block in lock at N = 20 (500 MHz into the 1 pF spine) is
 listed in the following table. The ``tran10`` bench feeds every block's vdd
 through a 0 V source of its own in its ten-cycle run in lock, and the blocks
 add up to the supply's power within 0.1 %. The logic's power comes from the
-flow's power report at 25 MHz with OpenSTA's default input activity and fb
-counted at its 175 MHz constraint, so it is an upper estimate.
+flow's power report at 25 MHz with OpenSTA's default input activity, fb counted
+at its 175 MHz constraint and the prescaler's count clock at its 400 MHz
+constraint, though that clock runs only during searches.
 
 .. list-table::
    :header-rows: 1
@@ -698,23 +699,23 @@ counted at its 175 MHz constraint, so it is an upper estimate.
      - 1.542
      - 1.339
    * - buffer, output gate and 1 pF spine
-     - 1.354
-     - 1.211
+     - 1.357
+     - 1.215
      - 1.517
    * - ring with follower
-     - 0.616
-     - 0.614
-     - 0.605
+     - 0.744
+     - 0.758
+     - 0.604
    * - DAC, RL and CL
-     - 0.725
-     - 0.589
-     - 0.880
+     - 1.111
+     - 0.903
+     - 1.345
    * - pump
-     - 0.167
      - 0.131
+     - 0.130
      - 0.180
    * - counter and prescaler
-     - 0.138
+     - 0.139
      - 0.123
      - 0.157
    * - level shifter
@@ -726,22 +727,26 @@ counted at its 175 MHz constraint, so it is an upper estimate.
      - 0.019
      - 0.025
    * - analog total (row power)
-     - 4.418
-     - 4.262
-     - 4.758
+     - 4.899
+     - 4.724
+     - 5.222
    * - logic, routed, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
-     - 6.82 (slow), 10.40 (fast)
+     - 2.97 (slow), 4.57 (fast)
      -
      -
 
-The figures come from the tran10 bench in the CI run of commit ce0be74, with
-the pump at the setting the logic chooses (7 at tt and ss, 5 at ff at
-N = 20). With the logic at its fast-corner figure the IP takes about 14.8 mW at
-tt, against the specification's 28 mW. The logic's estimate grew from 2.51 mW
-with the prescaler's count clock, constrained at 400 MHz and counted at that
-rate with OpenSTA's default activity, and with the open-loop search's 7927
-cells (3911 before). The bias takes almost a third of the analog
-power, because the vbp diode runs at 960 uA to place vbp near 0.58 V.
+The analog figures come from the tran10 bench in the CI run of commit c416911
+(schematic blocks around the extracted ring), with the pump at the setting the
+logic chooses at N = 20 (4 at tt, 7 at ss, 5 at ff). The logic's figures come
+from the flow bench run by hand on commit 2374106. Added to the analog 4.90 mW
+at tt, the logic's fast-corner figure gives 9.47 mW against the
+specification's 28 mW, but that estimate does not bound the logic's power: on
+commit fdec412, whose logic differs only in a 9-bit cut that no run of the
+logic sees, the same flow gave 63.0 and 96.8 mW, with which the IP would exceed
+28 mW, and the cause of the swing has not been traced. The logic's power at
+its own activity in lock has not been measured (logic_power in the pending
+list). The bias takes more than a quarter of the analog power, because the
+vbp diode runs at 960 uA to place vbp near 0.58 V.
 
 8. Area
 =======
@@ -749,9 +754,9 @@ power, because the vbp diode runs at 960 uA to place vbp near 0.58 V.
 The drawn ring, with its follower, the follower's drain filter, the rail decap,
 the three stage rows with their band banks and the decoder, covers 77331 um2
 (502 um by 154 um), with 5345 fF of wiring capacitance in its extraction
-(``signoff run signoff/ring.toml``). The routed logic holds 7927 cells, fill
-excluded, in 99277 um2 of cell area, in a core of 327399 um2 at 30 %
-utilisation (flow bench, CI run of commit ce0be74).
+(``signoff run signoff/ring.toml``). The routed logic holds 10411 cells, fill
+excluded, in 127318 um2 of cell area, in a core of 406629 um2 set at 30 %
+utilisation (flow bench run by hand on commit 2374106).
 The other analog blocks are not drawn.
 
 9. Relock, loss of lock and temperature

@@ -741,3 +741,10 @@ of the sign-off judges.
      - Lift measured at cold start; release moves the code by it.
      - cold_start_hot, cold_start_slips_hot, relock_states,
        ``benches/extra.toml``.
+   * - A5
+     - Datasheet section 7 gave the IP about 14.8 mW from a logic estimate
+       no current run supports.
+     - minor
+     - Present figures; the estimate's unexplained swing and unmeasured
+       power in lock stated.
+     - Flow bench; logic_power in the pending list.
