@@ -619,11 +619,9 @@ The figures of sections 5.1 and 10 were printed by one run of ``bash
 figures of section 9 come from the model bench run by hand on commit fdec412,
 where the logic measures the DAC's fast-mode lift, and the logic's flow rows
 from the flow bench run by hand on commit 2374106. The last run of ``bash
-.ci/run``, on a fresh clone of commit c416911 (README, section 2), printed the
+.ci/run``, on a fresh clone of commit 870990c (README, section 2), printed the
 same figure for every other row of section 5.1 at every corner, the same
-relock figures, and 0.984 and 0.121 ns for the flow rows of its logic. Those of section 7 were printed by one run on a fresh clone of
-commit f44b4c6, unless they say otherwise, and have not been renewed for the
-wider coarse sinks.
+relock figures, and the same flow rows. Sections 7 and 8 name their runs.
 
 6. Crossings
 ============
@@ -738,7 +736,8 @@ constraint, though that clock runs only during searches.
 The analog figures come from the tran10 bench in the CI run of commit c416911
 (schematic blocks around the extracted ring), with the pump at the setting the
 logic chooses at N = 20 (4 at tt, 7 at ss, 5 at ff). The logic's figures come
-from the flow bench run by hand on commit 2374106. Added to the analog 4.90 mW
+from the flow bench run by hand on commit 2374106. The CI run of commit 870990c
+printed the same figures for the blocks and the logic. Added to the analog 4.90 mW
 at tt, the logic's fast-corner figure gives 9.47 mW against the
 specification's 28 mW, but that estimate does not bound the logic's power: on
 commit fdec412, whose logic differs only in a 9-bit cut that no run of the

@@ -244,7 +244,7 @@ from its measured figures. The findings are listed in the following table.
      - A shorter search with fewer ring runs and shorter windows, and pre-runs
        that end at fb's first edge.
      - CI wall time printed by .ci/run, and each bench's CPU seconds. The run
-       on a fresh clone of commit c416911 took 6040 s and 610.3 CPU minutes,
+       on a fresh clone of commit 870990c took 4880 s and 462.1 CPU minutes,
        over the 30 minutes aimed at, so the CI time stands in
        signoff/pending (ci_time).
    * - F9

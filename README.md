@@ -23,7 +23,7 @@ The ring's starving gates rest at vbp, about 0.58 V at tt from a 32u/0.26u diode
 
 ## 1. Results
 
-The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml` at each corner, as printed by the run of `bash .ci/run` on a fresh clone of commit e2fa829, except the relock row, which gives the model bench run by hand on commit fdec412, where the logic measures the DAC's fast-mode lift (section 5.4), and the logic's flow rows, which give the flow bench run by hand on commit 2374106 (section 4.5). The last run, on a fresh clone of commit c416911, printed every figure of the table the same, the relock row as the runs by hand, and the flow rows of that commit's logic (0.984 and 0.121 ns, section 2). The runs of commits e7ba187 and 388dd95 printed the same figures but for the relock row at ss (12.44 us, with the logic's carry of 15 fine LSB, section 5.4) and the logic's flow rows, which gave no value there (section 2). "Extracted ring" means the drawn ring's extraction with its identical fingers joined by m on the kit's device and the follower well's isolbox (`make ring-netlist`), with every other block as its transistor schematic with junction areas and estimated wire loads, and "model" the phase-domain model fitted to those benches at the corner. The m join gives the same ring as the finger-by-finger extraction that `signoff/ring.toml` simulates. The blocks bench prints the extracted ring against its schematic at band 0's fastest and band 7's slowest codes: 0.98, 0.97 and 1.00 at band 0 and 0.99, 0.99 and 0.99 at band 7 at tt, ss and ff (0.97 and 0.99 at ss, -40 C). Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information. The datasheet (`doc/datasheet.rst`) gives the same table with the power by block, the relock over every N step, the crossings and the plots.
+The table below gives every row of `signoff/satloop.toml` and `signoff/ring.toml` at each corner, as printed by the run of `bash .ci/run` on a fresh clone of commit e2fa829, except the relock row, which gives the model bench run by hand on commit fdec412, where the logic measures the DAC's fast-mode lift (section 5.4), and the logic's flow rows, which give the flow bench run by hand on commit 2374106 (section 4.5). The last run, on a fresh clone of commit 870990c, printed every figure of the table the same, the relock row as the runs by hand on commit fdec412 and the flow rows as the run by hand on commit 2374106 (section 2); the run on commit c416911 printed the same but for the flow rows of its logic (0.984 and 0.121 ns). The runs of commits e7ba187 and 388dd95 printed the same figures but for the relock row at ss (12.44 us, with the logic's carry of 15 fine LSB, section 5.4) and the logic's flow rows, which gave no value there (section 2). "Extracted ring" means the drawn ring's extraction with its identical fingers joined by m on the kit's device and the follower well's isolbox (`make ring-netlist`), with every other block as its transistor schematic with junction areas and estimated wire loads, and "model" the phase-domain model fitted to those benches at the corner. The m join gives the same ring as the finger-by-finger extraction that `signoff/ring.toml` simulates. The blocks bench prints the extracted ring against its schematic at band 0's fastest and band 7's slowest codes: 0.98, 0.97 and 1.00 at band 0 and 0.99, 0.99 and 0.99 at band 7 at tt, ss and ff (0.97 and 0.99 at ss, -40 C). Limits are the specification's, or for the project's own block rows the block budgets of the satloop architecture, section 2. The margin in brackets is the distance to the limit as a share of the limit. A row marked "missed" stands in `signoff/pending` with its reason, and a figure in brackets under a corner that the row does not judge is printed for information. The datasheet (`doc/datasheet.rst`) gives the same table with the power by block, the relock over every N step, the crossings and the plots.
 
 | Row | Limit | tt | ss | ff | Bench and source |
 |---|---|---|---|---|---|
@@ -93,7 +93,7 @@ make lock
 make test
 ```
 
-`bash .ci/run` installs the Python packages, runs the tests, draws the ring and writes its simulated netlist (`make layout ring-netlist`), then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. It needs ngspice, Icarus Verilog, Yosys, OpenROAD, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` and the PDK in `$PDK_ROOT`, and stops at once where one is missing. The last run, on a fresh clone of commit c416911, was started as a background job with SIGINT ignored, CI=true and an empty HOME, alone on the machine. It took 6040 s of wall time and 610.3 CPU minutes and exited 0: 805 tests passed, `signoff/ring.toml` ended SIGNOFF PASS, and `signoff/satloop.toml` ended SIGNOFF OPEN, its spec check (4564 s) passing 32 of 33 items with model_agreement open in `signoff/pending`, and its faults passing 3 of 3 (1020 s). Of its 35 figures, 33 are those of the run on commit e2fa829 that section 1 names (4224 s, 388.1 CPU minutes, 777 tests), and the relock row (8.80 us at ss, the worst corner) and logic_setup (0.984 ns) are those of the runs by hand on commit fdec412. By the benches' own CPU figures in the run of c416911, `tran10` took 2368, 2185 and 2423 CPU seconds at tt, ss and ff, `loop` 2126, 2022 and 2392 with its settling runs to their end, `model` 1352, 1214 and 1511, `blocks` 1145, 1066 and 1193, with 1287 for its copy at ss and -40 C, `logic` 312, and the flow bench's flow 2668 s of wall time on two cores. The run of commit f4208a3 took 4563 s and 418.0 CPU minutes. Each bench took 1.3 to 1.8 times its CPU there, `blocks`, which the lift measurement leaves alone, 1.8 times and `model`, which now also runs the cold start and the relock from four states, 1.7 times, so most of the rise is the host's. The earlier runs on commits e7ba187 and 388dd95 (5637 and 5103 s, 453.0 and 438.1 CPU minutes) exited 1, because the flow bench then ran past its own 25-minute limit in detailed routing (the design failures document, section 3); the flow now has 55 minutes. The run is over the 30 minutes and 200 CPU minutes that the specification aims at (`ci_time` in `signoff/pending`). Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
+`bash .ci/run` installs the Python packages, runs the tests, draws the ring and writes its simulated netlist (`make layout ring-netlist`), then runs `signoff run` on every configuration in `signoff/`, prints `signoff/pending`, and closes with its wall time and its CPU time in minutes. It needs ngspice, Icarus Verilog, Yosys, OpenROAD, KLayout, OpenROAD-flow-scripts in `$FLOW_HOME` and the PDK in `$PDK_ROOT`, and stops at once where one is missing. The last run, on a fresh clone of commit 870990c, was started as a background job with SIGINT ignored, CI=true and an empty HOME, alone on the machine. It took 4880 s of wall time and 462.1 CPU minutes and exited 0: 805 tests passed, `signoff/ring.toml` ended SIGNOFF PASS, and `signoff/satloop.toml` ended SIGNOFF OPEN, its spec check (3502 s) passing 32 of 33 items with model_agreement open in `signoff/pending`, and its faults passing 3 of 3 (1068 s). Every figure line its benches printed equals that of the run on commit c416911 (6040 s, 610.3 CPU minutes), except the flow bench's, which equal the run by hand on commit 2374106 (section 4.5). By the benches' own CPU figures in the run of 870990c, `tran10` took 1749, 1621 and 1851 CPU seconds at tt, ss and ff, `loop` 1639, 1607 and 1926 with its settling runs to their end, `model` 893, 805 and 989, `blocks` 746, 679 and 767, with 810 for its copy at ss and -40 C, `logic` 185, and the flow bench's flow 2326 s of wall time (3165 CPU s) on two cores. The same benches took 1.2 to 1.7 times as much CPU in the run of c416911, so the difference between the two runs is the host's. The earlier runs on commits e7ba187 and 388dd95 (5637 and 5103 s, 453.0 and 438.1 CPU minutes) exited 1, because the flow bench then ran past its own 25-minute limit in detailed routing (the design failures document, section 3); the flow now has 55 minutes. The run is over the 30 minutes and 200 CPU minutes that the specification aims at (`ci_time` in `signoff/pending`). Every bench and sample runs at once under the sign-off's scheduler, so each run takes more CPU time than alone.
 
 The `blocks` and `model` benches find their own coarse level and codes and share no results. Run alone at tt on the design before this release, the two took 464 and 246 CPU seconds, against 822 to 904 for the single bench they replace, and printed the same row figures. `tran10` simulates the ring's start once for each N, saves its node voltages at 27 ns, and starts every run of that N whose first edge comes later from there. Run alone at tt on that design it took 1206 CPU seconds against 1535 before, with every count, sign and charge as before.
 
