@@ -395,6 +395,14 @@ def measured_count(env, level, codes):
 DAC_SCHEMATIC = Path(__file__).resolve().parent.parent / "spice" / "dac.sp"
 FAST_RATIO = 8.0
 
+# The logic measures the fast-mode shift once at cold start, taken here to be
+# at room temperature, and keeps it as the die warms.
+CAL_TEMP = 25.0
+
+# A plain resistor reads the deck's own temperature, 1 V plus 1 mV a degree.
+THERMOMETER_TC = 1e-3
+TEMP_TOLERANCE = 0.1
+
 
 def subckt_ports(path, name):
     for line in Path(path).read_text().splitlines():
@@ -404,8 +412,13 @@ def subckt_ports(path, name):
     raise spicerun.SimulationError("no subcircuit %s in %s" % (name, path))
 
 
-def fast_deck(env, codes, fast=True):
-    """The DAC alone at the N = 20 code with its fast input high (or low)."""
+def fast_deck(env, codes, fast=True, temp=None):
+    """The DAC alone at the N = 20 code with its fast input high (or low).
+
+    With temp given, the operating point alone is solved at temp, with the
+    corner's process, supply and passives, and a thermometer reads the
+    temperature it was solved at.
+    """
     vdd = env["vdd"]
     lines = ["vsup vdd 0 {vdd}",
              "vlow low 0 0",
@@ -414,14 +427,39 @@ def fast_deck(env, codes, fast=True):
              "xpump low vdd low vdd low low low iref_pump vbp vp vdd 0 pump",
              "xdac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 fast iref_dac vint vdd 0 dac",
              "iprobe_vint 0 vint dc 0 ac 1"]
+    if temp is not None:
+        lines += ["* thermometer",
+                  "ithermometer 0 thermometer 1m",
+                  "rthermometer thermometer 0 1k thermometer",
+                  ".model thermometer r tc1=%g tnom=0" % THERMOMETER_TC]
     lines += bit_sources("c", codes["coarse"], 6, vdd)
     lines += bit_sources("f", codes["fine"], 8, vdd)
-    lines += [".option noopiter", ".control", "set num_threads=1", "op", "let vint_dc = v(vint)"]
+    lines += [".option noopiter", ".control", "set num_threads=1"]
+
+    # The header's .temp holds the corner, and the option overrides it for
+    # every later analysis of this run.
+    if temp is not None:
+        lines += ["option temp=%g" % temp]
+    lines += ["op", "let vint_dc = v(vint)"]
     lines += keep("vint_dc")
-    lines += ac_lines((("vint", "zfast"),))
-    names = ["vint_dc"] + ["zfast_%s_%d" % (part, index) for index in range(len(AC_POINTS)) for part in ("re", "im")]
+    names = ["vint_dc"]
+    if temp is None:
+        lines += ac_lines((("vint", "zfast"),))
+        names += ["zfast_%s_%d" % (part, index) for index in range(len(AC_POINTS)) for part in ("re", "im")]
+    else:
+        lines += ["let deck_temp = (v(thermometer) - 1) / %g" % THERMOMETER_TC]
+        lines += keep("deck_temp")
+        names += ["deck_temp"]
     lines += kept_lines(names) + ["quit", ".endc"]
     return spicerun.compose(TITLE, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], "\n".join(lines))
+
+
+def deck_temperature(figures, temp, name):
+    """The temperature the thermometer read, which must be temp."""
+    reading = spicerun.require(figures, ["deck_temp"], name)[0]
+    if not abs(reading - temp) <= TEMP_TOLERANCE:
+        raise spicerun.SimulationError("%s ran at %.2f C, not %.2f C" % (name, reading, temp))
+    return reading
 
 
 RELEASE_AT = 200e-9
@@ -467,16 +505,28 @@ def fast_shift(fast, tracking, vint_per_lsb):
     return (held - free) / vint_per_lsb
 
 
+def calibration_shift(env, codes, vint_per_lsb):
+    """The DC shift in fine LSB at CAL_TEMP and the corner's process, supply
+    and passives, converted with the corner's own vint_per_lsb."""
+    runs = {}
+    for tag, fast in (("fast", True), ("tracking", False)):
+        name = "fit_%s_cal" % tag
+        runs[tag] = spicerun.run(fast_deck(env, codes, fast=fast, temp=CAL_TEMP), env["SIGNOFF_DIR"], name)
+        deck_temperature(runs[tag], CAL_TEMP, name)
+    return fast_shift(runs["fast"], runs["tracking"], vint_per_lsb)
+
+
 def fast_pole(env, codes, small):
-    """(f_int_fast, release kick in fine LSB, simulated, DC shift in fine LSB)
-    from the DAC's AC deck with fast high and low and its release, where the
-    DAC has the input. Else FAST_RATIO times the tracking pole, no kick and no
-    shift."""
+    """(f_int_fast, release kick in fine LSB, simulated, DC shift in fine LSB,
+    DC shift at CAL_TEMP in fine LSB) from the DAC's AC deck with fast high
+    and low and its release, where the DAC has the input. Else FAST_RATIO
+    times the tracking pole, no kick and no shift."""
     if "fast" not in subckt_ports(DAC_SCHEMATIC, "dac"):
-        return FAST_RATIO / (2 * math.pi * small["RL"] * small["CL"]), None, False, None
+        return FAST_RATIO / (2 * math.pi * small["RL"] * small["CL"]), None, False, None, None
     figures = spicerun.run(fast_deck(env, codes), env["SIGNOFF_DIR"], "fit_fast")
     tracking = spicerun.run(fast_deck(env, codes, fast=False), env["SIGNOFF_DIR"], "fit_tracking")
     shift = fast_shift(figures, tracking, small["vint_per_lsb"])
+    calibrated = calibration_shift(env, codes, small["vint_per_lsb"])
     z_fast = impedances(figures, "zfast")
     index = AC_POINTS.index(3e6)
     RL = z_fast[0].real
@@ -485,7 +535,7 @@ def fast_pole(env, codes, small):
         raise spicerun.SimulationError("the fast vint node gives RL = %.4g and CL = %.4g" % (RL, CL))
     kick = release_kick(spicerun.run(release_deck(env, codes), env["SIGNOFF_DIR"], "fit_release"),
                         small["vint_per_lsb"])
-    return 1 / (2 * math.pi * RL * CL), kick, True, shift
+    return 1 / (2 * math.pi * RL * CL), kick, True, shift, calibrated
 
 
 # ------------------------------------------------------------------------------
@@ -561,6 +611,8 @@ def parameters(env, level, codes, small, kp, fine, coarse, gain, fast):
         params["release_kick_lsb"] = fast[1]
     if fast[3] is not None:
         params["fast_shift_lsb"] = fast[3]
+    if fast[4] is not None:
+        params["fast_shift_cal_lsb"] = fast[4]
     return params
 
 
@@ -791,6 +843,8 @@ def run(env, level, codes, say):
         say("release_kick_lsb", fast[1])
     if fast[3] is not None:
         say("fast_shift_lsb", fast[3])
+    if fast[4] is not None:
+        say("fast_shift_cal_lsb", fast[4])
     say("vint_lsb_mv", -1e3 * small["vint_per_lsb"])
     say("vbp_pole_khz", 1e-3 / (2 * math.pi * small["Rvbp"] * small["Cvbp"]))
     say("cp2_pole_mhz", 1e-6 / (2 * math.pi * small["Rp"] * small["Cp2"]))

@@ -26,7 +26,8 @@ RECOVERIES = [case for case, _ in RECOVERY]
 RAMP = ["temperature_ramp"]
 COLD = ["cold_start_n20"]
 STATES = ["relock_12_to_20_states"]
-MODEL = WALK + RECOVERIES + RAMP + COLD + STATES
+WARMED = ["relock_12_to_20_warmed"]
+MODEL = WALK + RECOVERIES + RAMP + COLD + STATES + WARMED
 
 
 # ------------------------------------------------------------------------------
@@ -149,6 +150,29 @@ def report_states(results, say):
         parts_of(worst, "relock_states_worst", say)
 
 
+def report_warmed(result, say):
+    """The N = 12 to 20 step with the corner's fast-mode lift after a cold
+    start at its 25 C figure, and the 20 to 12 step before it. A step that
+    misses prints a miss and no time, so a row that reads it fails."""
+    if result.get("missed"):
+        print(f"miss: relock after warming: {result['missed']}", flush=True)
+        return
+    _, missed = sweep_summary(result["steps"])
+    for entry in missed:
+        print(f"miss: relock {entry['from']} to {entry['to']} after warming: {entry['missed']}", flush=True)
+    steps = {(entry["from"], entry["to"]): entry for entry in result["steps"]}
+    down, up = steps[(20, 12)], steps[(12, 20)]
+
+    # every figure is read before any is printed, so a garbled step prints none
+    figures = []
+    if "relock_us" in down:
+        figures.append(("relock_warmed_down_us", down["relock_us"]))
+    if "relock_us" in up:
+        parts_of(up, "relock_warmed", lambda name, value: figures.append((name, value)))
+    for name, value in figures:
+        say(name, value)
+
+
 def report(results, say):
     if WALK[0] in results:
         report_steps(results[WALK[0]], say, every_step=True)
@@ -162,6 +186,8 @@ def report(results, say):
         report_cold(results[COLD[0]], say)
     if STATES[0] in results:
         report_states(results[STATES[0]], say)
+    if WARMED[0] in results:
+        report_warmed(results[WARMED[0]], say)
 
 
 # ------------------------------------------------------------------------------
@@ -180,11 +206,13 @@ def main():
     parser.add_argument("--ramp", action="store_true", help="temperature ramp at N = 20")
     parser.add_argument("--cold", action="store_true", help="cold start at N = 20 to declared lock")
     parser.add_argument("--states", action="store_true", help="the N = 12 to 20 step from several states")
+    parser.add_argument("--warmed", action="store_true",
+                        help="the N = 12 to 20 step after a cold start with the 25 C fast-mode lift")
     parser.add_argument("--workdir", default=os.environ.get("SIGNOFF_DIR", "build/relock"))
     arguments = parser.parse_args()
     cases = ((WALK if arguments.all else []) + (RECOVERIES if arguments.recovery else [])
              + (RAMP if arguments.ramp else []) + (COLD if arguments.cold else [])
-             + (STATES if arguments.states else [])) or SINGLE
+             + (STATES if arguments.states else []) + (WARMED if arguments.warmed else [])) or SINGLE
     try:
         results, broken = run_cases(arguments.params, arguments.workdir, cases)
         for entry in results.get(WALK[0], []):

@@ -319,6 +319,10 @@ class Plant:
     def supply_step(self, when, volts):
         self.supply_steps.append((when, volts))
 
+    def set_fast_shift(self, lsb):
+        """The fast pole's DC shift from the next period on, in fine LSB."""
+        self.fast_shift = lsb * self.params["fine_slope"]
+
     def warm(self, start, stop, fraction):
         """Ring slows by fraction, linearly from start to stop."""
         self.warming = (start, stop, fraction)

@@ -391,8 +391,8 @@ def test_fast_pole_without_the_dac_input_is_eight_times(tmp_path, monkeypatch):
     schematic = tmp_path / "dac.sp"
     schematic.write_text(".subckt dac c0 c1 c2 c3 c4 c5 f0 f1 f2 f3 f4 f5 f6 f7 iref vint vdd vss\n.ends\n")
     monkeypatch.setattr(fit, "DAC_SCHEMATIC", schematic)
-    pole, kick, simulated, shift = fit.fast_pole({}, {}, {"RL": 1e3, "CL": 500e-12})
-    assert not simulated and kick is None and shift is None
+    pole, kick, simulated, shift, calibrated = fit.fast_pole({}, {}, {"RL": 1e3, "CL": 500e-12})
+    assert not simulated and kick is None and shift is None and calibrated is None
     assert pole == pytest.approx(8 / (2 * math.pi * 1e3 * 500e-12), rel=1e-12)
 
 
@@ -494,3 +494,63 @@ def test_gain_count_with_the_ring_stopped_at_the_lower_level():
         fit.gain_figures(offsets, [0.0, 0.0, 375e6, 400e6, 450e6])
     with pytest.raises(spicerun.SimulationError):
         fit.gain_figures(offsets, [-1.0, 350e6, 375e6, 400e6, 450e6])
+
+
+# ------------------------------------------------------------------------------
+# fast-mode shift at the calibration's temperature
+# ------------------------------------------------------------------------------
+
+def test_calibration_deck_runs_its_op_at_25_c():
+    env = {"vdd": 1.14, "SIGNOFF_HEADER": "", "SIGNOFF_NETLIST": ""}
+    deck = fit.fast_deck(env, {"coarse": 5, "fine": 200}, temp=fit.CAL_TEMP).splitlines()
+    control = deck[deck.index(".control"):]
+    assert control.index("option temp=25") < control.index("op")
+    assert "let deck_temp = (v(thermometer) - 1) / 0.001" in control
+    assert ".model thermometer r tc1=0.001 tnom=0" in deck
+    assert not any(line.startswith("ac ") for line in control)
+
+
+def test_corner_deck_keeps_the_header_temperature():
+    env = {"vdd": 1.14, "SIGNOFF_HEADER": "", "SIGNOFF_NETLIST": ""}
+    deck = fit.fast_deck(env, {"coarse": 5, "fine": 200})
+    assert "option temp" not in deck and "thermometer" not in deck
+
+
+def test_deck_temperature_must_be_the_one_asked():
+    assert fit.deck_temperature({"deck_temp": 25.02}, 25.0, "fit_fast_cal") == pytest.approx(25.02)
+    for figures in ({"deck_temp": 125.0}, {"deck_temp": 24.8}, {}):
+        with pytest.raises(spicerun.SimulationError):
+            fit.deck_temperature(figures, 25.0, "fit_fast_cal")
+
+
+def cal_runs(monkeypatch, readings):
+    """calibration_shift with ngspice replaced by readings per run name."""
+    decks = {}
+
+    def run(deck, folder, name):
+        decks[name] = deck
+        return readings[name]
+
+    monkeypatch.setattr(fit.spicerun, "run", run)
+    return decks
+
+
+def test_calibration_shift_in_code_lsb_with_the_corners_step(monkeypatch):
+    # vint 0.39 mV higher with the pole raised at 0.3 mV an LSB: 1.3 LSB lower
+    decks = cal_runs(monkeypatch, {"fit_fast_cal": {"vint_dc": 0.90039, "deck_temp": 25.0},
+                                   "fit_tracking_cal": {"vint_dc": 0.90000, "deck_temp": 25.0}})
+    env = {"vdd": 1.14, "SIGNOFF_HEADER": "", "SIGNOFF_NETLIST": "", "SIGNOFF_DIR": "unused"}
+    shift = fit.calibration_shift(env, {"coarse": 5, "fine": 200}, -0.0003)
+    assert shift == pytest.approx(-1.3, rel=1e-9)
+    assert "vfast fast 0 1.14" in decks["fit_fast_cal"] and "vfast fast 0 0" in decks["fit_tracking_cal"]
+
+
+@pytest.mark.parametrize("readings", [
+    {"fit_fast_cal": {"vint_dc": 0.9004, "deck_temp": 125.0}, "fit_tracking_cal": {"vint_dc": 0.9, "deck_temp": 25.0}},
+    {"fit_fast_cal": {"vint_dc": 0.9004, "deck_temp": 25.0}, "fit_tracking_cal": {"vint_dc": 0.9}},
+    {"fit_fast_cal": {"deck_temp": 25.0}, "fit_tracking_cal": {"vint_dc": 0.9, "deck_temp": 25.0}}])
+def test_calibration_shift_at_the_wrong_temperature_or_unread_fails(monkeypatch, readings):
+    cal_runs(monkeypatch, readings)
+    env = {"vdd": 1.14, "SIGNOFF_HEADER": "", "SIGNOFF_NETLIST": "", "SIGNOFF_DIR": "unused"}
+    with pytest.raises(spicerun.SimulationError):
+        fit.calibration_shift(env, {"coarse": 5, "fine": 200}, -0.0003)

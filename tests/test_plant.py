@@ -391,6 +391,18 @@ def test_fast_pole_moves_the_codes_target_by_its_shift():
             assert plant.u == pytest.approx(wanted, abs=1e-9)
 
 
+def test_fast_shift_changed_while_running_moves_the_target():
+    # the calibration's 1 LSB, then the warm corner's 10 LSB from the next period
+    p = dict(params(), Icp_unit=1e-30, release_kick_lsb=0.0, fast_shift_lsb=-10.0)
+    fast = Codes(band=2, coarse=23, fine=128, isel=4, p=10, s=0, gate_en=0, fast=1)
+    plant = Plant(p, n=20)
+    for lsb in (-1.0, -10.0):
+        plant.set_fast_shift(lsb)
+        for _ in range(400):
+            plant.cycle(fast)
+        assert plant.u == pytest.approx(plant.code_target(fast) + lsb * p["fine_slope"], abs=1e-9)
+
+
 # ------------------------------------------------------------------------------
 # Prescaler edges
 # ------------------------------------------------------------------------------

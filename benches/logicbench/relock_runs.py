@@ -28,6 +28,13 @@ COLD_CYCLES = 10000
 # written, so the accumulator, the modulator and the plant start elsewhere.
 DWELLS_US = (20, 30, 40, 50)
 
+# The warmed case calibrates the fast-mode lift at its 25 C figure, takes the
+# corner's once lock is held WARM_AT_US after rst_n's release, and steps to
+# N = 12 WARM_HOLD_US later and back after DOWN_HOLD_US.
+WARM_AT_US = 100
+WARM_HOLD_US = 20
+DOWN_HOLD_US = 40
+
 # The vint wait in the breakdown ends where the sequencer (instance control)
 # first enters its counting state, and acquisition where its confirming
 # count starts (gate_ready rises), both read through the hierarchy. Without
@@ -251,3 +258,83 @@ async def relock_12_to_20_states(dut):
         results.append(entry)
         dut._log.info("relock from state %s", entry)
     output_path("relock_12_to_20_states").write_text(json.dumps(results, indent=1) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Relock after the die has warmed
+# ------------------------------------------------------------------------------
+
+def settled_since(loop, n, t_write, t_end):
+    """Settling time of clk_out to N fref from t_write over the edges before
+    t_end, or None where it has not settled by then."""
+    edges, gated = loop.spine(after=t_write - loop.Tref * 1e-12)
+    window = gated & (edges < t_end)
+    try:
+        return relock.settle_time(edges[window], target_hz(loop.params, n), SETTLE_TOLERANCE, t_write)
+    except ValueError:
+        return None
+
+
+def measured_lift(dut):
+    """The lift the sequencer measured at cold start in fine LSB, or None
+    where it cannot be read through the hierarchy."""
+    try:
+        value = dut.control.lift.value
+    except AttributeError:
+        return None
+    return value.to_signed() if value.is_resolvable else None
+
+
+@cocotb.test()
+async def relock_12_to_20_warmed(dut):
+    """Cold start at N = 20 with the fast-mode lift at its 25 C figure, the
+    corner's lift from WARM_AT_US after rst_n's release, then N = 12 for
+    DOWN_HOLD_US and the step back to 20."""
+    params = corner("fit")
+    missing = [key for key in ("fast_shift_cal_lsb", "fast_shift_lsb") if key not in params]
+    if missing:
+        raise KeyError(f"the fit gives no {' or '.join(missing)}")
+    loop = Loop(dut, params, n=20)
+    loop.plant.set_fast_shift(params["fast_shift_cal_lsb"])
+    watch = CountWatch(loop)
+    await loop.start(reset_cycles=RESET_CYCLES)
+    released = RESET_CYCLES * loop.Tref * 1e-12
+    result = {"fast_shift_cal_lsb": params["fast_shift_cal_lsb"], "fast_shift_lsb": params["fast_shift_lsb"],
+              "warm_at_us": WARM_AT_US, "steps": []}
+
+    # lock held at the calibration's lift
+    warm_at = round((released + WARM_AT_US * 1e-6) * params["fref"])
+    await loop.run(warm_at - loop.plant.cycle_index)
+    if not locked_now(loop):
+        result["missed"] = f"no declared lock {WARM_AT_US} us after rst_n's release"
+        dut._log.info("relock after warming %s", result)
+        output_path("relock_12_to_20_warmed").write_text(json.dumps(result, indent=1) + "\n")
+        return
+
+    # the die warms
+    result["lift_measured_lsb"] = measured_lift(dut)
+    loop.plant.set_fast_shift(params["fast_shift_lsb"])
+    await loop.run(round(WARM_HOLD_US * 1e-6 * params["fref"]))
+
+    # down to N = 12, the next write DOWN_HOLD_US after this one
+    loop.write(NDIV, 12)
+    await loop.run(1)
+    t_down = loop.records["time"][-1] + loop.Tref * 1e-12
+    await loop.run(round(DOWN_HOLD_US * 1e-6 * params["fref"]) - 1)
+
+    # back to N = 20
+    try:
+        up = await measure(loop, 12, 20, watch)
+    except Miss as miss:
+        up = {"step": "12-20", "from": 12, "to": 20, "missed": str(miss)}
+
+    # settling at N = 12 up to the write of 20
+    down = {"step": "20-12", "from": 20, "to": 12}
+    settled = settled_since(loop, 12, t_down, t_down + DOWN_HOLD_US * 1e-6)
+    if settled is None:
+        down["missed"] = f"clk_out does not settle within {DOWN_HOLD_US} us of the N write"
+    else:
+        down["relock_us"] = settled * 1e6
+    result["steps"] += [down, up]
+    dut._log.info("relock after warming %s", result)
+    output_path("relock_12_to_20_warmed").write_text(json.dumps(result, indent=1) + "\n")
