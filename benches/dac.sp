@@ -183,11 +183,12 @@ set track_plot = $curplot
 * Fast mode at coarse 32, fine 128
 * ------------------------------------------------------------------------------
 * The switch's on-resistance comes from its gds in tracking, the off switch's
-* and the idle buffer's leakage from their channel currents, and the buffer's
-* supply from its tail and its two PMOS copies.
+* leakage and the idle buffer's, through its open output switch, from their
+* channel currents, and the buffer's supply from its tail and its two PMOS
+* copies.
 op
 let ron_now = 1 / @n.xdac.xmsw.nsg13_lv_pmos[gds]
-let idle_now = abs(@n.xdac.xmb5.nsg13_lv_pmos[ids]) + abs(@n.xdac.xmb8.nsg13_lv_nmos[ids])
+let idle_now = abs(@n.xdac.xmbo.nsg13_lv_pmos[ids])
 set ron_value = "$&ron_now"
 set idle_value = "$&idle_now"
 alter vfast dc = $&vsup

@@ -390,12 +390,13 @@ def kp_at(env, codes, vint, vbp, name="noise_kp"):
 # ------------------------------------------------------------------------------
 
 # The fast switch's on-resistance and the off buffer's leakage into the
-# parked capacitors come from the DAC bench at tt (switch_ron_ohm 4.56 and
-# buffer_idle_na 210, a 640u/0.13u PMOS switch and the buffer's output pair
-# cut off), taken at every corner until the model bench reads the DAC bench's
-# own figures. Both sources lie more than 100 times below RL's thermal noise.
+# parked capacitors come from the DAC bench at tt (switch_ron_ohm 4.56, a
+# 640u/0.13u PMOS switch, and buffer_idle_na 3.5e-5 through the buffer's
+# open output switch), taken at every corner until the model bench reads the
+# DAC bench's own figures. Both sources lie more than 100 times below RL's
+# thermal noise.
 SWITCH_RON     = 4.56
-SWITCH_LEAKAGE = 210e-9
+SWITCH_LEAKAGE = 35e-15
 
 
 def switch_figures(params):

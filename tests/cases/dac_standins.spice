@@ -36,11 +36,11 @@ Riref   iref   vdd    10k
 XMsw    nsw    vss    vdd    vdd  sg13_lv_pmos w=1u l=0.13u
 XMb5    nb5    vdd    vdd    vdd  sg13_lv_pmos w=1u l=0.13u
 XMb6    nb6    vdd    vdd    vdd  sg13_lv_pmos w=1u l=0.13u
-XMb8    nb8    vss    vss    vss  sg13_lv_nmos w=1u l=0.13u
 XMbt    nbt    vss    vss    vss  sg13_lv_nmos w=1u l=0.13u
+XMbo    nbo    vdd    vdd    vdd  sg13_lv_pmos w=1u l=0.13u
 Rsw     nsw    vss    1meg
 Rb5     nb5    vss    1meg
 Rb6     nb6    vss    1meg
-Rb8     nb8    vdd    1meg
 Rbt     nbt    vdd    1meg
+Rbo     nbo    vss    1meg
 .ends dac
