@@ -260,15 +260,20 @@ difference D of two 32-cycle counts gives the gain at every corner, supply and
 temperature. Two 63-cycle counts at fine 64 and 192 give the fine code's
 slope. The fast switch's follower feeds the parked capacitors' gate leak,
 which RL carries in tracking, so vint sits higher with the fast pole raised
-than the same code holds it in tracking, by a lift of 4.1, 11.4 and 4.1 fine
-LSB at tt, ss and ff and 42.6 and 38.9 LSB at ff and 125 C at 1.14 and 1.26 V
-(the model bench's fits, runs by hand on commit fdec412). The fast pole is
-therefore released, and 64 cycles later a third 63-cycle count at fine 192
-gives that lift against the slope count there. The relock sequence of section
+than the same code holds it in tracking. At the N = 20 lock point this lift
+is 3.5, 1.9 and 4.0 fine LSB at tt, ss and ff and 2.0 and 1.8 LSB at ff and
+125 C at 1.14 and 1.26 V, and 3.5, 1.4, 6.3, 1.0 and 0.9 LSB at 25 C with the
+same process, supply and codes (the model bench's fits, runs by hand on
+commit 1629c41). The follower's own output pair is switched off the parked
+capacitors in tracking, because its idle sink leaks up to 14 uA at 125 C and
+tens of times less at 25 C, so the lift would follow the die's temperature.
+The fast pole
+is therefore released, and 64 cycles later a third 63-cycle count at fine 192
+gives the lift against the slope count there. The relock sequence of section
 4.2 follows at the N of the NDIV register. A cold start at N = 20 opens the
-gate 37.8, 40.2 and 40.2 us after rst_n's release at tt, ss and ff, and 42.4
-and 42.7 us at ff and 125 C, and declares lock 48.9, 51.5, 51.5, 59.2 and
-57.9 us after it, with no slip in acquisition (model, sections 6 and 9). The
+gate 38.3, 38.9 and 38.8 us after rst_n's release at tt, ss and ff, and 42.8
+and 42.1 us at ff and 125 C, and declares lock 47.6, 52.8, 50.2, 56.6 and
+56.6 us after it, with no slip in acquisition (model, sections 6 and 9). The
 output gate stays closed until the loop holds the output within 0.1 %, so the
 core is never clocked off frequency.
 
@@ -285,8 +290,11 @@ with the fast pole raised. The pump setting is chosen from D, N and the band
 integral step falls by 4 after each pair of decision reversals. The fast pole
 is released at the first reversal of stage 1, and in the same cycle the fine
 code moves by the lift measured at cold start, so vint in tracking holds the
-level the loop found. The gate stage starts two tracking time constants
-later. The gate opens
+level the loop found. Between 25 C and the corner's temperature the lift
+moves by at most 2.3 fine LSB in the fits of section 4.1 (ff at -40 C), about
+one edge of the lift's count, so the figure measured at a cold start near
+25 C still serves a die that has since warmed or cooled (section 9). The gate
+stage starts two tracking time constants later. The gate opens
 at stage 3 (1/64 LSB a decision), once a 32-cycle count of fb edges is exact
 and its decisions are not all of one sign, and lock is declared at the tracking
 stage (1/4096 LSB) once the decisions balance. Relock is measured at clk_out,
@@ -401,13 +409,13 @@ benches at the corner. The figures come from the run named in section 5.2.
    * - range_low, lowest frequency at the spine
      - at most 300 MHz
      - 21.8 MHz (93 %)
-     - 14.4 MHz (95 %)
-     - 10.9 MHz (96 %)
+     - 14.7 MHz (95 %)
+     - 11.0 MHz (96 %)
      - blocks, extracted
    * - range_high, highest frequency at the spine
      - at least 500 MHz
      - 1294 MHz (159 %)
-     - 1137 MHz (127 %)
+     - 1138 MHz (128 %)
      - 1494 MHz (199 %)
      - blocks, extracted
    * - range_high_cold, at ss, 1.14 V, -40 C
@@ -418,21 +426,21 @@ benches at the corner. The figures come from the run named in section 5.2.
      - blocks, extracted
    * - band_overlap, least overlap of adjacent bands
      - at least 10 %
-     - 50.8 %
-     - 29.5 %
+     - 50.9 %
+     - 29.1 %
      - 68.3 %
      - blocks, extracted
    * - ripple_tie, 20 mV, 100 MHz square on vdd
      - at most 25 ps
-     - 15.7 ps (37 %)
-     - 18.9 ps (24 %)
-     - 12.2 ps (51 %)
+     - 15.8 ps (37 %)
+     - 18.9 ps (25 %)
+     - 12.4 ps (50 %)
      - blocks, extracted
    * - ripple_tie_stretch
      - at most 12 ps (stretch)
-     - 15.7 ps, missed
+     - 15.8 ps, missed
      - 18.9 ps, missed
-     - 12.2 ps, missed
+     - 12.4 ps, missed
      - blocks, extracted
    * - divider_headroom, divider's top over the ring's
      - at least 0 %
@@ -478,22 +486,22 @@ benches at the corner. The figures come from the run named in section 5.2.
      - model
    * - relock, N = 12 to 20 at clk_out, search included
      - at most 10 us
-     - 7.60 us (24 %)
-     - 8.80 us (12 %)
-     - 7.44 us (26 %)
-     - model with the logic in Icarus (runs by hand on commit fdec412,
+     - 7.20 us (28 %)
+     - 8.64 us (14 %)
+     - 8.20 us (18 %)
+     - model with the logic in Icarus (runs by hand on commit 1629c41,
        section 9)
    * - jitter, 10 kHz to 12.5 MHz at 500 MHz
      - at most 15 ps at ss
-     - [9.46 ps]
+     - [9.62 ps]
      - 10.51 ps (30 %)
-     - [8.90 ps]
+     - [8.88 ps]
      - model estimate (section 10)
    * - jitter_stretch
      - at most 12 ps (stretch)
-     - 9.46 ps
+     - 9.62 ps
      - 10.51 ps
-     - 8.90 ps
+     - 8.88 ps
      - model estimate
    * - pump_mismatch, 20 samples
      - at most 5 %
@@ -509,21 +517,21 @@ benches at the corner. The figures come from the run named in section 5.2.
      - pump, schematic
    * - dac_monotonic, least fine step over 20 samples
      - at least -0.5 LSB
-     - -0.020 LSB worst
+     - -0.021 LSB worst
      -
      -
      - dac, schematic
    * - lock_typical and lock_corners, cycles within 100 ps at the end
      - at least 50
-     - 139 (178 %)
-     - 145 (190 %)
-     - 143 (186 %)
+     - 140 (180 %)
+     - 181 (262 %)
+     - 162 (224 %)
      - loop, schematic blocks, behavioural oscillator fitted on the extracted ring
    * - model_agreement, largest gap as a share of the step
      - at most 20 %
-     - 64.8 %, missed
-     - 53.1 %, missed
-     - 81.9 %, missed
+     - 60.9 %, missed
+     - 52.7 %, missed
+     - 81.8 %, missed
      - loop, model against that run
    * - count_right, cycles whose count is not N
      - 0
@@ -607,21 +615,18 @@ benches at the corner. The figures come from the run named in section 5.2.
 One row is missed. The model's response leaves the settling run by 53 to
 82 % of the step at every corner, and the run's fine code first moves about
 36 cycles later than the model's integral path. It stands in
-``signoff/pending``. The relock at ss meets 10 us by 1.20 us, and 22 of the
+``signoff/pending``. The relock at ss meets 10 us by 1.36 us, and 6 of the
 72 N steps at ss take longer (section 9).
 
 5.2 Runs
 --------
 
 The figures of sections 5.1 and 10 were printed by one run of ``bash
-.ci/run`` on a fresh clone of commit e2fa829; the ring_fmax row comes from
-``signoff/ring.toml`` in the same run. The relock row of section 5.1 and the
-figures of section 9 come from the model bench run by hand on commit fdec412,
-where the logic measures the DAC's fast-mode lift, and the logic's flow rows
-from the flow bench run by hand on commit 2374106. The last run of ``bash
-.ci/run``, on a fresh clone of commit 870990c (README, section 2), printed the
-same figure for every other row of section 5.1 at every corner, the same
-relock figures, and the same flow rows. Sections 7 and 8 name their runs.
+.ci/run`` on a fresh clone of commit a436566 (README, section 2); the
+ring_fmax row comes from ``signoff/ring.toml`` in the same run. The model
+bench run by hand on commit 1629c41 printed the same relock row and gives the
+figures of section 9, and the flow bench run by hand on commit 2374106 printed
+the same flow rows. Sections 7 and 8 name their runs.
 
 6. Crossings
 ============
@@ -631,13 +636,14 @@ Every block bench ran once at each of them on the extracted ring, and the rows
 that miss there are listed in the following table. Every other block row is
 met at every crossing. The model bench's rows are judged at tt, ss and ff. The
 model bench stopped in its fit at ss, 1.14 V, -40 C, ran at ff and 125 C at
-both supply ends on commit fdec412, and has not been run at the other two
+both supply ends on commit 1629c41, and has not been run at the other two
 crossings. The lowest frequency at ff and 125 C is held by the rows
-range_low_hot and band_overlap_hot of ``benches/extra.toml`` (152.2 MHz and
-53.6 % at 1.14 V, 206.4 MHz and 58.3 % at 1.26 V), and the cold start there by
-its rows cold_start_hot and cold_start_slips_hot (lock declared 59.2 and
-57.9 us after rst_n's release at 1.14 and 1.26 V, at most 100 us, with no
-slip in acquisition). The whole table is in the README, section 5.3.
+range_low_hot and band_overlap_hot of ``benches/extra.toml`` (160.4 MHz and
+54.0 % at 1.14 V, 217.8 MHz and 58.6 % at 1.26 V, blocks bench on commit
+1629c41), and the cold start there by its rows cold_start_hot and
+cold_start_slips_hot (lock declared 56.6 us after rst_n's release at both
+1.14 and 1.26 V, at most 100 us, with no slip in acquisition). The whole
+table is in the README, section 5.3.
 
 .. list-table::
    :header-rows: 1
@@ -647,8 +653,8 @@ slip in acquisition). The whole table is in the README, section 5.3.
      - Row and figure
      - Cause
    * - ss, 1.14 V, -40 C
-     - ripple_tie 30.2 ps against 25 ps
-     - vring moves only 0.16 mV, so the TIE comes through the level shifter
+     - ripple_tie 30.0 ps against 25 ps
+     - vring moves only 0.15 mV, so the TIE comes through the level shifter
        and buffer, which are slowest cold
    * - ss, 1.14 V, -40 C
      - spine_duty_high 56.6 % against 55 %
@@ -666,12 +672,12 @@ slip in acquisition). The whole table is in the README, section 5.3.
      - bias_startup 108.1 % against 105 %
      - vbn is still settling, within 5 % after 29.8 us and within 1 %
        after 96.2 us (section 4.1)
-   * - ff, 125 C, bcs passives, 1.14 and 1.26 V
-     - relock 10.24 and 11.88 us against 10 us (model)
-     - the DAC's release kick, 16.6 and 18.5 fine LSB there in the fits
-       against 2.1 to 7.8 at tt, ss and ff, decays on the tracking pole after
-       the fast pole's release, and the integral path walks to follow it and
-       back
+   * - ff, 1.26 V, 125 C, bcs passives
+     - relock 11.60 us against 10 us (model)
+     - the DAC's release kick, 21.1 fine LSB there in the fit (19.0 at
+       1.14 V, where the relock takes 9.08 us) against 1.2 to 6.4 at tt, ss
+       and ff, decays on the tracking pole after the fast pole's release, and
+       the integral path walks to follow it and back
 
 7. Power
 ========
@@ -697,16 +703,16 @@ constraint, though that clock runs only during searches.
      - 1.542
      - 1.339
    * - buffer, output gate and 1 pF spine
-     - 1.357
+     - 1.356
      - 1.215
-     - 1.517
+     - 1.518
    * - ring with follower
-     - 0.744
+     - 0.745
      - 0.758
      - 0.604
    * - DAC, RL and CL
      - 1.111
-     - 0.903
+     - 0.900
      - 1.345
    * - pump
      - 0.131
@@ -725,19 +731,19 @@ constraint, though that clock runs only during searches.
      - 0.019
      - 0.025
    * - analog total (row power)
-     - 4.899
-     - 4.724
-     - 5.222
+     - 4.898
+     - 4.721
+     - 5.223
    * - logic, routed, slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
      - 2.97 (slow), 4.57 (fast)
      -
      -
 
-The analog figures come from the tran10 bench in the CI run of commit c416911
+The analog figures come from the tran10 bench in the CI run of commit a436566
 (schematic blocks around the extracted ring), with the pump at the setting the
 logic chooses at N = 20 (4 at tt, 7 at ss, 5 at ff). The logic's figures come
-from the flow bench run by hand on commit 2374106. The CI run of commit 870990c
-printed the same figures for the blocks and the logic. Added to the analog 4.90 mW
+from the flow bench run by hand on commit 2374106, and the same CI run printed
+the same logic figures. Added to the analog 4.90 mW
 at tt, the logic's fast-corner figure gives 9.47 mW against the
 specification's 28 mW, but that estimate does not bound the logic's power: on
 commit fdec412, whose logic differs only in a 9-bit cut that no run of the
@@ -762,11 +768,14 @@ The other analog blocks are not drawn.
 =======================================
 
 The model bench runs the logic in Icarus around the phase-domain plant fitted
-at the corner. The relock over every ordered N step and from four N = 12
-states, a cold start, the recovery from three upsets and a temperature ramp
-are listed in the following table. Relock and recovery are measured at
-clk_out, up to the first edge after which the frequency stays within 0.1 % of
-its target.
+at the corner. The relock over every ordered N step, from four N = 12 states
+and after the die has warmed, a cold start, the recovery from three upsets and
+a temperature ramp are listed in the following table. Relock and recovery are
+measured at clk_out, up to the first edge after which the frequency stays
+within 0.1 % of its target. In the warmed case the plant's fast-mode lift is
+its 25 C figure through a cold start at N = 20 and the corner's own from
+100 us after rst_n's release, N = 12 is written 20 us later and N = 20 40 us
+after that.
 
 .. list-table::
    :header-rows: 1
@@ -777,79 +786,84 @@ its target.
      - ss
      - ff
    * - relock, N = 12 to 20
-     - 7.60 us
-     - 8.80 us
-     - 7.44 us
+     - 7.20 us
+     - 8.64 us
+     - 8.20 us
    * - relock, N = 12 to 20: vint wait, search, acquisition, confirming count
-     - 0.28, 1.20, 4.80, 1.32 us
-     - 0.28, 1.20, 5.48, 1.84 us
-     - 0.28, 1.20, 4.64, 1.32 us
+     - 0.28, 1.20, 4.40, 1.32 us
+     - 0.28, 1.20, 5.84, 1.32 us
+     - 0.28, 1.20, 5.40, 1.32 us
    * - relock, N = 12 to 20, after 20, 30, 40 and 50 us at N = 12: worst
-     - 7.60 us
-     - 8.88 us
-     - 9.40 us
+     - 7.40 us
+     - 8.76 us
+     - 8.20 us
+   * - relock after warming, N = 20 to 12 and N = 12 to 20
+     - 8.20 us, 7.44 us
+     - 10.04 us, 9.40 us
+     - 9.16 us, 8.92 us
    * - mean of the 72 steps, steps over 10 us
-     - 7.70 us, 0
-     - 9.89 us, 22
-     - 7.87 us, 0
+     - 8.17 us, 1
+     - 8.74 us, 6
+     - 7.92 us, 0
    * - worst of the 72 steps
-     - 9.48 us (15 to 13)
-     - 15.96 us (18 to 15)
-     - 9.76 us (15 to 13)
+     - 10.56 us (18 to 16)
+     - 10.76 us (20 to 17)
+     - 9.88 us (17 to 15)
    * - worst step: vint wait, search, acquisition, confirming count
-     - 0.28, 1.20, 5.40, 2.60 us
-     - 0.28, 1.20, 13.16, 1.32 us
-     - 0.28, 1.20, 6.84, 1.44 us
+     - 0.28, 1.20, 6.48, 2.60 us
+     - 0.28, 1.20, 7.52, 1.76 us
+     - 0.28, 1.20, 5.80, 2.60 us
    * - steps that do not relock
      - 0
      - 0
      - 0
    * - cold start at N = 20: gate open, lock declared, slips
-     - 37.80 us, 48.92 us, 0
-     - 40.20 us, 51.48 us, 0
-     - 40.16 us, 51.48 us, 0
+     - 38.28 us, 47.64 us, 0
+     - 38.88 us, 52.76 us, 0
+     - 38.84 us, 50.20 us, 0
    * - reference phase jump of 30 ns, loss declared, recovery
      - no, 0.61 us
      - no, 0.88 us
-     - no, 0.76 us
+     - no, 0.80 us
    * - supply droop of 5 %, loss declared, recovery
-     - yes, 7.84 us
-     - yes, 10.52 us
-     - yes, 6.76 us
+     - yes, 8.08 us
+     - yes, 10.04 us
+     - yes, 7.44 us
    * - band register upset, loss declared, recovery
-     - yes, 8.00 us (band 2 to 3)
-     - yes, 9.56 us (band 2 to 3)
-     - yes, 186.32 us (band 3 to 2)
+     - yes, 8.08 us (band 2 to 3)
+     - yes, 6.84 us (band 2 to 3)
+     - yes, 186.12 us (band 3 to 2)
    * - ramp from -40 to 125 C in 1 ms at N = 20: loss of lock, worst error
        with the gate open
      - 4, -14.5 %, missed
-     - 3, -10.5 %, missed
-     - 1, -15.9 %, missed
+     - no lock at -40 C, missed
+     - 1, -17.3 %, missed
 
 Every step relocks, and the relock from 12 to 20 meets 10 us at every corner
-from each of the four N = 12 states, at ss by 1.12 us at the worst. Over the
-walk, 22 of the 72 steps at ss take more than 10 us. In its three slowest
-(15.96, 15.76 and 14.64 us) the code at the end lies 31 to 43 LSB above the
-preset less the fitted lift, about one coarse step of 38 LSB, whose cause has
-not been traced further. The
-preset is made on the fast pole, and the pole's release moves the code by the
-lift the logic measured at cold start (section 4.2): 4.1, 11.4 and 4.1 fine
-LSB at tt, ss and ff in the bench's fits. A cold start declares lock about
-11 us after the gate opens, at the tracking stage. The band register upset at
-ff takes 186 us to recover, a case whose cause has not been traced. The ring
-at fixed codes moves 2.9, 5.4 and 2.6 times in frequency from -40 to 125 C,
-while the integral path at the gate stage slews at most 1/64 LSB a decision,
-so a ramp of 165 C in 1 ms outruns the loop. The plant's coarse step, fitted
-in band 4, is 35, 43 and 53 fine LSB of the N = 20 fine slope at tt, ss and
-ff, against the DAC's 36.8 to 38.4, so in the ramp each carry moves the plant
-3 LSB less and 5 and 15 LSB more than the fine code gives back. The misses
-stand in the project's pending list. The figures of this section come from
-the model bench run by hand on commit fdec412 at each corner
-(``signoff sim benches/extra.toml model --corner CORNER``, extracted ring),
-and the plot below shows the relock time of every step at each corner, drawn
-by ``make relock-plot`` from those runs' walks.
+from each of the four N = 12 states and after warming, at ss by 0.60 us at the
+worst. The lift the logic measured at the cold start (4, 3 and 4 fine LSB at
+tt, ss and ff, against 3.5, 1.4 and 6.3 in the plant then and 3.5, 1.9 and 4.0
+after warming) stays within about one edge of the lift's count. Over the walk,
+1, 6 and 0 of the 72 steps take more than 10 us at tt, ss and ff, the slowest
+10.76 us, each through a longer acquisition, whose cause has not been traced
+further. A cold start declares lock about 9 to 14 us after the gate opens, at
+the tracking stage. The band register upset at ff
+takes 186 us to recover, a case whose cause has not been traced. The ring at
+fixed codes moves 2.9, 5.5 and 2.7 times in frequency from -40 to 125 C, while
+the integral path at the gate stage slews at most 1/64 LSB a decision, so a
+ramp of 165 C in 1 ms outruns the loop. At ss the ramp's cold start at -40 C
+does not lock within 5000 cycles: the search ends in band 2 at coarse 0, the
+fine code walks to its end there without a slip, and the acquisition's
+time-out restarts the search. The plant reaches -40 C through a temperature
+map taken at four code points, and the cause has not been traced. The misses stand in the
+project's pending list. The figures of this section come from the model bench run by
+hand on commit 1629c41 at each corner (``signoff sim benches/extra.toml model
+--corner CORNER``, extracted ring), and the plot below shows the relock time
+of every step at each corner, drawn by ``make relock-plot`` from those runs'
+walks.
 
 .. image:: img/relock_steps.png
+
 
 10. Estimates
 =============
@@ -875,16 +889,16 @@ fraction, which alone gives 1.93, 1.47 and 2.83 ps at tt, ss and ff.
      - ss (ps rms)
      - ff (ps rms)
    * - ring, thermal and flicker
-     - 7.07
-     - 8.87
-     - 6.66
+     - 7.27
+     - 8.88
+     - 6.64
    * - pump, Rp and vbp
-     - 5.41
+     - 5.42
      - 4.89
      - 3.82
    * - vint node
      - 3.18
-     - 2.78
+     - 2.77
      - 4.48
    * - bang-bang decision
      - 0.27
@@ -899,9 +913,9 @@ fraction, which alone gives 1.93, 1.47 and 2.83 ps at tt, ss and ff.
      - 0.32
      - 0.38
    * - total, 10 kHz to 12.5 MHz
-     - 9.46
+     - 9.62
      - 10.51
-     - 8.90
+     - 8.88
 
 The phase noise by source at ss is shown below, drawn by
 ``benches/plot_noise.py`` from the same run's spectra (``make noise-plot``

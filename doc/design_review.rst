@@ -157,8 +157,8 @@ that the design takes from each.
      - major
      - Relock is measured at clk_out from the N write.
      - Logic bench relock_n12_to_n20 and the blocks bench's relock_us from the
-       fitted model, both at clk_out. Relock is 7.60, 8.80 and 7.44 us at tt,
-       ss and ff (model bench runs by hand on commit fdec412, model).
+       fitted model, both at clk_out. Relock is 7.20, 8.64 and 8.20 us at tt,
+       ss and ff (model bench runs by hand on commit 1629c41, model).
 
 3. Review of the first loop
 ===========================
@@ -244,7 +244,7 @@ from its measured figures. The findings are listed in the following table.
      - A shorter search with fewer ring runs and shorter windows, and pre-runs
        that end at fb's first edge.
      - CI wall time printed by .ci/run, and each bench's CPU seconds. The run
-       on a fresh clone of commit 870990c took 4880 s and 462.1 CPU minutes,
+       on a fresh clone of commit a436566 took 6095 s and 588.7 CPU minutes,
        over the 30 minutes aimed at, so the CI time stands in
        signoff/pending (ci_time).
    * - F9
@@ -299,8 +299,8 @@ path. The findings are listed in the following table.
      - The step schedule is made in the model at each corner. The finer preset
        is limited because a band held by the proportional path gives a count
        with no frequency in it.
-     - Row relock and logic bench relock_n12_to_n20: 7.60, 8.80 and 7.44 us
-       at tt, ss and ff in the model bench runs by hand on commit fdec412
+     - Row relock and logic bench relock_n12_to_n20: 7.20, 8.64 and 8.20 us
+       at tt, ss and ff in the model bench runs by hand on commit 1629c41
        (model), after the attempts of doc/attempts/logic_bench.rst.
    * - V3
      - A legal first stage of 3 with a 1.5 % residual needs 544 cycles, so the
@@ -389,8 +389,8 @@ and a row that is still missed stands in ``signoff/pending``.
        CL pole 7.7 times from the search's first cycle to the first reversal
        of stage 1. The gate stage starts two tracking time constants after
        the release.
-     - Row relock with its breakdown at every corner (7.60, 8.80 and 7.44
-       us at tt, ss and ff in the model bench runs by hand on commit fdec412,
+     - Row relock with its breakdown at every corner (7.20, 8.64 and 8.20
+       us at tt, ss and ff in the model bench runs by hand on commit 1629c41,
        model). Logic
        bench cases held_band_pair_ff, vint_release_against_gate,
        n_write_during_count, reset_during_verify_count and
@@ -587,11 +587,11 @@ table.
      - The open-loop search with a verify count and the fast vint switch
        (C4).
      - Row relock, printed with vint wait, search, acquisition and
-       confirming count at every corner: 0.28, 1.20, 4.80 and 1.32 us at tt,
-       0.28, 1.20, 5.48 and 1.84 us at ss, 0.28, 1.20, 4.64 and 1.32 us at
+       confirming count at every corner: 0.28, 1.20, 4.40 and 1.32 us at tt,
+       0.28, 1.20, 5.84 and 1.32 us at ss, 0.28, 1.20, 5.40 and 1.32 us at
        ff. The model bench walks all 72 ordered N steps at every corner and
-       every step locks, 7.70, 9.89 and 7.87 us on average (model bench runs
-       by hand on commit fdec412, model).
+       every step locks, 8.17, 8.74 and 7.92 us on average (model bench runs
+       by hand on commit 1629c41, model).
    * - D5
      - On a fresh clone ``make lock`` stopped at once, because only .ci/run
        wrote the ring's netlist, and plot_lock.py then ended in a traceback.
@@ -748,3 +748,10 @@ of the sign-off judges.
      - Present figures; the estimate's unexplained swing and unmeasured
        power in lock stated.
      - Flow bench; logic_power in the pending list.
+   * - A6
+     - ss: relock after a cold start near 25 C and warming took 11.5 us. The
+       fast buffer's idle sink leaked into vint in tracking, tenfold from 25
+       to 125 C.
+     - major
+     - Buffer output switched off vcl in tracking.
+     - relock_warmed, ``benches/extra.toml``.

@@ -1038,6 +1038,22 @@ The fix is in the netlist as it now stands.
        The sink is 0.8 of its diode's width against the copies' unequal
        drain voltages, which leaves -1.3 mV at coarse 32 and +0.8 mV at
        coarse 48 (tt).
+   * - dac (fast buffer off)
+     - The idle buffer's output pair stayed on vcl, which the fast switch
+       joins to vint in tracking, and its 400u sink leaked there with its
+       gate at vss: 0.19 uA at tt, 2.6 uA at ss and 14 uA at ff, 1.14 V,
+       125 C (op at the N = 20 codes). RL carried the leak in tracking only,
+       so it made most of the fast-mode lift, 2.88 mV at ss against 0.22 mV
+       at 25 C. A cold start with the 25 C lift stored 0 at ss, and after
+       warming the N = 12 to 20 relock took 11.52 us (relock_warmed, model
+       bench on commit ebad03d).
+     - The pair drives a node of its own, which a 64u/0.13u PMOS switch
+       joins to vcl in fast mode only, and a small NMOS holds that node at
+       vss in tracking. At the N = 20 lock point at ss the lift is 1.9 LSB
+       and 1.4 LSB at 25 C, and relock_warmed takes 9.40 us (commit
+       1629c41). The release kick after a 40 mV step grew by about 1 mV at
+       tt, ss and ff; neither the pull-down, nor the switch's size, nor its
+       load on fast_n moved it, and its cause has not been traced.
    * - pump (planted bug)
      - The dummy-gate fault's patch still carried the 6 um switch lines as
        context, so it no longer applied to the resized pump and the fault
