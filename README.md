@@ -86,7 +86,7 @@ The settling run at tt starts at N = 20 with the fine code 5 LSB off and fb 2 ns
 
 ## 2. Setting up and running
 
-Two commands set everything up on a fresh machine (Debian with the tools listed in section 6). The first runs the settling run at the typical corner and draws its transient, transistors against the model, into `doc/img/lock_transient.png`, whatever rows are still open. Each simulation prints its start, end and CPU seconds into the run folder's `command.log`, and `make lock` shows each start as it comes. The second runs the unit tests. Every target that simulates the loop first draws the ring, extracts it and writes its simulated netlist when `build/ring/ring.spice` is missing or older than its sources, which needs `$PYTHON_EXE`, a Python with the klayout module, and `signoff extract`. Ctrl-C or a SIGTERM to `make lock` stops its bench. On a fresh clone of commit af0d87a with an empty HOME, `make lock` took 20 min 50 s of wall time and 1255 CPU seconds for its bench, the ring's layout and extraction included, on an 8-core machine running one short unit-test run beside it, exited 0 and ended with the plot drawn (139 cycles within 100 ps, as the CI run of that design printed, and a plot byte-identical to the one committed with it); its sign-off step reported exit 1 because model_agreement is missed, and the target draws the plot whatever the rows say. `make test` then took 208 s and passed its 777 tests.
+Two commands set everything up on a fresh machine (Debian with the tools listed in section 6). The first runs the settling run at the typical corner and draws its transient, transistors against the model, into `doc/img/lock_transient.png`, whatever rows are still open. Each simulation prints its start, end and CPU seconds into the run folder's `command.log`, and `make lock` shows each start as it comes. The second runs the unit tests. Every target that simulates the loop first draws the ring, extracts it and writes its simulated netlist when `build/ring/ring.spice` is missing or older than its sources, which needs `$PYTHON_EXE`, a Python with the klayout module, and `signoff extract`. Ctrl-C or a SIGTERM to `make lock` stops its bench. On a fresh clone of commit a436566, whose code is that of this release, with an empty HOME, `make lock` took 40 min 1 s of wall time and 2328 CPU seconds for its bench, the ring's layout and extraction included, on an 8-core machine running a whole CI run beside it, exited 0 and ended with the plot drawn (the same 140 cycles within 100 ps as section 1, and a plot byte-identical to the committed one); its sign-off step reported exit 1 because model_agreement is missed, and the target draws the plot whatever the rows say. `make test` passed its 826 tests in 201 s in the CI run of commit 75f6136.
 
 ```
 make lock
